@@ -1,0 +1,136 @@
+Design review
+=============
+
+The plan was reviewed twice before design work, by reading it against the requirements with concrete cases worked step by step. The first review's findings (R1 to R8, m1 to m4) were folded into the plan before any circuit was drawn. The cases of the second review (S1 to S5) came later and were taken into the first cut of the blocks. Each row below gives the failing case, its severity, the fix, and the test or run that covers it, or the release that will bring it.
+
+Status says what was run. "Run" means the named bench was simulated and gave the figure quoted, "open" that it is on the pending list, and "later" that the part it tests is not built yet.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 26 26 12
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R1
+     - Band search counting feedback edges resolves 44.5 MHz against 12 to 17 MHz coarse steps, and ignores F.
+     - serious
+     - Windowed count of phase 0 (3.1 MHz a count in 64 cycles), F in the target, rounding to the nearest band.
+     - Logic bench over 200 channels, settled fine word in the middle 80 % of its range; bring-up lock time on channels midway between bands.
+     - later (band search and the window counter come with the second release)
+   * - R2
+     - Modulus and pointer written on the reference edge change inside the selector's active window out of lock.
+     - serious
+     - Accumulator, modulus and pointer on fb; DTC code on fb's falling edge; the counter samples the modulus at least 3 ns into its count.
+     - phases bench: mmd_tspc with phase_select, pointer switched at 16 offsets across a divide-by-2 period.
+     - see Results
+   * - R3
+     - A gain held in codes per half period goes 4.1 % stale across a channel write.
+     - serious
+     - G in codes per reference period, code G r / (I + F) with the reciprocal computed at each write.
+     - In the RTL now (frac_accumulator). Model run converging at 2N = 57.6 and writing 59.99 comes with the model.
+     - later
+   * - R4
+     - Fractional spur budget does not close at the rows' own limits.
+     - serious
+     - Targets of 1 % gain error in the model and an INL bow under 0.7 ps.
+     - Model channel sweep with the gain forced to 3 % and 1 %.
+     - later
+   * - R5
+     - Phase spacing neither equal nor trimmed: phase 0 alone carried the counter's load.
+     - serious
+     - Dummy loads on ph1 to ph3 equal within 1 fF, matched converters, three phase-offset terms in the LMS, DTC range of 200 ps.
+     - phases bench spacings at every corner; model sweep with a planted 5 ps offset.
+     - see Results
+   * - R6
+     - DCO had about 1 % corner margin.
+     - serious
+     - 6-bit coarse bank over 2.60 to 3.30 GHz at typical, fine range of about four coarse steps.
+     - dco bench at every corner; coil at plus and minus 3 % as a make target.
+     - see Results
+   * - R7
+     - The ten-cycle run in the normal gear moves 0.5 ps, far below the simulator's drift.
+     - serious
+     - Five frozen warm-up cycles give the deck's own DCO period, ten cycles in the high gear, each judged against its own measured error.
+     - loop bench frozen, live, and at half the time step.
+     - see Results
+   * - R8
+     - A behavioural DCO that still draws 3 GHz makes the settling run take hours.
+     - serious
+     - Event-driven settling run, DCO as a phase integrator in the logic simulator, no 3 GHz node.
+     - CPU time a cycle of the settling run over 100 cycles at ss_125C_1v71.
+     - see Results
+   * - m1
+     - A channel word above 60.0 asks the counter for 16.
+     - minor
+     - Register block refuses words outside 57.0 to 60.0.
+     - Logic bench case writing 2N = 60 + 2^-20.
+     - later (register block)
+   * - m2
+     - Bias current moves 0.53 to 1.97 times at the crossings.
+     - minor
+     - CML tails track their res_high_po loads, DCO tail sized for the spread.
+     - bias bench at the 16 crossings; dco and div2 benches at the crossings.
+     - see Results
+   * - m3
+     - A direct phase-to-phase retiming hop has 167 ps.
+     - minor
+     - Retiming order 0, 3, 2, 1.
+     - phases bench at ss_125C_1v71 with a 3.0 GHz DCO.
+     - see Results
+   * - m4
+     - A single gated phase is too short a pulse for the DTC at the slow corner.
+     - minor
+     - fb held high by the selector (now for about half a count).
+     - dtc_fb bench at ss_125C_1v71, driven by the selector's own output.
+     - see Results
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 26 26 12
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - S1
+     - fb high for only 667 ps makes the detector read the wrong sign once fb leads by more than 0.67 ns, so phase acquisition can walk the wrong way.
+     - serious
+     - fb is held high until the middle of the next count (about 5 ns), so the sign holds for errors up to about 5 ns either way.
+     - phases bench prints fb's high time; the settling run's model holds fb for half a count.
+     - see Results
+   * - S2
+     - A fine range of two coarse steps leaves 3 to 6 MHz for drift, and a die warming from -40 to 125 C moves the tank about 15 MHz.
+     - serious
+     - Fine range sized at about four coarse steps.
+     - A row holding lock through a temperature and supply sweep at a held coarse code.
+     - open (row not built)
+   * - S3
+     - The DTC code computed from a residue that appears at fb's rising edge has only the high time of fb for a multiplication.
+     - serious
+     - The accumulator runs one cycle ahead, so the product has a whole fb period before it is registered on fb's falling edge.
+     - frac_accumulator testbench; the flow's timing with fb's real waveform in the fourth release.
+     - see Results
+   * - S4
+     - On 2N = 58.6667 the phase offsets can cancel a 10 % gain error exactly, so LMS leaves G wrong.
+     - serious
+     - Learn the offsets on a channel that pairs every phase with many residues, then hold them and adapt G alone.
+     - LMS and spur runs at 2N = 58.6667 followed by a channel change.
+     - later (LMS)
+   * - S5
+     - step_error_pct as planned passes a model with no loop response.
+     - serious
+     - Compare the accumulated change of phase error since the step, divided by the transistors' total change.
+     - Extractor tests at zero, double and reversed gain, which must fail.
+     - later (model)

@@ -1,0 +1,29 @@
+# Logic build and checks, included by the top Makefile from the repository root.
+
+RTL_SOURCES   := rtl/frac_accumulator.sv rtl/loop_filter.sv rtl/fine_sdm.sv rtl/lock_detect.sv rtl/pll_top.sv
+RTL_BUILD     ?= build/rtl
+RTL_TESTBENCHES := frac_accumulator fine_sdm loop_filter lock_detect pll_top
+
+.PHONY: rtl-lint rtl-synth rtl-tests rtl-cosim
+
+rtl-lint:
+	verilator --lint-only -Wall --top-module pll_top $(RTL_SOURCES)
+	verilator --lint-only -Wall --timing --top-module pll_top_cosim tb/pll_top_cosim.sv $(RTL_SOURCES)
+
+rtl-synth:
+	mkdir -p $(RTL_BUILD)
+	yosys -q -l $(RTL_BUILD)/synth.log -p "read_slang $(RTL_SOURCES); synth -top pll_top; stat"
+
+# Each testbench prints 'N passed, N failed' last; a failure or a missing line fails the target.
+rtl-tests:
+	mkdir -p $(RTL_BUILD)
+	@set -e; for name in $(RTL_TESTBENCHES); do \
+	  iverilog -g2012 -o $(RTL_BUILD)/tb_$$name.vvp tb/tb_$$name.sv $(RTL_SOURCES); \
+	  vvp -n $(RTL_BUILD)/tb_$$name.vvp | tee $(RTL_BUILD)/tb_$$name.log; \
+	  grep -q '^[0-9]* passed, 0 failed$$' $(RTL_BUILD)/tb_$$name.log; \
+	done
+
+# Presets go in as -P overrides, for example RTL_COSIM_PARAMS="-Ppll_top_cosim.CHANNEL_FRAC=8192".
+rtl-cosim:
+	mkdir -p $(RTL_BUILD)
+	iverilog -g2012 -s pll_top_cosim $(RTL_COSIM_PARAMS) -o $(RTL_BUILD)/pll_top_cosim.vvp tb/pll_top_cosim.sv $(RTL_SOURCES)

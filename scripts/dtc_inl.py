@@ -1,0 +1,109 @@
+#!/usr/bin/env python3
+"""DTC linearity from the delay table that benches/dtc.sp writes (code, delay_ps, skew_ps)."""
+import os
+import sys
+
+import numpy as np
+
+PEDESTAL_PS = 10.0
+SPAN_PS = 174.0
+BITS = 10
+WEIGHT_TOLERANCE = 0.25
+
+
+class TableError(Exception):
+    pass
+
+
+def load(path):
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise TableError(f"cannot read {path}: {error.strerror}") from None
+    if not lines or lines[0][:2] != ["code", "delay_ps"]:
+        raise TableError(f"{path} has no 'code delay_ps' header")
+    try:
+        rows = np.array([[float(word) for word in line[:2]] for line in lines[1:]])
+    except ValueError:
+        raise TableError(f"{path} holds a value that is not a number") from None
+    if rows.ndim != 2 or len(rows) < 3 or not np.all(np.isfinite(rows)):
+        raise TableError(f"{path} holds too few rows or a value that is not finite")
+    codes = rows[:, 0]
+    if np.any(codes != np.round(codes)) or codes.min() < 0 or codes.max() > 2 ** BITS - 1:
+        raise TableError(f"{path} holds a code outside 0 to {2 ** BITS - 1}")
+    return codes.astype(int), rows[:, 1]
+
+
+def analyse(codes, delays):
+    order = np.argsort(codes)
+    codes, delays = codes[order], delays[order]
+    if len(np.unique(codes)) != len(codes):
+        raise TableError("a code appears twice")
+    table = dict(zip(codes.tolist(), delays.tolist()))
+    needed = [0, 2 ** BITS - 1] + [2 ** bit for bit in range(BITS)]
+    if missing := [code for code in needed if code not in table]:
+        raise TableError(f"codes {missing} were not measured")
+
+    delay0 = table[0]
+    above = np.nonzero(delays - delay0 >= PEDESTAL_PS)[0]
+    if len(above) == 0:
+        raise TableError(f"the delay never rises {PEDESTAL_PS:g} ps above code 0")
+    first = above[0]
+    beyond = np.nonzero(delays - delays[first] >= SPAN_PS)[0]
+    if len(beyond) == 0:
+        raise TableError(f"the range above the pedestal is under {SPAN_PS:g} ps")
+    last = beyond[0]
+
+    # endpoint line over the window
+    window_codes, window_delays = codes[first:last + 1], delays[first:last + 1]
+    lsb = (delays[last] - delays[first]) / (codes[last] - codes[first])
+    chord = delays[first] + lsb * (window_codes - codes[first])
+    residual = window_delays - chord
+    inl = float(np.max(np.abs(residual)))
+
+    # bow: sagitta of a quadratic fitted to the residual
+    centre = 0.5 * (codes[first] + codes[last])
+    fit = np.polyfit(window_codes - centre, residual, 2)
+    half = 0.5 * (codes[last] - codes[first])
+    bow = float(np.polyval(fit, 0.0) - 0.5 * (np.polyval(fit, -half) + np.polyval(fit, half)))
+
+    # code that reaches 174 ps above the pedestal code
+    previous = last - 1
+    target = delays[first] + SPAN_PS
+    fraction = (target - delays[previous]) / (delays[last] - delays[previous])
+    code_span = codes[previous] + fraction * (codes[last] - codes[previous])
+
+    good_bits = 0
+    for bit in range(BITS):
+        step = table[2 ** bit] - delay0
+        nominal = lsb * 2 ** bit
+        if step > 0 and abs(step / nominal - 1) <= WEIGHT_TOLERANCE:
+            good_bits += 1
+
+    return {
+        "inl_ps": inl,
+        "range_ps": table[2 ** BITS - 1] - delay0,
+        "bits": good_bits,
+        "lsb_ps": lsb,
+        "bow_ps": bow,
+        "delay0_ps": delay0,
+        "pedestal_code": int(codes[first]),
+        "code_174": float(code_span),
+    }
+
+
+def main(argv):
+    path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "dtc_delays.txt")
+    try:
+        figures = analyse(*load(path))
+    except TableError as error:
+        print(f"dtc_inl: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

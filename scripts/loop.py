@@ -1,0 +1,245 @@
+#!/usr/bin/env python3
+"""Ten-cycle run: every analog block on transistors, the logic in d_cosim, started in lock on 2N = 58.7."""
+
+import argparse
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+from benchlib import (CHANNEL_FRAC, CHANNEL_INT, CODE_BITS, DTC_GAIN_SCALE, F_TARGET, FINE_SCALE, PEDESTAL_TIME,  # noqa: E402
+                      REF_PERIOD, SDM_OFFSET_UNITS, RunError, corner_from_environment, deck_head, fit_dco, fit_dtc,
+                      reference_wave, run_ngspice)
+from loop_measure import Cycle, good_cycles, supply_power  # noqa: E402
+from waves import WaveError, crossings, level_at, read_wrdata  # noqa: E402
+
+WARM_UP = 5
+LIVE = 10
+START_ERROR = 30e-12            # DTC edge after the reference edge at the first live cycle
+PROPORTIONAL_STEP = 3e-12       # phase moved in one reference cycle by the high gear's proportional path
+FIRST_EDGES = 2                 # feedback edges left out of the prerun's fit while the tank and divider settle
+POINTS_PER_CYCLE = 50
+FINE_BITS = (31, 4)             # thermometer segments of 16 LSB, then binary LSBs
+
+# d_cosim output bits, as in the port tables
+BIT_EN, BIT_DIV_RSTN, BIT_MODULUS, BIT_PTR, BIT_CODE, BIT_COARSE, BIT_THERM, BIT_BIN, BIT_DITHER, BIT_LOCK = (
+    0, 1, 2, 3, 5, 15, 21, 52, 56, 59)
+IP_INPUTS = (["div_rstn", "modulus", "ptr0", "ptr1"] + [f"k{bit}" for bit in range(CODE_BITS)]
+             + [f"c{bit}" for bit in range(6)] + [f"t{bit}" for bit in range(31)]
+             + [f"b{bit}" for bit in range(4)] + [f"d{bit}" for bit in range(3)])
+
+
+def ip_port_list():
+    codes = " ".join(f"k{bit}" for bit in range(CODE_BITS))
+    coarse = " ".join(f"c{bit}" for bit in range(6))
+    therm = " ".join(f"t{bit}" for bit in range(31))
+    return (f"ref_in clk_i_p clk_i_n clk_q_p clk_q_n clk_ref fb early late en div_rstn modulus ptr0 ptr1 {codes} "
+            f"{coarse} {therm} b0 b1 b2 b3 d0 d1 d2 vdda vddd 0")
+
+
+def compile_logic(corner, parameters, image):
+    sources = [ROOT / "tb" / "pll_top_cosim.sv", *sorted((ROOT / "rtl").glob("*.sv"))]
+    command = ["iverilog", "-g2012", "-s", "pll_top_cosim", "-o", image]
+    command += [f"-Ppll_top_cosim.{name}={value}" for name, value in parameters.items()]
+    result = subprocess.run(command + [str(path) for path in sources], cwd=corner.folder, capture_output=True, text=True)
+    (corner.folder / "iverilog.log").write_text(result.stdout + result.stderr)
+    if result.returncode:
+        raise RunError(f"iverilog failed: {(result.stdout + result.stderr).strip()[:2000]}")
+
+
+def loop_deck(corner, image, first_rise, stop, step):
+    vdd = corner.vdd
+    ref_wave = reference_wave(first_rise, REF_PERIOD, 1.8, 150e-12)
+    deck = [deck_head(corner, "ten-cycle loop: every analog block on transistors, logic in d_cosim"),
+            f".include {ROOT / 'spice' / 'plumb_edge.spice'}\n"]
+
+    deck.append("* supplies through the package\n"
+                "vsup_a vdda_pin 0 {vdd}\nxpkg_a vdda_pin vdda 0 package_supply\n"
+                "vsup_d vddd_pin 0 {vdd}\nxpkg_d vddd_pin vddd 0 package_supply\n")
+    deck.append(f"* reference, 1.8 V square from 50 ohm with 150 ps edges\nvref ref_src 0 {ref_wave}\n"
+                "rref ref_src ref_in 50\n")
+
+    # The sequencer is not in this release, so the enable is held high by a kit buffer from the start and
+    # the operating point already has the bias running.
+    deck.append("* IP, lanes loaded as the plan gives\n")
+    deck.append(f"xip {ip_port_list()} plumb_edge\n")
+    deck.append("ven en_src 0 {vdd}\nxen en_src 0 0 vddd vddd en sky130_fd_sc_hd__buf_2\n")
+    for lane in ("clk_i_p", "clk_i_n", "clk_q_p", "clk_q_n"):
+        deck.append(f"c{lane} {lane} 0 200f\n")
+
+    deck.append("\n* logic\n")
+    deck.append(f".model to_logic adc_bridge(in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=1p fall_delay=1p)\n")
+    deck.append(f".model to_analog dac_bridge(out_low=0 out_high={vdd:.4f} out_undef=0 t_rise=50p t_fall=50p)\n")
+    deck.append(f'.model logic d_cosim(simulation="ivlng" sim_args=["{image}"] delay=1p)\n')
+    deck.append("vrstn rstn_src 0 {vdd}\n")
+    deck.append("abridge_in [rstn_src late early fb clk_ref] [rstn_d late_d early_d fb_d clk_d] to_logic\n")
+    # ivlng maps the first node of a bracketed list to the most significant bit
+    outputs = " ".join(f"q{bit}_d" for bit in reversed(range(60)))
+    deck.append(f"alogic [rstn_d late_d early_d fb_d clk_d] [{outputs}] logic\n")
+    deck.append(f"abridge_out [{' '.join(f'q{bit}_d' for bit in range(60))}] "
+                f"[{' '.join(f'q{bit}' for bit in range(60))}] to_analog\n")
+    for offset, net in enumerate(IP_INPUTS, start=BIT_DIV_RSTN):
+        deck.append(f"xdrv_{net} q{offset} 0 0 vddd vddd {net} sky130_fd_sc_hd__buf_2\n")
+    for net in ("clk_ref", "fb", "early", "late"):
+        deck.append(f"xload_{net} {net} 0 0 vddd vddd {net}_load sky130_fd_sc_hd__buf_2\n")
+
+    # Start from a running tank and a divider in a known state, so the warm-up is short.
+    deck.append("\n.ic v(xip.tank_p)=0.9 v(xip.tank_n)=0.6 v(xip.i_p)=1.3 v(xip.i_n)=1.8 v(xip.q_p)=1.3 v(xip.q_n)=1.8\n")
+
+    fine = " ".join(f"v(q{bit})" for bit in range(BIT_THERM, BIT_DITHER))
+    control = [".control", f"tran {step / 10:.4e} {stop:.6e} 0 {step:.4e}",
+               "wrdata loop_edges.data v(clk_ref) v(xip.dly_p) v(xip.dly_n) v(fb) v(early) "
+               "v(xip.tank_p) v(xip.tank_n)",
+               f"wrdata loop_words.data v(q{BIT_MODULUS}) v(q{BIT_PTR}) v(q{BIT_PTR + 1}) {fine}",
+               "wrdata loop_supply.data v(vdda_pin) i(vsup_a) v(vddd_pin) i(vsup_d)",
+               "rusage", ".endc", ".end", ""]
+    deck.append("\n".join(control))
+    return "".join(deck)
+
+
+def dtc_edges(waves):
+    time_axis, dly_p = waves["dly_p"]
+    return crossings(time_axis, dly_p - waves["dly_n"][1], 0.0, rising=True)
+
+
+EDGE_NAMES = ["clk_ref", "dly_p", "dly_n", "fb", "early", "tank_p", "tank_n"]
+WORD_NAMES = ["modulus", "ptr0", "ptr1"] + [f"t{bit}" for bit in range(31)] + [f"b{bit}" for bit in range(4)]
+
+
+def fine_integer(words, when, vdd):
+    therm = sum(level_at(*words[f"t{bit}"], when) > vdd / 2 for bit in range(31))
+    binary = sum((level_at(*words[f"b{bit}"], when) > vdd / 2) << bit for bit in range(4))
+    return 16 * therm + binary
+
+
+def measure(corner, first_live_ref):
+    vdd = corner.vdd
+    folder = corner.folder
+    waves = read_wrdata(folder / "loop_edges.data", EDGE_NAMES)
+    words = read_wrdata(folder / "loop_words.data", WORD_NAMES)
+    supply = read_wrdata(folder / "loop_supply.data", ["vdda", "ia", "vddd", "id"])
+
+    warm_word = fine_integer(words, first_live_ref - 1e-9, vdd)
+    ref_edges = crossings(*waves["clk_ref"], vdd / 2)
+    ref_edges = ref_edges[ref_edges > first_live_ref - REF_PERIOD / 2][:LIVE + 1]
+    if len(ref_edges) < LIVE + 1:
+        raise RunError(f"only {len(ref_edges)} reference edges in the live window")
+    dtc = dtc_edges(waves)
+    fb = crossings(*waves["fb"], vdd / 2)
+    tank_time, tank_p = waves["tank_p"]
+    tank = tank_p - waves["tank_n"][1]
+    tank_crossings = np.sort(np.concatenate([crossings(tank_time, tank, 0.0, True), crossings(tank_time, tank, 0.0, False)]))
+
+    cycles = []
+    for ref in ref_edges[:LIVE]:
+        nearest = dtc[np.argmin(np.abs(dtc - ref))]
+        error = nearest - ref
+        early = level_at(*waves["early"], ref + 0.45 * REF_PERIOD) > vdd / 2
+        correction = fine_integer(words, ref + 0.95 * REF_PERIOD, vdd) - warm_word
+
+        # count that ends at the selector edge belonging to this reference edge
+        index = int(np.argmin(np.abs(fb - (nearest - 0.3e-9))))
+        if index < 2:
+            raise RunError("too few feedback edges before the live window")
+        start, end = fb[index - 1], fb[index]
+        inside = tank_crossings[(tank_crossings > start) & (tank_crossings < end)]
+        half_period = np.mean(np.diff(inside))
+        modulus = level_at(*words["modulus"], start + 2e-9) > vdd / 2
+        pointer_now = sum((level_at(*words[f"ptr{bit}"], start + 2e-9) > vdd / 2) << bit for bit in range(2))
+        pointer_before = sum((level_at(*words[f"ptr{bit}"], fb[index - 2] + 2e-9) > vdd / 2) << bit for bit in range(2))
+        m_asked = 4 * (15 if modulus else 14) + pointer_now - pointer_before
+        cycles.append(Cycle(error, bool(early), float(correction), m_asked, (end - start) / half_period))
+
+    good, verdicts = good_cycles(cycles)
+    for number, (cycle, (ok, reason)) in enumerate(zip(cycles, verdicts), start=1):
+        print(f"note: cycle {number}: error {cycle.error_s * 1e12:+.2f} ps, {'early' if cycle.early else 'late'}, "
+              f"word {cycle.correction:+g}, M {cycle.m_asked} counted {cycle.m_counted:.2f}: {reason}")
+
+    def pin(volts, amps):
+        time_axis, values = supply[volts]
+        return time_axis, values, -supply[amps][1]
+
+    power = supply_power([pin("vdda", "ia"), pin("vddd", "id")], ref_edges[0], ref_edges[LIVE])
+    return good, power, cycles
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--frozen", action="store_true", help="keep the loop filter frozen through the live cycles")
+    parser.add_argument("--step-scale", type=float, default=1.0, help="scale the time step (0.5 halves it)")
+    arguments = parser.parse_args()
+    start_cpu = time.process_time()
+    corner = corner_from_environment()
+    corner.folder.mkdir(parents=True, exist_ok=True)
+    children = 0.0
+
+    # block fits at this corner
+    dco = fit_dco(corner)
+    _, dtc_lsb, _, cpu = fit_dtc(corner)
+    children += cpu
+    kp = PROPORTIONAL_STEP / REF_PERIOD * F_TARGET / abs(dco.k1)
+    parameters = {"CHANNEL_INT": CHANNEL_INT, "CHANNEL_FRAC": CHANNEL_FRAC,
+                  "DTC_GAIN": int(round(DTC_GAIN_SCALE * REF_PERIOD / dtc_lsb)),
+                  "DTC_PEDESTAL": int(round(PEDESTAL_TIME / dtc_lsb)),
+                  "COARSE_CODE": dco.coarse, "GEAR_MODE": 3, "KP_HIGH": int(round(kp * FINE_SCALE))}
+    word = dco.word_for(F_TARGET) - SDM_OFFSET_UNITS
+    step = arguments.step_scale / F_TARGET / POINTS_PER_CYCLE
+    print(f"note: coarse {dco.coarse}, fine {word:.2f}, {dco.k1 / 1e3:.2f} kHz/LSB from {dco.source}; "
+          f"DTC {dtc_lsb * 1e15:.1f} fs/code; proportional step {kp:.2f} LSB")
+
+    # Prerun with the loop frozen gives the DCO's own period in this deck. The fine word is then moved onto
+    # channel, and the prerun's edges are scaled to the new period rather than simulated again.
+    image = "loop.vvp"
+    prerun_stop = (WARM_UP + 1.5) * REF_PERIOD
+    parameters["FINE_PRESET"] = int(round(word * FINE_SCALE))
+    compile_logic(corner, parameters | {"FREEZE": 1}, image)
+    _, cpu = run_ngspice(corner, "prerun", loop_deck(corner, image, 2e-9, prerun_stop, step))
+    children += cpu
+    waves = read_wrdata(corner.folder / "loop_edges.data", EDGE_NAMES)
+    edges = dtc_edges(waves)[FIRST_EDGES:]
+    if len(edges) < 3:
+        raise RunError(f"prerun: only {len(edges) + FIRST_EDGES} DTC edges in {prerun_stop * 1e9:.0f} ns")
+    spacing = float(np.mean(np.diff(edges)))
+    frequency = F_TARGET * REF_PERIOD / spacing
+    print(f"note: prerun: feedback every {spacing * 1e9:.6f} ns, DCO {frequency / 1e9:.6f} GHz")
+    word += (F_TARGET - frequency) / dco.k1
+    parameters["FINE_PRESET"] = int(round(word * FINE_SCALE))
+    scale = REF_PERIOD / spacing
+    edges, spacing = edges * scale, REF_PERIOD
+    ref_delay = float(np.mean(crossings(*waves["clk_ref"], corner.vdd / 2)[1:4] - (2e-9 + REF_PERIOD * np.arange(1, 4))))
+
+    # live run: the reference placed so the first live DTC edge is START_ERROR late
+    first_live_dtc = edges[0] + (WARM_UP - FIRST_EDGES) * spacing
+    first_live_ref = first_live_dtc - START_ERROR
+    source_rise = first_live_ref - ref_delay
+    while source_rise - REF_PERIOD > 1e-9:
+        source_rise -= REF_PERIOD
+    frozen_edges = int(round((first_live_ref - ref_delay - source_rise) / REF_PERIOD))
+    parameters["FREEZE_CYCLES"] = frozen_edges
+    compile_logic(corner, parameters | ({"FREEZE": 1} if arguments.frozen else {}), image)
+    stop = first_live_ref + (LIVE + 0.6) * REF_PERIOD
+    _, cpu = run_ngspice(corner, "loop", loop_deck(corner, image, source_rise, stop, step))
+    children += cpu
+    print(f"loop_cpu_s = {cpu:.1f}")
+
+    try:
+        good, power, cycles = measure(corner, first_live_ref)
+    except WaveError as failure:
+        raise RunError(str(failure)) from None
+    print(f"start_error_ps = {cycles[0].error_s * 1e12:.3f}")
+    print(f"good_cycles = {good}")
+    print(f"power_mw = {power * 1e3:.3f}")
+    print(f"cpu_s = {time.process_time() - start_cpu + children:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except RunError as failure:
+        print(f"loop: {failure}")
+        sys.exit(1)

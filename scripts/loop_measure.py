@@ -1,0 +1,54 @@
+"""Cycle-by-cycle judgement of the ten-cycle loop run, and its supply power."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from waves import WaveError, mean_over
+
+# Below this the measured sign of the phase error is not trusted: the detector's window is 0.2 ps
+# and edge interpolation on 50 points a DCO cycle is good to about 0.05 ps.
+SIGN_DEAD_ZONE_S = 0.2e-12
+
+
+@dataclass
+class Cycle:
+    error_s: float       # DTC output edge minus reference edge; negative when feedback is early
+    early: bool          # the detector's decision for this edge
+    correction: float    # integer fine word after this cycle's update minus the word held in warm-up
+    m_asked: int         # half periods the logic asked for in the count that ends here
+    m_counted: float     # feedback edge spacing over the DCO half period
+
+
+def judge(cycle):
+    """(good, reason) for one cycle."""
+    if not np.isfinite([cycle.error_s, cycle.correction, cycle.m_counted]).all():
+        return False, "a measurement is missing"
+    if abs(cycle.m_counted - cycle.m_asked) > 0.25:
+        return False, f"counted {cycle.m_counted:.2f} half periods, asked {cycle.m_asked}"
+    if abs(cycle.error_s) < SIGN_DEAD_ZONE_S:
+        return True, "count right, error inside the sign dead zone"
+    fb_early = cycle.error_s < 0
+    if cycle.early != fb_early:
+        return False, f"detector said {'early' if cycle.early else 'late'} for {cycle.error_s * 1e12:.2f} ps"
+    # A larger fine word adds capacitance and slows the DCO, which is the cure for an early edge.
+    if cycle.correction == 0 or (cycle.correction > 0) != fb_early:
+        return False, f"fine word at {cycle.correction:+g} from warm-up for {cycle.error_s * 1e12:.2f} ps"
+    return True, "count right, correction opposes the error"
+
+
+def good_cycles(cycles):
+    if not cycles:
+        raise WaveError("no cycle was measured")
+    verdicts = [judge(cycle) for cycle in cycles]
+    return sum(good for good, _ in verdicts), verdicts
+
+
+def supply_power(supplies, start, stop):
+    """Mean power drawn from supply pins given as [(time, volts, amps into the circuit)]."""
+    if not supplies:
+        raise WaveError("no supply was recorded")
+    total = 0.0
+    for time, volts, amps in supplies:
+        total += mean_over(time, np.asarray(volts) * np.asarray(amps), start, stop)
+    return total

@@ -1,0 +1,513 @@
+#!/usr/bin/env python3
+"""Settling run: DTC, detector and reference buffer on transistors, logic and a fitted DCO model in d_cosim."""
+
+import argparse
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+from lock_time import LockError, lock_time, read_eprint  # noqa: E402
+
+REF_PERIOD = 10e-9
+CHANNEL_INT = 58
+CHANNEL_FRAC = 734003                      # 0.7 in 20 bits, so 2N = 58.7
+CHANNEL = CHANNEL_INT + CHANNEL_FRAC / 2**20
+F_TARGET = CHANNEL / 2 / REF_PERIOD        # 2.935 GHz
+
+START_ERROR = 30e-12                       # DTC edge after the reference edge
+START_FREQ_ERROR = -0.4e6                  # DCO slow, so the phase error first grows
+HOLD_CYCLES = 256
+RUN_END = 22.6e-6                          # room for a lock at 20 us plus the hold
+CALIBRATION_EDGE = 2
+CALIBRATION_TOLERANCE = 0.5e-12
+
+REF_DELAY = 2e-9
+RESET_FALL = 1e-9
+RESET_RELEASE = 9e-9
+PEDESTAL_TIME = 10e-12
+
+# DTC gain in the logic carries 2 fraction bits and the reciprocal 23, so that their product over 2^17
+# is the gain per half period with 8 fraction bits.
+DTC_GAIN_SCALE = 4
+FINE_SCALE = 2**16
+SDM_OFFSET_UNITS = 1.0                     # the fine modulator's fixed offset of one dither unit
+
+STDCELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+CODE_BITS = 10
+
+
+class RunError(RuntimeError):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    header: Path
+    netlist: Path
+    folder: Path
+    vdd: float
+
+
+@dataclass
+class DcoFit:
+    coarse: int
+    f_center: float
+    fine_center: float
+    k1: float
+    k2: float
+    k_coarse: float
+    source: str
+
+    def frequency(self, word):
+        offset = word - self.fine_center
+        return self.f_center + self.k1 * offset + self.k2 * offset * offset
+
+    def word_for(self, frequency):
+        """Fine bank word (in LSB) that gives frequency, on the fitted curve."""
+        words = np.linspace(0, 514, 51401)
+        error = np.abs(self.frequency(words) - frequency)
+        best = int(np.argmin(error))
+        if best in (0, len(words) - 1):
+            raise RunError(f"{frequency / 1e9:.6f} GHz is outside the fine range of coarse code {self.coarse}")
+        return words[best]
+
+
+# ngspice
+
+def corner_from_environment():
+    try:
+        return Corner(name=os.environ["SIGNOFF_CORNER"], header=Path(os.environ["SIGNOFF_HEADER"]),
+                      netlist=Path(os.environ["SIGNOFF_NETLIST"]), folder=Path(os.environ["SIGNOFF_DIR"]),
+                      vdd=float(os.environ["SIGNOFF_VDD"]))
+    except KeyError as missing:
+        raise RunError(f"environment variable {missing} is not set; run through signoff") from None
+
+
+def deck_head(corner, title):
+    header = corner.header.read_text()
+    lines = [f"* {title}", f".include {corner.header}"]
+    if not re.search(r"^\s*\.param\s+vdd\s*=", header, re.M | re.I):
+        lines.append(f".param vdd={corner.vdd}")
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    lines += [f".include {corner.netlist}", f".include {ROOT / 'benches' / 'package.spice'}",
+              f".include {Path(pdk) / STDCELLS}", ".option method=trap", ""]
+    return "\n".join(lines)
+
+
+def supply(node="vddd"):
+    return f"vsup {node}_pin 0 {{vdd}}\nxpkg {node}_pin {node} 0 package_supply\n"
+
+
+def buffer(name, source, output, supply_node="vddd"):
+    return f"x{name} {source} 0 0 {supply_node} {supply_node} {output} sky130_fd_sc_hd__buf_2\n"
+
+
+def run_ngspice(corner, name, deck):
+    """Run one deck in the corner's folder; returns its log and the CPU seconds it took."""
+    folder = corner.folder
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    deck_path = folder / f"{name}.sp"
+    log_path = folder / f"{name}.log"
+    deck_path.write_text(deck)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = result.stdout + result.stderr
+    log_path.write_text(log)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    # The Icarus shim reports a time reversal when ngspice rejects a step after the logic has run to a
+    # feedback edge. The edge keeps its time, which the calibration run checks, so the message is counted.
+    reversals = len(re.findall(r"time reversal .* in Icarus Shim VPI", log))
+    checked = re.sub(r"^Error: time reversal .* in Icarus Shim VPI!$", "", log, flags=re.M)
+    # "simulation interrupted" is left out too: the loop run is stopped on purpose after lock.
+    failure = re.search(r"^.*(error|timestep too small|singular matrix|aborted).*$", checked, re.M | re.I)
+    if result.returncode != 0 or failure:
+        reason = failure.group(0).strip() if failure else f"exit status {result.returncode}"
+        raise RunError(f"{name}: ngspice failed ({reason}); see {log_path}")
+    if reversals:
+        print(f"note: {name}: the Icarus shim reported {reversals} time reversals")
+    return log, cpu
+
+
+def measured(log, name, deck_name):
+    match = re.search(rf"^\s*{name}\s*=\s*([-+0-9.eE]+)", log, re.M)
+    if not match:
+        raise RunError(f"{deck_name}: no value of {name} in the log")
+    return float(match.group(1))
+
+
+def crossings(time, value, level, rising=True):
+    above = value > level
+    index = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
+    t0, t1, v0, v1 = time[index], time[index + 1], value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def read_waves(path, count):
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise RunError(f"{path}: {error}") from None
+    if table.shape[1] != 2 * count or table.shape[0] < 10:
+        raise RunError(f"{path}: unexpected shape {table.shape}")
+    return table[:, 0], [table[:, 2 * index + 1] for index in range(count)]
+
+
+# fits at the corner
+
+def fit_dco(corner):
+    """Tuning curve around the channel's coarse code, from the oscillator's tuning script.
+
+    Where that script is missing, a placeholder curve stands in and says so: 2.935 GHz at word 256 of
+    code 32, -47 kHz per fine LSB (two coarse steps of 12 MHz over the 512-LSB fine range) and -12 MHz per
+    coarse step, at every corner.
+    """
+    try:
+        import dco_tune
+    except ImportError:
+        return DcoFit(coarse=32, f_center=F_TARGET, fine_center=256.0, k1=-47e3, k2=0.0, k_coarse=-12e6,
+                      source="placeholder")
+    try:
+        return fit_dco_from_transistors(corner, dco_tune)
+    except (OSError, ValueError, RuntimeError, subprocess.SubprocessError) as error:
+        raise RunError(f"DCO tuning run failed: {error}") from None
+
+
+def fit_dco_from_transistors(corner, tune, first_coarse=32, attempts=4):
+    """Coarse code whose fine range holds the channel nearest its middle, and a quadratic over that range.
+
+    The first code's fine range gives the coarse step (the fine range spans two coarse steps), so the
+    search usually needs two oscillator runs.
+    """
+    words = np.array([64.0, 256.0, 448.0])
+    fits = {}
+    coarse = first_coarse
+    for _ in range(attempts):
+        frequency = np.asarray(tune.frequencies(corner, coarse, words), dtype=float)
+        if np.any(np.diff(frequency) >= 0):
+            raise RunError(f"DCO at coarse code {coarse}: frequency does not fall as the fine word rises")
+        k2, k1, f_center = np.polyfit(words - 256.0, frequency, 2)
+        fits[coarse] = DcoFit(coarse=coarse, f_center=f_center, fine_center=256.0, k1=k1, k2=k2, k_coarse=0.0,
+                              source="transistors")
+        if len(fits) == 1:
+            step = 511 * k1 / 2
+        else:
+            known = sorted(fits)
+            step = (fits[known[-1]].f_center - fits[known[0]].f_center) / (known[-1] - known[0])
+        if step >= 0:
+            raise RunError(f"DCO: coarse step of {step / 1e6:.2f} MHz is not negative")
+        move = int(round((F_TARGET - f_center) / step))
+        if move == 0 or coarse + move in fits or not 0 <= coarse + move <= 63:
+            break
+        coarse += move
+    best = min(fits.values(), key=lambda fit: abs(F_TARGET - fit.f_center))
+    best.k_coarse = step
+    best.word_for(F_TARGET)
+    return best
+
+
+def fit_divider_delay(corner):
+    """Delay from a rising edge of ph0 to the fb edge it gives, pointer at 0, phases from kit buffers."""
+    half = 0.5 / F_TARGET
+    period = 4 * half
+    stop = 26e-9
+    deck = [deck_head(corner, "divider delay from ph0 to fb at the channel frequency"), supply()]
+    for phase in range(4):
+        delay = 1e-9 + phase * half
+        deck.append(f"vph{phase} ph{phase}_src 0 pulse(0 {{vdd}} {delay:.6e} 40p 40p {half * 2 - 40e-12:.6e} "
+                    f"{period:.6e})\n")
+        deck.append(buffer(f"ph{phase}", f"ph{phase}_src", f"ph{phase}"))
+    deck.append("vrst rst_src 0 pwl(0 0 3n 0 3.05n {vdd})\n")
+    deck.append(buffer("rst", "rst_src", "rstn"))
+    deck.append("vlow low 0 0\n")
+    deck.append(buffer("mod", "low", "modulus") + buffer("ptr0", "low", "ptr0") + buffer("ptr1", "low", "ptr1"))
+    deck.append("xcount ph0 modulus rstn tc mid vddd 0 mmd_tspc\n")
+    deck.append("xselect ph0 ph1 ph2 ph3 tc mid ptr0 ptr1 rstn fb vddd 0 phase_select\n")
+    deck.append(buffer("fbload", "fb", "fb_load"))
+    deck.append(f".control\ntran 2p {stop:.6e} 0 {half / 12:.4e}\nwrdata divider_waves.data v(ph0) v(fb)\n.endc\n.end\n")
+    _, cpu = run_ngspice(corner, "divider", "".join(deck))
+    time_axis, (ph0, fb) = read_waves(corner.folder / "divider_waves.data", 2)
+    level = corner.vdd / 2
+    ph0_edges = crossings(time_axis, ph0, level)
+    fb_edges = crossings(time_axis, fb, level)
+    delays = []
+    for edge in fb_edges:
+        before = ph0_edges[ph0_edges < edge]
+        if len(before):
+            delays.append(edge - before[-1])
+    if len(delays) < 2:
+        raise RunError(f"divider: {len(fb_edges)} fb edges in {stop * 1e9:.0f} ns, too few to fit a delay")
+    if abs(delays[-1] - delays[-2]) > 2e-12:
+        raise RunError(f"divider: ph0 to fb delay moves from {delays[-2] * 1e12:.2f} to {delays[-1] * 1e12:.2f} ps")
+    return delays[-1], cpu
+
+
+def fit_dtc(corner):
+    """DTC delay from its input to the crossing of out_p and out_n, at code 0 and full scale.
+
+    The DTC is driven by kit buffers as in the loop and loaded by the detector.
+    """
+    deck = [deck_head(corner, "DTC delay at code 0 and 1023, driven by kit buffers into the detector"), supply()]
+    deck.append("vin in_src 0 pulse(0 {vdd} 2n 50p 50p 4.95n 10n)\n")
+    deck.append(buffer("in", "in_src", "in_buf"))
+    deck.append("vclk clk_src 0 pulse(0 {vdd} 6n 50p 50p 4.95n 10n)\n")
+    deck.append(buffer("clk", "clk_src", "clk"))
+    for bit in range(CODE_BITS):
+        deck.append(f"vk{bit} k{bit}_src 0 0\n")
+        deck.append(buffer(f"k{bit}", f"k{bit}_src", f"k{bit}"))
+    codes = " ".join(f"k{bit}" for bit in range(CODE_BITS))
+    deck.append(f"xdtc in_buf {codes} out_p out_n vddd 0 dtc\n")
+    deck.append("xbbpd clk out_p out_n early late vddd 0 bbpd\n")
+    control = [".control", "tran 1p 25n 0 5p", "wrdata dtc_code0.data v(in_buf) v(out_p) v(out_n)"]
+    control += [f"alter vk{bit} dc = {corner.vdd}" for bit in range(CODE_BITS)]
+    control += ["tran 1p 25n 0 5p", "wrdata dtc_code1023.data v(in_buf) v(out_p) v(out_n)", ".endc", ".end", ""]
+    deck.append("\n".join(control))
+    _, cpu = run_ngspice(corner, "dtc_fit", "".join(deck))
+    delays = []
+    for code in (0, 1023):
+        time_axis, (signal_in, out_p, out_n) = read_waves(corner.folder / f"dtc_code{code}.data", 3)
+        in_edges = crossings(time_axis, signal_in, corner.vdd / 2)
+        differential = out_p - out_n
+        rising = differential[np.searchsorted(time_axis, in_edges[1]) - 1] < 0
+        out_edges = crossings(time_axis, differential, 0.0, rising)
+        per_edge = []
+        for edge in in_edges[1:]:
+            after = out_edges[out_edges > edge]
+            if len(after) == 0:
+                raise RunError(f"dtc_fit: no output crossing after the input edge at {edge * 1e9:.3f} ns")
+            per_edge.append(after[0] - edge)
+        delays.append(float(np.mean(per_edge)))
+    lsb = (delays[1] - delays[0]) / 1023
+    if not 0.05e-12 < lsb < 1e-12:
+        raise RunError(f"dtc_fit: {lsb * 1e12:.4f} ps a code is outside any sensible DTC")
+    return delays[0], lsb, rising, cpu
+
+
+# the closed-loop run
+
+def compile_logic(corner, parameters):
+    sources = [ROOT / "tb" / "settle_top.sv", ROOT / "tb" / "dco_divider_model.sv", ROOT / "tb" / "pll_top_cosim.sv"]
+    sources += sorted((ROOT / "rtl").glob("*.sv"))
+    command = ["iverilog", "-g2012", "-o", "settle.vvp", "-s", "settle_top"]
+    command += [f"-Psettle_top.{name}={value}" for name, value in parameters.items()]
+    command += [str(path) for path in sources]
+    result = subprocess.run(command, cwd=corner.folder, capture_output=True, text=True)
+    (corner.folder / "iverilog.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise RunError(f"iverilog failed: {(result.stdout + result.stderr).strip()[:2000]}")
+
+
+def reference_wave(first_rise, period, swing, edge):
+    """PWL of a square wave that starts at its mean and rises through it at first_rise."""
+    half = period / 2
+    points = [(0.0, swing / 2), (first_rise, swing / 2), (first_rise + edge / 2, swing),
+              (first_rise + half - edge / 2, swing), (first_rise + half + edge / 2, 0.0),
+              (first_rise + period - edge / 2, 0.0), (first_rise + period + edge / 2, swing)]
+    text = " ".join(f"{time:.6e} {value:g}" for time, value in points)
+    return f"pwl({text} r={first_rise + edge / 2:.6e})"
+
+
+def loop_deck(corner, stop, has_ref_buffer, waves=False, stop_after_lock=True):
+    vdd = corner.vdd
+    deck = [deck_head(corner, "closed loop: DTC, detector and reference buffer on transistors, logic and DCO model "
+                              "in d_cosim"), supply()]
+
+    # The source starts at its mean, as a reference that has long been running, so the reference buffer's
+    # bias tee starts settled. A first half-swing edge leads into the repeating square.
+    deck.append("* reference, 1.8 V square from 50 ohm with 150 ps edges\n")
+    deck.append(f"vref ref_src 0 {reference_wave(REF_DELAY, REF_PERIOD, 1.8, 150e-12)}\n")
+    deck.append("rref ref_src ref_in 50\n")
+    if has_ref_buffer:
+        deck.append("xref ref_in clk_ref vddd 0 ref_buffer\n")
+    else:
+        deck.append("xref1 ref_in 0 0 vddd vddd ref_mid sky130_fd_sc_hd__inv_2\n")
+        deck.append("xref2 ref_mid 0 0 vddd vddd clk_ref sky130_fd_sc_hd__inv_4\n")
+
+    deck.append("\n* logic and DCO model\n")
+    deck.append(f".model to_logic adc_bridge(in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=1p "
+                "fall_delay=1p)\n")
+    # An unknown bit drives low, so it never puts a mid-rail level on the kit buffers.
+    deck.append(f".model to_analog dac_bridge(out_low=0 out_high={vdd:.4f} out_undef=0 t_rise=50p t_fall=50p)\n")
+    deck.append('.model logic d_cosim(simulation="ivlng" sim_args=["settle.vvp"] delay=1p)\n')
+    deck.append(f"vrst rst_src 0 pwl(0 {vdd} {RESET_FALL:.3e} {vdd} {RESET_FALL + 50e-12:.4e} 0 "
+                f"{RESET_RELEASE:.3e} 0 {RESET_RELEASE + 50e-12:.4e} {vdd})\n")
+    deck.append("abridge_in [clk_ref early late rst_src] [clk_d early_d late_d rstn_d] to_logic\n")
+    code_digital = " ".join(f"k{bit}_d" for bit in range(CODE_BITS))
+    code_analog = " ".join(f"k{bit}_a" for bit in range(CODE_BITS))
+    # ivlng maps the first node of a bracketed list to the most significant bit of the port
+    code_msb_first = " ".join(f"k{bit}_d" for bit in reversed(range(CODE_BITS)))
+    deck.append(f"alogic [rstn_d late_d early_d clk_d] [lock_d {code_msb_first} fb_d] logic\n")
+    deck.append(f"abridge_out [fb_d {code_digital} lock_d] [fb_a {code_analog} lock_a] to_analog\n")
+
+    deck.append("\n* kit buffers into the DTC, DTC into the detector\n")
+    deck.append(buffer("dfb", "fb_a", "fb"))
+    for bit in range(CODE_BITS):
+        deck.append(buffer(f"dk{bit}", f"k{bit}_a", f"k{bit}"))
+    codes = " ".join(f"k{bit}" for bit in range(CODE_BITS))
+    deck.append(f"xdtc fb {codes} dly_p dly_n vddd 0 dtc\n")
+    deck.append("xbbpd clk_ref dly_p dly_n early late vddd 0 bbpd\n")
+
+    deck.append("\n* logic inputs as loads\n")
+    for net in ("clk_ref", "early", "late"):
+        deck.append(buffer(f"load_{net}", net, f"{net}_load"))
+
+    # The run stops HOLD_CYCLES after the first rise of lock, or at stop when lock never comes.
+    control = [".control"]
+    if stop_after_lock:
+        control.append(f"stop when v(lock_a) > {vdd / 2:.4f}")
+    control.append(f"tran 2p {stop:.6e} 0 100p")
+    if stop_after_lock:
+        control += ["let lock_seen = time[length(time) - 1]",
+                    f"if lock_seen < {stop - 1e-12:.6e}",
+                    f"  let hold_end = lock_seen + {HOLD_CYCLES * REF_PERIOD:.6e}",
+                    "  delete all",
+                    "  stop when time > $&hold_end",
+                    "  resume",
+                    "end"]
+    control += ["let run_end = time[length(time) - 1]", "echo run_end = $&run_end"]
+    if waves:
+        control.append("wrdata loop_waves.data v(clk_ref) v(dly_p) v(dly_n) v(fb_a)")
+    control += ["eprint lock_d > lock_events.txt",
+                f"meas tran vddd_avg avg i(vsup) from={RESET_RELEASE:.3e} to=$&run_end", ".endc", ".end", ""]
+    deck.append("\n".join(control))
+    return "".join(deck)
+
+
+def check_feedback_timing(corner, analog_edges):
+    """The fb edges that reach the DTC must follow the model's own edges by one fixed bridge delay."""
+    try:
+        model_edges = np.loadtxt(corner.folder / "settle_trace.txt", ndmin=2)[:, 0] * 1e-12
+    except (OSError, ValueError, IndexError) as error:
+        raise RunError(f"feedback trace: {error}") from None
+    count = min(len(model_edges), len(analog_edges))
+    if count < CALIBRATION_EDGE or abs(len(model_edges) - len(analog_edges)) > 1:
+        raise RunError(f"{len(model_edges)} feedback edges in the model and {len(analog_edges)} at the DTC")
+    delays = analog_edges[:count] - model_edges[:count]
+    if np.ptp(delays) > 1e-12:
+        raise RunError(f"feedback bridge delay moves by {np.ptp(delays) * 1e12:.2f} ps between edges")
+
+
+def calibration_error(corner, rising):
+    """Error of the CALIBRATION_EDGE-th DTC edge after reset, from the analog waveforms of a short run."""
+    time_axis, (clock, out_p, out_n, feedback) = read_waves(corner.folder / "loop_waves.data", 4)
+    check_feedback_timing(corner, crossings(time_axis, feedback, corner.vdd / 2))
+    clock_edges = crossings(time_axis, clock, corner.vdd / 2)
+    dtc_edges = crossings(time_axis, out_p - out_n, 0.0, rising)
+    dtc_edges = dtc_edges[dtc_edges > RESET_RELEASE]
+    if len(dtc_edges) < CALIBRATION_EDGE:
+        raise RunError(f"calibration: only {len(dtc_edges)} DTC edges after reset")
+    edge = dtc_edges[CALIBRATION_EDGE - 1]
+    nearest = clock_edges[np.argmin(np.abs(clock_edges - edge))]
+    return edge - nearest
+
+
+def model_parameters(dco, divider_delay, dtc_lsb, first_edge):
+    word_target = dco.word_for(F_TARGET)
+    word_start = dco.word_for(F_TARGET + START_FREQ_ERROR)
+    return {
+        "CHANNEL_INT": CHANNEL_INT,
+        "CHANNEL_FRAC": CHANNEL_FRAC,
+        "DTC_GAIN": int(round(DTC_GAIN_SCALE * REF_PERIOD / dtc_lsb)),
+        "DTC_PEDESTAL": int(round(PEDESTAL_TIME / dtc_lsb)),
+        "COARSE_CODE": dco.coarse,
+        "FINE_PRESET": int(round((word_start - SDM_OFFSET_UNITS) * FINE_SCALE)),
+        "F_CENTER_HZ": f"{dco.f_center:.6f}",
+        "FINE_CENTER": f"{dco.fine_center:.6f}",
+        "KF1_HZ": f"{dco.k1:.6f}",
+        "KF2_HZ": f"{dco.k2:.9f}",
+        "COARSE_CENTER": dco.coarse,
+        "KC_HZ": f"{dco.k_coarse:.3f}",
+        "DIV_DELAY_PS": f"{divider_delay * 1e12:.4f}",
+        "FIRST_EDGE_PS": f"{first_edge * 1e12:.4f}",
+    }, word_target, word_start
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--cycles", type=int, help="run this many reference cycles, for timing, and skip lock")
+    arguments = parser.parse_args()
+    start_cpu = time.process_time()
+    corner = corner_from_environment()
+    corner.folder.mkdir(parents=True, exist_ok=True)
+    netlist_text = corner.netlist.read_text()
+    has_ref_buffer = re.search(r"^\s*\.subckt\s+ref_buffer\b", netlist_text, re.M | re.I) is not None
+    if not has_ref_buffer:
+        print("note: no ref_buffer in the netlist, two kit inverters stand in")
+    cpu_children = 0.0
+
+    # fits
+    dco = fit_dco(corner)
+    print(f"note: DCO curve from {dco.source}: coarse {dco.coarse}, {dco.f_center / 1e9:.6f} GHz at word "
+          f"{dco.fine_center:g}, {dco.k1 / 1e3:.3f} kHz/LSB, {dco.k2:.4g} Hz/LSB^2")
+    divider_delay, cpu = fit_divider_delay(corner)
+    cpu_children += cpu
+    dtc_zero, dtc_lsb, rising, cpu = fit_dtc(corner)
+    cpu_children += cpu
+    print(f"divider_delay_ps = {divider_delay * 1e12:.3f}")
+    print(f"dtc_zero_delay_ps = {dtc_zero * 1e12:.3f}")
+    print(f"dtc_lsb_fs = {dtc_lsb * 1e15:.3f}")
+
+    # start phase, set on a short run and checked again
+    first_edge = REF_DELAY + REF_PERIOD - dtc_zero - 100e-12
+    error = None
+    for attempt in range(5):
+        parameters, word_target, word_start = model_parameters(dco, divider_delay, dtc_lsb, first_edge)
+        compile_logic(corner, parameters)
+        stop = REF_DELAY + (CALIBRATION_EDGE + 2) * REF_PERIOD
+        deck = loop_deck(corner, stop, has_ref_buffer, waves=True, stop_after_lock=False)
+        _, cpu = run_ngspice(corner, f"calibrate{attempt}", deck)
+        cpu_children += cpu
+        error = calibration_error(corner, rising)
+        if abs(error - START_ERROR) < CALIBRATION_TOLERANCE:
+            break
+        first_edge += START_ERROR - error
+    else:
+        raise RunError(f"start phase error did not settle to {START_ERROR * 1e12:.0f} ps "
+                       f"(last {error * 1e12:.2f} ps)")
+    print(f"start_error_ps = {error * 1e12:.3f}")
+    print(f"note: fine word {word_target:.2f} is on channel, the run starts at {word_start:.2f} "
+          f"({START_FREQ_ERROR / 1e6:+.2f} MHz)")
+
+    # the run
+    timing = arguments.cycles is not None
+    stop = REF_DELAY + arguments.cycles * REF_PERIOD if timing else RUN_END
+    deck = loop_deck(corner, stop, has_ref_buffer, stop_after_lock=not timing)
+    log, cpu = run_ngspice(corner, "settle", deck)
+    cpu_children += cpu
+    stop = measured(log, "run_end", "settle")
+    cycles = int(round(stop / REF_PERIOD))
+    print(f"cycles = {cycles}")
+    print(f"cpu_ms_per_cycle = {cpu / cycles * 1e3:.2f}")
+    print(f"vddd_ma = {-measured(log, 'vddd_avg', 'settle') * 1e3:.4f}")
+
+    status = 0
+    if not timing:
+        try:
+            lock_times, lock_values = read_eprint(corner.folder / "lock_events.txt")
+            lock = lock_time(lock_times, lock_values, stop, HOLD_CYCLES * REF_PERIOD)
+            print(f"lock_us = {lock * 1e6:.4f}")
+        except LockError as failure:
+            print(f"settle: {failure}")
+            status = 1
+
+    cpu_total = time.process_time() - start_cpu + cpu_children
+    print(f"cpu_s = {cpu_total:.1f}")
+    return status
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except RunError as failure:
+        print(f"settle: {failure}")
+        sys.exit(1)

@@ -1,0 +1,98 @@
+// Self-checking testbench of pll_top: no unknown output from reset on, presets on the outputs, gear change at lock.
+`timescale 1ps / 1fs
+
+module tb_pll_top;
+
+  logic        clk_ref = 1'b0;
+  logic        fb = 1'b0;
+  logic        early = 1'b0;
+  logic        late = 1'b0;
+  logic        rstn = 1'b1;
+  logic [5:0]  channel_int = 6'd58;
+  logic [19:0] channel_frac = 20'd734003;
+  logic [17:0] channel_recip = 18'd142905;
+  logic [17:0] dtc_gain = 18'd160000;
+  logic [9:0]  dtc_pedestal = 10'd40;
+  logic [7:0]  dtc_offset1 = 8'd3;
+  logic [7:0]  dtc_offset2 = 8'd0;
+  logic [7:0]  dtc_offset3 = -8'sd3;
+  logic [5:0]  coarse_code = 6'd37;
+  logic [23:0] kp_high = 24'd589824;
+  logic [23:0] ki_high = 24'd4096;
+  logic [23:0] kp_normal = 24'd16384;
+  logic [23:0] ki_normal = 24'd256;
+  logic [24:0] fine_preset = {9'd200, 16'd0};
+  logic [19:0] acc_preset = 20'd0;
+  logic [1:0]  ptr_preset = 2'd0;
+  logic        freeze = 1'b0;
+  logic [1:0]  gear_mode = 2'b00;
+  logic        dco_en;
+  logic        div_rstn;
+  logic        modulus;
+  logic [1:0]  ptr;
+  logic [9:0]  dtc_code;
+  logic [5:0]  coarse;
+  logic [30:0] fine_therm;
+  logic [3:0]  fine_bin;
+  logic [2:0]  fine_dither;
+  logic        lock;
+
+  int passed = 0;
+  int failed = 0;
+  int unknown_cycles = 0;
+  int lock_at = -1;
+
+  pll_top dut (.*);
+
+  task automatic check(input bit condition, input string message);
+    if (condition)
+      passed++;
+    else begin
+      failed++;
+      $display("FAIL %s", message);
+    end
+  endtask
+
+  function automatic bit outputs_known();
+    return (^{dco_en, div_rstn, modulus, ptr, dtc_code, coarse, fine_therm, fine_bin, fine_dither, lock}) !== 1'bx;
+  endfunction
+
+  // reference at 100 MHz, fb 2 ns after it with a 5 ns high time, decisions alternating
+  always #5000 clk_ref = !clk_ref;
+
+  initial begin
+    #1000 rstn = 1'b0;
+    #1000;
+    check(outputs_known(), "unknown output in reset");
+    check(dco_en == 1'b0 && div_rstn == 1'b0 && lock == 1'b0, "enables or lock not low in reset");
+    check(ptr == 2'd2 && modulus == 1'b0 && dtc_code == 10'd517, $sformatf("preset count: ptr %0d modulus %0d code %0d",
+                                                                          ptr, modulus, dtc_code));
+    check(coarse == 6'd37 && fine_therm == 31'h0FFF && fine_bin == 4'd8 && fine_dither == 3'b001,
+          "bank words do not follow the presets in reset");
+    #3500 rstn = 1'b1;
+
+    for (int n = 0; n < 1200; n++) begin
+      @(posedge clk_ref);
+      early = n[0];
+      late  = !n[0];
+      #2000 fb = 1'b1;
+      #5000 fb = 1'b0;
+      if (!outputs_known())
+        unknown_cycles++;
+      if (lock && lock_at < 0)
+        lock_at = n;
+    end
+
+    check(unknown_cycles == 0, $sformatf("unknown outputs on %0d cycles", unknown_cycles));
+    check(lock_at > 0 && lock_at <= 512, $sformatf("lock at cycle %0d", lock_at));
+    check(dut.gear_high == 1'b0, "gear not normal after lock");
+
+    gear_mode = 2'b11;
+    #1;
+    check(dut.gear_high == 1'b1, "fixed high gear not taken");
+
+    $display("%0d passed, %0d failed", passed, failed);
+    $finish;
+  end
+
+endmodule

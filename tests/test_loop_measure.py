@@ -1,0 +1,71 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+from loop_measure import Cycle, good_cycles, judge, supply_power  # noqa: E402
+from waves import WaveError  # noqa: E402
+
+
+def early_cycle(**changes):
+    values = dict(error_s=-12e-12, early=True, correction=9, m_asked=59, m_counted=59.03)
+    values.update(changes)
+    return Cycle(**values)
+
+
+def test_right_count_and_correction_is_good():
+    assert judge(early_cycle())[0]
+    assert judge(early_cycle(error_s=8e-12, early=False, correction=-9))[0]
+
+
+def test_swapped_correction_sign_is_caught():
+    assert not judge(early_cycle(correction=-9))[0]
+    assert not judge(early_cycle(error_s=8e-12, early=False, correction=9))[0]
+
+
+def test_wrong_detector_sign_is_caught():
+    assert not judge(early_cycle(early=False))[0]
+
+
+def test_no_correction_is_caught():
+    assert not judge(early_cycle(correction=0))[0]
+
+
+def test_count_off_by_one_half_period_is_caught():
+    assert not judge(early_cycle(m_counted=58.0))[0]
+    assert not judge(early_cycle(m_counted=60.0))[0]
+
+
+def test_error_inside_dead_zone_judges_count_only():
+    assert judge(early_cycle(error_s=0.1e-12, early=True, correction=-9))[0]
+    assert not judge(early_cycle(error_s=0.1e-12, m_counted=57.0))[0]
+
+
+def test_counts_mixed_list_in_either_order():
+    good, bad = early_cycle(), early_cycle(correction=-9)
+    assert good_cycles([good, bad, good])[0] == 2
+    assert good_cycles([bad, good, good])[0] == 2
+
+
+def test_missing_measurement_fails():
+    assert not judge(early_cycle(m_counted=float("nan")))[0]
+    with pytest.raises(WaveError):
+        good_cycles([])
+
+
+def test_power_of_known_supplies():
+    time = np.linspace(0, 10e-9, 1001)
+    amps = 2e-3 + 1e-3 * np.sin(2 * np.pi * 1e9 * time)
+    volts = np.full_like(time, 1.8)
+    power = supply_power([(time, volts, amps), (time, volts, np.full_like(time, 1e-3))], 0, 10e-9)
+    assert power == pytest.approx(1.8 * 3e-3, rel=1e-3)
+
+
+def test_power_window_outside_run_fails():
+    time = np.linspace(0, 10e-9, 11)
+    with pytest.raises(WaveError):
+        supply_power([(time, time * 0 + 1.8, time * 0 + 1e-3)], 0, 20e-9)
+    with pytest.raises(WaveError):
+        supply_power([], 0, 1e-9)

@@ -1,0 +1,62 @@
+# Settling run
+
+The settling run (bench `settle`, script `scripts/settle.py`) closes the loop with the DTC, the bang-bang detector and the reference buffer on transistors and everything that runs at 3 GHz replaced by an event-driven model. It starts in the high gear just after frequency acquisition and prints the time to a lock flag that then holds. A full transistor loop at 3 GHz would need hours a corner for the 2,000 or so reference cycles that phase acquisition takes, so this run stands in for it beside the ten-cycle transistor run.
+
+## How the deck is built
+
+The logic (`pll_top_cosim` around `pll_top`) and the DCO and divider model (`tb/dco_divider_model.sv`) are compiled together by Icarus as `tb/settle_top.sv` and run inside ngspice as one d_cosim instance. The model is a phase integrator. The DCO frequency comes from the fitted tuning curve at the coarse code and fine bank word that the logic drives, and it is held exactly between code changes. A feedback edge is scheduled when the phase since the last edge reaches M = 4P + k' - k half periods, with P and k' read from the logic's modulus and pointer one picosecond after the previous fb edge, plus the fitted divider delay. fb then stays high for half a count, as the phase selector holds it.
+
+| Path | Elements |
+|---|---|
+| reference | 1.8 V square, 50 ohm, 150 ps edges, into `ref_buffer` |
+| clk_ref | to `bbpd` clk, a kit buf_2 as the logic's clock load, and an adc_bridge (1 ps) into the logic |
+| fb and dtc_code | d_cosim (1 ps) through dac_bridge (50 ps edges) and one kit buf_2 each into `dtc` |
+| DTC output | out_p and out_n into `bbpd` d_p and d_n |
+| early, late | kit buf_2 loads, and adc_bridge (1 ps) back into the logic |
+| vddd | 1.8 V source through `package_supply` |
+
+The vectors of the d_cosim instance are `din[3:0] = {rstn, late, early, clk_ref}` and `dout[11:0] = {lock, dtc_code[9:0], fb}`. The ivlng shim maps the first node of a bracketed XSPICE list to the most significant bit, so the deck lists them from rstn and lock down.
+
+## What is fitted at the corner
+
+Each run makes its own block simulations through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` before the loop runs.
+
+| Quantity | How it is found | Used for |
+|---|---|---|
+| DCO tuning curve | `scripts/dco_tune.py` at words 64, 256 and 448 of coarse code 32, a quadratic in the fine word, then the same at the code whose fine range holds 2.935 GHz nearest its middle (the first code's range gives the coarse step, since it spans two steps) | model frequency, coarse code and fine preset |
+| divider delay | `mmd_tspc` and `phase_select` clocked by four phases from kit buffers at 2.935 GHz, pointer 0, rising ph0 to rising fb | model fb edge time |
+| DTC gain | `dtc` driven by kit buffers and loaded by `bbpd`, delay at code 0 and 1023, endpoint slope | `DTC_GAIN` = 4 T_ref / LSB and a 10 ps pedestal in codes |
+
+The model's coarse term is linear with that step. It never acts in this run, because the logic holds the coarse code. When the tuning script is missing, a placeholder curve stands in and the output says so: 2.935 GHz at word 256 of coarse code 32, -47 kHz a fine LSB and -12 MHz a coarse step, the same at every corner. A tuning run that fails fails the bench.
+
+## Start and end
+
+The channel is 2N = 58.7 (`CHANNEL_INT` 58, `CHANNEL_FRAC` 734003). The fine preset is put on the fitted curve 0.4 MHz below the channel, so the DCO starts slow, and the first edges are placed 30 ps late at the detector. Both errors push the same way, which is the harder case. Reset is pulsed (high, low at 1 ns, released at 9 ns) so the logic's asynchronous presets see an edge.
+
+The 30 ps is set by short calibration runs of four reference cycles. Each one measures the crossing of out_p and out_n for the second feedback edge against the nearest clk_ref edge and moves the model's first edge by the difference, until it is within 0.5 ps. The second edge is used so that the result does not depend on how the first edge after reset is coded (see the note on the DTC code after reset). The same runs check that every fb edge reaches the DTC one fixed bridge delay after the model's own edge.
+
+The run stops 256 reference cycles after the first rise of lock, or at 22.6 us when lock never comes. `scripts/lock_time.py` then takes the last rising edge of lock and fails when the flag is low at the end or has held for less than 256 cycles. A flag that drops and comes back inside the hold therefore fails the run, as it should. The lock time is counted from the start of the simulation, 9 ns before reset is released.
+
+## Figures
+
+| Figure | Meaning |
+|---|---|
+| `lock_us` | time to a lock flag that then holds to the end, judged by settle_typical and settle_corners (at most 20 us) |
+| `cycles` | reference cycles simulated in the loop run |
+| `cpu_ms_per_cycle` | CPU of the loop run over its cycles |
+| `cpu_s` | CPU of the whole script, block fits and calibration included |
+| `start_error_ps` | phase error of the calibrated edge |
+| `divider_delay_ps`, `dtc_zero_delay_ps`, `dtc_lsb_fs` | the fitted block figures |
+| `vddd_ma` | mean vddd current of the transistor part of this deck (reference buffer, DTC, detector, kit buffers) |
+
+## CPU time
+
+The CPU time a cycle was measured over 100 cycles at ss_125C_1v71 before the run's length was fixed: 767 ms a cycle (schematic DTC, detector and reference buffer, with the placeholder DCO curve). Most of it goes to the edges of the reference, fb and the code bits. Raising the largest time step from 100 ps to 200 ps saved nothing. A run that locks at 5 us therefore takes about 10 CPU minutes and one that never locks about 29, inside the bench's 40-minute limit.
+
+## Running it
+
+```
+signoff sim signoff/plumb_edge.toml settle --corner tt_27C_1v80 --out build/work/settle/sim
+```
+
+By hand, with the five `SIGNOFF_*` variables set, `python3 scripts/settle.py --cycles 100` runs 100 cycles without the lock check and prints the CPU time a cycle.

@@ -1,0 +1,85 @@
+# Block ports and nets
+
+Every leaf is one subcircuit in `spice/NAME.spice`, and `spice/plumb_edge.spice` wires them together. Bits are listed LSB first, so `c0` is bit 0 of the coarse word. A digital input of an analog block is a full-swing CMOS level on vddd, driven by a standard cell in the logic (in benches, by a `sky130_fd_sc_hd__buf_2` or `inv_2` from the kit).
+
+## Supplies and bias
+
+| Net | Meaning |
+|---|---|
+| vdda | 1.8 V analog supply: DCO, divide-by-2, CML buffers, bias |
+| vddd | 1.8 V digital supply: converters, counter, selector, DTC, detector, reference buffer, logic |
+| vss | common ground |
+| vbn | NMOS bias gate voltage from `bias`, for CML and converter tails |
+| vbp | PMOS bias gate voltage from `bias`, for the DCO top current source |
+
+The unit devices are an nfet_01v8 of W 4 um and L 1 um, and a pfet_01v8 of W 8 um and L 1 um with its source on vdda, each carrying 50 uA at typical. A consumer mirrors `vbn` or `vbp` with multiples of the unit device, and decouples the line with kit MOS capacitance at its own end. In a block bench without `bias`, the same unit device fed by a res_high_po from the supply stands in.
+
+## Leaves
+
+| Leaf | Ports (in order) |
+|---|---|
+| bias | en vbn vbp vdda vss |
+| ref_buffer | ref_in clk_ref vddd vss |
+| dco_core | tank_p tank_n vbp en vdda vss |
+| cap_bank_coarse | tank_p tank_n c0 c1 c2 c3 c4 c5 vdda vss |
+| cap_bank_fine | tank_p tank_n t0 ... t30 b0 b1 b2 b3 d0 d1 d2 vdda vss |
+| div2_cml | tank_p tank_n i_p i_n q_p q_n vbn vdda vss |
+| cml_buffer | in_p in_n out_p out_n vbn vdda vss |
+| cml_to_cmos | in_p in_n out vbn vddd vss |
+| mmd_tspc | clk modulus rstn tc mid vddd vss |
+| phase_select | ph0 ph1 ph2 ph3 tc mid ptr0 ptr1 rstn fb vddd vss |
+| dtc | in k0 ... k9 out_p out_n vddd vss |
+| bbpd | clk d_p d_n early late vddd vss |
+| decap_mos | vdd vss |
+
+The coil `coil_pi` (tank_p tank_n vss) lives in `spice/coil_pi.spice`, outside every cell.
+
+## Codes and their sense
+
+| Word | Bits | Sense |
+|---|---|---|
+| coarse | c5..c0, binary | 1 switches a MIM pair onto the tank, so a larger code gives a lower frequency |
+| fine | t30..t0 thermometer of 16 LSB each, b3..b0 binary, d2..d0 dither units of 1 LSB each | 1 adds capacitance, so a larger word gives a lower frequency |
+| modulus | 1 bit | 1 makes the next count 15 divide-by-2 cycles, 0 makes it 14 |
+| ptr | ptr1 ptr0 | phase used for the next feedback edge, 0 to 3 |
+| dtc code | k9..k0, binary | 1 adds load, so a larger code gives a later edge |
+
+## Phases and feedback
+
+`div2_cml` gives I and Q. The converters turn them into four CMOS phases, each one DCO half period after the last.
+
+| Phase | Converter inputs |
+|---|---|
+| ph0 | i_p, i_n |
+| ph1 | q_p, q_n |
+| ph2 | i_n, i_p |
+| ph3 | q_n, q_p |
+
+`mmd_tspc` counts rising edges of ph0 and pulses `tc` high for one ph0 cycle at the end of each count of 14 or 15. It samples `modulus` late in the count, at least 3 ns after the count starts, so a word written on the feedback edge applies to the count already running. `mid` rises near the middle of the count and falls at its end.
+
+`phase_select` retimes `tc` through the phases in the order 0, 3, 2, 1 so that each hop has 400 ps or more, and passes the first rising edge of phase `ptr` after the count. `fb` rises on that edge and is held high until `mid` rises in the next count, about half a reference period. The detector samples a level, so a long high time keeps its sign right for a phase error of up to about 5 ns either way.
+
+## Logic in the loop
+
+The logic runs inside ngspice through d_cosim with one input vector and one output vector (module `pll_top_cosim` in `tb/`).
+
+| din bit | Signal |
+|---|---|
+| 0 | clk_ref |
+| 1 | fb |
+| 2 | early |
+| 3 | late |
+| 4 | rstn |
+
+| dout bits | Signal |
+|---|---|
+| 0 | dco_en |
+| 1 | div_rstn |
+| 2 | modulus |
+| 4:3 | ptr[1:0] |
+| 14:5 | dtc_code[9:0] |
+| 20:15 | coarse[5:0] |
+| 51:21 | fine_therm[30:0] |
+| 55:52 | fine_bin[3:0] |
+| 58:56 | fine_dither[2:0] |
+| 59 | lock |
