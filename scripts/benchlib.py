@@ -32,8 +32,6 @@ class RunError(RuntimeError):
     pass
 
 
-
-
 @dataclass
 class Corner:
     name: str
@@ -41,8 +39,6 @@ class Corner:
     netlist: Path
     folder: Path
     vdd: float
-
-
 
 
 @dataclass
@@ -69,8 +65,6 @@ class DcoFit:
         return words[best]
 
 
-
-
 def corner_from_environment():
     try:
         return Corner(name=os.environ["SIGNOFF_CORNER"], header=Path(os.environ["SIGNOFF_HEADER"]),
@@ -78,8 +72,6 @@ def corner_from_environment():
                       vdd=float(os.environ["SIGNOFF_VDD"]))
     except KeyError as missing:
         raise RunError(f"environment variable {missing} is not set; run through signoff") from None
-
-
 
 
 def deck_head(corner, title):
@@ -93,18 +85,12 @@ def deck_head(corner, title):
     return "\n".join(lines)
 
 
-
-
 def supply(node="vddd"):
     return f"vsup {node}_pin 0 {{vdd}}\nxpkg {node}_pin {node} 0 package_supply\n"
 
 
-
-
 def buffer(name, source, output, supply_node="vddd"):
     return f"x{name} {source} 0 0 {supply_node} {supply_node} {output} sky130_fd_sc_hd__buf_2\n"
-
-
 
 
 def run_ngspice(corner, name, deck):
@@ -134,8 +120,6 @@ def run_ngspice(corner, name, deck):
     return log, cpu
 
 
-
-
 def measured(log, name, deck_name):
     match = re.search(rf"^\s*{name}\s*=\s*([-+0-9.eE]+)", log, re.M)
     if not match:
@@ -143,15 +127,11 @@ def measured(log, name, deck_name):
     return float(match.group(1))
 
 
-
-
 def crossings(time, value, level, rising=True):
     above = value > level
     index = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
     t0, t1, v0, v1 = time[index], time[index + 1], value[index], value[index + 1]
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-
-
 
 
 def read_waves(path, count):
@@ -164,23 +144,10 @@ def read_waves(path, count):
     return table[:, 0], [table[:, 2 * index + 1] for index in range(count)]
 
 
-
-
 def fit_dco(corner):
-    """Tuning curve around the channel's coarse code.
-
-    Comes from the oscillator's own tuning script when it is present. Until then a placeholder curve
-    stands in: 2.935 GHz at word 256 of code 32, -47 kHz per fine LSB (two coarse steps of 12 MHz over
-    the 512-LSB fine range) and -12 MHz per coarse step, at every corner.
-    """
-    try:
-        import dco_tune  # noqa: F401
-    except ImportError:
-        return DcoFit(coarse=32, f_center=F_TARGET, fine_center=256.0, k1=-47e3, k2=0.0, k_coarse=-12e6,
-                      source="placeholder")
+    """Tuning curve around the channel's coarse code, from the transistor DCO at this corner."""
+    import dco_tune
     return fit_dco_from_transistors(corner, dco_tune)
-
-
 
 
 def fit_dco_from_transistors(corner, tune):
@@ -200,8 +167,6 @@ def fit_dco_from_transistors(corner, tune):
     k2, k1, f_center = np.polyfit(np.asarray(words) - 256.0, frequency, 2)
     return DcoFit(coarse=coarse, f_center=f_center, fine_center=256.0, k1=k1, k2=k2, k_coarse=step,
                   source="transistors")
-
-
 
 
 def fit_dtc(corner):
@@ -245,8 +210,6 @@ def fit_dtc(corner):
     return delays[0], lsb, rising, cpu
 
 
-
-
 def reference_wave(first_rise, period, swing, edge):
     """PWL of a square wave that starts at its mean and rises through it at first_rise."""
     half = period / 2
@@ -255,6 +218,5 @@ def reference_wave(first_rise, period, swing, edge):
               (first_rise + period - edge / 2, 0.0), (first_rise + period + edge / 2, swing)]
     text = " ".join(f"{time:.6e} {value:g}" for time, value in points)
     return f"pwl({text} r={first_rise + edge / 2:.6e})"
-
 
 

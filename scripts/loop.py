@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 from benchlib import (CHANNEL_FRAC, CHANNEL_INT, CODE_BITS, DTC_GAIN_SCALE, F_TARGET, FINE_SCALE, PEDESTAL_TIME,  # noqa: E402
                       REF_PERIOD, SDM_OFFSET_UNITS, RunError, corner_from_environment, deck_head, fit_dco, fit_dtc,
                       reference_wave, run_ngspice)
-from loop_measure import Cycle, good_cycles, supply_power  # noqa: E402
+from loop_measure import Cycle, detector_zero, good_cycles, supply_power  # noqa: E402
 from waves import WaveError, crossings, level_at, read_wrdata  # noqa: E402
 
 WARM_UP = 5
@@ -22,6 +22,11 @@ LIVE = 10
 START_ERROR = 30e-12            # DTC edge after the reference edge at the first live cycle
 PROPORTIONAL_STEP = 3e-12       # phase moved in one reference cycle by the high gear's proportional path
 FIRST_EDGES = 2                 # feedback edges left out of the prerun's fit while the tank and divider settle
+RESET_RELEASE = 12e-9           # after the reference's first real edge, so the logic counts clean edges only
+PRERUN_REF = 2e-9
+OFFSET_SLIDE = 2e-12            # feedback moved against the reference by this much a cycle in the detector fit
+OFFSET_CYCLES = 80
+OFFSET_CODE = 517
 POINTS_PER_CYCLE = 50
 FINE_BITS = (31, 4)             # thermometer segments of 16 LSB, then binary LSBs
 
@@ -75,7 +80,7 @@ def loop_deck(corner, image, first_rise, stop, step):
     deck.append(f".model to_logic adc_bridge(in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=1p fall_delay=1p)\n")
     deck.append(f".model to_analog dac_bridge(out_low=0 out_high={vdd:.4f} out_undef=0 t_rise=50p t_fall=50p)\n")
     deck.append(f'.model logic d_cosim(simulation="ivlng" sim_args=["{image}"] delay=1p)\n')
-    deck.append("vrstn rstn_src 0 {vdd}\n")
+    deck.append(f"vrstn rstn_src 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 50e-12:.4e} {vdd:.4f})\n")
     deck.append("abridge_in [rstn_src late early fb clk_ref] [rstn_d late_d early_d fb_d clk_d] to_logic\n")
     # ivlng maps the first node of a bracketed list to the most significant bit
     outputs = " ".join(f"q{bit}_d" for bit in reversed(range(60)))
@@ -101,6 +106,45 @@ def loop_deck(corner, image, first_rise, stop, step):
     return "".join(deck)
 
 
+def fit_detector_zero(corner, dtc_delay):
+    """Phase error, as this script measures it, at which the detector's decision flips.
+
+    The reference buffer, DTC and detector are driven as in the loop, and the feedback edge slides against the
+    reference by OFFSET_SLIDE a cycle. The DTC's output skew and the detector's own offset both land in the figure.
+    """
+    vdd = corner.vdd
+    start = 22e-9
+    period = REF_PERIOD + OFFSET_SLIDE
+    first_fb = start + 0.1e-9 - dtc_delay - OFFSET_CYCLES / 2 * OFFSET_SLIDE
+    deck = [deck_head(corner, "detector zero: DTC and detector with the reference buffer, feedback sliding"),
+            "vsup vddd_pin 0 {vdd}\nxpkg vddd_pin vddd 0 package_supply\n",
+            f"vref ref_src 0 {reference_wave(PRERUN_REF, REF_PERIOD, 1.8, 150e-12)}\nrref ref_src ref_in 50\n",
+            "xref ref_in clk_ref vddd 0 ref_buffer\n",
+            f"vfb fb_src 0 pulse(0 {vdd:.4f} {first_fb:.6e} 50p 50p 4.95n {period:.6e})\n",
+            "xdfb fb_src 0 0 vddd vddd fb sky130_fd_sc_hd__buf_2\n"]
+    for bit in range(CODE_BITS):
+        level = vdd if OFFSET_CODE >> bit & 1 else 0
+        deck.append(f"vk{bit} k{bit}_src 0 {level:.4f}\nxdk{bit} k{bit}_src 0 0 vddd vddd k{bit} sky130_fd_sc_hd__buf_2\n")
+    codes = " ".join(f"k{bit}" for bit in range(CODE_BITS))
+    deck.append(f"xdtc fb {codes} dly_p dly_n vddd 0 dtc\nxbbpd clk_ref dly_p dly_n early late vddd 0 bbpd\n")
+    for net in ("clk_ref", "early", "late"):
+        deck.append(f"xload_{net} {net} 0 0 vddd vddd {net}_load sky130_fd_sc_hd__buf_2\n")
+    stop = first_fb + (OFFSET_CYCLES + 1) * period
+    deck.append(f".control\ntran 1p {stop:.6e} 0 5p\nwrdata detector_zero.data v(clk_ref) v(dly_p) v(dly_n) v(early)\n"
+                "rusage\n.endc\n.end\n")
+    _, cpu = run_ngspice(corner, "detector_zero", "".join(deck))
+    waves = read_wrdata(corner.folder / "detector_zero.data", ["clk_ref", "dly_p", "dly_n", "early"])
+    clock = crossings(*waves["clk_ref"], vdd / 2)
+    clock = clock[clock > start - 5e-9]
+    edges = dtc_edges(waves)
+    errors, early = [], []
+    for edge in clock[:-1]:
+        nearest = edges[np.argmin(np.abs(edges - edge))]
+        errors.append(nearest - edge)
+        early.append(level_at(*waves["early"], edge + 0.45 * REF_PERIOD) > vdd / 2)
+    return detector_zero(np.array(errors), np.array(early)), cpu
+
+
 def dtc_edges(waves):
     time_axis, dly_p = waves["dly_p"]
     return crossings(time_axis, dly_p - waves["dly_n"][1], 0.0, rising=True)
@@ -116,7 +160,7 @@ def fine_integer(words, when, vdd):
     return 16 * therm + binary
 
 
-def measure(corner, first_live_ref):
+def measure(corner, first_live_ref, zero):
     vdd = corner.vdd
     folder = corner.folder
     waves = read_wrdata(folder / "loop_edges.data", EDGE_NAMES)
@@ -124,6 +168,8 @@ def measure(corner, first_live_ref):
     supply = read_wrdata(folder / "loop_supply.data", ["vdda", "ia", "vddd", "id"])
 
     warm_word = fine_integer(words, first_live_ref - 1e-9, vdd)
+    if fine_integer(words, first_live_ref - 3 * REF_PERIOD, vdd) != warm_word:
+        raise RunError("the fine word moved during the warm-up, so the loop filter was not frozen")
     ref_edges = crossings(*waves["clk_ref"], vdd / 2)
     ref_edges = ref_edges[ref_edges > first_live_ref - REF_PERIOD / 2][:LIVE + 1]
     if len(ref_edges) < LIVE + 1:
@@ -137,7 +183,7 @@ def measure(corner, first_live_ref):
     cycles = []
     for ref in ref_edges[:LIVE]:
         nearest = dtc[np.argmin(np.abs(dtc - ref))]
-        error = nearest - ref
+        error = nearest - ref - zero
         early = level_at(*waves["early"], ref + 0.45 * REF_PERIOD) > vdd / 2
         correction = fine_integer(words, ref + 0.95 * REF_PERIOD, vdd) - warm_word
 
@@ -179,8 +225,11 @@ def main():
 
     # block fits at this corner
     dco = fit_dco(corner)
-    _, dtc_lsb, _, cpu = fit_dtc(corner)
+    dtc_zero, dtc_lsb, _, cpu = fit_dtc(corner)
     children += cpu
+    zero, cpu = fit_detector_zero(corner, dtc_zero + OFFSET_CODE * dtc_lsb)
+    children += cpu
+    print(f"detector_zero_ps = {zero * 1e12:.3f}")
     kp = PROPORTIONAL_STEP / REF_PERIOD * F_TARGET / abs(dco.k1)
     parameters = {"CHANNEL_INT": CHANNEL_INT, "CHANNEL_FRAC": CHANNEL_FRAC,
                   "DTC_GAIN": int(round(DTC_GAIN_SCALE * REF_PERIOD / dtc_lsb)),
@@ -194,10 +243,10 @@ def main():
     # Prerun with the loop frozen gives the DCO's own period in this deck. The fine word is then moved onto
     # channel, and the prerun's edges are scaled to the new period rather than simulated again.
     image = "loop.vvp"
-    prerun_stop = (WARM_UP + 1.5) * REF_PERIOD
+    prerun_stop = RESET_RELEASE + (WARM_UP + 2) * REF_PERIOD
     parameters["FINE_PRESET"] = int(round(word * FINE_SCALE))
     compile_logic(corner, parameters | {"FREEZE": 1}, image)
-    _, cpu = run_ngspice(corner, "prerun", loop_deck(corner, image, 2e-9, prerun_stop, step))
+    _, cpu = run_ngspice(corner, "prerun", loop_deck(corner, image, PRERUN_REF, prerun_stop, step))
     children += cpu
     waves = read_wrdata(corner.folder / "loop_edges.data", EDGE_NAMES)
     edges = dtc_edges(waves)[FIRST_EDGES:]
@@ -210,7 +259,7 @@ def main():
     parameters["FINE_PRESET"] = int(round(word * FINE_SCALE))
     scale = REF_PERIOD / spacing
     edges, spacing = edges * scale, REF_PERIOD
-    ref_delay = float(np.mean(crossings(*waves["clk_ref"], corner.vdd / 2)[1:4] - (2e-9 + REF_PERIOD * np.arange(1, 4))))
+    ref_delay = float(np.mean(crossings(*waves["clk_ref"], corner.vdd / 2)[1:4] - (PRERUN_REF + REF_PERIOD * np.arange(1, 4))))
 
     # live run: the reference placed so the first live DTC edge is START_ERROR late
     first_live_dtc = edges[0] + (WARM_UP - FIRST_EDGES) * spacing
@@ -218,8 +267,11 @@ def main():
     source_rise = first_live_ref - ref_delay
     while source_rise - REF_PERIOD > 1e-9:
         source_rise -= REF_PERIOD
-    frozen_edges = int(round((first_live_ref - ref_delay - source_rise) / REF_PERIOD))
-    parameters["FREEZE_CYCLES"] = frozen_edges
+    if source_rise > RESET_RELEASE - 0.5e-9:
+        raise RunError(f"the reference starts at {source_rise * 1e9:.2f} ns, too close to the reset release")
+    # The logic counts falling clk_ref edges from the reset release, and the first live one follows first_live_ref.
+    falls = source_rise + ref_delay + REF_PERIOD / 2 + REF_PERIOD * np.arange(40)
+    parameters["FREEZE_CYCLES"] = int(np.sum((falls > RESET_RELEASE) & (falls < first_live_ref)))
     compile_logic(corner, parameters | ({"FREEZE": 1} if arguments.frozen else {}), image)
     stop = first_live_ref + (LIVE + 0.6) * REF_PERIOD
     _, cpu = run_ngspice(corner, "loop", loop_deck(corner, image, source_rise, stop, step))
@@ -227,7 +279,7 @@ def main():
     print(f"loop_cpu_s = {cpu:.1f}")
 
     try:
-        good, power, cycles = measure(corner, first_live_ref)
+        good, power, cycles = measure(corner, first_live_ref, zero)
     except WaveError as failure:
         raise RunError(str(failure)) from None
     print(f"start_error_ps = {cycles[0].error_s * 1e12:.3f}")
@@ -240,6 +292,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except RunError as failure:
+    except (RunError, WaveError) as failure:
         print(f"loop: {failure}")
         sys.exit(1)

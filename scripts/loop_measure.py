@@ -52,3 +52,23 @@ def supply_power(supplies, start, stop):
     for time, volts, amps in supplies:
         total += mean_over(time, np.asarray(volts) * np.asarray(amps), start, stop)
     return total
+
+
+def detector_zero(errors, early):
+    """Error at which the detector's decision flips from early (below) to late (above).
+
+    The threshold that misclassifies the fewest cycles is taken, midway between its two neighbours. The sweep must
+    reach both sides, and more than one misclassified cycle means the decisions are not a clean step.
+    """
+    errors, early = np.asarray(errors, float), np.asarray(early, bool)
+    if errors.size < 4 or errors.shape != early.shape or not np.isfinite(errors).all():
+        raise WaveError("the detector sweep needs four or more finite errors, each with a decision")
+    if early.all() or not early.any():
+        raise WaveError("the detector sweep never crossed the detector's zero")
+    order = np.argsort(errors)
+    errors, early = errors[order], early[order]
+    wrong = [int(np.sum(~early[:cut]) + np.sum(early[cut:])) for cut in range(1, errors.size)]
+    cut = int(np.argmin(wrong)) + 1
+    if wrong[cut - 1] > 1:
+        raise WaveError(f"{wrong[cut - 1]} decisions disagree with any single threshold")
+    return 0.5 * (errors[cut - 1] + errors[cut])

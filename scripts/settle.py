@@ -2,26 +2,21 @@
 """Settling run: DTC, detector and reference buffer on transistors, logic and a fitted DCO model in d_cosim."""
 
 import argparse
-import os
 import re
-import resource
 import subprocess
 import sys
 import time
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
+from benchlib import (CHANNEL_FRAC, CHANNEL_INT, CODE_BITS, DTC_GAIN_SCALE, F_TARGET, FINE_SCALE,  # noqa: E402
+                      PEDESTAL_TIME, REF_PERIOD, SDM_OFFSET_UNITS, RunError, buffer, corner_from_environment,
+                      crossings, deck_head, fit_dco, fit_dtc, measured, read_waves, reference_wave, run_ngspice,
+                      supply)
 from lock_time import LockError, lock_time, read_eprint  # noqa: E402
-
-REF_PERIOD = 10e-9
-CHANNEL_INT = 58
-CHANNEL_FRAC = 734003                      # 0.7 in 20 bits, so 2N = 58.7
-CHANNEL = CHANNEL_INT + CHANNEL_FRAC / 2**20
-F_TARGET = CHANNEL / 2 / REF_PERIOD        # 2.935 GHz
 
 START_ERROR = 30e-12                       # DTC edge after the reference edge
 START_FREQ_ERROR = -0.4e6                  # DCO slow, so the phase error first grows
@@ -33,188 +28,9 @@ CALIBRATION_TOLERANCE = 0.5e-12
 REF_DELAY = 2e-9
 RESET_FALL = 1e-9
 RESET_RELEASE = 9e-9
-PEDESTAL_TIME = 10e-12
-
-# DTC gain in the logic carries 2 fraction bits and the reciprocal 23, so that their product over 2^17
-# is the gain per half period with 8 fraction bits.
-DTC_GAIN_SCALE = 4
-FINE_SCALE = 2**16
-SDM_OFFSET_UNITS = 1.0                     # the fine modulator's fixed offset of one dither unit
-
-STDCELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-CODE_BITS = 10
-
-
-class RunError(RuntimeError):
-    pass
-
-
-@dataclass
-class Corner:
-    name: str
-    header: Path
-    netlist: Path
-    folder: Path
-    vdd: float
-
-
-@dataclass
-class DcoFit:
-    coarse: int
-    f_center: float
-    fine_center: float
-    k1: float
-    k2: float
-    k_coarse: float
-    source: str
-
-    def frequency(self, word):
-        offset = word - self.fine_center
-        return self.f_center + self.k1 * offset + self.k2 * offset * offset
-
-    def word_for(self, frequency):
-        """Fine bank word (in LSB) that gives frequency, on the fitted curve."""
-        words = np.linspace(0, 514, 51401)
-        error = np.abs(self.frequency(words) - frequency)
-        best = int(np.argmin(error))
-        if best in (0, len(words) - 1):
-            raise RunError(f"{frequency / 1e9:.6f} GHz is outside the fine range of coarse code {self.coarse}")
-        return words[best]
-
-
-# ngspice
-
-def corner_from_environment():
-    try:
-        return Corner(name=os.environ["SIGNOFF_CORNER"], header=Path(os.environ["SIGNOFF_HEADER"]),
-                      netlist=Path(os.environ["SIGNOFF_NETLIST"]), folder=Path(os.environ["SIGNOFF_DIR"]),
-                      vdd=float(os.environ["SIGNOFF_VDD"]))
-    except KeyError as missing:
-        raise RunError(f"environment variable {missing} is not set; run through signoff") from None
-
-
-def deck_head(corner, title):
-    header = corner.header.read_text()
-    lines = [f"* {title}", f".include {corner.header}"]
-    if not re.search(r"^\s*\.param\s+vdd\s*=", header, re.M | re.I):
-        lines.append(f".param vdd={corner.vdd}")
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    lines += [f".include {corner.netlist}", f".include {ROOT / 'benches' / 'package.spice'}",
-              f".include {Path(pdk) / STDCELLS}", ".option method=trap", ""]
-    return "\n".join(lines)
-
-
-def supply(node="vddd"):
-    return f"vsup {node}_pin 0 {{vdd}}\nxpkg {node}_pin {node} 0 package_supply\n"
-
-
-def buffer(name, source, output, supply_node="vddd"):
-    return f"x{name} {source} 0 0 {supply_node} {supply_node} {output} sky130_fd_sc_hd__buf_2\n"
-
-
-def run_ngspice(corner, name, deck):
-    """Run one deck in the corner's folder; returns its log and the CPU seconds it took."""
-    folder = corner.folder
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    deck_path = folder / f"{name}.sp"
-    log_path = folder / f"{name}.log"
-    deck_path.write_text(deck)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = result.stdout + result.stderr
-    log_path.write_text(log)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    # The Icarus shim reports a time reversal when ngspice rejects a step after the logic has run to a
-    # feedback edge. The edge keeps its time, which the calibration run checks, so the message is counted.
-    reversals = len(re.findall(r"time reversal .* in Icarus Shim VPI", log))
-    checked = re.sub(r"^Error: time reversal .* in Icarus Shim VPI!$", "", log, flags=re.M)
-    # "simulation interrupted" is left out too: the loop run is stopped on purpose after lock.
-    failure = re.search(r"^.*(error|timestep too small|singular matrix|aborted).*$", checked, re.M | re.I)
-    if result.returncode != 0 or failure:
-        reason = failure.group(0).strip() if failure else f"exit status {result.returncode}"
-        raise RunError(f"{name}: ngspice failed ({reason}); see {log_path}")
-    if reversals:
-        print(f"note: {name}: the Icarus shim reported {reversals} time reversals")
-    return log, cpu
-
-
-def measured(log, name, deck_name):
-    match = re.search(rf"^\s*{name}\s*=\s*([-+0-9.eE]+)", log, re.M)
-    if not match:
-        raise RunError(f"{deck_name}: no value of {name} in the log")
-    return float(match.group(1))
-
-
-def crossings(time, value, level, rising=True):
-    above = value > level
-    index = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
-    t0, t1, v0, v1 = time[index], time[index + 1], value[index], value[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-
-
-def read_waves(path, count):
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise RunError(f"{path}: {error}") from None
-    if table.shape[1] != 2 * count or table.shape[0] < 10:
-        raise RunError(f"{path}: unexpected shape {table.shape}")
-    return table[:, 0], [table[:, 2 * index + 1] for index in range(count)]
 
 
 # fits at the corner
-
-def fit_dco(corner):
-    """Tuning curve around the channel's coarse code, from the oscillator's tuning script.
-
-    Where that script is missing, a placeholder curve stands in and says so: 2.935 GHz at word 256 of
-    code 32, -47 kHz per fine LSB (two coarse steps of 12 MHz over the 512-LSB fine range) and -12 MHz per
-    coarse step, at every corner.
-    """
-    try:
-        import dco_tune
-    except ImportError:
-        return DcoFit(coarse=32, f_center=F_TARGET, fine_center=256.0, k1=-47e3, k2=0.0, k_coarse=-12e6,
-                      source="placeholder")
-    try:
-        return fit_dco_from_transistors(corner, dco_tune)
-    except (OSError, ValueError, RuntimeError, subprocess.SubprocessError) as error:
-        raise RunError(f"DCO tuning run failed: {error}") from None
-
-
-def fit_dco_from_transistors(corner, tune, first_coarse=32, attempts=4):
-    """Coarse code whose fine range holds the channel nearest its middle, and a quadratic over that range.
-
-    The first code's fine range gives the coarse step (the fine range spans two coarse steps), so the
-    search usually needs two oscillator runs.
-    """
-    words = np.array([64.0, 256.0, 448.0])
-    fits = {}
-    coarse = first_coarse
-    for _ in range(attempts):
-        frequency = np.asarray(tune.frequencies(corner, coarse, words), dtype=float)
-        if np.any(np.diff(frequency) >= 0):
-            raise RunError(f"DCO at coarse code {coarse}: frequency does not fall as the fine word rises")
-        k2, k1, f_center = np.polyfit(words - 256.0, frequency, 2)
-        fits[coarse] = DcoFit(coarse=coarse, f_center=f_center, fine_center=256.0, k1=k1, k2=k2, k_coarse=0.0,
-                              source="transistors")
-        if len(fits) == 1:
-            step = 511 * k1 / 2
-        else:
-            known = sorted(fits)
-            step = (fits[known[-1]].f_center - fits[known[0]].f_center) / (known[-1] - known[0])
-        if step >= 0:
-            raise RunError(f"DCO: coarse step of {step / 1e6:.2f} MHz is not negative")
-        move = int(round((F_TARGET - f_center) / step))
-        if move == 0 or coarse + move in fits or not 0 <= coarse + move <= 63:
-            break
-        coarse += move
-    best = min(fits.values(), key=lambda fit: abs(F_TARGET - fit.f_center))
-    best.k_coarse = step
-    best.word_for(F_TARGET)
-    return best
-
 
 def fit_divider_delay(corner):
     """Delay from a rising edge of ph0 to the fb edge it gives, pointer at 0, phases from kit buffers."""
@@ -252,47 +68,6 @@ def fit_divider_delay(corner):
     return delays[-1], cpu
 
 
-def fit_dtc(corner):
-    """DTC delay from its input to the crossing of out_p and out_n, at code 0 and full scale.
-
-    The DTC is driven by kit buffers as in the loop and loaded by the detector.
-    """
-    deck = [deck_head(corner, "DTC delay at code 0 and 1023, driven by kit buffers into the detector"), supply()]
-    deck.append("vin in_src 0 pulse(0 {vdd} 2n 50p 50p 4.95n 10n)\n")
-    deck.append(buffer("in", "in_src", "in_buf"))
-    deck.append("vclk clk_src 0 pulse(0 {vdd} 6n 50p 50p 4.95n 10n)\n")
-    deck.append(buffer("clk", "clk_src", "clk"))
-    for bit in range(CODE_BITS):
-        deck.append(f"vk{bit} k{bit}_src 0 0\n")
-        deck.append(buffer(f"k{bit}", f"k{bit}_src", f"k{bit}"))
-    codes = " ".join(f"k{bit}" for bit in range(CODE_BITS))
-    deck.append(f"xdtc in_buf {codes} out_p out_n vddd 0 dtc\n")
-    deck.append("xbbpd clk out_p out_n early late vddd 0 bbpd\n")
-    control = [".control", "tran 1p 25n 0 5p", "wrdata dtc_code0.data v(in_buf) v(out_p) v(out_n)"]
-    control += [f"alter vk{bit} dc = {corner.vdd}" for bit in range(CODE_BITS)]
-    control += ["tran 1p 25n 0 5p", "wrdata dtc_code1023.data v(in_buf) v(out_p) v(out_n)", ".endc", ".end", ""]
-    deck.append("\n".join(control))
-    _, cpu = run_ngspice(corner, "dtc_fit", "".join(deck))
-    delays = []
-    for code in (0, 1023):
-        time_axis, (signal_in, out_p, out_n) = read_waves(corner.folder / f"dtc_code{code}.data", 3)
-        in_edges = crossings(time_axis, signal_in, corner.vdd / 2)
-        differential = out_p - out_n
-        rising = differential[np.searchsorted(time_axis, in_edges[1]) - 1] < 0
-        out_edges = crossings(time_axis, differential, 0.0, rising)
-        per_edge = []
-        for edge in in_edges[1:]:
-            after = out_edges[out_edges > edge]
-            if len(after) == 0:
-                raise RunError(f"dtc_fit: no output crossing after the input edge at {edge * 1e9:.3f} ns")
-            per_edge.append(after[0] - edge)
-        delays.append(float(np.mean(per_edge)))
-    lsb = (delays[1] - delays[0]) / 1023
-    if not 0.05e-12 < lsb < 1e-12:
-        raise RunError(f"dtc_fit: {lsb * 1e12:.4f} ps a code is outside any sensible DTC")
-    return delays[0], lsb, rising, cpu
-
-
 # the closed-loop run
 
 def compile_logic(corner, parameters):
@@ -305,16 +80,6 @@ def compile_logic(corner, parameters):
     (corner.folder / "iverilog.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise RunError(f"iverilog failed: {(result.stdout + result.stderr).strip()[:2000]}")
-
-
-def reference_wave(first_rise, period, swing, edge):
-    """PWL of a square wave that starts at its mean and rises through it at first_rise."""
-    half = period / 2
-    points = [(0.0, swing / 2), (first_rise, swing / 2), (first_rise + edge / 2, swing),
-              (first_rise + half - edge / 2, swing), (first_rise + half + edge / 2, 0.0),
-              (first_rise + period - edge / 2, 0.0), (first_rise + period + edge / 2, swing)]
-    text = " ".join(f"{time:.6e} {value:g}" for time, value in points)
-    return f"pwl({text} r={first_rise + edge / 2:.6e})"
 
 
 def loop_deck(corner, stop, has_ref_buffer, waves=False, stop_after_lock=True):

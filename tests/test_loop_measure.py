@@ -69,3 +69,29 @@ def test_power_window_outside_run_fails():
         supply_power([(time, time * 0 + 1.8, time * 0 + 1e-3)], 0, 20e-9)
     with pytest.raises(WaveError):
         supply_power([], 0, 1e-9)
+
+
+def test_detector_zero_of_a_known_step_in_either_order():
+    from loop_measure import detector_zero
+    errors = np.arange(-20, 21) * 1e-12
+    early = errors < -13e-12 + 0.5e-12
+    assert detector_zero(errors, early) == pytest.approx(-12.5e-12, abs=1e-15)
+    assert detector_zero(errors[::-1], early[::-1]) == pytest.approx(-12.5e-12, abs=1e-15)
+
+
+def test_detector_zero_with_swapped_sense_fails():
+    from loop_measure import detector_zero
+    errors = np.arange(-20, 21) * 1e-12
+    with pytest.raises(WaveError):
+        detector_zero(errors, errors > 0)
+
+
+def test_detector_zero_needs_both_sides_and_clean_input():
+    from loop_measure import detector_zero
+    errors = np.arange(0, 20) * 1e-12
+    with pytest.raises(WaveError):
+        detector_zero(errors, errors < -1)
+    with pytest.raises(WaveError):
+        detector_zero([1e-12, float("nan"), 3e-12, 4e-12], [True, True, False, False])
+    with pytest.raises(WaveError):
+        detector_zero([1e-12], [True])

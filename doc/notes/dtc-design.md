@@ -1,12 +1,20 @@
 # DTC design
 
-The DTC delays the rising edge of fb by a load that the code switches onto one inverter. A 12 um nfet driver pulls the node x down from vddd, and x carries 1023 unit loads in binary groups (bit i is 2^i units). The restoring stage (threshold near 0.93 V) turns the slow ramp on x back into a sharp edge, and two short paths give out_p (rising) and out_n (falling) within about 16 ps of each other. Only the rising edge of fb is timed. The falling edge recharges x through a 30 um PMOS, and the code changes on that edge, so x, the bottom plates and vddd have about 4 ns to settle before the next timed edge.
+The DTC delays the rising edge of fb by a load that the code switches onto one inverter. A 10.5 um nfet driver pulls the node x down from vddd, and x carries 1023 identical unit loads in binary groups (bit i is exactly 2^i units). A restoring stage (threshold near 0.93 V) turns the slow ramp on x back into a sharp edge, and two short paths give out_p (rising) and out_n (falling) within about 17 ps of each other. Only the rising edge of fb is timed. The falling edge recharges x through a 30 um PMOS, and the code changes just after that edge, so x, the bottom plates and vddd have the rest of the low phase to settle before the next timed edge.
 
 ## Unit load
 
-A unit is one 1 x 1 um cap_mim_m3_1 (2.6 fF) from x to its own bottom plate. When the bit is on, a 0.84 um nfet holds the bottom plate at ground and the unit loads x with the whole MIM. When the bit is off, the bottom plate floats during the timed edge, so the unit loads x only with the MIM in series with the bottom-plate junctions. Two series PMOS (gates ks and pre) precharge an off bottom plate to vddd while fb is low, so the plate never goes below ground when x falls.
+A unit is one 1 x 1 um cap_mim_m3_1 (2.6 fF) from x to its own bottom plate, a 0.84 um nfet that holds the bottom plate at ground while the bit is on, and its own pair of 0.42 um series PMOS (gates ks and pre) that charges the bottom plate to vddd while the bit is off. When the bit is on, the unit loads x with the whole MIM. When it is off, the bottom plate floats during the timed edge, so the unit loads x only with the MIM in series with the bottom-plate junctions, and the plate never goes below ground when x falls.
 
-The delay is linear in code to first order because every unit is the same and the driver's current depends only on the voltage of x. What bends it is anything that depends on the slope of x: the switch resistance (about 4 ps with the unit MIM), the restoring stage's own delay, which grows as its input slows, and any leftover from the previous cycle on x or vddd. We keep the switch small against the ramp time, keep the restoring stage's load to a minimum inverter, and damp the local supply.
+Every unit of every bit has exactly the same parts, so the load step of bit i is 2^i unit steps at every corner. An earlier cut shared one precharge pair between eight units of the large bits and gave bits 0 to 3 a whole pair each, which left the small bits light (see DTC: light low bits). The control buffers that drive ks are not on the bottom plate, so they are only scaled to settle every ks node well inside the precharge pulse.
+
+The delay is linear in code to first order because every unit is the same and the driver's current depends only on the voltage of x. What bends it is anything that depends on the slope of x: the switch resistance (about 4 ps with the unit MIM), the restoring stage's own delay, which grows as its input slows, and any leftover from the previous cycle on x or vddd. The restoring stage is a 4 um / 20 um inverter, strong against its own small load, so that its delay grows only a little with the slope of x. In a short deck with the bench's stimulus at ss_125C_1v71, the delay at code 512 sat 8.5 ps above the line from code 0 to 1023 with the 1 um / 5 um stage of the earlier cut, and 4.3 ps above it with the present stage.
+
+## Precharge pulse
+
+The precharge is a pulse that starts when in falls and ends well before the next rising edge. pre is the NAND of a (in inverted) and a delayed copy of in, taken from a node f that rises at once with in and falls slowly through a res_high_po and a 3 x 3 um MIM. pre is low (precharge on) from about 0.2 ns to 1.1 ns after in falls at ff_n40C_1v89 and from about 0.4 ns to 2.1 ns at ss_125C_1v71 (see the Interface section for the exact contract).
+
+When the precharge PMOS turn off, their gate overlap and channel charge kick every off bottom plate up by about 60 mV at ss_125C_1v71, and x with them. Releasing pre in the middle of the low phase lets the driver PMOS pull x back to vddd long before the timed edge, and it keeps the switching current of pre (about 0.7 pF of gates) away from the timed edge. Releasing pre together with the rising edge of in, as the earlier cuts did, put that kick onto x just as it started to fall (see DTC: precharge kick at the timed edge).
 
 ## Local supply
 
@@ -19,10 +27,14 @@ The recharge takes up to 3 pC from vddd at each falling edge of fb. A 20 pF MOS 
 | in | input | fb from phase_select, rising edge timed, high for about 5 ns |
 | k0 to k9 | input | code, LSB first, from standard cells on vddd, changed after the falling edge of in |
 | out_p | output | delayed edge, rising |
-| out_n | output | complement of out_p, falling, 8 to 16 ps before out_p (mismatch spreads this by 4 ps sigma) |
+| out_n | output | complement of out_p, falling, 9 to 17 ps before out_p |
 | vddd, vss | supply | |
 
-The input is a 1 um / 2 um inverter. out_p and out_n swing full rail and each drives one small inverter input of the detector. Both outputs can pulse for about a nanosecond after a large code change, because the charge shared onto x can pull it below the restoring stage's threshold while fb is low. This is 5 ns away from the sampling edge of the detector and does not touch the next rising edge.
+The input is a 1 um / 2 um inverter. out_p and out_n swing full rail and each drives one small inverter input of the detector.
+
+The code must be stable 0.6 ns after the falling edge of in, because the precharge pulse ends 1.1 ns after that edge at the fast corner and a bit that turns off needs its ks node and bottom plate settled before then. The bench changes the code 0.3 ns after the edge. A bit turned off at any other time keeps its bottom plate at ground until the next falling edge of in, so the first rising edge after such a change comes out as if the bit were still on. In the loop the code is registered on the falling edge of fb, so this only matters for a code loaded in reset while fb is idle. A bit turned on is grounded at once and needs no pulse.
+
+Both outputs can pulse for about a nanosecond after a large code change, because the charge shared onto x can pull it below the restoring stage's threshold while fb is low. This is 5 ns away from the sampling edge of the detector and does not touch the next rising edge.
 
 ## Results
 
@@ -30,19 +42,19 @@ Figures are from the dtc bench (benches/dtc.sp with scripts/dtc_inl.py), schemat
 
 | Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| Delay at code 0 (ps) | 444.3 | 588.4 | 330.7 |
-| LSB (ps) | 0.388 | 0.628 | 0.199 |
-| Range, code 0 to 1023 (ps) | 389.6 | 623.2 | 202.6 |
-| Code that gives 174 ps above the pedestal | 475.5 | 293.5 | 937.0 |
-| INL over 174 ps (ps) | 0.70 | 1.63 | 0.57 |
-| Bow (ps) | 0.42 | 0.80 | -0.38 |
-| Bits with the right weight | 9 | 8 | 9 |
-| Power over codes 64 to 1023 (mW) | 0.71 | 0.79 | 0.64 |
+| Delay at code 0 (ps) | 460.5 | 613.3 | 334.7 |
+| LSB (ps) | 0.393 | 0.643 | 0.207 |
+| Range, code 0 to 1023 (ps) | 399.5 | 647.1 | 211.7 |
+| Code that gives 174 ps above the pedestal | 467.4 | 286.6 | 903.9 |
+| INL over 174 ps (ps) | 0.63 | 0.22 | 0.81 |
+| Bow (ps) | 0.58 | 0.20 | 0.73 |
+| Bits with the right weight | 10 | 10 | 9 |
+| Power over codes 64 to 1023 (mW) | 0.89 | 0.96 | 0.84 |
 
-Over 8 mismatch samples at tt_27C_1v80 the INL spans 0.40 to 0.74 ps, the bow 0.21 to 0.58 ps, the range 387 to 392 ps and the delay at code 0 438 to 447 ps. Six of the eight samples have only 8 bits in the weight window, all for bit 1. The bits row is not held under mismatch, but the margin is gone.
+MISMATCH_PARAGRAPH
 
-At ss_125C_1v71 the INL and the bit count miss their rows. Both come from the light bits 0 to 2, which leave a step of about 1 ps at each carry into bit 8 (see DTC: light low bits). The bow target of 0.7 ps is met at tt_27C_1v80 and ff_n40C_1v89 and missed at ss_125C_1v71.
+At ff_n40C_1v89 the LSB is 0.21 ps and bit 0 reads 0.68 of it. The bench holds a repeated delay to about 0.1 ps, so the weight of bit 0 at the fast corner is below what the bench can resolve, and bits 1 to 9 are within 7 % of nominal.
 
-The range at ff_n40C_1v89 only just clears 200 ps, and a code of about 937 is needed for 174 ps there, so the LMS has little room left above a full half period at the fast corner.
+The window of 174 ps covers most of the range at ff_n40C_1v89 (codes 63 to 904), so the bow there is the curvature of the whole range, and it is 0.03 ps over the 0.7 ps target. The rest of that curvature is the restoring stage's slope-dependent delay.
 
-The dtc_fb bench runs the DTC at full code from the real divide-by-2, converters, mmd_tspc and phase_select at ss_125C_1v71, into the real detector. All 12 fb edges came out of the DTC, and the narrowest output pulse was 5.0 ns, because fb is held high until `mid`.
+The dtc_fb bench runs the DTC at full code from the real divide-by-2, converters, mmd_tspc and phase_select at ss_125C_1v71, into the real detector. It was last run on the earlier cut, with 12 fb edges out of the DTC and a narrowest output pulse of 5.0 ns, and has not been rerun on this one.

@@ -27,7 +27,7 @@ Each run makes its own block simulations through `$SIGNOFF_HEADER` and `$SIGNOFF
 | divider delay | `mmd_tspc` and `phase_select` clocked by four phases from kit buffers at 2.935 GHz, pointer 0, rising ph0 to rising fb | model fb edge time |
 | DTC gain | `dtc` driven by kit buffers and loaded by `bbpd`, delay at code 0 and 1023, endpoint slope | `DTC_GAIN` = 4 T_ref / LSB and a 10 ps pedestal in codes |
 
-The model's coarse term is linear with that step. It never acts in this run, because the logic holds the coarse code. When the tuning script is missing, a placeholder curve stands in and the output says so: 2.935 GHz at word 256 of coarse code 32, -47 kHz a fine LSB and -12 MHz a coarse step, the same at every corner. A tuning run that fails fails the bench.
+The model's coarse term is linear with that step. It never acts in this run, because the logic holds the coarse code. A tuning run that fails fails the bench.
 
 ## Start and end
 
@@ -49,9 +49,19 @@ The run stops 256 reference cycles after the first rise of lock, or at 22.6 us w
 | `divider_delay_ps`, `dtc_zero_delay_ps`, `dtc_lsb_fs` | the fitted block figures |
 | `vddd_ma` | mean vddd current of the transistor part of this deck (reference buffer, DTC, detector, kit buffers) |
 
+## Results
+
+Run through `signoff sim` at each corner with the DTC, detector, reference buffer, counter, selector and oscillator cells as schematics. The lock time is a multiple of the lock detector's 256-cycle window, and every corner locks at the end of the second window, because the first holds the acquisition transient.
+
+| Corner | Coarse code | Fine word on channel | Divider delay | DTC LSB | lock_us | Cycles | CPU s | CPU ms a cycle |
+|---|---|---|---|---|---|---|---|---|
+| tt_27C_1v80 | 27 | 194.1 | 161.5 ps | 381.6 fs | 5.127 | 769 | 734.9 | 856 |
+| ss_125C_1v71 | 13 | 319.1 | 211.6 ps | 609.3 fs | 5.127 | 769 | 668.0 | 757 |
+| ff_n40C_1v89 | 42 | 265.8 | 122.0 ps | 198.2 fs | 5.127 | 769 | 733.1 | 851 |
+
 ## CPU time
 
-The CPU time a cycle was measured over 100 cycles at ss_125C_1v71 before the run's length was fixed: 767 ms a cycle (schematic DTC, detector and reference buffer, with the placeholder DCO curve). Most of it goes to the edges of the reference, fb and the code bits. Raising the largest time step from 100 ps to 200 ps saved nothing. A run that locks at 5 us therefore takes about 10 CPU minutes and one that never locks about 29, inside the bench's 40-minute limit.
+The CPU time a cycle was measured over 100 cycles at ss_125C_1v71 before the run's length was fixed: 767 ms a cycle (schematic DTC, detector and reference buffer, with the placeholder DCO curve). Most of it goes to the edges of the reference, fb and the code bits. Raising the largest time step from 100 ps to 200 ps saved nothing. The corner runs above, which lock at 5.1 us and stop at 7.7 us, took 11 to 12.5 CPU minutes each with the block fits and calibration included. A run that never locks would take about 30, inside the bench's 40-minute limit.
 
 ## Running it
 
