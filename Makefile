@@ -5,7 +5,7 @@ JOBS    ?= $(shell nproc)
 BUILD   := build
 PYTHON  ?= python3
 
-BENCHES := dco dtc dtc_fb settle loop div2 phases bbpd bias refbuf
+BENCHES := dco dtc dtc_fb settle loop div2 phases bbpd bias refbuf logic
 
 .PHONY: all rtl test pytest signoff pending $(BENCHES)
 

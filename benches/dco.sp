@@ -243,5 +243,6 @@ let swing_low_bias_v = mid_swing[3]
 let swing_high_bias_v = mid_swing[4]
 let power_high_bias_mw = mid_power[4]*1e3
 print kfine_khz swing_v power_mw swing_low_bias_v swing_high_bias_v power_high_bias_mw
+rusage
 .endc
 .end

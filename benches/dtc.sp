@@ -139,5 +139,6 @@ while i < 79
   echo "$&code $&delay_ps $&skew_ps" >> dtc_delays.txt
   let i = i + 1
 end
+rusage
 .endc
 .end

@@ -29,7 +29,7 @@ First review
      - serious
      - Accumulator, modulus and pointer on fb; DTC code on fb's falling edge; the counter samples the modulus at least 3 ns into its count.
      - phases bench: mmd_tspc with phase_select, pointer switched at 16 offsets across a divide-by-2 period.
-     - see Results
+     - run: phases bench at tt_27C_1v80, ss_125C_1v71 and ff_n40C_1v89 (schematic), 16 of 16 pointer steps, 0 count errors, 0 runts
    * - R3
      - A gain held in codes per half period goes 4.1 % stale across a channel write.
      - serious
@@ -47,25 +47,25 @@ First review
      - serious
      - Dummy loads on ph1 to ph3 equal within 1 fF, matched converters, three phase-offset terms in the LMS, DTC range of 200 ps.
      - phases bench spacings at every corner; model sweep with a planted 5 ps offset.
-     - see Results
+     - run: phases bench spacings 164.9 to 168.3 ps at typical, 166.2 to 167.6 at slow, 165.8 to 167.3 at fast (schematic, real divider and converters); phase loads 24.37 to 24.41 fF (hand run); converter mismatch 3.1 ps sigma, open
    * - R6
      - DCO had about 1 % corner margin.
      - serious
      - 6-bit coarse bank over 2.60 to 3.30 GHz at typical, fine range of about four coarse steps.
      - dco bench at every corner; coil at plus and minus 3 % as a make target.
-     - see Results
+     - run: dco bench at all three corners (schematic), 2.433 to 2.740 GHz low edge, 3.148 to 3.457 GHz high edge, overlap 69.4 % or more; coil tolerance open
    * - R7
      - The ten-cycle run in the normal gear moves 0.5 ps, far below the simulator's drift.
      - serious
      - Five frozen warm-up cycles give the deck's own DCO period, ten cycles in the high gear, each judged against its own measured error.
      - loop bench frozen, live, and at half the time step.
-     - see Results
+     - run at tt_27C_1v80 (schematic, with the DTC before its slow-corner fix): frozen 0 of 10 good, error drifting from 30.2 to 19.8 ps; live 10 of 10, 30.2 to -4.3 ps; half time step 10 of 10, 29.1 to -4.2 ps. The prerun's DCO frequency moves 0.1 % with the time step (2.93599 against 2.93888 GHz), which the prerun takes up
    * - R8
      - A behavioural DCO that still draws 3 GHz makes the settling run take hours.
      - serious
      - Event-driven settling run, DCO as a phase integrator in the logic simulator, no 3 GHz node.
      - CPU time a cycle of the settling run over 100 cycles at ss_125C_1v71.
-     - see Results
+     - run: 767 ms a cycle over 100 cycles at ss_125C_1v71 before the length was fixed; the full runs take 757 to 856 ms a cycle and 11 to 12.5 CPU minutes a corner
    * - m1
      - A channel word above 60.0 asks the counter for 16.
      - minor
@@ -77,19 +77,19 @@ First review
      - minor
      - CML tails track their res_high_po loads, DCO tail sized for the spread.
      - bias bench at the 16 crossings; dco and div2 benches at the crossings.
-     - see Results
+     - run: bias starts at all 16 crossings with 0.60 to 1.66 times nominal current (hand runs); DCO swing 1.51 V or more over 0.53 to 1.97 times bias (dco bench stand-in); divider at the crossings open
    * - m3
      - A direct phase-to-phase retiming hop has 167 ps.
      - minor
      - Retiming order 0, 3, 2, 1.
      - phases bench at ss_125C_1v71 with a 3.0 GHz DCO.
-     - see Results
+     - run: phases bench at ss_125C_1v71 with a 3.0 GHz DCO, least hop slack 162.4 ps
    * - m4
      - A single gated phase is too short a pulse for the DTC at the slow corner.
      - minor
      - fb held high by the selector (now for about half a count).
      - dtc_fb bench at ss_125C_1v71, driven by the selector's own output.
-     - see Results
+     - run: dtc_fb bench at ss_125C_1v71, 12 of 12 edges through, narrowest output pulse 5.0 ns
 
 Second review
 -------------
@@ -109,7 +109,7 @@ Second review
      - serious
      - fb is held high until the middle of the next count (about 5 ns), so the sign holds for errors up to about 5 ns either way.
      - phases bench prints fb's high time; the settling run's model holds fb for half a count.
-     - see Results
+     - run: phases bench fb high 4.78 to 6.00 ns at the three corners; settling model holds fb for half a count
    * - S2
      - A fine range of two coarse steps leaves 3 to 6 MHz for drift, and a die warming from -40 to 125 C moves the tank about 15 MHz.
      - serious
@@ -121,7 +121,7 @@ Second review
      - serious
      - The accumulator runs one cycle ahead, so the product has a whole fb period before it is registered on fb's falling edge.
      - frac_accumulator testbench; the flow's timing with fb's real waveform in the fourth release.
-     - see Results
+     - run: frac_accumulator testbench checks that the code never moves on a rising fb edge and holds r_n for edge n; flow timing later
    * - S4
      - On 2N = 58.6667 the phase offsets can cancel a 10 % gain error exactly, so LMS leaves G wrong.
      - serious

@@ -96,7 +96,9 @@ def buffer(name, source, output, supply_node="vddd"):
 def run_ngspice(corner, name, deck):
     """Run one deck in the corner's folder; returns its log and the CPU seconds it took."""
     folder = corner.folder
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    # A .spiceinit here replaces signoff's, so it repeats its settings; ng_nomodcheck keeps a long start-up
+    # device in bias from stopping the slow corner on a model parameter check.
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
     deck_path = folder / f"{name}.sp"
     log_path = folder / f"{name}.log"
     deck_path.write_text(deck)

@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 from benchlib import (CHANNEL_FRAC, CHANNEL_INT, CODE_BITS, DTC_GAIN_SCALE, F_TARGET, FINE_SCALE, PEDESTAL_TIME,  # noqa: E402
                       REF_PERIOD, SDM_OFFSET_UNITS, RunError, corner_from_environment, deck_head, fit_dco, fit_dtc,
                       reference_wave, run_ngspice)
-from loop_measure import Cycle, detector_zero, good_cycles, supply_power  # noqa: E402
+from loop_measure import Cycle, detector_zero, good_cycles, supply_power, timed_edges  # noqa: E402
 from waves import WaveError, crossings, level_at, read_wrdata  # noqa: E402
 
 WARM_UP = 5
@@ -147,7 +147,11 @@ def fit_detector_zero(corner, dtc_delay):
 
 def dtc_edges(waves):
     time_axis, dly_p = waves["dly_p"]
-    return crossings(time_axis, dly_p - waves["dly_n"][1], 0.0, rising=True)
+    rises = crossings(time_axis, dly_p - waves["dly_n"][1], 0.0, rising=True)
+    if "fb" not in waves:
+        return rises
+    feedback_time, feedback = waves["fb"]
+    return timed_edges(rises, crossings(feedback_time, feedback, 0.5 * np.max(feedback)))
 
 
 EDGE_NAMES = ["clk_ref", "dly_p", "dly_n", "fb", "early", "tank_p", "tank_n"]
@@ -201,6 +205,11 @@ def measure(corner, first_live_ref, zero):
         cycles.append(Cycle(error, bool(early), float(correction), m_asked, (end - start) / half_period))
 
     good, verdicts = good_cycles(cycles)
+    with open(folder / "loop_cycles.csv", "w") as table:
+        table.write("cycle,error_ps,early,correction_lsb,m_asked,m_counted,good\n")
+        for number, (cycle, (ok, _)) in enumerate(zip(cycles, verdicts), start=1):
+            table.write(f"{number},{cycle.error_s * 1e12:.4f},{int(cycle.early)},{cycle.correction:g},"
+                        f"{cycle.m_asked},{cycle.m_counted:.4f},{int(ok)}\n")
     for number, (cycle, (ok, reason)) in enumerate(zip(cycles, verdicts), start=1):
         print(f"note: cycle {number}: error {cycle.error_s * 1e12:+.2f} ps, {'early' if cycle.early else 'late'}, "
               f"word {cycle.correction:+g}, M {cycle.m_asked} counted {cycle.m_counted:.2f}: {reason}")

@@ -72,3 +72,21 @@ def detector_zero(errors, early):
     if wrong[cut - 1] > 1:
         raise WaveError(f"{wrong[cut - 1]} decisions disagree with any single threshold")
     return 0.5 * (errors[cut - 1] + errors[cut])
+
+
+def timed_edges(dtc_rises, fb_rises, window=3e-9):
+    """The DTC output edge that each feedback edge makes: the first rise after it, within window.
+
+    A code change after fb falls can put a short pulse on the DTC output, far from the detector's clock edge, and
+    its rise must not be taken for a timed edge.
+    """
+    dtc_rises = np.asarray(dtc_rises, float)
+    found = []
+    for fb in np.asarray(fb_rises, float):
+        after = dtc_rises[(dtc_rises > fb) & (dtc_rises < fb + window)]
+        if after.size == 0:
+            if fb + window < (dtc_rises[-1] if dtc_rises.size else -np.inf):
+                raise WaveError(f"no DTC edge within {window * 1e9:g} ns of the feedback edge at {fb * 1e9:.3f} ns")
+            continue
+        found.append(after[0])
+    return np.array(found)

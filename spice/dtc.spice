@@ -16,7 +16,7 @@ xdrvn x g vss vss sky130_fd_pr__nfet_01v8 w=10.5 l=0.15 ad=3.045 as=3.045 pd=21.
 xdrvp x g vddd vddd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ restores x within 3 ns at full code
 
 * precharge pulse
-* pre goes low when in falls and comes back high 1.1 ns (ff_n40C_1v89) to 2.1 ns (ss_125C_1v71)
+* pre goes low when in falls and comes back high 1.3 ns (ff_n40C_1v89) to 2.4 ns (ss_125C_1v71)
 * later, so the turn-off kick of the precharge devices has settled on x long before the
 * timed edge. The slow fall of f through the poly resistor sets the width.
 xten f a tr vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -42,7 +42,20 @@ module tb_pll_top;
   int unknown_cycles = 0;
   int lock_at = -1;
 
+  logic [59:0] outputs;
+  logic [59:0] ever_unknown = '0;
+  bit          checking = 1'b0;
+
   pll_top dut (.*);
+
+  assign outputs = {lock, fine_dither, fine_bin, fine_therm, coarse, dtc_code, ptr, modulus, div_rstn, dco_en};
+
+  // every output bit that is unknown at any moment once reset has been asserted
+  always @(outputs or checking)
+    if (checking)
+      for (int index = 0; index < 60; index++)
+        if (outputs[index] === 1'bx || outputs[index] === 1'bz)
+          ever_unknown[index] = 1'b1;
 
   task automatic check(input bit condition, input string message);
     if (condition)
@@ -62,7 +75,8 @@ module tb_pll_top;
 
   initial begin
     #1000 rstn = 1'b0;
-    #1000;
+    #1 checking = 1'b1;
+    #999;
     check(outputs_known(), "unknown output in reset");
     check(dco_en == 1'b0 && div_rstn == 1'b0 && lock == 1'b0, "enables or lock not low in reset");
     check(ptr == 2'd2 && modulus == 1'b0 && dtc_code == 10'd517, $sformatf("preset count: ptr %0d modulus %0d code %0d",
@@ -91,6 +105,7 @@ module tb_pll_top;
     #1;
     check(dut.gear_high == 1'b1, "fixed high gear not taken");
 
+    $display("reset_unknowns = %0d", $countones(ever_unknown));
     $display("%0d passed, %0d failed", passed, failed);
     $finish;
   end

@@ -95,3 +95,17 @@ def test_detector_zero_needs_both_sides_and_clean_input():
         detector_zero([1e-12, float("nan"), 3e-12, 4e-12], [True, True, False, False])
     with pytest.raises(WaveError):
         detector_zero([1e-12], [True])
+
+
+def test_timed_edges_skip_a_glitch_after_fb_falls():
+    from loop_measure import timed_edges
+    fb = np.array([10.0, 20.0, 30.0]) * 1e-9
+    dtc = np.array([10.5, 16.2, 20.6, 30.4, 36.1]) * 1e-9
+    assert timed_edges(dtc, fb) == pytest.approx(np.array([10.5, 20.6, 30.4]) * 1e-9)
+
+
+def test_timed_edges_missing_edge_fails():
+    from loop_measure import timed_edges
+    fb = np.array([10.0, 20.0, 30.0]) * 1e-9
+    with pytest.raises(WaveError):
+        timed_edges(np.array([10.5, 30.4]) * 1e-9, fb)

@@ -55,9 +55,11 @@ The coil `coil_pi` (tank_p tank_n vss) lives in `spice/coil_pi.spice`, outside e
 | ph2 | i_n, i_p |
 | ph3 | q_n, q_p |
 
-`mmd_tspc` counts rising edges of ph0 and pulses `tc` high for one ph0 cycle at the end of each count of 14 or 15. It samples `modulus` late in the count, at least 3 ns after the count starts, so a word written on the feedback edge applies to the count already running. `mid` rises near the middle of the count and falls at its end.
+`mmd_tspc` counts rising edges of ph0 and pulses `tc` high for one ph0 cycle at the end of each count of 14 or 15. It samples `modulus` late in the count, at least 3 ns after the count starts, so a word written on the feedback edge applies to the count already running. `mid` rises 10 or 11 ph0 cycles into the count and falls at its end.
 
 `phase_select` retimes `tc` through the phases in the order 0, 3, 2, 1 so that each hop has 400 ps or more, and passes the first rising edge of phase `ptr` after the count. `fb` rises on that edge and is held high until `mid` rises in the next count, about half a reference period. The detector samples a level, so a long high time keeps its sign right for a phase error of up to about 5 ns either way.
+
+The DTC code must change only after fb falls and be stable 0.8 ns later, because the DTC recharges the bottom plates of its switched-off units in a pulse that starts at fb's falling edge. A unit switched off outside that pulse keeps acting as if it were on until the next one.
 
 ## Logic in the loop
 

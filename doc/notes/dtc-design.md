@@ -12,7 +12,7 @@ The delay is linear in code to first order because every unit is the same and th
 
 ## Precharge pulse
 
-The precharge is a pulse that starts when in falls and ends well before the next rising edge. pre is the NAND of a (in inverted) and a delayed copy of in, taken from a node f that rises at once with in and falls slowly through a res_high_po and a 3 x 3 um MIM. pre is low (precharge on) from about 0.2 ns to 1.1 ns after in falls at ff_n40C_1v89 and from about 0.4 ns to 2.1 ns at ss_125C_1v71 (see the Interface section for the exact contract).
+The precharge is a pulse that starts when in falls and ends well before the next rising edge. pre is the NAND of a (in inverted) and a delayed copy of in, taken from a node f that rises at once with in and falls slowly through a res_high_po and a 3 x 3 um MIM. pre is low (precharge on) from about 0.2 ns to 1.3 ns after in falls at ff_n40C_1v89 and from about 0.4 ns to 2.4 ns at ss_125C_1v71. The code-to-fb timing this needs is given under Interface.
 
 When the precharge PMOS turn off, their gate overlap and channel charge kick every off bottom plate up by about 60 mV at ss_125C_1v71, and x with them. Releasing pre in the middle of the low phase lets the driver PMOS pull x back to vddd long before the timed edge, and it keeps the switching current of pre (about 0.7 pF of gates) away from the timed edge. Releasing pre together with the rising edge of in, as the earlier cuts did, put that kick onto x just as it started to fall (see DTC: precharge kick at the timed edge).
 
@@ -27,12 +27,12 @@ The recharge takes up to 3 pC from vddd at each falling edge of fb. A 20 pF MOS 
 | in | input | fb from phase_select, rising edge timed, high for about 5 ns |
 | k0 to k9 | input | code, LSB first, from standard cells on vddd, changed after the falling edge of in |
 | out_p | output | delayed edge, rising |
-| out_n | output | complement of out_p, falling, 9 to 17 ps before out_p |
+| out_n | output | complement of out_p, falling, 9 to 17 ps before out_p at the three corners |
 | vddd, vss | supply | |
 
 The input is a 1 um / 2 um inverter. out_p and out_n swing full rail and each drives one small inverter input of the detector.
 
-The code must be stable 0.6 ns after the falling edge of in, because the precharge pulse ends 1.1 ns after that edge at the fast corner and a bit that turns off needs its ks node and bottom plate settled before then. The bench changes the code 0.3 ns after the edge. A bit turned off at any other time keeps its bottom plate at ground until the next falling edge of in, so the first rising edge after such a change comes out as if the bit were still on. In the loop the code is registered on the falling edge of fb, so this only matters for a code loaded in reset while fb is idle. A bit turned on is grounded at once and needs no pulse.
+The code must be stable 0.8 ns after the falling edge of in, because the precharge pulse ends 1.3 ns after that edge at ff_n40C_1v89, and a bit that turns off needs about 0.25 ns for its ks node and 0.2 ns for its bottom plate before then. The bench changes the code 0.3 ns after the edge. A bit turned off at any other time keeps its bottom plate at ground until the next falling edge of in, so the first rising edge after such a change comes out much as if the bit were still on. In the loop the code is registered on the falling edge of fb, so this only matters for a code loaded in reset while fb is idle. A bit turned on is grounded at once and needs no pulse.
 
 Both outputs can pulse for about a nanosecond after a large code change, because the charge shared onto x can pull it below the restoring stage's threshold while fb is low. This is 5 ns away from the sampling edge of the detector and does not touch the next rising edge.
 
@@ -51,7 +51,9 @@ Figures are from the dtc bench (benches/dtc.sp with scripts/dtc_inl.py), schemat
 | Bits with the right weight | 10 | 10 | 9 |
 | Power over codes 64 to 1023 (mW) | 0.89 | 0.96 | 0.84 |
 
-MISMATCH_PARAGRAPH
+Over 8 mismatch samples at tt_27C_1v80 the INL spans 0.61 to 0.75 ps, the bow 0.56 to 0.65 ps, the range 395 to 404 ps and the delay at code 0 454 to 470 ps, and every sample has all 10 bits in the weight window. The skew between the outputs spans -20 to +3.5 ps over the samples and codes (5 ps sigma), so out_n can come slightly after out_p in a bad sample.
+
+A short deck at ss_125C_1v71 steps through codes 0 to 4 and every 2^n - 1 and 2^n. There x is within 0.05 mV of vddd 0.1 ns before every timed edge, except after the jump from code 512 to 1023, where it is still 0.5 mV low, which is worth about 0.5 ps at that code. The bench reaches code 1023 from 992, so this does not show in its figures.
 
 At ff_n40C_1v89 the LSB is 0.21 ps and bit 0 reads 0.68 of it. The bench holds a repeated delay to about 0.1 ps, so the weight of bit 0 at the fast corner is below what the bench can resolve, and bits 1 to 9 are within 7 % of nominal.
 

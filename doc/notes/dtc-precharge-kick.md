@@ -4,4 +4,4 @@ With one precharge pair for every unit, pre carries 1023 PMOS gates (about 0.7 p
 
 When the precharge PMOS turn off, their gate overlap and channel charge lift every floating off bottom plate by about 90 mV, and x with them, and x started its fall from up to 65 mV above vddd. How far x was lifted and how much of it the driver PMOS took back before the driver gate rose both depend on the code, which bent the curve. Taking the driver gate from a instead, as before, let x fall while pre was still rising, and the range fell to 545 ps.
 
-The fix ends the precharge with a pulse in the middle of the low phase (see the DTC design note, Precharge pulse). The kick then comes 3 ns or more before the timed edge, the driver PMOS has taken it out of x by then, and the timed path is the short chain of the earlier cut.
+The fix ends the precharge with a pulse in the middle of the low phase (see the DTC design note, Precharge pulse). The kick then comes 2.5 ns or more before the timed edge, the driver PMOS has taken it out of x by then, and the timed path is the short chain of the earlier cut.
