@@ -270,9 +270,9 @@ def main():
     edges, spacing = edges * scale, REF_PERIOD
     ref_delay = float(np.mean(crossings(*waves["clk_ref"], corner.vdd / 2)[1:4] - (PRERUN_REF + REF_PERIOD * np.arange(1, 4))))
 
-    # live run: the reference placed so the first live DTC edge is START_ERROR late
+    # live run: the reference placed so the first live DTC edge is START_ERROR late at the detector
     first_live_dtc = edges[0] + (WARM_UP - FIRST_EDGES) * spacing
-    first_live_ref = first_live_dtc - START_ERROR
+    first_live_ref = first_live_dtc - zero - START_ERROR
     source_rise = first_live_ref - ref_delay
     while source_rise - REF_PERIOD > 1e-9:
         source_rise -= REF_PERIOD

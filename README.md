@@ -15,7 +15,15 @@ plumb-edge is a fractional-N clock synthesizer IP on SKY130 at 1.8 V for the PHY
 
 ## Results
 
-RESULTS_TABLE
+The figures below are from the schematics with estimated wire loads, run by `signoff run` through the benches named. No block is drawn yet, so nothing here is from an extracted layout. The loop model, the LMS loop and the bring-up code are not built yet, so the rows that rest on them are still open and stand in `signoff/pending`.
+
+| Row | Limit | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Run | Source |
+|---|---|---|---|---|---|---|
+RESULT_ROWS
+
+The ten-cycle run starts on 2N = 58.7 with the codes preset, five warm-up cycles with the loop filter frozen and a 30 ps phase error at the detector, and then runs ten reference cycles in the high gear. Every block is transistors, and the logic runs in Icarus through d_cosim. The settling run keeps the DTC, the detector, the reference buffer and the logic as they are, and replaces the DCO and the dividers with an event-driven model fitted to transistor simulations that the run makes at its own corner.
+
+![DCO bands](doc/plots/dco_tuning.png) ![Ten-cycle run](doc/plots/ten_cycle.png)
 
 ## Running it
 
