@@ -5,31 +5,34 @@ import re
 import sys
 from pathlib import Path
 
-PATTERNS = [re.compile(r"^cpu_s\s*=\s*([-+\d.eE]+)", re.M),
-            re.compile(r"^Total analysis time \(seconds\) = ([-+\d.eE]+)", re.M)]
+COMMAND_CPU = re.compile(r"^cpu_s\s*=\s*([-+\d.eE]+)", re.M)
+# ngspice's rusage gives the process's elapsed time, which is its CPU time on one thread of an idle core
+DECK_ELAPSED = re.compile(r"^Total elapsed time \(seconds\) = ([-+\d.eE]+)", re.M)
 
 
-def seconds(folder):
-    total, found = 0.0, False
-    for log in list(folder.glob("*.log")):
-        text = log.read_text(errors="replace")
-        for pattern in PATTERNS:
-            values = pattern.findall(text)
-            if values:
-                total, found = total + sum(map(float, values)), True
-                break
-    return total if found else None
+def seconds(run):
+    """(seconds, what they are) for one run folder, or (None, reason)."""
+    command = run / "command.log"
+    if command.exists():
+        found = COMMAND_CPU.findall(command.read_text(errors="replace"))
+        return (float(found[-1]), "CPU, command") if found else (None, "no cpu_s in command.log")
+    deck = run / "run.log"
+    if deck.exists():
+        found = DECK_ELAPSED.findall(deck.read_text(errors="replace"))
+        return (float(found[-1]), "ngspice elapsed, one thread") if found else (None, "no rusage line in run.log")
+    return None, "no log"
 
 
 def main(top):
+    top = Path(top)
     runs = sorted(path.parent for path in Path(top).glob("**/spec/*/*/cells.spice"))
     if not runs:
         print(f"no bench run under {top}")
         return 1
     for run in runs:
-        cpu = seconds(run)
-        bench, point = run.parent.name, run.name
-        print(f"{bench:10s} {point:40s} " + (f"{cpu:8.1f} s" if cpu is not None else "no CPU time in its log"))
+        value, what = seconds(run)
+        text = f"{value:8.1f} s  {what}" if value is not None else what
+        print(f"{str(run.relative_to(top).parent):40s} {run.name:30s} {text}")
     return 0
 
 

@@ -2,6 +2,7 @@
 """Logic bench: pll_top's testbench under Icarus, printing the output bits that are unknown once reset is asserted."""
 
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -21,6 +22,8 @@ def main(folder):
         print(done.stdout + done.stderr)
         raise SystemExit(f"tb_pll_top: exit {done.returncode}, {len(found)} result lines")
     print(f"reset_unknowns = {found[0]}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {used.ru_utime + used.ru_stime:.1f}")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,33 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+from bench_times import main, seconds  # noqa: E402
+
+
+def make_run(top, bench, point, name, text):
+    run = top / "spec" / bench / point
+    run.mkdir(parents=True)
+    (run / "cells.spice").write_text("")
+    (run / name).write_text(text)
+    return run
+
+
+def test_command_and_deck_times(tmp_path):
+    command = make_run(tmp_path, "loop", "tt", "command.log", "good_cycles = 10\ncpu_s = 1458.7\n")
+    deck = make_run(tmp_path, "dco", "tt", "run.log", "Total elapsed time (seconds) = 343.4 \nTotal analysis time (seconds) = 1.5\n")
+    assert seconds(command) == (pytest.approx(1458.7), "CPU, command")
+    assert seconds(deck) == (pytest.approx(343.4), "ngspice elapsed, one thread")
+
+
+def test_missing_time_is_said(tmp_path, capsys):
+    run = make_run(tmp_path, "logic", "tt", "command.log", "reset_unknowns = 0\n")
+    assert seconds(run)[0] is None
+    assert main(tmp_path) == 0
+    assert "no cpu_s" in capsys.readouterr().out
+
+
+def test_no_runs_fails(tmp_path):
+    assert main(tmp_path) == 1

@@ -15,13 +15,23 @@ plumb-edge is a fractional-N clock synthesizer IP on SKY130 at 1.8 V for the PHY
 
 ## Results
 
-The figures below are from the schematics with estimated wire loads, run by `signoff run` through the benches named. No block is drawn yet, so nothing here is from an extracted layout. The loop model, the LMS loop and the bring-up code are not built yet, so the rows that rest on them are still open and stand in `signoff/pending`.
+The figures below come from one `signoff run` of the schematics with estimated wire loads, through the benches named. Power is set by the specification at typical only, and the figures at the other corners are given for reference. The loop's power does not include the logic, which has not been through the flow yet. No block is drawn yet, so nothing here is from an extracted layout. The loop model, the LMS loop and the bring-up code are not built yet, so the rows that rest on them are still open and stand in `signoff/pending`.
 
 | Row | Limit | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Run | Source |
 |---|---|---|---|---|---|---|
-RESULT_ROWS
+| DCO lowest frequency over all bands | at most 2.88 GHz | 2.584 | 2.433 | 2.740 | dco bench | schematic |
+| DCO highest frequency over all bands | at least 3.00 GHz | 3.304 | 3.148 | 3.457 | dco bench | schematic |
+| Least overlap of adjacent coarse bands | at least 30 % | 72.9 | 69.4 | 76.0 | dco bench | schematic |
+| DTC INL over 174 ps, endpoint fit | at most 1.5 ps | 0.63 | 0.22 | 0.81 | dtc bench | schematic |
+| DTC INL, 8 mismatch samples at typical | at most 1.5 ps | 0.61 to 0.75 | | | dtc bench | schematic |
+| DTC full range | at least 180 ps | 399.5 | 647.1 | 211.7 | dtc bench | schematic |
+| DTC bits with the right sign and weight | at least 9 | 10 | 10 | 9 | dtc bench | schematic |
+| Good cycles of ten, transistors started in lock | at least 10 | 10 | 10 | 10 | loop bench | schematic |
+| Power of the whole loop on transistors | at most 50 mW | 26.1 | 21.7 | 29.0 | loop bench | schematic |
+| Settling time to a lock flag that holds | at most 20 us | 5.13 | 5.13 | 5.13 | settle bench | schematic and fitted model |
+| Output bits unknown after reset | 0 | 0 | | | logic bench | RTL |
 
-The ten-cycle run starts on 2N = 58.7 with the codes preset, five warm-up cycles with the loop filter frozen and a 30 ps phase error at the detector, and then runs ten reference cycles in the high gear. Every block is transistors, and the logic runs in Icarus through d_cosim. The settling run keeps the DTC, the detector, the reference buffer and the logic as they are, and replaces the DCO and the dividers with an event-driven model fitted to transistor simulations that the run makes at its own corner.
+The ten-cycle run starts on 2N = 58.7 with the codes preset, five warm-up cycles with the loop filter frozen and a 30 ps phase error at the detector, and then runs ten reference cycles in the high gear. The start error is placed from a frozen prerun, and in the run above it came out at 15.3 ps at typical, 30.6 ps at the slow corner and 34.6 ps at the fast corner. Every block is transistors, and the logic runs in Icarus through d_cosim. The settling run keeps the DTC, the detector, the reference buffer and the logic as they are, and replaces the DCO and the dividers with an event-driven model fitted to transistor simulations that the run makes at its own corner.
 
 ![DCO bands](doc/plots/dco_tuning.png) ![Ten-cycle run](doc/plots/ten_cycle.png)
 
