@@ -15,13 +15,17 @@ CORNERS = ["tt_27C_1v80", "ss_125C_1v71", "ff_n40C_1v89"]
 
 
 def tuning_bands(log):
-    """Band top and bottom of every coarse code, from the vector table that the dco bench prints."""
+    """Band top and bottom of every coarse code, from the vector table that the dco bench prints.
+
+    ngspice prints a long vector in pages, each under its own header, so every page is read.
+    """
     text = Path(log).read_text(errors="replace")
-    match = re.search(r"Index\s+band_top\s+band_bottom\s*\n-+\n((?:\d+\s+\S+\s+\S+\s*\n)+)", text)
-    if not match:
-        raise SystemExit(f"{log}: no band table")
-    rows = [line.split() for line in match.group(1).strip().split("\n")]
-    return [int(row[0]) for row in rows], [float(row[1]) for row in rows], [float(row[2]) for row in rows]
+    pages = re.findall(r"Index\s+band_top\s+band_bottom\s*\n-+\n((?:\d+\s+\S+\s+\S+\s*\n)+)", text)
+    rows = {int(row[0]): (float(row[1]), float(row[2])) for page in pages for row in (line.split() for line in page.strip().split("\n"))}
+    if not rows or sorted(rows) != list(range(len(rows))):
+        raise SystemExit(f"{log}: no complete band table")
+    codes = sorted(rows)
+    return codes, [rows[code][0] for code in codes], [rows[code][1] for code in codes]
 
 
 def read_cycles(path):
