@@ -65,7 +65,7 @@ First review
      - serious
      - Event-driven settling run, DCO as a phase integrator in the logic simulator, no 3 GHz node.
      - CPU time a cycle of the settling run over 100 cycles at ss_125C_1v71.
-     - run: 767 ms a cycle over 100 cycles at ss_125C_1v71 before the length was fixed; the full runs take 757 to 856 ms a cycle and 11 to 12.5 CPU minutes a corner
+     - run: 767 ms a cycle over 100 cycles at ss_125C_1v71 before the length was fixed; in the sign-off run that the README quotes, the full runs take 988 to 1138 ms a cycle and 14 to 16 CPU minutes a corner
    * - m1
      - A channel word above 60.0 asks the counter for 16.
      - minor

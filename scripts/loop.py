@@ -28,11 +28,9 @@ OFFSET_SLIDE = 2e-12            # feedback moved against the reference by this m
 OFFSET_CYCLES = 80
 OFFSET_CODE = 517
 POINTS_PER_CYCLE = 50
-FINE_BITS = (31, 4)             # thermometer segments of 16 LSB, then binary LSBs
 
-# d_cosim output bits, as in the port tables
-BIT_EN, BIT_DIV_RSTN, BIT_MODULUS, BIT_PTR, BIT_CODE, BIT_COARSE, BIT_THERM, BIT_BIN, BIT_DITHER, BIT_LOCK = (
-    0, 1, 2, 3, 5, 15, 21, 52, 56, 59)
+# d_cosim output bits, as in the port tables; bit 0 (dco_en) is not used, the bench holds en high
+BIT_DIV_RSTN, BIT_MODULUS, BIT_PTR, BIT_THERM, BIT_DITHER = 1, 2, 3, 21, 56
 IP_INPUTS = (["div_rstn", "modulus", "ptr0", "ptr1"] + [f"k{bit}" for bit in range(CODE_BITS)]
              + [f"c{bit}" for bit in range(6)] + [f"t{bit}" for bit in range(31)]
              + [f"b{bit}" for bit in range(4)] + [f"d{bit}" for bit in range(3)])

@@ -15,7 +15,7 @@ plumb-edge is a fractional-N clock synthesizer IP on SKY130 at 1.8 V for the PHY
 
 ## Results
 
-The figures below come from one `signoff run` of the schematics with estimated wire loads, through the benches named. Power is set by the specification at typical only, and the figures at the other corners are given for reference. The loop's power does not include the logic, which has not been through the flow yet. No block is drawn yet, so nothing here is from an extracted layout. The loop model, the LMS loop and the bring-up code are not built yet, so the rows that rest on them are still open and stand in `signoff/pending`.
+The figures below come from one `signoff run` of the schematics with estimated wire loads, through the benches named. Power is set by the specification at typical only, and the figures at the other corners are given for reference. The loop's power is that of the vdda and vddd pins over the ten live cycles. It holds the 58 kit buffers that stand in for the logic's output drivers, five more as the enable driver and the logic's input loads, and the 200 fF lane loads, but not the logic itself, which has not been through the flow yet. No block is drawn yet, so nothing here is from an extracted layout. The loop model, the LMS loop and the bring-up code are not built yet, so the rows that rest on them are still open and stand in `signoff/pending`.
 
 | Row | Limit | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Run | Source |
 |---|---|---|---|---|---|---|

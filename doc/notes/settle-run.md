@@ -51,17 +51,17 @@ The run stops 256 reference cycles after the first rise of lock, or at 22.6 us w
 
 ## Results
 
-Run through `signoff sim` at each corner with the DTC, detector, reference buffer, counter, selector and oscillator cells as schematics. The lock time is a multiple of the lock detector's 256-cycle window, and every corner locks at the end of the second window, because the first holds the acquisition transient.
+From the whole `signoff run` of the current design (the run that the README quotes), with the DTC, detector, reference buffer, counter, selector and oscillator cells as schematics. The fine word on channel is the fitted curve's, before the 0.4 MHz start offset. The lock time is a multiple of the lock detector's 256-cycle window, and every corner locks at the end of the second window, because the first holds the acquisition transient.
 
 | Corner | Coarse code | Fine word on channel | Divider delay | DTC LSB | lock_us | Cycles | CPU s | CPU ms a cycle |
 |---|---|---|---|---|---|---|---|---|
-| tt_27C_1v80 | 27 | 194.1 | 161.5 ps | 381.6 fs | 5.127 | 769 | 734.9 | 856 |
-| ss_125C_1v71 | 13 | 319.1 | 211.6 ps | 609.3 fs | 5.127 | 769 | 668.0 | 757 |
-| ff_n40C_1v89 | 42 | 265.8 | 122.0 ps | 198.2 fs | 5.127 | 769 | 733.1 | 851 |
+| tt_27C_1v80 | 27 | 194.1 | 161.5 ps | 391.1 fs | 5.127 | 769 | 885.3 | 1045 |
+| ss_125C_1v71 | 13 | 319.1 | 212.4 ps | 632.4 fs | 5.127 | 769 | 836.6 | 988 |
+| ff_n40C_1v89 | 42 | 265.8 | 121.8 ps | 207.5 fs | 5.127 | 769 | 969.5 | 1138 |
 
 ## CPU time
 
-The CPU time a cycle was measured over 100 cycles at ss_125C_1v71 before the run's length was fixed: 767 ms a cycle (schematic DTC, detector and reference buffer, with the placeholder DCO curve). Most of it goes to the edges of the reference, fb and the code bits. Raising the largest time step from 100 ps to 200 ps saved nothing. The corner runs above, which lock at 5.1 us and stop at 7.7 us, took 11 to 12.5 CPU minutes each with the block fits and calibration included. A run that never locks would take about 30, inside the bench's 40-minute limit.
+The CPU time a cycle was measured over 100 cycles at ss_125C_1v71 before the run's length was fixed: 767 ms a cycle (schematic DTC, detector and reference buffer, with the placeholder DCO curve). Most of it goes to the edges of the reference, fb and the code bits. Raising the largest time step from 100 ps to 200 ps saved nothing. The corner runs above, which lock at 5.1 us and stop at 7.7 us, took 14 to 16 CPU minutes each with the block fits and calibration included. With the first cut of the DTC they took 11 to 12.5, because its units had no precharge pulse of their own. A run that never locks would take about 30, inside the bench's 40-minute limit.
 
 ## Running it
 
