@@ -7,7 +7,7 @@ PYTHON  ?= python3
 
 BENCHES := dco dtc dtc_fb settle loop div2 phases bbpd bias refbuf logic
 
-.PHONY: all rtl test pytest signoff pending $(BENCHES)
+.PHONY: all rtl test pytest signoff pending requirements $(BENCHES)
 
 all: rtl test
 
@@ -19,11 +19,15 @@ rtl: rtl-lint rtl-synth rtl-cosim
 # tests
 test: pytest rtl-tests
 
-pytest:
+pytest: requirements
 	$(PYTHON) -m pytest -q tests
 
+# Python packages, installed on every call so a fresh machine needs no other step
+requirements:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+
 # benches, one corner
-$(BENCHES):
+$(BENCHES): requirements
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --out $(BUILD)/sim/$@
 
 # whole sign-off

@@ -29,10 +29,17 @@ def main(top):
     if not runs:
         print(f"no bench run under {top}")
         return 1
+    total, missing = 0.0, 0
     for run in runs:
         value, what = seconds(run)
         text = f"{value:8.1f} s  {what}" if value is not None else what
         print(f"{str(run.relative_to(top).parent):40s} {run.name:30s} {text}")
+        if value is None:
+            missing += 1
+        else:
+            total += value
+    print(f"bench total: {total / 60:.1f} CPU minutes over {len(runs)} runs" +
+          (f", {missing} runs without a time" if missing else ""))
     return 0
 
 

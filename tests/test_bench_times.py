@@ -31,3 +31,12 @@ def test_missing_time_is_said(tmp_path, capsys):
 
 def test_no_runs_fails(tmp_path):
     assert main(tmp_path) == 1
+
+
+def test_total_adds_every_timed_run(tmp_path, capsys):
+    make_run(tmp_path, "loop", "tt", "command.log", "cpu_s = 90\n")
+    make_run(tmp_path, "dco", "ss", "run.log", "Total elapsed time (seconds) = 30 \n")
+    make_run(tmp_path, "logic", "tt", "command.log", "reset_unknowns = 0\n")
+    assert main(tmp_path) == 0
+    out = capsys.readouterr().out
+    assert "bench total: 2.0 CPU minutes over 3 runs, 1 runs without a time" in out
