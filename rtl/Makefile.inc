@@ -1,6 +1,6 @@
 # Logic build and checks, included by the top Makefile from the repository root.
 
-RTL_SOURCES   := rtl/frac_accumulator.sv rtl/loop_filter.sv rtl/fine_sdm.sv rtl/lock_detect.sv rtl/pll_top.sv
+RTL_SOURCES   := rtl/frac_accumulator.sv rtl/loop_filter.sv rtl/fine_sdm.sv rtl/lms_dtc.sv rtl/lock_detect.sv rtl/pll_top.sv
 RTL_BUILD     ?= build/rtl
 RTL_TESTBENCHES := frac_accumulator fine_sdm loop_filter lock_detect pll_top
 
@@ -10,9 +10,19 @@ rtl-lint:
 	verilator --lint-only -Wall --top-module pll_top $(RTL_SOURCES)
 	verilator --lint-only -Wall --timing --top-module pll_top_cosim tb/pll_top_cosim.sv $(RTL_SOURCES)
 
+# Every register must reset to a constant and load its presets synchronously. The cell counts that stat
+# prints after synthesis, and any latch that proc reports, must hold no asynchronous-load flop, no flop with
+# both set and reset, and no latch.
+RTL_FORBIDDEN_CELLS := \$$(_(ALDFFE?|DFFSRE?|DLATCH|DLATCHSR|SR)_|(aldffe?|dffsre?|dlatch|adlatch|sr)\b)
+
 rtl-synth:
 	mkdir -p $(RTL_BUILD)
 	yosys -q -l $(RTL_BUILD)/synth.log -p "read_slang $(RTL_SOURCES); synth -top pll_top; stat"
+	@if grep -Eq '^ +[0-9]+ +$(RTL_FORBIDDEN_CELLS)' $(RTL_BUILD)/synth.log || grep -q 'Latch inferred' $(RTL_BUILD)/synth.log; then \
+	  grep -E '^ +[0-9]+ +$(RTL_FORBIDDEN_CELLS)|Latch inferred' $(RTL_BUILD)/synth.log; \
+	  echo "rtl-synth: asynchronous-load flop or latch in $(RTL_BUILD)/synth.log"; exit 1; \
+	fi
+	@echo "rtl-synth: no asynchronous-load flop or latch"
 
 # Each testbench prints 'N passed, N failed' last; a failure or a missing line fails the target.
 rtl-tests:

@@ -1,13 +1,14 @@
 // Second-order MASH 1-1 modulator on the fraction of the fine word, and the decode to the fine bank.
 // The modulator output of -1 to +2 LSB is sent as 0 to 3 dither units, so the bank carries a fixed
 // offset of one unit. It takes the loop filter's next word, so the bank changes on the same edge as the
-// filter, and freeze holds every output.
+// filter, and freeze holds every output. preset_load empties the modulator and puts the bank at the preset.
 module fine_sdm (
   input  logic        clk_ref,
   input  logic        rstn,
   input  logic        freeze,
   input  logic [24:0] fine_word,
   input  logic [8:0]  fine_preset_int,
+  input  logic        preset_load,
   output logic [30:0] fine_therm,
   output logic [3:0]  fine_bin,
   output logic [2:0]  fine_dither
@@ -39,9 +40,16 @@ module fine_sdm (
   assign therm_new    = thermometer(fine_word[24:20]);
   assign therm_preset = thermometer(fine_preset_int[8:4]);
 
-  // reset: modulator empty, bank at the preset word
+  // reset: modulator empty, bank at the middle of its range like the loop filter
   always_ff @(negedge clk_ref or negedge rstn) begin
     if (!rstn) begin
+      acc1        <= 16'd0;
+      acc2        <= 16'd0;
+      carry2_last <= 1'b0;
+      fine_therm  <= 31'h0000_FFFF;
+      fine_bin    <= 4'd0;
+      fine_dither <= 3'b001;
+    end else if (preset_load) begin
       acc1        <= 16'd0;
       acc2        <= 16'd0;
       carry2_last <= 1'b0;

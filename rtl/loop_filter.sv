@@ -3,6 +3,7 @@
 // has its own proportional and integral gain, freeze holds the word, and the integrator and word are clamped
 // to the ends of the fine range. The candidates for early, late and no decision are formed from registers,
 // so the decision itself only drives a select, and fine_word_next feeds the modulator on the same edge.
+// Reset gives the middle of the range, and preset_load loads fine_preset on the next edge.
 module loop_filter (
   input  logic        clk_ref,
   input  logic        rstn,
@@ -15,11 +16,13 @@ module loop_filter (
   input  logic [23:0] ki_normal,
   input  logic        freeze,
   input  logic [24:0] fine_preset,
+  input  logic        preset_load,
   output logic [24:0] fine_word,
   output logic [24:0] fine_word_next
 );
 
   localparam logic [26:0] WORD_MAX = 27'h1FF_FFFF;
+  localparam logic [24:0] WORD_RESET = {9'd256, 16'd0};
 
   logic [24:0] integral;
   logic [24:0] integral_next;
@@ -62,6 +65,9 @@ module loop_filter (
 
   always_ff @(negedge clk_ref or negedge rstn) begin
     if (!rstn) begin
+      integral  <= WORD_RESET;
+      fine_word <= WORD_RESET;
+    end else if (preset_load) begin
       integral  <= fine_preset;
       fine_word <= fine_preset;
     end else begin

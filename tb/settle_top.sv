@@ -16,6 +16,8 @@ module settle_top #(
     parameter real    KC_HZ         = -12.0e6,
     parameter real    DIV_DELAY_PS  = 150.0,
     parameter real    FIRST_EDGE_PS = 0.0,
+    parameter integer LMS_ENABLE    = 0,
+    parameter integer LMS_MU        = 4,
     parameter         TRACE_FILE    = "settle_trace.txt"
 ) (
     input  wire [3:0]  din,
@@ -51,7 +53,9 @@ module settle_top #(
         .DTC_GAIN    (DTC_GAIN),
         .DTC_PEDESTAL(DTC_PEDESTAL),
         .COARSE_CODE (COARSE_CODE),
-        .FINE_PRESET (FINE_PRESET)
+        .FINE_PRESET (FINE_PRESET),
+        .LMS_ENABLE  (LMS_ENABLE),
+        .LMS_MU      (LMS_MU)
     ) u_logic (
         .din      ({rstn, late, early, fb, clk_ref}),
         .dout_high(logic_high),

@@ -1,4 +1,4 @@
-// Self-checking testbench of fine_sdm: mean of the bank word, decode and freeze.
+// Self-checking testbench of fine_sdm: mean of the bank word, decode, preset load and freeze.
 `timescale 1ps / 1fs
 
 module tb_fine_sdm;
@@ -10,6 +10,7 @@ module tb_fine_sdm;
   logic        freeze = 1'b0;
   logic [24:0] fine_word = '0;
   logic [8:0]  fine_preset_int = 9'd300;
+  logic        preset_load = 1'b0;
   logic [30:0] fine_therm;
   logic [3:0]  fine_bin;
   logic [2:0]  fine_dither;
@@ -67,8 +68,12 @@ module tb_fine_sdm;
   initial begin
     #1000 rstn = 1'b0;
     #1000;
-    check(bank_word() == 300 && fine_dither == 3'b001, "reset does not load the preset word");
+    check(bank_word() == 256 && fine_dither == 3'b001, "reset does not give the middle of the bank");
     #1000 rstn = 1'b1;
+    preset_load = 1'b1;
+    cycle();
+    #1 preset_load = 1'b0;
+    check(bank_word() == 300 && fine_dither == 3'b001, "preset_load does not load the preset word");
 
     run_mean(300, 19661);
     run_mean(17, 256);

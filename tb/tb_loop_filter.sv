@@ -1,4 +1,4 @@
-// Self-checking testbench of loop_filter: sign, gears, freeze and clamps.
+// Self-checking testbench of loop_filter: reset, preset load, sign, gears, freeze and clamps.
 `timescale 1ps / 1fs
 
 module tb_loop_filter;
@@ -16,6 +16,7 @@ module tb_loop_filter;
   logic [23:0] ki_normal = 24'd256;
   logic        freeze = 1'b0;
   logic [24:0] fine_preset = MIDDLE;
+  logic        preset_load = 1'b0;
   logic [24:0] fine_word;
   logic [24:0] fine_word_next;
 
@@ -41,15 +42,25 @@ module tb_loop_filter;
     #5000 clk_ref = 1'b1;
   endtask
 
+  // reset, then one edge with preset_load and early asserted, which the load must override
   task automatic reset_to(input logic [24:0] preset);
     fine_preset = preset;
     #100 rstn = 1'b0;
     #100 rstn = 1'b1;
+    preset_load = 1'b1;
+    decide(1'b1, 1'b0);
+    preset_load = 1'b0;
   endtask
 
   initial begin
+    fine_preset = {9'd100, 16'd0};
+    #100 rstn = 1'b0;
+    #100 rstn = 1'b1;
+    check(fine_word == MIDDLE, "reset does not give the middle of the range");
+    reset_to({9'd100, 16'd0});
+    check(fine_word == {9'd100, 16'd0}, "preset_load does not load the preset");
     reset_to(MIDDLE);
-    check(fine_word == MIDDLE, "reset does not load the preset");
+    check(fine_word == MIDDLE, "preset_load does not load the middle preset");
 
     // early raises the word by kp + ki in the high gear, late lowers it
     decide(1'b1, 1'b0);

@@ -1,4 +1,5 @@
-// Self-checking testbench of pll_top: no unknown output from reset on, presets on the outputs, gear change at lock.
+// Self-checking testbench of pll_top: no unknown output from reset on, constants in reset, synchronous presets,
+// lock and the gear change.
 `timescale 1ps / 1fs
 
 module tb_pll_top;
@@ -11,21 +12,23 @@ module tb_pll_top;
   logic [5:0]  channel_int = 6'd58;
   logic [19:0] channel_frac = 20'd734003;
   logic [17:0] channel_recip = 18'd142905;
-  logic [17:0] dtc_gain = 18'd160000;
   logic [9:0]  dtc_pedestal = 10'd40;
-  logic [7:0]  dtc_offset1 = 8'd3;
-  logic [7:0]  dtc_offset2 = 8'd0;
-  logic [7:0]  dtc_offset3 = -8'sd3;
   logic [5:0]  coarse_code = 6'd37;
   logic [23:0] kp_high = 24'd589824;
   logic [23:0] ki_high = 24'd4096;
   logic [23:0] kp_normal = 24'd16384;
   logic [23:0] ki_normal = 24'd256;
   logic [24:0] fine_preset = {9'd200, 16'd0};
+  logic        preset_load = 1'b0;
   logic [19:0] acc_preset = 20'd0;
   logic [1:0]  ptr_preset = 2'd0;
+  logic        fb_preset_load = 1'b0;
+  logic [17:0] gain_preset = 18'd160000;
+  logic        gain_load = 1'b0;
   logic        freeze = 1'b0;
   logic [1:0]  gear_mode = 2'b00;
+  logic        lms_enable = 1'b0;
+  logic [3:0]  lms_mu = 4'd4;
   logic        dco_en;
   logic        div_rstn;
   logic        modulus;
@@ -36,24 +39,32 @@ module tb_pll_top;
   logic [3:0]  fine_bin;
   logic [2:0]  fine_dither;
   logic        lock;
+  logic        balance_ok;
+  logic        corr_ok;
+  logic [17:0] dtc_gain;
+  logic [7:0]  dtc_offset1;
+  logic [7:0]  dtc_offset2;
+  logic [7:0]  dtc_offset3;
+  logic [24:0] fine_word;
 
   int passed = 0;
   int failed = 0;
   int unknown_cycles = 0;
   int lock_at = -1;
 
-  logic [59:0] outputs;
-  logic [59:0] ever_unknown = '0;
+  logic [146:0] outputs;
+  logic [146:0] ever_unknown = '0;
   bit          checking = 1'b0;
 
   pll_top dut (.*);
 
-  assign outputs = {lock, fine_dither, fine_bin, fine_therm, coarse, dtc_code, ptr, modulus, div_rstn, dco_en};
+  assign outputs = {fine_word, dtc_offset3, dtc_offset2, dtc_offset1, dtc_gain, corr_ok, balance_ok,
+                    lock, fine_dither, fine_bin, fine_therm, coarse, dtc_code, ptr, modulus, div_rstn, dco_en};
 
   // every output bit that is unknown at any moment once reset has been asserted
   always @(outputs or checking)
     if (checking)
-      for (int index = 0; index < 60; index++)
+      for (int index = 0; index < $bits(outputs); index++)
         if (outputs[index] === 1'bx || outputs[index] === 1'bz)
           ever_unknown[index] = 1'b1;
 
@@ -67,7 +78,7 @@ module tb_pll_top;
   endtask
 
   function automatic bit outputs_known();
-    return (^{dco_en, div_rstn, modulus, ptr, dtc_code, coarse, fine_therm, fine_bin, fine_dither, lock}) !== 1'bx;
+    return (^outputs) !== 1'bx;
   endfunction
 
   // reference at 100 MHz, fb 2 ns after it with a 5 ns high time, decisions alternating
@@ -78,12 +89,30 @@ module tb_pll_top;
     #1 checking = 1'b1;
     #999;
     check(outputs_known(), "unknown output in reset");
-    check(dco_en == 1'b0 && div_rstn == 1'b0 && lock == 1'b0, "enables or lock not low in reset");
+    check(dco_en == 1'b0 && div_rstn == 1'b0 && lock == 1'b0 && balance_ok == 1'b0 && corr_ok == 1'b0,
+          "enables or lock flags not low in reset");
+    check(ptr == 2'd0 && modulus == 1'b0 && dtc_code == 10'd0 && dtc_gain == 18'd0 && dtc_offset1 == 8'd0,
+          "divider state or gain not at its constant in reset");
+    check(coarse == 6'd37 && fine_therm == 31'h0000_FFFF && fine_bin == 4'd0 && fine_dither == 3'b001
+          && fine_word == {9'd256, 16'd0}, "bank words not at the middle of the range in reset");
+
+    // presets: G and the loop filter on two reference falls, then the divider state on one fb edge
+    #3500 rstn = 1'b1;
+    preset_load = 1'b1;
+    gain_load = 1'b1;
+    fb_preset_load = 1'b1;
+    repeat (2) @(negedge clk_ref);
+    #1000 fb = 1'b1;
+    #1000 fb = 1'b0;
+    @(posedge clk_ref);
+    preset_load = 1'b0;
+    gain_load = 1'b0;
+    fb_preset_load = 1'b0;
     check(ptr == 2'd2 && modulus == 1'b0 && dtc_code == 10'd517, $sformatf("preset count: ptr %0d modulus %0d code %0d",
                                                                           ptr, modulus, dtc_code));
-    check(coarse == 6'd37 && fine_therm == 31'h0FFF && fine_bin == 4'd8 && fine_dither == 3'b001,
-          "bank words do not follow the presets in reset");
-    #3500 rstn = 1'b1;
+    check(fine_therm == 31'h0FFF && fine_bin == 4'd8 && fine_dither == 3'b001 && fine_word == fine_preset,
+          "bank words do not follow the presets");
+    check(dtc_gain == gain_preset, $sformatf("gain %0d after gain_load", dtc_gain));
 
     for (int n = 0; n < 1200; n++) begin
       @(posedge clk_ref);
@@ -99,6 +128,8 @@ module tb_pll_top;
 
     check(unknown_cycles == 0, $sformatf("unknown outputs on %0d cycles", unknown_cycles));
     check(lock_at > 0 && lock_at <= 512, $sformatf("lock at cycle %0d", lock_at));
+    check(balance_ok && corr_ok, "lock without both of its tests met");
+    check(dtc_gain == gain_preset, "gain moved with the LMS disabled");
     check(dut.gear_high == 1'b0, "gear not normal after lock");
 
     gear_mode = 2'b11;

@@ -1,0 +1,141 @@
+// Sign-data LMS on the DTC gain G and the three phase offsets, on the inverted reference. Each decision
+// is paired with the residue r and phase k of the edge it judged, handed over from the fb domain. G moves
+// by the sign times (r - mean of r), so an early edge at a high residue raises G, and holds on an integer
+// channel. The offsets move with zero sum over the phases seen in the last window and hold for the others.
+module lms_dtc (
+  input  logic        clk_ref,
+  input  logic        rstn,
+  input  logic        lms_enable,
+  input  logic        balance_ok,
+  input  logic [3:0]  lms_mu,
+  input  logic        gain_load,
+  input  logic [17:0] gain_preset,
+  input  logic        early,
+  input  logic        late,
+  input  logic [13:0] edge_residue,
+  input  logic [1:0]  edge_phase,
+  input  logic        frac_zero,
+  output logic [17:0] dtc_gain,
+  output logic [7:0]  dtc_offset1,
+  output logic [7:0]  dtc_offset2,
+  output logic [7:0]  dtc_offset3
+);
+
+  // G with 16 fraction bits, offsets in codes with 16 fraction bits
+  localparam int GAIN_FRACTION   = 16;
+  localparam int OFFSET_BITS     = 26;
+  localparam int OFFSET_FRACTION = 16;
+  localparam logic signed [OFFSET_BITS-1:0] OFFSET_LIMIT = OFFSET_BITS'(255 << OFFSET_FRACTION);
+  localparam int MEAN_SHIFT      = 8;
+
+  logic [18+GAIN_FRACTION-1:0] gain_acc;
+  logic [13+MEAN_SHIFT:0]      residue_mean;
+  logic signed [OFFSET_BITS-1:0] offset_acc [4];
+  logic [7:0] window_count;
+  logic [3:0] phases_seen;
+  logic [3:0] phases_used;
+
+  logic        running;
+  logic        decided;
+  logic        sign_early;
+  logic signed [14:0] residue_data;
+  logic signed [25:0] gain_step;
+  logic signed [35:0] gain_sum;
+  logic [2:0]  used_count;
+  logic signed [OFFSET_BITS-1:0] offset_step;
+  logic signed [OFFSET_BITS-1:0] offset_new [4];
+  logic        offset_in_range;
+  logic signed [OFFSET_BITS-1:0] offset_relative [3];
+
+  assign running    = lms_enable && balance_ok;
+  assign decided    = early ^ late;
+  assign sign_early = early;
+
+  // zero-mean data, r less its running mean, in units of 2^-14
+  assign residue_data = 15'({1'b0, edge_residue}) - 15'({1'b0, residue_mean[13+MEAN_SHIFT -: 14]});
+
+  // gain step, (r - mean) 2^(8 - mu) in units of G
+  assign gain_step = (26'(residue_data) <<< 10) >>> lms_mu;
+  assign gain_sum  = sign_early ? 36'(gain_acc) + 36'(gain_step) : 36'(gain_acc) - 36'(gain_step);
+
+  // offset step, 2^-mu codes a decision times the weight
+  assign used_count  = 3'($countones(phases_used));
+  assign offset_step = OFFSET_BITS'((1 << OFFSET_FRACTION) >> lms_mu);
+
+  // The phase judged moves by (N - 1) steps and every other phase in use by one step the other way, so the
+  // sum over all four stays zero. With one phase in use nothing moves, because the loop's own phase can't be
+  // told from that phase's offset.
+  always_comb begin
+    offset_in_range = 1'b1;
+    for (int phase = 0; phase < 4; phase++) begin
+      offset_new[phase] = offset_acc[phase];
+      if (phases_used[phase] && phases_used[edge_phase]) begin
+        if (2'(phase) == edge_phase)
+          offset_new[phase] = sign_early ? offset_acc[phase] + OFFSET_BITS'(used_count - 3'd1) * offset_step
+                                         : offset_acc[phase] - OFFSET_BITS'(used_count - 3'd1) * offset_step;
+        else
+          offset_new[phase] = sign_early ? offset_acc[phase] - offset_step : offset_acc[phase] + offset_step;
+      end
+      if (offset_new[phase] > OFFSET_LIMIT || offset_new[phase] < -OFFSET_LIMIT)
+        offset_in_range = 1'b0;
+    end
+  end
+
+  // G and the offsets
+  always_ff @(negedge clk_ref or negedge rstn) begin
+    if (!rstn) begin
+      gain_acc <= '0;
+      for (int phase = 0; phase < 4; phase++)
+        offset_acc[phase] <= '0;
+    end else begin
+      if (gain_load)
+        gain_acc <= {gain_preset, GAIN_FRACTION'(0)};
+      else if (running && decided && !frac_zero)
+        gain_acc <= gain_sum[35] ? '0 : (gain_sum[34:18+GAIN_FRACTION] != '0) ? '1 : gain_sum[18+GAIN_FRACTION-1:0];
+
+      if (running && decided && offset_in_range)
+        for (int phase = 0; phase < 4; phase++)
+          offset_acc[phase] <= offset_new[phase];
+    end
+  end
+
+  // running mean of r, and the phases seen in each window of 256 decisions
+  always_ff @(negedge clk_ref or negedge rstn) begin
+    if (!rstn) begin
+      residue_mean <= '0;
+      window_count <= 8'd0;
+      phases_seen  <= 4'd0;
+      phases_used  <= 4'd0;
+    end else begin
+      residue_mean <= residue_mean + (14+MEAN_SHIFT)'(signed'(residue_data));
+      window_count <= window_count + 8'd1;
+      if (window_count == 8'd255) begin
+        phases_used <= phases_seen | (4'd1 << edge_phase);
+        phases_seen <= 4'd0;
+      end else
+        phases_seen <= phases_seen | (4'd1 << edge_phase);
+    end
+  end
+
+  // Offsets go out relative to phase 0, whose code carries none.
+  always_comb
+    for (int phase = 1; phase < 4; phase++)
+      offset_relative[phase - 1] = offset_acc[phase] - offset_acc[0] + OFFSET_BITS'(1 << (OFFSET_FRACTION - 1));
+
+  function automatic logic [7:0] offset_code(input logic signed [OFFSET_BITS-1:0] value);
+    logic signed [OFFSET_BITS-OFFSET_FRACTION-1:0] whole;
+    whole = (OFFSET_BITS-OFFSET_FRACTION)'(value >>> OFFSET_FRACTION);
+    if (whole > 127)
+      return 8'sd127;
+    else if (whole < -128)
+      return -8'sd128;
+    else
+      return whole[7:0];
+  endfunction
+
+  assign dtc_gain    = gain_acc[18+GAIN_FRACTION-1 -: 18];
+  assign dtc_offset1 = offset_code(offset_relative[0]);
+  assign dtc_offset2 = offset_code(offset_relative[1]);
+  assign dtc_offset3 = offset_code(offset_relative[2]);
+
+endmodule
