@@ -2,7 +2,7 @@
 
 RTL_SOURCES   := rtl/frac_accumulator.sv rtl/loop_filter.sv rtl/fine_sdm.sv rtl/lms_dtc.sv rtl/lock_detect.sv rtl/pll_top.sv
 RTL_BUILD     ?= build/rtl
-RTL_TESTBENCHES := frac_accumulator fine_sdm loop_filter lock_detect pll_top
+RTL_TESTBENCHES := frac_accumulator fine_sdm loop_filter lms_dtc lock_detect pll_top
 
 .PHONY: rtl-lint rtl-synth rtl-tests rtl-cosim
 
