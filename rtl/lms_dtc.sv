@@ -1,7 +1,8 @@
 // Sign-data LMS on the DTC gain G and the three phase offsets, on the inverted reference. Each decision
 // is paired with the residue r and phase k of the edge it judged, handed over from the fb domain. G moves
 // by the sign times (r - mean of r), so an early edge at a high residue raises G, and holds on an integer
-// channel. The offsets move with zero sum over the phases seen in the last window and hold for the others.
+// channel. The offsets move with zero sum over the phases seen in the last window and hold for the others,
+// and they hold altogether while G adapts on a channel that pairs every phase with one residue.
 module lms_dtc (
   input  logic        clk_ref,
   input  logic        rstn,
@@ -14,7 +15,7 @@ module lms_dtc (
   input  logic        late,
   input  logic [13:0] edge_residue,
   input  logic [1:0]  edge_phase,
-  input  logic        frac_zero,
+  input  logic [19:0] channel_frac,
   output logic [17:0] dtc_gain,
   output logic [7:0]  dtc_offset1,
   output logic [7:0]  dtc_offset2,
@@ -34,6 +35,12 @@ module lms_dtc (
   logic [7:0] window_count;
   logic [3:0] phases_seen;
   logic [3:0] phases_used;
+  logic [2:0] first_bin [4];
+  logic [3:0] residue_varied;
+  logic       offsets_free;
+  logic [19:0] frac_last;
+  logic        frac_zero;
+  logic        channel_change;
 
   logic        running;
   logic        decided;
@@ -47,7 +54,9 @@ module lms_dtc (
   logic        offset_in_range;
   logic signed [OFFSET_BITS-1:0] offset_relative [3];
 
-  assign running    = lms_enable && balance_ok;
+  assign running        = lms_enable && balance_ok;
+  assign frac_zero      = (channel_frac == 20'd0);
+  assign channel_change = (channel_frac != frac_last);
   assign decided    = early ^ late;
   assign sign_early = early;
 
@@ -93,27 +102,50 @@ module lms_dtc (
       else if (running && decided && !frac_zero)
         gain_acc <= gain_sum[35] ? '0 : (gain_sum[34:18+GAIN_FRACTION] != '0) ? '1 : gain_sum[18+GAIN_FRACTION-1:0];
 
-      if (running && decided && offset_in_range)
+      if (running && decided && offset_in_range && offsets_free)
         for (int phase = 0; phase < 4; phase++)
           offset_acc[phase] <= offset_new[phase];
     end
   end
 
-  // running mean of r, and the phases seen in each window of 256 decisions
+  // Running mean of r, the phases seen in each window of 256 decisions, and whether any phase met residues in
+  // more than one eighth of their range. On 2N = 58.6667, for example, every phase comes with one residue, so
+  // the offsets could absorb a gain error and G would settle wrong. The offsets then hold, and G adapts alone.
   always_ff @(negedge clk_ref or negedge rstn) begin
     if (!rstn) begin
-      residue_mean <= '0;
-      window_count <= 8'd0;
-      phases_seen  <= 4'd0;
-      phases_used  <= 4'd0;
+      residue_mean   <= '0;
+      frac_last      <= 20'd0;
+      window_count   <= 8'd0;
+      phases_seen    <= 4'd0;
+      phases_used    <= 4'd0;
+      residue_varied <= 4'd0;
+      offsets_free   <= 1'b0;
+      for (int phase = 0; phase < 4; phase++)
+        first_bin[phase] <= 3'd0;
     end else begin
       residue_mean <= residue_mean + (14+MEAN_SHIFT)'(signed'(residue_data));
-      window_count <= window_count + 8'd1;
-      if (window_count == 8'd255) begin
-        phases_used <= phases_seen | (4'd1 << edge_phase);
-        phases_seen <= 4'd0;
-      end else
-        phases_seen <= phases_seen | (4'd1 << edge_phase);
+      frac_last    <= channel_frac;
+
+      // A new channel starts a fresh window with the offsets held, so they can't follow the old pairing.
+      if (channel_change) begin
+        window_count   <= 8'd0;
+        phases_seen    <= 4'd0;
+        residue_varied <= 4'd0;
+        offsets_free   <= 1'b0;
+      end else if (window_count == 8'd255) begin
+        window_count   <= 8'd0;
+        phases_used    <= phases_seen | (4'd1 << edge_phase);
+        offsets_free   <= frac_zero || (residue_varied != 4'd0);
+        phases_seen    <= 4'd0;
+        residue_varied <= 4'd0;
+      end else begin
+        window_count <= window_count + 8'd1;
+        phases_seen  <= phases_seen | (4'd1 << edge_phase);
+        if (!phases_seen[edge_phase])
+          first_bin[edge_phase] <= edge_residue[13:11];
+        else if (first_bin[edge_phase] != edge_residue[13:11])
+          residue_varied[edge_phase] <= 1'b1;
+      end
     end
   end
 

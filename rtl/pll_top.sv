@@ -136,7 +136,7 @@ module pll_top (
     .late        (late),
     .edge_residue(edge_residue),
     .edge_phase  (edge_phase),
-    .frac_zero   (frac_zero),
+    .channel_frac(channel_frac),
     .dtc_gain    (dtc_gain),
     .dtc_offset1 (dtc_offset1),
     .dtc_offset2 (dtc_offset2),

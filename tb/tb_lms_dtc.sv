@@ -22,7 +22,7 @@ module tb_lms_dtc;
   logic        late = 1'b0;
   logic [13:0] edge_residue = '0;
   logic [1:0]  edge_phase = '0;
-  logic        frac_zero = 1'b0;
+  logic [19:0] channel_frac = '0;
   logic [17:0] dtc_gain;
   logic [7:0]  dtc_offset1;
   logic [7:0]  dtc_offset2;
@@ -108,7 +108,7 @@ module tb_lms_dtc;
 
     edge_residue = 14'(accumulator >> 6);
     edge_phase   = 2'(phase);
-    frac_zero    = (channel_frac == 0);
+    tb_lms_dtc.channel_frac = 20'(channel_frac);
     early        = (error_ps < 0.0);
     late         = !early;
     loop_phase   = loop_phase + (early ? LOOP_STEP : -LOOP_STEP);
@@ -120,13 +120,13 @@ module tb_lms_dtc;
   endtask
 
   // Runs the model and checks the gain and offsets, averaged over the last 2000 cycles, against the right values.
-  task automatic converge(input int gain_start, input int channel_int, input int channel_frac, input int cycles);
+  task automatic adapt(input int gain_start, input int channel_int, input int channel_frac, input int cycles,
+                       input real offset_tolerance);
     real gain_mean;
     real offset_mean [4];
     int  within_3pct_at;
     real gain_error_pct;
 
-    restart(gain_start);
     common_mode_errors = 0;
     within_3pct_at = -1;
     gain_mean = 0.0;
@@ -158,10 +158,15 @@ module tb_lms_dtc;
     for (int k = 1; k < 4; k++) begin
       real expected;
       expected = -(phase_error[k] - phase_error[0]) / LSB_PS;
-      check(offset_mean[k] - expected < 1.0 && expected - offset_mean[k] < 1.0,
+      check(offset_mean[k] - expected < offset_tolerance && expected - offset_mean[k] < offset_tolerance,
             $sformatf("offset %0d at %.2f codes, expected %.2f", k, offset_mean[k], expected));
     end
     check(common_mode_errors == 0, $sformatf("offset sum not zero on %0d cycles", common_mode_errors));
+  endtask
+
+  task automatic converge(input int gain_start, input int channel_int, input int channel_frac, input int cycles);
+    restart(gain_start);
+    adapt(gain_start, channel_int, channel_frac, cycles, 1.0);
   endtask
 
   initial begin
@@ -169,6 +174,20 @@ module tb_lms_dtc;
     converge(GAIN_RIGHT / 3, 58, 734003, 40000);
     converge(3 * GAIN_RIGHT, 58, 734003, 40000);
     converge(GAIN_RIGHT / 3, 59, 349525, 40000);
+
+    // 2N = 58.6667 pairs each phase with one residue: the offsets learnt above hold exactly and G alone adapts
+    begin
+      logic [23:0] learnt;
+      learnt = {dtc_offset1, dtc_offset2, dtc_offset3};
+      gain_preset = 18'(GAIN_RIGHT * 9 / 10);
+      gain_load = 1'b1;
+      #4800 clk_ref = 1'b0;
+      #5000 clk_ref = 1'b1;
+      gain_load = 1'b0;
+      adapt(GAIN_RIGHT * 9 / 10, 58, 699051, 20000, 1.5);
+      check(!dut.offsets_free, "offsets free on 2N = 58.6667");
+      check(learnt == {dtc_offset1, dtc_offset2, dtc_offset3}, "offsets moved on 2N = 58.6667");
+    end
 
     // integer channel 2N = 58: G holds exactly, phases 0 and 2 alone are in use, so 1 and 3 hold
     begin

@@ -136,6 +136,39 @@ module tb_pll_top;
     #1;
     check(dut.gear_high == 1'b1, "fixed high gear not taken");
 
+    // fb slides a whole reference period against clk_ref, high for 5 ns as from phase_select
+    begin
+      realtime fb_rise;
+      logic [13:0] residue_at_rise;
+      int mismatches;
+      int compared;
+      mismatches = 0;
+      compared = 0;
+      fork
+        begin
+          @(posedge clk_ref);
+          for (int n = 0; n < 1000; n++) begin
+            #(10010 - 5000) fb = 1'b1;
+            fb_rise = $realtime;
+            #1 residue_at_rise = dut.edge_residue;
+            #4999 fb = 1'b0;
+          end
+        end
+        begin
+          repeat (1000) begin
+            @(negedge clk_ref);
+            if ($realtime - fb_rise > 200 && $realtime - fb_rise < 9800) begin
+              compared++;
+              if (dut.u_lms_dtc.edge_residue !== residue_at_rise)
+                mismatches++;
+            end
+          end
+        end
+      join
+      check(compared > 900 && mismatches == 0,
+            $sformatf("LMS read a residue other than its edge's on %0d of %0d cycles", mismatches, compared));
+    end
+
     $display("reset_unknowns = %0d", $countones(ever_unknown));
     $display("%0d passed, %0d failed", passed, failed);
     $finish;
