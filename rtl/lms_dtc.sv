@@ -57,8 +57,8 @@ module lms_dtc (
   assign running        = lms_enable && balance_ok;
   assign frac_zero      = (channel_frac == 20'd0);
   assign channel_change = (channel_frac != frac_last);
-  assign decided    = early ^ late;
-  assign sign_early = early;
+  assign decided        = early ^ late;
+  assign sign_early     = early;
 
   // zero-mean data, r less its running mean, in units of 2^-14
   assign residue_data = 15'({1'b0, edge_residue}) - 15'({1'b0, residue_mean[13+MEAN_SHIFT -: 14]});
