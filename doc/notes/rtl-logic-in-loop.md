@@ -75,7 +75,7 @@ Lock is asserted at the end of a 256-cycle window once `balance_ok` and `corr_ok
 
 `tb/pll_top_cosim.sv` takes `din[4:0]` (rstn, late, early, fb, clk_ref from bit 4 down) and gives the 60 output bits of the first port table rows (dco_en to lock) in two ports, `dout_high[59:32]` then `dout_low[31:0]`, because the d_cosim shims handle at most 32 bits a port. A netlist lists the nodes from dout59 down to dout0, exactly as for one vector. Unknown bits are sent as 0.
 
-The wrapper runs its own start-up in the first 10 ps, one step a picosecond. It resets the core at 1 ps, then drives two falling clk_ref edges and one fb pulse of its own with all three loads asserted, and hands the core the bench's clocks at 9 ps. From 10 ps the loads follow the bench's reset (`din[4]` low), and `dco_en` and `div_rstn` are also held low by it. So the outputs in the bench's reset, and the state at its release, are the preset state, as they were when the core loaded its presets in reset. Any clock edge that reaches the core while the loads are held loads the same state again.
+The wrapper runs its own start-up in the first 10 ps, one step a picosecond. It resets the core at 1 ps, then drives two falling clk_ref edges and one fb pulse of its own with all three loads asserted, and hands the core the bench's clocks at 9 ps. From 10 ps the loads follow the bench's reset (`din[4]` low), and `dco_en` and `div_rstn` are also held low by it. So the outputs in the bench's reset, and the state at its release, are the preset state, as they were when the core loaded its presets in reset. Any clock edge that reaches the core while the loads are held loads the same state again. In the loop bench's prerun (tt_27C_1v80) the Icarus shim reported one time reversal, at 7 ps during this start-up, where ngspice took back a step of 0.2 ps. It only moves the first output events by that much, 12 ns before the bench releases its reset. The ten-cycle run with this wrapper gave good_cycles = 10, a start error of 15.3 ps and 26.05 mW (loop bench, tt_27C_1v80, schematic), the same as with the old asynchronous presets.
 
 | Parameter | Unit | Default |
 |---|---|---|
