@@ -1,0 +1,218 @@
+// Start-up and relock sequencer on the inverted reference. After the bias and the DCO have started, every
+// acquisition stops the divider, applies the channel, runs the band search and the fine frequency search,
+// then releases the loop in the high gear until the detector balances and in the normal gear until lock,
+// with the LMS running from the end of phase acquisition. A calibration that drives G to a clamp or never
+// reaches lock within CAL_WINDOWS windows ends in FAILED with cal_fail set.
+module sequencer #(
+  parameter int BIAS_CYCLES       = 200,
+  parameter int DCO_CYCLES        = 100,
+  parameter int STOP_CYCLES       = 4,
+  parameter int PHASE_MIN_CYCLES  = 512,
+  parameter int PHASE_MAX_CYCLES  = 4096,
+  parameter int CAL_WINDOWS       = 160,
+  parameter int RETRY_LIMIT       = 4,
+  parameter logic [17:0] GAIN_LOW  = 18'd0,
+  parameter logic [17:0] GAIN_HIGH = 18'h3FFFF
+) (
+  input  logic        clk_ref,
+  input  logic        rstn,
+
+  input  logic        enable,
+  input  logic        channel_load,
+  input  logic        gain_hold,
+  input  logic        lms_request,
+
+  input  logic        search_done,
+
+  input  logic        balance_ok,
+  input  logic        loop_lock,
+  input  logic [17:0] dtc_gain,
+  input  logic [24:0] fine_word,
+
+  output logic        bias_en,
+  output logic        dco_en,
+  output logic        bypass,
+  output logic        div_rstn,
+  output logic        fb_preset_load,
+  output logic        channel_apply,
+  output logic        start_band,
+  output logic        start_fine,
+  output logic        freeze,
+  output logic        preset_load,
+  output logic        gain_load,
+  output logic [1:0]  gear_mode,
+  output logic        lms_enable,
+  output logic        lock,
+  output logic        cal_fail,
+  output logic [3:0]  state
+);
+
+  typedef enum logic [3:0] {
+    OFF      = 4'd0,
+    BIAS     = 4'd1,
+    DCO      = 4'd2,
+    RESTART  = 4'd3,
+    BAND     = 4'd4,
+    FREQ     = 4'd5,
+    PHASE    = 4'd6,
+    NORMAL   = 4'd7,
+    LOCKED   = 4'd8,
+    FAILED   = 4'd9
+  } state_t;
+
+  localparam logic [1:0] GEAR_NORMAL = 2'b10;
+  localparam logic [1:0] GEAR_HIGH   = 2'b11;
+
+  state_t      current;
+  logic [15:0] timer;
+  logic [7:0]  window_cycle;
+  logic [7:0]  window_total;
+  logic [2:0]  retries;
+  logic        fine_at_end;
+  logic        gain_at_clamp;
+  logic        window_end;
+  logic        lost_balance;
+
+  assign fine_at_end   = (fine_word == 25'd0) || (fine_word == '1);
+  assign gain_at_clamp = (dtc_gain <= GAIN_LOW) || (dtc_gain >= GAIN_HIGH);
+  assign window_end    = (window_cycle == 8'd255);
+  assign lost_balance  = window_end && (!balance_ok || fine_at_end);
+
+  always_ff @(negedge clk_ref or negedge rstn) begin
+    if (!rstn) begin
+      current       <= OFF;
+      timer         <= 16'd0;
+      window_cycle  <= 8'd0;
+      window_total  <= 8'd0;
+      retries       <= 3'd0;
+      cal_fail      <= 1'b0;
+      channel_apply <= 1'b0;
+      start_band    <= 1'b0;
+      start_fine    <= 1'b0;
+      gain_load     <= 1'b0;
+    end else begin
+      channel_apply <= 1'b0;
+      start_band    <= 1'b0;
+      start_fine    <= 1'b0;
+      gain_load     <= 1'b0;
+      window_cycle  <= window_cycle + 8'd1;
+      if (timer != 16'd0)
+        timer <= timer - 16'd1;
+
+      if (!enable) begin
+        current  <= OFF;
+        cal_fail <= 1'b0;
+      end else if (channel_load && current >= BAND) begin
+        // a new channel restarts the acquisition and clears a failure
+        current  <= RESTART;
+        timer    <= 16'(STOP_CYCLES - 1);
+        retries  <= 3'd0;
+        cal_fail <= 1'b0;
+      end else begin
+        case (current)
+          OFF: begin
+            current <= BIAS;
+            timer   <= 16'(BIAS_CYCLES - 1);
+            retries <= 3'd0;
+          end
+
+          BIAS:
+            if (timer == 16'd0) begin
+              current <= DCO;
+              timer   <= 16'(DCO_CYCLES - 1);
+            end
+
+          DCO:
+            if (timer == 16'd0) begin
+              current <= RESTART;
+              timer   <= 16'(STOP_CYCLES - 1);
+            end
+
+          // divider held in reset while the channel changes, so the fb domain sees no edge meanwhile
+          RESTART:
+            if (timer == 16'd0) begin
+              channel_apply <= 1'b1;
+              gain_load     <= !gain_hold;
+              start_band    <= 1'b1;
+              current       <= BAND;
+            end
+
+          BAND:
+            if (search_done) begin
+              start_fine <= 1'b1;
+              current    <= FREQ;
+            end
+
+          FREQ:
+            if (search_done) begin
+              current <= PHASE;
+              timer   <= 16'(PHASE_MAX_CYCLES - 1);
+            end
+
+          PHASE:
+            if (timer <= 16'(PHASE_MAX_CYCLES - PHASE_MIN_CYCLES) && balance_ok && !fine_at_end) begin
+              current      <= NORMAL;
+              window_cycle <= 8'd0;
+              window_total <= 8'd0;
+            end else if (timer == 16'd0) begin
+              if (retries == 3'(RETRY_LIMIT - 1)) begin
+                current  <= FAILED;
+                cal_fail <= 1'b1;
+              end else begin
+                current <= RESTART;
+                timer   <= 16'(STOP_CYCLES - 1);
+                retries <= retries + 3'd1;
+              end
+            end
+
+          NORMAL, LOCKED: begin
+            if (window_end && window_total != 8'hFF)
+              window_total <= window_total + 8'd1;
+
+            if (lost_balance) begin
+              if (retries == 3'(RETRY_LIMIT - 1)) begin
+                current  <= FAILED;
+                cal_fail <= 1'b1;
+              end else begin
+                current <= RESTART;
+                timer   <= 16'(STOP_CYCLES - 1);
+                retries <= retries + 3'd1;
+              end
+            end else if (window_end && lms_request && gain_at_clamp) begin
+              current  <= FAILED;
+              cal_fail <= 1'b1;
+            end else if (current == NORMAL && loop_lock) begin
+              current <= LOCKED;
+              retries <= 3'd0;
+            end else if (current == NORMAL && window_end && 32'(window_total) + 1 >= CAL_WINDOWS) begin
+              current  <= FAILED;
+              cal_fail <= 1'b1;
+            end else if (current == LOCKED && !loop_lock) begin
+              // the correlation alone failed: wait for lock again, without a relock
+              current      <= NORMAL;
+              window_total <= 8'd0;
+            end
+          end
+
+          FAILED: ;
+
+          default: current <= OFF;
+        endcase
+      end
+    end
+  end
+
+  // analog enables and loop controls from the state
+  assign bias_en        = (current != OFF);
+  assign dco_en         = (current != OFF) && (current != BIAS);
+  assign bypass         = (current == DCO);
+  assign div_rstn       = (current >= PHASE);
+  assign fb_preset_load = !div_rstn;
+  assign freeze         = (current < PHASE);
+  assign preset_load    = (current < PHASE);
+  assign gear_mode      = (current == PHASE) ? GEAR_HIGH : GEAR_NORMAL;
+  assign lms_enable     = lms_request && (current == NORMAL || current == LOCKED);
+  assign lock           = (current == LOCKED) && loop_lock;
+  assign state          = current;
+
+endmodule
