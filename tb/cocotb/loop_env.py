@@ -1,0 +1,310 @@
+"""Edge-by-edge loop around pll_digital: DCO, window counter, divider, DTC and detector, driven through cocotb."""
+
+import math
+import random
+
+from cocotb.clock import Clock
+from cocotb.triggers import Edge, First, Timer
+from cocotb.utils import get_sim_time
+
+REF_PERIOD_FS = 10_000_000
+PCLK_PERIOD_FS = 7_500_000
+FS = 1e-15
+
+ADDR_CONTROL = 0x00
+ADDR_CHANNEL = 0x04
+ADDR_GAIN_PRESET = 0x18
+ADDR_STATUS = 0x20
+ADDR_GAIN = 0x24
+
+STATE_NAMES = ["OFF", "BIAS", "DCO", "RESTART", "BAND", "FREQ", "PHASE", "NORMAL", "LOCKED", "FAILED"]
+
+
+class TuningCurve:
+    """LC tank with a binary MIM coarse bank and unit fine capacitors, larger codes giving lower frequencies."""
+
+    def __init__(self, inductance=1.0e-9, cap_fixed=2.2810e-12, cap_coarse=22.6e-15, cap_fine=0.176e-15):
+        self.inductance = inductance
+        self.cap_fixed = cap_fixed
+        self.cap_coarse = cap_coarse
+        self.cap_fine = cap_fine
+
+    def frequency(self, coarse, fine_units):
+        capacitance = self.cap_fixed + coarse * self.cap_coarse + fine_units * self.cap_fine
+        return 1.0 / (2.0 * math.pi * math.sqrt(self.inductance * capacitance))
+
+
+def channel_word(two_n):
+    """Register word of a channel 2N, I in bits 25:20 and F in units of 2^-20 below."""
+    whole = int(math.floor(two_n))
+    fraction = int(round((two_n - whole) * (1 << 20)))
+    if fraction == 1 << 20:
+        whole, fraction = whole + 1, 0
+    return (whole << 20) | fraction
+
+
+def popcount(value):
+    return bin(value).count("1")
+
+
+class LoopEnv:
+    """The analog side of the loop as the logic sees it, with time kept in femtoseconds."""
+
+    def __init__(self, dut, seed, curve=None, dtc_lsb_s=0.25e-12, divider_delay_s=300e-12, fb_high_s=5e-9,
+                 detector_noise_s=0.3e-12):
+        self.dut = dut
+        self.random = random.Random(seed)
+        self.curve = curve or TuningCurve()
+        self.dtc_lsb_s = dtc_lsb_s
+        self.divider_delay_s = divider_delay_s
+        self.fb_high_s = fb_high_s
+        self.detector_noise_s = detector_noise_s
+        self.forced_hz = None
+        self.dtc_broken = False
+
+        # DCO phase in half periods, and the divider
+        self.half_periods = self.random.random() * 4.0
+        self.phase_time_fs = 0
+        self.frequency_hz = 0.0
+        self.divider_running = False
+        self.next_edge = None
+        self.next_rise_fs = None
+        self.fall_fs = None
+        self.pointer = 0
+        self.delayed_edges = []
+        self.window_open = None
+        self.counts = []
+
+        # records
+        self.states = []
+        self.divider_cycles = []
+        self.decisions = 0
+
+    # clocks, reset and APB
+
+    async def start(self):
+        dut = self.dut
+        dut.rstn.value = 0
+        dut.presetn.value = 0
+        dut.fb.value = 0
+        dut.early.value = 0
+        dut.late.value = 1
+        dut.window_count.value = 0
+        dut.psel.value = 0
+        dut.penable.value = 0
+        dut.pwrite.value = 0
+        dut.paddr.value = 0
+        dut.pwdata.value = 0
+        Clock(dut.clk_ref, REF_PERIOD_FS, unit="fs").start(start_high=True)
+        Clock(dut.pclk, PCLK_PERIOD_FS, unit="fs").start(start_high=False)
+        await Timer(20 * REF_PERIOD_FS + 1_000_000, unit="fs")
+
+    async def release_reset(self):
+        self.dut.rstn.value = 1
+        self.dut.presetn.value = 1
+        await Timer(4 * REF_PERIOD_FS, unit="fs")
+
+    async def _pclk_rise(self):
+        now = self.now_fs()
+        wait = PCLK_PERIOD_FS - (now % PCLK_PERIOD_FS)
+        await Timer(wait + 100_000, unit="fs")
+
+    async def write(self, address, data):
+        dut = self.dut
+        await self._pclk_rise()
+        dut.psel.value = 1
+        dut.pwrite.value = 1
+        dut.paddr.value = address
+        dut.pwdata.value = data
+        await self._pclk_rise()
+        dut.penable.value = 1
+        await self._pclk_rise()
+        dut.psel.value = 0
+        dut.penable.value = 0
+        dut.pwrite.value = 0
+
+    async def read(self, address):
+        dut = self.dut
+        await self._pclk_rise()
+        dut.psel.value = 1
+        dut.pwrite.value = 0
+        dut.paddr.value = address
+        await self._pclk_rise()
+        dut.penable.value = 1
+        await Timer(1_000, unit="fs")
+        value = int(dut.prdata.value)
+        await self._pclk_rise()
+        dut.psel.value = 0
+        dut.penable.value = 0
+        return value
+
+    async def status(self):
+        value = await self.read(ADDR_STATUS)
+        return {
+            "lock": value & 1,
+            "cal_fail": (value >> 1) & 1,
+            "balance_ok": (value >> 2) & 1,
+            "corr_ok": (value >> 3) & 1,
+            "channel_error": (value >> 4) & 1,
+            "busy": (value >> 5) & 1,
+            "state": (value >> 8) & 0xF,
+            "band": (value >> 16) & 0x3F,
+        }
+
+    # DCO
+
+    def now_fs(self):
+        return int(get_sim_time(unit="fs"))
+
+    def state(self):
+        return int(self.dut.u_sequencer.state.value)
+
+    def state_trace(self):
+        return " ".join(f"{STATE_NAMES[state]}@{time_us:.1f}" for time_us, state in self.states)
+
+    def fine_units(self):
+        dut = self.dut
+        return 16 * popcount(int(dut.fine_therm.value)) + int(dut.fine_bin.value) + popcount(int(dut.fine_dither.value))
+
+    def target_hz(self, two_n):
+        return two_n * 50e6
+
+    def code_frequency(self):
+        if not int(self.dut.dco_en.value):
+            return 0.0
+        if self.forced_hz is not None:
+            return self.forced_hz
+        return self.curve.frequency(int(self.dut.coarse.value), self.fine_units())
+
+    def advance(self, time_fs):
+        self.half_periods += 2.0 * self.frequency_hz * (time_fs - self.phase_time_fs) * FS
+        self.phase_time_fs = time_fs
+
+    def time_of(self, half_periods):
+        if self.frequency_hz <= 0.0:
+            return None
+        return self.phase_time_fs + int(round((half_periods - self.half_periods) / (2.0 * self.frequency_hz) / FS))
+
+    # window counter: rising edges of phase 0, one every four half periods, wrapping at 2048
+
+    def window_edge(self, time_fs):
+        window_en = int(self.dut.window_en.value)
+        if window_en and self.window_open is None:
+            self.advance(time_fs)
+            self.window_open = self.half_periods
+        elif not window_en and self.window_open is not None:
+            self.advance(time_fs)
+            count = int(math.floor(self.half_periods / 4.0) - math.floor(self.window_open / 4.0))
+            self.counts.append(count)
+            self.dut.window_count.value = count % 2048
+            self.window_open = None
+
+    # run until a condition or a number of reference cycles
+
+    async def run(self, cycles, stop=None):
+        """Run for up to `cycles` reference cycles; `stop(env)` is tested at every event and ends the run early."""
+        end_fs = self.now_fs() + cycles * REF_PERIOD_FS
+        while self.now_fs() < end_fs:
+            state = self.state()
+            if not self.states or self.states[-1][1] != state:
+                self.states.append((self.now_fs() * 1e-9, state))
+            if stop is not None and stop(self):
+                return True
+            if int(self.dut.div_rstn.value) or self.divider_running:
+                await self._event(end_fs)
+            else:
+                await self._search_wait(end_fs)
+        return stop is not None and stop(self)
+
+    async def _search_wait(self, end_fs):
+        """Divider stopped: wake only on window and divider edges, or every 64 cycles to test the stop rule."""
+        dut = self.dut
+        dut.fb.value = 0
+        dut.early.value = 0
+        dut.late.value = 1
+        limit = min(end_fs - self.now_fs(), 64 * REF_PERIOD_FS)
+        await First(Edge(dut.window_en), Edge(dut.div_rstn), Timer(max(limit, 1), unit="fs"))
+        now = self.now_fs()
+        self.advance(now)
+        self.frequency_hz = self.code_frequency()
+        self.window_edge(now)
+
+    async def _event(self, end_fs):
+        """Next of: codes after the falling edge of clk_ref, the decision after its rising edge, and fb's edges."""
+        dut = self.dut
+        now = self.now_fs()
+        half = REF_PERIOD_FS // 2
+        sample_fs = ((now - half - 1_000) // REF_PERIOD_FS + 1) * REF_PERIOD_FS + half + 1_000
+        decide_fs = ((now - 1_000) // REF_PERIOD_FS + 1) * REF_PERIOD_FS + 1_000
+        events = [(sample_fs, "sample"), (decide_fs, "decide")]
+        if self.divider_running and self.next_rise_fs is not None:
+            events.append((max(self.next_rise_fs, now + 1), "rise"))
+        if self.fall_fs is not None:
+            events.append((max(self.fall_fs, now + 1), "fall"))
+        when, kind = min(events)
+        if when > end_fs:
+            await Timer(max(end_fs - now, 1), unit="fs")
+            return
+        await Timer(when - now, unit="fs")
+        now = self.now_fs()
+        self.advance(now)
+
+        if kind == "sample":
+            self.frequency_hz = self.code_frequency()
+            self.window_edge(now)
+            if not int(dut.div_rstn.value):
+                self.divider_running = False
+                self.next_rise_fs = None
+                self.fall_fs = None
+                self.delayed_edges = []
+                dut.fb.value = 0
+            else:
+                if not self.divider_running:
+                    self._start_divider()
+                self.next_rise_fs = self.time_of(self.next_edge)
+        elif kind == "decide":
+            self._decide(now - 1_000)
+        elif kind == "rise":
+            await self._fb_rise()
+        else:
+            dut.fb.value = 0
+            self.fall_fs = None
+
+    def _start_divider(self):
+        """The counter starts on the next rising edge of phase 0, with the pointer at 0."""
+        self.divider_running = True
+        start = math.floor(self.half_periods / 4.0) * 4.0 + 4.0
+        modulus = int(self.dut.modulus.value)
+        pointer = int(self.dut.ptr.value)
+        self.next_edge = start + 4 * (15 if modulus else 14) + pointer
+        self.pointer = pointer
+
+    async def _fb_rise(self):
+        dut = self.dut
+        rise_fs = self.now_fs()
+        code = int(dut.dtc_code.value)
+        delay = self.divider_delay_s + (0.0 if self.dtc_broken else code * self.dtc_lsb_s)
+        self.delayed_edges.append(rise_fs + int(round(delay / FS)))
+        self.delayed_edges = self.delayed_edges[-4:]
+        dut.fb.value = 1
+        self.fall_fs = rise_fs + int(round(self.fb_high_s / FS))
+        await Timer(1_000, unit="fs")
+        self.advance(self.now_fs())
+
+        # the count that ends at the next edge, as the counter and selector take it
+        modulus = int(dut.modulus.value)
+        pointer = int(dut.ptr.value)
+        step = 4 * (15 if modulus else 14) + pointer - self.pointer
+        self.divider_cycles.append(step)
+        self.pointer = pointer
+        self.next_edge += step
+        self.next_rise_fs = self.time_of(self.next_edge)
+
+    def _decide(self, ref_edge_fs):
+        """The detector samples the level of the delayed feedback at the reference edge."""
+        noise = self.random.gauss(0.0, self.detector_noise_s) / FS
+        high_fs = self.fb_high_s / FS
+        early = any(0 <= ref_edge_fs + noise - edge < high_fs for edge in self.delayed_edges)
+        self.dut.early.value = int(early)
+        self.dut.late.value = int(not early)
+        self.decisions += 1
