@@ -1,6 +1,7 @@
 // Product digital top: register block, sequencer, band search and the loop core.
 // The channel, its reciprocal and the pedestal reach the fb domain only through the active copy below, which
-// the sequencer loads while the divider is held in reset, so no fb edge can see a word half changed.
+// the sequencer loads while the divider is held in reset, so no fb edge can see a word half changed. The first
+// fb edge after the divider restarts is the preset edge, which starts the accumulator afresh on that channel.
 module pll_digital (
   input  logic        clk_ref,
   input  logic        rstn,
@@ -137,7 +138,6 @@ module pll_digital (
     .dco_en        (dco_en),
     .bypass        (bypass),
     .div_rstn      (div_rstn),
-    .fb_preset_load(fb_preset_load),
     .channel_apply (channel_apply),
     .start_band    (start_band),
     .start_fine    (start_fine),
@@ -169,6 +169,15 @@ module pll_digital (
       active_recip    <= channel_recip;
       active_pedestal <= dtc_pedestal;
     end
+  end
+
+  // Preset edge: set while the divider is held, cleared by the first fb edge, which pll_top samples as set.
+  // Its phase is the pointer that the selector holds from before the stop.
+  always_ff @(posedge fb or negedge div_rstn) begin
+    if (!div_rstn)
+      fb_preset_load <= 1'b1;
+    else
+      fb_preset_load <= 1'b0;
   end
 
   // band and fine search
@@ -221,7 +230,7 @@ module pll_digital (
     .fine_preset   ({search_fine, 16'd0}),
     .preset_load   (preset_load),
     .acc_preset    (20'd0),
-    .ptr_preset    (2'd0),
+    .ptr_preset    (ptr),
     .fb_preset_load(fb_preset_load),
     .gain_preset   (gain_preset),
     .gain_load     (gain_load),

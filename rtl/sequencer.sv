@@ -7,8 +7,8 @@ module sequencer #(
   parameter int BIAS_CYCLES       = 200,
   parameter int DCO_CYCLES        = 100,
   parameter int STOP_CYCLES       = 4,
-  parameter int PHASE_MIN_CYCLES  = 512,
-  parameter int PHASE_MAX_CYCLES  = 4096,
+  parameter int PHASE_SETTLE_CYCLES = 640,
+  parameter int PHASE_MAX_CYCLES  = 6144,
   parameter int CAL_WINDOWS       = 160,
   parameter int RETRY_LIMIT       = 4,
   parameter logic [17:0] GAIN_LOW  = 18'd0,
@@ -33,7 +33,6 @@ module sequencer #(
   output logic        dco_en,
   output logic        bypass,
   output logic        div_rstn,
-  output logic        fb_preset_load,
   output logic        channel_apply,
   output logic        start_band,
   output logic        start_fine,
@@ -68,6 +67,7 @@ module sequencer #(
   logic [7:0]  window_cycle;
   logic [7:0]  window_total;
   logic [2:0]  retries;
+  logic [9:0]  balanced_cycles;
   logic        fine_at_end;
   logic        gain_at_clamp;
   logic        window_end;
@@ -85,6 +85,7 @@ module sequencer #(
       window_cycle  <= 8'd0;
       window_total  <= 8'd0;
       retries       <= 3'd0;
+      balanced_cycles <= 10'd0;
       cal_fail      <= 1'b0;
       channel_apply <= 1'b0;
       start_band    <= 1'b0;
@@ -98,6 +99,10 @@ module sequencer #(
       window_cycle  <= window_cycle + 8'd1;
       if (timer != 16'd0)
         timer <= timer - 16'd1;
+      if (!balance_ok || current != PHASE)
+        balanced_cycles <= 10'd0;
+      else if (balanced_cycles != 10'h3FF)
+        balanced_cycles <= balanced_cycles + 10'd1;
 
       if (!enable) begin
         current  <= OFF;
@@ -149,8 +154,11 @@ module sequencer #(
               timer   <= 16'(PHASE_MAX_CYCLES - 1);
             end
 
+          // The high gear holds a small frequency error on its proportional path with the balance still in band,
+          // so the balance must hold long enough for the integrator to take it over (time constant kp / ki,
+          // 144 cycles with the reset gains) before the normal gear drops that path.
           PHASE:
-            if (timer <= 16'(PHASE_MAX_CYCLES - PHASE_MIN_CYCLES) && balance_ok && !fine_at_end) begin
+            if (32'(balanced_cycles) >= PHASE_SETTLE_CYCLES && !fine_at_end) begin
               current      <= NORMAL;
               window_cycle <= 8'd0;
               window_total <= 8'd0;
@@ -202,12 +210,22 @@ module sequencer #(
     end
   end
 
-  // analog enables and loop controls from the state
-  assign bias_en        = (current != OFF);
-  assign dco_en         = (current != OFF) && (current != BIAS);
-  assign bypass         = (current == DCO);
-  assign div_rstn       = (current >= PHASE);
-  assign fb_preset_load = !div_rstn;
+  // The enables leave through flops, so a state change can't glitch an analog enable or the divider reset.
+  always_ff @(negedge clk_ref or negedge rstn) begin
+    if (!rstn) begin
+      bias_en  <= 1'b0;
+      dco_en   <= 1'b0;
+      bypass   <= 1'b0;
+      div_rstn <= 1'b0;
+    end else begin
+      bias_en  <= (current != OFF) && enable;
+      dco_en   <= (current != OFF) && (current != BIAS) && enable;
+      bypass   <= (current == DCO) && enable;
+      div_rstn <= (current >= PHASE) && enable;
+    end
+  end
+
+  // loop controls from the state
   assign freeze         = (current < PHASE);
   assign preset_load    = (current < PHASE);
   assign gear_mode      = (current == PHASE) ? GEAR_HIGH : GEAR_NORMAL;

@@ -18,7 +18,6 @@ module tb_sequencer;
   logic        dco_en;
   logic        bypass;
   logic        div_rstn;
-  logic        fb_preset_load;
   logic        channel_apply;
   logic        start_band;
   logic        start_fine;
@@ -100,10 +99,9 @@ module tb_sequencer;
 
     // start-up order, each step timed in reference cycles
     @(posedge clk_ref) enable = 1'b1;
-    @(negedge clk_ref);
-    @(posedge clk_ref);
+    wait (bias_en);
     bias_start = cycle;
-    check(bias_en && !dco_en, "bias first");
+    check(!dco_en, "bias first");
     wait (dco_en);
     check(cycle - bias_start == 200, $sformatf("bias time %0d cycles", cycle - bias_start));
     check(bypass && bias_en && !div_rstn && freeze, "DCO enabled with the tail filter bypassed");
@@ -113,14 +111,20 @@ module tb_sequencer;
     wait (start_band);
     check(channel_apply && gain_load, "channel and gain loaded with the band search start");
     wait_state(4'd6, 500, cycles);
+    @(posedge clk_ref);
     check(band_starts == 1 && fine_starts == 1, "band search then fine search");
     check(div_rstn && !freeze && !preset_load && gear_mode == 2'b11 && !lms_enable,
           "phase acquisition in the high gear, LMS off");
 
-    // balance needs at least 512 cycles of phase acquisition
+    // the balance must hold for 640 cycles
+    repeat (300) @(posedge clk_ref);
+    balance_ok = 1'b1;
+    repeat (300) @(posedge clk_ref);
+    balance_ok = 1'b0;
+    @(posedge clk_ref);
     balance_ok = 1'b1;
     wait_state(4'd7, 1000, cycles);
-    check(cycles >= 510 && cycles <= 514, $sformatf("phase acquisition left after %0d cycles", cycles));
+    check(cycles >= 638 && cycles <= 642, $sformatf("phase acquisition left %0d cycles after the balance", cycles));
     check(gear_mode == 2'b10 && lms_enable && !lock, "normal gear with the LMS");
 
     // lock, then a failing correlation alone

@@ -209,7 +209,7 @@ async def refused_channel(dut):
     passed = status["channel_error"] == 1 and before == after and register == channel_word(58.7) and not restarts
     record("refused_channel", passed,
            f"error flag {status['channel_error']}, core channel {after}, register {register:#x}, "
-           f"events in a relock {len(restarts)}")
+           f"events in a relock {len(restarts)}, {env.state_trace()}")
 
 
 @cocotb.test()
@@ -229,6 +229,7 @@ async def calibration_failure(dut):
     await env.write(ADDR_CHANNEL, channel_word(58.7))
     await env.write(ADDR_CONTROL, CONTROL_ENABLE | CONTROL_LMS | LMS_MU)
     await env.run(60000, watch)
+    await env.run(20)
     status = await env.status()
     passed = status["cal_fail"] == 1 and status["lock"] == 0 and not lock_seen
     record("calibration_failure", passed,
