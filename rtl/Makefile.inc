@@ -1,8 +1,10 @@
 # Logic build and checks, included by the top Makefile from the repository root.
 
-RTL_SOURCES   := rtl/frac_accumulator.sv rtl/loop_filter.sv rtl/fine_sdm.sv rtl/lms_dtc.sv rtl/lock_detect.sv rtl/pll_top.sv
+RTL_SOURCES   := rtl/frac_accumulator.sv rtl/loop_filter.sv rtl/fine_sdm.sv rtl/lms_dtc.sv rtl/lock_detect.sv rtl/pll_top.sv \
+                 rtl/regs.sv rtl/band_search.sv rtl/sequencer.sv
 RTL_BUILD     ?= build/rtl
-RTL_TESTBENCHES := frac_accumulator fine_sdm loop_filter lms_dtc lock_detect pll_top
+RTL_TESTBENCHES := frac_accumulator fine_sdm loop_filter lms_dtc lock_detect pll_top \
+                   regs band_search sequencer
 
 .PHONY: rtl-lint rtl-synth rtl-tests rtl-cosim
 
