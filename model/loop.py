@@ -1,0 +1,334 @@
+"""Edge-by-edge loop: DCO phase integrator, sub-integer divider, DTC and detector around the RTL."""
+
+import math
+import random
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from model.logic import Setup
+
+INFINITY = math.inf
+
+
+@dataclass
+class Record:
+    """One entry a reference cycle. Errors are the delayed feedback edge against the detector's zero."""
+    ref_time: np.ndarray
+    error: np.ndarray
+    fb_time: np.ndarray
+    early: np.ndarray
+    modulus: np.ndarray
+    ptr: np.ndarray
+    dtc_code: np.ndarray
+    bank_word: np.ndarray
+    fine_word: np.ndarray
+    lock: np.ndarray
+    gain: np.ndarray
+    dco_phase: np.ndarray             # DCO excess phase at the reference edge, s at the channel's frequency
+    channel: float
+    notes: dict = field(default_factory=dict)
+
+    def __len__(self):
+        return len(self.ref_time)
+
+    def tail(self, count):
+        """The last count cycles, for a spur or jitter figure after settling."""
+        return {name: getattr(self, name)[-count:] for name in ("error", "dco_phase", "gain", "lock")}
+
+
+class Loop:
+    """The loop in time order. Every edge the logic sees is placed at its own time, in femtoseconds."""
+
+    def __init__(self, params, logic, seed=1):
+        self.params = params
+        self.logic = logic
+        self.random = random.Random(seed)
+        self.phase_errors = params.phase_errors()
+        self.delays = params.dtc_delays
+        self.period = params.ref_period
+
+        # noise sequences, one sample a cycle, seconds
+        self.dco_noise = None
+        self.ref_noise = None
+        self.dtc_noise = None
+        self.frequency_offset = 0.0
+        self.drift_hz_per_s = 0.0
+
+    # DCO
+
+    def _frequency(self, word, start, stop):
+        """DCO frequency over [start, stop), with the tail's start-up taken at the middle of the span."""
+        params = self.params
+        offset = word - params.fine_center
+        value = (params.f_center + params.k1 * offset + params.k2 * offset * offset
+                 + params.k_coarse * (self.coarse - params.coarse) + self.frequency_offset)
+        middle = 0.5 * (start + stop)
+        if self.enable_time is not None:
+            value += self.params.tail_step_hz * math.exp(-(middle - self.enable_time) / self.params.tail_tau)
+        return value + self.drift_hz_per_s * (middle - self.drift_start)
+
+    def _advance_phase(self, time):
+        self.phase += 2.0 * self.frequency * (time - self.phase_time)
+        self.phase_time = time
+
+    def _schedule_fb(self):
+        """Time of the next feedback edge from the count in force and the phase so far."""
+        if self.count is None:
+            self.fb_rise = INFINITY
+            return
+        ideal = self.phase_time + (self.count - self.phase) / (2.0 * self.frequency)
+        self.ideal_edge = ideal
+        noise = self.dco_noise[self.edges] if self.dco_noise is not None and self.edges < len(self.dco_noise) else 0.0
+        self.fb_rise = ideal + self.params.divider_delay + self.phase_errors[self.pointer_next] + noise
+
+    # start
+
+    async def start(self, setup, start_error=0.0, since_enable=None, frequency=None, start_time=2e-9):
+        """Reset the logic into the setup's state and place the first delayed edge start_error after its zero."""
+        logic = self.logic
+        self.setup = setup
+        self.channel = setup.exact_channel()
+        self.coarse = setup.coarse
+        await logic.wait_until(start_time - 1e-9)
+        await logic.reset(setup)
+        now = logic.time
+
+        self.ref_start = now + 2e-9
+        self.cycle = 0
+        self.edges = 0
+        self.counted = 0.0
+        self.enable_time = None if since_enable is None else self.ref_start - since_enable
+        self.drift_start = self.ref_start
+        if frequency is not None:
+            self.frequency_offset = frequency - self.params.frequency(setup.fine_word, setup.coarse)
+
+        # words for count 1 and the code of its edge
+        modulus, pointer = logic.divider()
+        self.pointer = setup.ptr_preset
+        self.pointer_next = pointer
+        self.count = 4 * (14 + modulus) + pointer - self.pointer
+        self.code = logic.dtc_code()
+        self.word = logic.bank_word()
+        self.frequency = self._frequency(self.word, now, self.ref_start + self.period / 2)
+
+        # the first edge placed from the detector's zero backwards
+        delayed = self.ref_start + self.params.detector_offset + start_error
+        fb_rise = delayed - self.delays[self.code]
+        ideal = fb_rise - self.params.divider_delay - self.phase_errors[self.pointer_next]
+        if ideal <= now:
+            raise ValueError(f"start error {start_error * 1e12:.1f} ps puts the first edge before the reset")
+        self.phase = self.count - 2.0 * self.frequency * (ideal - now)
+        self.phase_time = now
+        self._schedule_fb()
+
+        self.fb_fall = INFINITY
+        self.ref_rise = self.ref_start
+        self.ref_fall = INFINITY
+        self.stale_divider = False
+        self.stale_code = False
+        self.delayed_rises = [-INFINITY, -INFINITY]
+        self.delayed_falls = [-INFINITY, -INFINITY]
+        self.early = False
+        self.freeze_until = 0
+        self.reference_low = True
+
+        self.rows = {name: [] for name in ("ref_time", "fb_time", "early", "modulus", "ptr", "dtc_code", "bank_word",
+                                           "fine_word", "lock", "gain", "dco_phase")}
+        self.delayed_edges = []
+        self.last_modulus = modulus
+
+    # reference cycles
+
+    async def cycles(self, count, freeze=0):
+        """Run count reference cycles, the first freeze of them with the loop filter frozen."""
+        self.freeze_until = self.cycle + freeze
+        stop = self.cycle + count
+        while self.cycle < stop:
+            await self._next_event()
+
+    async def _next_event(self):
+        logic = self.logic
+        when = min(self.ref_rise, self.ref_fall, self.fb_rise, self.fb_fall)
+        if when == INFINITY:
+            raise RuntimeError("no edge is pending, the divider has stopped")
+        await logic.wait_until(when)
+
+        # words that the last fb edges registered
+        if self.stale_divider:
+            modulus, pointer = logic.divider()
+            self.count = 4 * (14 + modulus) + pointer - self.pointer
+            self.pointer_next = pointer
+            self.last_modulus = modulus
+            self.stale_divider = False
+            self._schedule_fb()
+            when = min(self.ref_rise, self.ref_fall, self.fb_rise, self.fb_fall)
+            if self.fb_rise < logic.time:
+                raise RuntimeError(f"feedback edge at {self.fb_rise * 1e9:.4f} ns was due before its count was read")
+        if self.stale_code:
+            self.code = logic.dtc_code()
+            self.stale_code = False
+
+        if when == self.fb_rise:
+            self._feedback_rise()
+        elif when == self.fb_fall:
+            logic.fb(0)
+            self.fb_fall = INFINITY
+            self.stale_code = True
+        elif when == self.ref_rise:
+            self._reference_rise()
+        else:
+            await self._reference_fall()
+
+    def _feedback_rise(self):
+        logic = self.logic
+        time = self.fb_rise
+        logic.fb(1)
+        noise = self.dtc_noise[self.edges] if self.dtc_noise is not None and self.edges < len(self.dtc_noise) else 0.0
+        delayed = time + self.delays[self.code] + noise
+
+        # the selector holds fb until the middle of the next count
+        fall = time + self.count / (4.0 * self.frequency)
+        self.delayed_rises = [self.delayed_rises[1], delayed]
+        self.delayed_falls = [self.delayed_falls[1], fall + self.delays[0]]
+        self.delayed_edges.append((time, delayed))
+
+        # count done: phase since the ideal edge carries on
+        self._advance_phase(self.ideal_edge)
+        self.phase -= self.count
+        self.counted += self.count
+        self.pointer = self.pointer_next
+        self.count = None
+        self.edges += 1
+        self.fb_rise = INFINITY
+        self.fb_fall = fall
+        self.stale_divider = True
+
+    def _level(self, sample):
+        """Detector input level at sample, with a random decision inside the metastable window."""
+        half_window = self.params.detector_window / 2
+        for index in (1, 0):
+            rise, fall = self.delayed_rises[index], self.delayed_falls[index]
+            if rise > sample + half_window:
+                continue
+            if abs(sample - rise) <= half_window or abs(sample - fall) <= half_window:
+                return self.random.random() < 0.5
+            return rise <= sample < fall
+        return False
+
+    def _reference_rise(self):
+        logic = self.logic
+        time = self.ref_rise
+        logic.clk_ref(1)
+        self.reference_low = False
+        self.early = self._level(time + self.params.detector_offset)
+        logic.decision(self.early)
+        logic.freeze(self.cycle < self.freeze_until)
+
+        excess = self.counted + self.phase + 2.0 * self.frequency * (time - self.phase_time) - self.channel * self.cycle
+        self.rows["ref_time"].append(time)
+        self.rows["early"].append(self.early)
+        self.rows["dco_phase"].append(excess)
+        self.rows["modulus"].append(self.last_modulus)
+        self.rows["ptr"].append(self.pointer)
+        self.rows["dtc_code"].append(self.code)
+
+        self.ref_rise = INFINITY
+        self.ref_fall = time + self.period / 2
+
+    async def _reference_fall(self):
+        logic = self.logic
+        time = self.ref_fall
+        logic.clk_ref(0)
+        await logic.step()
+        word = logic.bank_word()
+
+        # new tuning from this edge on
+        following = self.ref_start + (self.cycle + 1.5) * self.period
+        self._advance_phase(time)
+        self.word = word
+        self.frequency = self._frequency(word, time, following)
+        if self.count is not None and self.ideal_edge > time:
+            self._schedule_fb()
+
+        self.rows["bank_word"].append(word)
+        self.rows["fine_word"].append(logic.fine_word())
+        self.rows["lock"].append(logic.lock())
+        self.rows["gain"].append(logic.gain())
+
+        self.cycle += 1
+        self.ref_fall = INFINITY
+        noise = self.ref_noise[self.cycle] if self.ref_noise is not None and self.cycle < len(self.ref_noise) else 0.0
+        self.ref_rise = self.ref_start + self.cycle * self.period + noise
+
+    # channel write
+
+    async def write_channel(self, setup, gain=None):
+        """A new channel with its band and fine word, as band search would leave them, G held or given.
+
+        The logic is reset right after a feedback edge with that edge's phase as its pointer preset, so the
+        divider control carries on from the edge while the DCO and the divider keep running.
+        """
+        while not self.stale_divider:
+            await self._next_event()
+        logic = self.logic
+        setup.ptr_preset = self.pointer
+        setup.acc_preset = 0
+        held = logic.gain() if gain is None else gain
+        await logic.reset(setup, held)
+        self.setup = setup
+        self.coarse = setup.coarse
+        self.channel = setup.exact_channel()
+        self.counted = self.channel * self.cycle - self.phase
+        self.code = logic.dtc_code()
+        self.stale_code = False
+        self._advance_phase(logic.time)
+        self.frequency = self._frequency(logic.bank_word(), logic.time, logic.time + self.period)
+        self.stale_divider = True
+        if self.reference_low is False:
+            logic.clk_ref(1)
+
+    # result
+
+    def record(self, first=0):
+        rows = {name: np.asarray(values[first:len(self.rows["bank_word"])]) for name, values in self.rows.items()}
+        count = len(rows["bank_word"])
+        rows = {name: values[:count] for name, values in rows.items()}
+        delayed = np.array([edge for _, edge in self.delayed_edges]) if self.delayed_edges else np.array([INFINITY])
+        fb = np.array([edge for edge, _ in self.delayed_edges]) if self.delayed_edges else np.array([INFINITY])
+        nearest = _nearest(delayed, rows["ref_time"])
+        error = delayed[nearest] - rows["ref_time"] - self.params.detector_offset
+        half_period = self.period / self.channel
+        return Record(ref_time=rows["ref_time"], error=error, fb_time=fb[nearest], early=rows["early"].astype(bool),
+                      modulus=rows["modulus"], ptr=rows["ptr"], dtc_code=rows["dtc_code"], bank_word=rows["bank_word"],
+                      fine_word=rows["fine_word"], lock=rows["lock"], gain=rows["gain"],
+                      dco_phase=rows["dco_phase"] * half_period, channel=self.channel)
+
+
+def _nearest(edges, times):
+    index = np.clip(np.searchsorted(edges, times), 1, len(edges) - 1) if len(edges) > 1 else np.zeros(len(times), int)
+    if len(edges) > 1:
+        before = np.abs(times - edges[index - 1]) < np.abs(edges[index] - times)
+        index = index - before
+    return index
+
+
+async def run(params, logic, cycles, channel, setup=None, start_error=0.0, freeze=0, seed=1, dco_noise=None,
+              ref_noise=None, dtc_noise=None, since_enable=None, frequency=None):
+    """Start the loop in lock on channel (2N) and run cycles reference cycles; returns their Record."""
+    loop = Loop(params, logic, seed)
+    loop.dco_noise, loop.ref_noise, loop.dtc_noise = dco_noise, ref_noise, dtc_noise
+    await loop.start(setup or setup_for(params, channel), start_error, since_enable, frequency)
+    await loop.cycles(cycles, freeze)
+    return loop.record()
+
+
+def setup_for(params, channel, gain=None, **changes):
+    """Setup of a start in lock: band and fine word from the fitted curve, G ideal unless given."""
+    target = channel / 2 / params.ref_period
+    coarse = params.coarse_for(target)
+    word = params.word_for(target, coarse)
+    values = dict(channel=channel, coarse=coarse, fine_word=word,
+                  gain=params.ideal_gain(channel) if gain is None else gain, pedestal=params.pedestal_code())
+    values.update(changes)
+    return Setup(**values)
