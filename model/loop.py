@@ -332,3 +332,9 @@ def setup_for(params, channel, gain=None, **changes):
                   gain=params.ideal_gain(channel) if gain is None else gain, pedestal=params.pedestal_code())
     values.update(changes)
     return Setup(**values)
+
+
+async def run_case(logic, params, cycles, channel, gain=None, changes=None, **options):
+    """run() as a simulator case: the setup from setup_for with gain and changes, the rest as run's options."""
+    setup = setup_for(params, channel, gain, **(changes or {}))
+    return await run(params, logic, cycles, channel, setup=setup, **options)

@@ -1,0 +1,104 @@
+import dataclasses
+
+import numpy as np
+import pytest
+
+from model import logic as rtl
+from model.loop import Loop
+from model.params import LoopParams
+from model.tencycle import ten_cycle_case  # noqa: F401, imported by the simulator
+
+PARAMS = LoopParams.nominal()
+CHANNEL = 58.7
+
+
+def case(cycles, **options):
+    return ("model.loop", "run_case", dict(params=PARAMS, cycles=cycles, channel=CHANNEL, **options))
+
+
+CASES = {
+    "late": case(1500, start_error=30e-12),
+    "early": case(1500, start_error=-30e-12),
+    "no_gain": case(600, gain=0.0),
+    "ten_cycle": ("model.tencycle", "ten_cycle_case", dict(params=PARAMS, proportional_step=3e-12, start_error=30e-12)),
+}
+
+
+@pytest.fixture(scope="module")
+def results(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("model_loop")
+    values = rtl.simulate(folder, list(CASES.values()))
+    return dict(zip(CASES, values))
+
+
+def test_late_start_settles_into_lock(results):
+    record = results["late"]
+    assert record.error[0] == pytest.approx(30e-12, abs=0.01e-12)
+    assert record.error[1] < record.error[0]
+    assert np.sqrt(np.mean(record.error[-500:] ** 2)) < 2e-12
+    assert record.lock[-1] == 1
+
+
+def test_early_start_settles_from_the_other_side(results):
+    record = results["early"]
+    assert record.error[0] == pytest.approx(-30e-12, abs=0.01e-12)
+    assert record.error[2] > record.error[0]
+    assert np.sqrt(np.mean(record.error[-500:] ** 2)) < 2e-12
+
+
+def test_divider_counts_the_channel(results):
+    record = results["late"]
+    half_period = 10e-9 / CHANNEL
+    counts = np.diff(record.fb_time[-1000:]) / half_period
+    assert np.all(np.abs(counts - np.round(counts)) < 0.1)
+    assert set(np.round(counts).astype(int)) == {58, 59}
+    assert np.mean(np.round(counts)) == pytest.approx(CHANNEL, abs=0.01)
+
+
+def test_dtc_cancels_the_residue(results):
+    # without the DTC the detector sees the residue's sawtooth of about half a DCO period
+    cancelled = np.ptp(results["late"].error[-500:])
+    sawtooth = np.ptp(results["no_gain"].error[-300:])
+    assert sawtooth > 120e-12
+    assert cancelled < 10e-12
+
+
+def test_ten_cycle_start(results):
+    errors = results["ten_cycle"]["errors"]
+    assert len(errors) == 10
+    assert errors[0] == pytest.approx(30e-12, abs=0.01e-12)
+    # high gear at 3 ps a cycle: about 20 to 40 ps of response in nine cycles
+    assert 15e-12 < errors[0] - errors[-1] < 40e-12
+
+
+class Edges(Loop):
+    def __init__(self, window=0.0, offset=0.0):
+        super().__init__(dataclasses.replace(PARAMS, detector_window=window, detector_offset=offset), logic=None)
+        self.delayed_rises = [-np.inf, 100e-12]
+        self.delayed_falls = [-np.inf, 5.1e-9]
+
+
+def test_level_is_high_after_the_delayed_edge():
+    edges = Edges()
+    assert edges._level(100.5e-12) is True
+    assert edges._level(99.5e-12) is False
+
+
+def test_level_holds_for_errors_up_to_the_high_time():
+    edges = Edges()
+    assert edges._level(4e-9) is True
+    assert edges._level(6e-9) is False
+
+
+def test_metastable_window_gives_both_decisions():
+    edges = Edges(window=1e-12)
+    decisions = {edges._level(100.2e-12) for _ in range(200)}
+    assert decisions == {True, False}
+    assert edges._level(101e-12) is True
+
+
+def test_offset_is_applied_by_the_caller():
+    # the loop samples at the reference edge plus the offset, so a positive offset calls a later edge early
+    edges = Edges(offset=2e-12)
+    reference = 99e-12
+    assert edges._level(reference + edges.params.detector_offset) is True
