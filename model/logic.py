@@ -1,7 +1,6 @@
 """The loop's RTL (pll_top) under Verilator, driven through cocotb."""
 
 import importlib
-import math
 import os
 import pickle
 import sys
@@ -36,7 +35,6 @@ class Setup:
     fine_word: float                  # bank word on channel, LSB; the preset takes off the modulator's unit
     gain: float                       # codes per reference period
     pedestal: int
-    offsets: tuple = (0, 0, 0)
     kp_high: float = 9.0              # LSB a decision
     ki_high: float = 1 / 16
     kp_normal: float = 0.25
@@ -65,6 +63,13 @@ def ones(value):
     return bin(value).count("1")
 
 
+def gain_word(gain):
+    word = int(round(gain * GAIN_SCALE))
+    if not 0 <= word < 2**18:
+        raise LogicError(f"DTC gain {gain:.1f} codes a period does not fit the logic's 18-bit word")
+    return word
+
+
 def _write_value(handle, value):
     handle.value = value
 
@@ -77,9 +82,10 @@ class RtlLogic:
         self._timer = Timer
         self.dut = dut
         self.now = 0
-        self.has_lms = hasattr(dut, "gain_preset")
-        self.has_preset_load = hasattr(dut, "preset_load")
-        self.has_fine_word = hasattr(dut, "fine_word")
+        missing = [name for name in ("preset_load", "fb_preset_load", "gain_preset", "gain_load", "lms_enable")
+                   if not hasattr(dut, name)]
+        if missing:
+            raise LogicError(f"{TOP} lacks the ports {', '.join(missing)}")
         self._clk_ref = dut.clk_ref
         self._fb = dut.fb
         self._early = dut.early
@@ -93,8 +99,7 @@ class RtlLogic:
         self._code = dut.dtc_code
         self._lock = dut.lock
         self._gain = dut.dtc_gain
-        self._fine_word = dut.fine_word if self.has_fine_word else None
-        self.gain_word = None
+        self._fine_word = dut.fine_word
         self._frozen = None
 
         # The outputs are read several times a cycle. cocotb's value property builds a LogicArray from a
@@ -162,12 +167,10 @@ class RtlLogic:
 
     def gain(self):
         """G in codes per reference period, as the DTC code is formed from it."""
-        if not self.has_lms and self.gain_word is not None:
-            return self.gain_word / GAIN_SCALE
         return self._read(self._gain) / GAIN_SCALE
 
     def fine_word(self):
-        return self._read(self._fine_word) / FINE_SCALE if self._fine_word is not None else math.nan
+        return self._read(self._fine_word) / FINE_SCALE
 
     def offsets(self):
         return tuple(getattr(self.dut, f"dtc_offset{k}").value.to_signed() for k in (1, 2, 3))
@@ -178,6 +181,7 @@ class RtlLogic:
         getattr(self.dut, name).value = value
 
     def apply(self, setup, gain=None):
+        """Every configuration input; presets take effect on their load strobes."""
         integer, fraction, recip = setup.channel_words()
         self._set("channel_int", integer)
         self._set("channel_frac", fraction)
@@ -193,53 +197,33 @@ class RtlLogic:
         self._set("acc_preset", setup.acc_preset)
         self._set("ptr_preset", setup.ptr_preset)
         self._set("gear_mode", setup.gear_mode)
-        gain_word = int(round((setup.gain if gain is None else gain) * GAIN_SCALE))
-        if not 0 <= gain_word < 2**18:
-            raise LogicError(f"DTC gain {gain_word / GAIN_SCALE:.1f} codes a period does not fit the logic's word")
-        if self.has_lms:
-            self._set("gain_preset", gain_word)
-            self._set("lms_enable", int(setup.lms_enable))
-            self._set("lms_mu", setup.lms_mu)
-        else:
-            self._set("dtc_gain", gain_word)
-            self.gain_word = gain_word
-            for k, offset in zip((1, 2, 3), setup.offsets):
-                self._set(f"dtc_offset{k}", offset & 0xFF)
+        self._set("gain_preset", gain_word(setup.gain if gain is None else gain))
+        self._set("lms_mu", setup.lms_mu)
         for name, value in setup.extra.items():
             self._set(name, value)
 
     def force_gain(self, gain):
-        """Hold G at a value of our own. Without the LMS ports it is simply the gain input."""
-        gain_word = int(round(gain * GAIN_SCALE))
-        self.gain_word = gain_word
-        if self.has_lms:
-            self._set("gain_preset", gain_word)
-            self._set("gain_load", 1)
-        else:
-            self._set("dtc_gain", gain_word)
+        """Hold G by loading it on every reference edge; the offsets keep adapting."""
+        self._set("gain_preset", gain_word(gain))
+        self._set("gain_load", 1)
 
     def lms(self, enable):
-        if self.has_lms:
-            self._set("lms_enable", int(enable))
+        self._set("lms_enable", int(enable))
 
     async def reset(self, setup, gain=None):
-        """Reset with every preset loaded, for a start in lock from the setup's state."""
+        """Reset, then load every preset, for a start in lock from the setup's state."""
         self.clk_ref(0)
         self.fb(0)
-        self._early.value = 0
-        self._late.value = 0
+        self._write(self._early, 0)
+        self._write(self._late, 0)
         self._decision = None
         self._frozen = None
         self.freeze(0)
-        if self.has_lms:
-            self._set("gain_load", 0)
-            self._set("lms_enable", 0)
-        if self.has_preset_load:
-            self._set("preset_load", 0)
-            self._set("fb_preset_load", 0)
+        for name in ("gain_load", "lms_enable", "preset_load", "fb_preset_load"):
+            self._set(name, 0)
         self.apply(setup, gain)
 
-        # rstn is pulsed from high, because the simulator starts it at 0 and the presets load on its edge
+        # rstn is pulsed from high, because the simulator starts it at 0 and the reset acts on its edge
         self._set("rstn", 1)
         await self.step()
         self._set("rstn", 0)
@@ -247,32 +231,24 @@ class RtlLogic:
         self._set("rstn", 1)
         await self.step()
 
-        # Presets load synchronously where the logic has the ports, so the two clocks are pulsed once here
-        # before the run's own edges start.
-        if self.has_preset_load or self.has_lms:
-            await self._load_presets(setup, gain)
-
-    async def _load_presets(self, setup, gain):
-        if self.has_preset_load:
-            self._set("preset_load", 1)
-            self._set("fb_preset_load", 1)
-        if self.has_lms:
-            self._set("gain_load", 1)
-        await self.step()
-        self.clk_ref(1)
+        # Two falling edges of clk_ref: the first loads the fine word and G, the second registers G / (I + F).
+        # The fb edge then takes the presets as the edge it stands for, and its falling edge passes the code on.
+        self._set("preset_load", 1)
+        self._set("gain_load", 1)
+        for _ in range(2):
+            self.clk_ref(1)
+            await self.step()
+            self.clk_ref(0)
+            await self.step()
+        self._set("preset_load", 0)
+        self._set("gain_load", 0)
+        self._set("fb_preset_load", 1)
         self.fb(1)
         await self.step()
-        self.clk_ref(0)
-        await self.step()
-        if self.has_preset_load:
-            self._set("preset_load", 0)
-            self._set("fb_preset_load", 0)
-        if self.has_lms:
-            self._set("gain_load", 0)
-            self._set("lms_enable", int(setup.lms_enable))
-        await self.step()
+        self._set("fb_preset_load", 0)
         self.fb(0)
         await self.step()
+        self._set("lms_enable", int(setup.lms_enable))
 
 
 # build and run

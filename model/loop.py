@@ -137,6 +137,7 @@ class Loop:
                                            "fine_word", "lock", "gain", "dco_phase")}
         self.delayed_edges = []
         self.last_modulus = modulus
+        self.pending_loads = {}
 
     # reference cycles
 
@@ -156,6 +157,8 @@ class Loop:
 
         # words that the last fb edges registered
         if self.stale_divider:
+            if self.pending_loads:
+                self._release("rise")
             modulus, pointer = logic.divider()
             self.count = 4 * (14 + modulus) + pointer - self.pointer
             self.pointer_next = pointer
@@ -241,6 +244,8 @@ class Loop:
         time = self.ref_fall
         logic.clk_ref(0)
         await logic.step()
+        if self.pending_loads:
+            self._release("fall")
         word = logic.bank_word()
 
         # new tuning from this edge on
@@ -264,29 +269,39 @@ class Loop:
     # channel write
 
     async def write_channel(self, setup, gain=None):
-        """A new channel with its band and fine word, as band search would leave them, G held or given.
+        """A new channel with its band and fine word, as band search would leave them, G held unless given.
 
-        The logic is reset right after a feedback edge with that edge's phase as its pointer preset, so the
-        divider control carries on from the edge while the DCO and the divider keep running.
+        The fine word loads on the next falling edge of clk_ref and the accumulator on the next fb edge, which
+        is taken as an edge of its own phase with a zero residue. The DCO and the divider keep running.
         """
-        while not self.stale_divider:
+        while self.count is None:
             await self._next_event()
         logic = self.logic
-        setup.ptr_preset = self.pointer
+        setup.ptr_preset = self.pointer_next
         setup.acc_preset = 0
-        held = logic.gain() if gain is None else gain
-        await logic.reset(setup, held)
+        logic.apply(setup, logic.gain() if gain is None else gain)
+        logic.lms(setup.lms_enable)
+        self.pending_loads = {"preset_load": "fall", "fb_preset_load": "rise"}
+        if gain is not None:
+            self.pending_loads["gain_load"] = "fall"
+        for name in self.pending_loads:
+            logic._set(name, 1)
+
+        self._advance_phase(logic.time)
         self.setup = setup
         self.coarse = setup.coarse
-        self.channel = setup.exact_channel()
-        self.counted = self.channel * self.cycle - self.phase
-        self.code = logic.dtc_code()
-        self.stale_code = False
-        self._advance_phase(logic.time)
-        self.frequency = self._frequency(logic.bank_word(), logic.time, logic.time + self.period)
-        self.stale_divider = True
-        if self.reference_low is False:
-            logic.clk_ref(1)
+        self.frequency = self._frequency(self.word, logic.time, self.ref_fall if self.ref_fall < INFINITY else
+                                         logic.time + self.period / 2)
+        self._schedule_fb()
+        # the excess phase carries on across the write
+        channel = setup.exact_channel()
+        self.counted += (channel - self.channel) * self.cycle
+        self.channel = channel
+
+    def _release(self, edge):
+        for name in [name for name, when in self.pending_loads.items() if when == edge]:
+            self.logic._set(name, 0)
+            del self.pending_loads[name]
 
     # result
 

@@ -1,0 +1,363 @@
+#!/usr/bin/env python3
+"""Model bench: block fits at the corner, then the edge-by-edge model around the RTL."""
+
+import argparse
+import dataclasses
+import resource
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "scripts"))
+from model import logic as rtl  # noqa: E402
+from model.loop import Loop, setup_for  # noqa: E402
+from model.params import LoopParams  # noqa: E402
+
+# The register block resets G to 160000 quarter codes, and the LMS starts from there.
+RESET_GAIN = 40000.0
+LMS_MU = 3
+GAIN_LIMIT_PCT = 3.0
+
+CONVERGE_CHANNEL = 58.7
+CONVERGE_CYCLES = 48000
+SETTLE = 8192
+SHORT_WINDOW = 2**13
+LONG_WINDOW = 2**15
+JITTER_CYCLES = 2**17
+JITTER_CHANNEL = 58.7
+LOCK_CYCLES_MAX = 20000
+TEN_US = 1000                     # reference cycles
+DRIFT_HZ_PER_S = 15e6 / 1e-3       # a die warming fast, 15 MHz in a millisecond
+
+NEAR = [2.0**-7, 2.0**-12]
+NEAR_INTEGER = [58 + sign * step for step in NEAR for sign in (1, -1)]
+NEAR_HALF = [58.5 + sign * step for step in NEAR for sign in (1, -1)]
+SWEEP_CHANNELS = [57.6] + NEAR_INTEGER + NEAR_HALF
+CHANGE_FROM, CHANGE_TO = 58 + 2 / 3, 58 + 2.0**-7
+
+REFERENCE = 100e6
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# cases, run inside the simulator
+
+def lms_setup(params, channel, gain, **changes):
+    return setup_for(params, channel, gain, lms_enable=True, lms_mu=LMS_MU, **changes)
+
+
+async def converge(logic, params, channel, gain, cycles, chunk=2048, stop_within=None):
+    """LMS from gain, in chunks; stops early once the gain has held within stop_within % for four chunks."""
+    loop = Loop(params, logic)
+    await loop.start(lms_setup(params, channel, gain))
+    ideal = params.ideal_gain(loop.channel)
+    held = 0
+    while loop.cycle < cycles:
+        await loop.cycles(min(chunk, cycles - loop.cycle))
+        if stop_within is not None:
+            recent = np.asarray(loop.rows["gain"][-chunk:])
+            held = held + 1 if np.all(np.abs(recent / ideal - 1) * 100 <= stop_within) and logic.lock() else 0
+            if held >= 4:
+                break
+    record = loop.record()
+    return {"gain": record.gain, "lock": record.lock, "ideal": ideal, "offsets": logic.offsets(),
+            "error_rms": float(np.std(record.error[-4096:]))}
+
+
+async def spur_run(logic, params, channel, gain, settle, window, forced=None, then=None):
+    """Settle with the LMS running (or G forced), then a window of DCO phase; then optionally a new channel."""
+    loop = Loop(params, logic)
+    await loop.start(lms_setup(params, channel, gain if forced is None else forced))
+    if forced is not None:
+        logic.force_gain(forced)
+    await loop.cycles(settle + window)
+    result = [_window(loop, params, window)]
+    if then is not None:
+        await loop.write_channel(lms_setup(params, then, gain))
+        start = loop.cycle
+        await loop.cycles(settle + window)
+        result.append(_window(loop, params, window, start))
+    return result
+
+
+def _window(loop, params, window, start=0):
+    record = loop.record(start)
+    return {"channel": record.channel, "phase": record.dco_phase[-window:], "gain": float(np.mean(record.gain[-window:])),
+            "ideal": params.ideal_gain(record.channel), "lock": float(np.mean(record.lock[-window:])),
+            "offsets": loop.logic.offsets(), "error_rms": float(np.std(record.error[-window:]))}
+
+
+async def channel_write(logic, params, first, second, gain, settle, window, first_cycles, drift_hz_per_s=0.0,
+                        acquisition_error_hz=0.4e6):
+    """Run on first (a list of channels in turn), then write second; gain and spur at the lock flag and 10 us on."""
+    loop = Loop(params, logic)
+    loop.drift_hz_per_s = drift_hz_per_s
+    await loop.start(lms_setup(params, first[0], gain))
+    await loop.cycles(first_cycles)
+    before = float(np.mean(loop.rows["gain"][-1024:]))
+    for channel in first[1:]:
+        await loop.write_channel(_band_setup(params, channel, gain))
+        await loop.cycles(first_cycles)
+    held = float(loop.logic.gain())
+
+    await loop.write_channel(_band_setup(params, second, gain, acquisition_error_hz))
+    start = loop.cycle
+    while loop.cycle - start < LOCK_CYCLES_MAX:
+        await loop.cycles(64)
+        if logic.lock():
+            break
+    locked = loop.cycle - start if logic.lock() else None
+    await loop.cycles(TEN_US + window)
+    record = loop.record(start)
+    at = locked if locked is not None else 0
+    ideal = params.ideal_gain(record.channel)
+    return {"before": before, "held": held, "ideal": ideal, "lock_cycle": locked, "channel": record.channel,
+            "gain_at_lock": float(record.gain[at]), "gain_later": float(record.gain[at + TEN_US]),
+            "phase_at_lock": record.dco_phase[at:at + window],
+            "phase_later": record.dco_phase[at + TEN_US:at + TEN_US + window]}
+
+
+def _band_setup(params, channel, gain, frequency_error=0.0):
+    """Band and fine word as band search and frequency acquisition leave them."""
+    target = channel / 2 / params.ref_period
+    coarse = params.coarse_for(target)
+    return lms_setup(params, channel, gain, coarse=coarse, fine_word=params.word_for(target + frequency_error, coarse))
+
+
+async def jitter_run(logic, params, channel, gain, cycles, settle, noise):
+    loop = Loop(params, logic)
+    for name, sequence in noise.items():
+        setattr(loop, name, sequence)
+    await loop.start(lms_setup(params, channel, gain))
+    await loop.cycles(settle + cycles)
+    return loop.record().dco_phase[-cycles:]
+
+
+# figures
+
+def spur(phase, channel, window):
+    from model.spur import largest_spur_dbc
+    carrier = channel / 2 * REFERENCE
+    fundamental = REFERENCE * abs(channel - round(channel))
+    bin_hz = REFERENCE / window
+    lowest = max(0.5 * fundamental, 7 * bin_hz) if fundamental > 0 else 7 * bin_hz
+    return largest_spur_dbc(np.asarray(phase), REFERENCE, carrier, min_offset_hz=lowest)
+
+
+def gain_error_pct(gain, ideal):
+    return (gain / ideal - 1) * 100
+
+
+def cycles_within(gain, ideal, limit=GAIN_LIMIT_PCT):
+    """Reference cycles until the gain error stays within limit to the end, None when it never does."""
+    outside = np.nonzero(np.abs(gain_error_pct(np.asarray(gain), ideal)) > limit)[0]
+    if len(outside) == 0:
+        return 0
+    if outside[-1] == len(gain) - 1:
+        return None
+    return int(outside[-1] + 1)
+
+
+def window_for(channel):
+    distance = abs(channel - round(channel * 2) / 2)
+    return LONG_WINDOW if 0 < distance < 2.0**-9 else SHORT_WINDOW
+
+
+# fits and noise
+
+def fitted_params(corner):
+    """LoopParams from the block fits at this corner, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST."""
+    from model import fits
+    return fits.loop_params(corner)
+
+
+def noise_sequences(params, cycles, seed):
+    """Noise sequences by source, each a dict of Loop attributes (dco_noise, ref_noise, dtc_noise)."""
+    from model import jitter
+    return jitter.noise_sources(params, cycles, params.ref_period, seed=seed)
+
+
+def integrated_jitter_ps(phase):
+    from model import jitter
+    return jitter.integrated_jitter_ps(np.asarray(phase), REFERENCE, f_low=10e3, f_high=50e6)
+
+
+# the bench
+
+def planted(params, phase=1, shift=5e-12):
+    """The same parameters with phase's edge moved late by shift."""
+    spacings = params.phase_spacings.copy()
+    spacings[phase - 1] += shift
+    spacings[phase % 4] -= shift
+    return dataclasses.replace(params, phase_spacings=spacings)
+
+
+def show(name, value):
+    text = "nan" if value is None else f"{value:.4f}" if isinstance(value, float) else str(value)
+    print(f"{name} = {text}")
+
+
+def run_bench(params, folder):
+    runner = rtl.build(folder)
+    status = 0
+
+    # LMS from the reset gain, and from a third and three times the ideal gain
+    ideal = params.ideal_gain(CONVERGE_CHANNEL)
+    largest = (2**18 - 1) / rtl.GAIN_SCALE
+    starts = {"reset": RESET_GAIN, "third": ideal / 3, "triple": min(3 * ideal, largest)}
+    cases = [("model_bench", "converge", dict(params=params, channel=CONVERGE_CHANNEL, gain=gain,
+                                               cycles=CONVERGE_CYCLES, stop_within=GAIN_LIMIT_PCT))
+             for gain in starts.values()]
+    converged = dict(zip(starts, rtl.simulate(folder, cases, runner)))
+    reset = converged["reset"]
+    gain = float(np.mean(reset["gain"][-4096:]))
+    cycles = cycles_within(reset["gain"], reset["ideal"])
+    show("dtc_gain_error_pct", abs(gain_error_pct(gain, reset["ideal"])))
+    show("lms_cycles", len(reset["gain"]) + 1 if cycles is None else cycles)
+    print(f"note: LMS from {RESET_GAIN:.0f} codes a period on 2N = {CONVERGE_CHANNEL}, ideal {ideal:.1f}, "
+          f"converged {gain:.1f}, offsets {reset['offsets']} codes, rms error {reset['error_rms'] * 1e12:.3f} ps")
+    for name in ("third", "triple"):
+        run = converged[name]
+        cycles = cycles_within(run["gain"], run["ideal"])
+        show(f"u1_{name}_cycles", len(run["gain"]) + 1 if cycles is None else cycles)
+        show(f"u1_{name}_lock", int(run["lock"][-1]))
+        print(f"note: U1 {name}: started at {starts[name] / ideal:.2f} times the ideal gain")
+
+    # spur sweep after the LMS, then the design review's runs, in one simulator process
+    cases, names = [], []
+
+    def add(name, function, **arguments):
+        names.append(name)
+        cases.append(("model_bench", function, dict(params=params, **arguments)))
+
+    for channel in SWEEP_CHANNELS:
+        add(("sweep", channel), "spur_run", channel=channel, gain=gain, settle=SETTLE, window=window_for(channel))
+    add(("sweep", "change"), "spur_run", channel=CHANGE_FROM, gain=gain, settle=SETTLE, window=SHORT_WINDOW,
+        then=CHANGE_TO)
+    for error in (3, 1):
+        for channel in NEAR_INTEGER + NEAR_HALF:
+            add(("r4", error, channel), "spur_run", channel=channel, gain=gain, settle=SETTLE // 2,
+                window=window_for(channel), forced=params.ideal_gain(channel) * (1 + error / 100))
+    add(("r3",), "channel_write", first=[57.6], second=59.99, gain=gain, settle=SETTLE, window=SHORT_WINDOW // 2,
+        first_cycles=SETTLE)
+    for channel in (58 + 2.0**-7, 60 - 2.0**-7):
+        names.append(("r5", channel))
+        cases.append(("model_bench", "spur_run", dict(params=planted(params), channel=channel, gain=gain,
+                                                      settle=SETTLE, window=SHORT_WINDOW)))
+    add(("u5",), "channel_write", first=[60.0, 58.0], second=57.6, gain=gain, settle=SETTLE,
+        window=SHORT_WINDOW // 2, first_cycles=SETTLE, drift_hz_per_s=DRIFT_HZ_PER_S)
+    results = dict(zip(names, rtl.simulate(folder, cases, runner)))
+
+    worst = None
+    print("note: channel, spur dBc, offset kHz, gain error %, rms error ps (model, after the LMS)")
+    for key, runs in results.items():
+        if key[0] != "sweep":
+            continue
+        for run in runs:
+            level, offset = spur(run["phase"], run["channel"], len(run["phase"]))
+            print(f"note:   {run['channel']:.6f}  {level:7.2f}  {offset / 1e3:9.1f}  "
+                  f"{gain_error_pct(run['gain'], run['ideal']):+.3f}  {run['error_rms'] * 1e12:.3f}")
+            worst = level if worst is None else max(worst, level)
+    show("frac_spur_dbc", worst)
+
+    for error in (3, 1):
+        levels = [spur(run["phase"], run["channel"], len(run["phase"]))[0]
+                  for key, runs in results.items() if key[:2] == ("r4", error) for run in runs]
+        show(f"r4_spur_gain_{error}pct_dbc", max(levels))
+
+    for name in ("r3", "u5"):
+        run = results[(name,)]
+        if run["lock_cycle"] is None:
+            print(f"note: {name.upper()}: no lock within {LOCK_CYCLES_MAX} cycles of the write")
+            status = 1
+        show(f"{name}_lock_cycles", run["lock_cycle"])
+        show(f"{name}_gain_error_at_lock_pct", gain_error_pct(run["gain_at_lock"], run["ideal"]))
+        show(f"{name}_spur_at_lock_dbc", spur(run["phase_at_lock"], run["channel"], len(run["phase_at_lock"]))[0])
+        show(f"{name}_gain_error_10us_pct", gain_error_pct(run["gain_later"], run["ideal"]))
+        show(f"{name}_spur_10us_dbc", spur(run["phase_later"], run["channel"], len(run["phase_later"]))[0])
+    run = results[("u5",)]
+    show("u5_gain_moved_on_integer_pct", (run["held"] / run["before"] - 1) * 100)
+
+    # what the offsets leave of the planted phase errors, relative to phase 0
+    errors = planted(params).phase_errors()
+    levels, residuals = [], []
+    for channel in (58 + 2.0**-7, 60 - 2.0**-7):
+        run = results[("r5", channel)][0]
+        lsb = params.dtc_slope(params.ref_period / channel)
+        left = errors[1:] - errors[0] + np.asarray(run["offsets"]) * lsb
+        levels.append(spur(run["phase"], run["channel"], len(run["phase"]))[0])
+        residuals.append(np.max(np.abs(left)))
+        print(f"note: R5 on 2N = {channel:.6f}: offsets {run['offsets']} codes, phase errors left "
+              f"{np.round(left * 1e12, 2).tolist()} ps, gain error {gain_error_pct(run['gain'], run['ideal']):+.2f} %")
+    show("r5_spur_dbc", max(levels))
+    show("r5_residual_ps", float(max(residuals) * 1e12))
+
+    # jitter, an estimate from noise sequences shaped to simulated spectra
+    noise = noise_sequences(params, JITTER_CYCLES + SETTLE + 64, seed=1)
+    runs = {"deterministic": {}, "all": {key: value for parts in noise.values() for key, value in parts.items()}}
+    runs.update(noise)
+    cases = [("model_bench", "jitter_run", dict(params=params, channel=JITTER_CHANNEL, gain=gain,
+                                                 cycles=JITTER_CYCLES, settle=SETTLE, noise=parts))
+             for parts in runs.values()]
+    phases = dict(zip(runs, rtl.simulate(folder, cases, runner)))
+    total = integrated_jitter_ps(phases["all"])
+    deterministic = integrated_jitter_ps(phases["deterministic"])
+    print("note: jitter is an estimate from noise sequences shaped to simulated spectra (model)")
+    show("jitter_ps", total)
+    show("jitter_deterministic_ps", deterministic)
+    for source in noise:
+        alone = integrated_jitter_ps(phases[source])
+        show(f"jitter_{source}_ps", float(np.sqrt(max(alone**2 - deterministic**2, 0.0))))
+    return status
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--nominal", action="store_true",
+                        help="take LoopParams.nominal() in place of the block fits, for work on the model alone")
+    arguments = parser.parse_args()
+    start = time.process_time()
+
+    from benchlib import RunError, corner_from_environment
+    try:
+        corner = corner_from_environment()
+    except RunError as failure:
+        raise BenchError(str(failure)) from None
+    folder = corner.folder
+    folder.mkdir(parents=True, exist_ok=True)
+
+    if arguments.nominal:
+        print("note: LoopParams.nominal() stands in for the block fits")
+        params = LoopParams.nominal()
+    else:
+        params = fitted_params(corner)
+    fitted = time.process_time() + _children()
+    print(f"note: {params.source}: coarse {params.coarse}, {params.f_center / 1e9:.6f} GHz at word "
+          f"{params.fine_center:g}, {params.k1 / 1e3:.2f} kHz/LSB, divider {params.divider_delay * 1e12:.1f} ps, "
+          f"DTC {params.dtc_delays[0] * 1e12:.1f} ps + {(params.dtc_delays[-1] - params.dtc_delays[0]) * 1e12:.1f} ps, "
+          f"detector offset {params.detector_offset * 1e12:.3f} ps")
+    show("fit_cpu_s", fitted - start)
+
+    status = run_bench(params, folder)
+    cpu = time.process_time() + _children() - start
+    show("cpu_s", cpu)
+    return status
+
+
+def _children():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, rtl.LogicError, ValueError, ImportError, AttributeError) as failure:
+        print(f"model: {failure}")
+        sys.exit(1)
