@@ -1,8 +1,8 @@
 // Coarse band search and fine frequency search from the windowed count of phase 0, on the inverted reference.
 // Each measurement opens the analog window counter for 64 reference cycles, where one count is 3.125 MHz of
 // DCO frequency and the target is 16 (I + F) counts. The coarse code is found by successive approximation with
-// the fine word at mid range and then rounded to the nearer of its two neighbours. The fine search does the
-// same on the upper bits of the fine word with longer windows, over which the 11-bit count wraps.
+// the fine word at mid range and then rounded to the nearer of its two neighbours, measured over longer windows.
+// The fine search does the same on the upper bits of the fine word, and over a long window the 11-bit count wraps.
 module band_search #(
   parameter int WINDOW_CYCLES     = 64,
   parameter int SETTLE_CYCLES     = 4,
@@ -48,7 +48,7 @@ module band_search #(
   logic [5:0]  code;
   logic [8:0]  word;
   logic [10:0] count;
-  logic [10:0] count_lower;
+  logic [26:0] error_lower;
   logic [2:0]  window_shift;
 
   logic [25:0] target;
@@ -57,7 +57,7 @@ module band_search #(
   logic [26:0] count_error;
   /* verilator lint_on UNUSEDSIGNAL */
   logic        too_fast;
-  logic [11:0] pair_sum;
+  logic [26:0] error_sum;
   logic        upper_nearer;
 
   // 2N in units of 2^-20, where 2^16 is one count of a 64-cycle window. The error is taken modulo the
@@ -67,9 +67,9 @@ module band_search #(
   assign count_error   = {count, 16'd0} - target_scaled;
   assign too_fast      = !count_error[26];
 
-  // The midpoint of the two neighbours' counts sits above the target when the upper code is nearer.
-  assign pair_sum      = {1'b0, count_lower} + {1'b0, count};
-  assign upper_nearer  = ({pair_sum, 16'd0} > {1'b0, target, 1'b0});
+  // The upper code is nearer when the two neighbours' errors, taken modulo the counter, sum above zero.
+  assign error_sum     = error_lower + count_error;
+  assign upper_nearer  = !error_sum[26] && (error_sum != 27'd0);
 
   always_ff @(negedge clk_ref or negedge rstn) begin
     if (!rstn) begin
@@ -80,7 +80,7 @@ module band_search #(
       code         <= 6'd0;
       word         <= FINE_MID;
       count        <= 11'd0;
-      count_lower  <= 11'd0;
+      error_lower  <= 27'd0;
       window_shift <= 3'd0;
       coarse       <= 6'd32;
       fine         <= FINE_MID;
@@ -139,8 +139,9 @@ module band_search #(
               if (too_fast)
                 code <= coarse;
               if (bit_index == 4'd0) begin
-                coarse <= too_fast ? coarse : code;
-                mode   <= COARSE_LOWER;
+                coarse       <= too_fast ? coarse : code;
+                mode         <= COARSE_LOWER;
+                window_shift <= 3'(FINE_WINDOW_SHIFT);
               end else begin
                 coarse    <= (too_fast ? coarse : code) | (6'd1 << (bit_index - 4'd1));
                 bit_index <= bit_index - 4'd1;
@@ -148,7 +149,7 @@ module band_search #(
             end
 
             COARSE_LOWER: begin
-              count_lower <= count;
+              error_lower <= count_error;
               if (coarse == 6'd63) begin
                 phase <= IDLE;
                 done  <= 1'b1;

@@ -55,7 +55,7 @@ module regs (
   localparam logic [7:0] ADDR_GAIN        = 8'h24;
 
   // reset values
-  localparam logic [6:0]  RESET_CONTROL   = {4'd6, 3'b000};
+  localparam logic [6:0]  RESET_CONTROL   = {4'd3, 3'b000};
   localparam logic [25:0] RESET_CHANNEL   = {6'd58, 20'd0};
   localparam logic [17:0] RESET_RECIP     = 18'd144631;
   localparam logic [23:0] RESET_KP_HIGH   = 24'd589824;

@@ -68,6 +68,7 @@ module sequencer #(
   logic [7:0]  window_total;
   logic [2:0]  retries;
   logic [9:0]  balanced_cycles;
+  logic        load_gain;
   logic        fine_at_end;
   logic        gain_at_clamp;
   logic        window_end;
@@ -86,6 +87,7 @@ module sequencer #(
       window_total  <= 8'd0;
       retries       <= 3'd0;
       balanced_cycles <= 10'd0;
+      load_gain     <= 1'b0;
       cal_fail      <= 1'b0;
       channel_apply <= 1'b0;
       start_band    <= 1'b0;
@@ -109,10 +111,11 @@ module sequencer #(
         cal_fail <= 1'b0;
       end else if (channel_load && current >= BAND) begin
         // a new channel restarts the acquisition and clears a failure
-        current  <= RESTART;
-        timer    <= 16'(STOP_CYCLES - 1);
-        retries  <= 3'd0;
-        cal_fail <= 1'b0;
+        current   <= RESTART;
+        timer     <= 16'(STOP_CYCLES - 1);
+        retries   <= 3'd0;
+        cal_fail  <= 1'b0;
+        load_gain <= !gain_hold;
       end else begin
         case (current)
           OFF: begin
@@ -129,15 +132,19 @@ module sequencer #(
 
           DCO:
             if (timer == 16'd0) begin
-              current <= RESTART;
-              timer   <= 16'(STOP_CYCLES - 1);
+              current   <= RESTART;
+              timer     <= 16'(STOP_CYCLES - 1);
+              load_gain <= !gain_hold;
             end
 
-          // divider held in reset while the channel changes, so the fb domain sees no edge meanwhile
+          // Divider held in reset while the channel changes, so the fb domain sees no edge meanwhile. G is
+          // loaded at start-up and on a new channel unless held, never on a relock, which keeps what the LMS
+          // has learned.
           RESTART:
             if (timer == 16'd0) begin
               channel_apply <= 1'b1;
-              gain_load     <= !gain_hold;
+              gain_load     <= load_gain;
+              load_gain     <= 1'b0;
               start_band    <= 1'b1;
               current       <= BAND;
             end
@@ -189,7 +196,8 @@ module sequencer #(
             end else if (window_end && lms_request && gain_at_clamp) begin
               current  <= FAILED;
               cal_fail <= 1'b1;
-            end else if (current == NORMAL && loop_lock) begin
+            end else if (current == NORMAL && loop_lock && window_total >= 8'd2) begin
+              // two windows, so the flag comes from a lock window spent wholly in the normal gear
               current <= LOCKED;
               retries <= 3'd0;
             end else if (current == NORMAL && window_end && 32'(window_total) + 1 >= CAL_WINDOWS) begin

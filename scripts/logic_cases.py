@@ -22,8 +22,9 @@ def run_simulator(simulator, folder):
     results.unlink(missing_ok=True)
     sources = sorted((ROOT / "rtl").glob("*.sv"))
     # the runner hands sys.path to the simulator's Python as its PYTHONPATH
-    if str(ROOT / "tb" / "cocotb") not in sys.path:
-        sys.path.insert(0, str(ROOT / "tb" / "cocotb"))
+    for folder_path in (ROOT, ROOT / "tb" / "cocotb"):
+        if str(folder_path) not in sys.path:
+            sys.path.insert(0, str(folder_path))
     runner = get_runner(simulator)
     build_args = ["-Wno-fatal"] if simulator == "verilator" else []
     runner.build(sources=sources, hdl_toplevel="pll_digital", build_dir=folder / f"build_{simulator}",

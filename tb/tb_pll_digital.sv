@@ -142,7 +142,7 @@ module tb_pll_digital;
 
     // start-up at the pins
     apb_write(8'h04, {6'd0, 6'd58, 20'd734003});
-    apb_write(8'h00, {25'd0, 4'd6, 3'b001});
+    apb_write(8'h00, {25'd0, 4'd3, 3'b001});
     wait (bias_en);
     bias_at = cycle;
     wait (dco_en);
@@ -173,7 +173,7 @@ module tb_pll_digital;
     check(value == {6'd0, 6'd58, 20'd734003}, "refused channel leaves CHANNEL alone");
 
     // disable
-    apb_write(8'h00, {25'd0, 4'd6, 3'b000});
+    apb_write(8'h00, {25'd0, 4'd3, 3'b000});
     repeat (10) @(negedge clk_ref);
     check(!bias_en && !dco_en && !div_rstn && !lock, "disable turns everything off");
 

@@ -113,7 +113,7 @@ module tb_regs;
     #20000;
 
     // reset values
-    apb_read(8'h00, value); check(value == 32'h30, $sformatf("CONTROL resets to %h", value));
+    apb_read(8'h00, value); check(value == 32'h18, $sformatf("CONTROL resets to %h", value));
     apb_read(8'h04, value); check(value == {6'd0, 6'd58, 20'd0}, $sformatf("CHANNEL resets to %h", value));
     apb_read(8'h08, value); check(value == 32'd589824, "KP_HIGH reset");
     apb_read(8'h0C, value); check(value == 32'd4096, "KI_HIGH reset");
@@ -122,7 +122,7 @@ module tb_regs;
     apb_read(8'h18, value); check(value == 32'd160000, "GAIN_PRESET reset");
     apb_read(8'h1C, value); check(value == 32'd40, "PEDESTAL reset");
     check(channel_recip == recip_of({6'd58, 20'd0}), $sformatf("reset reciprocal %0d", channel_recip));
-    check(!enable && kp_high == 24'd589824 && gain_preset == 18'd160000 && lms_mu == 4'd6,
+    check(!enable && kp_high == 24'd589824 && gain_preset == 18'd160000 && lms_mu == 4'd3,
           "reference-domain reset image");
 
     // control fields and gains reach the reference domain

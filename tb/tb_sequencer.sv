@@ -127,23 +127,25 @@ module tb_sequencer;
     check(cycles >= 638 && cycles <= 642, $sformatf("phase acquisition left %0d cycles after the balance", cycles));
     check(gear_mode == 2'b10 && lms_enable && !lock, "normal gear with the LMS");
 
-    // lock, then a failing correlation alone
+    // lock is taken after two windows in the normal gear, then a failing correlation alone
     loop_lock = 1'b1;
-    wait_state(4'd8, 10, cycles);
+    wait_state(4'd8, 600, cycles);
     @(negedge clk_ref);
-    check(lock && state == 4'd8, "lock flag in LOCKED");
+    check(lock && state == 4'd8 && cycles >= 510 && cycles <= 514, $sformatf("lock flag after %0d cycles", cycles));
     bands = band_starts;
     loop_lock = 1'b0;
     repeat (600) @(posedge clk_ref);
     check(state == 4'd7 && !lock && band_starts == bands, "correlation loss waits for lock without relock");
     loop_lock = 1'b1;
-    wait_state(4'd8, 10, cycles);
+    wait_state(4'd8, 600, cycles);
 
-    // loss of balance relocks
+    // loss of balance relocks, keeping G
+    loads = gain_loads;
     balance_ok = 1'b0;
     loop_lock = 1'b0;
     wait_state(4'd6, 1000, cycles);
     check(band_starts == bands + 1 && !lock, "relock after loss of balance");
+    check(gain_loads == loads, "relock reloaded G");
     balance_ok = 1'b1;
     loop_lock = 1'b1;
     wait_state(4'd8, 1000, cycles);

@@ -1,8 +1,11 @@
-"""Edge-by-edge loop around pll_digital: DCO, window counter, divider, DTC and detector, driven through cocotb."""
+"""Edge-by-edge loop around pll_digital on the model's parameters: DCO, window counter, divider, DTC, detector."""
 
 import math
 import random
 
+from model.params import LoopParams
+
+import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import Edge, First, Timer
 from cocotb.utils import get_sim_time
@@ -18,20 +21,6 @@ ADDR_STATUS = 0x20
 ADDR_GAIN = 0x24
 
 STATE_NAMES = ["OFF", "BIAS", "DCO", "RESTART", "BAND", "FREQ", "PHASE", "NORMAL", "LOCKED", "FAILED"]
-
-
-class TuningCurve:
-    """LC tank with a binary MIM coarse bank and unit fine capacitors, larger codes giving lower frequencies."""
-
-    def __init__(self, inductance=1.0e-9, cap_fixed=2.2810e-12, cap_coarse=22.6e-15, cap_fine=0.176e-15):
-        self.inductance = inductance
-        self.cap_fixed = cap_fixed
-        self.cap_coarse = cap_coarse
-        self.cap_fine = cap_fine
-
-    def frequency(self, coarse, fine_units):
-        capacitance = self.cap_fixed + coarse * self.cap_coarse + fine_units * self.cap_fine
-        return 1.0 / (2.0 * math.pi * math.sqrt(self.inductance * capacitance))
 
 
 def channel_word(two_n):
@@ -50,17 +39,16 @@ def popcount(value):
 class LoopEnv:
     """The analog side of the loop as the logic sees it, with time kept in femtoseconds."""
 
-    def __init__(self, dut, seed, curve=None, dtc_lsb_s=0.25e-12, divider_delay_s=300e-12, fb_high_s=5e-9,
-                 detector_noise_s=0.3e-12):
+    def __init__(self, dut, seed, params=None, fb_high_s=5e-9):
         self.dut = dut
         self.random = random.Random(seed)
-        self.curve = curve or TuningCurve()
-        self.dtc_lsb_s = dtc_lsb_s
-        self.divider_delay_s = divider_delay_s
+        self.params = params or LoopParams.nominal()
+        self.phase_errors = self.params.phase_errors()
         self.fb_high_s = fb_high_s
-        self.detector_noise_s = detector_noise_s
         self.forced_hz = None
         self.dtc_broken = False
+        self.enable_fs = None
+        self.enabled_fs = 0
 
         # DCO phase in half periods, and the divider
         self.half_periods = self.random.random() * 4.0
@@ -98,6 +86,9 @@ class LoopEnv:
         Clock(dut.clk_ref, REF_PERIOD_FS, unit="fs").start(start_high=True)
         Clock(dut.pclk, PCLK_PERIOD_FS, unit="fs").start(start_high=False)
         await Timer(20 * REF_PERIOD_FS + 1_000_000, unit="fs")
+
+        # the analog side runs on its own, so register accesses never stall an edge
+        cocotb.start_soon(self._forever())
 
     async def release_reset(self):
         self.dut.rstn.value = 1
@@ -169,12 +160,23 @@ class LoopEnv:
     def target_hz(self, two_n):
         return two_n * 50e6
 
+    def frequency(self, coarse, word):
+        """Fitted tuning curve, the bank word in LSB."""
+        return float(self.params.frequency(word, coarse))
+
     def code_frequency(self):
+        """DCO frequency from the codes, with the tail's start-up counted from the DCO enable."""
+        now = self.now_fs()
         if not int(self.dut.dco_en.value):
+            self.enable_fs = None
             return 0.0
+        if self.enable_fs is None:
+            self.enable_fs = now
         if self.forced_hz is not None:
             return self.forced_hz
-        return self.curve.frequency(int(self.dut.coarse.value), self.fine_units())
+        # the modulator's -1 to +2 goes out as 0 to 3 dither units
+        value = self.frequency(int(self.dut.coarse.value), self.fine_units() - 1)
+        return value + self.params.tail_step_hz * math.exp(-(now - self.enable_fs) * FS / self.params.tail_tau)
 
     def advance(self, time_fs):
         self.half_periods += 2.0 * self.frequency_hz * (time_fs - self.phase_time_fs) * FS
@@ -201,35 +203,37 @@ class LoopEnv:
 
     # run until a condition or a number of reference cycles
 
-    async def run(self, cycles, stop=None):
-        """Run for up to `cycles` reference cycles; `stop(env)` is tested at every event and ends the run early."""
-        end_fs = self.now_fs() + cycles * REF_PERIOD_FS
-        while self.now_fs() < end_fs:
+    async def run(self, cycles, stop=None, every=1):
+        """Wait up to `cycles` reference cycles; `stop(env)` is tested every `every` cycles and ends the wait."""
+        for _ in range(0, cycles, every):
             state = self.state()
             if not self.states or self.states[-1][1] != state:
                 self.states.append((self.now_fs() * 1e-9, state))
             if stop is not None and stop(self):
                 return True
-            if int(self.dut.div_rstn.value) or self.divider_running:
-                await self._event(end_fs)
-            else:
-                await self._search_wait(end_fs)
+            await Timer(every * REF_PERIOD_FS, unit="fs")
         return stop is not None and stop(self)
 
-    async def _search_wait(self, end_fs):
-        """Divider stopped: wake only on window and divider edges, or every 64 cycles to test the stop rule."""
+    async def _forever(self):
+        while True:
+            if int(self.dut.div_rstn.value) or self.divider_running:
+                await self._event()
+            else:
+                await self._search_wait()
+
+    async def _search_wait(self):
+        """Divider stopped: wake on window and divider edges, and every 8 cycles to follow the tail's start-up."""
         dut = self.dut
         dut.fb.value = 0
         dut.early.value = 0
         dut.late.value = 1
-        limit = min(end_fs - self.now_fs(), 64 * REF_PERIOD_FS)
-        await First(Edge(dut.window_en), Edge(dut.div_rstn), Timer(max(limit, 1), unit="fs"))
+        await First(Edge(dut.window_en), Edge(dut.div_rstn), Timer(8 * REF_PERIOD_FS, unit="fs"))
         now = self.now_fs()
         self.advance(now)
-        self.frequency_hz = self.code_frequency()
         self.window_edge(now)
+        self.frequency_hz = self.code_frequency()
 
-    async def _event(self, end_fs):
+    async def _event(self):
         """Next of: codes after the falling edge of clk_ref, the decision after its rising edge, and fb's edges."""
         dut = self.dut
         now = self.now_fs()
@@ -242,9 +246,6 @@ class LoopEnv:
         if self.fall_fs is not None:
             events.append((max(self.fall_fs, now + 1), "fall"))
         when, kind = min(events)
-        if when > end_fs:
-            await Timer(max(end_fs - now, 1), unit="fs")
-            return
         await Timer(when - now, unit="fs")
         now = self.now_fs()
         self.advance(now)
@@ -283,7 +284,8 @@ class LoopEnv:
         dut = self.dut
         rise_fs = self.now_fs()
         code = int(dut.dtc_code.value)
-        delay = self.divider_delay_s + (0.0 if self.dtc_broken else code * self.dtc_lsb_s)
+        dtc = self.params.dtc_delays[0] if self.dtc_broken else self.params.dtc_delays[code]
+        delay = self.params.divider_delay + self.phase_errors[self.pointer] + dtc
         self.delayed_edges.append(rise_fs + int(round(delay / FS)))
         self.delayed_edges = self.delayed_edges[-4:]
         dut.fb.value = 1
@@ -301,10 +303,16 @@ class LoopEnv:
         self.next_rise_fs = self.time_of(self.next_edge)
 
     def _decide(self, ref_edge_fs):
-        """The detector samples the level of the delayed feedback at the reference edge."""
-        noise = self.random.gauss(0.0, self.detector_noise_s) / FS
+        """The detector samples the level of the delayed feedback at the reference edge, at random inside its
+        metastable window."""
+        sample = ref_edge_fs + self.params.detector_offset / FS
+        half_window = self.params.detector_window / 2 / FS
         high_fs = self.fb_high_s / FS
-        early = any(0 <= ref_edge_fs + noise - edge < high_fs for edge in self.delayed_edges)
+        if any(abs(sample - edge) <= half_window or abs(sample - edge - high_fs) <= half_window
+               for edge in self.delayed_edges):
+            early = self.random.random() < 0.5
+        else:
+            early = any(0 <= sample - edge < high_fs for edge in self.delayed_edges)
         self.dut.early.value = int(early)
         self.dut.late.value = int(not early)
         self.decisions += 1

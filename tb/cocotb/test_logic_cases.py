@@ -12,7 +12,7 @@ SEED = int(os.environ.get("LOGIC_CASES_SEED", "20261220"))
 CONTROL_ENABLE = 0x1
 CONTROL_LMS = 0x2
 CONTROL_HOLD = 0x4
-LMS_MU = 6 << 3
+LMS_MU = 3 << 3
 
 STATE = {name: index for index, name in enumerate(STATE_NAMES)}
 
@@ -78,13 +78,13 @@ async def band_search_channels(dut):
         target = env.target_hz(two_n)
         await env.write(ADDR_CHANNEL, channel_word(two_n))
         await env.run(300, lambda e: e.state() in (STATE["RESTART"], STATE["BAND"]))
-        if not await env.run(3000, in_state("PHASE")):
+        if not await env.run(3000, in_state("PHASE"), every=8):
             misses.append(f"2N = {two_n:.4f}: search did not end")
             continue
         coarse = int(dut.coarse.value)
         word = int(dut.u_band_search.fine.value)
-        chosen = abs(env.curve.frequency(coarse, 256) - target)
-        best = min(abs(env.curve.frequency(code, 256) - target) for code in range(64))
+        chosen = abs(env.frequency(coarse, 256) - target)
+        best = min(abs(env.frequency(code, 256) - target) for code in range(64))
         band_errors.append(chosen - best)
         fine_words.append(word)
         if chosen - best > 3.2e6:

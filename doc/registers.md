@@ -8,7 +8,7 @@ Every register is 32 bits wide, and unused bits read as 0. Every register resets
 
 | Address | Name | Access | Bits | Reset | Meaning |
 |---|---|---|---|---|---|
-| 0x00 | CONTROL | rw | 0 enable, 1 lms_enable, 2 gain_hold, 6:3 lms_mu | 0x30 | see below |
+| 0x00 | CONTROL | rw | 0 enable, 1 lms_enable, 2 gain_hold, 6:3 lms_mu | 0x18 | see below |
 | 0x04 | CHANNEL | rw | 25:20 I, 19:0 F | 58.0 | channel word 2N = I + F, F in units of 2^-20 |
 | 0x08 | KP_HIGH | rw | 23:0 | 589824 | proportional gain of the high gear, 2^-16 fine LSB a decision |
 | 0x0C | KI_HIGH | rw | 23:0 | 4096 | integral gain of the high gear |
