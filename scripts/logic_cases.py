@@ -26,9 +26,8 @@ def run_simulator(simulator, folder):
         if str(folder_path) not in sys.path:
             sys.path.insert(0, str(folder_path))
     runner = get_runner(simulator)
-    build_args = ["-Wno-fatal"] if simulator == "verilator" else []
     runner.build(sources=sources, hdl_toplevel="pll_digital", build_dir=folder / f"build_{simulator}",
-                 timescale=("1ps", "1fs"), build_args=build_args, always=True,
+                 timescale=("1ps", "1fs"), always=True,
                  log_file=folder / f"build_{simulator}.log")
     runner.test(test_module="test_logic_cases", hdl_toplevel="pll_digital", build_dir=folder / f"build_{simulator}",
                 test_dir=folder, seed=20261220, timescale=("1ps", "1fs"),
@@ -43,10 +42,12 @@ def run_simulator(simulator, folder):
 
 
 def summarise(by_simulator):
-    """Failures over both simulators, a missing case counting as a failure, and the figures the rows use."""
+    """Failures over both simulators, where a simulator or case that did not run counts as failed, and the
+    figures that the rows use."""
     failures = 0
     lines = []
-    for simulator, records in by_simulator.items():
+    for simulator in SIMULATORS:
+        records = by_simulator.get(simulator, {})
         for case in CASES:
             entry = records.get(case)
             if entry is None:
@@ -57,23 +58,24 @@ def summarise(by_simulator):
                 lines.append(f"MISS {simulator} {case}: {entry['detail']}")
             else:
                 lines.append(f"ok   {simulator} {case}: {entry['detail']}")
-    flagged = all(records.get("calibration_failure", {}).get("figures", {}).get("cal_fail_flagged") == 1
-                  for records in by_simulator.values())
-    lock_times = [records["lock_time_gain_held"]["figures"].get("lock_time_us")
-                  for records in by_simulator.values()
-                  if records.get("lock_time_gain_held", {}).get("passed")]
-    return failures, int(flagged and bool(by_simulator)), (max(lock_times) if lock_times else None), lines
+    flagged = all(by_simulator.get(simulator, {}).get("calibration_failure", {}).get("figures", {})
+                  .get("cal_fail_flagged") == 1 for simulator in SIMULATORS)
+    lock_times = [by_simulator[simulator]["lock_time_gain_held"]["figures"]["lock_time_us"]
+                  for simulator in SIMULATORS
+                  if by_simulator.get(simulator, {}).get("lock_time_gain_held", {}).get("passed")]
+    return failures, int(flagged), (max(lock_times) if lock_times else None), lines
 
 
 def main(folder):
     folder.mkdir(parents=True, exist_ok=True)
     by_simulator = {}
+    broken = []
     for simulator in SIMULATORS:
         try:
             by_simulator[simulator] = run_simulator(simulator, folder)
         except Exception as error:
             print(f"{simulator}: {error}")
-            by_simulator[simulator] = {}
+            broken.append(simulator)
     failures, flagged, lock_time, lines = summarise(by_simulator)
     for line in lines:
         print(line)
@@ -83,7 +85,7 @@ def main(folder):
         print(f"lock_time_us = {lock_time}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {used.ru_utime + used.ru_stime:.1f}")
-    return 0
+    return 1 if broken else 0
 
 
 if __name__ == "__main__":

@@ -14,7 +14,7 @@ Every register is 32 bits wide, and unused bits read as 0. Every register resets
 | 0x0C | KI_HIGH | rw | 23:0 | 4096 | integral gain of the high gear |
 | 0x10 | KP_NORMAL | rw | 23:0 | 16384 | proportional gain of the normal gear |
 | 0x14 | KI_NORMAL | rw | 23:0 | 256 | integral gain of the normal gear |
-| 0x18 | GAIN_PRESET | rw | 17:0 | 160000 | DTC gain G loaded at each acquisition unless held, 1/4 code a reference period |
+| 0x18 | GAIN_PRESET | rw | 17:0 | 160000 | DTC gain G loaded at start-up and on a channel write unless held, 1/4 code a reference period |
 | 0x1C | PEDESTAL | rw | 9:0 | 40 | DTC pedestal p in codes, applied at the next acquisition |
 | 0x20 | STATUS | ro | see below | 0 | loop status |
 | 0x24 | GAIN | ro | 17:0 | 0 | live DTC gain G from the LMS |
@@ -25,7 +25,7 @@ CONTROL fields:
 |---|---|
 | enable | 1 starts the bias, the DCO and an acquisition. 0 turns the loop off and clears cal_fail. |
 | lms_enable | 1 lets the LMS trim G and the phase offsets from the end of phase acquisition on. |
-| gain_hold | 1 keeps the present G through an acquisition. 0 loads GAIN_PRESET at the start of every acquisition. |
+| gain_hold | 1 keeps the present G when a new channel is written. 0 loads GAIN_PRESET at start-up and at every channel write. A relock never reloads G. |
 | lms_mu | LMS step as a right shift |
 
 STATUS fields:
@@ -53,7 +53,7 @@ Each accepted write starts a sequential divider on `pclk` that forms the recipro
 
 A write updates the APB-side registers at once. The block then copies every control field into one transfer word, toggles a request that crosses to the inverted reference through two flops, and loads the whole word there on the same edge. An acknowledge toggle comes back the same way. The transfer word holds still from the toggle to the acknowledge, and a write that lands meanwhile waits for the next transfer. A write of 59.9 followed at once by 60.0 therefore reaches the loop as 59.9 and then 60.0, or directly as 60.0, never as a mix of the two words such as 60.9. STATUS bit 5 is set until the last write has arrived.
 
-The loop core takes the channel, its reciprocal and the pedestal from a second copy in `pll_digital`, which the sequencer loads only while the divider is held in reset. That keeps the fb domain from seeing a word change under a running count.
+The loop core takes the channel, its reciprocal and the pedestal from a second copy in `pll_digital`, which the sequencer loads only while the divider is held in reset. That keeps the fb domain from seeing a word change under a running count. A flop on fb, set while the divider is held and cleared by the first fb edge after it restarts, drives `fb_preset_load`, so that first edge starts the accumulator afresh on the new channel with the pointer the selector already holds. Without it the first count would add the old channel's carry to the new I, and a write from 59.9 to 60.0 could still ask the counter for 61 half periods.
 
 ## Start-up and acquisition
 
@@ -64,28 +64,34 @@ Setting enable starts the sequence below. Every timer is a count of reference cy
 | OFF | 0 | everything off | enable is set |
 | BIAS | 1 | bias_en | 200 cycles (2 us) |
 | DCO | 2 | dco_en, tail filter bypass high | 100 cycles |
-| RESTART | 3 | divider held in reset, bypass low | 4 cycles, then the channel and G are loaded |
+| RESTART | 3 | divider held in reset, bypass low | 4 cycles, then the channel (and G, see CONTROL) are loaded |
 | BAND | 4 | band search, fine word at 256 | search done (8 windows) |
 | FREQ | 5 | fine search on the 9-bit fine word | search done (6 windows) |
-| PHASE | 6 | divider released, loop in the high gear | balance holds, after at least 512 cycles |
-| NORMAL | 7 | normal gear, LMS on if enabled | lock flag |
+| PHASE | 6 | divider released, loop in the high gear | balance has held for 640 cycles |
+| NORMAL | 7 | normal gear, LMS on if enabled | lock flag, at least two windows after entry |
 | LOCKED | 8 | lock pin high | see below |
 | FAILED | 9 | cal_fail set, lock low, LMS off | new channel, or enable cleared |
 
-Band search measures the count of phase 0 over a window of 64 reference cycles. One count is 3.125 MHz of DCO frequency, and the target is 16 (I + F) counts. A successive approximation over the six coarse bits finds the last code whose DCO is still at or above the target, with the fine word at 256. The search then measures that code and the next one and keeps the one nearer the target, by checking whether the mean of the two counts lies above the target. The fine search does the same on bits 8 to 3 of the fine word, with windows of 128 cycles, and ends half a step above the last bit. Over 128 cycles the 11-bit count wraps, so the error is taken modulo 2048, which is correct while the DCO is within 1024 counts of its target.
+The enables and the divider reset leave the sequencer through flops, so a change of state can't glitch them.
+
+Two waits need a word of explanation. The high gear can hold a frequency error of a few fine LSB on its proportional path with early and late still in balance, and the normal gear's proportional step is far too small to do the same. So PHASE ends only once the balance has held for 640 cycles, which is more than four time constants (kp_high / ki_high, 144 cycles with the reset gains) of the integrator taking that error over. In NORMAL the lock flag is taken only after two windows of 256 cycles, so it comes from a lock window spent wholly in the normal gear. A flag from a high-gear window can pass the correlation test with G far off, because the high gear's dither swamps the residue.
+
+Band search measures the count of phase 0 over a window of 64 reference cycles. One count is 3.125 MHz of DCO frequency, and the target is 16 (I + F) counts. A successive approximation over the six coarse bits finds the last code whose DCO is still at or above the target, with the fine word at 256. The search then measures that code and the next one over 128 cycles each and keeps the one nearer the target, that is the upper code when the two errors sum above zero. The fine search does the same on bits 8 to 3 of the fine word with 128-cycle windows, and ends half a step above the last bit. Over 128 cycles the 11-bit count wraps, so every error is taken modulo 2048, which is right while the DCO is within 1024 counts of its target.
+
+For example, on 2N = 58.7 the target is 939.2 counts of a 64-cycle window. A code whose window gives 945 counts is 18 MHz fast, so the search keeps that code's bit and tries a larger code.
 
 The window counter must clear on the rising edge of `window_en`, count rising edges of phase 0 while it is high, wrap at 2048, and hold its count once `window_en` falls. The logic reads `window_count` three reference cycles after the window closes.
 
-One whole search takes about 14 us (band search 5.7 us, fine search 8.1 us). With the tuning curve of the band search testbench it leaves the DCO within 1.6 MHz of its target.
+One whole search takes 15.2 us. Against the LC tuning curve of tb_band_search, over 63 channels from 57.0 to 60.0, the chosen band was at most 1.14 MHz worse than the nearest one, and the fine search left the DCO at most 1.56 MHz from its target (RTL in Icarus).
 
 ## Relock and failure
 
-A new channel written while the loop runs goes back to RESTART. The bias and DCO stay on and the bypass stays open. In NORMAL and LOCKED, a window that ends without balance, or the fine word at either end of its range, starts a relock from RESTART. A lock flag that drops while the balance holds means that only the correlation failed, and the sequencer goes back to NORMAL to wait for lock without a relock.
+A new channel written while the loop runs goes back to RESTART. The bias and DCO stay on and the bypass stays low. In NORMAL and LOCKED, a window that ends without balance, or the fine word at either end of its range, starts a relock from RESTART. A lock flag that drops while the balance holds means that only the correlation failed, and the sequencer goes back to NORMAL to wait for lock without a relock.
 
 The sequencer ends in FAILED with cal_fail set in three cases:
 
 - G sits at a clamp (0 or 2^18 - 1) at the end of a window while the LMS is enabled.
 - No lock flag comes within 160 windows of 256 cycles (about 410 us) in NORMAL. That covers the LMS convergence from a reset gain, which the specification bounds at 40,000 cycles.
-- Four acquisitions in a row end without a lock, each by a PHASE timeout of 4096 cycles or a loss of balance.
+- Four acquisitions in a row end without a lock, each by a PHASE timeout of 6144 cycles or a loss of balance.
 
 A successful lock resets the count of tries.
