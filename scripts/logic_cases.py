@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ["reset_outputs_known", "band_search_channels", "divider_dco_half_percent_off",
          "divider_dco_two_percent_off", "first_lock", "lock_time_gain_held", "channel_59p9_then_60p0",
-         "refused_channel", "calibration_failure"]
+         "refused_channel", "calibration_failure", "gain_from_a_third"]
 SIMULATORS = ["icarus", "verilator"]
 
 

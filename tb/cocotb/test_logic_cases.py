@@ -6,7 +6,8 @@ import os
 import cocotb
 from cocotb.triggers import Timer
 
-from loop_env import ADDR_CHANNEL, ADDR_CONTROL, ADDR_GAIN, REF_PERIOD_FS, STATE_NAMES, LoopEnv, channel_word
+from loop_env import (ADDR_CHANNEL, ADDR_CONTROL, ADDR_GAIN, ADDR_GAIN_PRESET, REF_PERIOD_FS, STATE_NAMES, LoopEnv,
+                      channel_word)
 
 SEED = int(os.environ.get("LOGIC_CASES_SEED", "20261220"))
 CONTROL_ENABLE = 0x1
@@ -93,7 +94,9 @@ async def band_search_channels(dut):
             misses.append(f"2N = {two_n:.4f}: fine word {word} outside the middle 80 %")
         # start the next channel from a random DCO phase
         env.half_periods = env.random.random() * 4.0
-    record("band_search_channels", not misses, "; ".join(misses[:5]),
+    summary = (f"{len(fine_words)} channels, band at most {max(band_errors, default=0.0) / 1e6:.2f} MHz worse than "
+               f"the nearest, fine words {min(fine_words, default=-1)} to {max(fine_words, default=-1)}")
+    record("band_search_channels", not misses, "; ".join(misses[:5]) or summary,
            channels=len(fine_words), fine_low=min(fine_words, default=-1), fine_high=max(fine_words, default=-1),
            worst_band_mhz=round(max(band_errors, default=0.0) / 1e6, 3))
 
@@ -134,9 +137,21 @@ async def divider_dco_two_percent_off(dut):
     await divider_case(dut, "divider_dco_two_percent_off", -0.02)
 
 
+def midway_channels(env, count):
+    """Channels midway between the centres of adjacent bands, spread over 2.88 to 3.00 GHz."""
+    channels = []
+    for coarse in range(64):
+        middle = 0.5 * (env.frequency(coarse, 256) + env.frequency(coarse + 1, 256))
+        if 2.88e9 <= middle <= 3.00e9:
+            channels.append(middle / 50e6)
+    step = max(1, len(channels) // count)
+    return channels[::step][:count]
+
+
 @cocotb.test()
 async def lock_and_gain_held_relock(dut):
-    """Lock with the LMS, then a channel write with G held; lock time and settled fine word in the middle 80 %."""
+    """Lock with the LMS from the reset gain, then channel writes with G held: lock time and settled fine word
+    in the middle 80 % of its range, on channels midway between band centres."""
     env = LoopEnv(dut, SEED + 3)
     locked = await bring_up(env, 58.7, cycles=60000)
     first_lock_us = (env.now_fs() - env.enabled_fs) * 1e-9
@@ -149,20 +164,52 @@ async def lock_and_gain_held_relock(dut):
     record("first_lock", 51 <= settled <= 460, f"fine word {settled}, G {gain}, {env.state_trace()}",
            first_lock_us=round(first_lock_us, 2), fine_word=settled)
 
-    # hold G and move to another channel
+    # hold G and move over the channels
     await env.write(ADDR_CONTROL, CONTROL_ENABLE | CONTROL_LMS | CONTROL_HOLD | LMS_MU)
     await env.run(50)
-    written_fs = env.now_fs()
-    await env.write(ADDR_CHANNEL, channel_word(59.3))
-    await env.run(100, lambda e: e.state() != STATE["LOCKED"])
-    locked = await env.run(12000, in_state("LOCKED", "FAILED"))
-    lock_us = (env.now_fs() - written_fs) * 1e-9
-    settled = fine_word_of(dut)
+    misses = []
+    times = []
+    words = []
+    for two_n in [59.3] + midway_channels(env, 6):
+        written_fs = env.now_fs()
+        await env.write(ADDR_CHANNEL, channel_word(two_n))
+        await env.run(100, lambda e: e.state() != STATE["LOCKED"])
+        locked = await env.run(12000, in_state("LOCKED", "FAILED"))
+        lock_us = (env.now_fs() - written_fs) * 1e-9
+        settled = fine_word_of(dut)
+        if not locked or env.state() != STATE["LOCKED"]:
+            misses.append(f"2N = {two_n:.4f}: {STATE_NAMES[env.state()]} after {lock_us:.1f} us")
+            continue
+        times.append(lock_us)
+        words.append(settled)
+        if not 51 <= settled <= 460:
+            misses.append(f"2N = {two_n:.4f}: settled fine word {settled}")
     held = await env.read(ADDR_GAIN)
-    passed = locked and env.state() == STATE["LOCKED"] and 51 <= settled <= 460
-    record("lock_time_gain_held", passed, f"fine word {settled}, G {gain} before and {held} at lock, "
-           f"{env.state_trace()}",
-           lock_time_us=round(lock_us, 2), fine_word=settled)
+    detail = (f"{len(times)} channels, lock {min(times, default=0):.1f} to {max(times, default=0):.1f} us, "
+              f"fine words {min(words, default=-1)} to {max(words, default=-1)}, G {gain} then {held}")
+    record("lock_time_gain_held", not misses, "; ".join(misses) or detail,
+           lock_time_us=round(max(times, default=0.0), 2), channels=len(times))
+
+
+@cocotb.test()
+async def gain_from_a_third(dut):
+    """U1: G preset to a third of its right value must converge within 40,000 cycles of the normal gear and lock."""
+    env = LoopEnv(dut, SEED + 7)
+    right = env.params.ideal_gain(58.7) * 4
+    await env.start()
+    await env.release_reset()
+    await env.write(ADDR_GAIN_PRESET, int(round(right / 3)))
+    await env.write(ADDR_CHANNEL, channel_word(58.7))
+    await env.write(ADDR_CONTROL, CONTROL_ENABLE | CONTROL_LMS | LMS_MU)
+    await env.run(20000, in_state("NORMAL", "FAILED"), every=8)
+    normal_fs = env.now_fs()
+    locked = await env.run(45000, in_state("LOCKED", "FAILED"), every=8)
+    cycles = (env.now_fs() - normal_fs) // REF_PERIOD_FS
+    gain = await env.read(ADDR_GAIN)
+    error = 100.0 * (gain - right) / right
+    passed = locked and env.state() == STATE["LOCKED"] and cycles <= 40000 and abs(error) < 3.0
+    record("gain_from_a_third", passed, f"lock {cycles} cycles into the normal gear, G error {error:.2f} %, "
+           f"{env.state_trace()}", cycles=int(cycles), gain_error_pct=round(error, 2))
 
 
 @cocotb.test()
