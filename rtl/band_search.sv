@@ -53,9 +53,7 @@ module band_search #(
 
   logic [25:0] target;
   logic [26:0] target_scaled;
-  /* verilator lint_off UNUSEDSIGNAL */
   logic [26:0] count_error;
-  /* verilator lint_on UNUSEDSIGNAL */
   logic        too_fast;
   logic [26:0] error_sum;
   logic        upper_nearer;

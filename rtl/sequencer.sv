@@ -4,15 +4,15 @@
 // with the LMS running from the end of phase acquisition. A calibration that drives G to a clamp or never
 // reaches lock within CAL_WINDOWS windows ends in FAILED with cal_fail set.
 module sequencer #(
-  parameter int BIAS_CYCLES       = 200,
-  parameter int DCO_CYCLES        = 100,
-  parameter int STOP_CYCLES       = 4,
+  parameter int BIAS_CYCLES         = 200,
+  parameter int DCO_CYCLES          = 100,
+  parameter int STOP_CYCLES         = 4,
   parameter int PHASE_SETTLE_CYCLES = 640,
-  parameter int PHASE_MAX_CYCLES  = 6144,
-  parameter int CAL_WINDOWS       = 160,
-  parameter int RETRY_LIMIT       = 4,
-  parameter logic [17:0] GAIN_LOW  = 18'd0,
-  parameter logic [17:0] GAIN_HIGH = 18'h3FFFF
+  parameter int PHASE_MAX_CYCLES    = 6144,
+  parameter int CAL_WINDOWS         = 160,
+  parameter int RETRY_LIMIT         = 4,
+  parameter logic [17:0] GAIN_LOW   = 18'd0,
+  parameter logic [17:0] GAIN_HIGH  = 18'h3FFFF
 ) (
   input  logic        clk_ref,
   input  logic        rstn,
@@ -81,24 +81,26 @@ module sequencer #(
 
   always_ff @(negedge clk_ref or negedge rstn) begin
     if (!rstn) begin
-      current       <= OFF;
-      timer         <= 16'd0;
-      window_cycle  <= 8'd0;
-      window_total  <= 8'd0;
-      retries       <= 3'd0;
+      current         <= OFF;
+      timer           <= 16'd0;
+      window_cycle    <= 8'd0;
+      window_total    <= 8'd0;
+      retries         <= 3'd0;
       balanced_cycles <= 10'd0;
-      load_gain     <= 1'b0;
-      cal_fail      <= 1'b0;
-      channel_apply <= 1'b0;
-      start_band    <= 1'b0;
-      start_fine    <= 1'b0;
-      gain_load     <= 1'b0;
+      load_gain       <= 1'b0;
+      cal_fail        <= 1'b0;
+      channel_apply   <= 1'b0;
+      start_band      <= 1'b0;
+      start_fine      <= 1'b0;
+      gain_load       <= 1'b0;
     end else begin
       channel_apply <= 1'b0;
       start_band    <= 1'b0;
       start_fine    <= 1'b0;
       gain_load     <= 1'b0;
       window_cycle  <= window_cycle + 8'd1;
+
+      // timers
       if (timer != 16'd0)
         timer <= timer - 16'd1;
       if (!balance_ok || current != PHASE)
