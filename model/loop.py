@@ -229,6 +229,9 @@ class Loop:
         logic.freeze(self.cycle < self.freeze_until)
 
         excess = self.counted + self.phase + 2.0 * self.frequency * (time - self.phase_time) - self.channel * self.cycle
+        # DCO noise delays the feedback edges, so it is a lagging phase here
+        if self.dco_noise is not None and self.edges < len(self.dco_noise):
+            excess -= self.dco_noise[self.edges] * self.channel / self.period
         self.rows["ref_time"].append(time)
         self.rows["early"].append(self.early)
         self.rows["dco_phase"].append(excess)
