@@ -1,4 +1,6 @@
 import dataclasses
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -7,6 +9,8 @@ from model import logic as rtl
 from model.loop import Loop
 from model.params import LoopParams
 from model.tencycle import ten_cycle_case  # noqa: F401, imported by the simulator
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 
 PARAMS = LoopParams.nominal()
 CHANNEL = 58.7
@@ -21,6 +25,9 @@ CASES = {
     "early": case(1500, start_error=-30e-12),
     "no_gain": case(600, gain=0.0),
     "ten_cycle": ("model.tencycle", "ten_cycle_case", dict(params=PARAMS, proportional_step=3e-12, start_error=30e-12)),
+    "late_edges": case(1500, start_error=30e-12, dco_noise=np.full(2000, 20e-12)),
+    "write": ("model_bench", "channel_write", dict(params=PARAMS, first=[57.6], second=59.99, gain=25200.0, settle=0,
+                                                   window=256, first_cycles=1500)),
 }
 
 
@@ -69,6 +76,24 @@ def test_ten_cycle_start(results):
     assert errors[0] == pytest.approx(30e-12, abs=0.01e-12)
     # high gear at 3 ps a cycle: about 20 to 40 ps of response in nine cycles
     assert 15e-12 < errors[0] - errors[-1] < 40e-12
+
+
+def test_dco_noise_is_a_lagging_phase(results):
+    # Feedback edges held 20 ps late make the loop pull the DCO 20 ps ahead, and the DCO's own phase, which
+    # is what the output carries, ends where it was without them.
+    clean = np.mean(results["late"].dco_phase[-500:])
+    noisy = np.mean(results["late_edges"].dco_phase[-500:])
+    assert abs(noisy - clean) < 2e-12
+    assert np.mean(results["late_edges"].error[-500:]) == pytest.approx(np.mean(results["late"].error[-500:]),
+                                                                         abs=2e-12)
+
+
+def test_channel_write_relocks_with_the_gain_held(results):
+    run = results["write"]
+    assert run["channel"] == pytest.approx(59.99, abs=1e-5)
+    assert run["lock_cycle"] is not None and run["lock_cycle"] < 1500
+    assert run["held"] == pytest.approx(run["before"], rel=0.01)
+    assert abs(run["gain_at_lock"] / run["ideal"] - 1) < 0.03
 
 
 class Edges(Loop):
