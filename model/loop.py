@@ -2,7 +2,7 @@
 
 import math
 import random
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -27,14 +27,9 @@ class Record:
     gain: np.ndarray
     dco_phase: np.ndarray             # DCO excess phase at the reference edge, s at the channel's frequency
     channel: float
-    notes: dict = field(default_factory=dict)
 
     def __len__(self):
         return len(self.ref_time)
-
-    def tail(self, count):
-        """The last count cycles, for a spur or jitter figure after settling."""
-        return {name: getattr(self, name)[-count:] for name in ("error", "dco_phase", "gain", "lock")}
 
 
 class Loop:
@@ -84,13 +79,11 @@ class Loop:
 
     # start
 
-    async def start(self, setup, start_error=0.0, since_enable=None, frequency=None, start_time=2e-9):
+    async def start(self, setup, start_error=0.0, since_enable=None, frequency=None):
         """Reset the logic into the setup's state and place the first delayed edge start_error after its zero."""
         logic = self.logic
-        self.setup = setup
         self.channel = setup.exact_channel()
         self.coarse = setup.coarse
-        await logic.wait_until(start_time - 1e-9)
         await logic.reset(setup)
         now = logic.time
 
@@ -131,9 +124,8 @@ class Loop:
         self.delayed_falls = [-INFINITY, -INFINITY]
         self.early = False
         self.freeze_until = 0
-        self.reference_low = True
 
-        self.rows = {name: [] for name in ("ref_time", "fb_time", "early", "modulus", "ptr", "dtc_code", "bank_word",
+        self.rows = {name: [] for name in ("ref_time", "early", "modulus", "ptr", "dtc_code", "bank_word",
                                            "fine_word", "lock", "gain", "dco_phase")}
         self.delayed_edges = []
         self.last_modulus = modulus
@@ -223,7 +215,6 @@ class Loop:
         logic = self.logic
         time = self.ref_rise
         logic.clk_ref(1)
-        self.reference_low = False
         self.early = self._level(time + self.params.detector_offset)
         logic.decision(self.early)
         logic.freeze(self.cycle < self.freeze_until)
@@ -291,7 +282,6 @@ class Loop:
             logic._set(name, 1)
 
         self._advance_phase(logic.time)
-        self.setup = setup
         self.coarse = setup.coarse
         self.frequency = self._frequency(self.word, logic.time, self.ref_fall if self.ref_fall < INFINITY else
                                          logic.time + self.period / 2)
@@ -309,9 +299,9 @@ class Loop:
     # result
 
     def record(self, first=0):
-        rows = {name: np.asarray(values[first:len(self.rows["bank_word"])]) for name, values in self.rows.items()}
-        count = len(rows["bank_word"])
-        rows = {name: values[:count] for name, values in rows.items()}
+        # a cycle is complete once its falling reference edge has been taken
+        count = len(self.rows["bank_word"])
+        rows = {name: np.asarray(values[first:count]) for name, values in self.rows.items()}
         delayed = np.array([edge for _, edge in self.delayed_edges]) if self.delayed_edges else np.array([INFINITY])
         fb = np.array([edge for edge, _ in self.delayed_edges]) if self.delayed_edges else np.array([INFINITY])
         nearest = _nearest(delayed, rows["ref_time"])
