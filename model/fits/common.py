@@ -1,0 +1,95 @@
+"""Pieces shared by the block fits."""
+
+import re
+import resource
+import sys
+from contextlib import contextmanager
+from dataclasses import fields, is_dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+if str(ROOT / "scripts") not in sys.path:
+    sys.path.insert(0, str(ROOT / "scripts"))
+
+import benchlib  # noqa: E402
+from benchlib import RunError  # noqa: E402
+
+BOLTZMANN = 1.380649e-23
+
+
+class ChildCpu:
+    seconds = 0.0
+
+
+@contextmanager
+def child_cpu():
+    """CPU seconds of every child process started inside the block."""
+    record = ChildCpu()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    yield record
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    record.seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+
+def subckt_ports(corner, name):
+    """Port names of a subcircuit, from the corner's netlist or else from spice/."""
+    sources = [corner.netlist, ROOT / "spice" / "plumb_edge.spice", ROOT / "spice" / f"{name}.spice"]
+    for path in sources:
+        text = Path(path).read_text(errors="replace")
+        text = re.sub(r"\n\+", " ", text)
+        match = re.search(rf"^\s*\.subckt\s+{re.escape(name)}\s+(.*)$", text, re.M | re.I)
+        if match:
+            return match.group(1).split()
+    raise RunError(f"no subcircuit {name} in {corner.netlist} or spice/")
+
+
+def instance(name, cell, ports, connections, default=None):
+    """One subcircuit line, ports connected by name; an unknown port goes to default or fails."""
+    nodes = []
+    for port in ports:
+        if port in connections:
+            nodes.append(connections[port])
+        elif default is not None:
+            nodes.append(default(port))
+        else:
+            raise RunError(f"{cell}: no connection given for port {port}")
+    return f"x{name} {' '.join(nodes)} {cell}\n"
+
+
+def level_source(name, level, supply_node):
+    """A fixed logic level through a kit buffer, as the logic would drive it."""
+    return (f"v{name} {name}_src 0 {level}\n"
+            f"x{name}_drv {name}_src 0 0 {supply_node} {supply_node} {name} sky130_fd_sc_hd__buf_2\n")
+
+
+def packaged_supply(node, pin_value="{vdd}"):
+    return f"vsup_{node} {node}_pin 0 {pin_value}\nxpkg_{node} {node}_pin {node} 0 package_supply\n"
+
+
+def read_noise_table(path, columns=2):
+    """Frequency and one or more spectra from a wrdata file of a noise run."""
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise RunError(f"{path}: {error}") from None
+    if table.shape[0] < 3 or table.shape[1] != 2 * (columns - 1) or not np.all(np.isfinite(table)):
+        raise RunError(f"{path}: unexpected noise table of shape {table.shape}")
+    return table[:, 0], [table[:, 2 * index + 1] for index in range(columns - 1)]
+
+
+def figures(result):
+    """Scalar fields of a fit result, for printing."""
+    if not is_dataclass(result):
+        raise TypeError("a fit result is a dataclass")
+    values = {}
+    for item in fields(result):
+        value = getattr(result, item.name)
+        if isinstance(value, (int, float, np.floating, np.integer)) and not isinstance(value, bool):
+            values[item.name] = f"{float(value):.6g}"
+        elif isinstance(value, (str, bool)):
+            values[item.name] = str(value)
+        elif isinstance(value, (list, tuple, np.ndarray)) and np.size(value) <= 8:
+            values[item.name] = " ".join(f"{float(entry):.6g}" for entry in np.ravel(value))
+    return values

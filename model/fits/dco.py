@@ -1,0 +1,178 @@
+"""DCO tuning curve and frequency pushing at the channel's coarse code."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from .common import (ROOT, RunError, benchlib, child_cpu, instance, level_source, packaged_supply,
+                     subckt_ports)
+
+FINE_WORD = 256
+TAIL_STEP_A = 4e-6          # pulled from the bias output, about 8 % of its current
+SUPPLY_STEP_V = 0.03
+SETTLE_S = 2.0e-9
+RUN_S = 5.0e-9
+POINTS_PER_CYCLE = 60
+
+
+@dataclass
+class DcoCurve:
+    coarse: int
+    f_center: float
+    fine_center: float
+    k1: float
+    k2: float
+    k_coarse: float
+    cpu_s: float
+
+    def frequency(self, word):
+        offset = np.asarray(word, float) - self.fine_center
+        return self.f_center + self.k1 * offset + self.k2 * offset * offset
+
+
+@dataclass
+class DcoPushing:
+    coarse: int
+    fine: int
+    frequency_hz: float
+    amplitude_v: float          # differential peak
+    tail_current_a: float
+    df_di_hz_per_a: float       # tail current, through the bias output
+    df_dv_vdda_hz_per_v: float  # core, bias and bank pull-ups
+    df_dv_drivers_hz_per_v: float
+    tail_corner_hz: float       # tail gate low-pass, nan where the core has no filter
+    cpu_s: float
+
+
+def fit_dco_curve(corner):
+    with child_cpu() as cpu:
+        fit = benchlib.fit_dco(corner)
+    return DcoCurve(coarse=int(fit.coarse), f_center=float(fit.f_center), fine_center=float(fit.fine_center),
+                    k1=float(fit.k1), k2=float(fit.k2), k_coarse=float(fit.k_coarse), cpu_s=cpu.seconds)
+
+
+def code_levels(coarse, fine, dither=0):
+    """Logic level of every bank code line for a coarse code and fine word."""
+    levels = {f"c{bit}": coarse >> bit & 1 for bit in range(6)}
+    levels |= {f"t{unit}": int(unit < fine // 16) for unit in range(31)}
+    levels |= {f"b{bit}": fine >> bit & 1 for bit in range(4)}
+    levels |= {f"d{unit}": int(unit < dither) for unit in range(3)}
+    return levels
+
+
+def oscillator(corner, coarse, fine, driver_supply="vddc", hold_tank=False, divider=True):
+    """The oscillator from its leaves, fed by the bias cell, with the code drivers on their own supply.
+
+    The core's supply goes through vmeter, so i(vmeter) is the tail current.
+    """
+    lines = [packaged_supply("vdda"), packaged_supply(driver_supply), packaged_supply("vddl")]
+    lines.append(level_source("en", "{vdd}", "vddl"))
+    core_ports = subckt_ports(corner, "dco_core")
+    if "bypass" in core_ports:
+        lines.append(level_source("bypass", "0", "vddl"))
+    lines.append("xbias en vbn vbp vdda 0 bias\n")
+    lines.append("vmeter vdda vdda_core 0\n")
+    lines.append(instance("core", "dco_core", core_ports,
+                          {"tank_p": "tank_p", "tank_n": "tank_n", "vbp": "vbp", "en": "en", "bypass": "bypass",
+                           "vdda": "vdda_core", "vss": "0"}))
+
+    # bank codes as the drivers at the banks give them
+    for name, level in code_levels(coarse, fine).items():
+        lines.append(f"v{name} {name}_src 0 {'{vdd}' if level else 0}\n"
+                     f"x{name}_drv {name}_src 0 0 {driver_supply} {driver_supply} {name} sky130_fd_sc_hd__buf_2\n")
+    coarse_codes = " ".join(f"c{bit}" for bit in range(6))
+    fine_codes = " ".join([f"t{unit}" for unit in range(31)] + [f"b{bit}" for bit in range(4)]
+                          + [f"d{unit}" for unit in range(3)])
+    lines.append(f"xcoarse tank_p tank_n {coarse_codes} vdda 0 cap_bank_coarse\n")
+    lines.append(f"xfine tank_p tank_n {fine_codes} vdda 0 cap_bank_fine\n")
+    if not hold_tank:
+        lines.append("xcoil tank_p tank_n 0 coil_pi\n")
+        if divider:
+            lines.append("xdiv tank_p tank_n i_p i_n q_p q_n vbn vdda 0 div2_cml\n")
+            lines.append(".ic v(i_p)=1.3 v(i_n)=1.8 v(q_p)=1.3 v(q_n)=1.8\n")
+        lines.append(".ic v(tank_p)=0.9 v(tank_n)=0.6\n")
+    return "".join(lines)
+
+
+def deck_start(corner, title):
+    return (benchlib.deck_head(corner, title)
+            + f".include {ROOT / 'spice' / 'plumb_edge.spice'}\n")
+
+
+def tank_frequency(time, difference, settle=SETTLE_S):
+    """Frequency and differential peak amplitude of a steady tank waveform after settle."""
+    time, difference = np.asarray(time, float), np.asarray(difference, float)
+    keep = time >= settle
+    if np.count_nonzero(keep) < 20:
+        raise RunError("the tank waveform is too short")
+    rises = benchlib.crossings(time[keep], difference[keep], 0.0, True)
+    if len(rises) < 5:
+        raise RunError(f"only {len(rises)} tank cycles after {settle * 1e9:g} ns, the DCO did not start")
+    periods = np.diff(rises)
+    if np.max(np.abs(periods / np.mean(periods) - 1)) > 0.05:
+        raise RunError("the tank period wanders by more than 5 %, the oscillation is not steady")
+    cycles = np.arange(len(rises))
+    period = np.polyfit(cycles, rises, 1)[0]
+    inside = (time >= rises[0]) & (time <= rises[-1])
+    amplitude = 0.5 * (np.max(difference[inside]) - np.min(difference[inside]))
+    return 1.0 / period, amplitude
+
+
+def fit_pushing(corner, coarse, fine=FINE_WORD):
+    """df/dI of the tail and df/dV of vdda and of the code drivers' supply, one step each from nominal."""
+    step = 1.0 / benchlib.F_TARGET / POINTS_PER_CYCLE
+    deck = [deck_start(corner, "DCO pushing: tail current and supplies stepped, one transient each"),
+            oscillator(corner, coarse, fine), "ipush vbp 0 dc 0 ac 1u\n"]
+
+    runs = [("nominal", []),
+            ("tail", [f"alter ipush dc = {TAIL_STEP_A:g}"]),
+            ("vdda", [f"alter vsup_vdda dc = {corner.vdd + SUPPLY_STEP_V:g}"]),
+            ("drivers", [f"alter vsup_vddc dc = {corner.vdd + SUPPLY_STEP_V:g}"])]
+    control = [".control"]
+    for name, changes in runs:
+        control += [f"alter ipush dc = 0", f"alter vsup_vdda dc = {corner.vdd:g}",
+                    f"alter vsup_vddc dc = {corner.vdd:g}", *changes,
+                    f"tran {step / 4:.4e} {RUN_S:.4e} 0 {step:.4e}",
+                    "let difference = v(tank_p) - v(tank_n)",
+                    f"wrdata pushing_{name}.data difference i(vmeter)", "destroy all"]
+
+    # tail corner from the gate filter, where the core has one
+    control += ["ac dec 20 1k 1g", "wrdata pushing_filter.data vdb(xcore.gate) vdb(vbp)", ".endc", ".end", ""]
+    deck.append("\n".join(control))
+    folder = corner.folder
+    log, cpu = benchlib.run_ngspice(corner, "pushing", "".join(deck))
+
+    results = {}
+    for name, _ in runs:
+        table = np.loadtxt(folder / f"pushing_{name}.data", ndmin=2)
+        if table.shape[1] != 4:
+            raise RunError(f"pushing_{name}.data: unexpected shape {table.shape}")
+        frequency, amplitude = tank_frequency(table[:, 0], table[:, 1])
+        keep = table[:, 0] >= SETTLE_S
+        current = float(np.mean(table[keep, 3]))
+        results[name] = (frequency, amplitude, current)
+
+    def slope(name):
+        return (results[name][0] - results["nominal"][0]) / SUPPLY_STEP_V
+
+    di = results["tail"][2] - results["nominal"][2]
+    if abs(di) < 1e-6:
+        raise RunError(f"the tail current moved by only {di * 1e6:.3f} uA with the bias step")
+    corner_hz = tail_corner(folder / "pushing_filter.data")
+    frequency, amplitude, current = results["nominal"]
+    return DcoPushing(coarse=coarse, fine=fine, frequency_hz=frequency, amplitude_v=amplitude, tail_current_a=current,
+                      df_di_hz_per_a=(results["tail"][0] - results["nominal"][0]) / di,
+                      df_dv_vdda_hz_per_v=slope("vdda"), df_dv_drivers_hz_per_v=slope("drivers"),
+                      tail_corner_hz=corner_hz, cpu_s=cpu)
+
+
+def tail_corner(path):
+    """-3 dB frequency from the bias output to the tail gate, nan when it lies above the sweep."""
+    table = np.loadtxt(path, ndmin=2)
+    frequency = table[:, 0]
+    gain = table[:, 1] - table[:, 3]
+    below = np.nonzero(gain < gain[0] - 3.0)[0]
+    if len(below) == 0:
+        return float("nan")
+    index = below[0]
+    return float(np.interp(gain[0] - 3.0, [gain[index], gain[index - 1]], [frequency[index], frequency[index - 1]]))

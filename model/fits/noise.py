@@ -1,0 +1,377 @@
+"""Noise estimates from ngspice: the DCO's phase noise from its impulse sensitivity and device noise,
+tail and bias noise through the measured pushing, and the timing blocks' jitter at their switching points.
+
+ngspice's devices are silent in a transient, so every figure here is an estimate from small-signal noise
+and simulated sensitivities, and is labelled as one wherever it is quoted.
+"""
+
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from .common import BOLTZMANN, RunError, benchlib, level_source, packaged_supply, read_noise_table
+from .dco import FINE_WORD, deck_start, oscillator
+
+COIL_HENRY = 1e-9
+COIL_SERIES_OHM = 1.885
+KICKS = 20
+KICK_SPACING = 5               # tank cycles from one kick to the next
+KICK_CHARGE = 80e-15
+KICK_WIDTH = 4e-12
+ISF_SETTLE = 2.5e-9
+ISF_POINTS_PER_CYCLE = 80
+WINDOW_SKIP = 2                # cycles after a kick left out while the amplitude recovers
+CYCLE_POINTS = 8
+TEMPERATURE_K = 300.0
+FLICKER_AT = 10e3
+WHITE_AT = 10e6
+
+
+@dataclass
+class DcoIsf:
+    frequency_hz: float
+    amplitude_v: float
+    q_max_c: float
+    phases: np.ndarray = field(repr=False)        # kick phase in cycles, 0 at the rising zero crossing
+    gamma: np.ndarray = field(repr=False)
+    gamma_rms: float
+    gamma_dc: float
+    cycle_points: np.ndarray = field(repr=False)  # (phase, v(tank_p), v(tank_n)) over one steady cycle
+    cpu_s: float
+
+
+@dataclass
+class DcoNoise:
+    white_fm_hz2_per_hz: float        # one-sided frequency noise, flat part
+    flicker_fm_hz2: float             # frequency noise is flicker_fm_hz2 / f below the corner
+    l_1mhz_dbc: float
+    l_100khz_dbc: float
+    flicker_corner_hz: float
+    coil_share: float                 # part of the white term from the coil's loss
+    gamma_rms: float
+    gamma_dc: float
+    cpu_s: float
+
+    def phase_noise_dbc(self, offset_hz):
+        offset_hz = np.asarray(offset_hz, float)
+        return 10 * np.log10(self.frequency_noise(offset_hz) / (2 * offset_hz**2))
+
+    def frequency_noise(self, offset_hz):
+        offset_hz = np.asarray(offset_hz, float)
+        return self.white_fm_hz2_per_hz + self.flicker_fm_hz2 / offset_hz
+
+
+@dataclass
+class TailNoise:
+    frequencies_hz: np.ndarray = field(repr=False)
+    current_a2_per_hz: np.ndarray = field(repr=False)     # tail current noise, one-sided
+    bias_v2_per_hz: np.ndarray = field(repr=False)        # bias output vbp
+    df_di_hz_per_a: float
+    current_10khz_a_rthz: float
+    current_1mhz_a_rthz: float
+    bias_10khz_v_rthz: float
+    l_100khz_dbc: float
+    l_1mhz_dbc: float
+    cpu_s: float
+
+    def frequency_noise(self, offset_hz):
+        """One-sided frequency noise in Hz^2/Hz, interpolated in log-log over the .noise sweep."""
+        spectrum = self.current_a2_per_hz * self.df_di_hz_per_a**2
+        return np.exp(np.interp(np.log(offset_hz), np.log(self.frequencies_hz), np.log(spectrum)))
+
+
+@dataclass
+class TimingNoise:
+    block: str
+    sigma_s: float                    # rms jitter of one edge over the edge's bandwidth
+    white_s2_per_hz: float            # that jitter sampled once a reference period, one-sided
+    flicker_s2: float                 # time noise is flicker_s2 / f at low offsets
+    slope_v_per_s: float
+    input_noise_v_rthz: float         # input-referred at 10 MHz
+    band_hz: float
+
+    def time_noise(self, offset_hz):
+        return self.white_s2_per_hz + self.flicker_s2 / np.asarray(offset_hz, float)
+
+
+@dataclass
+class TimingNoiseFit:
+    reference: TimingNoise
+    dtc: TimingNoise
+    detector: TimingNoise
+    reference_sigma_s: float
+    dtc_sigma_s: float
+    detector_sigma_s: float
+    cpu_s: float
+
+
+def kick_wave(times, charge=KICK_CHARGE, width=KICK_WIDTH):
+    peak = 2 * charge / width
+    points = [(0.0, 0.0)]
+    for time in times:
+        points += [(time - width / 2, 0.0), (time, peak), (time + width / 2, 0.0)]
+    return "pwl(" + " ".join(f"{time:.6e} {value:.6e}" for time, value in points) + ")"
+
+
+def isf_from_crossings(rises, kick_times, period_guess):
+    """Phase step at each kick from the rising crossings, fitted jointly with the period.
+
+    Every crossing time is t0 + n T plus the sum of the steps of the kicks before it. Crossings within
+    WINDOW_SKIP cycles after a kick are left out while the amplitude recovers.
+    """
+    rises = np.asarray(rises, float)
+    kick_times = np.asarray(kick_times, float)
+    gaps = np.diff(rises) / np.median(np.diff(rises))
+    if np.any(np.abs(gaps - 1) > 0.2):
+        raise RunError("isf: a tank cycle was lost or doubled between crossings")
+    index = np.arange(len(rises))
+    period_guess = float(np.median(np.diff(rises)))
+    rows, values = [], []
+    for number, rise in zip(index, rises):
+        since = rise - kick_times[kick_times < rise]
+        if len(since) and since.min() < WINDOW_SKIP * period_guess:
+            continue
+        row = np.zeros(2 + len(kick_times))
+        row[0], row[1] = 1.0, number
+        row[2:] = kick_times < rise
+        rows.append(row)
+        values.append(rise)
+    matrix = np.array(rows)
+    if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
+        raise RunError("isf: too few crossings between kicks to fit every step")
+    solution, *_ = np.linalg.lstsq(matrix, np.array(values), rcond=None)
+    period, steps = solution[1], solution[2:]
+    phases = []
+    for kick in kick_times:
+        before = rises[rises < kick]
+        if len(before) == 0:
+            raise RunError("isf: a kick comes before the first crossing")
+        phases.append((kick - before[-1]) / period)
+    return period, np.array(phases), steps
+
+
+def fit_dco_isf(corner, coarse, fine=FINE_WORD):
+    period = 1.0 / benchlib.F_TARGET
+    offsets = (np.arange(KICKS) + 0.5) / KICKS
+    kick_times = ISF_SETTLE + period * (KICK_SPACING * np.arange(KICKS) + offsets)
+    stop = kick_times[-1] + KICK_SPACING * period
+    step = period / ISF_POINTS_PER_CYCLE
+    deck = [deck_start(corner, "DCO impulse sensitivity: small charge kicks across the cycle, one transient"),
+            oscillator(corner, coarse, fine, divider=False),
+            f"ikick tank_n tank_p {kick_wave(kick_times)}\n",
+            "\n".join([".control", f"tran {step / 4:.4e} {stop:.5e} 0 {step:.4e}",
+                       "let difference = v(tank_p) - v(tank_n)",
+                       "wrdata isf.data difference v(tank_p) v(tank_n)", ".endc", ".end", ""])]
+    _, cpu = benchlib.run_ngspice(corner, "isf", "".join(deck))
+    time, (difference, tank_p, tank_n) = benchlib.read_waves(corner.folder / "isf.data", 3)
+    keep = time > ISF_SETTLE - 3 * period
+    rises = benchlib.crossings(time[keep], difference[keep], 0.0, True)
+    period_fit, phases, steps = isf_from_crossings(rises, kick_times, period)
+
+    # a cycle before the first kick gives the amplitude and the points held in the noise runs
+    start = rises[rises < kick_times[0]][-2]
+    inside = (time >= start) & (time <= start + period_fit)
+    amplitude = 0.5 * (np.max(difference[inside]) - np.min(difference[inside]))
+    frequency = 1.0 / period_fit
+    q_max = amplitude / ((2 * np.pi * frequency) ** 2 * COIL_HENRY)
+    gamma = -2 * np.pi * steps / period_fit * q_max / KICK_CHARGE
+    order = np.argsort(phases)
+    cycle_phase = (np.arange(CYCLE_POINTS) + 0.5) / CYCLE_POINTS
+    when = start + cycle_phase * period_fit
+    cycle = np.column_stack([cycle_phase, np.interp(when, time, tank_p), np.interp(when, time, tank_n)])
+    return DcoIsf(frequency_hz=frequency, amplitude_v=amplitude, q_max_c=q_max, phases=phases[order],
+                  gamma=gamma[order], gamma_rms=float(np.sqrt(np.mean(gamma**2))), gamma_dc=float(np.mean(gamma)),
+                  cycle_points=cycle, cpu_s=cpu)
+
+
+def held_noise_deck(corner, coarse, fine, points, output, stop_hz=20e9):
+    """Noise runs with the tank held by sources at each point; the output is the differential current."""
+    deck = [deck_start(corner, "DCO device noise with the tank held at points of the cycle"),
+            oscillator(corner, coarse, fine, hold_tank=True),
+            f"vhold_p tank_p 0 dc {points[0][1]:.5f}\nvhold_n tank_n 0 dc {points[0][2]:.5f}\n",
+            "hsense_p sense_p 0 vhold_p 1\nhsense_n sense_n 0 vhold_n 1\n",
+            "ediff diff 0 sense_p sense_n 0.5\nrdiff diff 0 1meg\n",
+            "hcore core 0 vmeter 1\nrcore core 0 1meg\n"]
+    control = [".control"]
+    for number, (_, tank_p, tank_n) in enumerate(points):
+        control += [f"alter vhold_p dc = {tank_p:.5f}", f"alter vhold_n dc = {tank_n:.5f}",
+                    f"noise v({output}) vsup_vdda dec 10 1k {stop_hz:.3g}", "setplot noise1",
+                    f"wrdata noise_{output}_{number}.data onoise_spectrum", "setplot const", "destroy all"]
+    control += [".endc", ".end", ""]
+    deck.append("\n".join(control))
+    return "".join(deck)
+
+
+def spectrum_at(frequency, spectrum, where):
+    return float(np.exp(np.interp(np.log(where), np.log(frequency), np.log(spectrum))))
+
+
+def fit_dco_noise(corner, isf, coarse, fine=FINE_WORD):
+    """White and flicker FM of the DCO, combining the ISF with the device noise at points of the cycle."""
+    points = isf.cycle_points
+    _, cpu = benchlib.run_ngspice(corner, "dco_noise", held_noise_deck(corner, coarse, fine, points, "diff"))
+    gamma = np.interp(points[:, 0], isf.phases, isf.gamma, period=1.0)
+    white, flicker_root = [], []
+    for number in range(len(points)):
+        frequency, (density,) = read_noise_table(corner.folder / f"noise_diff_{number}.data")
+        power = density**2
+        floor = spectrum_at(frequency, power, isf.frequency_hz)
+        low = spectrum_at(frequency, power, FLICKER_AT)
+        white.append(floor)
+        flicker_root.append(np.sqrt(max(low - spectrum_at(frequency, power, WHITE_AT), 0.0) * FLICKER_AT))
+    white, flicker_root = np.array(white), np.array(flicker_root)
+
+    # the coil's series loss as a parallel conductance across the tank
+    omega = 2 * np.pi * isf.frequency_hz
+    coil_parallel = (omega * COIL_HENRY) ** 2 / COIL_SERIES_OHM
+    coil = 4 * BOLTZMANN * TEMPERATURE_K / coil_parallel
+    devices = float(np.mean(gamma**2 * white))
+    scale = 1.0 / (4 * np.pi**2 * isf.q_max_c**2)
+    white_fm = (devices + isf.gamma_rms**2 * coil) * scale
+    flicker_fm = float(np.mean(gamma * flicker_root)) ** 2 * scale
+    noise = DcoNoise(white_fm_hz2_per_hz=white_fm, flicker_fm_hz2=flicker_fm, l_1mhz_dbc=0.0, l_100khz_dbc=0.0,
+                     flicker_corner_hz=flicker_fm / white_fm, coil_share=isf.gamma_rms**2 * coil * scale / white_fm,
+                     gamma_rms=isf.gamma_rms, gamma_dc=isf.gamma_dc, cpu_s=cpu)
+    noise.l_1mhz_dbc = float(noise.phase_noise_dbc(1e6))
+    noise.l_100khz_dbc = float(noise.phase_noise_dbc(1e5))
+    return noise
+
+
+def fit_tail_noise(corner, pushing, isf, coarse, fine=FINE_WORD):
+    """Tail current and bias noise with the tank held balanced, turned into frequency noise by df/dI."""
+    middle = np.mean(isf.cycle_points[:, 1:])
+    points = [(0.0, middle, middle)]
+    deck = held_noise_deck(corner, coarse, fine, points, "core")
+    deck = deck.replace("wrdata noise_core_0.data onoise_spectrum",
+                        "wrdata noise_core_0.data onoise_spectrum\nsetplot const\ndestroy all\n"
+                        "noise v(vbp) vsup_vdda dec 10 1k 20g\nsetplot noise1\n"
+                        "wrdata noise_vbp.data onoise_spectrum")
+    _, cpu = benchlib.run_ngspice(corner, "tail_noise", deck)
+    frequency, (current,) = read_noise_table(corner.folder / "noise_core_0.data")
+    bias_frequency, (bias,) = read_noise_table(corner.folder / "noise_vbp.data")
+    current2 = current**2
+    fit = TailNoise(frequencies_hz=frequency, current_a2_per_hz=current2, bias_v2_per_hz=np.interp(frequency, bias_frequency, bias**2),
+                    df_di_hz_per_a=pushing.df_di_hz_per_a,
+                    current_10khz_a_rthz=np.sqrt(spectrum_at(frequency, current2, 1e4)),
+                    current_1mhz_a_rthz=np.sqrt(spectrum_at(frequency, current2, 1e6)),
+                    bias_10khz_v_rthz=np.sqrt(spectrum_at(bias_frequency, bias**2, 1e4)),
+                    l_100khz_dbc=0.0, l_1mhz_dbc=0.0, cpu_s=cpu)
+    fit.l_100khz_dbc = float(10 * np.log10(fit.frequency_noise(1e5) / (2 * 1e5**2)))
+    fit.l_1mhz_dbc = float(10 * np.log10(fit.frequency_noise(1e6) / (2 * 1e6**2)))
+    return fit
+
+
+TIMING_CODE = 517
+SERVO_GAIN = 0.01
+SLOPE_STOP = 1.6e-9
+EDGE_AT = 0.3e-9
+
+
+def timing_deck(corner):
+    """Edges for the slopes, then each block held at its switching point by a slow servo for .noise.
+
+    The servo (a behavioural source through a farad-sized capacitor) only sets the operating point. At the
+    frequencies of the noise run the capacitor shorts it, so the block sees just the input source.
+    """
+    vdd = corner.vdd
+    half = vdd / 2
+    codes = " ".join(f"k{bit}" for bit in range(benchlib.CODE_BITS))
+    deck = [benchlib.deck_head(corner, "timing noise: reference buffer, DTC and detector at their switching points"),
+            packaged_supply("vddq"), packaged_supply("vddl")]
+    for bit in range(benchlib.CODE_BITS):
+        deck.append(level_source(f"k{bit}", "{vdd}" if TIMING_CODE >> bit & 1 else "0", "vddl"))
+
+    # edges as in the loop, for the slopes
+    deck += [f"vref ref_src 0 pwl(0 0 {EDGE_AT:.3e} 0 {EDGE_AT + 150e-12:.4e} {vdd})\nrref ref_src ref_in 50\n",
+             "xref ref_in clk_ref vddq 0 ref_buffer\n",
+             f"vfb fb_src 0 pwl(0 0 {EDGE_AT:.3e} 0 {EDGE_AT + 150e-12:.4e} {vdd})\n",
+             benchlib.buffer("fb_a", "fb_src", "fb_mid", "vddl"), benchlib.buffer("fb_b", "fb_mid", "fb", "vddl"),
+             f"xdtc fb {codes} dly_p dly_n vddq 0 dtc\nxbbpd clk_ref dly_p dly_n early late vddq 0 bbpd\n"]
+
+    # reference buffer, self-biased at its input; only its first stage sits at its switching point, and the
+    # later stages see far faster edges
+    deck += [f"vrefn refn_src 0 dc {half:.4f} ac 1\nrrefn refn_src refn_in 50\n",
+             "xrefn refn_in clkn vddq 0 ref_buffer\n", benchlib.buffer("clkn_load", "clkn", "clkn_out", "vddl")]
+
+    # DTC held where its output crosses mid-rail. Every stage then sits at its switching point at once, so
+    # the output noise means little and the noise is referred to the input.
+    deck += [f"bservo_dtc servo_dtc 0 v = {half:.4f} - (v(dtcn_p) - {half:.4f})\n",
+             "rservo_dtc servo_dtc hold_dtc 1\ncservo_dtc hold_dtc 0 1e6\n",
+             "vdtcn dtcn_in hold_dtc dc 0 ac 1\n",
+             f"xdtcn dtcn_in {codes} dtcn_p dtcn_n vddq 0 dtc\n",
+             "xbbpdn_load 0 dtcn_p dtcn_n early_n late_n vddq 0 bbpd\n"]
+
+    # detector with its clock high, inputs held where the decision balances
+    deck += [level_source("clk_high", "{vdd}", "vddq"),
+             f"vcm det_n 0 dc {half:.4f}\n",
+             f"bservo_det servo_det 0 v = {SERVO_GAIN} * (v(xdetn.set_b) - v(xdetn.rst_b))\n",
+             "rservo_det servo_det hold_det 1\ncservo_det hold_det 0 1e6\n",
+             "eservo det_mid det_n hold_det 0 1\nvdet det_p det_mid dc 0 ac 1\n",
+             "xdetn clk_high det_p det_n early_d late_d vddq 0 bbpd\n"]
+    control = [".control", f"tran 0.5p {SLOPE_STOP:.3e} 0 2p",
+               "let dly = v(dly_p) - v(dly_n)",
+               "wrdata timing_edges.data v(xref.sq_out) v(fb) dly", "destroy all",
+               "noise v(xrefn.sq_out) vrefn dec 10 1k 50g", "setplot noise1",
+               "wrdata timing_reference.data onoise_spectrum", "setplot const", "destroy all",
+               "noise v(dtcn_p) vdtcn dec 10 1k 50g", "setplot noise1",
+               "wrdata timing_dtc.data inoise_spectrum", "setplot const", "destroy all",
+               "noise v(xdetn.set_b, xdetn.rst_b) vdet dec 10 1k 50g", "setplot noise1",
+               "wrdata timing_detector.data inoise_spectrum", "setplot const", "destroy all",
+               "op", "print v(refn_in) v(xrefn.sq_out) v(dtcn_in) v(xdtcn.x) v(dtcn_p) v(xdetn.set_b) v(xdetn.rst_b) v(det_p)-v(det_n)",
+               ".endc", ".end", ""]
+    deck.append("\n".join(control))
+    return "".join(deck)
+
+
+def edge_slope(time, value, level, rising=True):
+    """Slope in V/s where the waveform first crosses level, from the points either side."""
+    value = np.asarray(value, float)
+    beyond = np.nonzero(value > level if rising else value < level)[0]
+    if len(beyond) == 0 or beyond[0] == 0:
+        raise RunError("timing noise: an edge never crossed its switching level")
+    index = beyond[0]
+    return float((value[index] - value[index - 1]) / (time[index] - time[index - 1]))
+
+
+def steepest(time, value):
+    slopes = np.diff(value) / np.diff(time)
+    if not np.all(np.isfinite(slopes)) or np.max(np.abs(slopes)) == 0:
+        raise RunError("timing noise: a node never moved")
+    return float(slopes[np.argmax(np.abs(slopes))])
+
+
+def timing_noise(block, frequency, density, slope, band=None):
+    """Jitter of one edge: the noise at the switching point divided by the slope there.
+
+    Output noise is integrated over the whole sweep, where the node's own bandwidth limits it. Input-referred
+    noise keeps rising once the gain rolls off, so it is integrated only up to the input edge's bandwidth.
+    """
+    power = density**2
+    top = frequency[-1] if band is None else band
+    inside = (frequency >= FLICKER_AT) & (frequency <= top)
+    if np.count_nonzero(inside) < 3 or top > frequency[-1]:
+        raise RunError(f"timing noise: {block}: the noise sweep does not reach {top:.3g} Hz")
+    sigma = np.sqrt(np.trapezoid(power[inside], frequency[inside])) / abs(slope)
+    white = spectrum_at(frequency, power, WHITE_AT)
+    flicker = max(spectrum_at(frequency, power, FLICKER_AT) - white, 0.0) * FLICKER_AT / slope**2
+    return TimingNoise(block=block, sigma_s=float(sigma), white_s2_per_hz=float(2 * sigma**2 * benchlib.REF_PERIOD),
+                       flicker_s2=float(flicker), slope_v_per_s=float(slope), input_noise_v_rthz=float(np.sqrt(white)),
+                       band_hz=float(top))
+
+
+def fit_timing_noise(corner):
+    vdd = corner.vdd
+    _, cpu = benchlib.run_ngspice(corner, "timing_noise", timing_deck(corner))
+    time, (first_stage, feedback, dly) = benchlib.read_waves(corner.folder / "timing_edges.data", 3)
+    # The first stage idles at its own switching point, so its steepest slope stands for the slope there.
+    slopes = {"reference": steepest(time, first_stage), "dtc": edge_slope(time, feedback, vdd / 2),
+              "detector": edge_slope(time, dly, 0.0)}
+    bands = {"reference": None, "dtc": 0.35 / (0.8 * vdd / abs(slopes["dtc"])),
+             "detector": 0.35 / (0.8 * 2 * vdd / abs(slopes["detector"]))}
+    fits = {}
+    for block in ("reference", "dtc", "detector"):
+        frequency, (density,) = read_noise_table(corner.folder / f"timing_{block}.data")
+        fits[block] = timing_noise(block, frequency, density, slopes[block], bands[block])
+    return TimingNoiseFit(reference=fits["reference"], dtc=fits["dtc"], detector=fits["detector"],
+                          reference_sigma_s=fits["reference"].sigma_s, dtc_sigma_s=fits["dtc"].sigma_s,
+                          detector_sigma_s=fits["detector"].sigma_s, cpu_s=cpu)
