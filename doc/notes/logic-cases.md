@@ -43,6 +43,6 @@ From one run of `scripts/logic_cases.py` (RTL with the model's typical parameter
 | band search, worst band against the nearest over 200 channels | 1.2 MHz |
 | searched fine words over 200 channels | 172 to 340 |
 | settled fine words over the 7 held-gain channels | 191 to 320 |
-| CPU time of both simulators | 3.1 minutes (187 s) |
+| CPU time of both simulators, builds included | 2.9 minutes (175 s) |
 
 These are model figures, from the typical corner's parameters only. The calibration failure ends on the 160-window bound or on G at a clamp, whichever comes first, and the case passes on either.
