@@ -28,6 +28,7 @@ SETTLE = 8192
 SHORT_WINDOW = 2**13
 LONG_WINDOW = 2**15
 JITTER_CYCLES = 2**17
+JITTER_PART_CYCLES = 2**15          # 3 kHz bins, enough for each source's share from 10 kHz
 JITTER_CHANNEL = 58.7
 LOCK_CYCLES_MAX = 20000
 TEN_US = 1000                     # reference cycles
@@ -37,6 +38,7 @@ NEAR = [2.0**-7, 2.0**-12]
 NEAR_INTEGER = [58 + sign * step for step in NEAR for sign in (1, -1)]
 NEAR_HALF = [58.5 + sign * step for step in NEAR for sign in (1, -1)]
 SWEEP_CHANNELS = [57.6] + NEAR_INTEGER + NEAR_HALF
+R4_CHANNELS = [58 + step for step in NEAR] + [58.5 + step for step in NEAR]
 CHANGE_FROM, CHANGE_TO = 58 + 2 / 3, 58 + 2.0**-7
 
 REFERENCE = 100e6
@@ -171,16 +173,72 @@ def window_for(channel):
 
 # fits and noise
 
+PHASE_SEEDS = (1, 2, 3)            # mismatch samples of the divider's phases; the worst is taken
+TAIL_TAU_DEFAULT = 1.6e-6
+
+
 def fitted_params(corner):
     """LoopParams from the block fits at this corner, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST."""
+    from benchlib import RunError
     from model import fits
-    return fits.loop_params(corner)
+
+    def report(name, result):
+        values = fits.figures(result)
+        print(f"note: fit {name}: " + ", ".join(f"{key} {value}" for key, value in values.items()))
+
+    found = fits.fit_all(corner, ("dco", "pushing", "dtc", "detector"), report)
+    phases, samples = fits.fit_worst_phases(corner, PHASE_SEEDS)
+    print(f"note: fit phases: worst of {len(samples)} mismatch samples is seed {phases.seed}, "
+          f"pointer errors {np.round(phases.errors_s * 1e12, 2).tolist()} ps")
+
+    # The noise fits only serve the jitter estimate. A failure there is kept and raised once the rest has run.
+    noise = {}
+    try:
+        coarse = found["dco"].coarse
+        isf = fits.fit_dco_isf(corner, coarse)
+        report("isf", isf)
+        noise["dco"] = fits.fit_dco_noise(corner, isf, coarse)
+        report("dco_noise", noise["dco"])
+        noise["tail"] = fits.fit_tail_noise(corner, found["pushing"], isf, coarse)
+        report("tail_noise", noise["tail"])
+        noise["timing"] = fits.fit_timing_noise(corner)
+        report("timing_noise", noise["timing"])
+    except RunError as failure:
+        noise = {"failure": str(failure)}
+        print(f"note: noise fits failed, so the jitter estimate can't be made: {failure}")
+
+    curve, pushing, dtc, detector = found["dco"], found["pushing"], found["dtc"], found["detector"]
+    corner_hz = pushing.tail_corner_hz
+    tail_tau = 1 / (2 * np.pi * corner_hz) if np.isfinite(corner_hz) and corner_hz > 0 else TAIL_TAU_DEFAULT
+    return LoopParams(corner=corner.name, coarse=curve.coarse, f_center=curve.f_center, fine_center=curve.fine_center,
+                      k1=curve.k1, k2=curve.k2, k_coarse=curve.k_coarse, divider_delay=float(phases.delays_s[0]),
+                      phase_spacings=phases.spacings_s, dtc_delays=dtc.delays_s, detector_offset=detector.offset_s,
+                      detector_window=detector.metastable_window_s, tail_tau=tail_tau,
+                      noise=noise,
+                      source=f"block fits at {corner.name}")
 
 
-def noise_sequences(params, cycles, seed):
-    """Noise sequences by source, each a dict of Loop attributes (dco_noise, ref_noise, dtc_noise)."""
+def noise_sequences(params, count, seed):
+    """Loop noise inputs by source, each a dict of Loop attributes (dco_noise, ref_noise, dtc_noise) in s."""
     from model import jitter
-    return jitter.noise_sources(params, cycles, params.ref_period, seed=seed)
+    if not {"dco", "tail", "timing"} <= set(params.noise):
+        reason = params.noise.get("failure", "no noise spectra were fitted")
+        raise BenchError(f"no jitter estimate: {reason}")
+    carrier = JITTER_CHANNEL / 2 * REFERENCE
+    timing = params.noise["timing"]
+
+    def shaped(spectrum, offset):
+        return jitter.shaped_noise(spectrum, count, REFERENCE, seed + offset)
+
+    return {
+        "dco": {"dco_noise": jitter.frequency_to_phase_sequence(params.noise["dco"].frequency_noise, carrier, count,
+                                                                REFERENCE, seed)},
+        "tail": {"dco_noise": jitter.frequency_to_phase_sequence(params.noise["tail"].frequency_noise, carrier, count,
+                                                                 REFERENCE, seed + 1)},
+        "reference": {"ref_noise": jitter.reference_sequence(count, REFERENCE, seed + 2)
+                      + shaped(timing.reference.time_noise, 3)},
+        "dtc_detector": {"dtc_noise": shaped(timing.dtc.time_noise, 4) + shaped(timing.detector.time_noise, 5)},
+    }
 
 
 def integrated_jitter_ps(phase):
@@ -241,7 +299,7 @@ def run_bench(params, folder):
     add(("sweep", "change"), "spur_run", channel=CHANGE_FROM, gain=gain, settle=SETTLE, window=SHORT_WINDOW,
         then=CHANGE_TO)
     for error in (3, 1):
-        for channel in NEAR_INTEGER + NEAR_HALF:
+        for channel in R4_CHANNELS:
             add(("r4", error, channel), "spur_run", channel=channel, gain=gain, settle=SETTLE // 2,
                 window=window_for(channel), forced=params.ideal_gain(channel) * (1 + error / 100))
     add(("r3",), "channel_write", first=[57.6], second=59.99, gain=gain, settle=SETTLE, window=SHORT_WINDOW // 2,
@@ -300,16 +358,19 @@ def run_bench(params, folder):
 
     # jitter, an estimate from noise sequences shaped to simulated spectra
     noise = noise_sequences(params, JITTER_CYCLES + SETTLE + 64, seed=1)
-    runs = {"deterministic": {}, "all": {key: value for parts in noise.values() for key, value in parts.items()}}
-    runs.update(noise)
-    cases = [("model_bench", "jitter_run", dict(params=params, channel=JITTER_CHANNEL, gain=gain,
-                                                 cycles=JITTER_CYCLES, settle=SETTLE, noise=parts))
-             for parts in runs.values()]
+    combined = {}
+    for parts in noise.values():
+        for key, value in parts.items():
+            combined[key] = combined.get(key, 0.0) + value
+    runs = {"all": (combined, JITTER_CYCLES), "deterministic": ({}, JITTER_PART_CYCLES)}
+    runs.update({source: (parts, JITTER_PART_CYCLES) for source, parts in noise.items()})
+    cases = [("model_bench", "jitter_run", dict(params=params, channel=JITTER_CHANNEL, gain=gain, cycles=cycles,
+                                                 settle=SETTLE, noise=parts))
+             for parts, cycles in runs.values()]
     phases = dict(zip(runs, rtl.simulate(folder, cases, runner)))
-    total = integrated_jitter_ps(phases["all"])
     deterministic = integrated_jitter_ps(phases["deterministic"])
     print("note: jitter is an estimate from noise sequences shaped to simulated spectra (model)")
-    show("jitter_ps", total)
+    show("jitter_ps", integrated_jitter_ps(phases["all"]))
     show("jitter_deterministic_ps", deterministic)
     for source in noise:
         alone = integrated_jitter_ps(phases[source])
@@ -344,10 +405,10 @@ def main():
           f"detector offset {params.detector_offset * 1e12:.3f} ps")
     show("fit_cpu_s", fitted - start)
 
-    status = run_bench(params, folder)
-    cpu = time.process_time() + _children() - start
-    show("cpu_s", cpu)
-    return status
+    try:
+        return run_bench(params, folder)
+    finally:
+        show("cpu_s", time.process_time() + _children() - start)
 
 
 def _children():
@@ -358,6 +419,6 @@ def _children():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, rtl.LogicError, ValueError, ImportError, AttributeError) as failure:
+    except (BenchError, rtl.LogicError, ValueError, RuntimeError, ImportError, AttributeError) as failure:
         print(f"model: {failure}")
         sys.exit(1)
