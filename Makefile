@@ -5,9 +5,10 @@ JOBS    ?= $(shell nproc)
 BUILD   := build
 PYTHON  ?= python3
 
-BENCHES := dco dtc dtc_fb settle loop div2 phases bbpd bias refbuf logic
+BENCHES := dco dtc dtc_fb dco_start decap settle loop div2 phases bbpd bias refbuf logic
+CORNERS := tt_27C_1v80 ss_125C_1v71 ff_n40C_1v89
 
-.PHONY: all rtl test pytest signoff pending $(BENCHES)
+.PHONY: all rtl test pytest signoff pending coil-tolerance $(BENCHES)
 
 all: rtl test
 
@@ -22,9 +23,16 @@ test: pytest rtl-tests
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# benches, one corner
+# benches, one corner, one simulator at a time
 $(BENCHES):
-	signoff sim $(CONFIG) $@ --corner $(CORNER) --out $(BUILD)/sim/$@
+	signoff sim $(CONFIG) $@ --corner $(CORNER) --out $(BUILD)/sim/$@ -j 1
+
+# dco bench with the coil 3 % either side, at every corner
+coil-tolerance:
+	for corner in $(CORNERS); do for scale in 0.97 1.03; do \
+	  signoff sim $(CONFIG) dco --corner $$corner --at coil_scale=$$scale -j 1 \
+	    --out $(BUILD)/sim/coil-$$corner-$$scale; \
+	done; done
 
 # whole sign-off
 signoff:

@@ -11,8 +11,9 @@
 .param tpair=0
 
 * supplies, the detector on its own pin to measure its power
-vsup_d vddd_pin 0 {vdd}
-xpkg_d vddd_pin vddd 0 package_supply
+vsup_d vddq_pin 0 {vdd}
+xpkg_d vddq_pin vddq vss package_supply
+xgnd vss 0 package_ground
 vsup_x vddx_pin 0 {vdd}
 xpkg_x vddx_pin vddx 0 package_supply
 
@@ -34,7 +35,7 @@ vdn dn_src 0 pwl(0 {vdd} {3e-9+tpair} {vdd} {3.1e-9+tpair} {vdd-prime*vdd} {8e-9
 xbuf_p dp_src 0 0 vddx vddx d_p sky130_fd_sc_hd__buf_4
 xbuf_n dn_src 0 0 vddx vddx d_n sky130_fd_sc_hd__buf_4
 
-xdut clk d_p d_n early late vddd 0 bbpd
+xdut clk d_p d_n early late vddq vss bbpd
 
 * loads: the logic's flops, clocked on the falling edge of clk
 xclk_n clk 0 0 vddx vddx clk_n sky130_fd_sc_hd__inv_1
@@ -52,7 +53,7 @@ alterparam prime=0
 alterparam tpair=0
 reset
 tran 10p 24n
-let vh = v(vddd_pin)[0] / 2
+let vh = v(vddq_pin)[0] / 2
 meas tran tdp when v(d_p)=$&vh rise=1 td=9.5n
 meas tran tdn when v(d_n)=$&vh fall=1 td=9.5n
 set m_pair = "$&tdp - $&tdn"
@@ -62,7 +63,7 @@ let tp = $m_pair
 alterparam tpair = $&tp
 reset
 tran 10p 24n
-let vh = v(vddd_pin)[0] / 2
+let vh = v(vddq_pin)[0] / 2
 meas tran tclk when v(clk)=$&vh rise=2
 meas tran tdp when v(d_p)=$&vh rise=1 td=9.5n
 meas tran tdn when v(d_n)=$&vh fall=1 td=9.5n
@@ -104,15 +105,15 @@ while i < n_total
   tran 10p 24n
 
   * second clock cycle: edge times, decision at the falling edge, power
-  let vh = v(vddd_pin)[0] / 2
+  let vh = v(vddq_pin)[0] / 2
   meas tran tclk when v(clk)=$&vh rise=2
   meas tran tdp when v(d_p)=$&vh rise=1 td=9.5n
   meas tran tdn when v(d_n)=$&vh fall=1 td=9.5n
   meas tran vearly find v(early) when v(clk)=$&vh fall=2
   meas tran vlate find v(late) when v(clk)=$&vh fall=2
-  meas tran vrail find v(vddd) when v(clk)=$&vh fall=2
+  meas tran vrail find v(vddq) when v(clk)=$&vh fall=2
   meas tran isup avg i(vsup_d) from=14n to=24n
-  meas tran vpin avg v(vddd_pin) from=14n to=24n
+  meas tran vpin avg v(vddq_pin) from=14n to=24n
   set m_off = "($&tdp + $&tdn) / 2 - $&tclk"
   set m_fe = "$&vearly / $&vrail"
   set m_fl = "$&vlate / $&vrail"

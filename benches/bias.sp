@@ -9,20 +9,21 @@
 
 * supplies ramp up over 1 us, then en rises at 3 us
 vsup_a vdda_pin 0 pwl(0 0 1u {vdd})
-xpkg_a vdda_pin vdda 0 package_supply
+xpkg_a vdda_pin vdda vss package_supply
+xgnd vss 0 package_ground
 vsup_d vddd_pin 0 pwl(0 0 1u {vdd})
 xpkg_d vddd_pin vddd 0 package_supply
 ven en_src 0 pwl(0 0 3u 0 3.001u {vdd})
 xen en_src 0 0 vddd vddd en sky130_fd_sc_hd__buf_2
 
-xdut en vbn vbp vdda 0 bias
+xdut en vbn vbp vdda vss bias
 
 * unit mirrors with their drains held at mid-rail, and the consumers' decoupling
 vmeas_n drain_n 0 {vdd/2}
-xunit_n drain_n vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xunit_n drain_n vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vmeas_p drain_p 0 {vdd/2}
 xunit_p drain_p vbp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdec_n 0 vbn 0 0 sky130_fd_pr__nfet_01v8 w=10 l=10 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdec_n vss vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xdec_p vdda vbp vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=10 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 .options method=trap reltol=1e-4

@@ -14,7 +14,7 @@ vsup_a vdda_pin 0 {vdd}
 vsup_d vddd_pin 0 {vdd}
 xpkg_a vdda_pin vdda vss package_supply
 xpkg_d vddd_pin vddd vss package_supply
-vgnd vss 0 0
+xgnd vss 0 package_ground
 
 * zero-volt monitors, one per block branch
 vmon_div vdda vdda_div 0

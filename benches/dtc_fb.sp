@@ -18,10 +18,12 @@ DTC driven by the phase selector's own fb, full code
 vsup_a vdda_pin 0 {vdd}
 vsup_d vddd_pin 0 {vdd}
 vsup_l vddl_pin 0 {vdd}
+vsup_q vddq_pin 0 {vdd}
 xpkg_a vdda_pin vdda vss package_supply
 xpkg_d vddd_pin vddd vss package_supply
 xpkg_l vddl_pin vddl vss package_supply
-vgnd vss 0 0
+xpkg_q vddq_pin vddq vss package_supply
+xgnd vss 0 package_ground
 
 * bias stand-in, the unit device fed through res_high_po
 xrbias vdda vbn vss sky130_fd_pr__res_high_po w=0.35 l=18
@@ -60,12 +62,12 @@ xk6 vddl vss vss vddl vddl k6 sky130_fd_sc_hd__buf_2
 xk7 vddl vss vss vddl vddl k7 sky130_fd_sc_hd__buf_2
 xk8 vddl vss vss vddl vddl k8 sky130_fd_sc_hd__buf_2
 xk9 vddl vss vss vddl vddl k9 sky130_fd_sc_hd__buf_2
-xdtc fb k0 k1 k2 k3 k4 k5 k6 k7 k8 k9 d_p d_n vddd vss dtc
+xdtc fb k0 k1 k2 k3 k4 k5 k6 k7 k8 k9 d_p d_n vddq vss dtc
 
 * detector, clocked by a reference stand-in
 vref ref_src 0 pulse(0 {vdd} 2n 150p 150p 4.85n 10n)
 xb_ref ref_src vss vss vddl vddl clk_ref sky130_fd_sc_hd__buf_2
-xbbpd clk_ref d_p d_n early late vddd vss bbpd
+xbbpd clk_ref d_p d_n early late vddq vss bbpd
 
 * known start: I and Q low while tank_p rises, so ph0 rises first
 .ic v(i_p)=1.3 v(i_n)=1.8 v(q_p)=1.3 v(q_n)=1.8

@@ -18,7 +18,7 @@ vsup_l vddl_pin 0 {vdd}
 xpkg_a vdda_pin vdda vss package_supply
 xpkg_d vddd_pin vddd vss package_supply
 xpkg_l vddl_pin vddl vss package_supply
-vgnd vss 0 0
+xgnd vss 0 package_ground
 
 * monitors
 vmon_dut vddd vddd_dut 0

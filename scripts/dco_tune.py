@@ -80,7 +80,7 @@ def simulate(header, netlist, work, coarse, fine_words, timeout_s=1800):
         raise ValueError(f"fine words must be given, each from 0 to {FINE_MAX}")
 
     cells = netlist.read_text(errors="replace")
-    missing = [name for name in ("dco_core", "cap_bank_coarse", "cap_bank_fine") if not _defines(cells, name)]
+    missing = [name for name in ("bias", "dco_core", "cap_bank_coarse", "cap_bank_fine") if not _defines(cells, name)]
     if missing:
         raise ValueError(f"{netlist} does not define {', '.join(missing)}")
 

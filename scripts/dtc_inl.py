@@ -93,10 +93,51 @@ def analyse(codes, delays):
     }
 
 
-def main(argv):
-    path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "dtc_delays.txt")
+def load_supply(path):
+    """Delays at codes 0 and 1023 with vddq at its value and 10 mV up: {(code, mv): delay_ps}."""
     try:
-        figures = analyse(*load(path))
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise TableError(f"cannot read {path}: {error.strerror}") from None
+    if not lines or lines[0] != ["code", "vddq_mv", "delay_ps"]:
+        raise TableError(f"{path} has no 'code vddq_mv delay_ps' header")
+    points = {}
+    try:
+        for line in lines[1:]:
+            code, step, delay = int(float(line[0])), float(line[1]), float(line[2])
+            points[(code, step)] = delay
+    except (ValueError, IndexError):
+        raise TableError(f"{path} holds a row that is not three numbers") from None
+    steps = sorted({step for _, step in points})
+    if len(steps) != 2 or steps[0] != 0 or any((code, step) not in points for code in (0, 2 ** BITS - 1) for step in steps):
+        raise TableError(f"{path} needs codes 0 and {2 ** BITS - 1}, each at 0 mV and one raised step")
+    if not all(np.isfinite(list(points.values()))):
+        raise TableError(f"{path} holds a delay that is not finite")
+    return points
+
+
+def supply_sensitivity(points, top_delay_ps):
+    """Delay change in ps per mV of vddq at the top of the window, interpolated by delay between codes 0 and 1023."""
+    step = max(step for _, step in points)
+    full = 2 ** BITS - 1
+    low, high = points[(0, 0.0)], points[(full, 0.0)]
+    if high <= low:
+        raise TableError("the delay at code 1023 is not above that at code 0")
+    slope_low = (points[(0, step)] - low) / step
+    slope_high = (points[(full, step)] - high) / step
+    return slope_low + (slope_high - slope_low) * (top_delay_ps - low) / (high - low)
+
+
+def main(argv):
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    path = argv[1] if len(argv) > 1 else os.path.join(folder, "dtc_delays.txt")
+    supply_path = argv[2] if len(argv) > 2 else os.path.join(os.path.dirname(path) or ".", "dtc_supply.txt")
+    try:
+        codes, delays = load(path)
+        figures = analyse(codes, delays)
+        top = float(np.interp(figures["code_174"], codes[np.argsort(codes)], delays[np.argsort(codes)]))
+        figures["supply_ps_per_mv"] = supply_sensitivity(load_supply(supply_path), top)
     except TableError as error:
         print(f"dtc_inl: {error}", file=sys.stderr)
         return 1

@@ -59,13 +59,49 @@ def test_heavy_bit_weight():
     assert dtc_inl.analyse(CODES, delays)["bits"] < 10
 
 
+def write_supply(path, rows):
+    path.write_text("code vddq_mv delay_ps\n" + "".join(f"{code} {step} {delay}\n" for code, step, delay in rows))
+
+
+SUPPLY_ROWS = [(1023, 0, 706.9), (1023, 10, 704.9), (0, 10, 399.0), (0, 0, 400.0)]
+
+
 def test_script_reads_signoff_dir(tmp_path):
     write(tmp_path / "dtc_delays.txt", CODES, 400.0 + 0.3 * CODES)
+    write_supply(tmp_path / "dtc_supply.txt", SUPPLY_ROWS)
     done = subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True,
                           env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"})
     assert done.returncode == 0
     assert "inl_ps = 0.0000" in done.stdout
     assert "bits = 10" in done.stdout
+    assert "supply_ps_per_mv = -0." in done.stdout
+
+
+def test_supply_sensitivity_at_window_top():
+    # -0.1 ps/mV at code 0 and -0.2 at code 1023: the window top at 550 ps lies halfway by delay
+    points = {(0, 0.0): 400.0, (0, 10.0): 399.0, (1023, 0.0): 700.0, (1023, 10.0): 698.0}
+    assert dtc_inl.supply_sensitivity(points, 550.0) == pytest.approx(-0.15)
+    assert dtc_inl.supply_sensitivity(points, 400.0) == pytest.approx(-0.1)
+    # a supply that speeds the edge up shows as a negative figure, never a positive one
+    raised = {key: (value if key[1] == 0 else 2 * dict(points)[(key[0], 0.0)] - value) for key, value in points.items()}
+    assert dtc_inl.supply_sensitivity(raised, 550.0) == pytest.approx(0.15)
+
+
+def test_supply_file_missing_fails(tmp_path):
+    write(tmp_path / "dtc_delays.txt", CODES, 400.0 + 0.3 * CODES)
+    done = subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True,
+                          env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"})
+    assert done.returncode != 0
+    assert "supply_ps_per_mv" not in done.stdout
+
+
+@pytest.mark.parametrize("rows", [SUPPLY_ROWS[:3], [(1023, 0, 706.9), (1023, 10, 704.9), (0, 10, 399.0), (0, 0, "x")],
+                                  [(5, 0, 1.0), (5, 10, 1.0), (0, 10, 399.0), (0, 0, 400.0)]])
+def test_supply_file_garbled_fails(tmp_path, rows):
+    path = tmp_path / "dtc_supply.txt"
+    write_supply(path, rows)
+    with pytest.raises(dtc_inl.TableError):
+        dtc_inl.load_supply(path)
 
 
 def test_missing_file_fails(tmp_path):

@@ -1,0 +1,73 @@
+#!/usr/bin/env python3
+"""Write the code stimulus of benches/dtc.sp: one code a reference cycle, then the supply-step edges."""
+
+import re
+import sys
+from pathlib import Path
+
+DECK = Path(__file__).resolve().parent.parent / "benches" / "dtc.sp"
+BITS = 10
+WARM_UP = 2                    # edges at code 0 before the first measured one
+
+# Every bit weight, a fine start for the pedestal, and both sides of every carry into bit 6 and up.
+CODES = [0, 1, 2, 4, 8, 12, 16, 20, 24, 28, 32] + [code for k in range(1, 15) for code in (64 * k - 1, 64 * k)] + [1023]
+# After the sweep: 1023 with vddq raised, then 0 raised, then 0 at vddq again.
+SUPPLY_CODES = [1023, 0, 0]
+
+
+def edge_time_ns(edge):
+    """fb rises at 1 ns and every 10 ns after; edges count from 1."""
+    return 10 * edge - 9
+
+
+def sources(codes):
+    """PWL level sources, one a bit, each code set 0.3 ns after fb falls ahead of its edge."""
+    lines = []
+    for bit in range(BITS):
+        points = ["0 0"]
+        level = 0
+        for index, code in enumerate(codes):
+            new = (code >> bit) & 1
+            if new != level:
+                change = edge_time_ns(WARM_UP + 1 + index) - 4.7
+                points.append(f"{change:.1f}n {'{vdd}' if level else 0} {change + 0.1:.1f}n {'{vdd}' if new else 0}")
+                level = new
+        words, line, text = points, f"vk{bit} k{bit}_src 0 pwl(", []
+        for word in words:
+            if len(line) + len(word) > 100:
+                text.append(line.rstrip())
+                line = "+ "
+            line += word + " "
+        text.append(line.rstrip() + ")")
+        lines += text
+        lines.append(f"xk{bit} k{bit}_src vssl vssl vddl vddl k{bit} sky130_fd_sc_hd__buf_2")
+    return lines
+
+
+def main():
+    codes = CODES + SUPPLY_CODES
+    deck = DECK.read_text()
+    begin = deck.index("vk0 k0_src")
+    end = deck.index("* device under test")
+    deck = deck[:begin] + "\n".join(sources(codes)) + "\n\n" + deck[end:]
+    sweep = len(CODES)
+    last = WARM_UP + sweep                       # edge of the last sweep code
+    step_up = edge_time_ns(last) + 6
+    step_down = edge_time_ns(last + 2) + 6
+    stop = edge_time_ns(last + 3) + 9
+    deck = re.sub(r"pwl\(0 \{vdd\} [\d.]+n \{vdd\} [\d.]+n \{vdd \+ 0.01\} [\d.]+n \{vdd \+ 0.01\} [\d.]+n \{vdd\}\)",
+                  f"pwl(0 {{vdd}} {step_up}n {{vdd}} {step_up + 0.2:.1f}n {{vdd + 0.01}} {step_down}n {{vdd + 0.01}} "
+                  f"{step_down + 0.2:.1f}n {{vdd}})", deck)
+    deck = re.sub(r"\.tran 2p \d+n 0 200p", f".tran 2p {stop}n 0 200p", deck)
+    deck = re.sub(r"meas tran dtc_current avg i\(vsup\) from=\d+n to=\d+n",
+                  f"meas tran dtc_current avg i(vsup) from={edge_time_ns(WARM_UP + 1)}n to={edge_time_ns(last + 1)}n", deck)
+    deck = re.sub(r"compose codes values [\d ]+", "compose codes values " + " ".join(map(str, CODES)), deck)
+    deck = re.sub(r"while i < \d+\n  let edge = i \+ 3", f"while i < {sweep}\n  let edge = i + {WARM_UP + 1}", deck)
+    deck = re.sub(r"let edge = i \+ \d+\n  meas tran t_in when v\(fb\)=half rise=\$&edge\n  let start = t_in - 1n\n  let step",
+                  f"let edge = i + {last}\n  meas tran t_in when v(fb)=half rise=$&edge\n  let start = t_in - 1n\n  let step", deck)
+    DECK.write_text(deck)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

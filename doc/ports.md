@@ -1,16 +1,27 @@
 # Block ports and nets
 
-Every leaf is one subcircuit in `spice/NAME.spice`, and `spice/plumb_edge.spice` wires them together. Bits are listed LSB first, so `c0` is bit 0 of the coarse word. A digital input of an analog block is a full-swing CMOS level on vddd, driven by a standard cell in the logic (in benches, by a `sky130_fd_sc_hd__buf_2` or `inv_2` from the kit).
+Every leaf is one subcircuit in `spice/NAME.spice`, and `spice/plumb_edge.spice` wires them together. Bits are listed LSB first, so `c0` is bit 0 of the coarse word. A digital input of an analog block is a full-swing CMOS level, driven by a standard cell in the logic (in benches, by a `sky130_fd_sc_hd__buf_2` or `inv_2` from the kit on the logic's own supply pair).
 
 ## Supplies and bias
 
 | Net | Meaning |
 |---|---|
-| vdda | 1.8 V analog supply: DCO, divide-by-2, CML buffers, bias |
-| vddd | 1.8 V digital supply: converters, counter, selector, DTC, detector, reference buffer, logic |
-| vss | common ground |
+| vdda | 1.8 V analog supply: bias, DCO core, bank code drivers, divide-by-2, CML buffers |
+| vddd | 1.8 V supply of the divider path: converters, counter, selector |
+| vddq | 1.8 V quiet supply of the two timing paths into the detector: reference buffer, DTC, detector |
+| vss | analog ground, shared by every block above |
+| vddl, vssl | the logic's own supply and ground (outside `plumb_edge`) |
 | vbn | NMOS bias gate voltage from `bias`, for CML and converter tails |
 | vbp | PMOS bias gate voltage from `bias`, for the DCO top current source |
+
+Every pin, vss included, reaches the board through the package model in `benches/package.spice`, so no bench has an ideal ground for the IP.
+
+| Subcircuit | Ports | What it is |
+|---|---|---|
+| package_supply | pin chip vss | 1 nH and 0.2 ohm from the board pin to the chip rail, and a damped `decap_mos` from the rail to the chip's ground |
+| package_ground | chip board | 1 nH and 0.2 ohm from the chip's ground to the board (node 0 in a bench) |
+
+Each `decap_mos` is about 20 pF of MOS gate behind about 10 ohm of poly, which is near the package impedance, so a current step on a rail settles within about a nanosecond instead of ringing for a reference period.
 
 The unit devices are an nfet_01v8 of W 4 um and L 1 um, and a pfet_01v8 of W 8 um and L 1 um with its source on vdda, each carrying 50 uA at typical. A consumer mirrors `vbn` or `vbp` with multiples of the unit device, and decouples the line with kit MOS capacitance at its own end. In a block bench without `bias`, the same unit device fed by a res_high_po from the supply stands in.
 
@@ -19,8 +30,8 @@ The unit devices are an nfet_01v8 of W 4 um and L 1 um, and a pfet_01v8 of W 8 u
 | Leaf | Ports (in order) |
 |---|---|
 | bias | en vbn vbp vdda vss |
-| ref_buffer | ref_in clk_ref vddd vss |
-| dco_core | tank_p tank_n vbp en vdda vss |
+| ref_buffer | ref_in clk_ref vddq vss |
+| dco_core | tank_p tank_n vbp en bypass vdda vss |
 | cap_bank_coarse | tank_p tank_n c0 c1 c2 c3 c4 c5 vdda vss |
 | cap_bank_fine | tank_p tank_n t0 ... t30 b0 b1 b2 b3 d0 d1 d2 vdda vss |
 | div2_cml | tank_p tank_n i_p i_n q_p q_n vbn vdda vss |
@@ -28,11 +39,24 @@ The unit devices are an nfet_01v8 of W 4 um and L 1 um, and a pfet_01v8 of W 8 u
 | cml_to_cmos | in_p in_n out vbn vddd vss |
 | mmd_tspc | clk modulus rstn tc mid vddd vss |
 | phase_select | ph0 ph1 ph2 ph3 tc mid ptr0 ptr1 rstn fb vddd vss |
-| dtc | in k0 ... k9 out_p out_n vddd vss |
-| bbpd | clk d_p d_n early late vddd vss |
+| dtc | in k0 ... k9 out_p out_n vddq vss |
+| bbpd | clk d_p d_n early late vddq vss |
 | decap_mos | vdd vss |
 
-The coil `coil_pi` (tank_p tank_n vss) lives in `spice/coil_pi.spice`, outside every cell.
+The coil `coil_pi` (tank_p tank_n vss) lives in `spice/coil_pi.spice`, outside every cell. Its global parameter `coil_scale` (1 by default) scales the inductance and its loss together for the tolerance runs.
+
+In `dco_core`, `en` low turns the tail off. `bypass` high shorts the tail gate's low-pass (about 100 kHz), so the tail settles within a few nanoseconds. The sequencer holds `bypass` high from DCO enable until band search starts.
+
+## Levels above the leaves
+
+`spice/plumb_edge.spice` holds two subcircuits. `dco` is the oscillator as the chip sees it: `dco_core`, both banks, the coil and one `sky130_fd_sc_hd__buf_2` on vdda for every code bit, placed at the banks, because a fine unit's capacitance follows the level of its code line.
+
+| Subcircuit | Ports (in order) |
+|---|---|
+| dco | tank_p tank_n vbp en bypass c0 ... c5 t0 ... t30 b0 ... b3 d0 d1 d2 vdda vss |
+| plumb_edge | ref_in clk_i_p clk_i_n clk_q_p clk_q_n clk_ref fb early late en bypass div_rstn modulus ptr0 ptr1 k0 ... k9 c0 ... c5 t0 ... t30 b0 ... b3 d0 d1 d2 vdda vddd vddq vss |
+
+In `plumb_edge`, `en` enables the bias cell and the DCO together. Every digital input (en, bypass, div_rstn, modulus, ptr0, ptr1, k*, c*, t*, b*, d*) is a logic level from the logic's drivers on vddl and vssl.
 
 ## Codes and their sense
 
