@@ -58,14 +58,29 @@ def instance(name, cell, ports, connections, default=None):
     return f"x{name} {' '.join(nodes)} {cell}\n"
 
 
-def level_source(name, level, supply_node):
-    """A fixed logic level through a kit buffer, as the logic would drive it."""
-    return (f"v{name} {name}_src 0 {level}\n"
-            f"x{name}_drv {name}_src 0 0 {supply_node} {supply_node} {name} sky130_fd_sc_hd__buf_2\n")
-
-
 def packaged_supply(node, pin_value="{vdd}"):
-    return f"vsup_{node} {node}_pin 0 {pin_value}\nxpkg_{node} {node}_pin {node} 0 package_supply\n"
+    """An IP supply pin through the package, decoupled to the IP's ground vss."""
+    return f"vsup_{node} {node}_pin 0 {pin_value}\nxpkg_{node} {node}_pin {node} vss package_supply\n"
+
+
+def grounds():
+    """vss back to the board through the package, and the logic's own pair vddl and vssl."""
+    return ("xgnd vss 0 package_ground\n"
+            "vsup_vddl vddl_pin 0 {vdd}\nxpkg_vddl vddl_pin vddl vssl package_supply\nxgnd_l vssl 0 package_ground\n")
+
+
+def logic_buffer(name, source, output, cell="buf_2"):
+    """A kit cell on the logic's supply pair, standing in for one of the logic's drivers or loads."""
+    return f"x{name} {source} vssl vssl vddl vddl {output} sky130_fd_sc_hd__{cell}\n"
+
+
+def ip_buffer(name, source, output, supply, cell="buf_2"):
+    return f"x{name} {source} vss vss {supply} {supply} {output} sky130_fd_sc_hd__{cell}\n"
+
+
+def level_source(name, level):
+    """A fixed logic level through a kit buffer, as the logic would drive it."""
+    return f"v{name} {name}_src 0 {level}\n" + logic_buffer(f"{name}_drv", f"{name}_src", name)
 
 
 def read_noise_table(path, columns=2):

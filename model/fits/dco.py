@@ -4,8 +4,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .common import (ROOT, RunError, benchlib, child_cpu, instance, level_source, packaged_supply,
-                     subckt_ports)
+from .common import (ROOT, RunError, benchlib, child_cpu, grounds, instance, ip_buffer, level_source,
+                     packaged_supply, subckt_ports)
 
 FINE_WORD = 256
 TAIL_STEP_A = 4e-6          # pulled from the bias output, about 8 % of its current
@@ -65,30 +65,32 @@ def oscillator(corner, coarse, fine, driver_supply="vddc", hold_tank=False, divi
 
     The core's supply goes through vmeter, so i(vmeter) is the tail current.
     """
-    lines = [packaged_supply("vdda"), packaged_supply(driver_supply), packaged_supply("vddl")]
-    lines.append(level_source("en", "{vdd}", "vddl"))
+    lines = [grounds(), packaged_supply("vdda"), packaged_supply(driver_supply)]
+    lines.append(level_source("en", "{vdd}"))
     core_ports = subckt_ports(corner, "dco_core")
     if "bypass" in core_ports:
-        lines.append(level_source("bypass", "0", "vddl"))
-    lines.append("xbias en vbn vbp vdda 0 bias\n")
+        lines.append(level_source("bypass", "0"))
+    lines.append("xbias en vbn vbp vdda vss bias\n")
     lines.append("vmeter vdda vdda_core 0\n")
     lines.append(instance("core", "dco_core", core_ports,
                           {"tank_p": "tank_p", "tank_n": "tank_n", "vbp": "vbp", "en": "en", "bypass": "bypass",
-                           "vdda": "vdda_core", "vss": "0"}))
+                           "vdda": "vdda_core", "vss": "vss"}))
+    # vbn's other consumers in the chip, CML and converter tails, about 40 unit gates
+    lines.append("xload_vbn vss vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=40 ad=1.16 as=1.16 pd=8.58 ps=8.58\n")
 
     # bank codes as the drivers at the banks give them
     for name, level in code_levels(coarse, fine).items():
         lines.append(f"v{name} {name}_src 0 {'{vdd}' if level else 0}\n"
-                     f"x{name}_drv {name}_src 0 0 {driver_supply} {driver_supply} {name} sky130_fd_sc_hd__buf_2\n")
+                     + ip_buffer(f"{name}_drv", f"{name}_src", name, driver_supply))
     coarse_codes = " ".join(f"c{bit}" for bit in range(6))
     fine_codes = " ".join([f"t{unit}" for unit in range(31)] + [f"b{bit}" for bit in range(4)]
                           + [f"d{unit}" for unit in range(3)])
-    lines.append(f"xcoarse tank_p tank_n {coarse_codes} vdda 0 cap_bank_coarse\n")
-    lines.append(f"xfine tank_p tank_n {fine_codes} vdda 0 cap_bank_fine\n")
+    lines.append(f"xcoarse tank_p tank_n {coarse_codes} vdda vss cap_bank_coarse\n")
+    lines.append(f"xfine tank_p tank_n {fine_codes} vdda vss cap_bank_fine\n")
     if not hold_tank:
-        lines.append("xcoil tank_p tank_n 0 coil_pi\n")
+        lines.append("xcoil tank_p tank_n vss coil_pi\n")
         if divider:
-            lines.append("xdiv tank_p tank_n i_p i_n q_p q_n vbn vdda 0 div2_cml\n")
+            lines.append("xdiv tank_p tank_n i_p i_n q_p q_n vbn vdda vss div2_cml\n")
             lines.append(".ic v(i_p)=1.3 v(i_n)=1.8 v(q_p)=1.3 v(q_n)=1.8\n")
         lines.append(".ic v(tank_p)=0.9 v(tank_n)=0.6\n")
     return "".join(lines)

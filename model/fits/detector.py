@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from .common import RunError, benchlib, level_source, packaged_supply
+from .common import RunError, benchlib, grounds, level_source, logic_buffer, packaged_supply
 
 from loop_measure import detector_zero  # noqa: E402  (scripts/ is on the path once common is in)
 
@@ -12,9 +12,9 @@ PERIOD = benchlib.REF_PERIOD
 REF_START = 1.5e-9
 CODE = 517
 HIGH_TIME = 4.85e-9
-COARSE_ERRORS = np.array([24, -24, 8, -8, 2.5, -2.5]) * 1e-12
+COARSE_ERRORS = np.array([20, -20, 6, -6]) * 1e-12
 COARSE_TRIES = 3
-FINE_POINTS = 5
+FINE_POINTS = 4
 FINE_RUNS = 2
 SAMPLE_AFTER = 0.45 * PERIOD       # the logic samples early and late on the falling reference edge
 WARM_UP = 1
@@ -52,22 +52,22 @@ def fb_wave(edges, vdd):
     return "pwl(" + " ".join(f"{time:.6e} {value:g}" for time, value in points) + ")"
 
 
-def detector_deck(corner, fb_edges, stop, max_step):
+def detector_deck(corner, fb_edges, stop, max_step, precise):
     vdd = corner.vdd
     deck = [benchlib.deck_head(corner, "detector: reference buffer, DTC and detector with the feedback edge placed"),
-            packaged_supply("vddq"), packaged_supply("vddl"),
-            "* trtol=1 keeps a repeated edge within about 0.1 ps, the default leaves several tenths\n"
-            ".options reltol=1e-4 trtol=1\n",
+            grounds(), packaged_supply("vddq"),
+            # trtol=1 keeps a repeated edge within about 0.1 ps, the default moves it by up to 2.5 ps
+            ".options reltol=1e-4 trtol=1\n" if precise else "",
             f"vref ref_src 0 {reference_wave(stop)}\nrref ref_src ref_in 50\n",
-            "xref ref_in clk_ref vddq 0 ref_buffer\n",
+            "xref ref_in clk_ref vddq vss ref_buffer\n",
             f"vfb fb_src 0 {fb_wave(fb_edges, vdd)}\n",
-            benchlib.buffer("fb_a", "fb_src", "fb_mid", "vddl"), benchlib.buffer("fb_b", "fb_mid", "fb", "vddl")]
+            logic_buffer("fb_a", "fb_src", "fb_mid"), logic_buffer("fb_b", "fb_mid", "fb")]
     for bit in range(benchlib.CODE_BITS):
-        deck.append(level_source(f"k{bit}", "{vdd}" if CODE >> bit & 1 else "0", "vddl"))
+        deck.append(level_source(f"k{bit}", "{vdd}" if CODE >> bit & 1 else "0"))
     codes = " ".join(f"k{bit}" for bit in range(benchlib.CODE_BITS))
-    deck.append(f"xdtc fb {codes} dly_p dly_n vddq 0 dtc\nxbbpd clk_ref dly_p dly_n early late vddq 0 bbpd\n")
+    deck.append(f"xdtc fb {codes} dly_p dly_n vddq vss dtc\nxbbpd clk_ref dly_p dly_n early late vddq vss bbpd\n")
     for net in ("clk_ref", "early", "late"):
-        deck.append(benchlib.buffer(f"load_{net}", net, f"{net}_load", "vddl"))
+        deck.append(logic_buffer(f"load_{net}", net, f"{net}_load"))
     deck.append("\n".join([".control", f"tran 1p {stop:.6e} 0 {max_step:.3e}",
                            "wrdata detector.data v(clk_ref) v(dly_p) v(dly_n) v(early) v(late) v(xbbpd.set_b) v(xbbpd.rst_b)", ".endc", ".end", ""]))
     return "".join(deck)
@@ -138,13 +138,13 @@ def unresolved_span(errors, resolution):
     return float(above.min() - below.max())
 
 
-def run_errors(corner, name, targets, skew, max_step=10e-12):
+def run_errors(corner, name, targets, skew, max_step=10e-12, precise=True):
     """One transient with the feedback edges placed for target errors; returns the measured cycles."""
     ref_edges = REF_START + PERIOD * np.arange(len(targets) + WARM_UP)
     placed = np.concatenate(([targets[0]] * WARM_UP, targets))
     fb_edges = ref_edges + placed - skew
     stop = ref_edges[-1] + PERIOD * 0.6
-    _, cpu = benchlib.run_ngspice(corner, name, detector_deck(corner, fb_edges, stop, max_step))
+    _, cpu = benchlib.run_ngspice(corner, name, detector_deck(corner, fb_edges, stop, max_step, precise))
     errors, early, resolution = measure_cycles(corner.folder / "detector.data", corner.vdd, len(placed))
     return errors[WARM_UP:], early[WARM_UP:], resolution[WARM_UP:], cpu
 
@@ -152,7 +152,7 @@ def run_errors(corner, name, targets, skew, max_step=10e-12):
 def fit_detector(corner):
     # skew from the feedback source to the phase error, coarse steps are enough here
     targets = np.array([50e-12])
-    errors, _, _, cpu = run_errors(corner, "detector_skew", targets, skew=0.0, max_step=20e-12)
+    errors, _, _, cpu = run_errors(corner, "detector_skew", targets, skew=0.0, max_step=20e-12, precise=False)
     skew = float(errors[0] - targets[0])
     total = cpu
 

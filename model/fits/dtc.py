@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from .common import RunError, benchlib, packaged_supply
+from .common import RunError, benchlib, grounds, ip_buffer, logic_buffer, packaged_supply
 
 BITS = benchlib.CODE_BITS
 FULL = 2**BITS - 1
@@ -96,18 +96,18 @@ def fit_dtc_curve(corner):
     vdd = corner.vdd
     codes = code_sequence()
     deck = [benchlib.deck_head(corner, "DTC transfer curve: bit weights and a coarse grid, one code a cycle"),
-            packaged_supply("vddq"), packaged_supply("vddl"),
+            grounds(), packaged_supply("vddq"),
             ".options reltol=1e-4 trtol=1\n",
             f"vin in_src 0 pulse(0 {{vdd}} {FIRST_EDGE:.4e} 150p 150p {HIGH_TIME:.4e} {PERIOD:.4e})\n",
-            benchlib.buffer("in_a", "in_src", "in_mid", "vddl"), benchlib.buffer("in_b", "in_mid", "in", "vddl")]
+            logic_buffer("in_a", "in_src", "in_mid"), logic_buffer("in_b", "in_mid", "in")]
     for bit in range(BITS):
         deck.append(f"vk{bit} k{bit}_src 0 {bit_wave(codes, bit, vdd)}\n")
-        deck.append(benchlib.buffer(f"k{bit}", f"k{bit}_src", f"k{bit}", "vddl"))
+        deck.append(logic_buffer(f"k{bit}", f"k{bit}_src", f"k{bit}"))
     names = " ".join(f"k{bit}" for bit in range(BITS))
-    deck.append(f"xdtc in {names} out_p out_n vddq 0 dtc\n")
-    deck.append("xbbpd clk out_p out_n early late vddq 0 bbpd\n")
+    deck.append(f"xdtc in {names} out_p out_n vddq vss dtc\n")
+    deck.append("xbbpd clk out_p out_n early late vddq vss bbpd\n")
     deck.append(f"vclk clk_src 0 pulse(0 {{vdd}} {FIRST_EDGE + PERIOD / 2:.4e} 150p 150p {HIGH_TIME:.4e} {PERIOD:.4e})\n")
-    deck.append(benchlib.buffer("clk", "clk_src", "clk", "vddq"))
+    deck.append(ip_buffer("clk", "clk_src", "clk", "vddq"))
     stop = FIRST_EDGE + len(codes) * PERIOD
     deck.append("\n".join([".control", f"tran 1p {stop:.4e} 0 8p", "wrdata dtc_curve.data v(in) v(out_p) v(out_n)",
                            ".endc", ".end", ""]))

@@ -9,7 +9,8 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from .common import BOLTZMANN, RunError, benchlib, level_source, packaged_supply, read_noise_table
+from .common import (BOLTZMANN, RunError, benchlib, grounds, ip_buffer, level_source, logic_buffer, packaged_supply,
+                     read_noise_table)
 from .dco import FINE_WORD, deck_start, oscillator
 
 COIL_HENRY = 1e-9
@@ -19,7 +20,7 @@ KICK_SPACING = 5               # tank cycles from one kick to the next
 KICK_CHARGE = 80e-15
 KICK_WIDTH = 4e-12
 ISF_SETTLE = 2.5e-9
-ISF_POINTS_PER_CYCLE = 80
+ISF_POINTS_PER_CYCLE = 64
 WINDOW_SKIP = 2                # cycles after a kick left out while the amplitude recovers
 CYCLE_POINTS = 8
 TEMPERATURE_K = 300.0
@@ -188,14 +189,14 @@ def held_noise_deck(corner, coarse, fine, points, output, stop_hz=20e9):
     """Noise runs with the tank held by sources at each point; the output is the differential current."""
     deck = [deck_start(corner, "DCO device noise with the tank held at points of the cycle"),
             oscillator(corner, coarse, fine, hold_tank=True),
-            f"vhold_p tank_p 0 dc {points[0][1]:.5f}\nvhold_n tank_n 0 dc {points[0][2]:.5f}\n",
+            f"vhold_p tank_p 0 dc {points[0][1]:.5f} ac 1\nvhold_n tank_n 0 dc {points[0][2]:.5f}\n",
             "hsense_p sense_p 0 vhold_p 1\nhsense_n sense_n 0 vhold_n 1\n",
             "ediff diff 0 sense_p sense_n 0.5\nrdiff diff 0 1meg\n",
             "hcore core 0 vmeter 1\nrcore core 0 1meg\n"]
     control = [".control"]
     for number, (_, tank_p, tank_n) in enumerate(points):
         control += [f"alter vhold_p dc = {tank_p:.5f}", f"alter vhold_n dc = {tank_n:.5f}",
-                    f"noise v({output}) vsup_vdda dec 10 1k {stop_hz:.3g}", "setplot noise1",
+                    f"noise v({output}) vhold_p dec 10 1k {stop_hz:.3g}", "setplot noise1",
                     f"wrdata noise_{output}_{number}.data onoise_spectrum", "setplot const", "destroy all"]
     control += [".endc", ".end", ""]
     deck.append("\n".join(control))
@@ -244,7 +245,7 @@ def fit_tail_noise(corner, pushing, isf, coarse, fine=FINE_WORD):
     deck = held_noise_deck(corner, coarse, fine, points, "core")
     deck = deck.replace("wrdata noise_core_0.data onoise_spectrum",
                         "wrdata noise_core_0.data onoise_spectrum\nsetplot const\ndestroy all\n"
-                        "noise v(vbp) vsup_vdda dec 10 1k 20g\nsetplot noise1\n"
+                        "noise v(vbp) vhold_p dec 10 1k 20g\nsetplot noise1\n"
                         "wrdata noise_vbp.data onoise_spectrum")
     _, cpu = benchlib.run_ngspice(corner, "tail_noise", deck)
     frequency, (current,) = read_noise_table(corner.folder / "noise_core_0.data")
@@ -277,37 +278,37 @@ def timing_deck(corner):
     half = vdd / 2
     codes = " ".join(f"k{bit}" for bit in range(benchlib.CODE_BITS))
     deck = [benchlib.deck_head(corner, "timing noise: reference buffer, DTC and detector at their switching points"),
-            packaged_supply("vddq"), packaged_supply("vddl")]
+            grounds(), packaged_supply("vddq")]
     for bit in range(benchlib.CODE_BITS):
-        deck.append(level_source(f"k{bit}", "{vdd}" if TIMING_CODE >> bit & 1 else "0", "vddl"))
+        deck.append(level_source(f"k{bit}", "{vdd}" if TIMING_CODE >> bit & 1 else "0"))
 
     # edges as in the loop, for the slopes
     deck += [f"vref ref_src 0 pwl(0 0 {EDGE_AT:.3e} 0 {EDGE_AT + 150e-12:.4e} {vdd})\nrref ref_src ref_in 50\n",
-             "xref ref_in clk_ref vddq 0 ref_buffer\n",
+             "xref ref_in clk_ref vddq vss ref_buffer\n",
              f"vfb fb_src 0 pwl(0 0 {EDGE_AT:.3e} 0 {EDGE_AT + 150e-12:.4e} {vdd})\n",
-             benchlib.buffer("fb_a", "fb_src", "fb_mid", "vddl"), benchlib.buffer("fb_b", "fb_mid", "fb", "vddl"),
-             f"xdtc fb {codes} dly_p dly_n vddq 0 dtc\nxbbpd clk_ref dly_p dly_n early late vddq 0 bbpd\n"]
+             logic_buffer("fb_a", "fb_src", "fb_mid"), logic_buffer("fb_b", "fb_mid", "fb"),
+             f"xdtc fb {codes} dly_p dly_n vddq vss dtc\nxbbpd clk_ref dly_p dly_n early late vddq vss bbpd\n"]
 
     # reference buffer, self-biased at its input; only its first stage sits at its switching point, and the
     # later stages see far faster edges
     deck += [f"vrefn refn_src 0 dc {half:.4f} ac 1\nrrefn refn_src refn_in 50\n",
-             "xrefn refn_in clkn vddq 0 ref_buffer\n", benchlib.buffer("clkn_load", "clkn", "clkn_out", "vddl")]
+             "xrefn refn_in clkn vddq vss ref_buffer\n", logic_buffer("clkn_load", "clkn", "clkn_out")]
 
     # DTC held where its output crosses mid-rail. Every stage then sits at its switching point at once, so
     # the output noise means little and the noise is referred to the input.
     deck += [f"bservo_dtc servo_dtc 0 v = {half:.4f} - (v(dtcn_p) - {half:.4f})\n",
              "rservo_dtc servo_dtc hold_dtc 1\ncservo_dtc hold_dtc 0 1e6\n",
              "vdtcn dtcn_in hold_dtc dc 0 ac 1\n",
-             f"xdtcn dtcn_in {codes} dtcn_p dtcn_n vddq 0 dtc\n",
-             "xbbpdn_load 0 dtcn_p dtcn_n early_n late_n vddq 0 bbpd\n"]
+             f"xdtcn dtcn_in {codes} dtcn_p dtcn_n vddq vss dtc\n",
+             "xbbpdn_load vss dtcn_p dtcn_n early_n late_n vddq vss bbpd\n"]
 
     # detector with its clock high, inputs held where the decision balances
-    deck += [level_source("clk_high", "{vdd}", "vddq"),
+    deck += [f"vclk_high clk_high_src 0 {{vdd}}\n" + ip_buffer("clk_high_drv", "clk_high_src", "clk_high", "vddq"),
              f"vcm det_n 0 dc {half:.4f}\n",
              f"bservo_det servo_det 0 v = {SERVO_GAIN} * (v(xdetn.set_b) - v(xdetn.rst_b))\n",
              "rservo_det servo_det hold_det 1\ncservo_det hold_det 0 1e6\n",
              "eservo det_mid det_n hold_det 0 1\nvdet det_p det_mid dc 0 ac 1\n",
-             "xdetn clk_high det_p det_n early_d late_d vddq 0 bbpd\n"]
+             "xdetn clk_high det_p det_n early_d late_d vddq vss bbpd\n"]
     control = [".control", f"tran 0.5p {SLOPE_STOP:.3e} 0 2p",
                "let dly = v(dly_p) - v(dly_n)",
                "wrdata timing_edges.data v(xref.sq_out) v(fb) dly", "destroy all",

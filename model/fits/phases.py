@@ -6,14 +6,14 @@ from pathlib import Path
 
 import numpy as np
 
-from .common import RunError, benchlib, level_source, packaged_supply
+from .common import RunError, benchlib, grounds, ip_buffer, level_source, logic_buffer, packaged_supply
 
 TANK_AMPLITUDE = 0.5          # a side, so 1.0 V differential peak as the DCO gives it
 TANK_COMMON = 0.9
 RESET_RELEASE = 4e-9
 POINTER_HOLD = 3e-9           # after the expected feedback edge, well before the next window opens
 COUNTS = 4
-POINTS_PER_CYCLE = 50
+POINTS_PER_CYCLE = 40
 
 
 @dataclass
@@ -46,27 +46,26 @@ def phases_deck(corner, frequency):
     # The first edge comes 12 ph0 cycles after the synchroniser lets go, with pointer 0.
     first_fb = RESET_RELEASE + 14 * 2 * 2 * half
     deck = [benchlib.deck_head(corner, "four phases: divide-by-2, converters, counter and selector, pointer stepped"),
-            packaged_supply("vdda"), packaged_supply("vddd"), packaged_supply("vddl"),
-            level_source("en", "{vdd}", "vddl"), "xbias en vbn vbp vdda 0 bias\n",
+            grounds(), packaged_supply("vdda"), packaged_supply("vddd"),
+            level_source("en", "{vdd}"), "xbias en vbn vbp vdda vss bias\n",
             f"vtank_p src_p 0 sin({TANK_COMMON} {TANK_AMPLITUDE} {frequency:.6e} 0 0 0)\n",
             f"vtank_n src_n 0 sin({TANK_COMMON} {TANK_AMPLITUDE} {frequency:.6e} 0 0 180)\n",
             "rsrc_p src_p tank_p 100\nrsrc_n src_n tank_n 100\n",
-            "xdiv tank_p tank_n i_p i_n q_p q_n vbn vdda 0 div2_cml\n",
-            "xbuf_i i_p i_n out_i_p out_i_n vbn vdda 0 cml_buffer\nxbuf_q q_p q_n out_q_p out_q_n vbn vdda 0 cml_buffer\n",
-            "cl_i_p out_i_p 0 200f\ncl_i_n out_i_n 0 200f\ncl_q_p out_q_p 0 200f\ncl_q_n out_q_n 0 200f\n",
-            "xconv0 i_p i_n ph0 vbn vddd 0 cml_to_cmos\nxconv1 q_p q_n ph1 vbn vddd 0 cml_to_cmos\n",
-            "xconv2 i_n i_p ph2 vbn vddd 0 cml_to_cmos\nxconv3 q_n q_p ph3 vbn vddd 0 cml_to_cmos\n",
-            "xcount ph0 modulus rstn tc mid vddd 0 mmd_tspc\n",
-            "xselect ph0 ph1 ph2 ph3 tc mid ptr0 ptr1 rstn fb vddd 0 phase_select\n",
+            "xdiv tank_p tank_n i_p i_n q_p q_n vbn vdda vss div2_cml\n",
+            "xbuf_i i_p i_n out_i_p out_i_n vbn vdda vss cml_buffer\nxbuf_q q_p q_n out_q_p out_q_n vbn vdda vss cml_buffer\n",
+            "cl_i_p out_i_p vss 200f\ncl_i_n out_i_n vss 200f\ncl_q_p out_q_p vss 200f\ncl_q_n out_q_n vss 200f\n",
+            "xconv0 i_p i_n ph0 vbn vddd vss cml_to_cmos\nxconv1 q_p q_n ph1 vbn vddd vss cml_to_cmos\n",
+            "xconv2 i_n i_p ph2 vbn vddd vss cml_to_cmos\nxconv3 q_n q_p ph3 vbn vddd vss cml_to_cmos\n",
+            "xcount ph0 modulus rstn tc mid vddd vss mmd_tspc\n",
+            "xselect ph0 ph1 ph2 ph3 tc mid ptr0 ptr1 rstn fb vddd vss phase_select\n",
             "* feedback load: DTC input stage and the logic's clock buffer\n",
-            "xfb_dtc fb 0 0 vddd vddd fb_dtc sky130_fd_sc_hd__inv_4\n",
-            "xfb_clk fb 0 0 vddl vddl fb_clk sky130_fd_sc_hd__clkbuf_2\n",
-            level_source("modulus", "0", "vddl"),
+            ip_buffer("fb_dtc", "fb", "fb_dtc", "vddq", "inv_4"), logic_buffer("fb_clk", "fb", "fb_clk", "clkbuf_2"),
+            level_source("modulus", "0"),
             f"vrstn rstn_src 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 50e-12:.4e} {vdd})\n",
-            f"xrstn_drv rstn_src 0 0 vddl vddl rstn sky130_fd_sc_hd__buf_2\n"]
+            logic_buffer("rstn_drv", "rstn_src", "rstn")]
     for bit in range(2):
         deck.append(f"vptr{bit} ptr{bit}_src 0 {pointer_wave(vdd, first_fb, count_time, bit)}\n")
-        deck.append(f"xptr{bit}_drv ptr{bit}_src 0 0 vddl vddl ptr{bit} sky130_fd_sc_hd__buf_2\n")
+        deck.append(logic_buffer(f"ptr{bit}_drv", f"ptr{bit}_src", f"ptr{bit}"))
     deck.append(".ic v(i_p)=1.3 v(i_n)=1.8 v(q_p)=1.3 v(q_n)=1.8\n")
     stop = first_fb + (COUNTS + 0.3) * count_time
     step = 1.0 / frequency / POINTS_PER_CYCLE

@@ -1,0 +1,64 @@
+# Block fits for the loop model
+
+The loop model takes every parameter it needs from short ngspice runs that the model bench makes at its own corner, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. The fits live in `model/fits/`. Each one is a function that takes a `Corner` (from `scripts/benchlib.py`) and returns a small dataclass with the fitted values and the CPU seconds its runs took. `model.fits.fit_all(corner)` runs them all in an order that hands the DCO's coarse code and impulse sensitivity on to the fits that need them.
+
+Every deck drives its block the way the loop does. Supplies and both grounds go through the package model, the logic's drivers are kit buffers on their own pair (vddl and vssl), and each block is loaded by its next stage.
+
+| Function | Returns | What runs |
+|---|---|---|
+| `fit_dco_curve` | `DcoCurve`: coarse code, f_center, k1, k2, k_coarse | `benchlib.fit_dco`, three fine words at the channel's coarse code |
+| `fit_pushing` | `DcoPushing`: df/dI of the tail, df/dV of vdda and of the code drivers, tail corner | four 5 ns transients and one .ac |
+| `fit_dtc_curve` | `DtcCurve`: 1024 delays, bit weights, grid residuals | one transient, one code a reference cycle |
+| `fit_detector` | `DetectorFit`: offset, metastable window | four transients with the feedback edge placed |
+| `fit_phases` | `PhaseFit`: four spacings, path delays | one transient of the divider with the pointer stepped |
+| `fit_dco_isf` | `DcoIsf`: impulse sensitivity at 20 phases | one transient with 20 charge kicks |
+| `fit_dco_noise` | `DcoNoise`: white and flicker FM of the core | .noise at 8 points of the cycle |
+| `fit_tail_noise` | `TailNoise`: tail current and bias noise as FM | .noise of the tail current and of vbp |
+| `fit_timing_noise` | `TimingNoiseFit`: jitter of the reference buffer, DTC and detector | one short transient for slopes, three .noise runs |
+
+## DCO
+
+The tuning curve is `benchlib.fit_dco` unchanged: the coarse code nearest 2.935 GHz at mid fine word, then a quadratic through words 64, 256 and 448.
+
+Pushing is measured on an oscillator built from its leaves (dco_core, both banks, coil_pi and div2_cml as the load), fed by the bias cell itself with the tail filter in place. The bank code drivers are the same kit buffers as in the `dco` subcircuit, but on a supply of their own (vddc), so the push of the drivers' supply (the fine units' capacitance follows their code lines) can be told apart from that of the core. In the chip both sit on vdda, so the total vdda push is the sum of the two figures. The tail step is a 4 uA pull on the bias output, and df/dI is the frequency change over the change of the core's supply current. An .ac run from the bias output to the tail gate gives the filter's corner, which stands in for the tail's start-up time constant (tau = 1 / (2 pi f)).
+
+## DTC
+
+The whole 1024-code curve comes from one transient at the loop's 100 MHz rate. The DTC is driven by two kit buffers on the logic's supply and loaded by the detector, and each code lands 0.3 ns after the input's falling edge, as the logic writes it. The run measures code 0, each single bit and full scale, and then a coarse grid (192, 384, 576, 768 and 960) in a fixed-seed shuffled order. The curve is the bit-weight sum plus the grid's residual, interpolated linearly over code. The residual is large, several ps at the top, because the bits do not add exactly, so the bit weights alone would not do. Delays are from the input's mid-rail crossing to the first crossing of out_p - out_n.
+
+## Detector
+
+The offset is the phase error (DTC output crossing minus the clk_ref crossing) at which the decision flips. The reference buffer, DTC (code 517) and detector are driven as in the loop, and the feedback edge is placed by a PWL source, one placement a reference cycle. A first cycle measures the skew from the source to the phase error. A coarse sweep (plus and minus 24, 8 and 2.5 ps) finds the flip, and two runs of five points each bisect the bracket. Placed edges land a few ps off their targets, because the DTC remembers the previous edge, so every step works on the errors that were measured, not on the targets. Both decks use `reltol=1e-4 trtol=1` because the default tolerances move a measured error by up to 2.5 ps.
+
+The metastable window is reported as an upper bound: the width of the last bracket, or, where some cycles never resolved before the logic samples (0.45 of a period later), the span between the resolved errors on either side of them. A cycle counts as resolved once set_b and rst_b in the sense amplifier are 30 % of the supply apart. Half the supply would be wrong here, because a late decision leaves rst_b near 0.78 V at typical, which the latch still reads as low.
+
+## Phases
+
+The divider runs from a 2.935 GHz differential sine through 100 ohm a side (1.0 V differential peak, as the DCO gives it), with the bias cell, both CML buffers on their 200 fF lane loads, the four converters, mmd_tspc and phase_select. The modulus is held at 14 and the pointer steps 0, 1, 2, 3, 0, one count at a time, with each change 3 ns after the expected feedback edge. The fit gives the spacing of the four CMOS phases, the delay from each phase to fb, and from both the error of each pointer's feedback edge against an even grid of half periods (mean removed), which is what the model adds to an edge taken from that phase.
+
+To take the worst of the mismatch samples, `fit_worst_phases(corner, seeds)` runs the fit once per seed with `mismatch_corner`, which copies the corner's header with `MC_MM_SWITCH=1` and the seed as `.option seed`, and `worst_phases` returns the sample whose feedback edge lies furthest from the grid (largest `worst_error_s`). A sample costs one phases run, about 90 CPU seconds, so the model bench can afford only a few.
+
+## Noise estimates
+
+ngspice's devices are silent in a transient, so every noise figure below is an estimate built from small-signal noise and simulated sensitivities.
+
+The DCO's phase noise follows the impulse sensitivity function. One transient of the oscillator (without div2, to save time) gives 20 charge kicks of 80 fC (2.5 % of q_max), each in a different part of the cycle and five cycles after the last. A least-squares fit of every rising zero crossing, outside two cycles after each kick, gives the period and the phase step of each kick, and so Gamma at 20 phases. q_max is the differential peak times the tank capacitance 1 / (omega^2 L), with L = 1 nH. The device noise comes from .noise with the tank held by sources at 8 points of a steady cycle, reading the differential current into the holding sources. The coil's loss is added as 4kT/Rp, with Rp = (omega L)^2 / R_series. White noise is read at the carrier, flicker as the excess at 10 kHz over the level at 10 MHz. The two parts combine as
+
+    S_f,white = mean(Gamma^2 S_white) / (4 pi^2 q_max^2)        S_f,flicker(f) = mean(Gamma sqrt(K))^2 / (4 pi^2 q_max^2 f)
+
+with L(f) = S_f / (2 f^2). The flicker term treats the noise across the cycle as one modulated source, and its Gamma_dc comes from the small mean of a noisy ISF, so it is the least certain number here.
+
+Tail and bias noise reach the tank as frequency noise through the pushing. With the tank held balanced, .noise gives the core's supply current noise (through a current-controlled source on its ammeter) and the noise at vbp. The current noise times df/dI is the frequency noise, tail filter included.
+
+The reference buffer, DTC and detector are each held at their switching point for .noise. The reference buffer's first stage is self-biased there, so its output noise is integrated over the sweep and divided by that stage's steepest slope in a transient. The DTC and the detector are held there by a slow servo (a behavioural source behind a 1 MF capacitor, which only sets the operating point), and their noise is referred to the input, integrated up to the input edge's bandwidth (0.35 over its 10 to 90 % rise) and divided by the input slope. Holding the DTC's whole chain at once makes its output noise meaningless, so the figure stands for the input stage. The ramp node's own kT/C term, about sqrt(kT / 1.5 pF) over its slope, is some tens of fs and is left out. Each block's jitter is white at the reference rate (S = 2 sigma^2 T_ref) plus a flicker term.
+
+## Jitter sequences
+
+`model/jitter.py` draws every noise source as a sequence with a fixed seed, coloured in the frequency domain to its one-sided spectrum, and integrates jitter from a periodogram (Hann window, linear trend removed) between 10 kHz and 50 MHz. The reference source is a flicker phase term through -140 dBc/Hz at 10 kHz on a -155 dBc/Hz floor (the slope between the two points is not given, so 10 dB a decade is assumed). `frequency_to_phase_sequence` turns a DCO or tail frequency-noise spectrum into the oscillator's time error, and `jitter_breakdown_ps` gives each source's part and their root sum of squares. A run of 2^17 reference cycles resolves 763 Hz, well under 10 kHz.
+
+| Source | Sequence |
+|---|---|
+| reference source | `reference_sequence(count, seed=...)` |
+| DCO core | `frequency_to_phase_sequence(dco_noise.frequency_noise, f_dco, ...)` |
+| tail and bias | `frequency_to_phase_sequence(tail_noise.frequency_noise, f_dco, ...)` |
+| reference buffer, DTC, detector | `shaped_noise(timing.time_noise, ...)` |
