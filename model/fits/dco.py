@@ -43,6 +43,11 @@ class DcoPushing:
     tail_corner_hz: float       # tail gate low-pass, nan where the core has no filter
     cpu_s: float
 
+    @property
+    def tail_time_constant_s(self):
+        """Start-up time constant of the tail gate once the bypass opens."""
+        return 1.0 / (2 * np.pi * self.tail_corner_hz)
+
 
 def fit_dco_curve(corner):
     with child_cpu() as cpu:

@@ -62,3 +62,48 @@ The reference buffer, DTC and detector are each held at their switching point fo
 | DCO core | `frequency_to_phase_sequence(dco_noise.frequency_noise, f_dco, ...)` |
 | tail and bias | `frequency_to_phase_sequence(tail_noise.frequency_noise, f_dco, ...)` |
 | reference buffer, DTC, detector | `shaped_noise(timing.time_noise, ...)` |
+
+## Results at tt_27C_1v80
+
+The figures below come from one run of `model.fits.fit_all` at tt_27C_1v80 on the schematics with estimated wire loads, in the environment that `signoff sim` gives a command bench (its header and cell netlist for that corner). Figures from the fits are schematic. Every noise figure is an estimate from .noise and simulated sensitivities, and is marked so.
+
+| Figure | Value | Kind |
+|---|---|---|
+| coarse code, f_center at word 256 | 26, 2.93946 GHz | schematic |
+| k1, k2, coarse step | -83.59 kHz/LSB, 3.18 Hz/LSB^2, -10.98 MHz | schematic |
+| oscillator amplitude (differential peak), tail current | 1.07 V, 5.18 mA | schematic |
+| df/dI of the tail | -9.14 MHz/mA | schematic |
+| df/dV of vdda (core, bias, bank pull-ups) | -7.18 MHz/V | schematic |
+| df/dV of the bank code drivers' supply | -14.9 MHz/V | schematic |
+| tail filter corner, time constant | 103 kHz, 1.54 us | schematic |
+| DTC delay at code 0, LSB (endpoint), range | 448.7 ps, 0.3899 ps, 398.9 ps | schematic |
+| DTC grid residual against the bit-weight sum at 192, 384, 576, 768, 960, 1023 | -0.46, -1.34, -1.15, -3.48, -7.35, -8.95 ps | schematic |
+| detector offset | -12.76 ps | schematic |
+| metastable window, upper bound | 0.93 ps (no cycle unresolved) | schematic |
+| phase errors of pointers 0 to 3 against an even grid | -0.09, +0.49, -0.67, +0.27 ps | schematic |
+| delay from phase to fb, pointers 0 to 3 | 150.6, 151.1, 150.2, 151.1 ps | schematic |
+| ISF: Gamma_rms, Gamma_dc, q_max | 0.766, -0.022, 3.20 pC | estimate |
+| DCO core white FM, flicker FM | 0.443 Hz^2/Hz, 2.35e5 Hz^2 / f | estimate |
+| DCO core phase noise at 100 kHz, 1 MHz | -98.5, -124.7 dBc/Hz | estimate |
+| coil's share of the white term | 30 % | estimate |
+| tail current noise at 10 kHz, 1 MHz | 6.8 nA/rtHz, 0.146 nA/rtHz | estimate |
+| bias output noise at 10 kHz | 0.53 uV/rtHz | estimate |
+| tail and bias as phase noise at 100 kHz, 1 MHz | -77.9, -120.5 dBc/Hz | estimate |
+| jitter of one edge: reference buffer, DTC, detector | 0.197, 0.151, 0.103 ps rms | estimate |
+
+A few readings stand out. The detector's offset of -12.8 ps is the whole path's: the DTC's output skew between out_p and out_n, the reference buffer's delay against the DTC's, and the detector itself, so it is not comparable with the bbpd bench's own figure. The residual of the DTC curve against its bit weights reaches 9 ps at full scale, so the grid is what makes the curve usable. The tail noise sits 20 dB above the core's at 100 kHz, and the loop, at about 1 MHz, has to take it out. Gamma_dc is a small mean of a noisy function: two runs with 64 and 80 points a cycle gave flicker corners of 531 kHz and 281 kHz, so the flicker FM term is good to a factor of about two.
+
+| Fit | CPU seconds |
+|---|---|
+| DCO curve (`benchlib.fit_dco`) | 92.8 |
+| pushing | 35.9 |
+| DTC curve | 98.2 |
+| detector | 128.4 |
+| phases | 79.2 |
+| ISF | 37.2 |
+| DCO device noise | 3.3 |
+| tail noise | 1.8 |
+| timing noise | 13.1 |
+| total | 489.8 |
+
+The total is over the 6 CPU minutes planned for the fits at one corner. The transients that hold the DTC took about twice as long once the packaged grounds and the quiet supply came in (98 and 128 s against 55 and 77 s before), and the DCO curve went from 52 to 93 s. A mismatch sample for the worst phases costs one more phases run.
