@@ -106,4 +106,4 @@ A few readings stand out. The detector's offset of -12.8 ps is the whole path's:
 | timing noise | 13.1 |
 | total | 489.8 |
 
-The total is over the 6 CPU minutes planned for the fits at one corner. The transients that hold the DTC took about twice as long once the packaged grounds and the quiet supply came in (98 and 128 s against 55 and 77 s before), and the DCO curve went from 52 to 93 s. A mismatch sample for the worst phases costs one more phases run.
+The total is over the 6 CPU minutes planned for the fits at one corner. The same runs took much longer once the packaged grounds and the quiet supply came in: the DTC curve 98 s against 55 s with the same codes, and the DCO curve 93 s against 52 s. A mismatch sample for the worst phases costs one more phases run.
