@@ -45,3 +45,11 @@ def test_tail_corner_from_an_rc_response(tmp_path):
     table = np.column_stack([frequency, gain, frequency, np.zeros_like(frequency)])
     np.savetxt(tmp_path / "filter.data", table)
     assert dco.tail_corner(tmp_path / "filter.data") == pytest.approx(pole, rel=0.03)
+
+
+def test_tail_without_a_corner_fails(tmp_path):
+    frequency = np.logspace(3, 9, 61)
+    table = np.column_stack([frequency, np.zeros_like(frequency), frequency, np.zeros_like(frequency)])
+    np.savetxt(tmp_path / "filter.data", table)
+    with pytest.raises(RunError):
+        dco.tail_corner(tmp_path / "filter.data")

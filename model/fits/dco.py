@@ -40,7 +40,7 @@ class DcoPushing:
     df_di_hz_per_a: float       # tail current, through the bias output
     df_dv_vdda_hz_per_v: float  # core, bias and bank pull-ups
     df_dv_drivers_hz_per_v: float
-    tail_corner_hz: float       # tail gate low-pass, nan where the core has no filter
+    tail_corner_hz: float       # tail gate low-pass
     cpu_s: float
 
     @property
@@ -137,7 +137,7 @@ def fit_pushing(corner, coarse, fine=FINE_WORD):
             ("drivers", [f"alter vsup_vddc dc = {corner.vdd + SUPPLY_STEP_V:g}"])]
     control = [".control"]
     for name, changes in runs:
-        control += [f"alter ipush dc = 0", f"alter vsup_vdda dc = {corner.vdd:g}",
+        control += ["alter ipush dc = 0", f"alter vsup_vdda dc = {corner.vdd:g}",
                     f"alter vsup_vddc dc = {corner.vdd:g}", *changes,
                     f"tran {step / 4:.4e} {RUN_S:.4e} 0 {step:.4e}",
                     "let difference = v(tank_p) - v(tank_n)",
@@ -147,16 +147,13 @@ def fit_pushing(corner, coarse, fine=FINE_WORD):
     control += ["ac dec 20 1k 1g", "wrdata pushing_filter.data vdb(xcore.gate) vdb(vbp)", ".endc", ".end", ""]
     deck.append("\n".join(control))
     folder = corner.folder
-    log, cpu = benchlib.run_ngspice(corner, "pushing", "".join(deck))
+    _, cpu = benchlib.run_ngspice(corner, "pushing", "".join(deck))
 
     results = {}
     for name, _ in runs:
-        table = np.loadtxt(folder / f"pushing_{name}.data", ndmin=2)
-        if table.shape[1] != 4:
-            raise RunError(f"pushing_{name}.data: unexpected shape {table.shape}")
-        frequency, amplitude = tank_frequency(table[:, 0], table[:, 1])
-        keep = table[:, 0] >= SETTLE_S
-        current = float(np.mean(table[keep, 3]))
+        time, (difference, supply_current) = benchlib.read_waves(folder / f"pushing_{name}.data", 2)
+        frequency, amplitude = tank_frequency(time, difference)
+        current = float(np.mean(supply_current[time >= SETTLE_S]))
         results[name] = (frequency, amplitude, current)
 
     def slope(name):
@@ -174,12 +171,11 @@ def fit_pushing(corner, coarse, fine=FINE_WORD):
 
 
 def tail_corner(path):
-    """-3 dB frequency from the bias output to the tail gate, nan when it lies above the sweep."""
-    table = np.loadtxt(path, ndmin=2)
-    frequency = table[:, 0]
-    gain = table[:, 1] - table[:, 3]
+    """-3 dB frequency from the bias output to the tail gate."""
+    frequency, (gate, bias) = benchlib.read_waves(path, 2)
+    gain = gate - bias
     below = np.nonzero(gain < gain[0] - 3.0)[0]
     if len(below) == 0:
-        return float("nan")
+        raise RunError(f"{path}: the tail gate shows no corner below {frequency[-1]:.3g} Hz")
     index = below[0]
     return float(np.interp(gain[0] - 3.0, [gain[index], gain[index - 1]], [frequency[index], frequency[index - 1]]))

@@ -1,9 +1,4 @@
-"""Noise estimates from ngspice: the DCO's phase noise from its impulse sensitivity and device noise,
-tail and bias noise through the measured pushing, and the timing blocks' jitter at their switching points.
-
-ngspice's devices are silent in a transient, so every figure here is an estimate from small-signal noise
-and simulated sensitivities, and is labelled as one wherever it is quoted.
-"""
+"""Noise estimates for the jitter model, from .noise and simulated sensitivities (never a transient)."""
 
 from dataclasses import dataclass, field
 
