@@ -73,7 +73,7 @@ def detector_deck(corner, fb_edges, stop, max_step, precise):
     return "".join(deck)
 
 
-def measure_cycles(path, vdd, count):
+def measure_cycles(path, vdd, count, window=1e-9):
     """Phase error, decision and resolution time of each reference cycle."""
     time, (clock, dly_p, dly_n, early, late, set_b, rst_b) = benchlib.read_waves(path, 7)
     clock_edges = benchlib.crossings(time, clock, vdd / 2, True)
@@ -88,8 +88,9 @@ def measure_cycles(path, vdd, count):
     resolved = benchlib.crossings(time, split, SPLIT * vdd, True)
     for edge in clock_edges[:count]:
         nearest = dtc_edges[np.argmin(np.abs(dtc_edges - edge))]
-        if abs(nearest - edge) > 1e-9:
-            raise RunError(f"detector: no DTC edge within 1 ns of the reference edge at {edge * 1e9:.3f} ns")
+        if abs(nearest - edge) > window:
+            raise RunError(f"detector: no DTC edge within {window * 1e9:g} ns of the reference edge at "
+                           f"{edge * 1e9:.3f} ns")
         errors.append(nearest - edge)
         sample = np.interp(edge + SAMPLE_AFTER, time, early - late)
         if abs(sample) < 0.5 * vdd:
@@ -138,21 +139,23 @@ def unresolved_span(errors, resolution):
     return float(above.min() - below.max())
 
 
-def run_errors(corner, name, targets, skew, max_step=10e-12, precise=True):
+def run_errors(corner, name, targets, skew, max_step=10e-12, precise=True, window=1e-9):
     """One transient with the feedback edges placed for target errors; returns the measured cycles."""
     ref_edges = REF_START + PERIOD * np.arange(len(targets) + WARM_UP)
     placed = np.concatenate(([targets[0]] * WARM_UP, targets))
     fb_edges = ref_edges + placed - skew
     stop = ref_edges[-1] + PERIOD * 0.6
     _, cpu = benchlib.run_ngspice(corner, name, detector_deck(corner, fb_edges, stop, max_step, precise))
-    errors, early, resolution = measure_cycles(corner.folder / "detector.data", corner.vdd, len(placed))
+    errors, early, resolution = measure_cycles(corner.folder / "detector.data", corner.vdd, len(placed), window)
     return errors[WARM_UP:], early[WARM_UP:], resolution[WARM_UP:], cpu
 
 
 def fit_detector(corner):
-    # skew from the feedback source to the phase error, coarse steps are enough here
+    # Skew from the feedback source to the phase error, coarse steps are enough here. At the slow corner
+    # the DTC alone takes over a nanosecond, so the window is wide.
     targets = np.array([50e-12])
-    errors, _, _, cpu = run_errors(corner, "detector_skew", targets, skew=0.0, max_step=20e-12, precise=False)
+    errors, _, _, cpu = run_errors(corner, "detector_skew", targets, skew=0.0, max_step=20e-12, precise=False,
+                                   window=4e-9)
     skew = float(errors[0] - targets[0])
     total = cpu
 

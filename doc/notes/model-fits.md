@@ -93,6 +93,26 @@ The figures below come from one run of `model.fits.fit_all` at tt_27C_1v80 on th
 
 A few readings stand out. The detector's offset of -12.8 ps is the whole path's: the DTC's output skew between out_p and out_n, the reference buffer's delay against the DTC's, and the detector itself, so it is not comparable with the bbpd bench's own figure. The residual of the DTC curve against its bit weights reaches 9 ps at full scale, so the grid is what makes the curve usable. The tail noise sits 20 dB above the core's at 100 kHz, and the loop, at about 1 MHz, has to take it out. Gamma_dc is a small mean of a noisy function: two runs with 64 and 80 points a cycle gave flicker corners of 531 kHz and 281 kHz, so the flicker FM term is good to a factor of about two.
 
+## Other corners
+
+The same fits ran once at the slow corner, with the same deck and the same environment. The DTC curve there came from the first of two runs, which stopped at the detector's skew cycle (the DTC takes over a nanosecond at ss, beyond the 1 ns the skew cycle allowed then); the rest came from the second run.
+
+| Figure | tt_27C_1v80 | ss_125C_1v71 | Kind |
+|---|---|---|---|
+| coarse code, f_center | 26, 2.93946 GHz | 13, 2.93908 GHz | schematic |
+| k1 | -83.59 kHz/LSB | -85.22 kHz/LSB | schematic |
+| amplitude, tail current | 1.07 V, 5.18 mA | 0.85 V, 4.02 mA | schematic |
+| df/dI, df/dV of vdda, of the drivers | -9.14 MHz/mA, -7.18 MHz/V, -14.9 MHz/V | -6.37 MHz/mA, -9.44 MHz/V, -13.9 MHz/V | schematic |
+| tail filter corner | 103 kHz | 88 kHz | schematic |
+| DTC LSB, range | 0.3899 ps, 398.9 ps | 0.6301 ps, 644.6 ps | schematic |
+| detector offset, window bound | -12.76 ps, 0.93 ps | -19.47 ps, 0.53 ps | schematic |
+| worst phase error | 0.67 ps | 0.23 ps | schematic |
+| DCO core at 1 MHz | -124.7 dBc/Hz | -122.8 dBc/Hz | estimate |
+| tail and bias at 100 kHz | -77.9 dBc/Hz | -89.8 dBc/Hz | estimate |
+| edge jitter: reference buffer, DTC, detector | 0.197, 0.151, 0.103 ps | 0.308, 0.276, 2.93 ps | estimate |
+
+The detector's figure at ss is 30 times its typical one. Its input-referred noise at the balanced operating point is 50 times higher there (1.3 uV/rtHz at 100 MHz against 26 nV/rtHz), which says more about the gain of a clocked sense amplifier held still by .noise than about its noise. We do not trust that number, and it should be checked with a seeded transient noise run before the jitter row leans on it.
+
 | Fit | CPU seconds |
 |---|---|
 | DCO curve (`benchlib.fit_dco`) | 92.8 |
