@@ -93,6 +93,21 @@ The figures below come from one run of `model.fits.fit_all` at tt_27C_1v80 on th
 
 A few readings stand out. The detector's offset of -12.8 ps is the whole path's: the DTC's output skew between out_p and out_n, the reference buffer's delay against the DTC's, and the detector itself, so it is not comparable with the bbpd bench's own figure. The residual of the DTC curve against its bit weights reaches 9 ps at full scale, so the grid is what makes the curve usable. The tail noise sits 20 dB above the core's at 100 kHz, and the loop, at about 1 MHz, has to take it out. Gamma_dc is a small mean of a noisy function: two runs with 64 and 80 points a cycle gave flicker corners of 531 kHz and 281 kHz, so the flicker FM term is good to a factor of about two.
 
+| Fit | CPU seconds |
+|---|---|
+| DCO curve (`benchlib.fit_dco`) | 92.8 |
+| pushing | 35.9 |
+| DTC curve | 98.2 |
+| detector | 128.4 |
+| phases | 79.2 |
+| ISF | 37.2 |
+| DCO device noise | 3.3 |
+| tail noise | 1.8 |
+| timing noise | 13.1 |
+| total | 489.8 |
+
+The total is over the 6 CPU minutes planned for the fits at one corner. The same runs took much longer once the packaged grounds and the quiet supply came in: the DTC curve 98 s against 55 s with the same codes, and the DCO curve 93 s against 52 s. A mismatch sample for the worst phases costs one more phases run.
+
 ## Other corners
 
 The same fits ran once at the slow corner, with the same deck and the same environment. The DTC curve there came from the first of two runs, which stopped at the detector's skew cycle (the DTC takes over a nanosecond at ss, beyond the 1 ns the skew cycle allowed then); the rest came from the second run.
@@ -112,18 +127,3 @@ The same fits ran once at the slow corner, with the same deck and the same envir
 | edge jitter: reference buffer, DTC, detector | 0.197, 0.151, 0.103 ps | 0.308, 0.276, 2.93 ps | estimate |
 
 The detector's figure at ss is 30 times its typical one. Its input-referred noise at the balanced operating point is 50 times higher there (1.3 uV/rtHz at 100 MHz against 26 nV/rtHz), which says more about the gain of a clocked sense amplifier held still by .noise than about its noise. We do not trust that number, and it should be checked with a seeded transient noise run before the jitter row leans on it.
-
-| Fit | CPU seconds |
-|---|---|
-| DCO curve (`benchlib.fit_dco`) | 92.8 |
-| pushing | 35.9 |
-| DTC curve | 98.2 |
-| detector | 128.4 |
-| phases | 79.2 |
-| ISF | 37.2 |
-| DCO device noise | 3.3 |
-| tail noise | 1.8 |
-| timing noise | 13.1 |
-| total | 489.8 |
-
-The total is over the 6 CPU minutes planned for the fits at one corner. The same runs took much longer once the packaged grounds and the quiet supply came in: the DTC curve 98 s against 55 s with the same codes, and the DCO curve 93 s against 52 s. A mismatch sample for the worst phases costs one more phases run.
