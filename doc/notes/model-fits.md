@@ -110,20 +110,24 @@ The total is over the 6 CPU minutes planned for the fits at one corner. The same
 
 ## Other corners
 
-The same fits ran once at the slow corner, with the same deck and the same environment. The DTC curve there came from the first of two runs, which stopped at the detector's skew cycle (the DTC takes over a nanosecond at ss, beyond the 1 ns the skew cycle allowed then); the rest came from the second run.
+The same fits ran once at the slow and the fast corner, with the same decks and the same environment. At the slow corner the DTC curve came from a first run that then stopped at the detector's skew cycle (the DTC takes over a nanosecond there, beyond the 1 ns that cycle allowed at the time), and the other fits from a second run.
 
-| Figure | tt_27C_1v80 | ss_125C_1v71 | Kind |
-|---|---|---|---|
-| coarse code, f_center | 26, 2.93946 GHz | 13, 2.93908 GHz | schematic |
-| k1 | -83.59 kHz/LSB | -85.22 kHz/LSB | schematic |
-| amplitude, tail current | 1.07 V, 5.18 mA | 0.85 V, 4.02 mA | schematic |
-| df/dI, df/dV of vdda, of the drivers | -9.14 MHz/mA, -7.18 MHz/V, -14.9 MHz/V | -6.37 MHz/mA, -9.44 MHz/V, -13.9 MHz/V | schematic |
-| tail filter corner | 103 kHz | 88 kHz | schematic |
-| DTC LSB, range | 0.3899 ps, 398.9 ps | 0.6301 ps, 644.6 ps | schematic |
-| detector offset, window bound | -12.76 ps, 0.93 ps | -19.47 ps, 0.53 ps | schematic |
-| worst phase error | 0.67 ps | 0.23 ps | schematic |
-| DCO core at 1 MHz | -124.7 dBc/Hz | -122.8 dBc/Hz | estimate |
-| tail and bias at 100 kHz | -77.9 dBc/Hz | -89.8 dBc/Hz | estimate |
-| edge jitter: reference buffer, DTC, detector | 0.197, 0.151, 0.103 ps | 0.308, 0.276, 2.93 ps | estimate |
+| Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Kind |
+|---|---|---|---|---|
+| coarse code, f_center | 26, 2.93946 GHz | 13, 2.93908 GHz | 43, 2.93446 GHz | schematic |
+| k1 | -83.59 kHz/LSB | -85.22 kHz/LSB | -83.70 kHz/LSB | schematic |
+| amplitude, tail current | 1.07 V, 5.18 mA | 0.85 V, 4.02 mA | 1.19 V, 5.65 mA | schematic |
+| df/dI | -9.14 MHz/mA | -6.37 MHz/mA | -11.27 MHz/mA | schematic |
+| df/dV of vdda, of the drivers | -7.18, -14.9 MHz/V | -9.44, -13.9 MHz/V | +10.4, -12.8 MHz/V | schematic |
+| tail filter corner | 103 kHz | 88 kHz | 134 kHz | schematic |
+| DTC LSB, range | 0.3899 ps, 398.9 ps | 0.6301 ps, 644.6 ps | 0.2083 ps, 213.1 ps | schematic |
+| DTC residual at full scale | -8.95 ps | -11.47 ps | -4.46 ps | schematic |
+| detector offset, window bound | -12.76 ps, 0.93 ps | -19.47 ps, 0.53 ps | -12.66 ps, 0.58 ps | schematic |
+| worst phase error | 0.67 ps | 0.23 ps | 0.73 ps | schematic |
+| Gamma_rms, Gamma_dc | 0.766, -0.022 | 0.933, -0.062 | 0.800, 0.053 | estimate |
+| DCO core at 1 MHz, flicker corner | -124.7 dBc/Hz, 531 kHz | -122.8 dBc/Hz, 1.5 kHz | -113.9 dBc/Hz, 22 MHz | estimate |
+| tail and bias at 100 kHz | -77.9 dBc/Hz | -89.8 dBc/Hz | -69.2 dBc/Hz | estimate |
+| edge jitter: reference buffer, DTC, detector | 0.197, 0.151, 0.103 ps | 0.308, 0.276, 2.93 ps | 0.135, 0.047, 0.038 ps | estimate |
+| CPU seconds, all fits | 490 | 458 and 113 | 560 | |
 
-The detector's figure at ss is 30 times its typical one. Its input-referred noise at the balanced operating point is 50 times higher there (1.3 uV/rtHz at 100 MHz against 26 nV/rtHz), which says more about the gain of a clocked sense amplifier held still by .noise than about its noise. We do not trust that number, and it should be checked with a seeded transient noise run before the jitter row leans on it.
+Two noise figures are not to be trusted yet. The detector's jitter at ss is 30 times its typical figure, because its input-referred noise at the balanced operating point is 50 times higher there (1.3 uV/rtHz at 100 MHz against 26 nV/rtHz). That says more about the gain of a clocked sense amplifier held still by .noise than about its noise, and a seeded transient noise run should check it before the jitter row leans on it. The DCO's flicker corner moves from 1.5 kHz to 22 MHz over the corners, because it rests on Gamma_dc, a small mean of a noisy function, times the flicker excess at 10 kHz. The white FM term and the tail term are the firmer ones.
