@@ -28,7 +28,7 @@ The whole 1024-code curve comes from one transient at the loop's 100 MHz rate. T
 
 ## Detector
 
-The offset is the phase error (DTC output crossing minus the clk_ref crossing) at which the decision flips. The reference buffer, DTC (code 517) and detector are driven as in the loop, and the feedback edge is placed by a PWL source, one placement a reference cycle. A first cycle measures the skew from the source to the phase error. A coarse sweep (plus and minus 24, 8 and 2.5 ps) finds the flip, and two runs of five points each bisect the bracket. Placed edges land a few ps off their targets, because the DTC remembers the previous edge, so every step works on the errors that were measured, not on the targets. Both decks use `reltol=1e-4 trtol=1` because the default tolerances move a measured error by up to 2.5 ps.
+The offset is the phase error (DTC output crossing minus the clk_ref crossing) at which the decision flips. The reference buffer, DTC (code 517) and detector are driven as in the loop, and the feedback edge is placed by a PWL source, one placement a reference cycle. A first cycle measures the skew from the source to the phase error. A coarse sweep (plus and minus 20 and 6 ps, moved by 40 ps if the decision does not flip inside it) finds the flip, and two runs of four points each narrow the bracket. Placed edges land a few ps off their targets, because the DTC's delay depends on the edges before, so every step works on the errors that were measured, not on the targets. The coarse and fine runs use `reltol=1e-4 trtol=1`, because the default tolerances with a 20 ps step moved a measured error by up to 2.5 ps.
 
 The metastable window is reported as an upper bound: the width of the last bracket, or, where some cycles never resolved before the logic samples (0.45 of a period later), the span between the resolved errors on either side of them. A cycle counts as resolved once set_b and rst_b in the sense amplifier are 30 % of the supply apart. Half the supply would be wrong here, because a late decision leaves rst_b near 0.78 V at typical, which the latch still reads as low.
 
