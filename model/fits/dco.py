@@ -4,8 +4,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .common import (ROOT, RunError, benchlib, child_cpu, instance, level_source, packaged_supply,
-                     subckt_ports)
+from .common import (ROOT, RunError, benchlib, child_cpu, grounds, instance, ip_buffer, level_source,
+                     packaged_supply, subckt_ports)
 
 FINE_WORD = 256
 TAIL_STEP_A = 4e-6          # pulled from the bias output, about 8 % of its current
@@ -40,8 +40,13 @@ class DcoPushing:
     df_di_hz_per_a: float       # tail current, through the bias output
     df_dv_vdda_hz_per_v: float  # core, bias and bank pull-ups
     df_dv_drivers_hz_per_v: float
-    tail_corner_hz: float       # tail gate low-pass, nan where the core has no filter
+    tail_corner_hz: float       # tail gate low-pass
     cpu_s: float
+
+    @property
+    def tail_time_constant_s(self):
+        """Start-up time constant of the tail gate once the bypass opens."""
+        return 1.0 / (2 * np.pi * self.tail_corner_hz)
 
 
 def fit_dco_curve(corner):
@@ -65,30 +70,32 @@ def oscillator(corner, coarse, fine, driver_supply="vddc", hold_tank=False, divi
 
     The core's supply goes through vmeter, so i(vmeter) is the tail current.
     """
-    lines = [packaged_supply("vdda"), packaged_supply(driver_supply), packaged_supply("vddl")]
-    lines.append(level_source("en", "{vdd}", "vddl"))
+    lines = [grounds(), packaged_supply("vdda"), packaged_supply(driver_supply)]
+    lines.append(level_source("en", "{vdd}"))
     core_ports = subckt_ports(corner, "dco_core")
     if "bypass" in core_ports:
-        lines.append(level_source("bypass", "0", "vddl"))
-    lines.append("xbias en vbn vbp vdda 0 bias\n")
+        lines.append(level_source("bypass", "0"))
+    lines.append("xbias en vbn vbp vdda vss bias\n")
     lines.append("vmeter vdda vdda_core 0\n")
     lines.append(instance("core", "dco_core", core_ports,
                           {"tank_p": "tank_p", "tank_n": "tank_n", "vbp": "vbp", "en": "en", "bypass": "bypass",
-                           "vdda": "vdda_core", "vss": "0"}))
+                           "vdda": "vdda_core", "vss": "vss"}))
+    # vbn's other consumers in the chip, CML and converter tails, about 40 unit gates
+    lines.append("xload_vbn vss vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=40 ad=1.16 as=1.16 pd=8.58 ps=8.58\n")
 
     # bank codes as the drivers at the banks give them
     for name, level in code_levels(coarse, fine).items():
         lines.append(f"v{name} {name}_src 0 {'{vdd}' if level else 0}\n"
-                     f"x{name}_drv {name}_src 0 0 {driver_supply} {driver_supply} {name} sky130_fd_sc_hd__buf_2\n")
+                     + ip_buffer(f"{name}_drv", f"{name}_src", name, driver_supply))
     coarse_codes = " ".join(f"c{bit}" for bit in range(6))
     fine_codes = " ".join([f"t{unit}" for unit in range(31)] + [f"b{bit}" for bit in range(4)]
                           + [f"d{unit}" for unit in range(3)])
-    lines.append(f"xcoarse tank_p tank_n {coarse_codes} vdda 0 cap_bank_coarse\n")
-    lines.append(f"xfine tank_p tank_n {fine_codes} vdda 0 cap_bank_fine\n")
+    lines.append(f"xcoarse tank_p tank_n {coarse_codes} vdda vss cap_bank_coarse\n")
+    lines.append(f"xfine tank_p tank_n {fine_codes} vdda vss cap_bank_fine\n")
     if not hold_tank:
-        lines.append("xcoil tank_p tank_n 0 coil_pi\n")
+        lines.append("xcoil tank_p tank_n vss coil_pi\n")
         if divider:
-            lines.append("xdiv tank_p tank_n i_p i_n q_p q_n vbn vdda 0 div2_cml\n")
+            lines.append("xdiv tank_p tank_n i_p i_n q_p q_n vbn vdda vss div2_cml\n")
             lines.append(".ic v(i_p)=1.3 v(i_n)=1.8 v(q_p)=1.3 v(q_n)=1.8\n")
         lines.append(".ic v(tank_p)=0.9 v(tank_n)=0.6\n")
     return "".join(lines)
@@ -130,7 +137,7 @@ def fit_pushing(corner, coarse, fine=FINE_WORD):
             ("drivers", [f"alter vsup_vddc dc = {corner.vdd + SUPPLY_STEP_V:g}"])]
     control = [".control"]
     for name, changes in runs:
-        control += [f"alter ipush dc = 0", f"alter vsup_vdda dc = {corner.vdd:g}",
+        control += ["alter ipush dc = 0", f"alter vsup_vdda dc = {corner.vdd:g}",
                     f"alter vsup_vddc dc = {corner.vdd:g}", *changes,
                     f"tran {step / 4:.4e} {RUN_S:.4e} 0 {step:.4e}",
                     "let difference = v(tank_p) - v(tank_n)",
@@ -140,16 +147,13 @@ def fit_pushing(corner, coarse, fine=FINE_WORD):
     control += ["ac dec 20 1k 1g", "wrdata pushing_filter.data vdb(xcore.gate) vdb(vbp)", ".endc", ".end", ""]
     deck.append("\n".join(control))
     folder = corner.folder
-    log, cpu = benchlib.run_ngspice(corner, "pushing", "".join(deck))
+    _, cpu = benchlib.run_ngspice(corner, "pushing", "".join(deck))
 
     results = {}
     for name, _ in runs:
-        table = np.loadtxt(folder / f"pushing_{name}.data", ndmin=2)
-        if table.shape[1] != 4:
-            raise RunError(f"pushing_{name}.data: unexpected shape {table.shape}")
-        frequency, amplitude = tank_frequency(table[:, 0], table[:, 1])
-        keep = table[:, 0] >= SETTLE_S
-        current = float(np.mean(table[keep, 3]))
+        time, (difference, supply_current) = benchlib.read_waves(folder / f"pushing_{name}.data", 2)
+        frequency, amplitude = tank_frequency(time, difference)
+        current = float(np.mean(supply_current[time >= SETTLE_S]))
         results[name] = (frequency, amplitude, current)
 
     def slope(name):
@@ -167,12 +171,11 @@ def fit_pushing(corner, coarse, fine=FINE_WORD):
 
 
 def tail_corner(path):
-    """-3 dB frequency from the bias output to the tail gate, nan when it lies above the sweep."""
-    table = np.loadtxt(path, ndmin=2)
-    frequency = table[:, 0]
-    gain = table[:, 1] - table[:, 3]
+    """-3 dB frequency from the bias output to the tail gate."""
+    frequency, (gate, bias) = benchlib.read_waves(path, 2)
+    gain = gate - bias
     below = np.nonzero(gain < gain[0] - 3.0)[0]
     if len(below) == 0:
-        return float("nan")
+        raise RunError(f"{path}: the tail gate shows no corner below {frequency[-1]:.3g} Hz")
     index = below[0]
     return float(np.interp(gain[0] - 3.0, [gain[index], gain[index - 1]], [frequency[index], frequency[index - 1]]))

@@ -1,0 +1,133 @@
+# Block fits for the loop model
+
+The loop model takes every parameter it needs from short ngspice runs that the model bench makes at its own corner, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. The fits live in `model/fits/`. Each one is a function that takes a `Corner` (from `scripts/benchlib.py`) and returns a small dataclass with the fitted values and the CPU seconds its runs took. `model.fits.fit_all(corner)` runs them all in an order that hands the DCO's coarse code and impulse sensitivity on to the fits that need them.
+
+Every deck drives its block the way the loop does. Supplies and both grounds go through the package model, the logic's drivers are kit buffers on their own pair (vddl and vssl), and each block is loaded by its next stage.
+
+| Function | Returns | What runs |
+|---|---|---|
+| `fit_dco_curve` | `DcoCurve`: coarse code, f_center, k1, k2, k_coarse | `benchlib.fit_dco`, three fine words at the channel's coarse code |
+| `fit_pushing` | `DcoPushing`: df/dI of the tail, df/dV of vdda and of the code drivers, tail corner | four 5 ns transients and one .ac |
+| `fit_dtc_curve` | `DtcCurve`: 1024 delays, bit weights, grid residuals | one transient, one code a reference cycle |
+| `fit_detector` | `DetectorFit`: offset, metastable window | four transients with the feedback edge placed |
+| `fit_phases` | `PhaseFit`: four spacings, path delays | one transient of the divider with the pointer stepped |
+| `fit_dco_isf` | `DcoIsf`: impulse sensitivity at 20 phases | one transient with 20 charge kicks |
+| `fit_dco_noise` | `DcoNoise`: white and flicker FM of the core | .noise at 8 points of the cycle |
+| `fit_tail_noise` | `TailNoise`: tail current and bias noise as FM | .noise of the tail current and of vbp |
+| `fit_timing_noise` | `TimingNoiseFit`: jitter of the reference buffer, DTC and detector | one short transient for slopes, three .noise runs |
+
+## DCO
+
+The tuning curve is `benchlib.fit_dco` unchanged: the coarse code nearest 2.935 GHz at mid fine word, then a quadratic through words 64, 256 and 448.
+
+Pushing is measured on an oscillator built from its leaves (dco_core, both banks, coil_pi and div2_cml as the load), fed by the bias cell itself with the tail filter in place. The bank code drivers are the same kit buffers as in the `dco` subcircuit, but on a supply of their own (vddc), so the push of the drivers' supply (the fine units' capacitance follows their code lines) can be told apart from that of the core. In the chip both sit on vdda, so the total vdda push is the sum of the two figures. The tail step is a 4 uA pull on the bias output, and df/dI is the frequency change over the change of the core's supply current. An .ac run from the bias output to the tail gate gives the filter's corner, which stands in for the tail's start-up time constant (tau = 1 / (2 pi f)).
+
+## DTC
+
+The whole 1024-code curve comes from one transient at the loop's 100 MHz rate. The DTC is driven by two kit buffers on the logic's supply and loaded by the detector, and each code lands 0.3 ns after the input's falling edge, as the logic writes it. The run measures code 0, each single bit and full scale, and then a coarse grid (192, 384, 576, 768 and 960) in a fixed-seed shuffled order. The curve is the bit-weight sum plus the grid's residual, interpolated linearly over code. The residual is large, several ps at the top, because the bits do not add exactly, so the bit weights alone would not do. Delays are from the input's mid-rail crossing to the first crossing of out_p - out_n.
+
+## Detector
+
+The offset is the phase error (DTC output crossing minus the clk_ref crossing) at which the decision flips. The reference buffer, DTC (code 517) and detector are driven as in the loop, and the feedback edge is placed by a PWL source, one placement a reference cycle. A first cycle measures the skew from the source to the phase error. A coarse sweep (plus and minus 20 and 6 ps, moved by 40 ps if the decision does not flip inside it) finds the flip, and two runs of four points each narrow the bracket. Placed edges land a few ps off their targets, because the DTC's delay depends on the edges before, so every step works on the errors that were measured, not on the targets. The coarse and fine runs use `reltol=1e-4 trtol=1`, because the default tolerances with a 20 ps step moved a measured error by up to 2.5 ps.
+
+The metastable window is reported as an upper bound: the width of the last bracket, or, where some cycles never resolved before the logic samples (0.45 of a period later), the span between the resolved errors on either side of them. A cycle counts as resolved once set_b and rst_b in the sense amplifier are 30 % of the supply apart. Half the supply would be wrong here, because a late decision leaves rst_b near 0.78 V at typical, which the latch still reads as low.
+
+## Phases
+
+The divider runs from a 2.935 GHz differential sine through 100 ohm a side (1.0 V differential peak, as the DCO gives it), with the bias cell, both CML buffers on their 200 fF lane loads, the four converters, mmd_tspc and phase_select. The modulus is held at 14 and the pointer steps 0, 1, 2, 3, 0, one count at a time, with each change 3 ns after the expected feedback edge. The fit gives the spacing of the four CMOS phases, the delay from each phase to fb, and from both the error of each pointer's feedback edge against an even grid of half periods (mean removed), which is what the model adds to an edge taken from that phase.
+
+To take the worst of the mismatch samples, `fit_worst_phases(corner, seeds)` runs the fit once per seed with `mismatch_corner`, which copies the corner's header with `MC_MM_SWITCH=1` and the seed as `.option seed`, and `worst_phases` returns the sample whose feedback edge lies furthest from the grid (largest `worst_error_s`). A sample costs one phases run, about 90 CPU seconds, so the model bench can afford only a few.
+
+## Noise estimates
+
+ngspice's devices are silent in a transient, so every noise figure below is an estimate built from small-signal noise and simulated sensitivities.
+
+The DCO's phase noise follows the impulse sensitivity function. One transient of the oscillator (without div2, to save time) gives 20 charge kicks of 80 fC (2.5 % of q_max), each in a different part of the cycle and five cycles after the last. A least-squares fit of every rising zero crossing, outside two cycles after each kick, gives the period and the phase step of each kick, and so Gamma at 20 phases. q_max is the differential peak times the tank capacitance 1 / (omega^2 L), with L = 1 nH. The device noise comes from .noise with the tank held by sources at 8 points of a steady cycle, reading the differential current into the holding sources. The coil's loss is added as 4kT/Rp, with Rp = (omega L)^2 / R_series. White noise is read at the carrier, flicker as the excess at 10 kHz over the level at 10 MHz. The two parts combine as
+
+    S_f,white = mean(Gamma^2 S_white) / (4 pi^2 q_max^2)        S_f,flicker(f) = mean(Gamma sqrt(K))^2 / (4 pi^2 q_max^2 f)
+
+with L(f) = S_f / (2 f^2). The flicker term treats the noise across the cycle as one modulated source, and its Gamma_dc comes from the small mean of a noisy ISF, so it is the least certain number here.
+
+Tail and bias noise reach the tank as frequency noise through the pushing. With the tank held balanced, .noise gives the core's supply current noise (through a current-controlled source on its ammeter) and the noise at vbp. The current noise times df/dI is the frequency noise, tail filter included.
+
+The reference buffer, DTC and detector are each held at their switching point for .noise. The reference buffer's first stage is self-biased there, so its output noise is integrated over the sweep and divided by that stage's steepest slope in a transient. The DTC and the detector are held there by a slow servo (a behavioural source behind a 1 MF capacitor, which only sets the operating point), and their noise is referred to the input, integrated up to the input edge's bandwidth (0.35 over its 10 to 90 % rise) and divided by the input slope. Holding the DTC's whole chain at once makes its output noise meaningless, so the figure stands for the input stage. The ramp node's own kT/C term, about sqrt(kT / 1.5 pF) over its slope, is some tens of fs and is left out. Each block's jitter is white at the reference rate (S = 2 sigma^2 T_ref) plus a flicker term.
+
+## Jitter sequences
+
+`model/jitter.py` draws every noise source as a sequence with a fixed seed, coloured in the frequency domain to its one-sided spectrum, and integrates jitter from a periodogram (Hann window, linear trend removed) between 10 kHz and 50 MHz. The reference source is a flicker phase term through -140 dBc/Hz at 10 kHz on a -155 dBc/Hz floor (the slope between the two points is not given, so 10 dB a decade is assumed). `frequency_to_phase_sequence` turns a DCO or tail frequency-noise spectrum into the oscillator's time error, and `jitter_breakdown_ps` gives each source's part and their root sum of squares. A run of 2^17 reference cycles resolves 763 Hz, well under 10 kHz.
+
+| Source | Sequence |
+|---|---|
+| reference source | `reference_sequence(count, seed=...)` |
+| DCO core | `frequency_to_phase_sequence(dco_noise.frequency_noise, f_dco, ...)` |
+| tail and bias | `frequency_to_phase_sequence(tail_noise.frequency_noise, f_dco, ...)` |
+| reference buffer, DTC, detector | `shaped_noise(timing.time_noise, ...)` |
+
+## Results at tt_27C_1v80
+
+The figures below come from one run of `model.fits.fit_all` at tt_27C_1v80 on the schematics with estimated wire loads, in the environment that `signoff sim` gives a command bench (its header and cell netlist for that corner). Figures from the fits are schematic. Every noise figure is an estimate from .noise and simulated sensitivities, and is marked so.
+
+| Figure | Value | Kind |
+|---|---|---|
+| coarse code, f_center at word 256 | 26, 2.93946 GHz | schematic |
+| k1, k2, coarse step | -83.59 kHz/LSB, 3.18 Hz/LSB^2, -10.98 MHz | schematic |
+| oscillator amplitude (differential peak), tail current | 1.07 V, 5.18 mA | schematic |
+| df/dI of the tail | -9.14 MHz/mA | schematic |
+| df/dV of vdda (core, bias, bank pull-ups) | -7.18 MHz/V | schematic |
+| df/dV of the bank code drivers' supply | -14.9 MHz/V | schematic |
+| tail filter corner, time constant | 103 kHz, 1.54 us | schematic |
+| DTC delay at code 0, LSB (endpoint), range | 448.7 ps, 0.3899 ps, 398.9 ps | schematic |
+| DTC grid residual against the bit-weight sum at 192, 384, 576, 768, 960, 1023 | -0.46, -1.34, -1.15, -3.48, -7.35, -8.95 ps | schematic |
+| detector offset | -12.76 ps | schematic |
+| metastable window, upper bound | 0.93 ps (no cycle unresolved) | schematic |
+| phase errors of pointers 0 to 3 against an even grid | -0.09, +0.49, -0.67, +0.27 ps | schematic |
+| delay from phase to fb, pointers 0 to 3 | 150.6, 151.1, 150.2, 151.1 ps | schematic |
+| ISF: Gamma_rms, Gamma_dc, q_max | 0.766, -0.022, 3.20 pC | estimate |
+| DCO core white FM, flicker FM | 0.443 Hz^2/Hz, 2.35e5 Hz^2 / f | estimate |
+| DCO core phase noise at 100 kHz, 1 MHz | -98.5, -124.7 dBc/Hz | estimate |
+| coil's share of the white term | 30 % | estimate |
+| tail current noise at 10 kHz, 1 MHz | 6.8 nA/rtHz, 0.146 nA/rtHz | estimate |
+| bias output noise at 10 kHz | 0.53 uV/rtHz | estimate |
+| tail and bias as phase noise at 100 kHz, 1 MHz | -77.9, -120.5 dBc/Hz | estimate |
+| jitter of one edge: reference buffer, DTC, detector | 0.197, 0.151, 0.103 ps rms | estimate |
+
+A few readings stand out. The detector's offset of -12.8 ps is the whole path's: the DTC's output skew between out_p and out_n, the reference buffer's delay against the DTC's, and the detector itself, so it is not comparable with the bbpd bench's own figure. The residual of the DTC curve against its bit weights reaches 9 ps at full scale, so the grid is what makes the curve usable. The tail noise sits 20 dB above the core's at 100 kHz, and the loop, at about 1 MHz, has to take it out. Gamma_dc is a small mean of a noisy function: two runs with 64 and 80 points a cycle gave flicker corners of 531 kHz and 281 kHz, so the flicker FM term is good to a factor of about two.
+
+| Fit | CPU seconds |
+|---|---|
+| DCO curve (`benchlib.fit_dco`) | 92.8 |
+| pushing | 35.9 |
+| DTC curve | 98.2 |
+| detector | 128.4 |
+| phases | 79.2 |
+| ISF | 37.2 |
+| DCO device noise | 3.3 |
+| tail noise | 1.8 |
+| timing noise | 13.1 |
+| total | 489.8 |
+
+The total is over the 6 CPU minutes planned for the fits at one corner. The same runs took much longer once the packaged grounds and the quiet supply came in: the DTC curve 98 s against 55 s with the same codes, and the DCO curve 93 s against 52 s. A mismatch sample for the worst phases costs one more phases run.
+
+## Other corners
+
+The same fits ran once at the slow and the fast corner, with the same decks and the same environment. At the slow corner the DTC curve came from a first run that then stopped at the detector's skew cycle (the DTC takes over a nanosecond there, beyond the 1 ns that cycle allowed at the time), and the other fits from a second run.
+
+| Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Kind |
+|---|---|---|---|---|
+| coarse code, f_center | 26, 2.93946 GHz | 13, 2.93908 GHz | 43, 2.93446 GHz | schematic |
+| k1 | -83.59 kHz/LSB | -85.22 kHz/LSB | -83.70 kHz/LSB | schematic |
+| amplitude, tail current | 1.07 V, 5.18 mA | 0.85 V, 4.02 mA | 1.19 V, 5.65 mA | schematic |
+| df/dI | -9.14 MHz/mA | -6.37 MHz/mA | -11.27 MHz/mA | schematic |
+| df/dV of vdda, of the drivers | -7.18, -14.9 MHz/V | -9.44, -13.9 MHz/V | +10.4, -12.8 MHz/V | schematic |
+| tail filter corner | 103 kHz | 88 kHz | 134 kHz | schematic |
+| DTC LSB, range | 0.3899 ps, 398.9 ps | 0.6301 ps, 644.6 ps | 0.2083 ps, 213.1 ps | schematic |
+| DTC residual at full scale | -8.95 ps | -11.47 ps | -4.46 ps | schematic |
+| detector offset, window bound | -12.76 ps, 0.93 ps | -19.47 ps, 0.53 ps | -12.66 ps, 0.58 ps | schematic |
+| worst phase error | 0.67 ps | 0.23 ps | 0.73 ps | schematic |
+| Gamma_rms, Gamma_dc | 0.766, -0.022 | 0.933, -0.062 | 0.800, 0.053 | estimate |
+| DCO core at 1 MHz, flicker corner | -124.7 dBc/Hz, 531 kHz | -122.8 dBc/Hz, 1.5 kHz | -113.9 dBc/Hz, 22 MHz | estimate |
+| tail and bias at 100 kHz | -77.9 dBc/Hz | -89.8 dBc/Hz | -69.2 dBc/Hz | estimate |
+| edge jitter: reference buffer, DTC, detector | 0.197, 0.151, 0.103 ps | 0.308, 0.276, 2.93 ps | 0.135, 0.047, 0.038 ps | estimate |
+| CPU seconds, all fits | 490 | 458 and 113 | 560 | |
+
+Two noise figures are not to be trusted yet. The detector's jitter at ss is 30 times its typical figure, because its input-referred noise at the balanced operating point is 50 times higher there (1.3 uV/rtHz at 100 MHz against 26 nV/rtHz). That says more about the gain of a clocked sense amplifier held still by .noise than about its noise, and a seeded transient noise run should check it before the jitter row leans on it. The DCO's flicker corner moves from 1.5 kHz to 22 MHz over the corners, because it rests on Gamma_dc, a small mean of a noisy function, times the flicker excess at 10 kHz. The white FM term and the tail term are the firmer ones.
