@@ -40,11 +40,34 @@ COARSE_LINES = [f"c{bit}" for bit in range(6)]
 
 # Measurements
 
-def tank_frequency(time_axis, differential, start, stop):
-    """Mean frequency from a line fit to the zero crossings of the differential tank between start and stop."""
+def tank_crossings(time_axis, differential, frequency, start, stop):
+    """Zero crossings of the differential tank between start and stop, with the trapezoidal rule's phase lag
+    taken out.
+
+    Trapezoidal integration runs an LC tank slow by (2 / wh) atan(wh / 2) at a time step h. The steps shrink
+    around every edge of the divider and the DTC, so the lag grows faster in some parts of a reference
+    period than in others and reads as FM at the reference's harmonics. We add the lag back at each crossing.
+    """
+    time_axis = np.asarray(time_axis, float)
     edges = np.sort(np.concatenate([crossings(time_axis, differential, 0.0, True),
                                     crossings(time_axis, differential, 0.0, False)]))
-    edges = edges[(edges >= start) & (edges <= stop)]
+    steps = np.diff(time_axis)
+    if np.any(steps <= 0):
+        raise RunError("the time axis does not increase")
+    phase_step = 2 * np.pi * frequency * steps
+    slow = 2 / phase_step * np.arctan(phase_step / 2) - 1
+    lag = np.concatenate([[0.0], np.cumsum(slow * steps)])
+    edges = edges + np.interp(edges, time_axis, lag)
+    return edges[(edges >= start) & (edges <= stop)]
+
+
+def tank_frequency(time_axis, differential, start, stop):
+    """Mean frequency from a line fit to the zero crossings of the differential tank between start and stop."""
+    rough = crossings(time_axis, differential, 0.0, True)
+    rough = rough[(rough >= start) & (rough <= stop)]
+    if rough.size < 4:
+        raise RunError(f"only {rough.size} tank cycles between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
+    edges = tank_crossings(time_axis, differential, (rough.size - 1) / (rough[-1] - rough[0]), start, stop)
     if edges.size < 8:
         raise RunError(f"only {edges.size} tank crossings between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
     half_periods = np.arange(edges.size)
@@ -361,9 +384,7 @@ def main():
         kicks.append(fitted_harmonics(middles, load, REF_PERIOD, HARMONICS))
     kick = kicks[0] + kicks[1]
 
-    edges = np.sort(np.concatenate([crossings(time_axis, differential, 0.0, True),
-                                    crossings(time_axis, differential, 0.0, False)]))
-    edges = edges[(edges >= WINDOW_START) & (edges <= stop)]
+    edges = tank_crossings(time_axis, differential, carrier, WINDOW_START, stop)
     direct, _ = crossing_deviation(edges, REF_PERIOD, HARMONICS)
 
     # The tank's own FM is the figure. The parts are quasi-static and show where it comes from.

@@ -22,9 +22,12 @@ def fm_tank(deviation_hz, modulation_hz, stop=44e-9, points_per_cycle=50, start_
     return time_axis, np.sin(phase)
 
 
-def test_tank_frequency_of_a_clean_sine():
-    time_axis, tank = fm_tank(0.0, 100e6, stop=9e-9)
-    assert refspur.tank_frequency(time_axis, tank, 3e-9, 9e-9) == pytest.approx(CARRIER, rel=1e-6)
+def test_tank_frequency_of_a_simulated_tank():
+    steps = np.full(int(9e-9 * CARRIER * 50), 1 / (CARRIER * 50))
+    time_axis, tank = trapezoidal_tank(CARRIER, steps)
+    assert refspur.tank_frequency(time_axis, tank, 3e-9, 9e-9) == pytest.approx(CARRIER, rel=1e-5)
+    time_axis, tank = trapezoidal_tank(0.99 * CARRIER, steps)
+    assert refspur.tank_frequency(time_axis, tank, 3e-9, 9e-9) == pytest.approx(0.99 * CARRIER, rel=1e-5)
 
 
 def test_tank_frequency_refuses_a_skipped_cycle_and_a_dead_tank():
@@ -125,3 +128,40 @@ def test_bench_without_signoff_environment_fails():
                             env=environment, cwd=ROOT)
     assert result.returncode != 0
     assert "spur_dbc" not in result.stdout
+
+
+def trapezoidal_tank(frequency, steps):
+    """Lossless LC tank integrated by the trapezoidal rule over the given steps, as ngspice does."""
+    omega = 2 * np.pi * frequency
+    state = np.array([0.0, 1.0])
+    values = [state[0]]
+    for step in steps:
+        system = np.array([[0.0, omega], [-omega, 0.0]])
+        left = np.eye(2) - step / 2 * system
+        right = np.eye(2) + step / 2 * system
+        state = np.linalg.solve(left, right @ state)
+        values.append(state[0])
+    return np.concatenate([[0.0], np.cumsum(steps)]), np.array(values)
+
+
+def test_trapezoidal_lag_from_a_step_pattern_is_not_read_as_fm():
+    # every reference period runs 2 ns at a quarter of the step, as around the divider's edges
+    frequency = 2.9e9
+    coarse = 1 / (frequency * 36)
+    steps = []
+    elapsed = 0.0
+    while elapsed < 42e-9:
+        step = coarse / 4 if (elapsed % REF) < 2e-9 else coarse
+        steps.append(step)
+        elapsed += step
+    time_axis, tank = trapezoidal_tank(frequency, np.array(steps))
+    raw = np.sort(np.concatenate([refspur.crossings(time_axis, tank, 0.0, True),
+                                  refspur.crossings(time_axis, tank, 0.0, False)]))
+    raw = raw[(raw >= 10e-9) & (raw <= 40e-9)]
+    fake, _ = refspur.crossing_deviation(raw, REF, 3)
+    assert fake[0] > 300e3
+    corrected = refspur.tank_crossings(time_axis, tank, frequency, 10e-9, 40e-9)
+    left, carrier = refspur.crossing_deviation(corrected, REF, 3)
+    assert np.max(left) < 0.05 * fake[0]
+    assert carrier == pytest.approx(frequency, rel=2e-5)
+    assert refspur.tank_frequency(time_axis, tank, 10e-9, 40e-9) == pytest.approx(frequency, rel=2e-5)
