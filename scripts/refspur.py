@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Reference spur bench: supply ripple and divider kickback at 100 MHz, turned into FM of the DCO."""
 
+import argparse
 import os
 import sys
 import time
@@ -30,8 +31,8 @@ PUSH_SETTLE = 2e-9
 
 RESET_RELEASE = 2e-9
 WINDOW_START = 12e-9
-WINDOW_PERIODS = 3
-HARMONICS = 3
+WINDOW_PERIODS = 2
+HARMONICS = 10
 DTC_LSB_NOMINAL = 0.39e-12        # only sets the code pattern's scale
 
 FINE_LINES = [f"t{bit}" for bit in range(31)] + [f"b{bit}" for bit in range(4)] + [f"d{bit}" for bit in range(3)]
@@ -168,8 +169,8 @@ def deck_head(corner, title):
 def supplies():
     """Every pin through the package, vss and vssl back to node 0 through their own bond wires."""
     lines = ["* supplies and grounds through the package"]
-    lines.append("vgnd vss_pin 0 0\nlgnd vss vss_mid 1n\nrgnd vss_mid vss_pin 0.2")
-    lines.append("vgndl vssl_pin 0 0\nlgndl vssl vssl_mid 1n\nrgndl vssl_mid vssl_pin 0.2")
+    lines.append("vgnd vss_pin 0 0\nxgnd vss vss_pin package_ground")
+    lines.append("vgndl vssl_pin 0 0\nxgndl vssl vssl_pin package_ground")
     for pin, ground in (("vdda", "vss"), ("vddd", "vss"), ("vddq", "vss"), ("vddl", "vssl")):
         lines.append(f"vsup_{pin} {pin}_pin 0 {{vdd}}\nxpkg_{pin} {pin}_pin {pin} {ground} package_supply")
     return "\n".join(lines) + "\n"
@@ -191,8 +192,9 @@ def oscillator(coarse, fine_word, vdd):
     levels |= {f"d{bit}": 0 for bit in range(3)}
     lines = ["* oscillator with its bias", "vcode vcode vdda 0",
              "ven en_in 0 {vdd}", logic_driver("en", "en_in", "en").rstrip(),
+             "vbypass bypass_in 0 0", logic_driver("bypass", "bypass_in", "bypass").rstrip(),
              "xbias en vbn vbp vdda vss bias",
-             "xcore tank_p tank_n vbp en vdda vss dco_core",
+             "xcore tank_p tank_n vbp en bypass vdda vss dco_core",
              f"xcoarse tank_p tank_n {' '.join(COARSE_LINES)} vdda vss cap_bank_coarse",
              f"xfine tank_p tank_n {' '.join(FINE_LINES)} vdda vss cap_bank_fine",
              "xcoil tank_p tank_n vss coil_pi"]
@@ -266,7 +268,10 @@ def pushing(corner, coarse):
         waves = read_wrdata(corner.folder / f"push_{case}.data", ["tank_p", "tank_n"])
         time_axis, tank_p = waves["tank_p"]
         frequency[case] = tank_frequency(time_axis, tank_p - waves["tank_n"][1], PUSH_SETTLE, PUSH_STOP)
-    return frequency, cpu
+        if case == "nominal":
+            settled = tank_p[time_axis >= PUSH_SETTLE]
+            swing = (float(np.mean(settled)), float(np.ptp(settled) / 2))
+    return frequency, swing, cpu
 
 
 def compile_stimulus(corner, gain_codes, pedestal_codes):
@@ -284,10 +289,23 @@ AGGRESSOR_WAVES = ["tank_p", "tank_n", "kick_p", "kick_n", "vdda", "vss", "vddd"
                    "dly_n"]
 
 
-def aggressor_deck(corner, coarse, fine_word, frequency):
+def tank_stand_in(frequency, common_mode, amplitude):
+    """Both tank nodes as sine sources at the DCO's own frequency, swing and common mode, through 100 ohm."""
+    return (f"* tank stand-in\n"
+            f"vtank_p tank_p_src 0 sin({common_mode:.4f} {amplitude:.4f} {frequency:.6e} 0 0 0)\n"
+            f"vtank_n tank_n_src 0 sin({common_mode:.4f} {amplitude:.4f} {frequency:.6e} 0 0 180)\n"
+            "rtank_p tank_p_src tank_p 100\nrtank_n tank_n_src tank_n 100\n")
+
+
+def aggressor_deck(corner, tank, frequency, running=None):
+    """running is (coarse, fine word) for the DCO itself, or None for the stand-in given by tank."""
     vdd = corner.vdd
-    deck = [deck_head(corner, "refspur: divider, DTC, detector and reference buffer beside a running DCO"),
-            supplies(), oscillator(coarse, fine_word, vdd)]
+    deck = [deck_head(corner, "refspur: divider, DTC, detector and reference buffer on their pins"), supplies()]
+    if running:
+        deck.append(oscillator(*running, vdd))
+    else:
+        deck.append(tank_stand_in(frequency, *tank))
+        deck.append("ven en_in 0 {vdd}\n" + logic_driver("en", "en_in", "en") + "xbias en vbn vbp vdda vss bias\n")
 
     deck.append("* divide-by-2 fed from the tank through current probes, lanes loaded as the plan gives\n"
                 "vkick_p tank_p div_p 0\nvkick_n tank_n div_n 0\n"
@@ -325,7 +343,8 @@ def aggressor_deck(corner, coarse, fine_word, frequency):
     for net in ("clk_ref", "fb", "early", "late"):
         deck.append(logic_driver(f"load_{net}", net, f"{net}_load"))
 
-    deck.append(".ic v(tank_p)=0.9 v(tank_n)=0.6 v(i_p)=1.3 v(i_n)=1.8 v(q_p)=1.3 v(q_n)=1.8\n")
+    kick = "v(tank_p)=0.9 v(tank_n)=0.6 " if running else ""
+    deck.append(f".ic {kick}v(i_p)=1.3 v(i_n)=1.8 v(q_p)=1.3 v(q_n)=1.8\n")
     step = step_for(frequency, AGGRESSOR_POINTS_PER_CYCLE)
     stop = WINDOW_START + WINDOW_PERIODS * REF_PERIOD + 0.2e-9
     probes = ("v(tank_p) v(tank_n) i(vkick_p) i(vkick_n) v(vdda) v(vss) v(vddd) v(vddq) v(fb) v(clk_ref) "
@@ -336,16 +355,20 @@ def aggressor_deck(corner, coarse, fine_word, frequency):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--running-tank", action="store_true",
+                        help="run the DCO itself beside the divider and read its FM from the tank as a cross-check")
+    arguments = parser.parse_args()
     started = time.process_time()
     corner = corner_from_environment()
     corner.folder.mkdir(parents=True, exist_ok=True)
     children = 0.0
 
-    # band and word for the channel
+    # band, gain and pushing
     bands, cpu = band_frequencies(corner)
     children += cpu
     coarse = coarse_for(bands, F_TARGET)
-    frequency, cpu = pushing(corner, coarse)
+    frequency, swing, cpu = pushing(corner, coarse)
     children += cpu
     nominal = frequency["nominal"]
     gain = (frequency["fine"] - nominal) / FINE_STEP
@@ -353,65 +376,83 @@ def main():
     push_code = (frequency["code"] - nominal) / SUPPLY_STEP
     push_vss = (frequency["vss"] - nominal) / SUPPLY_STEP
     print(f"note: coarse {coarse} at {nominal / 1e9:.4f} GHz, bands {bands[0] / 1e9:.4f} and {bands[1] / 1e9:.4f} GHz "
-          f"at codes {BAND_CODES[0]} and {BAND_CODES[1]}")
+          f"at codes {BAND_CODES[0]} and {BAND_CODES[1]}; tank_p at {swing[0]:.3f} V +- {swing[1]:.3f} V")
     print(f"dco_gain_khz_per_lsb = {gain / 1e3:.3f}")
     print(f"push_vdda_mhz_per_v = {push_vdda / 1e6:.3f}")
     print(f"push_vss_mhz_per_v = {push_vss / 1e6:.3f}")
     print(f"push_code_mhz_per_v = {push_code / 1e6:.3f}")
-    fine_word = int(np.clip(round(FINE_CENTER + (F_TARGET - nominal) / gain), 0, 511))
 
-    # divider, DTC, detector and reference buffer beside the running tank
+    # divider, DTC, detector and reference buffer on their pins
     gain_codes = int(round(REF_PERIOD / DTC_LSB_NOMINAL))
     compile_stimulus(corner, gain_codes, int(round(PEDESTAL_TIME / DTC_LSB_NOMINAL)))
-    _, cpu = run_ngspice(corner, "refspur", aggressor_deck(corner, coarse, fine_word, nominal))
+    running = None
+    if arguments.running_tank:
+        running = (coarse, int(np.clip(round(FINE_CENTER + (F_TARGET - nominal) / gain), 0, 511)))
+    _, cpu = run_ngspice(corner, "refspur", aggressor_deck(corner, swing, F_TARGET, running))
     children += cpu
     print(f"aggressor_cpu_s = {cpu:.1f}")
+    result = ripple_and_kick(corner.folder / "refspur_waves.data", running is not None)
 
-    waves = read_wrdata(corner.folder / "refspur_waves.data", AGGRESSOR_WAVES)
+    # quasi-static parts, summed as if in phase
+    worst = None
+    for n in range(HARMONICS):
+        modulation = (n + 1) / REF_PERIOD
+        ripple = {name: abs(values[n]) for name, values in result["ripple"].items()}
+        parts = {"vdda": abs(push_vdda) * ripple["vdda"], "code": abs(push_code) * ripple["vdda"],
+                 "vss": abs(push_vss) * ripple["vss"], "kick": result["kick_hz"][n]}
+        level, total = spur_from_parts(list(parts.values()), modulation)
+        text = (f"note: {n + 1} x f_ref: ripple " + ", ".join(f"{name} {value * 1e3:.3f} mV" for name, value in ripple.items())
+                + f", kick {result['kick_farad'][n] * 1e18:.1f} aF; deviation "
+                + ", ".join(f"{name} {value / 1e3:.2f} kHz" for name, value in parts.items())
+                + f", sum {total / 1e3:.2f} kHz, spur {level:.2f} dBc")
+        if "tank_hz" in result:
+            tank_level = tone_dbc_from_fm(result["tank_hz"][n], modulation)
+            text += f"; tank {result['tank_hz'][n] / 1e3:.2f} kHz, {tank_level:.2f} dBc"
+            level = max(level, tank_level)
+        print(text)
+        if n == 0:
+            for name, value in parts.items():
+                print(f"dev_{name}_khz = {value / 1e3:.3f}")
+            print(f"dev_khz = {total / 1e3:.3f}")
+            if "tank_hz" in result:
+                print(f"dev_tank_khz = {result['tank_hz'][0] / 1e3:.3f}")
+        if worst is None or level > worst[0]:
+            worst = (level, n + 1)
+    print(f"note: worst reference spur at {worst[1]} x f_ref")
+    print(f"spur_dbc = {worst[0]:.2f}")
+    print(f"cpu_s = {time.process_time() - started + children:.1f}")
+    return 0
+
+
+def ripple_and_kick(path, running):
+    """Supply ripple phasors, the divider's load modulation and, with a running tank, the tank's own FM."""
+    waves = read_wrdata(path, AGGRESSOR_WAVES)
     time_axis = waves["tank_p"][0]
     tank_p, tank_n = waves["tank_p"][1], waves["tank_n"][1]
     differential = tank_p - tank_n
     stop = WINDOW_START + WINDOW_PERIODS * REF_PERIOD
-    ripple = {name: harmonic_phasors(time_axis, waves[name][1], WINDOW_START, WINDOW_PERIODS, REF_PERIOD, HARMONICS)
-              for name in ("vdda", "vss", "vddd", "vddq")}
+    result = {"ripple": {name: harmonic_phasors(time_axis, waves[name][1], WINDOW_START, WINDOW_PERIODS, REF_PERIOD,
+                                                HARMONICS) for name in ("vdda", "vss", "vddd", "vddq")}}
+
+    # The load's change on each side, as a change of tank capacitance, moves the frequency by
+    # -f (dC_p + dC_n) / (4 C_side), with C_side from the coil and the frequency.
     rises = crossings(time_axis, differential, 0.0, True)
     rises = rises[(rises >= WINDOW_START) & (rises <= stop)]
-    carrier = 1 / np.mean(np.diff(rises))
+    if rises.size < 10:
+        raise RunError(f"only {rises.size} tank cycles in the window")
+    carrier = (rises.size - 1) / (rises[-1] - rises[0])
     side_capacitance = 2 / ((2 * np.pi * carrier) ** 2 * COIL_HENRY)
-    kicks = []
+    kick = 0
     for side, voltage in (("kick_p", tank_p), ("kick_n", tank_n)):
         middles, load = cycle_capacitance(time_axis, voltage, waves[side][1], rises)
-        kicks.append(fitted_harmonics(middles, load, REF_PERIOD, HARMONICS))
-    kick = kicks[0] + kicks[1]
+        kick = kick + fitted_harmonics(middles, load, REF_PERIOD, HARMONICS)
+    result["kick_farad"] = np.abs(kick)
+    result["kick_hz"] = carrier / (4 * side_capacitance) * np.abs(kick)
 
-    edges = tank_crossings(time_axis, differential, carrier, WINDOW_START, stop)
-    direct, _ = crossing_deviation(edges, REF_PERIOD, HARMONICS)
-
-    # The tank's own FM is the figure. The parts are quasi-static and show where it comes from.
-    worst = None
-    for n in range(HARMONICS):
-        modulation = (n + 1) / REF_PERIOD
-        parts = {"vdda": abs(push_vdda * ripple["vdda"][n]), "code": abs(push_code * ripple["vdda"][n]),
-                 "vss": abs(push_vss * ripple["vss"][n]), "kick": abs(carrier / (4 * side_capacitance) * kick[n])}
-        _, total = spur_from_parts(list(parts.values()), modulation)
-        print(f"note: {n + 1} x f_ref: ripple vdda {abs(ripple['vdda'][n]) * 1e3:.3f} mV, vss "
-              f"{abs(ripple['vss'][n]) * 1e3:.3f} mV, vddd {abs(ripple['vddd'][n]) * 1e3:.3f} mV, vddq "
-              f"{abs(ripple['vddq'][n]) * 1e3:.3f} mV, kick {abs(kick[n]) * 1e18:.2f} aF; deviation "
-              + ", ".join(f"{name} {value / 1e3:.2f} kHz" for name, value in parts.items())
-              + f", sum {total / 1e3:.2f} kHz, tank {direct[n] / 1e3:.2f} kHz")
-        if n == 0:
-            for name, value in parts.items():
-                print(f"dev_{name}_khz = {value / 1e3:.3f}")
-            print(f"dev_parts_khz = {total / 1e3:.3f}")
-            print(f"dev_tank_khz = {direct[n] / 1e3:.3f}")
-        level = tone_dbc_from_fm(max(direct[n], total), modulation)
-        print(f"note: spur at {n + 1} x f_ref {level:.2f} dBc")
-        if worst is None or level > worst[0]:
-            worst = (level, n + 1)
-    print(f"note: DCO at {carrier / 1e9:.4f} GHz beside the divider, worst spur at {worst[1]} x f_ref")
-    print(f"spur_dbc = {worst[0]:.2f}")
-    print(f"cpu_s = {time.process_time() - started + children:.1f}")
-    return 0
+    if running:
+        edges = tank_crossings(time_axis, differential, carrier, WINDOW_START, stop)
+        result["tank_hz"], _ = crossing_deviation(edges, REF_PERIOD, HARMONICS)
+    return result
 
 
 if __name__ == "__main__":

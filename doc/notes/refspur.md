@@ -1,0 +1,55 @@
+# Reference spur bench
+
+The reference spur is the FM that the reference-rate activity of the divider, the DTC, the detector and the reference buffer puts on the DCO. In lock these blocks repeat the same pattern every 10 ns, so whatever they do to the oscillator comes out as sidebands at 100 MHz and its harmonics. There are two ways in. Their supply and ground currents make ripple on the pins that the oscillator shares through the package (vss above all, and vdda, which feeds the core and the bank code drivers), and their changing input load on the divide-by-2 pulls the tank directly (kickback). The bench (`refspur`, `scripts/refspur.py`) measures both on transistors and turns them into a peak frequency deviation with the DCO's own measured sensitivities.
+
+A sinusoidal FM of peak deviation df at f_m gives first sidebands of (df / f_m) / 2, so the specification's -42 dBc at the reference offset is 1.6 MHz of peak deviation at 100 MHz. `model/spur.py` holds that conversion (`tone_dbc_from_fm`) and the spur extractor that the model bench uses on phase sequences (`largest_spur_dbc`, flat-top window, local peaks only).
+
+## What the bench holds
+
+Every block sits on its own supply pin, and every pin and both grounds reach the board through `package_supply` and `package_ground` (1 nH and 0.2 ohm, damped on-chip decoupling).
+
+| Block | Supply | Driven by |
+|---|---|---|
+| bias, dco_core, cap banks, coil | vdda | en and bypass (low) from kit buffers on vddl |
+| bank code drivers (a kit buf_2 a line, at the banks) | vdda | static codes for 2N = 58.7 |
+| div2_cml, two cml_buffer with 200 fF a lane | vdda | the tank, through a 0 V current probe on each side |
+| four cml_to_cmos, mmd_tspc, phase_select | vddd | div2 phases |
+| ref_buffer, dtc, bbpd | vddq | 1.8 V square from 50 ohm with 150 ps edges |
+| modulus, pointer, div_rstn, DTC code | vddl and vssl | kit buf_2, from an fb-clocked accumulator in Icarus (`tb/refspur_stim.sv`) |
+
+The accumulator runs the channel 2N = 58.7 as the logic does: modulus and pointer move 0.3 ns after fb rises, and the DTC code p + G r / (I + F) arrives 0.1 ns after fb falls. The code's scale uses a nominal 0.39 ps a code, so the codes run from 26 to about 460 at every corner. fb, clk_ref, early and late are each loaded by a kit buffer on vddl as the logic's input.
+
+## How the figure is made
+
+The script runs three decks.
+
+1. The oscillator alone (core, banks, coil, bias and code drivers as above) at coarse codes 20 and 44, to pick the code whose middle fine word lies nearest 2.935 GHz, taking 1/f^2 as linear in the code.
+2. The oscillator at that code and fine word 256, five times: as it is, with the vdda pin 50 mV up, with the board end of vss 50 mV up, with the code drivers' supply alone 50 mV up, and with 32 more fine LSBs. This gives the DCO gain and the pushing of vdda (core and bias), vss and the code drivers, from the tank's zero crossings between 2 and 6 ns.
+3. The divider, DTC, detector and reference buffer for 32 ns, with the tank replaced by two sine sources at 2.935 GHz through 100 ohm, set to the swing and common mode that deck 2 measured on tank_p. The divider is released at 2 ns and the window is the two reference periods from 12 ns.
+
+From the third deck we take the 100 MHz harmonics of vdda and vss (Hann window over the whole periods, so the 1.5 and 3 GHz tones do not leak in) and the divider's load on each tank node, cycle by cycle, as a capacitance from the fundamental of its current against the tank voltage. The part of that capacitance that repeats at the reference moves the DCO by f (dC_p + dC_n) / (4 C_side), where C_side = 2 / (w^2 L) with the coil's 1 nH.
+
+Each ripple harmonic times its pushing, plus the kickback, is summed as magnitudes, which takes the parts as if they were in phase because the pushing is measured at DC. The spur at each of the first five harmonics follows from that sum, and `spur_dbc` is the worst of the five. `cpu_s` counts the script and every ngspice run.
+
+The running DCO would have been the more direct bench, but beside the divider it doubles the CPU time of the third deck (132 s against 65 s for the first 12 ns at tt_27C_1v80), which puts the bench near 8 minutes a corner. So the stand-in tank serves the spur row, and the bench `refspur_tank` (`scripts/refspur.py --running-tank`, no row) runs the DCO itself for three reference periods as a cross-check. It reads the FM from the tank's zero crossings after taking out the trapezoidal rule's lag (see the note on the time step read as FM), and takes the larger of that reading and the sum of the parts.
+
+## Results
+
+| Figure | tt_27C_1v80 | Run |
+|---|---|---|
+| DCO gain | | refspur, schematic |
+| vdda pushing (core and bias) | | refspur, schematic |
+| vss pushing | | refspur, schematic |
+| code driver pushing | | refspur, schematic |
+| vss ripple at 100 MHz | | refspur, schematic |
+| peak deviation at 100 MHz, sum of parts | | refspur, schematic |
+| spur_dbc (worst of five harmonics) | | refspur, schematic |
+| CPU time | | refspur |
+
+## What the bench leaves out
+
+- The reference is not placed in lock against fb. In the run the DTC's edge reaches the detector about 4 ns before clk_ref, so the detector's and the DTC's current pulses do not overlap as they will in lock.
+- Two reference periods do not hold the whole 10-cycle residue pattern of 2N = 58.7, so the fractional tones at 10 MHz spacing leak a little into the reference harmonics.
+- The pushing is quasi-static. The cross-check with the running tank reads less deviation than the sum of the parts at every harmonic, so the sum is taken as the bound.
+- The fine sigma-delta's dither lines are held, so their drivers' switching on vdda is not in the ripple. Their effect on the frequency is the modulator's own noise, which the model's jitter estimate carries.
+- The divider's change of conductance, which moves the tank's amplitude and through it the frequency, shows only in the running-tank cross-check.
