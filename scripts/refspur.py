@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT))
 from benchlib import (CHANNEL, CHANNEL_FRAC, CHANNEL_INT, CODE_BITS, F_TARGET, PEDESTAL_TIME, REF_PERIOD,  # noqa: E402
-                      STDCELLS, RunError, corner_from_environment, run_ngspice)
+                      STDCELLS, RunError, corner_from_environment, reference_wave, run_ngspice)
 from model.spur import tone_dbc_from_fm  # noqa: E402
 from waves import WaveError, crossings, read_wrdata  # noqa: E402
 
@@ -24,12 +24,16 @@ SUPPLY_STEP = 0.05                # volts, for the pushing runs
 FINE_CENTER = 256
 FINE_STEP = 32                    # two thermometer segments
 BAND_CODES = (20, 44)
-BAND_STOP = 4e-9
+BAND_STOP = 3.5e-9
 BAND_SETTLE = 1.5e-9
-PUSH_STOP = 6e-9
+PUSH_STOP = 5.5e-9
 PUSH_SETTLE = 2e-9
 
 RESET_RELEASE = 2e-9
+# First rise of the reference source, placed so that clk_ref meets the DTC's output edge as in lock.
+# The first fb edge comes 8.5 to 9 ns after the divider's release, and the DTC's delay exceeds the
+# reference buffer's by 0.3 to 0.6 ns.
+REFERENCE_RISE = 1.0e-9
 WINDOW_START = 12e-9
 WINDOW_PERIODS = 2
 HARMONICS = 10
@@ -323,8 +327,7 @@ def aggressor_deck(corner, tank, frequency, running=None):
 
     codes = " ".join(f"k{bit}" for bit in range(CODE_BITS))
     deck.append("* reference buffer, DTC and detector on vddq\n"
-                f"vref ref_src 0 pulse(0 1.8 {REF_PERIOD / 2:.4e} 150p 150p {REF_PERIOD / 2 - 150e-12:.4e} "
-                f"{REF_PERIOD:.4e})\nrref ref_src ref_in 50\n"
+                f"vref ref_src 0 {reference_wave(REFERENCE_RISE, REF_PERIOD, 1.8, 150e-12)}\nrref ref_src ref_in 50\n"
                 "xref ref_in clk_ref vddq vss ref_buffer\n"
                 f"xdtc fb {codes} dly_p dly_n vddq vss dtc\n"
                 "xbbpd clk_ref dly_p dly_n early late vddq vss bbpd\n")
@@ -418,6 +421,7 @@ def main():
                 print(f"dev_tank_khz = {result['tank_hz'][0] / 1e3:.3f}")
         if worst is None or level > worst[0]:
             worst = (level, n + 1)
+    print(f"note: DTC edges reach the detector {result['alignment_s'] * 1e9:+.3f} ns from clk_ref on average")
     print(f"note: worst reference spur at {worst[1]} x f_ref")
     print(f"spur_dbc = {worst[0]:.2f}")
     print(f"cpu_s = {time.process_time() - started + children:.1f}")
@@ -448,6 +452,14 @@ def ripple_and_kick(path, running):
         kick = kick + fitted_harmonics(middles, load, REF_PERIOD, HARMONICS)
     result["kick_farad"] = np.abs(kick)
     result["kick_hz"] = carrier / (4 * side_capacitance) * np.abs(kick)
+
+    # DTC output against clk_ref at the detector, which is zero in lock
+    references = crossings(*waves["clk_ref"], 0.5 * np.max(waves["clk_ref"][1]))
+    references = references[(references >= WINDOW_START) & (references <= stop)]
+    outputs = crossings(waves["dly_p"][0], waves["dly_p"][1] - waves["dly_n"][1], 0.0, True)
+    if references.size == 0 or outputs.size == 0:
+        raise RunError("no reference or DTC edge in the window")
+    result["alignment_s"] = float(np.mean([outputs[np.argmin(np.abs(outputs - edge))] - edge for edge in references]))
 
     if running:
         edges = tank_crossings(time_axis, differential, carrier, WINDOW_START, stop)

@@ -25,11 +25,11 @@ The script runs three decks.
 
 1. The oscillator alone (core, banks, coil, bias and code drivers as above) at coarse codes 20 and 44, to pick the code whose middle fine word lies nearest 2.935 GHz, taking 1/f^2 as linear in the code.
 2. The oscillator at that code and fine word 256, five times: as it is, with the vdda pin 50 mV up, with the board end of vss 50 mV up, with the code drivers' supply alone 50 mV up, and with 32 more fine LSBs. This gives the DCO gain and the pushing of vdda (core and bias), vss and the code drivers, from the tank's zero crossings between 2 and 6 ns.
-3. The divider, DTC, detector and reference buffer for 32 ns, with the tank replaced by two sine sources at 2.935 GHz through 100 ohm, set to the swing and common mode that deck 2 measured on tank_p. The divider is released at 2 ns and the window is the two reference periods from 12 ns.
+3. The divider, DTC, detector and reference buffer for 32 ns, with the tank replaced by two sine sources at 2.935 GHz through 100 ohm, set to the swing and common mode that deck 2 measured on tank_p. The divider is released at 2 ns and the window is the two reference periods from 12 ns. The reference source starts at its mean level, so the bias tee of the reference buffer has no step to recover from, and its first rise at 1 ns places clk_ref near the DTC's output edge as in lock. The bench prints the offset it reached.
 
 From the third deck we take the 100 MHz harmonics of vdda and vss (Hann window over the whole periods, so the 1.5 and 3 GHz tones do not leak in) and the divider's load on each tank node, cycle by cycle, as a capacitance from the fundamental of its current against the tank voltage. The part of that capacitance that repeats at the reference moves the DCO by f (dC_p + dC_n) / (4 C_side), where C_side = 2 / (w^2 L) with the coil's 1 nH.
 
-Each ripple harmonic times its pushing, plus the kickback, is summed as magnitudes, which takes the parts as if they were in phase because the pushing is measured at DC. The spur at each of the first five harmonics follows from that sum, and `spur_dbc` is the worst of the five. `cpu_s` counts the script and every ngspice run.
+Each ripple harmonic times its pushing, plus the kickback, is summed as magnitudes, which takes the parts as if they were in phase because the pushing is measured at DC. The spur at each of the first ten harmonics follows from that sum, and `spur_dbc` is the worst of them. The vss ripple grows with frequency up to about 500 MHz, where the package and the damped decoupling resonate, so the worst spur is usually the fifth harmonic rather than the first. `cpu_s` counts the script and every ngspice run.
 
 The running DCO would have been the more direct bench, but beside the divider it doubles the CPU time of the third deck (132 s against 65 s for the first 12 ns at tt_27C_1v80), which puts the bench near 8 minutes a corner. So the stand-in tank serves the spur row, and the bench `refspur_tank` (`scripts/refspur.py --running-tank`, no row) runs the DCO itself for three reference periods as a cross-check. It reads the FM from the tank's zero crossings after taking out the trapezoidal rule's lag (see the note on the time step read as FM), and takes the larger of that reading and the sum of the parts.
 
@@ -48,7 +48,7 @@ The running DCO would have been the more direct bench, but beside the divider it
 
 ## What the bench leaves out
 
-- The reference is not placed in lock against fb. In the run the DTC's edge reaches the detector about 4 ns before clk_ref, so the detector's and the DTC's current pulses do not overlap as they will in lock.
+- The reference is placed in lock by a fixed first rise, not by the loop, so clk_ref and the DTC's edge meet only to within a few hundred ps, and the code's scale is right at typical only, so at the slow and fast corners the DTC's edges keep a sawtooth of tens of ps against the reference.
 - Two reference periods do not hold the whole 10-cycle residue pattern of 2N = 58.7, so the fractional tones at 10 MHz spacing leak a little into the reference harmonics.
 - The pushing is quasi-static. The cross-check with the running tank reads less deviation than the sum of the parts at every harmonic, so the sum is taken as the bound.
 - The fine sigma-delta's dither lines are held, so their drivers' switching on vdda is not in the ripple. Their effect on the frequency is the modulator's own noise, which the model's jitter estimate carries.
