@@ -165,3 +165,57 @@ def test_trapezoidal_lag_from_a_step_pattern_is_not_read_as_fm():
     assert np.max(left) < 0.05 * fake[0]
     assert carrier == pytest.approx(frequency, rel=2e-5)
     assert refspur.tank_frequency(time_axis, tank, 10e-9, 40e-9) == pytest.approx(frequency, rel=2e-5)
+
+
+def square(time_axis, first_rise, period=REF, edge=100e-12):
+    phase = np.mod(time_axis - first_rise + edge / 2, period)
+    rising = np.clip(phase / edge, 0, 1)
+    falling = np.clip((phase - period / 2) / edge, 0, 1)
+    return 1.8 * (rising - falling)
+
+
+def write_divider_run(path, ripple_vss=1e-3, load_swing=50e-18, lag=0.2e-9):
+    time_axis = np.arange(0, 32.5e-9, 4e-12)
+    omega = 2 * np.pi * CARRIER
+    reference = 2 * np.pi * 100e6 * time_axis
+    load = 100e-15 + load_swing * np.cos(reference)
+    tank_p = 0.65 + 0.5 * np.sin(omega * time_axis)
+    tank_n = 0.65 - 0.5 * np.sin(omega * time_axis)
+    waves = {"tank_p": tank_p, "tank_n": tank_n,
+             "kick_p": load * 0.5 * omega * np.cos(omega * time_axis),
+             "kick_n": -load * 0.5 * omega * np.cos(omega * time_axis),
+             "vdda": 1.8 + 0.2e-3 * np.cos(reference), "vss": ripple_vss * np.cos(reference) + 0.5e-3 * np.sin(5 * reference),
+             "vddd": np.full_like(time_axis, 1.8), "vddq": np.full_like(time_axis, 1.8),
+             "fb": square(time_axis, 2.3e-9 + lag), "clk_ref": square(time_axis, 2.5e-9),
+             "dly_p": square(time_axis, 2.5e-9 + lag), "dly_n": 1.8 - square(time_axis, 2.5e-9 + lag)}
+    columns = []
+    for name in refspur.AGGRESSOR_WAVES:
+        columns += [time_axis, waves[name]]
+    np.savetxt(path, np.column_stack(columns))
+
+
+@pytest.mark.parametrize("ripple, load_swing, lag", [(1e-3, 50e-18, 0.2e-9), (2e-3, 25e-18, -0.3e-9)])
+def test_divider_run_gives_its_ripple_kick_and_alignment(tmp_path, ripple, load_swing, lag):
+    path = tmp_path / "waves.data"
+    write_divider_run(path, ripple, load_swing, lag)
+    result = refspur.ripple_and_kick(path, running=False)
+    assert abs(result["ripple"]["vss"][0]) == pytest.approx(ripple, rel=0.02)
+    assert abs(result["ripple"]["vss"][4]) == pytest.approx(0.5e-3, rel=0.02)
+    assert abs(result["ripple"]["vdda"][0]) == pytest.approx(0.2e-3, rel=0.02)
+    assert result["kick_farad"][0] == pytest.approx(2 * load_swing, rel=0.05)
+    side = 2 / (2 * np.pi * CARRIER) ** 2 / 1e-9
+    assert result["kick_hz"][0] == pytest.approx(CARRIER * 2 * load_swing / (4 * side), rel=0.05)
+    assert result["alignment_s"] == pytest.approx(lag, abs=10e-12)
+    assert "tank_hz" not in result
+
+
+def test_divider_run_garbled_or_short_fails(tmp_path):
+    path = tmp_path / "waves.data"
+    write_divider_run(path)
+    table = np.loadtxt(path)
+    np.savetxt(path, table[:, :-2])
+    with pytest.raises(refspur.WaveError):
+        refspur.ripple_and_kick(path, running=False)
+    np.savetxt(path, table[table[:, 0] < 25e-9])
+    with pytest.raises(RunError):
+        refspur.ripple_and_kick(path, running=False)
