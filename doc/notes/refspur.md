@@ -29,22 +29,32 @@ The script runs three decks.
 
 From the third deck we take the 100 MHz harmonics of vdda and vss (Hann window over the whole periods, so the 1.5 and 3 GHz tones do not leak in) and the divider's load on each tank node, cycle by cycle, as a capacitance from the fundamental of its current against the tank voltage. The part of that capacitance that repeats at the reference moves the DCO by f (dC_p + dC_n) / (4 C_side), where C_side = 2 / (w^2 L) with the coil's 1 nH.
 
-Each ripple harmonic times its pushing, plus the kickback, is summed as magnitudes, which takes the parts as if they were in phase because the pushing is measured at DC. The spur at each of the first ten harmonics follows from that sum, and `spur_dbc` is the worst of them. The vss ripple grows with frequency up to about 500 MHz, where the package and the damped decoupling resonate, so the worst spur is usually the fifth harmonic rather than the first. `cpu_s` counts the script and every ngspice run.
+Each ripple harmonic times its pushing, plus the kickback, is summed as magnitudes, which takes the parts as if they were in phase because the pushing is measured at DC. The spur at each of the first ten harmonics follows from that sum, and `spur_dbc` is the worst of them. The vss ripple grows with frequency up to about 500 MHz and falls beyond, so the worst spur is the fifth harmonic rather than the first. `cpu_s` counts the script and every ngspice run.
 
-The running DCO would have been the more direct bench, but beside the divider it doubles the CPU time of the third deck (132 s against 65 s for the first 12 ns at tt_27C_1v80), which puts the bench near 8 minutes a corner. So the stand-in tank serves the spur row, and the bench `refspur_tank` (`scripts/refspur.py --running-tank`, no row) runs the DCO itself for three reference periods as a cross-check. It reads the FM from the tank's zero crossings after taking out the trapezoidal rule's lag (see the note on the time step read as FM), and takes the larger of that reading and the sum of the parts.
+The running DCO would have been the more direct bench, but beside the divider it doubles the CPU time of the third deck (132 s against 65 s for the first 12 ns at tt_27C_1v80), which puts the bench near 8 minutes a corner. So the stand-in tank serves the spur row, and the bench `refspur_tank` (`scripts/refspur.py --running-tank`, no row) runs the DCO itself over the same window as a cross-check. It reads the FM from the tank's zero crossings after taking out the trapezoidal rule's lag (see the note on the time step read as FM), and takes the larger of that reading and the sum of the parts.
 
 ## Results
 
-| Figure | tt_27C_1v80 | Run |
-|---|---|---|
-| DCO gain | | refspur, schematic |
-| vdda pushing (core and bias) | | refspur, schematic |
-| vss pushing | | refspur, schematic |
-| code driver pushing | | refspur, schematic |
-| vss ripple at 100 MHz | | refspur, schematic |
-| peak deviation at 100 MHz, sum of parts | | refspur, schematic |
-| spur_dbc (worst of five harmonics) | | refspur, schematic |
-| CPU time | | refspur |
+The figures below come from one run of the `refspur` bench at each corner (`signoff sim signoff/plumb_edge.toml refspur --corner C`), on the schematics with estimated wire loads. The pushing is signed, where a positive figure means the DCO speeds up as the pin rises. Ripple and deviation are peak amplitudes.
+
+| Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| coarse code for 2.935 GHz | 29 | 15 | 45 |
+| DCO gain (kHz per fine LSB) | -83.1 | -86.2 | -83.8 |
+| vdda pushing, core and bias (MHz/V) | -7.1 | -9.2 | +9.4 |
+| vss pushing (MHz/V) | +41.3 | +27.8 | +29.4 |
+| code driver pushing (MHz/V) | -14.5 | -13.7 | -12.5 |
+| vss ripple at 100 MHz (mV) | 0.56 | 0.62 | 0.53 |
+| vss ripple at 500 MHz (mV) | 4.7 | 4.3 | 5.2 |
+| kickback at 100 MHz, both sides (aF) | 13 | 8 | 24 |
+| deviation at 100 MHz, sum of parts (kHz) | 24.8 | 18.2 | 18.5 |
+| spur at 100 MHz (dBc) | -78.1 | -80.8 | -80.7 |
+| deviation at 500 MHz, sum of parts (kHz) | 220 | 146 | 185 |
+| spur_dbc, worst harmonic (dBc) | -73.2 (500 MHz) | -76.7 (500 MHz) | -74.6 (500 MHz) |
+| DTC edge against clk_ref (ns) | -0.09 | +0.21 | -0.33 |
+| CPU time of the bench (s) | 206 | 196 | 247 |
+
+At every corner almost all of the deviation comes through vss. vdda stays within about 1 mV at every harmonic, because the divide-by-2 and the CML buffers draw a steady current and the code drivers hold their lines in this run. The kickback adds about a tenth. The spur row has more than 30 dB of margin at every corner, and if it ever moves, the place to look is the shared ground return of the DTC and the divider.
 
 ## What the bench leaves out
 
