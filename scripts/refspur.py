@@ -3,6 +3,7 @@
 
 import argparse
 import os
+import subprocess
 import sys
 import time
 from pathlib import Path
@@ -12,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT))
-from benchlib import (CHANNEL, CHANNEL_FRAC, CHANNEL_INT, CODE_BITS, F_TARGET, PEDESTAL_TIME, REF_PERIOD,  # noqa: E402
+from benchlib import (CHANNEL_FRAC, CHANNEL_INT, CODE_BITS, F_TARGET, PEDESTAL_TIME, REF_PERIOD,  # noqa: E402
                       STDCELLS, RunError, corner_from_environment, reference_wave, run_ngspice)
 from model.spur import tone_dbc_from_fm  # noqa: E402
 from waves import WaveError, crossings, read_wrdata  # noqa: E402
@@ -279,7 +280,6 @@ def pushing(corner, coarse):
 
 
 def compile_stimulus(corner, gain_codes, pedestal_codes):
-    import subprocess
     command = ["iverilog", "-g2012", "-s", "refspur_stim", "-o", "refspur_stim.vvp",
                f"-Prefspur_stim.CHANNEL_INT={CHANNEL_INT}", f"-Prefspur_stim.CHANNEL_FRAC={CHANNEL_FRAC}",
                f"-Prefspur_stim.GAIN={gain_codes}", f"-Prefspur_stim.PEDESTAL={pedestal_codes}",

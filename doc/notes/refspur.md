@@ -17,7 +17,7 @@ Every block sits on its own supply pin, and every pin and both grounds reach the
 | ref_buffer, dtc, bbpd | vddq | 1.8 V square from 50 ohm with 150 ps edges |
 | modulus, pointer, div_rstn, DTC code | vddl and vssl | kit buf_2, from an fb-clocked accumulator in Icarus (`tb/refspur_stim.sv`) |
 
-The accumulator runs the channel 2N = 58.7 as the logic does: modulus and pointer move 0.3 ns after fb rises, and the DTC code p + G r / (I + F) arrives 0.1 ns after fb falls. The code's scale uses a nominal 0.39 ps a code, so the codes run from 26 to about 460 at every corner. fb, clk_ref, early and late are each loaded by a kit buffer on vddl as the logic's input.
+The accumulator runs the channel 2N = 58.7 as the logic does: modulus and pointer move 0.3 ns after fb rises, and the DTC code p + G r / (I + F) arrives 0.1 ns after fb falls. The code's scale uses a nominal 0.39 ps a code, so the codes run from 26 to about 420 at every corner. fb, clk_ref, early and late are each loaded by a kit buffer on vddl as the logic's input.
 
 ## How the figure is made
 
