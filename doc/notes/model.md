@@ -21,18 +21,18 @@ The words that an fb edge registers (modulus, ptr, dtc_code) are read at the nex
 
 `LoopParams` (model/params.py) holds everything fitted at a corner. `LoopParams.nominal()` gives a set typed in from the first release's block runs at tt_27C_1v80 (schematic), which the tests use.
 
-| Field | Meaning | Nominal | From |
+| Field | Meaning | Nominal | Fitted at the bench by |
 |---|---|---|---|
-| coarse, f_center, fine_center, k1, k2 | quadratic tuning curve in the fine word at one coarse code | 27, 2.92985 GHz at 256, -83.0 kHz/LSB, 3.4 Hz/LSB² | dco_tune at words 0, 192, 256, 320, 511 |
-| k_coarse | frequency per coarse code | -10.67 MHz | a quarter of the fine range |
-| divider_delay | ph0 edge to fb | 161.5 ps | settling run's divider fit |
-| phase_spacings | ph0 to ph1, ph1 to ph2, ph2 to ph3, ph3 to ph0 | 164.9, 166.7, 168.1, 167.0 ps | phases bench at 3.0 GHz, selector delays included |
-| dtc_delays | fb to the detector's input for codes 0 to 1023 | 460.5 ps + 399.5 ps x code / 1023 with a 2.8 ps bow | dtc bench |
-| detector_offset, detector_window | flip point and metastable window | -0.035 ps, 0.008 ps | bbpd bench |
-| tail_step_hz, tail_tau | DCO frequency still to come at enable, and the tail filter's time constant | 18 MHz, 1.6 us | estimate from the tail filter corner near 100 kHz |
-| noise | spectra for the jitter estimate | empty | model/jitter.py |
+| coarse, f_center, fine_center, k1, k2 | quadratic tuning curve in the fine word at one coarse code | 27, 2.92985 GHz at 256, -83.0 kHz/LSB, 3.4 Hz/LSB² (dco_tune at words 0, 192, 256, 320, 511) | fit_dco_curve |
+| k_coarse | frequency per coarse code | -10.67 MHz (a quarter of the fine range) | fit_dco_curve |
+| divider_delay | ph0 edge to fb, pointer 0 | 161.5 ps (settling run's divider fit) | fit_worst_phases |
+| phase_spacings | pointer k to k + 1 as the feedback edge sees it | 164.9, 166.7, 168.1, 167.0 ps (phases bench at 3.0 GHz) | fit_worst_phases, the worst of three mismatch samples |
+| dtc_delays | fb to the detector's input for codes 0 to 1023 | 460.5 ps + 399.5 ps x code / 1023 with a 2.8 ps bow (dtc bench) | fit_dtc_curve |
+| detector_offset, detector_window | flip point and metastable window | -0.035 ps, 0.008 ps (bbpd bench) | fit_detector |
+| tail_step_hz, tail_tau | DCO frequency still to come at enable, and the tail filter's time constant | 18 MHz, 1.6 us (estimate for a corner near 100 kHz) | tail_tau from fit_pushing's tail corner; tail_step_hz is not fitted and stays 0 |
+| noise | spectra for the jitter estimate | none | fit_dco_isf, fit_dco_noise, fit_tail_noise, fit_timing_noise |
 
-The nominal bow is chosen so that the sagitta over the 174 ps window is the dtc bench's 0.58 ps. At the bench, every field comes from the block fits in `model/fits/` at the bench's own corner.
+The nominal bow is chosen so that the sagitta over the 174 ps window is the dtc bench's 0.58 ps. At the bench every field comes from the block fits in `model/fits/`, run at the bench's own corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST. `python3 scripts/model_bench.py --nominal` runs the model part alone on the nominal set, which is how we work on the model without spending the fits' CPU.
 
 The ideal DTC gain that figures are held against is the reference period over the least-squares slope of the curve from the pedestal code (10 ps above code 0) over one DCO half period.
 
