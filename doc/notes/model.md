@@ -64,22 +64,48 @@ Spurs are taken from the DCO's excess phase at each reference edge, which the in
 
 The jitter figure is an estimate. Noise sequences shaped to simulated spectra are added to the DCO phase (at every feedback edge and in the recorded phase), the reference edges and the delayed feedback edges. jitter_deterministic_ps is the noiseless run (limit cycle, DTC quantization and nonlinearity, fine modulator), and each source's part is its own run with the deterministic part taken out in quadrature.
 
-The bench runs the LMS at lms_mu = 3. At the register block's reset value of 6, G moves about one quarter code a cycle from the reset gain, and in a nominal run it had moved 6700 of the 14800 codes needed after 30,000 cycles.
+The bench runs the LMS at lms_mu = 3. At the register block's reset value of 6, G moves about a quarter code a cycle from the reset gain, and in a nominal run it had moved 6700 of the 14800 codes needed after 30,000 cycles, so lms_cycles would miss 40,000 at that setting.
 
 ## Results
 
-From `python3 scripts/model_bench.py --nominal` at tt_27C_1v80 with LoopParams.nominal() standing in for the fits (model), lms_mu = 4 in that run:
+`signoff sim signoff/plumb_edge.toml model --corner tt_27C_1v80` with every parameter from the block fits (model on schematic fits, estimated wire loads). The fits chose coarse code 26, -83.6 kHz/LSB, a divider delay of 151.5 ps, a DTC of 448.7 ps plus 398.9 ps over the codes and a detector offset of -12.8 ps. The worst of three phase samples (seed 3) put the four pointers at 1.52, -1.48, -5.41 and 5.37 ps from an even grid.
 
-| Figure | Value |
-|---|---|
-| lms_cycles | 14529 |
-| dtc_gain_error_pct | 0.31 |
-| frac_spur_dbc | -52.8 |
-| r4_spur_gain_3pct_dbc, r4_spur_gain_1pct_dbc | -36.5, -45.2 |
-| r3 lock, gain error at lock, spur at lock | 576 cycles, -0.32 %, -54.4 dBc |
-| u5 lock, gain error at lock, spur at lock, G moved on the integer channels | 1600 cycles, +0.28 %, -49.2 dBc, 0 % |
-| r5_spur_dbc | -31.6 |
+| Figure | Value | Limit |
+|---|---|---|
+| lms_cycles | 7379 | at most 40000 |
+| dtc_gain_error_pct | 0.04 | at most 3 |
+| frac_spur_dbc | -35.2 (2N = 58 + 2^-12) | at most -35, stretch -45 |
+| jitter_ps (estimate) | 0.52 | at most 2.0, stretch 1.7 |
+| jitter_deterministic_ps, jitter_dco_ps, jitter_tail_ps, jitter_reference_ps, jitter_dtc_detector_ps (estimates) | 0.30, 0.08, 0.18, 0.37, 0.13 | |
+| u1_third_cycles, u1_triple_cycles (2.60 times, the word's limit) | 8386, 20113, both locked | within 40000 |
+| r3: lock, gain error at lock and 10 us on, spur at lock and 10 us on | 576 cycles, -0.61 %, -0.87 %, -53.7 dBc, -48.2 dBc | |
+| r4_spur_gain_3pct_dbc, r4_spur_gain_1pct_dbc | -31.2, -36.9 | |
+| r5_spur_dbc, r5_residual_ps | -35.9, 6.2 | |
+| u5: lock, gain error at lock, spur at lock, G moved on the integer channels | 1344 cycles, -0.01 %, -78.7 dBc, 0 % | |
+| cpu_s (fit_cpu_s) | 772 (637) | 600 a corner |
+
+The sweep's channels after the LMS:
+
+| 2N | Spur (dBc) | At (kHz) | Gain error (%) | rms error at the detector (ps) |
+|---|---|---|---|---|
+| 57.6 | -80.6 | 23500 | -0.21 | 0.42 |
+| 58 + 2^-7 | -53.1 | 777 | -0.28 | 0.48 |
+| 58 - 2^-7 | -52.2 | 783 | -0.26 | 0.51 |
+| 58 + 2^-12 | -35.2 | 35 | -0.27 | 3.87 |
+| 58 - 2^-12 | -42.3 | 38 | -0.25 | 0.43 |
+| 58.5 + 2^-7 | -80.0 | 24906 | -0.02 | 0.50 |
+| 58.5 - 2^-7 | -81.8 | 30747 | +0.07 | 0.50 |
+| 58.5 + 2^-12 | -85.6 | 30444 | +0.24 | 0.44 |
+| 58.5 - 2^-12 | -85.7 | 26386 | +0.24 | 0.44 |
+| 58.6667 | -76.5 | 33332 | +5.91 | 0.57 |
+| 58 + 2^-7 after 58.6667 | -51.4 | 780 | -0.33 | 0.48 |
+
+With LoopParams.nominal() (`--nominal`, lms_mu = 3) the same run gave lms_cycles 7301, frac_spur_dbc -52.9 and r4 figures of -36.5 and -43.6 dBc. The fitted run is worse near integers because its worst phase sample is 5.4 ps off where the nominal set is 1.8 ps off.
 
 ## Known failures
 
-On 2N = 60 - 2^-7 the LMS phase offsets do not settle. The pointer rests on one phase for 128 cycles at a time there, and in the nominal model the offsets wandered to (13, 58, 27) codes with nothing planted and (-23, -70, -31) with 5 ps planted, giving 6 to 8 ps rms at the detector and spurs of -42 and -28 dBc. With the LMS off and the ideal gain, the same channel runs at 0.34 ps rms, so the divider and DCO model are not the cause. R5 fails on that channel until the offset adaptation is mended.
+Near integer channels the phase offsets do not settle. On 2N = 58 + 2^-12 the pointer alternates between two phases for about 4096 cycles at a time, and the offsets wander with it, so the detector sees 3.9 ps rms against 0.4 ps on 58 - 2^-12, and the spur is -35.2 dBc. On 2N = 60 - 2^-7 the pointer rests on one phase for 128 cycles at a time. In the nominal model the offsets wandered there to (13, 58, 27) codes with nothing planted and to (-23, -70, -31) with 5 ps planted, giving 6 to 8 ps rms and spurs of -42 and -28 dBc. With the LMS off and the ideal gain, the same channel runs at 0.34 ps rms, so the divider and DCO model are not the cause. In the fitted run R5 left 6.2 ps on phase 3 at 60 - 2^-7.
+
+On 2N = 58.6667 the gain still ends 5.9 % off, with the offsets taking up the rest, although the spur stays at -76.5 dBc. After the write to 58 + 2^-7 the gain comes back to 0.33 %.
+
+The block fits take 637 CPU seconds at tt_27C_1v80, so the bench needs 772 in all against 600 a corner. The model part takes 136. Three phase samples cost about 90 seconds each.
