@@ -5,7 +5,7 @@ import os
 import pickle
 import sys
 import traceback
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -44,7 +44,6 @@ class Setup:
     ptr_preset: int = 0
     lms_enable: bool = False
     lms_mu: int = 0
-    extra: dict = field(default_factory=dict)
 
     def channel_words(self):
         integer = int(self.channel)
@@ -177,38 +176,36 @@ class RtlLogic:
 
     # configuration
 
-    def _set(self, name, value):
+    def drive(self, name, value):
         getattr(self.dut, name).value = value
 
     def apply(self, setup, gain=None):
         """Every configuration input; presets take effect on their load strobes."""
         integer, fraction, recip = setup.channel_words()
-        self._set("channel_int", integer)
-        self._set("channel_frac", fraction)
-        self._set("channel_recip", recip)
-        self._set("dtc_pedestal", setup.pedestal)
-        self._set("coarse_code", setup.coarse)
+        self.drive("channel_int", integer)
+        self.drive("channel_frac", fraction)
+        self.drive("channel_recip", recip)
+        self.drive("dtc_pedestal", setup.pedestal)
+        self.drive("coarse_code", setup.coarse)
         for name in ("kp_high", "ki_high", "kp_normal", "ki_normal"):
-            self._set(name, int(round(getattr(setup, name) * FINE_SCALE)))
+            self.drive(name, int(round(getattr(setup, name) * FINE_SCALE)))
         preset = int(round((setup.fine_word - SDM_OFFSET_UNITS) * FINE_SCALE))
         if not 0 <= preset < 2**25:
             raise LogicError(f"fine word {setup.fine_word:.2f} is outside the bank")
-        self._set("fine_preset", preset)
-        self._set("acc_preset", setup.acc_preset)
-        self._set("ptr_preset", setup.ptr_preset)
-        self._set("gear_mode", setup.gear_mode)
-        self._set("gain_preset", gain_word(setup.gain if gain is None else gain))
-        self._set("lms_mu", setup.lms_mu)
-        for name, value in setup.extra.items():
-            self._set(name, value)
+        self.drive("fine_preset", preset)
+        self.drive("acc_preset", setup.acc_preset)
+        self.drive("ptr_preset", setup.ptr_preset)
+        self.drive("gear_mode", setup.gear_mode)
+        self.drive("gain_preset", gain_word(setup.gain if gain is None else gain))
+        self.drive("lms_mu", setup.lms_mu)
 
     def force_gain(self, gain):
         """Hold G by loading it on every reference edge; the offsets keep adapting."""
-        self._set("gain_preset", gain_word(gain))
-        self._set("gain_load", 1)
+        self.drive("gain_preset", gain_word(gain))
+        self.drive("gain_load", 1)
 
     def lms(self, enable):
-        self._set("lms_enable", int(enable))
+        self.drive("lms_enable", int(enable))
 
     async def reset(self, setup, gain=None):
         """Reset, then load every preset, for a start in lock from the setup's state."""
@@ -220,35 +217,35 @@ class RtlLogic:
         self._frozen = None
         self.freeze(0)
         for name in ("gain_load", "lms_enable", "preset_load", "fb_preset_load"):
-            self._set(name, 0)
+            self.drive(name, 0)
         self.apply(setup, gain)
 
         # rstn is pulsed from high, because the simulator starts it at 0 and the reset acts on its edge
-        self._set("rstn", 1)
+        self.drive("rstn", 1)
         await self.step()
-        self._set("rstn", 0)
+        self.drive("rstn", 0)
         await self.step()
-        self._set("rstn", 1)
+        self.drive("rstn", 1)
         await self.step()
 
         # Two falling edges of clk_ref: the first loads the fine word and G, the second registers G / (I + F).
         # The fb edge then takes the presets as the edge it stands for, and its falling edge passes the code on.
-        self._set("preset_load", 1)
-        self._set("gain_load", 1)
+        self.drive("preset_load", 1)
+        self.drive("gain_load", 1)
         for _ in range(2):
             self.clk_ref(1)
             await self.step()
             self.clk_ref(0)
             await self.step()
-        self._set("preset_load", 0)
-        self._set("gain_load", 0)
-        self._set("fb_preset_load", 1)
+        self.drive("preset_load", 0)
+        self.drive("gain_load", 0)
+        self.drive("fb_preset_load", 1)
         self.fb(1)
         await self.step()
-        self._set("fb_preset_load", 0)
+        self.drive("fb_preset_load", 0)
         self.fb(0)
         await self.step()
-        self._set("lms_enable", int(setup.lms_enable))
+        self.drive("lms_enable", int(setup.lms_enable))
 
 
 # build and run

@@ -279,7 +279,7 @@ class Loop:
         if gain is not None:
             self.pending_loads["gain_load"] = "fall"
         for name in self.pending_loads:
-            logic._set(name, 1)
+            logic.drive(name, 1)
 
         self._advance_phase(logic.time)
         self.coarse = setup.coarse
@@ -293,7 +293,7 @@ class Loop:
 
     def _release(self, edge):
         for name in [name for name, when in self.pending_loads.items() if when == edge]:
-            self.logic._set(name, 0)
+            self.logic.drive(name, 0)
             del self.pending_loads[name]
 
     # result
