@@ -28,11 +28,11 @@ SETTLE = 8192
 SHORT_WINDOW = 2**13
 LONG_WINDOW = 2**15
 JITTER_CYCLES = 2**17
-JITTER_PART_CYCLES = 2**15          # 3 kHz bins, enough for each source's share from 10 kHz
+JITTER_PART_CYCLES = 2**15        # 3 kHz bins, enough for each source's share from 10 kHz
 JITTER_CHANNEL = 58.7
 LOCK_CYCLES_MAX = 20000
 TEN_US = 1000                     # reference cycles
-DRIFT_HZ_PER_S = 15e6 / 1e-3       # a die warming fast, 15 MHz in a millisecond
+DRIFT_HZ_PER_S = 15e6 / 1e-3      # a die warming fast, 15 MHz in a millisecond
 
 NEAR = [2.0**-7, 2.0**-12]
 NEAR_INTEGER = [58 + sign * step for step in NEAR for sign in (1, -1)]
@@ -173,7 +173,7 @@ def window_for(channel):
 
 # fits and noise
 
-PHASE_SEEDS = (1, 2, 3)            # mismatch samples of the divider's phases; the worst is taken
+PHASE_SEEDS = (1, 2, 3)           # mismatch samples of the divider's phases; the worst is taken
 TAIL_TAU_DEFAULT = 1.6e-6
 
 
