@@ -100,6 +100,8 @@ The sweep's channels after the LMS:
 | 58.6667 | -76.5 | 33332 | +5.91 | 0.57 |
 | 58 + 2^-7 after 58.6667 | -51.4 | 780 | -0.33 | 0.48 |
 
+At ff_n40C_1v89 the same bench gave lms_cycles 3715, dtc_gain_error_pct 0.38, frac_spur_dbc -37.5 (58 + 2^-12, 2.5 ps rms there), jitter_ps 1.51 as an estimate (tail 1.22, reference 0.34, deterministic 0.20, DCO 0.18, DTC and detector 0.05), r4 figures of -35.1 and -39.2 dBc, and r5_spur_dbc -32.4 with 16.4 ps left on phase 2 at 60 - 2^-7. U1 could start only 1.37 times high there, because the ideal gain (47900 codes a period) leaves little room in the 18-bit word. It took 888 CPU seconds, 766 of them in the fits. At ss_125C_1v71 the bench stopped in the detector fit ("no DTC edge within 1 ns of the reference edge"), so no model figure exists for that corner yet.
+
 With LoopParams.nominal() (`--nominal`, lms_mu = 3) the same run gave lms_cycles 7301, frac_spur_dbc -52.9 and r4 figures of -36.5 and -43.6 dBc. The fitted run is worse near integers because its worst phase sample is 5.4 ps off where the nominal set is 1.8 ps off.
 
 ## Known failures
