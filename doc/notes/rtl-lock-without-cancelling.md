@@ -1,0 +1,12 @@
+# Lock flag with a DTC that cancels nothing
+
+The first lock detector set the flag from the balance of early and late decisions alone. With the DTC gain at zero the detector sees the residue's sawtooth (about 77 ps either way on 2N = 58.7), the loop centres it, and early and late still come out near 128 of 256. That flag was set after two windows whatever the DTC did, and a settling run could pass on the flag without showing any cancellation.
+
+The lock flag now also needs `corr_ok`, a small sum of s (r - 1/2) over the same window, where s is +1 for early and -1 for late and r is the residue of the edge that was judged. The residue is handed over from the fb domain with the decision, as for the LMS. A failing correlation clears the flag but leaves `balance_ok` set, so it never starts a relock. The bands and the handover are in the LMS note.
+
+| Run (settle bench, tt_27C_1v80, DTC and detector on transistors, DCO model fitted) | DTC_GAIN | Lock |
+|---|---|---|
+| as in sign-off, gain from the fitted DTC step (391.149 fs a code) | 102263 | 5.1272 us, held for 256 cycles |
+| gain forced to 0, 800 cycles (`--cycles 800`) | 0 | never set in 8 us |
+
+The second run was made by hand with the settling script's model parameters changed, in a folder of its own, and is not part of CI. Its fine word sat in two groups (184 to 186 and 202 to 204) for the last 300 cycles, while with the right gain it stayed within 192 to 196 over the 256 cycles after lock, bar one cycle.
