@@ -9,4 +9,4 @@ The lock flag now also needs `corr_ok`, a small sum of s (r - 1/2) over the same
 | as in sign-off, gain from the fitted DTC step (391.149 fs a code) | 102263 | 5.1272 us, held for 256 cycles |
 | gain forced to 0, 800 cycles (`--cycles 800`) | 0 | never set in 8 us |
 
-The second run was made by hand with the settling script's model parameters changed, in a folder of its own, and is not part of CI. Its fine word sat in two groups (184 to 186 and 202 to 204) for the last 300 cycles, while with the right gain it stayed within 192 to 196 over the 256 cycles after lock, bar one cycle.
+The second run is not part of CI. It used the settling script with the gain in its model parameters scaled, in a folder of its own. Its fine word sat in two groups (184 to 186 and 202 to 204) for the last 300 cycles, while with the right gain it stayed within 192 to 196 over the 256 cycles after lock, bar one cycle.
