@@ -67,7 +67,7 @@ module pll_top_cosim #(
 
   assign {late, early, fb, clk_ref} = din[3:0];
 
-  // The core learns its offsets, so the old offset parameters can only stay at zero.
+  // The offsets reset to zero and are learnt by the LMS, so these parameters must stay at zero.
   if (DTC_OFFSET1 != 0 || DTC_OFFSET2 != 0 || DTC_OFFSET3 != 0) begin : gen_offset_check
     $error("pll_top_cosim: DTC_OFFSET1..3 must be 0, the offsets reset to zero and are set by the LMS");
   end
@@ -75,7 +75,7 @@ module pll_top_cosim #(
   // Start-up, one step a picosecond: reset to constants at 1 ps, then the wrapper's own clock edges load the
   // presets (two reference falls for G and the gain per half period, then one fb pulse for the divider
   // state) before the core takes the bench's clocks at 9 ps. The loads stay asserted until 10 ps and then
-  // follow the bench's reset, so the state at its release is the preset state, as in the old reset.
+  // follow the bench's reset, so the state at its release is the preset state.
   initial
     for (int i = 1; i <= 10; i++)
       #1 step = 4'(i);
