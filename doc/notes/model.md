@@ -100,7 +100,9 @@ The sweep's channels after the LMS:
 | 58.6667 | -76.5 | 33332 | +5.91 | 0.57 |
 | 58 + 2^-7 after 58.6667 | -51.4 | 780 | -0.33 | 0.48 |
 
-At ff_n40C_1v89 the same bench gave lms_cycles 3715, dtc_gain_error_pct 0.38, frac_spur_dbc -37.5 (58 + 2^-12, 2.5 ps rms there), jitter_ps 1.51 as an estimate (tail 1.22, reference 0.34, deterministic 0.20, DCO 0.18, DTC and detector 0.05), r4 figures of -35.1 and -39.2 dBc, and r5_spur_dbc -32.4 with 16.4 ps left on phase 2 at 60 - 2^-7. U1 could start only 1.37 times high there, because the ideal gain (47900 codes a period) leaves little room in the 18-bit word. It took 888 CPU seconds, 766 of them in the fits. At ss_125C_1v71 the bench stopped in the detector fit ("no DTC edge within 1 ns of the reference edge"), so no model figure exists for that corner yet.
+At ff_n40C_1v89 the same bench gave lms_cycles 3715, dtc_gain_error_pct 0.38, frac_spur_dbc -37.5 (58 + 2^-12, 2.5 ps rms there), jitter_ps 1.51 as an estimate (tail 1.22, reference 0.34, deterministic 0.20, DCO 0.18, DTC and detector 0.05), r4 figures of -35.1 and -39.2 dBc, and r5_spur_dbc -32.4 with 16.4 ps left on phase 2 at 60 - 2^-7. U1 could start only 1.37 times high there, because the ideal gain (47900 codes a period) leaves little room in the 18-bit word. It took 888 CPU seconds, 766 of them in the fits.
+
+At ss_125C_1v71 (after the detector fit's skew window was widened for the slow DTC) the bench gave lms_cycles 12330, dtc_gain_error_pct 0.37, frac_spur_dbc -35.5 (58 + 2^-12, 7.4 ps rms there), jitter_ps 0.97 as an estimate (DTC and detector 0.76, reference 0.46, deterministic 0.31, DCO 0.10, tail 0.06), r4 figures of -38.0 and -41.9 dBc, R3 spurs of -39.0 dBc at the lock flag and -41.0 dBc 10 us later, and r5_spur_dbc -31.9 with 33.3 ps left on phase 2 at 60 - 2^-7. U1 started at a full three times there and took 15723 cycles. On 2N = 58.6667 the gain ended 9.0 % off. It took 821 CPU seconds, 698 of them in the fits.
 
 With LoopParams.nominal() (`--nominal`, lms_mu = 3) the same run gave lms_cycles 7301, frac_spur_dbc -52.9 and r4 figures of -36.5 and -43.6 dBc. The fitted run is worse near integers because its worst phase sample is 5.4 ps off where the nominal set is 1.8 ps off.
 
