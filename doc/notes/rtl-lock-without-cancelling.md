@@ -8,5 +8,6 @@ The lock flag now also needs `corr_ok`, a small sum of s (r - 1/2) over the same
 |---|---|---|
 | as in sign-off, gain from the fitted DTC step (391.149 fs a code) | 102263 | 5.1272 us, held for 256 cycles |
 | gain forced to 0, 800 cycles (`--cycles 800`) | 0 | never set in 8 us |
+| gain forced to half, 800 cycles | 51132 | never set in 8 us |
 
-The second run is not part of CI. It used the settling script with the gain in its model parameters scaled, in a folder of its own. Its fine word sat in two groups (184 to 186 and 202 to 204) for the last 300 cycles, while with the right gain it stayed within 192 to 196 over the 256 cycles after lock, bar one cycle.
+The last two runs are not part of CI. They used the settling script with the gain in its model parameters scaled, each in a folder of its own (17.5 and 18.0 CPU minutes). In both the fine word sat in two groups (184 to 187 and 202 to 204) over the last 256 cycles, while with the right gain it stayed within 192 to 196 over the 256 cycles after lock, bar one cycle.
