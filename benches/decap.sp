@@ -24,7 +24,7 @@ xblock vss rail vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 m=17 ad=1.45 as=1.45 pd=
 xblock_bare vss_bare bare vss_bare vss_bare sky130_fd_pr__nfet_01v8 w=5 l=4 m=17 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * load step of about 10 mA at 2 ns, through a poly load and a kit switch driven by a kit buffer
-vstep step_src 0 pulse(0 {vdd} 2n 50p 50p 20n 40n)
+vstep step_src 0 pulse(0 {vdd} 2n 50p 50p 40n 80n)
 xdrive step_src 0 0 vdd_pin vdd_pin step sky130_fd_sc_hd__buf_4
 xload rail sink sky130_fd_pr__res_generic_po w=1 l=3.3
 xswitch sink step vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=5.8 pd=44.6 ps=44.6
@@ -32,17 +32,17 @@ xload_bare bare sink_bare sky130_fd_pr__res_generic_po w=1 l=3.3
 xswitch_bare sink_bare step vss_bare vss_bare sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=5.8 pd=44.6 ps=44.6
 
 .control
-tran 5p 14n 0 5p
+tran 5p 24n 0 5p
 let across = v(rail) - v(vss)
 let across_bare = v(bare) - v(vss_bare)
-meas tran final avg across from=13n to=14n
-meas tran final_bare avg across_bare from=13n to=14n
-meas tran load_ma avg i(vsup) from=13n to=14n
-let load_ma = -load_ma*1e3
-meas tran droop_mv min across from=2n to=14n
-meas tran droop_bare_mv min across_bare from=2n to=14n
-let droop_mv = (v(rail)[0] - droop_mv)*1e3
-let droop_bare_mv = (v(bare)[0] - droop_bare_mv)*1e3
+meas tran final avg across from=21n to=22n
+meas tran final_bare avg across_bare from=21n to=22n
+meas tran load avg i(vsup) from=21n to=22n
+let load_ma = -load*1e3
+meas tran rail_min min across from=2n to=22n
+meas tran bare_min min across_bare from=2n to=22n
+let droop_mv = (across[0] - rail_min)*1e3
+let droop_bare_mv = (across_bare[0] - bare_min)*1e3
 
 * settled: the last time the rail leaves a 2 mV band about its final value
 let error = abs(across - final)

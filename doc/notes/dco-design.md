@@ -8,9 +8,11 @@ dco_core has an NMOS pair (nfet_01v8_lvt, W 60 um, L 0.15 um) and a PMOS pair (p
 
 The tank common mode settles near 0.75 V. A 1.3 pF MOS capacitor holds the top node against the second harmonic.
 
-The tail gate is a local copy of vbp behind an NMOS pass device, with 0.8 pF of PMOS decoupling to vdda. When en is low the pass device opens and a PMOS pulls the local gate to vdda, which turns the tail off and stops the tank. Note that vbp itself sits near 0.36 V at typical (the unit device needs about 1.44 V of gate drive), which is why an NMOS passes it.
+The tail gate is fed from vbp through an NMOS pass device and a low-pass of about 200 kohm of res_high_po (W 0.35 um, L 220 um) into about 8 pF, the tail's own gates plus a PMOS gate capacitor to vdda. The corner sits near 100 kHz, inside the loop's 1 MHz bandwidth, so the loop tracks whatever bias noise still gets through, and the 110-fold mirror no longer carries the diode's noise up to hundreds of MHz. Note that vbp sits near 0.36 V at typical (the unit device needs about 1.44 V of gate drive), which is why NMOS devices pass it.
 
-The core runs partly voltage-limited at typical. With the bias current at 0.53 times nominal the swing falls from 2.2 V to 1.7 V differential peak to peak, and at 1.97 times it rises only to 2.5 V, because the top source then runs out of headroom and holds the power near 11.6 mW. The worst case over the three corners and both ends of the bias spread is 1.5 V (ss_125C_1v71 at 0.53 times).
+With `bypass` high an NMOS switch (W 8 um) shorts the resistor, so the tail follows vbp within nanoseconds. The sequencer holds `bypass` high from DCO enable until band search starts. A filter still settling during band search would move the band by more than the fine word can hold (16 us at a 10 kHz corner), which is why the corner is not lower. When en is low the pass device opens and a PMOS parks the tail gate at vdda, which turns the tail off and stops the tank.
+
+The parked gate has to come back down from vdda when en rises, and the bias cell pulls it down with its own 50 uA only. So even bypassed, the tail takes about 140 ns at typical to settle within 10 mV of vbp (dco_start bench). `bypass` must stay high for at least 0.5 us after en rises.
 
 ## Coarse bank
 
@@ -24,6 +26,8 @@ cap_bank_coarse has a fixed differential MIM of 1.76 pF and six binary bits. One
 
 One fine unit is a minimum pfet_01v8 (W 0.42 um, L 0.15 um) on each side, with its gate on the tank and its source and drain on the code line. The nwell is on vdda. A high code line inverts the channel under the gate, and a low one leaves it depleted, so a 1 adds capacitance. One unit moves the frequency by about 75 kHz at 2.9 GHz, so no MIM could give such a step.
 
+Every code line reaches the bank through its own sky130_fd_sc_hd__buf_2 on vdda, placed at the bank (in the `dco` subcircuit of spice/plumb_edge.spice). An on unit's capacitance follows the level of its line, so the lines must swing between vdda and vss and never carry the logic's supply noise.
+
 | Bits | Units each | Driven by |
 |---|---|---|
 | t30..t0 | 16 | thermometer part of the word (word / 16 segments on) |
@@ -36,24 +40,31 @@ The fine range is about 514 units, near four coarse steps. That holds the band s
 
 ## Benches
 
-The dco bench (benches/dco.sp) drives vdda and vddd through the package model, feeds vbp from a unit PMOS diode on a res_high_po (6.5 um long, 50 uA at typical), and drives every code bit through a kit inverter (sky130_fd_sc_hd__inv_2) from a DC level. The tank is loaded by a copy of the divide-by-2 clock input (200 fF of MIM into two 40 um lvt gates a side). It starts the tank with `.ic v(tank_p)=0.9 v(tank_n)=0.6`, lets it settle for 1.8 ns, and takes the period over the next six rising crossings of the differential voltage. One ngspice process runs every coarse code at fine words 0 and 511, then five points at the code nearest 2.935 GHz.
+The dco bench (benches/dco.sp) feeds vdda, vddd, the logic pair vddl and vssl, and the ground vss through the package model. The bias cell itself feeds the tail, as in the chip, and every code bit comes from a kit inverter on vddl through the `dco` subcircuit's own drivers. The tank is loaded by a copy of the divide-by-2 clock input (200 fF of MIM into two 40 um lvt gates a side). Each transient starts the tank from the operating point with `.ic v(tank_p)=0.9 v(tank_n)=0.6`, lets it settle for 1.8 ns, and takes the period over the next six rising crossings of the differential voltage.
+
+The band table comes from 13 transients rather than 128. Because 1/f^2 follows the tank capacitance, we measure code 0 at both fine ends, each coarse bit alone at word 0 and code 63 at both ends, and fit y = y0 + S + a S^2 to the band tops, where S is the sum of the bits' weights. The small square term holds the few tenths of a percent by which the bits add up to more together than alone. The fine span is interpolated through codes 0, 32 and 63 by the same S. Codes 31 and 32 are measured outright, because the carry into the MSB is where binary weights fail, and code 31 also checks the fit. For example, at tt_27C_1v80 the fit missed code 31 by 0.016 %, against 0.2 % for a plain sum of the bits.
 
 | Figure | Meaning |
 |---|---|
 | f_low_ghz, f_high_ghz | lowest and highest frequency over all bands |
 | band_overlap_pct | least overlap of two adjacent bands, as a share of the wider band's fine range |
+| band_fit_error_pct | largest miss of the fit at code 31, both fine ends |
 | tune_coarse, tune_fine | code nearest 2.935 GHz, with the word interpolated linearly between the fine ends |
 | kfine_khz | frequency change per fine LSB between words 192 and 320, negative because a larger word lowers the frequency |
-| swing_v, power_mw | differential peak-to-peak swing and vdda power at word 256 |
-| swing_low_bias_v, swing_high_bias_v, power_high_bias_mw | the same at 0.53 and 1.97 times the stand-in's typical current (res_high_po 17.5 um and 0.95 um) |
+| swing_v, power_mw, f_mid_ghz | differential peak-to-peak swing, vdda power and frequency at word 256 |
+| swing_low_bias_v, swing_high_bias_v, power_high_bias_mw | the same with the bias cell's resistor scaled by 1.37 and 0.71, which moves its current to about 0.53 and 1.97 times |
+| tail_corner_khz, bypass_corner_mhz | -3 dB corner from vbp to the tail gate, with bypass low and high (AC) |
+| cpu_s | CPU seconds of the whole run |
 
-scripts/dco_tune.py runs benches/dco_tune.sp with a corner's header and cell netlist for one coarse code and a list of fine words, measures each frequency from the written waveform, and picks the coarse code and fine word for a target frequency. For example:
+The dco_start bench (benches/dco_start.sp, `make dco_start`) raises en at 0.5 ns with bypass high, prints the time the tail gate takes to come within 10 mV of vbp, and kicks the symmetric tank with 2 fF of charge at 500 ns. It prints the swing just before the kick and 18 ns after it. It runs for several CPU minutes, so it is a make target and not part of the sign-off.
+
+scripts/dco_tune.py runs benches/dco_tune.sp, the same circuit as the dco bench, with a corner's header and cell netlist for one coarse code and a list of fine words. It measures each frequency from the written waveform and picks the coarse code and fine word for a target frequency. Its netlist must hold `bias` besides the oscillator cells. For example:
 
 ```
 python3 scripts/dco_tune.py --header H --netlist N --coarse 21 --fine 0 256 511 --target 2.935e9
 ```
 
-The settling run takes the tuning curve through its `frequencies(corner, coarse, words)` function.
+The loop benches take the tuning curve through its `frequencies(corner, coarse, words)` function.
 
 ## Results
 
@@ -61,20 +72,21 @@ Measured by the dco bench (schematic, with estimated wire loads).
 
 | Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| f_low_ghz (row: at most 2.88) | 2.584 | 2.433 | 2.740 |
-| f_high_ghz (row: at least 3.00) | 3.304 | 3.148 | 3.457 |
-| band_overlap_pct (row: at least 30) | 72.9 | 69.4 | 76.0 |
-| tune_coarse, tune_fine for 2.935 GHz | 27, 194 | 13, 319 | 42, 266 |
-| kfine_khz | -82.7 | -86.2 | -80.4 |
-| swing_v | 2.20 | 1.81 | 2.60 |
-| power_mw | 9.38 | 6.96 | 12.07 |
-| swing_low_bias_v | 1.71 | 1.51 | 1.95 |
-| swing_high_bias_v | 2.46 | 1.98 | 2.96 |
-| power_high_bias_mw | 11.6 | 8.4 | 15.5 |
-| wall seconds of the run (one ngspice process) | 357 | 318 | 374 |
+| f_low_ghz (row: at most 2.88) | 2.582 | 2.433 | 2.746 |
+| f_high_ghz (row: at least 3.00) | 3.303 | 3.147 | 3.470 |
+| band_overlap_pct (row: at least 30) | 72.8 | 66.2 | 75.9 |
+| band_fit_error_pct | 0.016 | 0.058 | 0.028 |
+| tune_coarse, tune_fine for 2.935 GHz | 26, 315 | 13, 309 | 43, 250 |
+| kfine_khz | -83.5 | -85.9 | -83.3 |
+| swing_v | 2.22 | 1.84 | 2.46 |
+| power_mw | 9.69 | 7.37 | 10.93 |
+| swing_low_bias_v | 1.80 | 1.64 | 1.92 |
+| swing_high_bias_v | 2.39 | 1.91 | 2.85 |
+| power_high_bias_mw | 11.1 | 8.0 | 14.7 |
+| tail_corner_khz | 104 | 88 | 134 |
+| bypass_corner_mhz | 85 | 56 | 150 |
+| cpu_s | 135 | 138 | 168 |
 
-Both band edges keep about 5 % of margin at their binding corner (f_high at ss_125C_1v71, f_low at ff_n40C_1v89), which covers the coil's 3 % tolerance (1.5 % in frequency). At tt_27C_1v80, scripts/dco_tune.py measured 2.951334, 2.935176, 2.929856, 2.924557 and 2.908897 GHz at code 27 and words 0, 192, 256, 320 and 511, and picked word 194 for 2.935 GHz, the same as the bench's estimate. Its fine gain over words 192 to 320 (-83.0 kHz) agrees with the bench within 0.4 %.
+Both band edges keep about 5 % of margin at their binding corner (f_high at ss_125C_1v71, f_low at ff_n40C_1v89). The coil's 3 % tolerance moves the frequency by about 1.5 %, and doc/coil-tolerance.md holds the runs. The tail corner follows res_high_po and stays inside the loop bandwidth at every corner. The oscillator starts from the kick and holds its swing at every corner with the filter in place, the least being 1.64 V at ss_125C_1v71 with the bias at 0.53 times.
 
-With en held low from the start, a hand run of the bench at tt_27C_1v80 showed the kick decaying to 77 uV peak to peak by 10 ns and 0.11 mW on vdda, most of it the bias stand-in.
-
-The frequency also moves with the bias current. At the code for 2.935 GHz it falls by 26 MHz at tt_27C_1v80 (49 MHz at ff_n40C_1v89) as the current goes from 0.53 to 1.97 times nominal, about -18 MHz per nominal current at typical. A static error of this size is taken up by band search, but a slow drift of the bias current eats into the fine range, and noise on vbp reaches the tank through the same path.
+The frequency also moves with the bias current, by about -18 MHz per nominal current at typical. A static error of this size is taken up by band search, but a slow drift of the bias current eats into the fine range, and the tail filter only removes what is faster than about 100 kHz.

@@ -1,0 +1,23 @@
+# DTC on the quiet supply with a packaged ground
+
+The DTC, the detector and the reference buffer now share vddq, a pin of their own, so the logic's residue-dependent current never flows through the DTC's supply. The dtc bench was moved onto the same footing as the chip: vddq, vddd (the selector's output buffers that drive fb) and the logic's pair vddl and vssl each come through the package, and the chip ground vss returns to the board through 1 nH and 0.2 ohm as well. Before, vss was node 0 and the code drivers sat on an ideal ground.
+
+## Supply sensitivity
+
+After the code sweep the bench raises the vddq pin by 10 mV for two edges, one at code 1023 and one at code 0, and measures code 0 again once the pin is back. scripts/dtc_inl.py interpolates the two slopes by delay to the top of the 174 ps window and prints supply_ps_per_mv. In the dtc bench at tt_27C_1v80 (schematic) the delay moves by -0.357 ps/mV at code 0 and -0.590 ps/mV at code 1023, and by -0.46 ps/mV at the top of the window. That is about 0.08 % of the delay per mV, so 3 mV of droop that follows the residue would already use the whole 1.5 ps INL row. Nothing on vddq may therefore switch with the residue, and the refspur bench has to carry the vddq coupling of the detector and the reference buffer.
+
+## Linearity moved
+
+The same bench gave a worse INL once the ground was packaged.
+
+| Run at tt_27C_1v80 (schematic) | inl_ps | bow_ps | cpu_s |
+|---|---|---|---|
+| dtc bench before, vddd and an ideal ground, 79 codes (sign-off run) | 0.63 | | |
+| dtc bench, vddq and packaged ground, 79 codes | 0.95 | 0.91 | 304 |
+| dtc bench, vddq and packaged ground, 40 codes | 1.02 | 0.96 | 170 |
+
+The row (1.5 ps) still holds, but the bow is above the 0.7 ps that the spur budget assumes. We have not yet separated how much comes from the ground return and how much from the code drivers' own package. The 40-code run starts its window at code 28 where the 79-code run started at 25, which moves the endpoint line and accounts for the small step between the last two rows.
+
+## Fewer codes
+
+To stay under 3 CPU minutes a run, the sweep now holds 40 codes (written by scripts/dtc_sequence.py): every bit weight, codes 12 to 32 in steps of 4 for the pedestal, both sides of every carry into bit 6 and up to 896, and 1023. The codes at 64k + 32 and below 32 in single steps were dropped. They add no carry that the remaining pairs do not already show.
