@@ -12,7 +12,7 @@ The tail gate is fed from vbp through an NMOS pass device and a low-pass of abou
 
 With `bypass` high an NMOS switch (W 8 um) shorts the resistor, so the tail follows vbp within nanoseconds. The sequencer holds `bypass` high from DCO enable until band search starts. A filter still settling during band search would move the band by more than the fine word can hold (16 us at a 10 kHz corner), which is why the corner is not lower. When en is low the pass device opens and a PMOS parks the tail gate at vdda, which turns the tail off and stops the tank.
 
-The parked gate has to come back down from vdda when en rises, and the bias cell pulls it down with its own 50 uA only. So even bypassed, the tail takes about 140 ns at typical to settle within 10 mV of vbp (dco_start bench). `bypass` must stay high for at least 0.5 us after en rises.
+The parked gate has to come back down from vdda when en rises, and the bias cell pulls it down with its own 50 uA only. So even bypassed, the tail takes 93 ns (ff_n40C_1v89) to 212 ns (ss_125C_1v71) to settle within 10 mV of vbp (dco_start bench). `bypass` must stay high for at least 0.5 us after en rises.
 
 ## Coarse bank
 
@@ -86,6 +86,16 @@ Measured by the dco bench (schematic, with estimated wire loads).
 | tail_corner_khz | 104 | 88 | 134 |
 | bypass_corner_mhz | 85 | 56 | 150 |
 | cpu_s | 135 | 138 | 168 |
+
+The dco_start bench (schematic) gave these figures. At tt and ff the tank started on its own before the kick, from the 2 fF kick capacitor's own imbalance.
+
+| Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| gate_settle_ns | 140 | 212 | 93 |
+| swing_before_v (at 480 to 500 ns) | 1.95 | 0.00 | 2.34 |
+| cpu_s | 337 | 50 | 707 |
+
+With bypass high the swing is about 0.27 V below its value with the filter in place (1.95 V against 2.22 V at typical), which we have not looked into yet. It only lasts until band search.
 
 Both band edges keep about 5 % of margin at their binding corner (f_high at ss_125C_1v71, f_low at ff_n40C_1v89). The coil's 3 % tolerance moves the frequency by about 1.5 %, and doc/coil-tolerance.md holds the runs. The tail corner follows res_high_po and stays inside the loop bandwidth at every corner. The oscillator starts from the kick and holds its swing at every corner with the filter in place, the least being 1.64 V at ss_125C_1v71 with the bias at 0.53 times.
 
