@@ -18,17 +18,17 @@ When the precharge PMOS turn off, their gate overlap and channel charge kick eve
 
 ## Local supply
 
-The recharge takes up to 3 pC from vddd at each falling edge of fb. A 20 pF MOS decap in series with a 10 ohm poly resistor sits inside the cell and damps the package resonance, so vddd is settled to well under 1 mV at the next timed edge. The delay moves by about 0.4 % per 10 mV of vddd, so this matters more than anything else in the cell.
+The recharge takes up to 3 pC from vddq at each falling edge of fb. A 20 pF MOS decap in series with a 10 ohm poly resistor sits inside the cell and damps the package resonance, so vddq is settled to well under 1 mV at the next timed edge. The delay moves by about 0.08 % per mV of vddq (-0.46 ps/mV at the top of the window at typical), so this matters more than anything else in the cell.
 
 ## Interface
 
 | Port | Direction | Notes |
 |---|---|---|
 | in | input | fb from phase_select, rising edge timed, high for about 5 ns |
-| k0 to k9 | input | code, LSB first, from standard cells on vddd, changed after the falling edge of in |
+| k0 to k9 | input | code, LSB first, from the logic's standard cells, changed after the falling edge of in |
 | out_p | output | delayed edge, rising |
 | out_n | output | complement of out_p, falling, 9 to 17 ps before out_p at the three corners |
-| vddd, vss | supply | |
+| vddq, vss | supply | quiet pin shared with the detector and the reference buffer |
 
 The input is a 1 um / 2 um inverter. out_p and out_n swing full rail and each drives one small inverter input of the detector.
 
@@ -38,7 +38,7 @@ Both outputs can pulse for about a nanosecond after a large code change, because
 
 ## Results
 
-Figures are from the dtc bench (benches/dtc.sp with scripts/dtc_inl.py), schematic with estimated wire loads. The bench sweeps 79 codes in one transient: every code from 0 to 32, every multiple of 32 and the code below every multiple of 64. INL is the largest distance from the endpoint line between the pedestal code (the first code 10 ps above code 0) and the first code 174 ps above it. The bow is the sagitta of a quadratic fitted to the same residual, positive when the curve lies above the line.
+Figures are from the dtc bench (benches/dtc.sp with scripts/dtc_inl.py), schematic with estimated wire loads. The bench sweeps 41 codes in one transient (scripts/dtc_sequence.py writes the stimulus): every bit weight, 12 to 32 in steps of 4, every multiple of 64 up to 896 with the code below it, 928 and 1023. The DTC sits on vddq with the chip ground packaged (see DTC on the quiet supply with a packaged ground), and the tables below still hold the figures of the earlier 79-code bench on vddd with an ideal ground. INL is the largest distance from the endpoint line between the pedestal code (the first code 10 ps above code 0) and the first code 174 ps above it. The bow is the sagitta of a quadratic fitted to the same residual, positive when the curve lies above the line.
 
 | Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
@@ -53,7 +53,7 @@ Figures are from the dtc bench (benches/dtc.sp with scripts/dtc_inl.py), schemat
 
 Over 8 mismatch samples at tt_27C_1v80 the INL spans 0.61 to 0.75 ps, the bow 0.56 to 0.65 ps, the range 395 to 404 ps and the delay at code 0 454 to 470 ps, and every sample has all 10 bits in the weight window. The skew between the outputs spans -20 to +3.5 ps over the samples and codes (5 ps sigma), so out_n can come slightly after out_p in a bad sample.
 
-A short deck at ss_125C_1v71 steps through codes 0 to 4 and every 2^n - 1 and 2^n. There x is within 0.05 mV of vddd 0.1 ns before every timed edge, except after the jump from code 512 to 1023, where it is still 0.5 mV low, which is worth about 0.5 ps at that code. The bench reaches code 1023 from 992, so this does not show in its figures.
+A short deck at ss_125C_1v71 steps through codes 0 to 4 and every 2^n - 1 and 2^n. There x is within 0.05 mV of vddd 0.1 ns before every timed edge, except after the jump from code 512 to 1023, where it is still 0.5 mV low, which is worth about 0.5 ps at that code. The bench now reaches code 1023 from 928, so up to about 0.5 ps of this can show at code 1023 at the slow corner, which only touches the range.
 
 At ff_n40C_1v89 the LSB is 0.21 ps and bit 0 reads 0.68 of it. The bench holds a repeated delay to about 0.1 ps, so the weight of bit 0 at the fast corner is below what the bench can resolve, and bits 1 to 9 are within 7 % of nominal.
 
