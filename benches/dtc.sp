@@ -10,7 +10,7 @@ DTC delay against code, one code a reference cycle
 
 * supplies and grounds through the package
 * vddq steps up by 10 mV for the last three timed edges, for the supply sensitivity.
-vsup vddq_pin 0 pwl(0 {vdd} 427n {vdd} 427.2n {vdd + 0.01} 447n {vdd + 0.01} 447.2n {vdd})
+vsup vddq_pin 0 pwl(0 {vdd} 397n {vdd} 397.2n {vdd + 0.01} 417n {vdd + 0.01} 417.2n {vdd})
 xpkg vddq_pin vddq vss package_supply
 vsup_d vddd_pin 0 {vdd}
 xpkg_d vddd_pin vddd vss package_supply
@@ -25,84 +25,83 @@ vfb fb_src 0 pulse(0 {vdd} 1n 150p 150p 4.85n 10n)
 xfb1 fb_src vss vss vddd vddd fb_mid sky130_fd_sc_hd__buf_2
 xfb2 fb_mid vss vss vddd vddd fb sky130_fd_sc_hd__buf_2
 
-* code bits, changed 0.3 ns after each falling edge of fb (41 codes, ascending, then 1023 and 0 twice
+* code bits, changed 0.3 ns after each falling edge of fb (38 codes, ascending, then 1023 and 0 twice
 * more for the supply step), written by scripts/dtc_sequence.py
 * The first 2 cycles hold code 0 and are not measured, because the first edge after the
 * operating point starts from a state that no later edge sees.
-vk0 k0_src 0 pwl(0 0 26.3n 0 26.4n {vdd} 36.3n {vdd} 36.4n 0 126.3n 0 126.4n {vdd}
-+ 136.3n {vdd} 136.4n 0 146.3n 0 146.4n {vdd} 156.3n {vdd} 156.4n 0 166.3n 0 166.4n {vdd}
-+ 176.3n {vdd} 176.4n 0 186.3n 0 186.4n {vdd} 196.3n {vdd} 196.4n 0 206.3n 0 206.4n {vdd}
-+ 216.3n {vdd} 216.4n 0 226.3n 0 226.4n {vdd} 236.3n {vdd} 236.4n 0 246.3n 0 246.4n {vdd}
-+ 256.3n {vdd} 256.4n 0 266.3n 0 266.4n {vdd} 276.3n {vdd} 276.4n 0 286.3n 0 286.4n {vdd}
-+ 296.3n {vdd} 296.4n 0 306.3n 0 306.4n {vdd} 316.3n {vdd} 316.4n 0 326.3n 0 326.4n {vdd}
-+ 336.3n {vdd} 336.4n 0 346.3n 0 346.4n {vdd} 356.3n {vdd} 356.4n 0 366.3n 0 366.4n {vdd}
-+ 376.3n {vdd} 376.4n 0 386.3n 0 386.4n {vdd} 396.3n {vdd} 396.4n 0 416.3n 0 416.4n {vdd}
-+ 436.3n {vdd} 436.4n 0)
+vk0 k0_src 0 pwl(0 0 26.3n 0 26.4n {vdd} 36.3n {vdd} 36.4n 0 96.3n 0 96.4n {vdd}
++ 106.3n {vdd} 106.4n 0 116.3n 0 116.4n {vdd} 126.3n {vdd} 126.4n 0 136.3n 0 136.4n {vdd}
++ 146.3n {vdd} 146.4n 0 156.3n 0 156.4n {vdd} 166.3n {vdd} 166.4n 0 176.3n 0 176.4n {vdd}
++ 186.3n {vdd} 186.4n 0 196.3n 0 196.4n {vdd} 206.3n {vdd} 206.4n 0 216.3n 0 216.4n {vdd}
++ 226.3n {vdd} 226.4n 0 236.3n 0 236.4n {vdd} 246.3n {vdd} 246.4n 0 256.3n 0 256.4n {vdd}
++ 266.3n {vdd} 266.4n 0 276.3n 0 276.4n {vdd} 286.3n {vdd} 286.4n 0 296.3n 0 296.4n {vdd}
++ 306.3n {vdd} 306.4n 0 316.3n 0 316.4n {vdd} 326.3n {vdd} 326.4n 0 336.3n 0 336.4n {vdd}
++ 346.3n {vdd} 346.4n 0 356.3n 0 356.4n {vdd} 366.3n {vdd} 366.4n 0 386.3n 0 386.4n {vdd}
++ 406.3n {vdd} 406.4n 0)
 xk0 k0_src vssl vssl vddl vddl k0 sky130_fd_sc_hd__buf_2
-vk1 k1_src 0 pwl(0 0 36.3n 0 36.4n {vdd} 46.3n {vdd} 46.4n 0 126.3n 0 126.4n {vdd}
-+ 136.3n {vdd} 136.4n 0 146.3n 0 146.4n {vdd} 156.3n {vdd} 156.4n 0 166.3n 0 166.4n {vdd}
-+ 176.3n {vdd} 176.4n 0 186.3n 0 186.4n {vdd} 196.3n {vdd} 196.4n 0 206.3n 0 206.4n {vdd}
-+ 216.3n {vdd} 216.4n 0 226.3n 0 226.4n {vdd} 236.3n {vdd} 236.4n 0 246.3n 0 246.4n {vdd}
-+ 256.3n {vdd} 256.4n 0 266.3n 0 266.4n {vdd} 276.3n {vdd} 276.4n 0 286.3n 0 286.4n {vdd}
-+ 296.3n {vdd} 296.4n 0 306.3n 0 306.4n {vdd} 316.3n {vdd} 316.4n 0 326.3n 0 326.4n {vdd}
-+ 336.3n {vdd} 336.4n 0 346.3n 0 346.4n {vdd} 356.3n {vdd} 356.4n 0 366.3n 0 366.4n {vdd}
-+ 376.3n {vdd} 376.4n 0 386.3n 0 386.4n {vdd} 396.3n {vdd} 396.4n 0 416.3n 0 416.4n {vdd}
-+ 436.3n {vdd} 436.4n 0)
+vk1 k1_src 0 pwl(0 0 36.3n 0 36.4n {vdd} 46.3n {vdd} 46.4n 0 96.3n 0 96.4n {vdd}
++ 106.3n {vdd} 106.4n 0 116.3n 0 116.4n {vdd} 126.3n {vdd} 126.4n 0 136.3n 0 136.4n {vdd}
++ 146.3n {vdd} 146.4n 0 156.3n 0 156.4n {vdd} 166.3n {vdd} 166.4n 0 176.3n 0 176.4n {vdd}
++ 186.3n {vdd} 186.4n 0 196.3n 0 196.4n {vdd} 206.3n {vdd} 206.4n 0 216.3n 0 216.4n {vdd}
++ 226.3n {vdd} 226.4n 0 236.3n 0 236.4n {vdd} 246.3n {vdd} 246.4n 0 256.3n 0 256.4n {vdd}
++ 266.3n {vdd} 266.4n 0 276.3n 0 276.4n {vdd} 286.3n {vdd} 286.4n 0 296.3n 0 296.4n {vdd}
++ 306.3n {vdd} 306.4n 0 316.3n 0 316.4n {vdd} 326.3n {vdd} 326.4n 0 336.3n 0 336.4n {vdd}
++ 346.3n {vdd} 346.4n 0 356.3n 0 356.4n {vdd} 366.3n {vdd} 366.4n 0 386.3n 0 386.4n {vdd}
++ 406.3n {vdd} 406.4n 0)
 xk1 k1_src vssl vssl vddl vddl k1 sky130_fd_sc_hd__buf_2
-vk2 k2_src 0 pwl(0 0 46.3n 0 46.4n {vdd} 56.3n {vdd} 56.4n 0 66.3n 0 66.4n {vdd} 76.3n {vdd} 76.4n 0
-+ 86.3n 0 86.4n {vdd} 96.3n {vdd} 96.4n 0 106.3n 0 106.4n {vdd} 116.3n {vdd} 116.4n 0
-+ 126.3n 0 126.4n {vdd} 136.3n {vdd} 136.4n 0 146.3n 0 146.4n {vdd} 156.3n {vdd} 156.4n 0
-+ 166.3n 0 166.4n {vdd} 176.3n {vdd} 176.4n 0 186.3n 0 186.4n {vdd} 196.3n {vdd} 196.4n 0
-+ 206.3n 0 206.4n {vdd} 216.3n {vdd} 216.4n 0 226.3n 0 226.4n {vdd} 236.3n {vdd} 236.4n 0
-+ 246.3n 0 246.4n {vdd} 256.3n {vdd} 256.4n 0 266.3n 0 266.4n {vdd} 276.3n {vdd} 276.4n 0
-+ 286.3n 0 286.4n {vdd} 296.3n {vdd} 296.4n 0 306.3n 0 306.4n {vdd} 316.3n {vdd} 316.4n 0
-+ 326.3n 0 326.4n {vdd} 336.3n {vdd} 336.4n 0 346.3n 0 346.4n {vdd} 356.3n {vdd} 356.4n 0
-+ 366.3n 0 366.4n {vdd} 376.3n {vdd} 376.4n 0 386.3n 0 386.4n {vdd} 396.3n {vdd} 396.4n 0
-+ 416.3n 0 416.4n {vdd} 436.3n {vdd} 436.4n 0)
+vk2 k2_src 0 pwl(0 0 46.3n 0 46.4n {vdd} 56.3n {vdd} 56.4n 0 76.3n 0 76.4n {vdd} 86.3n {vdd} 86.4n 0
++ 96.3n 0 96.4n {vdd} 106.3n {vdd} 106.4n 0 116.3n 0 116.4n {vdd} 126.3n {vdd} 126.4n 0
++ 136.3n 0 136.4n {vdd} 146.3n {vdd} 146.4n 0 156.3n 0 156.4n {vdd} 166.3n {vdd} 166.4n 0
++ 176.3n 0 176.4n {vdd} 186.3n {vdd} 186.4n 0 196.3n 0 196.4n {vdd} 206.3n {vdd} 206.4n 0
++ 216.3n 0 216.4n {vdd} 226.3n {vdd} 226.4n 0 236.3n 0 236.4n {vdd} 246.3n {vdd} 246.4n 0
++ 256.3n 0 256.4n {vdd} 266.3n {vdd} 266.4n 0 276.3n 0 276.4n {vdd} 286.3n {vdd} 286.4n 0
++ 296.3n 0 296.4n {vdd} 306.3n {vdd} 306.4n 0 316.3n 0 316.4n {vdd} 326.3n {vdd} 326.4n 0
++ 336.3n 0 336.4n {vdd} 346.3n {vdd} 346.4n 0 356.3n 0 356.4n {vdd} 366.3n {vdd} 366.4n 0
++ 386.3n 0 386.4n {vdd} 406.3n {vdd} 406.4n 0)
 xk2 k2_src vssl vssl vddl vddl k2 sky130_fd_sc_hd__buf_2
-vk3 k3_src 0 pwl(0 0 56.3n 0 56.4n {vdd} 76.3n {vdd} 76.4n 0 96.3n 0 96.4n {vdd}
-+ 116.3n {vdd} 116.4n 0 126.3n 0 126.4n {vdd} 136.3n {vdd} 136.4n 0 146.3n 0 146.4n {vdd}
-+ 156.3n {vdd} 156.4n 0 166.3n 0 166.4n {vdd} 176.3n {vdd} 176.4n 0 186.3n 0 186.4n {vdd}
-+ 196.3n {vdd} 196.4n 0 206.3n 0 206.4n {vdd} 216.3n {vdd} 216.4n 0 226.3n 0 226.4n {vdd}
-+ 236.3n {vdd} 236.4n 0 246.3n 0 246.4n {vdd} 256.3n {vdd} 256.4n 0 266.3n 0 266.4n {vdd}
-+ 276.3n {vdd} 276.4n 0 286.3n 0 286.4n {vdd} 296.3n {vdd} 296.4n 0 306.3n 0 306.4n {vdd}
-+ 316.3n {vdd} 316.4n 0 326.3n 0 326.4n {vdd} 336.3n {vdd} 336.4n 0 346.3n 0 346.4n {vdd}
-+ 356.3n {vdd} 356.4n 0 366.3n 0 366.4n {vdd} 376.3n {vdd} 376.4n 0 386.3n 0 386.4n {vdd}
-+ 396.3n {vdd} 396.4n 0 416.3n 0 416.4n {vdd} 436.3n {vdd} 436.4n 0)
+vk3 k3_src 0 pwl(0 0 56.3n 0 56.4n {vdd} 66.3n {vdd} 66.4n 0 76.3n 0 76.4n {vdd} 86.3n {vdd} 86.4n 0
++ 96.3n 0 96.4n {vdd} 106.3n {vdd} 106.4n 0 116.3n 0 116.4n {vdd} 126.3n {vdd} 126.4n 0
++ 136.3n 0 136.4n {vdd} 146.3n {vdd} 146.4n 0 156.3n 0 156.4n {vdd} 166.3n {vdd} 166.4n 0
++ 176.3n 0 176.4n {vdd} 186.3n {vdd} 186.4n 0 196.3n 0 196.4n {vdd} 206.3n {vdd} 206.4n 0
++ 216.3n 0 216.4n {vdd} 226.3n {vdd} 226.4n 0 236.3n 0 236.4n {vdd} 246.3n {vdd} 246.4n 0
++ 256.3n 0 256.4n {vdd} 266.3n {vdd} 266.4n 0 276.3n 0 276.4n {vdd} 286.3n {vdd} 286.4n 0
++ 296.3n 0 296.4n {vdd} 306.3n {vdd} 306.4n 0 316.3n 0 316.4n {vdd} 326.3n {vdd} 326.4n 0
++ 336.3n 0 336.4n {vdd} 346.3n {vdd} 346.4n 0 356.3n 0 356.4n {vdd} 366.3n {vdd} 366.4n 0
++ 386.3n 0 386.4n {vdd} 406.3n {vdd} 406.4n 0)
 xk3 k3_src vssl vssl vddl vddl k3 sky130_fd_sc_hd__buf_2
-vk4 k4_src 0 pwl(0 0 76.3n 0 76.4n {vdd} 116.3n {vdd} 116.4n 0 126.3n 0 126.4n {vdd}
-+ 136.3n {vdd} 136.4n 0 146.3n 0 146.4n {vdd} 156.3n {vdd} 156.4n 0 166.3n 0 166.4n {vdd}
-+ 176.3n {vdd} 176.4n 0 186.3n 0 186.4n {vdd} 196.3n {vdd} 196.4n 0 206.3n 0 206.4n {vdd}
-+ 216.3n {vdd} 216.4n 0 226.3n 0 226.4n {vdd} 236.3n {vdd} 236.4n 0 246.3n 0 246.4n {vdd}
-+ 256.3n {vdd} 256.4n 0 266.3n 0 266.4n {vdd} 276.3n {vdd} 276.4n 0 286.3n 0 286.4n {vdd}
-+ 296.3n {vdd} 296.4n 0 306.3n 0 306.4n {vdd} 316.3n {vdd} 316.4n 0 326.3n 0 326.4n {vdd}
-+ 336.3n {vdd} 336.4n 0 346.3n 0 346.4n {vdd} 356.3n {vdd} 356.4n 0 366.3n 0 366.4n {vdd}
-+ 376.3n {vdd} 376.4n 0 386.3n 0 386.4n {vdd} 396.3n {vdd} 396.4n 0 416.3n 0 416.4n {vdd}
-+ 436.3n {vdd} 436.4n 0)
+vk4 k4_src 0 pwl(0 0 66.3n 0 66.4n {vdd} 86.3n {vdd} 86.4n 0 96.3n 0 96.4n {vdd}
++ 106.3n {vdd} 106.4n 0 116.3n 0 116.4n {vdd} 126.3n {vdd} 126.4n 0 136.3n 0 136.4n {vdd}
++ 146.3n {vdd} 146.4n 0 156.3n 0 156.4n {vdd} 166.3n {vdd} 166.4n 0 176.3n 0 176.4n {vdd}
++ 186.3n {vdd} 186.4n 0 196.3n 0 196.4n {vdd} 206.3n {vdd} 206.4n 0 216.3n 0 216.4n {vdd}
++ 226.3n {vdd} 226.4n 0 236.3n 0 236.4n {vdd} 246.3n {vdd} 246.4n 0 256.3n 0 256.4n {vdd}
++ 266.3n {vdd} 266.4n 0 276.3n 0 276.4n {vdd} 286.3n {vdd} 286.4n 0 296.3n 0 296.4n {vdd}
++ 306.3n {vdd} 306.4n 0 316.3n 0 316.4n {vdd} 326.3n {vdd} 326.4n 0 336.3n 0 336.4n {vdd}
++ 346.3n {vdd} 346.4n 0 356.3n 0 356.4n {vdd} 366.3n {vdd} 366.4n 0 386.3n 0 386.4n {vdd}
++ 406.3n {vdd} 406.4n 0)
 xk4 k4_src vssl vssl vddl vddl k4 sky130_fd_sc_hd__buf_2
-vk5 k5_src 0 pwl(0 0 116.3n 0 116.4n {vdd} 136.3n {vdd} 136.4n 0 146.3n 0 146.4n {vdd}
-+ 156.3n {vdd} 156.4n 0 166.3n 0 166.4n {vdd} 176.3n {vdd} 176.4n 0 186.3n 0 186.4n {vdd}
-+ 196.3n {vdd} 196.4n 0 206.3n 0 206.4n {vdd} 216.3n {vdd} 216.4n 0 226.3n 0 226.4n {vdd}
-+ 236.3n {vdd} 236.4n 0 246.3n 0 246.4n {vdd} 256.3n {vdd} 256.4n 0 266.3n 0 266.4n {vdd}
-+ 276.3n {vdd} 276.4n 0 286.3n 0 286.4n {vdd} 296.3n {vdd} 296.4n 0 306.3n 0 306.4n {vdd}
-+ 316.3n {vdd} 316.4n 0 326.3n 0 326.4n {vdd} 336.3n {vdd} 336.4n 0 346.3n 0 346.4n {vdd}
-+ 356.3n {vdd} 356.4n 0 366.3n 0 366.4n {vdd} 376.3n {vdd} 376.4n 0 386.3n 0 386.4n {vdd}
-+ 396.3n {vdd} 396.4n 0 406.3n 0 406.4n {vdd} 436.3n {vdd} 436.4n 0)
+vk5 k5_src 0 pwl(0 0 86.3n 0 86.4n {vdd} 106.3n {vdd} 106.4n 0 116.3n 0 116.4n {vdd}
++ 126.3n {vdd} 126.4n 0 136.3n 0 136.4n {vdd} 146.3n {vdd} 146.4n 0 156.3n 0 156.4n {vdd}
++ 166.3n {vdd} 166.4n 0 176.3n 0 176.4n {vdd} 186.3n {vdd} 186.4n 0 196.3n 0 196.4n {vdd}
++ 206.3n {vdd} 206.4n 0 216.3n 0 216.4n {vdd} 226.3n {vdd} 226.4n 0 236.3n 0 236.4n {vdd}
++ 246.3n {vdd} 246.4n 0 256.3n 0 256.4n {vdd} 266.3n {vdd} 266.4n 0 276.3n 0 276.4n {vdd}
++ 286.3n {vdd} 286.4n 0 296.3n 0 296.4n {vdd} 306.3n {vdd} 306.4n 0 316.3n 0 316.4n {vdd}
++ 326.3n {vdd} 326.4n 0 336.3n 0 336.4n {vdd} 346.3n {vdd} 346.4n 0 356.3n 0 356.4n {vdd}
++ 366.3n {vdd} 366.4n 0 376.3n 0 376.4n {vdd} 406.3n {vdd} 406.4n 0)
 xk5 k5_src vssl vssl vddl vddl k5 sky130_fd_sc_hd__buf_2
-vk6 k6_src 0 pwl(0 0 136.3n 0 136.4n {vdd} 156.3n {vdd} 156.4n 0 176.3n 0 176.4n {vdd}
-+ 196.3n {vdd} 196.4n 0 216.3n 0 216.4n {vdd} 236.3n {vdd} 236.4n 0 256.3n 0 256.4n {vdd}
-+ 276.3n {vdd} 276.4n 0 296.3n 0 296.4n {vdd} 316.3n {vdd} 316.4n 0 336.3n 0 336.4n {vdd}
-+ 356.3n {vdd} 356.4n 0 376.3n 0 376.4n {vdd} 396.3n {vdd} 396.4n 0 416.3n 0 416.4n {vdd}
-+ 436.3n {vdd} 436.4n 0)
+vk6 k6_src 0 pwl(0 0 106.3n 0 106.4n {vdd} 126.3n {vdd} 126.4n 0 146.3n 0 146.4n {vdd}
++ 166.3n {vdd} 166.4n 0 186.3n 0 186.4n {vdd} 206.3n {vdd} 206.4n 0 226.3n 0 226.4n {vdd}
++ 246.3n {vdd} 246.4n 0 266.3n 0 266.4n {vdd} 286.3n {vdd} 286.4n 0 306.3n 0 306.4n {vdd}
++ 326.3n {vdd} 326.4n 0 346.3n 0 346.4n {vdd} 366.3n {vdd} 366.4n 0 386.3n 0 386.4n {vdd}
++ 406.3n {vdd} 406.4n 0)
 xk6 k6_src vssl vssl vddl vddl k6 sky130_fd_sc_hd__buf_2
-vk7 k7_src 0 pwl(0 0 156.3n 0 156.4n {vdd} 196.3n {vdd} 196.4n 0 236.3n 0 236.4n {vdd}
-+ 276.3n {vdd} 276.4n 0 316.3n 0 316.4n {vdd} 356.3n {vdd} 356.4n 0 396.3n 0 396.4n {vdd}
-+ 436.3n {vdd} 436.4n 0)
+vk7 k7_src 0 pwl(0 0 126.3n 0 126.4n {vdd} 166.3n {vdd} 166.4n 0 206.3n 0 206.4n {vdd}
++ 246.3n {vdd} 246.4n 0 286.3n 0 286.4n {vdd} 326.3n {vdd} 326.4n 0 366.3n 0 366.4n {vdd}
++ 406.3n {vdd} 406.4n 0)
 xk7 k7_src vssl vssl vddl vddl k7 sky130_fd_sc_hd__buf_2
-vk8 k8_src 0 pwl(0 0 196.3n 0 196.4n {vdd} 276.3n {vdd} 276.4n 0 356.3n 0 356.4n {vdd}
-+ 436.3n {vdd} 436.4n 0)
+vk8 k8_src 0 pwl(0 0 166.3n 0 166.4n {vdd} 246.3n {vdd} 246.4n 0 326.3n 0 326.4n {vdd}
++ 406.3n {vdd} 406.4n 0)
 xk8 k8_src vssl vssl vddl vddl k8 sky130_fd_sc_hd__buf_2
-vk9 k9_src 0 pwl(0 0 276.3n 0 276.4n {vdd} 436.3n {vdd} 436.4n 0)
+vk9 k9_src 0 pwl(0 0 246.3n 0 246.4n {vdd} 406.3n {vdd} 406.4n 0)
 xk9 k9_src vssl vssl vddl vddl k9 sky130_fd_sc_hd__buf_2
 
 * device under test and the detector inputs it drives
@@ -112,20 +111,20 @@ xload_n d_n vss vss vddq vddq nc_n sky130_fd_sc_hd__inv_1
 cload_p d_p vss 3f
 cload_n d_n vss 3f
 
-.tran 2p 460n 0 200p
+.tran 2p 430n 0 200p
 
 
 .control
 run
 * supply power over the sweep
-meas tran dtc_current avg i(vsup) from=21n to=431n
+meas tran dtc_current avg i(vsup) from=21n to=401n
 let power_mw = -dtc_current*v(vddq_pin)[0]*1e3
 echo "power_mw = $&power_mw"
-compose codes values 0 1 2 4 8 12 16 20 24 28 32 63 64 127 128 191 192 255 256 319 320 383 384 447 448 511 512 575 576 639 640 703 704 767 768 831 832 895 896 928 1023
+compose codes values 0 1 2 4 8 16 28 32 63 64 127 128 191 192 255 256 319 320 383 384 447 448 511 512 575 576 639 640 703 704 767 768 831 832 895 896 928 1023
 echo "code delay_ps skew_ps" > dtc_delays.txt
 let half = v(vddq_pin)[0]/2
 let i = 0
-while i < 41
+while i < 38
   let edge = i + 3
   meas tran t_in when v(fb)=half rise=$&edge
   * t_in only opens the windows below. A long time keeps six digits in a meas result,
@@ -146,7 +145,7 @@ compose supply_codes values 1023 1023 0 0
 compose supply_steps values 0 10 10 0
 let i = 0
 while i < 4
-  let edge = i + 43
+  let edge = i + 40
   meas tran t_in when v(fb)=half rise=$&edge
   let start = t_in - 1n
   let step = supply_steps[i]

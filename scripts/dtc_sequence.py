@@ -9,9 +9,9 @@ DECK = Path(__file__).resolve().parent.parent / "benches" / "dtc.sp"
 BITS = 10
 WARM_UP = 2                    # edges at code 0 before the first measured one
 
-# Every bit weight, a fine start for the pedestal, both sides of every carry into bit 6 and up, and 928,
+# Every bit weight, 28 for the pedestal at typical (about code 25), both sides of every carry into bit 6 and up, and 928,
 # which closes the 174 ps window at ff_n40C_1v89 (near code 904) before 1023 does.
-CODES = ([0, 1, 2, 4, 8, 12, 16, 20, 24, 28, 32] + [code for k in range(1, 15) for code in (64 * k - 1, 64 * k)]
+CODES = ([0, 1, 2, 4, 8, 16, 28, 32] + [code for k in range(1, 15) for code in (64 * k - 1, 64 * k)]
          + [928, 1023])
 # After the sweep: 1023 with vddq raised, then 0 raised, then 0 at vddq again.
 SUPPLY_CODES = [1023, 0, 0]

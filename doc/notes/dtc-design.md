@@ -38,7 +38,7 @@ Both outputs can pulse for about a nanosecond after a large code change, because
 
 ## Results
 
-Figures are from the dtc bench (benches/dtc.sp with scripts/dtc_inl.py), schematic with estimated wire loads. The bench sweeps 41 codes in one transient (scripts/dtc_sequence.py writes the stimulus): every bit weight, 12 to 32 in steps of 4, every multiple of 64 up to 896 with the code below it, 928 and 1023. The DTC sits on vddq with the chip ground packaged (see DTC on the quiet supply with a packaged ground), and the tables below still hold the figures of the earlier 79-code bench on vddd with an ideal ground. INL is the largest distance from the endpoint line between the pedestal code (the first code 10 ps above code 0) and the first code 174 ps above it. The bow is the sagitta of a quadratic fitted to the same residual, positive when the curve lies above the line.
+Figures are from the dtc bench (benches/dtc.sp with scripts/dtc_inl.py), schematic with estimated wire loads. The bench sweeps 38 codes in one transient (scripts/dtc_sequence.py writes the stimulus): every bit weight, 28 for the pedestal at typical, every multiple of 64 up to 896 with the code below it, 928 and 1023. The DTC sits on vddq with the chip ground packaged (see DTC on the quiet supply with a packaged ground), and the tables below still hold the figures of the earlier 79-code bench on vddd with an ideal ground. INL is the largest distance from the endpoint line between the pedestal code (the first code 10 ps above code 0) and the first code 174 ps above it. The bow is the sagitta of a quadratic fitted to the same residual, positive when the curve lies above the line.
 
 | Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|

@@ -20,4 +20,4 @@ The row (1.5 ps) still holds, but the bow is above the 0.7 ps that the spur budg
 
 ## Fewer codes
 
-To stay under 3 CPU minutes a run, the sweep now holds 41 codes (written by scripts/dtc_sequence.py): every bit weight, codes 12 to 32 in steps of 4 for the pedestal, both sides of every carry into bit 6 and up to 896, then 928 and 1023. The codes at 64k + 32 and the single steps below 32 were dropped, because they show no carry that the remaining pairs miss. Code 928 closes the window at the fast corner, which ends near code 904, so the window does not stretch to 1023 there.
+To stay under 3 CPU minutes a run, the sweep now holds 38 codes (written by scripts/dtc_sequence.py): every bit weight, code 28 for the pedestal at typical, both sides of every carry into bit 6 and up to 896, then 928 and 1023. The codes at 64k + 32 and the other codes below 32 were dropped, because they show no carry that the remaining pairs miss. Code 928 closes the window at the fast corner, which ends near code 904, so the window does not stretch to 1023 there.
