@@ -12,7 +12,7 @@ No. We ran the new tuning circuit at ff_n40C_1v89 at coarse code 42, the code th
 | 266 | 2.943891 GHz | 2.943995 GHz | -0.10 MHz |
 | 326 | 2.939083 GHz | 2.939188 GHz | -0.11 MHz |
 
-The two differ by 0.004 %, a hundredth of the offset. The tail runs partly voltage-limited at the fast corner, so the frequency hardly follows the current there.
+The two differ by 0.004 %, a hundredth of the offset. At the operating point of the same circuit they draw 4.83 mA and 4.77 mA from vdda with vbp at 0.323 V and 0.324 V, so at this corner the stand-in was a fair copy of the bias cell, and the current it gave cannot explain 0.4 %.
 
 What did move is the bench around the tail. At code 42 and word 266 the old bench gave 2.935 GHz and the new circuit gives 2.944 GHz, 0.3 % higher, with the same bias either way. The new circuit differs from the old one in the bank code drivers (kit buffers on vdda at the banks), the packaged ground, the damped decoupling and the tail gate's low-pass, which now holds the gate firmly at twice the tank frequency. We have not split these apart. Against the 2.947 GHz of the loop's prerun, the new tuning circuit is within 0.1 %, which is the size of the frequency error that trapezoidal integration gives the tank at the loop's time step.
 

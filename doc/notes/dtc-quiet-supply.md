@@ -15,8 +15,9 @@ The same bench gave a worse INL once the ground was packaged.
 | dtc bench before, vddd and an ideal ground, 79 codes (sign-off run) | 0.63 | | |
 | dtc bench, vddq and packaged ground, 79 codes | 0.95 | 0.91 | 304 |
 | dtc bench, vddq and packaged ground, 40 codes | 1.02 | 0.96 | 170 |
+| the same deck with vss tied to node 0 (hand run) | 0.88 | 0.88 | 93 |
 
-The row (1.5 ps) still holds, but the bow is above the 0.7 ps that the spur budget assumes. We have not yet separated how much comes from the ground return and how much from the code drivers' own package. The 40-code run starts its window at code 28 where the 79-code run started at 25, which moves the endpoint line and accounts for the small step between the last two rows.
+The row (1.5 ps) still holds, but the bow is above the 0.7 ps that the spur budget assumes. The ground return alone is worth about 0.14 ps of INL. The rest of the rise from 0.63 ps came with the other changes to the bench (the code drivers' own packaged pair, the damped package decoupling and the fb buffers sharing vss), which we have not split apart yet. The 40-code run starts its window at code 28 where the 79-code run started at 25, which moves the endpoint line and accounts for the small step between those two rows. Note also that the packaged ground nearly doubles the bench's CPU time.
 
 ## Fewer codes
 
