@@ -147,20 +147,20 @@ cload_wire_n tank_n vss 10f
 
 * start-up kick
 * The tank is symmetric, so a 2 fF charge kick at 500 ns stands in for the noise that starts it.
-* grow_ns is the time from the kick until the differential swing first passes 0.5 V.
+* grow_ns is the time from the kick until the differential voltage first passes 0.2 V.
 vkick kick_src 0 pulse(0 {vdd*start} 500n 20p 20p 60p 1)
 ckick kick_src tank_p 2f
 
 .control
 * The 50 uA bias diode must pull the parked tail gate down from vdda, which sets the settling time.
-tran 10p 560n 0 100p
+tran 10p 600n 0 100p
 let gate_error = v(xdco.xcore.gate) - v(vbp)
 meas tran gate_settle when gate_error=0.01 fall=last
 let gate_settle_ns = gate_settle*1e9 - 0.5
 let vdiff = v(tank_p) - v(tank_n)
 meas tran swing_before pp vdiff from=480n to=500n
-meas tran swing_start pp vdiff from=555n to=560n
-meas tran grown when vdiff=0.5 rise=1 td=500n
+meas tran swing_start pp vdiff from=595n to=600n
+meas tran grown when vdiff=0.2 rise=1 td=500n
 let grow_ns = grown*1e9 - 500
 let swing_start_v = swing_start
 let swing_before_v = swing_before

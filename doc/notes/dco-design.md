@@ -87,15 +87,18 @@ Measured by the dco bench (schematic, with estimated wire loads).
 | bypass_corner_mhz | 85 | 56 | 150 |
 | cpu_s | 135 | 138 | 168 |
 
-The dco_start bench (schematic) gave these figures. At tt and ff the tank started on its own before the kick, from the 2 fF kick capacitor's own imbalance.
+The dco_start bench (schematic) gave these figures. At tt and ff the tank started on its own before the kick, from the 2 fF kick capacitor's own imbalance, so their swing is the one just before the kick. Those two runs ended 20 ns after the kick and the slow corner's 100 ns after it, where its swing is taken.
 
 | Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
 | gate_settle_ns | 140 | 212 | 93 |
-| swing_before_v (at 480 to 500 ns) | 1.95 | 0.00 | 2.34 |
-| cpu_s | 337 | 50 | 707 |
+| started before the kick | yes | no | yes |
+| grow_ns, kick to 0.2 V | | 27.5 | |
+| swing with bypass high (V) | 1.95 | 0.93 | 2.34 |
+| swing_v of the dco bench, filter in (V) | 2.22 | 1.84 | 2.46 |
+| cpu_s | 337 | 105 | 707 |
 
-With bypass high the swing is about 0.27 V below its value with the filter in place (1.95 V against 2.22 V at typical), which we have not looked into yet. It only lasts until band search.
+The oscillator starts at every corner, but with bypass high it holds a smaller swing than with the filter in place, and at the slow corner only half (0.93 V against 1.84 V). We have not found the cause yet. A likely one is the tank's second harmonic reaching vbp through the tail's gate capacitance once the resistor is shorted, which would disturb the bias cell. Nothing but the tail's own settling happens while bypass is high, because band search starts only after it opens, so this costs no function now. It must be understood before anything relies on the swing during the bypass.
 
 Both band edges keep about 5 % of margin at their binding corner (f_high at ss_125C_1v71, f_low at ff_n40C_1v89). The coil's 3 % tolerance moves the frequency by about 1.5 %, and doc/coil-tolerance.md holds the runs. The tail corner follows res_high_po and stays inside the loop bandwidth at every corner. The oscillator starts from the kick and holds its swing at every corner with the filter in place, the least being 1.64 V at ss_125C_1v71 with the bias at 0.53 times.
 
