@@ -56,7 +56,7 @@ The band table comes from 13 transients rather than 128. Because 1/f^2 follows t
 | tail_corner_khz, bypass_corner_mhz | -3 dB corner from vbp to the tail gate, with bypass low and high (AC) |
 | cpu_s | CPU seconds of the whole run |
 
-The dco_start bench (benches/dco_start.sp, `make dco_start`) raises en at 0.5 ns with bypass high, prints the time the tail gate takes to come within 10 mV of vbp, and kicks the symmetric tank with 2 fF of charge at 500 ns. It prints the swing just before the kick and 18 ns after it. It runs for several CPU minutes, so it is a make target and not part of the sign-off.
+The dco_start bench (benches/dco_start.sp, `make dco_start`) raises en at 0.5 ns with bypass high, prints the time the tail gate takes to come within 10 mV of vbp, and kicks the symmetric tank with 2 fF of charge at 500 ns. It prints the swing just before the kick, grow_ns (the time from the kick until the differential voltage first passes 0.2 V) and the swing over the last 5 ns of the run, 100 ns after the kick. It runs for several CPU minutes, so it is a make target and not part of the sign-off.
 
 scripts/dco_tune.py runs benches/dco_tune.sp, the same circuit as the dco bench, with a corner's header and cell netlist for one coarse code and a list of fine words. It measures each frequency from the written waveform and picks the coarse code and fine word for a target frequency. Its netlist must hold `bias` besides the oscillator cells. For example:
 
