@@ -6,6 +6,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from model.analog import (DcoPhase, detector_level, divider_count, dco_frequency, dtc_output, feedback_time,
+                          selector_fall, tail_hz)
 from model.logic import Setup
 
 INFINITY = math.inf
@@ -54,28 +56,21 @@ class Loop:
 
     def _frequency(self, word, start, stop):
         """DCO frequency over [start, stop), with the tail's start-up taken at the middle of the span."""
-        params = self.params
-        offset = word - params.fine_center
-        value = (params.f_center + params.k1 * offset + params.k2 * offset * offset
-                 + params.k_coarse * (self.coarse - params.coarse) + self.frequency_offset)
+        value = dco_frequency(self.params, word, self.coarse, self.frequency_offset)
         middle = 0.5 * (start + stop)
         if self.enable_time is not None:
-            value += self.params.tail_step_hz * math.exp(-(middle - self.enable_time) / self.params.tail_tau)
+            value += tail_hz(self.params, middle - self.enable_time)
         return value + self.drift_hz_per_s * (middle - self.drift_start)
-
-    def _advance_phase(self, time):
-        self.phase += 2.0 * self.frequency * (time - self.phase_time)
-        self.phase_time = time
 
     def _schedule_fb(self):
         """Time of the next feedback edge from the count in force and the phase so far."""
         if self.count is None:
             self.fb_rise = INFINITY
             return
-        ideal = self.phase_time + (self.count - self.phase) / (2.0 * self.frequency)
+        ideal = self.dco.time_of(self.count)
         self.ideal_edge = ideal
         noise = self.dco_noise[self.edges] if self.dco_noise is not None and self.edges < len(self.dco_noise) else 0.0
-        self.fb_rise = ideal + self.params.divider_delay + self.phase_errors[self.pointer_next] + noise
+        self.fb_rise = feedback_time(self.params, self.phase_errors, ideal, self.pointer_next) + noise
 
     # start
 
@@ -100,10 +95,10 @@ class Loop:
         modulus, pointer = logic.divider()
         self.pointer = setup.ptr_preset
         self.pointer_next = pointer
-        self.count = 4 * (14 + modulus) + pointer - self.pointer
+        self.count = divider_count(modulus, pointer, self.pointer)
         self.code = logic.dtc_code()
         self.word = logic.bank_word()
-        self.frequency = self._frequency(self.word, now, self.ref_start + self.period / 2)
+        self.dco = DcoPhase(time=now, frequency=self._frequency(self.word, now, self.ref_start + self.period / 2))
 
         # the first edge placed from the detector's zero backwards
         delayed = self.ref_start + self.params.detector_offset + start_error
@@ -111,8 +106,7 @@ class Loop:
         ideal = fb_rise - self.params.divider_delay - self.phase_errors[self.pointer_next]
         if ideal <= now:
             raise ValueError(f"start error {start_error * 1e12:.1f} ps puts the first edge before the reset")
-        self.phase = self.count - 2.0 * self.frequency * (ideal - now)
-        self.phase_time = now
+        self.dco.phase = self.count - 2.0 * self.dco.frequency * (ideal - now)
         self._schedule_fb()
 
         self.fb_fall = INFINITY
@@ -152,7 +146,7 @@ class Loop:
             if self.pending_loads:
                 self._release("rise")
             modulus, pointer = logic.divider()
-            self.count = 4 * (14 + modulus) + pointer - self.pointer
+            self.count = divider_count(modulus, pointer, self.pointer)
             self.pointer_next = pointer
             self.last_modulus = modulus
             self.stale_divider = False
@@ -180,17 +174,15 @@ class Loop:
         time = self.fb_rise
         logic.fb(1)
         noise = self.dtc_noise[self.edges] if self.dtc_noise is not None and self.edges < len(self.dtc_noise) else 0.0
-        delayed = time + self.delays[self.code] + noise
-
-        # the selector holds fb until the middle of the next count
-        fall = time + self.count / (4.0 * self.frequency)
+        delayed = dtc_output(self.params, time, self.code) + noise
+        fall = selector_fall(time, self.count, self.dco.frequency)
         self.delayed_rises = [self.delayed_rises[1], delayed]
-        self.delayed_falls = [self.delayed_falls[1], fall + self.delays[0]]
+        self.delayed_falls = [self.delayed_falls[1], dtc_output(self.params, fall, 0)]
         self.delayed_edges.append((time, delayed))
 
         # count done: phase since the ideal edge carries on
-        self._advance_phase(self.ideal_edge)
-        self.phase -= self.count
+        self.dco.advance(self.ideal_edge)
+        self.dco.phase -= self.count
         self.counted += self.count
         self.pointer = self.pointer_next
         self.count = None
@@ -201,15 +193,8 @@ class Loop:
 
     def _level(self, sample):
         """Detector input level at sample, with a random decision inside the metastable window."""
-        half_window = self.params.detector_window / 2
-        for index in (1, 0):
-            rise, fall = self.delayed_rises[index], self.delayed_falls[index]
-            if rise > sample + half_window:
-                continue
-            if abs(sample - rise) <= half_window or abs(sample - fall) <= half_window:
-                return self.random.random() < 0.5
-            return rise <= sample < fall
-        return False
+        return detector_level(self.delayed_rises, self.delayed_falls, sample, self.params.detector_window,
+                              self.random)
 
     def _reference_rise(self):
         logic = self.logic
@@ -219,7 +204,8 @@ class Loop:
         logic.decision(self.early)
         logic.freeze(self.cycle < self.freeze_until)
 
-        excess = self.counted + self.phase + 2.0 * self.frequency * (time - self.phase_time) - self.channel * self.cycle
+        dco = self.dco
+        excess = self.counted + dco.phase + 2.0 * dco.frequency * (time - dco.time) - self.channel * self.cycle
         # DCO noise delays the feedback edges, so it is a lagging phase here
         if self.dco_noise is not None and self.edges < len(self.dco_noise):
             excess -= self.dco_noise[self.edges] * self.channel / self.period
@@ -244,9 +230,9 @@ class Loop:
 
         # new tuning from this edge on
         following = self.ref_start + (self.cycle + 1.5) * self.period
-        self._advance_phase(time)
+        self.dco.advance(time)
         self.word = word
-        self.frequency = self._frequency(word, time, following)
+        self.dco.frequency = self._frequency(word, time, following)
         if self.count is not None and self.ideal_edge > time:
             self._schedule_fb()
 
@@ -281,10 +267,10 @@ class Loop:
         for name in self.pending_loads:
             logic.drive(name, 1)
 
-        self._advance_phase(logic.time)
+        self.dco.advance(logic.time)
         self.coarse = setup.coarse
-        self.frequency = self._frequency(self.word, logic.time, self.ref_fall if self.ref_fall < INFINITY else
-                                         logic.time + self.period / 2)
+        stop = self.ref_fall if self.ref_fall < INFINITY else logic.time + self.period / 2
+        self.dco.frequency = self._frequency(self.word, logic.time, stop)
         self._schedule_fb()
         # the excess phase carries on across the write
         channel = setup.exact_channel()

@@ -1,8 +1,10 @@
-"""Edge-by-edge loop around pll_digital on the model's parameters: DCO, window counter, divider, DTC, detector."""
+"""pll_digital in the model's edge-by-edge loop, with the window counter and APB access the product adds."""
 
 import math
 import random
 
+from model.analog import (DcoPhase, detector_level, divider_count, dco_frequency, dtc_output, feedback_time,
+                          selector_fall, tail_hz)
 from model.params import LoopParams
 
 import cocotb
@@ -39,27 +41,26 @@ def popcount(value):
 class LoopEnv:
     """The analog side of the loop as the logic sees it, with time kept in femtoseconds."""
 
-    def __init__(self, dut, seed, params=None, fb_high_s=5e-9):
+    def __init__(self, dut, seed, params=None):
         self.dut = dut
         self.random = random.Random(seed)
         self.params = params or LoopParams.nominal()
         self.phase_errors = self.params.phase_errors()
-        self.fb_high_s = fb_high_s
         self.forced_hz = None
         self.dtc_broken = False
         self.enable_fs = None
         self.enabled_fs = 0
 
-        # DCO phase in half periods, and the divider
-        self.half_periods = self.random.random() * 4.0
-        self.phase_time_fs = 0
-        self.frequency_hz = 0.0
+        # DCO, divider and the detector's last two pulses, times in seconds
+        self.dco = DcoPhase(phase=self.random.random() * 4.0)
         self.divider_running = False
         self.next_edge = None
+        self.next_ideal_fs = None
         self.next_rise_fs = None
         self.fall_fs = None
         self.pointer = 0
-        self.delayed_edges = []
+        self.delayed_rises = [-math.inf, -math.inf]
+        self.delayed_falls = [-math.inf, -math.inf]
         self.window_open = None
         self.counts = []
 
@@ -162,7 +163,15 @@ class LoopEnv:
 
     def frequency(self, coarse, word):
         """Fitted tuning curve, the bank word in LSB."""
-        return float(self.params.frequency(word, coarse))
+        return dco_frequency(self.params, word, coarse)
+
+    @property
+    def half_periods(self):
+        return self.dco.phase
+
+    @half_periods.setter
+    def half_periods(self, value):
+        self.dco.phase = value
 
     def code_frequency(self):
         """DCO frequency from the codes, with the tail's start-up counted from the DCO enable."""
@@ -176,16 +185,10 @@ class LoopEnv:
             return self.forced_hz
         # the modulator's -1 to +2 goes out as 0 to 3 dither units
         value = self.frequency(int(self.dut.coarse.value), self.fine_units() - 1)
-        return value + self.params.tail_step_hz * math.exp(-(now - self.enable_fs) * FS / self.params.tail_tau)
+        return value + tail_hz(self.params, (now - self.enable_fs) * FS)
 
     def advance(self, time_fs):
-        self.half_periods += 2.0 * self.frequency_hz * (time_fs - self.phase_time_fs) * FS
-        self.phase_time_fs = time_fs
-
-    def time_of(self, half_periods):
-        if self.frequency_hz <= 0.0:
-            return None
-        return self.phase_time_fs + int(round((half_periods - self.half_periods) / (2.0 * self.frequency_hz) / FS))
+        self.dco.advance(time_fs * FS)
 
     # window counter: rising edges of phase 0, one every four half periods, wrapping at 2048
 
@@ -231,7 +234,7 @@ class LoopEnv:
         now = self.now_fs()
         self.advance(now)
         self.window_edge(now)
-        self.frequency_hz = self.code_frequency()
+        self.dco.frequency = self.code_frequency()
 
     async def _event(self):
         """Next of: codes after the falling edge of clk_ref, the decision after its rising edge, and fb's edges."""
@@ -251,18 +254,14 @@ class LoopEnv:
         self.advance(now)
 
         if kind == "sample":
-            self.frequency_hz = self.code_frequency()
+            self.dco.frequency = self.code_frequency()
             self.window_edge(now)
             if not int(dut.div_rstn.value):
-                self.divider_running = False
-                self.next_rise_fs = None
-                self.fall_fs = None
-                self.delayed_edges = []
-                dut.fb.value = 0
+                self._stop_divider()
             else:
                 if not self.divider_running:
                     self._start_divider()
-                self.next_rise_fs = self.time_of(self.next_edge)
+                self._schedule_fb(now)
         elif kind == "decide":
             self._decide(now - 1_000)
         elif kind == "rise":
@@ -275,44 +274,61 @@ class LoopEnv:
         """The counter starts on the next rising edge of phase 0, with the pointer at 0."""
         self.divider_running = True
         start = math.floor(self.half_periods / 4.0) * 4.0 + 4.0
-        modulus = int(self.dut.modulus.value)
         pointer = int(self.dut.ptr.value)
-        self.next_edge = start + 4 * (15 if modulus else 14) + pointer
+        self.next_edge = start + divider_count(int(self.dut.modulus.value), pointer, 0)
+        self.next_ideal_fs = None
         self.pointer = pointer
+
+    def _stop_divider(self):
+        self.divider_running = False
+        self.next_ideal_fs = None
+        self.next_rise_fs = None
+        self.fall_fs = None
+        self.delayed_rises = [-math.inf, -math.inf]
+        self.delayed_falls = [-math.inf, -math.inf]
+        self.dut.fb.value = 0
+
+    def _schedule_fb(self, now):
+        """Place the pending fb edge from the phase so far, unless its phase edge has already passed."""
+        if self.next_ideal_fs is not None and self.next_ideal_fs <= now:
+            return
+        ideal = self.dco.time_of(self.next_edge)
+        if ideal is None:
+            self.next_ideal_fs = self.next_rise_fs = None
+            return
+        self.next_ideal_fs = int(round(ideal / FS))
+        self.next_rise_fs = int(round(feedback_time(self.params, self.phase_errors, ideal, self.pointer) / FS))
 
     async def _fb_rise(self):
         dut = self.dut
         rise_fs = self.now_fs()
-        code = int(dut.dtc_code.value)
-        dtc = self.params.dtc_delays[0] if self.dtc_broken else self.params.dtc_delays[code]
-        delay = self.params.divider_delay + self.phase_errors[self.pointer] + dtc
-        self.delayed_edges.append(rise_fs + int(round(delay / FS)))
-        self.delayed_edges = self.delayed_edges[-4:]
+        rise = rise_fs * FS
+        code = 0 if self.dtc_broken else int(dut.dtc_code.value)
+        delayed = dtc_output(self.params, rise, code)
         dut.fb.value = 1
-        self.fall_fs = rise_fs + int(round(self.fb_high_s / FS))
         await Timer(1_000, unit="fs")
         self.advance(self.now_fs())
 
         # the count that ends at the next edge, as the counter and selector take it
-        modulus = int(dut.modulus.value)
         pointer = int(dut.ptr.value)
-        step = 4 * (15 if modulus else 14) + pointer - self.pointer
+        step = divider_count(int(dut.modulus.value), pointer, self.pointer)
         self.divider_cycles.append(step)
         self.pointer = pointer
         self.next_edge += step
-        self.next_rise_fs = self.time_of(self.next_edge)
+        self.next_ideal_fs = None
+        self._schedule_fb(self.now_fs())
+
+        frequency = self.dco.frequency
+        fall = selector_fall(rise, step, frequency) if frequency > 0.0 else rise + 0.5 * REF_PERIOD_FS * FS
+        self.fall_fs = int(round(fall / FS))
+        self.delayed_rises = [self.delayed_rises[1], delayed]
+        self.delayed_falls = [self.delayed_falls[1], dtc_output(self.params, fall, 0)]
 
     def _decide(self, ref_edge_fs):
-        """The detector samples the level of the delayed feedback at the reference edge, at random inside its
-        metastable window."""
-        sample = ref_edge_fs + self.params.detector_offset / FS
-        half_window = self.params.detector_window / 2 / FS
-        high_fs = self.fb_high_s / FS
-        if any(abs(sample - edge) <= half_window or abs(sample - edge - high_fs) <= half_window
-               for edge in self.delayed_edges):
-            early = self.random.random() < 0.5
-        else:
-            early = any(0 <= sample - edge < high_fs for edge in self.delayed_edges)
+        """The detector samples the delayed feedback at the reference edge plus its offset."""
+        sample = ref_edge_fs * FS + self.params.detector_offset
+        early = detector_level(self.delayed_rises, self.delayed_falls, sample, self.params.detector_window,
+                               self.random)
         self.dut.early.value = int(early)
         self.dut.late.value = int(not early)
         self.decisions += 1

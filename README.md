@@ -44,7 +44,7 @@ make loop
 make rtl test
 ```
 
-Each bench can be run alone at one corner, for example `make dco CORNER=ss_125C_1v71`. The benches are `dco`, `dtc`, `dtc_fb`, `settle`, `loop`, `div2`, `phases`, `bbpd`, `bias` and `refbuf`. `make signoff` runs the whole sign-off, which takes tens of minutes.
+Each bench can be run alone at one corner, for example `make dco CORNER=ss_125C_1v71`. The benches are `dco`, `dtc`, `dtc_fb`, `settle`, `loop`, `div2`, `phases`, `bbpd`, `bias`, `refbuf` and `logic`. The logic bench has no corner and runs the reset test and the closed-loop cases of the digital top under Icarus and Verilator. `make signoff` runs the whole sign-off, which takes tens of minutes.
 
 ## Sign-off
 
@@ -56,7 +56,7 @@ The project needs the `signoff` command installed on the machine, together with 
 |---|---|
 | spice/ | one hand-written subcircuit a leaf, and `plumb_edge.spice`, which wires them |
 | benches/ | ngspice decks of the block benches, and the package model |
-| rtl/ | synthesisable SystemVerilog of the loop logic |
+| rtl/ | synthesisable SystemVerilog of the loop logic, with `pll_digital` as the top for lint and synthesis |
 | tb/ | Icarus testbenches, the d_cosim wrapper and the behavioural DCO model of the settling run |
 | scripts/ | the loop and settling runs and the measurements they use |
 | tests/ | pytest cases of the measurements |

@@ -1,6 +1,8 @@
 # Closed-loop logic cases
 
-The product's digital top, `pll_digital`, runs under cocotb inside an edge-by-edge loop whose analog side comes from the model's fitted parameters (`LoopParams`, here `LoopParams.nominal()` for the typical corner). The DCO is a phase integrator on the fitted tuning curve, with the tail's start-up counted from `dco_en`. The window counter counts rising edges of phase 0 between the edges of `window_en` and wraps at 2048. The divider places each feedback edge as the counter and selector would, from `modulus` and `ptr`, and the DTC delays it by the fitted delay of its code plus the divider delay and the phase's own spacing error. The detector samples the level of the delayed feedback at the reference edge with the fitted offset, and decides at random inside the metastable window. The logic itself is the RTL, and software reaches it only over APB, as the bring-up code will.
+The product's digital top, `pll_digital`, runs under cocotb inside the same edge-by-edge analog loop as the model bench (Loop model, section How a cycle runs). The DCO phase integrator, the tuning curve with the tail's start-up, the divider count, the feedback path through the selected phase, the DTC and the detector all come from `model/analog.py`, which `model/loop.py` uses too, so a fix to the analog model reaches both benches. The parameters are `LoopParams.nominal()`, the typical corner.
+
+The logic cases add what the product top has around the loop core. The DCO runs only while `dco_en` is high, and the tail's start-up is counted from its rising edge. The window counter counts rising edges of phase 0 between the edges of `window_en` and wraps at 2048. The divider starts on the first phase 0 edge after `div_rstn` rises and stops while it is low. The logic itself is the RTL, and software reaches it only over APB, as the bring-up code will.
 
 The analog side runs as its own cocotb task, so register accesses never stall an edge. Every case draws its random start phases from its own fixed seed.
 
@@ -11,6 +13,20 @@ python3 scripts/logic_cases.py
 ```
 
 The script writes its builds and logs under `build/logic_cases` (or `$SIGNOFF_DIR`) and prints one line a case and simulator, then `failures`, `cal_fail_flagged`, `lock_time_us` and `cpu_s`. A case that fails or doesn't run to its end is printed as a miss and counted in `failures`, and a simulator that can't build makes the script exit non-zero.
+
+The `logic` bench (`scripts/logic_bench.py`) runs the reset test of `pll_top` under Icarus first and then these cases. It prints the figures below, and it fails when the reset test or a simulator can't run, when a figure is missing, or when the cases print a line it can't read.
+
+| Figure | Meaning |
+|---|---|
+| reset_unknowns | output bits of `pll_top` unknown after reset (tb_pll_top) |
+| failures | cases that failed or did not run, summed over both simulators |
+| cal_fail_flagged | 1 only when both simulators end the calibration failure case with cal_fail set and no lock |
+| lock_time_us | the slower of the two simulators' worst lock time with G held |
+| cpu_s | CPU time of the whole bench, builds included |
+
+```
+signoff sim signoff/plumb_edge.toml logic --out build/sim/logic
+```
 
 ## Cases
 
