@@ -47,10 +47,11 @@ The midway channels are 2N = 57.8501, 58.2769, 58.7038, 59.1307, 59.5575 and 59.
 
 ## Results
 
-From one run of `scripts/logic_cases.py` (RTL with the model's typical parameters, Icarus and Verilator giving the same verdicts):
+From one run of the `logic` bench (`signoff sim signoff/plumb_edge.toml logic`), RTL with the model's typical parameters, Icarus and Verilator giving the same verdicts:
 
 | Figure | Value |
 |---|---|
+| reset_unknowns | 0 |
 | failures | 0 |
 | cal_fail_flagged | 1 |
 | lock time from a channel write with G held, worst of 7 channels | 47.5 us (best 42.4 us) |
@@ -58,7 +59,13 @@ From one run of `scripts/logic_cases.py` (RTL with the model's typical parameter
 | gain_from_a_third | lock 8,832 cycles into the normal gear, G 0.44 % off |
 | band search, worst band against the nearest over 200 channels | 1.2 MHz |
 | searched fine words over 200 channels | 172 to 340 |
-| settled fine words over the 7 held-gain channels | 191 to 320 |
-| CPU time of both simulators, builds included | 2.9 minutes (175 s) |
+| settled fine words over the 7 held-gain channels | 192 to 320 |
+| CPU time of the bench, builds included | 2.7 minutes (160 s) |
 
 These are model figures, from the typical corner's parameters only. The calibration failure ends on the 160-window bound or on G at a clamp, whichever comes first, and the case passes on either.
+
+With the planted fault that leaves the core's lock flag out of its reset, the same bench gives reset_unknowns = 1 and every case still passes. The product's lock pin comes from the sequencer, which resets on its own, so only the reset test of `pll_top` can see this fault.
+
+## One analog model
+
+The logic cases used to carry their own copy of the DCO, divider, DTC and detector. That copy raised fb at the ideal phase edge and held it high for a fixed 5 ns, while the model bench raises fb after the divider delay and the selected phase's error and holds it until the middle of the next count. Both now take these pieces from `model/analog.py`. The model loop's records came out bit for bit the same before and after the move (two runs of 1,500 cycles at 2N = 58.7, one of them with DCO noise, and a channel write from 57.6 to 59.99), and every logic case kept its verdict.

@@ -15,6 +15,8 @@ We keep four pending events: the next rising and falling edge of clk_ref, and th
 
 The DCO phase is counted in half periods since the last ideal edge. When it reaches M = 4 (14 + modulus) + ptr - ptr_before, the ideal edge has come, and fb rises after the divider delay plus the timing error of the phase that ptr selects. The phase errors come from the four measured spacings, taken against an even split of the divide-by-2 period. fb falls half a count later, as the selector holds it until the middle of the next count.
 
+The tuning curve, the phase integrator, the count, the feedback path, the DTC and the detector are small functions in `model/analog.py`. The closed-loop cases of `pll_digital` use the same ones, so both benches share one analog model.
+
 The words that an fb edge registers (modulus, ptr, dtc_code) are read at the next event, which is always before they are needed, because the next count is at least 9.5 ns long.
 
 ## Parameters
