@@ -1,6 +1,8 @@
 # Closed-loop logic cases
 
-The product's digital top, `pll_digital`, runs under cocotb inside an edge-by-edge loop whose analog side comes from the model's fitted parameters (`LoopParams`, here `LoopParams.nominal()` for the typical corner). The DCO is a phase integrator on the fitted tuning curve, with the tail's start-up counted from `dco_en`. The window counter counts rising edges of phase 0 between the edges of `window_en` and wraps at 2048. The divider places each feedback edge as the counter and selector would, from `modulus` and `ptr`, and the DTC delays it by the fitted delay of its code plus the divider delay and the phase's own spacing error. The detector samples the level of the delayed feedback at the reference edge with the fitted offset, and decides at random inside the metastable window. The logic itself is the RTL, and software reaches it only over APB, as the bring-up code will.
+The product's digital top, `pll_digital`, runs under cocotb inside the same edge-by-edge analog loop as the model bench (Loop model, section How a cycle runs). The DCO phase integrator, the tuning curve with the tail's start-up, the divider count, the feedback path through the selected phase, the DTC and the detector all come from `model/analog.py`, which `model/loop.py` uses too, so a fix to the analog model reaches both benches. The parameters are `LoopParams.nominal()`, the typical corner.
+
+The logic cases add what the product top has around the loop core. The DCO runs only while `dco_en` is high, and the tail's start-up is counted from its rising edge. The window counter counts rising edges of phase 0 between the edges of `window_en` and wraps at 2048. The divider starts on the first phase 0 edge after `div_rstn` rises and stops while it is low. The logic itself is the RTL, and software reaches it only over APB, as the bring-up code will.
 
 The analog side runs as its own cocotb task, so register accesses never stall an edge. Every case draws its random start phases from its own fixed seed.
 
@@ -11,6 +13,20 @@ python3 scripts/logic_cases.py
 ```
 
 The script writes its builds and logs under `build/logic_cases` (or `$SIGNOFF_DIR`) and prints one line a case and simulator, then `failures`, `cal_fail_flagged`, `lock_time_us` and `cpu_s`. A case that fails or doesn't run to its end is printed as a miss and counted in `failures`, and a simulator that can't build makes the script exit non-zero.
+
+The `logic` bench (`scripts/logic_bench.py`) runs the reset test of `pll_top` under Icarus first and then these cases. It prints the figures below, and it fails when the reset test or a simulator can't run, when a figure is missing, or when the cases print a line it can't read.
+
+| Figure | Meaning |
+|---|---|
+| reset_unknowns | output bits of `pll_top` unknown after reset (tb_pll_top) |
+| failures | cases that failed or did not run, summed over both simulators |
+| cal_fail_flagged | 1 only when both simulators end the calibration failure case with cal_fail set and no lock |
+| lock_time_us | the slower of the two simulators' worst lock time with G held |
+| cpu_s | CPU time of the whole bench, builds included |
+
+```
+signoff sim signoff/plumb_edge.toml logic --out build/sim/logic
+```
 
 ## Cases
 
@@ -31,10 +47,11 @@ The midway channels are 2N = 57.8501, 58.2769, 58.7038, 59.1307, 59.5575 and 59.
 
 ## Results
 
-From one run of `scripts/logic_cases.py` (RTL with the model's typical parameters, Icarus and Verilator giving the same verdicts):
+From one run of the `logic` bench (`signoff sim signoff/plumb_edge.toml logic`), RTL with the model's typical parameters, Icarus and Verilator giving the same verdicts:
 
 | Figure | Value |
 |---|---|
+| reset_unknowns | 0 |
 | failures | 0 |
 | cal_fail_flagged | 1 |
 | lock time from a channel write with G held, worst of 7 channels | 47.5 us (best 42.4 us) |
@@ -42,7 +59,13 @@ From one run of `scripts/logic_cases.py` (RTL with the model's typical parameter
 | gain_from_a_third | lock 8,832 cycles into the normal gear, G 0.44 % off |
 | band search, worst band against the nearest over 200 channels | 1.2 MHz |
 | searched fine words over 200 channels | 172 to 340 |
-| settled fine words over the 7 held-gain channels | 191 to 320 |
-| CPU time of both simulators, builds included | 2.9 minutes (175 s) |
+| settled fine words over the 7 held-gain channels | 192 to 320 |
+| CPU time of the bench, builds included | 2.7 minutes (160 s) |
 
 These are model figures, from the typical corner's parameters only. The calibration failure ends on the 160-window bound or on G at a clamp, whichever comes first, and the case passes on either.
+
+With the planted fault that leaves the core's lock flag out of its reset, the same bench gives reset_unknowns = 1 and every case still passes. The product's lock pin comes from the sequencer, which resets on its own, so only the reset test of `pll_top` can see this fault.
+
+## One analog model
+
+The logic cases used to carry their own copy of the DCO, divider, DTC and detector. That copy raised fb at the ideal phase edge and held it high for a fixed 5 ns, while the model bench raises fb after the divider delay and the selected phase's error and holds it until the middle of the next count. Both now take these pieces from `model/analog.py`. The model loop's records came out bit for bit the same before and after the move (two runs of 1,500 cycles at 2N = 58.7, one of them with DCO noise, and a channel write from 57.6 to 59.99), and every logic case kept its verdict.
