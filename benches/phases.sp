@@ -7,6 +7,7 @@
 .include spice/cml_to_cmos.spice
 .include spice/mmd_tspc.spice
 .include spice/phase_select.spice
+.include spice/window_counter.spice
 .include benches/package.spice
 
 .param fdco=3.0e9
@@ -42,14 +43,21 @@ cl_i_p out_i_p vss 200f
 cl_i_n out_i_n vss 200f
 cl_q_p out_q_p vss 200f
 cl_q_n out_q_n vss 200f
-xconv0 i_p i_n ph0 vbn vddd_conv vss cml_to_cmos
-xconv1 q_p q_n ph1 vbn vddd_conv vss cml_to_cmos
-xconv2 i_n i_p ph2 vbn vddd_conv vss cml_to_cmos
-xconv3 q_n q_p ph3 vbn vddd_conv vss cml_to_cmos
+xconv0 i_p i_n ph0_drv vbn vddd_conv vss cml_to_cmos
+xconv1 q_p q_n ph1_drv vbn vddd_conv vss cml_to_cmos
+xconv2 i_n i_p ph2_drv vbn vddd_conv vss cml_to_cmos
+xconv3 q_n q_p ph3_drv vbn vddd_conv vss cml_to_cmos
+
+* phase line ammeters, for the charge each load takes
+vload0 ph0_drv ph0 0
+vload1 ph1_drv ph1 0
+vload2 ph2_drv ph2 0
+vload3 ph3_drv ph3 0
 
 * devices under test
 xcount ph0 modulus rstn tc mid vddd_dut vss mmd_tspc
 xselect ph0 ph1 ph2 ph3 tc mid ptr0 ptr1 rstn fb vddd_dut vss phase_select
+xwindow ph0 window clear n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 vddd_dut vss window_counter
 
 * fb load: DTC input stage and the logic's clock buffer
 xfb_dtc fb vss vss vddd vddd fb_dtc sky130_fd_sc_hd__inv_4
@@ -71,6 +79,10 @@ xb_ptr0 ptr0_s vss vss vddl vddl ptr0 sky130_fd_sc_hd__buf_2
 xb_ptr1 ptr1_s vss vss vddl vddl ptr1 sky130_fd_sc_hd__buf_2
 xb_mod modulus_s vss vss vddl vddl modulus sky130_fd_sc_hd__buf_2
 xb_rst rstn_s vss vss vddl vddl rstn sky130_fd_sc_hd__buf_2
+
+* band search is idle: window low, count cleared
+xb_win vss vss vss vddl vddl window sky130_fd_sc_hd__buf_2
+xb_clear vddl vss vss vddl vddl clear sky130_fd_sc_hd__buf_2
 
 * known start: I and Q low while tank_p rises, so ph0 rises first
 .ic v(i_p)=1.3 v(i_n)=1.8 v(q_p)=1.3 v(q_n)=1.8
@@ -278,8 +290,34 @@ end
 let spacing_ps = 1e12*spacing_sum/24
 let spacing_min_ps = minimum(spacing_ps)
 let spacing_max_ps = maximum(spacing_ps)
+let spacing0_ps = spacing_ps[0]
+let spacing1_ps = spacing_ps[1]
+let spacing2_ps = spacing_ps[2]
+let spacing3_ps = spacing_ps[3]
+let spacing_error_ps = maximum(abs(spacing_ps - 1e12*h))
 
-* power of the two blocks over whole fb cycles
+* load of each phase, as the charge it takes on a rising edge over the supply
+* Only the inflowing part of each line's current is integrated, over 12 rising edges.
+let t_from = t_start
+let t_to = t_start + 24*tdco
+let span = (time ge t_from) * (time le t_to)
+let charge = vector(4)
+let q_in = integ(span * (i(vload0) gt 0) * i(vload0))
+let charge[0] = q_in[length(q_in)-1]
+let q_in = integ(span * (i(vload1) gt 0) * i(vload1))
+let charge[1] = q_in[length(q_in)-1]
+let q_in = integ(span * (i(vload2) gt 0) * i(vload2))
+let charge[2] = q_in[length(q_in)-1]
+let q_in = integ(span * (i(vload3) gt 0) * i(vload3))
+let charge[3] = q_in[length(q_in)-1]
+let load_ff = 1e15*charge/(12*vdd_v)
+let load0_ff = load_ff[0]
+let load1_ff = load_ff[1]
+let load2_ff = load_ff[2]
+let load3_ff = load_ff[3]
+let load_spread_ff = maximum(load_ff) - minimum(load_ff)
+
+* power of the three blocks over whole fb cycles
 let t_from = tfb[1]
 let t_to = tfb[nfb-1]
 let i_dut = 0
@@ -293,7 +331,16 @@ echo "pointer_steps = $&pointer_steps"
 echo "first_fb_ph0_cycles = $&first_fb_ph0_cycles"
 echo "spacing_min_ps = $&spacing_min_ps"
 echo "spacing_max_ps = $&spacing_max_ps"
-echo "spacing_each_ps = $&spacing_ps"
+echo "spacing0_ps = $&spacing0_ps"
+echo "spacing1_ps = $&spacing1_ps"
+echo "spacing2_ps = $&spacing2_ps"
+echo "spacing3_ps = $&spacing3_ps"
+echo "spacing_error_ps = $&spacing_error_ps"
+echo "load0_ff = $&load0_ff"
+echo "load1_ff = $&load1_ff"
+echo "load2_ff = $&load2_ff"
+echo "load3_ff = $&load3_ff"
+echo "load_spread_ff = $&load_spread_ff"
 echo "min_hop_ps = $&min_hop_ps"
 echo "fb_high_ns = $&fb_high_ns"
 echo "fb_high_max_ns = $&fb_high_max_ns"

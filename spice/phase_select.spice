@@ -47,6 +47,18 @@ xnl ck vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.
 cw_clk clk vss 2f
 .ends phase_select_dummy
 
+* Copy of the window counter's clock input, an inverter into its own fan-out, placed on phases 1 to 3
+.subckt phase_select_window_dummy clk vddd vss
+xpw1 clkn clk vddd vddd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xnw1 clkn clk vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.22 as=0.22 pd=2.08 ps=2.08
+xpw2 ck clkn vddd vddd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnw2 ck clkn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xnl ck vss vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.5 ad=1.31 as=1.31 pd=9.58 ps=9.58 $ three flop clocks and the gate, about 20 fF
+cw_clk clk vss 2f
+cw_clkn clkn vss 3f
+cw_ck ck vss 3f
+.ends phase_select_window_dummy
+
 .subckt phase_select ph0 ph1 ph2 ph3 tc mid ptr0 ptr1 rstn fb vddd vss
 
 * retiming chain, phase order 0 3 2 1 0 3
@@ -102,13 +114,17 @@ xpo fb set vddd vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 
 xno fb set vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the PMOS
 
 * dummy loads
-* Phases 0 and 2 carry two flops here and 1 and 3 carry three, and phase 0 also has the counter's buffer.
-* A dummy flop on 0 and 2 and a buffer copy on 1, 2 and 3 leave every phase with three flops and one buffer.
+* Phases 0 and 2 carry two flops here and 1 and 3 carry three, and phase 0 also has the counter's buffer
+* and the window counter's input. A dummy flop on 0 and 2 and a copy of each input on 1, 2 and 3 leave
+* every phase with three flops, one counter buffer and one window counter input.
 xdf0 ph0 vss dq0 vddd vss phase_select_dff
 xdf2 ph2 vss dq2 vddd vss phase_select_dff
 xdb1 ph1 vddd vss phase_select_dummy
 xdb2 ph2 vddd vss phase_select_dummy
 xdb3 ph3 vddd vss phase_select_dummy
+xdw1 ph1 vddd vss phase_select_window_dummy
+xdw2 ph2 vddd vss phase_select_window_dummy
+xdw3 ph3 vddd vss phase_select_window_dummy
 
 * estimated wire load
 cw_ph0 ph0 vss 6f

@@ -87,25 +87,25 @@ xnqb qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 
 + count8 count9 count10 vddd vss
 
 * clock input
-* Same inverter as the counter's clock buffer input, so the selector's dummies match phase 0's load.
+* Same first inverter as the counter's clock buffer, so the selector's dummies match phase 0's load.
 xpb1 clkn clk vddd vddd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 xnb1 clkn clk vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.22 as=0.22 pd=2.08 ps=2.08
-xpb2 ck clkn vddd vddd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xnb2 ck clkn vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.22 as=0.22 pd=2.08 ps=2.08
+xpb2 ck clkn vddd vddd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnb2 ck clkn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 
-* window synchroniser
-* Two flops on the rising edge, then one on the falling edge, so the enable only moves while phase 0 is low.
+* window synchroniser, three flops on the rising edge of phase 0
 xsync1 ck window w1 vddd vss window_counter_dff
-xsync2 ck w1 w2 vddd vss window_counter_dff
-xsync3 clkn w2 enable vddd vss window_counter_dff
-xpen enable_n enable vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xnen enable_n enable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpw1 w1n w1 vddd vddd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xnw1 w1n w1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsync2 ck w1n w2n vddd vss window_counter_dff
+xsync3 ck w2n enable_n vddd vss window_counter_dff
 
-* clock gate, gated = not clkn and enable
-* enable_n only changes while clkn is high, so the gate never cuts a pulse short.
-xpg1 pg clkn vddd vddd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58
+* clock gate, gated = not ck and enable, so the count steps on the falling edge of phase 0
+* enable_n only changes while ck is high, so the gate never cuts a pulse short. The inversion sits
+* ahead of the last flop, because enable_n has only half a period to settle.
+xpg1 pg ck vddd vddd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58
 xpg2 gated enable_n pg vddd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58
-xng1 gated clkn vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86
+xng1 gated ck vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86
 xng2 gated enable_n vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86
 
 * clear buffers
@@ -132,6 +132,7 @@ cw_clk clk vss 2f
 cw_ck ck vss 3f
 cw_clkn clkn vss 3f
 cw_gated gated vss 3f
+cw_w1n w1n vss 2f
 cw_enable_n enable_n vss 2f
 cw_window window vss 5f
 cw_clear clear vss 5f

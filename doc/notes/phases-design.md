@@ -33,7 +33,7 @@ Every flop input stage has its clock device next to the stage's output node, so 
 
 Each window (wa, wb) is one period wide and covers exactly one rising edge of each of its two phases. The gate flop of phase k samples NAND(window, ptr is k). Its input idles high, so its output idles low and never shows the TSPC output dip at the clock edge. Four equal NMOS pull-downs, one per gate flop, discharge the latch node `set`, and fb is its inverse. The paths from ph0 to ph3 to fb are identical, and a keeper holds the latch until `mid` or reset clears it. A gate flop that fires after fb is already high, for example because ptr changed while a window was open, does nothing.
 
-Each phase carries three flop clocks and one copy of the counter's buffer input (dummy flops on ph0 and ph2, dummy buffers on ph1 to ph3). With identical kit-inverter drivers at tt, the charge per rising edge gave 24.37 to 24.41 fF on the four phases, and the delay from ph_k to fb was 157.01 to 157.07 ps for all four pointers. These two figures come from a check outside the bench, which used zero-volt ammeters in the phase lines.
+Each phase carries three flop clocks, one copy of the counter's buffer input and one copy of the window counter's clock input (dummy flops on ph0 and ph2, dummy buffers and window counter inputs on ph1 to ph3). The window counter itself sits on ph0, so the selector's dummies assume it is there. With identical kit-inverter drivers at tt, before the window counter was added, the charge per rising edge gave 24.37 to 24.41 fF on the four phases, and the delay from ph_k to fb was 157.01 to 157.07 ps for all four pointers. These two figures come from a check outside the bench. The bench now has zero-volt ammeters in the four phase lines and prints the charge that each phase's load takes on a rising edge, over the supply, as load0_ff to load3_ff and load_spread_ff.
 
 ## Control timing for the logic
 

@@ -4,7 +4,7 @@ Band search needs the frequency of phase 0 to about 3 MHz, so the logic opens a 
 
 ## Operation
 
-The window comes from the logic on the reference clock, so it is asynchronous to ph0. Two TSPC flops on the rising edge of ph0 synchronise it, and a third flop on the falling edge gives the enable. The enable then changes only while ph0 is low, and the gate (NOR of the inverted ph0 and the inverted enable) passes whole ph0 pulses and never a runt. Both window edges go through the same three flops, so the count is the number of ph0 rising edges between the window's edges, give or take one when an edge lands inside a flop's aperture.
+The window comes from the logic on the reference clock, so it is asynchronous to ph0. Three TSPC flops on the rising edge of ph0 (through a two-inverter buffer, ck) synchronise it and give the enable. The gate is a NOR of ck and the inverted enable, so it passes the low half of each ph0 cycle, and the inverted enable only changes while ck is high, so the gate never cuts a pulse short. Both window edges go through the same three flops, so the count is the number of ph0 rising edges between the window's edges, give or take one when an edge lands inside a flop's aperture. The count itself steps on the falling edge of ph0.
 
 The first bit is a TSPC toggle on the gated clock, which runs at the full ph0 rate. The other ten are static master-slave toggles with local clock inverters, each clocked by the previous bit's complement. Bit k holds still for 2^k ph0 cycles during the count (285 ns for bit 10 at 1.8 GHz) and then for as long as the logic takes to read it, which is too long for a dynamic node at 125 C. The first bit only has to hold while the gated clock rests low, and then only its output node floats, so a weak keeper holds it.
 
@@ -16,7 +16,7 @@ The first bit is a TSPC toggle on the gated clock, which runs at the full ph0 ra
 | count0 to count10 | out | the count, LSB first, valid about 5 ns after window falls |
 | vddd, vss | supply | |
 
-The logic must hold window low for at least three ph0 cycles before it asserts clear, and keep clear low while window is high. The first bit's clear only works while the gated clock is low.
+The logic must hold window low for at least four ph0 cycles before it asserts clear, and keep clear low while window is high, because the first bit's clear only works while the gated clock is low. At 100 MHz one reference cycle is plenty.
 
 ## Load on phase 0
 
