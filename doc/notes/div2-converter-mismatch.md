@@ -26,6 +26,8 @@ All figures are from the schematic with estimated wire loads, converter bench, t
 | Worst spacing error over the samples | 14.0 ps | 13.8 ps |
 | Difference of two phases, sigma, divider and converters | 5.5 ps | 4.9 ps |
 
+At the other corners, without mismatch, the converter bench gives a delay of 221 ps and 0.64 mW at ss_125C_1v71, and 109 ps and 0.98 mW at ff_n40C_1v89.
+
 The main gain came from drawing the mirror and the tail as single wide devices (see the note on mirror fingers). The first inverter got a lower threshold (W 3 and 2 um), so the amp node slews a shorter way before the edge, and the output inverter was widened to 8 and 4 um.
 
 From simulated sensitivities (a 10 mV shift on each gate in turn) and the kit's matching constants, the estimated shares of the 1.64 ps are about 1.1 and 1.25 ps for the two mirror devices, 0.45 and 0.3 ps for the input pair, 0.5 ps for the first inverter's NMOS and under 0.25 ps for each of the rest. This is an estimate from threshold mismatch alone.

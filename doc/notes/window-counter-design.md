@@ -28,11 +28,11 @@ The window_counter bench drives ph0 at 1.8 GHz at every corner, from a 50 ohm pu
 
 | Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| count1 (37 expected) | 37 | | |
-| count2 (1100 expected) | 1100 | | |
-| count_error | 0 | | |
-| window_margin_ps | 236 | | |
-| power_mw while counting | 0.49 | | |
-| CPU time (minutes) | 7.8 | | |
+| count1 (37 expected) | 37 | 37 | 37 |
+| count2 (1100 expected) | 1100 | 1100 | 1100 |
+| count_error | 0 | 0 | 0 |
+| window_margin_ps | 236 | 237 | 234 |
+| power_mw while counting | 0.62 | 0.58 | 0.67 |
+| CPU time (minutes) | 6.6 | 6.7 | 7.8 |
 
 window_margin_ps is the distance from each window edge to the nearest ph0 rising edge, which shows that the expected count is well defined.
