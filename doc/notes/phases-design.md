@@ -50,7 +50,27 @@ Both words are expected from flops clocked by fb, so they never move before the 
 
 ## Results
 
-The phases bench runs at a 3.0 GHz DCO (1.5 GHz phases, h = 166.7 ps) at every corner, with the phases from div2_cml and cml_to_cmos driven by a differential sine on the tank ports. All figures are from the schematic with estimated wire loads.
+The phases bench runs at a 3.0 GHz DCO (1.5 GHz phases, h = 166.7 ps) at every corner, with the phases from div2_cml and cml_to_cmos driven by a differential sine on the tank ports. The window counter sits on ph0 with its window held low. All figures are from the schematic with estimated wire loads.
+
+The current design (converters with single-finger mirrors, window counter and its dummies) has been run at tt_27C_1v80 only, in 15.7 CPU minutes:
+
+| Figure | tt_27C_1v80 |
+|---|---|
+| count_errors, runts | 0, 0 |
+| fb_edges, pointer_steps, first_fb_ph0_cycles | 30, 16, 12 |
+| min_hop_ps | 247.8 |
+| fb_high_ns, fb_high_max_ns | 4.86, 5.86 |
+| spacing0_ps to spacing3_ps | 164.8, 167.1, 167.3, 167.5 |
+| spacing_error_ps | 1.91 |
+| load0_ff to load3_ff | 29.81, 30.22, 30.26, 29.92 |
+| load_spread_ff | 0.45 |
+| fb_delay_ph0_ps to fb_delay_ph3_ps | 158.2, 157.5, 157.7, 160.1 |
+| fb_delay_spread_ps | 2.53 |
+| power_mw (counter, selector and window counter) | 1.84 |
+
+The phases bench has not been run over mismatch samples yet, because one run takes about 16 CPU minutes. The spacings under mismatch are in the note on converter mismatch, from the converter bench (30 samples, divider and converters without the counter's loads).
+
+The table below is the first cut at every corner, before the converter change and the window counter.
 
 | Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
