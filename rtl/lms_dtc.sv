@@ -28,15 +28,19 @@ module lms_dtc (
   localparam int OFFSET_FRACTION = 16;
   localparam logic signed [OFFSET_BITS-1:0] OFFSET_LIMIT = OFFSET_BITS'(255 << OFFSET_FRACTION);
   localparam int MEAN_SHIFT      = 8;
+  localparam int SHARE_BITS      = 8;
+  localparam int SHARE_SHIFT     = 4;
+  localparam logic [SHARE_BITS:0] SHARE_FULL = (SHARE_BITS+1)'(1 << SHARE_BITS);
 
   logic [18+GAIN_FRACTION-1:0] gain_acc;
   logic [13+MEAN_SHIFT:0]      residue_mean;
   logic signed [OFFSET_BITS-1:0] offset_acc [4];
   logic [7:0] window_count;
   logic [3:0] phases_seen;
-  logic [3:0] phases_used;
   logic [2:0] first_bin [4];
   logic [3:0] residue_varied;
+  logic       bins_agree;
+  logic [SHARE_BITS:0] phase_share [4];
   logic       offsets_free;
   logic [19:0] frac_last;
   logic        frac_zero;
@@ -48,8 +52,9 @@ module lms_dtc (
   logic signed [14:0] residue_data;
   logic signed [25:0] gain_step;
   logic signed [35:0] gain_sum;
-  logic [2:0]  used_count;
   logic signed [OFFSET_BITS-1:0] offset_step;
+  logic signed [OFFSET_BITS-1:0] other_step [4];
+  logic signed [OFFSET_BITS-1:0] judged_step;
   logic signed [OFFSET_BITS-1:0] offset_new [4];
   logic        offset_in_range;
   logic signed [OFFSET_BITS-1:0] offset_relative [3];
@@ -67,24 +72,27 @@ module lms_dtc (
   assign gain_step = (26'(residue_data) <<< 10) >>> lms_mu;
   assign gain_sum  = sign_early ? 36'(gain_acc) + 36'(gain_step) : 36'(gain_acc) - 36'(gain_step);
 
-  // offset step, 2^-mu codes a decision times the weight
-  assign used_count  = 3'($countones(phases_used));
+  // offset step, 2^-mu codes a decision at a share of 1/4
   assign offset_step = OFFSET_BITS'((1 << OFFSET_FRACTION) >> lms_mu);
 
-  // The phase judged moves by (N - 1) steps and every other phase in use by one step the other way, so the
-  // sum over all four stays zero. With one phase in use nothing moves, because the loop's own phase can't be
-  // told from that phase's offset.
+  // Every other phase moves against the sign in proportion to its share of the recent decisions, and the phase
+  // judged takes the sum of those steps, so the four always add to zero. The shares make the data zero-mean over
+  // the last few decisions: while the pointer rests on one phase the others' shares decay to zero and nothing
+  // moves, because there the loop's own phase and that phase's offset can't be told apart.
   always_comb begin
     offset_in_range = 1'b1;
+    judged_step = '0;
     for (int phase = 0; phase < 4; phase++) begin
-      offset_new[phase] = offset_acc[phase];
-      if (phases_used[phase] && phases_used[edge_phase]) begin
-        if (2'(phase) == edge_phase)
-          offset_new[phase] = sign_early ? offset_acc[phase] + OFFSET_BITS'(used_count - 3'd1) * offset_step
-                                         : offset_acc[phase] - OFFSET_BITS'(used_count - 3'd1) * offset_step;
-        else
-          offset_new[phase] = sign_early ? offset_acc[phase] - offset_step : offset_acc[phase] + offset_step;
-      end
+      other_step[phase] = '0;
+      if (2'(phase) != edge_phase)
+        other_step[phase] = OFFSET_BITS'((OFFSET_BITS'(phase_share[phase]) * offset_step) >>> (SHARE_BITS - 2));
+      judged_step = judged_step + other_step[phase];
+    end
+    for (int phase = 0; phase < 4; phase++) begin
+      if (2'(phase) == edge_phase)
+        offset_new[phase] = sign_early ? offset_acc[phase] + judged_step : offset_acc[phase] - judged_step;
+      else
+        offset_new[phase] = sign_early ? offset_acc[phase] - other_step[phase] : offset_acc[phase] + other_step[phase];
       if (offset_new[phase] > OFFSET_LIMIT || offset_new[phase] < -OFFSET_LIMIT)
         offset_in_range = 1'b0;
     end
@@ -102,7 +110,7 @@ module lms_dtc (
       else if (running && decided && !frac_zero)
         gain_acc <= gain_sum[35] ? '0 : (gain_sum[34:18+GAIN_FRACTION] != '0) ? '1 : gain_sum[18+GAIN_FRACTION-1:0];
 
-      if (running && decided && offset_in_range && offsets_free)
+      if (running && decided && offset_in_range && offsets_free && !gain_load && !channel_change)
         for (int phase = 0; phase < 4; phase++)
           offset_acc[phase] <= offset_new[phase];
     end
@@ -117,7 +125,6 @@ module lms_dtc (
       frac_last      <= 20'd0;
       window_count   <= 8'd0;
       phases_seen    <= 4'd0;
-      phases_used    <= 4'd0;
       residue_varied <= 4'd0;
       offsets_free   <= 1'b0;
       for (int phase = 0; phase < 4; phase++)
@@ -134,8 +141,7 @@ module lms_dtc (
         offsets_free   <= 1'b0;
       end else if (window_count == 8'd255) begin
         window_count   <= 8'd0;
-        phases_used    <= phases_seen | (4'd1 << edge_phase);
-        offsets_free   <= frac_zero || (residue_varied != 4'd0);
+        offsets_free   <= frac_zero || (residue_varied != 4'd0) || bins_agree;
         phases_seen    <= 4'd0;
         residue_varied <= 4'd0;
       end else begin
@@ -146,6 +152,33 @@ module lms_dtc (
         else if (first_bin[edge_phase] != edge_residue[13:11])
           residue_varied[edge_phase] <= 1'b1;
       end
+    end
+  end
+
+  // Phases that met one residue bin alike, as k and k + 2 do on 2N = 58 + 2^-12, can't trade a gain error for
+  // offsets, so they free the offsets as a spread of residues does.
+  always_comb begin
+    bins_agree = 1'b1;
+    for (int phase = 0; phase < 4; phase++)
+      for (int other = 0; other < 4; other++)
+        if (phases_seen[phase] && phases_seen[other] && first_bin[phase] != first_bin[other])
+          bins_agree = 1'b0;
+  end
+
+  // Each phase's share of the recent decisions, a running mean over about 16. The rounding lets a share reach
+  // exactly zero and exactly one, so a phase that has gone idle stops moving altogether.
+  always_ff @(negedge clk_ref or negedge rstn) begin
+    if (!rstn) begin
+      for (int phase = 0; phase < 4; phase++)
+        phase_share[phase] <= '0;
+    end else if (decided) begin
+      for (int phase = 0; phase < 4; phase++)
+        if (2'(phase) == edge_phase)
+          phase_share[phase] <= phase_share[phase] + ((SHARE_FULL - phase_share[phase]
+                                                       + (SHARE_BITS+1)'((1 << SHARE_SHIFT) - 1)) >> SHARE_SHIFT);
+        else
+          phase_share[phase] <= phase_share[phase] - ((phase_share[phase]
+                                                       + (SHARE_BITS+1)'((1 << SHARE_SHIFT) - 1)) >> SHARE_SHIFT);
     end
   end
 

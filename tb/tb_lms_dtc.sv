@@ -200,7 +200,9 @@ module tb_lms_dtc;
       held3 = dut.offset_acc[3];
       repeat (4700) cycle(58, 0);
       check(dtc_gain == 18'(GAIN_RIGHT / 2), $sformatf("G moved on an integer channel, now %0d", dtc_gain));
-      check(dut.phases_used == 4'b0101, $sformatf("phases in use %b on 2N = 58", dut.phases_used));
+      check(dut.phase_share[1] == 0 && dut.phase_share[3] == 0 && dut.phase_share[0] != 0 && dut.phase_share[2] != 0,
+            $sformatf("phase shares %0d %0d %0d %0d on 2N = 58", dut.phase_share[0], dut.phase_share[1],
+                      dut.phase_share[2], dut.phase_share[3]));
       check(dut.offset_acc[1] == held1 && dut.offset_acc[3] == held3, "unused phases' offsets moved on 2N = 58");
       check(dut.offset_acc[0] != 26'd0, "phases 0 and 2 did not adapt on 2N = 58");
       check(common_mode_errors == 0, "offset sum not zero on 2N = 58");
