@@ -52,7 +52,6 @@ module lms_dtc (
   logic signed [14:0] residue_data;
   logic signed [25:0] gain_step;
   logic signed [35:0] gain_sum;
-  logic signed [OFFSET_BITS-1:0] offset_step;
   logic signed [OFFSET_BITS-1:0] other_step [4];
   logic signed [OFFSET_BITS-1:0] judged_step;
   logic signed [OFFSET_BITS-1:0] offset_new [4];
@@ -72,9 +71,6 @@ module lms_dtc (
   assign gain_step = (26'(residue_data) <<< 10) >>> lms_mu;
   assign gain_sum  = sign_early ? 36'(gain_acc) + 36'(gain_step) : 36'(gain_acc) - 36'(gain_step);
 
-  // offset step, 2^-mu codes a decision at a share of 1/4
-  assign offset_step = OFFSET_BITS'((1 << OFFSET_FRACTION) >> lms_mu);
-
   // Every other phase moves against the sign in proportion to its share of the recent decisions, and the phase
   // judged takes the sum of those steps, so the four always add to zero. The shares make the data zero-mean over
   // the last few decisions: while the pointer rests on one phase the others' shares decay to zero and nothing
@@ -85,7 +81,7 @@ module lms_dtc (
     for (int phase = 0; phase < 4; phase++) begin
       other_step[phase] = '0;
       if (2'(phase) != edge_phase)
-        other_step[phase] = OFFSET_BITS'((OFFSET_BITS'(phase_share[phase]) * offset_step) >>> (SHARE_BITS - 2));
+        other_step[phase] = (OFFSET_BITS'(phase_share[phase]) << (OFFSET_FRACTION - SHARE_BITS + 2)) >>> lms_mu;
       judged_step = judged_step + other_step[phase];
     end
     for (int phase = 0; phase < 4; phase++) begin

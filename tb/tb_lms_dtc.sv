@@ -189,6 +189,15 @@ module tb_lms_dtc;
       check(learnt == {dtc_offset1, dtc_offset2, dtc_offset3}, "offsets moved on 2N = 58.6667");
     end
 
+    // Near integers the pointer rests on one phase for 128 edges (2N = 60 - 2^-7) or alternates between two for
+    // 4096 (2N = 58 + 2^-12). The offsets must settle there too, within 2.5 codes. On 58 + 2^-12 the loop's
+    // period-2 limit cycle lines up with the alternating pair, so the sign update takes part of the 0.5 ps loop
+    // step into the pair's offset, and the offsets between pairs are only seen at the switches every 4096 edges.
+    restart(GAIN_RIGHT);
+    adapt(GAIN_RIGHT, 59, 1040384, 40000, 2.5);
+    restart(GAIN_RIGHT);
+    adapt(GAIN_RIGHT, 58, 256, 40000, 2.5);
+
     // integer channel 2N = 58: G holds exactly, phases 0 and 2 alone are in use, so 1 and 3 hold
     begin
       logic [25:0] held1;

@@ -25,18 +25,19 @@ Each decision must be paired with the residue and phase of the edge it judged. f
 
 ## Offsets
 
-The common part of the four offsets can't be told from the loop's own phase, so it must never move. Every update has zero sum: the phase judged moves by (N - 1) steps and each other phase in use moves one step the other way, where N is the number of phases in use. Four accumulators are kept, and o_k goes out as the difference between phase k and phase 0, rounded to a code.
+The common part of the four offsets can't be told from the loop's own phase, so it must never move. Every update has zero sum. Each phase keeps a share, a running mean over about 16 decisions of how often it was the phase judged. Every other phase moves one way by its share times the step, and the phase judged moves the other way by the sum of those moves. Four accumulators are kept, and o_k goes out as the difference between phase k and phase 0, rounded to a code.
 
-"In use" means seen in the previous window of 256 decisions. The other phases hold. Some examples:
+The shares make the offsets learn only what tells the phases apart. An offset difference shows up in the decisions just after the pointer moves from one phase to another, before the loop has pulled its own phase across. While the pointer rests on one phase, the other shares decay to exactly zero and nothing moves, because there the decisions only follow the loop. Some examples:
 
-| Channel | Phases in use | Offsets |
-|---|---|---|
-| 2N = 58.7 | all four | all adapt |
-| 2N = 58 | two (k and k + 2) | their difference adapts, the other two hold |
-| 2N = 60 | one | all hold |
-| 2N = 58 + 2^-12 | mostly one a window | hold, except in the windows where the pointer moves |
+| Channel | Pointer | Shares | Offsets |
+|---|---|---|---|
+| 2N = 58.7 | all four phases in turn | near 1/4 each | all adapt |
+| 2N = 58 | k and k + 2 alternating | 1/2 for two, 0 for the others | their difference adapts, the other two hold |
+| 2N = 60 | one phase | 1 for it, 0 for the others | all hold |
+| 2N = 58 + 2^-12 | k and k + 2 alternating, shifting by one phase every 4096 edges | 1/2 and 1/2, then a short handover | the pair's difference adapts all the time, the pairs' offsets at each shift |
+| 2N = 60 - 2^-7 | one phase for 128 edges, then the next | 1, with a handover of about 50 edges | adapt only in the handovers |
 
-There is one more hold. On a channel such as 2N = 58.6667 every phase comes with a single residue, so an offset can take up a gain error and G would settle wrong. Each window therefore notes whether any phase met residues in more than one eighth of their range. If none did, the offsets hold through the next window and G adapts alone. A change of F also starts a fresh window with the offsets held. Offsets learnt on an earlier channel are thus kept on such a channel. An update that would take any offset beyond 255 codes is skipped, so the sum stays zero.
+There is one more hold. On a channel such as 2N = 58.6667 every phase comes with a single residue, so an offset can take up a gain error and G would settle wrong. Each window of 256 decisions therefore notes whether any phase met residues in more than one eighth of their range, or whether all phases it met came with residues in the same eighth (as k and k + 2 do on 2N = 58 + 2^-12, where a gain error moves both alike). If neither holds, the offsets hold through the next window and G adapts alone. A change of F also starts a fresh window with the offsets held, and nothing moves on the decision taken while `gain_load` is asserted. Offsets learnt on an earlier channel are thus kept on such a channel. An update that would take any offset beyond 255 codes is skipped, so the sum stays zero.
 
 ## Step sizes
 
@@ -45,8 +46,10 @@ One field, `lms_mu`, sets both steps as a shift.
 | Quantity | Step per decision |
 |---|---|
 | G | (r - mean of r) x 2^(8 - mu), in units of 1/4 code per reference period |
-| o_k of the phase judged | (N - 1) x 2^-mu codes |
-| o_j of every other phase in use | 2^-mu codes |
+| o_j of every other phase | 4 x share_j x 2^-mu codes |
+| o_k of the phase judged | the sum of the others' steps |
+
+With all four phases in turn each share is near 1/4, so the phase judged moves by about 3 x 2^-mu codes and each other phase by 2^-mu.
 
 Far from the right gain, G moves about 2^(6 - mu) units per decision, because the mean of |r - 1/2| is 1/4. At mu = 3 that is 8 units, so a start at three times the right value of 80000 (160000 units to go) takes about 20,000 decisions. Near the right value the steps shrink with the error. Note that three times the right gain does not fit in 18 bits at the fast corner, where G is near 194,000.
 
@@ -56,12 +59,14 @@ The figures come from `tb/tb_lms_dtc.sv` (RTL in Icarus around a behavioural res
 
 | Start | Channel 2N | Within 3 % from decision | Gain error after the run | o1, o2, o3 |
 |---|---|---|---|---|
-| G/3 | 58.7 | 6279 | 0.049 % after 40,000 | -3.97, 3.03, -6.24 |
-| 3G | 58.7 | 19602 | 0.148 % after 40,000 | -3.77, 2.88, -6.16 |
-| G/3 | 59.3333 | 7046 | -0.077 % after 40,000 | -4.45, 3.20, -6.22 |
-| 0.9G, offsets held | 58.6667 | 794 | 0.549 % after 20,000 | -3, 3, -6 (held) |
+| G/3 | 58.7 | 6283 | 0.113 % after 40,000 | -3.84, 3.19, -5.99 |
+| 3G | 58.7 | 19599 | 0.128 % after 40,000 | -3.99, 2.91, -6.03 |
+| G/3 | 59.3333 | 7158 | -0.095 % after 40,000 | -4.41, 2.74, -6.24 |
+| 0.9G, offsets held | 58.6667 | 797 | 0.585 % after 20,000 | -3, 2, -6 (held) |
+| G | 60 - 2^-7 | 0 | 0.172 % after 40,000 | -3.19, 2.70, -5.81 |
+| G | 58 + 2^-12 | 0 | -0.106 % after 40,000 | -3.27, 1.00, -5.27 |
 
-The same testbench checks that G holds exactly on 2N = 58 and 60, that only phases 0 and 2 adapt on 2N = 58, that nothing moves on 2N = 60 or without the balance or the enable, and that the sum of the four offset accumulators is zero after every decision. With the sign of the G update reversed, G runs to its clamps and the first three cases fail.
+The near-integer rows are held to 2.5 codes, the others to 1 (1.5 on 58.6667). On 2N = 58 + 2^-12 the loop's period-2 limit cycle lines up with the alternating pair, so the sign update takes part of the 0.5 ps loop step into the pair's offset difference, and the offsets between the pairs are seen only at the shifts every 4096 edges. The same testbench checks that G holds exactly on 2N = 58 and 60, that only phases 0 and 2 have a share and adapt on 2N = 58, that nothing moves on 2N = 60 or without the balance or the enable, and that the sum of the four offset accumulators is zero after every decision. With the sign of the G update reversed, G runs to its clamps and the first three cases fail.
 
 ## Lock
 
