@@ -106,7 +106,7 @@ module lms_dtc (
       else if (running && decided && !frac_zero)
         gain_acc <= gain_sum[35] ? '0 : (gain_sum[34:18+GAIN_FRACTION] != '0) ? '1 : gain_sum[18+GAIN_FRACTION-1:0];
 
-      if (running && decided && offset_in_range && offsets_free && !gain_load && !channel_change)
+      if (running && decided && offset_in_range && offsets_free && !channel_change)
         for (int phase = 0; phase < 4; phase++)
           offset_acc[phase] <= offset_new[phase];
     end

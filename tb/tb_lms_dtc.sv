@@ -180,6 +180,8 @@ module tb_lms_dtc;
       logic [23:0] learnt;
       learnt = {dtc_offset1, dtc_offset2, dtc_offset3};
       gain_preset = 18'(GAIN_RIGHT * 9 / 10);
+      early = 1'b0;
+      late = 1'b0;
       gain_load = 1'b1;
       #4800 clk_ref = 1'b0;
       #5000 clk_ref = 1'b1;

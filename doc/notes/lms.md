@@ -37,7 +37,7 @@ The shares make the offsets learn only what tells the phases apart. An offset di
 | 2N = 58 + 2^-12 | k and k + 2 alternating, shifting by one phase every 4096 edges | 1/2 and 1/2, then a short handover | the pair's difference adapts all the time, the pairs' offsets at each shift |
 | 2N = 60 - 2^-7 | one phase for 128 edges, then the next | 1, with a handover of about 50 edges | adapt only in the handovers |
 
-There is one more hold. On a channel such as 2N = 58.6667 every phase comes with a single residue, so an offset can take up a gain error and G would settle wrong. Each window of 256 decisions therefore notes whether any phase met residues in more than one eighth of their range, or whether all phases it met came with residues in the same eighth (as k and k + 2 do on 2N = 58 + 2^-12, where a gain error moves both alike). If neither holds, the offsets hold through the next window and G adapts alone. A change of F also starts a fresh window with the offsets held, and nothing moves on the decision taken while `gain_load` is asserted. Offsets learnt on an earlier channel are thus kept on such a channel. An update that would take any offset beyond 255 codes is skipped, so the sum stays zero.
+There is one more hold. On a channel such as 2N = 58.6667 every phase comes with a single residue, so an offset can take up a gain error and G would settle wrong. Each window of 256 decisions therefore notes whether any phase met residues in more than one eighth of their range, or whether all phases it met came with residues in the same eighth (as k and k + 2 do on 2N = 58 + 2^-12, where a gain error moves both alike). If neither holds, the offsets hold through the next window and G adapts alone. A change of F also starts a fresh window with the offsets held. Offsets learnt on an earlier channel are thus kept on such a channel. An update that would take any offset beyond 255 codes is skipped, so the sum stays zero.
 
 ## Step sizes
 

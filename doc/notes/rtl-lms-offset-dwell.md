@@ -4,7 +4,7 @@ Near an integer the pointer does not visit the four phases in turn. On 2N = 60 -
 
 We traced 16k cycles of 60 - 2^-7 in the nominal model. The offsets ran away while every decision on one phase came out early for whole dwells, with the error ramping by 0.1 to 0.2 ps a cycle. That was the offset loop and the bang-bang loop fighting, not a wrong pairing. The first cut moved the phase judged by (N - 1) steps and every other phase "in use" by one step the other way, with "in use" taken from the previous window of 256 decisions. During a dwell the decisions only say where the loop's own phase sits against that one edge, so nothing about the offsets can be learnt, yet every decision still moved the resting phase and the idle ones. The idle phases then came back with a step that the loop and the offsets again took up between them. The window-based set also lagged the pointer, so the handovers, which are the only decisions that carry offset information, were often skipped. On 58 + 2^-12 the offsets mostly held because the residue moves by only 1/16 of its range in a window, so the rule against trading a gain error for offsets kept them frozen at their start.
 
-The fix weights the offset update by each phase's share of the recent decisions (a running mean over about 16). Every other phase moves by its share times the step, and the phase judged takes the sum, so the sum stays zero exactly. A phase that has been idle for about 50 decisions has a share of exactly zero and stops moving, so nothing moves during a dwell and the update concentrates in the handovers. The hold against gain-for-offset trades now also frees the offsets when all phases met in a window came with residues in the same eighth of the range, because a gain error then moves them alike. The offsets also hold on the decision taken during `gain_load` and on the first decision of a new F.
+The fix weights the offset update by each phase's share of the recent decisions (a running mean over about 16). Every other phase moves by its share times the step, and the phase judged takes the sum, so the sum stays zero exactly. A phase that has been idle for about 50 decisions has a share of exactly zero and stops moving, so nothing moves during a dwell and the update concentrates in the handovers. The hold against gain-for-offset trades now also frees the offsets when all phases met in a window came with residues in the same eighth of the range, because a gain error then moves them alike. The offsets also hold on the first decision of a new F.
 
 Model runs (model on schematic block fits at tt_27C_1v80), the LMS running from the ideal gain, 8192 cycles of settling, spurs over the bench's windows:
 
@@ -16,6 +16,10 @@ Model runs (model on schematic block fits at tt_27C_1v80), the LMS running from 
 | 58 - 2^-7: rms, spur | 0.52 ps, -51.4 dBc | 0.49 ps, -47.9 dBc |
 | R5 on 60 - 2^-7: residual, spur, rms | 29.1 ps, -36.3 dBc, 15.0 ps | 1.2 ps, -49.1 dBc, 0.49 ps |
 | R5 on 58 + 2^-7: residual, spur | 0.41 ps, -53.0 dBc | 0.59 ps, -56.6 dBc |
+| R4 with G forced 3 % high, 58 + 2^-7 and 58 + 2^-12 | -43.3, -31.2 dBc | -39.3, -37.7 dBc |
+| R4 with G forced 1 % high, 58 + 2^-7 and 58 + 2^-12 | -46.8, -36.9 dBc | -49.1, -46.5 dBc |
+| R3 (write 57.6 to 59.99): spur at lock and 10 us on | -54.9, -56.0 dBc | -50.7, -51.9 dBc |
+| U5: lock, spur at lock, G moved on the integer channels | 1344 cycles, -78.3 dBc, 0 % | 1344 cycles, -78.5 dBc, 0 % |
 | lms_cycles from the reset gain on 58.7 | 7379 | 7369 |
 
-On 58 ± 2^-7 the spur rose by 3 to 4 dB, which we take to be the offsets' own dither, now that the pair's difference adapts on every decision. It stays below the stretch goal. The LMS testbench gained the two near-integer channels, where the first cut ended 2 to 6 codes off and the fix stays within 2.5.
+On 58 ± 2^-7 and in R3 the spur rose by 3 to 4 dB, which we take to be the offsets' own dither, now that the pair's difference adapts on every decision. It stays below the stretch goal. The LMS testbench gained the two near-integer channels, where the first cut ended 2 to 6 codes off and the fix stays within 2.5.
