@@ -1,8 +1,9 @@
 // Sign-data LMS on the DTC gain G and the three phase offsets, on the inverted reference. Each decision
 // is paired with the residue r and phase k of the edge it judged, handed over from the fb domain. G moves
 // by the sign times (r - mean of r), so an early edge at a high residue raises G, and holds on an integer
-// channel. The offsets move with zero sum over the phases seen in the last window and hold for the others,
-// and they hold altogether while G adapts on a channel that pairs every phase with one residue.
+// channel. The offsets move with zero sum, each phase weighted by its share of the recent decisions, so they
+// learn at the pointer's handovers and hold while it rests on one phase. They hold altogether while G adapts on
+// a channel that pairs every phase with one residue.
 module lms_dtc (
   input  logic        clk_ref,
   input  logic        rstn,
