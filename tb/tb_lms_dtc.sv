@@ -180,6 +180,8 @@ module tb_lms_dtc;
       logic [23:0] learnt;
       learnt = {dtc_offset1, dtc_offset2, dtc_offset3};
       gain_preset = 18'(GAIN_RIGHT * 9 / 10);
+      early = 1'b0;
+      late = 1'b0;
       gain_load = 1'b1;
       #4800 clk_ref = 1'b0;
       #5000 clk_ref = 1'b1;
@@ -188,6 +190,15 @@ module tb_lms_dtc;
       check(!dut.offsets_free, "offsets free on 2N = 58.6667");
       check(learnt == {dtc_offset1, dtc_offset2, dtc_offset3}, "offsets moved on 2N = 58.6667");
     end
+
+    // Near integers the pointer rests on one phase for 128 edges (2N = 60 - 2^-7) or alternates between two for
+    // 4096 (2N = 58 + 2^-12). The offsets must settle there too, within 2.5 codes. On 58 + 2^-12 the loop's
+    // period-2 limit cycle lines up with the alternating pair, so the sign update takes part of the 0.5 ps loop
+    // step into the pair's offset, and the offsets between pairs are only seen at the switches every 4096 edges.
+    restart(GAIN_RIGHT);
+    adapt(GAIN_RIGHT, 59, 1040384, 40000, 2.5);
+    restart(GAIN_RIGHT);
+    adapt(GAIN_RIGHT, 58, 256, 40000, 2.5);
 
     // integer channel 2N = 58: G holds exactly, phases 0 and 2 alone are in use, so 1 and 3 hold
     begin
@@ -200,7 +211,9 @@ module tb_lms_dtc;
       held3 = dut.offset_acc[3];
       repeat (4700) cycle(58, 0);
       check(dtc_gain == 18'(GAIN_RIGHT / 2), $sformatf("G moved on an integer channel, now %0d", dtc_gain));
-      check(dut.phases_used == 4'b0101, $sformatf("phases in use %b on 2N = 58", dut.phases_used));
+      check(dut.phase_share[1] == 0 && dut.phase_share[3] == 0 && dut.phase_share[0] != 0 && dut.phase_share[2] != 0,
+            $sformatf("phase shares %0d %0d %0d %0d on 2N = 58", dut.phase_share[0], dut.phase_share[1],
+                      dut.phase_share[2], dut.phase_share[3]));
       check(dut.offset_acc[1] == held1 && dut.offset_acc[3] == held3, "unused phases' offsets moved on 2N = 58");
       check(dut.offset_acc[0] != 26'd0, "phases 0 and 2 did not adapt on 2N = 58");
       check(common_mode_errors == 0, "offset sum not zero on 2N = 58");
