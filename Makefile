@@ -7,7 +7,7 @@ PYTHON  ?= python3
 
 BENCHES := dco dtc dtc_fb settle loop div2 phases bbpd bias refbuf logic
 
-.PHONY: all rtl test pytest signoff pending $(BENCHES)
+.PHONY: all rtl test pytest signoff pending $(BENCHES) settle-gain0 settle-gainhalf
 
 all: rtl test
 
@@ -25,6 +25,10 @@ pytest:
 # benches, one corner
 $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --out $(BUILD)/sim/$@
+
+# settling run with the DTC gain forced to 0 and to half, at typical
+settle-gain0 settle-gainhalf:
+	signoff sim $(CONFIG) $(subst -,_,$@) --corner tt_27C_1v80 --out $(BUILD)/sim/$@
 
 # whole sign-off
 signoff:

@@ -24,6 +24,10 @@ DTC_GAIN_SCALE = 4
 FINE_SCALE = 2**16
 SDM_OFFSET_UNITS = 1.0                     # the fine modulator's fixed offset of one dither unit
 
+FIT_WORDS = (64.0, 256.0, 448.0)
+FINE_MIDDLE = 256.0
+COARSE_TOP = 62
+
 STDCELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 CODE_BITS = 10
 
@@ -74,14 +78,22 @@ def corner_from_environment():
         raise RunError(f"environment variable {missing} is not set; run through signoff") from None
 
 
+def cpu_seconds():
+    """CPU of this process and of every child it has waited for (ngspice, the tuning runs, iverilog)."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def deck_head(corner, title):
     header = corner.header.read_text()
     lines = [f"* {title}", f".include {corner.header}"]
     if not re.search(r"^\s*\.param\s+vdd\s*=", header, re.M | re.I):
         lines.append(f".param vdd={corner.vdd}")
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    # KLU gives the same edges as Sparse 1.3 to a few fs and runs the whole loop deck about a fifth faster.
     lines += [f".include {corner.netlist}", f".include {ROOT / 'benches' / 'package.spice'}",
-              f".include {Path(pdk) / STDCELLS}", ".option method=trap", ""]
+              f".include {Path(pdk) / STDCELLS}", ".option method=trap klu", ""]
     return "\n".join(lines)
 
 
@@ -152,23 +164,35 @@ def fit_dco(corner):
     return fit_dco_from_transistors(corner, dco_tune)
 
 
-def fit_dco_from_transistors(corner, tune):
-    """Coarse code nearest the channel at mid fine word, then a quadratic over the fine range."""
-    words = [64.0, 256.0, 448.0]
-    coarse = 32
-    for _ in range(4):
-        middle = tune.frequencies(corner, coarse, [256.0])[0]
-        step = tune.frequencies(corner, coarse + 1, [256.0])[0] - middle
+def fit_dco_from_transistors(corner, tune, start=32, attempts=4):
+    """Quadratic over the fine range at the coarse code whose middle lies nearest the channel.
+
+    Every code is simulated at three fine words in one run. The first jump takes the coarse step from code
+    start + 1 at mid word, and later ones from the codes already measured.
+    """
+    words = np.array(FIT_WORDS)
+    middles, fitted = {}, set()
+    coarse = start
+    for _ in range(attempts):
+        frequency = np.asarray(tune.frequencies(corner, coarse, words), float)
+        k2, k1, f_center = np.polyfit(words - FINE_MIDDLE, frequency, 2)
+        middles[coarse] = f_center
+        fitted.add(coarse)
+        if len(middles) == 1:
+            middles[coarse + 1] = tune.frequencies(corner, coarse + 1, [FINE_MIDDLE])[0]
+        others = [code for code in middles if code != coarse]
+        nearest = min(others, key=lambda code: abs(code - coarse))
+        step = (middles[nearest] - f_center) / (nearest - coarse)
         if step >= 0:
-            raise RunError(f"coarse step at code {coarse} is not negative ({step / 1e6:.2f} MHz)")
-        move = int(round((F_TARGET - middle) / step))
+            raise RunError(f"coarse step near code {coarse} is not negative ({step / 1e6:.2f} MHz)")
+        move = int(round((F_TARGET - f_center) / step))
         if move == 0:
-            break
-        coarse = min(max(coarse + move, 0), 62)
-    frequency = np.asarray(tune.frequencies(corner, coarse, words))
-    k2, k1, f_center = np.polyfit(np.asarray(words) - 256.0, frequency, 2)
-    return DcoFit(coarse=coarse, f_center=f_center, fine_center=256.0, k1=k1, k2=k2, k_coarse=step,
-                  source="transistors")
+            return DcoFit(coarse=coarse, f_center=f_center, fine_center=FINE_MIDDLE, k1=k1, k2=k2, k_coarse=step,
+                          source="transistors")
+        coarse = min(max(coarse + move, 0), COARSE_TOP)
+        if coarse in fitted:
+            raise RunError(f"coarse search returned to code {coarse} without reaching the channel")
+    raise RunError(f"no coarse code within half a step of {F_TARGET / 1e9:.4f} GHz after {attempts} fits")
 
 
 def fit_dtc(corner):

@@ -4,7 +4,6 @@
 import argparse
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -12,8 +11,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 from benchlib import (CHANNEL_FRAC, CHANNEL_INT, CODE_BITS, DTC_GAIN_SCALE, F_TARGET, FINE_SCALE, PEDESTAL_TIME,  # noqa: E402
-                      REF_PERIOD, SDM_OFFSET_UNITS, RunError, corner_from_environment, deck_head, fit_dco, fit_dtc,
-                      reference_wave, run_ngspice)
+                      REF_PERIOD, SDM_OFFSET_UNITS, RunError, corner_from_environment, cpu_seconds, deck_head, fit_dco,
+                      fit_dtc, reference_wave, run_ngspice)
 from loop_measure import Cycle, detector_zero, good_cycles, supply_power, timed_edges  # noqa: E402
 from waves import WaveError, crossings, level_at, read_wrdata  # noqa: E402
 
@@ -21,11 +20,12 @@ WARM_UP = 5
 LIVE = 10
 START_ERROR = 30e-12            # DTC edge after the reference edge at the first live cycle
 PROPORTIONAL_STEP = 3e-12       # phase moved in one reference cycle by the high gear's proportional path
-FIRST_EDGES = 2                 # feedback edges left out of the prerun's fit while the tank and divider settle
+PRERUN_CYCLES = 3               # reference cycles of the prerun after the reset release
 RESET_RELEASE = 12e-9           # after the reference's first real edge, so the logic counts clean edges only
 PRERUN_REF = 2e-9
-OFFSET_SLIDE = 2e-12            # feedback moved against the reference by this much a cycle in the detector fit
-OFFSET_CYCLES = 80
+REF_BUFFER_GUESS = 0.1e-9       # reference buffer delay assumed when the detector sweep is placed
+COARSE_SLIDE, COARSE_CYCLES = 8e-12, 20
+FINE_SLIDE, FINE_CYCLES = 1e-12, 12
 OFFSET_CODE = 517
 POINTS_PER_CYCLE = 50
 
@@ -104,16 +104,16 @@ def loop_deck(corner, image, first_rise, stop, step):
     return "".join(deck)
 
 
-def fit_detector_zero(corner, dtc_delay):
-    """Phase error, as this script measures it, at which the detector's decision flips.
+def detector_sweep(corner, name, dtc_delay, center, slide, cycles):
+    """Errors and decisions of a sweep in which the feedback edge moves against the reference by slide a cycle.
 
-    The reference buffer, DTC and detector are driven as in the loop, and the feedback edge slides against the
-    reference by OFFSET_SLIDE a cycle. The DTC's output skew and the detector's own offset both land in the figure.
+    The reference buffer, DTC and detector are driven as in the loop. The errors are planned to run from
+    center - cycles / 2 * slide upwards, and are returned as measured from the clock and DTC crossings.
     """
     vdd = corner.vdd
     start = 22e-9
-    period = REF_PERIOD + OFFSET_SLIDE
-    first_fb = start + 0.1e-9 - dtc_delay - OFFSET_CYCLES / 2 * OFFSET_SLIDE
+    period = REF_PERIOD + slide
+    first_fb = start + REF_BUFFER_GUESS + center - dtc_delay - cycles / 2 * slide
     deck = [deck_head(corner, "detector zero: DTC and detector with the reference buffer, feedback sliding"),
             "vsup vddd_pin 0 {vdd}\nxpkg vddd_pin vddd 0 package_supply\n",
             f"vref ref_src 0 {reference_wave(PRERUN_REF, REF_PERIOD, 1.8, 150e-12)}\nrref ref_src ref_in 50\n",
@@ -127,20 +127,63 @@ def fit_detector_zero(corner, dtc_delay):
     deck.append(f"xdtc fb {codes} dly_p dly_n vddd 0 dtc\nxbbpd clk_ref dly_p dly_n early late vddd 0 bbpd\n")
     for net in ("clk_ref", "early", "late"):
         deck.append(f"xload_{net} {net} 0 0 vddd vddd {net}_load sky130_fd_sc_hd__buf_2\n")
-    stop = first_fb + (OFFSET_CYCLES + 1) * period
-    deck.append(f".control\ntran 1p {stop:.6e} 0 5p\nwrdata detector_zero.data v(clk_ref) v(dly_p) v(dly_n) v(early)\n"
+    stop = first_fb + (cycles + 1) * period
+    deck.append(f".control\ntran 1p {stop:.6e} 0 5p\nwrdata {name}.data v(clk_ref) v(dly_p) v(dly_n) v(early)\n"
                 "rusage\n.endc\n.end\n")
-    _, cpu = run_ngspice(corner, "detector_zero", "".join(deck))
-    waves = read_wrdata(corner.folder / "detector_zero.data", ["clk_ref", "dly_p", "dly_n", "early"])
+    _, cpu = run_ngspice(corner, name, "".join(deck))
+    waves = read_wrdata(corner.folder / f"{name}.data", ["clk_ref", "dly_p", "dly_n", "early"])
     clock = crossings(*waves["clk_ref"], vdd / 2)
-    clock = clock[clock > start - 5e-9]
+    clock = clock[clock > start - 5e-9][:cycles]
+    if len(clock) < cycles:
+        raise RunError(f"{name}: {len(clock)} clock edges in the sweep, {cycles} needed")
     edges = dtc_edges(waves)
     errors, early = [], []
-    for edge in clock[:-1]:
+    for edge in clock:
         nearest = edges[np.argmin(np.abs(edges - edge))]
         errors.append(nearest - edge)
         early.append(level_at(*waves["early"], edge + 0.45 * REF_PERIOD) > vdd / 2)
-    return detector_zero(np.array(errors), np.array(early)), cpu
+    return np.array(errors), np.array(early), cpu
+
+
+def fit_detector_zero(corner, dtc_delay):
+    """Phase error, as this script measures it, at which the detector's decision flips.
+
+    A coarse sweep finds the flip within one of its steps and a fine sweep over that step places it. The
+    DTC's output skew and the detector's own offset both land in the figure.
+    """
+    errors, early, cpu = detector_sweep(corner, "detector_coarse", dtc_delay, 0.0, COARSE_SLIDE, COARSE_CYCLES)
+    coarse = detector_zero(errors, early)
+    planned = (np.arange(COARSE_CYCLES) - COARSE_CYCLES / 2) * COARSE_SLIDE
+    placement = float(np.mean(errors - planned))
+    errors, early, more = detector_sweep(corner, "detector_fine", dtc_delay, coarse - placement, FINE_SLIDE,
+                                         FINE_CYCLES)
+    return detector_zero(errors, early), cpu + more
+
+
+def tank_frequency(waves, start, stop):
+    time_axis, tank_p = waves["tank_p"]
+    rises = crossings(time_axis, tank_p - waves["tank_n"][1], 0.0, rising=True)
+    rises = rises[(rises > start) & (rises < stop)]
+    if len(rises) < 10:
+        raise RunError(f"prerun: only {len(rises)} tank cycles after the first feedback edge")
+    return (len(rises) - 1) / (rises[-1] - rises[0])
+
+
+def reference_delay(clock_edges, first_rise, stop):
+    """Delay from the reference source to clk_ref, from the source's third rise on.
+
+    The buffer gives a few edges of its own at start-up, and its first real edge comes early while its bias
+    tee settles, so both are left out.
+    """
+    delays = []
+    for source in first_rise + REF_PERIOD * np.arange(2, int((stop - first_rise) / REF_PERIOD) + 1):
+        after = clock_edges[(clock_edges > source) & (clock_edges < source + 1e-9)]
+        if len(after) == 0:
+            raise RunError(f"prerun: no clk_ref edge within 1 ns of the reference edge at {source * 1e9:.2f} ns")
+        delays.append(after[0] - source)
+    if len(delays) < 2:
+        raise RunError("prerun: too few reference edges to measure the buffer delay")
+    return float(np.mean(delays))
 
 
 def dtc_edges(waves):
@@ -225,17 +268,13 @@ def main():
     parser.add_argument("--frozen", action="store_true", help="keep the loop filter frozen through the live cycles")
     parser.add_argument("--step-scale", type=float, default=1.0, help="scale the time step (0.5 halves it)")
     arguments = parser.parse_args()
-    start_cpu = time.process_time()
     corner = corner_from_environment()
     corner.folder.mkdir(parents=True, exist_ok=True)
-    children = 0.0
 
     # block fits at this corner
     dco = fit_dco(corner)
-    dtc_zero, dtc_lsb, _, cpu = fit_dtc(corner)
-    children += cpu
-    zero, cpu = fit_detector_zero(corner, dtc_zero + OFFSET_CODE * dtc_lsb)
-    children += cpu
+    dtc_zero, dtc_lsb, _, _ = fit_dtc(corner)
+    zero, _ = fit_detector_zero(corner, dtc_zero + OFFSET_CODE * dtc_lsb)
     print(f"detector_zero_ps = {zero * 1e12:.3f}")
     kp = PROPORTIONAL_STEP / REF_PERIOD * F_TARGET / abs(dco.k1)
     parameters = {"CHANNEL_INT": CHANNEL_INT, "CHANNEL_FRAC": CHANNEL_FRAC,
@@ -250,26 +289,22 @@ def main():
     # Prerun with the loop frozen gives the DCO's own period in this deck. The fine word is then moved onto
     # channel, and the prerun's edges are scaled to the new period rather than simulated again.
     image = "loop.vvp"
-    prerun_stop = RESET_RELEASE + (WARM_UP + 2) * REF_PERIOD
+    prerun_stop = RESET_RELEASE + PRERUN_CYCLES * REF_PERIOD + 3e-9
     parameters["FINE_PRESET"] = int(round(word * FINE_SCALE))
     compile_logic(corner, parameters | {"FREEZE": 1}, image)
-    _, cpu = run_ngspice(corner, "prerun", loop_deck(corner, image, PRERUN_REF, prerun_stop, step))
-    children += cpu
+    run_ngspice(corner, "prerun", loop_deck(corner, image, PRERUN_REF, prerun_stop, step))
     waves = read_wrdata(corner.folder / "loop_edges.data", EDGE_NAMES)
-    edges = dtc_edges(waves)[FIRST_EDGES:]
-    if len(edges) < 3:
-        raise RunError(f"prerun: only {len(edges) + FIRST_EDGES} DTC edges in {prerun_stop * 1e9:.0f} ns")
-    spacing = float(np.mean(np.diff(edges)))
-    frequency = F_TARGET * REF_PERIOD / spacing
-    print(f"note: prerun: feedback every {spacing * 1e9:.6f} ns, DCO {frequency / 1e9:.6f} GHz")
+    edges = dtc_edges(waves)
+    if not 2 <= len(edges) <= WARM_UP:
+        raise RunError(f"prerun: {len(edges)} DTC edges in {prerun_stop * 1e9:.0f} ns, 2 to {WARM_UP} expected")
+    frequency = tank_frequency(waves, edges[0], prerun_stop)
+    print(f"note: prerun: DCO {frequency / 1e9:.6f} GHz in the deck after the first feedback edge")
     word += (F_TARGET - frequency) / dco.k1
     parameters["FINE_PRESET"] = int(round(word * FINE_SCALE))
-    scale = REF_PERIOD / spacing
-    edges, spacing = edges * scale, REF_PERIOD
-    ref_delay = float(np.mean(crossings(*waves["clk_ref"], corner.vdd / 2)[1:4] - (PRERUN_REF + REF_PERIOD * np.arange(1, 4))))
+    ref_delay = reference_delay(crossings(*waves["clk_ref"], corner.vdd / 2), PRERUN_REF, prerun_stop)
 
     # live run: the reference placed so the first live DTC edge is START_ERROR late at the detector
-    first_live_dtc = edges[0] + (WARM_UP - FIRST_EDGES) * spacing
+    first_live_dtc = edges[-1] * frequency / F_TARGET + (WARM_UP - len(edges) + 1) * REF_PERIOD
     first_live_ref = first_live_dtc - zero - START_ERROR
     source_rise = first_live_ref - ref_delay
     while source_rise - REF_PERIOD > 1e-9:
@@ -282,7 +317,6 @@ def main():
     compile_logic(corner, parameters | ({"FREEZE": 1} if arguments.frozen else {}), image)
     stop = first_live_ref + (LIVE + 0.6) * REF_PERIOD
     _, cpu = run_ngspice(corner, "loop", loop_deck(corner, image, source_rise, stop, step))
-    children += cpu
     print(f"loop_cpu_s = {cpu:.1f}")
 
     try:
@@ -292,7 +326,7 @@ def main():
     print(f"start_error_ps = {cycles[0].error_s * 1e12:.3f}")
     print(f"good_cycles = {good}")
     print(f"power_mw = {power * 1e3:.3f}")
-    print(f"cpu_s = {time.process_time() - start_cpu + children:.1f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
     return 0
 
 

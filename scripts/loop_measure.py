@@ -90,3 +90,24 @@ def timed_edges(dtc_rises, fb_rises, window=3e-9):
             continue
         found.append(after[0])
     return np.array(found)
+
+
+def detector_residual(clock_edges, dtc_edges, cycles):
+    """(rms, mean) of the DTC edge minus the nearest clock edge over the last cycles clock edges.
+
+    The rms is taken about the mean, because the loop settles on the detector's own zero, which sits a few ps
+    from the crossings timed here.
+    """
+    clock_edges, dtc_edges = np.asarray(clock_edges, float), np.asarray(dtc_edges, float)
+    if not (np.isfinite(clock_edges).all() and np.isfinite(dtc_edges).all()):
+        raise WaveError("an edge time is not finite")
+    if clock_edges.size < cycles or dtc_edges.size == 0:
+        raise WaveError(f"{clock_edges.size} clock edges and {dtc_edges.size} DTC edges, {cycles} cycles needed")
+    window = clock_edges[-cycles:]
+    if dtc_edges[-1] < window[0] or dtc_edges[0] > window[-1]:
+        raise WaveError("the DTC edges do not reach the last cycles of the run")
+    index = np.clip(np.searchsorted(dtc_edges, window), 1, dtc_edges.size - 1)
+    before, after = dtc_edges[index - 1], dtc_edges[index]
+    nearest = np.where(np.abs(before - window) <= np.abs(after - window), before, after)
+    errors = nearest - window
+    return float(np.std(errors)), float(np.mean(errors))

@@ -5,7 +5,6 @@ import argparse
 import re
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -14,9 +13,11 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 from benchlib import (CHANNEL_FRAC, CHANNEL_INT, CODE_BITS, DTC_GAIN_SCALE, F_TARGET, FINE_SCALE,  # noqa: E402
                       PEDESTAL_TIME, REF_PERIOD, SDM_OFFSET_UNITS, RunError, buffer, corner_from_environment,
-                      crossings, deck_head, fit_dco, fit_dtc, measured, read_waves, reference_wave, run_ngspice,
-                      supply)
+                      cpu_seconds, crossings, deck_head, fit_dco, fit_dtc, measured, read_waves, reference_wave,
+                      run_ngspice, supply)
 from lock_time import LockError, lock_time, read_eprint  # noqa: E402
+from loop_measure import detector_residual  # noqa: E402
+from waves import WaveError, read_wrdata  # noqa: E402
 
 START_ERROR = 30e-12                       # DTC edge after the reference edge
 START_FREQ_ERROR = -0.4e6                  # DCO slow, so the phase error first grows
@@ -142,6 +143,8 @@ def loop_deck(corner, stop, has_ref_buffer, waves=False, stop_after_lock=True):
     control += ["let run_end = time[length(time) - 1]", "echo run_end = $&run_end"]
     if waves:
         control.append("wrdata loop_waves.data v(clk_ref) v(dly_p) v(dly_n) v(fb_a)")
+    else:
+        control.append("wrdata settle_edges.data v(clk_ref) v(dly_p) v(dly_n)")
     control += ["eprint lock_d > lock_events.txt",
                 f"meas tran vddd_avg avg i(vsup) from={RESET_RELEASE:.3e} to=$&run_end", ".endc", ".end", ""]
     deck.append("\n".join(control))
@@ -176,13 +179,21 @@ def calibration_error(corner, rising):
     return edge - nearest
 
 
-def model_parameters(dco, divider_delay, dtc_lsb, first_edge):
+def residual(corner, rising):
+    """rms and mean error at the detector over the last HOLD_CYCLES reference cycles of the run."""
+    waves = read_wrdata(corner.folder / "settle_edges.data", ["clk_ref", "dly_p", "dly_n"])
+    time_axis, out_p = waves["dly_p"]
+    clock = crossings(*waves["clk_ref"], corner.vdd / 2)
+    return detector_residual(clock, crossings(time_axis, out_p - waves["dly_n"][1], 0.0, rising), HOLD_CYCLES)
+
+
+def model_parameters(dco, divider_delay, dtc_lsb, first_edge, gain_scale=1.0):
     word_target = dco.word_for(F_TARGET)
     word_start = dco.word_for(F_TARGET + START_FREQ_ERROR)
     return {
         "CHANNEL_INT": CHANNEL_INT,
         "CHANNEL_FRAC": CHANNEL_FRAC,
-        "DTC_GAIN": int(round(DTC_GAIN_SCALE * REF_PERIOD / dtc_lsb)),
+        "DTC_GAIN": int(round(gain_scale * DTC_GAIN_SCALE * REF_PERIOD / dtc_lsb)),
         "DTC_PEDESTAL": int(round(PEDESTAL_TIME / dtc_lsb)),
         "COARSE_CODE": dco.coarse,
         "FINE_PRESET": int(round((word_start - SDM_OFFSET_UNITS) * FINE_SCALE)),
@@ -200,24 +211,23 @@ def model_parameters(dco, divider_delay, dtc_lsb, first_edge):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--cycles", type=int, help="run this many reference cycles, for timing, and skip lock")
+    parser.add_argument("--dtc-gain-scale", type=float, default=1.0,
+                        help="scale the DTC gain given to the logic; any value but 1 makes a lock that holds fail")
     arguments = parser.parse_args()
-    start_cpu = time.process_time()
+    forced = arguments.dtc_gain_scale != 1.0
     corner = corner_from_environment()
     corner.folder.mkdir(parents=True, exist_ok=True)
     netlist_text = corner.netlist.read_text()
     has_ref_buffer = re.search(r"^\s*\.subckt\s+ref_buffer\b", netlist_text, re.M | re.I) is not None
     if not has_ref_buffer:
         print("note: no ref_buffer in the netlist, two kit inverters stand in")
-    cpu_children = 0.0
 
     # fits
     dco = fit_dco(corner)
     print(f"note: DCO curve from {dco.source}: coarse {dco.coarse}, {dco.f_center / 1e9:.6f} GHz at word "
           f"{dco.fine_center:g}, {dco.k1 / 1e3:.3f} kHz/LSB, {dco.k2:.4g} Hz/LSB^2")
-    divider_delay, cpu = fit_divider_delay(corner)
-    cpu_children += cpu
-    dtc_zero, dtc_lsb, rising, cpu = fit_dtc(corner)
-    cpu_children += cpu
+    divider_delay, _ = fit_divider_delay(corner)
+    dtc_zero, dtc_lsb, rising, _ = fit_dtc(corner)
     print(f"divider_delay_ps = {divider_delay * 1e12:.3f}")
     print(f"dtc_zero_delay_ps = {dtc_zero * 1e12:.3f}")
     print(f"dtc_lsb_fs = {dtc_lsb * 1e15:.3f}")
@@ -226,12 +236,12 @@ def main():
     first_edge = REF_DELAY + REF_PERIOD - dtc_zero - 100e-12
     error = None
     for attempt in range(5):
-        parameters, word_target, word_start = model_parameters(dco, divider_delay, dtc_lsb, first_edge)
+        parameters, word_target, word_start = model_parameters(dco, divider_delay, dtc_lsb, first_edge,
+                                                               arguments.dtc_gain_scale)
         compile_logic(corner, parameters)
         stop = REF_DELAY + (CALIBRATION_EDGE + 2) * REF_PERIOD
         deck = loop_deck(corner, stop, has_ref_buffer, waves=True, stop_after_lock=False)
-        _, cpu = run_ngspice(corner, f"calibrate{attempt}", deck)
-        cpu_children += cpu
+        run_ngspice(corner, f"calibrate{attempt}", deck)
         error = calibration_error(corner, rising)
         if abs(error - START_ERROR) < CALIBRATION_TOLERANCE:
             break
@@ -242,13 +252,14 @@ def main():
     print(f"start_error_ps = {error * 1e12:.3f}")
     print(f"note: fine word {word_target:.2f} is on channel, the run starts at {word_start:.2f} "
           f"({START_FREQ_ERROR / 1e6:+.2f} MHz)")
+    if forced:
+        print(f"note: DTC gain forced to {arguments.dtc_gain_scale:g} of its fitted value ({parameters['DTC_GAIN']})")
 
     # the run
     timing = arguments.cycles is not None
     stop = REF_DELAY + arguments.cycles * REF_PERIOD if timing else RUN_END
     deck = loop_deck(corner, stop, has_ref_buffer, stop_after_lock=not timing)
     log, cpu = run_ngspice(corner, "settle", deck)
-    cpu_children += cpu
     stop = measured(log, "run_end", "settle")
     cycles = int(round(stop / REF_PERIOD))
     print(f"cycles = {cycles}")
@@ -261,12 +272,23 @@ def main():
             lock_times, lock_values = read_eprint(corner.folder / "lock_events.txt")
             lock = lock_time(lock_times, lock_values, stop, HOLD_CYCLES * REF_PERIOD)
             print(f"lock_us = {lock * 1e6:.4f}")
+            holds = True
         except LockError as failure:
-            print(f"settle: {failure}")
+            print(f"note: {failure}")
+            holds = False
+        print(f"lock_holds = {int(holds)}")
+        try:
+            rms, mean = residual(corner, rising)
+        except WaveError as failure:
+            raise RunError(str(failure)) from None
+        print(f"residual_ps = {rms * 1e12:.3f}")
+        print(f"note: mean error at the detector over the last {HOLD_CYCLES} cycles {mean * 1e12:+.2f} ps")
+        # With the gain forced the run shows whether the lock flag sees the residue, so a lock that holds fails.
+        if holds == forced:
+            print(f"settle: {'a lock held with the DTC gain forced' if forced else 'no lock that holds'}")
             status = 1
 
-    cpu_total = time.process_time() - start_cpu + cpu_children
-    print(f"cpu_s = {cpu_total:.1f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
     return status
 
 

@@ -109,3 +109,39 @@ def test_timed_edges_missing_edge_fails():
     fb = np.array([10.0, 20.0, 30.0]) * 1e-9
     with pytest.raises(WaveError):
         timed_edges(np.array([10.5, 30.4]) * 1e-9, fb)
+
+
+def test_residual_of_a_sawtooth_and_of_a_fixed_offset():
+    from loop_measure import detector_residual
+    clock = np.arange(300) * 10e-9
+    sawtooth = (np.arange(300) % 10 - 4.5) / 4.5 * 77e-12
+    rms, mean = detector_residual(clock, clock + sawtooth - 12e-12, 256)
+    assert rms == pytest.approx(np.std(sawtooth[-256:]), rel=1e-6)
+    assert 45e-12 < rms < 55e-12
+    assert mean == pytest.approx(-12e-12 + np.mean(sawtooth[-256:]), abs=1e-15)
+    rms, mean = detector_residual(clock, clock + 3e-12, 256)
+    assert rms == pytest.approx(0, abs=1e-16)
+    assert mean == pytest.approx(3e-12, abs=1e-16)
+
+
+def test_residual_takes_the_last_cycles_only():
+    from loop_measure import detector_residual
+    clock = np.arange(400) * 10e-9
+    errors = np.where(np.arange(400) < 144, 200e-12, 2e-12 * (-1.0) ** np.arange(400))
+    rms, _ = detector_residual(clock, clock + errors, 256)
+    assert rms == pytest.approx(2e-12, rel=1e-6)
+    rms, _ = detector_residual(clock, clock + errors, 257)
+    assert rms > 10e-12
+
+
+def test_residual_with_short_or_broken_input_fails():
+    from loop_measure import detector_residual
+    clock = np.arange(100) * 10e-9
+    with pytest.raises(WaveError):
+        detector_residual(clock, clock, 256)
+    with pytest.raises(WaveError):
+        detector_residual(clock, np.array([]), 50)
+    with pytest.raises(WaveError):
+        detector_residual(clock, clock + np.nan, 50)
+    with pytest.raises(WaveError):
+        detector_residual(clock, clock[:10], 50)
