@@ -10,10 +10,14 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT))
 from benchlib import (CHANNEL_FRAC, CHANNEL_INT, CODE_BITS, DTC_GAIN_SCALE, F_TARGET, FINE_SCALE, PEDESTAL_TIME,  # noqa: E402
                       REF_PERIOD, SDM_OFFSET_UNITS, RunError, corner_from_environment, cpu_seconds, deck_head, fit_dco,
                       fit_dtc, reference_wave, run_ngspice)
-from loop_measure import Cycle, detector_zero, good_cycles, supply_power, timed_edges  # noqa: E402
+from loop_measure import Cycle, detector_zero, divider_timing, good_cycles, supply_power, timed_edges  # noqa: E402
+from model.params import DTC_CODES, LoopParams  # noqa: E402
+from model.step_error import step_error_pct  # noqa: E402
+from model.tencycle import ten_cycle_errors  # noqa: E402
 from waves import WaveError, crossings, level_at, read_wrdata  # noqa: E402
 
 WARM_UP = 5
@@ -99,6 +103,7 @@ def loop_deck(corner, image, first_rise, stop, step):
                "v(xip.tank_p) v(xip.tank_n)",
                f"wrdata loop_words.data v(q{BIT_MODULUS}) v(q{BIT_PTR}) v(q{BIT_PTR + 1}) {fine}",
                "wrdata loop_supply.data v(vdda_pin) i(vsup_a) v(vddd_pin) i(vsup_d)",
+               "wrdata loop_phases.data v(xip.ph0) v(xip.ph1) v(xip.ph2) v(xip.ph3)",
                "rusage", ".endc", ".end", ""]
     deck.append("\n".join(control))
     return "".join(deck)
@@ -240,8 +245,8 @@ def measure(corner, first_live_ref, zero):
         inside = tank_crossings[(tank_crossings > start) & (tank_crossings < end)]
         half_period = np.mean(np.diff(inside))
         modulus = level_at(*words["modulus"], start + 2e-9) > vdd / 2
-        pointer_now = sum((level_at(*words[f"ptr{bit}"], start + 2e-9) > vdd / 2) << bit for bit in range(2))
-        pointer_before = sum((level_at(*words[f"ptr{bit}"], fb[index - 2] + 2e-9) > vdd / 2) << bit for bit in range(2))
+        pointer_now = pointer_at(words, start + 2e-9, vdd)
+        pointer_before = pointer_at(words, fb[index - 2] + 2e-9, vdd)
         m_asked = 4 * (15 if modulus else 14) + pointer_now - pointer_before
         cycles.append(Cycle(error, bool(early), float(correction), m_asked, (end - start) / half_period))
 
@@ -261,6 +266,47 @@ def measure(corner, first_live_ref, zero):
 
     power = supply_power([pin("vdda", "ia"), pin("vddd", "id")], ref_edges[0], ref_edges[LIVE])
     return good, power, cycles
+
+
+def pointer_at(words, when, vdd):
+    return sum((level_at(*words[f"ptr{bit}"], when) > vdd / 2) << bit for bit in range(2))
+
+
+def deck_divider(corner, first_live_ref):
+    """Divider delay, phase spacings and DCO frequency of the live run, from its warm-up and live cycles."""
+    vdd = corner.vdd
+    folder = corner.folder
+    waves = read_wrdata(folder / "loop_edges.data", EDGE_NAMES)
+    words = read_wrdata(folder / "loop_words.data", WORD_NAMES)
+    phases = read_wrdata(folder / "loop_phases.data", [f"ph{phase}" for phase in range(4)])
+    fb = crossings(*waves["fb"], vdd / 2)
+    fb = fb[fb > RESET_RELEASE + REF_PERIOD]
+    # the count that ends at fb[i] runs on the pointer registered at fb[i - 1]
+    pointers = [pointer_at(words, edge + 2e-9, vdd) for edge in fb[:-1]]
+    rises = [crossings(*phases[f"ph{phase}"], vdd / 2) for phase in range(4)]
+    rises = [edges[edges > RESET_RELEASE] for edges in rises]
+    delay, spacings = divider_timing(rises, fb[1:], pointers)
+    frequency = tank_frequency(waves, first_live_ref - 3 * REF_PERIOD, first_live_ref)
+    return delay, spacings, frequency
+
+
+def compare_with_model(corner, dco, dtc_zero, dtc_lsb, cycles, first_live_ref):
+    """step_error_pct of the model started as this run, with the parameters this script fitted."""
+    delay, spacings, frequency = deck_divider(corner, first_live_ref)
+    print(f"note: live run: DCO {frequency / 1e9:.6f} GHz in the warm-up, divider delay {delay * 1e12:.1f} ps, "
+          f"phase spacings {', '.join(f'{value * 1e12:.1f}' for value in spacings)} ps")
+    # Errors here are taken from the detector's own zero, so the model's detector has no offset of its own.
+    params = LoopParams(corner=corner.name, coarse=dco.coarse, f_center=dco.f_center, fine_center=dco.fine_center,
+                        k1=dco.k1, k2=dco.k2, k_coarse=dco.k_coarse, divider_delay=delay, phase_spacings=spacings,
+                        dtc_delays=dtc_zero + dtc_lsb * np.arange(DTC_CODES), detector_offset=0.0,
+                        detector_window=0.0, source="fits of the ten-cycle run")
+    transistors = np.array([cycle.error_s for cycle in cycles])
+    model = ten_cycle_errors(params, PROPORTIONAL_STEP, transistors[0], corner.folder / "model", frequency=frequency)
+    with open(corner.folder / "loop_model.csv", "w") as table:
+        table.write("cycle,transistor_error_ps,model_error_ps\n")
+        for number, (ours, theirs) in enumerate(zip(transistors, model), start=1):
+            table.write(f"{number},{ours * 1e12:.4f},{theirs * 1e12:.4f}\n")
+    return step_error_pct(transistors, model)
 
 
 def main():
@@ -326,6 +372,12 @@ def main():
     print(f"start_error_ps = {cycles[0].error_s * 1e12:.3f}")
     print(f"good_cycles = {good}")
     print(f"power_mw = {power * 1e3:.3f}")
+
+    try:
+        agreement = compare_with_model(corner, dco, dtc_zero, dtc_lsb, cycles, first_live_ref)
+    except (WaveError, ValueError, RuntimeError) as failure:
+        raise RunError(f"model comparison: {failure}") from None
+    print(f"step_error_pct = {agreement:.2f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
     return 0
 

@@ -111,3 +111,47 @@ def detector_residual(clock_edges, dtc_edges, cycles):
     nearest = np.where(np.abs(before - window) <= np.abs(after - window), before, after)
     errors = nearest - window
     return float(np.std(errors)), float(np.mean(errors))
+
+
+def divider_timing(phase_rises, fb_rises, pointers):
+    """(ph0 to fb delay, the four phase spacings) as the divider shows them in a run.
+
+    pointers[i] is the phase that gave fb_rises[i]. Each phase's own delay through the selector is added to its
+    place in the divide-by-2 period, so the spacings are those that the feedback edges see.
+    """
+    phase_rises = [np.asarray(rises, float) for rises in phase_rises]
+    fb_rises, pointers = np.asarray(fb_rises, float), np.asarray(pointers, int)
+    if len(phase_rises) != 4 or any(rises.size < 3 for rises in phase_rises):
+        raise WaveError("four phases with three rising edges or more are needed")
+    if fb_rises.shape != pointers.shape or fb_rises.size == 0:
+        raise WaveError("every feedback edge needs its pointer")
+    if not (np.isfinite(fb_rises).all() and all(np.isfinite(rises).all() for rises in phase_rises)):
+        raise WaveError("an edge time is not finite")
+
+    delays = [[] for _ in range(4)]
+    for fb, pointer in zip(fb_rises, pointers):
+        before = phase_rises[pointer][phase_rises[pointer] < fb]
+        if before.size:
+            delays[pointer].append(fb - before[-1])
+    missing = [phase for phase in range(4) if not delays[phase]]
+    if missing:
+        raise WaveError(f"no feedback edge came from phase {', '.join(map(str, missing))}")
+    delay = np.array([np.median(values) for values in delays])
+
+    # place of each phase's edge after a rise of ph0
+    period = float(np.median(np.diff(phase_rises[0])))
+    places = np.zeros(4)
+    for phase in range(1, 4):
+        offsets = []
+        for rise in phase_rises[0][:-1]:
+            after = phase_rises[phase][(phase_rises[phase] > rise) & (phase_rises[phase] <= rise + period)]
+            if after.size:
+                offsets.append(after[0] - rise)
+        if not offsets:
+            raise WaveError(f"phase {phase} has no edge within a period after ph0")
+        places[phase] = np.median(offsets)
+    places += delay - delay[0]
+    spacings = np.diff(np.append(places, places[0] + period))
+    if not np.all(spacings > 0):
+        raise WaveError(f"phase spacings {np.round(spacings * 1e12, 1)} ps are not all positive")
+    return float(delay[0]), spacings

@@ -145,3 +145,49 @@ def test_residual_with_short_or_broken_input_fails():
         detector_residual(clock, clock + np.nan, 50)
     with pytest.raises(WaveError):
         detector_residual(clock, clock[:10], 50)
+
+
+def divider_case(spacings, delays, pointers):
+    period = sum(spacings)
+    places = np.concatenate([[0.0], np.cumsum(spacings)[:3]])
+    phases = [1e-9 + places[phase] + period * np.arange(60) for phase in range(4)]
+    fb = np.array([phases[pointer][5 + 3 * index] + delays[pointer] for index, pointer in enumerate(pointers)])
+    return phases, fb
+
+
+def test_divider_timing_of_known_phases_and_delays():
+    from loop_measure import divider_timing
+    spacings = np.array([160.0, 172.0, 165.0, 184.0]) * 1e-12
+    delays = np.array([161.0, 163.0, 158.0, 166.0]) * 1e-12
+    pointers = [0, 3, 2, 1, 0, 2, 1, 3]
+    delay, found = divider_timing(*divider_case(spacings, delays, pointers), pointers)
+    assert delay == pytest.approx(161e-12, abs=1e-16)
+    expected = np.diff(np.append(np.concatenate([[0.0], np.cumsum(spacings)[:3]]) + delays - delays[0],
+                                 sum(spacings)))
+    assert found == pytest.approx(expected, abs=1e-16)
+    assert found[0] == pytest.approx(162e-12, abs=1e-16)
+    assert found[1] == pytest.approx(167e-12, abs=1e-16)
+
+
+def test_divider_timing_with_the_wrong_pointers_fails():
+    from loop_measure import divider_timing
+    spacings = np.array([160.0, 172.0, 165.0, 184.0]) * 1e-12
+    pointers = [0, 3, 2, 1, 0, 2, 1, 3]
+    phases, fb = divider_case(spacings, np.full(4, 161e-12), pointers)
+    with pytest.raises(WaveError):
+        divider_timing(phases, fb, [(pointer + 1) % 4 for pointer in pointers])
+
+
+def test_divider_timing_needs_every_phase_and_clean_input():
+    from loop_measure import divider_timing
+    spacings = np.full(4, 170e-12)
+    phases, fb = divider_case(spacings, np.full(4, 160e-12), [0, 3, 2, 0])
+    with pytest.raises(WaveError):
+        divider_timing(phases, fb, [0, 3, 2, 0])
+    with pytest.raises(WaveError):
+        divider_timing(phases[:3], fb, [0, 3, 2, 1])
+    with pytest.raises(WaveError):
+        divider_timing(phases, fb[:2], [0, 3, 2, 1])
+    phases[1] = phases[1] * np.nan
+    with pytest.raises(WaveError):
+        divider_timing(phases, fb, [0, 3, 2, 1])
