@@ -97,12 +97,34 @@ def deck_head(corner, title):
     return "\n".join(lines)
 
 
-def supply(node="vddd"):
-    return f"vsup {node}_pin 0 {{vdd}}\nxpkg {node}_pin {node} 0 package_supply\n"
+def supplies(*nodes):
+    """Pins of the IP's supplies and of the logic's pair, each through the package, grounds included."""
+    lines = ["* supplies and grounds through the package\n", "xgnd vss 0 package_ground\n"]
+    for node in nodes:
+        lines.append(f"vsup_{node} {node}_pin 0 {{vdd}}\nxpkg_{node} {node}_pin {node} vss package_supply\n")
+    lines.append("vsup_vddl vddl_pin 0 {vdd}\nxpkg_vddl vddl_pin vddl vssl package_supply\n"
+                 "xgnd_l vssl 0 package_ground\n")
+    return "".join(lines)
 
 
-def buffer(name, source, output, supply_node="vddd"):
-    return f"x{name} {source} 0 0 {supply_node} {supply_node} {output} sky130_fd_sc_hd__buf_2\n"
+def buffer(name, source, output, rail, ground):
+    return f"x{name} {source} {ground} {ground} {rail} {rail} {output} sky130_fd_sc_hd__buf_2\n"
+
+
+def driver(name, complement, output):
+    """One of the logic's output drivers, a kit inverter on the logic's own pair fed with the bit's complement."""
+    return f"x{name} {complement} vssl vssl vddl vddl {output} sky130_fd_sc_hd__inv_1\n"
+
+
+def logic_load(net):
+    """The logic's input on a net, one kit inverter on the logic's own pair."""
+    return f"xload_{net} {net} vssl vssl vddl vddl {net}_load sky130_fd_sc_hd__inv_1\n"
+
+
+def driver_bridge(vdd):
+    """dac_bridge into the logic's drivers. It sends the complement, and an unknown bit leaves its line low."""
+    return (f".model to_driver dac_bridge(out_low={vdd:.4f} out_high=0 out_undef={vdd:.4f} t_rise=50p "
+            "t_fall=50p)\n")
 
 
 def run_ngspice(corner, name, deck):
@@ -198,21 +220,23 @@ def fit_dco_from_transistors(corner, tune, start=32, attempts=4):
 def fit_dtc(corner):
     """DTC delay from its input to the crossing of out_p and out_n, at code 0 and full scale.
 
-    The DTC is driven by kit buffers as in the loop and loaded by the detector.
+    The DTC input is driven as the selector drives it, from vddd, the codes by the logic's drivers, and the
+    detector loads the output.
     """
-    deck = [deck_head(corner, "DTC delay at code 0 and 1023, driven by kit buffers into the detector"), supply()]
+    deck = [deck_head(corner, "DTC delay at code 0 and 1023, driven by kit buffers into the detector"),
+            supplies("vddd", "vddq")]
     deck.append("vin in_src 0 pulse(0 {vdd} 2n 50p 50p 4.95n 10n)\n")
-    deck.append(buffer("in", "in_src", "in_buf"))
+    deck.append(buffer("in", "in_src", "in_buf", "vddd", "vss"))
     deck.append("vclk clk_src 0 pulse(0 {vdd} 6n 50p 50p 4.95n 10n)\n")
-    deck.append(buffer("clk", "clk_src", "clk"))
+    deck.append(buffer("clk", "clk_src", "clk", "vddq", "vss"))
     for bit in range(CODE_BITS):
-        deck.append(f"vk{bit} k{bit}_src 0 0\n")
-        deck.append(buffer(f"k{bit}", f"k{bit}_src", f"k{bit}"))
+        deck.append(f"vk{bit} k{bit}_src 0 {corner.vdd:.4f}\n")
+        deck.append(driver(f"k{bit}", f"k{bit}_src", f"k{bit}"))
     codes = " ".join(f"k{bit}" for bit in range(CODE_BITS))
-    deck.append(f"xdtc in_buf {codes} out_p out_n vddd 0 dtc\n")
-    deck.append("xbbpd clk out_p out_n early late vddd 0 bbpd\n")
+    deck.append(f"xdtc in_buf {codes} out_p out_n vddq vss dtc\n")
+    deck.append("xbbpd clk out_p out_n early late vddq vss bbpd\n")
     control = [".control", "tran 1p 25n 0 5p", "wrdata dtc_code0.data v(in_buf) v(out_p) v(out_n)"]
-    control += [f"alter vk{bit} dc = {corner.vdd}" for bit in range(CODE_BITS)]
+    control += [f"alter vk{bit} dc = 0" for bit in range(CODE_BITS)]
     control += ["tran 1p 25n 0 5p", "wrdata dtc_code1023.data v(in_buf) v(out_p) v(out_n)", ".endc", ".end", ""]
     deck.append("\n".join(control))
     _, cpu = run_ngspice(corner, "dtc_fit", "".join(deck))

@@ -12,8 +12,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT))
 from benchlib import (CHANNEL_FRAC, CHANNEL_INT, CODE_BITS, DTC_GAIN_SCALE, F_TARGET, FINE_SCALE, PEDESTAL_TIME,  # noqa: E402
-                      REF_PERIOD, SDM_OFFSET_UNITS, RunError, corner_from_environment, cpu_seconds, deck_head, fit_dco,
-                      fit_dtc, reference_wave, run_ngspice)
+                      REF_PERIOD, SDM_OFFSET_UNITS, RunError, buffer, corner_from_environment, cpu_seconds, deck_head,
+                      driver, driver_bridge, fit_dco, fit_dtc, logic_load, reference_wave, run_ngspice, supplies)
 from loop_measure import Cycle, detector_zero, divider_timing, good_cycles, supply_power, timed_edges  # noqa: E402
 from model.params import DTC_CODES, LoopParams  # noqa: E402
 from model.step_error import step_error_pct  # noqa: E402
@@ -24,17 +24,18 @@ WARM_UP = 5
 LIVE = 10
 START_ERROR = 30e-12            # DTC edge after the reference edge at the first live cycle
 PROPORTIONAL_STEP = 3e-12       # phase moved in one reference cycle by the high gear's proportional path
-PRERUN_CYCLES = 3               # reference cycles of the prerun after the reset release
+PRERUN_CYCLES = 2               # reference cycles of the prerun after the reset release
 RESET_RELEASE = 12e-9           # after the reference's first real edge, so the logic counts clean edges only
 PRERUN_REF = 2e-9
 REF_BUFFER_GUESS = 0.1e-9       # reference buffer delay assumed when the detector sweep is placed
-COARSE_SLIDE, COARSE_CYCLES = 8e-12, 20
+COARSE_SLIDE, COARSE_CYCLES = 10e-12, 16
 FINE_SLIDE, FINE_CYCLES = 1e-12, 12
 OFFSET_CODE = 517
 POINTS_PER_CYCLE = 50
+SUPPLIES = ("vdda", "vddd", "vddq")
 
 # d_cosim output bits, as in the port tables; bit 0 (dco_en) is not used, the bench holds en high
-BIT_DIV_RSTN, BIT_MODULUS, BIT_PTR, BIT_THERM, BIT_DITHER = 1, 2, 3, 21, 56
+BIT_DIV_RSTN = 1
 IP_INPUTS = (["div_rstn", "modulus", "ptr0", "ptr1"] + [f"k{bit}" for bit in range(CODE_BITS)]
              + [f"c{bit}" for bit in range(6)] + [f"t{bit}" for bit in range(31)]
              + [f"b{bit}" for bit in range(4)] + [f"d{bit}" for bit in range(3)])
@@ -44,8 +45,8 @@ def ip_port_list():
     codes = " ".join(f"k{bit}" for bit in range(CODE_BITS))
     coarse = " ".join(f"c{bit}" for bit in range(6))
     therm = " ".join(f"t{bit}" for bit in range(31))
-    return (f"ref_in clk_i_p clk_i_n clk_q_p clk_q_n clk_ref fb early late en div_rstn modulus ptr0 ptr1 {codes} "
-            f"{coarse} {therm} b0 b1 b2 b3 d0 d1 d2 vdda vddd 0")
+    return (f"ref_in clk_i_p clk_i_n clk_q_p clk_q_n clk_ref fb early late en bypass div_rstn modulus ptr0 ptr1 "
+            f"{codes} {coarse} {therm} b0 b1 b2 b3 d0 d1 d2 vdda vddd vddq vss")
 
 
 def compile_logic(corner, parameters, image):
@@ -64,45 +65,45 @@ def loop_deck(corner, image, first_rise, stop, step):
     deck = [deck_head(corner, "ten-cycle loop: every analog block on transistors, logic in d_cosim"),
             f".include {ROOT / 'spice' / 'plumb_edge.spice'}\n"]
 
-    deck.append("* supplies through the package\n"
-                "vsup_a vdda_pin 0 {vdd}\nxpkg_a vdda_pin vdda 0 package_supply\n"
-                "vsup_d vddd_pin 0 {vdd}\nxpkg_d vddd_pin vddd 0 package_supply\n")
+    deck.append(supplies(*SUPPLIES))
     deck.append(f"* reference, 1.8 V square from 50 ohm with 150 ps edges\nvref ref_src 0 {ref_wave}\n"
                 "rref ref_src ref_in 50\n")
 
-    # The sequencer is not in this release, so the enable is held high by a kit buffer from the start and
-    # the operating point already has the bias running.
+    # The run starts in lock, long after the sequencer's start-up, so enable is held high and the tail filter's
+    # bypass low from the start, and the operating point already has the bias and the filter settled.
     deck.append("* IP, lanes loaded as the plan gives\n")
     deck.append(f"xip {ip_port_list()} plumb_edge\n")
-    deck.append("ven en_src 0 {vdd}\nxen en_src 0 0 vddd vddd en sky130_fd_sc_hd__buf_2\n")
+    deck.append("ven en_src 0 0\n" + driver("en", "en_src", "en"))
+    deck.append("vbypass bypass_src 0 {vdd}\n" + driver("bypass", "bypass_src", "bypass"))
     for lane in ("clk_i_p", "clk_i_n", "clk_q_p", "clk_q_n"):
-        deck.append(f"c{lane} {lane} 0 200f\n")
+        deck.append(f"c{lane} {lane} vss 200f\n")
 
     deck.append("\n* logic\n")
     deck.append(f".model to_logic adc_bridge(in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=1p fall_delay=1p)\n")
-    deck.append(f".model to_analog dac_bridge(out_low=0 out_high={vdd:.4f} out_undef=0 t_rise=50p t_fall=50p)\n")
+    deck.append(driver_bridge(vdd))
     deck.append(f'.model logic d_cosim(simulation="ivlng" sim_args=["{image}"] delay=1p)\n')
     deck.append(f"vrstn rstn_src 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 50e-12:.4e} {vdd:.4f})\n")
     deck.append("abridge_in [rstn_src late early fb clk_ref] [rstn_d late_d early_d fb_d clk_d] to_logic\n")
     # ivlng maps the first node of a bracketed list to the most significant bit
     outputs = " ".join(f"q{bit}_d" for bit in reversed(range(60)))
     deck.append(f"alogic [rstn_d late_d early_d fb_d clk_d] [{outputs}] logic\n")
-    deck.append(f"abridge_out [{' '.join(f'q{bit}_d' for bit in range(60))}] "
-                f"[{' '.join(f'q{bit}' for bit in range(60))}] to_analog\n")
+    used = range(BIT_DIV_RSTN, BIT_DIV_RSTN + len(IP_INPUTS))
+    deck.append(f"abridge_out [{' '.join(f'q{bit}_d' for bit in used)}] [{' '.join(f'q{bit}' for bit in used)}] "
+                "to_driver\n")
     for offset, net in enumerate(IP_INPUTS, start=BIT_DIV_RSTN):
-        deck.append(f"xdrv_{net} q{offset} 0 0 vddd vddd {net} sky130_fd_sc_hd__buf_2\n")
+        deck.append(driver(f"drv_{net}", f"q{offset}", net))
     for net in ("clk_ref", "fb", "early", "late"):
-        deck.append(f"xload_{net} {net} 0 0 vddd vddd {net}_load sky130_fd_sc_hd__buf_2\n")
+        deck.append(logic_load(net))
 
     # Start from a running tank and a divider in a known state, so the warm-up is short.
     deck.append("\n.ic v(xip.tank_p)=0.9 v(xip.tank_n)=0.6 v(xip.i_p)=1.3 v(xip.i_n)=1.8 v(xip.q_p)=1.3 v(xip.q_n)=1.8\n")
 
-    fine = " ".join(f"v(q{bit})" for bit in range(BIT_THERM, BIT_DITHER))
+    fine = " ".join(f"v({net})" for net in IP_INPUTS if net[0] in "tb")
     control = [".control", f"tran {step / 10:.4e} {stop:.6e} 0 {step:.4e}",
                "wrdata loop_edges.data v(clk_ref) v(xip.dly_p) v(xip.dly_n) v(fb) v(early) "
                "v(xip.tank_p) v(xip.tank_n)",
-               f"wrdata loop_words.data v(q{BIT_MODULUS}) v(q{BIT_PTR}) v(q{BIT_PTR + 1}) {fine}",
-               "wrdata loop_supply.data v(vdda_pin) i(vsup_a) v(vddd_pin) i(vsup_d)",
+               f"wrdata loop_words.data v(modulus) v(ptr0) v(ptr1) {fine}",
+               "wrdata loop_supply.data " + " ".join(f"v({node}_pin) i(vsup_{node})" for node in SUPPLIES + ("vddl",)),
                "wrdata loop_phases.data v(xip.ph0) v(xip.ph1) v(xip.ph2) v(xip.ph3)",
                "rusage", ".endc", ".end", ""]
     deck.append("\n".join(control))
@@ -120,18 +121,18 @@ def detector_sweep(corner, name, dtc_delay, center, slide, cycles):
     period = REF_PERIOD + slide
     first_fb = start + REF_BUFFER_GUESS + center - dtc_delay - cycles / 2 * slide
     deck = [deck_head(corner, "detector zero: DTC and detector with the reference buffer, feedback sliding"),
-            "vsup vddd_pin 0 {vdd}\nxpkg vddd_pin vddd 0 package_supply\n",
+            supplies("vddd", "vddq"),
             f"vref ref_src 0 {reference_wave(PRERUN_REF, REF_PERIOD, 1.8, 150e-12)}\nrref ref_src ref_in 50\n",
-            "xref ref_in clk_ref vddd 0 ref_buffer\n",
+            "xref ref_in clk_ref vddq vss ref_buffer\n",
             f"vfb fb_src 0 pulse(0 {vdd:.4f} {first_fb:.6e} 50p 50p 4.95n {period:.6e})\n",
-            "xdfb fb_src 0 0 vddd vddd fb sky130_fd_sc_hd__buf_2\n"]
+            buffer("dfb", "fb_src", "fb", "vddd", "vss")]
     for bit in range(CODE_BITS):
-        level = vdd if OFFSET_CODE >> bit & 1 else 0
-        deck.append(f"vk{bit} k{bit}_src 0 {level:.4f}\nxdk{bit} k{bit}_src 0 0 vddd vddd k{bit} sky130_fd_sc_hd__buf_2\n")
+        complement = 0 if OFFSET_CODE >> bit & 1 else vdd
+        deck.append(f"vk{bit} k{bit}_src 0 {complement:.4f}\n" + driver(f"dk{bit}", f"k{bit}_src", f"k{bit}"))
     codes = " ".join(f"k{bit}" for bit in range(CODE_BITS))
-    deck.append(f"xdtc fb {codes} dly_p dly_n vddd 0 dtc\nxbbpd clk_ref dly_p dly_n early late vddd 0 bbpd\n")
+    deck.append(f"xdtc fb {codes} dly_p dly_n vddq vss dtc\nxbbpd clk_ref dly_p dly_n early late vddq vss bbpd\n")
     for net in ("clk_ref", "early", "late"):
-        deck.append(f"xload_{net} {net} 0 0 vddd vddd {net}_load sky130_fd_sc_hd__buf_2\n")
+        deck.append(logic_load(net))
     stop = first_fb + (cycles + 1) * period
     deck.append(f".control\ntran 1p {stop:.6e} 0 5p\nwrdata {name}.data v(clk_ref) v(dly_p) v(dly_n) v(early)\n"
                 "rusage\n.endc\n.end\n")
@@ -215,7 +216,8 @@ def measure(corner, first_live_ref, zero):
     folder = corner.folder
     waves = read_wrdata(folder / "loop_edges.data", EDGE_NAMES)
     words = read_wrdata(folder / "loop_words.data", WORD_NAMES)
-    supply = read_wrdata(folder / "loop_supply.data", ["vdda", "ia", "vddd", "id"])
+    pins = SUPPLIES + ("vddl",)
+    supply = read_wrdata(folder / "loop_supply.data", [name for node in pins for name in (node, f"i_{node}")])
 
     warm_word = fine_integer(words, first_live_ref - 1e-9, vdd)
     if fine_integer(words, first_live_ref - 3 * REF_PERIOD, vdd) != warm_word:
@@ -260,11 +262,11 @@ def measure(corner, first_live_ref, zero):
         print(f"note: cycle {number}: error {cycle.error_s * 1e12:+.2f} ps, {'early' if cycle.early else 'late'}, "
               f"word {cycle.correction:+g}, M {cycle.m_asked} counted {cycle.m_counted:.2f}: {reason}")
 
-    def pin(volts, amps):
-        time_axis, values = supply[volts]
-        return time_axis, values, -supply[amps][1]
+    def pin(node):
+        time_axis, values = supply[node]
+        return time_axis, values, -supply[f"i_{node}"][1]
 
-    power = supply_power([pin("vdda", "ia"), pin("vddd", "id")], ref_edges[0], ref_edges[LIVE])
+    power = supply_power([pin(node) for node in pins], ref_edges[0], ref_edges[LIVE])
     return good, power, cycles
 
 
@@ -361,7 +363,7 @@ def main():
     falls = source_rise + ref_delay + REF_PERIOD / 2 + REF_PERIOD * np.arange(40)
     parameters["FREEZE_CYCLES"] = int(np.sum((falls > RESET_RELEASE) & (falls < first_live_ref)))
     compile_logic(corner, parameters | ({"FREEZE": 1} if arguments.frozen else {}), image)
-    stop = first_live_ref + (LIVE + 0.6) * REF_PERIOD
+    stop = first_live_ref + LIVE * REF_PERIOD + 0.5e-9
     _, cpu = run_ngspice(corner, "loop", loop_deck(corner, image, source_rise, stop, step))
     print(f"loop_cpu_s = {cpu:.1f}")
 

@@ -13,8 +13,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 from benchlib import (CHANNEL_FRAC, CHANNEL_INT, CODE_BITS, DTC_GAIN_SCALE, F_TARGET, FINE_SCALE,  # noqa: E402
                       PEDESTAL_TIME, REF_PERIOD, SDM_OFFSET_UNITS, RunError, buffer, corner_from_environment,
-                      cpu_seconds, crossings, deck_head, fit_dco, fit_dtc, measured, read_waves, reference_wave,
-                      run_ngspice, supply)
+                      cpu_seconds, crossings, deck_head, driver, driver_bridge, fit_dco, fit_dtc, logic_load,
+                      measured, read_waves, reference_wave, run_ngspice, supplies)
 from lock_time import LockError, lock_time, read_eprint  # noqa: E402
 from loop_measure import detector_residual  # noqa: E402
 from waves import WaveError, read_wrdata  # noqa: E402
@@ -38,19 +38,19 @@ def fit_divider_delay(corner):
     half = 0.5 / F_TARGET
     period = 4 * half
     stop = 26e-9
-    deck = [deck_head(corner, "divider delay from ph0 to fb at the channel frequency"), supply()]
+    deck = [deck_head(corner, "divider delay from ph0 to fb at the channel frequency"), supplies("vddd")]
     for phase in range(4):
         delay = 1e-9 + phase * half
         deck.append(f"vph{phase} ph{phase}_src 0 pulse(0 {{vdd}} {delay:.6e} 40p 40p {half * 2 - 40e-12:.6e} "
                     f"{period:.6e})\n")
-        deck.append(buffer(f"ph{phase}", f"ph{phase}_src", f"ph{phase}"))
-    deck.append("vrst rst_src 0 pwl(0 0 3n 0 3.05n {vdd})\n")
-    deck.append(buffer("rst", "rst_src", "rstn"))
-    deck.append("vlow low 0 0\n")
-    deck.append(buffer("mod", "low", "modulus") + buffer("ptr0", "low", "ptr0") + buffer("ptr1", "low", "ptr1"))
-    deck.append("xcount ph0 modulus rstn tc mid vddd 0 mmd_tspc\n")
-    deck.append("xselect ph0 ph1 ph2 ph3 tc mid ptr0 ptr1 rstn fb vddd 0 phase_select\n")
-    deck.append(buffer("fbload", "fb", "fb_load"))
+        deck.append(buffer(f"ph{phase}", f"ph{phase}_src", f"ph{phase}", "vddd", "vss"))
+    deck.append("vrst rst_src 0 pwl(0 {vdd} 3n {vdd} 3.05n 0)\n")
+    deck.append(driver("rst", "rst_src", "rstn"))
+    deck.append("vhigh high 0 {vdd}\n")
+    deck.append(driver("mod", "high", "modulus") + driver("ptr0", "high", "ptr0") + driver("ptr1", "high", "ptr1"))
+    deck.append("xcount ph0 modulus rstn tc mid vddd vss mmd_tspc\n")
+    deck.append("xselect ph0 ph1 ph2 ph3 tc mid ptr0 ptr1 rstn fb vddd vss phase_select\n")
+    deck.append(logic_load("fb"))
     deck.append(f".control\ntran 2p {stop:.6e} 0 {half / 12:.4e}\nwrdata divider_waves.data v(ph0) v(fb)\n.endc\n.end\n")
     _, cpu = run_ngspice(corner, "divider", "".join(deck))
     time_axis, (ph0, fb) = read_waves(corner.folder / "divider_waves.data", 2)
@@ -86,7 +86,7 @@ def compile_logic(corner, parameters):
 def loop_deck(corner, stop, has_ref_buffer, waves=False, stop_after_lock=True):
     vdd = corner.vdd
     deck = [deck_head(corner, "closed loop: DTC, detector and reference buffer on transistors, logic and DCO model "
-                              "in d_cosim"), supply()]
+                              "in d_cosim"), supplies("vddd", "vddq")]
 
     # The source starts at its mean, as a reference that has long been running, so the reference buffer's
     # bias tee starts settled. A first half-swing edge leads into the repeating square.
@@ -94,16 +94,17 @@ def loop_deck(corner, stop, has_ref_buffer, waves=False, stop_after_lock=True):
     deck.append(f"vref ref_src 0 {reference_wave(REF_DELAY, REF_PERIOD, 1.8, 150e-12)}\n")
     deck.append("rref ref_src ref_in 50\n")
     if has_ref_buffer:
-        deck.append("xref ref_in clk_ref vddd 0 ref_buffer\n")
+        deck.append("xref ref_in clk_ref vddq vss ref_buffer\n")
     else:
-        deck.append("xref1 ref_in 0 0 vddd vddd ref_mid sky130_fd_sc_hd__inv_2\n")
-        deck.append("xref2 ref_mid 0 0 vddd vddd clk_ref sky130_fd_sc_hd__inv_4\n")
+        deck.append("xref1 ref_in vss vss vddq vddq ref_mid sky130_fd_sc_hd__inv_2\n")
+        deck.append("xref2 ref_mid vss vss vddq vddq clk_ref sky130_fd_sc_hd__inv_4\n")
 
     deck.append("\n* logic and DCO model\n")
     deck.append(f".model to_logic adc_bridge(in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=1p "
                 "fall_delay=1p)\n")
-    # An unknown bit drives low, so it never puts a mid-rail level on the kit buffers.
+    # An unknown bit drives low, so it never puts a mid-rail level on the kit cells.
     deck.append(f".model to_analog dac_bridge(out_low=0 out_high={vdd:.4f} out_undef=0 t_rise=50p t_fall=50p)\n")
+    deck.append(driver_bridge(vdd))
     deck.append('.model logic d_cosim(simulation="ivlng" sim_args=["settle.vvp"] delay=1p)\n')
     deck.append(f"vrst rst_src 0 pwl(0 {vdd} {RESET_FALL:.3e} {vdd} {RESET_FALL + 50e-12:.4e} 0 "
                 f"{RESET_RELEASE:.3e} 0 {RESET_RELEASE + 50e-12:.4e} {vdd})\n")
@@ -113,19 +114,20 @@ def loop_deck(corner, stop, has_ref_buffer, waves=False, stop_after_lock=True):
     # ivlng maps the first node of a bracketed list to the most significant bit of the port
     code_msb_first = " ".join(f"k{bit}_d" for bit in reversed(range(CODE_BITS)))
     deck.append(f"alogic [rstn_d late_d early_d clk_d] [lock_d {code_msb_first} fb_d] logic\n")
-    deck.append(f"abridge_out [fb_d {code_digital} lock_d] [fb_a {code_analog} lock_a] to_analog\n")
+    deck.append("abridge_out [fb_d lock_d] [fb_a lock_a] to_analog\n")
+    deck.append(f"abridge_codes [{code_digital}] [{code_analog}] to_driver\n")
 
-    deck.append("\n* kit buffers into the DTC, DTC into the detector\n")
-    deck.append(buffer("dfb", "fb_a", "fb"))
+    deck.append("\n* selector's output stage and the logic's drivers into the DTC, DTC into the detector\n")
+    deck.append(buffer("dfb", "fb_a", "fb", "vddd", "vss"))
     for bit in range(CODE_BITS):
-        deck.append(buffer(f"dk{bit}", f"k{bit}_a", f"k{bit}"))
+        deck.append(driver(f"dk{bit}", f"k{bit}_a", f"k{bit}"))
     codes = " ".join(f"k{bit}" for bit in range(CODE_BITS))
-    deck.append(f"xdtc fb {codes} dly_p dly_n vddd 0 dtc\n")
-    deck.append("xbbpd clk_ref dly_p dly_n early late vddd 0 bbpd\n")
+    deck.append(f"xdtc fb {codes} dly_p dly_n vddq vss dtc\n")
+    deck.append("xbbpd clk_ref dly_p dly_n early late vddq vss bbpd\n")
 
     deck.append("\n* logic inputs as loads\n")
     for net in ("clk_ref", "early", "late"):
-        deck.append(buffer(f"load_{net}", net, f"{net}_load"))
+        deck.append(logic_load(net))
 
     # The run stops HOLD_CYCLES after the first rise of lock, or at stop when lock never comes.
     control = [".control"]
@@ -146,7 +148,7 @@ def loop_deck(corner, stop, has_ref_buffer, waves=False, stop_after_lock=True):
     else:
         control.append("wrdata settle_edges.data v(clk_ref) v(dly_p) v(dly_n)")
     control += ["eprint lock_d > lock_events.txt",
-                f"meas tran vddd_avg avg i(vsup) from={RESET_RELEASE:.3e} to=$&run_end", ".endc", ".end", ""]
+                f"meas tran vddq_avg avg i(vsup_vddq) from={RESET_RELEASE:.3e} to=$&run_end", ".endc", ".end", ""]
     deck.append("\n".join(control))
     return "".join(deck)
 
@@ -264,7 +266,7 @@ def main():
     cycles = int(round(stop / REF_PERIOD))
     print(f"cycles = {cycles}")
     print(f"cpu_ms_per_cycle = {cpu / cycles * 1e3:.2f}")
-    print(f"vddd_ma = {-measured(log, 'vddd_avg', 'settle') * 1e3:.4f}")
+    print(f"vddq_ma = {-measured(log, 'vddq_avg', 'settle') * 1e3:.4f}")
 
     status = 0
     if not timing:
