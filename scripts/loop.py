@@ -14,7 +14,8 @@ sys.path.insert(0, str(ROOT))
 from benchlib import (CHANNEL_FRAC, CHANNEL_INT, CODE_BITS, DTC_GAIN_SCALE, F_TARGET, FINE_SCALE, PEDESTAL_TIME,  # noqa: E402
                       REF_PERIOD, SDM_OFFSET_UNITS, RunError, buffer, corner_from_environment, cpu_seconds, deck_head,
                       driver, driver_bridge, fit_dco, fit_dtc, logic_load, reference_wave, run_ngspice, supplies)
-from loop_measure import Cycle, detector_zero, divider_timing, good_cycles, supply_power, timed_edges  # noqa: E402
+from loop_measure import (Cycle, detector_zero, divider_timing, good_cycles, oscillation_frequency,  # noqa: E402
+                          reference_delay, supply_power, timed_edges)
 from model.params import DTC_CODES, LoopParams  # noqa: E402
 from model.step_error import step_error_pct  # noqa: E402
 from model.tencycle import ten_cycle_errors  # noqa: E402
@@ -168,28 +169,7 @@ def fit_detector_zero(corner, dtc_delay):
 
 def tank_frequency(waves, start, stop):
     time_axis, tank_p = waves["tank_p"]
-    rises = crossings(time_axis, tank_p - waves["tank_n"][1], 0.0, rising=True)
-    rises = rises[(rises > start) & (rises < stop)]
-    if len(rises) < 10:
-        raise RunError(f"prerun: only {len(rises)} tank cycles after the first feedback edge")
-    return (len(rises) - 1) / (rises[-1] - rises[0])
-
-
-def reference_delay(clock_edges, first_rise, stop):
-    """Delay from the reference source to clk_ref, from the source's third rise on.
-
-    The buffer gives a few edges of its own at start-up, and its first real edge comes early while its bias
-    tee settles, so both are left out.
-    """
-    delays = []
-    for source in first_rise + REF_PERIOD * np.arange(2, int((stop - first_rise) / REF_PERIOD) + 1):
-        after = clock_edges[(clock_edges > source) & (clock_edges < source + 1e-9)]
-        if len(after) == 0:
-            raise RunError(f"prerun: no clk_ref edge within 1 ns of the reference edge at {source * 1e9:.2f} ns")
-        delays.append(after[0] - source)
-    if len(delays) < 2:
-        raise RunError("prerun: too few reference edges to measure the buffer delay")
-    return float(np.mean(delays))
+    return oscillation_frequency(time_axis, tank_p - waves["tank_n"][1], start, stop)
 
 
 def dtc_edges(waves):
@@ -349,7 +329,8 @@ def main():
     print(f"note: prerun: DCO {frequency / 1e9:.6f} GHz in the deck after the first feedback edge")
     word += (F_TARGET - frequency) / dco.k1
     parameters["FINE_PRESET"] = int(round(word * FINE_SCALE))
-    ref_delay = reference_delay(crossings(*waves["clk_ref"], corner.vdd / 2), PRERUN_REF, prerun_stop)
+    clock = crossings(*waves["clk_ref"], corner.vdd / 2)
+    ref_delay = reference_delay(clock, PRERUN_REF + 2 * REF_PERIOD, REF_PERIOD, prerun_stop)
 
     # live run: the reference placed so the first live DTC edge is START_ERROR late at the detector
     first_live_dtc = edges[-1] * frequency / F_TARGET + (WARM_UP - len(edges) + 1) * REF_PERIOD

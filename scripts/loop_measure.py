@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from waves import WaveError, mean_over
+from waves import WaveError, crossings, mean_over
 
 # Below this the measured sign of the phase error is not trusted: the detector's window is 0.2 ps
 # and edge interpolation on 50 points a DCO cycle is good to about 0.05 ps.
@@ -155,3 +155,33 @@ def divider_timing(phase_rises, fb_rises, pointers):
     if not np.all(spacings > 0):
         raise WaveError(f"phase spacings {np.round(spacings * 1e12, 1)} ps are not all positive")
     return float(delay[0]), spacings
+
+
+def oscillation_frequency(time, differential, start, stop, least=10):
+    """Mean frequency from the rising zero crossings of a differential waveform between start and stop."""
+    rises = crossings(time, differential, 0.0, rising=True)
+    rises = rises[(rises > start) & (rises < stop)]
+    if rises.size < least:
+        raise WaveError(f"only {rises.size} cycles between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
+    return (rises.size - 1) / (rises[-1] - rises[0])
+
+
+def reference_delay(clock_edges, first_source, period, stop):
+    """Mean delay from the reference source's rises, first_source and every period after it, to clk_ref.
+
+    Each source rise is paired with the first clock edge within 1 ns after it. The buffer gives edges of its own at
+    start-up and its first real edge comes early while its bias tee settles, so first_source should leave those out.
+    """
+    clock_edges = np.asarray(clock_edges, float)
+    sources = first_source + period * np.arange(int(np.floor((stop - first_source) / period)) + 1)
+    delays = []
+    for source in sources:
+        after = clock_edges[(clock_edges > source) & (clock_edges < source + 1e-9)]
+        if after.size == 0:
+            if source + 1e-9 < stop:
+                raise WaveError(f"no clk_ref edge within 1 ns of the reference edge at {source * 1e9:.2f} ns")
+            continue
+        delays.append(after[0] - source)
+    if len(delays) < 2:
+        raise WaveError("too few reference edges to measure the buffer delay")
+    return float(np.mean(delays))

@@ -191,3 +191,39 @@ def test_divider_timing_needs_every_phase_and_clean_input():
     phases[1] = phases[1] * np.nan
     with pytest.raises(WaveError):
         divider_timing(phases, fb, [0, 3, 2, 1])
+
+
+def test_oscillation_frequency_of_a_known_tank():
+    from loop_measure import oscillation_frequency
+    time = np.arange(0, 30e-9, 5e-12)
+    tank = 1.2 * np.sin(2 * np.pi * 2.9354e9 * time + 0.4)
+    assert oscillation_frequency(time, tank, 10e-9, 30e-9) == pytest.approx(2.9354e9, rel=2e-6)
+    assert oscillation_frequency(time, -tank, 10e-9, 30e-9) == pytest.approx(2.9354e9, rel=2e-6)
+    slow = 1.2 * np.sin(2 * np.pi * 1.4677e9 * time)
+    assert oscillation_frequency(time, slow, 10e-9, 30e-9) == pytest.approx(1.4677e9, rel=2e-6)
+
+
+def test_oscillation_frequency_needs_cycles():
+    from loop_measure import oscillation_frequency
+    time = np.arange(0, 30e-9, 5e-12)
+    with pytest.raises(WaveError):
+        oscillation_frequency(time, np.sin(2 * np.pi * 2.9e9 * time), 10e-9, 12e-9)
+    with pytest.raises(WaveError):
+        oscillation_frequency(time, np.zeros_like(time) + 0.3, 10e-9, 30e-9)
+
+
+def test_reference_delay_skips_start_up_edges():
+    from loop_measure import reference_delay
+    clock = np.array([1.35, 2.122, 12.167, 22.166, 32.165, 42.1655]) * 1e-9
+    assert reference_delay(clock, 22e-9, 10e-9, 45e-9) == pytest.approx(165.5e-12, abs=0.1e-12)
+    assert reference_delay(clock, 12e-9, 10e-9, 45e-9) == pytest.approx(165.875e-12, abs=0.01e-12)
+    assert reference_delay(clock, 22e-9, 10e-9, 42.5e-9) == pytest.approx(165.5e-12, abs=0.1e-12)
+
+
+def test_reference_delay_with_a_missing_edge_fails():
+    from loop_measure import reference_delay
+    clock = np.array([12.167, 32.165, 42.1655]) * 1e-9
+    with pytest.raises(WaveError):
+        reference_delay(clock, 12e-9, 10e-9, 45e-9)
+    with pytest.raises(WaveError):
+        reference_delay(clock[:1], 12e-9, 10e-9, 15e-9)

@@ -9,11 +9,13 @@ The logic (`pll_top_cosim` around `pll_top`) and the DCO and divider model (`tb/
 | Path | Elements |
 |---|---|
 | reference | 1.8 V square, 50 ohm, 150 ps edges, into `ref_buffer` |
-| clk_ref | to `bbpd` clk, a kit buf_2 as the logic's clock load, and an adc_bridge (1 ps) into the logic |
-| fb and dtc_code | d_cosim (1 ps) through dac_bridge (50 ps edges) and one kit buf_2 each into `dtc` |
+| clk_ref | to `bbpd` clk, a kit inv_1 as the logic's clock load, and an adc_bridge (1 ps) into the logic |
+| fb | d_cosim (1 ps) through a dac_bridge (50 ps edges) and a kit buf_2 on vddd, standing in for the selector's output stage, into `dtc` |
+| dtc_code | d_cosim through a dac_bridge that sends the complement, and one kit inv_1 on vddl a bit, as the logic's own drivers |
 | DTC output | out_p and out_n into `bbpd` d_p and d_n |
-| early, late | kit buf_2 loads, and adc_bridge (1 ps) back into the logic |
-| vddd | 1.8 V source through `package_supply` |
+| early, late | kit inv_1 loads, and adc_bridge (1 ps) back into the logic |
+| supplies | vddq (reference buffer, DTC, detector) and vddd (fb stand-in), each 1.8 V through `package_supply`, with vss back to the board through `package_ground` |
+| logic's supply | vddl through `package_supply` to vssl, and vssl through `package_ground` |
 
 The vectors of the d_cosim instance are `din[3:0] = {rstn, late, early, clk_ref}` and `dout[11:0] = {lock, dtc_code[9:0], fb}`. The ivlng shim maps the first node of a bracketed XSPICE list to the most significant bit, so the deck lists them from rstn and lock down.
 
@@ -23,15 +25,15 @@ Each run makes its own block simulations through `$SIGNOFF_HEADER` and `$SIGNOFF
 
 | Quantity | How it is found | Used for |
 |---|---|---|
-| DCO tuning curve | `scripts/dco_tune.py` at words 64, 256 and 448 of coarse code 32, a quadratic in the fine word, then the same at the code whose fine range holds 2.935 GHz nearest its middle (the first code's range gives the coarse step, since it spans two steps) | model frequency, coarse code and fine preset |
-| divider delay | `mmd_tspc` and `phase_select` clocked by four phases from kit buffers at 2.935 GHz, pointer 0, rising ph0 to rising fb | model fb edge time |
-| DTC gain | `dtc` driven by kit buffers and loaded by `bbpd`, delay at code 0 and 1023, endpoint slope | `DTC_GAIN` = 4 T_ref / LSB and a 10 ps pedestal in codes |
+| DCO tuning curve | `scripts/dco_tune.py` at words 64, 256 and 448 of a coarse code, a quadratic in the fine word. The search starts at code 32, takes the coarse step from word 256 of code 33 for its first jump and from the codes already fitted after that, and stops at the first code whose middle lies within half a step of 2.935 GHz. At typical that is codes 32, 33 (one word), 26 and 27. | model frequency, coarse code and fine preset |
+| divider delay | `mmd_tspc` and `phase_select` on vddd, clocked by four phases from kit buffers at 2.935 GHz, pointer 0, rising ph0 to rising fb | model fb edge time |
+| DTC gain | `dtc` on vddq, its input driven as in the loop and its code by the logic's drivers, loaded by `bbpd`, delay at code 0 and 1023, endpoint slope | `DTC_GAIN` = 4 T_ref / LSB and a 10 ps pedestal in codes |
 
 The model's coarse term is linear with that step. It never acts in this run, because the logic holds the coarse code. A tuning run that fails fails the bench.
 
 ## Start and end
 
-The channel is 2N = 58.7 (`CHANNEL_INT` 58, `CHANNEL_FRAC` 734003). The fine preset is put on the fitted curve 0.4 MHz below the channel, so the DCO starts slow, and the first edges are placed 30 ps late at the detector. Both errors push the same way, which is the harder case. Reset is pulsed (high, low at 1 ns, released at 9 ns) so the logic's asynchronous presets see an edge.
+The channel is 2N = 58.7 (`CHANNEL_INT` 58, `CHANNEL_FRAC` 734003). The fine preset is put on the fitted curve 0.4 MHz below the channel, so the DCO starts slow, and the first edges are placed 30 ps late at the detector. Both errors push the same way, which is the harder case. Reset is pulsed (high, low at 1 ns, released at 9 ns), and the logic's wrapper loads its presets synchronously while it is held.
 
 The 30 ps is set by short calibration runs of four reference cycles. Each one measures the crossing of out_p and out_n for the second feedback edge against the nearest clk_ref edge and moves the model's first edge by the difference, until it is within 0.5 ps. The second edge is used so that the result does not depend on how the first edge after reset is coded (see the note on the DTC code after reset). The same runs check that every fb edge reaches the DTC one fixed bridge delay after the model's own edge.
 
@@ -41,13 +43,17 @@ The run stops 256 reference cycles after the first rise of lock, or at 22.6 us w
 
 | Figure | Meaning |
 |---|---|
-| `lock_us` | time to a lock flag that then holds to the end, judged by settle_typical and settle_corners (at most 20 us) |
+| `lock_us` | time to a lock flag that then holds to the end, judged by settle_typical and settle_corners (at most 20 us), printed only when the flag holds |
+| `lock_holds` | 1 when the flag holds to the end, else 0 |
+| `residual_ps` | rms phase error at the detector over the last 256 reference cycles, from the transistor edges |
 | `cycles` | reference cycles simulated in the loop run |
 | `cpu_ms_per_cycle` | CPU of the loop run over its cycles |
-| `cpu_s` | CPU of the whole script, block fits and calibration included |
+| `cpu_s` | CPU of the script and of every process it started (ngspice, the tuning runs, iverilog) |
 | `start_error_ps` | phase error of the calibrated edge |
 | `divider_delay_ps`, `dtc_zero_delay_ps`, `dtc_lsb_fs` | the fitted block figures |
-| `vddd_ma` | mean vddd current of the transistor part of this deck (reference buffer, DTC, detector, kit buffers) |
+| `vddq_ma` | mean vddq current (reference buffer, DTC, detector) |
+
+The residual is taken between the crossing of the DTC's out_p and out_n and the clk_ref crossing at half supply, over the last 256 clk_ref edges, each with its nearest DTC edge. Its mean is removed before the rms, because the loop settles on the detector's own zero, which sits some ps away from the crossings that we time (see the note on the detector's zero), and the script prints the mean as a note. With the DTC gain at zero on 2N = 58.7 the residue's sawtooth alone gives about 50 ps rms, while a DTC that cancels it leaves the bang-bang dither of a few ps.
 
 ## Results
 

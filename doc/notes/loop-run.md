@@ -1,0 +1,47 @@
+# Ten-cycle run
+
+The ten-cycle run (bench `loop`, script `scripts/loop.py`) puts the whole IP on transistors in one deck, `plumb_edge` with its package network, and closes the loop through the logic in d_cosim. It starts in lock on 2N = 58.7 with the codes preset, holds the loop filter for five warm-up cycles, and then runs ten reference cycles in the high gear with a 30 ps phase error at the detector on the first of them. A cycle is good when the divider counted the ratio that the logic asked for and the correction opposed the error measured in that cycle. The script then starts the model the same way, with the parameters it has just fitted, and compares the two responses.
+
+## How the deck is built
+
+| Path | Elements |
+|---|---|
+| supplies | vdda, vddd and vddq, each 1.8 V through `package_supply`, with the chip's vss back to the board through `package_ground` |
+| logic's supply | vddl through `package_supply` to vssl, and vssl through `package_ground` |
+| reference | 1.8 V square from 50 ohm with 150 ps edges into `ref_in` |
+| logic | `pll_top_cosim` under Icarus in d_cosim |
+| logic's outputs | 58 kit inv_1 on vddl and vssl, one a bit, each fed with the bit's complement by a dac_bridge (50 ps edges) |
+| logic's inputs | clk_ref, fb, early and late, each loaded by one kit inv_1 on vddl and read by an adc_bridge (1 ps) |
+| en, bypass | kit inv_1 on vddl, en high and bypass low from the start, so the operating point holds the bias and the tail filter settled |
+| lanes | 200 fF on each CML output |
+
+The tank starts from the same kick as the dco bench (see the note on the tank kick), and the logic is held in reset until 12 ns, after the reference's first real edge (see the note on the reference start).
+
+## Steps
+
+| Step | What runs | Gives |
+|---|---|---|
+| DCO tuning | `scripts/dco_tune.py` at three fine words a coarse code, searching as the settling run does | coarse code, fine word for 2.935 GHz, kHz per LSB |
+| DTC delay | `dtc` on vddq at code 0 and 1023, driven as in the loop and loaded by `bbpd` | DTC gain and pedestal for the logic |
+| detector zero | reference buffer, DTC and detector with the feedback edge sliding 10 ps a cycle over 16 cycles, then 1 ps a cycle over 12 cycles around the flip | `detector_zero_ps`, from which every error is measured |
+| prerun | the whole deck with the loop frozen, to two cycles after the reset release | the deck's own DCO frequency, the DTC edges and the reference buffer's delay |
+| live run | the whole deck at the corrected fine word, five frozen and ten live cycles | the cycles, `good_cycles`, `power_mw` |
+| model | `model/tencycle.py` under Verilator with the fits above, the live run's own divider timing and its DCO frequency in the warm-up | `step_error_pct` |
+
+The prerun moves the fine word onto channel by the DCO frequency it measures from the tank after the first feedback edge, and scales its DTC edges to the corrected frequency to place the reference. The buffer's delay is taken edge by edge from the source's third rise on (see the note on the start error).
+
+## Figures
+
+| Figure | Meaning |
+|---|---|
+| `good_cycles` | good cycles of the ten, judged by lock_typical and lock_corners (at least 10) |
+| `power_mw` | mean power of the vdda, vddd, vddq and vddl pins over the ten live cycles, judged at typical by power (at most 50 mW) |
+| `step_error_pct` | largest gap between the model's and the transistors' accumulated change of phase error since the first live cycle, over the transistors' total change, judged by model_agreement (at most 20 %) |
+| `start_error_ps` | error of the first live cycle |
+| `detector_zero_ps` | error at which the detector's decision flips |
+| `loop_cpu_s` | CPU of the live run's ngspice |
+| `cpu_s` | CPU of the script and of every process it started, the tuning runs, iverilog and Verilator included |
+
+The cycle table goes to `loop_cycles.csv` and the model's errors beside the transistors' to `loop_model.csv` in the run folder.
+
+The model's detector has no offset, because the errors are already taken from the detector's zero. Its divider delay and the four phase spacings come from the live run itself: each phase's rising edges against ph0, and each feedback edge against the last edge of the phase that the pointer chose, over the warm-up and live cycles. Its DTC curve is the straight line through the two fitted delays.
