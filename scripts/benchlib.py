@@ -122,9 +122,20 @@ def logic_load(net):
 
 
 def driver_bridge(vdd):
-    """dac_bridge into the logic's drivers. It sends the complement, and an unknown bit leaves its line low."""
-    return (f".model to_driver dac_bridge(out_low={vdd:.4f} out_high=0 out_undef={vdd:.4f} t_rise=50p "
-            "t_fall=50p)\n")
+    """Models that carry logic bits to the inputs of the logic's drivers, as their complement."""
+    return (".model to_complement d_inverter(rise_delay=1p fall_delay=1p)\n"
+            f".model to_driver dac_bridge(out_low=0 out_high={vdd:.4f} out_undef={vdd:.4f} t_rise=50p t_fall=50p)\n")
+
+
+def driver_inputs(name, bits, inputs):
+    """Digital bits to the driver inputs, complemented in the digital domain and then bridged.
+
+    A dac_bridge with out_low above out_high steps its output at once instead of ramping, and that step kicked
+    the feedback edge back over the logic's threshold, so the complement is taken before the bridge.
+    """
+    lines = [f"anot_{net} {bit} {net}_n to_complement\n" for bit, net in zip(bits, inputs)]
+    lines.append(f"abridge_{name} [{' '.join(f'{net}_n' for net in inputs)}] [{' '.join(inputs)}] to_driver\n")
+    return "".join(lines)
 
 
 def run_ngspice(corner, name, deck):

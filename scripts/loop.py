@@ -11,9 +11,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT))
-from benchlib import (CHANNEL_FRAC, CHANNEL_INT, CODE_BITS, DTC_GAIN_SCALE, F_TARGET, FINE_SCALE, PEDESTAL_TIME,  # noqa: E402
-                      REF_PERIOD, SDM_OFFSET_UNITS, RunError, buffer, corner_from_environment, cpu_seconds, deck_head,
-                      driver, driver_bridge, fit_dco, fit_dtc, logic_load, reference_wave, run_ngspice, supplies)
+from benchlib import (CHANNEL_FRAC, CHANNEL_INT, CODE_BITS, DTC_GAIN_SCALE, F_TARGET, FINE_SCALE,  # noqa: E402
+                      PEDESTAL_TIME, REF_PERIOD, SDM_OFFSET_UNITS, RunError, buffer, corner_from_environment,
+                      cpu_seconds, deck_head, driver, driver_bridge, driver_inputs, fit_dco, fit_dtc, logic_load,
+                      reference_wave, run_ngspice, supplies)
 from loop_measure import (Cycle, detector_zero, divider_timing, good_cycles, oscillation_frequency,  # noqa: E402
                           reference_delay, supply_power, timed_edges)
 from model.params import DTC_CODES, LoopParams  # noqa: E402
@@ -89,8 +90,7 @@ def loop_deck(corner, image, first_rise, stop, step):
     outputs = " ".join(f"q{bit}_d" for bit in reversed(range(60)))
     deck.append(f"alogic [rstn_d late_d early_d fb_d clk_d] [{outputs}] logic\n")
     used = range(BIT_DIV_RSTN, BIT_DIV_RSTN + len(IP_INPUTS))
-    deck.append(f"abridge_out [{' '.join(f'q{bit}_d' for bit in used)}] [{' '.join(f'q{bit}' for bit in used)}] "
-                "to_driver\n")
+    deck.append(driver_inputs("out", [f"q{bit}_d" for bit in used], [f"q{bit}" for bit in used]))
     for offset, net in enumerate(IP_INPUTS, start=BIT_DIV_RSTN):
         deck.append(driver(f"drv_{net}", f"q{offset}", net))
     for net in ("clk_ref", "fb", "early", "late"):

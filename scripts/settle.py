@@ -13,8 +13,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 from benchlib import (CHANNEL_FRAC, CHANNEL_INT, CODE_BITS, DTC_GAIN_SCALE, F_TARGET, FINE_SCALE,  # noqa: E402
                       PEDESTAL_TIME, REF_PERIOD, SDM_OFFSET_UNITS, RunError, buffer, corner_from_environment,
-                      cpu_seconds, crossings, deck_head, driver, driver_bridge, fit_dco, fit_dtc, logic_load,
-                      measured, read_waves, reference_wave, run_ngspice, supplies)
+                      cpu_seconds, crossings, deck_head, driver, driver_bridge, driver_inputs, fit_dco, fit_dtc,
+                      logic_load, measured, read_waves, reference_wave, run_ngspice, supplies)
 from lock_time import LockError, lock_time, read_eprint  # noqa: E402
 from loop_measure import detector_residual  # noqa: E402
 from waves import WaveError, read_wrdata  # noqa: E402
@@ -115,7 +115,7 @@ def loop_deck(corner, stop, has_ref_buffer, waves=False, stop_after_lock=True):
     code_msb_first = " ".join(f"k{bit}_d" for bit in reversed(range(CODE_BITS)))
     deck.append(f"alogic [rstn_d late_d early_d clk_d] [lock_d {code_msb_first} fb_d] logic\n")
     deck.append("abridge_out [fb_d lock_d] [fb_a lock_a] to_analog\n")
-    deck.append(f"abridge_codes [{code_digital}] [{code_analog}] to_driver\n")
+    deck.append(driver_inputs("codes", code_digital.split(), code_analog.split()))
 
     deck.append("\n* selector's output stage and the logic's drivers into the DTC, DTC into the detector\n")
     deck.append(buffer("dfb", "fb_a", "fb", "vddd", "vss"))
