@@ -44,7 +44,7 @@ make loop
 make rtl test
 ```
 
-Each bench can be run alone at one corner, for example `make dco CORNER=ss_125C_1v71`. The benches are `dco`, `dtc`, `dtc_fb`, `settle`, `loop`, `div2`, `phases`, `bbpd`, `bias` and `refbuf`. `make signoff` runs the whole sign-off, which takes tens of minutes.
+Each bench can be run alone at one corner, for example `make dco CORNER=ss_125C_1v71`. `make settle-gain0` and `make settle-gainhalf` run the settling bench at typical with the DTC gain forced to zero and to half, and fail when either ends in a lock that holds. The benches are `dco`, `dtc`, `dtc_fb`, `settle`, `loop`, `div2`, `phases`, `bbpd`, `bias` and `refbuf`. `make signoff` runs the whole sign-off, which takes tens of minutes.
 
 ## Sign-off
 

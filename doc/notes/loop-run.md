@@ -45,3 +45,21 @@ The prerun moves the fine word onto channel by the DCO frequency it measures fro
 The cycle table goes to `loop_cycles.csv` and the model's errors beside the transistors' to `loop_model.csv` in the run folder.
 
 The model's detector has no offset, because the errors are already taken from the detector's zero. Its divider delay and the four phase spacings come from the live run itself: each phase's rising edges against ph0, and each feedback edge against the last edge of the phase that the pointer chose, over the warm-up and live cycles. Its DTC curve is the straight line through the two fitted delays.
+
+## CPU time
+
+The review of the changed plan found that a clean-clone run of the first release took about 49 CPU minutes a corner for this bench, against 20 in the plan's budget. We timed the first release's script again at tt_27C_1v80 on its own netlist, up to the start of the live run.
+
+| Step | First release | Now | What changed |
+|---|---|---|---|
+| DCO tuning | 52 s, 15 transients over five codes | TUNE_NOW | three words in one run a code and fewer codes visited |
+| DTC delay | 25 s | DTC_NOW | KLU |
+| detector zero | 349 s, 80 cycles sliding 2 ps | DET_NOW | 16 cycles at 10 ps, then 12 at 1 ps, which also places the flip twice as finely |
+| prerun | 466 s, 82 ns | PRE_NOW | 35 ns, the DCO frequency taken from the tank |
+| live run | not timed, about 1000 s at the prerun's rate (estimate) | LIVE_NOW | KLU, and the live run stops half a cycle after the tenth |
+| model | none | MODEL_NOW | new |
+| whole script (`cpu_s`) | | TOTAL_NOW | |
+
+The "now" column is the run at tt_27C_1v80 in the results below, on the netlist with the quiet supply, the packaged grounds and the bank code drivers inside `dco`. Every ngspice deck of the loop benches uses the KLU solver, which gave the same tank and DTC edges as Sparse 1.3 to within 0.03 fs over 30 ns of the whole deck and took a fifth less CPU. Device bypass was tried too and refused, because it moved the tank period by 0.02 % and a DTC edge by 2 ps. `cpu_s` now counts every process that the script waits for, so the tuning runs, iverilog and Verilator are in it, where before only the script's own ngspice runs were.
+
+Most of what is left is the live run itself. The whole deck costs about 5.8 CPU seconds a nanosecond at 50 points a DCO cycle, and the live run needs 172 ns: 12 ns of reset while the tank starts, the first count, five warm-up cycles and ten live ones. The 44 kit buffers that now re-drive the bank codes inside `dco` made the deck heavier per step than the first release's, and the logic's 58 drivers became single kit inverters, which took back part of that.

@@ -67,8 +67,11 @@ From the whole `signoff run` of the current design (the run that the README quot
 
 ## CPU time
 
-The CPU time a cycle was measured over 100 cycles at ss_125C_1v71 before the run's length was fixed: 767 ms a cycle (schematic DTC, detector and reference buffer, with the placeholder DCO curve). Most of it goes to the edges of the reference, fb and the code bits. Raising the largest time step from 100 ps to 200 ps saved nothing. The corner runs above, which lock at 5.1 us and stop at 7.7 us, took 14 to 16 CPU minutes each with the block fits and calibration included. With the first cut of the DTC they took 11 to 12.5, because its units had no precharge pulse of their own. A run that never locks would take about 30, inside the bench's 40-minute limit.
+The CPU time a cycle was measured over 100 cycles at ss_125C_1v71 before the run's length was fixed: 767 ms a cycle (schematic DTC, detector and reference buffer, with the placeholder DCO curve). The corner runs of the first release, which lock at 5.1 us and stop at 7.7 us, took 14 to 16 CPU minutes each by their own count, and about 29 a corner in the clean-clone run that the review of the changed plan timed, against 12 in the budget. Their count left out the tuning runs, which `cpu_s` now includes.
 
+Nearly all of it is the run itself, about 770 cycles at 1.0 to 1.2 CPU seconds each. A cycle takes about 280 accepted time points and 100 rejected ones, nearly all around the reference's two edges and the fall of fb, where the DTC, the detector and the kit cells switch. Neither the largest time step (100 or 200 ps) nor the first step (2 to 20 ps) moves that count by more than a few percent. The device evaluations are about 70 % of it, and a test deck without the ten kit buf_2 on the code lines ran the same time points in 60 % of the CPU. So the logic's drivers are now single kit inverters fed with the complement, and the logic's input loads single inverters as well, and every deck uses the KLU solver (6 % here).
+
+SETTLE_CPU
 ## Running it
 
 ```
