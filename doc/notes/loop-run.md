@@ -48,18 +48,42 @@ The model's detector has no offset, because the errors are already taken from th
 
 ## CPU time
 
-The review of the changed plan found that a clean-clone run of the first release took about 49 CPU minutes a corner for this bench, against 20 in the plan's budget. We timed the first release's script again at tt_27C_1v80 on its own netlist, up to the start of the live run.
+The review of the changed plan found that a clean-clone run of the first release took about 49 CPU minutes a corner for this bench, against 20 in the plan's budget. We timed the first release's script again at tt_27C_1v80 on its own netlist, up to the start of the live run. The ngspice steps are CPU seconds from ngspice's own count and the tuning steps are wall seconds of a single-thread run, on a machine shared with other jobs.
 
 | Step | First release | Now | What changed |
 |---|---|---|---|
-| DCO tuning | 52 s, 15 transients over five codes | TUNE_NOW | three words in one run a code and fewer codes visited |
-| DTC delay | 25 s | DTC_NOW | KLU |
-| detector zero | 349 s, 80 cycles sliding 2 ps | DET_NOW | 16 cycles at 10 ps, then 12 at 1 ps, which also places the flip twice as finely |
-| prerun | 466 s, 82 ns | PRE_NOW | 35 ns, the DCO frequency taken from the tank |
-| live run | not timed, about 1000 s at the prerun's rate (estimate) | LIVE_NOW | KLU, and the live run stops half a cycle after the tenth |
-| model | none | MODEL_NOW | new |
-| whole script (`cpu_s`) | | TOTAL_NOW | |
+| DCO tuning | 52 s, 15 transients over five codes | 63 s, 8 transients over three codes | three words in one run a code, and fewer codes visited |
+| DTC delay | 25 s | 18 s | KLU |
+| detector zero | 349 s, 80 cycles sliding 2 ps | 139 s, 16 cycles sliding 10 ps and 12 sliding 1 ps | the flip is found coarsely first, then placed twice as finely as before |
+| prerun | 466 s, 82 ns | 209 s, 35 ns | the DCO frequency is taken from the tank, so two feedback edges are enough |
+| live run | not timed, about 1000 s at the prerun's rate (estimate) | 997 s, 172 ns | KLU, and the run ends 0.5 ns after the eleventh reference edge |
+| model | none | about 10 s | Verilator build and two short runs |
+| whole script (`cpu_s`) | about 49 min in the clean-clone run | 1447 s (24.1 min) | |
 
 The "now" column is the run at tt_27C_1v80 in the results below, on the netlist with the quiet supply, the packaged grounds and the bank code drivers inside `dco`. Every ngspice deck of the loop benches uses the KLU solver, which gave the same tank and DTC edges as Sparse 1.3 to within 0.03 fs over 30 ns of the whole deck and took a fifth less CPU. Device bypass was tried too and refused, because it moved the tank period by 0.02 % and a DTC edge by 2 ps. `cpu_s` now counts every process that the script waits for, so the tuning runs, iverilog and Verilator are in it, where before only the script's own ngspice runs were.
 
-Most of what is left is the live run itself. The whole deck costs about 5.8 CPU seconds a nanosecond at 50 points a DCO cycle, and the live run needs 172 ns: 12 ns of reset while the tank starts, the first count, five warm-up cycles and ten live ones. The 44 kit buffers that now re-drive the bank codes inside `dco` made the deck heavier per step than the first release's, and the logic's 58 drivers became single kit inverters, which took back part of that.
+So the bench is still about 4 CPU minutes over its budget at typical, and most of what is left is the live run itself. The whole deck costs about 5.8 CPU seconds a nanosecond at 50 points a DCO cycle, and the live run needs 172 ns: 12 ns of reset while the tank starts, the first count, five warm-up cycles and ten live ones. That rate is the first release's with Sparse, so the 44 kit buffers that now re-drive the bank codes inside `dco` and the package network on every pin took up what KLU saved, even with the logic's 58 drivers now single kit inverters. Three warm-up cycles instead of five, now that every decoupling is damped within a nanosecond, would save about 2 minutes, but the plan sets five.
+
+## Results
+
+From `make loop` at tt_27C_1v80 on this branch, every block a schematic with its estimated wire load.
+
+| Figure | Value |
+|---|---|
+| good_cycles | 10 |
+| power_mw | 26.01 |
+| step_error_pct | 12.98 |
+| start_error_ps | 31.58 |
+| detector_zero_ps | -12.97 |
+| coarse code, fine word from the tuning fit | 26, 308.41 |
+| DCO in the prerun, in the live warm-up | 2.936734 GHz, 2.934872 GHz |
+| divider delay, phase spacings (live run) | 166.6 ps; 170.3, 170.0, 170.8, 170.3 ps |
+| loop_cpu_s, cpu_s | 996.6, 1447.2 |
+
+Every cycle counted the ratio asked for and was corrected against its error. The model, started with the same fits, follows the transistors' accumulated change within 2.8 ps of their 21.8 ps (cycle 2, where the transistors' error grew by 1.7 ps while the model's fell by 1.2 ps).
+
+| Cycle | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| transistors, ps | 31.58 | 33.25 | 30.39 | 25.94 | 25.10 | 22.19 | 18.12 | 14.46 | 13.68 | 9.79 |
+| model, ps | 31.58 | 30.42 | 28.18 | 25.66 | 22.47 | 20.15 | 17.42 | 15.23 | 12.47 | 9.62 |
+| fine word from warm-up, LSB | -11 | -11 | -11 | -11 | -11 | -11 | -11 | -11 | -11 | -12 |
