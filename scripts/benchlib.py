@@ -85,15 +85,16 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def deck_head(corner, title):
+def deck_head(corner, title, klu=True):
     header = corner.header.read_text()
     lines = [f"* {title}", f".include {corner.header}"]
     if not re.search(r"^\s*\.param\s+vdd\s*=", header, re.M | re.I):
         lines.append(f".param vdd={corner.vdd}")
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    # KLU gives the same edges as Sparse 1.3 to a few fs and runs the whole loop deck about a fifth faster.
+    # KLU gives the same edges as Sparse 1.3 to a few fs and runs the whole loop deck about a fifth faster. It
+    # stopped the settling run's divider fit on the packaged ground, where Sparse runs, so that run keeps Sparse.
     lines += [f".include {corner.netlist}", f".include {ROOT / 'benches' / 'package.spice'}",
-              f".include {Path(pdk) / STDCELLS}", ".option method=trap klu", ""]
+              f".include {Path(pdk) / STDCELLS}", ".option method=trap klu" if klu else ".option method=trap", ""]
     return "\n".join(lines)
 
 
@@ -228,13 +229,13 @@ def fit_dco_from_transistors(corner, tune, start=32, attempts=4):
     raise RunError(f"no coarse code within half a step of {F_TARGET / 1e9:.4f} GHz after {attempts} fits")
 
 
-def fit_dtc(corner):
+def fit_dtc(corner, klu=True):
     """DTC delay from its input to the crossing of out_p and out_n, at code 0 and full scale.
 
     The DTC input is driven as the selector drives it, from vddd, the codes by the logic's drivers, and the
     detector loads the output.
     """
-    deck = [deck_head(corner, "DTC delay at code 0 and 1023, driven by kit buffers into the detector"),
+    deck = [deck_head(corner, "DTC delay at code 0 and 1023, driven by kit buffers into the detector", klu),
             supplies("vddd", "vddq")]
     deck.append("vin in_src 0 pulse(0 {vdd} 2n 50p 50p 4.95n 10n)\n")
     deck.append(buffer("in", "in_src", "in_buf", "vddd", "vss"))

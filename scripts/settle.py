@@ -38,7 +38,7 @@ def fit_divider_delay(corner):
     half = 0.5 / F_TARGET
     period = 4 * half
     stop = 26e-9
-    deck = [deck_head(corner, "divider delay from ph0 to fb at the channel frequency"), supplies("vddd")]
+    deck = [deck_head(corner, "divider delay from ph0 to fb at the channel frequency", klu=False), supplies("vddd")]
     for phase in range(4):
         delay = 1e-9 + phase * half
         deck.append(f"vph{phase} ph{phase}_src 0 pulse(0 {{vdd}} {delay:.6e} 40p 40p {half * 2 - 40e-12:.6e} "
@@ -86,7 +86,7 @@ def compile_logic(corner, parameters):
 def loop_deck(corner, stop, has_ref_buffer, waves=False, stop_after_lock=True):
     vdd = corner.vdd
     deck = [deck_head(corner, "closed loop: DTC, detector and reference buffer on transistors, logic and DCO model "
-                              "in d_cosim"), supplies("vddd", "vddq")]
+                              "in d_cosim", klu=False), supplies("vddd", "vddq")]
 
     # The source starts at its mean, as a reference that has long been running, so the reference buffer's
     # bias tee starts settled. A first half-swing edge leads into the repeating square.
@@ -229,7 +229,7 @@ def main():
     print(f"note: DCO curve from {dco.source}: coarse {dco.coarse}, {dco.f_center / 1e9:.6f} GHz at word "
           f"{dco.fine_center:g}, {dco.k1 / 1e3:.3f} kHz/LSB, {dco.k2:.4g} Hz/LSB^2")
     divider_delay, _ = fit_divider_delay(corner)
-    dtc_zero, dtc_lsb, rising, _ = fit_dtc(corner)
+    dtc_zero, dtc_lsb, rising, _ = fit_dtc(corner, klu=False)
     print(f"divider_delay_ps = {divider_delay * 1e12:.3f}")
     print(f"dtc_zero_delay_ps = {dtc_zero * 1e12:.3f}")
     print(f"dtc_lsb_fs = {dtc_lsb * 1e15:.3f}")

@@ -60,7 +60,7 @@ The review of the changed plan found that a clean-clone run of the first release
 | model | none | about 10 s | Verilator build and two short runs |
 | whole script (`cpu_s`) | about 49 min in the clean-clone run | 1447 s (24.1 min) | |
 
-The "now" column is the run at tt_27C_1v80 in the results below, on the netlist with the quiet supply, the packaged grounds and the bank code drivers inside `dco`. Every ngspice deck of the loop benches uses the KLU solver, which gave the same tank and DTC edges as Sparse 1.3 to within 0.03 fs over 30 ns of the whole deck and took a fifth less CPU. Device bypass was tried too and refused, because it moved the tank period by 0.02 % and a DTC edge by 2 ps. `cpu_s` now counts every process that the script waits for, so the tuning runs, iverilog and Verilator are in it, where before only the script's own ngspice runs were.
+The "now" column is the run at tt_27C_1v80 in the results below, on the netlist with the quiet supply, the packaged grounds and the bank code drivers inside `dco`. Every ngspice deck of this bench uses the KLU solver, which gave the same tank and DTC edges as Sparse 1.3 to within 0.03 fs over 30 ns of the whole deck and took a fifth less CPU. Device bypass was tried too and refused, because it moved the tank period by 0.02 % and a DTC edge by 2 ps. `cpu_s` now counts every process that the script waits for, so the tuning runs, iverilog and Verilator are in it, where before only the script's own ngspice runs were.
 
 So the bench is still about 4 CPU minutes over its budget at typical, and most of what is left is the live run itself. The whole deck costs about 5.8 CPU seconds a nanosecond at 50 points a DCO cycle, and the live run needs 172 ns: 12 ns of reset while the tank starts, the first count, five warm-up cycles and ten live ones. That rate is the first release's with Sparse, so the 44 kit buffers that now re-drive the bank codes inside `dco` and the package network on every pin took up what KLU saved, even with the logic's 58 drivers now single kit inverters. Three warm-up cycles instead of five, now that every decoupling is damped within a nanosecond, would save about 2 minutes, but the plan sets five.
 

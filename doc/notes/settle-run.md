@@ -69,7 +69,7 @@ From the whole `signoff run` of the current design (the run that the README quot
 
 The CPU time a cycle was measured over 100 cycles at ss_125C_1v71 before the run's length was fixed: 767 ms a cycle (schematic DTC, detector and reference buffer, with the placeholder DCO curve). The corner runs of the first release, which lock at 5.1 us and stop at 7.7 us, took 14 to 16 CPU minutes each by their own count, and about 29 a corner in the clean-clone run that the review of the changed plan timed, against 12 in the budget. Their count left out the tuning runs, which `cpu_s` now includes.
 
-Nearly all of it is the run itself, about 770 cycles at 1.0 to 1.2 CPU seconds each. A cycle takes about 280 accepted time points and 100 rejected ones, nearly all around the reference's two edges and the fall of fb, where the DTC, the detector and the kit cells switch. Neither the largest time step (100 or 200 ps) nor the first step (2 to 20 ps) moves that count by more than a few percent. The device evaluations are about 70 % of it, and a test deck without the ten kit buf_2 on the code lines ran the same time points in 60 % of the CPU. So the logic's drivers are now single kit inverters fed with the complement, and the logic's input loads single inverters as well, and every deck uses the KLU solver (6 % here).
+Nearly all of it is the run itself, about 770 cycles at 1.0 to 1.2 CPU seconds each. A cycle takes about 280 accepted time points and 100 rejected ones, nearly all around the reference's two edges and the fall of fb, where the DTC, the detector and the kit cells switch. Neither the largest time step (100 or 200 ps) nor the first step (2 to 20 ps) moves that count by more than a few percent. The device evaluations are about 70 % of it, and a test deck without the ten kit buf_2 on the code lines ran the same time points in 60 % of the CPU. So the logic's drivers are now single kit inverters fed with the complement, and the logic's input loads single inverters as well. KLU saved 6 % here, but with the packaged ground it stopped the divider fit with a time step too small at vss, where Sparse 1.3 runs the same deck, so the settling run keeps Sparse.
 
 SETTLE_CPU
 ## Running it
