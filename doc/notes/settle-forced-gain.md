@@ -13,5 +13,11 @@ They are the benches `settle_gain0` and `settle_gainhalf` in `signoff/plumb_edge
 
 ## Results
 
-| Target | Run | lock_holds | residual_ps | Cycles | CPU s | Verdict |
-|---|---|---|---|---|---|---|
+Neither target has run to its end yet. One run of `settle-gain0` was started at tt_27C_1v80 with the logic's new lock flag (correlation and balance), before the quiet supply and the packaged grounds reached the settling deck, and it was stopped at 5.6 us of its 22.6 us to free the simulator for the acceptance runs. It prints no figures, so it shows only what the lock flag did up to then.
+
+| Target | Deck | Ran to | Lock flag | residual_ps | Verdict |
+|---|---|---|---|---|---|
+| settle-gain0 | logic with the correlation test, DTC, detector and reference buffer on vddd, ground ideal | 5.6 us, 560 cycles, then stopped | never rose (the balance-only flag of the first release rose at 5.13 us) | not reached | incomplete |
+| settle-gainhalf | | not run | | | not run |
+
+At its rate then (1.2 CPU s a cycle) a run that never locks would cost about 45 CPU minutes, and at the rate of the settling run with the packaged grounds about 90, both estimates from the rate a cycle.

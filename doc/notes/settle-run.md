@@ -53,7 +53,7 @@ The run stops 256 reference cycles after the first rise of lock, or at 22.6 us w
 | `divider_delay_ps`, `dtc_zero_delay_ps`, `dtc_lsb_fs` | the fitted block figures |
 | `vddq_ma` | mean vddq current (reference buffer, DTC, detector) |
 
-The residual is taken between the crossing of the DTC's out_p and out_n and the clk_ref crossing at half supply, over the last 256 clk_ref edges, each with its nearest DTC edge. Its mean is removed before the rms, because the loop settles on the detector's own zero, which sits some ps away from the crossings that we time (see the note on the detector's zero), and the script prints the mean as a note. With the DTC gain at zero on 2N = 58.7 the residue's sawtooth alone gives about 50 ps rms, while a DTC that cancels it leaves the bang-bang dither of a few ps.
+The residual is taken between the crossing of the DTC's out_p and out_n and the clk_ref crossing at half supply, over the last 256 clk_ref edges, each with its nearest DTC edge. Its mean is removed before the rms, because the loop settles on the detector's own zero, which sits some ps away from the crossings that we time (see the note on the detector's zero), and the script prints the mean as a note. With the DTC gain at zero on 2N = 58.7 the residue's sawtooth of about 77 ps either way alone gives about 44 ps rms (worked by hand), while the DTC at its fitted gain left 0.90 ps at typical (results below).
 
 ## Results
 
@@ -65,13 +65,19 @@ From the whole `signoff run` of the current design (the run that the README quot
 | ss_125C_1v71 | 13 | 319.1 | 212.4 ps | 632.4 fs | 5.127 | 769 | 836.6 | 988 |
 | ff_n40C_1v89 | 42 | 265.8 | 121.8 ps | 207.5 fs | 5.127 | 769 | 969.5 | 1138 |
 
+On this branch, with the logic's new lock flag (balance and correlation, LMS off) and every pin and ground packaged, `make settle` at tt_27C_1v80 gave the figures below. The flag rose at 5.127 us and fell at the end of the next window (7.687 us), so no lock held and the bench failed. The residual at the detector over the last 256 cycles was 0.90 ps rms about a mean of -12.82 ps, so the DTC cancelled the residue. Why the flag fell (balance or correlation) is not known yet, because the deck does not bring out balance_ok and corr_ok.
+
+| Corner | Coarse code | Fine word on channel | Divider delay | DTC LSB | start_error_ps | lock_holds | residual_ps | Cycles | cpu_s | CPU ms a cycle |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt_27C_1v80 | 26 | 309.4 | 160.7 ps | 390.6 fs | 30.10 | 0 | 0.90 | 769 | 1770.0 | 2052 |
+
 ## CPU time
 
 The CPU time a cycle was measured over 100 cycles at ss_125C_1v71 before the run's length was fixed: 767 ms a cycle (schematic DTC, detector and reference buffer, with the placeholder DCO curve). The corner runs of the first release, which lock at 5.1 us and stop at 7.7 us, took 14 to 16 CPU minutes each by their own count, and about 29 a corner in the clean-clone run that the review of the changed plan timed, against 12 in the budget. Their count left out the tuning runs, which `cpu_s` now includes.
 
 Nearly all of it is the run itself, about 770 cycles at 1.0 to 1.2 CPU seconds each. A cycle takes about 280 accepted time points and 100 rejected ones, nearly all around the reference's two edges and the fall of fb, where the DTC, the detector and the kit cells switch. Neither the largest time step (100 or 200 ps) nor the first step (2 to 20 ps) moves that count by more than a few percent. The device evaluations are about 70 % of it, and a test deck without the ten kit buf_2 on the code lines ran the same time points in 60 % of the CPU. So the logic's drivers are now single kit inverters fed with the complement, and the logic's input loads single inverters as well. KLU saved 6 % here, but with the packaged ground it stopped the divider fit with a time step too small at vss, where Sparse 1.3 runs the same deck, so the settling run keeps Sparse.
 
-SETTLE_CPU
+On this branch the run at tt_27C_1v80 took 1770 CPU seconds (29.5 minutes), 2052 ms a cycle over 769 cycles, so the bench is far over its budget again. Its deck now has the quiet supply, the logic's pair and both grounds through the package, and ngspice backed up its time step 207,813 times in the run, about 270 times a cycle, with 2,770 load calls a cycle against about 1,300 iterations a cycle in the deck with an ideal ground. KLU stopped the divider fit on the same ground node. The cause is not found yet, and the cycle count is set by the lock detector's windows, so the rate a cycle is where the time must come from.
 ## Running it
 
 ```
