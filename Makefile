@@ -5,10 +5,10 @@ JOBS    ?= $(shell nproc)
 BUILD   := build
 PYTHON  ?= python3
 
-BENCHES := dco dtc dtc_fb dco_start decap settle loop div2 phases bbpd bias refbuf logic
+BENCHES := dco dtc dtc_fb dco_start decap settle loop model refspur refspur_tank div2 phases converter window_counter bbpd bias refbuf logic
 CORNERS := tt_27C_1v80 ss_125C_1v71 ff_n40C_1v89
 
-.PHONY: all rtl test pytest signoff pending requirements coil-tolerance $(BENCHES)
+.PHONY: all rtl test pytest signoff pending requirements coil-tolerance settle-gain0 settle-gainhalf $(BENCHES)
 
 all: rtl test
 
@@ -37,6 +37,10 @@ coil-tolerance:
 	  signoff sim $(CONFIG) dco --corner $$corner --at coil_scale=$$scale -j 1 \
 	    --out $(BUILD)/sim/coil-$$corner-$$scale; \
 	done; done
+
+# settling run with the DTC gain forced to 0 and to half, at typical
+settle-gain0 settle-gainhalf:
+	signoff sim $(CONFIG) $(subst -,_,$@) --corner tt_27C_1v80 --out $(BUILD)/sim/$@ -j 1
 
 # whole sign-off
 signoff:

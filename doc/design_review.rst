@@ -134,3 +134,135 @@ Second review
      - Compare the accumulated change of phase error since the step, divided by the transistors' total change.
      - Extractor tests at zero, double and reversed gain, which must fail.
      - later (model)
+
+Review of the first release
+---------------------------
+
+The first release was read as a whole, netlists, benches, notes and the sign-off run, and the cases below were worked by hand or by short arithmetic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 26 26 12
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - T1
+     - The DTC shared vddd with the logic, and every bench had an ideal ground, so residue-dependent droop on the DTC's supply could not show.
+     - serious
+     - vddq for the reference buffer, DTC and detector; the logic's drivers on their own vddl and vssl; the bank code drivers on vdda inside the dco subcircuit; vss through the package in every loop, spur and DTC bench.
+     - dtc bench prints its delay's supply sensitivity; loop, settle, refspur, model fits and dtc decks with every pin packaged.
+     - run: dtc bench -0.47, -0.62 and -0.30 ps per mV of vddq at tt, ss and ff (schematic); every pin packaged in those decks
+   * - T2
+     - With the DTC gain at zero the detector still balances, so a balance-only lock flag is set at 5.13 us as if the DTC cancelled the residue.
+     - serious
+     - The flag also needs a small correlation of the sign with (r - 1/2); the settling run prints residual_ps.
+     - tb_lock_detect; settle runs with the gain forced to 0 and to half (make targets settle-gain0, settle-gainhalf).
+     - run: tb_lock_detect; settle at tt with the gain forced to 0 and to half, 800 cycles each with the quiet supply not yet in the deck, lock never set (schematic DTC and detector); the full forced-gain runs are listed
+   * - T3
+     - The fast corner's DTC range would fall to about 196 ps once each unit's bottom plate is drawn.
+     - serious
+     - An estimated bottom-plate load on every unit and a range at ff 15 % above pedestal + 174 ps + the offsets' 3 sigma.
+     - dtc bench range at ff; the model's count of clipped codes.
+     - later (third release, with the drawn DTC)
+   * - T4
+     - The dco bench fed the tail from a stand-in, not the bias cell, which might explain the loop deck running 0.4 % fast at ff.
+     - serious
+     - The bias cell feeds the dco bench and every DCO fit.
+     - dco bench at ff against the loop prerun.
+     - run: the stand-in moves the ff frequency by -0.1 MHz (0.004 %), so it was not the cause; the new dco netlist runs within 0.1 % of the loop prerun's 2.947 GHz (schematic)
+   * - T5
+     - The tail's noise reached the tank through a mirror with a pole at hundreds of MHz.
+     - serious
+     - A res_high_po low-pass on the tail gate with a bypass switch.
+     - jitter_ps with its tail part.
+     - run: corner 104, 88 and 134 kHz at tt, ss and ff; tail part of the jitter estimate 0.18, 0.06 and 1.22 ps (model bench, estimate)
+   * - T6
+     - The fine bank's code lines set its capacitance, so their supply pushes the DCO.
+     - serious
+     - Code drivers on vdda at the banks; df/dV of vdda and of the drivers measured.
+     - refspur and the model fits measure both.
+     - run: -7.2 MHz/V from vdda and -14.9 MHz/V from the drivers at tt (model fits); refspur takes its own pushing figures. The jitter estimate has no supply-noise part yet, because no supply noise spectrum is set (listed)
+   * - T7
+     - Converter mismatch of 3.1 ps sigma outgrew the 10 ps pedestal.
+     - serious
+     - Converters under 1 ps sigma, or a pedestal covering 3 sigma of the phase difference.
+     - phases bench over mismatch samples.
+     - CONVERTER_STATUS
+   * - T8
+     - DTC INL was taken in code order only.
+     - serious
+     - A second sweep in a fixed-seed random order, whose curve the model uses.
+     - dtc bench prints both.
+     - later (third release, with the drawn DTC); the model's DTC curve comes from a shuffled grid already
+   * - T9
+     - Presets loaded through asynchronous loads (148 $_ALDFF_ flops).
+     - serious
+     - Every reset loads a constant, presets load synchronously.
+     - rtl-synth fails on any asynchronous-load flop or latch; reset test.
+     - run: the first release's logic fails the check with 148 such flops; the product top passes with none; logic bench reset_unknowns 0
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 26 26 12
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - U1
+     - An LMS that runs only in lock and a flag that needs a cancelled residue deadlock when the reset gain is 40 to 70 % off.
+     - serious
+     - The LMS runs from the end of phase acquisition while the balance holds; the correlation gates only the flag.
+     - Model and logic bench started with G at a third and at three times.
+     - run: model bench from a third 8386, 5318 and 15688 cycles at tt, ss and ff; from three times (capped by the 18-bit gain word at 2.6 times at tt and 1.37 times at ff) 20113, 15723 and 9279 cycles (model); logic bench gain_from_a_third locks. Three times at ff is listed
+   * - U2
+     - Words crossed between the fb and reference domains on coinciding edges.
+     - serious
+     - r and k from registers loaded on fb's rising edge, G and the offsets taken in on fb's rising edge.
+     - tb_pll_top with fb sliding over the whole reference period.
+     - run: tb_pll_top sliding case passes; it fails 480 of 959 cycles with the residue registered on fb's falling edge; flow timing with related clocks comes with the fourth release
+   * - U3
+     - A 10 kHz tail filter would still be settling during band search.
+     - serious
+     - A corner near 100 kHz with a bypass held until band search.
+     - dco_start bench; the model's tail start-up.
+     - run: tail gate settles in 140, 212 and 93 ns after the bypass opens at tt, ss and ff (dco_start bench, schematic); the swing with the bypass held at ss is low and listed
+   * - U4
+     - CI would not land on a 2-core machine.
+     - serious
+     - Under 200 CPU minutes in all, printed by .ci/run.
+     - The totals .ci/run prints.
+     - CPU_STATUS
+   * - U5
+     - On integer channels sign-data LMS integrates the loop's drift.
+     - serious
+     - G adapts on zero-mean data and holds at F = 0; offsets adapt with zero common mode over the phases in use.
+     - Model at 2N = 60 and 58 with a drift ramp, then 57.6.
+     - run: G moved 0 % on the integer channels at every corner, gain error at lock on 57.6 -0.006 % at tt (model bench)
+   * - u1
+     - Converters under 1 ps sigma may cost several milliwatts each.
+     - minor
+     - Size the converters, or take the pedestal route.
+     - phases bench over mismatch samples; loop power.
+     - CONVERTER_POWER
+   * - u2
+     - A lossless MOS decap rings with the 1 nH package for about 10 ns.
+     - minor
+     - About 20 pF of MOS gate behind 10 ohm of poly on every pin.
+     - decap bench.
+     - run: a 9.4 mA step settles within 2 mV in 2.05 ns, against 9.48 ns for the bare decap (decap bench at tt, schematic)
+   * - u3
+     - A channel word synchronised bit by bit can read 60.9 for a cycle.
+     - minor
+     - The whole control image crosses under a request and acknowledge over data that holds still.
+     - Logic bench case writing 59.9 then 60.0.
+     - run: logic bench channel_59p9_then_60p0 passes under Icarus and Verilator, no count above 60; without the preset-edge flop the case fails with a count of 61

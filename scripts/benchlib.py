@@ -24,6 +24,10 @@ DTC_GAIN_SCALE = 4
 FINE_SCALE = 2**16
 SDM_OFFSET_UNITS = 1.0                     # the fine modulator's fixed offset of one dither unit
 
+FIT_WORDS = (64.0, 256.0, 448.0)
+FINE_MIDDLE = 256.0
+COARSE_TOP = 62
+
 STDCELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 CODE_BITS = 10
 
@@ -74,23 +78,65 @@ def corner_from_environment():
         raise RunError(f"environment variable {missing} is not set; run through signoff") from None
 
 
-def deck_head(corner, title):
+def cpu_seconds():
+    """CPU of this process and of every child it has waited for (ngspice, the tuning runs, iverilog)."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def deck_head(corner, title, klu=True):
     header = corner.header.read_text()
     lines = [f"* {title}", f".include {corner.header}"]
     if not re.search(r"^\s*\.param\s+vdd\s*=", header, re.M | re.I):
         lines.append(f".param vdd={corner.vdd}")
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    # KLU gives the same edges as Sparse 1.3 to a few fs and runs the whole loop deck about a fifth faster. It
+    # stopped the settling run's divider fit on the packaged ground, where Sparse runs, so that run keeps Sparse.
     lines += [f".include {corner.netlist}", f".include {ROOT / 'benches' / 'package.spice'}",
-              f".include {Path(pdk) / STDCELLS}", ".option method=trap", ""]
+              f".include {Path(pdk) / STDCELLS}", ".option method=trap klu" if klu else ".option method=trap", ""]
     return "\n".join(lines)
 
 
-def supply(node="vddd"):
-    return f"vsup {node}_pin 0 {{vdd}}\nxpkg {node}_pin {node} 0 package_supply\n"
+def supplies(*nodes):
+    """Pins of the IP's supplies and of the logic's pair, each through the package, grounds included."""
+    lines = ["* supplies and grounds through the package\n", "xgnd vss 0 package_ground\n"]
+    for node in nodes:
+        lines.append(f"vsup_{node} {node}_pin 0 {{vdd}}\nxpkg_{node} {node}_pin {node} vss package_supply\n")
+    lines.append("vsup_vddl vddl_pin 0 {vdd}\nxpkg_vddl vddl_pin vddl vssl package_supply\n"
+                 "xgnd_l vssl 0 package_ground\n")
+    return "".join(lines)
 
 
-def buffer(name, source, output, supply_node="vddd"):
-    return f"x{name} {source} 0 0 {supply_node} {supply_node} {output} sky130_fd_sc_hd__buf_2\n"
+def buffer(name, source, output, rail, ground):
+    return f"x{name} {source} {ground} {ground} {rail} {rail} {output} sky130_fd_sc_hd__buf_2\n"
+
+
+def driver(name, complement, output):
+    """One of the logic's output drivers, a kit inverter on the logic's own pair fed with the bit's complement."""
+    return f"x{name} {complement} vssl vssl vddl vddl {output} sky130_fd_sc_hd__inv_1\n"
+
+
+def logic_load(net):
+    """The logic's input on a net, one kit inverter on the logic's own pair."""
+    return f"xload_{net} {net} vssl vssl vddl vddl {net}_load sky130_fd_sc_hd__inv_1\n"
+
+
+def driver_bridge(vdd):
+    """Models that carry logic bits to the inputs of the logic's drivers, as their complement."""
+    return (".model to_complement d_inverter(rise_delay=1p fall_delay=1p)\n"
+            f".model to_driver dac_bridge(out_low=0 out_high={vdd:.4f} out_undef={vdd:.4f} t_rise=50p t_fall=50p)\n")
+
+
+def driver_inputs(name, bits, inputs):
+    """Digital bits to the driver inputs, complemented in the digital domain and then bridged.
+
+    A dac_bridge with out_low above out_high steps its output at once instead of ramping, and that step kicked
+    the feedback edge back over the logic's threshold, so the complement is taken before the bridge.
+    """
+    lines = [f"anot_{net} {bit} {net}_n to_complement\n" for bit, net in zip(bits, inputs)]
+    lines.append(f"abridge_{name} [{' '.join(f'{net}_n' for net in inputs)}] [{' '.join(inputs)}] to_driver\n")
+    return "".join(lines)
 
 
 def run_ngspice(corner, name, deck):
@@ -152,43 +198,57 @@ def fit_dco(corner):
     return fit_dco_from_transistors(corner, dco_tune)
 
 
-def fit_dco_from_transistors(corner, tune):
-    """Coarse code nearest the channel at mid fine word, then a quadratic over the fine range."""
-    words = [64.0, 256.0, 448.0]
-    coarse = 32
-    for _ in range(4):
-        middle = tune.frequencies(corner, coarse, [256.0])[0]
-        step = tune.frequencies(corner, coarse + 1, [256.0])[0] - middle
+def fit_dco_from_transistors(corner, tune, start=32, attempts=4):
+    """Quadratic over the fine range at the coarse code whose middle lies nearest the channel.
+
+    Every code is simulated at three fine words in one run. The first jump takes the coarse step from code
+    start + 1 at mid word, and later ones from the codes already measured.
+    """
+    words = np.array(FIT_WORDS)
+    middles, fitted = {}, set()
+    coarse = start
+    for _ in range(attempts):
+        frequency = np.asarray(tune.frequencies(corner, coarse, words), float)
+        k2, k1, f_center = np.polyfit(words - FINE_MIDDLE, frequency, 2)
+        middles[coarse] = f_center
+        fitted.add(coarse)
+        if len(middles) == 1:
+            middles[coarse + 1] = tune.frequencies(corner, coarse + 1, [FINE_MIDDLE])[0]
+        others = [code for code in middles if code != coarse]
+        nearest = min(others, key=lambda code: abs(code - coarse))
+        step = (middles[nearest] - f_center) / (nearest - coarse)
         if step >= 0:
-            raise RunError(f"coarse step at code {coarse} is not negative ({step / 1e6:.2f} MHz)")
-        move = int(round((F_TARGET - middle) / step))
+            raise RunError(f"coarse step near code {coarse} is not negative ({step / 1e6:.2f} MHz)")
+        move = int(round((F_TARGET - f_center) / step))
         if move == 0:
-            break
-        coarse = min(max(coarse + move, 0), 62)
-    frequency = np.asarray(tune.frequencies(corner, coarse, words))
-    k2, k1, f_center = np.polyfit(np.asarray(words) - 256.0, frequency, 2)
-    return DcoFit(coarse=coarse, f_center=f_center, fine_center=256.0, k1=k1, k2=k2, k_coarse=step,
-                  source="transistors")
+            return DcoFit(coarse=coarse, f_center=f_center, fine_center=FINE_MIDDLE, k1=k1, k2=k2, k_coarse=step,
+                          source="transistors")
+        coarse = min(max(coarse + move, 0), COARSE_TOP)
+        if coarse in fitted:
+            raise RunError(f"coarse search returned to code {coarse} without reaching the channel")
+    raise RunError(f"no coarse code within half a step of {F_TARGET / 1e9:.4f} GHz after {attempts} fits")
 
 
-def fit_dtc(corner):
+def fit_dtc(corner, klu=True):
     """DTC delay from its input to the crossing of out_p and out_n, at code 0 and full scale.
 
-    The DTC is driven by kit buffers as in the loop and loaded by the detector.
+    The DTC input is driven as the selector drives it, from vddd, the codes by the logic's drivers, and the
+    detector loads the output.
     """
-    deck = [deck_head(corner, "DTC delay at code 0 and 1023, driven by kit buffers into the detector"), supply()]
+    deck = [deck_head(corner, "DTC delay at code 0 and 1023, driven by kit buffers into the detector", klu),
+            supplies("vddd", "vddq")]
     deck.append("vin in_src 0 pulse(0 {vdd} 2n 50p 50p 4.95n 10n)\n")
-    deck.append(buffer("in", "in_src", "in_buf"))
+    deck.append(buffer("in", "in_src", "in_buf", "vddd", "vss"))
     deck.append("vclk clk_src 0 pulse(0 {vdd} 6n 50p 50p 4.95n 10n)\n")
-    deck.append(buffer("clk", "clk_src", "clk"))
+    deck.append(buffer("clk", "clk_src", "clk", "vddq", "vss"))
     for bit in range(CODE_BITS):
-        deck.append(f"vk{bit} k{bit}_src 0 0\n")
-        deck.append(buffer(f"k{bit}", f"k{bit}_src", f"k{bit}"))
+        deck.append(f"vk{bit} k{bit}_src 0 {corner.vdd:.4f}\n")
+        deck.append(driver(f"k{bit}", f"k{bit}_src", f"k{bit}"))
     codes = " ".join(f"k{bit}" for bit in range(CODE_BITS))
-    deck.append(f"xdtc in_buf {codes} out_p out_n vddd 0 dtc\n")
-    deck.append("xbbpd clk out_p out_n early late vddd 0 bbpd\n")
+    deck.append(f"xdtc in_buf {codes} out_p out_n vddq vss dtc\n")
+    deck.append("xbbpd clk out_p out_n early late vddq vss bbpd\n")
     control = [".control", "tran 1p 25n 0 5p", "wrdata dtc_code0.data v(in_buf) v(out_p) v(out_n)"]
-    control += [f"alter vk{bit} dc = {corner.vdd}" for bit in range(CODE_BITS)]
+    control += [f"alter vk{bit} dc = 0" for bit in range(CODE_BITS)]
     control += ["tran 1p 25n 0 5p", "wrdata dtc_code1023.data v(in_buf) v(out_p) v(out_n)", ".endc", ".end", ""]
     deck.append("\n".join(control))
     _, cpu = run_ngspice(corner, "dtc_fit", "".join(deck))

@@ -5,7 +5,6 @@ import argparse
 import re
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -14,9 +13,11 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 from benchlib import (CHANNEL_FRAC, CHANNEL_INT, CODE_BITS, DTC_GAIN_SCALE, F_TARGET, FINE_SCALE,  # noqa: E402
                       PEDESTAL_TIME, REF_PERIOD, SDM_OFFSET_UNITS, RunError, buffer, corner_from_environment,
-                      crossings, deck_head, fit_dco, fit_dtc, measured, read_waves, reference_wave, run_ngspice,
-                      supply)
+                      cpu_seconds, crossings, deck_head, driver, driver_bridge, driver_inputs, fit_dco, fit_dtc,
+                      logic_load, measured, read_waves, reference_wave, run_ngspice, supplies)
 from lock_time import LockError, lock_time, read_eprint  # noqa: E402
+from loop_measure import detector_residual  # noqa: E402
+from waves import WaveError, read_wrdata  # noqa: E402
 
 START_ERROR = 30e-12                       # DTC edge after the reference edge
 START_FREQ_ERROR = -0.4e6                  # DCO slow, so the phase error first grows
@@ -37,19 +38,19 @@ def fit_divider_delay(corner):
     half = 0.5 / F_TARGET
     period = 4 * half
     stop = 26e-9
-    deck = [deck_head(corner, "divider delay from ph0 to fb at the channel frequency"), supply()]
+    deck = [deck_head(corner, "divider delay from ph0 to fb at the channel frequency", klu=False), supplies("vddd")]
     for phase in range(4):
         delay = 1e-9 + phase * half
         deck.append(f"vph{phase} ph{phase}_src 0 pulse(0 {{vdd}} {delay:.6e} 40p 40p {half * 2 - 40e-12:.6e} "
                     f"{period:.6e})\n")
-        deck.append(buffer(f"ph{phase}", f"ph{phase}_src", f"ph{phase}"))
-    deck.append("vrst rst_src 0 pwl(0 0 3n 0 3.05n {vdd})\n")
-    deck.append(buffer("rst", "rst_src", "rstn"))
-    deck.append("vlow low 0 0\n")
-    deck.append(buffer("mod", "low", "modulus") + buffer("ptr0", "low", "ptr0") + buffer("ptr1", "low", "ptr1"))
-    deck.append("xcount ph0 modulus rstn tc mid vddd 0 mmd_tspc\n")
-    deck.append("xselect ph0 ph1 ph2 ph3 tc mid ptr0 ptr1 rstn fb vddd 0 phase_select\n")
-    deck.append(buffer("fbload", "fb", "fb_load"))
+        deck.append(buffer(f"ph{phase}", f"ph{phase}_src", f"ph{phase}", "vddd", "vss"))
+    deck.append("vrst rst_src 0 pwl(0 {vdd} 3n {vdd} 3.05n 0)\n")
+    deck.append(driver("rst", "rst_src", "rstn"))
+    deck.append("vhigh high 0 {vdd}\n")
+    deck.append(driver("mod", "high", "modulus") + driver("ptr0", "high", "ptr0") + driver("ptr1", "high", "ptr1"))
+    deck.append("xcount ph0 modulus rstn tc mid vddd vss mmd_tspc\n")
+    deck.append("xselect ph0 ph1 ph2 ph3 tc mid ptr0 ptr1 rstn fb vddd vss phase_select\n")
+    deck.append(logic_load("fb"))
     deck.append(f".control\ntran 2p {stop:.6e} 0 {half / 12:.4e}\nwrdata divider_waves.data v(ph0) v(fb)\n.endc\n.end\n")
     _, cpu = run_ngspice(corner, "divider", "".join(deck))
     time_axis, (ph0, fb) = read_waves(corner.folder / "divider_waves.data", 2)
@@ -85,7 +86,7 @@ def compile_logic(corner, parameters):
 def loop_deck(corner, stop, has_ref_buffer, waves=False, stop_after_lock=True):
     vdd = corner.vdd
     deck = [deck_head(corner, "closed loop: DTC, detector and reference buffer on transistors, logic and DCO model "
-                              "in d_cosim"), supply()]
+                              "in d_cosim", klu=False), supplies("vddd", "vddq")]
 
     # The source starts at its mean, as a reference that has long been running, so the reference buffer's
     # bias tee starts settled. A first half-swing edge leads into the repeating square.
@@ -93,16 +94,17 @@ def loop_deck(corner, stop, has_ref_buffer, waves=False, stop_after_lock=True):
     deck.append(f"vref ref_src 0 {reference_wave(REF_DELAY, REF_PERIOD, 1.8, 150e-12)}\n")
     deck.append("rref ref_src ref_in 50\n")
     if has_ref_buffer:
-        deck.append("xref ref_in clk_ref vddd 0 ref_buffer\n")
+        deck.append("xref ref_in clk_ref vddq vss ref_buffer\n")
     else:
-        deck.append("xref1 ref_in 0 0 vddd vddd ref_mid sky130_fd_sc_hd__inv_2\n")
-        deck.append("xref2 ref_mid 0 0 vddd vddd clk_ref sky130_fd_sc_hd__inv_4\n")
+        deck.append("xref1 ref_in vss vss vddq vddq ref_mid sky130_fd_sc_hd__inv_2\n")
+        deck.append("xref2 ref_mid vss vss vddq vddq clk_ref sky130_fd_sc_hd__inv_4\n")
 
     deck.append("\n* logic and DCO model\n")
     deck.append(f".model to_logic adc_bridge(in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=1p "
                 "fall_delay=1p)\n")
-    # An unknown bit drives low, so it never puts a mid-rail level on the kit buffers.
+    # An unknown bit drives low, so it never puts a mid-rail level on the kit cells.
     deck.append(f".model to_analog dac_bridge(out_low=0 out_high={vdd:.4f} out_undef=0 t_rise=50p t_fall=50p)\n")
+    deck.append(driver_bridge(vdd))
     deck.append('.model logic d_cosim(simulation="ivlng" sim_args=["settle.vvp"] delay=1p)\n')
     deck.append(f"vrst rst_src 0 pwl(0 {vdd} {RESET_FALL:.3e} {vdd} {RESET_FALL + 50e-12:.4e} 0 "
                 f"{RESET_RELEASE:.3e} 0 {RESET_RELEASE + 50e-12:.4e} {vdd})\n")
@@ -112,19 +114,20 @@ def loop_deck(corner, stop, has_ref_buffer, waves=False, stop_after_lock=True):
     # ivlng maps the first node of a bracketed list to the most significant bit of the port
     code_msb_first = " ".join(f"k{bit}_d" for bit in reversed(range(CODE_BITS)))
     deck.append(f"alogic [rstn_d late_d early_d clk_d] [lock_d {code_msb_first} fb_d] logic\n")
-    deck.append(f"abridge_out [fb_d {code_digital} lock_d] [fb_a {code_analog} lock_a] to_analog\n")
+    deck.append("abridge_out [fb_d lock_d] [fb_a lock_a] to_analog\n")
+    deck.append(driver_inputs("codes", code_digital.split(), code_analog.split()))
 
-    deck.append("\n* kit buffers into the DTC, DTC into the detector\n")
-    deck.append(buffer("dfb", "fb_a", "fb"))
+    deck.append("\n* selector's output stage and the logic's drivers into the DTC, DTC into the detector\n")
+    deck.append(buffer("dfb", "fb_a", "fb", "vddd", "vss"))
     for bit in range(CODE_BITS):
-        deck.append(buffer(f"dk{bit}", f"k{bit}_a", f"k{bit}"))
+        deck.append(driver(f"dk{bit}", f"k{bit}_a", f"k{bit}"))
     codes = " ".join(f"k{bit}" for bit in range(CODE_BITS))
-    deck.append(f"xdtc fb {codes} dly_p dly_n vddd 0 dtc\n")
-    deck.append("xbbpd clk_ref dly_p dly_n early late vddd 0 bbpd\n")
+    deck.append(f"xdtc fb {codes} dly_p dly_n vddq vss dtc\n")
+    deck.append("xbbpd clk_ref dly_p dly_n early late vddq vss bbpd\n")
 
     deck.append("\n* logic inputs as loads\n")
     for net in ("clk_ref", "early", "late"):
-        deck.append(buffer(f"load_{net}", net, f"{net}_load"))
+        deck.append(logic_load(net))
 
     # The run stops HOLD_CYCLES after the first rise of lock, or at stop when lock never comes.
     control = [".control"]
@@ -142,8 +145,10 @@ def loop_deck(corner, stop, has_ref_buffer, waves=False, stop_after_lock=True):
     control += ["let run_end = time[length(time) - 1]", "echo run_end = $&run_end"]
     if waves:
         control.append("wrdata loop_waves.data v(clk_ref) v(dly_p) v(dly_n) v(fb_a)")
+    else:
+        control.append("wrdata settle_edges.data v(clk_ref) v(dly_p) v(dly_n)")
     control += ["eprint lock_d > lock_events.txt",
-                f"meas tran vddd_avg avg i(vsup) from={RESET_RELEASE:.3e} to=$&run_end", ".endc", ".end", ""]
+                f"meas tran vddq_avg avg i(vsup_vddq) from={RESET_RELEASE:.3e} to=$&run_end", ".endc", ".end", ""]
     deck.append("\n".join(control))
     return "".join(deck)
 
@@ -176,13 +181,21 @@ def calibration_error(corner, rising):
     return edge - nearest
 
 
-def model_parameters(dco, divider_delay, dtc_lsb, first_edge):
+def residual(corner, rising):
+    """rms and mean error at the detector over the last HOLD_CYCLES reference cycles of the run."""
+    waves = read_wrdata(corner.folder / "settle_edges.data", ["clk_ref", "dly_p", "dly_n"])
+    time_axis, out_p = waves["dly_p"]
+    clock = crossings(*waves["clk_ref"], corner.vdd / 2)
+    return detector_residual(clock, crossings(time_axis, out_p - waves["dly_n"][1], 0.0, rising), HOLD_CYCLES)
+
+
+def model_parameters(dco, divider_delay, dtc_lsb, first_edge, gain_scale=1.0):
     word_target = dco.word_for(F_TARGET)
     word_start = dco.word_for(F_TARGET + START_FREQ_ERROR)
     return {
         "CHANNEL_INT": CHANNEL_INT,
         "CHANNEL_FRAC": CHANNEL_FRAC,
-        "DTC_GAIN": int(round(DTC_GAIN_SCALE * REF_PERIOD / dtc_lsb)),
+        "DTC_GAIN": int(round(gain_scale * DTC_GAIN_SCALE * REF_PERIOD / dtc_lsb)),
         "DTC_PEDESTAL": int(round(PEDESTAL_TIME / dtc_lsb)),
         "COARSE_CODE": dco.coarse,
         "FINE_PRESET": int(round((word_start - SDM_OFFSET_UNITS) * FINE_SCALE)),
@@ -200,24 +213,23 @@ def model_parameters(dco, divider_delay, dtc_lsb, first_edge):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--cycles", type=int, help="run this many reference cycles, for timing, and skip lock")
+    parser.add_argument("--dtc-gain-scale", type=float, default=1.0,
+                        help="scale the DTC gain given to the logic; any value but 1 makes a lock that holds fail")
     arguments = parser.parse_args()
-    start_cpu = time.process_time()
+    forced = arguments.dtc_gain_scale != 1.0
     corner = corner_from_environment()
     corner.folder.mkdir(parents=True, exist_ok=True)
     netlist_text = corner.netlist.read_text()
     has_ref_buffer = re.search(r"^\s*\.subckt\s+ref_buffer\b", netlist_text, re.M | re.I) is not None
     if not has_ref_buffer:
         print("note: no ref_buffer in the netlist, two kit inverters stand in")
-    cpu_children = 0.0
 
     # fits
     dco = fit_dco(corner)
     print(f"note: DCO curve from {dco.source}: coarse {dco.coarse}, {dco.f_center / 1e9:.6f} GHz at word "
           f"{dco.fine_center:g}, {dco.k1 / 1e3:.3f} kHz/LSB, {dco.k2:.4g} Hz/LSB^2")
-    divider_delay, cpu = fit_divider_delay(corner)
-    cpu_children += cpu
-    dtc_zero, dtc_lsb, rising, cpu = fit_dtc(corner)
-    cpu_children += cpu
+    divider_delay, _ = fit_divider_delay(corner)
+    dtc_zero, dtc_lsb, rising, _ = fit_dtc(corner, klu=False)
     print(f"divider_delay_ps = {divider_delay * 1e12:.3f}")
     print(f"dtc_zero_delay_ps = {dtc_zero * 1e12:.3f}")
     print(f"dtc_lsb_fs = {dtc_lsb * 1e15:.3f}")
@@ -226,12 +238,12 @@ def main():
     first_edge = REF_DELAY + REF_PERIOD - dtc_zero - 100e-12
     error = None
     for attempt in range(5):
-        parameters, word_target, word_start = model_parameters(dco, divider_delay, dtc_lsb, first_edge)
+        parameters, word_target, word_start = model_parameters(dco, divider_delay, dtc_lsb, first_edge,
+                                                               arguments.dtc_gain_scale)
         compile_logic(corner, parameters)
         stop = REF_DELAY + (CALIBRATION_EDGE + 2) * REF_PERIOD
         deck = loop_deck(corner, stop, has_ref_buffer, waves=True, stop_after_lock=False)
-        _, cpu = run_ngspice(corner, f"calibrate{attempt}", deck)
-        cpu_children += cpu
+        run_ngspice(corner, f"calibrate{attempt}", deck)
         error = calibration_error(corner, rising)
         if abs(error - START_ERROR) < CALIBRATION_TOLERANCE:
             break
@@ -242,18 +254,19 @@ def main():
     print(f"start_error_ps = {error * 1e12:.3f}")
     print(f"note: fine word {word_target:.2f} is on channel, the run starts at {word_start:.2f} "
           f"({START_FREQ_ERROR / 1e6:+.2f} MHz)")
+    if forced:
+        print(f"note: DTC gain forced to {arguments.dtc_gain_scale:g} of its fitted value ({parameters['DTC_GAIN']})")
 
     # the run
     timing = arguments.cycles is not None
     stop = REF_DELAY + arguments.cycles * REF_PERIOD if timing else RUN_END
     deck = loop_deck(corner, stop, has_ref_buffer, stop_after_lock=not timing)
     log, cpu = run_ngspice(corner, "settle", deck)
-    cpu_children += cpu
     stop = measured(log, "run_end", "settle")
     cycles = int(round(stop / REF_PERIOD))
     print(f"cycles = {cycles}")
     print(f"cpu_ms_per_cycle = {cpu / cycles * 1e3:.2f}")
-    print(f"vddd_ma = {-measured(log, 'vddd_avg', 'settle') * 1e3:.4f}")
+    print(f"vddq_ma = {-measured(log, 'vddq_avg', 'settle') * 1e3:.4f}")
 
     status = 0
     if not timing:
@@ -261,12 +274,23 @@ def main():
             lock_times, lock_values = read_eprint(corner.folder / "lock_events.txt")
             lock = lock_time(lock_times, lock_values, stop, HOLD_CYCLES * REF_PERIOD)
             print(f"lock_us = {lock * 1e6:.4f}")
+            holds = True
         except LockError as failure:
-            print(f"settle: {failure}")
+            print(f"note: {failure}")
+            holds = False
+        print(f"lock_holds = {int(holds)}")
+        try:
+            rms, mean = residual(corner, rising)
+        except WaveError as failure:
+            raise RunError(str(failure)) from None
+        print(f"residual_ps = {rms * 1e12:.3f}")
+        print(f"note: mean error at the detector over the last {HOLD_CYCLES} cycles {mean * 1e12:+.2f} ps")
+        # With the gain forced the run shows whether the lock flag sees the residue, so a lock that holds fails.
+        if holds == forced:
+            print(f"settle: {'a lock held with the DTC gain forced' if forced else 'no lock that holds'}")
             status = 1
 
-    cpu_total = time.process_time() - start_cpu + cpu_children
-    print(f"cpu_s = {cpu_total:.1f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
     return status
 
 

@@ -139,6 +139,12 @@ xconv3 q_n q_p ph3 vbn vddd vss cml_to_cmos
 xcount ph0 modulus div_rstn tc mid vddd vss mmd_tspc
 xselect ph0 ph1 ph2 ph3 tc mid ptr0 ptr1 div_rstn fb vddd vss phase_select
 
+* band-search window counter on ph0
+* Its window, clear and count are not IP ports yet, so the window is tied closed and the counter held
+* clear. It still loads ph0 exactly as the dummies in phase_select load the other three phases.
+xwindow ph0 vss vddd count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 count10 vddd vss
++ window_counter
+
 * DTC and detector on the quiet supply
 xdtc fb k0 k1 k2 k3 k4 k5 k6 k7 k8 k9 dly_p dly_n vddq vss dtc
 xbbpd clk_ref dly_p dly_n early late vddq vss bbpd
