@@ -22,6 +22,7 @@ from waves import WaveError, read_wrdata  # noqa: E402
 START_ERROR = 30e-12                       # DTC edge after the reference edge
 START_FREQ_ERROR = -0.4e6                  # DCO slow, so the phase error first grows
 HOLD_CYCLES = 256
+LMS_MU = 3                                 # the register block's reset step
 RUN_END = 22.6e-6                          # room for a lock at 20 us plus the hold
 CALIBRATION_EDGE = 2
 CALIBRATION_TOLERANCE = 0.5e-12
@@ -190,6 +191,8 @@ def residual(corner, rising):
 
 
 def model_parameters(dco, divider_delay, dtc_lsb, first_edge, gain_scale=1.0):
+    # The LMS trims the fitted gain as it does in the product. A forced gain must stay where it was put.
+    forced = gain_scale != 1.0
     word_target = dco.word_for(F_TARGET)
     word_start = dco.word_for(F_TARGET + START_FREQ_ERROR)
     return {
@@ -207,6 +210,8 @@ def model_parameters(dco, divider_delay, dtc_lsb, first_edge, gain_scale=1.0):
         "KC_HZ": f"{dco.k_coarse:.3f}",
         "DIV_DELAY_PS": f"{divider_delay * 1e12:.4f}",
         "FIRST_EDGE_PS": f"{first_edge * 1e12:.4f}",
+        "LMS_ENABLE": 0 if forced else 1,
+        "LMS_MU": LMS_MU,
     }, word_target, word_start
 
 
