@@ -23,6 +23,14 @@ Both runs are the dco bench at tt_27C_1v80 (schematic, with estimated wire loads
 
 With the fault the bottom of band 15 sits at 3.0451 GHz and the top of band 16 at 2.8954 GHz, which leaves a hole of about 150 MHz against a band width near 48 MHz. The two single-bit frequencies are simply exchanged, and the fit still matches the measured code 31 (0.004 %), so the bench reports the broken order rather than hiding it. Note that the tuned code moves from 26 to 42, because code 42 now holds 16 + 8 + 2 = 26 units.
 
+Signoff reruns the fault's row at every corner, so we also ran the faulty copy at ff_n40C_1v89, the corner with the widest clean overlap (75.9 % in "DCO: core, banks and tuning", section Results). The row was missed there too.
+
+| Figure, ff_n40C_1v89 with the fault | Value |
+|---|---|
+| band_overlap_pct (row: at least 30) | -255.88 (missed) |
+| f_low_ghz, f_high_ghz | 2.7459, 3.4702 (both met) |
+| cpu_s | 173.9 |
+
 ## Why not a short MSB
 
 We first thought of drawing the top bit with 16 units instead of 32. That slip puts codes 32 to 63 above code 31 in frequency, but the bench's overlap is the top of the next band minus the bottom of the current one, and it stays positive when a band jumps upward. Only f_low would move, and by an amount we have not simulated. The swapped lines open a gap in the downward direction, which the overlap row reads directly.
