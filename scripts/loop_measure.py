@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from waves import WaveError, mean_over
+from waves import WaveError, crossings, mean_over
 
 # Below this the measured sign of the phase error is not trusted: the detector's window is 0.2 ps
 # and edge interpolation on 50 points a DCO cycle is good to about 0.05 ps.
@@ -90,3 +90,98 @@ def timed_edges(dtc_rises, fb_rises, window=3e-9):
             continue
         found.append(after[0])
     return np.array(found)
+
+
+def detector_residual(clock_edges, dtc_edges, cycles):
+    """(rms, mean) of the DTC edge minus the nearest clock edge over the last cycles clock edges.
+
+    The rms is taken about the mean, because the loop settles on the detector's own zero, which sits a few ps
+    from the crossings timed here.
+    """
+    clock_edges, dtc_edges = np.asarray(clock_edges, float), np.asarray(dtc_edges, float)
+    if not (np.isfinite(clock_edges).all() and np.isfinite(dtc_edges).all()):
+        raise WaveError("an edge time is not finite")
+    if clock_edges.size < cycles or dtc_edges.size == 0:
+        raise WaveError(f"{clock_edges.size} clock edges and {dtc_edges.size} DTC edges, {cycles} cycles needed")
+    window = clock_edges[-cycles:]
+    if dtc_edges[-1] < window[0] or dtc_edges[0] > window[-1]:
+        raise WaveError("the DTC edges do not reach the last cycles of the run")
+    index = np.clip(np.searchsorted(dtc_edges, window), 1, dtc_edges.size - 1)
+    before, after = dtc_edges[index - 1], dtc_edges[index]
+    nearest = np.where(np.abs(before - window) <= np.abs(after - window), before, after)
+    errors = nearest - window
+    return float(np.std(errors)), float(np.mean(errors))
+
+
+def divider_timing(phase_rises, fb_rises, pointers):
+    """(ph0 to fb delay, the four phase spacings) as the divider shows them in a run.
+
+    pointers[i] is the phase that gave fb_rises[i]. Each phase's own delay through the selector is added to its
+    place in the divide-by-2 period, so the spacings are those that the feedback edges see.
+    """
+    phase_rises = [np.asarray(rises, float) for rises in phase_rises]
+    fb_rises, pointers = np.asarray(fb_rises, float), np.asarray(pointers, int)
+    if len(phase_rises) != 4 or any(rises.size < 3 for rises in phase_rises):
+        raise WaveError("four phases with three rising edges or more are needed")
+    if fb_rises.shape != pointers.shape or fb_rises.size == 0:
+        raise WaveError("every feedback edge needs its pointer")
+    if not (np.isfinite(fb_rises).all() and all(np.isfinite(rises).all() for rises in phase_rises)):
+        raise WaveError("an edge time is not finite")
+
+    delays = [[] for _ in range(4)]
+    for fb, pointer in zip(fb_rises, pointers):
+        before = phase_rises[pointer][phase_rises[pointer] < fb]
+        if before.size:
+            delays[pointer].append(fb - before[-1])
+    missing = [phase for phase in range(4) if not delays[phase]]
+    if missing:
+        raise WaveError(f"no feedback edge came from phase {', '.join(map(str, missing))}")
+    delay = np.array([np.median(values) for values in delays])
+
+    # place of each phase's edge after a rise of ph0
+    period = float(np.median(np.diff(phase_rises[0])))
+    places = np.zeros(4)
+    for phase in range(1, 4):
+        offsets = []
+        for rise in phase_rises[0][:-1]:
+            after = phase_rises[phase][(phase_rises[phase] > rise) & (phase_rises[phase] <= rise + period)]
+            if after.size:
+                offsets.append(after[0] - rise)
+        if not offsets:
+            raise WaveError(f"phase {phase} has no edge within a period after ph0")
+        places[phase] = np.median(offsets)
+    places += delay - delay[0]
+    spacings = np.diff(np.append(places, places[0] + period))
+    if not np.all(spacings > 0):
+        raise WaveError(f"phase spacings {np.round(spacings * 1e12, 1)} ps are not all positive")
+    return float(delay[0]), spacings
+
+
+def oscillation_frequency(time, differential, start, stop, least=10):
+    """Mean frequency from the rising zero crossings of a differential waveform between start and stop."""
+    rises = crossings(time, differential, 0.0, rising=True)
+    rises = rises[(rises > start) & (rises < stop)]
+    if rises.size < least:
+        raise WaveError(f"only {rises.size} cycles between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
+    return (rises.size - 1) / (rises[-1] - rises[0])
+
+
+def reference_delay(clock_edges, first_source, period, stop):
+    """Mean delay from the reference source's rises, first_source and every period after it, to clk_ref.
+
+    Each source rise is paired with the first clock edge within 1 ns after it. The buffer gives edges of its own at
+    start-up and its first real edge comes early while its bias tee settles, so first_source should leave those out.
+    """
+    clock_edges = np.asarray(clock_edges, float)
+    sources = first_source + period * np.arange(int(np.floor((stop - first_source) / period)) + 1)
+    delays = []
+    for source in sources:
+        after = clock_edges[(clock_edges > source) & (clock_edges < source + 1e-9)]
+        if after.size == 0:
+            if source + 1e-9 < stop:
+                raise WaveError(f"no clk_ref edge within 1 ns of the reference edge at {source * 1e9:.2f} ns")
+            continue
+        delays.append(after[0] - source)
+    if len(delays) < 2:
+        raise WaveError("too few reference edges to measure the buffer delay")
+    return float(np.mean(delays))
