@@ -198,11 +198,12 @@ def fit_dco(corner):
     return fit_dco_from_transistors(corner, dco_tune)
 
 
-def fit_dco_from_transistors(corner, tune, start=32, attempts=4):
+def fit_dco_from_transistors(corner, tune, start=32, attempts=4, nominal_step=None):
     """Quadratic over the fine range at the coarse code whose middle lies nearest the channel.
 
     Every code is simulated at three fine words in one run. The first jump takes the coarse step from code
-    start + 1 at mid word, and later ones from the codes already measured.
+    start + 1 at mid word, or nominal_step when given, and later ones from the codes already measured. Code
+    start + 1 is still run when the nominal step leaves the search on its first code.
     """
     words = np.array(FIT_WORDS)
     middles, fitted = {}, set()
@@ -212,11 +213,14 @@ def fit_dco_from_transistors(corner, tune, start=32, attempts=4):
         k2, k1, f_center = np.polyfit(words - FINE_MIDDLE, frequency, 2)
         middles[coarse] = f_center
         fitted.add(coarse)
-        if len(middles) == 1:
+        if len(middles) == 1 and (nominal_step is None or round((F_TARGET - f_center) / nominal_step) == 0):
             middles[coarse + 1] = tune.frequencies(corner, coarse + 1, [FINE_MIDDLE])[0]
         others = [code for code in middles if code != coarse]
-        nearest = min(others, key=lambda code: abs(code - coarse))
-        step = (middles[nearest] - f_center) / (nearest - coarse)
+        if others:
+            nearest = min(others, key=lambda code: abs(code - coarse))
+            step = (middles[nearest] - f_center) / (nearest - coarse)
+        else:
+            step = nominal_step
         if step >= 0:
             raise RunError(f"coarse step near code {coarse} is not negative ({step / 1e6:.2f} MHz)")
         move = int(round((F_TARGET - f_center) / step))

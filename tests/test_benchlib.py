@@ -51,3 +51,28 @@ def test_rising_coarse_step_fails():
 def test_band_out_of_reach_fails():
     with pytest.raises(RunError):
         fit_dco_from_transistors(None, Tank(top=4.5e9))
+
+
+def test_nominal_step_skips_the_probe_run():
+    for top in (3.10e9, 3.45e9):
+        measured, nominal = Tank(top=top), Tank(top=top)
+        fit = fit_dco_from_transistors(None, measured)
+        quick = fit_dco_from_transistors(None, nominal, nominal_step=-11e6)
+        assert quick.coarse == fit.coarse
+        assert quick.f_center == pytest.approx(fit.f_center, rel=1e-12)
+        assert all(count == 3 for _, count in nominal.runs)
+        assert len(nominal.runs) < len(measured.runs)
+
+
+def test_nominal_step_still_measures_the_step_on_the_first_code():
+    tank = Tank()
+    start = min(range(64), key=lambda code: abs(tank.middle(code) - F_TARGET))
+    fit = fit_dco_from_transistors(None, tank, start=start, nominal_step=-5e6)
+    assert fit.coarse == start
+    assert fit.k_coarse == pytest.approx(tank.middle(start + 1) - tank.middle(start), rel=1e-9)
+    assert (start + 1, 1) in tank.runs
+
+
+def test_nominal_step_of_the_wrong_sign_fails():
+    with pytest.raises(RunError):
+        fit_dco_from_transistors(None, Tank(), nominal_step=11e6)

@@ -4,8 +4,11 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from ..params import LoopParams
 from .common import (ROOT, RunError, benchlib, child_cpu, grounds, instance, ip_buffer, level_source,
                      packaged_supply, subckt_ports)
+
+import dco_tune  # noqa: E402  (scripts/ is on the path once common is in)
 
 FINE_WORD = 256
 TAIL_STEP_A = 4e-6          # pulled from the bias output, about 8 % of its current
@@ -50,8 +53,12 @@ class DcoPushing:
 
 
 def fit_dco_curve(corner):
+    # The search starts on the nominal set's band for the channel and makes its first jump with the nominal
+    # coarse step, so no probe run at a neighbouring code is needed.
+    nominal = LoopParams.nominal()
     with child_cpu() as cpu:
-        fit = benchlib.fit_dco(corner)
+        fit = benchlib.fit_dco_from_transistors(corner, dco_tune, start=nominal.coarse_for(benchlib.F_TARGET),
+                                                nominal_step=nominal.k_coarse)
     return DcoCurve(coarse=int(fit.coarse), f_center=float(fit.f_center), fine_center=float(fit.fine_center),
                     k1=float(fit.k1), k2=float(fit.k2), k_coarse=float(fit.k_coarse), cpu_s=cpu.seconds)
 

@@ -19,6 +19,7 @@ FINE_RUNS = 2
 SAMPLE_AFTER = 0.45 * PERIOD       # the logic samples early and late on the falling reference edge
 WARM_UP = 1
 SPLIT = 0.3
+MAX_STEP = 10e-12
 
 
 @dataclass
@@ -139,12 +140,13 @@ def unresolved_span(errors, resolution):
     return float(above.min() - below.max())
 
 
-def run_errors(corner, name, targets, skew, max_step=10e-12, precise=True, window=1e-9):
+def run_errors(corner, name, targets, skew, max_step=None, precise=True, window=1e-9):
     """One transient with the feedback edges placed for target errors; returns the measured cycles."""
     ref_edges = REF_START + PERIOD * np.arange(len(targets) + WARM_UP)
     placed = np.concatenate(([targets[0]] * WARM_UP, targets))
     fb_edges = ref_edges + placed - skew
     stop = ref_edges[-1] + PERIOD * 0.6
+    max_step = MAX_STEP if max_step is None else max_step
     _, cpu = benchlib.run_ngspice(corner, name, detector_deck(corner, fb_edges, stop, max_step, precise))
     errors, early, resolution = measure_cycles(corner.folder / "detector.data", corner.vdd, len(placed), window)
     return errors[WARM_UP:], early[WARM_UP:], resolution[WARM_UP:], cpu

@@ -16,6 +16,7 @@ WARM_UP = 1
 GRID_CODES = (192, 384, 576, 768, 960)
 GRID_SEED = 7
 EDGE_WINDOW = 3e-9
+MAX_STEP = 20e-12
 
 
 @dataclass
@@ -109,7 +110,7 @@ def fit_dtc_curve(corner):
     deck.append(f"vclk clk_src 0 pulse(0 {{vdd}} {FIRST_EDGE + PERIOD / 2:.4e} 150p 150p {HIGH_TIME:.4e} {PERIOD:.4e})\n")
     deck.append(ip_buffer("clk", "clk_src", "clk", "vddq"))
     stop = FIRST_EDGE + len(codes) * PERIOD
-    deck.append("\n".join([".control", f"tran 1p {stop:.4e} 0 8p", "wrdata dtc_curve.data v(in) v(out_p) v(out_n)",
+    deck.append("\n".join([".control", f"tran 1p {stop:.4e} 0 {MAX_STEP:.3e}", "wrdata dtc_curve.data v(in) v(out_p) v(out_n)",
                            ".endc", ".end", ""]))
     _, cpu = benchlib.run_ngspice(corner, "dtc_curve", "".join(deck))
     time, (signal_in, out_p, out_n) = benchlib.read_waves(corner.folder / "dtc_curve.data", 3)
