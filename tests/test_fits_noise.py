@@ -94,3 +94,18 @@ def test_noise_table_reader(tmp_path):
         read_noise_table(path)
     with pytest.raises(RunError):
         read_noise_table(tmp_path / "missing.data")
+
+
+def test_noise_decks_keep_sparse_and_transients_take_klu(tmp_path):
+    from model.fits.common import benchlib
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.temp 27\n.param vdd=1.8\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text("* cells\n")
+    corner = benchlib.Corner("tt", header, cells, tmp_path, 1.8)
+    held = noise.held_noise_deck(corner, 26, 256, [(0.0, 0.9, 0.9)], "diff")
+    timing = noise.timing_deck(corner)
+    for deck in (held, timing):
+        assert ".noise" in deck.lower() or "noise v(" in deck
+        assert "klu" not in deck.lower()
+    assert "method=trap klu" in benchlib.deck_head(corner, "transient")

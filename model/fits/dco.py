@@ -108,8 +108,8 @@ def oscillator(corner, coarse, fine, driver_supply="vddc", hold_tank=False, divi
     return "".join(lines)
 
 
-def deck_start(corner, title):
-    return (benchlib.deck_head(corner, title)
+def deck_start(corner, title, klu=True):
+    return (benchlib.deck_head(corner, title, klu)
             + f".include {ROOT / 'spice' / 'plumb_edge.spice'}\n")
 
 

@@ -182,7 +182,8 @@ def fit_dco_isf(corner, coarse, fine=FINE_WORD):
 
 def held_noise_deck(corner, coarse, fine, points, output, stop_hz=20e9):
     """Noise runs with the tank held by sources at each point; the output is the differential current."""
-    deck = [deck_start(corner, "DCO device noise with the tank held at points of the cycle"),
+    # ngspice has no .noise with KLU, so the noise decks keep Sparse 1.3
+    deck = [deck_start(corner, "DCO device noise with the tank held at points of the cycle", klu=False),
             oscillator(corner, coarse, fine, hold_tank=True),
             f"vhold_p tank_p 0 dc {points[0][1]:.5f} ac 1\nvhold_n tank_n 0 dc {points[0][2]:.5f}\n",
             "hsense_p sense_p 0 vhold_p 1\nhsense_n sense_n 0 vhold_n 1\n",
@@ -272,7 +273,8 @@ def timing_deck(corner):
     vdd = corner.vdd
     half = vdd / 2
     codes = " ".join(f"k{bit}" for bit in range(benchlib.CODE_BITS))
-    deck = [benchlib.deck_head(corner, "timing noise: reference buffer, DTC and detector at their switching points"),
+    deck = [benchlib.deck_head(corner, "timing noise: reference buffer, DTC and detector at their switching points",
+                               klu=False),
             grounds(), packaged_supply("vddq")]
     for bit in range(benchlib.CODE_BITS):
         deck.append(level_source(f"k{bit}", "{vdd}" if TIMING_CODE >> bit & 1 else "0"))

@@ -6,7 +6,7 @@ Every deck drives its block the way the loop does. Supplies and both grounds go 
 
 | Function | Returns | What runs |
 |---|---|---|
-| `fit_dco_curve` | `DcoCurve`: coarse code, f_center, k1, k2, k_coarse | `benchlib.fit_dco`, three fine words at the channel's coarse code |
+| `fit_dco_curve` | `DcoCurve`: coarse code, f_center, k1, k2, k_coarse | `benchlib.fit_dco_from_transistors` from the nominal band, three fine words a code |
 | `fit_pushing` | `DcoPushing`: df/dI of the tail, df/dV of vdda and of the code drivers, tail corner | four 5 ns transients and one .ac |
 | `fit_dtc_curve` | `DtcCurve`: 1024 delays, bit weights, grid residuals | one transient, one code a reference cycle |
 | `fit_detector` | `DetectorFit`: offset, metastable window | four transients with the feedback edge placed |
@@ -18,13 +18,13 @@ Every deck drives its block the way the loop does. Supplies and both grounds go 
 
 ## DCO
 
-The tuning curve is `benchlib.fit_dco` unchanged: the coarse code nearest 2.935 GHz at mid fine word, then a quadratic through words 64, 256 and 448.
+The tuning curve comes from `benchlib.fit_dco_from_transistors`, which looks for the coarse code nearest 2.935 GHz at mid fine word and fits a quadratic through words 64, 256 and 448, all three words in one run a code. We start it on the band that `LoopParams.nominal()` gives the channel (code 27) and make the first jump with the nominal set's coarse step (-10.67 MHz), so the search needs no probe run at a neighbouring code. At typical it runs codes 27 and 26 and stops, and k_coarse is the step between those two. A search that is right on its first code still runs the next code at mid word, because the step must be measured.
 
 Pushing is measured on an oscillator built from its leaves (dco_core, both banks, coil_pi and div2_cml as the load), fed by the bias cell itself with the tail filter in place. The bank code drivers are the same kit buffers as in the `dco` subcircuit, but on a supply of their own (vddc), so the push of the drivers' supply (the fine units' capacitance follows their code lines) can be told apart from that of the core. In the chip both sit on vdda, so the total vdda push is the sum of the two figures. The tail step is a 4 uA pull on the bias output, and df/dI is the frequency change over the change of the core's supply current. An .ac run from the bias output to the tail gate gives the filter's corner, which stands in for the tail's start-up time constant (tau = 1 / (2 pi f)).
 
 ## DTC
 
-The whole 1024-code curve comes from one transient at the loop's 100 MHz rate. The DTC is driven by two kit buffers on the logic's supply and loaded by the detector, and each code lands 0.3 ns after the input's falling edge, as the logic writes it. The run measures code 0, each single bit and full scale, and then a coarse grid (192, 384, 576, 768 and 960) in a fixed-seed shuffled order. The curve is the bit-weight sum plus the grid's residual, interpolated linearly over code. The residual is large, several ps at the top, because the bits do not add exactly, so the bit weights alone would not do. Delays are from the input's mid-rail crossing to the first crossing of out_p - out_n.
+The whole 1024-code curve comes from one transient at the loop's 100 MHz rate. The DTC is driven by two kit buffers on the logic's supply and loaded by the detector, and each code lands 0.3 ns after the input's falling edge, as the logic writes it. The run measures code 0, each single bit and full scale, and then a coarse grid (192, 384, 576, 768 and 960) in a fixed-seed shuffled order. The curve is the bit-weight sum plus the grid's residual, interpolated linearly over code. The run's step is limited to 20 ps, and the tolerances (`reltol=1e-4 trtol=1`) place the points at the edges. The residual is large, several ps at the top, because the bits do not add exactly, so the bit weights alone would not do. Delays are from the input's mid-rail crossing to the first crossing of out_p - out_n.
 
 ## Detector
 
@@ -36,7 +36,7 @@ The metastable window is reported as an upper bound: the width of the last brack
 
 The divider runs from a 2.935 GHz differential sine through 100 ohm a side (1.0 V differential peak, as the DCO gives it), with the bias cell, both CML buffers on their 200 fF lane loads, the four converters, mmd_tspc and phase_select. The modulus is held at 14 and the pointer steps 0, 1, 2, 3, 0, one count at a time, with each change 3 ns after the expected feedback edge. The fit gives the spacing of the four CMOS phases, the delay from each phase to fb, and from both the error of each pointer's feedback edge against an even grid of half periods (mean removed), which is what the model adds to an edge taken from that phase.
 
-To take the worst of the mismatch samples, `fit_worst_phases(corner, seeds)` runs the fit once per seed with `mismatch_corner`, which copies the corner's header with `MC_MM_SWITCH=1` and the seed as `.option seed`, and `worst_phases` returns the sample whose feedback edge lies furthest from the grid (largest `worst_error_s`). A sample costs one phases run, about 90 CPU seconds, so the model bench can afford only a few.
+To take the worst of the mismatch samples, `fit_worst_phases(corner, seeds)` runs the fit once per seed with `mismatch_corner`, which copies the corner's header with `MC_MM_SWITCH=1` and the seed as `.option seed`, and `worst_phases` returns the sample whose feedback edge lies furthest from the grid (largest `worst_error_s`). A sample costs one phases run, about 40 CPU seconds with KLU, and the model bench runs three (seeds 1, 2 and 3).
 
 ## Noise estimates
 
