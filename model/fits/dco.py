@@ -135,7 +135,8 @@ def tank_frequency(time, difference, settle=SETTLE_S):
 def fit_pushing(corner, coarse, fine=FINE_WORD):
     """df/dI of the tail and df/dV of vdda and of the code drivers' supply, one step each from nominal."""
     step = 1.0 / benchlib.F_TARGET / POINTS_PER_CYCLE
-    deck = [deck_start(corner, "DCO pushing: tail current and supplies stepped, one transient each"),
+    # Sparse 1.3 here: KLU ran no faster and moved the drivers' push by 4 %, a shift of only 16 kHz.
+    deck = [deck_start(corner, "DCO pushing: tail current and supplies stepped, one transient each", klu=False),
             oscillator(corner, coarse, fine), "ipush vbp 0 dc 0 ac 1u\n"]
 
     runs = [("nominal", []),
