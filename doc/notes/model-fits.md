@@ -93,20 +93,7 @@ The figures below come from one run of `model.fits.fit_all` at tt_27C_1v80 on th
 
 A few readings stand out. The detector's offset of -12.8 ps is the whole path's: the DTC's output skew between out_p and out_n, the reference buffer's delay against the DTC's, and the detector itself, so it is not comparable with the bbpd bench's own figure. The residual of the DTC curve against its bit weights reaches 9 ps at full scale, so the grid is what makes the curve usable. The tail noise sits 20 dB above the core's at 100 kHz, and the loop, at about 1 MHz, has to take it out. Gamma_dc is a small mean of a noisy function: two runs with 64 and 80 points a cycle gave flicker corners of 531 kHz and 281 kHz, so the flicker FM term is good to a factor of about two.
 
-| Fit | CPU seconds |
-|---|---|
-| DCO curve (`benchlib.fit_dco`) | 92.8 |
-| pushing | 35.9 |
-| DTC curve | 98.2 |
-| detector | 128.4 |
-| phases | 79.2 |
-| ISF | 37.2 |
-| DCO device noise | 3.3 |
-| tail noise | 1.8 |
-| timing noise | 13.1 |
-| total | 489.8 |
-
-The total is over the 6 CPU minutes planned for the fits at one corner. The same runs took much longer once the packaged grounds and the quiet supply came in: the DTC curve 98 s against 55 s with the same codes, and the DCO curve 93 s against 52 s. A mismatch sample for the worst phases costs one more phases run.
+The CPU time of these fits, and how we cut it, is in the last section.
 
 ## Other corners
 
@@ -131,3 +118,39 @@ The same fits ran once at the slow and the fast corner, with the same decks and 
 | CPU seconds, all fits | 490 | 458 and 113 | 560 | |
 
 Two noise figures are not to be trusted yet. The detector's jitter at ss is 30 times its typical figure, because its input-referred noise at the balanced operating point is 50 times higher there (1.3 uV/rtHz at 100 MHz against 26 nV/rtHz). That says more about the gain of a clocked sense amplifier held still by .noise than about its noise, and a seeded transient noise run should check it before the jitter row leans on it. The DCO's flicker corner moves from 1.5 kHz to 22 MHz over the corners, because it rests on Gamma_dc, a small mean of a noisy function, times the flicker excess at 10 kHz. The white FM term and the tail term are the firmer ones.
+
+## CPU time
+
+The model bench must fit in 10 CPU minutes a corner, fits included. The first fitted bench took 772 s at tt_27C_1v80, 637 s of it in the fits, so we cut the fits' runs where a figure could be kept. Every change was checked against the slower run at tt_27C_1v80 (the `fit_all` run in the results above, and seed 3 of the phase samples from the first fitted model bench run), one fit at a time in the model bench's environment.
+
+| Fit | Change | Figure | Slower run | Faster run | Tolerance |
+|---|---|---|---|---|---|
+| DCO curve | three words a code in one run (loop bench's search), KLU, start on code 27 and first jump with the nominal step | coarse code, f_center, k1, k2 | 26, 2.93946 GHz, -83.590 kHz/LSB, 3.183 Hz/LSB^2 | the same | same code, 1 kHz |
+| | | k_coarse | -10.979 MHz | -10.979 MHz | 1 % |
+| DTC curve | KLU, step limit 20 ps (was 8 ps) | delay at code 0, range | 448.7, 398.9 ps | 448.71, 398.81 ps | 0.2 ps on any delay |
+| | | residual at 192, 384, 576, 768, 960, 1023 | -0.46, -1.34, -1.15, -3.48, -7.35, -8.95 ps | -0.47, -1.42, -1.12, -3.45, -7.36, -9.14 ps | |
+| detector | KLU | offset, window bound | -12.76, 0.93 ps | -12.763, 0.921 ps | 0.1 ps |
+| phases, seed 3 | KLU | pointer errors | 1.52, -1.48, -5.41, 5.37 ps | 1.522, -1.482, -5.411, 5.371 ps | 0.05 ps |
+| ISF | KLU | Gamma_rms, Gamma_dc, q_max | 0.766, -0.022, 3.20 pC | 0.766, -0.022, 3.20 pC | 2 % on Gamma_rms |
+
+KLU comes in through `benchlib.deck_head`, which now sets it for every deck unless told not to. Three fits keep Sparse 1.3. The .noise runs (DCO device noise, tail noise, timing noise) must, because ngspice has no noise analysis with KLU and stops with an error. The pushing fit runs no faster with KLU, and its push of the drivers' supply moved from -14.91 to -14.36 MHz/V (a shift of only 16 kHz over the 30 mV step), so it stays on Sparse and keeps its figures.
+
+Two more cuts were tried and dropped. The phases run at 20 points a cycle moved the pointer errors by up to 0.27 ps and saved 5 s of 40. The detector at a 20 ps step limit moved the offset by 0.006 ps but saved only 3 s, because its tight tolerances set the step at the edges anyway. The three phase samples stay, because nothing else gives a worst case over mismatch, and each now costs about 40 s.
+
+Note that CPU seconds on the shared machine move with its load. The same DCO search took 35 s in a single-fit run and 50 s inside the bench, and the detector 92 s and 130 s, so a saving is only judged between runs made close together.
+
+The table gives each fit's CPU seconds at tt_27C_1v80 in three runs: the slower run, runs after the cuts on a lightly loaded machine (single-fit runs, and the ISF from the earlier bench run named below), and the model bench run after the cuts (`signoff sim signoff/plumb_edge.toml model --corner tt_27C_1v80`), made while the machine was busy.
+
+| Fit | Slower run | Lightly loaded | Model bench run |
+|---|---|---|---|
+| DCO curve | 92.8 | 35.0 | 50.5 |
+| pushing | 35.9 | 24.6 | 25.6 |
+| DTC curve | 98.2 | 54.5 | 71.0 |
+| detector | 128.4 | 92.1 | 130.4 |
+| phases, one sample | 79.2 | 40.1 | 65, the mean of three |
+| ISF | 37.2 | 23.0 | 39.8 |
+| DCO device noise, tail noise, timing noise | 18.2 | | 18.6 |
+| all fits, three phase samples | 637 | | 531 |
+
+An earlier bench run after the same cuts, in which the noise fits still stopped on KLU, spent 351 s in the fits with the machine less loaded. The fits therefore sit between about 370 and 530 CPU seconds a corner, and the detector and the three phase samples are now the larger part.
+

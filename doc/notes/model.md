@@ -112,4 +112,8 @@ Near integer channels the phase offsets do not settle. On 2N = 58 + 2^-12 the po
 
 On 2N = 58.6667 the gain still ends 5.9 % off, with the offsets taking up the rest, although the spur stays at -76.5 dBc. After the write to 58 + 2^-7 the gain comes back to 0.33 %.
 
-The block fits take 637 CPU seconds at tt_27C_1v80, so the bench needs 772 in all against 600 a corner. The model part takes 136. Three phase samples cost about 90 seconds each.
+## CPU time
+
+The block fits took 637 CPU seconds at tt_27C_1v80 in the results run, so the bench needed 772 in all against 600 a corner. After the cuts given in Block fits for the loop model (section CPU time), which are KLU for the transients, a shorter coarse search, and a coarser step limit for the DTC curve, the same bench took 655 CPU seconds, 531 of them in the fits, on a busy machine, and an earlier run on a quieter machine spent 351 s in the fits. The model part takes about 125 s, so the bench is within its budget only when the machine is not loaded.
+
+That run after the cuts (model on schematic fits) gave lms_cycles 7362, dtc_gain_error_pct 0.006, frac_spur_dbc -36.4 (58 + 2^-12, 3.8 ps rms there), jitter_ps 0.52 as an estimate (reference 0.34, deterministic 0.32, tail 0.14, DCO and DTC with detector below the deterministic part), r4 figures of -30.6 and -36.4 dBc and r5_spur_dbc -42.4. The fits moved by less than their tolerances, but R5 left 31.9 ps on phase 2 at 60 - 2^-7 against 6.2 ps before. The offsets wander on that channel (see the known failures), and this run alone does not tell whether the small change of the DTC curve or the logic merged since then moved them.
