@@ -150,7 +150,7 @@ The table gives each fit's CPU seconds at tt_27C_1v80 in three runs: the slower 
 | phases, one sample | 79.2 | 40.1 | 65, the mean of three |
 | ISF | 37.2 | 23.0 | 39.8 |
 | DCO device noise, tail noise, timing noise | 18.2 | | 18.6 |
-| all fits, three phase samples | 637 | | 531 |
+| all fits in the model bench, three phase samples | 637 | | 531 |
 
 An earlier bench run after the same cuts, in which the noise fits still stopped on KLU, spent 351 s in the fits with the machine less loaded. The fits therefore sit between about 370 and 530 CPU seconds a corner, and the detector and the three phase samples are now the larger part.
 
