@@ -154,3 +154,5 @@ The table gives each fit's CPU seconds at tt_27C_1v80 in three runs: the slower 
 
 An earlier bench run after the same cuts, in which the noise fits still stopped on KLU, spent 351 s in the fits with the machine less loaded. The fits therefore sit between about 370 and 530 CPU seconds a corner, and the detector and the three phase samples are now the larger part.
 
+At ss_125C_1v71 the model bench after the cuts spent 383 CPU seconds in the fits (DCO curve 53.7, pushing 19.4, DTC curve 57.8, detector 95.8, ISF 23.8) against 698 before. The fitted figures stayed where the slower runs put them: coarse code 13 at 2.93908 GHz and -85.22 kHz/LSB, a DTC LSB of 0.6301 ps over 644.6 ps with -11.36 ps residual at full scale (-11.47 before), a detector offset of -19.46 ps (-19.47 before) with a 0.54 ps window bound, and Gamma_rms 0.933.
+

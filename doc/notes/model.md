@@ -114,6 +114,9 @@ On 2N = 58.6667 the gain still ends 5.9 % off, with the offsets taking up the re
 
 ## CPU time
 
-The block fits took 637 CPU seconds at tt_27C_1v80 in the results run, so the bench needed 772 in all against 600 a corner. After the cuts given in Block fits for the loop model (section CPU time), which are KLU for the transients, a shorter coarse search, and a coarser step limit for the DTC curve, the same bench took 655 CPU seconds, 531 of them in the fits, on a busy machine, and an earlier run on a quieter machine spent 351 s in the fits. The model part takes about 125 s, so the bench is within its budget only when the machine is not loaded.
+The block fits took 637 CPU seconds at tt_27C_1v80 in the results run, so the bench needed 772 in all against 600 a corner. After the cuts given in Block fits for the loop model (section CPU time), which are KLU for the transients, a shorter coarse search, and a coarser step limit for the DTC curve, the same bench took 655 CPU seconds, 531 of them in the fits, on a busy machine, and an earlier run on a quieter machine spent 351 s in the fits. The model part takes about 125 s, so the bench is within its budget only when the machine is not loaded. At ss_125C_1v71 the bench after the cuts took 499 CPU seconds, 383 of them in the fits (821 and 698 before).
 
 That run after the cuts (model on schematic fits) gave lms_cycles 7362, dtc_gain_error_pct 0.006, frac_spur_dbc -36.4 (58 + 2^-12, 3.8 ps rms there), jitter_ps 0.52 as an estimate (reference 0.34, deterministic 0.32, tail 0.14, DCO and DTC with detector below the deterministic part), r4 figures of -30.6 and -36.4 dBc and r5_spur_dbc -42.4. The fits moved by less than their tolerances, but R5 left 31.9 ps on phase 2 at 60 - 2^-7 against 6.2 ps before. The offsets wander on that channel (see the known failures), and this run alone does not tell whether the small change of the DTC curve or the logic merged since then moved them.
+
+At ss_125C_1v71 the run after the cuts gave lms_cycles 12325, dtc_gain_error_pct 0.45, frac_spur_dbc -40.9, jitter_ps 0.97 as an estimate (DTC and detector 0.82, reference 0.45, deterministic 0.31), r4 figures of -37.4 and -41.7 dBc, R3 spurs of -40.0 dBc at the lock flag and -41.2 dBc 10 us later, and r5_spur_dbc -35.1 with 15.3 ps left.
+
