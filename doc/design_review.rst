@@ -191,7 +191,7 @@ The first release was read as a whole, netlists, benches, notes and the sign-off
      - serious
      - Converters under 1 ps sigma, or a pedestal covering 3 sigma of the phase difference.
      - phases bench over mismatch samples.
-     - CONVERTER_STATUS
+     - run: converters now 1.64 ps sigma (converter bench, 30 seeds at typical, schematic), and two phases differ by 4.9 ps sigma with div2_cml and the lane buffers, so the pedestal needs 14.6 ps; open (converter_mismatch, phases_mismatch)
    * - T8
      - DTC INL was taken in code order only.
      - serious
@@ -253,7 +253,7 @@ Review of the changed plan
      - minor
      - Size the converters, or take the pedestal route.
      - phases bench over mismatch samples; loop power.
-     - CONVERTER_POWER
+     - run: 0.79 mW a converter at typical for 1.64 ps sigma; more area or current did not reach 1 ps without loading the divider's outputs (converter bench); the pedestal route is open with T7
    * - u2
      - A lossless MOS decap rings with the 1 nH package for about 10 ns.
      - minor
