@@ -23,7 +23,7 @@ First review
      - serious
      - Windowed count of phase 0 (3.1 MHz a count in 64 cycles), F in the target, rounding to the nearest band.
      - Logic bench over 200 channels, settled fine word in the middle 80 % of its range; bring-up lock time on channels midway between bands.
-     - later (band search and the window counter come with the second release)
+     - run: logic bench band_search_channels, 200 channels, band at most 1.2 MHz from the nearest, searched fine words 172 to 340 (RTL around the model, typical parameters); window counter counts exactly at every corner (window_counter bench, schematic); bring-up lock time comes with the fourth release
    * - R2
      - Modulus and pointer written on the reference edge change inside the selector's active window out of lock.
      - serious
@@ -34,20 +34,20 @@ First review
      - A gain held in codes per half period goes 4.1 % stale across a channel write.
      - serious
      - G in codes per reference period, code G r / (I + F) with the reciprocal computed at each write.
-     - In the RTL now (frac_accumulator). Model run converging at 2N = 57.6 and writing 59.99 comes with the model.
-     - later
+     - In the RTL (frac_accumulator). Model run converging at 2N = 57.6 and writing 59.99.
+     - run: gain error -0.20 % at lock and -0.20 % 10 us later, spur -49.1 and -50.9 dBc at tt (model bench, model on schematic fits)
    * - R4
      - Fractional spur budget does not close at the rows' own limits.
      - serious
      - Targets of 1 % gain error in the model and an INL bow under 0.7 ps.
      - Model channel sweep with the gain forced to 3 % and 1 %.
-     - later
+     - run: -37.5 and -46.3 dBc at tt, -35.9 and -42.3 at ss, -36.3 and -43.1 at ff (model bench); after the LMS the gain error is 0.5 % or less at every corner
    * - R5
      - Phase spacing neither equal nor trimmed: phase 0 alone carried the counter's load.
      - serious
      - Dummy loads on ph1 to ph3 equal within 1 fF, matched converters, three phase-offset terms in the LMS, DTC range of 200 ps.
      - phases bench spacings at every corner; model sweep with a planted 5 ps offset.
-     - run: phases bench spacings 164.9 to 168.3 ps at typical, 166.2 to 167.6 at slow, 165.8 to 167.3 at fast (schematic, real divider and converters); phase loads 24.37 to 24.41 fF (hand run); converter mismatch 3.1 ps sigma, open
+     - run: phases bench with the window counter on ph0 and its copies on ph1 to ph3, spacings 164.8 to 167.5 ps and loads 29.81 to 30.26 fF at typical (schematic); planted 5 ps on one phase leaves 1.13, 3.82 and 1.38 ps after the LMS at tt, ss and ff (model bench); converter mismatch 1.64 ps sigma and the phases bench's mismatch samples are open
    * - R6
      - DCO had about 1 % corner margin.
      - serious
@@ -65,13 +65,13 @@ First review
      - serious
      - Event-driven settling run, DCO as a phase integrator in the logic simulator, no 3 GHz node.
      - CPU time a cycle of the settling run over 100 cycles at ss_125C_1v71.
-     - run: 767 ms a cycle over 100 cycles at ss_125C_1v71 before the length was fixed; in the sign-off run that the README quotes, the full runs take 988 to 1138 ms a cycle and 14 to 16 CPU minutes a corner
+     - run: 767 ms a cycle over 100 cycles at ss_125C_1v71 before the length was fixed; with every pin and both grounds packaged the settling run takes about 2 s a cycle and 27 to 38 CPU minutes a corner in the second release's sign-off run (U4)
    * - m1
      - A channel word above 60.0 asks the counter for 16.
      - minor
      - Register block refuses words outside 57.0 to 60.0.
      - Logic bench case writing 2N = 60 + 2^-20.
-     - later (register block)
+     - run: logic bench refused_channel, error flag set and nothing else changed (RTL around the model)
    * - m2
      - Bias current moves 0.53 to 1.97 times at the crossings.
      - minor
@@ -127,13 +127,13 @@ Second review
      - serious
      - Learn the offsets on a channel that pairs every phase with many residues, then hold them and adapt G alone.
      - LMS and spur runs at 2N = 58.6667 followed by a channel change.
-     - later (LMS)
+     - open: the offsets hold on 58.6667, where every phase meets one residue, and G ends 5.9 % off there at tt (model); the learn-then-hold order is listed (case_lms_offsets)
    * - S5
      - step_error_pct as planned passes a model with no loop response.
      - serious
      - Compare the accumulated change of phase error since the step, divided by the transistors' total change.
      - Extractor tests at zero, double and reversed gain, which must fail.
-     - later (model)
+     - run: tests/test_step_error.py; step_error_pct 12.65 % at tt and 9.00 % at ff (loop bench)
 
 Review of the first release
 ---------------------------
@@ -241,7 +241,7 @@ Review of the changed plan
      - serious
      - Under 200 CPU minutes in all, printed by .ci/run.
      - The totals .ci/run prints.
-     - CPU_STATUS
+     - open: the second release's sign-off run took 250 CPU minutes in all and 72 minutes on 8 cores (ten-cycle run 28 and 34 CPU minutes at tt and ff and a 60-minute time-out at ss, settling run 27 to 38, model 10, refspur 3 to 4, each DTC run about 2.7); over the 200 that a 2-core machine needs, listed (ci_cpu)
    * - U5
      - On integer channels sign-data LMS integrates the loop's drift.
      - serious

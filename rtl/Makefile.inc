@@ -32,7 +32,7 @@ rtl-synth:
 rtl-tests:
 	mkdir -p $(RTL_BUILD)
 	@set -e; for name in $(RTL_TESTBENCHES); do \
-	  iverilog -g2012 -s tb_$$name -o $(RTL_BUILD)/tb_$$name.vvp tb/tb_$$name.sv $(RTL_SOURCES); \
+	  iverilog -g2012 -I tb -s tb_$$name -o $(RTL_BUILD)/tb_$$name.vvp tb/tb_$$name.sv $(RTL_SOURCES); \
 	  vvp -n $(RTL_BUILD)/tb_$$name.vvp | tee $(RTL_BUILD)/tb_$$name.log; \
 	  grep -q '^[0-9]* passed, 0 failed$$' $(RTL_BUILD)/tb_$$name.log; \
 	done

@@ -18,8 +18,12 @@ def seconds(run):
         return (float(found[-1]), "CPU, command") if found else (None, "no cpu_s in command.log")
     deck = run / "run.log"
     if deck.exists():
-        found = DECK_ELAPSED.findall(deck.read_text(errors="replace"))
-        return (float(found[-1]), "ngspice elapsed, one thread") if found else (None, "no rusage line in run.log")
+        text = deck.read_text(errors="replace")
+        found = COMMAND_CPU.findall(text)
+        if found:
+            return float(found[-1]), "CPU, deck"
+        found = DECK_ELAPSED.findall(text)
+        return (float(found[-1]), "ngspice elapsed, one thread") if found else (None, "no cpu_s or rusage line in run.log")
     return None, "no log"
 
 

@@ -130,7 +130,9 @@ def loop_deck(corner, stop, has_ref_buffer, waves=False, stop_after_lock=True):
     for net in ("clk_ref", "early", "late"):
         deck.append(logic_load(net))
 
-    # The run stops HOLD_CYCLES after the first rise of lock, or at stop when lock never comes.
+    # The run stops HOLD_CYCLES after the first rise of lock, or at stop when lock never comes. ngspice
+    # substitutes and echoes a vector with six significant digits (100 ps at 10 us), so the run goes on
+    # for one more reference period to keep the whole hold inside the end time it reports.
     control = [".control"]
     if stop_after_lock:
         control.append(f"stop when v(lock_a) > {vdd / 2:.4f}")
@@ -138,7 +140,7 @@ def loop_deck(corner, stop, has_ref_buffer, waves=False, stop_after_lock=True):
     if stop_after_lock:
         control += ["let lock_seen = time[length(time) - 1]",
                     f"if lock_seen < {stop - 1e-12:.6e}",
-                    f"  let hold_end = lock_seen + {HOLD_CYCLES * REF_PERIOD:.6e}",
+                    f"  let hold_end = lock_seen + {(HOLD_CYCLES + 1) * REF_PERIOD:.6e}",
                     "  delete all",
                     "  stop when time > $&hold_end",
                     "  resume",

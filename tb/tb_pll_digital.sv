@@ -100,24 +100,7 @@ module tb_pll_digital;
   always @(posedge window_en)
     start_phase = ($random(seed) & 32'h7FFF_FFFF) / 2147483648.0;
 
-  task automatic apb_write(input logic [7:0] address, input logic [31:0] data);
-    @(posedge pclk);
-    psel <= 1'b1; pwrite <= 1'b1; paddr <= address; pwdata <= data;
-    @(posedge pclk);
-    penable <= 1'b1;
-    @(posedge pclk);
-    psel <= 1'b0; penable <= 1'b0; pwrite <= 1'b0;
-  endtask
-
-  task automatic apb_read(input logic [7:0] address, output logic [31:0] data);
-    @(posedge pclk);
-    psel <= 1'b1; pwrite <= 1'b0; paddr <= address;
-    @(posedge pclk);
-    penable <= 1'b1;
-    #1 data = prdata;
-    @(posedge pclk);
-    psel <= 1'b0; penable <= 1'b0;
-  endtask
+  `include "apb_tasks.svh"
 
   task automatic wait_state(input logic [3:0] wanted, input int limit, output logic [31:0] status);
     int start = cycle;

@@ -40,3 +40,8 @@ def test_total_adds_every_timed_run(tmp_path, capsys):
     assert main(tmp_path) == 0
     out = capsys.readouterr().out
     assert "bench total: 2.0 CPU minutes over 3 runs, 1 runs without a time" in out
+
+
+def test_deck_that_prints_its_own_cpu(tmp_path):
+    deck = make_run(tmp_path, "dtc", "tt", "run.log", "inl_ps = 0.9\ncpu_s = 150.4\nTotal elapsed time (seconds) = 9.0 \n")
+    assert seconds(deck) == (pytest.approx(150.4), "CPU, deck")

@@ -6,32 +6,58 @@ plumb-edge is a fractional-N clock synthesizer IP on SKY130 at 1.8 V for the PHY
  ref_in ─► ref_buffer ──────────────────────────────┐ clk_ref
                                                     ▼
   ┌──── logic (rtl/, on ~clk_ref and fb) ◄─ bbpd ◄─ dtc ◄─ phase_select ◄─ mmd_tspc
-  │ loop filter, fine SDM, frac accumulator,                              ▲    ▲ four CMOS phases
-  │ lock detect                                                           │    │
-  │   coarse, fine, sdm ─► dco_core + cap banks + coil ─► div2_cml ─► cml_to_cmos (x4)
+  │ regs (APB), sequencer, band search,                                   ▲    ▲ four CMOS phases
+  │ loop filter, fine SDM, frac accumulator,                              │    │    window_counter on ph0
+  │ LMS on the DTC gain and phase offsets, lock detect                    │    │
+  │   coarse, fine, sdm ─► dco (core, banks, code drivers) + coil ─► div2_cml ─► cml_to_cmos (x4)
   │                                                          └──────► cml_buffer (I, Q) ─► lanes
-  └── bias (res_high_po) feeds the DCO tail, CML tails and converters
+  └── bias (res_high_po) feeds the DCO tail (low-passed, with a bypass), CML tails and converters
 ```
+
+The supplies follow the plan: vdda for the bias, oscillator, divider, lane buffers and the bank code drivers, vddd for the converters and the divider's logic, vddq for the reference buffer, DTC and detector, and vddl with vssl for the logic. Every bench that holds the DTC, and every loop and spur bench, feeds each pin and both grounds through a package model of 1 nH and 0.2 ohm.
 
 ## Results
 
-The figures below come from one `signoff run` of the schematics with estimated wire loads, through the benches named. Power is set by the specification at typical only, and the figures at the other corners are given for reference. The loop's power is that of the vdda and vddd pins over the ten live cycles. It holds the 58 kit buffers that stand in for the logic's output drivers, five more as the enable driver and the logic's input loads, and the 200 fF lane loads, but not the logic itself, which has not been through the flow yet. No block is drawn yet, so nothing here is from an extracted layout. The loop model, the LMS loop and the bring-up code are not built yet, so the rows that rest on them are still open and stand in `signoff/pending`.
+The figures below come from one `signoff run` of the schematics with estimated wire loads, through the benches named. No block is drawn yet, so nothing here is from an extracted layout. Model figures come from the edge-by-edge Python model around the RTL under Verilator, with every parameter fitted by short transistor runs that the model bench makes at its own corner. Jitter is an estimate from .noise of the devices and the oscillator's impulse sensitivity function, never a figure of a noiseless run. Power is set by the specification at typical only, and the figures at the other corners are given for reference. It is that of the vdda, vddd, vddq and vddl pins over the ten live cycles, with the kit inverters that stand in for the logic's drivers and the 200 fF lane loads, but not the logic itself, which has not been through the flow yet.
 
 | Row | Limit | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Run | Source |
 |---|---|---|---|---|---|---|
-| DCO lowest frequency over all bands | at most 2.88 GHz | 2.584 | 2.433 | 2.740 | dco bench | schematic |
-| DCO highest frequency over all bands | at least 3.00 GHz | 3.304 | 3.148 | 3.457 | dco bench | schematic |
-| Least overlap of adjacent coarse bands | at least 30 % | 72.9 | 69.4 | 76.0 | dco bench | schematic |
-| DTC INL over 174 ps, endpoint fit | at most 1.5 ps | 0.63 | 0.22 | 0.81 | dtc bench | schematic |
-| DTC INL, 8 mismatch samples at typical | at most 1.5 ps | 0.61 to 0.75 | | | dtc bench | schematic |
-| DTC full range | at least 180 ps | 399.5 | 647.1 | 211.7 | dtc bench | schematic |
-| DTC bits with the right sign and weight | at least 9 | 10 | 10 | 9 | dtc bench | schematic |
-| Good cycles of ten, transistors started in lock | at least 10 | 10 | 10 | 10 | loop bench | schematic |
-| Power of the whole loop on transistors | at most 50 mW | 26.1 | 21.7 | 29.0 | loop bench | schematic |
-| Settling time to a lock flag that holds | at most 20 us | 5.13 | 5.13 | 5.13 | settle bench | schematic and fitted model |
+| DCO lowest frequency over all bands | at most 2.88 GHz | 2.582 | 2.433 | 2.746 | dco bench | schematic |
+| DCO highest frequency over all bands | at least 3.00 GHz | 3.303 | 3.147 | 3.470 | dco bench | schematic |
+| Least overlap of adjacent coarse bands | at least 30 % | 72.8 | 66.2 | 75.9 | dco bench | schematic |
+| Reference spur at the DCO | at most -42 dBc | -73.1 | -76.8 | -74.7 | refspur bench | schematic |
+| DTC INL over 174 ps, endpoint fit | at most 1.5 ps | 0.99 | 0.78 | 1.08 | dtc bench | schematic |
+| DTC INL, 8 mismatch samples at typical | at most 1.5 ps | 0.93 to 1.04 | | | dtc bench | schematic |
+| DTC full range | at least 180 ps | 398.8 | 645.2 | 212.4 | dtc bench | schematic |
+| DTC bits with the right sign and weight | at least 9 | 10 | 10 | 10 | dtc bench | schematic |
+| Worst fractional spur over the channel sweep, after LMS | at most -35 dBc (stretch -45) | -49.2 | -44.9 | -43.9 | model bench | model on schematic fits |
+| DTC gain error after LMS | at most 3 % | 0.004 | 0.50 | 0.20 | model bench | model on schematic fits |
+| Reference cycles from the reset gain to within 3 % | at most 40,000 | 7,392 | 12,292 | 3,723 | model bench | model on schematic fits |
+| Integrated jitter, 10 kHz to 50 MHz | at most 2.0 ps (stretch 1.7) | 0.51 | 0.96 | 1.57 | model bench | estimate |
+| Good cycles of ten, transistors started in lock | at least 10 | 10 | did not finish | 10 | loop bench | schematic |
+| Power of the whole loop on transistors | at most 50 mW | 26.95 | | 30.04 | loop bench | schematic |
+| Model against transistors on the step response | at most 20 % | 12.65 | did not finish | 9.00 | loop bench | model and schematic |
+| Settling time to a lock flag that holds | at most 20 us | 5.13 | SETTLE_SS | 5.13 | settle bench | schematic and fitted model |
+| Failed checks of the logic bench | 0 | 0 | | | logic bench | RTL around the model |
+| Calibration that can't succeed is flagged | 1 | 1 | | | logic bench | RTL around the model |
 | Output bits unknown after reset | 0 | 0 | | | logic bench | RTL |
 
-The ten-cycle run starts on 2N = 58.7 with the codes preset, five warm-up cycles with the loop filter frozen and a 30 ps phase error at the detector, and then runs ten reference cycles in the high gear. The start error is placed from a frozen prerun, and in the run above it came out at 15.3 ps at typical, 30.6 ps at the slow corner and 34.6 ps at the fast corner. Every block is transistors, and the logic runs in Icarus through d_cosim. The settling run keeps the DTC, the detector, the reference buffer and the logic as they are, and replaces the DCO and the dividers with an event-driven model fitted to transistor simulations that the run makes at its own corner.
+The jitter estimate breaks down by source as follows (model bench, estimate, in ps). The deterministic part is the noiseless run's own bang-bang dither, DTC quantisation and fine modulator. Each other part is a run with that source alone, less the deterministic part in quadrature, so a source that does not rise above the dither reads 0.
+
+| Source | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| deterministic (limit cycle, DTC, modulator) | 0.31 | 0.29 | 0.20 |
+| DCO core | 0.06 | 0.10 | 0.17 |
+| tail and bias | 0.18 | 0.00 | 1.23 |
+| reference source and buffer | 0.36 | 0.46 | 0.34 |
+| DTC and detector | 0.02 | 0.78 | 0.02 |
+| total | 0.51 | 0.96 | 1.57 |
+
+The settling run reaches lock in 5.13 us and its detector sees 0.72 ps rms over the last 256 cycles at typical (0.76 ps at ff). The logic bench locks 42.4 to 47.5 us after a channel write with the gain held (model, typical parameters), which the bring-up row will take from the C code in the fourth release.
+
+The ten-cycle run starts on 2N = 58.7 with the codes preset, five warm-up cycles with the loop filter frozen and a 30 ps phase error at the detector, and then runs ten reference cycles in the high gear. Every block is transistors, and the logic runs in Icarus through d_cosim. The model is then started the same way, with the divider timing and DCO frequency that the transistor deck showed, and step_error_pct is the largest gap between the two accumulated responses over the transistors' total change. The settling run keeps the DTC, the detector, the reference buffer and the logic (LMS on) as they are, and replaces the DCO and the dividers with an event-driven model fitted to transistor simulations that the run makes at its own corner. The logic bench runs the product's digital top, registers and sequencer included, around the model with typical parameters, under Icarus and Verilator.
+
+Rows that are not met or not built yet, and every known shortfall, are listed in `signoff/pending`, which CI prints. The largest are the ten-cycle run at the slow corner, whose prerun finds no operating point from its initial conditions (doc/notes/loop-slow-corner-stall.md), the CPU time of the whole run, 250 CPU minutes and 72 minutes on 8 cores against the 200 CPU minutes that a 2-core machine needs (U4 in the design review), and the converters' mismatch, which leaves two phases 4.9 ps sigma apart.
 
 ![DCO bands](doc/plots/dco_tuning.png) ![Ten-cycle run](doc/plots/ten_cycle.png)
 
@@ -57,9 +83,10 @@ The project needs the `signoff` command installed on the machine, together with 
 | spice/ | one hand-written subcircuit a leaf, and `plumb_edge.spice`, which wires them |
 | benches/ | ngspice decks of the block benches, and the package model |
 | rtl/ | synthesisable SystemVerilog of the loop logic, with `pll_digital` as the top for lint and synthesis |
-| tb/ | Icarus testbenches, the d_cosim wrapper and the behavioural DCO model of the settling run |
-| scripts/ | the loop and settling runs and the measurements they use |
+| tb/ | Icarus testbenches, the d_cosim wrappers, the behavioural DCO model of the settling run and the cocotb logic cases |
+| model/ | the edge-by-edge loop model, its block fits (model/fits), the jitter estimate and the spur and step-error extractors |
+| scripts/ | the loop, settling, model, spur and logic benches and the measurements they use |
 | tests/ | pytest cases of the measurements |
 | doc/ | design notes, the design review and the notes on design failures |
 
-Python packages come from `requirements.txt` (numpy, scipy, matplotlib, pytest).
+Python packages come from `requirements.txt` (numpy, scipy, matplotlib, pytest, cocotb), and `make loop`, `make test` and every bench target install them first. The model and the logic cases build the RTL with Verilator and run it through cocotb.
