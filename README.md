@@ -37,7 +37,7 @@ The figures below come from one `signoff run` of the schematics with estimated w
 | Good cycles of ten, transistors started in lock | at least 10 | 10 | did not finish | 10 | loop bench | schematic |
 | Power of the whole loop on transistors | at most 50 mW | 26.95 | | 30.04 | loop bench | schematic |
 | Model against transistors on the step response | at most 20 % | 12.65 | did not finish | 9.00 | loop bench | model and schematic |
-| Settling time to a lock flag that holds | at most 20 us | 5.13 | SETTLE_SS | 5.13 | settle bench | schematic and fitted model |
+| Settling time to a lock flag that holds | at most 20 us | 5.13 | 7.69, see below | 5.13 | settle bench | schematic and fitted model |
 | Failed checks of the logic bench | 0 | 0 | | | logic bench | RTL around the model |
 | Calibration that can't succeed is flagged | 1 | 1 | | | logic bench | RTL around the model |
 | Output bits unknown after reset | 0 | 0 | | | logic bench | RTL |
@@ -53,7 +53,7 @@ The jitter estimate breaks down by source as follows (model bench, estimate, in 
 | DTC and detector | 0.02 | 0.78 | 0.02 |
 | total | 0.51 | 0.96 | 1.57 |
 
-The settling run reaches lock in 5.13 us and its detector sees 0.72 ps rms over the last 256 cycles at typical (0.76 ps at ff). The logic bench locks 42.4 to 47.5 us after a channel write with the gain held (model, typical parameters), which the bring-up row will take from the C code in the fourth release.
+The settling run reaches lock in 5.13 us and its detector sees 0.72 ps rms over the last 256 cycles at typical (0.76 ps at ff). At ss_125C_1v71 the flag rose at 7.69 us and held to the end with 0.85 ps rms, but the run's own check read its end time rounded to six digits and failed by 22 fs (doc/notes/settle-end-precision.md). The run now goes on one reference period past the hold. A rerun at ss_125C_1v71 with that change reached the bench's old 40-minute limit on a loaded machine, so the limit is now 60 minutes, and the mended run has not yet finished at that corner. The logic bench locks 42.4 to 47.5 us after a channel write with the gain held (model, typical parameters), which the bring-up row will take from the C code in the fourth release.
 
 The ten-cycle run starts on 2N = 58.7 with the codes preset, five warm-up cycles with the loop filter frozen and a 30 ps phase error at the detector, and then runs ten reference cycles in the high gear. Every block is transistors, and the logic runs in Icarus through d_cosim. The model is then started the same way, with the divider timing and DCO frequency that the transistor deck showed, and step_error_pct is the largest gap between the two accumulated responses over the transistors' total change. The settling run keeps the DTC, the detector, the reference buffer and the logic (LMS on) as they are, and replaces the DCO and the dividers with an event-driven model fitted to transistor simulations that the run makes at its own corner. The logic bench runs the product's digital top, registers and sequencer included, around the model with typical parameters, under Icarus and Verilator.
 
