@@ -5,7 +5,7 @@ JOBS    ?= $(shell nproc)
 BUILD   := build
 PYTHON  ?= python3
 
-BENCHES := dco dtc dtc_fb dco_start decap settle loop model refspur refspur_tank div2 phases converter window_counter bbpd bias refbuf logic
+BENCHES := dco dtc dtc_fb dco_start decap settle loop model refspur refspur_standin div2 phases converter window_counter bbpd bias refbuf logic
 CORNERS := tt_27C_1v80 ss_125C_1v71 ff_n40C_1v89
 
 .PHONY: all rtl test pytest signoff pending requirements coil-tolerance settle-gain0 settle-gainhalf $(BENCHES)

@@ -25,7 +25,7 @@ The figures below come from one `signoff run` of the schematics with estimated w
 | DCO lowest frequency over all bands | at most 2.88 GHz | 2.582 | 2.433 | 2.746 | dco bench | schematic |
 | DCO highest frequency over all bands | at least 3.00 GHz | 3.303 | 3.147 | 3.470 | dco bench | schematic |
 | Least overlap of adjacent coarse bands | at least 30 % | 72.8 | 66.2 | 75.9 | dco bench | schematic |
-| Reference spur at the DCO | at most -42 dBc | -73.1 | -76.8 | -74.7 | refspur bench | schematic |
+| Reference spur at the DCO | at most -42 dBc | -73.4 | -72.8 | -74.6 | refspur bench with the DCO running, one run a corner after the sign-off run (doc/notes/refspur.md) | schematic |
 | DTC INL over 174 ps, endpoint fit | at most 1.5 ps | 0.99 | 0.78 | 1.08 | dtc bench | schematic |
 | DTC INL, 8 mismatch samples at typical | at most 1.5 ps | 0.93 to 1.04 | | | dtc bench | schematic |
 | DTC full range | at least 180 ps | 398.8 | 645.2 | 212.4 | dtc bench | schematic |
@@ -70,7 +70,7 @@ make loop
 make rtl test
 ```
 
-Each bench can be run alone at one corner, for example `make dco CORNER=ss_125C_1v71`. The benches are `dco`, `dtc`, `dtc_fb`, `dco_start`, `decap`, `settle`, `loop`, `model`, `refspur`, `refspur_tank`, `div2`, `phases`, `converter`, `window_counter`, `bbpd`, `bias`, `refbuf` and `logic`. The logic bench has no corner and runs the reset test and the closed-loop cases of the digital top under Icarus and Verilator. `make settle-gain0` and `make settle-gainhalf` run the settling bench at typical with the DTC gain forced to zero and to half, and fail when either ends in a lock that holds. `make coil-tolerance` runs the dco bench with the coil 3 % either side at every corner. `make signoff` runs the whole sign-off, which takes tens of minutes.
+Each bench can be run alone at one corner, for example `make dco CORNER=ss_125C_1v71`. The benches are `dco`, `dtc`, `dtc_fb`, `dco_start`, `decap`, `settle`, `loop`, `model`, `refspur`, `refspur_standin`, `div2`, `phases`, `converter`, `window_counter`, `bbpd`, `bias`, `refbuf` and `logic`. The logic bench has no corner and runs the reset test and the closed-loop cases of the digital top under Icarus and Verilator. `make settle-gain0` and `make settle-gainhalf` run the settling bench at typical with the DTC gain forced to zero and to half, and fail when either ends in a lock that holds. `make coil-tolerance` runs the dco bench with the coil 3 % either side at every corner. `make signoff` runs the whole sign-off, which takes tens of minutes.
 
 ## Sign-off
 

@@ -31,7 +31,7 @@ From the third deck we take the 100 MHz harmonics of vdda and vss (Hann window o
 
 Each ripple harmonic times its pushing, plus the kickback, is summed as magnitudes, which takes the parts as if they were in phase because the pushing is measured at DC. The spur at each of the first ten harmonics follows from that sum, and `spur_dbc` is the worst of them. The vss ripple grows with frequency up to about 500 MHz and falls beyond, so the worst spur is the fifth harmonic rather than the first. `cpu_s` counts the script and every ngspice run.
 
-The running DCO would have been the more direct bench, but beside the divider it doubles the CPU time of the third deck (132 s against 65 s for the first 12 ns at tt_27C_1v80), which puts the bench near 8 minutes a corner. So the stand-in tank serves the spur row, and the bench `refspur_tank` (`scripts/refspur.py --running-tank`, no row) runs the DCO itself over the same window as a cross-check. It reads the FM from the tank's zero crossings after taking out the trapezoidal rule's lag (see the note on the time step read as FM), and takes the larger of that reading and the sum of the parts.
+The spur row runs the DCO itself beside the divider (`scripts/refspur.py --running-tank`). It reads the FM from the tank's zero crossings after taking out the trapezoidal rule's lag (see the note on the time step read as FM), and takes the larger of that reading and the sum of the parts. A tank stand-in, two sines through 100 ohm into div2_cml, halves the third deck's CPU time and stays as the bench `refspur_standin` (no row) for quick iterations, but an ideal source must not stand in for the DCO in the row's bench, and at the slow corner the stand-in read 4 dB low (below).
 
 ## Results
 
@@ -56,7 +56,7 @@ The figures below come from one run of the `refspur` bench at each corner (`sign
 
 At every corner almost all of the deviation comes through vss. vdda stays within about 1 mV at every harmonic, because the divide-by-2 and the CML buffers draw a steady current and the code drivers hold their lines in this run. The kickback adds about a tenth. The spur row has more than 30 dB of margin at every corner, and if it ever moves, the place to look is the shared ground return of the DTC and the divider.
 
-The `refspur_tank` cross-check was run once at tt_27C_1v80 (schematic, 354 s of CPU). Read from the running tank, the deviation was 12.6 kHz at 100 MHz and 127 kHz at 500 MHz, against 26.6 kHz and 214 kHz for the sum of the parts in the same run, and its spur_dbc was -73.4 dBc. The tank read less than the parts at the first seven harmonics and up to 16 % more (1.3 dB) at the eighth and ninth, where both lie more than 10 dB below the worst harmonic.
+The running-tank bench was first run at tt_27C_1v80 (schematic, 354 s of CPU). Read from the running tank, the deviation was 12.6 kHz at 100 MHz and 127 kHz at 500 MHz, against 26.6 kHz and 214 kHz for the sum of the parts in the same run, and its spur_dbc was -73.4 dBc. The tank read less than the parts at the first seven harmonics and up to 16 % more (1.3 dB) at the eighth and ninth, where both lie more than 10 dB below the worst harmonic.
 
 ## What the bench leaves out
 
@@ -65,3 +65,15 @@ The `refspur_tank` cross-check was run once at tt_27C_1v80 (schematic, 354 s of 
 - The pushing is quasi-static, so the parts are a model of the coupling rather than a reading of it. The cross-check below is the evidence that they bound it.
 - The fine sigma-delta's dither lines are held, so their drivers' switching on vdda is not in the ripple. Their effect on the frequency is the modulator's own noise, which the model's jitter estimate carries.
 - The divider's change of conductance, which moves the tank's amplitude and through it the frequency, shows only in the running-tank cross-check.
+
+## Running tank at every corner
+
+Run by `signoff sim signoff/plumb_edge.toml refspur_tank` (now the `refspur` bench) once at each of the other corners, schematic with estimated wire loads:
+
+| Corner | spur_dbc, running tank | spur_dbc, stand-in (sign-off run) | deviation at 100 MHz, parts / tank | cpu_s |
+|---|---|---|---|---|
+| tt_27C_1v80 | -73.4 | -73.1 | 26.6 / 12.6 kHz | 354 |
+| ss_125C_1v71 | -72.8 | -76.8 | 20.4 / 30.3 kHz | 298 |
+| ff_n40C_1v89 | -74.6 | -74.7 | 16.8 / 14.6 kHz | 470 |
+
+At ss the tank itself moves more than the quasi-static parts predict, so the stand-in was 4 dB optimistic there. The row now takes the running tank at every corner.
