@@ -115,7 +115,7 @@ Second review
      - serious
      - Fine range sized at about four coarse steps.
      - A row holding lock through a temperature and supply sweep at a held coarse code.
-     - open (row not built)
+     - open: row fine_drift built in the model bench; the measured drift is 37.6 MHz from -40 to 125 C at tt (schematic fits), so the word runs out of the 42.8 MHz fine range and the lock is lost; band tracking in the logic is the planned fix (listed)
    * - S3
      - The DTC code computed from a residue that appears at fb's rising edge has only the high time of fb for a multiplication.
      - serious

@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 from model import logic as rtl  # noqa: E402
 from model.loop import Loop, setup_for  # noqa: E402
-from model.params import LoopParams  # noqa: E402
+from model.params import FINE_WORDS, LoopParams  # noqa: E402
 
 # The register block resets G to 160000 quarter codes, and the LMS starts from there.
 RESET_GAIN = 40000.0
@@ -33,6 +33,11 @@ JITTER_CHANNEL = 58.7
 LOCK_CYCLES_MAX = 20000
 TEN_US = 1000                     # reference cycles
 DRIFT_HZ_PER_S = 15e6 / 1e-3      # a die warming fast, 15 MHz in a millisecond
+DRIFT_CHUNK = 64                  # cycles between steps of the drift ramp
+DRIFT_HOLD = 8192
+BANK_TOP = 16 * 31 + 15 + 3       # every thermometer, binary and dither unit on
+# Typed in from the drift fit at tt_27C_1v80 (schematic), for --nominal runs only
+NOMINAL_DRIFT_HZ = (22.22e6, -15.36e6)
 
 NEAR = [2.0**-7, 2.0**-12]
 NEAR_INTEGER = [58 + sign * step for step in NEAR for sign in (1, -1)]
@@ -123,6 +128,44 @@ async def channel_write(logic, params, first, second, gain, settle, window, firs
             "gain_at_lock": float(record.gain[at]), "gain_later": float(record.gain[at + TEN_US]),
             "phase_at_lock": record.dco_phase[at:at + window],
             "phase_later": record.dco_phase[at + TEN_US:at + TEN_US + window]}
+
+
+async def drift_run(logic, params, channel, gain, word, move_hz, settle, hold, chunk=DRIFT_CHUNK):
+    """Lock at the fitted coarse code, then move the DCO by move_hz at the die's drift rate, and hold.
+
+    The coarse code never changes, as in the chip, so the fine word alone must take the whole move.
+    """
+    loop = Loop(params, logic)
+    await loop.start(lms_setup(params, channel, gain, coarse=params.coarse, fine_word=word))
+    await loop.cycles(settle)
+    start = loop.cycle
+    steps = max(1, round(abs(move_hz) / DRIFT_HZ_PER_S / params.ref_period / chunk))
+    for step in range(1, steps + 1):
+        loop.frequency_offset = move_hz * step / steps
+        await loop.cycles(chunk)
+    await loop.cycles(hold)
+    record = loop.record(start)
+    return {"move_hz": move_hz, "channel": record.channel, "start_word": word, "cycles": len(record),
+            "lock_at_start": int(record.lock[0]), "lock_min": int(np.min(record.lock)),
+            "word_low": float(np.min(record.bank_word)), "word_high": float(np.max(record.bank_word))}
+
+
+def drift_channels(params, moves):
+    """Channel and start word for each move, with band search leaving the word furthest towards the move.
+
+    Band search rounds to the nearest band, so the word can sit half a coarse step from the middle. The
+    tuning curve falls with the word, so a rise in frequency pushes the word up.
+    """
+    half_step = abs(params.k_coarse / params.k1) / 2 - 1
+    middle = FINE_WORDS / 2
+    runs = []
+    for move in moves:
+        if move == 0:
+            continue
+        word = middle + half_step if move > 0 else middle - half_step
+        channel = 2 * float(params.frequency(word)) * params.ref_period
+        runs.append((channel, word, move))
+    return runs
 
 
 def _band_setup(params, channel, gain, frequency_error=0.0):
@@ -218,6 +261,15 @@ def fitted_params(corner):
                       source=f"block fits at {corner.name}")
 
 
+def drift_moves(corner, params):
+    """Largest rise and fall of the DCO at the fitted code as the die leaves the corner."""
+    from model import fits
+    word = int(round(min(max(params.fine_center, 0), FINE_WORDS - 1)))
+    drift = fits.fit_drift(corner, params.coarse, word)
+    print(f"note: fit drift: " + ", ".join(f"{key} {value}" for key, value in fits.figures(drift).items()))
+    return drift.up_hz, drift.down_hz
+
+
 def noise_sequences(params, count, seed):
     """Loop noise inputs by source, each a dict of Loop attributes (dco_noise, ref_noise, dtc_noise) in s."""
     from model import jitter
@@ -261,7 +313,7 @@ def show(name, value):
     print(f"{name} = {text}")
 
 
-def run_bench(params, folder):
+def run_bench(params, folder, drift_moves):
     runner = rtl.build(folder)
     status = 0
 
@@ -356,6 +408,23 @@ def run_bench(params, folder):
     show("r5_spur_dbc", max(levels))
     show("r5_residual_ps", float(max(residuals) * 1e12))
 
+    # lock while the die drifts over temperature and supply at a held coarse code
+    runs = drift_channels(params, drift_moves)
+    cases = [("model_bench", "drift_run", dict(params=params, channel=channel, gain=gain, word=word, move_hz=move,
+                                                settle=SETTLE, hold=DRIFT_HOLD))
+             for channel, word, move in runs]
+    holds, room = 1, FINE_WORDS / 2
+    for run in rtl.simulate(folder, cases, runner):
+        held = run["lock_at_start"] and run["lock_min"]
+        holds = min(holds, int(held))
+        left = BANK_TOP - run["word_high"] if run["move_hz"] > 0 else run["word_low"]
+        room = min(room, left)
+        print(f"note: drift {run['move_hz'] / 1e6:+.2f} MHz on 2N = {run['channel']:.5f} from word "
+              f"{run['start_word']:.1f}: words {run['word_low']:.0f} to {run['word_high']:.0f}, lock "
+              f"{'held' if held else 'lost'} over {run['cycles']} cycles")
+    show("drift_lock_holds", holds)
+    show("drift_room_mhz", float(room * abs(params.k1) / 1e6))
+
     # jitter, an estimate from noise sequences shaped to simulated spectra
     noise = noise_sequences(params, JITTER_CYCLES + SETTLE + 64, seed=1)
     combined = {}
@@ -396,8 +465,10 @@ def main():
     if arguments.nominal:
         print("note: LoopParams.nominal() stands in for the block fits")
         params = LoopParams.nominal()
+        moves = NOMINAL_DRIFT_HZ
     else:
         params = fitted_params(corner)
+        moves = drift_moves(corner, params)
     fitted = time.process_time() + _children()
     print(f"note: {params.source}: coarse {params.coarse}, {params.f_center / 1e9:.6f} GHz at word "
           f"{params.fine_center:g}, {params.k1 / 1e3:.2f} kHz/LSB, divider {params.divider_delay * 1e12:.1f} ps, "
@@ -406,7 +477,7 @@ def main():
     show("fit_cpu_s", fitted - start)
 
     try:
-        return run_bench(params, folder)
+        return run_bench(params, folder, moves)
     finally:
         show("cpu_s", time.process_time() + _children() - start)
 

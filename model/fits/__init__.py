@@ -2,6 +2,7 @@
 
 from .common import figures
 from .dco import DcoCurve, DcoPushing, fit_dco_curve, fit_pushing
+from .drift import DcoDrift, fit_drift
 from .detector import DetectorFit, fit_detector
 from .dtc import DtcCurve, fit_dtc_curve
 from .noise import (DcoIsf, DcoNoise, TailNoise, TimingNoise, TimingNoiseFit, fit_dco_isf, fit_dco_noise,
