@@ -43,6 +43,22 @@ def test_spacings_and_delays_from_synthetic_phases():
     assert np.sum(spacings) == pytest.approx(4 * HALF, abs=1e-15)
 
 
+def test_first_edge_serves_pointer_zero():
+    errors = np.array([0.0, 1.0, -0.5, 0.5]) * 1e-12
+    delays = np.array([157.0, 157.5, 156.0, 159.0]) * 1e-12
+    time, waves = synthetic(errors, delays, counts=4)
+    found, _, _, found_delays = phases.analyse(time, waves, VDD, HALF)
+    total = errors + delays
+    assert found == pytest.approx(total - total.mean(), abs=0.05e-12)
+    assert found_delays == pytest.approx(delays, abs=0.05e-12)
+
+
+def test_three_edges_fail():
+    time, waves = synthetic(np.zeros(4), np.full(4, 157e-12), counts=3)
+    with pytest.raises(RunError):
+        phases.analyse(time, waves, VDD, HALF)
+
+
 def test_missing_pointer_fails():
     time, waves = synthetic(np.zeros(4), np.full(4, 157e-12), pointers=(0, 1, 1, 0, 1))
     with pytest.raises(RunError):

@@ -57,8 +57,9 @@ def detector_deck(corner, fb_edges, stop, max_step, precise):
     vdd = corner.vdd
     deck = [benchlib.deck_head(corner, "detector: reference buffer, DTC and detector with the feedback edge placed"),
             grounds(), packaged_supply("vddq"),
-            # trtol=1 keeps a repeated edge within about 0.1 ps, the default moves it by up to 2.5 ps
-            ".options reltol=1e-4 trtol=1\n" if precise else "",
+            # The default tolerances move a repeated edge by up to 2.5 ps. trtol=3 stays within 0.2 ps of trtol=1
+            # and runs a quarter faster.
+            ".options reltol=1e-4 trtol=3\n" if precise else "",
             f"vref ref_src 0 {reference_wave(stop)}\nrref ref_src ref_in 50\n",
             "xref ref_in clk_ref vddq vss ref_buffer\n",
             f"vfb fb_src 0 {fb_wave(fb_edges, vdd)}\n",

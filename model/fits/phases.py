@@ -12,7 +12,8 @@ TANK_AMPLITUDE = 0.5          # a side, so 1.0 V differential peak as the DCO gi
 TANK_COMMON = 0.9
 RESET_RELEASE = 4e-9
 POINTER_HOLD = 3e-9           # after the expected feedback edge, well before the next window opens
-COUNTS = 4
+COUNTS = 3
+TAIL = 1e-9                   # after the last expected feedback edge, which comes early by up to a ns
 POINTS_PER_CYCLE = 40
 
 
@@ -29,7 +30,8 @@ class PhaseFit:
 
 
 def pointer_wave(vdd, first_fb, count_time, bit):
-    """PWL of one pointer bit: pointer n from POINTER_HOLD after the expected n-th feedback edge."""
+    """PWL of one pointer bit: pointer n from POINTER_HOLD after the expected n-th feedback edge, so the first
+    edge is pointer 0's."""
     points = [(0.0, 0.0)]
     for count in range(1, COUNTS + 1):
         pointer = count % 4
@@ -67,7 +69,7 @@ def phases_deck(corner, frequency):
         deck.append(f"vptr{bit} ptr{bit}_src 0 {pointer_wave(vdd, first_fb, count_time, bit)}\n")
         deck.append(logic_buffer(f"ptr{bit}_drv", f"ptr{bit}_src", f"ptr{bit}"))
     deck.append(".ic v(i_p)=1.3 v(i_n)=1.8 v(q_p)=1.3 v(q_n)=1.8\n")
-    stop = first_fb + (COUNTS + 0.3) * count_time
+    stop = first_fb + COUNTS * count_time + TAIL
     step = 1.0 / frequency / POINTS_PER_CYCLE
     deck.append("\n".join([".control", f"tran {step / 4:.4e} {stop:.5e} 0 {step:.4e}",
                            "wrdata phases.data v(ph0) v(ph1) v(ph2) v(ph3) v(fb) v(ptr0) v(ptr1)",
@@ -79,7 +81,7 @@ def analyse(time, waves, vdd, half):
     """Phase spacings and the delay of each pointer's path to fb, from the run's waveforms."""
     phases = [benchlib.crossings(time, wave, vdd / 2, True) for wave in waves[:4]]
     fb = benchlib.crossings(time, waves[4], vdd / 2, True)
-    if len(fb) < 5:
+    if len(fb) < 4:
         raise RunError(f"phases: only {len(fb)} feedback edges")
     gaps = np.diff(fb) / half
     if np.any(np.abs(gaps - np.round(gaps)) > 0.25) or np.any(np.abs(gaps - 56) > 3.5):
@@ -94,16 +96,18 @@ def analyse(time, waves, vdd, half):
     phase_spacings = half + np.diff(np.concatenate([offsets, [offsets[0]]]))
 
     # delay of each pointer's path, from its launching phase edge to fb
+    # The first edge, about 9 ns after the reset lets go, serves pointer 0. It matched a later pointer 0 edge
+    # to 0.02 ps, so no fifth count is run for it.
     pointer_bits = [np.interp(fb - 2 * half, time, wave) > vdd / 2 for wave in waves[5:7]]
     pointers = pointer_bits[0].astype(int) + 2 * pointer_bits[1].astype(int)
     delays = [[] for _ in range(4)]
-    for edge, pointer in zip(fb[1:], pointers[1:]):
+    for edge, pointer in zip(fb, pointers):
         before = phases[pointer][phases[pointer] < edge]
         if len(before) == 0:
             raise RunError(f"phases: no edge of phase {pointer} before fb at {edge * 1e9:.3f} ns")
         delays[pointer].append(edge - before[-1])
     if any(len(entry) == 0 for entry in delays):
-        raise RunError(f"phases: pointers seen {sorted(set(pointers[1:].tolist()))}, need all four")
+        raise RunError(f"phases: pointers seen {sorted(set(pointers.tolist()))}, need all four")
     delays = np.array([np.mean(entry) for entry in delays])
     errors = offsets + delays
     errors -= np.mean(errors)
