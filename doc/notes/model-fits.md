@@ -28,15 +28,15 @@ The whole 1024-code curve comes from one transient at the loop's 100 MHz rate. T
 
 ## Detector
 
-The offset is the phase error (DTC output crossing minus the clk_ref crossing) at which the decision flips. The reference buffer, DTC (code 517) and detector are driven as in the loop, and the feedback edge is placed by a PWL source, one placement a reference cycle. A first cycle measures the skew from the source to the phase error. A coarse sweep (plus and minus 20 and 6 ps, moved by 40 ps if the decision does not flip inside it) finds the flip, and two runs of four points each narrow the bracket. Placed edges land a few ps off their targets, because the DTC's delay depends on the edges before, so every step works on the errors that were measured, not on the targets. The coarse and fine runs use `reltol=1e-4 trtol=1`, because the default tolerances with a 20 ps step moved a measured error by up to 2.5 ps.
+The offset is the phase error (DTC output crossing minus the clk_ref crossing) at which the decision flips. The reference buffer, DTC (code 517) and detector are driven as in the loop, and the feedback edge is placed by a PWL source, one placement a reference cycle. A first cycle measures the skew from the source to the phase error. A coarse sweep (plus and minus 20 and 6 ps, moved by 40 ps if the decision does not flip inside it) finds the flip, and two runs of four points each narrow the bracket. Placed edges land a few ps off their targets, because the DTC's delay depends on the edges before, so every step works on the errors that were measured, not on the targets. The coarse and fine runs use `reltol=1e-4 trtol=3`, because the default tolerances with a 20 ps step moved a measured error by up to 2.5 ps. The tighter `trtol=1` that we used first costs about 30 % more and gives the same errors to 0.2 ps (see CPU time).
 
 The metastable window is reported as an upper bound: the width of the last bracket, or, where some cycles never resolved before the logic samples (0.45 of a period later), the span between the resolved errors on either side of them. A cycle counts as resolved once set_b and rst_b in the sense amplifier are 30 % of the supply apart. Half the supply would be wrong here, because a late decision leaves rst_b near 0.78 V at typical, which the latch still reads as low.
 
 ## Phases
 
-The divider runs from a 2.935 GHz differential sine through 100 ohm a side (1.0 V differential peak, as the DCO gives it), with the bias cell, both CML buffers on their 200 fF lane loads, the four converters, mmd_tspc and phase_select. The modulus is held at 14 and the pointer steps 0, 1, 2, 3, 0, one count at a time, with each change 3 ns after the expected feedback edge. The fit gives the spacing of the four CMOS phases, the delay from each phase to fb, and from both the error of each pointer's feedback edge against an even grid of half periods (mean removed), which is what the model adds to an edge taken from that phase.
+The divider runs from a 2.935 GHz differential sine through 100 ohm a side (1.0 V differential peak, as the DCO gives it), with the bias cell, both CML buffers on their 200 fF lane loads, the four converters, mmd_tspc and phase_select. The modulus is held at 14 and the pointer steps 0, 1, 2, 3, one count at a time, with each change 3 ns after the expected feedback edge. The first feedback edge after the reset serves pointer 0, and the run stops 1 ns after the last expected edge. The fit gives the spacing of the four CMOS phases, the delay from each phase to fb, and from both the error of each pointer's feedback edge against an even grid of half periods (mean removed), which is what the model adds to an edge taken from that phase.
 
-To take the worst of the mismatch samples, `fit_worst_phases(corner, seeds)` runs the fit once per seed with `mismatch_corner`, which copies the corner's header with `MC_MM_SWITCH=1` and the seed as `.option seed`, and `worst_phases` returns the sample whose feedback edge lies furthest from the grid (largest `worst_error_s`). A sample costs one phases run, about 40 CPU seconds with KLU, and the model bench runs three (seeds 1, 2 and 3).
+To take the worst of the mismatch samples, `fit_worst_phases(corner, seeds)` runs the fit once per seed with `mismatch_corner`, which copies the corner's header with `MC_MM_SWITCH=1` and the seed as `.option seed`, and `worst_phases` returns the sample whose feedback edge lies furthest from the grid (largest `worst_error_s`). A sample costs one phases run of 43 ns, and the model bench runs three (seeds 1, 2 and 3).
 
 ## Noise estimates
 
@@ -156,3 +156,35 @@ An earlier bench run after the same cuts, in which the noise fits still stopped 
 
 At ss_125C_1v71 the model bench after the cuts spent 383 CPU seconds in the fits (DCO curve 53.7, pushing 19.4, DTC curve 57.8, detector 95.8, ISF 23.8) against 698 before. The fitted figures stayed where the slower runs put them: coarse code 13 at 2.93908 GHz and -85.22 kHz/LSB, a DTC LSB of 0.6301 ps over 644.6 ps with -11.36 ps residual at full scale (-11.47 before), a detector offset of -19.46 ps (-19.47 before) with a 0.54 ps window bound, and Gamma_rms 0.933.
 
+
+### Second round
+
+The budget for the whole CI run fell to 200 CPU minutes, and a fault on a model row reruns this bench at every corner, so the bench was asked for about 6 CPU minutes a corner. We made a baseline run first and then the run with the cuts, both through `signoff sim signoff/plumb_edge.toml model --corner tt_27C_1v80 -j 1` on the same busy machine (five parts sharing eight cores). Each change was also checked on its own against the baseline's decks and waveforms.
+
+| Fit | Change | Check | Baseline | After | Tolerance |
+|---|---|---|---|---|---|
+| phases | three counts in place of four, pointer 0 from the first feedback edge, stop 1 ns after the last expected edge (43.0 ns in place of 54.6 ns) | the baseline's three waveforms cut at the new stop: pointer errors | seed 3: -1.313, -1.323, -2.841, 5.476 ps | -1.300, -1.320, -2.832, 5.452 ps | 0.05 ps |
+| | | pointer 0's delay, first edge against the fifth | | within 0.024 ps in all three samples | 0.05 ps |
+| detector | `trtol=3` in place of 1 | the baseline's last fine deck rerun: measured errors | | moved by 0.04 to 0.18 ps, same decisions | 0.2 ps |
+| | | whole fit in the bench: offset, window bound | -12.763, 0.921 ps | -12.690, 0.913 ps | 0.1 ps |
+
+The fine deck alone took 42.9 CPU seconds at `trtol=1` and 33.0 s at `trtol=3`.
+
+Three more changes were tried and dropped. The DTC curve at `trtol=3` ran in 63 s, but its delays moved by up to 0.36 ps against the 0.2 ps tolerance. The detector at `reltol=1e-3` ran 35 % faster, but moved measured errors by up to 0.36 ps. Building the logic with `-O0` saved 6.5 of 30 CPU seconds of compile, but the model then ran at 240 us a reference cycle against 171 us, which costs far more over the bench's 900,000 cycles.
+
+| Part | Baseline (CPU s) | After (CPU s) |
+|---|---|---|
+| DCO curve | 49.8 | 58.0 |
+| pushing | 31.2 | 34.6 |
+| DTC curve | 95.0 | 79.9 |
+| detector | 134.2 | 86.4 |
+| phases, three samples | 221.3 | 159.1 |
+| ISF | 46.6 | 41.1 |
+| DCO, tail and timing noise | 20.9 | 20.3 |
+| all fits (fit_cpu_s) | 599.1 | 479.4 |
+| model part, Verilator build included (about 25 s) | 158.0 | 148.1 |
+| whole bench (cpu_s) | 757.1 | 627.5 |
+
+The DCO, pushing, DTC and ISF fits did not change, and their spread (up to 17 %) is that of the machine's load. Earlier runs spent 351 to 531 s in the fits as the load varied (see above), so the figures in this table are high for a CI machine with idle cores.
+
+The bench now needs about 10.5 CPU minutes a corner here, not 6. The rest sits in runs that show something the model needs: three phase samples (the worst-of-samples spacing), a detector search that reaches a 0.9 ps window bound, the DTC curve's 19 codes, and the model part's 900,000 reference cycles at about 150 us each, most of it cocotb's scheduling of five edges a cycle. Reaching 6 minutes would take one phase sample in place of three, a coarser detector window, or a faster edge loop in the model, and the first two weaken what the bench shows.

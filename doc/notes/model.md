@@ -122,3 +122,20 @@ That run after the cuts (model on schematic fits) gave lms_cycles 7362, dtc_gain
 
 At ss_125C_1v71 the run after the cuts gave lms_cycles 12325, dtc_gain_error_pct 0.45, frac_spur_dbc -40.9, jitter_ps 0.97 as an estimate (DTC and detector 0.82, reference 0.45, deterministic 0.31), r4 figures of -37.4 and -41.7 dBc, R3 spurs of -40.0 dBc at the lock flag and -41.2 dBc 10 us later, and r5_spur_dbc -35.1 with 15.3 ps left.
 
+
+The second round of cuts (Block fits for the loop model, section CPU time) shortened the phase fit and loosened the detector's time-step tolerance, and took the bench at tt_27C_1v80 from 757 to 628 CPU seconds on a busy machine. The model's figures after the cuts (model on schematic fits) are set against the baseline run below. The detector's offset moved by 0.073 ps with the cuts, so we also ran the model part alone on the baseline's fits with only that offset moved by 0.073 ps. That run shows how far the bang-bang loop's figures scatter from a change this small, and it is the tolerance we hold the cuts to.
+
+| Figure | Baseline | After the cuts | Baseline fits, offset moved 0.073 ps |
+|---|---|---|---|
+| lms_cycles | 7392 | 7428 | 7392 |
+| dtc_gain_error_pct | 0.004 | 0.032 | 0.008 |
+| frac_spur_dbc, at 2N = 58 - 2^-7 in all three | -49.2 | -47.2 | -49.8 |
+| r4_spur_gain_3pct_dbc, r4_spur_gain_1pct_dbc | -37.5, -46.3 | -37.4, -46.0 | -37.4, -46.7 |
+| r3 spur at lock, 10 us on | -49.1, -50.9 dBc | -53.3, -51.6 dBc | -51.1, -51.0 dBc |
+| r5_spur_dbc, r5_residual_ps | -48.5, 1.13 | -49.7, 1.81 | -47.0, 1.42 |
+| u5 lock, spur at lock | 1344, -78.3 dBc | 1344, -78.9 dBc | 1344, -79.2 dBc |
+| jitter_ps (estimate) | 0.515 | 0.523 | 0.524 |
+| jitter_deterministic_ps, jitter_reference_ps | 0.307, 0.355 | 0.308, 0.365 | 0.300, 0.359 |
+| jitter_tail_ps, jitter_dco_ps, jitter_dtc_detector_ps | 0.179, 0.062, 0.016 | 0.109, 0.000, 0.000 | 0.196, 0.098, 0.112 |
+
+Every spur stays within 2.5 dB of the baseline, as in the offset-only run, except R3's at the lock flag, which is taken over the 4096 cycles from the lock flag after a channel write and moved 4.2 dB (2.0 dB in the offset-only run). Cycle counts stay within 1 %, gain errors within 0.25 percentage points, and R5's residual within 0.7 ps. The small jitter parts are differences of nearly equal figures and move between 0 and 0.2 ps with any change, while jitter_ps holds to 0.01 ps.
