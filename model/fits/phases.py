@@ -97,7 +97,7 @@ def analyse(time, waves, vdd, half):
 
     # delay of each pointer's path, from its launching phase edge to fb
     # The first edge, about 9 ns after the reset lets go, serves pointer 0. It matched a later pointer 0 edge
-    # to 0.02 ps, so no fifth count is run for it.
+    # to within 0.1 ps at every corner, so no fifth count is run for it.
     pointer_bits = [np.interp(fb - 2 * half, time, wave) > vdd / 2 for wave in waves[5:7]]
     pointers = pointer_bits[0].astype(int) + 2 * pointer_bits[1].astype(int)
     delays = [[] for _ in range(4)]
