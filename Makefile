@@ -8,7 +8,7 @@ PYTHON  ?= python3
 BENCHES := dco dtc dtc_fb dco_start decap settle loop model refspur refspur_standin div2 phases converter window_counter bbpd bias refbuf logic
 CORNERS := tt_27C_1v80 ss_125C_1v71 ff_n40C_1v89
 
-.PHONY: all rtl test pytest signoff pending requirements coil-tolerance settle-gain0 settle-gainhalf $(BENCHES)
+.PHONY: all rtl test pytest signoff pending requirements coil-tolerance crossings settle-gain0 settle-gainhalf $(BENCHES)
 
 all: rtl test
 
@@ -37,6 +37,11 @@ coil-tolerance:
 	  signoff sim $(CONFIG) dco --corner $$corner --at coil_scale=$$scale -j 1 \
 	    --out $(BUILD)/sim/coil-$$corner-$$scale; \
 	done; done
+
+# each block's shortest bench at the crossings of the ranges, two simulators at a time
+crossings: requirements
+	$(PYTHON) scripts/crossings.py run -j 2
+	$(PYTHON) scripts/crossings.py report
 
 # settling run with the DTC gain forced to 0 and to half, at typical
 settle-gain0 settle-gainhalf:
