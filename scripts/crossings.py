@@ -157,7 +157,6 @@ OWN_CHECKS = {
     "dco_start": [("grow_ns", "present", None)],
     "div2": [("div_ok_2g94", "min", 1), ("div_ok_2g5", "min", 1), ("div_ok_3g3", "min", 1)],
     "window_counter": [("count_error", "max", 0)],
-    "bbpd": [("sign_errors", "max", 0)],
     "dtc_fb": [("edges_passed", "min", 1)],
     # the package decoupling is damped so that a step settles within one reference period
     "decap": [("settle_ns", "max", 10)],
@@ -169,12 +168,12 @@ SHOWN = {
     "dco_start": ["gate_settle_ns", "grow_ns", "swing_start_v"],
     "dco": ["f_low_ghz", "f_high_ghz", "band_overlap_pct", "f_mid_ghz", "kfine_khz", "swing_v",
             "swing_low_bias_v", "power_mw"],
-    "div2": ["phase_spacing_min_ps", "phase_spacing_max_ps", "cml_swing_mv", "power_div_mw"],
+    "div2": ["phase_spacing_min_ps", "phase_spacing_max_ps", "cml_swing_mv", "div_swing_mv", "power_div_mw"],
     "converter": ["spacing_error_ps", "delay_ps", "power_each_mw"],
     "window_counter": ["count1", "expected1", "count2", "expected2", "window_margin_ps"],
-    "bbpd": ["offset_ps", "window_ps", "power_mw"],
+    "bbpd": ["offset_ps", "window_ps", "sign_errors", "power_mw"],
     "dtc_fb": ["fb_edges", "out_edges", "min_width_ps"],
-    "dtc": ["inl_ps", "range_ps", "bits", "power_mw"],
+    "dtc": ["inl_ps", "range_ps", "bits", "bow_ps", "lsb_ps", "power_mw"],
     "decap": ["load_ma", "droop_mv", "droop_bare_mv", "settle_bare_ns"],
 }
 
@@ -219,27 +218,32 @@ def read_run(folder, corner, bench):
     text = log.read_text(errors="replace")
     result["cpu_s"] = info.get("cpu_s")
     figures, fault, rows = parse_log(text, bench, corner)
-    if fault or figures is None:
-        result["state"] = "failed"
-        result["reason"] = failure_reason(fault, text, folder / bench)
-        return result
+    failed = bool(fault) or figures is None
 
-    # signoff shortens a long figure line, so the deck's own log fills in what it left out
+    # signoff shortens a long figure line and prints none for a run that failed, so the deck's own
+    # log fills in what it left out
     for deck_log in sorted((folder / bench).glob("spec/*/*/run.log")):
-        figures = deck_figures(deck_log.read_text(errors="replace")) | figures
-    result["figures"] = figures
+        figures = deck_figures(deck_log.read_text(errors="replace")) | (figures or {})
+    result["figures"] = figures or {}
+    if failed:
+        result["lines"].append({"what": "run", "limit": "finishes", "met": False, "status": "failed",
+                                "value": failure_reason(fault, text, folder / bench)})
     for row in rows:
         met = row["status"].startswith("met")
         value = f"{row['value']} {row['unit']}".strip()
         result["lines"].append({"what": f"row {row['row']}", "limit": row["limit"], "value": value,
                                 "met": met, "status": row["status"]})
     for name, kind, limit in OWN_CHECKS.get(bench, []):
-        value, limit_shown, met = judge(figures, name, kind, limit)
+        value, limit_shown, met = judge(result["figures"], name, kind, limit)
         result["lines"].append({"what": f"bench flag {name}", "limit": limit_shown, "value": value,
                                 "met": met, "status": "met" if met else "missed"})
     missed = [line for line in result["lines"] if not line["met"]]
-    result["state"] = "missed" if missed else ("met" if result["lines"] else "ran")
-    result["reason"] = "; ".join(f"{line['what']} {line['value']} ({line['limit']})" for line in missed)
+    result["reason"] = "; ".join(line["value"] if line["what"] == "run" else
+                                 f"{line['what']} {line['value']} ({line['limit']})" for line in missed)
+    if failed:
+        result["state"] = "failed"
+    else:
+        result["state"] = "missed" if missed else ("met" if result["lines"] else "ran")
     return result
 
 
@@ -263,7 +267,7 @@ The three sign-off corners pair each process extreme with one end of the supply 
 |---|---|---|---|---|---|
 {corners}
 
-Every figure comes from the schematics with estimated wire loads (schematic), one run for each bench and crossing, on the nominal sample with seed 1. A row is one of the limits file that the bench feeds, judged by `signoff sim` itself. Most block benches feed no row, and for those we give the bench's own sign that the block works (for example start_ok of the bias bench, or the division checks of div2), marked as a bench flag. CPU time is that of `signoff sim` and its simulator together.
+Every figure comes from the schematics with estimated wire loads (schematic), one run for each bench and crossing, on the nominal sample with seed 1. A row is one of the limits file that the bench feeds, judged by `signoff sim` itself. Most block benches feed no row, and for those we give the bench's own sign that the block works (for example start_ok of the bias bench, or the division checks of div2), marked as a bench flag. The detector bench has no such flag, because its sign_errors counts the sweep's steps that fall between zero and the offset, so it is nonzero wherever the offset is. A run that failed still shows what its deck printed before it stopped, and a figure that rests on a failed measure is meaningless there (for example 1e+12). CPU time is that of `signoff sim` and its simulator together.
 """
 
 
@@ -284,15 +288,14 @@ def crossing_table(results):
     lines = ["| Bench | Figures | Row or flag | Limit | Value | Result | CPU s |", "|---|---|---|---|---|---|---|"]
     for result in results:
         first = [result["bench"], cell(figures_text(result))]
-        if result["state"] in ("failed", "not run"):
-            lines.append("| " + " | ".join(first + ["", "", "", f"{result['state']}: {cell(result['reason'])}",
-                                                    cpu_text(result)]) + " |")
+        if result["state"] == "not run":
+            lines.append("| " + " | ".join(first + ["", "", "", f"not run: {cell(result['reason'])}", ""]) + " |")
             continue
         checks = result["lines"] or [{"what": "no row", "limit": "", "value": "", "status": "ran"}]
         for index, check in enumerate(checks):
             lead = first if index == 0 else ["", ""]
             lines.append("| " + " | ".join(lead + [check["what"], cell(check["limit"]), cell(check["value"]),
-                                                   check["status"], cpu_text(result) if index == 0 else ""]) + " |")
+                                                   cell(check["status"]), cpu_text(result) if index == 0 else ""]) + " |")
     return lines
 
 
@@ -320,7 +323,7 @@ def document(results, corners, benches):
     for result in bad:
         text.append(f"- {result['bench']} at {result['corner']}, {result['state']}: {result['reason']}.")
     if bad:
-        text.append("")
+        text += ["", "What is known of each cause is in the design notes of the blocks concerned.", ""]
     return "\n".join(text)
 
 

@@ -70,7 +70,7 @@ make loop
 make rtl test
 ```
 
-Each bench can be run alone at one corner, for example `make dco CORNER=ss_125C_1v71`. The benches are `dco`, `dtc`, `dtc_fb`, `dco_start`, `decap`, `settle`, `loop`, `model`, `refspur`, `refspur_standin`, `div2`, `phases`, `converter`, `window_counter`, `bbpd`, `bias`, `refbuf` and `logic`. The logic bench has no corner and runs the reset test and the closed-loop cases of the digital top under Icarus and Verilator. `make settle-gain0` and `make settle-gainhalf` run the settling bench at typical with the DTC gain forced to zero and to half, and fail when either ends in a lock that holds. `make coil-tolerance` runs the dco bench with the coil 3 % either side at every corner. `make signoff` runs the whole sign-off, which takes tens of minutes.
+Each bench can be run alone at one corner, for example `make dco CORNER=ss_125C_1v71`. The benches are `dco`, `dtc`, `dtc_fb`, `dco_start`, `decap`, `settle`, `loop`, `model`, `refspur`, `refspur_standin`, `div2`, `phases`, `converter`, `window_counter`, `bbpd`, `bias`, `refbuf` and `logic`. The logic bench has no corner and runs the reset test and the closed-loop cases of the digital top under Icarus and Verilator. `make settle-gain0` and `make settle-gainhalf` run the settling bench at typical with the DTC gain forced to zero and to half, and fail when either ends in a lock that holds. `make coil-tolerance` runs the dco bench with the coil 3 % either side at every corner. `make crossings` runs each block's shortest bench once at four crossings of the supply, temperature and passive ranges that the sign-off corners leave out, two simulators at a time, and writes the results to doc/crossings.md. `make signoff` runs the whole sign-off, which takes tens of minutes.
 
 ## Sign-off
 
