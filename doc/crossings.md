@@ -2,7 +2,7 @@
 
 This file is written by `make crossings` (scripts/crossings.py) from its runs, so edit the generator rather than the file.
 
-The three sign-off corners pair each process extreme with one end of the supply and temperature ranges, and they move the resistors and capacitors with the transistors. The specification's ranges allow other pairings, and a block can work at all three corners and still fail at one of them. The bias current is the usual victim, because res_high_po and the transistors drift apart, so the current can move by about a factor of two. We run each block's shortest bench once at four crossings, outside CI, through `signoff sim` with the configuration benches/crossings.toml, which adds these corners to the sign-off configuration.
+The three sign-off corners pair each process extreme with one end of the supply and temperature ranges, and they move the resistors and capacitors with the transistors. The specification's ranges allow other pairings, and a block can work at all three corners and still fail at one of them. The bias current moves most, because res_high_po and the transistors drift apart, and it spans about a factor of two over these crossings. We run each block's shortest bench once at four crossings, outside CI, through `signoff sim` with the configuration benches/crossings.toml, which adds these corners to the sign-off configuration.
 
 | Crossing | Process | Supply | Temperature | Resistors and capacitors | What it is |
 |---|---|---|---|---|---|
@@ -11,7 +11,7 @@ The three sign-off corners pair each process extreme with one end of the supply 
 | tt_27C_1v80_rc_high | tt | 1.80 V | 27 C | high | typical transistors, slow passives |
 | tt_27C_1v80_rc_low | tt | 1.80 V | 27 C | low | typical transistors, fast passives |
 
-Every figure comes from the schematics with estimated wire loads (schematic), one run for each bench and crossing, on the nominal sample with seed 1. A row is one of the limits file that the bench feeds, judged by `signoff sim` itself. Most block benches feed no row, and for those we give the bench's own sign that the block works (for example start_ok of the bias bench, or the division checks of div2), marked as a bench flag. The detector bench has no such flag, because its sign_errors counts the sweep's steps that fall between zero and the offset, so it is nonzero wherever the offset is. A run that failed still shows what its deck printed before it stopped, and a figure that rests on a failed measure is meaningless there (for example 1e+12). CPU time is that of `signoff sim` and its simulator together.
+Every figure comes from the schematics with estimated wire loads (schematic), one run for each bench and crossing, on the nominal sample with seed 1. A row is one of the limits file that the bench feeds, judged by `signoff sim` itself. Most block benches feed no row, and for those we give the bench's own sign that the block works (for example start_ok of the bias bench, the division checks of div2, or a rail step that settles within one reference period of 10 ns in the decap bench), marked as a bench flag. The detector bench has no such flag, because its sign_errors counts the sweep's steps that fall between zero and the offset, so it is nonzero wherever the offset is. A run that failed still shows what its deck printed before it stopped, and a figure that rests on a failed measure is meaningless there (for example 1e+12). CPU time is that of `signoff sim` and its simulator together.
 
 ## Summary
 

@@ -29,3 +29,13 @@ So the divider fails with fast transistors when hot, even at the nominal 1.8 V, 
 ## mmd_tspc at ss, -40 C
 
 At ss_n40C_1v71 the dtc_fb bench counts only 4 fb edges in 120 ns, where the other crossings give 12, so edges_passed reads 0. The phases are fine. ph0 rises 180 times in 120 ns (1.5 GHz) with 1.83 V peak-to-peak, and the divider's swing is 0.89 V. The counter's tc, however, rises only 4 times. The first fb edge comes at 24.9 ns and the next ones follow every 18.9 ns, which is about 28 cycles of ph0 where the modulus asks for 14. The window counter of the same leaf counts exactly at 1.8 GHz at this crossing (window_counter bench), so the fault lies in the modulus counter's count or reload, not in its clock.
+
+Moving one condition at a time from ss_n40C_1v71 gives:
+
+| Change | fb edges | tc edges | mid edges |
+|---|---|---|---|
+| none (1.71 V, -40 C) | 4 | 4 | 4 |
+| 1.89 V | 12 | 12 | 13 |
+| 27 C | 12 | 12 | 13 |
+
+So the counter fails only when slow, cold and at low supply together. The cause has not been found.
