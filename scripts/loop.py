@@ -26,14 +26,17 @@ WARM_UP = 5
 LIVE = 10
 START_ERROR = 30e-12            # DTC edge after the reference edge at the first live cycle
 PROPORTIONAL_STEP = 3e-12       # phase moved in one reference cycle by the high gear's proportional path
-PRERUN_CYCLES = 2               # reference cycles of the prerun after the reset release
-RESET_RELEASE = 12e-9           # after the reference's first real edge, so the logic counts clean edges only
+RESET_RELEASE = 7.5e-9          # after the reference's first real edge, so the logic counts clean edges only
 PRERUN_REF = 2e-9
+FIRST_EDGE = 1.5e-9             # earliest first edge of the live run's reference
 REF_BUFFER_GUESS = 0.1e-9       # reference buffer delay assumed when the detector sweep is placed
 COARSE_SLIDE, COARSE_CYCLES = 10e-12, 16
 FINE_SLIDE, FINE_CYCLES = 1e-12, 12
 OFFSET_CODE = 517
 POINTS_PER_CYCLE = 50
+KICK_START = 0.1e-9
+KICK_TANK = (20e-3, 50e-12)     # amps and width of the start pulses
+KICK_DIVIDER = (1e-3, 200e-12)
 SUPPLIES = ("vdda", "vddd", "vddq")
 
 # d_cosim output bits, as in the port tables; bit 0 (dco_en) is not used, the bench holds en high
@@ -61,9 +64,21 @@ def compile_logic(corner, parameters, image):
         raise RunError(f"iverilog failed: {(result.stdout + result.stderr).strip()[:2000]}")
 
 
-def loop_deck(corner, image, first_rise, stop, step):
+def reference_source(first_edge, rising):
+    """PWL of the 1.8 V reference with 150 ps edges, which starts at its mean and leaves it at first_edge."""
+    if rising:
+        return reference_wave(first_edge, REF_PERIOD, 1.8, 150e-12)
+    half, edge = REF_PERIOD / 2, 150e-12
+    points = [(0.0, 0.9), (first_edge, 0.9), (first_edge + edge / 2, 0.0), (first_edge + half - edge / 2, 0.0),
+              (first_edge + half + edge / 2, 1.8), (first_edge + REF_PERIOD - edge / 2, 1.8),
+              (first_edge + REF_PERIOD + edge / 2, 0.0)]
+    text = " ".join(f"{time:.6e} {value:g}" for time, value in points)
+    return f"pwl({text} r={first_edge + edge / 2:.6e})"
+
+
+def loop_deck(corner, image, first_edge, rising, stop, step):
     vdd = corner.vdd
-    ref_wave = reference_wave(first_rise, REF_PERIOD, 1.8, 150e-12)
+    ref_wave = reference_source(first_edge, rising)
     deck = [deck_head(corner, "ten-cycle loop: every analog block on transistors, logic in d_cosim"),
             f".include {ROOT / 'spice' / 'plumb_edge.spice'}\n"]
 
@@ -96,8 +111,13 @@ def loop_deck(corner, image, first_rise, stop, step):
     for net in ("clk_ref", "fb", "early", "late"):
         deck.append(logic_load(net))
 
-    # Start from a running tank and a divider in a known state, so the warm-up is short.
-    deck.append("\n.ic v(xip.tank_p)=0.9 v(xip.tank_n)=0.6 v(xip.i_p)=1.3 v(xip.i_n)=1.8 v(xip.q_p)=1.3 v(xip.q_n)=1.8\n")
+    # start kick
+    # The operating point is left free, because .ic on the tank and the divide-by-2 found none at the slow
+    # corner. Two current pulses then start the tank and set the divider's state, and are open from 0.4 ns on.
+    deck.append("\n* start kick across the tank and the divide-by-2's master outputs\n")
+    for name, plus, minus, (current, width) in (("tank", "tank_p", "tank_n", KICK_TANK),
+                                                 ("div", "i_p", "i_n", KICK_DIVIDER)):
+        deck.append(f"ikick_{name} xip.{minus} xip.{plus} pulse(0 {current:g} {KICK_START:g} 10p 10p {width:g} 1)\n")
 
     fine = " ".join(f"v({net})" for net in IP_INPUTS if net[0] in "tb")
     control = [".control", f"tran {step / 10:.4e} {stop:.6e} 0 {step:.4e}",
@@ -118,7 +138,7 @@ def detector_sweep(corner, name, dtc_delay, center, slide, cycles):
     center - cycles / 2 * slide upwards, and are returned as measured from the clock and DTC crossings.
     """
     vdd = corner.vdd
-    start = 22e-9
+    start = PRERUN_REF + REF_PERIOD
     period = REF_PERIOD + slide
     first_fb = start + REF_BUFFER_GUESS + center - dtc_delay - cycles / 2 * slide
     deck = [deck_head(corner, "detector zero: DTC and detector with the reference buffer, feedback sliding"),
@@ -134,7 +154,7 @@ def detector_sweep(corner, name, dtc_delay, center, slide, cycles):
     deck.append(f"xdtc fb {codes} dly_p dly_n vddq vss dtc\nxbbpd clk_ref dly_p dly_n early late vddq vss bbpd\n")
     for net in ("clk_ref", "early", "late"):
         deck.append(logic_load(net))
-    stop = first_fb + (cycles + 1) * period
+    stop = start + (cycles - 1) * REF_PERIOD + 0.55 * REF_PERIOD
     deck.append(f".control\ntran 1p {stop:.6e} 0 5p\nwrdata {name}.data v(clk_ref) v(dly_p) v(dly_n) v(early)\n"
                 "rusage\n.endc\n.end\n")
     _, cpu = run_ngspice(corner, name, "".join(deck))
@@ -317,35 +337,40 @@ def main():
     # Prerun with the loop frozen gives the DCO's own period in this deck. The fine word is then moved onto
     # channel, and the prerun's edges are scaled to the new period rather than simulated again.
     image = "loop.vvp"
-    prerun_stop = RESET_RELEASE + PRERUN_CYCLES * REF_PERIOD + 3e-9
+    prerun_stop = PRERUN_REF + 2 * REF_PERIOD + 1.5e-9
     parameters["FINE_PRESET"] = int(round(word * FINE_SCALE))
     compile_logic(corner, parameters | {"FREEZE": 1}, image)
-    run_ngspice(corner, "prerun", loop_deck(corner, image, PRERUN_REF, prerun_stop, step))
+    run_ngspice(corner, "prerun", loop_deck(corner, image, PRERUN_REF, True, prerun_stop, step))
     waves = read_wrdata(corner.folder / "loop_edges.data", EDGE_NAMES)
     edges = dtc_edges(waves)
-    if not 2 <= len(edges) <= WARM_UP:
-        raise RunError(f"prerun: {len(edges)} DTC edges in {prerun_stop * 1e9:.0f} ns, 2 to {WARM_UP} expected")
+    if not 1 <= len(edges) <= WARM_UP:
+        raise RunError(f"prerun: {len(edges)} DTC edges in {prerun_stop * 1e9:.1f} ns, 1 to {WARM_UP} expected")
     frequency = tank_frequency(waves, edges[0], prerun_stop)
     print(f"note: prerun: DCO {frequency / 1e9:.6f} GHz in the deck after the first feedback edge")
     word += (F_TARGET - frequency) / dco.k1
     parameters["FINE_PRESET"] = int(round(word * FINE_SCALE))
     clock = crossings(*waves["clk_ref"], corner.vdd / 2)
-    ref_delay = reference_delay(clock, PRERUN_REF + 2 * REF_PERIOD, REF_PERIOD, prerun_stop)
+    # At typical the buffer's second edge still comes 3 ps early, so only the third is timed.
+    ref_delay = reference_delay(clock, PRERUN_REF + 2 * REF_PERIOD, REF_PERIOD, prerun_stop, least=1)
 
     # live run: the reference placed so the first live DTC edge is START_ERROR late at the detector
     first_live_dtc = edges[-1] * frequency / F_TARGET + (WARM_UP - len(edges) + 1) * REF_PERIOD
     first_live_ref = first_live_dtc - zero - START_ERROR
+    # A reference whose rise comes late in the period starts on a fall, so its first edge still leads the release.
     source_rise = first_live_ref - ref_delay
-    while source_rise - REF_PERIOD > 1e-9:
-        source_rise -= REF_PERIOD
-    if source_rise > RESET_RELEASE - 0.5e-9:
-        raise RunError(f"the reference starts at {source_rise * 1e9:.2f} ns, too close to the reset release")
+    source_rise -= np.floor((source_rise - FIRST_EDGE) / REF_PERIOD) * REF_PERIOD
+    rising = source_rise < FIRST_EDGE + REF_PERIOD / 2
+    first_edge = source_rise if rising else source_rise - REF_PERIOD / 2
+    if first_edge + ref_delay > RESET_RELEASE - 0.5e-9:
+        raise RunError(f"the reference starts at {first_edge * 1e9:.2f} ns, too close to the reset release")
     # The logic counts falling clk_ref edges from the reset release, and the first live one follows first_live_ref.
     falls = source_rise + ref_delay + REF_PERIOD / 2 + REF_PERIOD * np.arange(40)
+    if np.min(np.abs(falls - RESET_RELEASE)) < 0.3e-9:
+        raise RunError("a falling reference edge meets the reset release, so the frozen cycles can't be counted")
     parameters["FREEZE_CYCLES"] = int(np.sum((falls > RESET_RELEASE) & (falls < first_live_ref)))
     compile_logic(corner, parameters | ({"FREEZE": 1} if arguments.frozen else {}), image)
     stop = first_live_ref + LIVE * REF_PERIOD + 0.5e-9
-    _, cpu = run_ngspice(corner, "loop", loop_deck(corner, image, source_rise, stop, step))
+    _, cpu = run_ngspice(corner, "loop", loop_deck(corner, image, first_edge, rising, stop, step))
     print(f"loop_cpu_s = {cpu:.1f}")
 
     try:

@@ -166,11 +166,12 @@ def oscillation_frequency(time, differential, start, stop, least=10):
     return (rises.size - 1) / (rises[-1] - rises[0])
 
 
-def reference_delay(clock_edges, first_source, period, stop):
+def reference_delay(clock_edges, first_source, period, stop, least=2):
     """Mean delay from the reference source's rises, first_source and every period after it, to clk_ref.
 
     Each source rise is paired with the first clock edge within 1 ns after it. The buffer gives edges of its own at
-    start-up and its first real edge comes early while its bias tee settles, so first_source should leave those out.
+    start-up and its first real edges come early while its bias tee settles, so first_source should leave those out.
+    At least least edges must be paired.
     """
     clock_edges = np.asarray(clock_edges, float)
     sources = first_source + period * np.arange(int(np.floor((stop - first_source) / period)) + 1)
@@ -182,6 +183,6 @@ def reference_delay(clock_edges, first_source, period, stop):
                 raise WaveError(f"no clk_ref edge within 1 ns of the reference edge at {source * 1e9:.2f} ns")
             continue
         delays.append(after[0] - source)
-    if len(delays) < 2:
-        raise WaveError("too few reference edges to measure the buffer delay")
+    if len(delays) < max(least, 1):
+        raise WaveError(f"{len(delays)} reference edges to measure the buffer delay, {least} needed")
     return float(np.mean(delays))

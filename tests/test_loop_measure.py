@@ -227,3 +227,13 @@ def test_reference_delay_with_a_missing_edge_fails():
         reference_delay(clock, 12e-9, 10e-9, 45e-9)
     with pytest.raises(WaveError):
         reference_delay(clock[:1], 12e-9, 10e-9, 15e-9)
+
+
+def test_reference_delay_from_one_settled_edge():
+    from loop_measure import reference_delay
+    clock = np.array([1.99, 12.1735, 22.1768]) * 1e-9
+    assert reference_delay(clock, 22e-9, 10e-9, 23.5e-9, least=1) == pytest.approx(176.8e-12, abs=0.01e-12)
+    with pytest.raises(WaveError):
+        reference_delay(clock, 22e-9, 10e-9, 23.5e-9)
+    with pytest.raises(WaveError):
+        reference_delay(clock[:2], 22e-9, 10e-9, 23.5e-9, least=1)
