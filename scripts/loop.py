@@ -321,8 +321,10 @@ def main():
 
     # block fits at this corner
     dco = fit_dco(corner)
-    dtc_zero, dtc_lsb, _, _ = fit_dtc(corner)
-    zero, _ = fit_detector_zero(corner, dtc_zero + OFFSET_CODE * dtc_lsb)
+    print(f"note: DCO tuning took {cpu_seconds():.1f} CPU s")
+    dtc_zero, dtc_lsb, _, dtc_cpu = fit_dtc(corner)
+    zero, sweep_cpu = fit_detector_zero(corner, dtc_zero + OFFSET_CODE * dtc_lsb)
+    print(f"note: DTC delay took {dtc_cpu:.1f} CPU s, detector zero {sweep_cpu:.1f}")
     print(f"detector_zero_ps = {zero * 1e12:.3f}")
     kp = PROPORTIONAL_STEP / REF_PERIOD * F_TARGET / abs(dco.k1)
     parameters = {"CHANNEL_INT": CHANNEL_INT, "CHANNEL_FRAC": CHANNEL_FRAC,
@@ -340,7 +342,8 @@ def main():
     prerun_stop = PRERUN_REF + 2 * REF_PERIOD + 1.5e-9
     parameters["FINE_PRESET"] = int(round(word * FINE_SCALE))
     compile_logic(corner, parameters | {"FREEZE": 1}, image)
-    run_ngspice(corner, "prerun", loop_deck(corner, image, PRERUN_REF, True, prerun_stop, step))
+    _, prerun_cpu = run_ngspice(corner, "prerun", loop_deck(corner, image, PRERUN_REF, True, prerun_stop, step))
+    print(f"note: prerun took {prerun_cpu:.1f} CPU s")
     waves = read_wrdata(corner.folder / "loop_edges.data", EDGE_NAMES)
     edges = dtc_edges(waves)
     if not 1 <= len(edges) <= WARM_UP:
