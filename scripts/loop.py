@@ -26,9 +26,8 @@ WARM_UP = 5
 LIVE = 10
 START_ERROR = 30e-12            # DTC edge after the reference edge at the first live cycle
 PROPORTIONAL_STEP = 3e-12       # phase moved in one reference cycle by the high gear's proportional path
-RESET_RELEASE = 7.5e-9          # after the reference's first real edge, so the logic counts clean edges only
+RESET_RELEASE = 12e-9           # after the reference's first real edge, so the logic counts clean edges only
 PRERUN_REF = 2e-9
-FIRST_EDGE = 1.5e-9             # earliest first edge of the live run's reference
 REF_BUFFER_GUESS = 0.1e-9       # reference buffer delay assumed when the detector sweep is placed
 COARSE_SLIDE, COARSE_CYCLES = 10e-12, 16
 FINE_SLIDE, FINE_CYCLES = 1e-12, 12
@@ -64,21 +63,9 @@ def compile_logic(corner, parameters, image):
         raise RunError(f"iverilog failed: {(result.stdout + result.stderr).strip()[:2000]}")
 
 
-def reference_source(first_edge, rising):
-    """PWL of the 1.8 V reference with 150 ps edges, which starts at its mean and leaves it at first_edge."""
-    if rising:
-        return reference_wave(first_edge, REF_PERIOD, 1.8, 150e-12)
-    half, edge = REF_PERIOD / 2, 150e-12
-    points = [(0.0, 0.9), (first_edge, 0.9), (first_edge + edge / 2, 0.0), (first_edge + half - edge / 2, 0.0),
-              (first_edge + half + edge / 2, 1.8), (first_edge + REF_PERIOD - edge / 2, 1.8),
-              (first_edge + REF_PERIOD + edge / 2, 0.0)]
-    text = " ".join(f"{time:.6e} {value:g}" for time, value in points)
-    return f"pwl({text} r={first_edge + edge / 2:.6e})"
-
-
-def loop_deck(corner, image, first_edge, rising, stop, step):
+def loop_deck(corner, image, first_rise, stop, step):
     vdd = corner.vdd
-    ref_wave = reference_source(first_edge, rising)
+    ref_wave = reference_wave(first_rise, REF_PERIOD, 1.8, 150e-12)
     deck = [deck_head(corner, "ten-cycle loop: every analog block on transistors, logic in d_cosim"),
             f".include {ROOT / 'spice' / 'plumb_edge.spice'}\n"]
 
@@ -339,10 +326,10 @@ def main():
     # Prerun with the loop frozen gives the DCO's own period in this deck. The fine word is then moved onto
     # channel, and the prerun's edges are scaled to the new period rather than simulated again.
     image = "loop.vvp"
-    prerun_stop = PRERUN_REF + 2 * REF_PERIOD + 1.5e-9
+    prerun_stop = RESET_RELEASE + REF_PERIOD + 4e-9
     parameters["FINE_PRESET"] = int(round(word * FINE_SCALE))
     compile_logic(corner, parameters | {"FREEZE": 1}, image)
-    _, prerun_cpu = run_ngspice(corner, "prerun", loop_deck(corner, image, PRERUN_REF, True, prerun_stop, step))
+    _, prerun_cpu = run_ngspice(corner, "prerun", loop_deck(corner, image, PRERUN_REF, prerun_stop, step))
     print(f"note: prerun took {prerun_cpu:.1f} CPU s")
     waves = read_wrdata(corner.folder / "loop_edges.data", EDGE_NAMES)
     edges = dtc_edges(waves)
@@ -359,13 +346,13 @@ def main():
     # live run: the reference placed so the first live DTC edge is START_ERROR late at the detector
     first_live_dtc = edges[-1] * frequency / F_TARGET + (WARM_UP - len(edges) + 1) * REF_PERIOD
     first_live_ref = first_live_dtc - zero - START_ERROR
-    # A reference whose rise comes late in the period starts on a fall, so its first edge still leads the release.
+    # The live reference starts on a rise, as the prerun's does. A start on a fall leaves the buffer's AC
+    # coupling off by the other sign, and at typical its delay then stayed 8 ps shorter for over 150 ns.
     source_rise = first_live_ref - ref_delay
-    source_rise -= np.floor((source_rise - FIRST_EDGE) / REF_PERIOD) * REF_PERIOD
-    rising = source_rise < FIRST_EDGE + REF_PERIOD / 2
-    first_edge = source_rise if rising else source_rise - REF_PERIOD / 2
-    if first_edge + ref_delay > RESET_RELEASE - 0.5e-9:
-        raise RunError(f"the reference starts at {first_edge * 1e9:.2f} ns, too close to the reset release")
+    while source_rise - REF_PERIOD > 1e-9:
+        source_rise -= REF_PERIOD
+    if source_rise > RESET_RELEASE - 0.5e-9:
+        raise RunError(f"the reference starts at {source_rise * 1e9:.2f} ns, too close to the reset release")
     # The logic counts falling clk_ref edges from the reset release, and the first live one follows first_live_ref.
     falls = source_rise + ref_delay + REF_PERIOD / 2 + REF_PERIOD * np.arange(40)
     if np.min(np.abs(falls - RESET_RELEASE)) < 0.3e-9:
@@ -373,7 +360,7 @@ def main():
     parameters["FREEZE_CYCLES"] = int(np.sum((falls > RESET_RELEASE) & (falls < first_live_ref)))
     compile_logic(corner, parameters | ({"FREEZE": 1} if arguments.frozen else {}), image)
     stop = first_live_ref + LIVE * REF_PERIOD + 0.5e-9
-    _, cpu = run_ngspice(corner, "loop", loop_deck(corner, image, first_edge, rising, stop, step))
+    _, cpu = run_ngspice(corner, "loop", loop_deck(corner, image, source_rise, stop, step))
     print(f"loop_cpu_s = {cpu:.1f}")
 
     try:
