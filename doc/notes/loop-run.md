@@ -15,7 +15,7 @@ The ten-cycle run (bench `loop`, script `scripts/loop.py`) puts the whole IP on 
 | en, bypass | kit inv_1 on vddl, en high and bypass low from the start, so the operating point holds the bias and the tail filter settled |
 | lanes | 200 fF on each CML output |
 
-The tank starts from the same kick as the dco bench (see the note on the tank kick), and the logic is held in reset until 12 ns, after the reference's first real edge (see the note on the reference start).
+The deck has no initial conditions. After its own operating point, a 20 mA pulse of 50 ps across the tank starts the DCO and a 1 mA pulse of 200 ps across the divide-by-2's master outputs sets the divider's state (see the note on the slow corner's operating point). Both sources are open from 0.4 ns on. The logic is held in reset until 12 ns, after the reference's first real edge (see the note on the reference start), and the reference always starts on a rise, as in the prerun (see the note on the reference's first edge).
 
 ## Steps
 
@@ -24,11 +24,11 @@ The tank starts from the same kick as the dco bench (see the note on the tank ki
 | DCO tuning | `scripts/dco_tune.py` at three fine words a coarse code, searching as the settling run does | coarse code, fine word for 2.935 GHz, kHz per LSB |
 | DTC delay | `dtc` on vddq at code 0 and 1023, driven as in the loop and loaded by `bbpd` | DTC gain and pedestal for the logic |
 | detector zero | reference buffer, DTC and detector with the feedback edge sliding 10 ps a cycle over 16 cycles, then 1 ps a cycle over 12 cycles around the flip | `detector_zero_ps`, from which every error is measured |
-| prerun | the whole deck with the loop frozen, to two cycles after the reset release | the deck's own DCO frequency, the DTC edges and the reference buffer's delay |
+| prerun | the whole deck with the loop frozen, to 4 ns after its first feedback edge | the deck's own DCO frequency, the DTC edges and the reference buffer's delay |
 | live run | the whole deck at the corrected fine word, five frozen and ten live cycles | the cycles, `good_cycles`, `power_mw` |
 | model | `model/tencycle.py` under Verilator with the fits above, the live run's own divider timing and its DCO frequency in the warm-up | `step_error_pct` |
 
-The prerun moves the fine word onto channel by the DCO frequency it measures from the tank after the first feedback edge, and scales its DTC edges to the corrected frequency to place the reference. The buffer's delay is taken edge by edge from the source's third rise on (see the note on the start error).
+The prerun moves the fine word onto channel by the DCO frequency it measures from the tank after the first feedback edge, and scales its DTC edge to the corrected frequency to place the reference. The buffer's delay is taken at the source's third rise (22 ns), because at typical the second still comes 3 ps early (see the note on the start error).
 
 ## Figures
 
@@ -48,42 +48,46 @@ The model's detector has no offset, because the errors are already taken from th
 
 ## CPU time
 
-The review of the changed plan found that a clean-clone run of the first release took about 49 CPU minutes a corner for this bench, against 20 in the plan's budget. We timed the first release's script again at tt_27C_1v80 on its own netlist, up to the start of the live run. The ngspice steps are CPU seconds from ngspice's own count and the tuning steps are wall seconds of a single-thread run, on a machine shared with other jobs.
+The review of the changed plan found that a clean-clone run of the first release took about 49 CPU minutes a corner for this bench, against 20 in the plan's budget. The second release brought it to 24.1 CPU minutes at tt_27C_1v80. The present bench shortens the prerun and the detector sweeps again, and prints the CPU of each step. Its runs below shared the machine's 8 cores with 8 to 14 other ngspice jobs, and under that load the live run at typical took 8.4 CPU seconds a nanosecond in one attempt against 5.8 in the second release's run, so the simulated length is the fairer measure of what changed.
 
-| Step | First release | Now | What changed |
-|---|---|---|---|
-| DCO tuning | 52 s, 15 transients over five codes | 63 s, 8 transients over three codes | three words in one run a code, and fewer codes visited |
-| DTC delay | 25 s | 18 s | KLU |
-| detector zero | 349 s, 80 cycles sliding 2 ps | 139 s, 16 cycles sliding 10 ps and 12 sliding 1 ps | the flip is found coarsely first, then placed twice as finely as before |
-| prerun | 466 s, 82 ns | 209 s, 35 ns | the DCO frequency is taken from the tank, so two feedback edges are enough |
-| live run | not timed, about 1000 s at the prerun's rate (estimate) | 997 s, 172 ns | KLU, and the run ends 0.5 ns after the eleventh reference edge |
-| model | none | about 10 s | Verilator build and two short runs |
-| whole script (`cpu_s`) | about 49 min in the clean-clone run | 1447 s (24.1 min) | |
+| Step | Second release, tt_27C_1v80 | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | What changed |
+|---|---|---|---|---|---|
+| DCO tuning | 63 s (wall) | 71.6 | 98.0 | 85.1 | nothing; five codes are visited at ss |
+| DTC delay | 18 | 18.4 | 14.4 | 13.6 | nothing |
+| detector zero | 139, sweeps to 192 and 152 ns | 111.9 | 101.4 | 93.9 | each sweep starts on the reference's second edge (12 ns) rather than its third, and ends 5.5 ns after its last clock edge, so they run to 168 and 128 ns |
+| prerun | 209, 35 ns | 217.2 | 183.5 | 342.9 | 26 ns, ending 4 ns after the first feedback edge |
+| live run (`loop_cpu_s`) | 997, 172 ns | 1123.0 | 1157.2 | 1816.7 | nothing, 172 ns |
+| whole script (`cpu_s`) | 1447 (24.1 min) | 1564.6 (26.1 min) | 1575.8 (26.3 min) | 2373.6 (39.6 min) | |
 
-The "now" column is the run at tt_27C_1v80 in the results below, on the netlist with the quiet supply, the packaged grounds and the bank code drivers inside `dco`. Every ngspice deck of this bench uses the KLU solver, which gave the same tank and DTC edges as Sparse 1.3 to within 0.03 fs over 30 ns of the whole deck and took a fifth less CPU. Device bypass was tried too and refused, because it moved the tank period by 0.02 % and a DTC edge by 2 ps. `cpu_s` now counts every process that the script waits for, so the tuning runs, iverilog and Verilator are in it, where before only the script's own ngspice runs were.
+The figures are CPU seconds from the script's own count, from the runs in the results below. At the second release's rate of 5.8 CPU seconds a nanosecond, the 9 ns taken off the prerun save about 52 s a corner and the 47 ns taken off the small sweep decks about 19 s, so the bench at typical would take near 23 CPU minutes on an idle machine. The fast corner costs most, because its live run takes 23 % more time steps than the slow one (38,204 against 31,175) and its operating point needs source stepping, which takes 48 CPU s in each of the two decks. With gmin stepping turned off (`gminsteps=0`) that point took 21 s at ff, but 13 s rather than 6 s at ss and 10 s rather than 5 s at tt, to the same voltages within 1 uV, so the option is not used.
 
-So the bench is still about 4 CPU minutes over its budget at typical, and most of what is left is the live run itself. The whole deck costs about 5.8 CPU seconds a nanosecond at 50 points a DCO cycle, and the live run needs 172 ns: 12 ns of reset while the tank starts, the first count, five warm-up cycles and ten live ones. That rate is the first release's with Sparse, so the 44 kit buffers that now re-drive the bank codes inside `dco` and the package network on every pin took up what KLU saved, even with the logic's 58 drivers now single kit inverters. Three warm-up cycles instead of five, now that every decoupling is damped within a nanosecond, would save about 2 minutes, but the plan sets five.
+Every ngspice deck of this bench uses the KLU solver, which gave the same tank and DTC edges as Sparse 1.3 to within 0.03 fs over 30 ns of the whole deck and took a fifth less CPU. Device bypass was tried too and refused, because it moved the tank period by 0.02 % and a DTC edge by 2 ps. `cpu_s` counts every process that the script waits for, so the tuning runs, iverilog and Verilator are in it.
+
+Most of what is left is the live run itself, which needs 172 ns: 12 ns of reset while the tank starts, the first count, five warm-up cycles and ten live ones. An earlier release at 7.5 ns was tried and dropped (see the note on the reference's first edge). Fewer points a DCO cycle were not tried, because the trapezoidal rule's period error grows with the square of the step, and by the usual estimate 45 points would already move the tank period by about 0.03 %.
 
 ## Results
 
-From `make loop` at tt_27C_1v80 on this branch, every block a schematic with its estimated wire load.
+From `signoff sim signoff/plumb_edge.toml loop --corner C -j 1` on this branch at each corner, every block a schematic with its estimated wire load.
 
-| Figure | Value |
-|---|---|
-| good_cycles | 10 |
-| power_mw | 26.01 |
-| step_error_pct | 12.98 |
-| start_error_ps | 31.58 |
-| detector_zero_ps | -12.97 |
-| coarse code, fine word from the tuning fit | 26, 308.41 |
-| DCO in the prerun, in the live warm-up | 2.936734 GHz, 2.934872 GHz |
-| divider delay, phase spacings (live run) | 166.6 ps; 170.3, 170.0, 170.8, 170.3 ps |
-| loop_cpu_s, cpu_s | 996.6, 1447.2 |
+| Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| good_cycles | 10 | 9 | 10 |
+| power_mw | 27.07 | 22.55 | 30.13 |
+| step_error_pct | 12.81 | 15.44 | 12.09 |
+| start_error_ps | 30.08 | 26.81 | 33.56 |
+| detector_zero_ps | -12.03 | -19.18 | -12.75 |
+| coarse code, fine word from the tuning fit | 26, 308.41 | 13, 302.92 | 43, 248.57 |
+| DCO in the prerun, in the live warm-up, GHz | 2.936266, 2.934966 | 2.933457, 2.935079 | 2.938959, 2.934949 |
+| divider delay, phase spacings (live run), ps | 160.2; 170.1, 169.7, 171.0, 170.6 | 209.6; 169.8, 169.8, 170.7, 171.0 | 124.8; 170.6, 169.5, 171.2, 170.1 |
+| loop_cpu_s, cpu_s | 1123.0, 1564.6 | 1157.2, 1575.8 | 1816.7, 2373.6 |
 
-Every cycle counted the ratio asked for and was corrected against its error. The model, started with the same fits, follows the transistors' accumulated change within 2.8 ps of their 21.8 ps (cycle 2, where the transistors' error grew by 1.7 ps while the model's fell by 1.2 ps).
+Every cycle counted the ratio asked for. At ss_125C_1v71 the tenth cycle's error was +1.03 ps against the detector's zero from its sweep, and the detector called it early, so that cycle is not judged good. The other cycles at every corner were corrected against their error. The note on the slow corner's operating point gives the reasons. The errors in ps, transistors against the model started with the same fits, were as follows.
 
 | Cycle | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| transistors, ps | 31.58 | 33.25 | 30.39 | 25.94 | 25.10 | 22.19 | 18.12 | 14.46 | 13.68 | 9.79 |
-| model, ps | 31.58 | 30.42 | 28.18 | 25.66 | 22.47 | 20.15 | 17.42 | 15.23 | 12.47 | 9.62 |
-| fine word from warm-up, LSB | -11 | -11 | -11 | -11 | -11 | -11 | -11 | -11 | -11 | -12 |
+| tt, transistors | 30.08 | 30.63 | 27.58 | 23.73 | 22.25 | 19.05 | 14.97 | 11.10 | 9.71 | 6.05 |
+| tt, model | 30.08 | 28.09 | 25.80 | 23.19 | 19.18 | 16.80 | 13.99 | 11.23 | 8.16 | 5.22 |
+| ss, transistors | 26.81 | 27.53 | 23.29 | 19.63 | 18.16 | 14.01 | 10.52 | 5.18 | 4.80 | 1.03 |
+| ss, model | 26.81 | 24.09 | 21.26 | 18.48 | 14.18 | 11.41 | 8.46 | 4.50 | 1.27 | -1.73 |
+| ff, transistors | 33.56 | 32.57 | 31.94 | 27.55 | 25.05 | 23.86 | 19.38 | 16.67 | 13.68 | 10.48 |
+| ff, model | 33.56 | 31.70 | 29.72 | 26.64 | 23.34 | 21.06 | 17.88 | 15.35 | 12.30 | 8.98 |
