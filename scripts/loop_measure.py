@@ -171,7 +171,7 @@ def reference_delay(clock_edges, first_source, period, stop, least=2):
 
     Each source rise is paired with the first clock edge within 1 ns after it. The buffer gives edges of its own at
     start-up and its first real edges come early while its bias tee settles, so first_source should leave those out.
-    At least least edges must be paired.
+    It fails with fewer than least paired edges.
     """
     clock_edges = np.asarray(clock_edges, float)
     sources = first_source + period * np.arange(int(np.floor((stop - first_source) / period)) + 1)
