@@ -8,7 +8,7 @@ PYTHON  ?= python3
 BENCHES := dco dtc dtc_fb dco_start decap settle loop model refspur refspur_standin div2 phases converter window_counter bbpd bias refbuf logic
 CORNERS := tt_27C_1v80 ss_125C_1v71 ff_n40C_1v89
 
-.PHONY: all rtl test pytest signoff pending requirements coil-tolerance settle-gain0 settle-gainhalf $(BENCHES)
+.PHONY: all rtl test pytest signoff pending requirements coil-tolerance settle-gain0 settle-gainhalf phases-mismatch $(BENCHES)
 
 all: rtl test
 
@@ -41,6 +41,14 @@ coil-tolerance:
 # settling run with the DTC gain forced to 0 and to half, at typical
 settle-gain0 settle-gainhalf:
 	signoff sim $(CONFIG) $(subst -,_,$@) --corner tt_27C_1v80 --out $(BUILD)/sim/$@ -j 1
+
+# short phases run over 8 mismatch samples and the converter bench over 30, at typical, into doc/phases-mismatch.md
+# A failed sample does not stop make here, so the table still lists it, and the script then fails the target.
+phases-mismatch: requirements
+	-signoff sim $(CONFIG) phases --corner tt_27C_1v80 --at short_run=1 --samples 8 -j $(JOBS) --out $(BUILD)/sim/phases-mismatch
+	-signoff sim $(CONFIG) converter --corner tt_27C_1v80 --samples 30 -j $(JOBS) --out $(BUILD)/sim/converter-mismatch
+	$(PYTHON) scripts/phases_mismatch.py --phases $(BUILD)/sim/phases-mismatch --converter $(BUILD)/sim/converter-mismatch \
+	  --samples 8 --converter-samples 30 --out doc/phases-mismatch.md
 
 # whole sign-off
 signoff:

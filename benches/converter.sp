@@ -158,5 +158,6 @@ echo "spacing3_ps = $&spacing3_ps"
 echo "spacing_error_ps = $&spacing_error_ps"
 echo "delay_ps = $&delay_ps"
 echo "power_each_mw = $&power_each_mw"
+shell python3 $ROOT/scripts/cpu_seconds.py
 .endc
 .end

@@ -11,6 +11,9 @@
 .include benches/package.spice
 
 .param fdco=3.0e9
+* short_run=1 stops after ten fb edges, the first to come from every pointer, for mismatch samples
+.param short_run=0
+.csparam short_run={short_run}
 
 * supplies through the package
 vsup_a vdda_pin 0 {vdd}
@@ -86,8 +89,11 @@ xb_clear vddl vss vss vddl vddl clear sky130_fd_sc_hd__buf_2
 
 * known start: I and Q low while tank_p rises, so ph0 rises first
 .ic v(i_p)=1.3 v(i_n)=1.8 v(q_p)=1.3 v(q_n)=1.8
+* fb held low by reset. Without it several mismatch samples find no operating point, because fb
+* settles near the adc bridge's threshold and the analog and event solutions alternate.
+.ic v(fb)=0 v(xselect.set)={vdd}
 
-.options method=trap
+.options method=trap klu
 
 .control
 set noaskquit
@@ -98,6 +104,9 @@ let tdco = 1/fin
 let h = tdco/2
 let tstep = tdco/50
 let tstop = 300e-9
+if short_run > 0
+  let tstop = 107e-9
+end
 tran $&tstep $&tstop 0 $&tstep
 
 let vdd_v = v(vddd_pin)[0]
@@ -351,5 +360,6 @@ echo "fb_delay_ph3_ps = $&fb_delay_ph3_ps"
 echo "fb_delay_spread_ps = $&fb_delay_spread_ps"
 echo "fb_delay_jitter_ps = $&fb_delay_jitter_ps"
 echo "power_mw = $&power_mw"
+shell python3 $ROOT/scripts/cpu_seconds.py
 .endc
 .end

@@ -10,7 +10,7 @@ The converter bench runs the divider with its two lane buffers and eight convert
 signoff sim signoff/plumb_edge.toml converter --corner tt_27C_1v80 --samples 30 --out build/sim/converter
 ```
 
-The bench prints twin0_ps to twin3_ps, the four spacings of the phases, the delay from the I crossing to ph0 and the power of one converter. Each run takes about 7 s of CPU. The sigma is then taken by hand over the 120 differences.
+The bench prints twin0_ps to twin3_ps, the four spacings of the phases, the delay from the I crossing to ph0, the power of one converter and its own CPU time (11 to 14 s a run). `make phases-mismatch` runs these 30 samples beside the phases bench's and scripts/phases_mismatch.py takes the sigma. It removes each twin position's mean over the samples first, because the four positions do not sit at exactly zero at nominal, and pools the 120 differences.
 
 Note that the twins must go on all four converters. With twins on I and Q only, the extra in_p load on i_p and q_p skewed the spacings by 2 ps at nominal.
 
@@ -25,6 +25,8 @@ All figures are from the schematic with estimated wire loads, converter bench, t
 | Power of one converter | 0.70 mW | 0.79 mW |
 | Worst spacing error over the samples | 14.0 ps | 13.8 ps |
 | Difference of two phases, sigma, divider and converters | 5.5 ps | 4.9 ps |
+
+The same 30 seeds rerun through scripts/phases_mismatch.py give 1.80 ps for one converter and 4.51 ps for the difference of two phases, where the hand count above gave 1.64 and 4.9 ps. The script removes each position's mean before pooling, and we take its figures from here on.
 
 At the other corners, without mismatch, the converter bench gives a delay of 221 ps and 0.64 mW at ss_125C_1v71, and 109 ps and 0.98 mW at ff_n40C_1v89.
 
@@ -44,10 +46,25 @@ These were tried and dropped, each checked by the same sensitivities or by 10 sa
 | Feedback resistor around the first inverter (20 and 5 kohm) | no gain at 20 kohm, worse at 5 kohm |
 | Mirror W 24 um or L 0.7 um, or a 450 uA tail | no gain, the mirror's gm over current or its capacitance grows as fast as its matching improves |
 
-So we do not reach 1 ps within this topology, and more current alone does not buy it. Scaling the whole converter, input pair included, would cut the offset by the square root of the factor, but it loads the divider's 480 ohm outputs by the same factor.
+So we do not reach 1 ps within this topology, and more current alone does not buy it. Scaling the whole converter, input pair included, would cut the offset by the square root of the factor, but it loads the divider's 480 ohm outputs by the same factor. Reaching 1 ps from 1.80 ps at typical takes a factor of 3.2 in area and current, about 7 mW more for the four converters, while a 10 % rise of the vdda and vddd current is at most 2.7 mW (the loop bench draws 26.95 mW from all four pins at typical). At ss_125C_1v71 the same devices give 5.0 ps, so sizing for matching is out of reach by a wide margin.
 
 ## What the DTC must cover
 
-The spacing of the four phases under mismatch is set more by the divider than by the converters now. Over the 30 samples the phase of ph1, ph2 and ph3 against ph0 has a sigma of 4.7, 4.7 and 6.7 ps, and the difference of any two phases 4.9 ps. The converters alone account for 2.3 ps of that (1.64 ps times the square root of two), so about 4.3 ps comes from div2_cml and the lane buffers.
+We take the pedestal route of the design review's T7: the DTC's pedestal must cover 3 sigma of the difference of two feedback edges, at each corner. The feedback edge of pointer k carries the phase error of ph_k (divider, lane buffer load and converter) and the delay of its own path through the selector to fb. The LMS trims o_k against phase 0, so a phase that comes late against ph0 needs a code below the pedestal, and the pedestal must hold the latest such phase.
 
-The DTC pedestal must therefore cover 3 sigma of the difference of two phases, which is 14.6 ps from this run, against the 10 ps planned. With the converters alone it would be 7.0 ps.
+The figures below are from the schematic with estimated wire loads, after div2_cml and cml_buffer got mult on their multi-finger devices (see the note on multiplier mismatch). The phase part comes from the converter bench over 30 seeds at each corner. The selector part comes from the phases bench's short run over the seeds that ran at typical (doc/phases-mismatch.md), and is added unscaled at the other corners, because the phases bench has no samples there.
+
+| Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| Edge offset of one converter, sigma (ps) | 1.80 | 4.98 | 1.19 |
+| Difference of two phases, sigma, converter bench (ps) | 3.77 | 10.53 | 2.24 |
+| Difference of two selector paths, sigma, phases bench at typical (ps) | 1.66 | 1.66 | 1.66 |
+| Difference of two feedback edges, sigma (ps) | 4.12 | 10.66 | 2.79 |
+| Latest phase against ph0, mean plus 3 sigma (ps) | 11.8 | 33.4 | 8.5 |
+| Earliest phase against ph0, mean plus 3 sigma (ps) | 12.6 | 34.1 | 8.8 |
+| DTC delay per code near code 0, dtc bench (ps) | 0.357 | 0.625 | 0.206 |
+| Pedestal needed (codes) | 33 | 54 | 42 |
+
+A slow die needs the most, because the same threshold draws give 2.8 times the edge offset at ss_125C_1v71 that they give at typical (the twins of the two corners correlate at 0.95 seed by seed). Note that these benches feed the tails from the res_high_po stand-in, whose current falls at the slow corner, so the real bias block may give less. A pedestal held in codes grows in time with the DTC's delay per code, so one code serves every corner: 54 codes covers all three, which is 19.3 ps at typical, 33.8 ps at the slow corner and 11.1 ps at the fast corner. The register's reset value of 40 codes covers typical only, and the model's 10 ps covers none of them.
+
+At the top of the range, 54 codes plus 174 ps plus the earliest phase's 8.8 ps come to 194 ps at ff_n40C_1v89, inside the 212.4 ps that the dtc bench gives there (the margin asked in T3 is the DTC's own item). The offsets stay within about 55 codes at every corner, well inside their 8 bits.

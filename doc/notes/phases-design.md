@@ -68,7 +68,15 @@ The current design (converters with single-finger mirrors, window counter and it
 | fb_delay_spread_ps | 2.53 |
 | power_mw (counter, selector and window counter) | 1.84 |
 
-The phases bench has not been run over mismatch samples yet, because one run takes about 16 CPU minutes. The spacings under mismatch are in the note on converter mismatch, from the converter bench (30 samples, divider and converters without the counter's loads).
+### Short run for mismatch samples
+
+A whole run takes about 16 CPU minutes, which is too long for eight samples and runs past signoff's 30-minute limit when the machine is shared. With `--at short_run=1` the deck stops at 107 ns, after ten fb edges. The stimulus is the same, so the short run is the first third of the whole one. The spacings and loads come from the same window after the second fb edge, and the tenth edge is the first from pointer 3, so every pointer has a delay. The count, pointer step and hop checks then see only the 58.7 channel's edges (pointer_steps reads 4 of 16), so they are taken from the whole run.
+
+The deck solves with KLU, and the fb net and the selector's set node get an initial condition (fb low, as reset holds it). Before that, gmin and source stepping failed on every sample and ngspice fell back to its transient operating point, which took several CPU minutes and failed on three of eight mismatch samples at typical (seeds 2, 3 and 6). Seed 2 hung, and seeds 3 and 6 ended with "Transient solution failed", because fb settled near the threshold of its adc bridge and the analog and event-driven solutions kept alternating. Sparse alone did not help (seed 2 was still in source stepping after 4 CPU minutes), and neither did a 20 ns transient operating point in place of the stepping (seed 2 failed at once on the same alternation).
+
+SHORT_COMPARE
+
+`make phases-mismatch` runs eight samples of the short run and the converter bench's 30 at typical and writes doc/phases-mismatch.md. The results and what they mean for the DTC pedestal are in the note on converter mismatch.
 
 The table below is the first cut at every corner, before the converter change and the window counter.
 
