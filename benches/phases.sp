@@ -89,9 +89,10 @@ xb_clear vddl vss vss vddl vddl clear sky130_fd_sc_hd__buf_2
 
 * known start: I and Q low while tank_p rises, so ph0 rises first
 .ic v(i_p)=1.3 v(i_n)=1.8 v(q_p)=1.3 v(q_n)=1.8
-* fb held low by reset. Without it several mismatch samples find no operating point, because fb
-* settles near the adc bridge's threshold and the analog and event solutions alternate.
-.ic v(fb)=0 v(xselect.set)={vdd}
+* fb starts high, as the latch holds it until reset clears it. Without this several mismatch samples find
+* no operating point, because fb settles near the adc bridge's threshold and the analog and event
+* solutions alternate. Starting it low gives a runt fb edge instead.
+.ic v(fb)={vdd} v(xselect.set)=0
 
 .options method=trap klu
 

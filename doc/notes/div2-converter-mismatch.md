@@ -52,19 +52,19 @@ So we do not reach 1 ps within this topology, and more current alone does not bu
 
 We take the pedestal route of the design review's T7: the DTC's pedestal must cover 3 sigma of the difference of two feedback edges, at each corner. The feedback edge of pointer k carries the phase error of ph_k (divider, lane buffer load and converter) and the delay of its own path through the selector to fb. The LMS trims o_k against phase 0, so a phase that comes late against ph0 needs a code below the pedestal, and the pedestal must hold the latest such phase.
 
-The figures below are from the schematic with estimated wire loads, after div2_cml and cml_buffer got mult on their multi-finger devices (see the note on multiplier mismatch). The phase part comes from the converter bench over 30 seeds at each corner. The selector part comes from the phases bench's short run over the seeds that ran at typical (doc/phases-mismatch.md), and is added unscaled at the other corners, because the phases bench has no samples there.
+The figures below are from the schematic with estimated wire loads, after div2_cml and cml_buffer got mult on their multi-finger devices (see the note on multiplier mismatch). The phase part comes from the converter bench over 30 seeds at each corner. The selector part comes from the phases bench's short run over the seven seeds that ran at typical (doc/phases-mismatch.md), and is added unscaled at the other corners, because the phases bench has no samples there. The phases bench's own seven samples put two phases 2.70 ps sigma apart, below the converter bench's 3.77 ps, so we take the larger. The delay per code is the pedestal's 10 ps over its code in the dtc bench (28, 16 and 63).
 
 | Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
 | Edge offset of one converter, sigma (ps) | 1.80 | 4.98 | 1.19 |
 | Difference of two phases, sigma, converter bench (ps) | 3.77 | 10.53 | 2.24 |
-| Difference of two selector paths, sigma, phases bench at typical (ps) | 1.66 | 1.66 | 1.66 |
-| Difference of two feedback edges, sigma (ps) | 4.12 | 10.66 | 2.79 |
-| Latest phase against ph0, mean plus 3 sigma (ps) | 11.8 | 33.4 | 8.5 |
-| Earliest phase against ph0, mean plus 3 sigma (ps) | 12.6 | 34.1 | 8.8 |
+| Difference of two selector paths, sigma, phases bench at typical (ps) | 1.80 | 1.80 | 1.80 |
+| Difference of two feedback edges, sigma (ps) | 4.18 | 10.68 | 2.88 |
+| Latest phase against ph0, mean plus 3 sigma (ps) | 11.6 | 32.9 | 8.3 |
+| Earliest phase against ph0, mean plus 3 sigma (ps) | 13.3 | 34.9 | 9.7 |
 | DTC delay per code near code 0, dtc bench (ps) | 0.357 | 0.625 | 0.206 |
-| Pedestal needed (codes) | 33 | 54 | 42 |
+| Pedestal needed (codes) | 33 | 53 | 41 |
 
-A slow die needs the most, because the same threshold draws give 2.8 times the edge offset at ss_125C_1v71 that they give at typical (the twins of the two corners correlate at 0.95 seed by seed). Note that these benches feed the tails from the res_high_po stand-in, whose current falls at the slow corner, so the real bias block may give less. A pedestal held in codes grows in time with the DTC's delay per code, so one code serves every corner: 54 codes covers all three, which is 19.3 ps at typical, 33.8 ps at the slow corner and 11.1 ps at the fast corner. The register's reset value of 40 codes covers typical only, and the model's 10 ps covers none of them.
+A slow die needs the most, because the same threshold draws give 2.8 times the edge offset at ss_125C_1v71 that they give at typical (the twins of the two corners correlate at 0.95 seed by seed). Note that these benches feed the tails from the res_high_po stand-in, whose current falls at the slow corner, so the real bias block may give less. A pedestal held in codes grows in time with the DTC's delay per code, so one code serves every corner: 53 codes covers all three, which is 18.9 ps at typical, 33.1 ps at the slow corner and 10.9 ps at the fast corner. The register's reset value of 40 codes covers typical only, and the model's 10 ps covers only the fast corner.
 
-At the top of the range, 54 codes plus 174 ps plus the earliest phase's 8.8 ps come to 194 ps at ff_n40C_1v89, inside the 212.4 ps that the dtc bench gives there (the margin asked in T3 is the DTC's own item). The offsets stay within about 55 codes at every corner, well inside their 8 bits.
+At the top of the range, 53 codes plus 174 ps plus the earliest phase's 9.7 ps come to 195 ps at ff_n40C_1v89, inside the 212.4 ps that the dtc bench gives there (the margin asked in T3 is the DTC's own item). The offsets stay within about 56 codes at every corner, well inside their 8 bits.

@@ -10,7 +10,7 @@ Every matched device of div2_cml and cml_buffer is drawn as unit fingers with m 
 
 ## Fix
 
-Every device with m > 1 in the two cells now passes mult equal to its m. That gives each device the mismatch of its whole drawn area, as fingers of a common-centroid pair would have. The term only enters with MC_MM_SWITCH = 1, so the nominal sample is unchanged to the last digit and every nominal figure of the div2, converter and phases benches stands.
+Every device with m > 1 in the two cells now passes mult equal to its m. That gives each device the mismatch of its whole drawn area, as fingers of a common-centroid pair would have. The term only enters with MC_MM_SWITCH = 1, so the nominal sample does not move and every nominal figure of the div2, converter and phases benches stands (the phases bench's spacings before and after agree to 1 fs at tt_27C_1v80).
 
 | Figure (converter bench, tt_27C_1v80, 30 samples, schematic) | m alone | mult = m |
 |---|---|---|

@@ -52,29 +52,47 @@ Both words are expected from flops clocked by fb, so they never move before the 
 
 The phases bench runs at a 3.0 GHz DCO (1.5 GHz phases, h = 166.7 ps) at every corner, with the phases from div2_cml and cml_to_cmos driven by a differential sine on the tank ports. The window counter sits on ph0 with its window held low. All figures are from the schematic with estimated wire loads.
 
-The current design (converters with single-finger mirrors, window counter and its dummies) has been run at tt_27C_1v80 only, in 15.7 CPU minutes:
+The current design (converters with single-finger mirrors, window counter and its dummies) has been run at tt_27C_1v80 only. The whole run below took 22.6 CPU minutes on a shared machine, with Sparse, before the KLU and initial-condition changes described under the short run.
 
 | Figure | tt_27C_1v80 |
 |---|---|
 | count_errors, runts | 0, 0 |
 | fb_edges, pointer_steps, first_fb_ph0_cycles | 30, 16, 12 |
-| min_hop_ps | 247.8 |
+| min_hop_ps | 246.3 |
 | fb_high_ns, fb_high_max_ns | 4.86, 5.86 |
-| spacing0_ps to spacing3_ps | 164.8, 167.1, 167.3, 167.5 |
-| spacing_error_ps | 1.91 |
-| load0_ff to load3_ff | 29.81, 30.22, 30.26, 29.92 |
-| load_spread_ff | 0.45 |
-| fb_delay_ph0_ps to fb_delay_ph3_ps | 158.2, 157.5, 157.7, 160.1 |
-| fb_delay_spread_ps | 2.53 |
+| spacing0_ps to spacing3_ps | 166.25, 166.24, 166.93, 167.24 |
+| spacing_error_ps | 0.57 |
+| load0_ff to load3_ff | 29.47, 29.50, 29.59, 29.45 |
+| load_spread_ff | 0.14 |
+| fb_delay_ph0_ps to fb_delay_ph3_ps | 158.83, 158.62, 158.10, 159.08 |
+| fb_delay_spread_ps, fb_delay_jitter_ps | 0.98, 0.16 |
 | power_mw (counter, selector and window counter) | 1.84 |
+
+An earlier table here gave spacings of 164.8 to 167.5 ps, loads near 30 fF and an fb_delay spread of 2.53 ps. That run predates the deck as it stands, and the rerun above replaces it.
 
 ### Short run for mismatch samples
 
-A whole run takes about 16 CPU minutes, which is too long for eight samples and runs past signoff's 30-minute limit when the machine is shared. With `--at short_run=1` the deck stops at 107 ns, after ten fb edges. The stimulus is the same, so the short run is the first third of the whole one. The spacings and loads come from the same window after the second fb edge, and the tenth edge is the first from pointer 3, so every pointer has a delay. The count, pointer step and hop checks then see only the 58.7 channel's edges (pointer_steps reads 4 of 16), so they are taken from the whole run.
+A whole run takes 16 to 23 CPU minutes, which is too long for eight samples and runs past signoff's 30-minute limit when the machine is shared. With `--at short_run=1` the deck stops at 107 ns, after ten fb edges. The stimulus is the same, so the short run is the first third of the whole one. The spacings and loads come from the same window after the second fb edge, and the tenth edge is the first from pointer 3, so every pointer has a delay. The count, pointer step and hop checks then see only the 58.7 channel's edges (pointer_steps reads 4 of 16), so they are taken from the whole run.
 
-The deck solves with KLU, and the fb net and the selector's set node get an initial condition (fb low, as reset holds it). Before that, gmin and source stepping failed on every sample and ngspice fell back to its transient operating point, which took several CPU minutes and failed on three of eight mismatch samples at typical (seeds 2, 3 and 6). Seed 2 hung, and seeds 3 and 6 ended with "Transient solution failed", because fb settled near the threshold of its adc bridge and the analog and event-driven solutions kept alternating. Sparse alone did not help (seed 2 was still in source stepping after 4 CPU minutes), and neither did a 20 ns transient operating point in place of the stepping (seed 2 failed at once on the same alternation).
+The deck solves with KLU, and fb and the selector's set node get an initial condition, fb high as the latch holds it until reset clears it. Without it, gmin and source stepping failed on every sample and ngspice fell back to its transient operating point, which took minutes and failed on three of eight mismatch samples at typical: seed 2 hung, and seeds 3 and 6 ended with "Transient solution failed" after "Too many analog/event-driven solution alternations" at the fb adc bridge, because fb settled near the bridge's threshold. These were tried on the way:
 
-SHORT_COMPARE
+| Attempt | Result |
+|---|---|
+| Sparse in place of KLU (seed 2) | still in source stepping after 4 CPU minutes, stopped |
+| A 20 ns transient operating point in place of the stepping (seed 2) | fails at once on the same alternation |
+| Initial condition with fb low (every seed) | seeds 3 and 6 run, seed 2 still fails, and half the seeds and the nominal run get a runt fb edge at the start, which spoils the count and the delays |
+| Initial condition with fb high (the deck as it stands) | seeds 1 to 4 and 6 to 8 run, and the operating point takes seconds instead of minutes; seed 5, which ran without it, now fails on the alternation |
+
+So one seed in eight still fails, a different one for each variant, and `make phases-mismatch` lists it and fails. The alternation comes from the adc bridge that hands fb to the Icarus stimulus: between its 0.7 and 1.1 V thresholds its output is unknown, and each change of the event side starts the operating point afresh. Feeding the bridge from a kit buffer on fb, so that it only ever sees a rail, is the next thing to try.
+
+The short run was compared once with the whole run above at tt_27C_1v80 without mismatch (schematic). The spacings and loads agree to 1 fs and 0.1 aF, because the short run is the same simulation cut short. The fb delays are averaged over ten edges instead of thirty, and come within 0.08 ps.
+
+| Figure | Whole run (Sparse) | Short run (KLU, initial condition on fb) |
+|---|---|---|
+| spacing0_ps to spacing3_ps | 166.253, 166.241, 166.928, 167.241 | 166.253, 166.240, 166.928, 167.241 |
+| fb_delay_ph0_ps to fb_delay_ph3_ps | 158.829, 158.623, 158.098, 159.080 | 158.853, 158.620, 158.160, 159.000 |
+| power_mw | 1.835 | 1.836 |
+| CPU | 22.6 minutes | 4.6 minutes |
 
 `make phases-mismatch` runs eight samples of the short run and the converter bench's 30 at typical and writes doc/phases-mismatch.md. The results and what they mean for the DTC pedestal are in the note on converter mismatch.
 
