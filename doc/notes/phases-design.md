@@ -83,7 +83,7 @@ The deck solves with KLU, and fb and the selector's set node get an initial cond
 | Initial condition with fb low (every seed) | seeds 3 and 6 run, seed 2 still fails, and half the seeds and the nominal run get a runt fb edge at the start, which spoils the count and the delays |
 | Initial condition with fb high (the deck as it stands) | seeds 1 to 4 and 6 to 8 run, and the operating point takes seconds instead of minutes; seed 5, which ran without it, now fails on the alternation |
 
-So one seed in eight still fails, a different one for each variant, and `make phases-mismatch` lists it and fails. The alternation comes from the adc bridge that hands fb to the Icarus stimulus: between its 0.7 and 1.1 V thresholds its output is unknown, and each change of the event side starts the operating point afresh. Feeding the bridge from a kit buffer on fb, so that it only ever sees a rail, is the next thing to try.
+So one seed in eight still fails, a different one for each variant, and `make phases-mismatch` lists it and fails. The alternation comes from the adc bridge that hands fb to the Icarus stimulus: between its 0.7 and 1.1 V thresholds its output is unknown, and each change of the event side starts the operating point afresh. Feeding the bridge from a kit buffer on fb, so that it only ever sees a rail, is the next thing to try. The same failure shows at ss_125C_1v71 without mismatch: the short run (KLU) ends on the alternation with and without the initial condition. The whole run with Sparse has not been run there since the window counter was added.
 
 The short run was compared once with the whole run above at tt_27C_1v80 without mismatch (schematic). The spacings and loads agree to 1 fs and 0.1 aF, because the short run is the same simulation cut short. The fb delays are averaged over ten edges instead of thirty, and come within 0.08 ps.
 
