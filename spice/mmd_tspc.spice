@@ -30,10 +30,16 @@ xn7 q z vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps
 
 * clock buffer
 * Phase 0 sees only this inverter, so the other three phases can carry an exact copy as their dummy load.
+* Four stages, because at ss, -40 C and 1.71 V ph0 is low for under 200 ps and a first inverter that
+* drove the final stage straight left ck dipping only to 0.5 V, too little for the flops to precharge.
 xpb1 clkn clk vddd vddd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ about 4 fF on phase 0
 xnb1 clkn clk vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.22 as=0.22 pd=2.08 ps=2.08 $ half the PMOS
-xpb2 ck clkn vddd vddd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ fan-out of ten flop clocks, about 80 fF
-xnb2 ck clkn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half the PMOS
+xpb2 ckp clkn vddd vddd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fan-out of two, keeps clkn at full swing
+xnb2 ckp clkn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ half the PMOS
+xpb3 ckn ckp vddd vddd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ fan-out of two
+xnb3 ckn ckp vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half the PMOS
+xpb4 ck ckn vddd vddd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ eleven flop clocks, about 80 fF
+xnb4 ck ckn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ half the PMOS
 
 * reset synchroniser
 * Reset sets every ring flop, so the count after release is the short one from 11111111 to tc.
@@ -89,6 +95,8 @@ xnm2 mid q3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 
 * estimated wire load
 cw_ck ck vss 12f
+cw_ckp ckp vss 2f
+cw_ckn ckn vss 2f
 cw_set ring_set vss 4f
 cw_d0 d0 vss 2f
 cw_q6 q6 vss 3f

@@ -4,7 +4,7 @@ The divider counts whole divide-by-2 cycles on phase 0 and then lets the selecto
 
 ## Counter
 
-`mmd_tspc` is a twisted ring of eight TSPC flops (q0 to q7, shifting towards q7), clocked by ph0 through a two-inverter buffer. Phase 0 sees only the buffer's first inverter, and the selector puts an exact copy of that inverter on the other three phases. The feedback is d0 = not(q6 and (q7 or not modulus)), which gives this sequence (q0 first):
+`mmd_tspc` is a twisted ring of eight TSPC flops (q0 to q7, shifting towards q7), clocked by ph0 through a four-inverter buffer (ck), each stage twice the one before. Phase 0 sees only the buffer's first inverter, and the selector puts an exact copy of that inverter on the other three phases. The feedback is d0 = not(q6 and (q7 or not modulus)), which gives this sequence (q0 first):
 
 | State | Ring | Note |
 |---|---|---|
