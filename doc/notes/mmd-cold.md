@@ -23,18 +23,19 @@ The figures come from copies of the dtc_fb deck with the corner's model cards, r
 
 ## Fix
 
-The clock buffer now has four stages (1.5/0.75, 3/1.5, 6/3 and 12/6 um), each driving about twice its own input. The first inverter is unchanged, so the selector's dummy copies on ph1 to ph3 still match. clkn now sees a third of its old load and swings fully within the short low time, and ck reaches ground at every corner. The two added stages cost some delay from ph0 to tc, which comes out of the first retiming hop into the ph3 flop.
+The clock buffer now has four stages (1.5/0.75, 3/1.5, 6/3 and 12/6 um), each driving about twice its own input. The first inverter is unchanged, so the selector's dummy copies on ph1 to ph3 still match. clkn now sees half its old load and swings fully within the short low time, and ck reaches ground in all three conditions above. The two added stages cost some delay from ph0 to tc, which comes out of the first retiming hop into the ph3 flop.
 
 Smaller stages (2/1, 4/2 and 8/4 um after the first inverter) were tried first. They counted 14 at ss_n40C_1v71 as well, but added 35 ps to the delay from ph0 to tc at ss_125C_1v71, against 23 ps for the sizes chosen.
 
 ## Results
 
-The dtc_fb bench through `signoff sim` (schematic, 120 ns, one thread) now gives 12 fb edges at the crossing and at every sign-off corner. The old counter's figures at ss_n40C_1v71 are from the same bench before the change.
+The dtc_fb bench through `signoff sim` (schematic, 120 ns, one thread) now gives 12 fb edges at the crossing and at every sign-off corner. The rows marked old are from the same bench on the counter before the change. The narrowest DTC output pulse at typical moves by 28 ps, because fb now falls a little later.
 
 | Corner | fb_edges | out_edges | edges_passed | min_width_ps | CPU seconds |
 |---|---|---|---|---|---|
 | ss_n40C_1v71, old | 4 | 4 | 0 | 19660 | 345 |
 | ss_n40C_1v71 | 12 | 12 | 1 | 5074 | 285 |
+| tt_27C_1v80, old | 12 | 12 | 1 | 4703.8 | 288 |
 | tt_27C_1v80 | 12 | 12 | 1 | 4731.5 | 299 |
 | ss_125C_1v71 | 12 | 12 | 1 | 4868.4 | 312 |
 | ff_n40C_1v89 | 12 | 12 | 1 | 4676.8 | 319 |
