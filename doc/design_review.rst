@@ -191,7 +191,7 @@ The first release was read as a whole, netlists, benches, notes and the sign-off
      - serious
      - Converters under 1 ps sigma, or a pedestal covering 3 sigma of the phase difference.
      - phases bench over mismatch samples.
-     - run: converters now 1.64 ps sigma (converter bench, 30 seeds at typical, schematic), and two phases differ by 4.9 ps sigma with div2_cml and the lane buffers, so the pedestal needs 14.6 ps; open (converter_mismatch, phases_mismatch)
+     - run: converters 1.80, 4.98 and 1.19 ps sigma at tt, ss and ff (converter bench, 30 seeds a corner, schematic, with the divider's and buffers' fingers now drawing their own mismatch), and two feedback edges 4.18, 10.68 and 2.88 ps sigma apart with the selector paths (make phases-mismatch, 7 of 8 seeds at typical), so the pedestal route is taken: 53 DTC codes cover 3 sigma at every corner (33.1 ps at ss); the new pedestal comes with the range growth of T3 in the third release (converter_mismatch, phases_mismatch)
    * - T8
      - DTC INL was taken in code order only.
      - serious
@@ -253,7 +253,7 @@ Review of the changed plan
      - minor
      - Size the converters, or take the pedestal route.
      - phases bench over mismatch samples; loop power.
-     - run: 0.79 mW a converter at typical for 1.64 ps sigma; more area or current did not reach 1 ps without loading the divider's outputs (converter bench); the pedestal route is open with T7
+     - run: 0.79 mW a converter at typical for 1.80 ps sigma; 1 ps would take about 3.2 times the area and current, near 7 mW in all, against the 2.7 mW of a 10 % rise (converter bench), so the pedestal route is taken with T7
    * - u2
      - A lossless MOS decap rings with the 1 nH package for about 10 ns.
      - minor

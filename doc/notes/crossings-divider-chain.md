@@ -38,4 +38,4 @@ Moving one condition at a time from ss_n40C_1v71 gives:
 | 1.89 V | 12 | 12 | 13 |
 | 27 C | 12 | 12 | 13 |
 
-So the counter fails only when slow, cold and at low supply together. The cause has not been found.
+So the counter fails only when slow, cold and at low supply together. The cause was its clock buffer, not the count or reload, and the fix is in the note on the modulus counter at slow and cold, which also corrects the interval above (the edges came 28 ns apart, 42 to 43 cycles of ph0). doc/crossings.md holds the runs made before the fix.
