@@ -130,6 +130,10 @@ def loop_deck(corner, stop, has_ref_buffer, waves=False, stop_after_lock=True):
     for net in ("clk_ref", "early", "late"):
         deck.append(logic_load(net))
 
+    # Only the vectors read afterwards are kept. Saving every node took 2.4 GB in the full run.
+    kept = ["v(clk_ref)", "v(dly_p)", "v(dly_n)", "v(lock_a)", "i(vsup_vddq)"] + (["v(fb_a)"] if waves else [])
+    deck.append(f"\n.save {' '.join(kept)}\n")
+
     # The run stops HOLD_CYCLES after the first rise of lock, or at stop when lock never comes. ngspice
     # substitutes and echoes a vector with six significant digits (100 ps at 10 us), so the run goes on
     # for one more reference period to keep the whole hold inside the end time it reports.
