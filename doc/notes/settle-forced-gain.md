@@ -13,11 +13,12 @@ They are the benches `settle_gain0` and `settle_gainhalf` in `signoff/plumb_edge
 
 ## Results
 
-Neither target has run to its end yet. One run of `settle-gain0` was started at tt_27C_1v80 with the logic's new lock flag (correlation and balance), before the quiet supply and the packaged grounds reached the settling deck, and it was stopped at 5.6 us of its 22.6 us to free the simulator for the acceptance runs. It prints no figures, so it shows only what the lock flag did up to then.
+A run that never locks takes about 2,260 cycles at about 2 CPU seconds each on the packaged deck, near 75 CPU minutes, so both benches now allow 120 minutes. The lock flag can rise only at the end of a 256-cycle window (5.127, 7.687 and so on up to 17.927 and 20.487 us), and a rise at 20.487 us can't hold for 256 cycles before 22.6 us. So a run that passes 17.93 us with the flag low can no longer end in a lock that holds.
 
-| Target | Deck | Ran to | Lock flag | residual_ps | Verdict |
-|---|---|---|---|---|---|
-| settle-gain0 | logic with the correlation test, DTC, detector and reference buffer on vddd, ground ideal | 5.6 us, 560 cycles, then stopped | never rose (the balance-only flag of the first release rose at 5.13 us) | not reached | incomplete |
-| settle-gainhalf | | not run | | | not run |
+| Target | Run | Deck | Ran to | Lock flag | residual_ps | Verdict |
+|---|---|---|---|---|---|---|
+| settle-gain0 | tt_27C_1v80, before the quiet supply and packaged grounds | logic with the correlation test, DTC, detector and reference buffer on vddd, ground ideal | 5.6 us, 560 cycles, then stopped | never rose (the balance-only flag of the first release rose at 5.13 us) | not reached | incomplete |
+| settle-gain0 | tt_27C_1v80, start error 29.87 ps | every pin and ground packaged, fb and the code bits through 1 kohm into their kit cells (the attempt in Settling run, CPU time) | 18.22 us, 1,822 cycles, stopped by the bench's old 60-minute time-out | never rose, DTC code at the 10 ps pedestal (26) throughout | not printed | no lock that holds, but not run to its end |
+| settle-gainhalf | tt_27C_1v80, start error 29.82 ps | the settling deck as it is, every pin and ground packaged | GAINHALF_END | GAINHALF_FLAG | GAINHALF_RESIDUAL | GAINHALF_VERDICT |
 
-At its rate then (1.2 CPU s a cycle) a run that never locks would cost about 45 CPU minutes, and at the rate of the settling run with the packaged grounds about 90, both estimates from the rate a cycle.
+Both runs on the packaged deck are schematic DTC, detector and reference buffer with the fitted DCO model. The script prints its figures only at the end of a run, so a run stopped by the time-out is read from the model's edge trace, which records the lock flag at every fb edge.

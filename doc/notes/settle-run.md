@@ -65,19 +65,59 @@ From the whole `signoff run` of the current design (the run that the README quot
 | ss_125C_1v71 | 13 | 319.1 | 212.4 ps | 632.4 fs | 5.127 | 769 | 836.6 | 988 |
 | ff_n40C_1v89 | 42 | 265.8 | 121.8 ps | 207.5 fs | 5.127 | 769 | 969.5 | 1138 |
 
-On this branch, with the logic's new lock flag (balance and correlation, LMS off) and every pin and ground packaged, `make settle` at tt_27C_1v80 gave the figures below. The flag rose at 5.127 us and fell at the end of the next window (7.687 us), so no lock held and the bench failed. The residual at the detector over the last 256 cycles was 0.90 ps rms about a mean of -12.82 ps, so the DTC cancelled the residue. Why the flag fell (balance or correlation) is not known yet, because the deck does not bring out balance_ok and corr_ok.
+On this branch, with the logic's lock flag (balance and correlation), the LMS on and every pin and ground packaged, the settle bench at tt_27C_1v80 gave the figures below (schematic DTC, detector and reference buffer, fitted model). The first row is the deck as it was, the second the attempt with a drive resistance described under CPU time, which was not kept.
 
-| Corner | Coarse code | Fine word on channel | Divider delay | DTC LSB | start_error_ps | lock_holds | residual_ps | Cycles | cpu_s | CPU ms a cycle |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt_27C_1v80 | 26 | 309.4 | 160.7 ps | 390.6 fs | 30.10 | 0 | 0.90 | 769 | 1770.0 | 2052 |
+| Deck | Coarse code | Fine word on channel | start_error_ps | lock_us | residual_ps | Cycles | cpu_s | CPU ms a cycle |
+|---|---|---|---|---|---|---|---|---|
+| every node saved | 26 | 309.4 | 29.91 | 5.1272 | 0.701 | 770 | 2121.1 | 2439 |
+| 1 kohm into the kit cells | 26 | 309.4 | 30.13 | 7.6872 | 0.735 | 1026 | 2136 | 1856 |
 
 ## CPU time
 
 The CPU time a cycle was measured over 100 cycles at ss_125C_1v71 before the run's length was fixed: 767 ms a cycle (schematic DTC, detector and reference buffer, with the placeholder DCO curve). The corner runs of the first release, which lock at 5.1 us and stop at 7.7 us, took 14 to 16 CPU minutes each by their own count, and about 29 a corner in the clean-clone run that the review of the changed plan timed, against 12 in the budget. Their count left out the tuning runs, which `cpu_s` now includes.
 
-Nearly all of it is the run itself, about 770 cycles at 1.0 to 1.2 CPU seconds each. A cycle takes about 280 accepted time points and 100 rejected ones, nearly all around the reference's two edges and the fall of fb, where the DTC, the detector and the kit cells switch. Neither the largest time step (100 or 200 ps) nor the first step (2 to 20 ps) moves that count by more than a few percent. The device evaluations are about 70 % of it, and a test deck without the ten kit buf_2 on the code lines ran the same time points in 60 % of the CPU. So the logic's drivers are now single kit inverters fed with the complement, and the logic's input loads single inverters as well. KLU saved 6 % here, but with the packaged ground it stopped the divider fit with a time step too small at vss, where Sparse 1.3 runs the same deck, so the settling run keeps Sparse.
+With the quiet supply, the logic's pair and both grounds packaged, the run at tt_27C_1v80 took 2121 CPU seconds for 770 cycles, 2.44 CPU s a cycle, against the 1.1 that the budget of 15 CPU minutes a corner allows. The cycle count is set by the lock detector's windows and the hold, so only the cost of a cycle can come down.
 
-On this branch the run at tt_27C_1v80 took 1770 CPU seconds (29.5 minutes), 2052 ms a cycle over 769 cycles, so the bench is far over its budget again. Its deck now has the quiet supply, the logic's pair and both grounds through the package, and ngspice backed up its time step 207,813 times in the run, about 270 times a cycle, with 2,770 load calls a cycle against about 1,300 iterations a cycle in the deck with an ideal ground. KLU stopped the divider fit on the same ground node. The cause is not found yet, and the cycle count is set by the lock detector's windows, so the rate a cycle is where the time must come from.
+### Where the steps go
+
+We timed the loop deck of that run over its first 30 cycles with `rusage all`. A cycle took about 660 accepted and 250 rejected time points and 2,900 Newton iterations, and the device evaluations were 60 % of the CPU. Nearly every point lies in four windows of about 300 ps, after the rise of fb at the DTC, after the DTC's output edge and after the two reference edges, where the step stays at 1 to 3 ps. The quiet rest of a cycle takes about 50 points at the largest step of 100 ps. A breakpoint of a bridge or of the reference source costs three or four points before the step is back where the edges hold it. So neither a larger step in the idle intervals nor a breakpoint-free bridge can save much.
+
+Two things hold the step small. ngspice lowers trtol from 7 to 1 in any deck that has an XSPICE device (it prints "Reducing trtol to 1 for xspice 'A' devices"), so every truncation limit here is seven times tighter than in the block benches, and `.option trtol` has no effect at all. And the package rings after every edge at tens of GHz, with 10 to 25 mV on vss and vssl, and the step follows the ring. Diagnostic decks, not used for any figure, show where the ring lives: with both grounds ideal a cycle takes about 390 points, with the supplies through their resistance alone and the grounds packaged about 360, and with any one of the three supplies through its resistance alone 34 to 40 % fewer points than the full deck.
+
+### What was kept
+
+The deck now keeps only the vectors that the script reads (`.save`). The DTC edges are identical to the femtosecond over the first 30 cycles, so lock_us and residual_ps are those of the first row above. ngspice held 3.8 GB at the end of the full run and now holds about 180 MB, and the 30-cycle run took 53 CPU seconds against 64. That is far short of the budget.
+
+### Attempts that missed
+
+Each attempt was timed over the same first cycles of the loop deck, 30 cycles or 16, and judged by the DTC edge at the detector against a run with reltol 1e-4 (trtol 1) over the first 14 edges after reset. The mean of that difference is the integration error of the DTC's ramp, which the loop does not see because it settles on the detector's own zero. The spread from edge to edge adds to residual_ps, and the deck as it is has 0.10 ps of it.
+
+| Attempt | Cycles | Time points | Newton iterations | CPU s | DTC edge against the reference run, mean / spread (ps) |
+|---|---|---|---|---|---|
+| deck as it was | 30 | 27,489 | 86,317 | 63.8 | 0.52 / 0.10 |
+| only the read vectors saved (kept) | 30 | 27,489 | 86,317 | 53.4 | 0.52 / 0.10 |
+| trtol back to 7 (`set xtrtol=7`) | 30 | 14,669 | 48,871 | 39.4 | 3.29 / 0.64 |
+| trtol 3 | 16 | 10,222 | 33,059 | 24.1 | 1.19 / 0.32 |
+| trtol 2 | 16 | 11,665 | 37,409 | 25.2 | 0.83 / 0.17 |
+| chgtol 1e-13 | 30 | 16,883 | 55,623 | 44.4 | 2.43 / 0.21 |
+| reltol 3e-3 | 30 | 19,104 | 59,924 | 51.3 | 1.19 / 0.26 |
+| KLU | 30 | 27,399 | 86,110 | 68.0 | 0.54 / 0.14 |
+| device bypass | 30 | 45,311 | 132,002 | 95.2 | -0.03 / 0.53 |
+| gear | 30 | 37,223 | 112,058 | 105.0 | 0.91 / 0.30 |
+| xmu 0.3 (damped trapezoidal) | 30 | 21,889 | 68,699 | 56.3 | -1.11 / 0.44 |
+| 1 kohm between each bridge and its kit cell | 16 | 11,867 | 37,865 | 31.8 | 0.59 / 0.13 against its own reference run |
+| 1 kohm and trtol 2 | 16 | 9,222 | 30,247 | 26.0 | 1.49 / 0.31 against its own reference run |
+
+For comparison, the deck as it was took 14,671 points and 46,054 iterations over 16 cycles. The CPU seconds come from a machine shared with other runs and scatter by about 15 %, so the counts are the better guide.
+
+Three attempts came closest, and each failed on the figures:
+
+1. trtol back to ngspice's default of 7 cuts the points by 47 % and the CPU by about 40 %, near the budget, but the DTC edges move by 3.3 ps and scatter by 0.64 ps from edge to edge, which would add about 0.25 ps to a residual of 0.70 ps. trtol 2 and 3 cut 20 and 30 % at a spread of 0.17 and 0.32 ps.
+2. chgtol 1e-13 or reltol 3e-3 cut 31 to 39 % with the edges 1.2 to 2.4 ps off and a spread of 0.21 to 0.26 ps.
+3. fb and each code bit reaching its kit cell through 1 kohm, the output resistance of an inv_1 class cell, damps the ring between the bridge's ideal source, the cell's input and the package. It cut the points by a fifth at the same accuracy, and the full run at tt_27C_1v80 took 1856 CPU ms a cycle against 2439. But fb reached the DTC 1.4 ps later, the loop took another path, and the lock flag rose at the end of the third window (7.6872 us) instead of the second (5.1272 us), so the change was not kept. With trtol 2 on top the points fell by another fifth, but the spread rose to 0.31 ps, because the step over the DTC's ramp was then no longer held down by the ringing.
+
+So the cost a cycle can't reach 1.1 CPU s without giving up accuracy at the detector. Once the ringing is damped, the step needed to integrate the DTC's ramp to 0.1 ps is what remains, and the ringing itself comes from the package as drawn, which the run must keep.
+
 ## Running it
 
 ```
