@@ -72,7 +72,7 @@ On this branch, with the logic's lock flag (balance and correlation), the LMS on
 | every node saved | 26 | 309.4 | 29.91 | 5.1272 | 0.701 | 770 | 2121.1 | 2439 |
 | 1 kohm into the kit cells | 26 | 309.4 | 30.13 | 7.6872 | 0.735 | 1026 | 2136 | 1856 |
 
-At ss_125C_1v71 the deck that keeps only its read vectors (coarse code 13, fine word 303.9 on channel, start error 30.05 ps) locked at 7.6872 us, at the end of the third window as in the sign-off run, with residual_ps 0.845 over 1,026 cycles, 2367 CPU seconds and 2064 ms a cycle. The run at ff_n40C_1v89 was not repeated on this branch.
+At ss_125C_1v71 the deck that keeps only its read vectors (coarse code 13, fine word 303.9 on channel, start error 30.05 ps) locked at 7.6872 us, at the end of the third window as in the sign-off run, with residual_ps 0.845 over 1,026 cycles, 2367 CPU seconds and 2064 ms a cycle. The run at ff_n40C_1v89 was not repeated on this branch. The same deck with the DTC gain forced to half (settle_gainhalf bench, tt_27C_1v80) ran 2,260 cycles at 1933 ms a cycle.
 
 ## CPU time
 
