@@ -161,7 +161,7 @@ The first release was read as a whole, netlists, benches, notes and the sign-off
      - serious
      - The flag also needs a small correlation of the sign with (r - 1/2); the settling run prints residual_ps.
      - tb_lock_detect; settle runs with the gain forced to 0 and to half (make targets settle-gain0, settle-gainhalf).
-     - run: tb_lock_detect; settle at tt with the gain forced to 0 and to half, 800 cycles each with the quiet supply not yet in the deck, lock never set (schematic DTC and detector); the full forced-gain runs are listed
+     - run: tb_lock_detect; make settle-gainhalf at tt ran to 22.6 us with the flag never set and 24.8 ps rms at the detector; make settle-gain0 reached 18.22 us with the flag never set before a time-out, past the last window end from which a lock could still hold (schematic DTC and detector, packaged deck); its whole run on the current deck is listed
    * - T3
      - The fast corner's DTC range would fall to about 196 ps once each unit's bottom plate is drawn.
      - serious
@@ -241,7 +241,7 @@ Review of the changed plan
      - serious
      - Under 200 CPU minutes in all, printed by .ci/run.
      - The totals .ci/run prints.
-     - open: the second release's sign-off run took 250 CPU minutes in all and 72 minutes on 8 cores (ten-cycle run 28 and 34 CPU minutes at tt and ff and a 60-minute time-out at ss, settling run 27 to 38, model 10, refspur 3 to 4, each DTC run about 2.7); over the 200 that a 2-core machine needs, listed (ci_cpu)
+     - open: the second release's sign-off run took 250 CPU minutes in all and 72 minutes on 8 cores. Since then the ten-cycle run starts at every corner (26 to 40 CPU minutes on a loaded machine), the model's fits are a sixth cheaper, and the settling run keeps only the vectors it reads, but XSPICE holds trtol at 1 and every cheaper tolerance moved the DTC edges by 0.8 ps or more, so the settling run stays near 2 CPU s a cycle; with the model fault the whole run stays over the 200 that a 2-core machine needs, listed (ci_cpu)
    * - U5
      - On integer channels sign-data LMS integrates the loop's drift.
      - serious
