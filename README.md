@@ -57,7 +57,7 @@ The settling run reaches lock in 5.13 us and its detector sees 0.72 ps rms over 
 
 The ten-cycle run starts on 2N = 58.7 with the codes preset, five warm-up cycles with the loop filter frozen and a 30 ps phase error at the detector, and then runs ten reference cycles in the high gear. Every block is transistors, and the logic runs in Icarus through d_cosim. The model is then started the same way, with the divider timing and DCO frequency that the transistor deck showed, and step_error_pct is the largest gap between the two accumulated responses over the transistors' total change. The settling run keeps the DTC, the detector, the reference buffer and the logic (LMS on) as they are, and replaces the DCO and the dividers with an event-driven model fitted to transistor simulations that the run makes at its own corner. The logic bench runs the product's digital top, registers and sequencer included, around the model with typical parameters, under Icarus and Verilator.
 
-Rows that are not met or not built yet, and every known shortfall, are listed in `signoff/pending`, which CI prints. The largest are the ten-cycle run at the slow corner, whose prerun finds no operating point from its initial conditions (doc/notes/loop-slow-corner-stall.md), the CPU time of the whole run, 250 CPU minutes and 72 minutes on 8 cores against the 200 CPU minutes that a 2-core machine needs (U4 in the design review), and the converters' mismatch, which leaves two phases 4.9 ps sigma apart.
+Rows that are not met or not built yet, and every known shortfall, are listed in `signoff/pending`, which CI prints. The largest are these. The fine bank can't hold the die's drift at a held coarse code: the model bench measures +22.2 and -15.4 MHz at typical as the die goes to -40 and 125 C, against a fine range of 42.8 MHz, and the model loses lock both ways (fine_drift, doc/notes/dco-fine-drift.md), so the logic needs band tracking. The ten-cycle run now starts at every corner, but at ss_125C_1v71 its tenth cycle lands 1 ps from the detector's zero and is called the wrong way, so 9 of 10 cycles are good there. The converters' mismatch (1.80 ps sigma at typical, 4.98 at ss) needs a pedestal of 53 DTC codes where the logic resets to 40, which comes with the DTC's range growth in the third release. At the crossings (doc/crossings.md) the divide-by-2 stops at ff, 125 C and 1.71 V, and the modulus counter, which miscounted at ss, -40 C and 1.71 V, has been mended (doc/notes/mmd-cold.md). The whole run still takes more CPU than the 200 minutes that a 2-core machine needs (U4 in the design review), mostly in the ten-cycle and settling runs, where ngspice holds trtol at 1 for the XSPICE logic and the package rings after every edge.
 
 ![DCO bands](doc/plots/dco_tuning.png) ![Ten-cycle run](doc/plots/ten_cycle.png)
 
@@ -70,7 +70,7 @@ make loop
 make rtl test
 ```
 
-Each bench can be run alone at one corner, for example `make dco CORNER=ss_125C_1v71`. The benches are `dco`, `dtc`, `dtc_fb`, `dco_start`, `decap`, `settle`, `loop`, `model`, `refspur`, `refspur_standin`, `div2`, `phases`, `converter`, `window_counter`, `bbpd`, `bias`, `refbuf` and `logic`. The logic bench has no corner and runs the reset test and the closed-loop cases of the digital top under Icarus and Verilator. `make settle-gain0` and `make settle-gainhalf` run the settling bench at typical with the DTC gain forced to zero and to half, and fail when either ends in a lock that holds. `make coil-tolerance` runs the dco bench with the coil 3 % either side at every corner. `make crossings` runs each block's shortest bench once at four crossings of the supply, temperature and passive ranges that the sign-off corners leave out, two simulators at a time, and writes the results to doc/crossings.md. `make signoff` runs the whole sign-off, which takes tens of minutes.
+Each bench can be run alone at one corner, for example `make dco CORNER=ss_125C_1v71`. The benches are `dco`, `dtc`, `dtc_fb`, `dco_start`, `decap`, `settle`, `loop`, `model`, `refspur`, `refspur_standin`, `div2`, `phases`, `converter`, `window_counter`, `bbpd`, `bias`, `refbuf` and `logic`. The logic bench has no corner and runs the reset test and the closed-loop cases of the digital top under Icarus and Verilator. `make settle-gain0` and `make settle-gainhalf` run the settling bench at typical with the DTC gain forced to zero and to half, and fail when either ends in a lock that holds. `make coil-tolerance` runs the dco bench with the coil 3 % either side at every corner. `make crossings` runs each block's shortest bench once at four crossings of the supply, temperature and passive ranges that the sign-off corners leave out, two simulators at a time, and writes the results to doc/crossings.md. `make phases-mismatch` runs a short phases run over 8 mismatch seeds and the converter bench over 30 at typical, and writes doc/phases-mismatch.md. `make signoff` runs the whole sign-off, which takes tens of minutes.
 
 ## Sign-off
 
