@@ -52,7 +52,9 @@ def fit_divider_delay(corner):
     deck.append("xcount ph0 modulus rstn tc mid vddd vss mmd_tspc\n")
     deck.append("xselect ph0 ph1 ph2 ph3 tc mid ptr0 ptr1 rstn fb vddd vss phase_select\n")
     deck.append(logic_load("fb"))
-    deck.append(f".control\ntran 2p {stop:.6e} 0 {half / 12:.4e}\nwrdata divider_waves.data v(ph0) v(fb)\n.endc\n.end\n")
+    # A step of half / 12 collapsed at ff_n40C_1v89 once the counter's clock buffer grew, and left 0.4 ps
+    # between successive edges at typical.
+    deck.append(f".control\ntran 2p {stop:.6e} 0 {half / 30:.4e}\nwrdata divider_waves.data v(ph0) v(fb)\n.endc\n.end\n")
     _, cpu = run_ngspice(corner, "divider", "".join(deck))
     time_axis, (ph0, fb) = read_waves(corner.folder / "divider_waves.data", 2)
     level = corner.vdd / 2
