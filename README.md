@@ -38,7 +38,7 @@ The figures below come from one clean-clone run of .ci/run (the whole `signoff r
 | Good cycles of ten, transistors started in lock | at least 10 | 10 | 9 | 10 | loop bench | schematic |
 | Power of the whole loop on transistors | at most 50 mW | 27.32 | 22.79 | 30.40 | loop bench | schematic |
 | Model against transistors on the step response | at most 20 % | 11.52 | 14.57 | 9.45 | loop bench | model and schematic |
-| Settling time to a lock flag that holds | at most 20 us | 5.13 | 10.25 | see below | settle bench | schematic and fitted model |
+| Settling time to a lock flag that holds | at most 20 us | 5.13 | 10.25 | 5.13, see below | settle bench | schematic and fitted model |
 | Failed checks of the logic bench | 0 | 0 | | | logic bench | RTL around the model |
 | Calibration that can't succeed is flagged | 1 | 1 | | | logic bench | RTL around the model |
 | Output bits unknown after reset | 0 | 0 | | | logic bench | RTL |
@@ -54,7 +54,7 @@ The jitter estimate breaks down by source as follows (model bench, estimate, in 
 | DTC and detector | 0.09 | 0.79 | 0.00 |
 | total | 0.52 | 0.97 | 1.55 |
 
-The settling run reaches lock in 5.13 us and its detector sees 0.72 ps rms over the last 256 cycles at typical (0.76 ps at ff). At ss_125C_1v71 the flag rose at 7.69 us and held to the end with 0.85 ps rms, but the run's own check read its end time rounded to six digits and failed by 22 fs (doc/notes/settle-end-precision.md). The run now goes on one reference period past the hold. A rerun at ss_125C_1v71 with that change reached the bench's old 40-minute limit on a loaded machine, so the limit is now 60 minutes, and the mended run has not yet finished at that corner. The logic bench locks 42.4 to 47.5 us after a channel write with the gain held (model, typical parameters), which the bring-up row will take from the C code in the fourth release.
+The settling run reaches lock in 5.13 us at typical, with 1.19 ps rms at the detector over the last 256 cycles, and in 10.25 us at ss_125C_1v71 with 0.87 ps. The typical residual was 0.70 ps in a single-corner run before the modulus counter's clock buffer grew and the deck kept only the vectors it reads; the cause of the rise has not been looked into. At ff_n40C_1v89 the run's divider fit stopped in the clean-clone run (doc/notes/settle-divider-fit-step.md); with its finer step, a `signoff sim` run of the settle bench at that corner locked in 5.13 us with 0.66 ps rms, in 28.3 CPU minutes. The runs with the DTC gain forced to half and to zero at typical never set the flag (doc/notes/settle-forced-gain.md). The logic bench locks 42.4 to 47.5 us after a channel write with the gain held (model, typical parameters), which the bring-up row will take from the C code in the fourth release.
 
 The ten-cycle run starts on 2N = 58.7 with the codes preset, five warm-up cycles with the loop filter frozen and a 30 ps phase error at the detector, and then runs ten reference cycles in the high gear. Every block is transistors, and the logic runs in Icarus through d_cosim. The model is then started the same way, with the divider timing and DCO frequency that the transistor deck showed, and step_error_pct is the largest gap between the two accumulated responses over the transistors' total change. The settling run keeps the DTC, the detector, the reference buffer and the logic (LMS on) as they are, and replaces the DCO and the dividers with an event-driven model fitted to transistor simulations that the run makes at its own corner. The logic bench runs the product's digital top, registers and sequencer included, around the model with typical parameters, under Icarus and Verilator.
 
