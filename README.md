@@ -54,7 +54,7 @@ The jitter estimate breaks down by source as follows (model bench, estimate, in 
 | DTC and detector | 0.09 | 0.79 | 0.00 |
 | total | 0.52 | 0.97 | 1.55 |
 
-The settling run reaches lock in 5.13 us at typical, with 1.19 ps rms at the detector over the last 256 cycles, and in 10.25 us at ss_125C_1v71 with 0.87 ps. The typical residual was 0.70 ps in a single-corner run before the modulus counter's clock buffer grew and the deck kept only the vectors it reads; the cause of the rise has not been looked into. At ff_n40C_1v89 the run's divider fit stopped in the clean-clone run (doc/notes/settle-divider-fit-step.md); with its finer step, a `signoff sim` run of the settle bench at that corner locked in 5.13 us with 0.66 ps rms, in 28.3 CPU minutes. The runs with the DTC gain forced to half and to zero at typical never set the flag (doc/notes/settle-forced-gain.md). The logic bench locks 42.4 to 47.5 us after a channel write with the gain held (model, typical parameters), which the bring-up row will take from the C code in the fourth release.
+The settling run reaches lock in 5.13 us at typical, with 1.19 ps rms at the detector over the last 256 cycles, and in 10.25 us at ss_125C_1v71 with 0.87 ps. The typical residual was 0.70 ps in a single-corner run before the modulus counter's clock buffer grew and the deck kept only the vectors it reads; the cause of the rise has not been looked into. At ff_n40C_1v89 the run's divider fit stopped in the clean-clone run (doc/notes/settle-divider-fit-step.md); with its finer step, a `signoff sim` run of the settle bench at that corner locked in 5.13 us with 0.66 ps rms, in 28.3 CPU minutes, and a run at ss_125C_1v71 with the finer step locked at the same 10.25 us with 0.87 ps rms. The runs with the DTC gain forced to half and to zero at typical never set the flag (doc/notes/settle-forced-gain.md). The logic bench locks 42.4 to 47.5 us after a channel write with the gain held (model, typical parameters), which the bring-up row will take from the C code in the fourth release.
 
 The ten-cycle run starts on 2N = 58.7 with the codes preset, five warm-up cycles with the loop filter frozen and a 30 ps phase error at the detector, and then runs ten reference cycles in the high gear. Every block is transistors, and the logic runs in Icarus through d_cosim. The model is then started the same way, with the divider timing and DCO frequency that the transistor deck showed, and step_error_pct is the largest gap between the two accumulated responses over the transistors' total change. The settling run keeps the DTC, the detector, the reference buffer and the logic (LMS on) as they are, and replaces the DCO and the dividers with an event-driven model fitted to transistor simulations that the run makes at its own corner. The logic bench runs the product's digital top, registers and sequencer included, around the model with typical parameters, under Icarus and Verilator.
 
