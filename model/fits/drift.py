@@ -42,7 +42,7 @@ def fit_drift(corner, coarse, fine):
     """Tank frequency at one code for the corner and every other crossing, one transient each.
 
     The coil, banks, core and bias all move with temperature. vdda and the code drivers' supply move
-    together, because on the die they come from one regulator.
+    together, because in the chip the bank code drivers sit on vdda.
     """
     temperature = corner_temperature(corner)
     states = die_states(temperature, corner.vdd)
