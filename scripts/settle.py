@@ -30,6 +30,7 @@ CALIBRATION_TOLERANCE = 0.5e-12
 REF_DELAY = 2e-9
 RESET_FALL = 1e-9
 RESET_RELEASE = 9e-9
+DIVIDER_STEP_DIVISORS = (30, 36, 40)
 
 
 # fits at the corner
@@ -52,10 +53,23 @@ def fit_divider_delay(corner):
     deck.append("xcount ph0 modulus rstn tc mid vddd vss mmd_tspc\n")
     deck.append("xselect ph0 ph1 ph2 ph3 tc mid ptr0 ptr1 rstn fb vddd vss phase_select\n")
     deck.append(logic_load("fb"))
-    # A step of half / 12 collapsed at ff_n40C_1v89 once the counter's clock buffer grew, and left 0.4 ps
-    # between successive edges at typical.
-    deck.append(f".control\ntran 2p {stop:.6e} 0 {half / 30:.4e}\nwrdata divider_waves.data v(ph0) v(fb)\n.endc\n.end\n")
-    _, cpu = run_ngspice(corner, "divider", "".join(deck))
+    # The packaged ground rings after every clock edge, and at some largest steps the integration stops
+    # with "timestep too small" on vss (half / 12 at ff_n40C_1v89, half / 30 at tt_27C_1v80). Each step
+    # below is tried in turn on that error alone, and the delay agrees within 0.2 ps between those that run.
+    body = "".join(deck)
+    cpu = 0.0
+    for divisor in DIVIDER_STEP_DIVISORS:
+        control = f".control\ntran 2p {stop:.6e} 0 {half / divisor:.4e}\nwrdata divider_waves.data v(ph0) v(fb)\n.endc\n.end\n"
+        try:
+            _, run_cpu = run_ngspice(corner, "divider", body + control)
+        except RunError as error:
+            if "timestep too small" not in str(error).lower() or divisor == DIVIDER_STEP_DIVISORS[-1]:
+                raise
+            print(f"note: divider fit: largest step half / {divisor} stopped on timestep too small, next step tried")
+            continue
+        cpu += run_cpu
+        print(f"note: divider fit ran with a largest step of half / {divisor}")
+        break
     time_axis, (ph0, fb) = read_waves(corner.folder / "divider_waves.data", 2)
     level = corner.vdd / 2
     ph0_edges = crossings(time_axis, ph0, level)
