@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""DTC linearity from the delay table that benches/dtc.sp writes (code, delay_ps, skew_ps)."""
+"""DTC linearity from the delay tables that benches/dtc.sp writes (code, delay_ps, skew_ps), in code order and in random order."""
 import os
 import sys
 
@@ -93,6 +93,34 @@ def analyse(codes, delays):
     }
 
 
+SKIPPED = "skipped on a mismatch sample"
+
+
+def load_random(path):
+    """The random-order table, or None where the deck left it out on a mismatch sample."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise TableError(f"cannot read {path}: {error.strerror}") from None
+    if text.strip() == SKIPPED:
+        return None
+    return load(path)
+
+
+def order_gap(codes, delays, random_codes, random_delays):
+    """Largest difference between the two sweeps at one code, either sign, and that code. Every ordered code must be in both."""
+    ordered = dict(zip(codes.tolist(), delays.tolist()))
+    shuffled = dict(zip(random_codes.tolist(), random_delays.tolist()))
+    if len(shuffled) != len(random_codes):
+        raise TableError("a code appears twice in the random-order sweep")
+    if missing := sorted(set(ordered) - set(shuffled)):
+        raise TableError(f"codes {missing} of the ordered sweep are not in the random-order sweep")
+    gaps = {code: shuffled[code] - ordered[code] for code in ordered}
+    worst = max(gaps, key=lambda code: abs(gaps[code]))
+    return abs(gaps[worst]), worst
+
+
 def load_supply(path):
     """Delays at codes 0 and 1023 with vddq at its value and 10 mV up: {(code, mv): delay_ps}."""
     try:
@@ -132,17 +160,27 @@ def supply_sensitivity(points, top_delay_ps):
 def main(argv):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     path = argv[1] if len(argv) > 1 else os.path.join(folder, "dtc_delays.txt")
-    supply_path = argv[2] if len(argv) > 2 else os.path.join(os.path.dirname(path) or ".", "dtc_supply.txt")
+    beside = os.path.dirname(path) or "."
+    supply_path = argv[2] if len(argv) > 2 else os.path.join(beside, "dtc_supply.txt")
+    random_path = argv[3] if len(argv) > 3 else os.path.join(beside, "dtc_random.txt")
     try:
         codes, delays = load(path)
         figures = analyse(codes, delays)
         top = float(np.interp(figures["code_174"], codes[np.argsort(codes)], delays[np.argsort(codes)]))
         figures["supply_ps_per_mv"] = supply_sensitivity(load_supply(supply_path), top)
+        shuffled = load_random(random_path)
+        if shuffled is not None:
+            random_figures = analyse(*shuffled)
+            figures["inl_random_ps"] = random_figures["inl_ps"]
+            figures["bow_random_ps"] = random_figures["bow_ps"]
+            figures["order_gap_ps"], figures["order_gap_code"] = order_gap(codes, delays, *shuffled)
     except TableError as error:
         print(f"dtc_inl: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    if shuffled is None:
+        print(f"dtc_inl: random-order sweep {SKIPPED}", file=sys.stderr)
     return 0
 
 

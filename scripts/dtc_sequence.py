@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
-"""Write the code stimulus of benches/dtc.sp: one code a reference cycle, then the supply-step edges."""
+"""Write the code stimulus of benches/dtc.sp: the ordered sweep, the supply-step edges, then the random-order sweep."""
 
 import re
 import sys
 from pathlib import Path
+
+import numpy as np
 
 DECK = Path(__file__).resolve().parent.parent / "benches" / "dtc.sp"
 BITS = 10
@@ -15,6 +17,17 @@ CODES = ([0, 1, 2, 4, 8, 16, 28, 32] + [code for k in range(1, 15) for code in (
          + [928, 1023])
 # After the sweep: 1023 with vddq raised, then 0 raised, then 0 at vddq again.
 SUPPLY_CODES = [1023, 0, 0]
+RANDOM_SEED = 8
+
+
+def random_order(codes, seed=RANDOM_SEED):
+    """The same codes in a fixed shuffled order, none of them right after the code it follows in the ordered sweep."""
+    rng = np.random.default_rng(seed)
+    previous = {code: before for before, code in zip([0] + codes[:-1], codes)}
+    while True:
+        order = [int(code) for code in rng.permutation(codes)]
+        if all(previous[code] != before for before, code in zip([SUPPLY_CODES[-1]] + order[:-1], order)):
+            return order
 
 
 def edge_time_ns(edge):
@@ -34,8 +47,8 @@ def sources(codes):
                 change = edge_time_ns(WARM_UP + 1 + index) - 4.7
                 points.append(f"{change:.1f}n {'{vdd}' if level else 0} {change + 0.1:.1f}n {'{vdd}' if new else 0}")
                 level = new
-        words, line, text = points, f"vk{bit} k{bit}_src 0 pwl(", []
-        for word in words:
+        line, text = f"vk{bit} k{bit}_src 0 pwl(", []
+        for word in points:
             if len(line) + len(word) > 100:
                 text.append(line.rstrip())
                 line = "+ "
@@ -46,27 +59,47 @@ def sources(codes):
     return lines
 
 
+def substitute(pattern, replacement, deck):
+    deck, count = re.subn(pattern, replacement, deck)
+    if count != 1:
+        raise SystemExit(f"dtc_sequence: '{pattern}' matched {count} times in {DECK}")
+    return deck
+
+
 def main():
-    codes = CODES + SUPPLY_CODES
+    shuffled = random_order(CODES)
+    codes = CODES + SUPPLY_CODES + shuffled
     deck = DECK.read_text()
     begin = deck.index("vk0 k0_src")
     end = deck.index("* device under test")
     deck = deck[:begin] + "\n".join(sources(codes)) + "\n\n" + deck[end:]
+
     sweep = len(CODES)
-    last = WARM_UP + sweep                       # edge of the last sweep code
+    last = WARM_UP + sweep                       # edge of the last ordered code
+    first_random = last + len(SUPPLY_CODES) + 1
     step_up = edge_time_ns(last) + 6
     step_down = edge_time_ns(last + 2) + 6
-    stop = edge_time_ns(last + 3) + 9
-    deck = re.sub(r"pwl\(0 \{vdd\} [\d.]+n \{vdd\} [\d.]+n \{vdd \+ 0.01\} [\d.]+n \{vdd \+ 0.01\} [\d.]+n \{vdd\}\)",
-                  f"pwl(0 {{vdd}} {step_up}n {{vdd}} {step_up + 0.2:.1f}n {{vdd + 0.01}} {step_down}n {{vdd + 0.01}} "
-                  f"{step_down + 0.2:.1f}n {{vdd}})", deck)
-    deck = re.sub(r"\.tran 2p \d+n 0 200p", f".tran 2p {stop}n 0 200p", deck)
-    deck = re.sub(r"meas tran dtc_current avg i\(vsup\) from=\d+n to=\d+n",
-                  f"meas tran dtc_current avg i(vsup) from={edge_time_ns(WARM_UP + 1)}n to={edge_time_ns(last + 1)}n", deck)
-    deck = re.sub(r"compose codes values [\d ]+", "compose codes values " + " ".join(map(str, CODES)), deck)
-    deck = re.sub(r"while i < \d+\n  let edge = i \+ 3", f"while i < {sweep}\n  let edge = i + {WARM_UP + 1}", deck)
-    deck = re.sub(r"let edge = i \+ \d+\n  meas tran t_in when v\(fb\)=half rise=\$&edge\n  let start = t_in - 1n\n  let step",
-                  f"let edge = i + {last}\n  meas tran t_in when v(fb)=half rise=$&edge\n  let start = t_in - 1n\n  let step", deck)
+    short_stop = edge_time_ns(last + len(SUPPLY_CODES)) + 9
+    stop = edge_time_ns(first_random + len(shuffled) - 1) + 9
+
+    deck = substitute(r"pwl\(0 \{vdd\} [\d.]+n \{vdd\} [\d.]+n \{vdd \+ 0.01\} [\d.]+n \{vdd \+ 0.01\} [\d.]+n \{vdd\}\)",
+                      f"pwl(0 {{vdd}} {step_up}n {{vdd}} {step_up + 0.2:.1f}n {{vdd + 0.01}} {step_down}n {{vdd + 0.01}} "
+                      f"{step_down + 0.2:.1f}n {{vdd}})", deck)
+    deck = substitute(r"\.tran 2p \d+n 0 200p", f".tran 2p {stop}n 0 200p", deck)
+    deck = substitute(r"\n  tran 2p \d+n 0 200p", f"\n  tran 2p {short_stop}n 0 200p", deck)
+    deck = substitute(r"meas tran dtc_current avg i\(vsup\) from=\d+n to=\d+n",
+                      f"meas tran dtc_current avg i(vsup) from={edge_time_ns(WARM_UP + 1)}n to={edge_time_ns(last + 1)}n",
+                      deck)
+    deck = substitute(r"compose codes values [\d ]+", "compose codes values " + " ".join(map(str, CODES)), deck)
+    deck = substitute(r"while i < \d+\n  let edge = i \+ \d+\n  meas tran t_in when v\(fb\)=half rise=\$&edge\n  \*",
+                      f"while i < {sweep}\n  let edge = i + {WARM_UP + 1}\n  meas tran t_in when v(fb)=half rise=$&edge\n  *",
+                      deck)
+    deck = substitute(r"let edge = i \+ \d+\n  meas tran t_in when v\(fb\)=half rise=\$&edge\n  let start = t_in - 1n\n  let step",
+                      f"let edge = i + {last}\n  meas tran t_in when v(fb)=half rise=$&edge\n  let start = t_in - 1n\n  let step",
+                      deck)
+    deck = substitute(r"compose random_codes values [\d ]+\n  let i = 0\n  while i < \d+\n    let edge = i \+ \d+",
+                      "compose random_codes values " + " ".join(map(str, shuffled))
+                      + f"\n  let i = 0\n  while i < {len(shuffled)}\n    let edge = i + {first_random}", deck)
     DECK.write_text(deck)
     return 0
 

@@ -64,11 +64,22 @@ def write_supply(path, rows):
 
 
 SUPPLY_ROWS = [(1023, 0, 706.9), (1023, 10, 704.9), (0, 10, 399.0), (0, 0, 400.0)]
+SHUFFLED = np.random.default_rng(3).permutation(CODES)
+
+
+def run_script(folder):
+    return subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True,
+                          env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"})
+
+
+def figures_of(output):
+    return {name: float(value) for name, value in (line.split(" = ") for line in output.splitlines())}
 
 
 def test_script_reads_signoff_dir(tmp_path):
     write(tmp_path / "dtc_delays.txt", CODES, 400.0 + 0.3 * CODES)
     write_supply(tmp_path / "dtc_supply.txt", SUPPLY_ROWS)
+    write(tmp_path / "dtc_random.txt", SHUFFLED, 400.0 + 0.3 * SHUFFLED)
     done = subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True,
                           env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"})
     assert done.returncode == 0
@@ -89,6 +100,7 @@ def test_supply_sensitivity_at_window_top():
 
 def test_supply_file_missing_fails(tmp_path):
     write(tmp_path / "dtc_delays.txt", CODES, 400.0 + 0.3 * CODES)
+    write(tmp_path / "dtc_random.txt", SHUFFLED, 400.0 + 0.3 * SHUFFLED)
     done = subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True,
                           env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"})
     assert done.returncode != 0
@@ -129,3 +141,91 @@ def test_missing_bit_code_fails():
     keep = CODES != 256
     with pytest.raises(dtc_inl.TableError):
         dtc_inl.analyse(CODES[keep], 400.0 + 0.3 * CODES[keep])
+
+
+# random-order sweep
+
+def write_both(folder, ordered, shuffled):
+    write(folder / "dtc_delays.txt", CODES, ordered)
+    write_supply(folder / "dtc_supply.txt", SUPPLY_ROWS)
+    order = np.searchsorted(CODES, SHUFFLED)
+    write(folder / "dtc_random.txt", SHUFFLED, shuffled[order])
+
+
+def test_random_order_history_at_one_code(tmp_path):
+    # the random sweep lands 0.8 ps late at code 447 and 0.5 ps early at code 704
+    straight = 400.0 + 0.3 * CODES
+    shuffled = straight.copy()
+    shuffled[CODES == 447] += 0.8
+    shuffled[CODES == 704] -= 0.5
+    write_both(tmp_path, straight, shuffled)
+    done = run_script(tmp_path)
+    assert done.returncode == 0, done.stderr
+    figures = figures_of(done.stdout)
+    assert figures["inl_ps"] < 1e-6
+    assert figures["order_gap_ps"] == pytest.approx(0.8, abs=1e-4)
+    assert figures["order_gap_code"] == 447
+    assert figures["inl_random_ps"] == pytest.approx(0.8, abs=0.02)
+
+
+def test_random_order_swapped(tmp_path):
+    # the same two curves with the orders exchanged: the row's INL follows the ordered file,
+    # and the gap keeps its size, here with the larger gap of the negative sign
+    straight = 400.0 + 0.3 * CODES
+    bent = straight.copy()
+    bent[CODES == 447] -= 0.9
+    bent[CODES == 704] += 0.4
+    write_both(tmp_path, straight, bent)
+    first = figures_of(run_script(tmp_path).stdout)
+    write_both(tmp_path, bent, straight)
+    second = figures_of(run_script(tmp_path).stdout)
+    assert first["inl_ps"] < 1e-6 and second["inl_random_ps"] < 1e-6
+    assert second["inl_ps"] == pytest.approx(first["inl_random_ps"])
+    assert second["inl_ps"] > 0.5
+    assert first["order_gap_ps"] == pytest.approx(0.9, abs=1e-4)
+    assert second["order_gap_ps"] == pytest.approx(0.9, abs=1e-4)
+    assert first["order_gap_code"] == second["order_gap_code"] == 447
+
+
+def test_order_gap_picks_largest_either_sign():
+    codes = np.array([0, 1, 2, 3])
+    assert dtc_inl.order_gap(codes, np.zeros(4), codes, np.array([0.0, 0.3, -0.7, 0.0])) == (pytest.approx(0.7), 2)
+    assert dtc_inl.order_gap(codes, np.zeros(4), codes, np.array([0.0, -0.3, 0.7, 0.0])) == (pytest.approx(0.7), 2)
+    assert dtc_inl.order_gap(codes, np.zeros(4), codes, np.array([0.0, 0.9, -0.7, 0.0])) == (pytest.approx(0.9), 1)
+
+
+def test_random_file_missing_fails(tmp_path):
+    write_both(tmp_path, 400.0 + 0.3 * CODES, 400.0 + 0.3 * CODES)
+    (tmp_path / "dtc_random.txt").unlink()
+    done = run_script(tmp_path)
+    assert done.returncode != 0
+    assert "inl_ps" not in done.stdout
+
+
+@pytest.mark.parametrize("text", ["", "code delay_ps skew_ps\n", "code delay_ps skew_ps\n0 400 1\n1 4o0.3 1\n2 401 1\n",
+                                  "skipped\n"])
+def test_random_file_garbled_fails(tmp_path, text):
+    write_both(tmp_path, 400.0 + 0.3 * CODES, 400.0 + 0.3 * CODES)
+    (tmp_path / "dtc_random.txt").write_text(text)
+    done = run_script(tmp_path)
+    assert done.returncode != 0
+    assert "inl_ps" not in done.stdout
+
+
+def test_random_sweep_missing_a_code_fails(tmp_path):
+    write_both(tmp_path, 400.0 + 0.3 * CODES, 400.0 + 0.3 * CODES)
+    keep = SHUFFLED != 511
+    write(tmp_path / "dtc_random.txt", SHUFFLED[keep], 400.0 + 0.3 * SHUFFLED[keep])
+    done = run_script(tmp_path)
+    assert done.returncode != 0
+    assert "511" in done.stderr
+
+
+def test_mismatch_sample_leaves_random_out(tmp_path):
+    write_both(tmp_path, 400.0 + 0.3 * CODES, 400.0 + 0.3 * CODES)
+    (tmp_path / "dtc_random.txt").write_text(dtc_inl.SKIPPED + "\n")
+    done = run_script(tmp_path)
+    assert done.returncode == 0
+    assert "inl_ps = " in done.stdout
+    assert "inl_random_ps" not in done.stdout and "order_gap_ps" not in done.stdout
+    assert "mismatch sample" in done.stderr
