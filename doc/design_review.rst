@@ -167,7 +167,7 @@ The first release was read as a whole, netlists, benches, notes and the sign-off
      - serious
      - An estimated bottom-plate load on every unit and a range at ff 15 % above pedestal + 174 ps + the offsets' 3 sigma.
      - dtc bench range at ff; the model's count of clipped codes.
-     - later (third release, with the drawn DTC)
+     - run: the estimated bottom-plate load (0.20 to 0.68 fF a unit) took the ff range from 212.4 to 179.2 ps with the 10.5 um driver nfet; at 8 um the range at ff_n40C_1v89 is 233.7 ps, 19.3 % above 53 codes (12.2 ps) + 174 ps + 9.7 ps of offsets, with INL 1.05, 0.75 and 0.75 ps and 10 bits at tt, ss and ff (dtc bench, schematic); the model's count of clipped codes is not part of this run
    * - T4
      - The dco bench fed the tail from a stand-in, not the bias cell, which might explain the loop deck running 0.4 % fast at ff.
      - serious
@@ -197,7 +197,7 @@ The first release was read as a whole, netlists, benches, notes and the sign-off
      - serious
      - A second sweep in a fixed-seed random order, whose curve the model uses.
      - dtc bench prints both.
-     - later (third release, with the drawn DTC); the model's DTC curve comes from a shuffled grid already
+     - run: the dtc bench sweeps its 38 codes again in a fixed random order on the nominal sample (jumps up to 893 codes): INL 1.25, 0.81 and 1.47 ps and bow 0.31, 0.51 and 0.60 ps at tt, ss and ff, against 1.05, 0.75 and 0.75 ps in order, and the two curves differ by up to 0.62 ps at one code, because x is still up to 1.5 mV below vddq after a large step up (dtc bench, schematic); the model's DTC curve comes from a shuffled grid already
    * - T9
      - Presets loaded through asynchronous loads (148 $_ALDFF_ flops).
      - serious

@@ -1,10 +1,12 @@
 # DTC design
 
-The DTC delays the rising edge of fb by a load that the code switches onto one inverter. A 10.5 um nfet driver pulls the node x down from vddd, and x carries 1023 identical unit loads in binary groups (bit i is exactly 2^i units). A restoring stage (threshold near 0.93 V) turns the slow ramp on x back into a sharp edge, and two short paths give out_p (rising) and out_n (falling) within about 17 ps of each other. Only the rising edge of fb is timed. The falling edge recharges x through a 30 um PMOS, and the code changes just after that edge, so x, the bottom plates and vddd have the rest of the low phase to settle before the next timed edge.
+The DTC delays the rising edge of fb by a load that the code switches onto one inverter. An 8 um nfet driver pulls the node x down from vddq, and x carries 1023 identical unit loads in binary groups (bit i is exactly 2^i units). A restoring stage (threshold near 0.93 V) turns the slow ramp on x back into a sharp edge, and two short paths give out_p (rising) and out_n (falling) within about 17 ps of each other. Only the rising edge of fb is timed. The falling edge recharges x through a 30 um PMOS, and the code changes just after that edge, so x, the bottom plates and vddq have the rest of the low phase to settle before the next timed edge.
 
 ## Unit load
 
 A unit is one 1 x 1 um cap_mim_m3_1 (2.6 fF) from x to its own bottom plate, a 0.84 um nfet that holds the bottom plate at ground while the bit is on, and its own pair of 0.42 um series PMOS (gates ks and pre) that charges the bottom plate to vddd while the bit is off. When the bit is on, the unit loads x with the whole MIM. When it is off, the bottom plate floats during the timed edge, so the unit loads x only with the MIM in series with the bottom-plate junctions, and the plate never goes below ground when x falls.
+
+Anything else on the bottom plate makes an off unit heavier and shrinks the step, so the schematic carries the drawn plate edge and the bit's met2 buses as an estimated group, 0.20 to 0.68 fF a unit (see DTC: range short at the fast corner).
 
 Every unit of every bit has exactly the same parts, so the load step of bit i is 2^i unit steps at every corner. An earlier cut shared one precharge pair between eight units of the large bits and gave bits 0 to 3 a whole pair each, which left the small bits light (see DTC: light low bits). The control buffers that drive ks are not on the bottom plate, so they are only scaled to settle every ks node well inside the precharge pulse.
 
@@ -38,25 +40,25 @@ Both outputs can pulse for about a nanosecond after a large code change, because
 
 ## Results
 
-Figures are from the dtc bench (benches/dtc.sp with scripts/dtc_inl.py), schematic with estimated wire loads. The bench sweeps 38 codes in one transient (scripts/dtc_sequence.py writes the stimulus): every bit weight, 28 for the pedestal at typical, every multiple of 64 up to 896 with the code below it, 928 and 1023. The DTC sits on vddq with the chip ground packaged (see DTC on the quiet supply with a packaged ground), and the tables below still hold the figures of the earlier 79-code bench on vddd with an ideal ground. INL is the largest distance from the endpoint line between the pedestal code (the first code 10 ps above code 0) and the first code 174 ps above it. The bow is the sagitta of a quadratic fitted to the same residual, positive when the curve lies above the line.
+Figures are from the dtc bench (benches/dtc.sp with scripts/dtc_inl.py), schematic with the estimated wire and bottom-plate loads, nominal sample. The bench sweeps 38 codes in order and then the same codes in a fixed random order (scripts/dtc_sequence.py writes the stimulus): every bit weight, 28 for the pedestal at typical, every multiple of 64 up to 896 with the code below it, 928 and 1023. INL is the largest distance from the endpoint line between the pedestal code (the first code 10 ps above code 0) and the first code 174 ps above it. The bow is the sagitta of a quadratic fitted to the same residual, positive when the curve lies above the line. The random-order figures are in DTC: code order.
 
 | Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| Delay at code 0 (ps) | 460.5 | 613.3 | 334.7 |
-| LSB (ps) | 0.393 | 0.643 | 0.207 |
-| Range, code 0 to 1023 (ps) | 399.5 | 647.1 | 211.7 |
-| Code that gives 174 ps above the pedestal | 467.4 | 286.6 | 903.9 |
-| INL over 174 ps (ps) | 0.63 | 0.22 | 0.81 |
-| Bow (ps) | 0.58 | 0.20 | 0.73 |
-| Bits with the right weight | 10 | 10 | 9 |
-| Power over codes 64 to 1023 (mW) | 0.89 | 0.96 | 0.84 |
+| Delay at code 0 (ps) | 568.5 | 760.1 | 403.3 |
+| LSB (ps) | 0.447 | 0.743 | 0.230 |
+| Range, code 0 to 1023 (ps) | 453.2 | 754.6 | 233.7 |
+| Code that gives 174 ps above the pedestal | 416.6 | 250.0 | 820.3 |
+| INL over 174 ps (ps) | 1.05 | 0.75 | 0.75 |
+| Bow (ps) | 0.37 | 0.36 | 0.35 |
+| Bits with the right weight | 10 | 10 | 10 |
+| Power over the ordered sweep (mW) | 0.89 | 0.94 | 0.87 |
 
-Over 8 mismatch samples at tt_27C_1v80 the INL spans 0.61 to 0.75 ps, the bow 0.56 to 0.65 ps, the range 395 to 404 ps and the delay at code 0 454 to 470 ps, and every sample has all 10 bits in the weight window. The skew between the outputs spans -20 to +3.5 ps over the samples and codes (5 ps sigma), so out_n can come slightly after out_p in a bad sample.
+MISMATCH_LINE The skew between the outputs spans -20 to +3.5 ps over the samples and codes (5 ps sigma), so out_n can come slightly after out_p in a bad sample.
 
 A short deck at ss_125C_1v71 steps through codes 0 to 4 and every 2^n - 1 and 2^n. There x is within 0.05 mV of vddd 0.1 ns before every timed edge, except after the jump from code 512 to 1023, where it is still 0.5 mV low, which is worth about 0.5 ps at that code. The bench now reaches code 1023 from 928, so up to about 0.5 ps of this can show at code 1023 at the slow corner, which only touches the range.
 
-At ff_n40C_1v89 the LSB is 0.21 ps and bit 0 reads 0.68 of it. The bench holds a repeated delay to about 0.1 ps, so the weight of bit 0 at the fast corner is below what the bench can resolve, and bits 1 to 9 are within 7 % of nominal.
+At ff_n40C_1v89 the LSB is 0.23 ps, and the bench holds a repeated delay to about 0.1 ps, so the weight of bit 0 there is near what the bench can resolve.
 
-The window of 174 ps covers most of the range at ff_n40C_1v89 (codes 63 to 904), so the bow there is the curvature of the whole range, and it is 0.03 ps over the 0.7 ps target. The rest of that curvature is the restoring stage's slope-dependent delay.
+The window of 174 ps covers codes 63 to 820 at ff_n40C_1v89, most of the range, so the bow there is the curvature of nearly the whole range. It is 0.35 ps, well under the 0.7 ps target.
 
 The dtc_fb bench runs the DTC at full code from the real divide-by-2, converters, mmd_tspc and phase_select at ss_125C_1v71, into the real detector. It was last run on the earlier cut, with 12 fb edges out of the DTC and a narrowest output pulse of 5.0 ns, and has not been rerun on this one.

@@ -19,9 +19,9 @@ Attempt 2 gave every unit its own precharge pair and drove pre through a tapered
 
 Attempt 3 kept the units of attempt 2 and made the precharge a pulse that ends in the middle of the low phase, with the driver gate back on the short chain from the input. The driver nfet went from 12 um to 11 um to win back the range that the extra precharge junctions cost. The step at every carry inside the window (codes 16 to 283) came within 0.2 ps of the LSB, where in attempt 1 the step from 255 to 256 was 1.06 ps over it, so the INL was set by the bow.
 
-Attempt 4 made the restoring stage 4 um / 20 um in place of 1 um / 5 um, so that its delay grows less with the slope of x, and set the driver nfet to 10.5 um for the extra load that the stage puts on x. This is the design in place (see DTC design).
+Attempt 4 made the restoring stage 4 um / 20 um in place of 1 um / 5 um, so that its delay grows less with the slope of x, and set the driver nfet to 10.5 um for the extra load that the stage puts on x. The driver nfet has since gone to 8 um for the bottom-plate load (see DTC: range short at the fast corner).
 
-## The design in place at every corner
+## Attempt 4 at every corner
 
 | Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
@@ -35,4 +35,4 @@ Attempt 4 made the restoring stage 4 um / 20 um in place of 1 um / 5 um, so that
 
 Over 8 mismatch samples at tt_27C_1v80 every sample has all 10 bits in the weight window, and the INL spans 0.61 to 0.75 ps with the bow at 0.56 to 0.65 ps.
 
-The slow corner now has the most margin of the three. The bow at ff_n40C_1v89 is 0.73 ps, just over the 0.7 ps target, because the window there covers nearly the whole range. Bit 0 at that corner is below the bench's resolution, as noted in the DTC design.
+The slow corner had the most margin of the three. The bow at ff_n40C_1v89 is 0.73 ps, just over the 0.7 ps target, because the window there covers nearly the whole range. Bit 0 at that corner is below the bench's resolution, as noted in the DTC design.

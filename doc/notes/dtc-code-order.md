@@ -1,0 +1,38 @@
+# DTC: code order
+
+In the loop the DTC code can jump by 900 from one edge to the next, while the dtc bench's own sweep steps up through its codes. So the bench now sweeps the same 38 codes a second time in a fixed shuffled order, after the supply-step edges. scripts/dtc_sequence.py draws the order with seed 8 and keeps a draw only if no code follows the code it follows in the ordered sweep, and it writes both sweeps into benches/dtc.sp. The largest jump is 893 codes (code 2 to 895).
+
+The second sweep costs as much as the first, so it runs on the nominal sample only. The deck reads the kit's mismatch switch through `.csparam`, a mismatch sample stops after the supply step, and its dtc_random.txt says it was skipped. scripts/dtc_inl.py then prints only the ordered figures. A random table that is missing, garbled or short of an ordered code fails the run.
+
+| Figure | Meaning |
+|---|---|
+| inl_ps, bow_ps | ordered sweep, the rows' figures |
+| inl_random_ps, bow_random_ps | the same fit on the random-order sweep, with its own window |
+| order_gap_ps | largest difference between the two sweeps at one code, either sign |
+| order_gap_code | the code where it lies |
+
+## Results
+
+From the dtc bench (schematic with both estimated groups, nominal sample).
+
+| Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| inl_ps | 1.05 | 0.75 | 0.75 |
+| inl_random_ps | 1.25 | 0.81 | 1.47 |
+| bow_ps | 0.37 | 0.36 | 0.35 |
+| bow_random_ps | 0.31 | 0.51 | 0.60 |
+| order_gap_ps | 0.48 | 0.41 | 0.62 |
+| order_gap_code | 512 | 255 | 895 |
+| bits in random order | 10 | 10 | 9 |
+
+Both orders meet the 1.5 ps row and the 0.7 ps bow target at every corner, but the random order leaves only 0.03 ps of the row at ff_n40C_1v89.
+
+## Where the history comes from
+
+The gap follows how far x is still below vddq when the timed edge starts. A copy of the ff_n40C_1v89 deck with x and vddq probed 50 ps before every timed edge shows x 1.51 mV low at code 895 reached from code 2, against 0.59 mV low at 895 reached from 832 in order. Over the 38 codes the gap is -0.64 ps per mV of that difference (correlation -0.97), which leaves 0.05 ps rms of the 0.22 ps rms gap unexplained. A large step up turns many units on just after fb falls, their plates pull charge from x, and x is not quite back by the next rising edge. So the random sweep reads low after every large step up, by up to 0.62 ps at the fast corner. The ordered sweep has the same error at the carries: it reaches 512 from 511, where x stands 1.09 mV low, and so code 512 is the largest positive gap at typical and fast.
+
+No device size other than the driver nfet moves this round, so this stays as it is. A faster recharge of x or an earlier code change would reduce it.
+
+## CPU
+
+The bench's nominal sample now takes 293, 312 and 309 CPU seconds at tt_27C_1v80, ss_125C_1v71 and ff_n40C_1v89, and a mismatch sample at typical about 160. A 12-cycle profile at ff_n40C_1v89 counts about 1,260 time points a cycle, of which 350 lie in the first 0.5 ns after the rising edge of fb and 530 after the falling edge (recharge, code change and precharge pulse), and only about 10 in each quiet 0.5 ns. The cost is in the edges themselves, so the second sweep doubles it. Only looser tolerances would cut that, and the deck's trtol of 1 is what holds a repeated delay to about 0.1 ps.
