@@ -53,7 +53,7 @@ Figures are from the dtc bench (benches/dtc.sp with scripts/dtc_inl.py), schemat
 | Bits with the right weight | 10 | 10 | 10 |
 | Power over the ordered sweep (mW) | 0.89 | 0.94 | 0.87 |
 
-MISMATCH_LINE The skew between the outputs spans -20 to +3.5 ps over the samples and codes (5 ps sigma), so out_n can come slightly after out_p in a bad sample.
+Over 8 mismatch samples at tt_27C_1v80 the INL spans 0.99 to 1.16 ps, the bow 0.30 to 0.44 ps, the range 449 to 460 ps and the delay at code 0 565 to 580 ps, and every sample has all 10 bits in the weight window. The skew between the outputs spans -19 to -6 ps over the samples and codes, so out_n comes first in every one of them.
 
 A short deck at ss_125C_1v71 steps through codes 0 to 4 and every 2^n - 1 and 2^n. There x is within 0.05 mV of vddd 0.1 ns before every timed edge, except after the jump from code 512 to 1023, where it is still 0.5 mV low, which is worth about 0.5 ps at that code. The bench now reaches code 1023 from 928, so up to about 0.5 ps of this can show at code 1023 at the slow corner, which only touches the range.
 
@@ -61,4 +61,4 @@ At ff_n40C_1v89 the LSB is 0.23 ps, and the bench holds a repeated delay to abou
 
 The window of 174 ps covers codes 63 to 820 at ff_n40C_1v89, most of the range, so the bow there is the curvature of nearly the whole range. It is 0.35 ps, well under the 0.7 ps target.
 
-The dtc_fb bench runs the DTC at full code from the real divide-by-2, converters, mmd_tspc and phase_select at ss_125C_1v71, into the real detector. It was last run on the earlier cut, with 12 fb edges out of the DTC and a narrowest output pulse of 5.0 ns, and has not been rerun on this one.
+The dtc_fb bench runs the DTC at full code from the real divide-by-2, converters, mmd_tspc and phase_select at ss_125C_1v71, into the real detector. With the 8 um driver and the bottom-plate load it passes all 12 fb edges, and the narrowest output pulse is 4.61 ns (5.0 ns on an earlier cut).

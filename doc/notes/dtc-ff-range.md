@@ -67,4 +67,6 @@ From the dtc bench (schematic with both estimated groups). The ordered figures a
 | power_mw | 0.89 | 0.94 | 0.87 |
 | cpu_s, with the random-order sweep | 293 | 312 | 309 |
 
+Over the 8 mismatch samples at tt_27C_1v80 the INL spans 0.99 to 1.16 ps (row dtc_inl_mismatch), with 10 bits in every sample and a mean of 154 CPU seconds a sample, because a mismatch sample leaves out the random-order sweep.
+
 The bow fell from 0.95 ps to 0.37 ps at typical, because the larger LSB puts the 174 ps window on a shorter stretch of the curve. The INL at typical is now set by the carries instead. The buses of bits 1 to 4 carry 0.58 to 0.68 fF a unit against 0.45 to 0.52 fF in the full rows, and the bench reads bits 2 to 4 at 0.95 to 0.98 of the mean LSB at every corner and bit 5 at 1.03. At typical code 256 therefore sits 0.84 ps further above the line than code 255, which gives the INL of 1.05 ps at code 256. In the drawn array the bus wiring per unit of the LSB row should stay close to that of a full row (about 0.25 fF a unit), which grouping each low bit's units side by side would give.

@@ -35,4 +35,4 @@ Attempt 4 made the restoring stage 4 um / 20 um in place of 1 um / 5 um, so that
 
 Over 8 mismatch samples at tt_27C_1v80 every sample has all 10 bits in the weight window, and the INL spans 0.61 to 0.75 ps with the bow at 0.56 to 0.65 ps.
 
-The slow corner had the most margin of the three. The bow at ff_n40C_1v89 is 0.73 ps, just over the 0.7 ps target, because the window there covers nearly the whole range. Bit 0 at that corner is below the bench's resolution, as noted in the DTC design.
+The slow corner had the most margin of the three. The bow at ff_n40C_1v89 was 0.73 ps, just over the 0.7 ps target, because the window there covered nearly the whole range. Bit 0 at that corner was below the bench's resolution, as noted in the DTC design.
