@@ -35,4 +35,12 @@ No device size other than the driver nfet moves this round, so this stays as it 
 
 ## CPU
 
-The bench's nominal sample now takes 293, 312 and 309 CPU seconds at tt_27C_1v80, ss_125C_1v71 and ff_n40C_1v89, and a mismatch sample at typical about 160. A 12-cycle profile at ff_n40C_1v89 counts about 1,260 time points a cycle, of which 350 lie in the first 0.5 ns after the rising edge of fb and 530 after the falling edge (recharge, code change and precharge pulse), and only about 10 in each quiet 0.5 ns. The cost is in the edges themselves, so the second sweep doubles it. Only looser tolerances would cut that, and the deck's trtol of 1 is what holds a repeated delay to about 0.1 ps.
+The bench was near its 3-minute budget before, and the second sweep doubles the timed edges. A 12-cycle profile at ff_n40C_1v89 counts about 1,260 time points a cycle, of which 350 lie in the first 0.5 ns after the rising edge of fb and 530 after the falling edge (recharge, code change and precharge pulse), and only about 10 in each quiet 0.5 ns. So the cost is in the edges themselves, and only the tolerances could cut it. These are the attempts, all from the dtc bench (schematic, nominal sample at tt_27C_1v80 unless the row says otherwise).
+
+| Attempt | CPU (s) | Effect on the delays |
+|---|---|---|
+| 1. Random-order sweep on the nominal sample only, tolerances as before (in place) | 293 and 308 at tt, 312 at ss, 309 at ff; 154 a mismatch sample on average (129 to 201) | none, two runs at tt agree to the last digit |
+| 2. reltol 3e-4 in place of 1e-4 | 197 | up to 0.57 ps at one code (0.26 ps on average), INL 1.05 to 1.23 ps |
+| 3. vntol 1e-5 and abstol 1e-10 added | 246 | up to 0.12 ps at one code (0.05 ps rms), random-order INL 1.25 to 1.13 ps |
+
+We kept the tolerances of attempt 1. Attempt 3 moves single codes by half an LSB at the fast corner, where the random-order INL has 0.03 ps left, and it still takes over 4 minutes. The 11 runs that sign-off makes (three corners and eight samples) come to about 36 CPU minutes, against 31 before.
