@@ -173,6 +173,7 @@ def main(argv):
             random_figures = analyse(*shuffled)
             figures["inl_random_ps"] = random_figures["inl_ps"]
             figures["bow_random_ps"] = random_figures["bow_ps"]
+            figures["bits_random"] = random_figures["bits"]
             figures["order_gap_ps"], figures["order_gap_code"] = order_gap(codes, delays, *shuffled)
     except TableError as error:
         print(f"dtc_inl: {error}", file=sys.stderr)

@@ -166,6 +166,7 @@ def test_random_order_history_at_one_code(tmp_path):
     assert figures["order_gap_ps"] == pytest.approx(0.8, abs=1e-4)
     assert figures["order_gap_code"] == 447
     assert figures["inl_random_ps"] == pytest.approx(0.8, abs=0.02)
+    assert figures["bits_random"] == 10
 
 
 def test_random_order_swapped(tmp_path):
@@ -227,5 +228,5 @@ def test_mismatch_sample_leaves_random_out(tmp_path):
     done = run_script(tmp_path)
     assert done.returncode == 0
     assert "inl_ps = " in done.stdout
-    assert "inl_random_ps" not in done.stdout and "order_gap_ps" not in done.stdout
+    assert "random" not in done.stdout and "order_gap_ps" not in done.stdout
     assert "mismatch sample" in done.stderr

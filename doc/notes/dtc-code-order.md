@@ -7,7 +7,7 @@ The second sweep costs as much as the first, so it runs on the nominal sample on
 | Figure | Meaning |
 |---|---|
 | inl_ps, bow_ps | ordered sweep, the rows' figures |
-| inl_random_ps, bow_random_ps | the same fit on the random-order sweep, with its own window |
+| inl_random_ps, bow_random_ps, bits_random | the same figures of the random-order sweep, with its own window |
 | order_gap_ps | largest difference between the two sweeps at one code, either sign |
 | order_gap_code | the code where it lies |
 
@@ -23,7 +23,7 @@ From the dtc bench (schematic with both estimated groups, nominal sample).
 | bow_random_ps | 0.31 | 0.51 | 0.60 |
 | order_gap_ps | 0.48 | 0.41 | 0.62 |
 | order_gap_code | 512 | 255 | 895 |
-| bits in random order | 10 | 10 | 9 |
+| bits_random | 10 | 10 | 9 |
 
 Both orders meet the 1.5 ps row and the 0.7 ps bow target at every corner, but the random order leaves only 0.03 ps of the row at ff_n40C_1v89.
 
