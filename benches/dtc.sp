@@ -152,7 +152,7 @@ cload_p d_p vss 3f
 cload_n d_n vss 3f
 
 .tran 2p 810n 0 200p
-* the random-order sweep runs on the nominal sample only
+* A mismatch sample stops after the supply step, so only the nominal sample pays for the second sweep.
 .csparam mismatch_on = {MC_MM_SWITCH}
 
 .control
