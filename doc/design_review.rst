@@ -197,7 +197,7 @@ The first release was read as a whole, netlists, benches, notes and the sign-off
      - serious
      - A second sweep in a fixed-seed random order, whose curve the model uses.
      - dtc bench prints both.
-     - run: the dtc bench sweeps its 38 codes again in a fixed random order on the nominal sample (jumps up to 893 codes): INL 1.25, 0.81 and 1.47 ps and bow 0.31, 0.51 and 0.60 ps at tt, ss and ff, against 1.05, 0.75 and 0.75 ps in order, and the two curves differ by up to 0.62 ps at one code, because x is still up to 1.5 mV below vddq after a large step up (dtc bench, schematic); the model's DTC curve comes from a shuffled grid already
+     - run: the dtc bench sweeps its 38 codes again in a fixed random order on the nominal sample (jumps up to 893 codes): INL 1.25, 0.81 and 1.47 ps and bow 0.31, 0.51 and 0.60 ps at tt, ss and ff, against 1.05, 0.75 and 0.75 ps in order, and the two curves differ by up to 0.62 ps at one code after a large step up, which x's deficit below vddq tracks but a doubled recharge PMOS does not remove, so the cause is open (dtc bench and hand decks, schematic); the model's DTC curve comes from a shuffled grid already
    * - T9
      - Presets loaded through asynchronous loads (148 $_ALDFF_ flops).
      - serious
