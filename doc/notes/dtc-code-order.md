@@ -29,9 +29,10 @@ Both orders meet the 1.5 ps row and the 0.7 ps bow target at every corner, but t
 
 ## Where the history comes from
 
-The random sweep reads low after every large step up, by up to 0.62 ps at the fast corner, and the gap follows how far x is still below vddq when the timed edge starts. A copy of the ff_n40C_1v89 deck with x and vddq probed 50 ps before every timed edge shows x 1.51 mV low at code 895 reached from code 2, against 0.59 mV low at 895 reached from 832 in order. Over the 38 codes the gap is -0.64 ps per mV of that difference (correlation -0.97), which leaves 0.05 ps rms of the 0.22 ps rms gap unexplained. The ordered sweep has the same error at its carries. It reaches 512 from 511, where x stands 1.09 mV low, and so code 512 is the largest positive gap at typical and fast.
+At the fast corner the random sweep reads low after every large step up, by up to 0.62 ps, and the gap follows how far x is still below vddq when the timed edge starts. A copy of the ff_n40C_1v89 deck with x and vddq probed 50 ps before every timed edge shows x 1.51 mV low at code 895 reached from code 2, against 0.59 mV low at 895 reached from 832 in order. Over the 38 codes the gap is -0.64 ps per mV of that difference (correlation -0.97), which leaves 0.05 ps rms of the 0.22 ps rms gap unexplained. The ordered sweep has the same error at its carries. It reaches 512 from 511, where x stands 1.09 mV low, and so code 512 is the largest positive gap at typical and fast.
 
 x is a marker here, though, and not shown to be the cause. A short deck at ff_n40C_1v89 that steps 832, 895, 2, 895, 64, 895 gives code 895 0.67 ps faster after code 2 than after 832. With the driver PMOS doubled to 60 um, the deficit of x after code 2 falls from 1.47 to 0.91 mV and the floating plates of bit 7 (the one bit off at 895) sit 21 mV apart between the two cases in place of 91 mV, yet the step is 0.72 ps. The driver gate and the restoring stage's output are within 0.05 mV of each other in both cases. Over the first 0.6 ns of the timed edge, though, vddq less vss averages 0.9 mV more after code 2 than after 832 in the same short deck, and at -0.35 ps/mV that accounts for about half of the step, so part of the history travels through the packaged supply and ground. The rest is not found yet, and no device other than the driver nfet changes size this round.
+
 ## CPU
 
 The bench was near its 3-minute budget before, and the second sweep doubles the timed edges. A 12-cycle profile at ff_n40C_1v89 counts about 1,260 time points a cycle, of which 350 lie in the first 0.5 ns after the rising edge of fb and 530 after the falling edge (recharge, code change and precharge pulse), and only about 10 in each quiet 0.5 ns. So the cost is in the edges themselves, and only the tolerances could cut it. These are the attempts, all from the dtc bench (schematic, nominal sample at tt_27C_1v80 unless the row says otherwise).
