@@ -25,7 +25,7 @@ Once drawn, every unit's bottom plate carries its own met3 edge and the met2 bus
 | 8 | 51.2 | 640 + 72.5 | 122.45 | 0.48 |
 | 9 | 102.4 | 1280 + 77.5 | 238.15 | 0.47 |
 
-With the 10.5 um driver this load took the range at ff_n40C_1v89 from 212.4 ps to 179.2 ps and the delay at code 0 from 334.7 ps to 367.5 ps. The window of 174 ps no longer fitted above the pedestal, so the bench gave no INL there.
+With the 10.5 um driver this load took the range at ff_n40C_1v89 from 212.4 ps to 179.2 ps, and the delay at code 0 rose to 367.5 ps. The window of 174 ps no longer fit above the pedestal, so the bench gave no INL there.
 
 ## Target
 
