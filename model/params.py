@@ -6,7 +6,7 @@ import numpy as np
 
 REF_PERIOD = 10e-9
 DTC_CODES = 1024
-PEDESTAL_TIME = 10e-12
+PEDESTAL_CODES = 53              # 3 sigma of two feedback edges' spacing at every corner
 FINE_WORDS = 512
 
 
@@ -86,7 +86,7 @@ class LoopParams:
     def dtc_slope(self, half_period):
         """Least-squares delay per code from the pedestal over one half period of the DCO."""
         delays = self.dtc_delays - self.dtc_delays[0]
-        first = int(np.searchsorted(delays, PEDESTAL_TIME))
+        first = PEDESTAL_CODES
         last = int(np.searchsorted(delays, delays[first] + half_period))
         if last >= DTC_CODES:
             raise ValueError(f"{self.corner}: the DTC range ends {(delays[first] + half_period - delays[-1]) * 1e12:.1f} "
@@ -100,7 +100,7 @@ class LoopParams:
         return self.ref_period / self.dtc_slope(half_period)
 
     def pedestal_code(self):
-        return int(np.searchsorted(self.dtc_delays - self.dtc_delays[0], PEDESTAL_TIME))
+        return PEDESTAL_CODES
 
     @classmethod
     def nominal(cls):

@@ -5,8 +5,9 @@ from pathlib import Path
 import numpy as np
 
 from model import logic as rtl
+from model.fits.common import benchlib
 from model.loop import Loop
-from model.params import LoopParams, PEDESTAL_TIME
+from model.params import LoopParams
 
 CHANNEL_INT = 58
 CHANNEL_FRAC = 734003              # 2N = 58.7, as the transistor run
@@ -16,13 +17,14 @@ LIVE = 10
 
 def ten_cycle_setup(params, proportional_step):
     """Codes as the transistor deck presets them: endpoint DTC gain, high gear, kp from the step asked for."""
+    # The pedestal is the loop bench's own preset, not the product's, so both runs start from the same code.
     channel = CHANNEL_INT + CHANNEL_FRAC / rtl.FRAC_SCALE
     target = channel / 2 / params.ref_period
     coarse = params.coarse_for(target)
     lsb = (params.dtc_delays[-1] - params.dtc_delays[0]) / (len(params.dtc_delays) - 1)
     kp = proportional_step / params.ref_period * target / abs(params.k1)
     return rtl.Setup(channel=channel, coarse=coarse, fine_word=params.word_for(target, coarse),
-                     gain=params.ref_period / lsb, pedestal=int(round(PEDESTAL_TIME / lsb)), gear_mode=3,
+                     gain=params.ref_period / lsb, pedestal=int(round(benchlib.PEDESTAL_TIME / lsb)), gear_mode=3,
                      kp_high=kp)
 
 

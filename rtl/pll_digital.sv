@@ -162,7 +162,7 @@ module pll_digital (
       active_int      <= 6'd58;
       active_frac     <= 20'd0;
       active_recip    <= 18'd144631;
-      active_pedestal <= 10'd40;
+      active_pedestal <= 10'd53;
     end else if (channel_apply) begin
       active_int      <= channel_int;
       active_frac     <= channel_frac;

@@ -63,7 +63,7 @@ module regs (
   localparam logic [23:0] RESET_KP_NORMAL = 24'd16384;
   localparam logic [23:0] RESET_KI_NORMAL = 24'd256;
   localparam logic [17:0] RESET_GAIN      = 18'd160000;
-  localparam logic [9:0]  RESET_PEDESTAL  = 10'd40;
+  localparam logic [9:0]  RESET_PEDESTAL  = 10'd53;
 
   // 2N limits in units of 2^-20
   localparam logic [25:0] CHANNEL_LOW  = {6'd57, 20'd0};

@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 from model import logic as rtl  # noqa: E402
 from model.loop import Loop, setup_for  # noqa: E402
-from model.params import FINE_WORDS, LoopParams  # noqa: E402
+from model.params import DTC_CODES, FINE_WORDS, LoopParams  # noqa: E402
 
 # The register block resets G to 160000 quarter codes, and the LMS starts from there.
 RESET_GAIN = 40000.0
@@ -74,7 +74,8 @@ async def converge(logic, params, channel, gain, cycles, chunk=2048, stop_within
                 break
     record = loop.record()
     return {"gain": record.gain, "lock": record.lock, "ideal": ideal, "offsets": logic.offsets(),
-            "error_rms": float(np.std(record.error[-4096:]))}
+            "error_rms": float(np.std(record.error[-4096:])), "clipped": clipped_codes(record.dtc_code),
+            "cycles": len(record)}
 
 
 async def spur_run(logic, params, channel, gain, settle, window, forced=None, then=None):
@@ -97,7 +98,8 @@ def _window(loop, params, window, start=0):
     record = loop.record(start)
     return {"channel": record.channel, "phase": record.dco_phase[-window:], "gain": float(np.mean(record.gain[-window:])),
             "ideal": params.ideal_gain(record.channel), "lock": float(np.mean(record.lock[-window:])),
-            "offsets": loop.logic.offsets(), "error_rms": float(np.std(record.error[-window:]))}
+            "offsets": loop.logic.offsets(), "error_rms": float(np.std(record.error[-window:])),
+            "clipped": clipped_codes(record.dtc_code), "cycles": len(record)}
 
 
 async def channel_write(logic, params, first, second, gain, settle, window, first_cycles, drift_hz_per_s=0.0,
@@ -207,6 +209,16 @@ def cycles_within(gain, ideal, limit=GAIN_LIMIT_PCT):
     if outside[-1] == len(gain) - 1:
         return None
     return int(outside[-1] + 1)
+
+
+def clipped_codes(codes):
+    """Edges whose DTC code sits at 1023 and at 0, where the logic saturates it."""
+    codes = np.asarray(codes)
+    if codes.ndim != 1 or len(codes) == 0 or not np.issubdtype(codes.dtype, np.integer):
+        raise BenchError("no DTC codes to count")
+    if np.any((codes < 0) | (codes >= DTC_CODES)):
+        raise BenchError(f"a DTC code outside 0 to {DTC_CODES - 1}")
+    return int(np.sum(codes == DTC_CODES - 1)), int(np.sum(codes == 0))
 
 
 def window_for(channel):
@@ -375,6 +387,14 @@ def run_bench(params, folder, drift_moves):
                   f"{gain_error_pct(run['gain'], run['ideal']):+.3f}  {run['error_rms'] * 1e12:.3f}")
             worst = level if worst is None else max(worst, level)
     show("frac_spur_dbc", worst)
+
+    # codes at the DTC's ends over the LMS run from the reset gain and the spur sweep
+    counted = [reset] + [run for key, runs in results.items() if key[0] == "sweep" for run in runs]
+    high = sum(run["clipped"][0] for run in counted)
+    low = sum(run["clipped"][1] for run in counted)
+    show("dtc_clipped_codes", high + low)
+    print(f"note: DTC codes at 1023: {high}, at 0: {low}, over {sum(run['cycles'] for run in counted)} cycles "
+          f"with a pedestal of {params.pedestal_code()} codes")
 
     for error in (3, 1):
         levels = [spur(run["phase"], run["channel"], len(run["phase"]))[0]

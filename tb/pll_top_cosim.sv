@@ -6,7 +6,7 @@ module pll_top_cosim #(
   parameter int CHANNEL_FRAC  = 734003,
   parameter int CHANNEL_RECIP = int'(((64'd1 << 44) / (64'(CHANNEL_INT) * 64'd1048576 + 64'(CHANNEL_FRAC)) + 64'd1) >> 1),
   parameter int DTC_GAIN      = 160000,
-  parameter int DTC_PEDESTAL  = 40,
+  parameter int DTC_PEDESTAL  = 53,
   parameter int DTC_OFFSET1   = 0,
   parameter int DTC_OFFSET2   = 0,
   parameter int DTC_OFFSET3   = 0,

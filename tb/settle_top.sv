@@ -5,7 +5,7 @@ module settle_top #(
     parameter integer CHANNEL_INT   = 58,
     parameter integer CHANNEL_FRAC  = 734003,
     parameter integer DTC_GAIN      = 160000,
-    parameter integer DTC_PEDESTAL  = 40,
+    parameter integer DTC_PEDESTAL  = 53,
     parameter integer COARSE_CODE   = 32,
     parameter integer FINE_PRESET   = 256 * 65536,
     parameter real    F_CENTER_HZ   = 2.935e9,

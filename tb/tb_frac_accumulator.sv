@@ -12,7 +12,7 @@ module tb_frac_accumulator;
   logic [17:0] channel_recip;
   logic [17:0] dtc_gain = 18'd160000;
   logic [18:0] gain_half;
-  logic [9:0]  dtc_pedestal = 10'd40;
+  logic [9:0]  dtc_pedestal = 10'd53;
   logic [7:0]  dtc_offset1 = 8'sd5;
   logic [7:0]  dtc_offset2 = -8'sd7;
   logic [7:0]  dtc_offset3 = 8'sd11;

@@ -7,7 +7,7 @@ module tb_lms_dtc;
   localparam real PERIOD_PS   = 10000.0;
   localparam real LSB_PS      = 0.5;
   localparam int  GAIN_RIGHT  = 80000;
-  localparam real PEDESTAL    = 40.0;
+  localparam real PEDESTAL    = 53.0;
   localparam real LOOP_STEP   = 0.5;
   localparam real NOISE_PS    = 1.0;
 

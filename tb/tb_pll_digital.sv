@@ -122,6 +122,7 @@ module tb_pll_digital;
     #30000 rstn = 1'b1; presetn = 1'b1;
     #20000;
     check(!bias_en && !dco_en && !div_rstn && !window_en && !lock, "reset leaves everything off");
+    check(dut.active_pedestal == 10'd53, $sformatf("active pedestal resets to %0d", dut.active_pedestal));
 
     // start-up at the pins
     apb_write(8'h04, {6'd0, 6'd58, 20'd734003});

@@ -12,7 +12,7 @@ module tb_pll_top;
   logic [5:0]  channel_int = 6'd58;
   logic [19:0] channel_frac = 20'd734003;
   logic [17:0] channel_recip = 18'd142905;
-  logic [9:0]  dtc_pedestal = 10'd40;
+  logic [9:0]  dtc_pedestal = 10'd53;
   logic [5:0]  coarse_code = 6'd37;
   logic [23:0] kp_high = 24'd589824;
   logic [23:0] ki_high = 24'd4096;
@@ -108,7 +108,7 @@ module tb_pll_top;
     preset_load = 1'b0;
     gain_load = 1'b0;
     fb_preset_load = 1'b0;
-    check(ptr == 2'd2 && modulus == 1'b0 && dtc_code == 10'd517, $sformatf("preset count: ptr %0d modulus %0d code %0d",
+    check(ptr == 2'd2 && modulus == 1'b0 && dtc_code == 10'd530, $sformatf("preset count: ptr %0d modulus %0d code %0d",
                                                                           ptr, modulus, dtc_code));
     check(fine_therm == 31'h0FFF && fine_bin == 4'd8 && fine_dither == 3'b001 && fine_word == fine_preset,
           "bank words do not follow the presets");

@@ -103,9 +103,9 @@ module tb_regs;
     apb_read(8'h10, value); check(value == 32'd16384, "KP_NORMAL reset");
     apb_read(8'h14, value); check(value == 32'd256, "KI_NORMAL reset");
     apb_read(8'h18, value); check(value == 32'd160000, "GAIN_PRESET reset");
-    apb_read(8'h1C, value); check(value == 32'd40, "PEDESTAL reset");
+    apb_read(8'h1C, value); check(value == 32'd53, "PEDESTAL reset");
     check(channel_recip == recip_of({6'd58, 20'd0}), $sformatf("reset reciprocal %0d", channel_recip));
-    check(!enable && kp_high == 24'd589824 && gain_preset == 18'd160000 && lms_mu == 4'd3,
+    check(!enable && kp_high == 24'd589824 && gain_preset == 18'd160000 && lms_mu == 4'd3 && dtc_pedestal == 10'd53,
           "reference-domain reset image");
 
     // control fields and gains reach the reference domain

@@ -51,4 +51,27 @@ def test_code_sequence_lands_after_each_fall():
     codes = dtc.code_sequence()
     wave = dtc.bit_wave(codes, 0, 1.8)
     assert wave.startswith("pwl(0.0000e+00 0")
-    assert codes[:dtc.WARM_UP + 1] == [0] * (dtc.WARM_UP + 1)
+    assert codes[:dtc.WARM_UP] == [0] * dtc.WARM_UP
+
+
+def test_code_sequence_is_a_fixed_shuffle_with_large_jumps():
+    codes = dtc.code_sequence()
+    assert codes == dtc.code_sequence()
+    measured = codes[dtc.WARM_UP:]
+    expected = [0, 0, *(1 << bit for bit in range(10)), 1023, *dtc.GRID_CODES]
+    assert sorted(measured) == sorted(expected)
+    assert measured != sorted(measured) and measured != sorted(measured, reverse=True)
+    assert np.max(np.abs(np.diff(codes))) >= 900
+    # code 0 is measured after two different codes, so its spread shows the history
+    before = {codes[index - 1] for index in range(dtc.WARM_UP, len(codes)) if codes[index] == 0}
+    assert len(before) == 2 and max(before) >= 900
+
+
+def test_code_zero_is_the_mean_of_its_measurements():
+    weights = 0.4e-12 * 2.0 ** np.arange(10)
+    codes = [0, *(1 << bit for bit in range(10)), 1023, 0]
+    delays = [450e-12, *(450.5e-12 + weight for weight in weights), 450.5e-12 + weights.sum(), 451e-12]
+    curve, found, _, _, repeat = dtc.curve_from_measurements(codes, delays)
+    assert curve[0] == pytest.approx(450.5e-12)
+    assert found == pytest.approx(weights)
+    assert repeat == pytest.approx(1e-12)

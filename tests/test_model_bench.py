@@ -64,3 +64,17 @@ def test_spur_window_follows_the_channel():
 def test_spur_refuses_a_short_sequence():
     with pytest.raises(ValueError):
         model_bench.spur(np.zeros(16), 57.6, 16)
+
+
+def test_clipped_codes_at_both_ends():
+    codes = np.array([53, 1023, 700, 1023, 0, 1022, 1, 1023])
+    assert model_bench.clipped_codes(codes) == (3, 1)
+    assert model_bench.clipped_codes(codes[::-1]) == (3, 1)
+    assert model_bench.clipped_codes(np.array([53, 600, 900])) == (0, 0)
+
+
+@pytest.mark.parametrize("codes", [np.array([]), np.array([12.5, 40.0]), np.array([53, 1024]), np.array([-1, 53]),
+                                   np.zeros((2, 2), dtype=int)])
+def test_clipped_codes_refuses_garbled_codes(codes):
+    with pytest.raises(model_bench.BenchError):
+        model_bench.clipped_codes(codes)

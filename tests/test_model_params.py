@@ -37,7 +37,20 @@ def test_ideal_gain_of_a_straight_curve():
     delays = 400e-12 + 0.4e-12 * np.arange(DTC_CODES)
     params = dataclasses.replace(LoopParams.nominal(), dtc_delays=delays)
     assert params.ideal_gain(58.7) == pytest.approx(10e-9 / 0.4e-12, rel=1e-9)
-    assert params.pedestal_code() == 25
+    assert params.pedestal_code() == 53
+
+
+def test_gain_window_starts_at_the_pedestal():
+    # steep below the pedestal, 0.4 ps a code from code 53 on
+    codes = np.arange(DTC_CODES)
+    delays = 400e-12 + 0.4e-12 * codes + 0.6e-12 * np.minimum(codes - 53, 0)
+    params = dataclasses.replace(LoopParams.nominal(), dtc_delays=delays)
+    assert params.ideal_gain(58.7) == pytest.approx(10e-9 / 0.4e-12, rel=1e-9)
+    # a half period at 2N = 58.7 is 426 codes, so the window ends at code 479
+    beyond = delays + 0.2e-12 * np.maximum(codes - 485, 0)
+    assert dataclasses.replace(params, dtc_delays=beyond).ideal_gain(58.7) == pytest.approx(25000, rel=1e-9)
+    inside = delays + 0.2e-12 * np.maximum(codes - 400, 0)
+    assert dataclasses.replace(params, dtc_delays=inside).ideal_gain(58.7) < 24900
 
 
 def test_short_dtc_range_is_refused():

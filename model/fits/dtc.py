@@ -1,4 +1,4 @@
-"""DTC transfer curve from its bit weights and a coarse grid of codes, driven and loaded as in the loop."""
+"""DTC transfer curve from its bit weights and a coarse grid of codes in a random order, driven and loaded as in the loop."""
 
 from dataclasses import dataclass, field
 
@@ -14,7 +14,7 @@ HIGH_TIME = 4.85e-9
 CODE_DELAY = 0.3e-9         # after the input's falling edge, as the logic writes the code
 WARM_UP = 1
 GRID_CODES = (192, 384, 576, 768, 960)
-GRID_SEED = 7
+ORDER_SEED = 1                # puts code 0 once after 1023 and once after 64
 EDGE_WINDOW = 3e-9
 MAX_STEP = 20e-12
 
@@ -29,16 +29,19 @@ class DtcCurve:
     grid_codes: np.ndarray = field(repr=False)
     grid_residual_s: np.ndarray = field(repr=False)
     worst_residual_s: float                       # largest gap between the grid and the bit-weight sum
-    repeat_error_s: float                         # code 0 measured twice
+    repeat_error_s: float                         # code 0 measured twice, after different codes
     cpu_s: float
 
 
 def code_sequence():
-    """Codes in the order the run applies them: warm-up, single bits, full scale, then the grid shuffled."""
-    bits = [1 << bit for bit in range(BITS)]
-    grid = list(GRID_CODES)
-    order = np.random.default_rng(GRID_SEED).permutation(len(grid))
-    return [0] * WARM_UP + [0] + bits + [FULL] + [grid[index] for index in order] + [0]
+    """Codes in the order the run applies them: warm-up at 0, then every measured code in a fixed-seed shuffle.
+
+    The loop's code jumps by up to 900 from one edge to the next, and the slow corner keeps about 0.5 ps of the
+    previous code on x, so each code is measured after an unrelated one rather than after its neighbour.
+    """
+    measured = [0, 0] + [1 << bit for bit in range(BITS)] + [FULL] + list(GRID_CODES)
+    order = np.random.default_rng(ORDER_SEED).permutation(len(measured))
+    return [0] * WARM_UP + [measured[index] for index in order]
 
 
 def bit_wave(codes, bit, vdd):
@@ -79,7 +82,7 @@ def curve_from_measurements(codes, delays):
     needed = [0, FULL] + [1 << bit for bit in range(BITS)]
     if missing := [code for code in needed if code not in table]:
         raise RunError(f"dtc curve: codes {missing} were not measured")
-    zero = table[0][0]
+    zero = float(np.mean(table[0]))
     weights = np.array([table[1 << bit][0] - zero for bit in range(BITS)])
     every = np.arange(FULL + 1)
     bit_sum = zero + ((every[:, None] >> np.arange(BITS)) & 1) @ weights
@@ -96,7 +99,7 @@ def curve_from_measurements(codes, delays):
 def fit_dtc_curve(corner):
     vdd = corner.vdd
     codes = code_sequence()
-    deck = [benchlib.deck_head(corner, "DTC transfer curve: bit weights and a coarse grid, one code a cycle"),
+    deck = [benchlib.deck_head(corner, "DTC transfer curve: bit weights and a coarse grid, one code a cycle in random order"),
             grounds(), packaged_supply("vddq"),
             ".options reltol=1e-4 trtol=1\n",
             f"vin in_src 0 pulse(0 {{vdd}} {FIRST_EDGE:.4e} 150p 150p {HIGH_TIME:.4e} {PERIOD:.4e})\n",

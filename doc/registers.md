@@ -15,9 +15,11 @@ Every register is 32 bits wide, and unused bits read as 0. Every register resets
 | 0x10 | KP_NORMAL | rw | 23:0 | 16384 | proportional gain of the normal gear |
 | 0x14 | KI_NORMAL | rw | 23:0 | 256 | integral gain of the normal gear |
 | 0x18 | GAIN_PRESET | rw | 17:0 | 160000 | DTC gain G loaded at start-up and on a channel write unless held, 1/4 code a reference period |
-| 0x1C | PEDESTAL | rw | 9:0 | 40 | DTC pedestal p in codes, applied at the next acquisition |
+| 0x1C | PEDESTAL | rw | 9:0 | 53 | DTC pedestal p in codes, applied at the next acquisition |
 | 0x20 | STATUS | ro | see below | 0 | loop status |
 | 0x24 | GAIN | ro | 17:0 | 0 | live DTC gain G from the LMS |
+
+PEDESTAL resets to 53 codes. Because a code's delay follows the corner, 53 codes are 18.9 ps at typical, 33.1 ps at ss_125C_1v71 and 10.9 ps at ff_n40C_1v89, which covers 3 sigma of the spacing error between two feedback edges at each of them (see the note on converter mismatch). A smaller value leaves a late phase's offset at code 0, where the code saturates.
 
 CONTROL fields:
 

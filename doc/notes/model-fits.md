@@ -24,7 +24,7 @@ Pushing is measured on an oscillator built from its leaves (dco_core, both banks
 
 ## DTC
 
-The whole 1024-code curve comes from one transient at the loop's 100 MHz rate. The DTC is driven by two kit buffers on the logic's supply and loaded by the detector, and each code lands 0.3 ns after the input's falling edge, as the logic writes it. The run measures code 0, each single bit and full scale, and then a coarse grid (192, 384, 576, 768 and 960) in a fixed-seed shuffled order. The curve is the bit-weight sum plus the grid's residual, interpolated linearly over code. The run's step is limited to 20 ps, and the tolerances (`reltol=1e-4 trtol=1`) place the points at the edges. The residual is large, several ps at the top, because the bits do not add exactly, so the bit weights alone would not do. Delays are from the input's mid-rail crossing to the first crossing of out_p - out_n.
+The whole 1024-code curve comes from one transient at the loop's 100 MHz rate. The DTC is driven by two kit buffers on the logic's supply and loaded by the detector, and each code lands 0.3 ns after the input's falling edge, as the logic writes it. The run measures code 0 twice, each single bit, full scale and a coarse grid (192, 384, 576, 768 and 960), all 18 codes in one fixed-seed random order after a warm-up edge at code 0. The order starts with a jump from 0 to 1023 and puts code 0 once after 1023 and once after 64, as the loop's code jumps by up to 900 from one edge to the next. The curve is the bit-weight sum plus the grid's residual, interpolated linearly over code, with code 0 taken as the mean of its two edges. Their difference is printed as repeat_error_s, a rough reading of how much the previous code still moves the delay (see Model DTC curve in random code order). The run's step is limited to 20 ps, and the tolerances (`reltol=1e-4 trtol=1`) place the points at the edges. The residual is large, several ps at the top, because the bits do not add exactly, so the bit weights alone would not do. Delays are from the input's mid-rail crossing to the first crossing of out_p - out_n.
 
 ## Detector
 

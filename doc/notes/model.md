@@ -36,7 +36,7 @@ The words that an fb edge registers (modulus, ptr, dtc_code) are read at the nex
 
 The nominal bow is chosen so that the sagitta over the 174 ps window is the dtc bench's 0.58 ps. At the bench every field comes from the block fits in `model/fits/`, run at the bench's own corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST. `python3 scripts/model_bench.py --nominal` runs the model part alone on the nominal set, which is how we work on the model without spending the fits' CPU.
 
-The ideal DTC gain that figures are held against is the reference period over the least-squares slope of the curve from the pedestal code (10 ps above code 0) over one DCO half period.
+The ideal DTC gain that figures are held against is the reference period over the least-squares slope of the curve from the pedestal code over one DCO half period. The model starts the logic with the product's pedestal of 53 codes at every corner, the register's reset value, because a pedestal held in codes grows with the DTC's delay per code and 53 codes cover 3 sigma of two feedback edges' spacing at each corner (see the note on converter mismatch).
 
 ## The logic
 

@@ -83,7 +83,7 @@ The wrapper runs its own start-up in the first 10 ps, one step a picosecond. It 
 | CHANNEL_FRAC | 2^-20 | 734003 (0.7) |
 | CHANNEL_RECIP | 2^-23, computed from I and F unless set | 142906 |
 | DTC_GAIN | 1/4 code per reference period, loaded as gain_preset | 160000 |
-| DTC_PEDESTAL | code | 40 |
+| DTC_PEDESTAL | code | 53 |
 | DTC_OFFSET1, DTC_OFFSET2, DTC_OFFSET3 | code, must be 0 (elaboration fails otherwise), because the offsets reset to zero | 0 |
 | COARSE_CODE | code | 32 |
 | KP_HIGH, KI_HIGH | 2^-16 LSB | 589824 (9 LSB), 4096 |
