@@ -11,6 +11,7 @@ from model.params import LoopParams
 from model.tencycle import ten_cycle_case  # noqa: F401, imported by the simulator
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import model_bench  # noqa: E402
 
 PARAMS = LoopParams.nominal()
 CHANNEL = 58.7
@@ -28,6 +29,10 @@ CASES = {
     "late_edges": case(1500, start_error=30e-12, dco_noise=np.full(2000, 20e-12)),
     "write": ("model_bench", "channel_write", dict(params=PARAMS, first=[57.6], second=59.99, gain=25200.0, settle=0,
                                                    window=256, first_cycles=1500)),
+    # G at 2.55 times asks for up to 1150 codes near r = 1, and the logic saturates them at 1023
+    "over_range": case(500, gain=2.55 * PARAMS.ideal_gain(CHANNEL)),
+    "in_range": ("model_bench", "spur_run", dict(params=PARAMS, channel=CHANNEL, gain=PARAMS.ideal_gain(CHANNEL),
+                                                 settle=0, window=512)),
 }
 
 
@@ -127,3 +132,13 @@ def test_offset_is_applied_by_the_caller():
     edges = Edges(offset=2e-12)
     reference = 99e-12
     assert edges._level(reference + edges.params.detector_offset) is True
+
+
+def test_codes_past_the_range_are_counted(results):
+    # F sits just under 0.7, so r steps through 0.1 to 0.9 and then just under 1, and the last two need more than
+    # 1023 - 53 codes: two codes in ten clip
+    high, low = model_bench.clipped_codes(results["over_range"].dtc_code)
+    assert 90 <= high <= 110
+    assert low == 0
+    assert results["in_range"][0]["clipped"] == (0, 0)
+    assert results["in_range"][0]["cycles"] == 512

@@ -36,7 +36,7 @@ The words that an fb edge registers (modulus, ptr, dtc_code) are read at the nex
 
 The nominal bow is chosen so that the sagitta over the 174 ps window is the dtc bench's 0.58 ps. At the bench every field comes from the block fits in `model/fits/`, run at the bench's own corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST. `python3 scripts/model_bench.py --nominal` runs the model part alone on the nominal set, which is how we work on the model without spending the fits' CPU.
 
-The ideal DTC gain that figures are held against is the reference period over the least-squares slope of the curve from the pedestal code over one DCO half period. The model starts the logic with the product's pedestal of 53 codes at every corner, the register's reset value, because a pedestal held in codes grows with the DTC's delay per code and 53 codes cover 3 sigma of two feedback edges' spacing at each corner (see the note on converter mismatch).
+The ideal DTC gain that figures are held against is the reference period over the least-squares slope of the curve from the pedestal code over one DCO half period. The model starts the logic with the product's pedestal of 53 codes at every corner, the register's reset value, because a pedestal held in codes grows with the DTC's delay per code and 53 codes cover 3 sigma of two feedback edges' spacing at each corner (see cml_to_cmos: edge offset under mismatch, section What the DTC must cover).
 
 ## The logic
 
@@ -55,6 +55,7 @@ A reference cycle costs about 120 us of CPU (Python event loop plus Verilator), 
 | lms_cycles | LMS on 2N = 58.7 from the register block's reset gain (40000 codes a period), cycles until the gain error stays within 3 % |
 | dtc_gain_error_pct | the same run, mean gain over its last 4096 cycles against the ideal |
 | frac_spur_dbc | worst tone at the DCO over 2N = 57.6, 58 and 58.5 each plus and minus 2^-7 and 2^-12, and 58.6667 followed by a write to 58 + 2^-7, each after 8192 cycles of settling with the LMS running |
+| dtc_clipped_codes | reference cycles whose DTC code sat at 1023 or at 0, where the logic saturates it, over the LMS run from the reset gain and the spur sweep, settling included |
 | jitter_ps and jitter_SOURCE_ps | integrated 10 kHz to 50 MHz over 2^17 cycles on 2N = 58.7, an estimate |
 | r3_* | converge on 57.6, write 59.99 with G held: gain error and spur at the lock flag and 10 us later |
 | r4_spur_gain_3pct_dbc, r4_spur_gain_1pct_dbc | near-integer sweep with G forced 3 % and 1 % high |
