@@ -191,7 +191,7 @@ The first release was read as a whole, netlists, benches, notes and the sign-off
      - serious
      - Converters under 1 ps sigma, or a pedestal covering 3 sigma of the phase difference.
      - phases bench over mismatch samples.
-     - run: converters 1.80, 4.98 and 1.19 ps sigma at tt, ss and ff (converter bench, 30 seeds a corner, schematic, with the divider's and buffers' fingers now drawing their own mismatch), and two feedback edges 4.18, 10.68 and 2.88 ps sigma apart with the selector paths (make phases-mismatch, 7 of 8 seeds at typical), so the pedestal route is taken: 53 DTC codes cover 3 sigma at every corner (33.1 ps at ss); PEDESTAL and the active copy in pll_digital now reset to 53 codes (tb_regs, tb_pll_digital, logic bench 0 failures), and the model bench starts the logic there, with its spur sweep at the worst of three phase samples giving frac_spur_dbc -46.9 and -46.6 dBc and no DTC code at 1023 or 0 at tt and ss (model on schematic fits) (converter_mismatch, phases_mismatch)
+     - run: converters 1.80, 4.98 and 1.19 ps sigma at tt, ss and ff (converter bench, 30 seeds a corner, schematic, with the divider's and buffers' fingers now drawing their own mismatch), and two feedback edges 4.18, 10.68 and 2.88 ps sigma apart with the selector paths (make phases-mismatch, 7 of 8 seeds at typical), so the pedestal route is taken: 53 DTC codes cover 3 sigma at every corner (33.1 ps at ss); PEDESTAL and the active copy in pll_digital now reset to 53 codes (tb_regs, tb_pll_digital, logic bench 0 failures), and the model bench starts the logic there, with its spur sweep at the worst of three phase samples giving frac_spur_dbc -46.9, -46.6 and -44.8 dBc and no DTC code at 1023 or 0 at tt, ss and ff (model on schematic fits) (converter_mismatch, phases_mismatch)
    * - T8
      - DTC INL was taken in code order only.
      - serious

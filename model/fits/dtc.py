@@ -1,4 +1,4 @@
-"""DTC transfer curve from its bit weights and a coarse grid of codes in a random order, driven and loaded as in the loop."""
+"""DTC transfer curve from bit weights and a coarse grid, codes in random order, driven and loaded as in the loop."""
 
 from dataclasses import dataclass, field
 
@@ -99,7 +99,7 @@ def curve_from_measurements(codes, delays):
 def fit_dtc_curve(corner):
     vdd = corner.vdd
     codes = code_sequence()
-    deck = [benchlib.deck_head(corner, "DTC transfer curve: bit weights and a coarse grid, one code a cycle in random order"),
+    deck = [benchlib.deck_head(corner, "DTC transfer curve: bit weights and a grid, one code a cycle in random order"),
             grounds(), packaged_supply("vddq"),
             ".options reltol=1e-4 trtol=1\n",
             f"vin in_src 0 pulse(0 {{vdd}} {FIRST_EDGE:.4e} 150p 150p {HIGH_TIME:.4e} {PERIOD:.4e})\n",

@@ -32,13 +32,15 @@ The INL of the model's curve is not the dtc bench's figure. Each bit weight come
 
 Along with the new order, the model now starts the logic with the product's pedestal of 53 codes, where it took the first code 10 ps above code 0 (25 at typical and 16 at the slow corner on these curves), and the ideal gain is now taken from code 53. The model bench prints dtc_clipped_codes, the number of reference cycles whose DTC code sat at 1023 or at 0 over the LMS run from the reset gain and the spur sweep, so a DTC whose range is too short for pedestal, half period and offsets shows up there. Figures are model on schematic fits, and jitter is an estimate. The earlier figures are from the second release's clean-clone sign-off run.
 
-| Figure | tt_27C_1v80 before | tt_27C_1v80 now | ss_125C_1v71 before | ss_125C_1v71 now |
-|---|---|---|---|---|
-| frac_spur_dbc | -47.2 | -46.9 | -45.0 | -46.6 |
-| dtc_gain_error_pct | 0.002 | 0.17 | 0.45 | 0.44 |
-| lms_cycles | 7,393 | 7,319 | 12,330 | 12,278 |
-| jitter_ps (estimate) | 0.52 | 0.53 | 0.97 | 0.97 |
-| dtc_clipped_codes | | 0 of 294,912 | | 0 of 299,008 |
-| cpu_s | | 563 | | 571 |
+| Figure | tt_27C_1v80 before | tt_27C_1v80 now | ss_125C_1v71 before | ss_125C_1v71 now | ff_n40C_1v89 before | ff_n40C_1v89 now |
+|---|---|---|---|---|---|---|
+| frac_spur_dbc | -47.2 | -46.9 | -45.0 | -46.6 | -44.0 | -44.8 |
+| dtc_gain_error_pct | 0.002 | 0.17 | 0.45 | 0.44 | 0.22 | 0.28 |
+| lms_cycles | 7,393 | 7,319 | 12,330 | 12,278 | 3,719 | 3,712 |
+| jitter_ps (estimate) | 0.52 | 0.53 | 0.97 | 0.97 | 1.55 | 1.52 |
+| dtc_clipped_codes | | 0 of 294,912 | | 0 of 299,008 | | 0 of 290,816 |
+| cpu_s | | 563 | | 571 | | 582 |
 
-The typical run's changes are within the scatter that a 0.07 ps move of the detector's offset gave in Loop model (section CPU time), where the gain error moved by up to 0.25 percentage points and the spurs by up to 2.5 dB.
+Every change is within the scatter that a 0.07 ps move of the detector's offset gave in Loop model (section CPU time), where the gain error moved by up to 0.25 percentage points and the spurs by up to 2.5 dB.
+
+The fast corner leaves the least room below the pedestal. The LMS run there ends with offsets of -20, -16 and -29 codes, and R5, which plants 5 ps on phase 1 on top of the worst phase sample, drives them to -47, -21 and -34 codes on 2N = 60 - 2^-7. That leaves 6 codes (about 1.2 ps) above code 0 for a residue near zero. Note that the R5 runs are not among those that dtc_clipped_codes counts. At the top, the largest code at the fast corner is about 53 + 841 = 894 (a DCO half period on 2N = 57, at the ideal 47,900 codes a reference period), and the offsets there came out negative, so the schematic's 213 ps range leaves about 130 codes. A drawn DTC with less range will show up in dtc_clipped_codes at that corner first.
