@@ -1,6 +1,6 @@
 # Model DTC curve in random code order
 
-The model's DTC curve comes from one short transient in the model bench (see Block fits for the loop model, section DTC). Until now that run stepped code 0, then the single bits in rising order and full scale, and only the coarse grid came in a shuffled order. Each bit weight was therefore measured right after a code that differed from it by a few bits. In the loop the code jumps by up to 900 from one edge to the next, and the dtc bench notes show about 0.5 ps of history error at the slow corner, so a curve taken in code order is not the curve the loop sees. The bit weights matter most here, because every code of the curve is a sum of them.
+The model's DTC curve comes from one short transient in the model bench (see Block fits for the loop model, section DTC). Until now that run stepped code 0, then the single bits in rising order and full scale, and only the coarse grid came in a shuffled order. Each bit weight was therefore measured right after a code that differed from it by a few bits. In the loop the code jumps by up to 900 from one edge to the next, and DTC design (section Results) shows about 0.5 ps of history error at the slow corner, so a curve taken in code order is not the curve the loop sees. The bit weights matter most here, because every code of the curve is a sum of them.
 
 ## What changed
 
@@ -26,7 +26,7 @@ Both orders were run with the fit alone, in the environment that `signoff sim` g
 
 Taken against code 0, the random-order curve moved by at most 0.36 ps inside the window at both corners (code 447 at typical, code 253 at the slow corner) and 0.16 to 0.19 ps rms. Over the whole range the largest moves are 0.41 ps at code 511 (typical) and 0.49 ps at code 765 (slow corner). At typical the move sits on the codes that end in a run of ones, because bits 0 to 5 together came out 0.34 ps lighter once each was measured after an unrelated code (codes 63, 127, 255 and 511 all moved by -0.34 to -0.41 ps, while the codes just above them moved by less than 0.02 ps). At the slow corner the same codes moved the other way, by +0.18 to +0.37 ps. The ideal gain moved by less than 0.04 %, so the gain figures of the bench do not depend on the order.
 
-The INL of the model's curve is not the dtc bench's figure. Each bit weight comes from a single edge, so a history error on that edge lands on every code that holds the bit. The curve's INL therefore rose at the slow corner, from 1.05 to 1.30 ps, even though the history error on any single edge is about the size of the table's moves. The row's INL comes from the dtc bench's own sweep in random order.
+The INL of the model's curve is not the dtc bench's figure. Each bit weight comes from a single edge, so a history error on that edge lands on every code that holds the bit. The curve's INL therefore rose at the slow corner, from 1.05 to 1.30 ps, even though the history error on any single edge is about the size of the table's moves. The INL row is judged on the dtc bench's own sweep.
 
 ## The model bench after the change
 
