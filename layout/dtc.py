@@ -175,39 +175,75 @@ def row_bits(row):
     return "lsb" if mirrored == 5 else mirrored
 
 
+def row_slots(bits, bit):
+    if bits != "lsb":
+        return ROW_SLOTS
+    slots = {"pre": LSB_SLOTS[("pre", None)], "ks": LSB_SLOTS[("ks", bit)]}
+    if bit > 0:
+        slots["bot"] = LSB_SLOTS[("bot", bit)]
+        slots["mid"] = LSB_SLOTS[("mid", bit)]
+    return slots
+
+
 def draw_array(layout, unit, dummy):
-    """34 x 34 positions with a dummy ring; returns the array cell and the bus ends for the periphery"""
+    """34 x 34 positions with a dummy ring; returns the cell and each row bus as {(row, net): (slot, x1, x2)}"""
     cell = layout.create_cell("dtc_array")
     d = Drawing(layout, cell)
     buses = {}
+    width = COLUMNS * UNIT_W
 
     for row in range(ROWS):
         y0 = row * UNIT_H
+        bits = row_bits(row) if 0 < row < ROWS - 1 else None
+        d.box("nwell", -0.2, y0 + 5.75, width + 0.2, y0 + 7.15)
         for column in range(COLUMNS):
             x0 = column * UNIT_W
-            active = 0 < row < ROWS - 1 and 0 < column < COLUMNS - 1
-            bits = row_bits(row) if 0 < row < ROWS - 1 else None
             bit = None
-            if active:
+            if bits is not None and 0 < column < COLUMNS - 1:
                 bit = LSB_ROW[column - 1] if bits == "lsb" else bits
-            d.place(unit if active and bit is not None else dummy, x0, y0)
+            d.place(dummy if bit is None else unit, x0, y0)
             if bit is None:
                 continue
-            if bits == "lsb":
-                slots = {"pre": LSB_SLOTS[("pre", None)], "ks": LSB_SLOTS[("ks", bit)]}
-                if bit > 0:
-                    slots["bot"] = LSB_SLOTS[("bot", bit)]
-                    slots["mid"] = LSB_SLOTS[("mid", bit)]
-            else:
-                slots = ROW_SLOTS
-            for net, slot in slots.items():
-                d.via1(x0 + STUB[net], y0 + SLOTS[slot])
+            for net, slot in row_slots(bits, bit).items():
+                x = x0 + STUB[net]
+                d.via1(x, y0 + SLOTS[slot])
                 name = "pre" if net == "pre" else f"{net}{bit}"
-                span = buses.setdefault((row, name, slot), [x0 + STUB[net], x0 + STUB[net]])
-                span[0] = min(span[0], x0 + STUB[net])
-                span[1] = max(span[1], x0 + STUB[net])
+                _, x1, x2 = buses.get((row, name), (slot, x, x))
+                buses[(row, name)] = (slot, min(x1, x), max(x2, x))
 
+    # column straps joined above and below
+    for y in (-0.8, ROWS * UNIT_H):
+        d.box("m4", 0.65, y, width - 0.65, y + 0.8)
     return cell, buses
+
+
+def draw_row_buses(d, buses, x_left, x_right):
+    """met2 buses of the rows; a bus that reaches a trunk is stretched to it"""
+    for (row, name), (slot, x1, x2) in buses.items():
+        y = row * UNIT_H + SLOTS[slot]
+        x1 = min(x1, x_left.get(name, x1))
+        x2 = max(x2, x_right.get(name, x2))
+        d.box("m2", x1 - 0.16, y - 0.13, x2 + 0.16, y + 0.13)
+
+
+def draw_trunk(d, x, name, buses, rows_y=None):
+    """vertical met1 trunk joining the row buses of one net; returns its y extent"""
+    ys = [row * UNIT_H + SLOTS[slot] for (row, net), (slot, _, _) in buses.items() if net == name]
+    for y in ys:
+        d.via1(x, y)
+    d.box("m1", x - 0.13, min(ys) - 0.3, x + 0.13, max(ys) + 0.3)
+    return min(ys), max(ys)
+
+
+def draw_power_trunks(d, x_vss, x_vddq, x_from, x_to, rows=range(ROWS)):
+    """1 um met1 supply trunks, each joined to every row's met2 supply track by two vias"""
+    for x, track, via_y in ((x_vss, VSS_TRACK, 0.28), (x_vddq, VDDQ_TRACK, 6.875)):
+        d.box("m1", x - 0.5, -0.8, x + 0.5, ROWS * UNIT_H + 0.8)
+        for row in rows:
+            y0 = row * UNIT_H
+            d.box("m2", min(x_from, x - 0.5), y0 + track[0], max(x_to, x + 0.5), y0 + track[1])
+            for dx in (-0.2, 0.2):
+                d.square("via", x + dx, y0 + via_y, 0.15)
 
 
 def build(args):
@@ -218,14 +254,46 @@ def build(args):
     dummy = layout.create_cell("dtc_dummy")
     draw_dummy(Drawing(layout, dummy))
     array, buses = draw_array(layout, unit, dummy)
-    return layout, array, buses
+
+    top = layout.create_cell("dtc")
+    d = Drawing(layout, top)
+    d.place(array, 0, 0)
+    width = COLUMNS * UNIT_W
+
+    # trunks: bot and mid on the left, ks and pre on the right
+    left = {}
+    for index, bit in enumerate(range(9, 4, -1)):
+        left[f"bot{bit}"] = -4.2 - 1.0 * index
+        left[f"mid{bit}"] = -4.7 - 1.0 * index
+    right = {f"ks{bit}": width + 4.2 + 0.5 * index for index, bit in enumerate(range(9, 4, -1))}
+    right["pre"] = width + 6.7
+    lsb_end = width + 8.0
+    for bit in range(5):
+        right[f"ks{bit}"] = lsb_end
+    draw_row_buses(d, buses, left, right)
+    trunks = {name: draw_trunk(d, x, name, buses) for name, x in {**left, **right}.items() if not name[-1] in "01234"}
+    draw_power_trunks(d, -1.5, -3.0, -3.5, 0, range(ROWS))
+    draw_power_trunks(d, width + 1.5, width + 3.0, width, width + 3.5, range(ROWS))
+
+    if args.array_only:
+        d.label("m4", "x", width / 2, -0.4)
+        d.label("m1", "vss", -1.5, 1.0)
+        d.label("m1", "vddq", -3.0, 1.0)
+        for name, (y1, _) in trunks.items():
+            if name.startswith("ks") or name == "pre":
+                d.label("m1", name, right[name], y1)
+        for (row, name), (slot, _, _) in buses.items():
+            if name in {f"ks{bit}" for bit in range(5)}:
+                d.label("m2", name, lsb_end, row * UNIT_H + SLOTS[slot])
+    return layout, top
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default="build/layout/dtc.gds")
+    parser.add_argument("--array-only", action="store_true", help="the switched loads alone, with their nets labelled")
     args = parser.parse_args()
-    layout, top, _ = build(args)
+    layout, top = build(args)
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     layout.write(args.out)
 
