@@ -4,11 +4,12 @@ CORNER  ?= tt_27C_1v80
 JOBS    ?= $(shell nproc)
 BUILD   := build
 PYTHON  ?= python3
+PYTHON_EXE ?= python3
 
 BENCHES := dco dtc dtc_fb dco_start decap settle loop model refspur refspur_standin div2 phases converter window_counter bbpd bias refbuf logic
 CORNERS := tt_27C_1v80 ss_125C_1v71 ff_n40C_1v89
 
-.PHONY: all rtl test pytest signoff pending requirements coil-tolerance crossings settle-gain0 settle-gainhalf phases-mismatch $(BENCHES)
+.PHONY: all rtl test pytest signoff pending requirements layout coil-tolerance crossings settle-gain0 settle-gainhalf phases-mismatch $(BENCHES)
 
 all: rtl test
 
@@ -54,6 +55,10 @@ phases-mismatch: requirements
 	-signoff sim $(CONFIG) converter --corner tt_27C_1v80 --samples 30 -j $(JOBS) --out $(BUILD)/sim/converter-mismatch
 	$(PYTHON) scripts/phases_mismatch.py --phases $(BUILD)/sim/phases-mismatch --converter $(BUILD)/sim/converter-mismatch \
 	  --samples 8 --converter-samples 30 --out doc/phases-mismatch.md
+
+# drawn DTC, with the klayout module of PYTHON_EXE
+layout:
+	$(PYTHON_EXE) layout/dtc.py --out $(BUILD)/layout/dtc.gds
 
 # whole sign-off
 signoff:

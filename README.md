@@ -71,6 +71,8 @@ make loop
 make rtl test
 ```
 
+The DTC is the first block drawn. `make layout` runs layout/dtc.py, which draws it with the klayout module of `PYTHON_EXE` and writes build/layout/dtc.gds (top cell `dtc`), and `signoff run signoff/dtc.toml --only drc` (or `lvs`) checks it against spice/dtc.spice. The script draws the transistors, the MIM capacitors and both poly resistors itself, because the kit's KLayout PCells import gdsfactory, which that Python does not have. The layout and its notes are in doc/notes/dtc-layout.md.
+
 Each bench can be run alone at one corner, for example `make dco CORNER=ss_125C_1v71`. The benches are `dco`, `dtc`, `dtc_fb`, `dco_start`, `decap`, `settle`, `loop`, `model`, `refspur`, `refspur_standin`, `div2`, `phases`, `converter`, `window_counter`, `bbpd`, `bias`, `refbuf` and `logic`. The logic bench has no corner and runs the reset test and the closed-loop cases of the digital top under Icarus and Verilator. `make settle-gain0` and `make settle-gainhalf` run the settling bench at typical with the DTC gain forced to zero and to half, and fail when either ends in a lock that holds. `make coil-tolerance` runs the dco bench with the coil 3 % either side at every corner. `make crossings` runs each block's shortest bench once at four crossings of the supply, temperature and passive ranges that the sign-off corners leave out, two simulators at a time, and writes the results to doc/crossings.md. `make phases-mismatch` runs a short phases run over 8 mismatch seeds and the converter bench over 30 at typical, and writes doc/phases-mismatch.md. `make signoff` runs the whole sign-off, which takes tens of minutes.
 
 ## Sign-off
@@ -82,6 +84,7 @@ The project needs the `signoff` command installed on the machine, together with 
 | Folder | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit a leaf, and `plumb_edge.spice`, which wires them |
+| layout/ | the script that draws the DTC |
 | benches/ | ngspice decks of the block benches, and the package model |
 | rtl/ | synthesisable SystemVerilog of the loop logic, with `pll_digital` as the top for lint and synthesis |
 | tb/ | Icarus testbenches, the d_cosim wrappers, the behavioural DCO model of the settling run and the cocotb logic cases |
