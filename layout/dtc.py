@@ -19,8 +19,8 @@ UNIT_W = 2.5
 UNIT_H = 7.3
 
 # met1 stubs of a unit (x centres)
-STUB = {"ks": 0.30, "bot": 0.75, "mid": 1.20, "pre": 1.65}
-STUB_Y = (0.59, 6.62)
+STUB = {"ks": 0.12, "bot": 0.75, "mid": 1.20, "pre": 1.65}
+STUB_Y = {"ks": (1.39, 5.83), "bot": (0.97, 6.35), "mid": (5.10, 6.62), "pre": (4.70, 5.33)}
 POWER_PAD_X = 2.15
 
 # met2 bus slots of a row (y centres), and the unit's own met2 pad up to its bottom plate
@@ -32,12 +32,16 @@ VDDQ_TRACK = (6.745, 7.02)
 # array
 COLUMNS = 34
 ROWS = 34
-BOTTOM_HALF = [9, 8, 9, 7, 9, 8, 9, 6, 9, 8, 9, 7, 9, 8, 9, 5]
-LSB_ROW = [4] * 8 + [3] * 4 + [2] * 2 + [1, 0, None, 1] + [2] * 2 + [3] * 4 + [4] * 8
-LSB_SLOTS = {("pre", None): 0, **{("ks", bit): 1 + bit for bit in range(5)},
-             **{("bot", bit): 5 + bit for bit in range(1, 5)},
-             **{("mid", bit): 9 + bit for bit in range(1, 5)}}
-ROW_SLOTS = {"pre": 0, "ks": 1, "bot": 2, "mid": 3}
+# Rows of the small bits sit near the centre so their bot trunks stay short, and each bit of the
+# LSB row is one group (bit 4 in two) so every unit has the same length of bot bus.
+BOTTOM_HALF = [9, 8, 9, 8, 9, 8, 9, 8, 9, 7, 9, 7, 9, 9, 6, 5]
+LSB_ROW = [3] * 8 + [4] * 8 + [0, None] + [4] * 8 + [2] * 4 + [1] * 2
+# Each net's slots lie within its stub and none under the bottom plate, and the short mid and
+# pre stubs keep the floating bottom plate's coupling low. The full rows carry vss tracks in the
+# LSB row's other ks slots, so every unit's stubs cross the same tracks.
+ROW_SLOTS = {"pre": 9, "ks": 8, "bot": 1, "mid": 10}
+LSB_KS_SLOTS = {0: 2, 1: 3, 2: 4, 3: 11, 4: 8}
+SHIELD_SLOTS = [2, 3, 4, 11]
 
 # driver nfet, changed with the schematic's xdrvn
 DRIVER_N_FINGERS = 4
@@ -126,7 +130,7 @@ def draw_unit(d):
     d.box("li", 0.675, 0.74, 0.845, 1.50)
     d.square("mcon", 0.76, 1.12, 0.17)
     d.box("li", 1.105, 0.115, 1.275, 1.50)
-    d.box("li", 0.17, 1.73, 1.14, 1.90)
+    d.box("li", STUB["ks"] - 0.085, 1.73, 1.14, 1.90)
     d.square("mcon", STUB["ks"], 1.815, 0.17)
 
     # precharge pfets: bot | pre | mid | ks | vddq
@@ -147,11 +151,11 @@ def draw_unit(d):
     d.box("li", 1.535, 6.015, 1.705, 6.985)
     d.box("li", 0.81, 5.08, 1.78, 5.25)
     d.square("mcon", STUB["pre"], 5.165, 0.17)
-    d.box("li", 0.17, 5.56, 1.57, 5.73)
+    d.box("li", STUB["ks"] - 0.085, 5.56, 1.57, 5.73)
     d.square("mcon", STUB["ks"], 5.645, 0.17)
 
-    for x in STUB.values():
-        d.box("m1", x - 0.13, STUB_Y[0], x + 0.13, STUB_Y[1])
+    for net, x in STUB.items():
+        d.box("m1", x - 0.13, STUB_Y[net][0], x + 0.13, STUB_Y[net][1])
 
     # bottom plate down to the bot stub
     y = PLATE_Y
@@ -178,10 +182,9 @@ def row_bits(row):
 def row_slots(bits, bit):
     if bits != "lsb":
         return ROW_SLOTS
-    slots = {"pre": LSB_SLOTS[("pre", None)], "ks": LSB_SLOTS[("ks", bit)]}
-    if bit > 0:
-        slots["bot"] = LSB_SLOTS[("bot", bit)]
-        slots["mid"] = LSB_SLOTS[("mid", bit)]
+    slots = {**ROW_SLOTS, "ks": LSB_KS_SLOTS[bit]}
+    if bit == 0:
+        del slots["bot"], slots["mid"]
     return slots
 
 
@@ -530,16 +533,17 @@ def build(args):
     # trunks: bot and mid on the left, ks and pre on the right
     trunk_x = {}
     for index, bit in enumerate(range(9, 4, -1)):
-        trunk_x[f"bot{bit}"] = -4.2 - 1.0 * index
-        trunk_x[f"mid{bit}"] = -4.7 - 1.0 * index
+        trunk_x[f"bot{bit}"] = -4.2 - 1.2 * index
+        trunk_x[f"mid{bit}"] = -10.2 - 1.2 * index
         trunk_x[f"ks{bit}"] = width + 4.2 + 0.5 * index
     trunk_x["pre"] = width + 6.7
     left = {name: x for name, x in trunk_x.items() if x < 0}
     right = {name: x for name, x in trunk_x.items() if x > 0}
+    left.update({f"ks{bit}": 0.3 for bit in range(5)})
 
     # ks buffers beside the rows of their bits
     buffer_x = width + 8.5
-    buffer_rows = {9: 1, 8: 2, 7: 4, 6: 8, 5: 16}
+    buffer_rows = {bit: next(row for row in range(1, ROWS - 1) if row_bits(row) == bit) for bit in range(9, 4, -1)}
     multiples = {bit: (max(1, 2 ** (bit - 5)), 2 ** max(0, bit - 4)) for bit in range(10)}
     buffer_ends = {}
     lsb_row = next(row for row in range(1, ROWS - 1) if row_bits(row) == "lsb")
@@ -548,7 +552,7 @@ def build(args):
         gate_row = GateRow(d, buffer_x, row * UNIT_H, UNIT_H, 0.5, 1.0)
         ks_buffer(gate_row, bit, *multiples[bit])
         gate_row.finish()
-        gate_row.track(f"kb{bit}", 4.5)
+        gate_row.track(f"kb{bit}", SLOTS[5])
         _, buffer_ends[(row, f"ks{bit}")] = gate_row.track(f"ks{bit}", SLOTS[ROW_SLOTS["ks"]])
         d.label("m1", f"k{bit}", *gate_row.stub(f"k{bit}"))
         supply_extents[row] = gate_row.x
@@ -557,14 +561,20 @@ def build(args):
         ks_buffer(gate_row, bit, *multiples[bit])
     gate_row.finish()
     for bit in range(5):
-        gate_row.track(f"kb{bit}", 4.5)
-        _, buffer_ends[(lsb_row, f"ks{bit}")] = gate_row.track(f"ks{bit}", SLOTS[LSB_SLOTS[("ks", bit)]])
+        gate_row.track(f"kb{bit}", SLOTS[5])
+        _, buffer_ends[(lsb_row, f"ks{bit}")] = gate_row.track(f"ks{bit}", SLOTS[LSB_KS_SLOTS[bit]])
         d.label("m1", f"k{bit}", *gate_row.stub(f"k{bit}"))
     supply_extents[lsb_row] = gate_row.x
 
     draw_row_buses(d, buses, left, right, buffer_ends)
     for name, x in trunk_x.items():
         draw_trunk(d, x, name, buses)
+    for row in range(1, ROWS - 1):
+        if row != lsb_row:
+            for slot in SHIELD_SLOTS:
+                y = row * UNIT_H + SLOTS[slot]
+                d.box("m2", -1.9, y - 0.13, width - 0.3, y + 0.13)
+                d.via1(-1.5, y)
 
     # signal path: input chain, driver, restoring stage, outputs
     row_a = GateRow(d, 1.0, y_a, row_height, 2.0, 2.5)
