@@ -20,7 +20,7 @@ UNIT_H = 7.3
 
 # met1 stubs of a unit (x centres)
 STUB = {"ks": 0.12, "bot": 0.75, "mid": 1.20, "pre": 1.65}
-STUB_Y = {"ks": (1.39, 5.83), "bot": (0.97, 6.35), "mid": (5.10, 6.62), "pre": (4.70, 5.33)}
+STUB_Y = {"ks": (1.65, 6.22), "bot": (0.97, 6.35), "mid": (5.10, 6.62), "pre": (4.70, 5.33)}
 POWER_PAD_X = 2.15
 
 # met2 bus slots of a row (y centres), and the unit's own met2 pad up to its bottom plate
@@ -36,12 +36,13 @@ ROWS = 34
 # LSB row is one group (bit 4 in two) so every unit has the same length of bot bus.
 BOTTOM_HALF = [9, 8, 9, 8, 9, 8, 9, 8, 9, 7, 9, 7, 9, 9, 6, 5]
 LSB_ROW = [3] * 8 + [4] * 8 + [0, None] + [4] * 8 + [2] * 4 + [1] * 2
-# Each net's slots lie within its stub and none under the bottom plate, and the short mid and
-# pre stubs keep the floating bottom plate's coupling low. The full rows carry vss tracks in the
-# LSB row's other ks slots, so every unit's stubs cross the same tracks.
+# A floating bottom plate's coupling to the quiet nets cuts the range, and any difference between
+# units shows as INL. So each net's slots lie within its own stub and none under a plate, the bot
+# track has free slots on both sides, the mid and pre stubs are short, and the full rows carry vss
+# tracks in the LSB row's other ks slots, so that every unit's stubs cross the same tracks.
 ROW_SLOTS = {"pre": 9, "ks": 8, "bot": 1, "mid": 10}
-LSB_KS_SLOTS = {0: 2, 1: 3, 2: 4, 3: 11, 4: 8}
-SHIELD_SLOTS = [2, 3, 4, 11]
+LSB_KS_SLOTS = {0: 3, 1: 4, 2: 11, 3: 12, 4: 8}
+SHIELD_SLOTS = [3, 4, 11, 12]
 
 # driver nfet, changed with the schematic's xdrvn
 DRIVER_N_FINGERS = 4
