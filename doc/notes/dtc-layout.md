@@ -1,0 +1,68 @@
+# DTC layout
+
+The DTC is drawn by layout/dtc.py with the klayout module, and `make layout` writes build/layout/dtc.gds with the top cell `dtc`. The script draws every device of spice/dtc.spice itself (transistors, both MIM capacitors and both poly resistors) on the kit's layers, because the kit's KLayout PCells need gdsfactory. The block is 131.8 um wide and 318.8 um tall (42,018 um2), and most of it is the capacitor array.
+
+## Floorplan
+
+The switched loads sit in an array of 34 x 34 positions on a 2.5 um x 7.3 um pitch: 32 x 32 units and a ring of dummies. The pitch is set by the 1.2 um spacing that the kit asks between MIM bottom plates in x, and by the bus slots of a row in y. Below the array are two rows of gates, the pulse-width resistor and six rows of the damped decap. The ks buffers sit to the right of the array, each beside a row of its own bit.
+
+| Region | Contents |
+|---|---|
+| left of the array | vss and vddq trunks (met1, 1 um), then the bot trunks of bits 9 to 5 and the mid trunks, 1.2 um apart |
+| array | 1023 units, 133 dummies, a met4 strap over every column joined above and below the array |
+| right of the array | vss and vddq trunks, the ks trunks of bits 9 to 5 and the pre trunk |
+| beside rows 1, 2, 10, 15, 16, 17 | the ks buffers of bits 9, 8, 7, 6, 5 and 0 to 4 |
+| row A (below the array) | input chain, driver, restoring stage, output inverters and the transmission gate |
+| row B | the precharge pulse generator and its 3 x 3 um MIM |
+| below row B | res_high_po w=0.35 l=40, then 115 nfets w=5 l=4 in six rows and res_generic_po w=5 l=1 |
+
+Every row, in the array and below it, has a met2 vss track along its p-tap at the bottom and a met2 vddq track along its n-tap at the top, and the supply trunks join them at both sides of the array.
+
+## Unit
+
+A unit holds the 1 x 1 um MIM from x to bot, the switch nfet (bot to vss, gate ks) at the bottom and the two series pfets (vddq, ks, mid, pre, bot) at the top, under the capacitor. The top plate goes up through four via3 to the column's met4 strap, which is the x net. The bottom plate comes down through one via2 at the plate's lower extension to the unit's bot stub. Each unit has four vertical met1 stubs (ks, bot, mid and pre) that reach the met2 bus slots of its row, and the row places a via only where the unit joins a bus. A dummy carries the same plate, the same strap and the same wells and taps, with no transistors, and its plate is tied to its top plate by a via3 in the plate extension, so LVS drops it as a shorted device.
+
+## Rows and buses
+
+Each full row belongs to one bit and has one bus each for bot, mid, ks and pre. The rows are placed in mirror order about the centre of the array (from the bottom: 9 8 9 8 9 8 9 8 9 7 9 7 9 9 6 5, and the top half the mirror with the LSB row in place of 5), so every bit's centroid is the centre of the array to within half a row. The small bits sit near the centre, so their bot trunks are short.
+
+The LSB row holds bits 0 to 4 as one group each, with bit 4 on both sides of bit 0 and the row's dummy: from the left 8 units of bit 3, 8 of bit 4, bit 0, the dummy, 8 of bit 4, 4 of bit 2 and 2 of bit 1. The bot and mid buses of these bits share the slots of the full rows as separate pieces, and each ks bus runs the whole row to its buffer. Bits 1 to 3 are off centre, which we accept because their weights are small and MIM gradients are weak, while a split group would need a bot bus several times longer per unit than in the full rows.
+
+| Slot (y in the row, um) | Full row | LSB row |
+|---|---|---|
+| 1.15 | bot | bot of bits 1 to 4 |
+| 1.95, 2.35 | vss | ks0, ks1 |
+| 4.46 | ks | ks4 |
+| 4.86 | pre | pre |
+| 5.26 | mid | mid of bits 1 to 4 |
+| 5.66, 6.06 | vss | ks2, ks3 |
+
+The vss tracks in the full rows make every unit's stubs cross the same tracks as in the LSB row. The reason for these choices is in DTC layout: bottom-plate coupling.
+
+Note that bot, mid and ks are each one net per bit in the schematic (the units are m multiples), so every unit's mid stub is tied to its bit's mid bus and the rows of a bit are joined by trunks. Without that, netgen would not merge the units' stacks.
+
+## Periphery
+
+The gates below the array and the ks buffers come from one row pattern: n devices above the row's p-tap, p devices below its n-tap, gates vertical, and each gate net on a poly bar in the gap, contacted at the gate's left end (first net) or right end (second net, as in the NAND and the transmission gate). Sources on a supply go to the taps on li, and every other contact leaves on a met1 column that a met2 track of the row joins. The driver nfet is DRIVER_N_FINGERS x DRIVER_N_WIDTH (4 x 2 um for w=8), so a new width is one line. The x net reaches the driver from the met4 strap joint under the array through via3 and via2. a, tr and the pulse capacitor's top plate change rows on met3, which is kept more than 1.2 um from every MIM bottom plate.
+
+## Checks
+
+The figures below come from `signoff run` with `--only drc`, `--only lvs` and `--only pex` on this layout. LVS and the extraction used a copy of spice/dtc.spice with the estimated wire load group removed and xdrvn at w=8, the width that the schematic takes this round. Wiring capacitance is from Magic's extraction (capacitance only).
+
+| Check | Result | CPU time |
+|---|---|---|
+| KLayout deck (sky130A_mr.drc, feol, beol, offgrid) | 0 errors | 11.0 s |
+| Magic, drc(full) | 0 errors | 8.0 s |
+| LVS, Magic extraction and netgen | match (ports, 1023 units merged by bit) | 6.7 s for the extraction |
+| Extraction with capacitance | 7107 fF of wiring in all | 7 to 10 s for the run |
+
+| Net | Extracted wiring capacitance |
+|---|---|
+| x | 718 fF, of which 0.34 fF a unit goes to that unit's bot |
+| pre | 1305 fF |
+| ks9 | 1115 fF |
+| bot, to nets other than x | 2.01 to 2.09 fF a unit for bits 4 to 9, 1.77 to 1.94 for bits 0 to 3 |
+| damp | 193 fF |
+| g, a, y | 6.3, 7.0, 7.1 fF |
+
+The schematic's estimates were 20 fF on x and on pre, so the extracted netlist loads the driver and the pulse generator's last inverter much more than the schematic did. The extracted netlist also keeps the 133 dummies as capacitors with both plates on x.
