@@ -112,7 +112,7 @@ def draw_plate(d, shorted):
             d.square("via3", x, y, 0.2)
     if shorted:
         d.square("via3", 1.25, 2.71, 0.2)
-    d.box("m4", 0.65, 0, 1.85, UNIT_H)
+    d.box("m4", 0.88, 0, 1.62, UNIT_H)
 
 
 def draw_unit(d):
@@ -217,7 +217,7 @@ def draw_array(layout, unit, dummy):
 
     # column straps joined above and below
     for y in (-0.8, ROWS * UNIT_H):
-        d.box("m4", 0.65, y, width - 0.65, y + 0.8)
+        d.box("m4", 0.88, y, width - 0.88, y + 0.8)
     return cell, buses
 
 

@@ -1,6 +1,6 @@
 # DTC layout: bottom-plate coupling
 
-An off unit's bottom plate floats during the timed edge, so everything that couples to bot other than x (ks, mid, pre and the supplies, all quiet then) sits in series with the unit's MIM. That coupling shortens the unit's step, and a difference in it between bits changes their relative weights. With a 2.6 fF MIM and 0.34 fF from x to bot in the wiring, a unit with 2.0 fF to the quiet nets steps by about 1.75 fF, and every 0.1 fF more costs about 2 % of the step. Bit 6 at 64 units then moves by about 1.3 LSB for each 0.1 fF of difference, so the spread between bits has to stay within a few hundredths of a fF.
+An off unit's bottom plate floats during the timed edge, so everything that couples to bot other than x (ks, mid, pre and the supplies, all quiet then) sits in series with the unit's MIM. That coupling shortens the unit's step, and a difference in it between bits changes their relative weights. With a 2.6 fF MIM and 0.3 fF from x to bot in the wiring, a unit with 2.0 fF to the quiet nets steps by about 1.75 fF, and every 0.1 fF more costs about 2 % of the step. Bit 6 at 64 units then moves by about 1.3 LSB for each 0.1 fF of difference, so the spread between bits has to stay within a few hundredths of a fF.
 
 The first drawing gave every unit full-height stubs and packed the buses in the lowest slots. The extraction (pex on the layout, capacitance only) gave 1.98 to 2.30 fF a unit for bits 5 to 9, because the bot trunks of bits 6 to 8 ran 124 to 212 um beside other trunks 0.24 um away, and 2.65 to 3.25 fF for bits 1 to 4, whose split groups needed a bot bus up to eight times longer per unit. A rough estimate from these weights put a step of about 17 LSB at the middle code, several times what the 1.5 ps INL row allows.
 

@@ -54,13 +54,13 @@ The figures below come from `signoff run` with `--only drc`, `--only lvs` and `-
 | KLayout deck (sky130A_mr.drc, feol, beol, offgrid) | 0 errors | 11.0 s |
 | Magic, drc(full) | 0 errors | 8.0 s |
 | LVS, Magic extraction and netgen | match (ports, 1023 units merged by bit) | 6.7 s for the extraction |
-| Extraction with capacitance | 7107 fF of wiring in all | 7 to 10 s for the run |
+| Extraction with capacitance | 7028 fF of wiring in all | 7 to 12 s for the run |
 
 | Net | Extracted wiring capacitance |
 |---|---|
-| x | 718 fF, of which 0.34 fF a unit goes to that unit's bot |
-| pre | 1305 fF |
-| ks9 | 1115 fF |
+| x | 639 fF, of which 0.28 to 0.35 fF a unit goes to that unit's bot and 207 fF to vss |
+| pre | 1301 fF, mostly to the ks and mid buses beside it |
+| ks9 | 1114 fF |
 | bot, to nets other than x | 2.01 to 2.09 fF a unit for bits 4 to 9, 1.77 to 1.94 for bits 0 to 3 |
 | damp | 193 fF |
 | g, a, y | 6.3, 7.0, 7.1 fF |
