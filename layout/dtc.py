@@ -12,7 +12,7 @@ LAYERS = {
     "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via": (68, 44), "m2": (69, 20), "via2": (69, 44),
     "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "capm": (89, 44),
 }
-LABEL_LAYERS = {"li": (67, 5), "m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
+LABEL_LAYERS = {"m1": (68, 5), "m2": (69, 5), "m4": (71, 5)}
 
 # unit pitch, set by the 1.2 um spacing of MIM bottom plates in x and by the bus slots in y
 UNIT_W = 2.5
@@ -71,9 +71,8 @@ class Drawing:
         self.box("m1", x - 0.13, y - 0.13, x + 0.13, y + 0.13)
         self.box("m2", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
 
-    def place(self, child, x, y, mirror=False):
-        transform = db.DCplxTrans(1, 0, mirror, x, y)
-        self.cell.insert(db.DCellInstArray(child.cell_index(), transform))
+    def place(self, child, x, y):
+        self.cell.insert(db.DCellInstArray(child.cell_index(), db.DTrans(x, y)))
 
 
 # unit
@@ -111,6 +110,7 @@ def draw_plate(d, shorted):
         for y in (3.45, 3.85):
             d.square("via3", x, y, 0.2)
     if shorted:
+        # a dummy's plates are tied, so LVS drops it as a shorted device
         d.square("via3", 1.25, 2.71, 0.2)
     d.box("m4", 0.88, 0, 1.62, UNIT_H)
 
@@ -185,6 +185,7 @@ def row_slots(bits, bit):
         return ROW_SLOTS
     slots = {**ROW_SLOTS, "ks": LSB_KS_SLOTS[bit]}
     if bit == 0:
+        # a lone unit needs no bot or mid bus, and bit 4's pass over it
         del slots["bot"], slots["mid"]
     return slots
 
@@ -230,13 +231,12 @@ def draw_row_buses(d, buses, x_left, x_right, row_right):
         d.box("m2", x1 - 0.16, y - 0.13, x2 + 0.16, y + 0.13)
 
 
-def draw_trunk(d, x, name, buses, rows_y=None):
-    """vertical met1 trunk joining the row buses of one net; returns its y extent"""
+def draw_trunk(d, x, name, buses):
+    """vertical met1 trunk joining the row buses of one net"""
     ys = [row * UNIT_H + SLOTS[slot] for (row, net), (slot, _, _) in buses.items() if net == name]
     for y in ys:
         d.via1(x, y)
     d.box("m1", x - 0.13, min(ys) - 0.3, x + 0.13, max(ys) + 0.3)
-    return min(ys), max(ys)
 
 
 def draw_power_trunks(d, x_vss, x_vddq, rows, y_range):
@@ -358,9 +358,9 @@ class GateRow:
                     if net is not None:
                         count = max(1, int((li2 - li1 - 0.17) / 0.36 + 1e-6))
                         for index in range(count):
-                            d.square("mcon", cx[j], y0 + li1 + 0.085 + 0.36 * index + 0.085 * 0, 0.17)
+                            d.square("mcon", cx[j], y0 + li1 + 0.085 + 0.36 * index, 0.17)
                         top = li1 + 0.36 * (count - 1) + 0.17
-                        self.pin(net, cx[j], li1 - 0.06 + 0.0, top + 0.06)
+                        self.pin(net, cx[j], li1 - 0.06, top + 0.06)
         self.x = right + 0.5
         return origin, right
 
@@ -393,7 +393,7 @@ class GateRow:
         x = x1 + 0.4
         while x < x2 - 0.3:
             for is_vss, tap_y in ((True, 0.28), (False, height - 0.48)):
-                track, via_y = supply_track(height, is_vss)
+                _, via_y = supply_track(height, is_vss)
                 d.square("mcon", x, y0 + tap_y, 0.17)
                 low, high = min(tap_y, via_y), max(tap_y, via_y)
                 d.box("m1", x - 0.13, y0 + low - 0.18, x + 0.13, y0 + high + 0.165)
@@ -430,10 +430,10 @@ class GateRow:
         return min(xs), max(xs)
 
 
-def inverter(row, a, z, wn, nn, wp, np_):
-    n_nets = [("vss" if j % 2 == 0 else z) for j in range(nn + 1)]
-    p_nets = [("vddq" if j % 2 == 0 else z) for j in range(np_ + 1)]
-    return row.gate(n_nets, p_nets, [(a, a)] * max(nn, np_), wn, wp)
+def inverter(row, a, z, wn, n_fingers, wp, p_fingers):
+    n_nets = [("vss" if j % 2 == 0 else z) for j in range(n_fingers + 1)]
+    p_nets = [("vddq" if j % 2 == 0 else z) for j in range(p_fingers + 1)]
+    return row.gate(n_nets, p_nets, [(a, a)] * max(n_fingers, p_fingers), wn, wp)
 
 
 def via_stack_2_3(d, x, y):
@@ -484,7 +484,7 @@ def decap_row(d, x0, y0, fingers):
         x += 0.5
     for j, x in enumerate(cx):
         for index in range(14):
-            d.square("licon", x, y0 + 0.94 + 0.34 * index + 0.085 - 0.085, 0.17)
+            d.square("licon", x, y0 + 0.94 + 0.34 * index, 0.17)
         d.box("li", x - 0.085, y0 + 0.115, x + 0.085, y0 + 5.525)
         if j < fingers:
             left = x + 0.14
@@ -506,7 +506,7 @@ def ks_buffer(row, bit, inner, outer):
     inverter(row, f"kb{bit}", f"ks{bit}", 0.5, outer, 1.0, outer)
 
 
-def build(args):
+def build():
     layout = db.Layout()
     layout.dbu = 0.001
     unit = layout.create_cell("dtc_unit")
@@ -548,7 +548,7 @@ def build(args):
     multiples = {bit: (max(1, 2 ** (bit - 5)), 2 ** max(0, bit - 4)) for bit in range(10)}
     buffer_ends = {}
     lsb_row = next(row for row in range(1, ROWS - 1) if row_bits(row) == "lsb")
-    supply_extents = {}
+    buffered_rows = [lsb_row]
     for bit, row in buffer_rows.items():
         gate_row = GateRow(d, buffer_x, row * UNIT_H, UNIT_H, 0.5, 1.0)
         ks_buffer(gate_row, bit, *multiples[bit])
@@ -556,7 +556,7 @@ def build(args):
         gate_row.track(f"kb{bit}", SLOTS[5])
         _, buffer_ends[(row, f"ks{bit}")] = gate_row.track(f"ks{bit}", SLOTS[ROW_SLOTS["ks"]])
         d.label("m1", f"k{bit}", *gate_row.stub(f"k{bit}"))
-        supply_extents[row] = gate_row.x
+        buffered_rows.append(row)
     gate_row = GateRow(d, buffer_x, lsb_row * UNIT_H, UNIT_H, 0.5, 1.0)
     for bit in range(4, -1, -1):
         ks_buffer(gate_row, bit, *multiples[bit])
@@ -565,7 +565,6 @@ def build(args):
         gate_row.track(f"kb{bit}", SLOTS[5])
         _, buffer_ends[(lsb_row, f"ks{bit}")] = gate_row.track(f"ks{bit}", SLOTS[LSB_KS_SLOTS[bit]])
         d.label("m1", f"k{bit}", *gate_row.stub(f"k{bit}"))
-    supply_extents[lsb_row] = gate_row.x
 
     draw_row_buses(d, buses, left, right, buffer_ends)
     for name, x in trunk_x.items():
@@ -631,7 +630,7 @@ def build(args):
     pre_top = min(row * UNIT_H + SLOTS[slot] for (row, name), (slot, _, _) in buses.items() if name == "pre")
     d.box("m1", trunk_x["pre"] - 0.13, y_b + 4.12 - 0.16, trunk_x["pre"] + 0.13, pre_top)
 
-    # a between the rows
+    # a between the rows, on met3 well away from the MIM plates
     for y in (y_a + 1.2, y_b + 1.2):
         via_stack_2_3(d, a_link, y)
     d.box("m3", a_link - 0.2, y_b + 1.2, a_link + 0.2, y_a + 1.2)
@@ -656,7 +655,7 @@ def build(args):
         d.box("m3", link - 0.2, y_resistor, link + 0.2, y_to)
         via_stack_2_3(d, link, y_to)
 
-    # damped decap
+    # damped decap; its poly resistor lies under the right vss trunk, from damp to the vddq trunk
     x_damp = width + 0.3
     for y0, count in zip(decap_y, decap_counts):
         x1, x2 = decap_row(d, -0.8, y0, count)
@@ -672,7 +671,7 @@ def build(args):
             d.square("licon", x, y_damp - 2.04 + 0.34 * index, 0.17)
         d.box("li", x - 0.085, y_damp - 2.205, x + 0.085, y_damp + 2.205)
         for index in range(11):
-            d.square("mcon", x, y_damp - 1.885 + 0.36 * index + 0.085 - 0.085, 0.17)
+            d.square("mcon", x, y_damp - 1.885 + 0.36 * index, 0.17)
     d.box("m1", width + 2.7 - 0.13, y_damp - 2.6, width + 2.7 + 0.5, y_damp + 2.0)
 
     # supplies
@@ -680,7 +679,7 @@ def build(args):
     draw_power_trunks(d, -1.5, -3.0, [(y0, height, -3.5, 1.5) for y0, height in rows], (bottom, top_y + 0.8))
     draw_power_trunks(d, width + 1.5, width + 3.0, [(y0, height, width - 0.5, width + 3.5) for y0, height in rows[:ROWS]],
                       (bottom, top_y + 0.8))
-    for row, x_end in supply_extents.items():
+    for row in buffered_rows:
         for is_vss in (True, False):
             track, _ = supply_track(UNIT_H, is_vss)
             d.box("m2", width + 3.5, row * UNIT_H + track[0], buffer_x + 0.5, row * UNIT_H + track[1])
@@ -693,7 +692,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default="build/layout/dtc.gds")
     args = parser.parse_args()
-    layout, top = build(args)
+    layout, top = build()
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     layout.write(args.out)
 
