@@ -658,7 +658,7 @@ def build():
     # damped decap; its poly resistor lies under the right vss trunk, from damp to the vddq trunk
     x_damp = width + 0.3
     for y0, count in zip(decap_y, decap_counts):
-        x1, x2 = decap_row(d, -0.8, y0, count)
+        x1, _ = decap_row(d, -0.8, y0, count)
         d.box("m1", x1, y0 + 5.84, x_damp + 0.13, y0 + 6.13)
         d.square("mcon", x1 + 0.2, y0 + 0.28, 0.17)
         d.box("m1", -1.0, y0 + 0.10, x1 + 0.33, y0 + 0.46)
