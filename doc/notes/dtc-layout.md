@@ -66,3 +66,5 @@ The figures below come from `signoff run` with `--only drc`, `--only lvs` and `-
 | g, a, y | 6.3, 7.0, 7.1 fF |
 
 The schematic's estimates were 20 fF on x and on pre, so the extracted netlist loads the driver and the pulse generator's last inverter much more than the schematic did. The extracted netlist also keeps the 133 dummies as capacitors with both plates on x.
+
+Magic's flat extraction holds every unit as its own four devices (3456 transistors and 1157 capacitors in all). The dtc bench on it at tt_27C_1v80 (`signoff sim`, one thread) had not finished after 15 CPU minutes, the bench's limit, so the extracted netlist has to be reduced before the dtc_inl row can run on it.
