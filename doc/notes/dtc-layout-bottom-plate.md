@@ -11,4 +11,15 @@ The first drawing gave every unit full-height stubs and packed the buses in the 
 | 3 | ks stub moved 0.18 um away from bot, no bus under a plate | 2.16 to 2.24 (bits 4 to 9), 1.77 to 2.07 (bits 0 to 3) |
 | 4 | the slots beside the bot bus left free | 2.01 to 2.09 (bits 4 to 9), 1.77 to 1.94 (bits 0 to 3) |
 
-The spread between bits 4 and 9 is now within 4 %, and bits 0 to 3 are light by up to 0.3 fF, about 0.5 LSB in all. What is left is what every unit carries: the bot stub beside the ks stub, its crossings of the row's buses and the vss track, which is the price of identical surroundings. Whether the INL row holds has to come from the dtc bench on the extracted netlist.
+The spread between bits 4 and 9 is now within 4 %, and bits 0 to 3 are lighter by up to 0.3 fF, about 0.5 LSB in all. What is left is what every unit carries: the bot stub beside the ks stub, its crossings of the row's buses and the vss tracks, which is the price of identical surroundings.
+
+## Range at the fast corner
+
+On the dtc bench at ff_n40C_1v89 (extracted, each bit's devices merged, see DTC layout) attempt 4 gives an INL of 1.29 ps and a range of 218.0 ps, short of the 225 ps that the 53-code pedestal needs. Two more layouts were tried for range and dropped.
+
+| Attempt | Change from attempt 4 | INL (ps) | Range (ps) |
+|---|---|---|---|
+| 5 | no vss tracks in the full rows (bits 5 to 9 at 1.68 to 1.76 fF, bits 0 to 4 unchanged) | 1.75 | 235.9 |
+| 6 | bot bus under the plates, bot trunks 2.4 um apart (1.93 to 1.99 fF for bits 4 to 9, 1.81 to 1.87 for bits 0 to 3, bot8 to bot9 16 fF against 20) | 1.39 | 221.9 |
+
+Attempt 5 misses the INL row, so the vss tracks stay. Attempt 6 gains 2 % of range and loses 0.1 ps of INL, which is about the scatter of one measured delay, so we kept attempt 4. The range has to come from the schematic (the driver or the unit) rather than from more trimming of the wiring, and the row-to-row coupling between bits 8 and 9, whose path we have not found, is the next thing to remove for INL.

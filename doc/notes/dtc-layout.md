@@ -68,3 +68,17 @@ The figures below come from `signoff run` with `--only drc`, `--only lvs` and `-
 The schematic's estimates were 20 fF on x and on pre, so the extracted netlist loads the driver and the pulse generator's last inverter much more than the schematic did. The extracted netlist also keeps the 133 dummies as capacitors with both plates on x.
 
 Magic's flat extraction holds every unit as its own four devices (3456 transistors and 1157 capacitors in all). The dtc bench on it at tt_27C_1v80 (`signoff sim`, one thread) had not finished after 15 CPU minutes, the bench's limit, so the extracted netlist has to be reduced before the dtc_inl row can run on it.
+
+## Extracted bench, first look
+
+For a first look, the flat extraction above was reduced outside the project by merging each bit's identical devices into one with m and summing the capacitors between each pair of nets, dropping the shorted dummies, and the dtc bench ran on it through `signoff sim` with `extracted` pointing at the result. The figures are extracted (capacitance only, no wire resistance), with xdrvn at w=8 and no estimated loads. The schematic column is the same bench on that schematic copy.
+
+| dtc bench | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | ff_n40C_1v89, schematic |
+|---|---|---|---|---|
+| INL, endpoint fit (ps) | 0.83 | 0.68 | 1.29 | 0.87 |
+| range (ps) | 393.3 | 701.5 | 218.0 | 276.2 |
+| bits with the right sign and weight | 10 | 10 | 9 | 10 |
+| delay at code 0 (ps) | 883.6 | 1214.4 | 659.4 | 345.3 |
+| CPU time of the run (s) | 212 | 209 | 226 | 178 |
+
+The INL row holds at all three corners, with the least margin at ff_n40C_1v89. Two things come from the drawing. The off units' floating bottom plates load x in series with their MIMs, which with x's own wiring doubles the delay at code 0 and takes the range at ff_n40C_1v89 from 276 to 218 ps, under the 225 ps that the 53-code pedestal needs. And the bottom plates of neighbouring rows couple (20 fF between bot8 and bot9 in all), so a floating bot sees a load that depends on which other bits are off. At ff_n40C_1v89 code 512 comes 1.73 ps earlier than code 511, against 0.13 ps on the schematic. The attempts at both are in DTC layout: bottom-plate coupling.
