@@ -8,7 +8,7 @@ PYTHON  ?= python3
 BENCHES := dco dtc dtc_fb dco_start decap settle loop model refspur refspur_standin div2 phases converter window_counter bbpd bias refbuf logic
 CORNERS := tt_27C_1v80 ss_125C_1v71 ff_n40C_1v89
 
-.PHONY: all rtl test pytest signoff pending requirements coil-tolerance crossings settle-gain0 settle-gainhalf phases-mismatch $(BENCHES)
+.PHONY: all rtl test pytest signoff pending requirements coil-tolerance crossings settle-gain0 settle-gainhalf phases-mismatch extracted layout-plot $(BENCHES)
 
 all: rtl test
 
@@ -54,6 +54,15 @@ phases-mismatch: requirements
 	-signoff sim $(CONFIG) converter --corner tt_27C_1v80 --samples 30 -j $(JOBS) --out $(BUILD)/sim/converter-mismatch
 	$(PYTHON) scripts/phases_mismatch.py --phases $(BUILD)/sim/phases-mismatch --converter $(BUILD)/sim/converter-mismatch \
 	  --samples 8 --converter-samples 30 --out doc/phases-mismatch.md
+
+# drawn DTC: Magic's flat extraction, then its parallel units merged into the netlist the benches simulate
+# An empty dtc_extracted makes signoff extract with Magic instead of reading the merged file it is about to remake.
+extracted: layout
+	signoff extract $(CONFIG) dtc -D dtc_extracted= -j 1 --to $(BUILD)/extracted
+	$(PYTHON) scripts/merge_extracted.py $(BUILD)/extracted/dtc.spice -o $(BUILD)/extracted/dtc_merged.spice
+
+layout-plot: layout requirements
+	$(PYTHON) scripts/plot_layout.py $(BUILD)/layout/dtc.gds -o doc/plots/dtc_layout.png
 
 # whole sign-off
 signoff:
