@@ -52,7 +52,7 @@ class Device:
         first = next((index for index, word in enumerate(words) if "=" in word), len(words))
         if first < 4 or any("=" not in word for word in words[first:]):
             raise NetlistError(f"line {line_number}: '{line[:80]}' is not an instance with nodes, a model and parameters")
-        self.name, self.nodes, self.model = words[0], words[1:first - 1], words[first - 1]
+        self.nodes, self.model = words[1:first - 1], words[first - 1]
         self.params = {}
         for word in words[first:]:
             key, _, value = word.partition("=")
@@ -72,14 +72,15 @@ class Device:
         # drain and source of a MOS are interchangeable, and Magic names them either way round
         if MOS.match(self.model) and len(self.nodes) == 4 and self.nodes[0] > self.nodes[2]:
             self.nodes = [self.nodes[2], self.nodes[1], self.nodes[0], self.nodes[3]]
-            self.params = {SWAPPED.get(key, key): value for key, value in self.params.items()}
             sizes = {SWAPPED.get(key, key): value for key, value in sizes.items()}
+        self.sizes = sizes
         self.key = (self.model.lower(), tuple(self.nodes), tuple(sorted(sizes.items())))
 
-    def text(self, count):
-        params = [f"{key}={value}" for key, value in self.params.items() if key not in MULTIPLIERS]
+    def text(self, count, name):
+        keys = [key for key in ("w", "l") if key in self.sizes] + sorted(key for key in self.sizes if key not in ("w", "l"))
+        params = [f"{key}={self.sizes[key]:g}" for key in keys]
         params += [f"mult={count}", f"m={count}"] if count > 1 else []
-        return " ".join([self.name, *self.nodes, self.model, *params])
+        return " ".join([name, *self.nodes, self.model, *params])
 
 
 def merge(text):
@@ -160,9 +161,11 @@ def write_subcircuit(part, ends, counts, nets_out):
     counts["subcircuits"] += 1
     nets_out.update(part["head"].split()[2:])
     lines = [part["head"], *[line for line in part["others"] if line.startswith(".")]]
-    for key in part["order"]:
+
+    # Magic's order changes from run to run, so groups are sorted and renamed
+    for index, key in enumerate(sorted(part["order"])):
         device, count = part["devices"][key]
-        lines.append(device.text(count))
+        lines.append(device.text(count, f"X{index}"))
         nets_out.update(device.nodes)
         counts["devices_out"] += 1
     for index, ((a, b), farads) in enumerate(sorted(part["capacitors"].items())):

@@ -44,10 +44,20 @@ def test_parallel_units_merged_and_others_kept():
 
 def test_multiplier_written_for_the_kit_and_ngspice():
     text, _ = merge(CASE.read_text())
-    line = next(line for line in text.splitlines() if line.startswith("X5 "))
-    assert line.endswith("mult=3 m=3")
-    single = next(line for line in text.splitlines() if line.startswith("X7 "))
+    lines = text.splitlines()
+    pfets = [line for line in lines if "pfet" in line and " mid ks " in line]
+    assert len(pfets) == 1 and pfets[0].endswith(" w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=3 m=3")
+    single = next(line for line in lines if " bot pre mid " in line)
     assert "m=" not in single
+    names = [line.split()[0] for line in lines if line.startswith("X")]
+    assert names == [f"X{index}" for index in range(8)]
+
+
+def test_output_does_not_follow_magics_order():
+    lines = CASE.read_text().replace("\n+", "").splitlines()
+    body = [line for line in lines if line.startswith(("X", "C"))]
+    shuffled = "\n".join(lines[:2] + body[::-1] + [line for line in lines[2:] if not line.startswith(("X", "C"))])
+    assert merge(shuffled)[0] == merge(CASE.read_text())[0]
 
 
 def test_capacitors_summed_between_the_same_nets():
