@@ -56,8 +56,9 @@ def load(path, cell_name=None):
         region = db.Region(top.begin_shapes_rec(index)).merged()
         polygons = []
         for polygon in region.each():
-            simple = polygon.to_simple_polygon() if polygon.holes() else polygon
-            polygons.append([(point.x * layout.dbu, point.y * layout.dbu) for point in simple.each_point_hull()])
+            # a ring of metal becomes one outline with a cut to its hole, which a filled patch draws right
+            points = polygon.to_simple_polygon().each_point() if polygon.holes() else polygon.each_point_hull()
+            polygons.append([(point.x * layout.dbu, point.y * layout.dbu) for point in points])
         if polygons:
             shapes[name] = polygons
     if not shapes:

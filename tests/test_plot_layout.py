@@ -22,6 +22,8 @@ def write_gds(path, with_layers=True):
     top.insert(db.CellInstArray(unit.cell_index(), db.Trans(0, 0), db.Vector(2000, 0), db.Vector(0, 2000), 3, 2))
     if with_layers:
         top.shapes(layout.layer(68, 20)).insert(db.Box(-500, -500, 5500, -200))
+        ring = db.Region(db.Box(6000, 0, 9000, 3000)) - db.Region(db.Box(7000, 1000, 8000, 2000))
+        top.shapes(layout.layer(69, 20)).insert(ring)
     top.shapes(layout.layer(68, 5)).insert(db.Text("vss", db.Trans(2500, -350)))
     top.shapes(layout.layer(71, 5)).insert(db.Text("x", db.Trans(500, 500)))
     unit.shapes(layout.layer(68, 5)).insert(db.Text("inner", db.Trans(0, 0)))
@@ -34,8 +36,9 @@ def test_arrayed_cell_flattened_with_top_labels(tmp_path):
     shapes, labels, box = load(gds)
     assert len(shapes["capm"]) == 6
     assert len(shapes["met1"]) == 1
+    assert len(shapes["met2"]) == 1 and len(shapes["met2"][0]) > 4
     assert sorted(text for text, *_ in labels) == ["vss", "x"]
-    assert box == pytest.approx((-0.5, -0.5, 5.5, 3.14))
+    assert box == pytest.approx((-0.5, -0.5, 9.0, 3.14))
 
 
 def test_picture_written_small(tmp_path):
