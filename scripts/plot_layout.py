@@ -88,8 +88,14 @@ def draw(shapes, labels, box, out, source, title):
     for name, _, colour, alpha in LAYERS:
         if name in shapes:
             axes.add_collection(PolyCollection(shapes[name], facecolors=colour, edgecolors="none", alpha=alpha, label=name, rasterized=True))
+    # ports that sit close together are stacked upwards so both stay readable
+    placed = []
     for text, x, y in labels:
-        axes.annotate(text, (x, y), fontsize=6, ha="center", va="center", color="black",
+        shown = y
+        while any(abs(x - other_x) < 0.08 * width and abs(shown - other_y) < 0.02 * height for other_x, other_y in placed):
+            shown += 0.02 * height
+        placed.append((x, shown))
+        axes.annotate(text, (x, y), xytext=(x, shown), fontsize=6, ha="center", va="center", color="black",
                       bbox={"boxstyle": "round,pad=0.15", "facecolor": "white", "alpha": 0.8, "linewidth": 0.3})
 
     length = scale_bar(width)
