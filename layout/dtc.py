@@ -12,15 +12,15 @@ LAYERS = {
     "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via": (68, 44), "m2": (69, 20), "via2": (69, 44),
     "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "capm": (89, 44),
 }
-LABEL_LAYERS = {"li": (67, 5), "m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
+LABEL_LAYERS = {"m1": (68, 5), "m2": (69, 5), "m4": (71, 5)}
 
 # unit pitch, set by the 1.2 um spacing of MIM bottom plates in x and by the bus slots in y
 UNIT_W = 2.5
 UNIT_H = 7.3
 
 # met1 stubs of a unit (x centres)
-STUB = {"ks": 0.30, "bot": 0.75, "mid": 1.20, "pre": 1.65}
-STUB_Y = (0.59, 6.62)
+STUB = {"ks": 0.12, "bot": 0.75, "mid": 1.20, "pre": 1.65}
+STUB_Y = {"ks": (1.65, 6.22), "bot": (0.97, 6.35), "mid": (5.10, 6.62), "pre": (4.70, 5.33)}
 POWER_PAD_X = 2.15
 
 # met2 bus slots of a row (y centres), and the unit's own met2 pad up to its bottom plate
@@ -32,12 +32,17 @@ VDDQ_TRACK = (6.745, 7.02)
 # array
 COLUMNS = 34
 ROWS = 34
-BOTTOM_HALF = [9, 8, 9, 7, 9, 8, 9, 6, 9, 8, 9, 7, 9, 8, 9, 5]
-LSB_ROW = [4] * 8 + [3] * 4 + [2] * 2 + [1, 0, None, 1] + [2] * 2 + [3] * 4 + [4] * 8
-LSB_SLOTS = {("pre", None): 0, **{("ks", bit): 1 + bit for bit in range(5)},
-             **{("bot", bit): 5 + bit for bit in range(1, 5)},
-             **{("mid", bit): 9 + bit for bit in range(1, 5)}}
-ROW_SLOTS = {"pre": 0, "ks": 1, "bot": 2, "mid": 3}
+# Rows of the small bits sit near the centre so their bot trunks stay short, and each bit of the
+# LSB row is one group (bit 4 in two) so every unit has the same length of bot bus.
+BOTTOM_HALF = [9, 8, 9, 8, 9, 8, 9, 8, 9, 7, 9, 7, 9, 9, 6, 5]
+LSB_ROW = [3] * 8 + [4] * 8 + [0, None] + [4] * 8 + [2] * 4 + [1] * 2
+# A floating bottom plate's coupling to the quiet nets cuts the range, and any difference between
+# units shows as INL. So each net's slots lie within its own stub and none under a plate, the bot
+# track has free slots on both sides, the mid and pre stubs are short, and the full rows carry vss
+# tracks in the LSB row's other ks slots, so that every unit's stubs cross the same tracks.
+ROW_SLOTS = {"pre": 9, "ks": 8, "bot": 1, "mid": 10}
+LSB_KS_SLOTS = {0: 3, 1: 4, 2: 11, 3: 12, 4: 8}
+SHIELD_SLOTS = [3, 4, 11, 12]
 
 # driver nfet, changed with the schematic's xdrvn
 DRIVER_N_FINGERS = 4
@@ -66,9 +71,8 @@ class Drawing:
         self.box("m1", x - 0.13, y - 0.13, x + 0.13, y + 0.13)
         self.box("m2", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
 
-    def place(self, child, x, y, mirror=False):
-        transform = db.DCplxTrans(1, 0, mirror, x, y)
-        self.cell.insert(db.DCellInstArray(child.cell_index(), transform))
+    def place(self, child, x, y):
+        self.cell.insert(db.DCellInstArray(child.cell_index(), db.DTrans(x, y)))
 
 
 # unit
@@ -106,8 +110,9 @@ def draw_plate(d, shorted):
         for y in (3.45, 3.85):
             d.square("via3", x, y, 0.2)
     if shorted:
+        # a dummy's plates are tied, so LVS drops it as a shorted device
         d.square("via3", 1.25, 2.71, 0.2)
-    d.box("m4", 0.65, 0, 1.85, UNIT_H)
+    d.box("m4", 0.88, 0, 1.62, UNIT_H)
 
 
 def draw_unit(d):
@@ -126,7 +131,7 @@ def draw_unit(d):
     d.box("li", 0.675, 0.74, 0.845, 1.50)
     d.square("mcon", 0.76, 1.12, 0.17)
     d.box("li", 1.105, 0.115, 1.275, 1.50)
-    d.box("li", 0.17, 1.73, 1.14, 1.90)
+    d.box("li", STUB["ks"] - 0.085, 1.73, 1.14, 1.90)
     d.square("mcon", STUB["ks"], 1.815, 0.17)
 
     # precharge pfets: bot | pre | mid | ks | vddq
@@ -147,11 +152,11 @@ def draw_unit(d):
     d.box("li", 1.535, 6.015, 1.705, 6.985)
     d.box("li", 0.81, 5.08, 1.78, 5.25)
     d.square("mcon", STUB["pre"], 5.165, 0.17)
-    d.box("li", 0.17, 5.56, 1.57, 5.73)
+    d.box("li", STUB["ks"] - 0.085, 5.56, 1.57, 5.73)
     d.square("mcon", STUB["ks"], 5.645, 0.17)
 
-    for x in STUB.values():
-        d.box("m1", x - 0.13, STUB_Y[0], x + 0.13, STUB_Y[1])
+    for net, x in STUB.items():
+        d.box("m1", x - 0.13, STUB_Y[net][0], x + 0.13, STUB_Y[net][1])
 
     # bottom plate down to the bot stub
     y = PLATE_Y
@@ -178,10 +183,10 @@ def row_bits(row):
 def row_slots(bits, bit):
     if bits != "lsb":
         return ROW_SLOTS
-    slots = {"pre": LSB_SLOTS[("pre", None)], "ks": LSB_SLOTS[("ks", bit)]}
-    if bit > 0:
-        slots["bot"] = LSB_SLOTS[("bot", bit)]
-        slots["mid"] = LSB_SLOTS[("mid", bit)]
+    slots = {**ROW_SLOTS, "ks": LSB_KS_SLOTS[bit]}
+    if bit == 0:
+        # a lone unit needs no bot or mid bus, and bit 4's pass over it
+        del slots["bot"], slots["mid"]
     return slots
 
 
@@ -213,7 +218,7 @@ def draw_array(layout, unit, dummy):
 
     # column straps joined above and below
     for y in (-0.8, ROWS * UNIT_H):
-        d.box("m4", 0.65, y, width - 0.65, y + 0.8)
+        d.box("m4", 0.88, y, width - 0.88, y + 0.8)
     return cell, buses
 
 
@@ -226,13 +231,12 @@ def draw_row_buses(d, buses, x_left, x_right, row_right):
         d.box("m2", x1 - 0.16, y - 0.13, x2 + 0.16, y + 0.13)
 
 
-def draw_trunk(d, x, name, buses, rows_y=None):
-    """vertical met1 trunk joining the row buses of one net; returns its y extent"""
+def draw_trunk(d, x, name, buses):
+    """vertical met1 trunk joining the row buses of one net"""
     ys = [row * UNIT_H + SLOTS[slot] for (row, net), (slot, _, _) in buses.items() if net == name]
     for y in ys:
         d.via1(x, y)
     d.box("m1", x - 0.13, min(ys) - 0.3, x + 0.13, max(ys) + 0.3)
-    return min(ys), max(ys)
 
 
 def draw_power_trunks(d, x_vss, x_vddq, rows, y_range):
@@ -354,9 +358,9 @@ class GateRow:
                     if net is not None:
                         count = max(1, int((li2 - li1 - 0.17) / 0.36 + 1e-6))
                         for index in range(count):
-                            d.square("mcon", cx[j], y0 + li1 + 0.085 + 0.36 * index + 0.085 * 0, 0.17)
+                            d.square("mcon", cx[j], y0 + li1 + 0.085 + 0.36 * index, 0.17)
                         top = li1 + 0.36 * (count - 1) + 0.17
-                        self.pin(net, cx[j], li1 - 0.06 + 0.0, top + 0.06)
+                        self.pin(net, cx[j], li1 - 0.06, top + 0.06)
         self.x = right + 0.5
         return origin, right
 
@@ -389,7 +393,7 @@ class GateRow:
         x = x1 + 0.4
         while x < x2 - 0.3:
             for is_vss, tap_y in ((True, 0.28), (False, height - 0.48)):
-                track, via_y = supply_track(height, is_vss)
+                _, via_y = supply_track(height, is_vss)
                 d.square("mcon", x, y0 + tap_y, 0.17)
                 low, high = min(tap_y, via_y), max(tap_y, via_y)
                 d.box("m1", x - 0.13, y0 + low - 0.18, x + 0.13, y0 + high + 0.165)
@@ -426,10 +430,10 @@ class GateRow:
         return min(xs), max(xs)
 
 
-def inverter(row, a, z, wn, nn, wp, np_):
-    n_nets = [("vss" if j % 2 == 0 else z) for j in range(nn + 1)]
-    p_nets = [("vddq" if j % 2 == 0 else z) for j in range(np_ + 1)]
-    return row.gate(n_nets, p_nets, [(a, a)] * max(nn, np_), wn, wp)
+def inverter(row, a, z, wn, n_fingers, wp, p_fingers):
+    n_nets = [("vss" if j % 2 == 0 else z) for j in range(n_fingers + 1)]
+    p_nets = [("vddq" if j % 2 == 0 else z) for j in range(p_fingers + 1)]
+    return row.gate(n_nets, p_nets, [(a, a)] * max(n_fingers, p_fingers), wn, wp)
 
 
 def via_stack_2_3(d, x, y):
@@ -480,7 +484,7 @@ def decap_row(d, x0, y0, fingers):
         x += 0.5
     for j, x in enumerate(cx):
         for index in range(14):
-            d.square("licon", x, y0 + 0.94 + 0.34 * index + 0.085 - 0.085, 0.17)
+            d.square("licon", x, y0 + 0.94 + 0.34 * index, 0.17)
         d.box("li", x - 0.085, y0 + 0.115, x + 0.085, y0 + 5.525)
         if j < fingers:
             left = x + 0.14
@@ -502,7 +506,7 @@ def ks_buffer(row, bit, inner, outer):
     inverter(row, f"kb{bit}", f"ks{bit}", 0.5, outer, 1.0, outer)
 
 
-def build(args):
+def build():
     layout = db.Layout()
     layout.dbu = 0.001
     unit = layout.create_cell("dtc_unit")
@@ -530,41 +534,47 @@ def build(args):
     # trunks: bot and mid on the left, ks and pre on the right
     trunk_x = {}
     for index, bit in enumerate(range(9, 4, -1)):
-        trunk_x[f"bot{bit}"] = -4.2 - 1.0 * index
-        trunk_x[f"mid{bit}"] = -4.7 - 1.0 * index
+        trunk_x[f"bot{bit}"] = -4.2 - 1.2 * index
+        trunk_x[f"mid{bit}"] = -10.2 - 1.2 * index
         trunk_x[f"ks{bit}"] = width + 4.2 + 0.5 * index
     trunk_x["pre"] = width + 6.7
     left = {name: x for name, x in trunk_x.items() if x < 0}
     right = {name: x for name, x in trunk_x.items() if x > 0}
+    left.update({f"ks{bit}": 0.3 for bit in range(5)})
 
     # ks buffers beside the rows of their bits
     buffer_x = width + 8.5
-    buffer_rows = {9: 1, 8: 2, 7: 4, 6: 8, 5: 16}
+    buffer_rows = {bit: next(row for row in range(1, ROWS - 1) if row_bits(row) == bit) for bit in range(9, 4, -1)}
     multiples = {bit: (max(1, 2 ** (bit - 5)), 2 ** max(0, bit - 4)) for bit in range(10)}
     buffer_ends = {}
     lsb_row = next(row for row in range(1, ROWS - 1) if row_bits(row) == "lsb")
-    supply_extents = {}
+    buffered_rows = [lsb_row]
     for bit, row in buffer_rows.items():
         gate_row = GateRow(d, buffer_x, row * UNIT_H, UNIT_H, 0.5, 1.0)
         ks_buffer(gate_row, bit, *multiples[bit])
         gate_row.finish()
-        gate_row.track(f"kb{bit}", 4.5)
+        gate_row.track(f"kb{bit}", SLOTS[5])
         _, buffer_ends[(row, f"ks{bit}")] = gate_row.track(f"ks{bit}", SLOTS[ROW_SLOTS["ks"]])
         d.label("m1", f"k{bit}", *gate_row.stub(f"k{bit}"))
-        supply_extents[row] = gate_row.x
+        buffered_rows.append(row)
     gate_row = GateRow(d, buffer_x, lsb_row * UNIT_H, UNIT_H, 0.5, 1.0)
     for bit in range(4, -1, -1):
         ks_buffer(gate_row, bit, *multiples[bit])
     gate_row.finish()
     for bit in range(5):
-        gate_row.track(f"kb{bit}", 4.5)
-        _, buffer_ends[(lsb_row, f"ks{bit}")] = gate_row.track(f"ks{bit}", SLOTS[LSB_SLOTS[("ks", bit)]])
+        gate_row.track(f"kb{bit}", SLOTS[5])
+        _, buffer_ends[(lsb_row, f"ks{bit}")] = gate_row.track(f"ks{bit}", SLOTS[LSB_KS_SLOTS[bit]])
         d.label("m1", f"k{bit}", *gate_row.stub(f"k{bit}"))
-    supply_extents[lsb_row] = gate_row.x
 
     draw_row_buses(d, buses, left, right, buffer_ends)
     for name, x in trunk_x.items():
         draw_trunk(d, x, name, buses)
+    for row in range(1, ROWS - 1):
+        if row != lsb_row:
+            for slot in SHIELD_SLOTS:
+                y = row * UNIT_H + SLOTS[slot]
+                d.box("m2", -1.9, y - 0.13, width - 0.3, y + 0.13)
+                d.via1(-1.5, y)
 
     # signal path: input chain, driver, restoring stage, outputs
     row_a = GateRow(d, 1.0, y_a, row_height, 2.0, 2.5)
@@ -620,7 +630,7 @@ def build(args):
     pre_top = min(row * UNIT_H + SLOTS[slot] for (row, name), (slot, _, _) in buses.items() if name == "pre")
     d.box("m1", trunk_x["pre"] - 0.13, y_b + 4.12 - 0.16, trunk_x["pre"] + 0.13, pre_top)
 
-    # a between the rows
+    # a between the rows, on met3 well away from the MIM plates
     for y in (y_a + 1.2, y_b + 1.2):
         via_stack_2_3(d, a_link, y)
     d.box("m3", a_link - 0.2, y_b + 1.2, a_link + 0.2, y_a + 1.2)
@@ -645,10 +655,10 @@ def build(args):
         d.box("m3", link - 0.2, y_resistor, link + 0.2, y_to)
         via_stack_2_3(d, link, y_to)
 
-    # damped decap
+    # damped decap; its poly resistor lies under the right vss trunk, from damp to the vddq trunk
     x_damp = width + 0.3
     for y0, count in zip(decap_y, decap_counts):
-        x1, x2 = decap_row(d, -0.8, y0, count)
+        x1, _ = decap_row(d, -0.8, y0, count)
         d.box("m1", x1, y0 + 5.84, x_damp + 0.13, y0 + 6.13)
         d.square("mcon", x1 + 0.2, y0 + 0.28, 0.17)
         d.box("m1", -1.0, y0 + 0.10, x1 + 0.33, y0 + 0.46)
@@ -661,7 +671,7 @@ def build(args):
             d.square("licon", x, y_damp - 2.04 + 0.34 * index, 0.17)
         d.box("li", x - 0.085, y_damp - 2.205, x + 0.085, y_damp + 2.205)
         for index in range(11):
-            d.square("mcon", x, y_damp - 1.885 + 0.36 * index + 0.085 - 0.085, 0.17)
+            d.square("mcon", x, y_damp - 1.885 + 0.36 * index, 0.17)
     d.box("m1", width + 2.7 - 0.13, y_damp - 2.6, width + 2.7 + 0.5, y_damp + 2.0)
 
     # supplies
@@ -669,7 +679,7 @@ def build(args):
     draw_power_trunks(d, -1.5, -3.0, [(y0, height, -3.5, 1.5) for y0, height in rows], (bottom, top_y + 0.8))
     draw_power_trunks(d, width + 1.5, width + 3.0, [(y0, height, width - 0.5, width + 3.5) for y0, height in rows[:ROWS]],
                       (bottom, top_y + 0.8))
-    for row, x_end in supply_extents.items():
+    for row in buffered_rows:
         for is_vss in (True, False):
             track, _ = supply_track(UNIT_H, is_vss)
             d.box("m2", width + 3.5, row * UNIT_H + track[0], buffer_x + 0.5, row * UNIT_H + track[1])
@@ -682,7 +692,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default="build/layout/dtc.gds")
     args = parser.parse_args()
-    layout, top = build(args)
+    layout, top = build()
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     layout.write(args.out)
 
