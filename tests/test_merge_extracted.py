@@ -31,7 +31,7 @@ def parsed(text):
 def test_parallel_units_merged_and_others_kept():
     text, counts = merge(CASE.read_text())
     devices, _, others = parsed(text)
-    assert counts["devices"] == (12, 8)
+    assert counts["devices"] == (15, 10)
     assert devices[(("bot", "ks", "vss", "vss"), "sky130_fd_pr__nfet_01v8", "0.84")] == 3
     assert devices[(("bot_far", "ks", "vss", "vss"), "sky130_fd_pr__nfet_01v8", "0.84")] == 1
     assert devices[(("bot", "ks", "vss", "vss"), "sky130_fd_pr__nfet_01v8", "0.42")] == 1
@@ -42,6 +42,13 @@ def test_parallel_units_merged_and_others_kept():
     assert sorted(others) == ["Rfloat0", "Rtie0"]
 
 
+def test_drain_and_source_taken_either_way_with_their_junctions():
+    text, _ = merge(CASE.read_text())
+    fingers = sorted(line.split(" ", 1)[1] for line in text.splitlines() if line.startswith("X") and " pm " in line)
+    assert fingers == ["pre pm vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.28 as=0.58 pd=2.28 ps=4.58 mult=2 m=2",
+                       "pre pm vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.28 pd=4.58 ps=2.28"]
+
+
 def test_multiplier_written_for_the_kit_and_ngspice():
     text, _ = merge(CASE.read_text())
     lines = text.splitlines()
@@ -50,7 +57,7 @@ def test_multiplier_written_for_the_kit_and_ngspice():
     single = next(line for line in lines if " bot pre mid " in line)
     assert "m=" not in single
     names = [line.split()[0] for line in lines if line.startswith("X")]
-    assert names == [f"X{index}" for index in range(8)]
+    assert names == [f"X{index}" for index in range(10)]
 
 
 def test_output_does_not_follow_magics_order():
@@ -72,7 +79,7 @@ def test_capacitors_summed_between_the_same_nets():
 
 def test_subcircuit_ports_and_nets_kept():
     text, _ = merge(CASE.read_text())
-    assert ".subckt unit_row x ks pre vddq vss" in text.splitlines()
+    assert ".subckt unit_row x ks pre pm vddq vss" in text.splitlines()
     assert text.rstrip().endswith(".ends unit_row")
     nets = {word for line in CASE.read_text().splitlines() if line[:1] in "XCR" for word in line.split()[1:3]}
     merged = {word for line in text.splitlines() if line[:1] in "XCR" for word in line.split()[1:3]}
@@ -105,6 +112,6 @@ def test_command_writes_file_and_fails_on_missing_input(tmp_path, capsys):
     out = tmp_path / "merged.spice"
     assert merge_extracted.main([str(CASE), "-o", str(out)]) == 0
     assert out.read_text().startswith("* unit_row, extracted by Magic, parallel devices merged\n")
-    assert "12 devices into 8" in capsys.readouterr().out
+    assert "15 devices into 10" in capsys.readouterr().out
     assert merge_extracted.main([str(tmp_path / "absent.spice"), "-o", str(tmp_path / "x.spice")]) == 1
     assert not (tmp_path / "x.spice").exists()
