@@ -33,16 +33,16 @@ def same(value):
 def logical_lines(text):
     """(line number, text) with comments dropped and continuations joined."""
     lines = []
-    for number_, raw in enumerate(text.splitlines(), 1):
+    for line_number, raw in enumerate(text.splitlines(), 1):
         line = re.sub(r"\s\$.*$", "", raw).strip()
         if not line or line.startswith("*"):
             continue
         if line.startswith("+"):
             if not lines:
-                raise NetlistError(f"line {number_}: continuation with nothing before it")
+                raise NetlistError(f"line {line_number}: continuation with nothing before it")
             lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
         else:
-            lines.append((number_, line))
+            lines.append((line_number, line))
     return lines
 
 
@@ -52,7 +52,7 @@ class Device:
         first = next((index for index, word in enumerate(words) if "=" in word), len(words))
         if first < 4 or any("=" not in word for word in words[first:]):
             raise NetlistError(f"line {line_number}: '{line[:80]}' is not an instance with nodes, a model and parameters")
-        self.nodes, self.model = words[1:first - 1], words[first - 1]
+        self.name, self.nodes, self.model = words[0], words[1:first - 1], words[first - 1]
         self.params = {}
         for word in words[first:]:
             key, _, value = word.partition("=")
@@ -85,7 +85,7 @@ class Device:
 
 def merge(text):
     """The merged netlist and its counts: {'devices': (before, after), 'capacitors': (before, after)}."""
-    out, header, inside = [], [], None
+    out, inside = [], None
     counts = Counter()
     lines = logical_lines(text)
     if not lines:

@@ -91,6 +91,7 @@ def test_subcircuit_ports_and_nets_kept():
     "X12 a b c sky130_fd_pr__nfet_01v8 w=0.84 l\n",
     "X12 a b c d sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 extra\n",
     "X12 a b c d sky130_fd_pr__nfet_01v8 w=wide l=0.15\n",
+    "X12 a b c d sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=0\n",
     "Cw9 a b\n",
     "Cw9 a b lots\n",
     "Q1 a b c npn\n",
