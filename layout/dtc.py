@@ -46,7 +46,7 @@ SHIELD_SLOTS = [3, 4, 11, 12]
 
 # driver nfet, changed with the schematic's xdrvn
 DRIVER_N_FINGERS = 4
-DRIVER_N_WIDTH = 2.0
+DRIVER_N_WIDTH = 1.75
 
 
 class Drawing:

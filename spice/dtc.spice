@@ -12,7 +12,7 @@ xidn g b2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=
 xidp g b2 vddq vddq sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * driver
-xdrvn x g vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ range near 234 ps at ff_n40C_1v89 with low MIM and the bottom-plate load
+xdrvn x g vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ range 243 ps at ff_n40C_1v89 on the extracted layout
 xdrvp x g vddq vddq sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ restores x within 3 ns at full code
 
 * precharge pulse
@@ -158,37 +158,4 @@ xo3p out_n z2 vddq vddq sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 xdec vss damp vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=115 m=115 $ about 20 pF
 xrdamp vddq damp sky130_fd_pr__res_generic_po w=5 l=1 $ about 10 ohm
 
-* estimated bottom-plate load
-* Each unit's met3 plate edge is about 0.2 fF. The met2 buses that join a bit's bottom plates
-* are estimated from a 32-column row at 2.5 um pitch (80 um a row) and a trunk at the array's
-* side over the bit's rows, at about 0.1 fF/um. Bits 0 to 4 share one row, where each bus spans
-* only its own units (0, 7.5, 17.5, 37.5 and 77.5 um).
-cbp0 bot0 vss 0.2f
-cbp1 bot1 vss 1.15f
-cbp2 bot2 vss 2.55f
-cbp3 bot3 vss 5.35f
-cbp4 bot4 vss 10.95f
-cbp5 bot5 vss 14.4f $ one row
-cbp6 bot6 vss 33.05f $ two rows and 42.5 um of trunk
-cbp7 bot7 vss 63.85f $ four rows and 62.5 um of trunk
-cbp8 bot8 vss 122.45f $ eight rows and 72.5 um of trunk
-cbp9 bot9 vss 238.15f $ sixteen rows and 77.5 um of trunk
-
-* estimated wire load
-cwx x vss 20f
-cwpre pre vss 20f
-cwg g vss 3f
-cwks0 ks0 vss 0.03125f
-cwks1 ks1 vss 0.0625f
-cwks2 ks2 vss 0.125f
-cwks3 ks3 vss 0.25f
-cwks4 ks4 vss 0.5f
-cwks5 ks5 vss 1f
-cwks6 ks6 vss 2f
-cwks7 ks7 vss 4f
-cwks8 ks8 vss 8f
-cwks9 ks9 vss 16f
-cwy y vss 2f
-cwp out_p vss 2f
-cwn out_n vss 2f
 .ends dtc

@@ -70,3 +70,15 @@ From the dtc bench (schematic with both estimated groups). The ordered figures a
 Over the 8 mismatch samples at tt_27C_1v80 the INL spans 0.99 to 1.16 ps (row dtc_inl_mismatch), with 10 bits in every sample and a mean of 154 CPU seconds a sample, because a mismatch sample leaves out the random-order sweep.
 
 The bow fell from 0.95 ps to 0.37 ps at typical, because the larger LSB puts the 174 ps window on a shorter stretch of the curve. The INL at typical is now set by the carries instead. The buses of bits 1 to 4 carry 0.58 to 0.68 fF a unit against 0.45 to 0.52 fF in the full rows, and the bench reads bits 2 to 4 at 0.95 to 0.98 of the mean LSB at every corner and bit 5 at 1.03. At typical code 256 therefore sits 0.84 ps further above the line than code 255, which gives the INL of 1.05 ps at code 256. In the drawn array the bus wiring per unit of the LSB row should stay close to that of a full row (about 0.25 fF a unit), which grouping each low bit's units side by side would give.
+
+## On the drawn layout
+
+The estimated bottom-plate group was well short of what the drawing carries. The extraction gives each unit about 2 fF from its floating bottom plate to the quiet nets (ks, mid, pre, the supplies and the vss tracks), against the 0.2 to 0.68 fF of the estimate, and about 340 fF more on x from the column straps and the dummies' plates. An off unit therefore steps by less, and the range at ff_n40C_1v89 fell below the T3 target. The runs below are the dtc bench at ff_n40C_1v89 on the merged extraction (`signoff sim`, nominal sample), after both estimated groups left spice/dtc.spice.
+
+| Driver nfet | Range (ps) | Needed (ps) | INL in order (ps) | Bits | INL in random order (ps) |
+|---|---|---|---|---|---|
+| 8 um, schematic with the estimated groups | 233.7 | 225.3 | 0.75 | 10 | 1.47 |
+| 8 um, extracted | 213.3 | 224.8 | 1.52 | 10 | 1.88 |
+| 7 um, extracted | 243.0 | 225.7 | 1.43 | 9 | 2.31 |
+
+The driver nfet is now 7 um (4 fingers of 1.75 um in the layout). With it the range at ff is 7.7 % above the need, which already holds T3's 15 % margin, since the need in the third column is 1.15 x (53 codes x LSB + 174 ps + 9.7 ps of offsets' 3 sigma). At tt_27C_1v80 the same netlist gives 440.7 ps, INL 0.61 ps and 10 bits, and at ss_125C_1v71 788.5 ps, INL 0.68 ps and 10 bits. The random-order sweep is the weak point of the drawn array: at ff its INL is 2.31 ps, and codes 511 and 512 land 2.3 ps further apart after a large step than in order, which the layout notes put down to coupling between neighbouring rows' bottom plates.
