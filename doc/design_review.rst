@@ -167,7 +167,7 @@ The first release was read as a whole, netlists, benches, notes and the sign-off
      - serious
      - An estimated bottom-plate load on every unit and a range at ff 15 % above pedestal + 174 ps + the offsets' 3 sigma.
      - dtc bench range at ff; the model's count of clipped codes.
-     - run: the estimated bottom-plate load (0.20 to 0.68 fF a unit) took the ff range from 212.4 to 179.2 ps with the 10.5 um driver nfet; at 8 um the range at ff_n40C_1v89 is 233.7 ps, 19.3 % above 53 codes (12.2 ps) + 174 ps + 9.7 ps of offsets, with INL 1.05, 0.75 and 0.75 ps and 10 bits at tt, ss and ff (dtc bench, schematic); the model's count of clipped codes is not part of this run
+     - run: the estimated bottom-plate load (0.20 to 0.68 fF a unit) took the ff range from 212.4 to 179.2 ps with the 10.5 um driver nfet; at 8 um the range at ff_n40C_1v89 is 233.7 ps, 19.3 % above 53 codes (12.2 ps) + 174 ps + 9.7 ps of offsets, with INL 1.05, 0.75 and 0.75 ps and 10 bits at tt, ss and ff (dtc bench, schematic); then on the drawn layout (merged extraction, estimates removed) the 8 um driver gave 213.3 ps at ff with INL 1.52 ps, so the driver nfet went to 7 um: 243.0 ps at ff, 7.7 % above the 225.7 ps need that already holds the 15 %, INL 0.61, 0.68 and 1.43 ps at tt, ss and ff, bits 10, 10 and 9 (dtc bench, extracted); the model bench counts codes clipped at 1023 or 0 (dtc_clipped_codes, 0 at every corner on the schematic fits)
    * - T4
      - The dco bench fed the tail from a stand-in, not the bias cell, which might explain the loop deck running 0.4 % fast at ff.
      - serious
@@ -197,7 +197,7 @@ The first release was read as a whole, netlists, benches, notes and the sign-off
      - serious
      - A second sweep in a fixed-seed random order, whose curve the model uses.
      - dtc bench prints both.
-     - run: the dtc bench sweeps its 38 codes again in a fixed random order on the nominal sample (jumps up to 893 codes): INL 1.25, 0.81 and 1.47 ps and bow 0.31, 0.51 and 0.60 ps at tt, ss and ff, against 1.05, 0.75 and 0.75 ps in order, and the two curves differ by up to 0.62 ps at one code after a large step up, which x's deficit below vddq tracks but a doubled recharge PMOS does not remove, so the cause is open (dtc bench and hand decks, schematic); the model's DTC curve comes from a shuffled grid already
+     - run: the dtc bench sweeps its 38 codes again in a fixed random order on the nominal sample (jumps up to 893 codes): INL 1.25, 0.81 and 1.47 ps and bow 0.31, 0.51 and 0.60 ps at tt, ss and ff, against 1.05, 0.75 and 0.75 ps in order, and the two curves differ by up to 0.62 ps at one code after a large step up, which x's deficit below vddq tracks but a doubled recharge PMOS does not remove, so the cause is open (dtc bench and hand decks, schematic); on the drawn layout the random-order INL is 0.78, 0.66 and 2.31 ps at tt, ss and ff against 0.61, 0.68 and 1.43 ps in order (dtc bench, extracted, listed as dtc_order_history); the model's DTC fit steps its codes in a fixed-seed random order
    * - T9
      - Presets loaded through asynchronous loads (148 $_ALDFF_ flops).
      - serious

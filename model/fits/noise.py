@@ -260,7 +260,7 @@ def fit_tail_noise(corner, pushing, isf, coarse, fine=FINE_WORD):
 
 TIMING_CODE = 517
 SERVO_GAIN = 0.01
-SLOPE_STOP = 1.6e-9
+SLOPE_STOP = 3.2e-9  # the drawn DTC at ss_125C_1v71 reaches mid-rail near 2 ns after its input
 EDGE_AT = 0.3e-9
 
 
