@@ -79,7 +79,7 @@ Each bench can be run alone at one corner, for example `make dco CORNER=ss_125C_
 
 ## Sign-off
 
-The project needs the `signoff` command installed on the machine, together with ngspice, Icarus Verilog, Verilator and Yosys, and the sky130A PDK under `PDK_ROOT`. Its configuration is `signoff/plumb_edge.toml`, which includes the locked limits `signoff/plumb_edge.limits.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list in `signoff/pending`, which CI prints in full. That list holds every row of the specification not yet met, and every block, fault and case not yet built.
+The project needs the `signoff` command installed on the machine, together with ngspice, Icarus Verilog, Verilator, Yosys, Magic, Netgen and KLayout's Python module, and the sky130A PDK under `PDK_ROOT`. It has two configurations. `signoff/plumb_edge.toml` holds every leaf and every row of the specification and includes the locked limits `signoff/plumb_edge.limits.toml`. `signoff/dtc.toml` signs off the drawn DTC alone (DRC in the kit's KLayout deck and Magic's rules, LVS, and the INL row on its extraction) and includes the locked `signoff/dtc.limits.toml`, with the layout fault. CI runs both side by side after `make layout extracted`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list in `signoff/pending`, which CI prints in full. That list holds every row of the specification not yet met, and every block, fault and case not yet built.
 
 ## Layout of the repository
 
