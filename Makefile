@@ -63,7 +63,7 @@ layout:
 # drawn DTC: Magic's flat extraction, then its parallel units merged into the netlist the benches simulate
 # An empty dtc_extracted makes signoff extract with Magic instead of reading the merged file it is about to remake.
 extracted: layout
-	signoff extract $(CONFIG) dtc -D dtc_extracted= -j 1 --to $(BUILD)/extracted
+	signoff extract signoff/dtc.toml dtc -D dtc_extracted= -j 1 --to $(BUILD)/extracted
 	$(PYTHON) scripts/merge_extracted.py $(BUILD)/extracted/dtc.spice -o $(BUILD)/extracted/dtc_merged.spice
 
 layout-plot: layout requirements
