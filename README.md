@@ -73,7 +73,7 @@ make rtl test
 
 The DTC is the first block drawn. `make layout` runs layout/dtc.py, which draws it with the klayout module of `PYTHON_EXE` and writes build/layout/dtc.gds (top cell `dtc`), and `signoff run signoff/dtc.toml --only drc` (or `lvs`) checks it against spice/dtc.spice. The script draws the transistors, the MIM capacitors and both poly resistors itself, because the kit's KLayout PCells import gdsfactory, which that Python does not have. The layout and its notes are in doc/notes/dtc-layout.md.
 
-`make extracted` extracts the drawn DTC with Magic through `signoff extract` (capacitance only) and merges its units back into one m-multiplied device for each bit and group of fingers (scripts/merge_extracted.py), and the benches that hold the DTC simulate that netlist, build/extracted/dtc_merged.spice. Magic's flat netlist holds the same circuit with about 4,600 devices and runs with `-D dtc_extracted=` on any `signoff sim` of signoff/plumb_edge.toml (see DTC: extracted netlist). `make layout-plot` redraws doc/plots/dtc_layout.png from the GDS.
+`make extracted` extracts the drawn DTC with Magic through `signoff extract` (capacitance only) and merges its units back into one m-multiplied device for each bit and group of fingers (scripts/merge_extracted.py), and signoff/dtc.toml simulates that netlist, build/extracted/dtc_merged.spice, in its dtc bench. Magic's flat netlist holds the same circuit with about 4,600 devices and runs with `-D dtc_extracted=` on any `signoff sim` of signoff/dtc.toml (see DTC: extracted netlist). The loop, settle, model and refspur benches of signoff/plumb_edge.toml still simulate the DTC's schematic, for the reasons in the pending list (dtc_extracted_in_loop). `make layout-plot` redraws doc/plots/dtc_layout.png from the GDS.
 
 Each bench can be run alone at one corner, for example `make dco CORNER=ss_125C_1v71`. The benches are `dco`, `dtc`, `dtc_fb`, `dco_start`, `decap`, `settle`, `loop`, `model`, `refspur`, `refspur_standin`, `div2`, `phases`, `converter`, `window_counter`, `bbpd`, `bias`, `refbuf` and `logic`. The logic bench has no corner and runs the reset test and the closed-loop cases of the digital top under Icarus and Verilator. `make settle-gain0` and `make settle-gainhalf` run the settling bench at typical with the DTC gain forced to zero and to half, and fail when either ends in a lock that holds. `make coil-tolerance` runs the dco bench with the coil 3 % either side at every corner. `make crossings` runs each block's shortest bench once at four crossings of the supply, temperature and passive ranges that the sign-off corners leave out, two simulators at a time, and writes the results to doc/crossings.md. `make phases-mismatch` runs a short phases run over 8 mismatch seeds and the converter bench over 30 at typical, and writes doc/phases-mismatch.md. `make signoff` runs the whole sign-off, which takes tens of minutes.
 

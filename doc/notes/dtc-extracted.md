@@ -1,6 +1,6 @@
 # DTC: extracted netlist
 
-Once the DTC is drawn, every bench that holds it simulates its extracted netlist instead of spice/dtc.spice. `make extracted` builds the GDS, has `signoff extract` run Magic on it (capacitance only, flat, matched against the schematic) and passes the result through scripts/merge_extracted.py, which writes build/extracted/dtc_merged.spice. The dtc [[cell]] of signoff/plumb_edge.toml names that file as its `extracted`, so signoff checks that it still matches the schematic and holds at least half of Magic's wiring capacitance, and then hands it to the dtc, settle, loop, model and refspur benches. Magic's extraction of the whole DTC takes about 10 CPU seconds.
+The drawn DTC is simulated from its extracted netlist in its own configuration, signoff/dtc.toml. `make extracted` builds the GDS, has `signoff extract` run Magic on it (capacitance only, flat, matched against the schematic) and passes the result through scripts/merge_extracted.py, which writes build/extracted/dtc_merged.spice. signoff/dtc.toml names that file as its `extracted`, so signoff checks that it still matches the schematic and holds at least half of Magic's wiring capacitance, and then hands it to the dtc bench. The same file in a [[cell]] entry of signoff/plumb_edge.toml would hand it to the settle, loop, model and refspur benches too; the runs that tried it are in the last section. Magic's extraction of the whole DTC takes about 10 CPU seconds.
 
 ## Merging the units
 
@@ -14,7 +14,7 @@ On the current layout this leaves 144 devices and 586 capacitors (Magic already 
 X23 bot8 ks8 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=256 m=256
 ```
 
-`make extracted` calls `signoff extract` with `-D dtc_extracted=`, which empties the cell's `extracted` for that call, so signoff extracts with Magic rather than reading the merged file that is about to be remade. The same setting runs Magic's flat netlist in any `signoff sim` of signoff/plumb_edge.toml, which is how the flat row below was made. That run never finished, so the flat and merged netlists have not been compared on the bench's figures, only by construction.
+`make extracted` calls `signoff extract` with `-D dtc_extracted=`, which empties the cell's `extracted` for that call, so signoff extracts with Magic rather than reading the merged file that is about to be remade. The same setting runs Magic's flat netlist in any `signoff sim` of the configuration, which is how the flat row below was made (in a trial models configuration). That run never finished, so the flat and merged netlists have not been compared on the bench's figures, only by construction.
 
 ## Results
 
@@ -32,3 +32,17 @@ The first drawing is the one before the bottom-plate changes described in DTC la
 ## Layout fault
 
 tests/faults/dtc_layout_unit.patch joins bit 8's rows with an extra met4 trunk in the gap between the two middle x column straps. It stays LVS-clean, so `make layout extracted` rebuilds it, and it adds 30.7 fF from x to bot8 in the extraction. In the dtc bench at tt_27C_1v80 on the current drawing, bit 8's step grows from 97.8 to 103.6 ps and the INL from 0.67 to 3.16 ps, against the row's 1.5 ps.
+
+## In the loop benches
+
+With the merged extraction in a [[cell]] entry of signoff/plumb_edge.toml and the driver nfet at 7 um, single-corner `signoff sim` runs gave the following (extracted DTC, schematic elsewhere, model figures on those fits, jitter an estimate).
+
+| Bench | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| loop: good cycles, step error, power | 10, 10.02 %, 28.32 mW (30.6 CPU min) | | |
+| model: jitter, frac_spur | 0.86 ps, -50.4 dBc | 1.25 ps, -53.7 dBc | 2.60 ps, -41.5 dBc |
+| model: detector's metastable window | | | 2.35 ps (0.59 ps with the schematic DTC) |
+| refspur | -69.9 dBc | | |
+| settle: lock, residual, CPU | | stopped at 6.0 us, "timestep too small" on vss, after 35 CPU min | 5.13 us, 0.87 ps, 38.4 CPU min |
+
+The jitter at ff fails its row. Its parts all grew (tail 2.02 ps against 1.18, limit cycle 0.54 against 0.20), and the detector fit, which steps the DTC's code to move its edge across the reference, read a metastable window four times wider. That fits the drawn DTC's history error at ff (codes 511 and 512 land 2.3 ps further apart after a large step, DTC: range short at the fast corner), which the fit takes for metastability. The settle run ran 1.3 to 1.5 times slower on the extraction, so the slow corner's whole run would take about 70 CPU minutes. Until the row coupling is found and the settle run fits its time, the loop benches keep the schematic, which is listed.
