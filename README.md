@@ -18,7 +18,7 @@ The supplies follow the plan: vdda for the bias, oscillator, divider, lane buffe
 
 ## Results
 
-The figures below come from one clean-clone run of .ci/run (the whole `signoff run`) on the schematics with estimated wire loads, through the benches named, except where a row says otherwise. No block is drawn yet, so nothing here is from an extracted layout. Model figures come from the edge-by-edge Python model around the RTL under Verilator, with every parameter fitted by short transistor runs that the model bench makes at its own corner. Jitter is an estimate from .noise of the devices and the oscillator's impulse sensitivity function, never a figure of a noiseless run. Power is set by the specification at typical only, and the figures at the other corners are given for reference. It is that of the vdda, vddd, vddq and vddl pins over the ten live cycles, with the kit inverters that stand in for the logic's drivers and the 200 fF lane loads, but not the logic itself, which has not been through the flow yet.
+The figures below come from one clean-clone run of .ci/run (the whole `signoff run`) on the schematics with estimated wire loads, through the benches named, except where a row says otherwise. The DTC is drawn, and its INL row is judged on its extraction by its own configuration (signoff/dtc.toml); every other figure here, the DTC rows of the main configuration included, comes from schematics. Model figures come from the edge-by-edge Python model around the RTL under Verilator, with every parameter fitted by short transistor runs that the model bench makes at its own corner. Jitter is an estimate from .noise of the devices and the oscillator's impulse sensitivity function, never a figure of a noiseless run. Power is set by the specification at typical only, and the figures at the other corners are given for reference. It is that of the vdda, vddd, vddq and vddl pins over the ten live cycles, with the kit inverters that stand in for the logic's drivers and the 200 fF lane loads, but not the logic itself, which has not been through the flow yet.
 
 | Row | Limit | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Run | Source |
 |---|---|---|---|---|---|---|
@@ -58,7 +58,7 @@ The settling run reaches lock in 5.13 us at typical, with 1.19 ps rms at the det
 
 The ten-cycle run starts on 2N = 58.7 with the codes preset, five warm-up cycles with the loop filter frozen and a 30 ps phase error at the detector, and then runs ten reference cycles in the high gear. Every block is transistors, and the logic runs in Icarus through d_cosim. The model is then started the same way, with the divider timing and DCO frequency that the transistor deck showed, and step_error_pct is the largest gap between the two accumulated responses over the transistors' total change. The settling run keeps the DTC, the detector, the reference buffer and the logic (LMS on) as they are, and replaces the DCO and the dividers with an event-driven model fitted to transistor simulations that the run makes at its own corner. The logic bench runs the product's digital top, registers and sequencer included, around the model with typical parameters, under Icarus and Verilator.
 
-Rows that are not met or not built yet, and every known shortfall, are listed in `signoff/pending`, which CI prints. The largest are these. The fine bank can't hold the die's drift at a held coarse code: the model bench measures +22.2 and -15.4 MHz at typical as the die goes to -40 and 125 C, against a fine range of 42.8 MHz, and the model loses lock both ways (fine_drift, doc/notes/dco-fine-drift.md), so the logic needs band tracking. The ten-cycle run now starts at every corner, but at ss_125C_1v71 its tenth cycle lands 1 ps from the detector's zero and is called the wrong way, so 9 of 10 cycles are good there. The converters' mismatch (1.80 ps sigma at typical, 4.98 at ss) needs a pedestal of 53 DTC codes where the logic resets to 40, which comes with the DTC's range growth in the third release. At the crossings (doc/crossings.md) the divide-by-2 stops at ff, 125 C and 1.71 V, and the modulus counter, which miscounted at ss, -40 C and 1.71 V, has been mended (doc/notes/mmd-cold.md). The whole run still takes more CPU than the 200 minutes that a 2-core machine needs (U4 in the design review): a clean-clone run of .ci/run took 300.8 CPU minutes and 76 minutes on 8 cores, mostly in the ten-cycle and settling runs, where ngspice holds trtol at 1 for the XSPICE logic and the package rings after every edge.
+Rows that are not met or not built yet, and every known shortfall, are listed in `signoff/pending`, which CI prints. The largest are these. The fine bank can't hold the die's drift at a held coarse code: the model bench measures +22.2 and -15.4 MHz at typical as the die goes to -40 and 125 C, against a fine range of 42.8 MHz, and the model loses lock both ways (fine_drift, doc/notes/dco-fine-drift.md), so the logic needs band tracking. The ten-cycle run now starts at every corner, but at ss_125C_1v71 its tenth cycle lands 1 ps from the detector's zero and is called the wrong way, so 9 of 10 cycles are good there. The converters' mismatch (1.80 ps sigma at typical, 4.98 at ss) is covered by a pedestal of 53 DTC codes, which the logic now resets to, and the drawn DTC's range at ff_n40C_1v89 (243 ps on its extraction) holds the pedestal, the 174 ps window and the offsets' 3 sigma with 15 % to spare. The drawn DTC is not yet in the loop benches: on its extraction the model's jitter estimate at ff_n40C_1v89 rose to 2.60 ps and the settling run at ss_125C_1v71 stopped (dtc_extracted_in_loop, doc/notes/dtc-extracted.md). At the crossings (doc/crossings.md) the divide-by-2 stops at ff, 125 C and 1.71 V, and the modulus counter, which miscounted at ss, -40 C and 1.71 V, has been mended (doc/notes/mmd-cold.md). The whole run still takes more CPU than the 200 minutes that a 2-core machine needs (U4 in the design review): a clean-clone run of .ci/run took 300.8 CPU minutes and 76 minutes on 8 cores, mostly in the ten-cycle and settling runs, where ngspice holds trtol at 1 for the XSPICE logic and the package rings after every edge.
 
 ![DCO bands](doc/plots/dco_tuning.png) ![Ten-cycle run](doc/plots/ten_cycle.png)
 
