@@ -41,8 +41,8 @@ With the merged extraction in a [[cell]] entry of signoff/plumb_edge.toml and th
 |---|---|---|---|
 | loop: good cycles, step error, power | 10, 10.02 %, 28.32 mW (30.6 CPU min) | | |
 | model: jitter, frac_spur | 0.86 ps, -50.4 dBc | 1.25 ps, -53.7 dBc | 2.60 ps, -41.5 dBc |
-| model: detector's metastable window | | | 2.35 ps (0.59 ps with the schematic DTC) |
+| model: detector's metastable window | | | 2.35 ps |
 | refspur | -69.9 dBc | -71.7 dBc | -70.9 dBc |
 | settle: lock, residual, CPU | 7.69 us, 1.21 ps, 54.9 CPU min | stopped at 6.0 us, "timestep too small" on vss, after 35 CPU min | 5.13 us, 0.87 ps, 38.4 CPU min |
 
-The jitter at ff fails its row. Its parts all grew (tail 2.02 ps against 1.18, limit cycle 0.54 against 0.20), and the detector fit, which steps the DTC's code to move its edge across the reference, read a metastable window four times wider. That fits the drawn DTC's history error at ff (codes 511 and 512 land 2.3 ps further apart after a large step, DTC: range short at the fast corner), which the fit takes for metastability. The settle run ran 1.3 to 1.8 times slower on the extraction (3.0 s a cycle at typical against 2.0), and at typical it locked a window later than on the schematic, so the slow corner's whole run would take over 70 CPU minutes. Until the row coupling is found and the settle run fits its time, the loop benches keep the schematic, which is listed.
+The jitter at ff fails its row. Its parts all grew (tail 2.02 ps against 1.18, limit cycle 0.54 against 0.20 with the 10.5 um schematic), and the detector fit, which steps the DTC's code to move its edge across the reference, read a metastable window of 2.35 ps against 0.59 ps. Part of that is the driver: the schematic with the 7 um driver gives 1.95 ps of jitter and a 1.84 ps window at ff in the clean-clone sign-off run, because its LSB grew to 0.31 ps. The rest fits the drawn DTC's history error at ff (codes 511 and 512 land 2.3 ps further apart after a large step, DTC: range short at the fast corner), which the fit takes for metastability. The settle run ran 1.3 to 1.8 times slower on the extraction (3.0 s a cycle at typical against 2.0), so the slow corner's whole run would take over 70 CPU minutes. At typical it locked at 7.69 us, a window later than the 5.13 us of the schematic with the 10.5 um driver, and the schematic with the 7 um driver locks at the same 7.69 us (clean-clone sign-off run), so that move comes from the driver and the pedestal, not from the wiring. Until the row coupling is found and the settle run fits its time, the loop benches keep the schematic, which is listed.
