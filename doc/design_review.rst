@@ -241,7 +241,7 @@ Review of the changed plan
      - serious
      - Under 200 CPU minutes in all, printed by .ci/run.
      - The totals .ci/run prints.
-     - open: the second release's sign-off run took 250 CPU minutes in all and 72 minutes on 8 cores. Since then the ten-cycle run starts at every corner (26 to 40 CPU minutes on a loaded machine), the model's fits are a sixth cheaper, and the settling run keeps only the vectors it reads, but XSPICE holds trtol at 1 and every cheaper tolerance moved the DTC edges by 0.8 ps or more, so the settling run stays near 2 CPU s a cycle; with the model fault the whole run stays over the 200 that a 2-core machine needs, listed (ci_cpu)
+     - open: the second release's sign-off run took 250 CPU minutes in all and 72 minutes on 8 cores. Since then the ten-cycle run starts at every corner (26 to 40 CPU minutes on a loaded machine), the model's fits are a sixth cheaper, and the settling run keeps only the vectors it reads, but XSPICE holds trtol at 1 and every cheaper tolerance moved the DTC edges by 0.8 ps or more, so the settling run stays near 2 CPU s a cycle; with the model fault the whole run stays over the 200 that a 2-core machine needs, listed (ci_cpu); the third release's run, with the drawn DTC's own configuration, its layout fault and the random-order DTC sweep, took 407.2 CPU minutes and 87 minutes on 8 cores
    * - U5
      - On integer channels sign-data LMS integrates the loop's drift.
      - serious
