@@ -61,7 +61,7 @@ The ten-cycle run starts on 2N = 58.7 with the codes preset, five warm-up cycles
 
 Rows that are not met or not built yet, and every known shortfall, are listed in `signoff/pending`, which CI prints. The largest are these. The fine bank can't hold the die's drift at a held coarse code: the model bench measures +22.2 and -15.4 MHz at typical as the die goes to -40 and 125 C, against a fine range of 42.8 MHz, and the model loses lock both ways (fine_drift, doc/notes/dco-fine-drift.md), so the logic needs band tracking. The ten-cycle run now starts at every corner, but at ss_125C_1v71 its tenth cycle lands 1 ps from the detector's zero and is called the wrong way, so 9 of 10 cycles are good there. The drawn DTC (doc/plots/dtc_layout.png, doc/notes/dtc-layout.md) is 131.8 by 318.8 um, has no DRC errors in the kit's KLayout deck or Magic's rules and matches its schematic, and on its extraction gives a range of 440.4, 788.5 and 242.9 ps and 9 bits at tt, ss and ff (dtc bench in signoff/dtc.toml). Its wiring costs range: at ff_n40C_1v89 the extraction gives 243 ps where the bare schematic gives 315 ps, because each off unit's floating bottom plate carries about 2 fF to the quiet nets. In a fixed-seed random code order its INL at ff is 2.29 ps against 1.37 ps in order (dtc_order_history). The layout fault (bit 8's rows joined by an extra trunk between the x straps) raises the INL past its row and is caught. The converters' mismatch (1.80 ps sigma at typical, 4.98 at ss) is covered by a pedestal of 53 DTC codes, which the logic now resets to, and the drawn DTC's range at ff_n40C_1v89 (243 ps on its extraction) holds the pedestal, the 174 ps window and the offsets' 3 sigma with 15 % to spare. The drawn DTC is not yet in the loop benches: on its extraction the model's jitter estimate at ff_n40C_1v89 rose to 2.60 ps and the settling run at ss_125C_1v71 stopped (dtc_extracted_in_loop, doc/notes/dtc-extracted.md). At the crossings (doc/crossings.md) the divide-by-2 stops at ff, 125 C and 1.71 V, and the modulus counter, which miscounted at ss, -40 C and 1.71 V, has been mended (doc/notes/mmd-cold.md). The whole run still takes more CPU than the 200 minutes that a 2-core machine needs (U4 in the design review): a clean-clone run of .ci/run took 407.2 CPU minutes and 87 minutes on 8 cores, mostly in the ten-cycle and settling runs, where ngspice holds trtol at 1 for the XSPICE logic and the package rings after every edge, and now also in the DTC's benches (about 96 CPU minutes with the drawn DTC's own configuration and its fault).
 
-![DCO bands](doc/plots/dco_tuning.png) ![Ten-cycle run](doc/plots/ten_cycle.png)
+![DCO bands](doc/plots/dco_tuning.png) ![Ten-cycle run](doc/plots/ten_cycle.png) ![DTC layout](doc/plots/dtc_layout.png)
 
 ## Running it
 
