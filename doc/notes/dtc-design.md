@@ -1,6 +1,6 @@
 # DTC design
 
-The DTC delays the rising edge of fb by a load that the code switches onto one inverter. An 8 um nfet driver pulls the node x down from vddq, and x carries 1023 identical unit loads in binary groups (bit i is exactly 2^i units). A restoring stage (threshold near 0.93 V) turns the slow ramp on x back into a sharp edge, and two short paths give out_p (rising) and out_n (falling) within about 17 ps of each other. Only the rising edge of fb is timed. The falling edge recharges x through a 30 um PMOS, and the code changes just after that edge, so x, the bottom plates and vddq have the rest of the low phase to settle before the next timed edge.
+The DTC delays the rising edge of fb by a load that the code switches onto one inverter. A 7 um nfet driver pulls the node x down from vddq, and x carries 1023 identical unit loads in binary groups (bit i is exactly 2^i units). A restoring stage (threshold near 0.93 V) turns the slow ramp on x back into a sharp edge, and two short paths give out_p (rising) and out_n (falling) within about 17 ps of each other. Only the rising edge of fb is timed. The falling edge recharges x through a 30 um PMOS, and the code changes just after that edge, so x, the bottom plates and vddq have the rest of the low phase to settle before the next timed edge.
 
 ## Unit load
 
@@ -40,7 +40,7 @@ Both outputs can pulse for about a nanosecond after a large code change, because
 
 ## Results
 
-Figures are from the dtc bench (benches/dtc.sp with scripts/dtc_inl.py), schematic with the estimated wire and bottom-plate loads, nominal sample. The bench sweeps 38 codes in order and then the same codes in a fixed random order (scripts/dtc_sequence.py writes the stimulus): every bit weight, 28 for the pedestal at typical, every multiple of 64 up to 896 with the code below it, 928 and 1023. INL is the largest distance from the endpoint line between the pedestal code (the first code 10 ps above code 0) and the first code 174 ps above it. The bow is the sagitta of a quadratic fitted to the same residual, positive when the curve lies above the line. The random-order figures are in DTC: code order.
+Figures are from the dtc bench (benches/dtc.sp with scripts/dtc_inl.py), schematic with the estimated wire and bottom-plate loads and the 8 um driver that preceded the layout, nominal sample. The figures of the 7 um driver, on the schematic without wiring and on the extraction, are in the README's table and in DTC: range short at the fast corner. The bench sweeps 38 codes in order and then the same codes in a fixed random order (scripts/dtc_sequence.py writes the stimulus): every bit weight, 28 for the pedestal at typical, every multiple of 64 up to 896 with the code below it, 928 and 1023. INL is the largest distance from the endpoint line between the pedestal code (the first code 10 ps above code 0) and the first code 174 ps above it. The bow is the sagitta of a quadratic fitted to the same residual, positive when the curve lies above the line. The random-order figures are in DTC: code order.
 
 | Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
@@ -61,4 +61,4 @@ At ff_n40C_1v89 the LSB is 0.23 ps, and the bench holds a repeated delay to abou
 
 The window of 174 ps covers codes 63 to 820 at ff_n40C_1v89, most of the range, so the bow there is the curvature of nearly the whole range. It is 0.35 ps, well under the 0.7 ps target.
 
-The dtc_fb bench runs the DTC at full code from the real divide-by-2, converters, mmd_tspc and phase_select at ss_125C_1v71, into the real detector. With the 8 um driver and the bottom-plate load it passes all 12 fb edges, and the narrowest output pulse is 4.61 ns (5.0 ns on an earlier cut).
+The dtc_fb bench runs the DTC at full code from the real divide-by-2, converters, mmd_tspc and phase_select at ss_125C_1v71, into the real detector. With the 8 um driver and the estimated bottom-plate load it passes all 12 fb edges, and the narrowest output pulse is 4.61 ns (5.0 ns on an earlier cut). It has not been rerun with the 7 um driver that the drawn layout needed.

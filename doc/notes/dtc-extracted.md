@@ -46,3 +46,5 @@ With the merged extraction in a [[cell]] entry of signoff/plumb_edge.toml and th
 | settle: lock, residual, CPU | 7.69 us, 1.21 ps, 54.9 CPU min | stopped at 6.0 us, "timestep too small" on vss, after 35 CPU min | 5.13 us, 0.87 ps, 38.4 CPU min |
 
 The jitter at ff fails its row. Its parts all grew (tail 2.02 ps against 1.18, limit cycle 0.54 against 0.20 with the 10.5 um schematic), and the detector fit, which steps the DTC's code to move its edge across the reference, read a metastable window of 2.35 ps against 0.59 ps. Part of that is the driver: the schematic with the 7 um driver gives 1.95 ps of jitter and a 1.84 ps window at ff in the clean-clone sign-off run, because its LSB grew to 0.31 ps. The rest fits the drawn DTC's history error at ff (codes 511 and 512 land 2.3 ps further apart after a large step, DTC: range short at the fast corner), which the fit takes for metastability. The settle run ran 1.3 to 1.8 times slower on the extraction (3.0 s a cycle at typical against 2.0), so the slow corner's whole run would take over 70 CPU minutes. At typical it locked at 7.69 us, a window later than the 5.13 us of the schematic with the 10.5 um driver, and the schematic with the 7 um driver locks at the same 7.69 us (clean-clone sign-off run), so that move comes from the driver and the pedestal, not from the wiring. Until the row coupling is found and the settle run fits its time, the loop benches keep the schematic, which is listed.
+
+The first model bench run on the extraction at tt_27C_1v80 stopped in its timing-noise fit ("an edge never crossed its switching level"). That fit ran its edge transient for 1.6 ns, and the extracted DTC's delay at code 517 is about 1.2 ns at typical and 2 ns at ss_125C_1v71, so the detector's input never crossed within the run. The transient now runs for 3.2 ns, and the run after the change gave the figures above.

@@ -48,7 +48,7 @@ Only the driver nfet's width moves, so the layout changes one number. Figures ar
 | 8 um | 233.7 | 0.230 | 225.3 | 19.3 % | 0.75 | 10 |
 | 7.5 um | 248.9 | 0.245 | 226.2 | 26.6 % | 0.84 | 10 |
 
-The driver nfet is now 8 um. We stopped there, because a narrower driver slows the ramp on x further at every corner, and the DTC's own noise turns into time through that slope.
+On the schematic we stopped at 8 um, because a narrower driver slows the ramp on x further at every corner, and the DTC's own noise turns into time through that slope.
 
 ## The design in place
 

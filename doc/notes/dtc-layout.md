@@ -43,11 +43,11 @@ Note that bot, mid and ks are each one net per bit in the schematic (the units a
 
 ## Periphery
 
-The gates below the array and the ks buffers come from one row pattern: n devices above the row's p-tap, p devices below its n-tap, gates vertical, and each gate net on a poly bar in the gap, contacted at the gate's left end (first net) or right end (second net, as in the NAND and the transmission gate). Sources on a supply go to the taps on li, and every other contact leaves on a met1 column that a met2 track of the row joins. The driver nfet is DRIVER_N_FINGERS x DRIVER_N_WIDTH (4 x 2 um for w=8), so a new width is one line. The x net reaches the driver from the met4 strap joint under the array through via3 and via2. a and tr change rows on met3, and the pulse capacitor's top plate reaches the f track through a met3 island. Met3 outside the array is kept more than 1.2 um from every MIM bottom plate, as the kit asks.
+The gates below the array and the ks buffers come from one row pattern: n devices above the row's p-tap, p devices below its n-tap, gates vertical, and each gate net on a poly bar in the gap, contacted at the gate's left end (first net) or right end (second net, as in the NAND and the transmission gate). Sources on a supply go to the taps on li, and every other contact leaves on a met1 column that a met2 track of the row joins. The driver nfet is DRIVER_N_FINGERS x DRIVER_N_WIDTH (4 x 1.75 um for w=7), so a new width is one line. The x net reaches the driver from the met4 strap joint under the array through via3 and via2. a and tr change rows on met3, and the pulse capacitor's top plate reaches the f track through a met3 island. Met3 outside the array is kept more than 1.2 um from every MIM bottom plate, as the kit asks.
 
 ## Checks
 
-The figures below come from `signoff run` with `--only drc`, `--only lvs` and `--only pex` on this layout. LVS and the extraction used a copy of spice/dtc.spice with the estimated wire load group removed and xdrvn at w=8, the width that the schematic takes this round. Wiring capacitance is from Magic's extraction (capacitance only).
+The figures below come from `signoff run` with `--only drc`, `--only lvs` and `--only pex` on this layout. LVS and the extraction used a copy of spice/dtc.spice with the estimated wire load group removed and xdrvn at w=8. With the 7 um driver that the drawn range later needed, the clean-clone sign-off run of signoff/dtc.toml also found 0 DRC errors and an LVS match against the committed spice/dtc.spice. Wiring capacitance is from Magic's extraction (capacitance only).
 
 | Check | Result | CPU time |
 |---|---|---|
