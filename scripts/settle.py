@@ -105,6 +105,10 @@ def loop_deck(corner, stop, has_ref_buffer, waves=False, stop_after_lock=True):
     deck = [deck_head(corner, "closed loop: DTC, detector and reference buffer on transistors, logic and DCO model "
                               "in d_cosim", klu=False), supplies("vddd", "vddq")]
 
+    # With the package's ground damped, the step over the DTC's ramp is set by the truncation limit alone and
+    # the DTC edge scattered by 0.28 ps against a reltol 1e-4 run. At 5e-4 it scatters by 0.12 ps.
+    deck.append(".option reltol=5e-4\n")
+
     # The source starts at its mean, as a reference that has long been running, so the reference buffer's
     # bias tee starts settled. A first half-swing edge leads into the repeating square.
     deck.append("* reference, 1.8 V square from 50 ohm with 150 ps edges\n")
