@@ -20,6 +20,49 @@ def test_bracket_with_wrong_sign_fails():
         detector.bracket(np.array([-1, 1]) * 1e-12, np.array([True, True]))
 
 
+def test_bracket_encloses_disagreeing_decisions():
+    errors = np.array([-3, -1, -0.2, 0.1, 0.3, 2]) * 1e-12
+    early = np.array([True, True, False, True, False, False])
+    assert detector.bracket(errors, early) == pytest.approx((-1e-12, 0.3e-12))
+    assert detector.bracket(errors[::-1], early[::-1]) == pytest.approx((-1e-12, 0.3e-12))
+
+
+def test_bracket_with_disagreement_at_the_end_fails():
+    errors = np.array([-3, -1, 0.5, 1]) * 1e-12
+    early = np.array([True, False, False, True])
+    with pytest.raises(RunError):
+        detector.bracket(errors, early)
+    with pytest.raises(RunError):
+        detector.bracket(errors[:3], early[:2])
+    with pytest.raises(RunError):
+        detector.bracket(np.array([-1, np.nan, 1]) * 1e-12, np.array([True, True, False]))
+
+
+def test_cycle_skew_carries_the_last_step_on():
+    assert detector.cycle_skew(2e-12, 3) == pytest.approx([2e-12] * 3)
+    assert detector.cycle_skew([1e-12, 2e-12], 4) == pytest.approx([1e-12, 2e-12, 3e-12, 4e-12])
+    assert detector.cycle_skew([2e-12, 1e-12], 3) == pytest.approx([2e-12, 1e-12, 0.0], abs=1e-18)
+    assert detector.cycle_skew([1e-12, 2e-12, 3e-12], 2) == pytest.approx([1e-12, 2e-12])
+    with pytest.raises(RunError):
+        detector.cycle_skew([np.nan], 2)
+
+
+def test_next_skew_keeps_the_buffer_drift_per_cycle():
+    # path of 790 ps behind a buffer whose delay falls by 0.8 ps a cycle
+    buffer = np.array([134.4, 133.6, 132.8, 132.0, 131.2]) * 1e-12
+    path = 790e-12
+    skew = np.full(5, 655e-12)
+    placed = np.array([-17, -17, -14, -16, -15]) * 1e-12
+    errors = placed - skew + path - buffer
+    found = detector.next_skew(skew, placed, errors, buffer)
+    assert found == pytest.approx(path - buffer, abs=1e-16)
+    assert placed - found + path - buffer == pytest.approx(placed, abs=1e-16)
+    assert detector.next_skew(skew[::-1], placed[::-1], errors[::-1], buffer[::-1]) == pytest.approx(
+        path - buffer[::-1], abs=1e-16)
+    with pytest.raises(RunError):
+        detector.next_skew(skew, placed[:4], errors, buffer)
+
+
 def test_unresolved_span():
     errors = np.array([-3, -2, -1.5, -1.2, -1, 0]) * 1e-12
     resolution = np.array([1, 2, np.nan, np.nan, 3, 1]) * 1e-10
@@ -31,6 +74,15 @@ def test_unresolved_span():
 def test_alternating_order():
     assert detector.alternating(5) == [0, 4, 1, 3, 2]
     assert detector.alternating(4) == [0, 3, 1, 2]
+
+
+def test_check_errors_put_each_probe_after_the_other_side():
+    found = detector.check_errors(-15e-12, 1.2e-12, 0.3e-12)
+    assert found == pytest.approx(np.array([-13.8, -15.3, -16.2, -14.7]) * 1e-12)
+    with pytest.raises(RunError):
+        detector.check_errors(0.0, 0.2e-12, 0.3e-12)
+    with pytest.raises(RunError):
+        detector.check_errors(0.0, 1.2e-12, -0.3e-12)
 
 
 def test_reference_wave_starts_at_its_mean():
@@ -73,13 +125,85 @@ def test_measure_cycles_on_synthetic_waves(tmp_path):
     early = np.array([True, False, True])
     resolution = np.array([60e-12, 80e-12, 120e-12])
     write_cycles(tmp_path / "detector.data", errors, early, resolution)
-    found_errors, found_early, found_resolution = detector.measure_cycles(tmp_path / "detector.data", 1.8, 3)
+    found_errors, found_early, found_resolution, clock_edges = detector.measure_cycles(tmp_path / "detector.data",
+                                                                                        1.8, 3)
     assert found_errors == pytest.approx(errors, abs=0.05e-12)
     assert found_early.tolist() == early.tolist()
     assert found_resolution == pytest.approx(resolution, abs=1e-12)
+    assert clock_edges == pytest.approx(detector.REF_START + detector.PERIOD * np.arange(3), abs=0.05e-12)
 
 
 def test_measure_cycles_with_too_few_edges_fails(tmp_path):
     write_cycles(tmp_path / "detector.data", np.array([1e-12]), np.array([True]), np.array([60e-12]))
     with pytest.raises(RunError):
         detector.measure_cycles(tmp_path / "detector.data", 1.8, 3)
+
+
+class FakeBench:
+    """Stands in for the transient: a buffer that drifts, a DTC path and a detector given as a function."""
+
+    def __init__(self, decide, resolve=lambda error: 30e-12):
+        self.decide, self.resolve = decide, resolve
+        self.fb_edges = None
+        self.runs = 0
+
+    def deck(self, corner, fb_edges, stop, max_step, precise):
+        self.fb_edges = np.asarray(fb_edges)
+        return ""
+
+    def run(self, corner, name, deck):
+        self.runs += 1
+        return "", 1.0
+
+    def measure(self, path, vdd, count, window=1e-9):
+        cycles = np.arange(count)
+        clock = detector.REF_START + detector.PERIOD * cycles + 134.4e-12 - 0.8e-12 * cycles
+        errors = self.fb_edges[:count] + 790e-12 - clock
+        early = []
+        for error in errors:
+            early.append(self.decide(error, early[-1] if early else None))
+        early = np.array(early)
+        resolution = np.array([self.resolve(error) for error in errors])
+        return errors, early, resolution, clock
+
+
+def fit_with(monkeypatch, bench):
+    monkeypatch.setattr(detector, "detector_deck", bench.deck)
+    monkeypatch.setattr(detector.benchlib, "run_ngspice", bench.run)
+    monkeypatch.setattr(detector, "measure_cycles", bench.measure)
+    corner = benchlib_corner()
+    return detector.fit_detector(corner)
+
+
+def benchlib_corner():
+    from pathlib import Path
+    return detector.benchlib.Corner(name="tt", header=Path("h"), netlist=Path("n"), folder=Path("."), vdd=1.8)
+
+
+def test_fit_zooms_to_its_resolution(monkeypatch):
+    bench = FakeBench(lambda error, previous: error < -15.3e-12)
+    fit = fit_with(monkeypatch, bench)
+    assert fit.stop == "resolution"
+    assert fit.metastable_window_s <= detector.RESOLUTION
+    assert fit.offset_s == pytest.approx(-15.3e-12, abs=detector.RESOLUTION / 2)
+    assert fit.unresolved == 0
+
+
+def test_fit_keeps_a_wide_window(monkeypatch):
+    # detectors that hold their last decision for 0.2 to 2 ps either way
+    for hold in (0.2e-12, 0.5e-12, 1e-12, 2e-12):
+        def decide(error, previous):
+            shift = 0.0 if previous is None else (hold if previous else -hold)
+            return error < -15.3e-12 + shift
+        fit = fit_with(monkeypatch, FakeBench(decide))
+        # within the spacing of the check's points of the 2 * hold band
+        assert 1.5 * hold <= fit.metastable_window_s <= 8 * hold
+        assert fit.stop in ("widened", "still_widening")
+
+
+def test_fit_keeps_unresolved_cycles(monkeypatch):
+    bench = FakeBench(lambda error, previous: error < -15.3e-12,
+                      resolve=lambda error: np.nan if abs(error + 15.3e-12) < 1e-12 else 30e-12)
+    fit = fit_with(monkeypatch, bench)
+    assert fit.unresolved > 0
+    assert fit.metastable_window_s >= 2e-12

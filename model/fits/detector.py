@@ -6,8 +6,6 @@ import numpy as np
 
 from .common import RunError, benchlib, grounds, level_source, logic_buffer, packaged_supply
 
-from loop_measure import detector_zero  # noqa: E402  (scripts/ is on the path once common is in)
-
 PERIOD = benchlib.REF_PERIOD
 REF_START = 1.5e-9
 CODE = 517
@@ -15,7 +13,12 @@ HIGH_TIME = 4.85e-9
 COARSE_ERRORS = np.array([20, -20, 6, -6]) * 1e-12
 COARSE_TRIES = 3
 FINE_POINTS = 4
-FINE_RUNS = 2
+FINE_RUNS = 6
+RESOLUTION = 0.2e-12
+NARROWING = 0.5
+CHECK_REACH = 1.2e-12
+CHECK_PROBES = np.array([0.1, 0.3]) * 1e-12
+CHECK_PASSES = 3
 SAMPLE_AFTER = 0.45 * PERIOD       # the logic samples early and late on the falling reference edge
 WARM_UP = 1
 SPLIT = 0.3
@@ -28,6 +31,9 @@ class DetectorFit:
     metastable_window_s: float   # upper bound: the last bracket, or the span of unresolved cycles
     unresolved: int              # cycles whose sense amplifier had not split by the sampling time
     slowest_resolution_s: float
+    fine_runs: int
+    stop: str                    # resolution, stalled or runs, or widened or still_widening after the checks
+    check_runs: int
     errors_s: np.ndarray = field(repr=False)
     early: np.ndarray = field(repr=False)
     resolution_s: np.ndarray = field(repr=False)
@@ -100,7 +106,7 @@ def measure_cycles(path, vdd, count, window=1e-9):
         decisions.append(sample > 0)
         inside = resolved[(resolved > edge) & (resolved < edge + SAMPLE_AFTER)]
         resolution.append(inside[0] - edge if len(inside) else np.nan)
-    return np.array(errors), np.array(decisions), np.array(resolution)
+    return np.array(errors), np.array(decisions), np.array(resolution), clock_edges[:count]
 
 
 def alternating(count):
@@ -115,18 +121,32 @@ def alternating(count):
     return order
 
 
+def check_errors(centre, reach, probe):
+    """Errors for one check run (+reach, -probe, -reach, +probe), so that the probe on either side comes straight
+    after the far point on the other side and is decided against the opposite history."""
+    if not 0 < probe < reach:
+        raise RunError("detector: a check probe must lie between zero and the reach")
+    return centre + np.array([reach, -probe, -reach, probe])
+
+
 def bracket(errors, early):
-    """Closest pair of measured errors that the decision flips between, early below and late above."""
-    order = np.argsort(errors)
-    errors, early = np.asarray(errors)[order], np.asarray(early)[order]
-    last_early = np.nonzero(early)[0]
-    first_late = np.nonzero(~early)[0]
-    if len(last_early) == 0 or len(first_late) == 0:
+    """Closest pair of measured errors that encloses every change of decision, early below and late above.
+
+    Where decisions disagree with any single threshold (a late below an early), the pair encloses all of them, so
+    the span stays an upper bound. It fails when no early lies below every late or no late above every early.
+    """
+    errors, early = np.asarray(errors, float), np.asarray(early, bool)
+    if errors.shape != early.shape or errors.size == 0 or not np.isfinite(errors).all():
+        raise RunError("detector: the sweep needs finite errors, each with a decision")
+    if early.all() or not early.any():
         raise RunError("detector: the sweep never crossed the decision")
-    low, high = errors[last_early[-1]], errors[first_late[0]]
-    if low > high:
-        raise RunError(f"detector: early at {low * 1e12:.2f} ps lies above late at {high * 1e12:.2f} ps")
-    return low, high
+    lowest_late, highest_early = errors[~early].min(), errors[early].max()
+    below = errors[errors < lowest_late]
+    above = errors[errors > highest_early]
+    if len(below) == 0 or len(above) == 0:
+        raise RunError(f"detector: late at {lowest_late * 1e12:.2f} ps lies below early at {highest_early * 1e12:.2f}"
+                       " ps with no clean decision beyond them")
+    return float(below.max()), float(above.min())
 
 
 def unresolved_span(errors, resolution):
@@ -142,59 +162,128 @@ def unresolved_span(errors, resolution):
 
 
 def run_errors(corner, name, targets, skew, max_step=None, precise=True, window=1e-9):
-    """One transient with the feedback edges placed for target errors; returns the measured cycles."""
-    ref_edges = REF_START + PERIOD * np.arange(len(targets) + WARM_UP)
+    """One transient with the feedback edges placed for target errors, each cycle against its own skew.
+
+    skew holds one value or one for each cycle, the warm-up included. Returns the measured cycles and the skew that
+    would have put each cycle, the warm-up included, on its target.
+    """
+    count = len(targets) + WARM_UP
+    ref_edges = REF_START + PERIOD * np.arange(count)
     placed = np.concatenate(([targets[0]] * WARM_UP, targets))
+    skew = cycle_skew(skew, count)
     fb_edges = ref_edges + placed - skew
     stop = ref_edges[-1] + PERIOD * 0.6
     max_step = MAX_STEP if max_step is None else max_step
     _, cpu = benchlib.run_ngspice(corner, name, detector_deck(corner, fb_edges, stop, max_step, precise))
-    errors, early, resolution = measure_cycles(corner.folder / "detector.data", corner.vdd, len(placed), window)
-    return errors[WARM_UP:], early[WARM_UP:], resolution[WARM_UP:], cpu
+    errors, early, resolution, clock_edges = measure_cycles(corner.folder / "detector.data", corner.vdd, count,
+                                                            window)
+    measured_skew = next_skew(skew, placed, errors, clock_edges - ref_edges)
+    return errors[WARM_UP:], early[WARM_UP:], resolution[WARM_UP:], measured_skew, cpu
+
+
+def cycle_skew(skew, count):
+    """Skew of every cycle, from one value or from a run's own, with the last step carried on for extra cycles."""
+    skew = np.atleast_1d(np.asarray(skew, float))
+    if skew.size == 0 or not np.isfinite(skew).all():
+        raise RunError("detector: no finite skew to place the feedback edges with")
+    step = skew[-1] - skew[-2] if skew.size > 1 else 0.0
+    extra = skew[-1] + step * np.arange(1, max(count - skew.size, 0) + 1)
+    return np.concatenate([skew[:count], extra])
+
+
+def next_skew(skew, placed, errors, buffer_delays):
+    """Skew for each cycle of the next run: the DTC path's mean over this run, less the buffer's own delay.
+
+    The reference buffer's bias tee is still settling in these short runs, and its delay falls by about 0.8 ps a
+    cycle at ff_n40C_1v89. That drift is the same in every run, so it is kept cycle by cycle. The DTC path follows
+    the previous edges a little, and only its mean is kept.
+    """
+    skew, placed, errors, buffer_delays = (np.asarray(item, float) for item in (skew, placed, errors, buffer_delays))
+    if not (skew.shape == placed.shape == errors.shape == buffer_delays.shape):
+        raise RunError("detector: skew, placements, errors and buffer delays differ in length")
+    path = errors - placed + skew + buffer_delays
+    return float(np.mean(path[WARM_UP:])) - buffer_delays
 
 
 def fit_detector(corner):
     # Skew from the feedback source to the phase error, coarse steps are enough here. At the slow corner
     # the DTC alone takes over a nanosecond, so the window is wide.
     targets = np.array([50e-12])
-    errors, _, _, cpu = run_errors(corner, "detector_skew", targets, skew=0.0, max_step=20e-12, precise=False,
-                                   window=4e-9)
-    skew = float(errors[0] - targets[0])
+    _, _, _, skew, cpu = run_errors(corner, "detector_skew", targets, skew=0.0, max_step=20e-12, precise=False,
+                                    window=4e-9)
+    skew = float(skew[-1])
     total = cpu
 
     # coarse sweep, moved by its own span until the decision flips inside it
     centre = 0.0
     for attempt in range(COARSE_TRIES):
         targets = centre + COARSE_ERRORS
-        errors_a, early_a, resolution_a, cpu = run_errors(corner, f"detector_coarse{attempt}", targets, skew)
+        errors, early, resolution, measured_skew, cpu = run_errors(corner, f"detector_coarse{attempt}", targets,
+                                                                   skew)
         total += cpu
-        if early_a.all():
+        if early.all():
             centre += 2 * np.max(COARSE_ERRORS)
-        elif not early_a.any():
+        elif not early.any():
             centre -= 2 * np.max(COARSE_ERRORS)
         else:
             break
     else:
         raise RunError(f"detector: no flip within {COARSE_TRIES} coarse sweeps around {centre * 1e12:.0f} ps")
-    errors, early, resolution = errors_a, early_a, resolution_a
     low, high = bracket(errors, early)
 
-    # zoom into the bracket, placed against the errors each run measured
-    measured_skew = skew + float(np.mean(errors_a - targets))
+    # Zoom into the bracket until it is below RESOLUTION or stops narrowing. Every point lands within about
+    # 0.3 ps of its target, so a bracket that holds must be the detector's own at that resolution.
+    stop = "runs"
+    fine_runs = 0
     for attempt in range(FINE_RUNS):
+        if high - low <= RESOLUTION:
+            stop = "resolution"
+            break
         fine = np.linspace(low, high, FINE_POINTS + 2)[1:-1]
         fine = fine[alternating(len(fine))]
-        errors_b, early_b, resolution_b, cpu = run_errors(corner, f"detector_fine{attempt}", fine, measured_skew)
+        errors_b, early_b, resolution_b, measured_skew, cpu = run_errors(corner, f"detector_fine{attempt}", fine,
+                                                                         measured_skew)
         total += cpu
-        measured_skew += float(np.mean(errors_b - fine))
+        fine_runs += 1
         errors = np.concatenate([errors, errors_b])
         early = np.concatenate([early, early_b])
         resolution = np.concatenate([resolution, resolution_b])
+        width = high - low
         low, high = bracket(errors, early)
+        if high - low > NARROWING * width:
+            stop = "stalled"
+            break
+    else:
+        if high - low <= RESOLUTION:
+            stop = "resolution"
 
-    offset = detector_zero(errors, early)
+    # The zoom only looks inside its own bracket, so a detector whose decision follows its history could still
+    # end on a narrow one. Check runs jump from side to side around the flip, as the locked loop does. A decision
+    # there against the sign widens the bracket, and the next pass then reaches twice as far. Each run has as
+    # many cycles as the zoom's, because the buffer's drift is only known for those.
+    check_runs = 0
+    for attempt in range(CHECK_PASSES):
+        width = high - low
+        centre = 0.5 * (low + high)
+        for probe in CHECK_PROBES * 2**attempt:
+            check = check_errors(centre, CHECK_REACH * 2**attempt, probe)
+            errors_c, early_c, resolution_c, measured_skew, cpu = run_errors(
+                corner, f"detector_check{check_runs}", check, measured_skew)
+            total += cpu
+            check_runs += 1
+            errors = np.concatenate([errors, errors_c])
+            early = np.concatenate([early, early_c])
+            resolution = np.concatenate([resolution, resolution_c])
+        low, high = bracket(errors, early)
+        if high - low <= width:
+            break
+        stop = "widened"
+    else:
+        stop = "still_widening"
+
     unresolved = int(np.count_nonzero(~np.isfinite(resolution)))
     window = unresolved_span(errors, resolution) if unresolved else high - low
-    return DetectorFit(offset_s=float(offset), metastable_window_s=float(window), unresolved=unresolved,
-                       slowest_resolution_s=float(np.nanmax(resolution)), errors_s=errors, early=early,
-                       resolution_s=resolution, cpu_s=total)
+    return DetectorFit(offset_s=0.5 * (low + high), metastable_window_s=float(window), unresolved=unresolved,
+                       slowest_resolution_s=float(np.nanmax(resolution)), fine_runs=fine_runs, stop=stop,
+                       check_runs=check_runs,
+                       errors_s=errors, early=early, resolution_s=resolution, cpu_s=total)
