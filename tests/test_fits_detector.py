@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -145,14 +147,12 @@ class FakeBench:
     def __init__(self, decide, resolve=lambda error: 30e-12):
         self.decide, self.resolve = decide, resolve
         self.fb_edges = None
-        self.runs = 0
 
     def deck(self, corner, fb_edges, stop, max_step, precise):
         self.fb_edges = np.asarray(fb_edges)
         return ""
 
     def run(self, corner, name, deck):
-        self.runs += 1
         return "", 1.0
 
     def measure(self, path, vdd, count, window=1e-9):
@@ -171,19 +171,16 @@ def fit_with(monkeypatch, bench):
     monkeypatch.setattr(detector, "detector_deck", bench.deck)
     monkeypatch.setattr(detector.benchlib, "run_ngspice", bench.run)
     monkeypatch.setattr(detector, "measure_cycles", bench.measure)
-    corner = benchlib_corner()
+    corner = detector.benchlib.Corner(name="tt_27C_1v80", header=Path("header.spice"), netlist=Path("cells.spice"),
+                                      folder=Path("."), vdd=1.8)
     return detector.fit_detector(corner)
-
-
-def benchlib_corner():
-    from pathlib import Path
-    return detector.benchlib.Corner(name="tt", header=Path("h"), netlist=Path("n"), folder=Path("."), vdd=1.8)
 
 
 def test_fit_zooms_to_its_resolution(monkeypatch):
     bench = FakeBench(lambda error, previous: error < -15.3e-12)
     fit = fit_with(monkeypatch, bench)
     assert fit.stop == "resolution"
+    assert fit.fine_runs <= 4
     assert fit.metastable_window_s <= detector.RESOLUTION
     assert fit.offset_s == pytest.approx(-15.3e-12, abs=detector.RESOLUTION / 2)
     assert fit.unresolved == 0

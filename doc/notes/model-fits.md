@@ -9,7 +9,7 @@ Every deck drives its block the way the loop does. Supplies and both grounds go 
 | `fit_dco_curve` | `DcoCurve`: coarse code, f_center, k1, k2, k_coarse | `benchlib.fit_dco_from_transistors` from the nominal band, three fine words a code |
 | `fit_pushing` | `DcoPushing`: df/dI of the tail, df/dV of vdda and of the code drivers, tail corner | four 5 ns transients and one .ac |
 | `fit_dtc_curve` | `DtcCurve`: 1024 delays, bit weights, grid residuals | one transient, one code a reference cycle |
-| `fit_detector` | `DetectorFit`: offset, metastable window | four transients with the feedback edge placed |
+| `fit_detector` | `DetectorFit`: offset, metastable window | seven or eight transients with the feedback edge placed, at most 16 |
 | `fit_phases` | `PhaseFit`: four spacings, path delays | one transient of the divider with the pointer stepped |
 | `fit_dco_isf` | `DcoIsf`: impulse sensitivity at 20 phases | one transient with 20 charge kicks |
 | `fit_dco_noise` | `DcoNoise`: white and flicker FM of the core | .noise at 8 points of the cycle |
@@ -28,7 +28,11 @@ The whole 1024-code curve comes from one transient at the loop's 100 MHz rate. T
 
 ## Detector
 
-The offset is the phase error (DTC output crossing minus the clk_ref crossing) at which the decision flips. The reference buffer, DTC (code 517) and detector are driven as in the loop, and the feedback edge is placed by a PWL source, one placement a reference cycle. A first cycle measures the skew from the source to the phase error. A coarse sweep (plus and minus 20 and 6 ps, moved by 40 ps if the decision does not flip inside it) finds the flip, and two runs of four points each narrow the bracket. Placed edges land a few ps off their targets, because the DTC's delay depends on the edges before, so every step works on the errors that were measured, not on the targets. The coarse and fine runs use `reltol=1e-4 trtol=3`, because the default tolerances with a 20 ps step moved a measured error by up to 2.5 ps. The tighter `trtol=1` that we used first costs about 30 % more and gives the same errors to 0.2 ps (see CPU time).
+The offset is the phase error (DTC output crossing minus the clk_ref crossing) at which the decision flips. The reference buffer, DTC (code 517) and detector are driven as in the loop, and the feedback edge is placed by a PWL source, one placement a reference cycle. A first cycle measures the skew from the source to the phase error. A coarse sweep (plus and minus 20 and 6 ps, moved by 40 ps if the decision does not flip inside it) finds the flip. Runs of four points then narrow the bracket until it is 0.2 ps or less, or until a run fails to halve it, at most six runs. The coarse and fine runs use `reltol=1e-4 trtol=3`, because the default tolerances with a 20 ps step moved a measured error by up to 2.5 ps. The tighter `trtol=1` that we used first costs about 30 % more and gives the same errors to 0.2 ps (see CPU time).
+
+Every step works on the errors that were measured, not on the targets. Each cycle of a run is still placed against its own skew, because the reference buffer's bias tee has not settled in these short runs and its delay falls by about 0.8 ps a cycle (ff_n40C_1v89). That drift is the same in every run, so the next run takes it cycle by cycle from the clk_ref edges of the last one, together with the mean delay of the DTC path. Points then land within about 0.3 ps of their targets, and within 0.1 ps once the fine runs have started (see Model: the detector's window).
+
+Two check runs follow the zoom. Each places one probe on either side of the flip, straight after a point 1.2 ps away on the other side (+1.2, -0.1, -1.2, +0.1 ps, then the same with 0.3 ps), so that every probe is decided against the opposite history, as in the locked loop. A decision there against the sign widens the bracket to enclose it, and the next pass then doubles every distance, up to three passes. `stop` tells how the search ended (resolution, stalled, runs, widened or still_widening).
 
 The metastable window is reported as an upper bound: the width of the last bracket, or, where some cycles never resolved before the logic samples (0.45 of a period later), the span between the resolved errors on either side of them. A cycle counts as resolved once set_b and rst_b in the sense amplifier are 30 % of the supply apart. Half the supply would be wrong here, because a late decision leaves rst_b near 0.78 V at typical, which the latch still reads as low.
 
