@@ -14,7 +14,7 @@ COARSE_ERRORS = np.array([20, -20, 6, -6]) * 1e-12
 COARSE_TRIES = 3
 FINE_POINTS = 4
 FINE_RUNS = 6
-RESOLUTION = 0.2e-12
+RESOLUTION = 0.2e-12              # measured errors at trtol=3 agree with trtol=1 to this
 NARROWING = 0.5
 CHECK_REACH = 1.2e-12
 CHECK_PROBES = np.array([0.1, 0.3]) * 1e-12
@@ -231,8 +231,7 @@ def fit_detector(corner):
         raise RunError(f"detector: no flip within {COARSE_TRIES} coarse sweeps around {centre * 1e12:.0f} ps")
     low, high = bracket(errors, early)
 
-    # Zoom into the bracket until it is below RESOLUTION or stops narrowing. Every point lands within about
-    # 0.3 ps of its target, so a bracket that holds must be the detector's own at that resolution.
+    # zoom until the bracket is within RESOLUTION or a run fails to halve it
     stop = "runs"
     fine_runs = 0
     for attempt in range(FINE_RUNS):
@@ -285,5 +284,4 @@ def fit_detector(corner):
     window = unresolved_span(errors, resolution) if unresolved else high - low
     return DetectorFit(offset_s=0.5 * (low + high), metastable_window_s=float(window), unresolved=unresolved,
                        slowest_resolution_s=float(np.nanmax(resolution)), fine_runs=fine_runs, stop=stop,
-                       check_runs=check_runs,
-                       errors_s=errors, early=early, resolution_s=resolution, cpu_s=total)
+                       check_runs=check_runs, errors_s=errors, early=early, resolution_s=resolution, cpu_s=total)
