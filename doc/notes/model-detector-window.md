@@ -49,6 +49,6 @@ The jitter by source at the same runs (ps, estimate):
 
 The model bench run of the previous code at ff_n40C_1v89 on the same netlist read the same 2.35 ps window (at an offset of -17.00 ps, 89.5 CPU seconds) and gave a jitter estimate of 2.60 ps: 0.54 ps deterministic, 0.45 DCO core, 2.02 tail and bias, 0.35 reference and 0.00 DTC and detector. Its frac_spur was -41.46 dBc, and the bench took 11.0 CPU minutes. The new fit costs 70 to 95 CPU seconds more a corner than the previous one (101.3 and 130.0 s at tt_27C_1v80 and ss_125C_1v71), in its third fine run and the two check runs. At typical the previous fit happened to land two points 0.12 ps apart, which is why its figure there was already small. On the DTC's schematic at ff_n40C_1v89 (signoff/plumb_edge.toml as it stands) the model bench now reads a 0.11 ps window at an offset of -9.78 ps, a jitter estimate of 1.49 ps (tail and bias 1.19 ps) and a frac_spur of -44.66 dBc in 11.5 CPU minutes, where the clean-clone sign-off run read 1.84 ps, 1.95 ps and -47.6 dBc.
 
-The tail filter fault still fails the jitter row. Its model bench run at ff_n40C_1v89 on the extracted DTC gave 6.08 ps (tail and bias 6.62 ps) in 12.0 CPU minutes, against 6.45 ps in Planted fault on the DCO tail filter.
+The tail filter fault still fails the jitter row. Its model bench run at ff_n40C_1v89 on the extracted DTC gave 6.08 ps (tail and bias 6.62 ps) in 12.0 CPU minutes, against 6.45 ps on the schematic with the previous fit (Planted fault on the DCO tail filter).
 
 At ff_n40C_1v89 the jitter now meets its row. The narrower window raises the loop's bang-bang gain, so the tail noise, the largest part there, is taken out harder. The fractional spur moved the other way (-41.46 to -38.70 dBc, against the -35 dBc row and the -45 dBc stretch), because the window's random decisions were the only dither in the model's spur runs, which run without noise. In the chip the reference buffer, DTC and detector noise (0.13, 0.10 and 0.04 ps rms an edge at ff_n40C_1v89 in the timing noise fit) dither the limit cycle, and the spur run leaves that out. At ss_125C_1v71 the estimate is set by the DTC and detector part, not by the window. The timing noise fit gives 2.77 and 3.47 ps sigma of one edge there. The detector's figure is the one that Block fits for the loop model already flags as not to be trusted at that corner, and the DTC's is ten times its schematic figure (0.28 ps), which we have not looked into.
