@@ -47,6 +47,10 @@ SHIELD_SLOTS = [3, 4, 11, 12]
 # driver nfet, changed with the schematic's xdrvn
 DRIVER_N_FINGERS = 4
 DRIVER_N_WIDTH = 1.75
+DRIVER_P_FINGERS = 24
+
+# length of the decap's damping resistor (w=5)
+DAMP_LENGTH = 6.0
 
 
 class Drawing:
@@ -581,8 +585,8 @@ def build():
     inverter(row_a, "in", "a", 1.0, 1, 2.0, 1)
     inverter(row_a, "a", "b1", 1.0, 1, 2.0, 1)
     inverter(row_a, "b1", "b2", 1.0, 1, 2.0, 1)
-    inverter(row_a, "b2", "g", 1.5, 2, 2.0, 3)
-    inverter(row_a, "g", "x", DRIVER_N_WIDTH, DRIVER_N_FINGERS, 2.5, 12)
+    inverter(row_a, "b2", "g", 1.5, 4, 2.0, 6)
+    inverter(row_a, "g", "x", DRIVER_N_WIDTH, DRIVER_N_FINGERS, 2.5, DRIVER_P_FINGERS)
     inverter(row_a, "x", "y", 2.0, 2, 2.5, 8)
     inverter(row_a, "y", "z1", 0.42, 1, 0.84, 1)
     inverter(row_a, "z1", "out_p", 1.0, 1, 2.0, 1)
@@ -655,7 +659,7 @@ def build():
         d.box("m3", link - 0.2, y_resistor, link + 0.2, y_to)
         via_stack_2_3(d, link, y_to)
 
-    # damped decap; its poly resistor lies under the right vss trunk, from damp to the vddq trunk
+    # damped decap; its poly resistor runs under the right supply trunks, with met1 back to the vddq trunk
     x_damp = width + 0.3
     for y0, count in zip(decap_y, decap_counts):
         x1, _ = decap_row(d, -0.8, y0, count)
@@ -663,16 +667,18 @@ def build():
         d.square("mcon", x1 + 0.2, y0 + 0.28, 0.17)
         d.box("m1", -1.0, y0 + 0.10, x1 + 0.33, y0 + 0.46)
     d.box("m1", x_damp - 0.13, y_damp - 2.6, x_damp + 0.13, decap_y[0] + 6.13)
-    d.box("poly", x_damp - 0.3, y_damp - 2.5, x_damp + 3.0, y_damp + 2.5)
-    d.box("polyres", x_damp + 0.3, y_damp - 2.5, x_damp + 1.3, y_damp + 2.5)
-    for x in (x_damp, width + 2.7):
+    x_far = x_damp + DAMP_LENGTH + 1.4
+    d.box("poly", x_damp - 0.3, y_damp - 2.5, x_far + 0.6, y_damp + 2.5)
+    d.box("polyres", x_damp + 0.3, y_damp - 2.5, x_damp + 0.3 + DAMP_LENGTH, y_damp + 2.5)
+    for x in (x_damp, x_far):
         d.box("npc", x - 0.2, y_damp - 2.25, x + 0.2, y_damp + 2.25)
         for index in range(13):
             d.square("licon", x, y_damp - 2.04 + 0.34 * index, 0.17)
         d.box("li", x - 0.085, y_damp - 2.205, x + 0.085, y_damp + 2.205)
         for index in range(11):
             d.square("mcon", x, y_damp - 1.885 + 0.36 * index, 0.17)
-    d.box("m1", width + 2.7 - 0.13, y_damp - 2.6, width + 2.7 + 0.5, y_damp + 2.0)
+    d.box("m1", x_far - 0.13, y_damp - 2.6, x_far + 0.13, y_damp + 2.0)
+    d.box("m1", width + 2.7, y_damp + 1.6, x_far + 0.13, y_damp + 2.0)
 
     # supplies
     rows = [(row * UNIT_H, UNIT_H) for row in range(ROWS)] + [(y_a, row_height), (y_b, row_height)]
