@@ -1,6 +1,6 @@
 # DTC design
 
-The DTC delays the rising edge of fb by a load that the code switches onto one inverter. A 7 um nfet driver pulls the node x down from vddq, and x carries 1023 identical unit loads in binary groups (bit i is exactly 2^i units). A restoring stage (threshold near 0.93 V) turns the slow ramp on x back into a sharp edge, and two short paths give out_p (rising) and out_n (falling) within about 17 ps of each other. Only the rising edge of fb is timed. The falling edge recharges x through a 30 um PMOS, and the code changes just after that edge, so x, the bottom plates and vddq have the rest of the low phase to settle before the next timed edge.
+The DTC delays the rising edge of fb by a load that the code switches onto one inverter. A 7 um nfet driver pulls the node x down from vddq, and x carries 1023 identical unit loads in binary groups (bit i is exactly 2^i units). A restoring stage (threshold near 0.93 V) turns the slow ramp on x back into a sharp edge, and two short paths give out_p (rising) and out_n (falling) within about 17 ps of each other. Only the rising edge of fb is timed. The falling edge recharges x through a 60 um PMOS, and the code changes just after that edge, so x, the bottom plates and vddq have the rest of the low phase to settle before the next timed edge.
 
 ## Unit load
 
@@ -16,11 +16,11 @@ The delay is linear in code to first order because every unit is the same and th
 
 The precharge is a pulse that starts when in falls and ends well before the next rising edge. pre is the NAND of a (in inverted) and a delayed copy of in, taken from a node f that rises at once with in and falls slowly through a res_high_po and a 3 x 3 um MIM. pre is low (precharge on) from about 0.2 ns to 1.3 ns after in falls at ff_n40C_1v89 and from about 0.4 ns to 2.4 ns at ss_125C_1v71. The code-to-fb timing this needs is given under Interface.
 
-When the precharge PMOS turn off, their gate overlap and channel charge kick every off bottom plate up by about 60 mV at ss_125C_1v71, and x with them. Releasing pre in the middle of the low phase lets the driver PMOS pull x back to vddd long before the timed edge, and it keeps the switching current of pre (about 0.7 pF of gates) away from the timed edge. Releasing pre together with the rising edge of in, as the earlier cuts did, put that kick onto x just as it started to fall (see DTC: precharge kick at the timed edge).
+When the precharge PMOS turn off, their gate overlap and channel charge kick every off bottom plate up by about 60 mV at ss_125C_1v71, and x with them. Releasing pre in the middle of the low phase lets the driver PMOS pull x back to vddd long before the timed edge, and it keeps the switching current of pre (1023 gates, 1.3 pF with the drawn wiring) away from the timed edge. Releasing pre together with the rising edge of in, as the earlier cuts did, put that kick onto x just as it started to fall (see DTC: precharge kick at the timed edge).
 
 ## Local supply
 
-The recharge takes up to 3 pC from vddq at each falling edge of fb. A 20 pF MOS decap in series with a 10 ohm poly resistor sits inside the cell and damps the package resonance, so vddq is settled to well under 1 mV at the next timed edge. The delay moves by about 0.08 % per mV of vddq (-0.46 ps/mV at the top of the window at typical), so this matters more than anything else in the cell.
+The recharge takes up to 3 pC from vddq at each falling edge of fb. A 20 pF MOS decap in series with a 58 ohm poly resistor sits inside the cell and damps the package resonance. It had 10 ohm until the drawn layout showed vddq still ringing by up to 4 mV at the next timed edge at ff_n40C_1v89, by an amount that depended on the last code step (DTC: code order). The delay moves by about 0.08 % per mV of vddq (-0.46 ps/mV at the top of the window at typical), so this matters more than anything else in the cell.
 
 ## Interface
 

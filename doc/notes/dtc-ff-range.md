@@ -80,5 +80,6 @@ The estimated bottom-plate group was well short of what the drawing carries. The
 | 8 um, schematic with the estimated groups | 233.7 | 225.3 | 0.75 | 10 | 1.47 |
 | 8 um, extracted | 213.3 | 224.8 | 1.52 | 10 | 1.88 |
 | 7 um, extracted | 243.0 | 225.7 | 1.43 | 9 | 2.31 |
+| 7 um, 60 um driver PMOS and 58 ohm damping, extracted | 243.5 | 225.8 | 1.40 | 10 | 1.24 |
 
-The driver nfet is now 7 um (4 fingers of 1.75 um in the layout). With it the range at ff is 7.7 % above the need, which already holds T3's 15 % margin, since the need in the third column is 1.15 x (53 codes x LSB + 174 ps + 9.7 ps of offsets' 3 sigma). At tt_27C_1v80 the same netlist gives 440.7 ps, INL 0.61 ps and 10 bits, and at ss_125C_1v71 788.5 ps, INL 0.68 ps and 10 bits. The random-order sweep is the weak point of the drawn array: at ff its INL is 2.31 ps, and codes 511 and 512 land 2.3 ps further apart after a large step than in order, which the layout notes put down to coupling between neighbouring rows' bottom plates.
+The driver nfet is now 7 um (4 fingers of 1.75 um in the layout). With it the range at ff is 7.7 % above the need, which already holds T3's 15 % margin, since the need in the third column is 1.15 x (53 codes x LSB + 174 ps + 9.7 ps of offsets' 3 sigma). At tt_27C_1v80 the same netlist gives 440.7 ps, INL 0.61 ps and 10 bits, and at ss_125C_1v71 788.5 ps, INL 0.68 ps and 10 bits. The random-order sweep is the weak point of the drawn array: at ff its INL is 2.31 ps, and codes 511 and 512 land 2.3 ps further apart after a large step than in order, which the layout notes put down to coupling between neighbouring rows' bottom plates. It came instead from the package ringing into the timed edge and from x still recharging at the slow corner, and the last row is the design after the fix (DTC: code order), with 442.0 ps and an INL of 0.57 ps at tt_27C_1v80 and 791.3 ps and 0.59 ps at ss_125C_1v71.

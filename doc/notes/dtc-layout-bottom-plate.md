@@ -22,4 +22,4 @@ On the dtc bench at ff_n40C_1v89 (extracted, each bit's devices merged, see DTC 
 | 5 | no vss tracks in the full rows (bits 5 to 9 at 1.68 to 1.76 fF, bits 0 to 4 unchanged) | 1.75 | 235.9 |
 | 6 | bot bus under the plates, bot trunks 2.4 um apart (1.93 to 1.99 fF for bits 4 to 9, 1.81 to 1.87 for bits 0 to 3, bot8 to bot9 16 fF against 20) | 1.39 | 221.9 |
 
-Attempt 5 misses the INL row, so the vss tracks stay. Attempt 6 gains 2 % of range and loses 0.1 ps of INL, which is about the scatter of one measured delay, so we kept attempt 4. The range has to come from the schematic (the driver or the unit) rather than from more trimming of the wiring, and the row-to-row coupling between bits 8 and 9, whose path we have not found, is the next thing to remove for INL.
+Attempt 5 misses the INL row, so the vss tracks stay. Attempt 6 gains 2 % of range and loses 0.1 ps of INL, which is about the scatter of one measured delay, so we kept attempt 4. The range has to come from the schematic (the driver or the unit) rather than from more trimming of the wiring, and the row-to-row coupling between bits 8 and 9, whose path we have not found, is the next thing to remove for INL. That coupling is not what made the random-order sweep differ from the ordered one, though. With ideal supplies in a short deck on the extraction, codes 511 and 512 lie 0.28 ps apart after any predecessor, and the history came from the packaged supply and the recharge of x (DTC: code order).

@@ -14,7 +14,7 @@ The switched loads sit in an array of 34 x 34 positions on a 2.5 um x 7.3 um pit
 | beside rows 1, 2, 10, 15, 16, 17 | the ks buffers of bits 9, 8, 7, 6, 5 and 0 to 4 |
 | row A (below the array) | input chain, driver, restoring stage, output inverters and the transmission gate |
 | row B | the precharge pulse generator and its 3 x 3 um MIM |
-| below row B | res_high_po w=0.35 l=40, then 115 nfets w=5 l=4 in six rows and res_generic_po w=5 l=1 |
+| below row B | res_high_po w=0.35 l=40, then 115 nfets w=5 l=4 in six rows and res_generic_po w=5 l=6 |
 
 Every row, in the array and below it, has a met2 vss track along its p-tap at the bottom and a met2 vddq track along its n-tap at the top, and the supply trunks join them at both sides of the array.
 
@@ -43,11 +43,11 @@ Note that bot, mid and ks are each one net per bit in the schematic (the units a
 
 ## Periphery
 
-The gates below the array and the ks buffers come from one row pattern: n devices above the row's p-tap, p devices below its n-tap, gates vertical, and each gate net on a poly bar in the gap, contacted at the gate's left end (first net) or right end (second net, as in the NAND and the transmission gate). Sources on a supply go to the taps on li, and every other contact leaves on a met1 column that a met2 track of the row joins. The driver nfet is DRIVER_N_FINGERS x DRIVER_N_WIDTH (4 x 1.75 um for w=7), so a new width is one line. The x net reaches the driver from the met4 strap joint under the array through via3 and via2. a and tr change rows on met3, and the pulse capacitor's top plate reaches the f track through a met3 island. Met3 outside the array is kept more than 1.2 um from every MIM bottom plate, as the kit asks.
+The gates below the array and the ks buffers come from one row pattern: n devices above the row's p-tap, p devices below its n-tap, gates vertical, and each gate net on a poly bar in the gap, contacted at the gate's left end (first net) or right end (second net, as in the NAND and the transmission gate). Sources on a supply go to the taps on li, and every other contact leaves on a met1 column that a met2 track of the row joins. The driver nfet is DRIVER_N_FINGERS x DRIVER_N_WIDTH (4 x 1.75 um for w=7) and the driver PMOS DRIVER_P_FINGERS x 2.5 um (24 for w=60), so a new width is one line. The damping resistor of the decap is DAMP_LENGTH long (6 um for l=6) and runs to the right under both supply trunks, and a met1 strap brings its far end back to the vddq trunk. Note that a finger count can land a gate's tie column next to a tap pad of the row, which is a met1 spacing error (24 driver PMOS fingers with the old 3 um gate-stage PMOS did), so rerun DRC after any change of fingers in row A. The x net reaches the driver from the met4 strap joint under the array through via3 and via2. a and tr change rows on met3, and the pulse capacitor's top plate reaches the f track through a met3 island. Met3 outside the array is kept more than 1.2 um from every MIM bottom plate, as the kit asks.
 
 ## Checks
 
-The figures below come from `signoff run` with `--only drc`, `--only lvs` and `--only pex` on this layout. LVS and the extraction used a copy of spice/dtc.spice with the estimated wire load group removed and xdrvn at w=8. With the 7 um driver that the drawn range later needed, the clean-clone sign-off run of signoff/dtc.toml also found 0 DRC errors and an LVS match against the committed spice/dtc.spice. Wiring capacitance is from Magic's extraction (capacitance only).
+The figures below come from `signoff run` with `--only drc`, `--only lvs` and `--only pex` on this layout. LVS and the extraction used a copy of spice/dtc.spice with the estimated wire load group removed and xdrvn at w=8. With the 7 um driver that the drawn range later needed, the clean-clone sign-off run of signoff/dtc.toml also found 0 DRC errors and an LVS match against the committed spice/dtc.spice. After the driver PMOS went to 60 um with its gate stage doubled and the damping resistor to l=6, `--only drc` again gave 0 errors (22 s) and `--only lvs` a match (12 s), and the block kept its 131.8 by 318.8 um. Wiring capacitance is from Magic's extraction (capacitance only).
 
 | Check | Result | CPU time |
 |---|---|---|
