@@ -71,6 +71,8 @@ Attempt 1 makes pre's edges twice as fast (fall 0.34 to 0.46 ns, rise 0.75 to 0.
 
 The larger driver PMOS loads the driver gate and fights the driver nfet for longer at the start of the timed edge, so the delay at code 0 grew, from 710 to 764 ps at ff_n40C_1v89. Doubling the inverter that drives g (xidn 6 um, xidp 12 um) takes it back to 731 ps and leaves the linearity as it was, so the design keeps attempt 4. On the redrawn layout every corner meets the 1.5 ps row in both orders, and no code is more than 0.28 ps from its place in the ordered sweep. The range at ff_n40C_1v89 is 7.8 % above the 225.8 ps that the 53-code pedestal, the 174 ps window and the offsets need at its LSB of 0.2386 ps. The bow there rose from 0.98 to 1.20 ps with the damping, above the plan's 0.7 ps, and it now sets the INL of 1.40 ps. In the ordered sweep the first drawing had a step of 2.3 ps between codes 511 and 512 on top of the bow, which the ring put there, and now both codes lie 1.10 ps above the line.
 
+A fifth attempt went after the bow. With the driver gate's inverter at 12 and 24 um and the inverter before it doubled, by hand in the redrawn extraction, the dtc bench at ff_n40C_1v89 gave a bow of 1.15 ps, an INL of 1.29 ps (1.27 ps in random order) and 9 bits, with the delay at code 0 at 716.6 ps. The ramp of g therefore accounts for little of the bow, and the drawn sizes stay.
+
 ## CPU
 
 The bench was near its 3-minute budget before, and the second sweep doubles the timed edges. A 12-cycle profile at ff_n40C_1v89 counts about 1,260 time points a cycle, of which 350 lie in the first 0.5 ns after the rising edge of fb and 530 after the falling edge (recharge, code change and precharge pulse), and only about 10 in each quiet 0.5 ns. So the cost is in the edges themselves, and only the tolerances could cut it. These are the attempts, all from the dtc bench (schematic, nominal sample at tt_27C_1v80 unless the row says otherwise).
