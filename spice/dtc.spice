@@ -13,7 +13,7 @@ xidp g b2 vddq vddq sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58
 
 * driver
 xdrvn x g vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ range 243 ps at ff_n40C_1v89 on the extracted layout
-xdrvp x g vddq vddq sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ x carries 3.3 pF at full code on the drawn layout; at 30 um it was still 5 mV low at ss_125C_1v71 after a step from code 0
+xdrvp x g vddq vddq sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ x carries 3.3 pF at full code on the drawn layout, and 30 um left it 5 mV low at ss_125C_1v71 after a step from code 0
 
 * precharge pulse
 * pre goes low when in falls and comes back high 1.3 ns (ff_n40C_1v89) to 2.4 ns (ss_125C_1v71)
@@ -154,8 +154,8 @@ xo3p out_n z2 vddq vddq sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 * The recharge of x draws up to 3 pC from vddq at the falling edge of in. A plain MOS
 * decap rings with the package for longer than the 5 ns before the next timed edge,
 * and the delay moves by about 0.4 % per 10 mV of vddq, so the decap is damped by a
-* poly resistor. With 10 ohm the package still rang by 1 to 3 mV at the timed edge at
-* ff_n40C_1v89, by an amount set by the last code step, so the resistor is 60 ohm.
+* poly resistor. With 10 ohm the package still rang by up to 4 mV at the timed edge at
+* ff_n40C_1v89, by an amount set by the last code step, so the resistor is 58 ohm.
 xdec vss damp vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=115 m=115 $ about 20 pF
 xrdamp vddq damp sky130_fd_pr__res_generic_po w=5 l=6 $ about 58 ohm
 
