@@ -31,7 +31,7 @@ The first drawing is the one before the bottom-plate changes described in DTC la
 
 ## Layout fault
 
-tests/faults/dtc_layout_unit.patch joins bit 8's rows with an extra met4 trunk in the gap between the two middle x column straps. It stays LVS-clean, so `make layout extracted` rebuilds it, and it adds 30.7 fF from x to bot8 in the extraction. In the dtc bench at tt_27C_1v80 on the current drawing, bit 8's step grows from 97.8 to 103.6 ps and the INL from 0.67 to 3.16 ps, against the row's 1.5 ps.
+tests/faults/dtc_layout_unit.patch joins bit 8's rows with an extra met4 trunk in the gap between the two middle x column straps. It stays LVS-clean, so `make layout extracted` rebuilds it, and it adds 30.7 fF from x to bot8 in the extraction. In the dtc bench at tt_27C_1v80 on the current drawing, bit 8's step grows from 97.8 to 103.6 ps and the INL from 0.67 to 3.16 ps, against the row's 1.5 ps. With the 60 um driver PMOS and the 58 ohm damping, the whole sign-off run of signoff/dtc.toml gives an INL of 3.64 ps at tt_27C_1v80 and 4.59 ps at ff_n40C_1v89 with the fault, against 0.57 and 1.40 ps without it, and 0.67 ps at ss_125C_1v71, where the fault does not show.
 
 ## In the loop benches
 
