@@ -67,7 +67,11 @@ def loop_deck(corner, image, first_rise, stop, step):
     vdd = corner.vdd
     ref_wave = reference_wave(first_rise, REF_PERIOD, 1.8, 150e-12)
     deck = [deck_head(corner, "ten-cycle loop: every analog block on transistors, logic in d_cosim"),
-            f".include {ROOT / 'spice' / 'plumb_edge.spice'}\n"]
+            f".include {ROOT / 'spice' / 'plumb_edge.spice'}\n",
+            # The free-running operating point at ff_n40C_1v89 fails gmin and source stepping after small changes
+            # to the package or the DTC, and ngspice then loops through its transient operating point for over an
+            # hour. One teraohm from every node to ground lets the stepping through, at 1.8 pA a node.
+            ".option rshunt=1e12\n"]
 
     deck.append(supplies(*SUPPLIES))
     deck.append(f"* reference, 1.8 V square from 50 ohm with 150 ps edges\nvref ref_src 0 {ref_wave}\n"
