@@ -9,7 +9,7 @@ xdecap chip vss decap_mos
 
 * chip ground back to the board, which is node 0 in a bench
 * The die sits on an exposed paddle tied to the board's ground. Without a path through it, the die's
-* common mode sees only tens of fF beside the bond wire and rings at tens of GHz after every sharp edge,
+* common mode has little capacitance beside the bond wire and rings at tens of GHz after every sharp edge,
 * which the integrator then has to follow. A die of about 2 mm2 on 25 um of die attach has about 3 pF to
 * the paddle, behind about 15 ohm of lightly doped substrate. That is near sqrt(1 nH / 3 pF) = 18 ohm,
 * so the mode with the bond wire has a Q near 1.

@@ -53,9 +53,10 @@ def fit_divider_delay(corner):
     deck.append("xcount ph0 modulus rstn tc mid vddd vss mmd_tspc\n")
     deck.append("xselect ph0 ph1 ph2 ph3 tc mid ptr0 ptr1 rstn fb vddd vss phase_select\n")
     deck.append(logic_load("fb"))
-    # The packaged ground rings after every clock edge, and at some largest steps the integration stops
-    # with "timestep too small" on vss (half / 12 at ff_n40C_1v89, half / 30 at tt_27C_1v80). Each step
-    # below is tried in turn on that error alone, and the delay agrees within 0.2 ps between those that run.
+    # Before the ground had its paddle path, it rang after every clock edge, and at some largest steps the
+    # integration stopped with "timestep too small" on vss (half / 12 at ff_n40C_1v89, half / 30 at
+    # tt_27C_1v80). Each step below is still tried in turn on that error alone, and the delay agrees within
+    # 0.2 ps between those that run.
     body = "".join(deck)
     cpu = 0.0
     for divisor in DIVIDER_STEP_DIVISORS:
@@ -104,10 +105,6 @@ def loop_deck(corner, stop, has_ref_buffer, waves=False, stop_after_lock=True):
     vdd = corner.vdd
     deck = [deck_head(corner, "closed loop: DTC, detector and reference buffer on transistors, logic and DCO model "
                               "in d_cosim", klu=False), supplies("vddd", "vddq")]
-
-    # With the package's ground damped, the step over the DTC's ramp is set by the truncation limit alone and
-    # the DTC edge scattered by 0.28 ps against a reltol 1e-4 run. At 5e-4 it scatters by 0.12 ps.
-    deck.append(".option reltol=5e-4\n")
 
     # The source starts at its mean, as a reference that has long been running, so the reference buffer's
     # bias tee starts settled. A first half-swing edge leads into the repeating square.

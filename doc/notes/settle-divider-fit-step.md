@@ -6,4 +6,4 @@ The largest step is now a thirtieth of a half period (5.7 ps). With it the fit r
 
 The whole sign-off run made after that change then stopped at tt_27C_1v80 in the same way, with the step of a thirtieth. Copies of its divider deck ran at a twentieth (stopped), a twenty-fourth, a thirty-sixth, a fortieth and a forty-eighth, and the four that ran gave 160.04 to 160.26 ps. The fit now tries a thirtieth, a thirty-sixth and a fortieth in that order, moves on only on "timestep too small", and prints the step that ran. A `signoff sim` settle run at tt_27C_1v80 then ran at a thirty-sixth (160.2 ps) and locked in 5.13 us with 0.78 ps rms at the detector over the last 256 cycles (29.6 CPU minutes).
 
-The step fallback treats the symptom. The cause sits in the package model: the die's ground returns to the board through 1 nH with almost no capacitance beside it, so its common mode rings at tens of GHz after every sharp edge and the integration can't follow it. The settling run on the extracted DTC stopped the same way at 6.0 us at ss_125C_1v71 (DTC: extracted netlist). A die-to-board capacitance with its substrate resistance in the package model is the deeper fix. It has not been tried, because it moves every bench that uses the package.
+The step fallback treats the symptom. The cause sits in the package model: the die's ground returns to the board through 1 nH with almost no capacitance beside it, so its common mode rings at tens of GHz after every sharp edge and the integration can't follow it. The settling run on the extracted DTC stopped the same way at 6.0 us at ss_125C_1v71 (DTC: extracted netlist). A die-to-board capacitance with its substrate resistance in the package model is the deeper fix, and the package now has it (Package: the die's ground through the paddle). With it every settle run on the extracted DTC ran the fit at its first step, a thirtieth. The fallback is kept, because it costs nothing when the first step runs.

@@ -120,6 +120,10 @@ Three attempts came closest, and each failed on the figures:
 
 So the cost a cycle can't reach 1.1 CPU s without giving up accuracy at the detector. Once the ringing is damped, the step needed to integrate the DTC's ramp to 0.1 ps is what remains, and the ringing itself comes from the package as drawn, which the run must keep.
 
+### The paddle path
+
+The package's ground has since gained the die's path through the exposed paddle (Package: the die's ground through the paddle), which damps the ring in the model of the package itself, with every tolerance as it was. On the extracted DTC the loop deck then takes half the time points, and the settle runs on the extraction took 20.8, 32.7 and 20.7 CPU minutes at tt, ss and ff (1.38 to 1.43 CPU s a cycle). The DTC edge then lies 0.9 ps further from a reltol 1e-4 run than on the old ground, with 0.07 ps more spread, and that note gives the figures.
+
 ## Running it
 
 ```
