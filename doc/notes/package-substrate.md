@@ -22,7 +22,7 @@ Before the change the die's common mode had only the bond wires to the board and
 
 With the paddle path the bond wire and the 3 pF form one mode near 3 GHz, and 15 ohm is close to its characteristic impedance sqrt(1 nH / 3 pF) = 18 ohm, so its Q is about 1.2. The 0.3 pF on the die's side rings with the bond wire near 9 GHz, and rsub overdamps that. tests/test_package.py checks that no peak from 0.1 to 100 GHz exceeds twice the 18 ohm.
 
-On the DC operating point nothing changes, because the paddle path is capacitive. In a 30-cycle copy of the settle bench's loop deck (tt_27C_1v80, extracted DTC), runs at reltol 1e-4 with the old and the new ground put the DTC's edges within 0.02 ps of each other (0.05 ps spread over 29 edges), so the package change by itself hardly moves the DTC.
+On the DC operating point nothing changes, because the paddle path is capacitive. In a 30-cycle copy of the settle bench's loop deck (tt_27C_1v80, extracted DTC), runs at reltol 1e-4 with the old and the new ground put the DTC's edges within 0.02 ps of each other (0.04 ps spread over 29 edges), so the package change by itself hardly moves the DTC.
 
 ## Divider fit: Newton on a resistive ground
 
@@ -36,14 +36,14 @@ Over the same 30 cycles at tt_27C_1v80 we counted time points with `rusage all` 
 |---|---|---|---|
 | old ground | 19,950 | 86,777 | 1.15 / 0.21 |
 | new ground (kept) | 9,995 | 43,770 | 2.09 / 0.28 |
-| new ground, reltol 7e-4 | 11,198 | | 1.41 / 0.21 |
-| new ground, reltol 6e-4 | 11,796 | | 1.40 / 0.23 |
+| new ground, reltol 7e-4 | 11,198 | 49,382 | 1.41 / 0.21 |
+| new ground, reltol 6e-4 | 11,796 | 51,963 | 1.40 / 0.23 |
 | new ground, reltol 5e-4 | 12,517 | 54,948 | 1.17 / 0.12 |
-| new ground, largest step 10 ps | 32,180 | | 0.59 / 0.18 |
+| new ground, largest step 10 ps | 32,180 | 99,981 | 0.59 / 0.18 |
 
 The ring had held the step small over the DTC's ramp as well. Without it the truncation limit alone sets that step, so at the same tolerances the deck takes half the points and the edge lies 0.9 ps further from the reference run, with 0.07 ps more spread. The mean offset is common to every edge and to the start calibration, so the loop does not see it, and the extra spread adds about 0.02 ps to a residual of 0.8 ps in quadrature.
 
-Tightening reltol to 5e-4 in the loop deck puts the edge as close to the reference as the old ground did, at 63 % of the old deck's points. We ran it at every corner (table below), and at tt_27C_1v80 the lock flag rose at 5.13 us and fell again at the end of the next window (7.69 us), so that run failed its hold. The loop itself stayed locked (0.79 ps rms over the last 256 cycles, mean -18.4 ps as in the kept run). The flag's second window at typical is therefore marginal to within a picosecond of integration error, and reltol 5e-4 was not kept, because the bench would then fail at typical. TT_LONG
+Tightening reltol to 5e-4 in the loop deck puts the edge as close to the reference as the old ground did, at 63 % of the old deck's points. We ran it at every corner (table below), and at tt_27C_1v80 the lock flag rose at 5.13 us and fell again at the end of the next window (7.69 us), so that run failed its hold. The loop itself stayed locked (0.79 ps rms over the last 256 cycles, mean -18.4 ps as in the kept run). The flag's second window at typical is therefore marginal to within a picosecond of integration error, and reltol 5e-4 was not kept, because the bench would then fail at typical. Whether the flag comes back and holds after 7.69 us in that deck is not known yet.
 
 ## Settle runs
 
@@ -58,7 +58,7 @@ All runs are `signoff sim` of the settle bench on the trial configuration with t
 | ss_125C_1v71 | new (kept) | 1e-3 | 10.25 | 0.863 | 32.7 | 1.38 |
 | ff_n40C_1v89 | new (kept) | 1e-3 | 5.13 | 1.114 | 20.7 | 1.39 |
 | tt_27C_1v80 | new | 5e-4 | flag rose at 5.13, fell at 7.69 | 0.791 | 24.6 | 1.71 |
-| ss_125C_1v71 | new | 5e-4 | RESULT_SS | | | |
+| ss_125C_1v71 | new | 5e-4 | 10.25 | 0.836 | 38.0 | 1.63 |
 | ff_n40C_1v89 | new | 5e-4 | 5.13 | 1.010 | 24.1 | 1.63 |
 
 Every run on the new ground ran the divider fit at a thirtieth. For comparison, the schematic DTC on the old ground locked at 7.69, 10.25 and 5.13 us with 0.71, 0.91 and 0.73 ps and took 38.8, 48.0 and 26.3 CPU minutes (clean-clone sign-off run). With the new ground the slow corner fits in 33 CPU minutes against its 60-minute time-out, and typical locks a window earlier than on the old ground, at the 5.13 us that the schematic gave with the 10.5 um driver. The merged extraction's 586 wiring capacitors were left as they are, because the ground alone brought the run inside its budget.
