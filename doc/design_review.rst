@@ -167,7 +167,7 @@ The first release was read as a whole, netlists, benches, notes and the sign-off
      - serious
      - An estimated bottom-plate load on every unit and a range at ff 15 % above pedestal + 174 ps + the offsets' 3 sigma.
      - dtc bench range at ff; the model's count of clipped codes.
-     - run: the estimated bottom-plate load (0.20 to 0.68 fF a unit) took the ff range from 212.4 to 179.2 ps with the 10.5 um driver nfet; at 8 um the range at ff_n40C_1v89 is 233.7 ps, 19.3 % above 53 codes (12.2 ps) + 174 ps + 9.7 ps of offsets, with INL 1.05, 0.75 and 0.75 ps and 10 bits at tt, ss and ff (dtc bench, schematic); then on the drawn layout (merged extraction, estimates removed) the 8 um driver gave 213.3 ps at ff with INL 1.52 ps, so the driver nfet went to 7 um: 243.0 ps at ff, 7.7 % above the 225.7 ps need that already holds the 15 %, INL 0.61, 0.68 and 1.43 ps at tt, ss and ff, bits 10, 10 and 9 (dtc bench, extracted); the model bench counts codes clipped at 1023 or 0 (dtc_clipped_codes, 0 at every corner on the schematic fits)
+     - run: the estimated bottom-plate load (0.20 to 0.68 fF a unit) took the ff range from 212.4 to 179.2 ps with the 10.5 um driver nfet; at 8 um the range at ff_n40C_1v89 is 233.7 ps, 19.3 % above 53 codes (12.2 ps) + 174 ps + 9.7 ps of offsets, with INL 1.05, 0.75 and 0.75 ps and 10 bits at tt, ss and ff (dtc bench, schematic); then on the drawn layout (merged extraction, estimates removed) the 8 um driver gave 213.3 ps at ff with INL 1.52 ps, so the driver nfet went to 7 um: 243.0 ps at ff, 7.7 % above the 225.7 ps need that already holds the 15 %, INL 0.61, 0.68 and 1.43 ps at tt, ss and ff, bits 10, 10 and 9 (dtc bench, extracted); the model bench counts codes clipped at 1023 or 0 (dtc_clipped_codes, 0 at every corner on the schematic fits); with the driver pfet at 60 um, its gate stage doubled, the DTC's decap damping at 58 ohm and the package's paddle ground, the extracted range is 442.1, 791.7 and 243.7 ps with INL 0.61, 0.71 and 1.23 ps and 9, 10 and 9 bits at tt, ss and ff (dtc bench in signoff/dtc.toml, extracted, clean-clone run), 243.7 ps being 7.9 % above the 225.7 ps need
    * - T4
      - The dco bench fed the tail from a stand-in, not the bias cell, which might explain the loop deck running 0.4 % fast at ff.
      - serious
@@ -197,7 +197,7 @@ The first release was read as a whole, netlists, benches, notes and the sign-off
      - serious
      - A second sweep in a fixed-seed random order, whose curve the model uses.
      - dtc bench prints both.
-     - run: the dtc bench sweeps its 38 codes again in a fixed random order on the nominal sample (jumps up to 893 codes): INL 1.25, 0.81 and 1.47 ps and bow 0.31, 0.51 and 0.60 ps at tt, ss and ff, against 1.05, 0.75 and 0.75 ps in order, and the two curves differ by up to 0.62 ps at one code after a large step up, which x's deficit below vddq tracks but a doubled recharge PMOS does not remove, so the cause is open (dtc bench and hand decks, schematic); on the drawn layout the random-order INL is 0.78, 0.66 and 2.31 ps at tt, ss and ff against 0.61, 0.68 and 1.43 ps in order (dtc bench, extracted, listed as dtc_order_history); the model's DTC fit steps its codes in a fixed-seed random order
+     - run: the dtc bench sweeps its 38 codes again in a fixed random order on the nominal sample (jumps up to 893 codes): INL 1.25, 0.81 and 1.47 ps and bow 0.31, 0.51 and 0.60 ps at tt, ss and ff, against 1.05, 0.75 and 0.75 ps in order, and the two curves differ by up to 0.62 ps at one code after a large step up, which x's deficit below vddq tracks but a doubled recharge PMOS does not remove, so the cause is open (dtc bench and hand decks, schematic); on the drawn layout the random-order INL is 0.78, 0.66 and 2.31 ps at tt, ss and ff against 0.61, 0.68 and 1.43 ps in order (dtc bench, extracted); short decks traced that history to the package's supply ring, still up to 4 mV off at the next timed edge at ff, and to x recharging late at ss, while a precharge driver of twice the size made it worse, so the DTC's decap damping went to 58 ohm and its driver pfet to 60 um with the gate stage doubled (DTC: code order, five recorded attempts); the random-order INL is now 0.60, 0.57 and 1.24 ps against 0.61, 0.71 and 1.23 ps in order, and no code lands more than 0.18 ps from its place in the ordered sweep (dtc bench in signoff/dtc.toml, extracted, clean-clone run); the model's DTC fit steps its codes in a fixed-seed random order
    * - T9
      - Presets loaded through asynchronous loads (148 $_ALDFF_ flops).
      - serious
@@ -241,7 +241,7 @@ Review of the changed plan
      - serious
      - Under 200 CPU minutes in all, printed by .ci/run.
      - The totals .ci/run prints.
-     - open: the second release's sign-off run took 250 CPU minutes in all and 72 minutes on 8 cores. Since then the ten-cycle run starts at every corner (26 to 40 CPU minutes on a loaded machine), the model's fits are a sixth cheaper, and the settling run keeps only the vectors it reads, but XSPICE holds trtol at 1 and every cheaper tolerance moved the DTC edges by 0.8 ps or more, so the settling run stays near 2 CPU s a cycle; with the model fault the whole run stays over the 200 that a 2-core machine needs, listed (ci_cpu); the third release's run, with the drawn DTC's own configuration, its layout fault and the random-order DTC sweep, took 407.2 CPU minutes and 87 minutes on 8 cores
+     - open: the second release's sign-off run took 250 CPU minutes in all and 72 minutes on 8 cores. Since then the ten-cycle run starts at every corner (26 to 40 CPU minutes on a loaded machine), the model's fits are a sixth cheaper, and the settling run keeps only the vectors it reads, but XSPICE holds trtol at 1 and every cheaper tolerance moved the DTC edges by 0.8 ps or more, so the settling run stays near 2 CPU s a cycle; with the model fault the whole run stays over the 200 that a 2-core machine needs, listed (ci_cpu); the third release's run, with the drawn DTC's own configuration, its layout fault and the random-order DTC sweep, took 407.2 CPU minutes and 87 minutes on 8 cores; once the package's ground gained the die's path to the paddle, which damps the ring that held the step down, the run with the extracted DTC in every bench took 265.4 CPU minutes and 58 minutes on 8 cores (settling run 74 CPU minutes over three corners against 113, the DTC's runs 40 against 96), still over the 200
    * - U5
      - On integer channels sign-data LMS integrates the loop's drift.
      - serious

@@ -14,52 +14,52 @@ plumb-edge is a fractional-N clock synthesizer IP on SKY130 at 1.8 V for the PHY
   └── bias (res_high_po) feeds the DCO tail (low-passed, with a bypass), CML tails and converters
 ```
 
-The supplies follow the plan: vdda for the bias, oscillator, divider, lane buffers and the bank code drivers, vddd for the converters and the divider's logic, vddq for the reference buffer, DTC and detector, and vddl with vssl for the logic. Every bench that holds the DTC, and every loop and spur bench, feeds each pin and both grounds through a package model of 1 nH and 0.2 ohm.
+The supplies follow the plan: vdda for the bias, oscillator, divider, lane buffers and the bank code drivers, vddd for the converters and the divider's logic, vddq for the reference buffer, DTC and detector, and vddl with vssl for the logic. Every bench that holds the DTC, and every loop and spur bench, feeds each pin and both grounds through a package model of 1 nH and 0.2 ohm, and the grounds also reach the board through the die's substrate and the exposed paddle (15 ohm and 3 pF, with 0.3 pF of pad), which damps the ring that the bond wire alone left on the die's ground (doc/notes/package-substrate.md).
 
 ## Results
 
-The figures below come from one clean-clone run of .ci/run (both `signoff run`s) on the schematics, through the benches named, except where a row says otherwise. The schematics carry estimated wire loads, except the DTC's, which lost them when it was drawn. The DTC is drawn, and its INL row is judged on its extraction by its own configuration (signoff/dtc.toml); every other figure here, the DTC rows of the main configuration included, comes from schematics. Model figures come from the edge-by-edge Python model around the RTL under Verilator, with every parameter fitted by short transistor runs that the model bench makes at its own corner. Jitter is an estimate from .noise of the devices and the oscillator's impulse sensitivity function, never a figure of a noiseless run. Power is set by the specification at typical only, and the figures at the other corners are given for reference. It is that of the vdda, vddd, vddq and vddl pins over the ten live cycles, with the kit inverters that stand in for the logic's drivers and the 200 fF lane loads, but not the logic itself, which has not been through the flow yet.
+The figures below come from one clean-clone run of .ci/run (both `signoff run`s) on the schematics, through the benches named, except where a row says otherwise. The schematics carry estimated wire loads. The DTC is drawn, and every bench of both configurations that holds it simulates its extraction (Magic, capacitance only, its parallel units merged), so every figure of a bench that holds the DTC is marked as on the extracted DTC; every other block is a schematic. Model figures come from the edge-by-edge Python model around the RTL under Verilator, with every parameter fitted by short transistor runs that the model bench makes at its own corner. Jitter is an estimate from .noise of the devices and the oscillator's impulse sensitivity function, never a figure of a noiseless run. Power is set by the specification at typical only, and the figures at the other corners are given for reference. It is that of the vdda, vddd, vddq and vddl pins over the ten live cycles, with the kit inverters that stand in for the logic's drivers and the 200 fF lane loads, but not the logic itself, which has not been through the flow yet.
 
 | Row | Limit | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Run | Source |
 |---|---|---|---|---|---|---|
 | DCO lowest frequency over all bands | at most 2.88 GHz | 2.582 | 2.433 | 2.746 | dco bench | schematic |
 | DCO highest frequency over all bands | at least 3.00 GHz | 3.303 | 3.147 | 3.470 | dco bench | schematic |
 | Least overlap of adjacent coarse bands | at least 30 % | 72.8 | 66.2 | 75.9 | dco bench | schematic |
-| Reference spur at the DCO | at most -42 dBc | -73.4 | -73.3 | -74.7 | refspur bench with the DCO running (doc/notes/refspur.md) | schematic |
-| DTC INL over 174 ps, endpoint fit, drawn layout | at most 1.5 ps | 0.60 | 0.68 | 1.37 | dtc bench in signoff/dtc.toml (DRC clean, LVS matched) | extracted |
-| DTC INL over 174 ps, endpoint fit | at most 1.5 ps | 0.65 | 0.52 | 0.77 | dtc bench | schematic |
-| DTC INL, 8 mismatch samples at typical | at most 1.5 ps | 0.57 to 0.80 | | | dtc bench | schematic |
-| DTC full range | at least 180 ps | 589.4 | 957.1 | 314.6 | dtc bench | schematic |
-| DTC bits with the right sign and weight | at least 9 | 10 | 10 | 10 | dtc bench | schematic |
-| Worst fractional spur over the channel sweep, after LMS | at most -35 dBc (stretch -45) | -48.0 | -47.1 | -47.6 | model bench | model on schematic fits |
-| DTC gain error after LMS | at most 3 % | 0.18 | 0.08 | 0.16 | model bench | model on schematic fits |
-| Reference cycles from the reset gain to within 3 % | at most 40,000 | 11,541 | 14,911 | 3,816 | model bench | model on schematic fits |
-| Integrated jitter, 10 kHz to 50 MHz | at most 2.0 ps (stretch 1.7) | 0.57 | 1.04 | 1.95 | model bench | estimate |
-| Lock held while the die drifts at a held coarse code (project row) | 1 | 0 | 0 | 0 | model bench | model on schematic fits |
-| Good cycles of ten, transistors started in lock | at least 10 | 10 | 9 | 10 | loop bench | schematic |
-| Power of the whole loop on transistors | at most 50 mW | 27.23 | 22.66 | 30.23 | loop bench | schematic |
-| Model against transistors on the step response | at most 20 % | 14.82 | 13.22 | 12.20 | loop bench | model and schematic |
-| Settling time to a lock flag that holds | at most 20 us | 7.69 | 10.25 | 5.13 | settle bench | schematic and fitted model |
+| Reference spur at the DCO | at most -42 dBc | -70.9 | -72.0 | -72.3 | refspur bench with the DCO running (doc/notes/refspur.md) | schematic, DTC extracted |
+| DTC INL over 174 ps, endpoint fit, in signoff/dtc.toml | at most 1.5 ps | 0.61 | 0.71 | 1.23 | dtc bench (DRC clean, LVS matched) | extracted |
+| DTC INL over 174 ps, endpoint fit | at most 1.5 ps | 0.60 | 0.67 | 1.25 | dtc bench | extracted |
+| DTC INL, 8 mismatch samples at typical | at most 1.5 ps | 0.57 to 0.69 | | | dtc bench | extracted |
+| DTC full range | at least 180 ps | 442.0 | 791.7 | 243.7 | dtc bench | extracted |
+| DTC bits with the right sign and weight | at least 9 | 10 | 10 | 8 (listed) | dtc bench | extracted |
+| Worst fractional spur over the channel sweep, after LMS | at most -35 dBc (stretch -45) | -54.2 | -48.2 | -41.9 | model bench | model on fits, DTC extracted |
+| DTC gain error after LMS | at most 3 % | 0.12 | 0.25 | 0.57 | model bench | model on fits, DTC extracted |
+| Reference cycles from the reset gain to within 3 % | at most 40,000 | 8,559 | 13,841 | 729 | model bench | model on fits, DTC extracted |
+| Integrated jitter, 10 kHz to 50 MHz | at most 2.0 ps (stretch 1.7) | 0.69 | 1.22 | 1.52 | model bench | estimate, DTC extracted |
+| Lock held while the die drifts at a held coarse code (project row) | 1 | 0 | 0 | 0 | model bench | model on fits, DTC extracted |
+| Good cycles of ten, transistors started in lock | at least 10 | 10 | 10 | 10 | loop bench | schematic, DTC extracted |
+| Power of the whole loop on transistors | at most 50 mW | 28.35 | 23.60 | 31.73 | loop bench | schematic, DTC extracted |
+| Model against transistors on the step response | at most 20 % | 13.97 | 42.51 (listed) | 12.64 | loop bench | model and schematic, DTC extracted |
+| Settling time to a lock flag that holds | at most 20 us | 7.69 | 10.25 | 5.13 | settle bench | schematic and fitted model, DTC extracted |
 | Failed checks of the logic bench | 0 | 0 | | | logic bench | RTL around the model |
 | Calibration that can't succeed is flagged | 1 | 1 | | | logic bench | RTL around the model |
 | Output bits unknown after reset | 0 | 0 | | | logic bench | RTL |
 
-The jitter estimate breaks down by source as follows (model bench, estimate, in ps). The deterministic part is the noiseless run's own bang-bang dither, DTC quantisation and fine modulator. Each other part is a run with that source alone, less the deterministic part in quadrature, so a source that does not rise above the dither reads 0.
+The jitter estimate breaks down by source as follows (model bench, estimate, in ps). The model's detector fit resolves the detector's metastable window to 0.2 ps, and reads 0.06, 0.13 and 0.07 ps at tt, ss and ff, where it used to read up to 2.35 ps from its own placement error (doc/notes/model-detector-window.md). The deterministic part is the noiseless run's own bang-bang dither, DTC quantisation and fine modulator. Each other part is a run with that source alone, less the deterministic part in quadrature, so a source that does not rise above the dither reads 0.
 
 | Source | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| deterministic (limit cycle, DTC, modulator) | 0.40 | 0.34 | 0.49 |
-| DCO core | 0.00 | 0.00 | 0.34 |
-| tail and bias | 0.20 | 0.00 | 1.76 |
-| reference source and buffer | 0.32 | 0.48 | 0.32 |
-| DTC and detector | 0.00 | 0.84 | 0.00 |
-| total | 0.57 | 1.04 | 1.95 |
+| deterministic (limit cycle, DTC, modulator) | 0.19 | 0.27 | 0.17 |
+| DCO core | 0.00 | 0.09 | 0.19 |
+| tail and bias | 0.09 | 0.07 | 1.21 |
+| reference source and buffer | 0.40 | 0.45 | 0.34 |
+| DTC and detector | 0.40 | 1.19 | 0.05 |
+| total | 0.69 | 1.22 | 1.52 |
 
-The settling run reaches lock in 7.69 us at typical, with 0.71 ps rms at the detector over the last 256 cycles, in 10.25 us at ss_125C_1v71 with 0.91 ps and in 5.13 us at ff_n40C_1v89 with 0.73 ps. The typical figure moved from 5.13 us by one lock window when the DTC's driver nfet went from 10.5 to 7 um and the pedestal to 53 codes, and a run on the extracted DTC locks at the same 7.69 us. The divider fit inside the run tries three largest steps in turn, because the packaged ground stops the integration at some of them (doc/notes/settle-divider-fit-step.md). The runs with the DTC gain forced to half and to zero at typical never set the flag (doc/notes/settle-forced-gain.md). The logic bench locks 42.4 to 47.5 us after a channel write with the gain held (model, typical parameters), which the bring-up row will take from the C code in the fourth release.
+The settling run reaches lock in 7.69 us at typical, with 1.28 ps rms at the detector over the last 256 cycles, in 10.25 us at ss_125C_1v71 with 1.09 ps and in 5.13 us at ff_n40C_1v89 with 1.00 ps, all on the extracted DTC. Before the DTC's driver pfet and gate stage grew, the same run on the extraction locked at typical one window earlier, at 5.13 us (doc/notes/package-substrate.md). The divider fit inside the run can try three largest steps in turn, because the old package's ground stopped the integration at some of them; with the paddle ground every run so far used the first (doc/notes/settle-divider-fit-step.md). The runs with the DTC gain forced to half and to zero at typical never set the flag (doc/notes/settle-forced-gain.md). The logic bench locks 42.4 to 47.5 us after a channel write with the gain held (model, typical parameters), which the bring-up row will take from the C code in the fourth release.
 
 The ten-cycle run starts on 2N = 58.7 with the codes preset, five warm-up cycles with the loop filter frozen and a 30 ps phase error at the detector, and then runs ten reference cycles in the high gear. Every block is transistors, and the logic runs in Icarus through d_cosim. The model is then started the same way, with the divider timing and DCO frequency that the transistor deck showed, and step_error_pct is the largest gap between the two accumulated responses over the transistors' total change. The settling run keeps the DTC, the detector, the reference buffer and the logic (LMS on) as they are, and replaces the DCO and the dividers with an event-driven model fitted to transistor simulations that the run makes at its own corner. The logic bench runs the product's digital top, registers and sequencer included, around the model with typical parameters, under Icarus and Verilator.
 
-Rows that are not met or not built yet, and every known shortfall, are listed in `signoff/pending`, which CI prints. The largest are these. The fine bank can't hold the die's drift at a held coarse code: the model bench measures +22.2 and -15.4 MHz at typical as the die goes to -40 and 125 C, against a fine range of 42.8 MHz, and the model loses lock both ways (fine_drift, doc/notes/dco-fine-drift.md), so the logic needs band tracking. The ten-cycle run now starts at every corner, but at ss_125C_1v71 its tenth cycle lands 1 ps from the detector's zero and is called the wrong way, so 9 of 10 cycles are good there. The drawn DTC (doc/plots/dtc_layout.png, doc/notes/dtc-layout.md) is 131.8 by 318.8 um, has no DRC errors in the kit's KLayout deck or Magic's rules and matches its schematic, and on its extraction gives a range of 440.4, 788.5 and 242.9 ps and 9 bits at tt, ss and ff (dtc bench in signoff/dtc.toml). Its wiring costs range: at ff_n40C_1v89 the extraction gives 243 ps where the bare schematic gives 315 ps, because each off unit's floating bottom plate carries about 2 fF to the quiet nets. In a fixed-seed random code order its INL at ff is 2.29 ps against 1.37 ps in order (dtc_order_history). The layout fault (bit 8's rows joined by an extra trunk between the x straps) raises the INL past its row and is caught. The converters' mismatch (1.80 ps sigma at typical, 4.98 at ss) is covered by a pedestal of 53 DTC codes, which the logic now resets to, and the drawn DTC's range at ff_n40C_1v89 (243 ps on its extraction) holds the pedestal, the 174 ps window and the offsets' 3 sigma with 15 % to spare. The drawn DTC is not yet in the loop benches: on its extraction the model's jitter estimate at ff_n40C_1v89 rose to 2.60 ps and the settling run at ss_125C_1v71 stopped (dtc_extracted_in_loop, doc/notes/dtc-extracted.md). At the crossings (doc/crossings.md) the divide-by-2 stops at ff, 125 C and 1.71 V, and the modulus counter, which miscounted at ss, -40 C and 1.71 V, has been mended (doc/notes/mmd-cold.md). The whole run still takes more CPU than the 200 minutes that a 2-core machine needs (U4 in the design review): a clean-clone run of .ci/run took 407.2 CPU minutes and 87 minutes on 8 cores, mostly in the ten-cycle and settling runs, where ngspice holds trtol at 1 for the XSPICE logic and the package rings after every edge, and now also in the DTC's benches (about 96 CPU minutes with the drawn DTC's own configuration and its fault).
+Rows that are not met or not built yet, and every known shortfall, are listed in `signoff/pending`, which CI prints. The largest are these. The fine bank can't hold the die's drift at a held coarse code: the model bench measures +22.2 and -15.4 MHz at typical as the die goes to -40 and 125 C, against a fine range of 42.8 MHz, and the model loses lock both ways (fine_drift, doc/notes/dco-fine-drift.md), so the logic needs band tracking. The ten-cycle run has ten good cycles at every corner on the extracted DTC, but at ss_125C_1v71 its errors leave the model's by up to 11.4 ps in a pattern that follows the fractional residue, so the model misses its agreement row there (42.51 % against 20). The bench takes the DTC as a line through codes 0 and 1023, and at that corner the drawn DTC bows up to 6.9 ps above that line (model_agreement). The drawn DTC (doc/plots/dtc_layout.png, doc/notes/dtc-layout.md) is 131.8 by 318.8 um, has no DRC errors in the kit's KLayout deck or Magic's rules and matches its schematic, and on its extraction gives a range of 442.1, 791.7 and 243.7 ps and 9, 10 and 9 bits at tt, ss and ff (dtc bench in signoff/dtc.toml). In the main configuration the same bench counts 8 bits at ff, because the first two steps from code 0 come out too heavy (dtc_bits). Its wiring costs range: at ff_n40C_1v89 the extraction gives 243 ps where the bare schematic gives 315 ps, because each off unit's floating bottom plate carries about 2 fF to the quiet nets. In a fixed-seed random code order its INL is 0.60, 0.57 and 1.24 ps, and no code lands more than 0.18 ps from its place in the ordered sweep, since the DTC's decap damping and driver were changed (doc/notes/dtc-code-order.md). The layout fault (bit 8's rows joined by an extra trunk between the x straps) raises the INL past its row and is caught. The converters' mismatch (1.80 ps sigma at typical, 4.98 at ss) is covered by a pedestal of 53 DTC codes, which the logic now resets to, and the drawn DTC's range at ff_n40C_1v89 (243 ps on its extraction) holds the pedestal, the 174 ps window and the offsets' 3 sigma with 15 % to spare. Every bench that holds the DTC now simulates its extraction, after four mends that the first runs on it called for (doc/notes/dtc-extracted.md). At the crossings (doc/crossings.md) the divide-by-2 stops at ff, 125 C and 1.71 V, and the modulus counter, which miscounted at ss, -40 C and 1.71 V, has been mended (doc/notes/mmd-cold.md). The whole run still takes more CPU than the 200 minutes that a 2-core machine needs (U4 in the design review): the clean-clone run of .ci/run took 265.4 CPU minutes and 58 minutes on 8 cores, mostly in the settling, ten-cycle and model runs, where ngspice holds trtol at 1 for the XSPICE logic (ci_cpu). The package's paddle ground took it down from 407.2 CPU minutes, because the die's ground no longer rings at tens of GHz after every edge.
 
 ![DCO bands](doc/plots/dco_tuning.png) ![Ten-cycle run](doc/plots/ten_cycle.png) ![DTC layout](doc/plots/dtc_layout.png)
 
@@ -74,7 +74,7 @@ make rtl test
 
 The DTC is the first block drawn. `make layout` runs layout/dtc.py, which draws it with the klayout module of `PYTHON_EXE` and writes build/layout/dtc.gds (top cell `dtc`), and `signoff run signoff/dtc.toml --only drc` (or `lvs`) checks it against spice/dtc.spice. The script draws the transistors, the MIM capacitors and both poly resistors itself, because the kit's KLayout PCells import gdsfactory, which that Python does not have. The layout and its notes are in doc/notes/dtc-layout.md.
 
-`make extracted` extracts the drawn DTC with Magic through `signoff extract` (capacitance only) and merges its units back into one m-multiplied device for each bit and group of fingers (scripts/merge_extracted.py), and signoff/dtc.toml simulates that netlist, build/extracted/dtc_merged.spice, in its dtc bench. Magic's flat netlist holds the same circuit with about 4,600 devices and runs with `-D dtc_extracted=` on any `signoff sim` of signoff/dtc.toml (see DTC: extracted netlist). The loop, settle, model and refspur benches of signoff/plumb_edge.toml still simulate the DTC's schematic, for the reasons in the pending list (dtc_extracted_in_loop). `make layout-plot` redraws doc/plots/dtc_layout.png from the GDS.
+`make extracted` extracts the drawn DTC with Magic through `signoff extract` (capacitance only) and merges its units back into one m-multiplied device for each bit and group of fingers (scripts/merge_extracted.py). Both configurations simulate that netlist, build/extracted/dtc_merged.spice, in every bench that holds the DTC: the dtc bench of signoff/dtc.toml, and the dtc, settle, loop, model and refspur benches of signoff/plumb_edge.toml. Magic's flat netlist holds the same circuit with about 4,600 devices and runs with `-D dtc_extracted=` on any `signoff sim` (see DTC: extracted netlist). `make layout-plot` redraws doc/plots/dtc_layout.png from the GDS.
 
 Each bench can be run alone at one corner, for example `make dco CORNER=ss_125C_1v71`. The benches are `dco`, `dtc`, `dtc_fb`, `dco_start`, `decap`, `settle`, `loop`, `model`, `refspur`, `refspur_standin`, `div2`, `phases`, `converter`, `window_counter`, `bbpd`, `bias`, `refbuf` and `logic`. The logic bench has no corner and runs the reset test and the closed-loop cases of the digital top under Icarus and Verilator. `make settle-gain0` and `make settle-gainhalf` run the settling bench at typical with the DTC gain forced to zero and to half, and fail when either ends in a lock that holds. `make coil-tolerance` runs the dco bench with the coil 3 % either side at every corner. `make crossings` runs each block's shortest bench once at four crossings of the supply, temperature and passive ranges that the sign-off corners leave out, two simulators at a time, and writes the results to doc/crossings.md. `make phases-mismatch` runs a short phases run over 8 mismatch seeds and the converter bench over 30 at typical, and writes doc/phases-mismatch.md. `make signoff` runs the whole sign-off, which takes tens of minutes.
 

@@ -35,16 +35,32 @@ tests/faults/dtc_layout_unit.patch joins bit 8's rows with an extra met4 trunk i
 
 ## In the loop benches
 
-With the merged extraction in a [[cell]] entry of signoff/plumb_edge.toml and the driver nfet at 7 um, single-corner `signoff sim` runs gave the following (extracted DTC, schematic elsewhere, model figures on those fits, jitter an estimate).
+Every bench of signoff/plumb_edge.toml that holds the DTC (dtc, settle, loop, model and refspur) now simulates the merged extraction, through a [[cell]] entry for the DTC. The first try, with the driver nfet at 7 um and the old package, gave the following in single-corner `signoff sim` runs (extracted DTC, schematic elsewhere, model figures on those fits, jitter an estimate).
 
 | Bench | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| loop: good cycles, step error, power | 10, 10.02 %, 28.32 mW (30.6 CPU min) | | |
+| loop: good cycles, step error, power | 10, 10.02 %, 28.32 mW (30.6 CPU min) | | did not find its operating point in 60 minutes |
 | model: jitter, frac_spur | 0.86 ps, -50.4 dBc | 1.25 ps, -53.7 dBc | 2.60 ps, -41.5 dBc |
 | model: detector's metastable window | | | 2.35 ps |
 | refspur | -69.9 dBc | -71.7 dBc | -70.9 dBc |
 | settle: lock, residual, CPU | 7.69 us, 1.21 ps, 54.9 CPU min | stopped at 6.0 us, "timestep too small" on vss, after 35 CPU min | 5.13 us, 0.87 ps, 38.4 CPU min |
 
-The jitter at ff fails its row. Its parts all grew (tail 2.02 ps against 1.18, limit cycle 0.54 against 0.20 with the 10.5 um schematic), and the detector fit, which steps the DTC's code to move its edge across the reference, read a metastable window of 2.35 ps against 0.59 ps. Part of that is the driver: the schematic with the 7 um driver gives 1.95 ps of jitter and a 1.84 ps window at ff in the clean-clone sign-off run, because its LSB grew to 0.31 ps. The rest fits the drawn DTC's history error at ff (codes 511 and 512 land 2.3 ps further apart after a large step, DTC: range short at the fast corner), which the fit takes for metastability. The settle run ran 1.3 to 1.8 times slower on the extraction (3.0 s a cycle at typical against 2.0), so the slow corner's whole run would take over 70 CPU minutes. At typical it locked at 7.69 us, a window later than the 5.13 us of the schematic with the 10.5 um driver, and the schematic with the 7 um driver locks at the same 7.69 us (clean-clone sign-off run), so that move comes from the driver and the pedestal, not from the wiring. Until the row coupling is found and the settle run fits its time, the loop benches keep the schematic, which is listed.
+Four changes took it into every bench.
 
-The first model bench run on the extraction at tt_27C_1v80 stopped in its timing-noise fit ("an edge never crossed its switching level"). That fit ran its edge transient for 1.6 ns, and the extracted DTC's delay at code 517 is about 1.2 ns at typical and 2 ns at ss_125C_1v71, so the detector's input never crossed within the run. The transient now runs for 3.2 ns, and the run after the change gave the figures above.
+- The model's detector fit placed all cycles of a run with one skew while the reference buffer's delay drifted by 0.8 ps a cycle, so its bracket never narrowed below about 2 ps, and the loop model took that for a metastable window. The fit now places each cycle against its own skew and zooms to 0.2 ps (Model: the detector's window).
+- The package's ground gained the die's path to the paddle, which damps the ring that held the settling run's step down (Package: the die's substrate to the paddle).
+- The DTC's local decap damping went to 58 ohm and its driver pfet to 60 um with a gate stage of twice the size, which took out the history error in random code order (DTC: code order).
+- The ten-cycle deck gained a 1 Tohm shunt on every node, without which ngspice found no operating point at ff_n40C_1v89 (Ten-cycle run: no operating point at the fast corner).
+
+The clean-clone sign-off run then gave the following (extracted DTC, schematic elsewhere, model on those fits, jitter an estimate). Single-corner `signoff sim` runs of the loop and model benches made before it gave the same figures.
+
+| Bench | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| loop: good cycles, step error, power, CPU | 10, 13.97 %, 28.35 mW, 20.3 min | 10, 42.51 %, 23.60 mW, 19.7 min | 10, 12.64 %, 31.73 mW, 20.6 min |
+| model: jitter, frac_spur, CPU | 0.69 ps, -54.2 dBc, 10.3 min | 1.22 ps, -48.2 dBc, 10.5 min | 1.52 ps, -41.9 dBc, 10.7 min |
+| refspur | -70.9 dBc | -72.0 dBc | -72.3 dBc |
+| settle: lock, residual, CPU | 7.69 us, 1.28 ps, 25.4 min | 10.25 us, 1.09 ps, 29.3 min | 5.13 us, 1.00 ps, 19.0 min |
+
+The step error at ss_125C_1v71 misses its row. The transistors' errors leave the model's smooth descent by up to 11.4 ps in a pattern that repeats with the residue's period of three cycles, and the cause is not found (listed as model_agreement).
+
+The first model bench run on the extraction at tt_27C_1v80 stopped in its timing-noise fit ("an edge never crossed its switching level"). That fit ran its edge transient for 1.6 ns, and the extracted DTC's delay at code 517 is about 1.2 ns at typical and 2 ns at ss_125C_1v71, so the detector's input never crossed within the run. The transient now runs for 3.2 ns.
