@@ -70,7 +70,7 @@ def loop_deck(corner, image, first_rise, stop, step):
             f".include {ROOT / 'spice' / 'plumb_edge.spice'}\n",
             # The free-running operating point at ff_n40C_1v89 fails gmin and source stepping after small changes
             # to the package or the DTC, and ngspice then loops through its transient operating point for over an
-            # hour. One teraohm from every node to ground lets the stepping through, at 1.8 pA a node.
+            # hour. One teraohm from every node to ground lets the stepping through, at under 2 pA a node.
             ".option rshunt=1e12\n"]
 
     deck.append(supplies(*SUPPLIES))

@@ -44,7 +44,7 @@ The figures below come from one clean-clone run of .ci/run (both `signoff run`s)
 | Calibration that can't succeed is flagged | 1 | 1 | | | logic bench | RTL around the model |
 | Output bits unknown after reset | 0 | 0 | | | logic bench | RTL |
 
-The jitter estimate breaks down by source as follows (model bench, estimate, in ps). The model's detector fit resolves the detector's metastable window to 0.2 ps, and reads 0.06, 0.13 and 0.07 ps at tt, ss and ff, where it used to read up to 2.35 ps from its own placement error (doc/notes/model-detector-window.md). The deterministic part is the noiseless run's own bang-bang dither, DTC quantisation and fine modulator. Each other part is a run with that source alone, less the deterministic part in quadrature, so a source that does not rise above the dither reads 0.
+The jitter estimate breaks down by source as follows (model bench, estimate, in ps). The model's detector fit resolves the detector's metastable window to 0.2 ps, and reads 0.06, 0.13 and 0.07 ps at tt, ss and ff (model bench, clean-clone run, extracted DTC), where it used to read up to 2.35 ps from its own placement error (doc/notes/model-detector-window.md). The deterministic part is the noiseless run's own bang-bang dither, DTC quantisation and fine modulator. Each other part is a run with that source alone, less the deterministic part in quadrature, so a source that does not rise above the dither reads 0.
 
 | Source | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|

@@ -13,4 +13,4 @@ With the drawn DTC's merged extraction in the loop bench, the ten-cycle run at f
 | as above with Sparse instead of KLU | every stepping method failed once, and the transient operating point was still running when the run was stopped |
 | as above with rshunt=1e12, KLU or Sparse | operating point in 12 to 15 s |
 
-So the point itself is not hard to find, but the deck's stepping has no path through it once any small change moves the ground's or the DTC's nodes. The loop deck now sets `rshunt=1e12`. One teraohm from every node to ground draws 1.8 pA at the highest supply and changes no edge that the bench measures by a figure it prints; it only gives ngspice's stepping a path. A 1 GOhm shunt in the settling run's divider fit had moved the first edge by 7 ps (Settling run: the divider fit stopped at the fast corner), which is why the shunt is a thousand times larger and sits only in the loop deck.
+So the point itself is not hard to find, but the deck's stepping has no path through it once any small change moves the ground's or the DTC's nodes. The loop deck now sets `rshunt=1e12`. One teraohm from every node to ground draws under 2 pA at the highest supply. At tt_27C_1v80, where the deck finds its point either way, a copy of the clean-clone run's prerun without the shunt put the DTC's edge 0.007 ps and the tank's edges under 0.01 ps from the run with it (121 and 125 s of analysis), so the shunt only gives ngspice's stepping a path. A 1 GOhm shunt in the settling run's divider fit had moved the first edge by 7 ps (Settling run: the divider fit stopped at the fast corner), which is why the shunt is a thousand times larger and sits only in the loop deck.
