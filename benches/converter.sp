@@ -73,6 +73,7 @@ cwiret3 tw3 vss 15f
 .options method=trap
 
 .control
+set num_threads=1
 set noaskquit
 let fin = 2.94e9
 let tdco = 1/fin

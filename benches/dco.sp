@@ -150,6 +150,7 @@ cload_wire_n tank_n vss 10f
 .ic v(tank_p)=0.9 v(tank_n)=0.6
 
 .control
+set num_threads=1
 * tail filter corner, bypassed and not
 ac dec 20 1k 1g
 let gain = abs(v(xdco.xcore.gate)/v(vbp))

@@ -152,6 +152,7 @@ vkick kick_src 0 pulse(0 {vdd*start} 500n 20p 20p 60p 1)
 ckick kick_src tank_p 2f
 
 .control
+set num_threads=1
 * The 50 uA bias diode must pull the parked tail gate down from vdda, which sets the settling time.
 tran 10p 600n 0 100p
 let gate_error = v(xdco.xcore.gate) - v(vbp)

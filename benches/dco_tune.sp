@@ -144,6 +144,7 @@ cload_wire_n tank_n vss 10f
 .ic v(tank_p)=0.9 v(tank_n)=0.6
 
 .control
+set num_threads=1
 compose fine_words values @FINE_WORDS@
 let count = length(fine_words)
 let point = 0

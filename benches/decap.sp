@@ -32,6 +32,7 @@ xload_bare bare sink_bare sky130_fd_pr__res_generic_po w=1 l=3.3
 xswitch_bare sink_bare step vss_bare vss_bare sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=5.8 pd=44.6 ps=44.6
 
 .control
+set num_threads=1
 tran 5p 24n 0 5p
 let across = v(rail) - v(vss)
 let across_bare = v(bare) - v(vss_bare)

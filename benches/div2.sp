@@ -65,6 +65,7 @@ cwire3 ph3 vss 5f
 .options method=trap
 
 .control
+set num_threads=1
 set noaskquit
 
 * 2.94 GHz: every figure

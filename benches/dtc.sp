@@ -6,7 +6,9 @@ DTC delay against code, one code a reference cycle
 .include benches/package.spice
 .param vdd=1.8
 * trtol=1 holds the scatter of a repeated delay near 0.1 ps. The default left 0.4 ps.
-.options method=trap reltol=1e-4 trtol=1
+* chgtol=1e-15 brings the charge tolerance below a unit's 5 fC. At the default the first
+* steps from code 0 moved by 0.05 ps with the run's length, a fifth of the LSB at ff.
+.options method=trap reltol=1e-4 trtol=1 chgtol=1e-15
 
 * supplies and grounds through the package
 * vddq steps up by 10 mV for two timed edges after the ordered sweep, for the supply sensitivity.
@@ -156,6 +158,7 @@ cload_n d_n vss 3f
 .csparam mismatch_on = {MC_MM_SWITCH}
 
 .control
+set num_threads=1
 if mismatch_on
   tran 2p 430n 0 200p
 else

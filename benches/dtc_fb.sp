@@ -73,6 +73,7 @@ xbbpd clk_ref d_p d_n early late vddq vss bbpd
 .ic v(i_p)=1.3 v(i_n)=1.8 v(q_p)=1.3 v(q_n)=1.8
 
 .control
+set num_threads=1
 let tdco = 1/3.0e9
 let tstep = tdco/50
 tran $&tstep 120n 0 $&tstep

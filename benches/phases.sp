@@ -97,6 +97,7 @@ xb_clear vddl vss vss vddl vddl clear sky130_fd_sc_hd__buf_2
 .options method=trap klu
 
 .control
+set num_threads=1
 set noaskquit
 shell iverilog -g2012 -o phases_stim.vvp $ROOT/tb/phases_stim.sv
 

@@ -61,6 +61,7 @@ xl10 c10 vss vss vddl vddl l10 sky130_fd_sc_hd__inv_1
 .options method=trap
 
 .control
+set num_threads=1
 set noaskquit
 let fin = 1.8e9
 let tclk = 1/fin

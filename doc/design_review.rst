@@ -167,7 +167,7 @@ The first release was read as a whole, netlists, benches, notes and the sign-off
      - serious
      - An estimated bottom-plate load on every unit and a range at ff 15 % above pedestal + 174 ps + the offsets' 3 sigma.
      - dtc bench range at ff; the model's count of clipped codes.
-     - run: the estimated bottom-plate load (0.20 to 0.68 fF a unit) took the ff range from 212.4 to 179.2 ps with the 10.5 um driver nfet; at 8 um the range at ff_n40C_1v89 is 233.7 ps, 19.3 % above 53 codes (12.2 ps) + 174 ps + 9.7 ps of offsets, with INL 1.05, 0.75 and 0.75 ps and 10 bits at tt, ss and ff (dtc bench, schematic); then on the drawn layout (merged extraction, estimates removed) the 8 um driver gave 213.3 ps at ff with INL 1.52 ps, so the driver nfet went to 7 um: 243.0 ps at ff, 7.7 % above the 225.7 ps need that already holds the 15 %, INL 0.61, 0.68 and 1.43 ps at tt, ss and ff, bits 10, 10 and 9 (dtc bench, extracted); the model bench counts codes clipped at 1023 or 0 (dtc_clipped_codes, 0 at every corner on the schematic fits); with the driver pfet at 60 um, its gate stage doubled, the DTC's decap damping at 58 ohm and the package's paddle ground, the extracted range is 442.1, 791.7 and 243.7 ps with INL 0.61, 0.71 and 1.23 ps and 9, 10 and 9 bits at tt, ss and ff (dtc bench in signoff/dtc.toml, extracted, clean-clone run), 243.7 ps being 7.9 % above the 225.7 ps need
+     - run: the estimated bottom-plate load (0.20 to 0.68 fF a unit) took the ff range from 212.4 to 179.2 ps with the 10.5 um driver nfet; at 8 um the range at ff_n40C_1v89 is 233.7 ps, 19.3 % above 53 codes (12.2 ps) + 174 ps + 9.7 ps of offsets, with INL 1.05, 0.75 and 0.75 ps and 10 bits at tt, ss and ff (dtc bench, schematic); then on the drawn layout (merged extraction, estimates removed) the 8 um driver gave 213.3 ps at ff with INL 1.52 ps, so the driver nfet went to 7 um: 243.0 ps at ff, 7.7 % above the 225.7 ps need that already holds the 15 %, INL 0.61, 0.68 and 1.43 ps at tt, ss and ff, bits 10, 10 and 9 (dtc bench, extracted); the model bench counts codes clipped at 1023 or 0 (dtc_clipped_codes, 0 at every corner on the schematic fits); with the driver pfet at 60 um, its gate stage doubled, the DTC's decap damping at 58 ohm and the package's paddle ground, the extracted range is 442.1, 791.7 and 243.7 ps with INL 0.61, 0.71 and 1.23 ps and 9, 10 and 9 bits at tt, ss and ff (dtc bench in signoff/dtc.toml, extracted, clean-clone run), 243.7 ps being 7.9 % above the 225.7 ps need; the main configuration's dtc bench had counted 8 bits at ff, mostly from its own integration error, and with its charge tolerance at 1e-15 it counts 10, 10 and 9 at tt, ss and ff with INL 0.61, 0.60 and 1.30 ps (single-corner runs, extracted), bit 0 at ff being 25.6 % heavy (listed as dtc_lsb_ks_tracks)
    * - T4
      - The dco bench fed the tail from a stand-in, not the bias cell, which might explain the loop deck running 0.4 % fast at ff.
      - serious
