@@ -8,6 +8,9 @@ PYTHON_EXE ?= python3
 
 BENCHES := dco dtc dtc_fb dco_start decap settle loop model refspur refspur_standin div2 phases converter window_counter bbpd bias refbuf logic
 CORNERS := tt_27C_1v80 ss_125C_1v71 ff_n40C_1v89
+# benches that hold the DTC, which every configuration simulates from its merged extraction
+DTC_BENCHES := dtc dtc_fb settle loop model refspur refspur_standin
+MERGED := $(BUILD)/extracted/dtc_merged.spice
 
 .PHONY: all rtl test pytest signoff pending requirements layout extracted layout-plot coil-tolerance crossings settle-gain0 settle-gainhalf phases-mismatch $(BENCHES)
 
@@ -29,6 +32,7 @@ requirements:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
 # benches, one corner, one simulator at a time
+$(DTC_BENCHES) settle-gain0 settle-gainhalf crossings: $(MERGED)
 $(BENCHES): requirements
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --out $(BUILD)/sim/$@ -j 1
 
@@ -64,7 +68,11 @@ layout:
 # An empty dtc_extracted makes signoff extract with Magic instead of reading the merged file it is about to remake.
 extracted: layout
 	signoff extract signoff/dtc.toml dtc -D dtc_extracted= -j 1 --to $(BUILD)/extracted
-	$(PYTHON) scripts/merge_extracted.py $(BUILD)/extracted/dtc.spice -o $(BUILD)/extracted/dtc_merged.spice
+	$(PYTHON) scripts/merge_extracted.py $(BUILD)/extracted/dtc.spice -o $(MERGED)
+
+# the merged netlist on its own, so a bench target on a fresh clone draws and extracts the DTC first
+$(MERGED): layout/dtc.py scripts/merge_extracted.py spice/dtc.spice
+	$(MAKE) extracted
 
 layout-plot: layout requirements
 	$(PYTHON) scripts/plot_layout.py $(BUILD)/layout/dtc.gds -o doc/plots/dtc_layout.png

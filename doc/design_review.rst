@@ -161,7 +161,7 @@ The first release was read as a whole, netlists, benches, notes and the sign-off
      - serious
      - The flag also needs a small correlation of the sign with (r - 1/2); the settling run prints residual_ps.
      - tb_lock_detect; settle runs with the gain forced to 0 and to half (make targets settle-gain0, settle-gainhalf).
-     - run: tb_lock_detect; make settle-gainhalf at tt ran to 22.6 us with the flag never set and 24.8 ps rms at the detector; make settle-gain0 reached 18.22 us with the flag never set before a time-out, past the last window end from which a lock could still hold (schematic DTC and detector, packaged deck); its whole run on the current deck is listed
+     - run: tb_lock_detect; make settle-gainhalf at tt ran to 22.6 us with the flag never set and 24.8 ps rms at the detector; make settle-gain0 reached 18.22 us with the flag never set before a time-out, past the last window end from which a lock could still hold (schematic DTC and detector, packaged deck); its whole run on the current deck is listed; the lock detector was changed later so that a failing correlation no longer clears a flag once set (Lock flag dropping near a half), which leaves the set condition that these runs test as it was, and they were not repeated
    * - T3
      - The fast corner's DTC range would fall to about 196 ps once each unit's bottom plate is drawn.
      - serious
@@ -266,3 +266,97 @@ Review of the changed plan
      - The whole control image crosses under a request and acknowledge over data that holds still.
      - Logic bench case writing 59.9 then 60.0.
      - run: logic bench channel_59p9_then_60p0 passes under Icarus and Verilator, no count above 60; without the preset-edge flop the case fails with a count of 61
+
+Review of the second and third releases
+---------------------------------------
+
+The landed model, logic, benches and drawn DTC were read side by side against the files and runs, and each case below was shown on them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 26 26 12
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - V1
+     - The divide-by-2 stops at ff, 125 C and 1.71 V, which no sign-off corner visits.
+     - serious
+     - A latch gain of 2 or more at fast and hot with the resistors low, the bench on the bias cell.
+     - Locked rows div2_divides_low, _band and _high, each at -40 and 125 C and 1.71 and 1.89 V at every corner.
+     - open: the rows are in and run; at ff with 125 C the 2.5 GHz check reads 0 at 1.89 V and no figure comes at 1.71 V, every other point reads 1 (div2 bench, schematic, signoff sim at each corner); listed
+   * - V2
+     - The dco bench reads a ring-down from an `.ic` across the coil.
+     - serious
+     - Start from a small kick and read once the envelope has settled.
+     - The dco rows from a settled oscillator.
+     - later
+   * - V3
+     - The CML benches bias from a stand-in that holds I R constant.
+     - serious
+     - The bias cell in every bench with a CML block.
+     - V1's rows and make crossings rerun.
+     - later
+   * - V4
+     - The spur search started at half the channel's distance from an integer, above the tones that matter.
+     - serious
+     - A floor of six bins (the flat-top window's main lobe and one), windows that put each channel's slowest pattern above it, and a tone at 50 MHz read without its image.
+     - tests/test_model_bench.py and tests/test_spur.py: an in-band tone near a half, 20 MHz on 57.6, square waves at e f_ref / 8 and / 2, a tone at 50 MHz, garbled records.
+     - run: the tests pass; on 60 - 2^-7 the model shows a tone at e f_ref / 8 (98 kHz), so windows near 60 are sized for it (2^18 cycles on 60 - 2^-12); frac_spur_dbc at ff_n40C_1v89 is -41.2 dBc on 59 + 2^-7 (model bench, extracted DTC fits, one run)
+   * - V5
+     - The sweep held channels near 58 and 58.5 only.
+     - serious
+     - 2N within 2^-7 and 2^-12 of every integer and half from 57 to 60 on each side the register block accepts, 57.6 and 58.6667 with a change, as one chain from the converged state; a project row on the least lock share.
+     - model bench frac_spur_dbc and sweep_lock_min.
+     - run: at ff_n40C_1v89 the flag dropped on 57.5, 58.5 and 59.5 + 2^-12 (least share 0.875), from the DTC's INL between the two residues in turn, and the lock detector was mended (Lock flag dropping near a half): sweep_lock_min 1, frac_spur_dbc -41.2 dBc (model bench, one run)
+   * - V6
+     - The gain error was read on one channel.
+     - serious
+     - The worst over the LMS runs and every sweep window, with the run from the reset value repeated on 58 + 2^-7 and 58.5 + 2^-7.
+     - model bench dtc_gain_error_pct and lms_cycles.
+     - run: at ff_n40C_1v89 the worst is 1.31 % on 59 + 2^-7 and lms_cycles 921 (model bench, one run)
+   * - V7
+     - Jitter is read at the noisy reference edge, so its parts don't add up.
+     - serious
+     - Read the output at the ideal instants; each part the total less the run without it.
+     - A model test with reference noise alone; jitter_ps with parts that add up.
+     - later
+   * - V8
+     - The model's DTC and the agreement run are not what the loop uses.
+     - serious
+     - The DTC measured every 8 to 16 codes over the codes in use and checked within 0.2 ps; the comparison on the fitted parameters.
+     - model_agreement at every corner.
+     - later
+   * - V9
+     - A channel write during band search is lost.
+     - serious
+     - A write restarts the search from any state; band and fine searches signal done apart.
+     - Logic cases writing during the search and during frequency acquisition.
+     - later
+   * - V10
+     - Nothing tracks the band.
+     - serious
+     - Band tracking on the loop filter's integral at 1/8 and 7/8 of its range.
+     - The model's drift run at every corner (fine_drift).
+     - later
+   * - V11
+     - A lost reference leaves lock high.
+     - serious
+     - A reference monitor on a clock that keeps running, a ref_lost bit, a restart.
+     - A logic case with the reference stopped for 1 us.
+     - later
+   * - V12
+     - G's word can't hold three times the gain at ff.
+     - serious
+     - G in whole codes a period or a wider word, an out-of-range preset refused.
+     - U1 from three times at ff; a logic case with an out-of-range preset.
+     - later
+   * - V13
+     - Some logic checks can't fail.
+     - serious
+     - The pairing check driven from the residue, the reset test on pll_digital, the lock time at 60 us, the calibration case's route.
+     - The logic bench's cases.
+     - later

@@ -1,9 +1,9 @@
 // Lock detector on the inverted reference. Over each window of 256 reference cycles it counts the early
 // decisions, which sit near 128 while the bang-bang loop dithers around its lock point, and sums the sign
 // times (r - 1/2), which stays small only when the DTC cancels the residue. balance_ok and corr_ok each
-// have an inner band to set and an outer band to clear, lock needs both, and the fine word at an end of
-// its range clears lock at once. The sequencer relocks on a lost balance or the fine word at an end, never
-// on the correlation alone.
+// have an inner band to set and an outer band to clear. lock needs both to set, and once set it clears on
+// a lost balance or the fine word at an end of its range, while corr_ok goes on reporting the correlation.
+// The sequencer relocks on either of those.
 module lock_detect #(
   parameter int LOCK_BAND   = 32,
   parameter int UNLOCK_BAND = 64,
@@ -88,10 +88,12 @@ module lock_detect #(
         corr_ok    <= corr_next;
       end
 
+      // Near a half, r takes two values in turn, and the DTC's INL between them can hold the correlation
+      // outside for many windows while the gain is right, so a failing correlation never clears the flag.
       if (fine_at_end)
         lock <= 1'b0;
       else if (window_end)
-        lock <= balance_next && corr_next;
+        lock <= balance_next && (corr_next || lock);
     end
   end
 

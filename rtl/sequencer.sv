@@ -206,7 +206,8 @@ module sequencer #(
               current  <= FAILED;
               cal_fail <= 1'b1;
             end else if (current == LOCKED && !loop_lock) begin
-              // the correlation alone failed: wait for lock again, without a relock
+              // The flag dropped before this block's own window saw the balance go. Wait for lock again,
+              // and lost_balance relocks at the window's end if the balance is still out.
               current      <= NORMAL;
               window_total <= 8'd0;
             end

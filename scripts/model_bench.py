@@ -25,8 +25,10 @@ GAIN_LIMIT_PCT = 3.0
 CONVERGE_CHANNEL = 58.7
 CONVERGE_CYCLES = 48000
 SETTLE = 8192
+SWEEP_SETTLE = 4096               # after each write of the sweep, from the state the last channel left
 SHORT_WINDOW = 2**13
-LONG_WINDOW = 2**15
+LONG_WINDOW = 2**18
+SPUR_FLOOR_BINS = 6               # the flat-top window's main lobe and one bin
 JITTER_CYCLES = 2**17
 JITTER_PART_CYCLES = 2**15        # 3 kHz bins, enough for each source's share from 10 kHz
 JITTER_CHANNEL = 58.7
@@ -39,12 +41,25 @@ BANK_TOP = 16 * 31 + 15 + 3       # every thermometer, binary and dither unit on
 # Typed in from the drift fit at tt_27C_1v80 (schematic), for --nominal runs only
 NOMINAL_DRIFT_HZ = (22.22e6, -15.36e6)
 
+# Which phases the pointer walks depends on 2N mod 4, so the sweep holds every integer and half of the
+# register block's range, from both sides where it accepts the channel.
 NEAR = [2.0**-7, 2.0**-12]
-NEAR_INTEGER = [58 + sign * step for step in NEAR for sign in (1, -1)]
-NEAR_HALF = [58.5 + sign * step for step in NEAR for sign in (1, -1)]
-SWEEP_CHANNELS = [57.6] + NEAR_INTEGER + NEAR_HALF
-R4_CHANNELS = [58 + step for step in NEAR] + [58.5 + step for step in NEAR]
+LOWEST_CHANNEL, HIGHEST_CHANNEL = 57.0, 60.0
+CENTRES = [LOWEST_CHANNEL + half / 2 for half in range(7)]
+
+
+def near_channels(step):
+    return [centre + sign * step for centre in CENTRES for sign in (-1, 1)
+            if LOWEST_CHANNEL <= centre + sign * step <= HIGHEST_CHANNEL]
+
+
+NEAR_CHANNELS = [channel for step in NEAR for channel in near_channels(step)]
 CHANGE_FROM, CHANGE_TO = 58 + 2 / 3, 58 + 2.0**-7
+SWEEP_CHANNELS = [CHANGE_FROM, CHANGE_TO, 57.6] + NEAR_CHANNELS
+# The noisy sweep leaves out the 2^-12 channels, whose 2^17-cycle windows would double the bench's time.
+NOISY_CHANNELS = [57.6] + near_channels(NEAR[0])
+R4_CHANNELS = [58 + step for step in NEAR] + [58.5 + step for step in NEAR]
+LMS_CHANNELS = [CONVERGE_CHANNEL, 58 + NEAR[0], 58.5 + NEAR[0]]
 
 REFERENCE = 100e6
 
@@ -78,20 +93,34 @@ async def converge(logic, params, channel, gain, cycles, chunk=2048, stop_within
             "cycles": len(record)}
 
 
-async def spur_run(logic, params, channel, gain, settle, window, forced=None, then=None):
-    """Settle with the LMS running (or G forced), then a window of DCO phase; then optionally a new channel."""
+async def spur_run(logic, params, channel, gain, settle, window, forced=None):
+    """Settle with the LMS running (or G forced), then a window of DCO phase."""
     loop = Loop(params, logic)
     await loop.start(lms_setup(params, channel, gain if forced is None else forced))
     if forced is not None:
         logic.force_gain(forced)
     await loop.cycles(settle + window)
-    result = [_window(loop, params, window)]
-    if then is not None:
-        await loop.write_channel(lms_setup(params, then, gain))
+    return [_window(loop, params, window)]
+
+
+async def sweep_run(logic, params, channels, gain, settle, first_settle, noise=None):
+    """The channels in turn after the LMS has settled on CONVERGE_CHANNEL, each written as band search would
+    leave it, then settled and read. G and the phase offsets carry over from one channel to the next, as on
+    the chip.
+    """
+    loop = Loop(params, logic)
+    for name, sequence in (noise or {}).items():
+        setattr(loop, name, sequence)
+    await loop.start(lms_setup(params, CONVERGE_CHANNEL, gain))
+    await loop.cycles(first_settle)
+    windows = []
+    for channel in channels:
+        await loop.write_channel(_band_setup(params, channel, gain))
         start = loop.cycle
+        window = window_for(channel)
         await loop.cycles(settle + window)
-        result.append(_window(loop, params, window, start))
-    return result
+        windows.append(_window(loop, params, window, start))
+    return windows
 
 
 def _window(loop, params, window, start=0):
@@ -189,12 +218,10 @@ async def jitter_run(logic, params, channel, gain, cycles, settle, noise):
 # figures
 
 def spur(phase, channel, window):
+    """Largest tone at the DCO from a few bins up, so the residue's and the pointer's slow patterns are read."""
     from model.spur import largest_spur_dbc
     carrier = channel / 2 * REFERENCE
-    fundamental = REFERENCE * abs(channel - round(channel))
-    bin_hz = REFERENCE / window
-    lowest = max(0.5 * fundamental, 7 * bin_hz) if fundamental > 0 else 7 * bin_hz
-    return largest_spur_dbc(np.asarray(phase), REFERENCE, carrier, min_offset_hz=lowest)
+    return largest_spur_dbc(np.asarray(phase), REFERENCE, carrier, min_offset_hz=SPUR_FLOOR_BINS * REFERENCE / window)
 
 
 def gain_error_pct(gain, ideal):
@@ -221,9 +248,26 @@ def clipped_codes(codes):
     return int(np.sum(codes == DTC_CODES - 1)), int(np.sum(codes == 0))
 
 
-def window_for(channel):
-    distance = abs(channel - round(channel * 2) / 2)
-    return LONG_WINDOW if 0 < distance < 2.0**-9 else SHORT_WINDOW
+def window_for(channel, residue_only=False):
+    """Cycles in a spur window that put the channel's slowest pattern SPUR_FLOOR_BINS bins up or more.
+
+    With e the distance of 2N from the nearest integer or half, the residue repeats at e f_ref. Near
+    2N = 58 the pointer changes its pair of phases at e f_ref / 2. Near 60 its resting phase moves at
+    e f_ref / 4, and the phase offsets' LMS, which learns each phase while the pointer rests on it, gives a
+    tone at e f_ref / 8. residue_only sizes the window for the residue's tones alone.
+    """
+    nearest = round(channel * 2) / 2
+    distance = abs(channel - nearest)
+    if distance == 0:
+        return SHORT_WINDOW
+    divisor = 1
+    if not residue_only and nearest == int(nearest):
+        divisor = {0: 8, 2: 2}.get(int(nearest) % 4, 1)
+    cycles = SPUR_FLOOR_BINS * divisor / distance
+    window = max(SHORT_WINDOW, 2 ** int(np.ceil(np.log2(cycles))))
+    if window > LONG_WINDOW:
+        raise BenchError(f"2N = {channel} needs a window of {window} cycles, more than {LONG_WINDOW}")
+    return window
 
 
 # fits and noise
@@ -329,43 +373,47 @@ def run_bench(params, folder, drift_moves):
     runner = rtl.build(folder)
     status = 0
 
-    # LMS from the reset gain, and from a third and three times the ideal gain
+    # LMS from the reset gain on three channels, and from a third and three times the ideal gain
     ideal = params.ideal_gain(CONVERGE_CHANNEL)
     largest = (2**18 - 1) / rtl.GAIN_SCALE
-    starts = {"reset": RESET_GAIN, "third": ideal / 3, "triple": min(3 * ideal, largest)}
-    cases = [("model_bench", "converge", dict(params=params, channel=CONVERGE_CHANNEL, gain=gain,
-                                               cycles=CONVERGE_CYCLES, stop_within=GAIN_LIMIT_PCT))
-             for gain in starts.values()]
+    starts = {("reset", channel): (channel, RESET_GAIN) for channel in LMS_CHANNELS}
+    starts.update({"third": (CONVERGE_CHANNEL, ideal / 3), "triple": (CONVERGE_CHANNEL, min(3 * ideal, largest))})
+    cases = [("model_bench", "converge", dict(params=params, channel=channel, gain=start, cycles=CONVERGE_CYCLES,
+                                               stop_within=GAIN_LIMIT_PCT))
+             for channel, start in starts.values()]
     converged = dict(zip(starts, rtl.simulate(folder, cases, runner)))
-    reset = converged["reset"]
+    reset = converged[("reset", CONVERGE_CHANNEL)]
     gain = float(np.mean(reset["gain"][-4096:]))
-    cycles = cycles_within(reset["gain"], reset["ideal"])
-    show("dtc_gain_error_pct", abs(gain_error_pct(gain, reset["ideal"])))
-    show("lms_cycles", len(reset["gain"]) + 1 if cycles is None else cycles)
-    print(f"note: LMS from {RESET_GAIN:.0f} codes a period on 2N = {CONVERGE_CHANNEL}, ideal {ideal:.1f}, "
-          f"converged {gain:.1f}, offsets {reset['offsets']} codes, rms error {reset['error_rms'] * 1e12:.3f} ps")
+    gain_errors, lms_cycles = [], []
+    for channel in LMS_CHANNELS:
+        run = converged[("reset", channel)]
+        settled = float(np.mean(run["gain"][-4096:]))
+        cycles = cycles_within(run["gain"], run["ideal"])
+        gain_errors.append(abs(gain_error_pct(settled, run["ideal"])))
+        lms_cycles.append(len(run["gain"]) + 1 if cycles is None else cycles)
+        print(f"note: LMS from {RESET_GAIN:.0f} codes a period on 2N = {channel:.6f}, ideal {run['ideal']:.1f}, "
+              f"converged {settled:.1f} ({gain_error_pct(settled, run['ideal']):+.3f} %) after "
+              f"{lms_cycles[-1]} cycles, offsets {run['offsets']} codes, rms error {run['error_rms'] * 1e12:.3f} ps")
+    show("lms_cycles", max(lms_cycles))
     for name in ("third", "triple"):
         run = converged[name]
         cycles = cycles_within(run["gain"], run["ideal"])
         show(f"u1_{name}_cycles", len(run["gain"]) + 1 if cycles is None else cycles)
         show(f"u1_{name}_lock", int(run["lock"][-1]))
-        print(f"note: U1 {name}: started at {starts[name] / ideal:.2f} times the ideal gain")
+        print(f"note: U1 {name}: started at {starts[name][1] / ideal:.2f} times the ideal gain")
 
-    # spur sweep after the LMS, then the design review's runs, in one simulator process
+    # spur sweep from the converged gain, then the design review's runs, in one simulator process
     cases, names = [], []
 
     def add(name, function, **arguments):
         names.append(name)
         cases.append(("model_bench", function, dict(params=params, **arguments)))
 
-    for channel in SWEEP_CHANNELS:
-        add(("sweep", channel), "spur_run", channel=channel, gain=gain, settle=SETTLE, window=window_for(channel))
-    add(("sweep", "change"), "spur_run", channel=CHANGE_FROM, gain=gain, settle=SETTLE, window=SHORT_WINDOW,
-        then=CHANGE_TO)
+    add(("sweep",), "sweep_run", channels=SWEEP_CHANNELS, gain=gain, settle=SWEEP_SETTLE, first_settle=SETTLE)
     for error in (3, 1):
         for channel in R4_CHANNELS:
             add(("r4", error, channel), "spur_run", channel=channel, gain=gain, settle=SETTLE // 2,
-                window=window_for(channel), forced=params.ideal_gain(channel) * (1 + error / 100))
+                window=window_for(channel, residue_only=True), forced=params.ideal_gain(channel) * (1 + error / 100))
     add(("r3",), "channel_write", first=[57.6], second=59.99, gain=gain, settle=SETTLE, window=SHORT_WINDOW // 2,
         first_cycles=SETTLE)
     for channel in (58 + 2.0**-7, 60 - 2.0**-7):
@@ -376,20 +424,15 @@ def run_bench(params, folder, drift_moves):
         window=SHORT_WINDOW // 2, first_cycles=SETTLE, drift_hz_per_s=DRIFT_HZ_PER_S)
     results = dict(zip(names, rtl.simulate(folder, cases, runner)))
 
-    worst = None
-    print("note: channel, spur dBc, offset kHz, gain error %, rms error ps (model, after the LMS)")
-    for key, runs in results.items():
-        if key[0] != "sweep":
-            continue
-        for run in runs:
-            level, offset = spur(run["phase"], run["channel"], len(run["phase"]))
-            print(f"note:   {run['channel']:.6f}  {level:7.2f}  {offset / 1e3:9.1f}  "
-                  f"{gain_error_pct(run['gain'], run['ideal']):+.3f}  {run['error_rms'] * 1e12:.3f}")
-            worst = level if worst is None else max(worst, level)
-    show("frac_spur_dbc", worst)
+    sweep = results[("sweep",)]
+    levels = sweep_table(sweep, "after the LMS")
+    show("frac_spur_dbc", max(levels))
+    show("sweep_lock_min", min(run["lock"] for run in sweep))
+    gain_errors += [abs(gain_error_pct(run["gain"], run["ideal"])) for run in sweep]
+    show("dtc_gain_error_pct", max(gain_errors))
 
-    # codes at the DTC's ends over the LMS run from the reset gain and the spur sweep
-    counted = [reset] + [run for key, runs in results.items() if key[0] == "sweep" for run in runs]
+    # codes at the DTC's ends over the LMS runs from the reset gain and the spur sweep
+    counted = [converged[("reset", channel)] for channel in LMS_CHANNELS] + sweep
     high = sum(run["clipped"][0] for run in counted)
     low = sum(run["clipped"][1] for run in counted)
     show("dtc_clipped_codes", high + low)
@@ -464,7 +507,30 @@ def run_bench(params, folder, drift_moves):
     for source in noise:
         alone = integrated_jitter_ps(phases[source])
         show(f"jitter_{source}_ps", float(np.sqrt(max(alone**2 - deterministic**2, 0.0))))
+
+    # the sweep's short-window channels again with every noise source in, for the dither that noise gives
+    length = SETTLE + sum(SWEEP_SETTLE + window_for(channel) for channel in NOISY_CHANNELS) + 4096
+    noisy = {}
+    for parts in noise_sequences(params, length, seed=11).values():
+        for key, value in parts.items():
+            noisy[key] = noisy.get(key, 0.0) + value
+    case = ("model_bench", "sweep_run", dict(params=params, channels=NOISY_CHANNELS, gain=gain, settle=SWEEP_SETTLE,
+                                              first_settle=SETTLE, noise=noisy))
+    levels = sweep_table(rtl.simulate(folder, [case], runner)[0], "with the fitted noise, an estimate")
+    show("frac_spur_noisy_dbc", max(levels))
     return status
+
+
+def sweep_table(runs, label):
+    """Print each channel's window and return the spur levels."""
+    levels = []
+    print(f"note: channel, spur dBc, offset kHz, gain error %, lock share, rms error ps ({label}, model)")
+    for run in runs:
+        level, offset = spur(run["phase"], run["channel"], len(run["phase"]))
+        levels.append(level)
+        print(f"note:   {run['channel']:.6f}  {level:7.2f}  {offset / 1e3:9.1f}  "
+              f"{gain_error_pct(run['gain'], run['ideal']):+.3f}  {run['lock']:.3f}  {run['error_rms'] * 1e12:.3f}")
+    return levels
 
 
 def main():

@@ -64,12 +64,21 @@ module tb_lock_detect;
     check(lock_at >= 0 && lock_at < 512 && balance_ok && corr_ok,
           $sformatf("balanced decisions lock at cycle %0d", lock_at));
 
-    // balanced but following the residue, as with the DTC gain at zero: lock clears, balance holds
+    // balanced but following the residue once locked: corr_ok clears, lock and balance hold
     run(512, 8, 1'b1, lock_at);
-    check(lock == 1'b0 && !corr_ok, "lock held with the sign following r - 1/2");
+    check(lock == 1'b1 && !corr_ok, "lock cleared, or corr_ok held, with the sign following r - 1/2");
     check(balance_ok, "balance lost on a correlation failure, which would ask for a relock");
     run(512, 8, 1'b0, lock_at);
-    check(lock == 1'b1 && corr_ok, "no lock after the correlation falls again");
+    check(lock == 1'b1 && corr_ok, "corr_ok not back after the correlation falls again");
+
+    // the same from a start without lock, as with the DTC gain at zero: lock never sets
+    preset_load = 1'b1;
+    run(1, 8, 1'b0, lock_at);
+    preset_load = 1'b0;
+    run(1024, 8, 1'b1, lock_at);
+    check(lock_at < 0 && !corr_ok && balance_ok, "lock set with the sign following r - 1/2");
+    run(512, 8, 1'b0, lock_at);
+    check(lock == 1'b1 && corr_ok, "no lock after the correlation falls");
 
     // 11 of 16 early (176 of 256) sits between the balance bands, so lock holds
     run(1024, 11, 1'b0, lock_at);
@@ -86,7 +95,7 @@ module tb_lock_detect;
     check(lock == 1'b1 && corr_ok, "no lock on an integer channel with 160 early decisions");
     frac_zero = 1'b0;
     run(256, 11, 1'b0, lock_at);
-    check(lock == 1'b0 && !corr_ok, "correlation met with r held at 0 and 176 early decisions");
+    check(lock == 1'b1 && !corr_ok, "correlation met with r held at 0 and 176 early decisions, or lock cleared");
     integer_channel = 1'b0;
 
     // fine word at its top end clears lock at once, and it stays clear at zero

@@ -55,10 +55,88 @@ def test_spur_of_a_known_tone():
 
 
 def test_spur_window_follows_the_channel():
-    assert model_bench.window_for(58 + 2.0**-12) == model_bench.LONG_WINDOW
-    assert model_bench.window_for(58.5 - 2.0**-12) == model_bench.LONG_WINDOW
+    # near 60 the slowest pattern is e f_ref / 8, near 58 e f_ref / 2, elsewhere the residue's e f_ref
+    assert model_bench.window_for(60 - 2.0**-12) == 2**18
+    assert model_bench.window_for(58 + 2.0**-12) == 2**16
+    assert model_bench.window_for(58 - 2.0**-12) == 2**16
+    assert model_bench.window_for(59 + 2.0**-12) == 2**15
+    assert model_bench.window_for(58.5 - 2.0**-12) == 2**15
+    assert model_bench.window_for(60 - 2.0**-12, residue_only=True) == 2**15
     assert model_bench.window_for(58 + 2.0**-7) == model_bench.SHORT_WINDOW
     assert model_bench.window_for(57.6) == model_bench.SHORT_WINDOW
+    assert model_bench.window_for(59.0) == model_bench.SHORT_WINDOW
+
+
+def test_every_sweep_window_puts_the_slowest_pattern_above_the_floor():
+    for channel in model_bench.SWEEP_CHANNELS:
+        window = model_bench.window_for(channel)
+        distance = abs(channel - round(channel * 2) / 2)
+        nearest = round(channel * 2) / 2
+        divisor = 8 if nearest in (56.0, 60.0) else 2 if nearest == 58.0 else 1
+        assert distance / divisor * window >= model_bench.SPUR_FLOOR_BINS, channel
+
+
+def test_sweep_holds_both_sides_of_every_integer_and_half_inside_the_range():
+    near = set(model_bench.NEAR_CHANNELS)
+    for step in (2.0**-7, 2.0**-12):
+        for centre in (57.5, 58, 58.5, 59, 59.5):
+            assert centre - step in near and centre + step in near
+        assert 57 + step in near and 60 - step in near
+        assert 57 - step not in near and 60 + step not in near
+    assert len(near) == 24
+
+
+def dco_phase_tone(channel, window, dbc, offset_hz, start=0.3):
+    """Time error sequence whose tone reads dbc at the DCO of channel."""
+    amplitude = 10 ** (dbc / 20) / (np.pi * channel / 2 * 100e6)
+    return amplitude * np.sin(2 * np.pi * offset_hz * np.arange(window) / 100e6 + start)
+
+
+def test_spur_reads_the_in_band_tone_of_a_near_half_channel():
+    channel = 58.5 + 2.0**-7
+    window = model_bench.window_for(channel)
+    phase = dco_phase_tone(channel, window, -43.0, 100e6 * 2.0**-7) + dco_phase_tone(channel, window, -55.0, 30e6)
+    level, offset = model_bench.spur(phase, channel, window)
+    assert level == pytest.approx(-43.0, abs=0.5)
+    assert offset == pytest.approx(100e6 * 2.0**-7, rel=0.02)
+
+
+def test_spur_reads_a_20_mhz_tone_on_57p6():
+    window = model_bench.window_for(57.6)
+    phase = dco_phase_tone(57.6, window, -48.0, 20e6) + dco_phase_tone(57.6, window, -52.0, 40e6)
+    level, offset = model_bench.spur(phase, 57.6, window)
+    assert level == pytest.approx(-48.0, abs=0.5)
+    assert offset == pytest.approx(20e6, rel=0.01)
+
+
+@pytest.mark.parametrize("channel, divisor", [(60 - 2.0**-7, 8), (60 - 2.0**-12, 8), (58 + 2.0**-12, 2)])
+def test_spur_reads_a_square_wave_at_a_fraction_of_e_f_ref(channel, divisor):
+    window = model_bench.window_for(channel)
+    distance = abs(channel - round(channel * 2) / 2)
+    cycles = np.arange(window)
+    height = 0.3e-12
+    square = height * np.sign(np.sin(2 * np.pi * distance / divisor * cycles + 0.2))
+    level, offset = model_bench.spur(square, channel, window)
+    # the fundamental of a square wave is 4 / pi of its height
+    expected = 20 * np.log10(np.pi * channel / 2 * 100e6 * 4 / np.pi * height)
+    assert level == pytest.approx(expected, abs=0.5)
+    assert offset == pytest.approx(100e6 * distance / divisor, rel=0.05)
+
+
+def test_spur_reads_a_tone_at_half_the_reference():
+    channel = 58 + 2.0**-7
+    window = model_bench.window_for(channel)
+    height = 0.2e-12
+    alternating = height * (-1.0) ** np.arange(window)
+    level, offset = model_bench.spur(alternating, channel, window)
+    assert level == pytest.approx(20 * np.log10(np.pi * channel / 2 * 100e6 * height), abs=0.5)
+    assert offset == pytest.approx(50e6, rel=0.001)
+
+
+@pytest.mark.parametrize("phase", [np.array([]), np.full(2**13, np.nan), np.zeros((2**13, 2))])
+def test_spur_refuses_a_missing_or_garbled_record(phase):
+    with pytest.raises(ValueError):
+        model_bench.spur(phase, 58.5 + 2.0**-7, 2**13)
 
 
 def test_spur_refuses_a_short_sequence():

@@ -48,6 +48,20 @@ def test_larger_of_two_tones_wins_in_either_order(first, second):
     assert offset == pytest.approx(1.7e6 if first > second else 13.3e6, abs=RATE / SAMPLES)
 
 
+@pytest.mark.parametrize("height", [0.1e-12, 0.35e-12])
+def test_tone_at_half_the_sample_rate_reads_its_own_level(height):
+    alternating = height * (-1.0) ** np.arange(SAMPLES)
+    level, offset = largest_spur_dbc(alternating, RATE, CARRIER, 200e3)
+    assert level == pytest.approx(20 * np.log10(np.pi * CARRIER * height), abs=0.5)
+    assert offset == pytest.approx(RATE / 2, abs=5 * RATE / SAMPLES)
+
+
+def test_tone_three_bins_below_half_the_sample_rate_keeps_both_sides():
+    offset = RATE / 2 - 3 * RATE / SAMPLES
+    level, _ = largest_spur_dbc(tone(-40.0, offset), RATE, CARRIER, 200e3)
+    assert level == pytest.approx(-40.0, abs=0.5)
+
+
 def test_tone_below_the_minimum_offset_is_ignored():
     sequence = tone(-20.0, 300e3) + tone(-45.0, 6.4e6)
     level, offset = largest_spur_dbc(sequence, RATE, CARRIER, 1e6)

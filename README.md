@@ -65,7 +65,7 @@ Rows that are not met or not built yet, and every known shortfall, are listed in
 
 ## Running it
 
-Two commands cover normal use. The first runs the ten-cycle transistor loop at the typical corner and prints its figures. The second builds the logic and runs every test, and it is the command that CI calls.
+Two commands cover normal use. The first runs the ten-cycle transistor loop at the typical corner and prints its figures, and on a fresh clone it draws and extracts the DTC first, as every bench target that holds the DTC does. The second builds the logic and runs every test, and it is the command that CI calls.
 
 ```
 make loop

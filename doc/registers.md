@@ -88,7 +88,7 @@ One whole search takes 15.2 us. Against the LC tuning curve of tb_band_search, o
 
 ## Relock and failure
 
-A new channel written while the loop runs goes back to RESTART. The bias and DCO stay on and the bypass stays low. In NORMAL and LOCKED, a window that ends without balance, or the fine word at either end of its range, starts a relock from RESTART. A lock flag that drops while the balance holds means that only the correlation failed, and the sequencer goes back to NORMAL to wait for lock without a relock.
+A new channel written while the loop runs goes back to RESTART. The bias and DCO stay on and the bypass stays low. In NORMAL and LOCKED, a window that ends without balance, or the fine word at either end of its range, starts a relock from RESTART. The lock flag needs the correlation to set, but once set it is cleared only by a lost balance or the fine word at an end, and corr_ok goes on reporting the correlation in STATUS. Near a half, r takes two values in turn and the DTC's INL between them can hold the correlation outside its band for many windows while the gain is right (Lock flag dropping near a half). A flag that drops before the sequencer's own window has seen the balance go sends it back to NORMAL, and the window's end relocks if the balance is still out.
 
 The sequencer ends in FAILED with cal_fail set in three cases:
 

@@ -52,10 +52,12 @@ A reference cycle costs about 120 us of CPU (Python event loop plus Verilator), 
 
 | Figure | Run |
 |---|---|
-| lms_cycles | LMS on 2N = 58.7 from the register block's reset gain (40000 codes a period), cycles until the gain error stays within 3 % |
-| dtc_gain_error_pct | the same run, mean gain over its last 4096 cycles against the ideal |
-| frac_spur_dbc | worst tone at the DCO over 2N = 57.6, 58 and 58.5 each plus and minus 2^-7 and 2^-12, and 58.6667 followed by a write to 58 + 2^-7, each after 8192 cycles of settling with the LMS running |
-| dtc_clipped_codes | reference cycles whose DTC code sat at 1023 or at 0, where the logic saturates it, over the LMS run from the reset gain and the spur sweep, settling included |
+| lms_cycles | LMS from the register block's reset gain (40000 codes a period) on 2N = 58.7, 58 + 2^-7 and 58.5 + 2^-7, the most cycles any of them takes until its gain error stays within 3 % |
+| dtc_gain_error_pct | the worst of those three runs' mean gain over their last 4096 cycles and of every sweep window's mean gain, each against the ideal of its channel |
+| frac_spur_dbc | worst tone at the DCO over the sweep: 58.6667, a write to 58 + 2^-7, 57.6, and 2N within 2^-7 and 2^-12 of 57, 57.5, 58, 58.5, 59, 59.5 and 60 on each side that the register block accepts |
+| sweep_lock_min | the least share of a sweep window's cycles with the lock flag set (project row, at least 1) |
+| frac_spur_noisy_dbc | the sweep's 57.6 and 2^-7 channels again with every fitted noise sequence in, no row |
+| dtc_clipped_codes | reference cycles whose DTC code sat at 1023 or at 0, where the logic saturates it, over the three LMS runs from the reset gain and the spur sweep, settling included |
 | jitter_ps and jitter_SOURCE_ps | integrated 10 kHz to 50 MHz over 2^17 cycles on 2N = 58.7, an estimate |
 | r3_* | converge on 57.6, write 59.99 with G held: gain error and spur at the lock flag and 10 us later |
 | r4_spur_gain_3pct_dbc, r4_spur_gain_1pct_dbc | near-integer sweep with G forced 3 % and 1 % high |
@@ -63,7 +65,9 @@ A reference cycle costs about 120 us of CPU (Python event loop plus Verilator), 
 | u1_third_*, u1_triple_* | LMS from a third and from three times the ideal gain (clipped to the 18-bit word) |
 | u5_* | 2N = 60 then 58 with a drift of 15 MHz a millisecond, then a write to 57.6 |
 
-Spurs are taken from the DCO's excess phase at each reference edge, which the integrator gives directly, by `model/spur.py`. The lowest offset searched is half the channel's distance from an integer, but never closer than seven bins of the window. Windows are 2^15 cycles for channels within 2^-9 of an integer or a half and 2^13 otherwise.
+Spurs are taken from the DCO's excess phase at each reference edge, which the integrator gives directly, by `model/spur.py`. The search starts six bins up, the flat-top window's main lobe and one bin, so every slow pattern is read. With e the distance of 2N from its nearest integer or half, the residue repeats at e f_ref, the pointer's pair of phases changes at e f_ref / 2 near 58, and its resting phase moves at e f_ref / 4 near 60 (a pointer sequence run through an FFT shows nothing slower on any channel of the sweep). Each window is the power of two that puts the channel's slowest pattern six bins up, and 2^13 cycles at least, so 60 - 2^-12 takes 2^17 cycles, 58 +- 2^-12 takes 2^16 and the other 2^-12 channels 2^15. A tone exactly at 50 MHz, which the pointer's alternation near 58 gives, is its own image, and its bins are not doubled.
+
+The sweep runs as one chain from the converged gain. The LMS first settles for 8192 cycles on 2N = 58.7, and every channel is then written in turn as band search would leave it and settles for 4096 cycles before its window, with G and the offsets carried over as on the chip. 58.6667 pairs every phase with one residue, where the offsets and G can't be told apart (S4), so it is read after a start elsewhere, as a PHY changing channel would see it. The noisy figure leaves out the 2^-12 channels, whose long windows would double the bench's time.
 
 The jitter figure is an estimate. Noise sequences shaped to simulated spectra are added to the DCO phase (at every feedback edge and in the recorded phase), the reference edges and the delayed feedback edges. jitter_deterministic_ps is the noiseless run (limit cycle, DTC quantization and nonlinearity, fine modulator), and each source's part is its own run with the deterministic part taken out in quadrature.
 
