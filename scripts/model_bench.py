@@ -2,7 +2,9 @@
 """Model bench: block fits at the corner, then the edge-by-edge model around the RTL."""
 
 import argparse
+import concurrent.futures
 import dataclasses
+import multiprocessing
 import resource
 import sys
 import time
@@ -402,14 +404,45 @@ def run_bench(params, folder, drift_moves):
         show(f"u1_{name}_lock", int(run["lock"][-1]))
         print(f"note: U1 {name}: started at {starts[name][1] / ideal:.2f} times the ideal gain")
 
-    # spur sweep from the converged gain, then the design review's runs, in one simulator process
+    # Every run from here on starts from the converged gain, so they go to a few simulator processes at once.
+    groups = {}
+    drift_runs = drift_channels(params, drift_moves)
+    groups["drift"] = [("model_bench", "drift_run", dict(params=params, channel=channel, gain=gain, word=word,
+                                                         move_hz=move, settle=SETTLE, hold=DRIFT_HOLD))
+                       for channel, word, move in drift_runs]
+    noise_failure = None
+    try:
+        noise = noise_sequences(params, JITTER_CYCLES + SETTLE + 64, seed=1)
+        length = SETTLE + sum(SWEEP_SETTLE + window_for(channel) for channel in NOISY_CHANNELS) + 4096
+        noisy_parts = noise_sequences(params, length, seed=11)
+    except BenchError as failure:
+        noise_failure = failure
+    if noise_failure is None:
+        combined = {}
+        for parts in noise.values():
+            for key, value in parts.items():
+                combined[key] = combined.get(key, 0.0) + value
+        jitter_runs = {"all": (combined, JITTER_CYCLES), "deterministic": ({}, JITTER_PART_CYCLES)}
+        jitter_runs.update({source: (parts, JITTER_PART_CYCLES) for source, parts in noise.items()})
+        groups["jitter"] = [("model_bench", "jitter_run", dict(params=params, channel=JITTER_CHANNEL, gain=gain,
+                                                               cycles=cycles, settle=SETTLE, noise=parts))
+                            for parts, cycles in jitter_runs.values()]
+        noisy = {}
+        for parts in noisy_parts.values():
+            for key, value in parts.items():
+                noisy[key] = noisy.get(key, 0.0) + value
+        groups["noisy"] = [("model_bench", "sweep_run", dict(params=params, channels=NOISY_CHANNELS, gain=gain,
+                                                             settle=SWEEP_SETTLE, first_settle=SETTLE, noise=noisy))]
+
+    # spur sweep from the converged gain, then the design review's runs
+    groups["sweep"] = [("model_bench", "sweep_run", dict(params=params, channels=SWEEP_CHANNELS, gain=gain,
+                                                         settle=SWEEP_SETTLE, first_settle=SETTLE))]
     cases, names = [], []
 
     def add(name, function, **arguments):
         names.append(name)
         cases.append(("model_bench", function, dict(params=params, **arguments)))
 
-    add(("sweep",), "sweep_run", channels=SWEEP_CHANNELS, gain=gain, settle=SWEEP_SETTLE, first_settle=SETTLE)
     for error in (3, 1):
         for channel in R4_CHANNELS:
             add(("r4", error, channel), "spur_run", channel=channel, gain=gain, settle=SETTLE // 2,
@@ -422,9 +455,11 @@ def run_bench(params, folder, drift_moves):
                                                       settle=SETTLE, window=SHORT_WINDOW)))
     add(("u5",), "channel_write", first=[60.0, 58.0], second=57.6, gain=gain, settle=SETTLE,
         window=SHORT_WINDOW // 2, first_cycles=SETTLE, drift_hz_per_s=DRIFT_HZ_PER_S)
-    results = dict(zip(names, rtl.simulate(folder, cases, runner)))
+    groups["review"] = cases
+    outcome = simulate_groups(folder, groups, [["sweep"], ["jitter", "drift"], ["review", "noisy"]])
+    results = dict(zip(names, outcome["review"]))
 
-    sweep = results[("sweep",)]
+    sweep = outcome["sweep"][0]
     levels = sweep_table(sweep, "after the LMS")
     show("frac_spur_dbc", max(levels))
     show("sweep_lock_min", min(run["lock"] for run in sweep))
@@ -472,12 +507,8 @@ def run_bench(params, folder, drift_moves):
     show("r5_residual_ps", float(max(residuals) * 1e12))
 
     # lock while the die drifts over temperature and supply at a held coarse code
-    runs = drift_channels(params, drift_moves)
-    cases = [("model_bench", "drift_run", dict(params=params, channel=channel, gain=gain, word=word, move_hz=move,
-                                                settle=SETTLE, hold=DRIFT_HOLD))
-             for channel, word, move in runs]
     holds, room = 1, FINE_WORDS / 2
-    for run in rtl.simulate(folder, cases, runner):
+    for run in outcome["drift"]:
         held = run["lock_at_start"] and run["lock_min"]
         holds = min(holds, int(held))
         left = BANK_TOP - run["word_high"] if run["move_hz"] > 0 else run["word_low"]
@@ -489,17 +520,9 @@ def run_bench(params, folder, drift_moves):
     show("drift_room_mhz", float(room * abs(params.k1) / 1e6))
 
     # jitter, an estimate from noise sequences shaped to simulated spectra
-    noise = noise_sequences(params, JITTER_CYCLES + SETTLE + 64, seed=1)
-    combined = {}
-    for parts in noise.values():
-        for key, value in parts.items():
-            combined[key] = combined.get(key, 0.0) + value
-    runs = {"all": (combined, JITTER_CYCLES), "deterministic": ({}, JITTER_PART_CYCLES)}
-    runs.update({source: (parts, JITTER_PART_CYCLES) for source, parts in noise.items()})
-    cases = [("model_bench", "jitter_run", dict(params=params, channel=JITTER_CHANNEL, gain=gain, cycles=cycles,
-                                                 settle=SETTLE, noise=parts))
-             for parts, cycles in runs.values()]
-    phases = dict(zip(runs, rtl.simulate(folder, cases, runner)))
+    if noise_failure is not None:
+        raise noise_failure
+    phases = dict(zip(jitter_runs, outcome["jitter"]))
     deterministic = integrated_jitter_ps(phases["deterministic"])
     print("note: jitter is an estimate from noise sequences shaped to simulated spectra (model)")
     show("jitter_ps", integrated_jitter_ps(phases["all"]))
@@ -509,16 +532,32 @@ def run_bench(params, folder, drift_moves):
         show(f"jitter_{source}_ps", float(np.sqrt(max(alone**2 - deterministic**2, 0.0))))
 
     # the sweep's short-window channels again with every noise source in, for the dither that noise gives
-    length = SETTLE + sum(SWEEP_SETTLE + window_for(channel) for channel in NOISY_CHANNELS) + 4096
-    noisy = {}
-    for parts in noise_sequences(params, length, seed=11).values():
-        for key, value in parts.items():
-            noisy[key] = noisy.get(key, 0.0) + value
-    case = ("model_bench", "sweep_run", dict(params=params, channels=NOISY_CHANNELS, gain=gain, settle=SWEEP_SETTLE,
-                                              first_settle=SETTLE, noise=noisy))
-    levels = sweep_table(rtl.simulate(folder, [case], runner)[0], "with the fitted noise, an estimate")
+    levels = sweep_table(outcome["noisy"][0], "with the fitted noise, an estimate")
     show("frac_spur_noisy_dbc", max(levels))
     return status
+
+
+def simulate_groups(folder, groups, plan):
+    """Each list of group names in plan runs in a simulator process of its own, with its own build of the RTL.
+
+    Returns the results by group name. Names in plan that groups lacks are passed over.
+    """
+    with concurrent.futures.ProcessPoolExecutor(len(plan), mp_context=multiprocessing.get_context("fork")) as pool:
+        futures = []
+        for index, names in enumerate(plan):
+            names = [name for name in names if name in groups]
+            cases = [case for name in names for case in groups[name]]
+            futures.append((names, pool.submit(simulate_group, Path(folder) / f"group{index}", cases)))
+        outcome = {}
+        for names, future in futures:
+            results = future.result()
+            for name in names:
+                outcome[name], results = results[:len(groups[name])], results[len(groups[name]):]
+    return outcome
+
+
+def simulate_group(folder, cases):
+    return rtl.simulate(folder, cases, rtl.build(folder))
 
 
 def sweep_table(runs, label):
