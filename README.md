@@ -18,7 +18,7 @@ The supplies follow the plan: vdda for the bias, oscillator, divider, lane buffe
 
 ## Results
 
-The figures below come from one clean-clone run of .ci/run (both `signoff run`s) on the schematics, through the benches named, except where a row says otherwise. The schematics carry estimated wire loads. The DTC is drawn, and every bench of both configurations that holds it simulates its extraction (Magic, capacitance only, its parallel units merged), so every figure of a bench that holds the DTC is marked as on the extracted DTC; every other block is a schematic. Model figures come from the edge-by-edge Python model around the RTL under Verilator, with every parameter fitted by short transistor runs that the model bench makes at its own corner. Jitter is an estimate from .noise of the devices and the oscillator's impulse sensitivity function, never a figure of a noiseless run. Power is set by the specification at typical only, and the figures at the other corners are given for reference. It is that of the vdda, vddd, vddq and vddl pins over the ten live cycles, with the kit inverters that stand in for the logic's drivers and the 200 fF lane loads, but not the logic itself, which has not been through the flow yet.
+The figures below come from the first clean-clone run of .ci/run on the present circuits, benches and model, through the benches named, except where a row or sentence says otherwise. That run was stopped once its settling run at ss_125C_1v71 could no longer finish inside its 60 minutes (ci_cpu), so the settling figures at ss and ff come from the clean-clone run before it, made with the same DTC, settling deck and lock condition for setting the flag, and the INL of signoff/dtc.toml comes from the next clean-clone run, which shares the cores out. The schematics carry estimated wire loads. The DTC is drawn, and every bench of both configurations that holds it simulates its extraction (Magic, capacitance only, its parallel units merged), so every figure of a bench that holds the DTC is marked as on the extracted DTC; every other block is a schematic. Model figures come from the edge-by-edge Python model around the RTL under Verilator, with every parameter fitted by short transistor runs that the model bench makes at its own corner. Jitter is an estimate from .noise of the devices and the oscillator's impulse sensitivity function, never a figure of a noiseless run. Power is set by the specification at typical only, and the figures at the other corners are given for reference. It is that of the vdda, vddd, vddq and vddl pins over the ten live cycles, with the kit inverters that stand in for the logic's drivers and the 200 fF lane loads, but not the logic itself, which has not been through the flow yet.
 
 | Row | Limit | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Run | Source |
 |---|---|---|---|---|---|---|
@@ -27,7 +27,7 @@ The figures below come from one clean-clone run of .ci/run (both `signoff run`s)
 | Least overlap of adjacent coarse bands | at least 30 % | 72.9 | 66.3 | 75.9 | dco bench | schematic |
 | Divide-by-2 gives four phases from 2.5, 2.94 and 3.3 GHz at -40 and 125 C and 1.71 and 1.89 V | 1 | 1 | 1 | 0 (listed) | div2 bench | schematic |
 | Reference spur at the DCO | at most -42 dBc | -70.9 | -72.0 | -72.3 | refspur bench with the DCO running (doc/notes/refspur.md) | schematic, DTC extracted |
-| DTC INL over 174 ps, endpoint fit, in signoff/dtc.toml | at most 1.5 ps | 0.61 | 0.71 | 1.23 | dtc bench (DRC clean, LVS matched) | extracted |
+| DTC INL over 174 ps, endpoint fit, in signoff/dtc.toml | at most 1.5 ps | 0.62 | 0.62 | 1.29 | dtc bench (DRC clean, LVS matched) | extracted |
 | DTC INL over 174 ps, endpoint fit | at most 1.5 ps | 0.61 | 0.60 | 1.30 | dtc bench | extracted |
 | DTC INL, 8 mismatch samples at typical | at most 1.5 ps | 0.56 to 0.65 | | | dtc bench | extracted |
 | DTC full range | at least 180 ps | 442.2 | 791.7 | 243.7 | dtc bench | extracted |
@@ -61,7 +61,7 @@ The settling run reaches lock in 7.69 us at typical, with 1.28 ps rms at the det
 
 The ten-cycle run starts on 2N = 58.7 with the codes preset, five warm-up cycles with the loop filter frozen and a 30 ps phase error at the detector, and then runs ten reference cycles in the high gear. Every block is transistors, and the logic runs in Icarus through d_cosim. The model is then started the same way, with the divider timing and DCO frequency that the transistor deck showed, and step_error_pct is the largest gap between the two accumulated responses over the transistors' total change. The settling run keeps the DTC, the detector, the reference buffer and the logic (LMS on) as they are, and replaces the DCO and the dividers with an event-driven model fitted to transistor simulations that the run makes at its own corner. The logic bench runs the product's digital top, registers and sequencer included, around the model with typical parameters, under Icarus and Verilator.
 
-Rows that are not met or not built yet, and every known shortfall, are listed in `signoff/pending`, which CI prints. The largest are these. The model's spur sweep holds 2N within 2^-7 and 2^-12 of every integer and half from 57 to 60, on each side that the register block accepts, with 57.6 and 58.6667 besides, as one chain from the converged gain, and its tone search starts six bins up (doc/notes/model.md). At ss_125C_1v71 it reads -34.5 dBc on 60 - 2^-7 at e f_ref / 8, against -35, because near 60 the pointer rests on a phase for 1/e cycles and the phase offsets learn only at the residue's wrap, where the DTC's error across its range comes in too (frac_spur). The same sweep showed the lock flag dropping near the halves while the gain was right, from the DTC's INL between the two residues that such a channel takes in turn, so the flag now needs the correlation to set but is cleared only by a lost balance or the fine word at an end, and corr_ok reports the correlation in STATUS (doc/notes/lock-detect-near-half.md). With the fitted noise sequences in, the sweep's short-window channels read -32.5, -29.2 and -31.6 dBc at tt, ss and ff (frac_spur_noisy_dbc, estimate, no row), where the largest bin is partly the noise's own peak (frac_spur_noisy). The fine bank can't hold the die's drift at a held coarse code: the model bench measures +22.2 and -15.4 MHz at typical as the die goes to -40 and 125 C, against a fine range of 42.8 MHz, and the model loses lock both ways (fine_drift, doc/notes/dco-fine-drift.md), so the logic needs band tracking. The ten-cycle run has ten good cycles at every corner on the extracted DTC, but at ss_125C_1v71 its errors leave the model's by up to 11.4 ps in a pattern that follows the fractional residue, so the model misses its agreement row there (42.51 % against 20). The bench takes the DTC as a line through codes 0 and 1023, and at that corner the drawn DTC bows up to 6.9 ps above that line (model_agreement). The drawn DTC (doc/plots/dtc_layout.png, doc/notes/dtc-layout.md) is 131.8 by 318.8 um, has no DRC errors in the kit's KLayout deck or Magic's rules and matches its schematic, and on its extraction gives a range of 442.1, 791.7 and 243.7 ps and 9, 10 and 9 bits at tt, ss and ff (dtc bench in signoff/dtc.toml). The main configuration's dtc bench counted 8 bits at ff until its charge tolerance was tightened, because its own integration error was a fifth of an LSB there. It now counts 9, with bit 0 25.6 % heavy against the 25 % allowed, a step that depends on the LSB row's ks tracks (dtc_lsb_ks_tracks, doc/notes/dtc-code-zero-step.md). Its wiring costs range: at ff_n40C_1v89 the extraction gives 243 ps where the bare schematic gives 315 ps, because each off unit's floating bottom plate carries about 2 fF to the quiet nets. In a fixed-seed random code order its INL is 0.60, 0.57 and 1.24 ps, and no code lands more than 0.18 ps from its place in the ordered sweep, since the DTC's decap damping and driver were changed (doc/notes/dtc-code-order.md). The layout fault (bit 8's rows joined by an extra trunk between the x straps) raises the INL past its row and is caught. The converters' mismatch (1.80 ps sigma at typical, 4.98 at ss) is covered by a pedestal of 53 DTC codes, which the logic now resets to, and the drawn DTC's range at ff_n40C_1v89 (243 ps on its extraction) holds the pedestal, the 174 ps window and the offsets' 3 sigma with 15 % to spare. Every bench that holds the DTC now simulates its extraction, after four mends that the first runs on it called for (doc/notes/dtc-extracted.md). At the crossings (doc/crossings.md) the divide-by-2 stops at ff, 125 C and 1.71 V, and the modulus counter, which miscounted at ss, -40 C and 1.71 V, has been mended (doc/notes/mmd-cold.md). The whole run still takes more CPU than the 200 minutes that a 2-core machine needs (U4 in the design review): the clean-clone run of .ci/run took 265.4 CPU minutes and 58 minutes on 8 cores, mostly in the settling, ten-cycle and model runs, where ngspice holds trtol at 1 for the XSPICE logic (ci_cpu). The package's paddle ground took it down from 407.2 CPU minutes, because the die's ground no longer rings at tens of GHz after every edge.
+Rows that are not met or not built yet, and every known shortfall, are listed in `signoff/pending`, which CI prints. The largest are these. The model's spur sweep holds 2N within 2^-7 and 2^-12 of every integer and half from 57 to 60, on each side that the register block accepts, with 57.6 and 58.6667 besides, as one chain from the converged gain, and its tone search starts six bins up (doc/notes/model.md). At ss_125C_1v71 it reads -34.5 dBc on 60 - 2^-7 at e f_ref / 8, against -35, because near 60 the pointer rests on a phase for 1/e cycles and the phase offsets learn only at the residue's wrap, where the DTC's error across its range comes in too (frac_spur). The same sweep showed the lock flag dropping near the halves while the gain was right, from the DTC's INL between the two residues that such a channel takes in turn, so the flag now needs the correlation to set but is cleared only by a lost balance or the fine word at an end, and corr_ok reports the correlation in STATUS (doc/notes/lock-detect-near-half.md). With the fitted noise sequences in, the sweep's short-window channels read -32.5, -29.2 and -31.6 dBc at tt, ss and ff (frac_spur_noisy_dbc, estimate, no row), where the largest bin is partly the noise's own peak (frac_spur_noisy). The fine bank can't hold the die's drift at a held coarse code: the model bench measures +22.2 and -15.4 MHz at typical as the die goes to -40 and 125 C, against a fine range of 42.8 MHz, and the model loses lock both ways (fine_drift, doc/notes/dco-fine-drift.md), so the logic needs band tracking. The ten-cycle run has ten good cycles at every corner on the extracted DTC, but at ss_125C_1v71 its errors leave the model's by up to 11.4 ps in a pattern that follows the fractional residue, so the model misses its agreement row there (42.51 % against 20). The bench takes the DTC as a line through codes 0 and 1023, and at that corner the drawn DTC bows up to 6.9 ps above that line (model_agreement). The drawn DTC (doc/plots/dtc_layout.png, doc/notes/dtc-layout.md) is 131.8 by 318.8 um, has no DRC errors in the kit's KLayout deck or Magic's rules and matches its schematic, and on its extraction gives a range of 442.2, 791.7 and 243.6 ps and 10 bits at tt, ss and ff (dtc bench in signoff/dtc.toml). The main configuration's dtc bench counted 8 bits at ff until its charge tolerance was tightened, because its own integration error was a fifth of an LSB there. It now counts 9, with bit 0 25.6 % heavy against the 25 % allowed, a step that depends on the LSB row's ks tracks (dtc_lsb_ks_tracks, doc/notes/dtc-code-zero-step.md). Its wiring costs range: at ff_n40C_1v89 the extraction gives 243 ps where the bare schematic gives 315 ps, because each off unit's floating bottom plate carries about 2 fF to the quiet nets. In a fixed-seed random code order its INL is 0.62, 0.58 and 1.27 ps, and no code lands more than 0.18 ps from its place in the ordered sweep, since the DTC's decap damping and driver were changed (doc/notes/dtc-code-order.md). The layout fault (bit 8's rows joined by an extra trunk between the x straps) raises the INL past its row and is caught. The converters' mismatch (1.80 ps sigma at typical, 4.98 at ss) is covered by a pedestal of 53 DTC codes, which the logic now resets to, and the drawn DTC's range at ff_n40C_1v89 (243 ps on its extraction) holds the pedestal, the 174 ps window and the offsets' 3 sigma with 15 % to spare. Every bench that holds the DTC now simulates its extraction, after four mends that the first runs on it called for (doc/notes/dtc-extracted.md). At the crossings (doc/crossings.md) the divide-by-2 stops at ff, 125 C and 1.71 V, and the modulus counter, which miscounted at ss, -40 C and 1.71 V, has been mended (doc/notes/mmd-cold.md). The whole run still takes more CPU than the 200 minutes that a 2-core machine needs (U4 in the design review): the clean-clone run before the sweep grew took 265.4 CPU minutes and 58 minutes on 8 cores, mostly in the settling, ten-cycle and model runs, where ngspice holds trtol at 1 for the XSPICE logic, and the grown sweep and the dtc bench's tighter charge tolerance add to it, so the whole run is now expected near 105 minutes on 8 cores (ci_cpu). The package's paddle ground took it down from 407.2 CPU minutes, because the die's ground no longer rings at tens of GHz after every edge.
 
 ![DCO bands](doc/plots/dco_tuning.png) ![Ten-cycle run](doc/plots/ten_cycle.png) ![DTC layout](doc/plots/dtc_layout.png)
 
