@@ -18,7 +18,7 @@ The supplies follow the plan: vdda for the bias, oscillator, divider, lane buffe
 
 ## Results
 
-The figures below come from the first clean-clone run of .ci/run on the present circuits, benches and model, through the benches named, except where a row or sentence says otherwise. That run was stopped once its settling run at ss_125C_1v71 could no longer finish inside its 60 minutes (ci_cpu), so the settling figures at ss and ff come from the clean-clone run before it, made with the same DTC, settling deck and lock condition for setting the flag, and the INL of signoff/dtc.toml comes from the next clean-clone run, which shares the cores out. The schematics carry estimated wire loads. The DTC is drawn, and every bench of both configurations that holds it simulates its extraction (Magic, capacitance only, its parallel units merged), so every figure of a bench that holds the DTC is marked as on the extracted DTC; every other block is a schematic. Model figures come from the edge-by-edge Python model around the RTL under Verilator, with every parameter fitted by short transistor runs that the model bench makes at its own corner. Jitter is an estimate from .noise of the devices and the oscillator's impulse sensitivity function, never a figure of a noiseless run. Power is set by the specification at typical only, and the figures at the other corners are given for reference. It is that of the vdda, vddd, vddq and vddl pins over the ten live cycles, with the kit inverters that stand in for the logic's drivers and the 200 fF lane loads, but not the logic itself, which has not been through the flow yet.
+The figures below come from the first clean-clone run of .ci/run on the present circuits, benches and model, through the benches named, except where a row or sentence says otherwise. That run was stopped once its settling run at ss_125C_1v71 could no longer finish inside its 60 minutes (ci_cpu), so the settling figures at ss and ff and the INL of signoff/dtc.toml come from the next clean-clone run, which shares the cores out and gave the same figures wherever both had finished. The schematics carry estimated wire loads. The DTC is drawn, and every bench of both configurations that holds it simulates its extraction (Magic, capacitance only, its parallel units merged), so every figure of a bench that holds the DTC is marked as on the extracted DTC; every other block is a schematic. Model figures come from the edge-by-edge Python model around the RTL under Verilator, with every parameter fitted by short transistor runs that the model bench makes at its own corner. Jitter is an estimate from .noise of the devices and the oscillator's impulse sensitivity function, never a figure of a noiseless run. Power is set by the specification at typical only, and the figures at the other corners are given for reference. It is that of the vdda, vddd, vddq and vddl pins over the ten live cycles, with the kit inverters that stand in for the logic's drivers and the 200 fF lane loads, but not the logic itself, which has not been through the flow yet.
 
 | Row | Limit | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Run | Source |
 |---|---|---|---|---|---|---|
