@@ -305,19 +305,19 @@ The landed model, logic, benches and drawn DTC were read side by side against th
      - serious
      - A floor of six bins (the flat-top window's main lobe and one), windows that put each channel's slowest pattern above it, and a tone at 50 MHz read without its image.
      - tests/test_model_bench.py and tests/test_spur.py: an in-band tone near a half, 20 MHz on 57.6, square waves at e f_ref / 8 and / 2, a tone at 50 MHz, garbled records.
-     - run: the tests pass; on 60 - 2^-7 the model shows a tone at e f_ref / 8 (98 kHz), so windows near 60 are sized for it (2^18 cycles on 60 - 2^-12); frac_spur_dbc is -40.9, -34.5 and -41.2 dBc at tt, ss and ff (model bench, extracted DTC fits, one run a corner), and at ss it misses on 60 - 2^-7, where the phase offsets learn only at the residue's wrap (open, listed under frac_spur)
+     - run: the tests pass; on 60 - 2^-7 the model shows a tone at e f_ref / 8 (98 kHz), so windows near 60 are sized for it (2^18 cycles on 60 - 2^-12); at ss the sweep then read -34.5 dBc on 60 - 2^-7, where the phase offsets overshot every handover of the pointer, and with their step cut to a quarter (Phase offsets overshooting the handovers near 60) frac_spur_dbc is -56.0, -50.5 and -41.2 dBc at tt, ss and ff (model bench on each corner's block fits, extracted DTC, one run a corner); done
    * - V5
      - The sweep held channels near 58 and 58.5 only.
      - serious
      - 2N within 2^-7 and 2^-12 of every integer and half from 57 to 60 on each side the register block accepts, 57.6 and 58.6667 with a change, as one chain from the converged state; a project row on the least lock share.
      - model bench frac_spur_dbc and sweep_lock_min.
-     - run: at ff_n40C_1v89 the flag dropped on 57.5, 58.5 and 59.5 + 2^-12 (least share 0.875), from the DTC's INL between the two residues in turn, and the lock detector was mended (Lock flag dropping near a half): sweep_lock_min 1 at tt, ss and ff (model bench, one run a corner)
+     - run: at ff_n40C_1v89 the flag dropped on 57.5, 58.5 and 59.5 + 2^-12 (least share 0.875), from the DTC's INL between the two residues in turn, and the lock detector was mended (Lock flag dropping near a half): sweep_lock_min 1 at tt, ss and ff (model bench, one run a corner), and again after the offsets' step was cut; done
    * - V6
      - The gain error was read on one channel.
      - serious
      - The worst over the LMS runs and every sweep window, with the run from the reset value repeated on 58 + 2^-7 and 58.5 + 2^-7.
      - model bench dtc_gain_error_pct and lms_cycles.
-     - run: the worst gain error is 0.31, 0.67 and 1.31 % and lms_cycles 17872, 21646 and 921 at tt, ss and ff (model bench, one run a corner)
+     - run: the worst gain error is 0.31, 0.39 and 1.37 % and lms_cycles 17931, 21644 and 1074 at tt, ss and ff (model bench on each corner's block fits after the offsets' step was cut, one run a corner); done
    * - V7
      - Jitter is read at the noisy reference edge, so its parts don't add up.
      - serious

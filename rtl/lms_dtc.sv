@@ -76,13 +76,17 @@ module lms_dtc (
   // judged takes the sum of those steps, so the four always add to zero. The shares make the data zero-mean over
   // the last few decisions: while the pointer rests on one phase the others' shares decay to zero and nothing
   // moves, because there the loop's own phase and that phase's offset can't be told apart.
+  // A full share moves an offset by 2^-mu codes a decision (0.1 ps at mu = 3 and the slow corner), about what the
+  // loop's proportional path moves the edge in a cycle, so a handover's jump is shared between the two and not
+  // overshot. At four times that step the offsets overshot every handover near 60 and swung from one turn of the
+  // pointer to the next, a tone at e f_ref / 8.
   always_comb begin
     offset_in_range = 1'b1;
     judged_step = '0;
     for (int phase = 0; phase < 4; phase++) begin
       other_step[phase] = '0;
       if (2'(phase) != edge_phase)
-        other_step[phase] = (OFFSET_BITS'(phase_share[phase]) << (OFFSET_FRACTION - SHARE_BITS + 2)) >>> lms_mu;
+        other_step[phase] = (OFFSET_BITS'(phase_share[phase]) << (OFFSET_FRACTION - SHARE_BITS)) >>> lms_mu;
       judged_step = judged_step + other_step[phase];
     end
     for (int phase = 0; phase < 4; phase++) begin

@@ -279,53 +279,96 @@ TAIL_TAU_DEFAULT = 1.6e-6
 
 
 def fitted_params(corner):
-    """LoopParams from the block fits at this corner, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST."""
-    from benchlib import RunError
-    from model import fits
+    """LoopParams and the drift's moves from the block fits at this corner, through $SIGNOFF_HEADER and
+    $SIGNOFF_NETLIST.
 
-    def report(name, result):
-        values = fits.figures(result)
-        print(f"note: fit {name}: " + ", ".join(f"{key} {value}" for key, value in values.items()))
+    The fits fall in three chains that share nothing but the corner: the DCO's curve and what needs its coarse
+    code, the detector, and the divider's phases with the DTC and the timing noise. Each chain runs in a process
+    of its own, and its notes are printed in this order once all have ended.
+    """
+    chains = (_dco_chain, _detector_chain, _phases_chain)
+    with concurrent.futures.ProcessPoolExecutor(len(chains), mp_context=multiprocessing.get_context("fork")) as pool:
+        futures = [pool.submit(chain, corner) for chain in chains]
+        outcomes = [future.result() for future in futures]
+    found = {}
+    for results, lines in outcomes:
+        failures = found.get("noise_failures", []) + results.get("noise_failures", [])
+        found.update(results, noise_failures=failures)
+        for line in lines:
+            print(line)
 
-    found = fits.fit_all(corner, ("dco", "pushing", "dtc", "detector"), report)
-    phases, samples = fits.fit_worst_phases(corner, PHASE_SEEDS)
-    print(f"note: fit phases: worst of {len(samples)} mismatch samples is seed {phases.seed}, "
-          f"pointer errors {np.round(phases.errors_s * 1e12, 2).tolist()} ps")
-
-    # The noise fits only serve the jitter estimate. A failure there is kept and raised once the rest has run.
-    noise = {}
-    try:
-        coarse = found["dco"].coarse
-        isf = fits.fit_dco_isf(corner, coarse)
-        report("isf", isf)
-        noise["dco"] = fits.fit_dco_noise(corner, isf, coarse)
-        report("dco_noise", noise["dco"])
-        noise["tail"] = fits.fit_tail_noise(corner, found["pushing"], isf, coarse)
-        report("tail_noise", noise["tail"])
-        noise["timing"] = fits.fit_timing_noise(corner)
-        report("timing_noise", noise["timing"])
-    except RunError as failure:
-        noise = {"failure": str(failure)}
-        print(f"note: noise fits failed, so the jitter estimate can't be made: {failure}")
-
-    curve, pushing, dtc, detector = found["dco"], found["pushing"], found["dtc"], found["detector"]
+    curve, pushing, dtc, detector, phases = (found[name] for name in ("dco", "pushing", "dtc", "detector", "phases"))
+    noise = {name: found[name] for name in ("dco_noise", "tail_noise", "timing_noise") if name in found}
+    noise = {"dco": noise["dco_noise"], "tail": noise["tail_noise"], "timing": noise["timing_noise"]} if len(noise) == 3 \
+        else {"failure": "; ".join(found.get("noise_failures", [])) or "a noise fit gave no result"}
     corner_hz = pushing.tail_corner_hz
     tail_tau = 1 / (2 * np.pi * corner_hz) if np.isfinite(corner_hz) and corner_hz > 0 else TAIL_TAU_DEFAULT
-    return LoopParams(corner=corner.name, coarse=curve.coarse, f_center=curve.f_center, fine_center=curve.fine_center,
-                      k1=curve.k1, k2=curve.k2, k_coarse=curve.k_coarse, divider_delay=float(phases.delays_s[0]),
-                      phase_spacings=phases.spacings_s, dtc_delays=dtc.delays_s, detector_offset=detector.offset_s,
-                      detector_window=detector.metastable_window_s, tail_tau=tail_tau,
-                      noise=noise,
-                      source=f"block fits at {corner.name}")
+    params = LoopParams(corner=corner.name, coarse=curve.coarse, f_center=curve.f_center,
+                        fine_center=curve.fine_center, k1=curve.k1, k2=curve.k2, k_coarse=curve.k_coarse,
+                        divider_delay=float(phases.delays_s[0]), phase_spacings=phases.spacings_s,
+                        dtc_delays=dtc.delays_s, detector_offset=detector.offset_s,
+                        detector_window=detector.metastable_window_s, tail_tau=tail_tau, noise=noise,
+                        source=f"block fits at {corner.name}")
+    return params, found["drift"]
 
 
-def drift_moves(corner, params):
-    """Largest rise and fall of the DCO at the fitted code as the die leaves the corner."""
+def _fit_line(name, result):
     from model import fits
-    word = int(round(min(max(params.fine_center, 0), FINE_WORDS - 1)))
-    drift = fits.fit_drift(corner, params.coarse, word)
-    print(f"note: fit drift: " + ", ".join(f"{key} {value}" for key, value in fits.figures(drift).items()))
-    return drift.up_hz, drift.down_hz
+    return f"note: fit {name}: " + ", ".join(f"{key} {value}" for key, value in fits.figures(result).items())
+
+
+def _dco_chain(corner):
+    """The DCO's curve and pushing, then its ISF, noise and drift at the coarse code the curve chose."""
+    from benchlib import RunError
+    from model import fits
+    found, lines = {}, []
+    found["dco"] = fits.fit_dco_curve(corner)
+    lines.append(_fit_line("dco", found["dco"]))
+    coarse = found["dco"].coarse
+    found["pushing"] = fits.fit_pushing(corner, coarse)
+    lines.append(_fit_line("pushing", found["pushing"]))
+    # The noise fits only serve the jitter estimate. A failure there is kept and raised once the rest has run.
+    try:
+        isf = fits.fit_dco_isf(corner, coarse)
+        lines.append(_fit_line("isf", isf))
+        found["dco_noise"] = fits.fit_dco_noise(corner, isf, coarse)
+        lines.append(_fit_line("dco_noise", found["dco_noise"]))
+        found["tail_noise"] = fits.fit_tail_noise(corner, found["pushing"], isf, coarse)
+        lines.append(_fit_line("tail_noise", found["tail_noise"]))
+    except RunError as failure:
+        found["noise_failures"] = [str(failure)]
+        lines.append(f"note: DCO noise fits failed, so the jitter estimate can't be made: {failure}")
+    word = int(round(min(max(found["dco"].fine_center, 0), FINE_WORDS - 1)))
+    drift = fits.fit_drift(corner, coarse, word)
+    lines.append(_fit_line("drift", drift))
+    found["drift"] = (drift.up_hz, drift.down_hz)
+    return found, lines
+
+
+def _detector_chain(corner):
+    from model import fits
+    detector = fits.fit_detector(corner)
+    return {"detector": detector}, [_fit_line("detector", detector)]
+
+
+def _phases_chain(corner):
+    """The divider's phases at the worst of the mismatch samples, the DTC's curve and the timing noise."""
+    from benchlib import RunError
+    from model import fits
+    found, lines = {}, []
+    phases, samples = fits.fit_worst_phases(corner, PHASE_SEEDS)
+    found["phases"] = phases
+    lines.append(f"note: fit phases: worst of {len(samples)} mismatch samples is seed {phases.seed}, "
+                 f"pointer errors {np.round(phases.errors_s * 1e12, 2).tolist()} ps")
+    found["dtc"] = fits.fit_dtc_curve(corner)
+    lines.append(_fit_line("dtc", found["dtc"]))
+    try:
+        found["timing_noise"] = fits.fit_timing_noise(corner)
+        lines.append(_fit_line("timing_noise", found["timing_noise"]))
+    except RunError as failure:
+        found["noise_failures"] = [str(failure)]
+        lines.append(f"note: the timing noise fit failed, so the jitter estimate can't be made: {failure}")
+    return found, lines
 
 
 def noise_sequences(params, count, seed):
@@ -592,8 +635,7 @@ def main():
         params = LoopParams.nominal()
         moves = NOMINAL_DRIFT_HZ
     else:
-        params = fitted_params(corner)
-        moves = drift_moves(corner, params)
+        params, moves = fitted_params(corner)
     fitted = time.process_time() + _children()
     print(f"note: {params.source}: coarse {params.coarse}, {params.f_center / 1e9:.6f} GHz at word "
           f"{params.fine_center:g}, {params.k1 / 1e3:.2f} kHz/LSB, divider {params.divider_delay * 1e12:.1f} ps, "

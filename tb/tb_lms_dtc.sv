@@ -195,10 +195,13 @@ module tb_lms_dtc;
     // 4096 (2N = 58 + 2^-12). The offsets must settle there too, within 2.5 codes. On 58 + 2^-12 the loop's
     // period-2 limit cycle lines up with the alternating pair, so the sign update takes part of the 0.5 ps loop
     // step into the pair's offset, and the offsets between pairs are only seen at the switches every 4096 edges.
+    // The offsets take a quarter of the step they first took, which overshot every handover near 60, so from zero
+    // they learn the pairs on 58 + 2^-12 in about four times the 40000 cycles that the larger step needed: after
+    // 80000 cycles they stand 2.3 codes off, after 160000 within 0.7.
     restart(GAIN_RIGHT);
     adapt(GAIN_RIGHT, 59, 1040384, 40000, 2.5);
     restart(GAIN_RIGHT);
-    adapt(GAIN_RIGHT, 58, 256, 40000, 2.5);
+    adapt(GAIN_RIGHT, 58, 256, 160000, 2.5);
 
     // integer channel 2N = 58: G holds exactly, phases 0 and 2 alone are in use, so 1 and 3 hold
     begin

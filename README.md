@@ -18,7 +18,7 @@ The supplies follow the plan: vdda for the bias, oscillator, divider, lane buffe
 
 ## Results
 
-The figures below come from the first clean-clone run of .ci/run on the present circuits, benches and model, through the benches named, except where a row or sentence says otherwise. That run was stopped once its settling run at ss_125C_1v71 could no longer finish inside its 60 minutes (ci_cpu), so the settling figures at ss and ff and the INL of signoff/dtc.toml come from the next clean-clone run, which shares the cores out and gave the same figures wherever both had finished. The schematics carry estimated wire loads. The DTC is drawn, and every bench of both configurations that holds it simulates its extraction (Magic, capacitance only, its parallel units merged), so every figure of a bench that holds the DTC is marked as on the extracted DTC; every other block is a schematic. Model figures come from the edge-by-edge Python model around the RTL under Verilator, with every parameter fitted by short transistor runs that the model bench makes at its own corner. Jitter is an estimate from .noise of the devices and the oscillator's impulse sensitivity function, never a figure of a noiseless run. Power is set by the specification at typical only, and the figures at the other corners are given for reference. It is that of the vdda, vddd, vddq and vddl pins over the ten live cycles, with the kit inverters that stand in for the logic's drivers and the 200 fF lane loads, but not the logic itself, which has not been through the flow yet.
+The figures below come from the first clean-clone run of .ci/run on the present circuits, benches and model, through the benches named, except where a row or sentence says otherwise. That run was stopped once its settling run at ss_125C_1v71 could no longer finish inside its 60 minutes (ci_cpu), so the settling figures at ss and ff and the INL of signoff/dtc.toml come from the next clean-clone run, which shares the cores out and gave the same figures wherever both had finished. The model bench's rows come from its runs after the phase offsets' step was cut (doc/notes/lms-offset-handover-overshoot.md), one a corner on that corner's block fits, through the bench's own functions outside signoff. The schematics carry estimated wire loads. The DTC is drawn, and every bench of both configurations that holds it simulates its extraction (Magic, capacitance only, its parallel units merged), so every figure of a bench that holds the DTC is marked as on the extracted DTC; every other block is a schematic. Model figures come from the edge-by-edge Python model around the RTL under Verilator, with every parameter fitted by short transistor runs that the model bench makes at its own corner. Jitter is an estimate from .noise of the devices and the oscillator's impulse sensitivity function, never a figure of a noiseless run. Power is set by the specification at typical only, and the figures at the other corners are given for reference. It is that of the vdda, vddd, vddq and vddl pins over the ten live cycles, with the kit inverters that stand in for the logic's drivers and the 200 fF lane loads, but not the logic itself, which has not been through the flow yet.
 
 | Row | Limit | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Run | Source |
 |---|---|---|---|---|---|---|
@@ -32,11 +32,11 @@ The figures below come from the first clean-clone run of .ci/run on the present 
 | DTC INL, 8 mismatch samples at typical | at most 1.5 ps | 0.56 to 0.65 | | | dtc bench | extracted |
 | DTC full range | at least 180 ps | 442.2 | 791.7 | 243.7 | dtc bench | extracted |
 | DTC bits with the right sign and weight | at least 9 | 10 | 10 | 9 | dtc bench | extracted |
-| Worst fractional spur over the channel sweep, after LMS | at most -35 dBc (stretch -45) | -40.9 | -34.5 (listed) | -41.1 | model bench | model on fits, DTC extracted |
+| Worst fractional spur over the channel sweep, after LMS | at most -35 dBc (stretch -45) | -56.0 | -50.5 | -41.2 | model bench | model on fits, DTC extracted |
 | Least share of a sweep window with the lock flag set (project row) | 1 | 1 | 1 | 1 | model bench | model on fits, DTC extracted |
-| DTC gain error after LMS, worst over the LMS runs and the sweep | at most 3 % | 0.31 | 0.67 | 1.32 | model bench | model on fits, DTC extracted |
-| Reference cycles from the reset gain to within 3 %, worst of three channels | at most 40,000 | 17,872 | 21,646 | 958 | model bench | model on fits, DTC extracted |
-| Integrated jitter, 10 kHz to 50 MHz | at most 2.0 ps (stretch 1.7) | 0.69 | 1.22 | 1.52 | model bench | estimate, DTC extracted |
+| DTC gain error after LMS, worst over the LMS runs and the sweep | at most 3 % | 0.31 | 0.39 | 1.37 | model bench | model on fits, DTC extracted |
+| Reference cycles from the reset gain to within 3 %, worst of three channels | at most 40,000 | 17,931 | 21,644 | 1,074 | model bench | model on fits, DTC extracted |
+| Integrated jitter, 10 kHz to 50 MHz | at most 2.0 ps (stretch 1.7) | 0.61 | 0.98 | 1.49 | model bench | estimate, DTC extracted |
 | Lock held while the die drifts at a held coarse code (project row) | 1 | 0 | 0 | 0 | model bench | model on fits, DTC extracted |
 | Good cycles of ten, transistors started in lock | at least 10 | 10 | 10 | 10 | loop bench | schematic, DTC extracted |
 | Power of the whole loop on transistors | at most 50 mW | 28.35 | 23.60 | 31.73 | loop bench | schematic, DTC extracted |
@@ -61,7 +61,7 @@ The settling run reaches lock in 7.69 us at typical, with 1.28 ps rms at the det
 
 The ten-cycle run starts on 2N = 58.7 with the codes preset, five warm-up cycles with the loop filter frozen and a 30 ps phase error at the detector, and then runs ten reference cycles in the high gear. Every block is transistors, and the logic runs in Icarus through d_cosim. The model is then started the same way, with the divider timing and DCO frequency that the transistor deck showed, and step_error_pct is the largest gap between the two accumulated responses over the transistors' total change. The settling run keeps the DTC, the detector, the reference buffer and the logic (LMS on) as they are, and replaces the DCO and the dividers with an event-driven model fitted to transistor simulations that the run makes at its own corner. The logic bench runs the product's digital top, registers and sequencer included, around the model with typical parameters, under Icarus and Verilator.
 
-Rows that are not met or not built yet, and every known shortfall, are listed in `signoff/pending`, which CI prints. The largest are these. The model's spur sweep holds 2N within 2^-7 and 2^-12 of every integer and half from 57 to 60, on each side that the register block accepts, with 57.6 and 58.6667 besides, as one chain from the converged gain, and its tone search starts six bins up (doc/notes/model.md). At ss_125C_1v71 it reads -34.5 dBc on 60 - 2^-7 at e f_ref / 8, against -35, because near 60 the pointer rests on a phase for 1/e cycles and the phase offsets learn only at the residue's wrap, where the DTC's error across its range comes in too (frac_spur). The same sweep showed the lock flag dropping near the halves while the gain was right, from the DTC's INL between the two residues that such a channel takes in turn, so the flag now needs the correlation to set but is cleared only by a lost balance or the fine word at an end, and corr_ok reports the correlation in STATUS (doc/notes/lock-detect-near-half.md). With the fitted noise sequences in, the sweep's short-window channels read -32.5, -29.2 and -31.6 dBc at tt, ss and ff (frac_spur_noisy_dbc, estimate, no row), where the largest bin is partly the noise's own peak (frac_spur_noisy). The fine bank can't hold the die's drift at a held coarse code: the model bench measures +22.2 and -15.4 MHz at typical as the die goes to -40 and 125 C, against a fine range of 42.8 MHz, and the model loses lock both ways (fine_drift, doc/notes/dco-fine-drift.md), so the logic needs band tracking. The ten-cycle run has ten good cycles at every corner on the extracted DTC, but at ss_125C_1v71 its errors leave the model's by up to 11.4 ps in a pattern that follows the fractional residue, so the model misses its agreement row there (42.51 % against 20). The bench takes the DTC as a line through codes 0 and 1023, and at that corner the drawn DTC bows up to 6.9 ps above that line (model_agreement). The drawn DTC (doc/plots/dtc_layout.png, doc/notes/dtc-layout.md) is 131.8 by 318.8 um, has no DRC errors in the kit's KLayout deck or Magic's rules and matches its schematic, and on its extraction gives a range of 442.2, 791.7 and 243.6 ps and 10 bits at tt, ss and ff (dtc bench in signoff/dtc.toml). The main configuration's dtc bench counted 8 bits at ff until its charge tolerance was tightened, because its own integration error was a fifth of an LSB there. It now counts 9, with bit 0 25.6 % heavy against the 25 % allowed, a step that depends on the LSB row's ks tracks (dtc_lsb_ks_tracks, doc/notes/dtc-code-zero-step.md). Its wiring costs range: at ff_n40C_1v89 the extraction gives 243 ps where the bare schematic gives 315 ps, because each off unit's floating bottom plate carries about 2 fF to the quiet nets. In a fixed-seed random code order its INL is 0.62, 0.58 and 1.27 ps, and no code lands more than 0.18 ps from its place in the ordered sweep, since the DTC's decap damping and driver were changed (doc/notes/dtc-code-order.md). The layout fault (bit 8's rows joined by an extra trunk between the x straps) raises the INL past its row and is caught. The converters' mismatch (1.80 ps sigma at typical, 4.98 at ss) is covered by a pedestal of 53 DTC codes, which the logic now resets to, and the drawn DTC's range at ff_n40C_1v89 (243 ps on its extraction) holds the pedestal, the 174 ps window and the offsets' 3 sigma with 15 % to spare. Every bench that holds the DTC now simulates its extraction, after four mends that the first runs on it called for (doc/notes/dtc-extracted.md). At the crossings (doc/crossings.md) the divide-by-2 stops at ff, 125 C and 1.71 V, and the modulus counter, which miscounted at ss, -40 C and 1.71 V, has been mended (doc/notes/mmd-cold.md). The whole run still takes more CPU than the 200 minutes that a 2-core machine needs (U4 in the design review): the clean-clone run before the sweep grew took 265.4 CPU minutes and 58 minutes on 8 cores, mostly in the settling, ten-cycle and model runs, where ngspice holds trtol at 1 for the XSPICE logic, and the grown sweep and the dtc bench's tighter charge tolerance add to it, so the whole run is now expected near 105 minutes on 8 cores (ci_cpu). The package's paddle ground took it down from 407.2 CPU minutes, because the die's ground no longer rings at tens of GHz after every edge.
+Rows that are not met or not built yet, and every known shortfall, are listed in `signoff/pending`, which CI prints. The largest are these. The model's spur sweep holds 2N within 2^-7 and 2^-12 of every integer and half from 57 to 60, on each side that the register block accepts, with 57.6 and 58.6667 besides, as one chain from the converged gain, and its tone search starts six bins up (doc/notes/model.md). Once the search read the pointer's slow patterns, ss_125C_1v71 read -34.5 dBc on 60 - 2^-7 at e f_ref / 8, because the phase offsets overshot every handover of the pointer there and swung from one turn of it to the next. Their step is now a quarter of what it was, and the sweep reads -56.0, -50.5 and -41.2 dBc at tt, ss and ff (doc/notes/lms-offset-handover-overshoot.md). The same sweep showed the lock flag dropping near the halves while the gain was right, from the DTC's INL between the two residues that such a channel takes in turn, so the flag now needs the correlation to set but is cleared only by a lost balance or the fine word at an end, and corr_ok reports the correlation in STATUS (doc/notes/lock-detect-near-half.md). With the fitted noise sequences in, the sweep's short-window channels read -41.2, -38.7 and -30.0 dBc at tt, ss and ff (frac_spur_noisy_dbc, estimate, no row), where the largest bin is partly the noise's own peak (frac_spur_noisy). The fine bank can't hold the die's drift at a held coarse code: the model bench measures +22.2 and -15.4 MHz at typical as the die goes to -40 and 125 C, against a fine range of 42.8 MHz, and the model loses lock both ways (fine_drift, doc/notes/dco-fine-drift.md), so the logic needs band tracking. The ten-cycle run has ten good cycles at every corner on the extracted DTC, but at ss_125C_1v71 its errors leave the model's by up to 11.4 ps in a pattern that follows the fractional residue, so the model misses its agreement row there (42.51 % against 20). The bench takes the DTC as a line through codes 0 and 1023, and at that corner the drawn DTC bows up to 6.9 ps above that line (model_agreement). The drawn DTC (doc/plots/dtc_layout.png, doc/notes/dtc-layout.md) is 131.8 by 318.8 um, has no DRC errors in the kit's KLayout deck or Magic's rules and matches its schematic, and on its extraction gives a range of 442.2, 791.7 and 243.6 ps and 10 bits at tt, ss and ff (dtc bench in signoff/dtc.toml). The main configuration's dtc bench counted 8 bits at ff until its charge tolerance was tightened, because its own integration error was a fifth of an LSB there. It now counts 9, with bit 0 25.6 % heavy against the 25 % allowed, a step that depends on the LSB row's ks tracks (dtc_lsb_ks_tracks, doc/notes/dtc-code-zero-step.md). Its wiring costs range: at ff_n40C_1v89 the extraction gives 243 ps where the bare schematic gives 315 ps, because each off unit's floating bottom plate carries about 2 fF to the quiet nets. In a fixed-seed random code order its INL is 0.62, 0.58 and 1.27 ps, and no code lands more than 0.18 ps from its place in the ordered sweep, since the DTC's decap damping and driver were changed (doc/notes/dtc-code-order.md). The layout fault (bit 8's rows joined by an extra trunk between the x straps) raises the INL past its row and is caught. The converters' mismatch (1.80 ps sigma at typical, 4.98 at ss) is covered by a pedestal of 53 DTC codes, which the logic now resets to, and the drawn DTC's range at ff_n40C_1v89 (243 ps on its extraction) holds the pedestal, the 174 ps window and the offsets' 3 sigma with 15 % to spare. Every bench that holds the DTC now simulates its extraction, after four mends that the first runs on it called for (doc/notes/dtc-extracted.md). At the crossings (doc/crossings.md) the divide-by-2 stops at ff, 125 C and 1.71 V, and the modulus counter, which miscounted at ss, -40 C and 1.71 V, has been mended (doc/notes/mmd-cold.md). The whole run still takes more CPU than the 200 minutes that a 2-core machine needs (U4 in the design review): the clean-clone run before the sweep grew took 265.4 CPU minutes and 58 minutes on 8 cores, mostly in the settling, ten-cycle and model runs, where ngspice holds trtol at 1 for the XSPICE logic, and the grown sweep and the dtc bench's tighter charge tolerance add to it, so the whole run is now expected near 105 minutes on 8 cores (ci_cpu). The package's paddle ground took it down from 407.2 CPU minutes, because the die's ground no longer rings at tens of GHz after every edge.
 
 ![DCO bands](doc/plots/dco_tuning.png) ![Ten-cycle run](doc/plots/ten_cycle.png) ![DTC layout](doc/plots/dtc_layout.png)
 

@@ -195,3 +195,7 @@ The DCO, pushing, DTC and ISF fits did not change, and their spread (up to 17 %)
 After the cuts the bench took 661 CPU seconds at ss_125C_1v71 (510 in the fits, 156 of them in the phase samples) and 674 at ff_n40C_1v89 (521 and 179), on the same busy machine. The rows stayed where the second release's sign-off run put them: frac_spur_dbc -44.7 and -44.7 dBc (-44.9 and -43.9 before), jitter_ps 0.97 and 1.56 ps as estimates (0.96 and 1.57), lms_cycles 12305 and 3729 (12292 and 3723) at ss and ff.
 
 The bench now needs about 10.5 to 11 CPU minutes a corner here, not 6. The rest sits in runs that show something the model needs: three phase samples (the worst-of-samples spacing), a detector search that reaches a 0.9 ps window bound, the DTC curve's 19 codes, and the model part's 900,000 reference cycles at about 150 us each, most of it cocotb's scheduling of five edges a cycle. Reaching 6 minutes would take one phase sample in place of three, a coarser detector window, or a faster edge loop in the model, and the first two weaken what the bench shows.
+
+### Fits side by side
+
+The fits share nothing but the corner, apart from the DCO's coarse code, which the pushing, ISF, noise and drift fits take from the curve. The model bench therefore runs them as three chains in processes of their own: the DCO's curve with everything that needs its code, the detector, and the phase samples with the DTC curve and the timing noise. Each chain prints its notes once all three have ended, in a fixed order, and the fitted parameters are the same as in sequence, because every deck and its tolerances are unchanged. At tt_27C_1v80 and ff_n40C_1v89, run together on a machine with other work, the fits took 6.2 and 6.7 minutes of wall time, where one after another they took 12 to 13 minutes at ss_125C_1v71 (718 CPU seconds). The CPU time does not change. The wall time matters because a fault on the jitter row reruns the whole bench at every corner after all other runs have ended.

@@ -65,7 +65,7 @@ A reference cycle costs about 120 us of CPU (Python event loop plus Verilator), 
 | u1_third_*, u1_triple_* | LMS from a third and from three times the ideal gain (clipped to the 18-bit word) |
 | u5_* | 2N = 60 then 58 with a drift of 15 MHz a millisecond, then a write to 57.6 |
 
-Spurs are taken from the DCO's excess phase at each reference edge, which the integrator gives directly, by `model/spur.py`. The search starts six bins up, the flat-top window's main lobe and one bin, so every slow pattern is read. With e the distance of 2N from its nearest integer or half, the residue repeats at e f_ref, the pointer's pair of phases changes at e f_ref / 2 near 58, and its resting phase moves at e f_ref / 4 near 60. A pointer sequence run through an FFT shows nothing slower, but the model itself shows a tone at e f_ref / 8 near 60 (98 kHz on 60 - 2^-7, nominal parameters), from the phase offsets' LMS, which learns each phase only as the pointer leaves it. Each window is the power of two that puts the channel's slowest pattern six bins up, and 2^13 cycles at least, so 60 - 2^-12 takes 2^18 cycles, 58 +- 2^-12 takes 2^16 and the other 2^-12 channels 2^15. A tone exactly at 50 MHz, which the pointer's alternation near 58 gives, is its own image, and its bins are not doubled.
+Spurs are taken from the DCO's excess phase at each reference edge, which the integrator gives directly, by `model/spur.py`. The search starts six bins up, the flat-top window's main lobe and one bin, so every slow pattern is read. With e the distance of 2N from its nearest integer or half, the residue repeats at e f_ref, the pointer's pair of phases changes at e f_ref / 2 near 58, and its resting phase moves at e f_ref / 4 near 60. A pointer sequence run through an FFT shows nothing slower, but the model showed a tone at e f_ref / 8 near 60 (98 kHz on 60 - 2^-7), from the phase offsets' LMS, which learns each phase only as the pointer leaves it and overshot every handover until its step was cut (Phase offsets overshooting the handovers near 60). The windows near 60 stay sized for that tone. Each window is the power of two that puts the channel's slowest pattern six bins up, and 2^13 cycles at least, so 60 - 2^-12 takes 2^18 cycles, 58 +- 2^-12 takes 2^16 and the other 2^-12 channels 2^15. A tone exactly at 50 MHz, which the pointer's alternation near 58 gives, is its own image, and its bins are not doubled.
 
 The sweep runs as one chain from the converged gain. The LMS first settles for 8192 cycles on 2N = 58.7, and every channel is then written in turn as band search would leave it and settles for 4096 cycles before its window, with G and the offsets carried over as on the chip. 58.6667 pairs every phase with one residue, where the offsets and G can't be told apart (S4), so it is read after a start elsewhere, as a PHY changing channel would see it. Once the LMS runs have given the converged gain, the bench sends every later run to three simulator processes at once (the sweep, the jitter and drift runs, the design review's runs with the noisy sweep), each with its own build of the RTL. The builds cost about a minute and a half of CPU more (527 against 429 CPU s for the runs after the fits at ff_n40C_1v89, model), and the runs take about a third of the wall time. The noisy figure leaves out the 2^-12 channels, whose long windows would double the bench's time.
 
