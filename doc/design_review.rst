@@ -323,13 +323,13 @@ The landed model, logic, benches and drawn DTC were read side by side against th
      - serious
      - Read the output at the ideal instants; each part the total less the run without it.
      - A model test with reference noise alone; jitter_ps with parts that add up.
-     - later
+     - run: tests/test_model_loop.py puts 1 ps tones at 21 kHz and 4.5 MHz on the reference and on the DCO (nominal model): the output carries the reference's at 1.01 and 0.09 ps and the DCO's at 0.03 and 1.01 ps, where the old read point gives the reference's the other way round; jitter_ps is 0.49, 0.89 and 1.43 ps at tt, ss and ff with parts whose root-sum-square is 0.55, 0.88 and 1.75 ps, because the detector's gain depends on the total noise (model bench on each corner's block fits, estimate); done, with the parts' spread listed (jitter_parts) and the DTC and detector noise at ss still open (jitter_detector_ss)
    * - V8
      - The model's DTC and the agreement run are not what the loop uses.
      - serious
      - The DTC measured every 8 to 16 codes over the codes in use and checked within 0.2 ps; the comparison on the fitted parameters.
      - model_agreement at every corner.
-     - later
+     - run: the fit measures 41 codes at ss and 47 at ff over the codes in use and lies within 0.08 and 0.17 ps of dense runs of every code, but the dtc bench measures 38 codes, so the check against its full sweep is not in the bench (dtc_fit_check); on the fitted parameters model_agreement reads 14.85, 60.57 and 15.91 % at tt, ss and ff (loop bench), and at ss the deck's DTC delay follows the launching pointer by up to 10.2 ps and the phase fit's spacings differ from the deck's, which together make the miss (Ten-cycle run: the model on its block fits); open, listed
    * - V9
      - A channel write during band search is lost.
      - serious

@@ -50,13 +50,27 @@ def integrated_jitter_ps(phase_s, sample_rate_hz, f_low=10e3, f_high=50e6):
     return float(np.sqrt(np.sum(spectrum[inside]) * resolution) * 1e12)
 
 
-def jitter_breakdown_ps(sources, sample_rate_hz, f_low=10e3, f_high=50e6):
-    """Integrated jitter of each source's sequence and their root sum of squares as 'total'."""
-    if not sources:
+def parts_by_removal(total_ps, without_ps):
+    """Each source's part as the total less the run without that source, in power.
+
+    without_ps maps a source to the jitter of the run that left it out, with the same sequences for the rest.
+    Returns {source: (part_ps, clamped)}. A run without the source can read more than the total, from the
+    two runs' own scatter, and its part is then clamped at zero with clamped set.
+    """
+    if not without_ps:
         raise ValueError("no source was given")
-    parts = {name: integrated_jitter_ps(sequence, sample_rate_hz, f_low, f_high) for name, sequence in sources.items()}
-    parts["total"] = float(np.sqrt(sum(value**2 for value in parts.values())))
+    values = [total_ps, *without_ps.values()]
+    if not all(isinstance(value, (int, float)) and np.isfinite(value) and value >= 0 for value in values):
+        raise ValueError("every jitter figure must be a finite number, not negative")
+    parts = {}
+    for source, without in without_ps.items():
+        power = total_ps**2 - without**2
+        parts[source] = (float(np.sqrt(max(power, 0.0))), bool(power < 0))
     return parts
+
+
+def root_sum_square(values):
+    return float(np.sqrt(sum(value**2 for value in values)))
 
 
 def shaped_noise(spectrum, count, sample_rate_hz, seed):

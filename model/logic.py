@@ -1,6 +1,7 @@
 """The loop's RTL (pll_top) under Verilator, driven through cocotb."""
 
 import importlib
+import importlib.util
 import os
 import pickle
 import sys
@@ -272,6 +273,19 @@ def build(folder):
     return runner
 
 
+def _case_folders(cases):
+    """Folders the simulator must search to import each case's module as the caller found it."""
+    folders = []
+    for module, _, _ in cases:
+        spec = importlib.util.find_spec(module)
+        if spec is None or spec.origin is None:
+            raise LogicError(f"no module {module} for a case")
+        folder = str(Path(spec.origin).parents[module.count(".")])
+        if folder not in folders:
+            folders.append(folder)
+    return folders
+
+
 def simulate(folder, cases, runner=None):
     """Run each case, given as (module, coroutine name, keyword arguments), in one simulator process.
 
@@ -285,7 +299,7 @@ def simulate(folder, cases, runner=None):
     case_file.write_bytes(pickle.dumps(list(cases)))
     if result_file.exists():
         result_file.unlink()
-    path = os.pathsep.join([str(ROOT), str(ROOT / "scripts"), os.environ.get("PYTHONPATH", "")])
+    path = os.pathsep.join([str(ROOT), *_case_folders(cases), os.environ.get("PYTHONPATH", "")])
     log = folder / "cocotb.log"
     try:
         runner.test(test_module="model.logic", testcase="run_cases", hdl_toplevel=TOP, build_dir=folder / "verilator",

@@ -27,7 +27,7 @@ class Record:
     fine_word: np.ndarray
     lock: np.ndarray
     gain: np.ndarray
-    dco_phase: np.ndarray             # DCO excess phase at the reference edge, s at the channel's frequency
+    dco_phase: np.ndarray             # DCO excess phase at the ideal reference instant, s at the channel's frequency
     channel: float
 
     def __len__(self):
@@ -204,11 +204,15 @@ class Loop:
         logic.decision(self.early)
         logic.freeze(self.cycle < self.freeze_until)
 
+        # The output's phase is read at the ideal reference instant. Read at the noisy edge, it would hold the
+        # reference noise and give the loop's tracking error in place of what the output carries.
         dco = self.dco
-        excess = self.counted + dco.phase + 2.0 * dco.frequency * (time - dco.time) - self.channel * self.cycle
-        # DCO noise delays the feedback edges, so it is a lagging phase here
-        if self.dco_noise is not None and self.edges < len(self.dco_noise):
-            excess -= self.dco_noise[self.edges] * self.channel / self.period
+        ideal = self.ref_start + self.cycle * self.period
+        excess = self.counted + dco.phase + 2.0 * dco.frequency * (ideal - dco.time) - self.channel * self.cycle
+        # DCO noise delays the feedback edges, so it is a lagging phase here, that of the edge just taken
+        taken = self.edges - 1
+        if self.dco_noise is not None and 0 <= taken < len(self.dco_noise):
+            excess -= self.dco_noise[taken] * self.channel / self.period
         self.rows["ref_time"].append(time)
         self.rows["early"].append(self.early)
         self.rows["dco_phase"].append(excess)

@@ -2,6 +2,9 @@
 """Ten-cycle run: every analog block on transistors, the logic in d_cosim, started in lock on 2N = 58.7."""
 
 import argparse
+import concurrent.futures
+import dataclasses
+import multiprocessing
 import subprocess
 import sys
 from pathlib import Path
@@ -12,14 +15,15 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT))
 from benchlib import (CHANNEL_FRAC, CHANNEL_INT, CODE_BITS, DTC_GAIN_SCALE, F_TARGET, FINE_SCALE,  # noqa: E402
-                      PEDESTAL_TIME, REF_PERIOD, SDM_OFFSET_UNITS, RunError, buffer, corner_from_environment,
-                      cpu_seconds, deck_head, driver, driver_bridge, driver_inputs, fit_dco, fit_dtc, logic_load,
+                      PEDESTAL_TIME, REF_PERIOD, SDM_OFFSET_UNITS, DcoFit, RunError, corner_from_environment,
+                      cpu_seconds, deck_head, driver, driver_bridge, driver_inputs, fit_dtc, logic_load,
                       reference_wave, run_ngspice, supplies)
-from loop_measure import (Cycle, detector_zero, divider_timing, good_cycles, oscillation_frequency,  # noqa: E402
+from loop_measure import (Cycle, divider_timing, good_cycles, oscillation_frequency,  # noqa: E402
                           reference_delay, supply_power, timed_edges)
-from model.params import DTC_CODES, LoopParams  # noqa: E402
+from model import fits  # noqa: E402
+from model.params import LoopParams  # noqa: E402
 from model.step_error import step_error_pct  # noqa: E402
-from model.tencycle import ten_cycle_errors  # noqa: E402
+from model.tencycle import deck_setup, ten_cycle_run  # noqa: E402
 from waves import WaveError, crossings, level_at, read_wrdata  # noqa: E402
 
 WARM_UP = 5
@@ -28,15 +32,13 @@ START_ERROR = 30e-12            # DTC edge after the reference edge at the first
 PROPORTIONAL_STEP = 3e-12       # phase moved in one reference cycle by the high gear's proportional path
 RESET_RELEASE = 12e-9           # after the reference's first real edge, so the logic counts clean edges only
 PRERUN_REF = 2e-9
-REF_BUFFER_GUESS = 0.1e-9       # reference buffer delay assumed when the detector sweep is placed
-COARSE_SLIDE, COARSE_CYCLES = 10e-12, 16
-FINE_SLIDE, FINE_CYCLES = 1e-12, 12
-OFFSET_CODE = 517
 POINTS_PER_CYCLE = 50
 KICK_START = 0.1e-9
 KICK_TANK = (20e-3, 50e-12)     # amps and width of the start pulses
 KICK_DIVIDER = (1e-3, 200e-12)
 SUPPLIES = ("vdda", "vddd", "vddq")
+FIT_FOLDER = "model_fits"
+CODE_SETTLED = 0.5e-9           # a DTC code must hold this long either side of its feedback edge
 
 # d_cosim output bits, as in the port tables; bit 0 (dco_en) is not used, the bench holds en high
 BIT_DIV_RSTN = 1
@@ -115,6 +117,7 @@ def loop_deck(corner, image, first_rise, stop, step):
                "wrdata loop_edges.data v(clk_ref) v(xip.dly_p) v(xip.dly_n) v(fb) v(early) "
                "v(xip.tank_p) v(xip.tank_n)",
                f"wrdata loop_words.data v(modulus) v(ptr0) v(ptr1) {fine}",
+               "wrdata loop_codes.data " + " ".join(f"v(k{bit})" for bit in range(CODE_BITS)),
                "wrdata loop_supply.data " + " ".join(f"v({node}_pin) i(vsup_{node})" for node in SUPPLIES + ("vddl",)),
                "wrdata loop_phases.data v(xip.ph0) v(xip.ph1) v(xip.ph2) v(xip.ph3)",
                "rusage", ".endc", ".end", ""]
@@ -122,60 +125,13 @@ def loop_deck(corner, image, first_rise, stop, step):
     return "".join(deck)
 
 
-def detector_sweep(corner, name, dtc_delay, center, slide, cycles):
-    """Errors and decisions of a sweep in which the feedback edge moves against the reference by slide a cycle.
-
-    The reference buffer, DTC and detector are driven as in the loop. The errors are planned to run from
-    center - cycles / 2 * slide upwards, and are returned as measured from the clock and DTC crossings.
-    """
-    vdd = corner.vdd
-    start = PRERUN_REF + REF_PERIOD
-    period = REF_PERIOD + slide
-    first_fb = start + REF_BUFFER_GUESS + center - dtc_delay - cycles / 2 * slide
-    deck = [deck_head(corner, "detector zero: DTC and detector with the reference buffer, feedback sliding"),
-            supplies("vddd", "vddq"),
-            f"vref ref_src 0 {reference_wave(PRERUN_REF, REF_PERIOD, 1.8, 150e-12)}\nrref ref_src ref_in 50\n",
-            "xref ref_in clk_ref vddq vss ref_buffer\n",
-            f"vfb fb_src 0 pulse(0 {vdd:.4f} {first_fb:.6e} 50p 50p 4.95n {period:.6e})\n",
-            buffer("dfb", "fb_src", "fb", "vddd", "vss")]
-    for bit in range(CODE_BITS):
-        complement = 0 if OFFSET_CODE >> bit & 1 else vdd
-        deck.append(f"vk{bit} k{bit}_src 0 {complement:.4f}\n" + driver(f"dk{bit}", f"k{bit}_src", f"k{bit}"))
-    codes = " ".join(f"k{bit}" for bit in range(CODE_BITS))
-    deck.append(f"xdtc fb {codes} dly_p dly_n vddq vss dtc\nxbbpd clk_ref dly_p dly_n early late vddq vss bbpd\n")
-    for net in ("clk_ref", "early", "late"):
-        deck.append(logic_load(net))
-    stop = start + (cycles - 1) * REF_PERIOD + 0.55 * REF_PERIOD
-    deck.append(f".control\ntran 1p {stop:.6e} 0 5p\nwrdata {name}.data v(clk_ref) v(dly_p) v(dly_n) v(early)\n"
-                "rusage\n.endc\n.end\n")
-    _, cpu = run_ngspice(corner, name, "".join(deck))
-    waves = read_wrdata(corner.folder / f"{name}.data", ["clk_ref", "dly_p", "dly_n", "early"])
-    clock = crossings(*waves["clk_ref"], vdd / 2)
-    clock = clock[clock > start - 5e-9][:cycles]
-    if len(clock) < cycles:
-        raise RunError(f"{name}: {len(clock)} clock edges in the sweep, {cycles} needed")
-    edges = dtc_edges(waves)
-    errors, early = [], []
-    for edge in clock:
-        nearest = edges[np.argmin(np.abs(edges - edge))]
-        errors.append(nearest - edge)
-        early.append(level_at(*waves["early"], edge + 0.45 * REF_PERIOD) > vdd / 2)
-    return np.array(errors), np.array(early), cpu
-
-
-def fit_detector_zero(corner, dtc_delay):
-    """Phase error, as this script measures it, at which the detector's decision flips.
-
-    A coarse sweep finds the flip within one of its steps and a fine sweep over that step places it. The
-    DTC's output skew and the detector's own offset both land in the figure.
-    """
-    errors, early, cpu = detector_sweep(corner, "detector_coarse", dtc_delay, 0.0, COARSE_SLIDE, COARSE_CYCLES)
-    coarse = detector_zero(errors, early)
-    planned = (np.arange(COARSE_CYCLES) - COARSE_CYCLES / 2) * COARSE_SLIDE
-    placement = float(np.mean(errors - planned))
-    errors, early, more = detector_sweep(corner, "detector_fine", dtc_delay, coarse - placement, FINE_SLIDE,
-                                         FINE_CYCLES)
-    return detector_zero(errors, early), cpu + more
+def model_fit(function, corner):
+    """One of the model bench's block fits, in its own folder, and the CPU that it took in this process."""
+    corner = dataclasses.replace(corner, folder=corner.folder / FIT_FOLDER)
+    corner.folder.mkdir(parents=True, exist_ok=True)
+    before = cpu_seconds()
+    result = function(corner)
+    return result, cpu_seconds() - before
 
 
 def tank_frequency(waves, start, stop):
@@ -186,8 +142,6 @@ def tank_frequency(waves, start, stop):
 def dtc_edges(waves):
     time_axis, dly_p = waves["dly_p"]
     rises = crossings(time_axis, dly_p - waves["dly_n"][1], 0.0, rising=True)
-    if "fb" not in waves:
-        return rises
     feedback_time, feedback = waves["fb"]
     return timed_edges(rises, crossings(feedback_time, feedback, 0.5 * np.max(feedback)))
 
@@ -202,11 +156,29 @@ def fine_integer(words, when, vdd):
     return 16 * therm + binary
 
 
+def dtc_code_at(codes, when, vdd):
+    """The DTC code that a feedback edge at when meets, which must hold from CODE_SETTLED before to after it."""
+    missing = [bit for bit in range(CODE_BITS) if f"k{bit}" not in codes]
+    if missing:
+        raise RunError(f"no waveform of DTC code bits {missing}")
+    values = []
+    for moment in (when - CODE_SETTLED, when + CODE_SETTLED):
+        levels = [level_at(*codes[f"k{bit}"], moment) for bit in range(CODE_BITS)]
+        if any(abs(level - vdd / 2) < 0.3 * vdd for level in levels):
+            raise RunError(f"a DTC code bit is between levels {moment * 1e9:.3f} ns into the run")
+        values.append(sum((level > vdd / 2) << bit for bit, level in enumerate(levels)))
+    if values[0] != values[1]:
+        raise RunError(f"the DTC code moved from {values[0]} to {values[1]} across the feedback edge at "
+                       f"{when * 1e9:.3f} ns")
+    return values[0]
+
+
 def measure(corner, first_live_ref, zero):
     vdd = corner.vdd
     folder = corner.folder
     waves = read_wrdata(folder / "loop_edges.data", EDGE_NAMES)
     words = read_wrdata(folder / "loop_words.data", WORD_NAMES)
+    codes = read_wrdata(folder / "loop_codes.data", [f"k{bit}" for bit in range(CODE_BITS)])
     pins = SUPPLIES + ("vddl",)
     supply = read_wrdata(folder / "loop_supply.data", [name for node in pins for name in (node, f"i_{node}")])
 
@@ -223,7 +195,7 @@ def measure(corner, first_live_ref, zero):
     tank = tank_p - waves["tank_n"][1]
     tank_crossings = np.sort(np.concatenate([crossings(tank_time, tank, 0.0, True), crossings(tank_time, tank, 0.0, False)]))
 
-    cycles = []
+    cycles, pointers, dtc_codes, dtc_delays = [], [], [], []
     for ref in ref_edges[:LIVE]:
         nearest = dtc[np.argmin(np.abs(dtc - ref))]
         error = nearest - ref - zero
@@ -242,13 +214,17 @@ def measure(corner, first_live_ref, zero):
         pointer_before = pointer_at(words, fb[index - 2] + 2e-9, vdd)
         m_asked = 4 * (15 if modulus else 14) + pointer_now - pointer_before
         cycles.append(Cycle(error, bool(early), float(correction), m_asked, (end - start) / half_period))
+        pointers.append(pointer_now)
+        dtc_codes.append(dtc_code_at(codes, end, vdd))
+        dtc_delays.append(nearest - end)
 
     good, verdicts = good_cycles(cycles)
     with open(folder / "loop_cycles.csv", "w") as table:
-        table.write("cycle,error_ps,early,correction_lsb,m_asked,m_counted,good\n")
-        for number, (cycle, (ok, _)) in enumerate(zip(cycles, verdicts), start=1):
+        table.write("cycle,error_ps,early,correction_lsb,m_asked,m_counted,good,pointer,dtc_code,dtc_delay_ps\n")
+        for number, row in enumerate(zip(cycles, verdicts, pointers, dtc_codes, dtc_delays), start=1):
+            cycle, (ok, _), pointer, code, delay = row
             table.write(f"{number},{cycle.error_s * 1e12:.4f},{int(cycle.early)},{cycle.correction:g},"
-                        f"{cycle.m_asked},{cycle.m_counted:.4f},{int(ok)}\n")
+                        f"{cycle.m_asked},{cycle.m_counted:.4f},{int(ok)},{pointer},{code},{delay * 1e12:.4f}\n")
     for number, (cycle, (ok, reason)) in enumerate(zip(cycles, verdicts), start=1):
         print(f"note: cycle {number}: error {cycle.error_s * 1e12:+.2f} ps, {'early' if cycle.early else 'late'}, "
               f"word {cycle.correction:+g}, M {cycle.m_asked} counted {cycle.m_counted:.2f}: {reason}")
@@ -258,7 +234,7 @@ def measure(corner, first_live_ref, zero):
         return time_axis, values, -supply[f"i_{node}"][1]
 
     power = supply_power([pin(node) for node in pins], ref_edges[0], ref_edges[LIVE])
-    return good, power, cycles
+    return good, power, cycles, dtc_codes, dtc_delays
 
 
 def pointer_at(words, when, vdd):
@@ -283,22 +259,61 @@ def deck_divider(corner, first_live_ref):
     return delay, spacings, frequency
 
 
-def compare_with_model(corner, dco, dtc_zero, dtc_lsb, cycles, first_live_ref):
-    """step_error_pct of the model started as this run, with the parameters this script fitted."""
+def model_params(corner, curve, detector, phases, dtc):
+    """LoopParams from the model bench's fits, as its fitted_params builds them, with the phases at the nominal
+    sample."""
+    return LoopParams(corner=corner.name, coarse=curve.coarse, f_center=curve.f_center, fine_center=curve.fine_center,
+                      k1=curve.k1, k2=curve.k2, k_coarse=curve.k_coarse, divider_delay=float(phases.delays_s[0]),
+                      phase_spacings=phases.spacings_s, dtc_delays=dtc.delays_s, detector_offset=detector.offset_s,
+                      detector_window=detector.metastable_window_s,
+                      source=f"block fits of the ten-cycle run at {corner.name}")
+
+
+def start_mismatches(deck_codes, model_codes, deck_counts, model_counts):
+    """Cycles (from 1) whose DTC code or count differs between the deck and the model."""
+    columns = [np.asarray(values) for values in (deck_codes, model_codes, deck_counts, model_counts)]
+    if any(column.ndim != 1 or column.size == 0 for column in columns) or len({column.size for column in columns}) != 1:
+        raise ValueError("the codes and counts of both runs must be four sequences of one length")
+    if not all(np.issubdtype(column.dtype, np.integer) for column in columns):
+        raise ValueError("codes and counts must be whole numbers")
+    deck_codes, model_codes, deck_counts, model_counts = columns
+    return [int(cycle) + 1 for cycle in np.nonzero((deck_codes != model_codes) | (deck_counts != model_counts))[0]]
+
+
+def compare_with_model(corner, params, setup, cycles, deck_codes, deck_delays, first_live_ref):
+    """step_error_pct of the model on the fitted parameters, started from the deck's codes, start error and DCO."""
     delay, spacings, frequency = deck_divider(corner, first_live_ref)
+
+    def picoseconds(values):
+        return ", ".join(f"{value * 1e12:.1f}" for value in values)
+
     print(f"note: live run: DCO {frequency / 1e9:.6f} GHz in the warm-up, divider delay {delay * 1e12:.1f} ps, "
-          f"phase spacings {', '.join(f'{value * 1e12:.1f}' for value in spacings)} ps")
-    # Errors here are taken from the detector's own zero, so the model's detector has no offset of its own.
-    params = LoopParams(corner=corner.name, coarse=dco.coarse, f_center=dco.f_center, fine_center=dco.fine_center,
-                        k1=dco.k1, k2=dco.k2, k_coarse=dco.k_coarse, divider_delay=delay, phase_spacings=spacings,
-                        dtc_delays=dtc_zero + dtc_lsb * np.arange(DTC_CODES), detector_offset=0.0,
-                        detector_window=0.0, source="fits of the ten-cycle run")
+          f"phase spacings {picoseconds(spacings)} ps; the model's fit has {params.divider_delay * 1e12:.1f} ps and "
+          f"{picoseconds(params.phase_spacings)} ps")
     transistors = np.array([cycle.error_s for cycle in cycles])
-    model = ten_cycle_errors(params, PROPORTIONAL_STEP, transistors[0], corner.folder / "model", frequency=frequency)
+    result = ten_cycle_run(params, transistors[0], corner.folder / "model", setup, frequency=frequency)
+    model = np.asarray(result["errors"], dtype=float)
+    deck_counts = [cycle.m_asked for cycle in cycles]
+    # The deck's own fb to DTC output delay against the fitted curve at the same code, from the first cycle on,
+    # shows how much of any gap the DTC makes in place.
+    delay_gap = np.array(deck_delays) - params.dtc_delays[np.array(deck_codes)]
+    delay_gap -= delay_gap[0]
     with open(corner.folder / "loop_model.csv", "w") as table:
-        table.write("cycle,transistor_error_ps,model_error_ps\n")
-        for number, (ours, theirs) in enumerate(zip(transistors, model), start=1):
-            table.write(f"{number},{ours * 1e12:.4f},{theirs * 1e12:.4f}\n")
+        table.write("cycle,transistor_error_ps,model_error_ps,transistor_code,model_code,transistor_count,"
+                    "model_count,dtc_delay_gap_ps\n")
+        for number, row in enumerate(zip(transistors, model, deck_codes, result["dtc_code"], deck_counts,
+                                         result["counts"], delay_gap), start=1):
+            ours, theirs, code, model_code, count, model_count, gap = row
+            table.write(f"{number},{ours * 1e12:.4f},{theirs * 1e12:.4f},{code},{model_code},{count},{model_count},"
+                        f"{gap * 1e12:.4f}\n")
+            print(f"note: cycle {number}: transistors {ours * 1e12:+.2f} ps, model {theirs * 1e12:+.2f} ps, "
+                  f"code {code}, M {count}, deck's DTC delay {gap * 1e12:+.2f} ps off the fitted curve")
+
+    # A model that meets other codes is not on the deck's residue, so its errors can't be compared.
+    differ = start_mismatches(deck_codes, result["dtc_code"], deck_counts, result["counts"])
+    if differ:
+        raise RunError(f"the model's DTC codes or counts differ from the deck's in cycles {differ}, so it did not "
+                       "start as the deck did")
     return step_error_pct(transistors, model)
 
 
@@ -310,13 +325,34 @@ def main():
     corner = corner_from_environment()
     corner.folder.mkdir(parents=True, exist_ok=True)
 
-    # block fits at this corner
-    dco = fit_dco(corner)
+    # The worker is joined before cpu_s is read, so its CPU and that of its ngspice runs are counted.
+    pool = concurrent.futures.ProcessPoolExecutor(1, mp_context=multiprocessing.get_context("fork"))
+    try:
+        bench(corner, arguments, pool)
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
+    print(f"cpu_s = {cpu_seconds():.1f}")
+    return 0
+
+
+def fit_line(name, result):
+    return f"note: fit {name}: " + ", ".join(f"{key} {value}" for key, value in fits.figures(result).items())
+
+
+def bench(corner, arguments, pool):
+    # The model's detector, phase and DTC fits run beside the deck, one after the other in the worker. The live
+    # run waits only for the detector, because the deck's errors and the model's are both taken from its zero.
+    side = {name: pool.submit(model_fit, function, corner)
+            for name, function in (("detector", fits.fit_detector), ("phases", fits.fit_phases),
+                                   ("dtc", fits.fit_dtc_curve))}
+
+    # The DCO fit sets the deck's codes and is also the model's tuning curve.
+    curve = fits.fit_dco_curve(corner)
+    dco = DcoFit(coarse=curve.coarse, f_center=curve.f_center, fine_center=curve.fine_center, k1=curve.k1,
+                 k2=curve.k2, k_coarse=curve.k_coarse, source="transistors")
     print(f"note: DCO tuning took {cpu_seconds():.1f} CPU s")
     dtc_zero, dtc_lsb, _, dtc_cpu = fit_dtc(corner)
-    zero, sweep_cpu = fit_detector_zero(corner, dtc_zero + OFFSET_CODE * dtc_lsb)
-    print(f"note: DTC delay took {dtc_cpu:.1f} CPU s, detector zero {sweep_cpu:.1f}")
-    print(f"detector_zero_ps = {zero * 1e12:.3f}")
+    print(f"note: DTC delay took {dtc_cpu:.1f} CPU s")
     kp = PROPORTIONAL_STEP / REF_PERIOD * F_TARGET / abs(dco.k1)
     parameters = {"CHANNEL_INT": CHANNEL_INT, "CHANNEL_FRAC": CHANNEL_FRAC,
                   "DTC_GAIN": int(round(DTC_GAIN_SCALE * REF_PERIOD / dtc_lsb)),
@@ -347,6 +383,11 @@ def main():
     # At typical the buffer's second edge still comes 3 ps early, so only the third is timed.
     ref_delay = reference_delay(clock, PRERUN_REF + 2 * REF_PERIOD, REF_PERIOD, prerun_stop, least=1)
 
+    detector, detector_cpu = side["detector"].result()
+    print(fit_line("detector", detector))
+    zero = detector.offset_s
+    print(f"detector_zero_ps = {zero * 1e12:.3f}")
+
     # live run: the reference placed so the first live DTC edge is START_ERROR late at the detector
     first_live_dtc = edges[-1] * frequency / F_TARGET + (WARM_UP - len(edges) + 1) * REF_PERIOD
     first_live_ref = first_live_dtc - zero - START_ERROR
@@ -368,20 +409,27 @@ def main():
     print(f"loop_cpu_s = {cpu:.1f}")
 
     try:
-        good, power, cycles = measure(corner, first_live_ref, zero)
+        good, power, cycles, deck_codes, deck_delays = measure(corner, first_live_ref, zero)
     except WaveError as failure:
         raise RunError(str(failure)) from None
     print(f"start_error_ps = {cycles[0].error_s * 1e12:.3f}")
     print(f"good_cycles = {good}")
     print(f"power_mw = {power * 1e3:.3f}")
 
+    (phases, phases_cpu), (dtc, dtc_curve_cpu) = side["phases"].result(), side["dtc"].result()
+    print(fit_line("phases", phases))
+    print(fit_line("dtc", dtc))
+    print(f"note: the model's fits beside the deck took {detector_cpu:.1f} CPU s for the detector, {phases_cpu:.1f} "
+          f"for the phases and {dtc_curve_cpu:.1f} for the DTC curve")
+    print(f"fit_cpu_s = {detector_cpu + phases_cpu + dtc_curve_cpu:.1f}")
+
     try:
-        agreement = compare_with_model(corner, dco, dtc_zero, dtc_lsb, cycles, first_live_ref)
+        params = model_params(corner, curve, detector, phases, dtc)
+        agreement = compare_with_model(corner, params, deck_setup(parameters), cycles, deck_codes, deck_delays,
+                                       first_live_ref)
     except (WaveError, ValueError, RuntimeError) as failure:
         raise RunError(f"model comparison: {failure}") from None
     print(f"step_error_pct = {agreement:.2f}")
-    print(f"cpu_s = {cpu_seconds():.1f}")
-    return 0
 
 
 if __name__ == "__main__":

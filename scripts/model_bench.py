@@ -31,9 +31,10 @@ SWEEP_SETTLE = 4096               # after each write of the sweep, from the stat
 SHORT_WINDOW = 2**13
 LONG_WINDOW = 2**18
 SPUR_FLOOR_BINS = 6               # the flat-top window's main lobe and one bin
-JITTER_CYCLES = 2**17
-JITTER_PART_CYCLES = 2**15        # 3 kHz bins, enough for each source's share from 10 kHz
+JITTER_CYCLES = 2**17             # also the length of each run without one source, so the parts rise above the scatter
+NOISELESS_CYCLES = 2**15
 JITTER_CHANNEL = 58.7
+JITTER_SEED = 1
 LOCK_CYCLES_MAX = 20000
 TEN_US = 1000                     # reference cycles
 DRIFT_HZ_PER_S = 15e6 / 1e-3      # a die warming fast, 15 MHz in a millisecond
@@ -371,13 +372,13 @@ def _phases_chain(corner):
     return found, lines
 
 
-def noise_sequences(params, count, seed):
+def noise_sequences(params, count, seed, channel=JITTER_CHANNEL):
     """Loop noise inputs by source, each a dict of Loop attributes (dco_noise, ref_noise, dtc_noise) in s."""
     from model import jitter
     if not {"dco", "tail", "timing"} <= set(params.noise):
         reason = params.noise.get("failure", "no noise spectra were fitted")
         raise BenchError(f"no jitter estimate: {reason}")
-    carrier = JITTER_CHANNEL / 2 * REFERENCE
+    carrier = channel / 2 * REFERENCE
     timing = params.noise["timing"]
 
     def shaped(spectrum, offset):
@@ -394,9 +395,48 @@ def noise_sequences(params, count, seed):
     }
 
 
+def combined(noise, leave_out=None):
+    """The Loop attributes of every source but leave_out, summed where two sources share one."""
+    inputs = {}
+    for source, parts in noise.items():
+        if source == leave_out:
+            continue
+        for name, sequence in parts.items():
+            inputs[name] = inputs[name] + sequence if name in inputs else sequence
+    return inputs
+
+
 def integrated_jitter_ps(phase):
     from model import jitter
     return jitter.integrated_jitter_ps(np.asarray(phase), REFERENCE, f_low=10e3, f_high=50e6)
+
+
+def jitter_report(phases, sources):
+    """Print jitter_ps from the run with every source in, each source's part and the parts' root sum of squares.
+
+    phases holds the output's phase of the runs "all", "noiseless" and "without_SOURCE" for each source. Returns
+    the total and the parts as (ps, clamped) by source.
+    """
+    from model import jitter
+    names = ["all", "noiseless"] + [f"without_{source}" for source in sources]
+    missing = [name for name in names if name not in phases]
+    if missing:
+        raise BenchError(f"no jitter run for {', '.join(missing)}")
+    total = integrated_jitter_ps(phases["all"])
+    without = {source: integrated_jitter_ps(phases[f"without_{source}"]) for source in sources}
+    parts = jitter.parts_by_removal(total, without)
+    print("note: jitter is an estimate from noise sequences shaped to simulated spectra, read at the output at "
+          "the ideal reference instants (model)")
+    show("jitter_ps", total)
+    print("note: without one source: " + ", ".join(f"{source} {value:.4f} ps" for source, value in without.items()))
+    for source, (part, clamped) in parts.items():
+        show(f"jitter_{source}_ps", part)
+        if clamped:
+            print(f"note: jitter_{source}_ps is clamped at 0, because the run without {source} read "
+                  f"{without[source]:.4f} ps, more than the total")
+    show("jitter_parts_rss_ps", jitter.root_sum_square(part for part, _ in parts.values()))
+    show("jitter_noiseless_ps", integrated_jitter_ps(phases["noiseless"]))
+    return total, parts
 
 
 # the bench
@@ -455,27 +495,22 @@ def run_bench(params, folder, drift_moves):
                        for channel, word, move in drift_runs]
     noise_failure = None
     try:
-        noise = noise_sequences(params, JITTER_CYCLES + SETTLE + 64, seed=1)
+        noise = noise_sequences(params, JITTER_CYCLES + SETTLE + 64, JITTER_SEED)
         length = SETTLE + sum(SWEEP_SETTLE + window_for(channel) for channel in NOISY_CHANNELS) + 4096
         noisy_parts = noise_sequences(params, length, seed=11)
     except BenchError as failure:
         noise_failure = failure
     if noise_failure is None:
-        combined = {}
-        for parts in noise.values():
-            for key, value in parts.items():
-                combined[key] = combined.get(key, 0.0) + value
-        jitter_runs = {"all": (combined, JITTER_CYCLES), "deterministic": ({}, JITTER_PART_CYCLES)}
-        jitter_runs.update({source: (parts, JITTER_PART_CYCLES) for source, parts in noise.items()})
+        # Each run without one source keeps the same sequences for the rest, so its difference from the total
+        # is that source's part and not the scatter of two draws.
+        jitter_runs = {"all": (combined(noise), JITTER_CYCLES), "noiseless": ({}, NOISELESS_CYCLES)}
+        jitter_runs.update({f"without_{source}": (combined(noise, source), JITTER_CYCLES) for source in noise})
         groups["jitter"] = [("model_bench", "jitter_run", dict(params=params, channel=JITTER_CHANNEL, gain=gain,
                                                                cycles=cycles, settle=SETTLE, noise=parts))
                             for parts, cycles in jitter_runs.values()]
-        noisy = {}
-        for parts in noisy_parts.values():
-            for key, value in parts.items():
-                noisy[key] = noisy.get(key, 0.0) + value
         groups["noisy"] = [("model_bench", "sweep_run", dict(params=params, channels=NOISY_CHANNELS, gain=gain,
-                                                             settle=SWEEP_SETTLE, first_settle=SETTLE, noise=noisy))]
+                                                             settle=SWEEP_SETTLE, first_settle=SETTLE,
+                                                             noise=combined(noisy_parts)))]
 
     # spur sweep from the converged gain, then the design review's runs
     groups["sweep"] = [("model_bench", "sweep_run", dict(params=params, channels=SWEEP_CHANNELS, gain=gain,
@@ -499,12 +534,13 @@ def run_bench(params, folder, drift_moves):
     add(("u5",), "channel_write", first=[60.0, 58.0], second=57.6, gain=gain, settle=SETTLE,
         window=SHORT_WINDOW // 2, first_cycles=SETTLE, drift_hz_per_s=DRIFT_HZ_PER_S)
     groups["review"] = cases
-    outcome = simulate_groups(folder, groups, [["sweep"], ["jitter", "drift"], ["review", "noisy"]])
+    outcome = simulate_groups(folder, groups, [["sweep"], ["jitter"], ["review", "noisy", "drift"]])
     results = dict(zip(names, outcome["review"]))
 
     sweep = outcome["sweep"][0]
     levels = sweep_table(sweep, "after the LMS")
     show("frac_spur_dbc", max(levels))
+    worst_channel = sweep[int(np.argmax(levels))]["channel"]
     show("sweep_lock_min", min(run["lock"] for run in sweep))
     gain_errors += [abs(gain_error_pct(run["gain"], run["ideal"])) for run in sweep]
     show("dtc_gain_error_pct", max(gain_errors))
@@ -565,14 +601,15 @@ def run_bench(params, folder, drift_moves):
     # jitter, an estimate from noise sequences shaped to simulated spectra
     if noise_failure is not None:
         raise noise_failure
-    phases = dict(zip(jitter_runs, outcome["jitter"]))
-    deterministic = integrated_jitter_ps(phases["deterministic"])
-    print("note: jitter is an estimate from noise sequences shaped to simulated spectra (model)")
-    show("jitter_ps", integrated_jitter_ps(phases["all"]))
-    show("jitter_deterministic_ps", deterministic)
-    for source in noise:
-        alone = integrated_jitter_ps(phases[source])
-        show(f"jitter_{source}_ps", float(np.sqrt(max(alone**2 - deterministic**2, 0.0))))
+    jitter_report(dict(zip(jitter_runs, outcome["jitter"])), list(noise))
+
+    # the same estimate on the channel with the noiseless sweep's worst spur, where its tones add to the noise
+    worst_noise = noise_sequences(params, JITTER_CYCLES + SETTLE + 64, JITTER_SEED, worst_channel)
+    case = ("model_bench", "jitter_run", dict(params=params, channel=worst_channel, gain=gain, cycles=JITTER_CYCLES,
+                                              settle=SETTLE, noise=combined(worst_noise)))
+    phase = rtl.simulate(folder, [case], runner)[0]
+    print(f"note: jitter on 2N = {worst_channel:.6f}, the sweep's worst spur, all sources in (estimate, model)")
+    show("jitter_worst_spur_channel_ps", integrated_jitter_ps(phase))
 
     # the sweep's short-window channels again with every noise source in, for the dither that noise gives
     levels = sweep_table(outcome["noisy"][0], "with the fitted noise, an estimate")

@@ -169,10 +169,10 @@ class FakeBench:
 
 def fit_with(monkeypatch, bench):
     monkeypatch.setattr(detector, "detector_deck", bench.deck)
-    monkeypatch.setattr(detector.benchlib, "run_ngspice", bench.run)
+    monkeypatch.setattr(detector.ngspice, "run_ngspice", bench.run)
     monkeypatch.setattr(detector, "measure_cycles", bench.measure)
-    corner = detector.benchlib.Corner(name="tt_27C_1v80", header=Path("header.spice"), netlist=Path("cells.spice"),
-                                      folder=Path("."), vdd=1.8)
+    corner = detector.ngspice.Corner(name="tt_27C_1v80", header=Path("header.spice"), netlist=Path("cells.spice"),
+                                     folder=Path("."), vdd=1.8)
     return detector.fit_detector(corner)
 
 

@@ -97,15 +97,15 @@ def test_noise_table_reader(tmp_path):
 
 
 def test_noise_decks_keep_sparse_and_transients_take_klu(tmp_path):
-    from model.fits.common import benchlib
+    from model import ngspice
     header = tmp_path / "header.spice"
     header.write_text("* tt\n.temp 27\n.param vdd=1.8\n")
     cells = tmp_path / "cells.spice"
     cells.write_text("* cells\n")
-    corner = benchlib.Corner("tt", header, cells, tmp_path, 1.8)
+    corner = ngspice.Corner("tt", header, cells, tmp_path, 1.8)
     held = noise.held_noise_deck(corner, 26, 256, [(0.0, 0.9, 0.9)], "diff")
     timing = noise.timing_deck(corner)
     for deck in (held, timing):
         assert ".noise" in deck.lower() or "noise v(" in deck
         assert "klu" not in deck.lower()
-    assert "method=trap klu" in benchlib.deck_head(corner, "transient")
+    assert "method=trap klu" in ngspice.deck_head(corner, "transient")

@@ -88,10 +88,10 @@ def test_worst_of_nothing_or_garbage_fails():
 
 
 def test_mismatch_corner_switches_mismatch_on(tmp_path):
-    from model.fits.common import benchlib
+    from model import ngspice
     header = tmp_path / "header.spice"
     header.write_text("* tt\n.param MC_MM_SWITCH=0\n.option seed=1 \n.temp 27\n")
-    corner = benchlib.Corner("tt", header, tmp_path / "cells.spice", tmp_path, 1.8)
+    corner = ngspice.Corner("tt", header, tmp_path / "cells.spice", tmp_path, 1.8)
     sample = phases.mismatch_corner(corner, 5)
     text = sample.header.read_text()
     assert ".param MC_MM_SWITCH=1" in text and ".option seed=5" in text and "seed=1 " not in text

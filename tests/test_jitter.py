@@ -76,11 +76,34 @@ def test_frequency_noise_turns_into_phase():
     assert reading == pytest.approx(10 * np.log10(white_fm / 2 / 1e12), abs=1.0)
 
 
-def test_breakdown_adds_in_quadrature():
+def test_part_is_the_total_less_the_run_without_it():
+    parts = jitter.parts_by_removal(5.0, {"a": 4.0, "b": 3.0})
+    assert parts == {"a": (pytest.approx(3.0), False), "b": (pytest.approx(4.0), False)}
+    assert jitter.root_sum_square(part for part, _ in parts.values()) == pytest.approx(5.0)
+
+
+def test_independent_sources_give_parts_that_add_to_the_total():
     rng = np.random.default_rng(8)
-    parts = jitter.jitter_breakdown_ps({"a": rng.normal(0, 1e-12, COUNT), "b": rng.normal(0, 2e-12, COUNT)}, RATE)
-    assert parts["total"] == pytest.approx(np.hypot(parts["a"], parts["b"]))
-    assert parts["b"] == pytest.approx(2 * parts["a"], rel=0.05)
+    small, large = rng.normal(0, 1e-12, COUNT), rng.normal(0, 2e-12, COUNT)
+    total = jitter.integrated_jitter_ps(small + large, RATE)
+    without = {"small": jitter.integrated_jitter_ps(large, RATE), "large": jitter.integrated_jitter_ps(small, RATE)}
+    parts = jitter.parts_by_removal(total, without)
+    assert parts["large"][0] == pytest.approx(2 * parts["small"][0], rel=0.1)
+    assert jitter.root_sum_square(part for part, _ in parts.values()) == pytest.approx(total, rel=0.02)
+
+
+def test_a_run_without_the_source_above_the_total_clamps_at_zero():
+    parts = jitter.parts_by_removal(1.0, {"lost": 1.02, "equal": 1.0, "kept": 0.6})
+    assert parts["lost"] == (0.0, True)
+    assert parts["equal"] == (0.0, False)
+    assert parts["kept"] == (pytest.approx(0.8), False)
+
+
+@pytest.mark.parametrize("total, without", [(1.0, {}), (np.nan, {"a": 0.5}), (1.0, {"a": -0.1}),
+                                            (1.0, {"a": None}), (1.0, {"a": "0.5"})])
+def test_parts_refuse_missing_or_garbled_figures(total, without):
+    with pytest.raises(ValueError):
+        jitter.parts_by_removal(total, without)
 
 
 @pytest.mark.parametrize("bad", [[], [np.nan] * 4096, np.full((64, 64), 1e-12)])

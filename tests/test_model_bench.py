@@ -156,3 +156,54 @@ def test_clipped_codes_at_both_ends():
 def test_clipped_codes_refuses_garbled_codes(codes):
     with pytest.raises(model_bench.BenchError):
         model_bench.clipped_codes(codes)
+
+
+def test_combined_leaves_one_source_out_and_sums_shared_inputs():
+    noise = {"dco": {"dco_noise": np.full(4, 1.0)}, "tail": {"dco_noise": np.full(4, 2.0)},
+             "reference": {"ref_noise": np.full(4, 4.0)}}
+    every = model_bench.combined(noise)
+    assert every["dco_noise"] == pytest.approx([3.0] * 4) and every["ref_noise"] == pytest.approx([4.0] * 4)
+    without_tail = model_bench.combined(noise, "tail")
+    assert without_tail["dco_noise"] == pytest.approx([1.0] * 4)
+    assert set(model_bench.combined(noise, "reference")) == {"dco_noise"}
+    assert noise["dco"]["dco_noise"] == pytest.approx([1.0] * 4)
+
+
+def jitter_phases(small_rms, large_rms):
+    rng = np.random.default_rng(5)
+    small, large = rng.normal(0, small_rms, 2**15), rng.normal(0, large_rms, 2**15)
+    return {"all": small + large, "noiseless": 0.1 * small, "without_small": large, "without_large": small}
+
+
+@pytest.mark.parametrize("small_rms, large_rms", [(0.5e-12, 1e-12), (1e-12, 0.5e-12)])
+def test_jitter_report_gives_parts_that_add_to_the_total(capsys, small_rms, large_rms):
+    total, parts = model_bench.jitter_report(jitter_phases(small_rms, large_rms), ["small", "large"])
+    printed = capsys.readouterr().out
+    assert parts["large"][0] / parts["small"][0] == pytest.approx(large_rms / small_rms, rel=0.1)
+    assert np.hypot(parts["small"][0], parts["large"][0]) == pytest.approx(total, rel=0.02)
+    assert f"jitter_ps = {total:.4f}" in printed
+    assert f"jitter_large_ps = {parts['large'][0]:.4f}" in printed
+    assert "jitter_parts_rss_ps" in printed and "clamped" not in printed
+
+
+def test_jitter_report_says_when_a_part_clamps(capsys):
+    phases = jitter_phases(0.5e-12, 1e-12)
+    phases["without_small"] = 1.1 * phases["all"]
+    _, parts = model_bench.jitter_report(phases, ["small", "large"])
+    assert parts["small"] == (0.0, True)
+    assert "jitter_small_ps is clamped at 0" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("drop", ["all", "noiseless", "without_large"])
+def test_jitter_report_refuses_a_missing_run(drop):
+    phases = jitter_phases(0.5e-12, 1e-12)
+    del phases[drop]
+    with pytest.raises(model_bench.BenchError):
+        model_bench.jitter_report(phases, ["small", "large"])
+
+
+def test_jitter_report_refuses_a_garbled_run():
+    phases = jitter_phases(0.5e-12, 1e-12)
+    phases["without_small"] = np.full(2**15, np.nan)
+    with pytest.raises(ValueError):
+        model_bench.jitter_report(phases, ["small", "large"])

@@ -7,6 +7,7 @@ import pytest
 
 from model import logic as rtl
 from model.loop import Loop
+from model.logic import Setup
 from model.params import LoopParams
 from model.tencycle import ten_cycle_case  # noqa: F401, imported by the simulator
 
@@ -21,6 +22,34 @@ def case(cycles, **options):
     return ("model.loop", "run_case", dict(params=PARAMS, cycles=cycles, channel=CHANNEL, **options))
 
 
+# noise transfer: white noise sets the detector's gain, two tones on exact bins probe the loop
+NOISE_RMS = 2e-12
+TONE = 1e-12
+WINDOW = 2**15
+NOISE_SETTLE = 4096
+
+
+def bandwidth_hz(params, error_rms):
+    """A bang-bang loop's bandwidth from the detector's gain for a Gaussian error and the proportional step."""
+    step = Setup.kp_normal * abs(params.k1) / params.f_center * params.ref_period
+    return np.sqrt(2 / np.pi) / error_rms * step / params.ref_period / (2 * np.pi)
+
+
+BIN_HZ = 1 / (WINDOW * PARAMS.ref_period)
+IN_BAND = round(bandwidth_hz(PARAMS, NOISE_RMS) / 20 / BIN_HZ)
+OUT_OF_BAND = round(10 * bandwidth_hz(PARAMS, NOISE_RMS) / BIN_HZ)
+SAMPLES = np.arange(WINDOW + NOISE_SETTLE + 64)
+PROBE = (np.random.default_rng(21).normal(0, NOISE_RMS, SAMPLES.size)
+         + TONE * np.sin(2 * np.pi * IN_BAND * SAMPLES / WINDOW)
+         + TONE * np.sin(2 * np.pi * OUT_OF_BAND * SAMPLES / WINDOW + 1.0))
+
+
+def tone_amplitude(sequence, bin_index):
+    sequence = np.asarray(sequence) - np.mean(sequence)
+    turns = np.exp(-2j * np.pi * bin_index * np.arange(sequence.size) / sequence.size)
+    return 2 / sequence.size * abs(np.sum(sequence * turns))
+
+
 CASES = {
     "late": case(1500, start_error=30e-12),
     "early": case(1500, start_error=-30e-12),
@@ -33,6 +62,8 @@ CASES = {
     "over_range": case(500, gain=2.55 * PARAMS.ideal_gain(CHANNEL)),
     "in_range": ("model_bench", "spur_run", dict(params=PARAMS, channel=CHANNEL, gain=PARAMS.ideal_gain(CHANNEL),
                                                  settle=0, window=512)),
+    "reference_noise": case(NOISE_SETTLE + WINDOW, ref_noise=PROBE),
+    "dco_noise": case(NOISE_SETTLE + WINDOW, dco_noise=PROBE),
 }
 
 
@@ -91,6 +122,28 @@ def test_dco_noise_is_a_lagging_phase(results):
     assert abs(noisy - clean) < 2e-12
     assert np.mean(results["late_edges"].error[-500:]) == pytest.approx(np.mean(results["late"].error[-500:]),
                                                                          abs=2e-12)
+
+
+def test_probe_tones_sit_either_side_of_the_bandwidth():
+    bandwidth = bandwidth_hz(PARAMS, NOISE_RMS)
+    assert 300e3 < bandwidth < 700e3
+    assert IN_BAND >= 4 and IN_BAND * BIN_HZ < bandwidth / 15
+    assert 8 * bandwidth < OUT_OF_BAND * BIN_HZ < 50e6
+    assert tone_amplitude(PROBE[:WINDOW], IN_BAND) == pytest.approx(TONE, rel=0.05)
+
+
+def test_reference_noise_at_the_output_follows_the_low_pass(results):
+    # Read at the noisy reference edge, the record would be the tracking error, with the in-band tone nearly
+    # gone and the out-of-band one in full.
+    phase = results["reference_noise"].dco_phase[-WINDOW:]
+    assert 0.8 * TONE < tone_amplitude(phase, IN_BAND) < 1.3 * TONE
+    assert tone_amplitude(phase, OUT_OF_BAND) < 0.3 * TONE
+
+
+def test_dco_noise_at_the_output_follows_the_high_pass(results):
+    phase = results["dco_noise"].dco_phase[-WINDOW:]
+    assert tone_amplitude(phase, IN_BAND) < 0.2 * TONE
+    assert 0.8 * TONE < tone_amplitude(phase, OUT_OF_BAND) < 1.25 * TONE
 
 
 def test_channel_write_relocks_with_the_gain_held(results):

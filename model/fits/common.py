@@ -2,19 +2,15 @@
 
 import re
 import resource
-import sys
 from contextlib import contextmanager
 from dataclasses import fields, is_dataclass
 from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parents[2]
-if str(ROOT / "scripts") not in sys.path:
-    sys.path.insert(0, str(ROOT / "scripts"))
+from ..ngspice import RunError
 
-import benchlib  # noqa: E402
-from benchlib import RunError  # noqa: E402
+ROOT = Path(__file__).resolve().parents[2]
 
 BOLTZMANN = 1.380649e-23
 

@@ -4,11 +4,10 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from .. import dco_tune, ngspice
 from ..params import LoopParams
-from .common import (ROOT, RunError, benchlib, child_cpu, grounds, instance, ip_buffer, level_source,
-                     packaged_supply, subckt_ports)
-
-import dco_tune  # noqa: E402  (scripts/ is on the path once common is in)
+from .common import (ROOT, RunError, child_cpu, grounds, instance, ip_buffer, level_source, packaged_supply,
+                     subckt_ports)
 
 FINE_WORD = 256
 TAIL_STEP_A = 4e-6          # pulled from the bias output, about 8 % of its current
@@ -57,7 +56,7 @@ def fit_dco_curve(corner):
     # coarse step, so no probe run at a neighbouring code is needed.
     nominal = LoopParams.nominal()
     with child_cpu() as cpu:
-        fit = benchlib.fit_dco_from_transistors(corner, dco_tune, start=nominal.coarse_for(benchlib.F_TARGET),
+        fit = dco_tune.fit_dco_from_transistors(corner, dco_tune, start=nominal.coarse_for(ngspice.F_TARGET),
                                                 nominal_step=nominal.k_coarse)
     return DcoCurve(coarse=int(fit.coarse), f_center=float(fit.f_center), fine_center=float(fit.fine_center),
                     k1=float(fit.k1), k2=float(fit.k2), k_coarse=float(fit.k_coarse), cpu_s=cpu.seconds)
@@ -109,7 +108,7 @@ def oscillator(corner, coarse, fine, driver_supply="vddc", hold_tank=False, divi
 
 
 def deck_start(corner, title, klu=True):
-    return (benchlib.deck_head(corner, title, klu)
+    return (ngspice.deck_head(corner, title, klu)
             + f".include {ROOT / 'spice' / 'plumb_edge.spice'}\n")
 
 
@@ -119,7 +118,7 @@ def tank_frequency(time, difference, settle=SETTLE_S):
     keep = time >= settle
     if np.count_nonzero(keep) < 20:
         raise RunError("the tank waveform is too short")
-    rises = benchlib.crossings(time[keep], difference[keep], 0.0, True)
+    rises = ngspice.crossings(time[keep], difference[keep], 0.0, True)
     if len(rises) < 5:
         raise RunError(f"only {len(rises)} tank cycles after {settle * 1e9:g} ns, the DCO did not start")
     periods = np.diff(rises)
@@ -134,7 +133,7 @@ def tank_frequency(time, difference, settle=SETTLE_S):
 
 def fit_pushing(corner, coarse, fine=FINE_WORD):
     """df/dI of the tail and df/dV of vdda and of the code drivers' supply, one step each from nominal."""
-    step = 1.0 / benchlib.F_TARGET / POINTS_PER_CYCLE
+    step = 1.0 / ngspice.F_TARGET / POINTS_PER_CYCLE
     # Sparse 1.3 here: KLU ran no faster and moved the drivers' push by 4 %, a shift of only 16 kHz.
     deck = [deck_start(corner, "DCO pushing: tail current and supplies stepped, one transient each", klu=False),
             oscillator(corner, coarse, fine), "ipush vbp 0 dc 0 ac 1u\n"]
@@ -155,11 +154,11 @@ def fit_pushing(corner, coarse, fine=FINE_WORD):
     control += ["ac dec 20 1k 1g", "wrdata pushing_filter.data vdb(xcore.gate) vdb(vbp)", ".endc", ".end", ""]
     deck.append("\n".join(control))
     folder = corner.folder
-    _, cpu = benchlib.run_ngspice(corner, "pushing", "".join(deck))
+    _, cpu = ngspice.run_ngspice(corner, "pushing", "".join(deck))
 
     results = {}
     for name, _ in runs:
-        time, (difference, supply_current) = benchlib.read_waves(folder / f"pushing_{name}.data", 2)
+        time, (difference, supply_current) = ngspice.read_waves(folder / f"pushing_{name}.data", 2)
         frequency, amplitude = tank_frequency(time, difference)
         current = float(np.mean(supply_current[time >= SETTLE_S]))
         results[name] = (frequency, amplitude, current)
@@ -180,7 +179,7 @@ def fit_pushing(corner, coarse, fine=FINE_WORD):
 
 def tail_corner(path):
     """-3 dB frequency from the bias output to the tail gate."""
-    frequency, (gate, bias) = benchlib.read_waves(path, 2)
+    frequency, (gate, bias) = ngspice.read_waves(path, 2)
     gain = gate - bias
     below = np.nonzero(gain < gain[0] - 3.0)[0]
     if len(below) == 0:

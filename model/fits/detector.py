@@ -4,9 +4,10 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from .common import RunError, benchlib, grounds, level_source, logic_buffer, packaged_supply
+from .. import ngspice
+from .common import RunError, grounds, level_source, logic_buffer, packaged_supply
 
-PERIOD = benchlib.REF_PERIOD
+PERIOD = ngspice.REF_PERIOD
 REF_START = 1.5e-9
 CODE = 517
 HIGH_TIME = 4.85e-9
@@ -61,7 +62,7 @@ def fb_wave(edges, vdd):
 
 def detector_deck(corner, fb_edges, stop, max_step, precise):
     vdd = corner.vdd
-    deck = [benchlib.deck_head(corner, "detector: reference buffer, DTC and detector with the feedback edge placed"),
+    deck = [ngspice.deck_head(corner, "detector: reference buffer, DTC and detector with the feedback edge placed"),
             grounds(), packaged_supply("vddq"),
             # The default tolerances move a repeated edge by up to 2.5 ps. trtol=3 stays within 0.2 ps of trtol=1
             # and runs a quarter faster.
@@ -70,9 +71,9 @@ def detector_deck(corner, fb_edges, stop, max_step, precise):
             "xref ref_in clk_ref vddq vss ref_buffer\n",
             f"vfb fb_src 0 {fb_wave(fb_edges, vdd)}\n",
             logic_buffer("fb_a", "fb_src", "fb_mid"), logic_buffer("fb_b", "fb_mid", "fb")]
-    for bit in range(benchlib.CODE_BITS):
+    for bit in range(ngspice.CODE_BITS):
         deck.append(level_source(f"k{bit}", "{vdd}" if CODE >> bit & 1 else "0"))
-    codes = " ".join(f"k{bit}" for bit in range(benchlib.CODE_BITS))
+    codes = " ".join(f"k{bit}" for bit in range(ngspice.CODE_BITS))
     deck.append(f"xdtc fb {codes} dly_p dly_n vddq vss dtc\nxbbpd clk_ref dly_p dly_n early late vddq vss bbpd\n")
     for net in ("clk_ref", "early", "late"):
         deck.append(logic_buffer(f"load_{net}", net, f"{net}_load"))
@@ -83,17 +84,17 @@ def detector_deck(corner, fb_edges, stop, max_step, precise):
 
 def measure_cycles(path, vdd, count, window=1e-9):
     """Phase error, decision and resolution time of each reference cycle."""
-    time, (clock, dly_p, dly_n, early, late, set_b, rst_b) = benchlib.read_waves(path, 7)
-    clock_edges = benchlib.crossings(time, clock, vdd / 2, True)
+    time, (clock, dly_p, dly_n, early, late, set_b, rst_b) = ngspice.read_waves(path, 7)
+    clock_edges = ngspice.crossings(time, clock, vdd / 2, True)
     clock_edges = clock_edges[clock_edges > REF_START - PERIOD / 4]
-    dtc_edges = benchlib.crossings(time, dly_p - dly_n, 0.0, True)
+    dtc_edges = ngspice.crossings(time, dly_p - dly_n, 0.0, True)
     if len(clock_edges) < count or len(dtc_edges) == 0:
         raise RunError(f"detector: {len(clock_edges)} reference edges and {len(dtc_edges)} DTC edges")
     errors, decisions, resolution = [], [], []
     split = np.abs(set_b - rst_b)
     # A late decision can leave rst_b part way down (0.78 V at typical) while the latch still reads it,
     # so resolution is taken at 30 % of the supply rather than half.
-    resolved = benchlib.crossings(time, split, SPLIT * vdd, True)
+    resolved = ngspice.crossings(time, split, SPLIT * vdd, True)
     for edge in clock_edges[:count]:
         nearest = dtc_edges[np.argmin(np.abs(dtc_edges - edge))]
         if abs(nearest - edge) > window:
@@ -174,7 +175,7 @@ def run_errors(corner, name, targets, skew, max_step=None, precise=True, window=
     fb_edges = ref_edges + placed - skew
     stop = ref_edges[-1] + PERIOD * 0.6
     max_step = MAX_STEP if max_step is None else max_step
-    _, cpu = benchlib.run_ngspice(corner, name, detector_deck(corner, fb_edges, stop, max_step, precise))
+    _, cpu = ngspice.run_ngspice(corner, name, detector_deck(corner, fb_edges, stop, max_step, precise))
     errors, early, resolution, clock_edges = measure_cycles(corner.folder / "detector.data", corner.vdd, count,
                                                             window)
     measured_skew = next_skew(skew, placed, errors, clock_edges - ref_edges)

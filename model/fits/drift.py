@@ -3,7 +3,8 @@
 import re
 from dataclasses import dataclass
 
-from .common import RunError, benchlib
+from .. import ngspice
+from .common import RunError
 from .dco import POINTS_PER_CYCLE, RUN_S, SETTLE_S, deck_start, oscillator, tank_frequency
 
 TEMPERATURES = (-40.0, 125.0)
@@ -46,7 +47,7 @@ def fit_drift(corner, coarse, fine):
     """
     temperature = corner_temperature(corner)
     states = die_states(temperature, corner.vdd)
-    step = 1.0 / benchlib.F_TARGET / POINTS_PER_CYCLE
+    step = 1.0 / ngspice.F_TARGET / POINTS_PER_CYCLE
     deck = [deck_start(corner, "DCO drift: one code over the die's temperature and supply range", klu=False),
             oscillator(corner, coarse, fine)]
     control = [".control"]
@@ -58,11 +59,11 @@ def fit_drift(corner, coarse, fine):
                     f"wrdata drift_{index}.data difference", "destroy all"]
     control += [".endc", ".end", ""]
     deck.append("\n".join(control))
-    _, cpu = benchlib.run_ngspice(corner, "drift", "".join(deck))
+    _, cpu = ngspice.run_ngspice(corner, "drift", "".join(deck))
 
     frequencies = []
     for index in range(len(states)):
-        time, (difference,) = benchlib.read_waves(corner.folder / f"drift_{index}.data", 1)
+        time, (difference,) = ngspice.read_waves(corner.folder / f"drift_{index}.data", 1)
         frequencies.append(tank_frequency(time, difference, SETTLE_S)[0])
     moves = [frequency - frequencies[0] for frequency in frequencies]
     rise = max(range(1, len(states)), key=lambda index: moves[index])

@@ -4,7 +4,8 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from .common import (BOLTZMANN, RunError, benchlib, grounds, ip_buffer, level_source, logic_buffer, packaged_supply,
+from .. import ngspice
+from .common import (BOLTZMANN, RunError, grounds, ip_buffer, level_source, logic_buffer, packaged_supply,
                      read_noise_table)
 from .dco import FINE_WORD, deck_start, oscillator
 
@@ -147,7 +148,7 @@ def isf_from_crossings(rises, kick_times, period_guess):
 
 
 def fit_dco_isf(corner, coarse, fine=FINE_WORD):
-    period = 1.0 / benchlib.F_TARGET
+    period = 1.0 / ngspice.F_TARGET
     offsets = (np.arange(KICKS) + 0.5) / KICKS
     kick_times = ISF_SETTLE + period * (KICK_SPACING * np.arange(KICKS) + offsets)
     stop = kick_times[-1] + KICK_SPACING * period
@@ -158,10 +159,10 @@ def fit_dco_isf(corner, coarse, fine=FINE_WORD):
             "\n".join([".control", f"tran {step / 4:.4e} {stop:.5e} 0 {step:.4e}",
                        "let difference = v(tank_p) - v(tank_n)",
                        "wrdata isf.data difference v(tank_p) v(tank_n)", ".endc", ".end", ""])]
-    _, cpu = benchlib.run_ngspice(corner, "isf", "".join(deck))
-    time, (difference, tank_p, tank_n) = benchlib.read_waves(corner.folder / "isf.data", 3)
+    _, cpu = ngspice.run_ngspice(corner, "isf", "".join(deck))
+    time, (difference, tank_p, tank_n) = ngspice.read_waves(corner.folder / "isf.data", 3)
     keep = time > ISF_SETTLE - 3 * period
-    rises = benchlib.crossings(time[keep], difference[keep], 0.0, True)
+    rises = ngspice.crossings(time[keep], difference[keep], 0.0, True)
     period_fit, phases, steps = isf_from_crossings(rises, kick_times, period)
 
     # a cycle before the first kick gives the amplitude and the points held in the noise runs
@@ -206,7 +207,7 @@ def spectrum_at(frequency, spectrum, where):
 def fit_dco_noise(corner, isf, coarse, fine=FINE_WORD):
     """White and flicker FM of the DCO, combining the ISF with the device noise at points of the cycle."""
     points = isf.cycle_points
-    _, cpu = benchlib.run_ngspice(corner, "dco_noise", held_noise_deck(corner, coarse, fine, points, "diff"))
+    _, cpu = ngspice.run_ngspice(corner, "dco_noise", held_noise_deck(corner, coarse, fine, points, "diff"))
     gamma = np.interp(points[:, 0], isf.phases, isf.gamma, period=1.0)
     white, flicker_root = [], []
     for number in range(len(points)):
@@ -243,7 +244,7 @@ def fit_tail_noise(corner, pushing, isf, coarse, fine=FINE_WORD):
                         "wrdata noise_core_0.data onoise_spectrum\nsetplot const\ndestroy all\n"
                         "noise v(vbp) vhold_p dec 10 1k 20g\nsetplot noise1\n"
                         "wrdata noise_vbp.data onoise_spectrum")
-    _, cpu = benchlib.run_ngspice(corner, "tail_noise", deck)
+    _, cpu = ngspice.run_ngspice(corner, "tail_noise", deck)
     frequency, (current,) = read_noise_table(corner.folder / "noise_core_0.data")
     bias_frequency, (bias,) = read_noise_table(corner.folder / "noise_vbp.data")
     current2 = current**2
@@ -272,11 +273,11 @@ def timing_deck(corner):
     """
     vdd = corner.vdd
     half = vdd / 2
-    codes = " ".join(f"k{bit}" for bit in range(benchlib.CODE_BITS))
-    deck = [benchlib.deck_head(corner, "timing noise: reference buffer, DTC and detector at their switching points",
-                               klu=False),
+    codes = " ".join(f"k{bit}" for bit in range(ngspice.CODE_BITS))
+    deck = [ngspice.deck_head(corner, "timing noise: reference buffer, DTC and detector at their switching points",
+                              klu=False),
             grounds(), packaged_supply("vddq")]
-    for bit in range(benchlib.CODE_BITS):
+    for bit in range(ngspice.CODE_BITS):
         deck.append(level_source(f"k{bit}", "{vdd}" if TIMING_CODE >> bit & 1 else "0"))
 
     # edges as in the loop, for the slopes
@@ -352,15 +353,15 @@ def timing_noise(block, frequency, density, slope, band=None):
     sigma = np.sqrt(np.trapezoid(power[inside], frequency[inside])) / abs(slope)
     white = spectrum_at(frequency, power, WHITE_AT)
     flicker = max(spectrum_at(frequency, power, FLICKER_AT) - white, 0.0) * FLICKER_AT / slope**2
-    return TimingNoise(block=block, sigma_s=float(sigma), white_s2_per_hz=float(2 * sigma**2 * benchlib.REF_PERIOD),
+    return TimingNoise(block=block, sigma_s=float(sigma), white_s2_per_hz=float(2 * sigma**2 * ngspice.REF_PERIOD),
                        flicker_s2=float(flicker), slope_v_per_s=float(slope), input_noise_v_rthz=float(np.sqrt(white)),
                        band_hz=float(top))
 
 
 def fit_timing_noise(corner):
     vdd = corner.vdd
-    _, cpu = benchlib.run_ngspice(corner, "timing_noise", timing_deck(corner))
-    time, (first_stage, feedback, dly) = benchlib.read_waves(corner.folder / "timing_edges.data", 3)
+    _, cpu = ngspice.run_ngspice(corner, "timing_noise", timing_deck(corner))
+    time, (first_stage, feedback, dly) = ngspice.read_waves(corner.folder / "timing_edges.data", 3)
     # The first stage idles at its own switching point, so its steepest slope stands for the slope there.
     slopes = {"reference": steepest(time, first_stage), "dtc": edge_slope(time, feedback, vdd / 2),
               "detector": edge_slope(time, dly, 0.0)}

@@ -6,7 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .common import RunError, benchlib, grounds, ip_buffer, level_source, logic_buffer, packaged_supply
+from .. import ngspice
+from .common import RunError, grounds, ip_buffer, level_source, logic_buffer, packaged_supply
 
 TANK_AMPLITUDE = 0.5          # a side, so 1.0 V differential peak as the DCO gives it
 TANK_COMMON = 0.9
@@ -47,7 +48,7 @@ def phases_deck(corner, frequency):
     count_time = 56 * half
     # The first edge comes 12 ph0 cycles after the synchroniser lets go, with pointer 0.
     first_fb = RESET_RELEASE + 14 * 2 * 2 * half
-    deck = [benchlib.deck_head(corner, "four phases: divide-by-2, converters, counter and selector, pointer stepped"),
+    deck = [ngspice.deck_head(corner, "four phases: divide-by-2, converters, counter and selector, pointer stepped"),
             grounds(), packaged_supply("vdda"), packaged_supply("vddd"),
             level_source("en", "{vdd}"), "xbias en vbn vbp vdda vss bias\n",
             f"vtank_p src_p 0 sin({TANK_COMMON} {TANK_AMPLITUDE} {frequency:.6e} 0 0 0)\n",
@@ -79,8 +80,8 @@ def phases_deck(corner, frequency):
 
 def analyse(time, waves, vdd, half):
     """Phase spacings and the delay of each pointer's path to fb, from the run's waveforms."""
-    phases = [benchlib.crossings(time, wave, vdd / 2, True) for wave in waves[:4]]
-    fb = benchlib.crossings(time, waves[4], vdd / 2, True)
+    phases = [ngspice.crossings(time, wave, vdd / 2, True) for wave in waves[:4]]
+    fb = ngspice.crossings(time, waves[4], vdd / 2, True)
     if len(fb) < 4:
         raise RunError(f"phases: only {len(fb)} feedback edges")
     gaps = np.diff(fb) / half
@@ -115,10 +116,10 @@ def analyse(time, waves, vdd, half):
     return errors, spacings, phase_spacings, delays
 
 
-def fit_phases(corner, frequency=benchlib.F_TARGET):
+def fit_phases(corner, frequency=ngspice.F_TARGET):
     half = 0.5 / frequency
-    _, cpu = benchlib.run_ngspice(corner, "phases", phases_deck(corner, frequency))
-    time, waves = benchlib.read_waves(corner.folder / "phases.data", 7)
+    _, cpu = ngspice.run_ngspice(corner, "phases", phases_deck(corner, frequency))
+    time, waves = ngspice.read_waves(corner.folder / "phases.data", 7)
     errors, spacings, phase_spacings, delays = analyse(time, waves, corner.vdd, half)
     seed = re.search(r"^\s*\.option\s+seed\s*=\s*(\S+)", corner.header.read_text(), re.M | re.I)
     return PhaseFit(half_period_s=half, errors_s=errors, spacings_s=spacings, phase_spacings_s=phase_spacings,

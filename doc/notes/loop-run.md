@@ -1,6 +1,6 @@
 # Ten-cycle run
 
-The ten-cycle run (bench `loop`, script `scripts/loop.py`) puts the whole IP on transistors in one deck, `plumb_edge` with its package network, and closes the loop through the logic in d_cosim. It starts in lock on 2N = 58.7 with the codes preset, holds the loop filter for five warm-up cycles, and then runs ten reference cycles in the high gear with a 30 ps phase error at the detector on the first of them. A cycle is good when the divider counted the ratio that the logic asked for and the correction opposed the error measured in that cycle. The script then starts the model the same way, with the parameters it has just fitted, and compares the two responses.
+The ten-cycle run (bench `loop`, script `scripts/loop.py`) puts the whole IP on transistors in one deck, `plumb_edge` with its package network, and closes the loop through the logic in d_cosim. It starts in lock on 2N = 58.7 with the codes preset, holds the loop filter for five warm-up cycles, and then runs ten reference cycles in the high gear with a 30 ps phase error at the detector on the first of them. A cycle is good when the divider counted the ratio that the logic asked for and the correction opposed the error measured in that cycle. The script then starts the model from the deck's own start state, on the block fits that the model bench makes, and compares the two responses.
 
 ## How the deck is built
 
@@ -21,12 +21,13 @@ The deck has no initial conditions. After its own operating point, a 20 mA pulse
 
 | Step | What runs | Gives |
 |---|---|---|
-| DCO tuning | `scripts/dco_tune.py` at three fine words a coarse code, searching as the settling run does | coarse code, fine word for 2.935 GHz, kHz per LSB |
+| DCO tuning | the model bench's DCO fit, `scripts/dco_tune.py` at three fine words a coarse code from the nominal band | coarse code, fine word for 2.935 GHz, kHz per LSB, and the model's tuning curve |
 | DTC delay | `dtc` on vddq at code 0 and 1023, driven as in the loop and loaded by `bbpd` | DTC gain and pedestal for the logic |
-| detector zero | reference buffer, DTC and detector with the feedback edge sliding 10 ps a cycle over 16 cycles, then 1 ps a cycle over 12 cycles around the flip | `detector_zero_ps`, from which every error is measured |
+| detector | the model bench's detector fit, in a worker beside the three steps above | `detector_zero_ps`, from which the errors of both runs are measured, and the metastable window |
+| phases and DTC curve | the model bench's phase fit at the nominal sample and its DTC curve fit, in the same worker beside the live run | the model's divider timing and DTC curve |
 | prerun | the whole deck with the loop frozen, to 4 ns after its first feedback edge | the deck's own DCO frequency, the DTC edges and the reference buffer's delay |
 | live run | the whole deck at the corrected fine word, five frozen and ten live cycles | the cycles, `good_cycles`, `power_mw` |
-| model | `model/tencycle.py` under Verilator with the fits above, the live run's own divider timing and its DCO frequency in the warm-up | `step_error_pct` |
+| model | `model/tencycle.py` under Verilator on the fits above, from the deck's logic words and start error, with the live run's DCO frequency in the warm-up | `step_error_pct` |
 
 The prerun moves the fine word onto channel by the DCO frequency it measures from the tank after the first feedback edge, and scales its DTC edge to the corrected frequency to place the reference. The buffer's delay is taken at the source's third rise (22 ns), because at typical the second still comes 3 ps early (see the note on the start error).
 
@@ -40,11 +41,12 @@ The prerun moves the fine word onto channel by the DCO frequency it measures fro
 | `start_error_ps` | error of the first live cycle |
 | `detector_zero_ps` | error at which the detector's decision flips |
 | `loop_cpu_s` | CPU of the live run's ngspice |
-| `cpu_s` | CPU of the script and of every process it started, the tuning runs, iverilog and Verilator included |
+| `fit_cpu_s` | CPU of the detector, phase and DTC curve fits in the worker |
+| `cpu_s` | CPU of the script and of every process it started, the worker, the tuning runs, iverilog and Verilator included |
 
-The cycle table goes to `loop_cycles.csv` and the model's errors beside the transistors' to `loop_model.csv` in the run folder.
+The cycle table goes to `loop_cycles.csv`, with each cycle's DTC code, the pointer that launched its feedback edge and the deck's own delay from fb to the DTC output. The model's errors, codes and counts beside the transistors' go to `loop_model.csv` in the run folder, with the deck's DTC delay against the fitted curve at the same code, taken from the first cycle.
 
-The model's detector has no offset, because the errors are already taken from the detector's zero. Its divider delay and the four phase spacings come from the live run itself: each phase's rising edges against ph0, and each feedback edge against the last edge of the phase that the pointer chose, over the warm-up and live cycles. Its DTC curve is the straight line through the two fitted delays.
+The model runs on the parameters that the model bench fits, called the same way: the DCO curve, the DTC curve, the detector's offset and metastable window, and the phases at the nominal sample with no mismatch. Nothing else is taken from the deck but the start state. That is the words compiled into the deck's logic (coarse code, fine preset, DTC gain and pedestal, proportional gain), the first live error and the DCO frequency over the last three warm-up cycles. The comparison fails when the model's DTC code or count differs from the deck's in any cycle, because the model would then not be on the deck's residue. The detector, phase and DTC fits run one after another in a worker process, in the run folder's `model_fits`, and the live run waits only for the detector. The divider delay and phase spacings of the live run are still printed beside the fitted ones (see the note on the model on its block fits).
 
 ## CPU time
 
@@ -64,6 +66,8 @@ The figures are CPU seconds from the script's own count, from the runs in the re
 Every ngspice deck of this bench uses the KLU solver, which gave the same tank and DTC edges as Sparse 1.3 to within 0.03 fs over 30 ns of the whole deck and took a fifth less CPU. Device bypass was tried too and refused, because it moved the tank period by 0.02 % and a DTC edge by 2 ps. `cpu_s` counts every process that the script waits for, so the tuning runs, iverilog and Verilator are in it.
 
 Most of what is left is the live run itself, which needs 172 ns: 12 ns of reset while the tank starts, the first count, five warm-up cycles and ten live ones. An earlier release at 7.5 ns was tried and dropped (see the note on the reference's first edge). Fewer points a DCO cycle were not tried, because the trapezoidal rule's period error grows with the square of the step, and by the usual estimate 45 points would already move the tank period by about 0.03 %.
+
+The table above is from the bench with its own detector sweep. That sweep has since given way to the model bench's detector fit, which runs in a worker with the phase and DTC curve fits while the script tunes the DCO, measures the DTC and runs the prerun and the live run. On the shared machine the bench then took 2439.8, 1896.0 and 2085.0 CPU s at tt, ss and ff, of which the worker's fits were 667.7, 371.7 and 533.8, and 31.3, 25.6 and 26.2 minutes of wall time (see the note on the model on its block fits).
 
 ## Results
 

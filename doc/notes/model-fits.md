@@ -8,7 +8,7 @@ Every deck drives its block the way the loop does. Supplies and both grounds go 
 |---|---|---|
 | `fit_dco_curve` | `DcoCurve`: coarse code, f_center, k1, k2, k_coarse | `benchlib.fit_dco_from_transistors` from the nominal band, three fine words a code |
 | `fit_pushing` | `DcoPushing`: df/dI of the tail, df/dV of vdda and of the code drivers, tail corner | four 5 ns transients and one .ac |
-| `fit_dtc_curve` | `DtcCurve`: 1024 delays, bit weights, grid residuals | one transient, one code a reference cycle |
+| `fit_dtc_curve` | `DtcCurve`: 1024 delays, bit weights, grid residuals, last code in use | two transients, one code a reference cycle: the bits, then a grid over the codes in use |
 | `fit_detector` | `DetectorFit`: offset, metastable window | seven or eight transients with the feedback edge placed, at most 16 |
 | `fit_phases` | `PhaseFit`: four spacings, path delays | one transient of the divider with the pointer stepped |
 | `fit_dco_isf` | `DcoIsf`: impulse sensitivity at 20 phases | one transient with 20 charge kicks |
@@ -24,7 +24,52 @@ Pushing is measured on an oscillator built from its leaves (dco_core, both banks
 
 ## DTC
 
-The whole 1024-code curve comes from one transient at the loop's 100 MHz rate. The DTC is driven by two kit buffers on the logic's supply and loaded by the detector, and each code lands 0.3 ns after the input's falling edge, as the logic writes it. The run measures code 0 twice, each single bit, full scale and a coarse grid (192, 384, 576, 768 and 960), all 18 codes in one fixed-seed random order after a warm-up edge at code 0. The order starts with a jump from 0 to 1023 and puts code 0 once after 1023 and once after 64, as the loop's code jumps by up to 900 from one edge to the next. The curve is the bit-weight sum plus the grid's residual, interpolated linearly over code, with code 0 taken as the mean of its two edges. Their difference is printed as repeat_error_s, a rough reading of how much the previous code still moves the delay (see Model DTC curve in random code order). The run's step is limited to 20 ps, and the tolerances (`reltol=1e-4 trtol=1`) place the points at the edges. The residual is large, several ps at the top, because the bits do not add exactly, so the bit weights alone would not do. Delays are from the input's mid-rail crossing to the first crossing of out_p - out_n.
+The whole 1024-code curve comes from two transients at the loop's 100 MHz rate, one code a reference cycle. The input is driven from vddd through two kit buffers, as the selector drives fb in the loop and as the dtc bench drives it. The code bits come from kit buffers on the logic's supply, and each code lands 0.3 ns after the input's falling edge, as the logic writes it. The detector loads the outputs with its clock held low, which is how it loads them in the loop just before it samples. The tolerances are the dtc bench's (`reltol=1e-4 trtol=1 chgtol=1e-15`) with a 20 ps step limit, and delays run from the input's mid-rail crossing to the first crossing of out_p - out_n.
+
+The first run measures code 0 twice, each single bit and full scale in a fixed-seed random order after a warm-up edge at code 0 (seed 83, which puts code 0 once after 1023 and once after 512). Its bit-weight sum gives the codes the loop uses. They run from the pedestal (code 53) to the code half a DCO period above it, and 30 codes further for the phase offsets. We take the half period of the lowest channel in the model's spur sweep (2N = 57, 175.4 ps), because the half period at 3.0 GHz would leave the sweep's low channels about 11 codes short at ss_125C_1v71. The second run measures a grid over those codes, in its own random order and with code 0 once more. It takes a code about every 10 ps and, about every 20 ps, the code just below a carry as well, so that the larger carries are measured on both sides. Above the codes in use it takes every 128th code.
+
+| Corner | Code (ps) | Grid step (codes) | Both sides of the carries | Last code in use | Codes measured | Edges | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| ss_125C_1v71 | 0.773 | 16 | every 32 codes | 305 | 41 | 45 | 215 |
+| ff_n40C_1v89 | 0.238 | 32 | every 64 codes | 817 | 47 | 51 | 260 |
+
+These come from the fit alone, in the environment that `signoff sim` gives the model bench at each corner (extracted DTC), with the two corners run side by side. At tt_27C_1v80 (about 0.43 ps a code) the same rule takes a code every 32 and both sides of the carries every 64. The fit has not run there in this form.
+
+The curve is the bit-weight sum plus the residual of every measured code against it, interpolated linearly over code, so it passes through each measurement. Code 0 is the mean of its three edges, and their spread is printed as repeat_error_s (0.07 ps at ss_125C_1v71 and 0.06 ps at ff_n40C_1v89).
+
+### Carries
+
+The first plan, a grid every 16 codes on the bit-weight sum, missed code 255 at ss_125C_1v71 by 1.57 ps. Each bit weight is measured from code 0, so it carries the bow at its own code, and the weights of bits 0 to 7 add up to 1.6 ps more than code 255 gives. The residual therefore steps at every large carry instead of following a smooth line, and a grid that meets it only at 256 spreads the step over the 16 codes below. Measuring the code below the carry too pins the residual on both sides of it.
+
+We judged the fit's codes against two dense runs of the same deck, every code from 0 to 335 at ss_125C_1v71 and from 0 to 799 at ff_n40C_1v89, in random order and with the detector's clock still running. The curve built from each set of codes was compared with the dense run over the codes in use (53 to 305 at ss, and 53 to 767 at ff, where the dense run holds the grid on both sides).
+
+| Codes measured | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|
+| the earlier fit: the bits and every 192nd code | 0.94 ps at code 261 | 0.80 ps at code 763 |
+| the bits and every 16th code | 1.57 ps at code 255 | 0.99 ps at code 511 |
+| the same codes joined by straight lines | 0.73 ps at code 255 | 0.78 ps at code 767 |
+| this fit's codes | 0.08 ps at code 284 (0.03 rms) | 0.17 ps at code 621 (0.05 rms) |
+
+At ff_n40C_1v89 the largest gaps lie on single codes. A code's delay there depends on the code before it, and two random-order runs of the same deck measured the same codes up to 0.2 ps apart, so that corner has little of the 0.2 ps to spare.
+
+### The check against the full sweep
+
+The plan checks the fit against the dtc bench's full sweep within 0.2 ps, failing the bench when it misses. `planned_codes` gives the fit's codes from a sweep's bit weights and `curve_from_measurements` builds the curve from the sweep at those codes, so a sweep that holds every code can be held against the curve the model would build from it. On the dense run at ss_125C_1v71 that check reads 0.083 ps at code 284.
+
+The dtc bench's sweep holds 38 codes (the bits, 28, both sides of the carries every 64 codes, 928 and full scale), not every code, so the check can't run on it. At ss_125C_1v71 the sweep lacks 18 of the fit's codes (31, 48, 80 and up), at ff_n40C_1v89 twelve (96, 160 and up), and in an earlier clean-clone run's tables at tt_27C_1v80 seven. A post script that ran the check failed the bench at both corners run (`signoff sim signoff/plumb_edge.toml dtc --corner CORNER --samples 0`), and its rows got no value, so it is not in the bench. The fit's codes at the three corners, with one code between each pair of them, come to about 100 codes against 38, and both sweeps over them would take the nominal run from about 8 to about 20 CPU minutes, past the bench's 15-minute limit. Until the sweep is extended the check stands on the two dense runs above and on the unit tests of the builder, and it is listed as open (dtc_fit_check).
+
+### Fit against the dtc bench
+
+The fit and the dtc bench ran at ss_125C_1v71 and ff_n40C_1v89 (the fit as above, the bench by `signoff sim signoff/plumb_edge.toml dtc --corner CORNER --samples 0`, extracted DTC). The table gives the fit's delay less the bench's at the bench's codes in use, with the offset at code 64 taken out, the first code in use that both measure.
+
+| Corner | Largest gap | Elsewhere |
+|---|---|---|
+| ss_125C_1v71 | -0.15 ps at code 256 | a steady trend: -0.04 ps at 127 and -0.11 ps at 192 |
+| ff_n40C_1v89 | +0.13 ps at code 447 | within 0.09 ps |
+
+Both lie inside 0.2 ps. What is left at ss_125C_1v71 comes from the load and the crossing, not the fit. The bench loads each output with an inv_1 and 3 fF and times the rise of d_p alone. The fit's deck with the bench's load, its codes and its order reproduces the bench's d_p delays within 0.014 ps at ss_125C_1v71 and 0.10 ps at ff_n40C_1v89, at the codes that both measure.
+
+The first comparison missed by more, -0.20 ps at code 255 at ss_125C_1v71 and -0.37 ps at 703 at ff_n40C_1v89. The detector's clock then fell with the DTC's input edge, so its reset transient lay a code-dependent distance ahead of the crossing. Holding the clock low moved the delays by up to 0.27 ps over the range (same codes and order at both corners). At ff the carries were then measured on both sides only every 128 codes, and code 703 sat on a carry measured from one side. Two earlier changes brought the deck in line with the bench: the input had come from the logic's supply, and chgtol was at its default, which moved the delays at ff_n40C_1v89 by up to 0.27 ps against 1e-15 (code 768, two runs of 19 edges).
 
 ## Detector
 
@@ -198,4 +243,4 @@ The bench now needs about 10.5 to 11 CPU minutes a corner here, not 6. The rest 
 
 ### Fits side by side
 
-The fits share nothing but the corner, apart from the DCO's coarse code, which the pushing, ISF, noise and drift fits take from the curve. The model bench therefore runs them as three chains in processes of their own: the DCO's curve with everything that needs its code, the detector, and the phase samples with the DTC curve and the timing noise. Each chain prints its notes once all three have ended, in a fixed order, and the fitted parameters are the same as in sequence, because every deck and its tolerances are unchanged. At tt_27C_1v80 and ff_n40C_1v89, run together on a machine with other work, the fits took 6.2 and 6.7 minutes of wall time, where one after another they took 12 to 13 minutes at ss_125C_1v71 (718 CPU seconds). The CPU time does not change. The wall time matters because a fault on the jitter row reruns the whole bench at every corner after all other runs have ended.
+The fits share nothing but the corner, apart from the DCO's coarse code, which the pushing, ISF, noise and drift fits take from the curve. The model bench therefore runs them as three chains in processes of their own: the DCO's curve with everything that needs its code, the detector, and the phase samples with the DTC curve and the timing noise. Each chain prints its notes once all three have ended, in a fixed order, and the fitted parameters are the same as in sequence, because every deck and its tolerances are unchanged. At ss_125C_1v71 the three chains took 4.5 minutes of wall time, where one after another the same fits took 12 to 13 minutes (718 CPU seconds), and every fit's note came out the same line for line, apart from its CPU seconds. At tt_27C_1v80 and ff_n40C_1v89, run together on a machine with other work, they took 6.2 and 6.7 minutes. The CPU time does not change. The wall time matters because a fault on the jitter row reruns the whole bench at every corner after all other runs have ended.

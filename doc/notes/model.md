@@ -38,6 +38,10 @@ The nominal bow is chosen so that the sagitta over the 174 ps window is the dtc 
 
 The ideal DTC gain that figures are held against is the reference period over the least-squares slope of the curve from the pedestal code over one DCO half period. The model starts the logic with the product's pedestal of 53 codes at every corner, the register's reset value, because a pedestal held in codes grows with the DTC's delay per code and 53 codes cover 3 sigma of two feedback edges' spacing at each corner (see cml_to_cmos: edge offset under mismatch, section What the DTC must cover).
 
+## Package
+
+The package stands on its own. Its ngspice runner, deck helpers and corner description are in model/ngspice.py, and the DCO tuning runs that the fits need are in model/dco_tune.py. The bench scripts import them from there (scripts/benchlib.py passes them on under their old names), and nothing in model/ imports from scripts/ or edits the import path, which tests/test_model_imports.py checks by reading every import and by importing the package without scripts/ on the path. The simulator process that runs the cases imports each case's module from the folder where the caller found it.
+
 ## The logic
 
 `model/logic.py` compiles `pll_top` with Verilator (timescale 1 fs) through `cocotb_tools.runner`, once per run folder, and runs a list of cases in one simulator process. A case is a coroutine named by module and function, called with the logic handle and its arguments, and its return value comes back to the calling process. A case that raises fails the whole call.
@@ -58,7 +62,8 @@ A reference cycle costs about 120 us of CPU (Python event loop plus Verilator), 
 | sweep_lock_min | the least share of a sweep window's cycles with the lock flag set (project row, at least 1) |
 | frac_spur_noisy_dbc | the sweep's 57.6 and 2^-7 channels again with every fitted noise sequence in, no row |
 | dtc_clipped_codes | reference cycles whose DTC code sat at 1023 or at 0, where the logic saturates it, over the three LMS runs from the reset gain and the spur sweep, settling included |
-| jitter_ps and jitter_SOURCE_ps | integrated 10 kHz to 50 MHz over 2^17 cycles on 2N = 58.7, an estimate |
+| jitter_ps, jitter_SOURCE_ps, jitter_parts_rss_ps, jitter_noiseless_ps | integrated 10 kHz to 50 MHz at the output over 2^17 cycles on 2N = 58.7, each source's part the total less the run without it, an estimate (see Jitter) |
+| jitter_worst_spur_channel_ps | the same with every source in, on the channel with the noiseless sweep's worst spur, no row |
 | r3_* | converge on 57.6, write 59.99 with G held: gain error and spur at the lock flag and 10 us later |
 | r4_spur_gain_3pct_dbc, r4_spur_gain_1pct_dbc | near-integer sweep with G forced 3 % and 1 % high |
 | r5_spur_dbc, r5_residual_ps | 5 ps planted on phase 1, on 2N = 58 + 2^-7 and 60 - 2^-7: spur and what the offsets leave |
@@ -67,11 +72,51 @@ A reference cycle costs about 120 us of CPU (Python event loop plus Verilator), 
 
 Spurs are taken from the DCO's excess phase at each reference edge, which the integrator gives directly, by `model/spur.py`. The search starts six bins up, the flat-top window's main lobe and one bin, so every slow pattern is read. With e the distance of 2N from its nearest integer or half, the residue repeats at e f_ref, the pointer's pair of phases changes at e f_ref / 2 near 58, and its resting phase moves at e f_ref / 4 near 60. A pointer sequence run through an FFT shows nothing slower, but the model showed a tone at e f_ref / 8 near 60 (98 kHz on 60 - 2^-7), from the phase offsets' LMS, which learns each phase only as the pointer leaves it and overshot every handover until its step was cut (Phase offsets overshooting the handovers near 60). The windows near 60 stay sized for that tone. Each window is the power of two that puts the channel's slowest pattern six bins up, and 2^13 cycles at least, so 60 - 2^-12 takes 2^18 cycles, 58 +- 2^-12 takes 2^16 and the other 2^-12 channels 2^15. A tone exactly at 50 MHz, which the pointer's alternation near 58 gives, is its own image, and its bins are not doubled.
 
-The sweep runs as one chain from the converged gain. The LMS first settles for 8192 cycles on 2N = 58.7, and every channel is then written in turn as band search would leave it and settles for 4096 cycles before its window, with G and the offsets carried over as on the chip. 58.6667 pairs every phase with one residue, where the offsets and G can't be told apart (S4), so it is read after a start elsewhere, as a PHY changing channel would see it. Once the LMS runs have given the converged gain, the bench sends every later run to three simulator processes at once (the sweep, the jitter and drift runs, the design review's runs with the noisy sweep), each with its own build of the RTL. The builds cost about a minute and a half of CPU more (527 against 429 CPU s for the runs after the fits at ff_n40C_1v89, model), and the runs take about a third of the wall time. The noisy figure leaves out the 2^-12 channels, whose long windows would double the bench's time.
-
-The jitter figure is an estimate. Noise sequences shaped to simulated spectra are added to the DCO phase (at every feedback edge and in the recorded phase), the reference edges and the delayed feedback edges. jitter_deterministic_ps is the noiseless run (limit cycle, DTC quantization and nonlinearity, fine modulator), and each source's part is its own run with the deterministic part taken out in quadrature.
+The sweep runs as one chain from the converged gain. The LMS first settles for 8192 cycles on 2N = 58.7, and every channel is then written in turn as band search would leave it and settles for 4096 cycles before its window, with G and the offsets carried over as on the chip. 58.6667 pairs every phase with one residue, where the offsets and G can't be told apart (S4), so it is read after a start elsewhere, as a PHY changing channel would see it. Once the LMS runs have given the converged gain, the bench sends every later run to three simulator processes at once (the sweep, the jitter runs, and the design review's runs with the noisy sweep and the drift runs), each with its own build of the RTL. The builds cost about a minute and a half of CPU more (527 against 429 CPU s for the runs after the fits at ff_n40C_1v89, model), and the runs take about a third of the wall time. The noisy figure leaves out the 2^-12 channels, whose long windows would double the bench's time.
 
 The bench runs the LMS at lms_mu = 3. At the register block's reset value of 6, G moves about a quarter code a cycle from the reset gain, and in a nominal run it had moved 6700 of the 14800 codes needed after 30,000 cycles, so lms_cycles would miss 40,000 at that setting.
+
+## Jitter
+
+The jitter figures are estimates. Noise sequences with fixed seeds, shaped to the simulated spectra, delay every feedback edge (the DCO and its tail), move every reference edge (the source and its buffer) and delay every DTC output edge (the DTC and the detector). The output's phase is read at the ideal reference instants, the reference's start plus whole periods, from the DCO's phase integrator less the DCO noise of the feedback edge just taken. Read at the noisy reference edge instead, the record would be the loop's tracking error, which holds the reference noise in full out of band and cancels it in band, where the output does the opposite. In a noiseless run both instants are the same number, so every noiseless figure (the spur sweep, the LMS runs, R3 to R5, U1, U5 and the drift runs) stays exactly as it was, and the runs below gave them line for line as before. The noisy sweep now reads the output too and moved by up to 1.2 dB (frac_spur_noisy_dbc -41.3, -38.8 and -30.0 dBc at tt, ss and ff).
+
+Two cases in tests/test_model_loop.py hold the read point, with LoopParams.nominal() on 2N = 58.7. They put 2 ps rms of white noise and two 1 ps tones on the reference edges or on the feedback edges. The white noise sets the detector's gain, so the loop's bandwidth is about 450 kHz (sqrt(2/pi) / 2 ps times the 0.071 ps proportional step, times f_ref / 2 pi). The tones sit on exact bins of the 2^15-cycle window, at a twentieth of that bandwidth (21 kHz) and at ten times it (4.5 MHz). From the reference, the output carries the in-band tone at 1.01 ps and the out-of-band one at 0.09 ps. From the DCO it carries 0.03 ps and 1.01 ps. Read at the noisy reference edge, the reference's tones come out at 0.03 and 1.01 ps, so the tests' limits (0.8 to 1.3 times in band and under 0.3 times out of band for the reference, and the mirror image for the DCO) catch a swapped read.
+
+Every run starts from the converged gain and settles for 8192 cycles first.
+
+| Run | Channel (2N) | Cycles | Noise |
+|---|---|---|---|
+| all | 58.7 | 2^17 | every source |
+| without_SOURCE, one for each source | 58.7 | 2^17 | every source but one, with the same sequences for the rest |
+| noiseless | 58.7 | 2^15 | none |
+| worst spur | the noiseless sweep's worst | 2^17 | every source, run after the sweep |
+
+jitter_ps is the run with every source in. Each source's part is the total less the run without that source, in power, so part = sqrt(total^2 - without^2). When the run without a source reads more than the total, the part is clamped at 0 and the bench prints a note saying so. jitter_parts_rss_ps is the root-sum-square of the parts. jitter_noiseless_ps is the noiseless run (limit cycle, DTC quantization and nonlinearity, fine modulator), and it is no part of the sum, because noise dithers the limit cycle away.
+
+In a linear loop with independent sources the parts would add up to the total in power. The bang-bang detector is not linear, and its gain falls as the noise at its input rises. At tt the detector sees 1.37 ps rms with every source in and 0.49 ps without the DTC and detector noise, so that run has a loop nearly three times wider, which also takes out more of the tail's noise. The DTC and detector part then carries some of the tail's share as well, and the parts' root-sum-square comes out above the total.
+
+Two runs with the same sequences also differ by the loop's own scatter, because one changed decision moves the whole trajectory after it. We measured it by repeating the all run once with the detector's metastability seed changed and once with 0.05 ps rms of white noise added at the DTC, whose own part at the output is well under 0.01 ps. Taken as parts, these null runs read 0.06 and 0.05 ps at tt, 0.11 and 0.14 ps at ss, and 0.26 and 0.31 ps at ff, over 2^17 cycles. A part below those figures is not resolved and can clamp at 0, as the DCO's does at tt, and the DCO and reference parts at ss are below it too. Over 2^15 cycles the same null runs read up to 0.12 ps at tt, as large as the reference part there, so every run without a source is as long as the total run. At ff the scatter does not shrink with the length, because it comes from a few slewing events (below).
+
+The figures below come from scripts/model_bench.py's run_bench on each corner's block fits, saved from an earlier fit at that corner (model, DTC extracted, the rest schematic). At tt a whole `signoff sim signoff/plumb_edge.toml model --corner tt_27C_1v80 -j 1` run made the same fits and gave the same figures. All are estimates in ps.
+
+| Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| jitter_ps | 0.488 | 0.893 | 1.427 |
+| jitter_dco_ps | 0, clamped (0.489 without) | 0.047 | 0.902 |
+| jitter_tail_ps | 0.321 | 0.220 | 1.405 |
+| jitter_reference_ps | 0.130 | 0.058 | 0.507 |
+| jitter_dtc_detector_ps | 0.423 | 0.849 | 0, clamped (1.437 without) |
+| jitter_parts_rss_ps | 0.547 | 0.880 | 1.745 |
+| jitter_noiseless_ps | 0.153 | 0.214 | 0.129 |
+| jitter_worst_spur_channel_ps | 0.706 on 60 - 2^-12 | 0.896 on 59 + 2^-12 | 1.664 on 59 + 2^-7 |
+| larger null run, as a part | 0.06 | 0.14 | 0.31 |
+| jitter_ps read at the noisy reference edge (before) | 0.611 | 0.978 | 1.490 |
+
+The jitter figures elsewhere in this note come from earlier runs, which read the phase at the noisy reference edge and took each part as a run with that source alone, less the noiseless run (jitter_deterministic_ps) in quadrature.
+
+At ff the tail and the DCO noise together make the loop slew a few times a run. The normal gear's proportional step can hold a frequency error of 0.25 LSB (21 kHz), and when the noise moves the DCO further than that, the detector's error keeps its sign for up to 315 cycles while the integral catches up, and the output runs 15 ps away (25 ps in one of the null runs) before it snaps back. The all run at ff spent 702 of its 2^17 cycles beyond 8 ps, in 6 such events. At tt and ss the all run stayed within 3.7 ps, and its error kept its sign for at most 29 cycles. Leaving out either the tail or the DCO noise removes most of these events, so both parts at ff are large and their root-sum-square exceeds the total. This is also a likely cause of the lock flag's drops in the noisy sweep at ff, which have not been traced.
+
+The jitter runs take about 0.74 million reference cycles in their process (0.34 million before), and the worst-spur run takes 0.14 million more after the sweep. The sweep's process is still the longest, so only the worst-spur run adds wall time. The model part after the fits took 559, 589 and 584 CPU s at tt, ss and ff on the saved fits, against 522, 522 and 487 CPU s for the same runs before this change, and the whole signoff run at tt took 1326 CPU s, 808 of them in the fits.
 
 ## Results
 
