@@ -305,7 +305,7 @@ The landed model, logic, benches and drawn DTC were read side by side against th
      - serious
      - A floor of six bins (the flat-top window's main lobe and one), windows that put each channel's slowest pattern above it, and a tone at 50 MHz read without its image.
      - tests/test_model_bench.py and tests/test_spur.py: an in-band tone near a half, 20 MHz on 57.6, square waves at e f_ref / 8 and / 2, a tone at 50 MHz, garbled records.
-     - run: the tests pass; on 60 - 2^-7 the model shows a tone at e f_ref / 8 (98 kHz), so windows near 60 are sized for it (2^18 cycles on 60 - 2^-12); at ss the sweep then read -34.5 dBc on 60 - 2^-7, where the phase offsets overshot every handover of the pointer, and with their step cut to a quarter (Phase offsets overshooting the handovers near 60) frac_spur_dbc is -56.0, -50.5 and -41.2 dBc at tt, ss and ff (model bench on each corner's block fits, extracted DTC, one run a corner); done
+     - run: the tests pass; on 60 - 2^-7 the model shows a tone at e f_ref / 8 (98 kHz), so windows near 60 are sized for it (2^18 cycles on 60 - 2^-12); at ss the sweep then read -34.5 dBc on 60 - 2^-7, where the phase offsets overshot every handover of the pointer, and with their step cut to a quarter (Phase offsets overshooting the handovers near 60) frac_spur_dbc is -56.0, -50.5 and -41.2 dBc at tt, ss and ff (model bench on each corner's block fits, extracted DTC, one run a corner), and -48.2, -47.9 and -44.1 dBc in the clean-clone run after the DTC fit moved to the codes in use; done
    * - V5
      - The sweep held channels near 58 and 58.5 only.
      - serious
@@ -317,19 +317,19 @@ The landed model, logic, benches and drawn DTC were read side by side against th
      - serious
      - The worst over the LMS runs and every sweep window, with the run from the reset value repeated on 58 + 2^-7 and 58.5 + 2^-7.
      - model bench dtc_gain_error_pct and lms_cycles.
-     - run: the worst gain error is 0.31, 0.39 and 1.37 % and lms_cycles 17931, 21644 and 1074 at tt, ss and ff (model bench on each corner's block fits after the offsets' step was cut, one run a corner); done
+     - run: the worst gain error is 0.31, 0.39 and 1.37 % and lms_cycles 17931, 21644 and 1074 at tt, ss and ff (model bench on each corner's block fits after the offsets' step was cut, one run a corner), and 0.54, 0.52 and 0.86 % with 20269, 21628 and 798 cycles in the clean-clone run after the DTC fit moved to the codes in use; done
    * - V7
      - Jitter is read at the noisy reference edge, so its parts don't add up.
      - serious
      - Read the output at the ideal instants; each part the total less the run without it.
      - A model test with reference noise alone; jitter_ps with parts that add up.
-     - run: tests/test_model_loop.py puts 1 ps tones at 21 kHz and 4.5 MHz on the reference and on the DCO (nominal model): the output carries the reference's at 1.01 and 0.09 ps and the DCO's at 0.03 and 1.01 ps, where the old read point gives the reference's the other way round; jitter_ps is 0.49, 0.89 and 1.43 ps at tt, ss and ff with parts whose root-sum-square is 0.55, 0.88 and 1.75 ps, because the detector's gain depends on the total noise (model bench on each corner's block fits, estimate); done, with the parts' spread listed (jitter_parts) and the DTC and detector noise at ss still open (jitter_detector_ss)
+     - run: tests/test_model_loop.py puts 1 ps tones at 21 kHz and 4.5 MHz on the reference and on the DCO (nominal model): the output carries the reference's at 1.01 and 0.09 ps and the DCO's at 0.03 and 1.01 ps, where the old read point gives the reference's the other way round; jitter_ps is 0.50, 0.89 and 1.39 ps at tt, ss and ff with parts whose root-sum-square is 0.56, 0.90 and 1.76 ps, because the detector's gain depends on the total noise (model bench, clean-clone run, estimate); done, with the parts' spread listed (jitter_parts) and the DTC and detector noise at ss still open (jitter_detector_ss)
    * - V8
      - The model's DTC and the agreement run are not what the loop uses.
      - serious
      - The DTC measured every 8 to 16 codes over the codes in use and checked within 0.2 ps; the comparison on the fitted parameters.
      - model_agreement at every corner.
-     - run: the fit measures 41 codes at ss and 47 at ff over the codes in use and lies within 0.08 and 0.17 ps of dense runs of every code, but the dtc bench measures 38 codes, so the check against its full sweep is not in the bench (dtc_fit_check); on the fitted parameters model_agreement reads 14.85, 60.57 and 15.91 % at tt, ss and ff (loop bench), and at ss the deck's DTC delay follows the launching pointer by up to 10.2 ps and the phase fit's spacings differ from the deck's, which together make the miss (Ten-cycle run: the model on its block fits); open, listed
+     - run: the fit measures 41 codes at ss and 47 at ff over the codes in use and lies within 0.08 and 0.17 ps of dense runs of every code, but the dtc bench measures 38 codes, so the check against its full sweep is not in the bench (dtc_fit_check); on the fitted parameters model_agreement reads 15.06, 61.27 and 15.90 % at tt, ss and ff (loop bench, clean-clone run), and at ss the deck's DTC delay follows the launching pointer by up to 10.2 ps and the phase fit's spacings differ from the deck's, which together make the miss (Ten-cycle run: the model on its block fits); open, listed
    * - V9
      - A channel write during band search is lost.
      - serious

@@ -67,7 +67,7 @@ Every ngspice deck of this bench uses the KLU solver, which gave the same tank a
 
 Most of what is left is the live run itself, which needs 172 ns: 12 ns of reset while the tank starts, the first count, five warm-up cycles and ten live ones. An earlier release at 7.5 ns was tried and dropped (see the note on the reference's first edge). Fewer points a DCO cycle were not tried, because the trapezoidal rule's period error grows with the square of the step, and by the usual estimate 45 points would already move the tank period by about 0.03 %.
 
-The table above is from the bench with its own detector sweep. That sweep has since given way to the model bench's detector fit, which runs in a worker with the phase and DTC curve fits while the script tunes the DCO, measures the DTC and runs the prerun and the live run. On the shared machine the bench then took 2439.8, 1896.0 and 2085.0 CPU s at tt, ss and ff, of which the worker's fits were 667.7, 371.7 and 533.8, and 31.3, 25.6 and 26.2 minutes of wall time (see the note on the model on its block fits).
+The table above is from the bench with its own detector sweep. That sweep has since given way to the model bench's detector fit, which runs in a worker with the phase and DTC curve fits while the script tunes the DCO, measures the DTC and runs the prerun and the live run. On the shared machine the bench then took 2439.8, 1937.8 and 2085.0 CPU s at tt, ss and ff, of which the worker's fits were 667.7, 445.5 and 533.8, and 31.3, 25.0 and 26.2 minutes of wall time (see the note on the model on its block fits).
 
 ## Results
 

@@ -15,4 +15,4 @@ The bench fits the DTC with two runs, at codes 0 and 1023, and uses that line fo
 
 ## Fix
 
-The comparison now runs the model on the model bench's block fits, the DTC curve among them. That run read 60.57 % at ss_125C_1v71, because the bow was not the cause. The deck's DTC delay follows the phase that launched fb, by up to 10 ps at this corner, and the phase fit's pointer spacings differ from the deck's by up to 5.5 ps. The runs and the split are in the note on the model on its block fits, and the row stays listed (model_agreement).
+The comparison now runs the model on the model bench's block fits, the DTC curve among them. It read 60.57 % at ss_125C_1v71 with the previous DTC curve fit and 61.27 % with the present one, because the bow was not the cause. The deck's DTC delay follows the phase that launched fb, by up to 10 ps at this corner, and the phase fit's pointer spacings differ from the deck's by up to 5.5 ps. The runs and the split are in the note on the model on its block fits, and the row stays listed (model_agreement).
