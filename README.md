@@ -46,7 +46,7 @@ The figures below come from the first clean-clone run of .ci/run on the present 
 | Calibration that can't succeed is flagged | 1 | 1 | | | logic bench | RTL around the model |
 | Output bits unknown after reset | 0 | 0 | | | logic bench | RTL |
 
-The jitter estimate breaks down by source as follows (model bench on each corner's block fits, extracted DTC, estimate, in ps). The output's excess phase is read at the ideal reference instants, so reference noise passes in band and is rejected out of band, as at the output, and each source's part is the total less the run without that source, in power, every run 2^17 cycles with the same seeds for the sources left in (doc/notes/model.md, Jitter). The parts don't add up exactly, because the bang-bang detector's gain depends on the total noise, and a part under the two runs' own scatter (0.06, 0.14 and 0.31 ps at tt, ss and ff, from runs differing in a seed) reads as noise, or as 0 where the run without it read higher (jitter_parts). At ss_125C_1v71 the DTC and detector part rests on the timing noise fit's held points, which seeded transients do not bear out (jitter_detector_ss). The model's detector fit resolves the detector's metastable window to 0.2 ps (doc/notes/model-detector-window.md).
+The jitter estimate breaks down by source as follows (model bench, clean-clone run, extracted DTC, estimate, in ps). The output's excess phase is read at the ideal reference instants, so reference noise passes in band and is rejected out of band, as at the output, and each source's part is the total less the run without that source, in power, every run 2^17 cycles with the same seeds for the sources left in (doc/notes/model.md, Jitter). The parts don't add up exactly, because the bang-bang detector's gain depends on the total noise, and a part under the two runs' own scatter (0.06, 0.14 and 0.31 ps at tt, ss and ff, from runs differing in a seed) reads as noise, or as 0 where the run without it read higher (jitter_parts). At ss_125C_1v71 the DTC and detector part rests on the timing noise fit's held points, which seeded transients do not bear out (jitter_detector_ss). The model's detector fit resolves the detector's metastable window to 0.2 ps (doc/notes/model-detector-window.md).
 
 | Source | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
