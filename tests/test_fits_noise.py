@@ -70,6 +70,93 @@ def test_steepest_and_edge_slope():
         noise.edge_slope(time, np.zeros_like(time), 0.9)
 
 
+def test_edge_crossing_in_either_direction():
+    time = np.linspace(0, 1e-9, 1001)
+    rising = np.clip((time - 0.4e-9) * 1.8 / 100e-12, 0, 1.8)
+    when, slope = noise.edge_crossing(time, rising, 0.9)
+    assert when == pytest.approx(0.45e-9, rel=1e-6) and slope == pytest.approx(1.8e10, rel=1e-6)
+    when, slope = noise.edge_crossing(time, 1.8 - rising, 0.9)
+    assert when == pytest.approx(0.45e-9, rel=1e-6) and slope == pytest.approx(-1.8e10, rel=1e-6)
+    with pytest.raises(RunError):
+        noise.edge_crossing(time, np.full_like(time, 1.8), 0.9)
+
+
+def test_gathering_floor_keeps_the_charge_of_white_current():
+    # white current S on C for a time T leaves S T / (2 C^2)
+    current, capacitance, duration = 1e-23, 1e-12, 1e-9
+    frequency = np.logspace(np.log10(noise.gathering_floor(duration)), 13, 20001)
+    gathered = np.trapezoid(current / (2 * np.pi * frequency * capacitance) ** 2, frequency)
+    assert gathered == pytest.approx(current * duration / (2 * capacitance**2), rel=1e-3)
+
+
+def ramp_expected(density, duration, current):
+    # the window keeps S T / 2, less about S T^2 times the floor below the floor
+    return np.sqrt(density**2 * duration / 2 * (1 - 1 / np.pi**2)) / current
+
+
+def test_ramp_timing_noise_of_white_current():
+    frequency = np.logspace(3, 10.7, 78)
+    density = np.full_like(frequency, 1e-11)
+    duration, current = 1.25e-9, 2e-3
+    sigma, flicker = noise.ramp_timing_noise(frequency, density, current, duration)
+    assert sigma == pytest.approx(ramp_expected(1e-11, duration, current), rel=0.02)
+    assert flicker == pytest.approx(0.0, abs=1e-40)
+    assert noise.ramp_timing_noise(frequency, 2 * density, -current, duration)[0] == pytest.approx(2 * sigma, rel=1e-6)
+    for bad in ((density, 0.0, duration), (density, current, -1e-9), (np.zeros_like(density), current, duration)):
+        with pytest.raises(RunError):
+            noise.ramp_timing_noise(frequency, *bad)
+
+
+def test_own_noise_takes_the_transistors_on_a_node(tmp_path):
+    from model import ngspice
+    cells = tmp_path / "cells.spice"
+    cells.write_text("* cells\n.subckt other a b\nxo1 a b 0 0 sky130_fd_pr__nfet_01v8 w=1\n.ends other\n"
+                     ".subckt dtc in out vdd vss\nX1 vss in y vss sky130_fd_pr__nfet_01v8 w=1\n"
+                     "X2 y in vdd vdd\n+ sky130_fd_pr__pfet_01v8 w=2\nX3 out y vss vss sky130_fd_pr__nfet_01v8 w=1\n"
+                     "C1 y vss 1f\n.ends dtc\n")
+    corner = ngspice.Corner("tt", tmp_path / "header.spice", cells, tmp_path, 1.8)
+    fets = noise.subckt_fets(corner, "dtc")
+    assert [fet[0] for fet in fets] == ["x1", "x2", "x3"]
+    assert noise.own_noise(fets, "xdtcn", "y") == ("onoise.m.xdtcn.x1.msky130_fd_pr__nfet_01v8^2 + "
+                                                   "onoise.m.xdtcn.x2.msky130_fd_pr__pfet_01v8^2")
+    assert noise.own_noise(fets, "xdtcn").count("^2") == 3
+    with pytest.raises(RunError):
+        noise.own_noise(fets, "xdtcn", "in")
+    with pytest.raises(RunError):
+        noise.subckt_fets(corner, "bbpd")
+
+
+def write_dtc_run(folder, vdd, stage_density, ramp_density, current):
+    """Files of a timing noise run: every DTC node switching in 100 ps, 200 ps apart, and white noise."""
+    time = np.linspace(0, 3e-9, 3001)
+    columns = []
+    for number in range(len(noise.DTC_NODES) + 1):
+        rise = vdd * np.clip((time - 0.2e-9 * (number + 1)) / 100e-12, 0, 1)
+        columns += [time, vdd - rise if number % 2 == 0 else rise]
+    np.savetxt(folder / "timing_dtc_nodes.data", np.column_stack(columns))
+    frequency = np.logspace(3, 10.7, 78)
+    for node in noise.DTC_NODES + ("out_p",):
+        white = np.full_like(frequency, stage_density)
+        np.savetxt(folder / f"timing_dtc_{node}.data", np.column_stack([frequency, white, frequency, white]))
+    np.savetxt(folder / "timing_dtc_ramp.data", np.column_stack([frequency, np.full_like(frequency, ramp_density)]))
+    (folder / "timing_dtc_ramp_current.data").write_text(f" 0 {current:.6e}\n")
+
+
+def test_dtc_timing_noise_adds_the_stages_and_the_ramp(tmp_path):
+    vdd, slope = 1.8, 1.8e10
+    write_dtc_run(tmp_path, vdd, 1e-8, 1e-11, -2e-3)
+    fit, ramp, stages = noise.dtc_timing_noise(tmp_path, vdd, slope)
+    assert set(stages) == {"a", "b1", "b2", "g", "y", "z1", "out_p"}
+    stage = 1e-8 * np.sqrt(10**10.7 - noise.gathering_floor(100e-12)) / slope
+    assert stages["y"] == pytest.approx(stage, rel=0.02)
+    assert ramp == pytest.approx(ramp_expected(1e-11, 0.4e-9, 2e-3), rel=0.02)
+    assert fit.sigma_s == pytest.approx(np.sqrt(7 * stage**2 + ramp**2), rel=0.02)
+    assert fit.flicker_s2 == pytest.approx(0.0, abs=1e-40)
+    (tmp_path / "timing_dtc_ramp_current.data").write_text("garbled\n")
+    with pytest.raises(RunError):
+        noise.dtc_timing_noise(tmp_path, vdd, slope)
+
+
 def test_dco_noise_formulas():
     fit = noise.DcoNoise(white_fm_hz2_per_hz=1e3, flicker_fm_hz2=1e8, l_1mhz_dbc=0, l_100khz_dbc=0,
                          flicker_corner_hz=1e5, coil_share=0.5, gamma_rms=0.7, gamma_dc=0.1, cpu_s=0)
@@ -101,7 +188,11 @@ def test_noise_decks_keep_sparse_and_transients_take_klu(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text("* tt\n.temp 27\n.param vdd=1.8\n")
     cells = tmp_path / "cells.spice"
-    cells.write_text("* cells\n")
+    stages = "".join(f"x{node} {node} in vss vss sky130_fd_pr__nfet_01v8 w=1\n"
+                     for node in noise.DTC_NODES + ("out_p",))
+    cells.write_text(f"* cells\n.subckt dtc in out_p vddq vss\n{stages}.ends dtc\n"
+                     ".subckt ref_buffer ref_in clk_ref vddq vss\nxs clk_ref ref_in vss vss sky130_fd_pr__nfet_01v8\n"
+                     ".ends ref_buffer\n")
     corner = ngspice.Corner("tt", header, cells, tmp_path, 1.8)
     held = noise.held_noise_deck(corner, 26, 256, [(0.0, 0.9, 0.9)], "diff")
     timing = noise.timing_deck(corner)
@@ -109,3 +200,4 @@ def test_noise_decks_keep_sparse_and_transients_take_klu(tmp_path):
         assert ".noise" in deck.lower() or "noise v(" in deck
         assert "klu" not in deck.lower()
     assert "method=trap klu" in ngspice.deck_head(corner, "transient")
+    assert "noise v(xdtcn.y) vdtcn" in timing and "onoise.m.xdtcr.xx.msky130_fd_pr__nfet_01v8^2" in timing

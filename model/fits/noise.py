@@ -84,7 +84,7 @@ class TimingNoise:
     white_s2_per_hz: float            # that jitter sampled once a reference period, one-sided
     flicker_s2: float                 # time noise is flicker_s2 / f at low offsets
     slope_v_per_s: float
-    input_noise_v_rthz: float         # input-referred at 10 MHz
+    input_noise_v_rthz: float         # at 10 MHz; the DTC gives its largest stage's own noise at that node
     band_hz: float
 
     def time_noise(self, offset_hz):
@@ -100,6 +100,8 @@ class TimingNoiseFit:
     dtc_sigma_s: float
     detector_sigma_s: float
     cpu_s: float
+    dtc_ramp_sigma_s: float = 0.0
+    dtc_stage_sigmas_s: dict = field(default_factory=dict, repr=False)
 
 
 def kick_wave(times, charge=KICK_CHARGE, width=KICK_WIDTH):
@@ -263,6 +265,37 @@ TIMING_CODE = 517
 SERVO_GAIN = 0.01
 SLOPE_STOP = 3.2e-9  # the drawn DTC at ss_125C_1v71 reaches mid-rail near 2 ns after its input
 EDGE_AT = 0.3e-9
+DTC_NODES = ("a", "b1", "b2", "g", "x", "y", "z1")   # inside the DTC, in order along the timed edge
+RAMP_NODE = "x"
+RAMP_POINTS_PER_DECADE = 1000
+
+
+def subckt_fets(corner, name):
+    """Transistors of a subcircuit in the corner's netlist, as (instance, drain, source, model)."""
+    text = corner.netlist.read_text(errors="replace").replace("\n+", " ")
+    fets, inside = [], False
+    for line in text.splitlines():
+        tokens = line.lower().split()
+        if not tokens:
+            continue
+        if tokens[0] == ".subckt":
+            inside = len(tokens) > 1 and tokens[1] == name
+        elif tokens[0] == ".ends" and inside:
+            break
+        elif inside and tokens[0].startswith("x") and len(tokens) > 5 and "fet" in tokens[5]:
+            fets.append((tokens[0], tokens[1], tokens[3], tokens[5]))
+    if not fets:
+        raise RunError(f"timing noise: no transistors of {name} in {corner.netlist}")
+    return fets
+
+
+def own_noise(fets, instance, node=None):
+    """ngspice expression for the noise power of the transistors whose drain or source is node, or of all."""
+    terms = [f"onoise.m.{instance}.{device}.m{model}^2" for device, drain, source, model in fets
+             if node is None or node in (drain, source)]
+    if not terms:
+        raise RunError(f"timing noise: no transistor drives {node} in {instance}")
+    return " + ".join(terms)
 
 
 def timing_deck(corner):
@@ -288,17 +321,32 @@ def timing_deck(corner):
              f"xdtc fb {codes} dly_p dly_n vddq vss dtc\nxbbpd clk_ref dly_p dly_n early late vddq vss bbpd\n"]
 
     # reference buffer, self-biased at its input; only its first stage sits at its switching point, and the
-    # later stages see far faster edges
+    # later stages see far faster edges. Only its own transistors are counted, because the other held blocks
+    # reach its output through the shared supply and ground.
     deck += [f"vrefn refn_src 0 dc {half:.4f} ac 1\nrrefn refn_src refn_in 50\n",
              "xrefn refn_in clkn vddq vss ref_buffer\n", logic_buffer("clkn_load", "clkn", "clkn_out")]
 
-    # DTC held where its output crosses mid-rail. Every stage then sits at its switching point at once, so
-    # the output noise means little and the noise is referred to the input.
+    # DTC held where its output crosses mid-rail, so every stage sits at its switching point at once. Each
+    # stage's own transistors are read at its own node. The noise that reaches a node from earlier stages is
+    # amplified by the held chain far beyond anything a moving edge sees, so it is left out.
+    # The held chain gets a supply and ground without the package. Its gain from input to output is near a
+    # million, so a shared supply or ground impedance closes a loop that a moving edge never has and carries
+    # the chain's noise into the other held blocks.
     deck += [f"bservo_dtc servo_dtc 0 v = {half:.4f} - (v(dtcn_p) - {half:.4f})\n",
              "rservo_dtc servo_dtc hold_dtc 1\ncservo_dtc hold_dtc 0 1e6\n",
-             "vdtcn dtcn_in hold_dtc dc 0 ac 1\n",
-             f"xdtcn dtcn_in {codes} dtcn_p dtcn_n vddq vss dtc\n",
-             "xbbpdn_load vss dtcn_p dtcn_n early_n late_n vddq vss bbpd\n"]
+             "vdtcn dtcn_in hold_dtc dc 0 ac 1\nvsup_vddn vddn 0 {vdd}\n",
+             f"xdtcn dtcn_in {codes} dtcn_p dtcn_n vddn 0 dtc\n",
+             "xbbpdn_load 0 dtcn_p dtcn_n early_n late_n vddn 0 bbpd\n"]
+
+    # DTC ramp with its driver fully on, as during the timed edge, and the ramp node held where the
+    # restoring stage switches (input equal to output). The driver's noise flows into the holding source.
+    # Its steady 2 to 3 mA has a supply pin of its own, so it leaves the other held blocks where they were.
+    deck += [packaged_supply("vddr"), f"vdtcr dtcr_src 0 {{vdd}}\n", logic_buffer("dtcr_drv", "dtcr_src", "dtcr_in"),
+             f"xdtcr dtcr_in {codes} dtcr_p dtcr_n vddr vss dtc\n",
+             "xbbpdr_load vss dtcr_p dtcr_n early_r late_r vddr vss bbpd\n",
+             "bservo_ramp servo_ramp 0 v = v(xdtcr.y)\n",
+             "rservo_ramp servo_ramp hold_ramp 1\ncservo_ramp hold_ramp 0 1e6\n",
+             f"vramp xdtcr.{RAMP_NODE} hold_ramp dc 0 ac 1\nhramp ramp_sense 0 vramp 1\nrramp ramp_sense 0 1meg\n"]
 
     # detector with its clock high, inputs held where the decision balances
     deck += [f"vclk_high clk_high_src 0 {{vdd}}\n" + ip_buffer("clk_high_drv", "clk_high_src", "clk_high", "vddq"),
@@ -307,17 +355,31 @@ def timing_deck(corner):
              "rservo_det servo_det hold_det 1\ncservo_det hold_det 0 1e6\n",
              "eservo det_mid det_n hold_det 0 1\nvdet det_p det_mid dc 0 ac 1\n",
              "xdetn clk_high det_p det_n early_d late_d vddq vss bbpd\n"]
+    fets = subckt_fets(corner, "dtc")
+    inside = " ".join(f"v(xdtc.{node})" for node in DTC_NODES)
     control = [".control", f"tran 0.5p {SLOPE_STOP:.3e} 0 2p",
                "let dly = v(dly_p) - v(dly_n)",
-               "wrdata timing_edges.data v(xref.sq_out) v(fb) dly", "destroy all",
-               "noise v(xrefn.sq_out) vrefn dec 10 1k 50g", "setplot noise1",
-               "wrdata timing_reference.data onoise_spectrum", "setplot const", "destroy all",
-               "noise v(dtcn_p) vdtcn dec 10 1k 50g", "setplot noise1",
-               "wrdata timing_dtc.data inoise_spectrum", "setplot const", "destroy all",
-               "noise v(xdetn.set_b, xdetn.rst_b) vdet dec 10 1k 50g", "setplot noise1",
-               "wrdata timing_detector.data inoise_spectrum", "setplot const", "destroy all",
-               "op", "print v(refn_in) v(xrefn.sq_out) v(dtcn_in) v(xdtcn.x) v(dtcn_p) v(xdetn.set_b) v(xdetn.rst_b) v(det_p)-v(det_n)",
-               ".endc", ".end", ""]
+               "wrdata timing_edges.data v(xref.sq_out) v(fb) dly",
+               f"wrdata timing_dtc_nodes.data {inside} v(dly_p)", "destroy all",
+               "noise v(xrefn.sq_out) vrefn dec 10 1k 50g 1", "setplot noise1",
+               f"let own = sqrt({own_noise(subckt_fets(corner, 'ref_buffer'), 'xrefn')})",
+               "wrdata timing_reference.data own", "setplot const", "destroy all"]
+    for node in DTC_NODES + ("out_p",):
+        if node == RAMP_NODE:
+            continue
+        probe = "v(dtcn_p)" if node == "out_p" else f"v(xdtcn.{node})"
+        control += [f"noise {probe} vdtcn dec 10 1k 50g 1", "setplot noise1",
+                    f"let own = sqrt({own_noise(fets, 'xdtcn', node)})",
+                    f"wrdata timing_dtc_{node}.data own inoise_spectrum", "setplot const", "destroy all"]
+    control += ["noise v(ramp_sense) vramp dec 10 1k 50g 1", "setplot noise1",
+                f"let own = sqrt({own_noise(fets, 'xdtcr', RAMP_NODE)})",
+                "wrdata timing_dtc_ramp.data own", "setplot const", "destroy all",
+                "noise v(xdetn.set_b, xdetn.rst_b) vdet dec 10 1k 50g", "setplot noise1",
+                "wrdata timing_detector.data inoise_spectrum", "setplot const", "destroy all",
+                "op", "print v(refn_in) v(xrefn.sq_out) v(dtcn_in) v(xdtcn.x) v(dtcn_p) v(xdetn.set_b) v(xdetn.rst_b) v(det_p)-v(det_n)",
+                "print v(xdtcr.x) v(xdtcr.y) i(vramp)", "let ramp_current = i(vramp)",
+                "wrdata timing_dtc_ramp_current.data ramp_current",
+                ".endc", ".end", ""]
     deck.append("\n".join(control))
     return "".join(deck)
 
@@ -339,7 +401,7 @@ def steepest(time, value):
     return float(slopes[np.argmax(np.abs(slopes))])
 
 
-def timing_noise(block, frequency, density, slope, band=None):
+def timing_noise(block, frequency, density, slope, band=None, low=FLICKER_AT):
     """Jitter of one edge: the noise at the switching point divided by the slope there.
 
     Output noise is integrated over the whole sweep, where the node's own bandwidth limits it. Input-referred
@@ -347,7 +409,7 @@ def timing_noise(block, frequency, density, slope, band=None):
     """
     power = density**2
     top = frequency[-1] if band is None else band
-    inside = (frequency >= FLICKER_AT) & (frequency <= top)
+    inside = (frequency >= low) & (frequency <= top)
     if np.count_nonzero(inside) < 3 or top > frequency[-1]:
         raise RunError(f"timing noise: {block}: the noise sweep does not reach {top:.3g} Hz")
     sigma = np.sqrt(np.trapezoid(power[inside], frequency[inside])) / abs(slope)
@@ -358,6 +420,77 @@ def timing_noise(block, frequency, density, slope, band=None):
                        band_hz=float(top))
 
 
+def edge_crossing(time, value, level):
+    """Time and slope of the first crossing of level, in whichever direction the node starts out."""
+    value = np.asarray(value, float)
+    beyond = np.nonzero(value > level if value[0] < level else value < level)[0]
+    if len(beyond) == 0 or beyond[0] == 0:
+        raise RunError("timing noise: an edge never crossed its switching level")
+    index = beyond[0]
+    slope = (value[index] - value[index - 1]) / (time[index] - time[index - 1])
+    return float(time[index - 1] + (level - value[index - 1]) / slope), float(slope)
+
+
+def gathering_floor(duration):
+    """Lowest frequency that a node gathers while its edge passes, for an edge of the given duration.
+
+    White current S on a capacitor C for a time T leaves S T / (2 C^2), which is what its 1 / f^2 spectrum
+    holds above 1 / (2 pi^2 T). Slower noise moves the edge from one cycle to the next and is flicker.
+    """
+    return 1.0 / (2 * np.pi**2 * duration)
+
+
+def ramp_timing_noise(frequency, density, current, duration):
+    """Jitter of a ramp from its driver's current noise, summed over the ramp, over the driving current.
+
+    Summing over a window of length T weights the noise at f by (sin(pi f T) / (pi f))^2, so white noise S
+    gives a charge of sqrt(S T / 2). The sweep is resampled finely enough to follow that weight.
+    """
+    density = np.asarray(density, float)
+    if not (np.isfinite(current) and current != 0 and duration > 0 and np.all(density > 0)):
+        raise RunError("timing noise: the ramp needs a current, a duration and a positive noise density")
+    low = gathering_floor(duration)
+    fine = np.logspace(np.log10(low), np.log10(frequency[-1]),
+                       int(RAMP_POINTS_PER_DECADE * np.log10(frequency[-1] / low)))
+    power = np.exp(np.interp(np.log(fine), np.log(frequency), np.log(density**2)))
+    weight = (np.sin(np.pi * fine * duration) / (np.pi * fine)) ** 2
+    sigma = np.sqrt(np.trapezoid(power * weight, fine)) / abs(current)
+    white = spectrum_at(frequency, density**2, WHITE_AT)
+    flicker = max(spectrum_at(frequency, density**2, FLICKER_AT) - white, 0.0) * FLICKER_AT * (duration / current)**2
+    return float(sigma), float(flicker)
+
+
+def dtc_timing_noise(folder, vdd, input_slope):
+    """Each stage's own noise over the slope of its own node, and the ramp's driver noise, in quadrature.
+
+    Flicker is taken from the chain's noise referred to the DTC input, as the first stages set it.
+    """
+    time, waves = ngspice.read_waves(folder / "timing_dtc_nodes.data", len(DTC_NODES) + 1)
+    edges = {node: edge_crossing(time, wave, vdd / 2) for node, wave in zip(DTC_NODES + ("out_p",), waves)}
+    stages = {}
+    for node in DTC_NODES + ("out_p",):
+        if node != RAMP_NODE:
+            frequency, (density, _) = read_noise_table(folder / f"timing_dtc_{node}.data", 3)
+            slope = edges[node][1]
+            stages[node] = timing_noise(f"dtc {node}", frequency, density, slope, low=gathering_floor(vdd / abs(slope)))
+    frequency, (_, referred) = read_noise_table(folder / "timing_dtc_out_p.data", 3)
+    input_flicker = timing_noise("dtc input", frequency, referred, input_slope).flicker_s2
+
+    try:
+        current = float(np.loadtxt(folder / "timing_dtc_ramp_current.data", ndmin=2)[0, 1])
+    except (OSError, ValueError, IndexError) as error:
+        raise RunError(f"timing noise: no ramp current ({error})") from None
+    frequency, (density,) = read_noise_table(folder / "timing_dtc_ramp.data")
+    ramp_sigma, ramp_flicker = ramp_timing_noise(frequency, density, current, edges["y"][0] - edges["g"][0])
+
+    sigma = np.sqrt(sum(stage.sigma_s**2 for stage in stages.values()) + ramp_sigma**2)
+    largest = max(stages.values(), key=lambda stage: stage.sigma_s)
+    fit = TimingNoise(block="dtc", sigma_s=float(sigma), white_s2_per_hz=float(2 * sigma**2 * ngspice.REF_PERIOD),
+                      flicker_s2=float(input_flicker + ramp_flicker), slope_v_per_s=largest.slope_v_per_s,
+                      input_noise_v_rthz=largest.input_noise_v_rthz, band_hz=largest.band_hz)
+    return fit, ramp_sigma, {node: stage.sigma_s for node, stage in stages.items()}
+
+
 def fit_timing_noise(corner):
     vdd = corner.vdd
     _, cpu = ngspice.run_ngspice(corner, "timing_noise", timing_deck(corner))
@@ -365,12 +498,13 @@ def fit_timing_noise(corner):
     # The first stage idles at its own switching point, so its steepest slope stands for the slope there.
     slopes = {"reference": steepest(time, first_stage), "dtc": edge_slope(time, feedback, vdd / 2),
               "detector": edge_slope(time, dly, 0.0)}
-    bands = {"reference": None, "dtc": 0.35 / (0.8 * vdd / abs(slopes["dtc"])),
-             "detector": 0.35 / (0.8 * 2 * vdd / abs(slopes["detector"]))}
+    bands = {"reference": None, "detector": 0.35 / (0.8 * 2 * vdd / abs(slopes["detector"]))}
     fits = {}
-    for block in ("reference", "dtc", "detector"):
+    for block in ("reference", "detector"):
         frequency, (density,) = read_noise_table(corner.folder / f"timing_{block}.data")
         fits[block] = timing_noise(block, frequency, density, slopes[block], bands[block])
+    fits["dtc"], ramp_sigma, stage_sigmas = dtc_timing_noise(corner.folder, vdd, slopes["dtc"])
     return TimingNoiseFit(reference=fits["reference"], dtc=fits["dtc"], detector=fits["detector"],
                           reference_sigma_s=fits["reference"].sigma_s, dtc_sigma_s=fits["dtc"].sigma_s,
-                          detector_sigma_s=fits["detector"].sigma_s, cpu_s=cpu)
+                          detector_sigma_s=fits["detector"].sigma_s, cpu_s=cpu, dtc_ramp_sigma_s=ramp_sigma,
+                          dtc_stage_sigmas_s=stage_sigmas)

@@ -99,7 +99,7 @@ with L(f) = S_f / (2 f^2). The flicker term treats the noise across the cycle as
 
 Tail and bias noise reach the tank as frequency noise through the pushing. With the tank held balanced, .noise gives the core's supply current noise (through a current-controlled source on its ammeter) and the noise at vbp. The current noise times df/dI is the frequency noise, tail filter included.
 
-The reference buffer, DTC and detector are each held at their switching point for .noise. The reference buffer's first stage is self-biased there, so its output noise is integrated over the sweep and divided by that stage's steepest slope in a transient. The DTC and the detector are held there by a slow servo (a behavioural source behind a 1 MF capacitor, which only sets the operating point), and their noise is referred to the input, integrated up to the input edge's bandwidth (0.35 over its 10 to 90 % rise) and divided by the input slope. Holding the DTC's whole chain at once makes its output noise meaningless, so the figure stands for the input stage. The ramp node's own kT/C term, about sqrt(kT / 1.5 pF) over its slope, is some tens of fs and is left out. Each block's jitter is white at the reference rate (S = 2 sigma^2 T_ref) plus a flicker term.
+The reference buffer, DTC and detector are each held at their switching point for .noise. The reference buffer's first stage is self-biased there, so the noise of its own transistors at its output is integrated over the sweep and divided by that stage's steepest slope in a transient. The detector is held there by a slow servo (a behavioural source behind a 1 MF capacitor, which only sets the operating point), and its noise is referred to the input, integrated up to the input edge's bandwidth (0.35 over its 10 to 90 % rise) and divided by the input slope. The DTC is held by the same kind of servo on a supply and ground of its own. Each of its stages is read from its own transistors at its own node, integrated from 1 / (2 pi^2 T) with T the node's rail-to-rail time, and divided by that node's slope in the edge run. A second DTC, with its ramp node held where the restoring stage switches, gives the driver's current noise, which is summed over the ramp and divided by the driver's current. The checks behind this are in Timing noise: the DTC and the detector at the slow corner. Each block's jitter is white at the reference rate (S = 2 sigma^2 T_ref) plus a flicker term.
 
 ## Jitter sequences
 
