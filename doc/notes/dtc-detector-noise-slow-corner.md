@@ -1,12 +1,12 @@
 # Timing noise: the DTC and the detector at the slow corner
 
-The model bench's timing noise fit (model/fits/noise.py) holds each block at its switching point, runs .noise there and turns the noise into time with the slope of a real edge. It gives the extracted DTC 2.34 ps sigma an edge at ss_125C_1v71 (about 0.3 ps on the schematic) and the detector 3.47 ps, against 1.20 and 0.086 ps at tt_27C_1v80. Together those two make most of the jitter estimate at the slow corner. We checked both figures with seeded transients of the blocks with their edges running. Neither holds. The DTC figure comes from how the fit refers a held chain's noise to its input. A fit that reads each stage at its own node and adds the ramp's driver noise matches the transients, but it has not gone into the model bench, because the bench has not been run on it yet, so the bench still uses the held chain. The detector figure comes from a held point that the decision never passes through. We found no held point that gives the transient's figure, so the detector part of the fit is unchanged and its slow-corner figure stays high.
+The model bench's timing noise fit (model/fits/noise.py) holds each block at its switching point, runs .noise there and turns the noise into time with the slope of a real edge. Before this change it gave the extracted DTC 2.34 ps sigma an edge at ss_125C_1v71 (about 0.3 ps on the schematic) and the detector 3.47 ps, against 1.20 and 0.086 ps at tt_27C_1v80. Together those two made most of the jitter estimate at the slow corner. We checked both figures with seeded transients of the blocks with their edges running. Neither holds. The DTC figure came from how the fit referred a held chain's noise to its input, and the fit now reads each stage at its own node and adds the ramp's driver noise. The detector figure comes from a held point that the decision never passes through. We found no held point that gives the transient's figure, so the detector part of the fit is unchanged and its slow-corner figure stays high.
 
 Every noise figure here is an estimate from device noise computed by .noise and simulated slopes or transients, because ngspice's devices are silent in a transient. Unless a row says otherwise, the runs are at ss_125C_1v71 on the drawn DTC's extraction, with the DTC at code 517 as in the fit.
 
 ## What the held chain gave
 
-The fit holds the whole DTC at its switching point with a slow servo on its input, so every stage sat in its linear region at once, and divided the noise referred to the DTC input by the slope of the feedback edge. The noise was integrated from 10 kHz up to the input edge's bandwidth (6.8 GHz at ss). A per-device breakdown of that run (timing noise deck, default solver) shows where the 2.34 ps came from.
+The fit held the whole DTC at its switching point with a slow servo on its input, so every stage sat in its linear region at once, and divided the noise referred to the DTC input by the slope of the feedback edge. The noise was integrated from 10 kHz up to the input edge's bandwidth (6.8 GHz at ss). A per-device breakdown of that run (timing noise deck, default solver) shows where the 2.34 ps came from.
 
 | Devices | Stage | Share of the input-referred power |
 |---|---|---|
@@ -57,16 +57,16 @@ Two coarse and fine searches for the flip point took 367 CPU s at ss and 265 at 
 
 In the edge run at ss, d_p and d_n cross at 0.39 V, and the comparator's own inputs cross about 77 ps later near 0.95 V, while the integration nodes are already falling. The decision is a race between what the early integration stored and the data that keep moving, so no static point stands for it. Two held points were tried. With the common mode servoed until the comparator's inputs sit near 1 V, the figure drops to 1.03 ps, because the input pair is still in triode (20 mV on the integration nodes). With the integration nodes held at mid-rail and set_b and rst_b at the rail, the input pair is saturated (0.95 mS) and its noise summed over a 70 ps integration gives about 40 fs, ten times less than the transient.
 
-## The fit that matches the transients
+## What changed in the fit
 
-In the corrected fit, which is not yet in the model bench, the DTC's figure is the quadrature sum of two kinds of term.
+The DTC's figure is now the quadrature sum of two kinds of term.
 
 - Each stage's own transistors (those with drain or source on the node) are read at that stage's node in the held chain, for a, b1, b2, g, y, z1 and out_p, and divided by that node's slope in the edge run. The noise is integrated from 1 / (2 pi^2 T), with T the rail-to-rail time at the node's slope, because white current on a capacitor for a time T leaves S T / (2 C^2), which is what its 1 / f^2 spectrum holds above that frequency. Slower noise moves the edge from cycle to cycle and belongs to flicker. Without that floor, z1 and out_p at tt gave 0.43 and 0.40 ps from the held chain's gain at low frequency.
 - The ramp is a second DTC with its input high and x held by a source where the restoring stage's input equals its output. The driver's current noise into that source is summed over the time from g to y with the weight (sin(pi f T) / (pi f))^2, from the same floor, and divided by the source's current.
 
-The DTC's flicker is the chain's noise referred to the DTC input over the feedback edge's slope, as in the present fit, plus the driver's flicker over the ramp. The held chain gets a supply and ground without the package. Through the shared pins it had carried its noise into the other held blocks, and 40 % of the reference buffer's noise power at ss came from it, so the reference buffer is read from its own transistors only. The ramp's DTC has a packaged supply of its own, so its 2 to 3 mA leaves the other held blocks' operating points as they were.
+The DTC's flicker is the chain's noise referred to the DTC input over the feedback edge's slope, as before, plus the driver's flicker over the ramp. The held chain now has a supply and ground without the package. Through the shared pins it had carried its noise into the other held blocks, and 40 % of the reference buffer's noise power at ss came from it, so the reference buffer is now read from its own transistors only. The ramp's DTC has a packaged supply of its own, so its 2 to 3 mA leaves the other held blocks' operating points as they were.
 
-Figures of the timing noise fit alone, run outside signoff with the model bench's headers and netlists for each corner, with the present fit (before) and the corrected one (after), in ps:
+Figures of the timing noise fit alone, run outside signoff with the model bench's headers and netlists for each corner, before and after the change, in ps:
 
 | Corner, DTC | Reference before / after | DTC before / after | Ramp | Largest stage (y) | Detector | CPU s after |
 |---|---|---|---|---|---|---|
@@ -75,11 +75,25 @@ Figures of the timing noise fit alone, run outside signoff with the model bench'
 | tt_27C_1v80, extracted | 0.210 / 0.144 | 1.20 / 0.241 | 0.090 | 0.182 | 0.086 / 0.084 | 71 |
 | ff_n40C_1v89, extracted | 0.137 / 0.140 | 0.107 / 0.150 | 0.057 | 0.106 | 0.039 / 0.039 | 103 |
 
-The DTC's new figures sit with the "every stage" transients, 0.438 against 0.409 +- 0.045 ps at ss and 0.241 against 0.223 +- 0.024 ps at tt. The ramp term is larger than the transient's 0.130 ps because it keeps the driver's noise between the floor and 1 GHz, which the transient's 1 GHz density leaves out. The present deck takes 34 CPU s at ss, and the corrected one 60 to 100 s, mostly in the seven per-stage noise runs with their device summaries.
+The DTC's new figures sit with the "every stage" transients, 0.438 against 0.409 +- 0.045 ps at ss and 0.241 against 0.223 +- 0.024 ps at tt. The ramp term is larger than the transient's 0.130 ps because it keeps the driver's noise between the floor and 1 GHz, which the transient's 1 GHz density leaves out. The deck before the change took 34 CPU s at ss, and the new one 60 to 100 s, mostly in the seven per-stage noise runs with their device summaries.
+
+## The jitter estimate on the new fit
+
+The model bench ran at ss_125C_1v71 on the new fit (`signoff sim signoff/plumb_edge.toml model --corner ss_125C_1v71`, extracted DTC, estimate). The timing noise fit gave 0.216 ps for the reference buffer, 0.438 ps for the DTC (0.156 of it the ramp) and 3.49 ps for the detector, in 74 CPU s. The jitter estimate went from 0.89 to 0.84 ps, with these parts, each the total less the run without that source.
+
+| Part at ss_125C_1v71, ps | Before (clean-clone run of 149b433) | On the new fit |
+|---|---|---|
+| DCO core | 0.16 | 0.19 |
+| tail and bias | 0.24 | 0.21 |
+| reference source and buffer | 0.05 | 0.22 |
+| DTC and detector | 0.85 | 0.79 |
+| root-sum-square of the parts | 0.90 | 0.87 |
+| total | 0.89 | 0.84 |
+
+The DTC and detector part hardly moved, because the detector's 3.49 ps carries it: its power is 63 times that of the DTC's new figure. The smaller parts move by about the two runs' own scatter at ss (0.14 ps, jitter_parts). The spur sweep, the gain error and lms_cycles came out as in the clean-clone run (-47.9 dBc, 0.52 %, 21,628 cycles), since they run without noise.
 
 ## Open
 
 - The detector's figure at ss_125C_1v71 stays at 3.49 ps from the held point, against about 0.4 ps in the transient, so the slow corner's jitter estimate still carries a detector term about nine times too large. A right figure needs the decision's dynamics, for example the flip point's shift for small charge kicks at times around the clock edge, and that has not been built.
-- The corrected DTC fit is not in the model bench, and the jitter estimate has not been rerun on its figures (jitter_detector_ss).
 - The DTC was checked at code 517 only, and the out_n path, which reaches the detector through its own transmission gate, is not in the DTC's figure.
 - The transients' device densities come from the held point, and the kit's noise model puts part of the thermal noise on the gate, which a drain-to-source source does not reproduce exactly.

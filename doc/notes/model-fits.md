@@ -52,11 +52,23 @@ We judged the fit's codes against two dense runs of the same deck, every code fr
 
 At ff_n40C_1v89 the largest gaps lie on single codes. A code's delay there depends on the code before it, and two random-order runs of the same deck measured the same codes up to 0.2 ps apart, so that corner has little of the 0.2 ps to spare.
 
-### The check against the full sweep
+### The check against the dtc bench's sweep
 
 The plan checks the fit against the dtc bench's full sweep within 0.2 ps, failing the bench when it misses. `planned_codes` gives the fit's codes from a sweep's bit weights and `curve_from_measurements` builds the curve from the sweep at those codes, so a sweep that holds every code can be held against the curve the model would build from it. On the dense run at ss_125C_1v71 that check reads 0.083 ps at code 284.
 
-The dtc bench's sweep holds 38 codes (the bits, 28, both sides of the carries every 64 codes, 928 and full scale), not every code, so the check can't run on it. At ss_125C_1v71 the sweep lacks 18 of the fit's codes (31, 48, 80 and up), at ff_n40C_1v89 twelve (96, 160 and up), and in an earlier clean-clone run's tables at tt_27C_1v80 seven. A post script that ran the check failed the bench at both corners run (`signoff sim signoff/plumb_edge.toml dtc --corner CORNER --samples 0`), and its rows got no value, so it is not in the bench. The fit's codes at the three corners, with one code between each pair of them, come to about 100 codes against 38, and both sweeps over them would take the nominal run from about 8 to about 20 CPU minutes, past the bench's 15-minute limit. Until the sweep is extended the check stands on the two dense runs above and on the unit tests of the builder, and it is listed as open (dtc_fit_check).
+The dtc bench's sweep holds 38 codes (the bits, 28, both sides of the carries every 64 codes, 928 and full scale), not every code. A first post script asked the sweep for every code of the fit and failed the bench at both corners run, because the sweep lacks 18 of the fit's codes at ss_125C_1v71 and twelve at ff_n40C_1v89. Both sweeps over the fit's codes at all three corners would take the nominal run from about 8 to about 20 CPU minutes.
+
+The check now runs the other way round, in the main configuration's dtc bench (scripts/dtc_bench.py). The bench runs benches/dtc.sp on the corner's netlist and, in a worker beside it, the model bench's own DTC fit (`fit_dtc_curve`, the same decks at the same corner). The fitted curve, which is defined at every code, is then read at each code that the random-order sweep measures between the pedestal (code 53) and the fit's last code in use. The two decks launch and load the DTC differently (the bench loads each output with a kit inverter and 3 fF and times d_p alone, the fit loads them with the detector and times out_p - out_n), so their mean difference over those codes is taken out and only the shape is judged. The bench fails when any code lies more than 0.2 ps off, or when fewer than four codes fall in the codes in use. The gap to the ordered sweep is printed beside it. A mismatch sample runs the deck alone, because the deck leaves its random-order sweep out and the model's fit describes the nominal die.
+
+The bench's figures (INL, range, bits, bow, supply sensitivity and the order gap) came out the same to the printed digit as the deck bench's at all three nominal corners, against the clean-clone run of 149b433.
+
+| Corner | Codes compared | Gap to the random-order sweep | Gap to the ordered sweep | Fit CPU (s) | Deck CPU (s) |
+|---|---|---|---|---|---|
+| tt_27C_1v80 | 14 (53 to 481) | +0.068 ps at code 448 | -0.054 ps at code 128 | 146 | 315 |
+| ss_125C_1v71 | 8 (53 to 305) | +0.091 ps at code 64 | +0.077 ps at code 64 | 176 | 302 |
+| ff_n40C_1v89 | 24 (53 to 817) | +0.138 ps at code 768 | +0.122 ps at code 447 | 197 | 304 |
+
+(`signoff sim signoff/plumb_edge.toml dtc --corner CORNER --samples 0`, and `--samples 2` at tt_27C_1v80, whose two mismatch samples ran the deck alone; extracted DTC.) At ff_n40C_1v89 the gap is 0.138 ps, so that corner keeps about 0.06 ps of the 0.2. The fit adds 2.4 to 3.3 CPU minutes to each nominal run, beside the deck, so the run's wall time stays the deck's.
 
 ### Fit against the dtc bench
 
@@ -99,7 +111,7 @@ with L(f) = S_f / (2 f^2). The flicker term treats the noise across the cycle as
 
 Tail and bias noise reach the tank as frequency noise through the pushing. With the tank held balanced, .noise gives the core's supply current noise (through a current-controlled source on its ammeter) and the noise at vbp. The current noise times df/dI is the frequency noise, tail filter included.
 
-The reference buffer, DTC and detector are each held at their switching point for .noise. The reference buffer's first stage is self-biased there, so its output noise is integrated over the sweep and divided by that stage's steepest slope in a transient. The DTC and the detector are held there by a slow servo (a behavioural source behind a 1 MF capacitor, which only sets the operating point), and their noise is referred to the input, integrated up to the input edge's bandwidth (0.35 over its 10 to 90 % rise) and divided by the input slope. Holding the DTC's whole chain at once makes its output noise meaningless, so the figure stands for the input stage. The ramp node's own kT/C term, about sqrt(kT / 1.5 pF) over its slope, is some tens of fs and is left out. Each block's jitter is white at the reference rate (S = 2 sigma^2 T_ref) plus a flicker term.
+The reference buffer, DTC and detector are each held at their switching point for .noise. The reference buffer's first stage is self-biased there, so the noise of its own transistors at its output is integrated over the sweep and divided by that stage's steepest slope in a transient. The detector is held there by a slow servo (a behavioural source behind a 1 MF capacitor, which only sets the operating point), and its noise is referred to the input, integrated up to the input edge's bandwidth (0.35 over its 10 to 90 % rise) and divided by the input slope. The DTC is held by the same kind of servo on a supply and ground of its own. Each of its stages is read from its own transistors at its own node, integrated from 1 / (2 pi^2 T) with T the node's rail-to-rail time, and divided by that node's slope in the edge run. A second DTC, with its ramp node held where the restoring stage switches, gives the driver's current noise, which is summed over the ramp and divided by the driver's current. The checks behind this are in Timing noise: the DTC and the detector at the slow corner. Each block's jitter is white at the reference rate (S = 2 sigma^2 T_ref) plus a flicker term.
 
 ## Jitter sequences
 
