@@ -112,6 +112,8 @@ The figures below come from scripts/model_bench.py's run_bench on each corner's 
 | larger null run, as a part | 0.06 | 0.14 | 0.31 |
 | jitter_ps read at the noisy reference edge (before) | 0.611 | 0.978 | 1.490 |
 
+Once the timing noise fit read the DTC stage by stage (Timing noise: the DTC and the detector at the slow corner), the clean-clone run of 543b4f8 gave jitter_ps 0.266, 0.838 and 1.355 ps at tt, ss and ff, with parts of 0.032, 0.187 and 0.698 (DCO), 0.130, 0.209 and 1.333 (tail), 0.151, 0.224 and 0.316 (reference) and 0.119, 0.794 and 0.342 ps (DTC and detector), whose root-sum-square is 0.234, 0.871 and 1.575 ps (model bench, estimate).
+
 The jitter figures elsewhere in this note come from earlier runs, which read the phase at the noisy reference edge and took each part as a run with that source alone, less the noiseless run (jitter_deterministic_ps) in quadrature.
 
 At ff the tail and the DCO noise together make the loop slew a few times a run. The normal gear's proportional step can hold a frequency error of 0.25 LSB (21 kHz), and when the noise moves the DCO further than that, the detector's error keeps its sign for up to 315 cycles while the integral catches up, and the output runs 15 ps away (25 ps in one of the null runs) before it snaps back. The all run at ff spent 702 of its 2^17 cycles beyond 8 ps, in 6 such events. At tt and ss the all run stayed within 3.7 ps, and its error kept its sign for at most 29 cycles. Leaving out either the tail or the DCO noise removes most of these events, so both parts at ff are large and their root-sum-square exceeds the total. This is also a likely cause of the lock flag's drops in the noisy sweep at ff, which have not been traced.
