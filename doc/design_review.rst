@@ -323,13 +323,13 @@ The landed model, logic, benches and drawn DTC were read side by side against th
      - serious
      - Read the output at the ideal instants; each part the total less the run without it.
      - A model test with reference noise alone; jitter_ps with parts that add up.
-     - run: tests/test_model_loop.py puts 1 ps tones at 21 kHz and 4.5 MHz on the reference and on the DCO (nominal model): the output carries the reference's at 1.01 and 0.09 ps and the DCO's at 0.03 and 1.01 ps, where the old read point gives the reference's the other way round; jitter_ps is 0.27, 0.84 and 1.36 ps at tt, ss and ff with parts whose root-sum-square is 0.23, 0.87 and 1.57 ps, because the detector's gain depends on the total noise (model bench, clean-clone run of 543b4f8, estimate); seeded transients at ss put the extracted DTC at 0.41 ps an edge and the detector at 0.38 ps, against the fit's 2.34 and 3.49 ps; the fit now reads the DTC stage by stage (0.438 ps at ss, tests/test_fits_noise.py),  done, with the parts' spread listed (jitter_parts) and the detector's held-point figure at ss still open (jitter_detector_ss)
+     - run: tests/test_model_loop.py puts 1 ps tones at 21 kHz and 4.5 MHz on the reference and on the DCO (nominal model): the output carries the reference's at 1.01 and 0.09 ps and the DCO's at 0.03 and 1.01 ps, where the old read point gives the reference's the other way round; jitter_ps is 0.27, 0.84 and 1.36 ps at tt, ss and ff with parts whose root-sum-square is 0.23, 0.87 and 1.57 ps, because the detector's gain depends on the total noise (model bench, clean-clone run of 543b4f8, estimate); seeded transients at ss put the extracted DTC at 0.41 ps an edge and the detector at 0.38 ps, against the fit's 2.34 and 3.49 ps; the fit now reads the DTC stage by stage (0.438 ps at ss, the timing noise fit run alone outside signoff; its method in tests/test_fits_noise.py),  done, with the parts' spread listed (jitter_parts) and the detector's held-point figure at ss still open (jitter_detector_ss)
    * - V8
      - The model's DTC and the agreement run are not what the loop uses.
      - serious
      - The DTC measured every 8 to 16 codes over the codes in use and checked within 0.2 ps; the comparison on the fitted parameters.
      - model_agreement at every corner.
-     - run: the fit measures 41 codes at ss and 47 at ff over the codes in use and lies within 0.08 and 0.17 ps of dense runs of every code; the main configuration's dtc bench runs the fit beside its deck and fails beyond 0.2 ps from its random-order sweep at the codes in use, after the constant offset, and reads 0.068, 0.091 and 0.138 ps at tt, ss and ff (dtc bench, single-corner runs and the clean-clone run of 543b4f8 alike; tests/test_dtc_bench.py); on the fitted parameters model_agreement reads 15.06, 61.27 and 15.90 % at tt, ss and ff (loop bench, clean-clone run), and at ss the deck's DTC delay follows the launching pointer by up to 10.2 ps and the phase fit's spacings differ from the deck's, which together make the miss (Ten-cycle run: the model on its block fits); open, listed
+     - run: the fit measures 41 codes at ss and 47 at ff over the codes in use and lies within 0.08 and 0.17 ps of dense runs of every code; the main configuration's dtc bench runs the fit beside its deck and fails beyond 0.2 ps from its random-order sweep at the codes in use, after the constant offset, and reads 0.068, 0.091 and 0.138 ps at tt, ss and ff (dtc bench, single-corner runs and the clean-clone run of 543b4f8 alike; tests/test_dtc_bench.py), at codes that the fit also measures, so the lines between the fit's codes are checked only by the dense runs (dtc_fit_between); on the fitted parameters model_agreement reads 15.06, 61.27 and 15.90 % at tt, ss and ff (loop bench, clean-clone run), and at ss the deck's DTC delay follows the launching pointer by up to 10.2 ps and the phase fit's spacings differ from the deck's, which together make the miss (Ten-cycle run: the model on its block fits); open, listed
    * - V9
      - A channel write during band search is lost.
      - serious

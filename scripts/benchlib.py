@@ -1,5 +1,6 @@
 """Shared pieces of the loop benches: corner, deck head, ngspice runs and the block fits at a corner."""
 
+import dataclasses
 import os
 import re
 import resource
@@ -39,6 +40,18 @@ def cpu_seconds():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def fit_in_folder(function, corner, name):
+    """One of the model's block fits in a subfolder of the run, and the CPU that it took in this process.
+
+    A bench runs it in a worker beside its own deck, so its decks, logs and .spiceinit stay apart from the deck's.
+    """
+    corner = dataclasses.replace(corner, folder=corner.folder / name)
+    corner.folder.mkdir(parents=True, exist_ok=True)
+    before = cpu_seconds()
+    result = function(corner)
+    return result, cpu_seconds() - before
 
 
 def supplies(*nodes):

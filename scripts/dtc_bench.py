@@ -10,7 +10,6 @@ since its random-order sweep is left out and the model's fit describes the nomin
 """
 
 import concurrent.futures
-import dataclasses
 import multiprocessing
 import os
 import re
@@ -23,7 +22,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT))
 import dtc_inl  # noqa: E402
-from benchlib import RunError, corner_from_environment, cpu_seconds, run_ngspice  # noqa: E402
+from benchlib import RunError, corner_from_environment, cpu_seconds, fit_in_folder, run_ngspice  # noqa: E402
 from model import fits  # noqa: E402
 from model.params import PEDESTAL_CODES  # noqa: E402
 
@@ -88,15 +87,6 @@ def fit_gap(curve_ps, codes, delays_ps, first, last, least=LEAST_CODES):
     return float(residual[worst]), int(codes[inside][worst]), int(inside.sum()), offset
 
 
-def model_fit(corner):
-    """The model bench's DTC fit in a folder of its own, and the CPU that it took in this process."""
-    corner = dataclasses.replace(corner, folder=corner.folder / FIT_FOLDER)
-    corner.folder.mkdir(parents=True, exist_ok=True)
-    before = cpu_seconds()
-    result = fits.fit_dtc_curve(corner)
-    return result, cpu_seconds() - before
-
-
 def check(curve, folder):
     """Print the fit's gaps to both sweeps and return the random-order one, which the model's curve follows."""
     codes, delays = dtc_inl.load(folder / "dtc_random.txt")
@@ -123,7 +113,7 @@ def main():
     # The fit runs beside the deck in a worker, which is joined before cpu_s is read.
     pool = concurrent.futures.ProcessPoolExecutor(1, mp_context=multiprocessing.get_context("fork"))
     try:
-        side = None if sample else pool.submit(model_fit, corner)
+        side = None if sample else pool.submit(fit_in_folder, fits.fit_dtc_curve, corner, FIT_FOLDER)
         _, deck_cpu = run_ngspice(corner, "dtc", deck)
         print(f"deck_cpu_s = {deck_cpu:.1f}")
         status = dtc_inl.main(["dtc_inl", str(corner.folder / "dtc_delays.txt")])

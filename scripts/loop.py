@@ -3,7 +3,6 @@
 
 import argparse
 import concurrent.futures
-import dataclasses
 import multiprocessing
 import subprocess
 import sys
@@ -16,7 +15,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT))
 from benchlib import (CHANNEL_FRAC, CHANNEL_INT, CODE_BITS, DTC_GAIN_SCALE, F_TARGET, FINE_SCALE,  # noqa: E402
                       PEDESTAL_TIME, REF_PERIOD, SDM_OFFSET_UNITS, DcoFit, RunError, corner_from_environment,
-                      cpu_seconds, deck_head, driver, driver_bridge, driver_inputs, fit_dtc, logic_load,
+                      cpu_seconds, deck_head, driver, driver_bridge, driver_inputs, fit_dtc, fit_in_folder, logic_load,
                       reference_wave, run_ngspice, supplies)
 from loop_measure import (Cycle, divider_timing, good_cycles, oscillation_frequency,  # noqa: E402
                           reference_delay, supply_power, timed_edges)
@@ -123,15 +122,6 @@ def loop_deck(corner, image, first_rise, stop, step):
                "rusage", ".endc", ".end", ""]
     deck.append("\n".join(control))
     return "".join(deck)
-
-
-def model_fit(function, corner):
-    """One of the model bench's block fits, in its own folder, and the CPU that it took in this process."""
-    corner = dataclasses.replace(corner, folder=corner.folder / FIT_FOLDER)
-    corner.folder.mkdir(parents=True, exist_ok=True)
-    before = cpu_seconds()
-    result = function(corner)
-    return result, cpu_seconds() - before
 
 
 def tank_frequency(waves, start, stop):
@@ -342,7 +332,7 @@ def fit_line(name, result):
 def bench(corner, arguments, pool):
     # The model's detector, phase and DTC fits run beside the deck, one after the other in the worker. The live
     # run waits only for the detector, because the deck's errors and the model's are both taken from its zero.
-    side = {name: pool.submit(model_fit, function, corner)
+    side = {name: pool.submit(fit_in_folder, function, corner, FIT_FOLDER)
             for name, function in (("detector", fits.fit_detector), ("phases", fits.fit_phases),
                                    ("dtc", fits.fit_dtc_curve))}
 

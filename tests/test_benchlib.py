@@ -1,3 +1,4 @@
+import dataclasses
 import sys
 from pathlib import Path
 
@@ -5,6 +6,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import benchlib  # noqa: E402
 from benchlib import F_TARGET, RunError, fit_dco_from_transistors  # noqa: E402
 
 
@@ -76,3 +78,18 @@ def test_nominal_step_still_measures_the_step_on_the_first_code():
 def test_nominal_step_of_the_wrong_sign_fails():
     with pytest.raises(RunError):
         fit_dco_from_transistors(None, Tank(), nominal_step=11e6)
+
+
+def test_fit_runs_in_its_own_folder(tmp_path):
+    corner = benchlib.Corner(name="tt_27C_1v80", header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice",
+                             folder=tmp_path, vdd=1.8)
+    seen = []
+
+    def fit(inner):
+        seen.append(inner)
+        return "fitted"
+
+    result, cpu = benchlib.fit_in_folder(fit, corner, "fits")
+    assert result == "fitted" and cpu >= 0
+    assert seen[0].folder == tmp_path / "fits" and seen[0].folder.is_dir()
+    assert dataclasses.replace(seen[0], folder=tmp_path) == corner

@@ -1,4 +1,3 @@
-import dataclasses
 import sys
 from pathlib import Path
 
@@ -138,21 +137,6 @@ def test_missing_bit_fails():
 
 
 # fits beside the deck
-
-def test_model_fit_runs_in_its_own_folder(tmp_path):
-    corner = Corner(name="tt_27C_1v80", header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice",
-                    folder=tmp_path, vdd=1.8)
-    seen = []
-
-    def fit(inner):
-        seen.append(inner)
-        return "fitted"
-
-    result, cpu = bench.model_fit(fit, corner)
-    assert result == "fitted" and cpu >= 0
-    assert seen[0].folder == tmp_path / bench.FIT_FOLDER and seen[0].folder.is_dir()
-    assert dataclasses.replace(seen[0], folder=tmp_path) == corner
-
 
 # model started from the deck's words
 

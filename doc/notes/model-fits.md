@@ -68,7 +68,9 @@ The bench's figures (INL, range, bits, bow, supply sensitivity and the order gap
 | ss_125C_1v71 | 8 (53 to 305) | +0.091 ps at code 64 | +0.077 ps at code 64 | 176 | 302 |
 | ff_n40C_1v89 | 24 (53 to 817) | +0.138 ps at code 768 | +0.122 ps at code 447 | 197 | 304 |
 
-(`signoff sim signoff/plumb_edge.toml dtc --corner CORNER --samples 0`, and `--samples 2` at tt_27C_1v80, whose two mismatch samples ran the deck alone; extracted DTC.) At ff_n40C_1v89 the gap is 0.138 ps, so that corner keeps about 0.06 ps of the 0.2. The fit adds 2.4 to 3.3 CPU minutes to each nominal run, beside the deck, so the run's wall time stays the deck's.
+(`signoff sim signoff/plumb_edge.toml dtc --corner CORNER --samples 0`, and `--samples 2` at tt_27C_1v80, whose two mismatch samples ran the deck alone; extracted DTC.) At ff_n40C_1v89 the gap is 0.138 ps, so that corner keeps about 0.06 ps of the 0.2.
+
+What the check covers: at every corner each code that it compares is also one that the fit measures itself. The sweep's codes in use are 63, 64, 127, 128 and so on, both sides of the carries every 64, and the fit takes every 16th or 32nd code and the code below every 32nd or 64th. So the check holds the fit's deck against the bench's deck at shared codes, and catches a fit deck whose drive, load or tolerances bend the curve away from the bench's, as the first comparison below did. It does not check the straight lines that join the fit's codes. Those rest on the two dense runs above (0.08 ps at ss_125C_1v71 and 0.17 ps at ff_n40C_1v89), and codes between the fit's own in the bench's sweep, for example every code 8 past a multiple of 16, would check them at about 16 more edges a run. That is listed as dtc_fit_between. The fit adds 2.4 to 3.3 CPU minutes to each nominal run, beside the deck, so the run's wall time stays the deck's.
 
 ### Fit against the dtc bench
 

@@ -116,7 +116,7 @@ Once the timing noise fit read the DTC stage by stage (Timing noise: the DTC and
 
 The jitter figures elsewhere in this note come from earlier runs, which read the phase at the noisy reference edge and took each part as a run with that source alone, less the noiseless run (jitter_deterministic_ps) in quadrature.
 
-At ff the tail and the DCO noise together make the loop slew a few times a run. The normal gear's proportional step can hold a frequency error of 0.25 LSB (21 kHz), and when the noise moves the DCO further than that, the detector's error keeps its sign for up to 315 cycles while the integral catches up, and the output runs 15 ps away (25 ps in one of the null runs) before it snaps back. The all run at ff spent 702 of its 2^17 cycles beyond 8 ps, in 6 such events. At tt and ss the all run stayed within 3.7 ps, and its error kept its sign for at most 29 cycles. Leaving out either the tail or the DCO noise removes most of these events, so both parts at ff are large and their root-sum-square exceeds the total. This is also a likely cause of the lock flag's drops in the noisy sweep at ff, which have not been traced.
+At ff the tail and the DCO noise together make the loop slew a few times a run. The normal gear's proportional step can hold a frequency error of 0.25 LSB (21 kHz), and when the noise moves the DCO further than that, the detector's error keeps its sign for up to 315 cycles while the integral catches up, and the output runs 15 ps away (25 ps in one of the null runs) before it snaps back. The all run at ff spent 702 of its 2^17 cycles beyond 8 ps, in 6 such events. At tt and ss the all run stayed within 3.7 ps, and its error kept its sign for at most 29 cycles. Leaving out either the tail or the DCO noise removes most of these events, so both parts at ff are large and their root-sum-square exceeds the total. This is also a likely cause of the lock flag's drops in the noisy sweep at ff, which have not been traced. In the clean-clone run of 543b4f8 that sweep's worst channel at ff, 60 - 2^-7, read -30.0 dBc at 81.8 kHz with 2.39 ps rms and the flag set for 84.4 % of the window, against -34.4 dBc in the run before, whose only noise change there was the DTC's and reference buffer's timing figures (model bench, estimate, no row). The cause proposed here is not yet shown, and the fix it points to, a proportional step that can follow the noise's slew, has not been tried (loop_slew_ff, frac_spur_noisy).
 
 The jitter runs take about 0.74 million reference cycles in their process (0.34 million before), and the worst-spur run takes 0.14 million more after the sweep. The sweep's process is still the longest, so only the worst-spur run adds wall time. The model part after the fits took 559, 589 and 584 CPU s at tt, ss and ff on the saved fits, against 522, 522 and 487 CPU s for the same runs before this change, and the whole signoff run at tt took 1326 CPU s, 808 of them in the fits.
 
