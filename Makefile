@@ -6,20 +6,24 @@ BUILD   := build
 PYTHON  ?= python3
 PYTHON_EXE ?= python3
 
-BENCHES := dco dtc dtc_fb dco_start decap settle loop model refspur refspur_standin div2 phases converter window_counter bbpd bias refbuf logic
+BENCHES := dco dtc dtc_fb dco_start decap settle loop model bringup refspur refspur_standin div2 phases converter window_counter bbpd bias refbuf logic flow
 CORNERS := tt_27C_1v80 ss_125C_1v71 ff_n40C_1v89
 # benches that hold the DTC, which every configuration simulates from its merged extraction
-DTC_BENCHES := dtc dtc_fb settle loop model refspur refspur_standin
+DTC_BENCHES := dtc dtc_fb settle loop model bringup refspur refspur_standin
 MERGED := $(BUILD)/extracted/dtc_merged.spice
 
-.PHONY: all rtl test pytest signoff pending requirements layout extracted layout-plot coil-tolerance crossings settle-gain0 settle-gainhalf phases-mismatch $(BENCHES)
+.PHONY: all rtl sw test pytest signoff pending requirements layout extracted layout-plot coil-tolerance crossings settle-gain0 settle-gainhalf phases-mismatch $(BENCHES)
 
-all: rtl test
+all: rtl sw test
 
 include rtl/Makefile.inc
 
 # logic
 rtl: rtl-lint rtl-synth rtl-cosim
+
+# bring-up library for the C code's users and the ctypes shim
+sw:
+	$(MAKE) -f sw/Makefile BUILD=$(abspath $(BUILD))/sw
 
 # tests
 test: pytest rtl-tests

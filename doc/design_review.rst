@@ -23,7 +23,7 @@ First review
      - serious
      - Windowed count of phase 0 (3.1 MHz a count in 64 cycles), F in the target, rounding to the nearest band.
      - Logic bench over 200 channels, settled fine word in the middle 80 % of its range; bring-up lock time on channels midway between bands.
-     - run: logic bench band_search_channels, 200 channels, band at most 1.2 MHz from the nearest, searched fine words 172 to 340 (RTL around the model, typical parameters); window counter counts exactly at every corner (window_counter bench, schematic); bring-up lock time comes with the fourth release
+     - run: logic bench band_search_channels, 200 channels, band at most 1.2 MHz from the nearest, searched fine words 172 to 340 (RTL around the model, typical parameters); window counter counts exactly at every corner (window_counter bench, schematic); the bring-up code's lock time with G held, band search included, is at most 53.12 us at tt, ss and ff over three ordinary channels, six midway between band centres and the first feedback edge stepped over the reference period on two of them (bringup bench, model on its block fits, single-corner runs); the same bench found that the lock flag sets with the DCO held 100 MHz above its highest band, listed (false_lock_off_channel)
    * - R2
      - Modulus and pointer written on the reference edge change inside the selector's active window out of lock.
      - serious
@@ -121,7 +121,7 @@ Second review
      - serious
      - The accumulator runs one cycle ahead, so the product has a whole fb period before it is registered on fb's falling edge.
      - frac_accumulator testbench; the flow's timing with fb's real waveform in the fourth release.
-     - run: frac_accumulator testbench checks that the code never moves on a rising fb edge and holds r_n for edge n; flow timing later
+     - run: frac_accumulator testbench checks that the code never moves on a rising fb edge and holds r_n for edge n; the flow times fb at its shortest count (8.2 ns) and with its 5 ns high time in lock, and the code path from fb's rising edge misses by 11.2 ns at the slow corner after routing (-14.38 ns in the synthesised netlist), so the product does not have the whole period that this fix assumed and must be formed over two fb edges (flow bench, routed layout); open, listed (flow_setup)
    * - S4
      - On 2N = 58.6667 the phase offsets can cancel a 10 % gain error exactly, so LMS leaves G wrong.
      - serious
@@ -229,7 +229,7 @@ Review of the changed plan
      - serious
      - r and k from registers loaded on fb's rising edge, G and the offsets taken in on fb's rising edge.
      - tb_pll_top with fb sliding over the whole reference period.
-     - run: tb_pll_top sliding case passes; it fails 480 of 959 cycles with the residue registered on fb's falling edge; flow timing with related clocks comes with the fourth release
+     - run: tb_pll_top sliding case passes; it fails 480 of 959 cycles with the residue registered on fb's falling edge; the flow times every word between fb and the reference on an in-lock view of fb related to clk_ref (5 ns less 1 ns), and the residue and phase that feed the LMS and lock detector arithmetic miss by 13.9 ns at the slow corner, the offsets into the fb domain by 6.2 ns (flow bench, routed layout); open, listed (flow_setup)
    * - U3
      - A 10 kHz tail filter would still be settling during band search.
      - serious

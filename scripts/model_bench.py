@@ -279,18 +279,21 @@ PHASE_SEEDS = (1, 2, 3)           # mismatch samples of the divider's phases; th
 TAIL_TAU_DEFAULT = 1.6e-6
 
 
-def fitted_params(corner):
+def fitted_params(corner, noise=True):
     """LoopParams and the drift's moves from the block fits at this corner, through $SIGNOFF_HEADER and
-    $SIGNOFF_NETLIST.
+    $SIGNOFF_NETLIST. With noise false only the fits that acquisition and lock need are made (no ISF, noise
+    spectra or drift), for the bring-up bench, and the drift's moves are None.
 
-    The fits fall in three chains that share nothing but the corner: the DCO's curve and what needs its coarse
-    code, the detector, and the divider's phases with the DTC and the timing noise. Each chain runs in a process
-    of its own, and its notes are printed in this order once all have ended.
+    The fits fall in chains that share nothing but the corner: the DCO's curve and what needs its coarse code,
+    the detector, each mismatch sample of the divider's phases, the DTC's curve and the timing noise. Each chain
+    runs in a process of its own, and its notes are printed in this order once all have ended.
     """
-    chains = (_dco_chain, _detector_chain, _phases_chain)
+    chains = [(_dco_chain, noise), (_detector_chain,), *((_phase_sample_chain, seed) for seed in PHASE_SEEDS),
+              (_dtc_chain,)] + ([(_timing_noise_chain,)] if noise else [])
     with concurrent.futures.ProcessPoolExecutor(len(chains), mp_context=multiprocessing.get_context("fork")) as pool:
-        futures = [pool.submit(chain, corner) for chain in chains]
+        futures = [pool.submit(chain, corner, *arguments) for chain, *arguments in chains]
         outcomes = [future.result() for future in futures]
+    outcomes = _worst_phase_sample(outcomes)
     found = {}
     for results, lines in outcomes:
         failures = found.get("noise_failures", []) + results.get("noise_failures", [])
@@ -299,18 +302,22 @@ def fitted_params(corner):
             print(line)
 
     curve, pushing, dtc, detector, phases = (found[name] for name in ("dco", "pushing", "dtc", "detector", "phases"))
-    noise = {name: found[name] for name in ("dco_noise", "tail_noise", "timing_noise") if name in found}
-    noise = {"dco": noise["dco_noise"], "tail": noise["tail_noise"], "timing": noise["timing_noise"]} if len(noise) == 3 \
-        else {"failure": "; ".join(found.get("noise_failures", [])) or "a noise fit gave no result"}
+    spectra = {name: found[name] for name in ("dco_noise", "tail_noise", "timing_noise") if name in found}
+    if not noise:
+        spectra = {}
+    elif len(spectra) == 3:
+        spectra = {"dco": spectra["dco_noise"], "tail": spectra["tail_noise"], "timing": spectra["timing_noise"]}
+    else:
+        spectra = {"failure": "; ".join(found.get("noise_failures", [])) or "a noise fit gave no result"}
     corner_hz = pushing.tail_corner_hz
     tail_tau = 1 / (2 * np.pi * corner_hz) if np.isfinite(corner_hz) and corner_hz > 0 else TAIL_TAU_DEFAULT
     params = LoopParams(corner=corner.name, coarse=curve.coarse, f_center=curve.f_center,
                         fine_center=curve.fine_center, k1=curve.k1, k2=curve.k2, k_coarse=curve.k_coarse,
                         divider_delay=float(phases.delays_s[0]), phase_spacings=phases.spacings_s,
                         dtc_delays=dtc.delays_s, detector_offset=detector.offset_s,
-                        detector_window=detector.metastable_window_s, tail_tau=tail_tau, noise=noise,
+                        detector_window=detector.metastable_window_s, tail_tau=tail_tau, noise=spectra,
                         source=f"block fits at {corner.name}")
-    return params, found["drift"]
+    return params, found.get("drift")
 
 
 def _fit_line(name, result):
@@ -318,7 +325,7 @@ def _fit_line(name, result):
     return f"note: fit {name}: " + ", ".join(f"{key} {value}" for key, value in fits.figures(result).items())
 
 
-def _dco_chain(corner):
+def _dco_chain(corner, noise=True):
     """The DCO's curve and pushing, then its ISF, noise and drift at the coarse code the curve chose."""
     from benchlib import RunError
     from model import fits
@@ -328,6 +335,8 @@ def _dco_chain(corner):
     coarse = found["dco"].coarse
     found["pushing"] = fits.fit_pushing(corner, coarse)
     lines.append(_fit_line("pushing", found["pushing"]))
+    if not noise:
+        return found, lines
     # The noise fits only serve the jitter estimate. A failure there is kept and raised once the rest has run.
     try:
         isf = fits.fit_dco_isf(corner, coarse)
@@ -352,24 +361,45 @@ def _detector_chain(corner):
     return {"detector": detector}, [_fit_line("detector", detector)]
 
 
-def _phases_chain(corner):
-    """The divider's phases at the worst of the mismatch samples, the DTC's curve and the timing noise."""
+def _phase_sample_chain(corner, seed):
+    from model import fits
+    return {"phase_sample": fits.fit_phases(fits.mismatch_corner(corner, seed))}, []
+
+
+def _worst_phase_sample(outcomes):
+    """The phase samples' outcomes folded into one, the worst sample, in the place of the first."""
+    from model import fits
+    samples = [results["phase_sample"] for results, _ in outcomes if "phase_sample" in results]
+    if len(samples) != len(PHASE_SEEDS):
+        raise BenchError(f"{len(samples)} phase samples came back, {len(PHASE_SEEDS)} were asked for")
+    phases = fits.worst_phases(samples)
+    line = (f"note: fit phases: worst of {len(samples)} mismatch samples is seed {phases.seed}, "
+            f"pointer errors {np.round(phases.errors_s * 1e12, 2).tolist()} ps")
+    folded, placed = [], False
+    for results, lines in outcomes:
+        if "phase_sample" not in results:
+            folded.append((results, lines))
+        elif not placed:
+            folded.append(({"phases": phases}, [line]))
+            placed = True
+    return folded
+
+
+def _dtc_chain(corner):
+    from model import fits
+    dtc = fits.fit_dtc_curve(corner)
+    return {"dtc": dtc}, [_fit_line("dtc", dtc)]
+
+
+def _timing_noise_chain(corner):
     from benchlib import RunError
     from model import fits
-    found, lines = {}, []
-    phases, samples = fits.fit_worst_phases(corner, PHASE_SEEDS)
-    found["phases"] = phases
-    lines.append(f"note: fit phases: worst of {len(samples)} mismatch samples is seed {phases.seed}, "
-                 f"pointer errors {np.round(phases.errors_s * 1e12, 2).tolist()} ps")
-    found["dtc"] = fits.fit_dtc_curve(corner)
-    lines.append(_fit_line("dtc", found["dtc"]))
     try:
-        found["timing_noise"] = fits.fit_timing_noise(corner)
-        lines.append(_fit_line("timing_noise", found["timing_noise"]))
+        timing = fits.fit_timing_noise(corner)
     except RunError as failure:
-        found["noise_failures"] = [str(failure)]
-        lines.append(f"note: the timing noise fit failed, so the jitter estimate can't be made: {failure}")
-    return found, lines
+        return ({"noise_failures": [str(failure)]},
+                [f"note: the timing noise fit failed, so the jitter estimate can't be made: {failure}"])
+    return {"timing_noise": timing}, [_fit_line("timing_noise", timing)]
 
 
 def noise_sequences(params, count, seed, channel=JITTER_CHANNEL):
@@ -411,17 +441,19 @@ def integrated_jitter_ps(phase):
     return jitter.integrated_jitter_ps(np.asarray(phase), REFERENCE, f_low=10e3, f_high=50e6)
 
 
-def jitter_report(phases, sources):
+def jitter_report(phases, sources, spectra=None):
     """Print jitter_ps from the run with every source in, each source's part and the parts' root sum of squares.
 
     phases holds the output's phase of the runs "all", "noiseless" and "without_SOURCE" for each source. Returns
-    the total and the parts as (ps, clamped) by source.
+    the total and the parts as (ps, clamped) by source. spectra, a path, gets each run's time-error spectrum.
     """
     from model import jitter
     names = ["all", "noiseless"] + [f"without_{source}" for source in sources]
     missing = [name for name in names if name not in phases]
     if missing:
         raise BenchError(f"no jitter run for {', '.join(missing)}")
+    if spectra is not None:
+        save_spectra(spectra, {name: phases[name] for name in names})
     total = integrated_jitter_ps(phases["all"])
     without = {source: integrated_jitter_ps(phases[f"without_{source}"]) for source in sources}
     parts = jitter.parts_by_removal(total, without)
@@ -437,6 +469,15 @@ def jitter_report(phases, sources):
     show("jitter_parts_rss_ps", jitter.root_sum_square(part for part, _ in parts.values()))
     show("jitter_noiseless_ps", integrated_jitter_ps(phases["noiseless"]))
     return total, parts
+
+
+def save_spectra(path, phases):
+    """Each run's one-sided time-error spectrum (s^2/Hz) at the reference rate and its frequencies (NAME_hz)."""
+    from model import jitter
+    columns = {}
+    for name, phase in phases.items():
+        columns[f"{name}_hz"], columns[name] = jitter.phase_spectrum(np.asarray(phase), REFERENCE)
+    np.savez_compressed(path, **columns)
 
 
 # the bench
@@ -601,7 +642,7 @@ def run_bench(params, folder, drift_moves):
     # jitter, an estimate from noise sequences shaped to simulated spectra
     if noise_failure is not None:
         raise noise_failure
-    jitter_report(dict(zip(jitter_runs, outcome["jitter"])), list(noise))
+    jitter_report(dict(zip(jitter_runs, outcome["jitter"])), list(noise), Path(folder) / "jitter_spectra.npz")
 
     # the same estimate on the channel with the noiseless sweep's worst spur, where its tones add to the noise
     worst_noise = noise_sequences(params, JITTER_CYCLES + SETTLE + 64, JITTER_SEED, worst_channel)
