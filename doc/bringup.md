@@ -126,7 +126,7 @@ Lock time (us) against the start phase:
 
 The worst, lock_time_us = 53.12, comes from 58.7 with the first feedback edge 8.75 ns late, within the specification's 60 us. All 23 runs locked and held, and the three error paths returned the right codes. Lock times fall on the lock detector's windows of 256 cycles (2.56 us), which is why so many are equal. On 59.9938 the start phase moves the search between bands 20 and 21, and both lock.
 
-The other corners give the same worst figure, because it falls on the same window.
+The other corners give the same worst figure, because it falls on the same window. The clean-clone run of .ci/run at b5336f1 gave 53.12 us at all three corners as well.
 
 | Corner | Bands used | G held (quarter codes, ideal) | Worst lock time (us) | Worst run | CPU (s), fits and runs |
 |---|---|---|---|---|---|

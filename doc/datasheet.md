@@ -138,6 +138,7 @@ Every row of the specification and every row that the project added is listed be
 | first clean-clone run | the first clean-clone run on the present circuits, benches and model, stopped once its settling run at ss_125C_1v71 could no longer finish inside its 60 minutes |
 | second clean-clone run | the next clean-clone run, which gave the same figures wherever both had finished |
 | run of 543b4f8 | the clean-clone run at the commit that put the model's DTC fit into the dtc bench and read the DTC's timing noise stage by stage |
+| run of b5336f1 | the clean-clone run at the commit that brought the flow, the bring-up code and this datasheet, which gave every other row the same figure as the runs above |
 
 | Row | Limit | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Run | Source |
 |---|---|---|---|---|---|---|
@@ -161,7 +162,7 @@ Every row of the specification and every row that the project added is listed be
 | Integrated jitter, 10 kHz to 50 MHz (ps rms) | at most 2.0 | 0.27 | 0.84 | 1.36 | model bench, run of 543b4f8 | estimate, DTC extracted |
 | The same, stretch | at most 1.7 | 0.27 | 0.84 | 1.36 | model bench, run of 543b4f8 | estimate, DTC extracted |
 | Lock held while the die drifts at a held coarse code (project row) | 1 | 0, unmet | 0, unmet | 0, unmet | model bench, run of 543b4f8 | model on fits, DTC extracted |
-| Lock time from the bring-up code's channel write, band search included, gain held (us) | at most 60 | 53.12 | 53.12 | 53.12 | bringup bench, single-corner runs | model on fits, DTC extracted |
+| Lock time from the bring-up code's channel write, band search included, gain held (us) | at most 60 | 53.12 | 53.12 | 53.12 | bringup bench, run of b5336f1 | model on fits, DTC extracted |
 | Good cycles of ten, transistors started in lock, at typical | at least 10 | 10 | | | loop bench, run of 543b4f8 | schematic, DTC extracted |
 | Good cycles of ten, every corner | at least 10 | 10 | 10 | 10 | loop bench, run of 543b4f8 | schematic, DTC extracted |
 | Power of the whole loop on transistors (mW) | at most 50 at typical | 28.35 | 23.60 | 31.73 | loop bench, run of 543b4f8 | schematic, DTC extracted |
@@ -171,10 +172,10 @@ Every row of the specification and every row that the project added is listed be
 | Failed checks of the logic bench | 0 | 0 | | | logic bench, first clean-clone run | RTL around the model |
 | Calibration that can't succeed is flagged | 1 | 1 | | | logic bench, first clean-clone run | RTL around the model |
 | Output bits unknown after reset | 0 | 0 | | | logic bench, first clean-clone run | RTL |
-| Violations after detailed routing | 0 | 0 | | | flow bench, single run | routed layout of the logic |
-| Worst setup slack, slow and fast corners, 5 % derate (ns) | at least 0 | -13.66, unmet | | | flow bench, single run | routed layout of the logic |
-| Worst hold slack, slow and fast corners, 5 % derate (ns) | at least 0 | 0.123 | | | flow bench, single run | routed layout of the logic |
-| Timing derate in the slack figures (%) | at least 5 | 5 | | | flow bench, single run | routed layout of the logic |
+| Violations after detailed routing | 0 | 0 | | | flow bench, run of b5336f1 | routed layout of the logic |
+| Worst setup slack, slow and fast corners, 5 % derate (ns) | at least 0 | -13.66, unmet | | | flow bench, run of b5336f1 | routed layout of the logic |
+| Worst hold slack, slow and fast corners, 5 % derate (ns) | at least 0 | 0.123 | | | flow bench, run of b5336f1 | routed layout of the logic |
+| Timing derate in the slack figures (%) | at least 5 | 5 | | | flow bench, run of b5336f1 | routed layout of the logic |
 
 The logic bench and the flow have no process corners of their own, so their rows are given at typical only. The specification sets power at typical only, and the figures at ss and ff are given for reference. Power is that of the vdda, vddd, vddq and vddl pins over the ten live cycles, with the kit inverters that stand in for the logic's drivers and the 200 fF lane loads. It does not hold the logic itself. The flow reads 41.5 mW for the logic at typical on its routed layout, a vectorless upper estimate with OpenSTA's default activity, which would take the total to about 70 mW against the 50 mW limit. A figure from real activity and clock gating of idle domains are still to come.
 

@@ -1,6 +1,6 @@
 # Logic through the OpenROAD flow
 
-The product logic, pll_digital with the register block, sequencer, band search and loop core, goes through the stock OpenROAD flow scripts for sky130hd. Yosys reads the SystemVerilog with read_slang, and the flow then floorplans, places, builds the three clock trees, repairs timing, routes, fills and writes its final report on OpenRCX parasitics. The flow's LVS target is never run, because it fails as installed. One more OpenROAD session reads the routed layout at typical for its power.
+The product logic, pll_digital with the register block, sequencer, band search and loop core, goes through the stock OpenROAD flow scripts for sky130hd. Yosys reads the SystemVerilog with read_slang, and the flow then floorplans, places, builds the three clock trees, repairs timing, routes, fills and writes its final report on OpenRCX parasitics. The flow's LVS target is never run, because it fails as installed. One more OpenROAD run reads the routed layout at typical for its power.
 
 `python3 scripts/flow.py --out DIR` runs it by hand. As the flow bench it works in $SIGNOFF_DIR instead. The flow's own folders (logs, objects, reports, results) go to DIR/orfs, so nothing is written into the flow's installation or the repository. The script prints:
 
@@ -71,7 +71,7 @@ Every input is driven by a sky130_fd_sc_hd__buf_2 and every output carries 10 fF
 
 ## Results
 
-From single runs of the flow bench on the routed layout with OpenRCX parasitics. The hand run (`--out`) and a run through `signoff sim` went side by side with two threads a step, and a later run through `signoff sim signoff/plumb_edge.toml flow` with four threads routed the same layout (the same checksum of the routed database) and gave the same figures.
+From single runs of the flow bench on the routed layout with OpenRCX parasitics. The hand run (`--out`) and a run through `signoff sim` went side by side with two threads a step, and a later run through `signoff sim signoff/plumb_edge.toml flow` with four threads routed the same layout (the same checksum of the routed database) and gave the same figures, as did the clean-clone run of .ci/run at b5336f1 (86.3 CPU minutes there, with the machine shared by every other bench).
 
 | Figure | Value | Limit |
 |---|---|---|

@@ -10,3 +10,5 @@ We changed two things.
 - signoff starts runs in the order of the locked rows, which puts the settling run at ss_125C_1v71, the longest, among the last, about 34 minutes into the run. `.ci/run` now gives the main configuration half as many runs again as there are cores (12 on 8), so the settling runs start early and the others share the cores around them. A schedule of the last run's CPU times with the cores shared evenly gave 93 minutes in place of 106 on 8 cores, with the bring-up bench included.
 
 The model bench's fits also run in seven processes instead of three (each phase sample, the DTC curve and the timing noise on their own), which shortens the model bench and so the tail fault's three runs at the end. The fitted figures and rows at tt_27C_1v80 came out the same as in the clean-clone run (frac_spur_dbc -48.23, lms_cycles 20269, jitter_ps 0.2657, model bench, single-corner run).
+
+The clean-clone run of b5336f1, with both changes and the new flow and bring-up benches, ended signoff/dtc.toml at SIGNOFF PASS and the main configuration at SIGNOFF OPEN with every fault caught, in 61.6 minutes of wall time on 8 cores and 413.9 CPU minutes. The drawn DTC's three runs took 3.7 to 3.8 CPU minutes each there, and the settling run at ss_125C_1v71 27.2 CPU minutes against 19.7 alone, so sharing the cores this way costs up to about half as much CPU again.
