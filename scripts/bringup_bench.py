@@ -240,12 +240,9 @@ def main():
         params = LoopParams.nominal()
         folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "bringup"))
     else:
-        from benchlib import RunError, corner_from_environment
+        from benchlib import corner_from_environment
         from model_bench import fitted_params
-        try:
-            corner = corner_from_environment()
-        except RunError as failure:
-            raise BenchError(str(failure)) from None
+        corner = corner_from_environment()
         folder = corner.folder
         folder.mkdir(parents=True, exist_ok=True)
         params, _ = fitted_params(corner, noise=False)

@@ -286,15 +286,19 @@ def fitted_params(corner, noise=True):
 
     The fits fall in chains that share nothing but the corner: the DCO's curve and what needs its coarse code,
     the detector, each mismatch sample of the divider's phases, the DTC's curve and the timing noise. Each chain
-    runs in a process of its own, and its notes are printed in this order once all have ended.
+    runs in a process of its own. Once all have ended the worst phase sample is noted, then the other chains in
+    this order.
     """
+    from model import fits
     chains = [(_dco_chain, noise), (_detector_chain,), *((_phase_sample_chain, seed) for seed in PHASE_SEEDS),
               (_dtc_chain,)] + ([(_timing_noise_chain,)] if noise else [])
     with concurrent.futures.ProcessPoolExecutor(len(chains), mp_context=multiprocessing.get_context("fork")) as pool:
         futures = [pool.submit(chain, corner, *arguments) for chain, *arguments in chains]
         outcomes = [future.result() for future in futures]
-    outcomes = _worst_phase_sample(outcomes)
-    found = {}
+    found = {"phases": fits.worst_phases(results.pop("phase_sample") for results, _ in outcomes
+                                         if "phase_sample" in results)}
+    print(f"note: fit phases: worst of {len(PHASE_SEEDS)} mismatch samples is seed {found['phases'].seed}, "
+          f"pointer errors {np.round(found['phases'].errors_s * 1e12, 2).tolist()} ps")
     for results, lines in outcomes:
         failures = found.get("noise_failures", []) + results.get("noise_failures", [])
         found.update(results, noise_failures=failures)
@@ -364,25 +368,6 @@ def _detector_chain(corner):
 def _phase_sample_chain(corner, seed):
     from model import fits
     return {"phase_sample": fits.fit_phases(fits.mismatch_corner(corner, seed))}, []
-
-
-def _worst_phase_sample(outcomes):
-    """The phase samples' outcomes folded into one, the worst sample, in the place of the first."""
-    from model import fits
-    samples = [results["phase_sample"] for results, _ in outcomes if "phase_sample" in results]
-    if len(samples) != len(PHASE_SEEDS):
-        raise BenchError(f"{len(samples)} phase samples came back, {len(PHASE_SEEDS)} were asked for")
-    phases = fits.worst_phases(samples)
-    line = (f"note: fit phases: worst of {len(samples)} mismatch samples is seed {phases.seed}, "
-            f"pointer errors {np.round(phases.errors_s * 1e12, 2).tolist()} ps")
-    folded, placed = [], False
-    for results, lines in outcomes:
-        if "phase_sample" not in results:
-            folded.append((results, lines))
-        elif not placed:
-            folded.append(({"phases": phases}, [line]))
-            placed = True
-    return folded
 
 
 def _dtc_chain(corner):
@@ -700,11 +685,8 @@ def main():
     arguments = parser.parse_args()
     start = time.process_time()
 
-    from benchlib import RunError, corner_from_environment
-    try:
-        corner = corner_from_environment()
-    except RunError as failure:
-        raise BenchError(str(failure)) from None
+    from benchlib import corner_from_environment
+    corner = corner_from_environment()
     folder = corner.folder
     folder.mkdir(parents=True, exist_ok=True)
 

@@ -2,7 +2,7 @@
 SOURCE_DIR := $(dir $(lastword $(MAKEFILE_LIST)))
 BUILD ?= $(abspath $(SOURCE_DIR)../build/sw)
 CXX ?= g++
-# no -march=native, which gcc 12.2 miscompiles on some hosts
+# generic target only: gcc 12.2 miscompiles with host-specific tuning on some hosts
 CXXFLAGS ?= -O2 -Wall -Wextra -Werror
 
 .PHONY: all clean

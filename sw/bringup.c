@@ -279,7 +279,8 @@ int bringup_enable(struct bringup *device, uint32_t polls)
     return enable_with_budget(device, &budget, &status);
 }
 
-int bringup_wait_search(struct bringup *device, uint32_t polls, struct bringup_status *status)
+static int wait_for(struct bringup *device, uint32_t polls, status_test done, int timeout,
+                    struct bringup_status *status)
 {
     struct bringup_status own;
     uint32_t budget = polls;
@@ -287,24 +288,20 @@ int bringup_wait_search(struct bringup *device, uint32_t polls, struct bringup_s
 
     if (!bus_ready(device))
         return BRINGUP_ERROR_BUS;
-    outcome = poll(device, &budget, search_done, 1, 1, status != NULL ? status : &own);
+    outcome = poll(device, &budget, done, 1, 1, status != NULL ? status : &own);
     if (outcome == POLL_DONE)
         return BRINGUP_OK;
-    return outcome == POLL_FAILED ? BRINGUP_ERROR_SEARCH_FAILED : BRINGUP_ERROR_SEARCH_TIMEOUT;
+    return outcome == POLL_FAILED ? BRINGUP_ERROR_SEARCH_FAILED : timeout;
+}
+
+int bringup_wait_search(struct bringup *device, uint32_t polls, struct bringup_status *status)
+{
+    return wait_for(device, polls, search_done, BRINGUP_ERROR_SEARCH_TIMEOUT, status);
 }
 
 int bringup_wait_lock(struct bringup *device, uint32_t polls, struct bringup_status *status)
 {
-    struct bringup_status own;
-    uint32_t budget = polls;
-    int outcome;
-
-    if (!bus_ready(device))
-        return BRINGUP_ERROR_BUS;
-    outcome = poll(device, &budget, locked, 1, 1, status != NULL ? status : &own);
-    if (outcome == POLL_DONE)
-        return BRINGUP_OK;
-    return outcome == POLL_FAILED ? BRINGUP_ERROR_SEARCH_FAILED : BRINGUP_ERROR_LOCK_TIMEOUT;
+    return wait_for(device, polls, locked, BRINGUP_ERROR_LOCK_TIMEOUT, status);
 }
 
 int bringup_power_up(struct bringup *device, const struct bringup_config *config, struct bringup_status *status)

@@ -7,7 +7,7 @@ from .detector import DetectorFit, fit_detector
 from .dtc import DtcCurve, fit_dtc_curve
 from .noise import (DcoIsf, DcoNoise, TailNoise, TimingNoise, TimingNoiseFit, fit_dco_isf, fit_dco_noise,
                     fit_tail_noise, fit_timing_noise)
-from .phases import PhaseFit, fit_phases, fit_worst_phases, mismatch_corner, worst_phases
+from .phases import PhaseFit, fit_phases, mismatch_corner, worst_phases
 
 STEPS = ("dco", "pushing", "dtc", "detector", "phases", "isf", "dco_noise", "tail_noise", "timing_noise")
 
@@ -46,5 +46,5 @@ def fit_all(corner, steps=STEPS, report=None):
 
 __all__ = ["DcoCurve", "DcoPushing", "DcoIsf", "DcoNoise", "DetectorFit", "DtcCurve", "PhaseFit", "TailNoise",
            "TimingNoise", "TimingNoiseFit", "STEPS", "figures", "fit_all", "fit_dco_curve", "fit_pushing",
-           "fit_dtc_curve", "fit_detector", "fit_phases", "fit_worst_phases", "mismatch_corner", "worst_phases",
+           "fit_dtc_curve", "fit_detector", "fit_phases", "mismatch_corner", "worst_phases",
            "fit_dco_isf", "fit_dco_noise", "fit_tail_noise", "fit_timing_noise"]

@@ -149,9 +149,3 @@ def worst_phases(fits):
     if any(not np.all(np.isfinite(fit.errors_s)) for fit in fits):
         raise RunError("a phase fit holds a value that is not finite")
     return max(fits, key=lambda fit: fit.worst_error_s)
-
-
-def fit_worst_phases(corner, seeds):
-    """Phase fits over mismatch samples, and the worst of them."""
-    fits = [fit_phases(mismatch_corner(corner, seed)) for seed in seeds]
-    return worst_phases(fits), fits

@@ -2,7 +2,7 @@
 
 The bring-up code in `sw/bringup.c` starts the synthesizer, writes a channel and waits for lock. It is plain C that builds as C99 with gcc and as C++ with g++, and it touches the register block only through two callbacks that the caller gives it, `read32(address)` and `write32(address, data)`, plus an optional `wait_us(microseconds)` that is called between two polls of STATUS. Every wait in the code is a count of STATUS reads, so a call always returns, whatever the hardware does. The registers and the start-up sequence it drives are described in Registers and start-up.
 
-The library is built with `make -f sw/Makefile`, which puts `libbringup.so` in `build/sw`, or in the folder given as `BUILD=...`. It is compiled with g++ at `-O2` and never with `-march=native`.
+The library is built with `make -f sw/Makefile`, which puts `libbringup.so` in `build/sw`, or in the folder given as `BUILD=...`. It is compiled with g++ at `-O2` for the generic x86-64 target, with no host-specific tuning.
 
 ## Sequence
 

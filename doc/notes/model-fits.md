@@ -99,7 +99,7 @@ The metastable window is reported as an upper bound: the width of the last brack
 
 The divider runs from a 2.935 GHz differential sine through 100 ohm a side (1.0 V differential peak, as the DCO gives it), with the bias cell, both CML buffers on their 200 fF lane loads, the four converters, mmd_tspc and phase_select. The modulus is held at 14 and the pointer steps 0, 1, 2, 3, one count at a time, with each change 3 ns after the expected feedback edge. The first feedback edge after the reset serves pointer 0, and the run stops 1 ns after the last expected edge. The fit gives the spacing of the four CMOS phases, the delay from each phase to fb, and from both the error of each pointer's feedback edge against an even grid of half periods (mean removed), which is what the model adds to an edge taken from that phase.
 
-To take the worst of the mismatch samples, `fit_worst_phases(corner, seeds)` runs the fit once per seed with `mismatch_corner`, which copies the corner's header with `MC_MM_SWITCH=1` and the seed as `.option seed`, and `worst_phases` returns the sample whose feedback edge lies furthest from the grid (largest `worst_error_s`). A sample costs one phases run of 43 ns, and the model bench runs three (seeds 1, 2 and 3).
+To take the worst of the mismatch samples, the model bench runs `fit_phases` once per seed, each in a process of its own, on `mismatch_corner`, which copies the corner's header with `MC_MM_SWITCH=1` and the seed as `.option seed`, and `worst_phases` returns the sample whose feedback edge lies furthest from the grid (largest `worst_error_s`). A sample costs one phases run of 43 ns, and the model bench runs three (seeds 1, 2 and 3).
 
 ## Noise estimates
 

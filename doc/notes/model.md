@@ -27,8 +27,8 @@ The words that an fb edge registers (modulus, ptr, dtc_code) are read at the nex
 |---|---|---|---|
 | coarse, f_center, fine_center, k1, k2 | quadratic tuning curve in the fine word at one coarse code | 27, 2.92985 GHz at 256, -83.0 kHz/LSB, 3.4 Hz/LSB² (dco_tune at words 0, 192, 256, 320, 511) | fit_dco_curve |
 | k_coarse | frequency per coarse code | -10.67 MHz (a quarter of the fine range) | fit_dco_curve |
-| divider_delay | ph0 edge to fb, pointer 0 | 161.5 ps (settling run's divider fit) | fit_worst_phases |
-| phase_spacings | pointer k to k + 1 as the feedback edge sees it | 164.9, 166.7, 168.1, 167.0 ps (phases bench at 3.0 GHz) | fit_worst_phases, the worst of three mismatch samples |
+| divider_delay | ph0 edge to fb, pointer 0 | 161.5 ps (settling run's divider fit) | fit_phases, worst of the samples |
+| phase_spacings | pointer k to k + 1 as the feedback edge sees it | 164.9, 166.7, 168.1, 167.0 ps (phases bench at 3.0 GHz) | fit_phases, the worst of three mismatch samples |
 | dtc_delays | fb to the detector's input for codes 0 to 1023 | 460.5 ps + 399.5 ps x code / 1023 with a 2.8 ps bow (dtc bench) | fit_dtc_curve |
 | detector_offset, detector_window | flip point and metastable window | -0.035 ps, 0.008 ps (bbpd bench) | fit_detector |
 | tail_step_hz, tail_tau | DCO frequency still to come at enable, and the tail filter's time constant | 18 MHz, 1.6 us (estimate for a corner near 100 kHz) | tail_tau from fit_pushing's tail corner; tail_step_hz is not fitted and stays 0 |
