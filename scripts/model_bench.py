@@ -305,6 +305,7 @@ def fitted_params(corner, noise=True):
         for line in lines:
             print(line)
 
+    save_fits(corner.folder / "fits.json", found)
     curve, pushing, dtc, detector, phases = (found[name] for name in ("dco", "pushing", "dtc", "detector", "phases"))
     spectra = {name: found[name] for name in ("dco_noise", "tail_noise", "timing_noise") if name in found}
     if not noise:
@@ -322,6 +323,13 @@ def fitted_params(corner, noise=True):
                         detector_window=detector.metastable_window_s, tail_tau=tail_tau, noise=spectra,
                         source=f"block fits at {corner.name}")
     return params, found.get("drift")
+
+
+def save_fits(path, found):
+    """Every fitted figure, arrays included, for comparing two runs of the fits."""
+    import json
+    from model.fits.common import as_plain
+    Path(path).write_text(json.dumps(as_plain(found), indent=1))
 
 
 def _fit_line(name, result):

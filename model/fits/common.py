@@ -104,3 +104,19 @@ def figures(result):
         elif isinstance(value, (list, tuple, np.ndarray)) and np.size(value) <= 8:
             values[item.name] = " ".join(f"{float(entry):.6g}" for entry in np.ravel(value))
     return values
+
+
+def as_plain(value):
+    """A fit result as JSON-ready lists, numbers and strings, arrays and nested results included."""
+    if is_dataclass(value):
+        return {item.name: as_plain(getattr(value, item.name)) for item in fields(value)}
+    if isinstance(value, dict):
+        return {str(key): as_plain(entry) for key, entry in value.items()}
+    if isinstance(value, (list, tuple, np.ndarray)):
+        return [as_plain(entry) for entry in np.asarray(value, dtype=object).tolist()] \
+            if isinstance(value, np.ndarray) else [as_plain(entry) for entry in value]
+    if isinstance(value, (np.floating, np.integer, np.bool_)):
+        return value.item()
+    if isinstance(value, Path):
+        return str(value)
+    return value
