@@ -6,13 +6,13 @@ BUILD   := build
 PYTHON  ?= python3
 PYTHON_EXE ?= python3
 
-BENCHES := dco dtc dtc_fb dco_start decap settle loop model bringup refspur refspur_standin div2 phases converter window_counter bbpd bias refbuf logic flow
+BENCHES := dco dtc dtc_fb dco_start decap settle loop model model_review refspur refspur_standin div2 phases converter window_counter bbpd bias refbuf logic flow
 CORNERS := tt_27C_1v80 ss_125C_1v71 ff_n40C_1v89
 # benches that hold the DTC, which every configuration simulates from its merged extraction
-DTC_BENCHES := dtc dtc_fb settle loop model bringup refspur refspur_standin
+DTC_BENCHES := dtc dtc_fb settle loop model model_review refspur refspur_standin
 MERGED := $(BUILD)/extracted/dtc_merged.spice
 
-.PHONY: all rtl sw test pytest signoff pending requirements layout extracted layout-plot coil-tolerance crossings settle-gain0 settle-gainhalf phases-mismatch $(BENCHES)
+.PHONY: all rtl sw test pytest signoff pending requirements layout extracted layout-plot coil-tolerance crossings model-review settle-gain0 settle-gainhalf phases-mismatch $(BENCHES)
 
 all: rtl sw test
 
@@ -39,6 +39,12 @@ requirements:
 $(DTC_BENCHES) settle-gain0 settle-gainhalf crossings: $(MERGED)
 $(BENCHES): requirements
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --out $(BUILD)/sim/$@ -j 1
+
+# the model bench with the design review's cases that no row needs, at every corner, one after another
+model-review: $(MERGED) requirements
+	for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) model_review --corner $$corner --out $(BUILD)/sim/model-review-$$corner -j 1 || exit 1; \
+	done
 
 # dco bench with the coil 3 % either side, at every corner
 coil-tolerance:

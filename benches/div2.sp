@@ -203,5 +203,7 @@ meas tran t_out_a when v_i=0 rise=7
 meas tran t_out_b when v_i=0 rise=17
 let div_ok_3g3 = abs((t_out_b - t_out_a)/10 - 2*tdco) lt 0.01*tdco
 print div_ok_3g3
+
+shell python3 $ROOT/scripts/cpu_seconds.py
 .endc
 .end

@@ -16,7 +16,9 @@ CONFIG = ROOT / "flow" / "config.mk"
 POWER_SCRIPT = ROOT / "flow" / "power.tcl"
 STAGE_FOLDER = Path("sky130hd") / "plumb_edge" / "base"
 CORNERS = ("slow", "fast")
-CORES = 4                      # detailed routing takes most of the run and scales with threads
+# Detailed routing takes most of the run and scales with threads. CI sets FLOW_THREADS to the cores it keeps
+# free of other runs for the flow, since it counts every thread against the machine's cores.
+DEFAULT_THREADS = 4
 TYPICAL_LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 
 VIOLATIONS_LINE = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.?\s*$", re.M)
@@ -99,10 +101,19 @@ def total_power_mw(report):
     return float(totals[0][3]) * 1e3
 
 
+def flow_threads(environment):
+    text = environment.get("FLOW_THREADS", str(DEFAULT_THREADS))
+    if not text.isdigit() or int(text) < 1:
+        raise FlowError(f"FLOW_THREADS is {text!r}, not a whole number of threads")
+    return int(text)
+
+
 def run_flow(work, log):
-    environment = dict(os.environ, NUM_CORES=str(CORES))
+    threads = flow_threads(os.environ)
+    print(f"note: the flow runs with {threads} threads")
+    environment = dict(os.environ, NUM_CORES=str(threads))
     command = ["make", "-C", environment["FLOW_HOME"], f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
-               f"NUM_CORES={CORES}"]
+               f"NUM_CORES={threads}"]
     with open(log, "w") as handle:
         done = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, env=environment)
     if done.returncode:

@@ -1,10 +1,8 @@
 #!/usr/bin/env python3
-"""Model bench: block fits at the corner, then the edge-by-edge model around the RTL."""
+"""Model bench: block fits at the corner, the edge-by-edge model around the RTL, then the C bring-up cases."""
 
 import argparse
-import concurrent.futures
 import dataclasses
-import multiprocessing
 import resource
 import sys
 import time
@@ -15,6 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "tb" / "cocotb"))
 from model import logic as rtl  # noqa: E402
 from model.loop import Loop, setup_for  # noqa: E402
 from model.params import DTC_CODES, FINE_WORDS, LoopParams  # noqa: E402
@@ -282,19 +281,17 @@ TAIL_TAU_DEFAULT = 1.6e-6
 def fitted_params(corner, noise=True):
     """LoopParams and the drift's moves from the block fits at this corner, through $SIGNOFF_HEADER and
     $SIGNOFF_NETLIST. With noise false only the fits that acquisition and lock need are made (no ISF, noise
-    spectra or drift), for the bring-up bench, and the drift's moves are None.
+    spectra or drift), and the drift's moves are None.
 
     The fits fall in chains that share nothing but the corner: the DCO's curve and what needs its coarse code,
-    the detector, each mismatch sample of the divider's phases, the DTC's curve and the timing noise. Each chain
-    runs in a process of its own. Once all have ended the worst phase sample is noted, then the other chains in
-    this order.
+    the detector, each mismatch sample of the divider's phases, the DTC's curve and the timing noise. They run
+    one after another in this process, because CI counts every process a bench starts against its cores. Once
+    all have ended the worst phase sample is noted, then the other chains in this order.
     """
     from model import fits
     chains = [(_dco_chain, noise), (_detector_chain,), *((_phase_sample_chain, seed) for seed in PHASE_SEEDS),
               (_dtc_chain,)] + ([(_timing_noise_chain,)] if noise else [])
-    with concurrent.futures.ProcessPoolExecutor(len(chains), mp_context=multiprocessing.get_context("fork")) as pool:
-        futures = [pool.submit(chain, corner, *arguments) for chain, *arguments in chains]
-        outcomes = [future.result() for future in futures]
+    outcomes = [chain(corner, *arguments) for chain, *arguments in chains]
     found = {"phases": fits.worst_phases(results.pop("phase_sample") for results, _ in outcomes
                                          if "phase_sample" in results)}
     print(f"note: fit phases: worst of {len(PHASE_SEEDS)} mismatch samples is seed {found['phases'].seed}, "
@@ -488,7 +485,7 @@ def show(name, value):
     print(f"{name} = {text}")
 
 
-def run_bench(params, folder, drift_moves):
+def run_bench(params, folder, drift_moves, review=False):
     runner = rtl.build(folder)
     status = 0
 
@@ -521,7 +518,7 @@ def run_bench(params, folder, drift_moves):
         show(f"u1_{name}_lock", int(run["lock"][-1]))
         print(f"note: U1 {name}: started at {starts[name][1] / ideal:.2f} times the ideal gain")
 
-    # Every run from here on starts from the converged gain, so they go to a few simulator processes at once.
+    # every run from here on starts from the converged gain
     groups = {}
     drift_runs = drift_channels(params, drift_moves)
     groups["drift"] = [("model_bench", "drift_run", dict(params=params, channel=channel, gain=gain, word=word,
@@ -530,8 +527,9 @@ def run_bench(params, folder, drift_moves):
     noise_failure = None
     try:
         noise = noise_sequences(params, JITTER_CYCLES + SETTLE + 64, JITTER_SEED)
-        length = SETTLE + sum(SWEEP_SETTLE + window_for(channel) for channel in NOISY_CHANNELS) + 4096
-        noisy_parts = noise_sequences(params, length, seed=11)
+        if review:
+            length = SETTLE + sum(SWEEP_SETTLE + window_for(channel) for channel in NOISY_CHANNELS) + 4096
+            noisy_parts = noise_sequences(params, length, seed=11)
     except BenchError as failure:
         noise_failure = failure
     if noise_failure is None:
@@ -542,11 +540,13 @@ def run_bench(params, folder, drift_moves):
         groups["jitter"] = [("model_bench", "jitter_run", dict(params=params, channel=JITTER_CHANNEL, gain=gain,
                                                                cycles=cycles, settle=SETTLE, noise=parts))
                             for parts, cycles in jitter_runs.values()]
-        groups["noisy"] = [("model_bench", "sweep_run", dict(params=params, channels=NOISY_CHANNELS, gain=gain,
-                                                             settle=SWEEP_SETTLE, first_settle=SETTLE,
-                                                             noise=combined(noisy_parts)))]
+        if review:
+            groups["noisy"] = [("model_bench", "sweep_run", dict(params=params, channels=NOISY_CHANNELS, gain=gain,
+                                                                 settle=SWEEP_SETTLE, first_settle=SETTLE,
+                                                                 noise=combined(noisy_parts)))]
 
-    # spur sweep from the converged gain, then the design review's runs
+    # spur sweep from the converged gain, then the design review's runs; those that no row needs (R4, R5, the
+    # noisy sweep and the jitter on the worst-spur channel) run only with review, as the model_review bench
     groups["sweep"] = [("model_bench", "sweep_run", dict(params=params, channels=SWEEP_CHANNELS, gain=gain,
                                                          settle=SWEEP_SETTLE, first_settle=SETTLE))]
     cases, names = [], []
@@ -555,20 +555,20 @@ def run_bench(params, folder, drift_moves):
         names.append(name)
         cases.append(("model_bench", function, dict(params=params, **arguments)))
 
-    for error in (3, 1):
+    for error in (3, 1) if review else ():
         for channel in R4_CHANNELS:
             add(("r4", error, channel), "spur_run", channel=channel, gain=gain, settle=SETTLE // 2,
                 window=window_for(channel, residue_only=True), forced=params.ideal_gain(channel) * (1 + error / 100))
     add(("r3",), "channel_write", first=[57.6], second=59.99, gain=gain, settle=SETTLE, window=SHORT_WINDOW // 2,
         first_cycles=SETTLE)
-    for channel in (58 + 2.0**-7, 60 - 2.0**-7):
+    for channel in (58 + 2.0**-7, 60 - 2.0**-7) if review else ():
         names.append(("r5", channel))
         cases.append(("model_bench", "spur_run", dict(params=planted(params), channel=channel, gain=gain,
                                                       settle=SETTLE, window=SHORT_WINDOW)))
     add(("u5",), "channel_write", first=[60.0, 58.0], second=57.6, gain=gain, settle=SETTLE,
         window=SHORT_WINDOW // 2, first_cycles=SETTLE, drift_hz_per_s=DRIFT_HZ_PER_S)
     groups["review"] = cases
-    outcome = simulate_groups(folder, groups, [["sweep"], ["jitter"], ["review", "noisy", "drift"]])
+    outcome = simulate_groups(folder, groups, runner)
     results = dict(zip(names, outcome["review"]))
 
     sweep = outcome["sweep"][0]
@@ -587,7 +587,7 @@ def run_bench(params, folder, drift_moves):
     print(f"note: DTC codes at 1023: {high}, at 0: {low}, over {sum(run['cycles'] for run in counted)} cycles "
           f"with a pedestal of {params.pedestal_code()} codes")
 
-    for error in (3, 1):
+    for error in (3, 1) if review else ():
         levels = [spur(run["phase"], run["channel"], len(run["phase"]))[0]
                   for key, runs in results.items() if key[:2] == ("r4", error) for run in runs]
         show(f"r4_spur_gain_{error}pct_dbc", max(levels))
@@ -608,7 +608,7 @@ def run_bench(params, folder, drift_moves):
     # what the offsets leave of the planted phase errors, relative to phase 0
     errors = planted(params).phase_errors()
     levels, residuals = [], []
-    for channel in (58 + 2.0**-7, 60 - 2.0**-7):
+    for channel in (58 + 2.0**-7, 60 - 2.0**-7) if review else ():
         run = results[("r5", channel)][0]
         lsb = params.dtc_slope(params.ref_period / channel)
         left = errors[1:] - errors[0] + np.asarray(run["offsets"]) * lsb
@@ -616,8 +616,9 @@ def run_bench(params, folder, drift_moves):
         residuals.append(np.max(np.abs(left)))
         print(f"note: R5 on 2N = {channel:.6f}: offsets {run['offsets']} codes, phase errors left "
               f"{np.round(left * 1e12, 2).tolist()} ps, gain error {gain_error_pct(run['gain'], run['ideal']):+.2f} %")
-    show("r5_spur_dbc", max(levels))
-    show("r5_residual_ps", float(max(residuals) * 1e12))
+    if review:
+        show("r5_spur_dbc", max(levels))
+        show("r5_residual_ps", float(max(residuals) * 1e12))
 
     # lock while the die drifts over temperature and supply at a held coarse code
     holds, room = 1, FINE_WORDS / 2
@@ -636,6 +637,8 @@ def run_bench(params, folder, drift_moves):
     if noise_failure is not None:
         raise noise_failure
     jitter_report(dict(zip(jitter_runs, outcome["jitter"])), list(noise), Path(folder) / "jitter_spectra.npz")
+    if not review:
+        return status
 
     # the same estimate on the channel with the noiseless sweep's worst spur, where its tones add to the noise
     worst_noise = noise_sequences(params, JITTER_CYCLES + SETTLE + 64, JITTER_SEED, worst_channel)
@@ -651,27 +654,14 @@ def run_bench(params, folder, drift_moves):
     return status
 
 
-def simulate_groups(folder, groups, plan):
-    """Each list of group names in plan runs in a simulator process of its own, with its own build of the RTL.
-
-    Returns the results by group name. Names in plan that groups lacks are passed over.
-    """
-    with concurrent.futures.ProcessPoolExecutor(len(plan), mp_context=multiprocessing.get_context("fork")) as pool:
-        futures = []
-        for index, names in enumerate(plan):
-            names = [name for name in names if name in groups]
-            cases = [case for name in names for case in groups[name]]
-            futures.append((names, pool.submit(simulate_group, Path(folder) / f"group{index}", cases)))
-        outcome = {}
-        for names, future in futures:
-            results = future.result()
-            for name in names:
-                outcome[name], results = results[:len(groups[name])], results[len(groups[name]):]
+def simulate_groups(folder, groups, runner):
+    """Every group's cases in one simulator process, in the order given; returns the results by group name."""
+    cases = [case for name in groups for case in groups[name]]
+    results = rtl.simulate(folder, cases, runner)
+    outcome = {}
+    for name in groups:
+        outcome[name], results = results[:len(groups[name])], results[len(groups[name]):]
     return outcome
-
-
-def simulate_group(folder, cases):
-    return rtl.simulate(folder, cases, rtl.build(folder))
 
 
 def sweep_table(runs, label):
@@ -688,6 +678,9 @@ def sweep_table(runs, label):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--review", action="store_true",
+                        help="also run the design review's cases that no row needs (R4, R5, the noisy sweep and the "
+                             "jitter on the worst-spur channel), and leave out the bring-up cases")
     parser.add_argument("--nominal", action="store_true",
                         help="take LoopParams.nominal() in place of the block fits, for work on the model alone")
     arguments = parser.parse_args()
@@ -712,7 +705,14 @@ def main():
     show("fit_cpu_s", fitted - start)
 
     try:
-        return run_bench(params, folder, moves)
+        status = run_bench(params, folder, moves, arguments.review)
+        if arguments.review:
+            return status
+        # the C bring-up code's cases on the same fits, G held from the LMS's convergence in its own run
+        import bringup_cases
+        if bringup_cases.run(folder / "bringup", params):
+            status = 1
+        return status
     finally:
         show("cpu_s", time.process_time() + _children() - start)
 

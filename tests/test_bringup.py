@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "tb" / "cocotb"))
 import bringup_shim as shim  # noqa: E402
-from bringup_bench import HOLD_CYCLES, REFERENCE_PERIOD_FS, BenchError, lock_time_us, report  # noqa: E402
+from bringup_cases import HOLD_CYCLES, REFERENCE_PERIOD_FS, BenchError, lock_time_us, report  # noqa: E402
 
 CONTROL, CHANNEL, GAIN_PRESET, STATUS, GAIN = 0x00, 0x04, 0x18, 0x20, 0x24
 OFF, BIAS, DCO, RESTART, BAND, FREQ, PHASE, NORMAL, LOCKED, FAILED = range(10)
@@ -283,7 +283,7 @@ def test_report_needs_the_convergence():
 
 
 def test_midway_channels_sit_between_band_centres():
-    from bringup_bench import midway_channels
+    from bringup_cases import midway_channels
     from model.analog import dco_frequency
     from model.params import LoopParams
     params = LoopParams.nominal()
@@ -298,7 +298,7 @@ def test_midway_channels_sit_between_band_centres():
 
 
 def test_trace_times_from_the_write_and_errors_in_ps(tmp_path):
-    from bringup_bench import write_trace
+    from bringup_cases import write_trace
     entry = {"name": "ordinary", "written_fs": 2_000_000_000,
              "rows": [[1_000_000_000, 2.94e9, None, 0, "BAND"], [3_500_000_000, 2.9400294e9, -1.25e-12, 1, "LOCKED"]]}
     write_trace(tmp_path / "lock_trace.csv", entry, 2.94e9)
@@ -309,6 +309,6 @@ def test_trace_times_from_the_write_and_errors_in_ps(tmp_path):
 
 
 def test_trace_without_a_write_fails(tmp_path):
-    from bringup_bench import write_trace
+    from bringup_cases import write_trace
     with pytest.raises(BenchError):
         write_trace(tmp_path / "lock_trace.csv", {"name": "ordinary", "written_fs": None, "rows": []}, 2.94e9)

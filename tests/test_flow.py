@@ -5,6 +5,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
+import flow  # noqa: E402
 from flow import FlowError, corner_slacks, derate_pct, read_file, route_violations, total_power_mw, worst_slacks  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "flow"
@@ -115,3 +116,11 @@ def test_garbled_power_fails(broken):
 def test_missing_report_fails(tmp_path):
     with pytest.raises(FlowError):
         read_file(tmp_path / "6_finish.rpt")
+
+
+def test_flow_threads_from_the_environment():
+    assert flow.flow_threads({}) == flow.DEFAULT_THREADS
+    assert flow.flow_threads({"FLOW_THREADS": "2"}) == 2
+    for bad in ("0", "two", "-1", ""):
+        with pytest.raises(flow.FlowError):
+            flow.flow_threads({"FLOW_THREADS": bad})

@@ -1,14 +1,9 @@
-#!/usr/bin/env python3
-"""Bring-up bench: block fits at the corner, then the C bring-up code on pll_digital around the model."""
+"""Bring-up cases: the C bring-up code on pll_digital around the model, run by the model bench on its fits."""
 
-import argparse
 import json
-import os
 import pickle
-import resource
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -20,7 +15,7 @@ for folder in (ROOT, ROOT / "scripts", ROOT / "tb" / "cocotb"):
         sys.path.insert(0, str(folder))
 from lock_time import LockError, lock_time  # noqa: E402
 from model.analog import dco_frequency  # noqa: E402
-from model.params import FINE_WORDS, LoopParams  # noqa: E402
+from model.params import FINE_WORDS  # noqa: E402
 
 SIMULATOR = "icarus"
 SEED = 20261220
@@ -222,39 +217,12 @@ def report(runs, records):
     return failures
 
 
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--nominal", action="store_true",
-                        help="take LoopParams.nominal() in place of the block fits, for work on the bench alone")
-    arguments = parser.parse_args()
-    start = cpu_seconds()
-
-    if arguments.nominal:
-        print("note: LoopParams.nominal() stands in for the block fits")
-        params = LoopParams.nominal()
-        folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "bringup"))
-    else:
-        from benchlib import corner_from_environment
-        from model_bench import fitted_params
-        corner = corner_from_environment()
-        folder = corner.folder
-        folder.mkdir(parents=True, exist_ok=True)
-        params, _ = fitted_params(corner, noise=False)
-    folder = folder.resolve()
+def run(folder, params):
+    """Every bring-up case on these parameters, in one simulator process; returns the failures."""
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    fitted = cpu_seconds()
-    print(f"note: {params.source}: coarse {params.coarse}, {params.f_center / 1e9:.6f} GHz at word "
-          f"{params.fine_center:g}, {params.k1 / 1e3:.2f} kHz/LSB, ideal G on 2N = {CONVERGE_CHANNEL} "
-          f"{params.ideal_gain(CONVERGE_CHANNEL) * 4:.0f} quarter codes, detector offset "
-          f"{params.detector_offset * 1e12:.3f} ps (model on these parameters)")
-    print(f"fit_cpu_s = {fitted - start:.1f}")
-
+    print(f"note: bring-up on {params.source}: ideal G on 2N = {CONVERGE_CHANNEL} "
+          f"{params.ideal_gain(CONVERGE_CHANNEL) * 4:.0f} quarter codes (model on these parameters)")
     library = build_library(folder)
     runs, records = simulate(folder, params, library)
     failures = report(runs, records)
@@ -264,17 +232,6 @@ def main():
     else:
         write_trace(folder / "lock_trace.csv", traces[0], traces[0]["channel"] * 50e6)
         print(f"note: lock_trace.csv holds the run {traces[0]['name']}, {len(traces[0]['rows'])} cycles")
-    print(f"run_cpu_s = {cpu_seconds() - fitted:.1f}")
-    print(f"cpu_s = {cpu_seconds() - start:.1f}")
-    if failures:
-        print(f"bringup: {len(failures)} failures, the first: {failures[0]}")
-        return 1
-    return 0
-
-
-if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (BenchError, ValueError, RuntimeError, ImportError, OSError) as failure:
-        print(f"bringup: {failure}")
-        sys.exit(1)
+    for failure in failures:
+        print(f"note: bring-up failure: {failure}")
+    return failures
