@@ -360,3 +360,121 @@ The landed model, logic, benches and drawn DTC were read side by side against th
      - The pairing check driven from the residue, the reset test on pll_digital, the lock time at 60 us, the calibration case's route.
      - The logic bench's cases.
      - later
+
+Review of the fourth release
+----------------------------
+
+The landed flow, bring-up code and datasheet were read against the files and runs, one reader on the logic's timing, power and lock, one on the feedback path into the DTC, and one ran model cases that the benches don't. The changed plan was then read once more with the requirements alone (X1 to X5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 26 26 12
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - W1
+     - Arithmetic fed straight from inputs with half a period (early, late, edge_residue, edge_phase).
+     - serious
+     - Register them on arrival and feed the modulator the registered fine word.
+     - The flow's setup slack at both corners.
+     - later: logic timing
+   * - W2
+     - The DTC code is formed in one fb cycle, 42 cells deep.
+     - serious
+     - The accumulator runs ahead and the code is pipelined, G and the offsets loaded while the divider is held.
+     - The flow's setup slack; the logic bench's code check.
+     - later: logic timing
+   * - W3
+     - Reference-domain chains longer than a cycle (sequencer decode, loop filter, LMS, G / (I + F), band target).
+     - serious
+     - Registered decodes, kp + ki per gear, precomputed LMS steps, the reciprocal by shift and add, a registered target.
+     - The flow's setup slack with no path excepted that carries data in lock.
+     - later: logic timing
+   * - W4
+     - The logic's power is outside the power row and over its budget.
+     - serious
+     - One control image, fewer flops, pclk and idle blocks gated; the logic judged at 12 mW from activity.
+     - logic_power from the flow bench at typical, the activity's run named.
+     - later: register block and power; the rows logic_power and analog_power are in, logic_power listed
+   * - W5
+     - Lock can be set while the loop slips, and the LMS learns from slipping edges.
+     - serious
+     - A 2-bit Gray count of fb edges checked every reference cycle.
+     - Logic cases 2, 20 and 100 MHz off channel beside a control run.
+     - later: register block and lock
+   * - W6
+     - The DTC's precharge ends on top of the timed edge at the slow corner.
+     - serious
+     - End the precharge 1 ns before the earliest timed edge.
+     - dtc_fb prints pre's margin and the delay at each pointer at every corner; model_agreement at ss.
+     - later: feedback timing
+   * - W7
+     - The DTC's benches and fits never see the selector's timing.
+     - serious
+     - Drive them with the shortest low time the selector makes, or from the selector.
+     - The dtc rows and the DTC fit on that drive.
+     - later: feedback timing
+   * - W8
+     - The shared ground leaves about 3 ps of pointer dependence at ss.
+     - serious
+     - A ground pin vssq for the reference buffer, DTC and detector.
+     - W6's pointer figures at every corner.
+     - later: feedback timing
+   * - W9
+     - The first retiming hop has a quarter of its budget.
+     - serious
+     - Decode tc earlier.
+     - The phases bench prints every hop's slack at every corner; the crossings rerun.
+     - later: feedback timing
+   * - W10
+     - The gain error passes 3 % on channels the model bench doesn't run.
+     - serious
+     - G adapts where some phase meets spread residues, the offsets where the pairs pin them (X4).
+     - The model bench's LMS and sweep figures near an integer and on thirds.
+     - later: register block and lock
+   * - W11
+     - CI lands with almost no margin: 99.3 minutes and 494.9 CPU minutes on 8 cores, and a second run of the same commit timed out with 30 to 40 processes on 8 cores.
+     - serious
+     - No more processes than cores, counting each bench's own; short block fits; the bring-up cases in the model bench; the model's review cases that no row needs in a bench of their own.
+     - The CPU and wall time that .ci/run prints, each group against the plan's budget, and the fits' figures before and after (the design note Shorter block fits).
+     - run: the clean-clone run's totals and groups are in the design note CI time against its budget
+   * - X1
+     - The DTC code and the modulus reach the analog side too late at the slow corner.
+     - serious
+     - The code launched on fb's rise and held in dtc_register on fb's fall at the DTC; the modulus launched on fb's fall.
+     - The flow's port timing; dtc_fb with the code at the slow logic's time.
+     - later: logic timing
+   * - X2
+     - A write that waits for a pending transfer hangs the bus without a reference.
+     - serious
+     - A bounded wait, a stalled bit, status outside the reference domain, handshakes reset together.
+     - Writes with the reference stopped; presetn after one and two transfers.
+     - later: register block
+   * - X3
+     - Gating pclk between accesses stops the register block's own work.
+     - serious
+     - The gate stays open while any of its work is pending; synchronisers on the ungated clock.
+     - A channel written, no access for 100 us, relock.
+     - later: register block
+   * - X4
+     - W10's rule holds the wrong channels.
+     - serious
+     - Observability from the pairs of pointer and residue; G and offsets carried from a spreading channel.
+     - Near a half from reset; 58 + 2/3 and near an integer with carried values.
+     - later: register block and lock
+   * - X5
+     - The CI budget doesn't close as written, and 250 CPU minutes take 125 minutes on 2 cores.
+     - serious
+     - A budget for each bench in the plan summing to 200 CPU minutes; 250 lands on 8 cores only.
+     - The groups that .ci/run prints against that budget.
+     - see W11
+   * - w1
+     - The README runs to 4,300 words with its results in one paragraph of about 1,000.
+     - minor
+     - A brief README with its table of results; the narrative in doc/.
+     - Reading it.
+     - done: the README holds the design, its table of results with runs, the commands, sign-off and the layout; the narrative is on the page Results in detail
