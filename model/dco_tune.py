@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .ngspice import F_TARGET, RunError
+from .ngspice import F_TARGET, STDCELLS, RunError
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "dco_tune.sp"
@@ -71,6 +71,121 @@ def _defines(text, name):
     return re.search(rf"(?im)^\s*\.subckt\s+{re.escape(name)}\s", text) is not None
 
 
+def stdcell_library():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STDCELLS
+
+
+def subckt_body(text, name):
+    """Lines of one subcircuit, continuations joined, or None where the text does not define it."""
+    text = re.sub(r"\n\+", " ", text)
+    match = re.search(rf"(?ims)^[ \t]*\.subckt\s+{re.escape(name)}\s.*?^[ \t]*\.ends", text)
+    return match.group(0).strip().splitlines() if match else None
+
+
+def identical_units(paths, cell, kind, count):
+    """True where the lines kind0, kind1, ... of cell and everything on them alone are drawn alike.
+
+    The first file that defines cell is read. Device names and nodes that carry the line's name (xdrv_t3,
+    t3_bank) count as alike, so a netlist from the schematic passes and an extracted one does not.
+    """
+    body = next((body for body in (subckt_body(Path(path).read_text(errors="replace"), cell) for path in paths)
+                 if body), None)
+    if body is None:
+        return False
+    unit_name = re.compile(rf"(?<![A-Za-z0-9]){kind}(\d+)(?![A-Za-z0-9])", re.I)
+    shapes = {unit: [] for unit in range(count)}
+    for line in body[1:-1]:
+        units = {int(found) for found in unit_name.findall(line)}
+        if len(units) == 1 and min(units) in shapes:
+            shapes[min(units)].append(unit_name.sub("@", line))
+    first = sorted(shapes[0])
+    return bool(first) and all(sorted(shape) == first for shape in shapes.values())
+
+
+def parallel_cell(cell, count):
+    """A kit cell as count copies in parallel, named CELL_xCOUNT, with every transistor given m = count.
+
+    ngspice-45 does not always carry an m on a subcircuit line down to the kit's transistors (a buf_2 given
+    m=16 drove like one buffer), so the multiplier goes on each device instead.
+    """
+    library = stdcell_library()
+    body = subckt_body(library.read_text(errors="replace"), f"sky130_fd_sc_hd__{cell}")
+    if body is None:
+        raise RunError(f"no sky130_fd_sc_hd__{cell} in {library}")
+    lines = [body[0].replace(f"sky130_fd_sc_hd__{cell}", f"sky130_fd_sc_hd__{cell}_x{count}", 1)]
+    for line in body[1:-1]:
+        if re.search(r"(?i)\bm\s*=", line):
+            raise RunError(f"sky130_fd_sc_hd__{cell} already sets m on a device")
+        lines.append(f"{line} m={count}" if line[:1].lower() == "x" else line)
+    return "\n".join(lines + [body[-1], ""])
+
+
+def stdcells(texts):
+    """The kit's standard cells that texts use and do not define, copied out of the kit's library.
+
+    The whole library is 88,000 lines, which ngspice reads for about half a second a run.
+    """
+    joined = "\n".join(texts)
+    used = {name.lower() for name in re.findall(r"(?i)\bsky130_fd_sc_hd__\w+", joined)}
+    library = stdcell_library()
+    text = library.read_text(errors="replace")
+    bodies = []
+    for name in sorted(name for name in used if not _defines(joined, name)):
+        body = subckt_body(text, name)
+        if body is None:
+            raise RunError(f"no {name} in {library}")
+        bodies.append("\n".join(body))
+    return "\n".join(bodies)
+
+
+def line_level(name, word, coarse, dither=0):
+    """Logic level of one code line: c0..c5, t0..t30 (floor(word/16) units on), b0..b3 and d0..d2."""
+    kind, index = name[0], int(name[1:])
+    if kind == "c":
+        return coarse >> index & 1
+    if kind == "t":
+        return int(index < word // 16)
+    if kind == "b":
+        return word >> index & 1
+    return int(index < dither)
+
+
+# the complement of each line's level, from the deck's parameters
+SOURCE_LEVELS = {"c": "vdd - vdd*(floor(coarse/{weight})-2*floor(coarse/{twice}))",
+                 "t": "({index} < floor(fine/16)) ? 0 : vdd",
+                 "b": "vdd - vdd*(floor(fine/{weight})-2*floor(fine/{twice}))",
+                 "d": "({index} < dither) ? 0 : vdd"}
+CODE_LINES = ([f"c{bit}" for bit in range(6)] + [f"t{unit}" for unit in range(31)] + [f"b{bit}" for bit in range(4)]
+              + [f"d{unit}" for unit in range(3)])
+
+
+def code_drivers(coarse, words, merge=("t", "d")):
+    """Deck lines that drive the dco's code inputs through kit inverters, and the node of each input.
+
+    Each inverter's source holds the complement of its line's level, an expression of the deck's coarse,
+    fine and dither parameters. Lines of a kind in merge whose levels agree for every word share one node and one
+    inverter of as many copies, because identical units see identical waveforms.
+    """
+    groups = {}
+    for name in CODE_LINES:
+        pattern = tuple(line_level(name, word, coarse) for word in words)
+        key = (name[0], pattern) if name[0] in merge else (name,)
+        groups.setdefault(key, []).append(name)
+    lines, nodes = [], {}
+    counts = sorted({len(members) for members in groups.values() if len(members) > 1})
+    lines += [parallel_cell("inv_2", count) for count in counts]
+    for members in groups.values():
+        first = members[0]
+        node = first if len(members) == 1 else f"{first[0]}_{first[1:]}_to_{members[-1][1:]}"
+        index = int(first[1:])
+        level = SOURCE_LEVELS[first[0]].format(index=index, weight=2**index, twice=2**(index + 1))
+        cell = "inv_2" if len(members) == 1 else f"inv_2_x{len(members)}"
+        lines.append(f"vlevel_{node} level_{node} 0 {{{level}}}\n"
+                     f"xdrive_{node} level_{node} vssl vssl vddl vddl {node} sky130_fd_sc_hd__{cell}\n")
+        nodes |= {name: node for name in members}
+    return "".join(lines), " ".join(nodes[name] for name in CODE_LINES)
+
+
 def simulate(header, netlist, work, coarse, fine_words, timeout_s=1800):
     """Frequencies in Hz of the dco at one coarse code and each fine word, from one ngspice run."""
     header, netlist, work = Path(header).resolve(), Path(netlist).resolve(), Path(work).resolve()
@@ -92,19 +207,27 @@ def simulate(header, netlist, work, coarse, fine_words, timeout_s=1800):
     extra = []
     if not _defines(cells, "decap_mos"):
         extra.append(f'.include "{ROOT}/spice/decap_mos.spice"')
-    if not _defines(cells, "sky130_fd_sc_hd__inv_2"):
-        pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-        extra.append(f'.include "{pdk}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"')
+    sources = [netlist, ROOT / "spice" / "plumb_edge.spice"]
+    merge = [kind for kind, count in (("t", 31), ("d", 3))
+             if identical_units(sources, "dco", kind, count)
+             and identical_units(sources + [ROOT / "spice" / "cap_bank_fine.spice"], "cap_bank_fine", kind, count)]
+    drivers, ports = code_drivers(int(coarse), words, merge)
 
     work.mkdir(parents=True, exist_ok=True)
     for old in work.glob("wave_*"):
         old.unlink()
-    # ngspice's compose makes a scalar of a single value, which the deck's loop can't index, so one word runs twice.
+    # ngspice's compose makes a scalar of a single value, which the deck's loop can't index, so a lone word is
+    # listed twice and run once.
     listed = words if len(words) > 1 else words * 2
     deck = DECK.read_text()
-    for key, value in {"HEADER": header, "NETLIST": netlist, "EXTRA_INCLUDES": "\n".join(extra), "ROOT": ROOT,
-                       "COARSE": int(coarse), "FINE_WORDS": " ".join(map(str, listed)), "WORK": work}.items():
+    for key, value in {"HEADER": header, "NETLIST": netlist, "ROOT": ROOT, "COARSE": int(coarse),
+                       "CODE_DRIVERS": drivers, "CODE_PORTS": ports, "FINE_WORDS": " ".join(map(str, listed)),
+                       "COUNT": len(words), "WORK": work}.items():
         deck = deck.replace(f"@{key}@", str(value))
+    used = [deck, cells, (ROOT / "spice" / "plumb_edge.spice").read_text()]
+    used += [(ROOT / "spice" / "decap_mos.spice").read_text()] if extra else []
+    extra.append(stdcells(used))
+    deck = deck.replace("@EXTRA_INCLUDES@", "\n".join(extra))
     (work / "dco_tune.sp").write_text(deck)
 
     environment = dict(os.environ)
@@ -153,33 +276,35 @@ class DcoFit:
 def fit_dco_from_transistors(corner, tune, start=32, attempts=4, nominal_step=None):
     """Quadratic over the fine range at the coarse code whose middle lies nearest the channel.
 
-    Every code is simulated at three fine words in one run. The first jump takes the coarse step from code
-    start + 1 at mid word, or nominal_step when given, and later ones from the codes already measured. Code
-    start + 1 is still run when the nominal step leaves the search on its first code.
+    Each code on the way is run at the mid word alone, and the code the search ends on gets its two other
+    words for the quadratic. The first jump takes the coarse step from code start + 1 at mid word, or
+    nominal_step when given, and later ones from the codes already measured. Code start + 1 is still run when
+    the nominal step leaves the search on its first code.
     """
-    words = np.array(FIT_WORDS)
-    middles, fitted = {}, set()
+    middles, visited = {}, set()
     coarse = start
     for _ in range(attempts):
-        frequency = np.asarray(tune.frequencies(corner, coarse, words), float)
-        k2, k1, f_center = np.polyfit(words - FINE_MIDDLE, frequency, 2)
-        middles[coarse] = f_center
-        fitted.add(coarse)
-        if len(middles) == 1 and (nominal_step is None or round((F_TARGET - f_center) / nominal_step) == 0):
+        if coarse not in middles:
+            middles[coarse] = tune.frequencies(corner, coarse, [FINE_MIDDLE])[0]
+        middle = middles[coarse]
+        visited.add(coarse)
+        if len(visited) == 1 and (nominal_step is None or round((F_TARGET - middle) / nominal_step) == 0):
             middles[coarse + 1] = tune.frequencies(corner, coarse + 1, [FINE_MIDDLE])[0]
         others = [code for code in middles if code != coarse]
         if others:
             nearest = min(others, key=lambda code: abs(code - coarse))
-            step = (middles[nearest] - f_center) / (nearest - coarse)
+            step = (middles[nearest] - middle) / (nearest - coarse)
         else:
             step = nominal_step
         if step >= 0:
             raise RunError(f"coarse step near code {coarse} is not negative ({step / 1e6:.2f} MHz)")
-        move = int(round((F_TARGET - f_center) / step))
+        move = int(round((F_TARGET - middle) / step))
         if move == 0:
+            low, high = tune.frequencies(corner, coarse, [FIT_WORDS[0], FIT_WORDS[-1]])
+            k2, k1, f_center = np.polyfit(np.array(FIT_WORDS) - FINE_MIDDLE, [low, middle, high], 2)
             return DcoFit(coarse=coarse, f_center=f_center, fine_center=FINE_MIDDLE, k1=k1, k2=k2, k_coarse=step,
                           source="transistors")
         coarse = min(max(coarse + move, 0), COARSE_TOP)
-        if coarse in fitted:
+        if coarse in visited:
             raise RunError(f"coarse search returned to code {coarse} without reaching the channel")
     raise RunError(f"no coarse code within half a step of {F_TARGET / 1e9:.4f} GHz after {attempts} fits")

@@ -62,8 +62,9 @@ def test_nominal_step_skips_the_probe_run():
         quick = fit_dco_from_transistors(None, nominal, nominal_step=-11e6)
         assert quick.coarse == fit.coarse
         assert quick.f_center == pytest.approx(fit.f_center, rel=1e-12)
-        assert all(count == 3 for _, count in nominal.runs)
-        assert len(nominal.runs) < len(measured.runs)
+        assert all(count == 1 for _, count in nominal.runs[:-1])
+        assert nominal.runs[-1] == (quick.coarse, 2)
+        assert sum(count for _, count in nominal.runs) < sum(count for _, count in measured.runs)
 
 
 def test_nominal_step_still_measures_the_step_on_the_first_code():

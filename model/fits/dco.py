@@ -90,12 +90,25 @@ def oscillator(corner, coarse, fine, driver_supply="vddc", hold_tank=False, divi
     lines.append("xload_vbn vss vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=40 ad=1.16 as=1.16 pd=8.58 ps=8.58\n")
 
     # bank codes as the drivers at the banks give them
+    # Lines on identical units at one level share a node and a driver of as many buffers. That leaves the
+    # tank as it was and takes about 170 transistors out of the deck.
+    banks = [corner.netlist, ROOT / "spice" / "plumb_edge.spice", ROOT / "spice" / "cap_bank_fine.spice"]
+    merged = {kind for kind, count in (("t", 31), ("d", 3))
+              if dco_tune.identical_units(banks, "cap_bank_fine", kind, count)}
+    nodes, drivers = {}, {}
     for name, level in code_levels(coarse, fine).items():
-        lines.append(f"v{name} {name}_src 0 {'{vdd}' if level else 0}\n"
-                     + ip_buffer(f"{name}_drv", f"{name}_src", name, driver_supply))
-    coarse_codes = " ".join(f"c{bit}" for bit in range(6))
-    fine_codes = " ".join([f"t{unit}" for unit in range(31)] + [f"b{bit}" for bit in range(4)]
-                          + [f"d{unit}" for unit in range(3)])
+        node = f"{name[0]}_{'on' if level else 'off'}" if name[0] in merged else name
+        nodes[name] = node
+        drivers.setdefault(node, [level, 0])[1] += 1
+    for count in sorted({count for _, count in drivers.values() if count > 1}):
+        lines.append(dco_tune.parallel_cell("buf_2", count))
+    for node, (level, count) in drivers.items():
+        cell = "buf_2" if count == 1 else f"buf_2_x{count}"
+        lines.append(f"v{node} {node}_src 0 {'{vdd}' if level else 0}\n"
+                     + ip_buffer(f"{node}_drv", f"{node}_src", node, driver_supply, cell))
+    coarse_codes = " ".join(nodes[f"c{bit}"] for bit in range(6))
+    fine_codes = " ".join([nodes[f"t{unit}"] for unit in range(31)] + [nodes[f"b{bit}"] for bit in range(4)]
+                          + [nodes[f"d{unit}"] for unit in range(3)])
     lines.append(f"xcoarse tank_p tank_n {coarse_codes} vdda vss cap_bank_coarse\n")
     lines.append(f"xfine tank_p tank_n {fine_codes} vdda vss cap_bank_fine\n")
     if not hold_tank:
