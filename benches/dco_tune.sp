@@ -1,5 +1,5 @@
-* plumb-edge DCO tuning points for scripts/dco_tune.py, one coarse code and a list of fine words
-* Lines holding @NAME@ are filled in by the script.
+* plumb-edge DCO tuning points for scripts/dco_tune.py and the model's curve fit
+* Lines holding @NAME@ are filled in by model/dco_tune.py, which also sets the codes by alter before each run.
 .include "@HEADER@"
 .include "@NETLIST@"
 @EXTRA_INCLUDES@
@@ -8,7 +8,7 @@
 
 .options method=trap klu
 .save v(tank_p) v(tank_n)
-.param coarse=@COARSE@ fine=0 dither=0 bypass=0
+.param bypass=0
 
 * supplies and grounds through the package
 vsup_a vdda_pin 0 {vdd}
@@ -35,6 +35,7 @@ xdrive_bypass level_bypass vssl vssl vddl vddl bypass sky130_fd_sc_hd__inv_2
 
 * codes from logic-level drivers, so each level source holds the complement of its bit
 * The word sets floor(fine/16) thermometer segments and its low four bits on b3..b0. dither counts d units on.
+* Lines that share a level for every word of the run share a node and an inverter of as many copies.
 @CODE_DRIVERS@
 * oscillator with its coil
 xdco tank_p tank_n vbp en bypass @CODE_PORTS@ vdda vss dco
@@ -55,21 +56,5 @@ cload_wire_n tank_n vss 10f
 * A held differential start-up offset. A larger kick stalls the operating point solver.
 .ic v(tank_p)=0.9 v(tank_n)=0.6
 
-.control
-set num_threads=1
-compose fine_words values @FINE_WORDS@
-let count = @COUNT@
-let point = 0
-while point < count
-  let word = fine_words[point]
-  alterparam fine = $&word
-  reset
-  tran 6p 4.6n 0 6p
-  let vdiff = v(tank_p) - v(tank_n)
-  wrdata @WORK@/wave_$&point vdiff
-  destroy all
-  let point = point + 1
-end
-echo tune_points_written
-.endc
+@CONTROL@
 .end

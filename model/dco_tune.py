@@ -2,7 +2,9 @@
 
 import os
 import re
+import select
 import subprocess
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -150,54 +152,57 @@ def line_level(name, word, coarse, dither=0):
     return int(index < dither)
 
 
-# the complement of each line's level, from the deck's parameters
-SOURCE_LEVELS = {"c": "vdd - vdd*(floor(coarse/{weight})-2*floor(coarse/{twice}))",
-                 "t": "({index} < floor(fine/16)) ? 0 : vdd",
-                 "b": "vdd - vdd*(floor(fine/{weight})-2*floor(fine/{twice}))",
-                 "d": "({index} < dither) ? 0 : vdd"}
 CODE_LINES = ([f"c{bit}" for bit in range(6)] + [f"t{unit}" for unit in range(31)] + [f"b{bit}" for bit in range(4)]
               + [f"d{unit}" for unit in range(3)])
 
 
-def code_drivers(coarse, words, merge=("t", "d")):
-    """Deck lines that drive the dco's code inputs through kit inverters, and the node of each input.
+def code_groups(words, merge=("t", "d")):
+    """Code lines grouped by the node that drives them, keyed by node name.
 
-    Each inverter's source holds the complement of its line's level, an expression of the deck's coarse,
-    fine and dither parameters. Lines of a kind in merge whose levels agree for every word share one node and one
-    inverter of as many copies, because identical units see identical waveforms.
+    Lines of a kind in merge whose levels agree for every word share one node, because identical units see
+    identical waveforms. The coarse lines always keep their own.
     """
     groups = {}
     for name in CODE_LINES:
-        pattern = tuple(line_level(name, word, coarse) for word in words)
-        key = (name[0], pattern) if name[0] in merge else (name,)
+        key = (name[0], tuple(line_level(name, word, 0) for word in words)) if name[0] in merge else (name,)
         groups.setdefault(key, []).append(name)
-    lines, nodes = [], {}
+    return {(members[0] if len(members) == 1 else f"{members[0][0]}_{members[0][1:]}_to_{members[-1][1:]}"): members
+            for members in groups.values()}
+
+
+def code_drivers(groups):
+    """Deck lines that drive each group's node through kit inverters, and the dco's code ports in order.
+
+    A group of n lines gets one inverter of n copies. The level sources start at 0 and are set by alter
+    before every run.
+    """
     counts = sorted({len(members) for members in groups.values() if len(members) > 1})
-    lines += [parallel_cell("inv_2", count) for count in counts]
-    for members in groups.values():
-        first = members[0]
-        node = first if len(members) == 1 else f"{first[0]}_{first[1:]}_to_{members[-1][1:]}"
-        index = int(first[1:])
-        level = SOURCE_LEVELS[first[0]].format(index=index, weight=2**index, twice=2**(index + 1))
+    lines = [parallel_cell("inv_2", count) for count in counts]
+    for node, members in groups.items():
         cell = "inv_2" if len(members) == 1 else f"inv_2_x{len(members)}"
-        lines.append(f"vlevel_{node} level_{node} 0 {{{level}}}\n"
+        lines.append(f"vlevel_{node} level_{node} 0 0\n"
                      f"xdrive_{node} level_{node} vssl vssl vddl vddl {node} sky130_fd_sc_hd__{cell}\n")
-        nodes |= {name: node for name in members}
+    nodes = {name: node for node, members in groups.items() for name in members}
     return "".join(lines), " ".join(nodes[name] for name in CODE_LINES)
 
 
-def simulate(header, netlist, work, coarse, fine_words, timeout_s=1800):
-    """Frequencies in Hz of the dco at one coarse code and each fine word, from one ngspice run."""
-    header, netlist, work = Path(header).resolve(), Path(netlist).resolve(), Path(work).resolve()
+def run_commands(groups, coarse, word, wave):
+    """ngspice commands for one run: every level source set for the code and word, then the transient.
+
+    The inverters turn each source's level over, so a line that is on gets 0 V. vdd_level holds the supply.
+    """
+    commands = [f"alter vlevel_{node} dc = {0 if line_level(members[0], word, coarse) else '$&vdd_level'}"
+                for node, members in groups.items()]
+    return commands + ["tran 6p 4.6n 0 6p", "let vdiff = v(tank_p) - v(tank_n)", f"wrdata {wave} vdiff",
+                       "destroy all"]
+
+
+def tune_deck(header, netlist, words, control=""):
+    """The tuning deck with drivers grouped for words, and the node groups it was built with."""
+    header, netlist = Path(header).resolve(), Path(netlist).resolve()
     for path in (header, netlist):
         if not path.is_file():
             raise FileNotFoundError(f"no file at {path}")
-    if not 0 <= int(coarse) <= COARSE_MAX:
-        raise ValueError(f"coarse code {coarse} is outside 0 to {COARSE_MAX}")
-    words = [int(word) for word in fine_words]
-    if not words or any(not 0 <= word <= FINE_MAX for word in words):
-        raise ValueError(f"fine words must be given, each from 0 to {FINE_MAX}")
-
     cells = netlist.read_text(errors="replace")
     missing = [name for name in ("bias", "dco_core", "cap_bank_coarse", "cap_bank_fine") if not _defines(cells, name)]
     if missing:
@@ -211,36 +216,126 @@ def simulate(header, netlist, work, coarse, fine_words, timeout_s=1800):
     merge = [kind for kind, count in (("t", 31), ("d", 3))
              if identical_units(sources, "dco", kind, count)
              and identical_units(sources + [ROOT / "spice" / "cap_bank_fine.spice"], "cap_bank_fine", kind, count)]
-    drivers, ports = code_drivers(int(coarse), words, merge)
+    groups = code_groups(words, merge)
+    drivers, ports = code_drivers(groups)
 
-    work.mkdir(parents=True, exist_ok=True)
-    for old in work.glob("wave_*"):
-        old.unlink()
-    # ngspice's compose makes a scalar of a single value, which the deck's loop can't index, so a lone word is
-    # listed twice and run once.
-    listed = words if len(words) > 1 else words * 2
     deck = DECK.read_text()
-    for key, value in {"HEADER": header, "NETLIST": netlist, "ROOT": ROOT, "COARSE": int(coarse),
-                       "CODE_DRIVERS": drivers, "CODE_PORTS": ports, "FINE_WORDS": " ".join(map(str, listed)),
-                       "COUNT": len(words), "WORK": work}.items():
+    for key, value in {"HEADER": header, "NETLIST": netlist, "ROOT": ROOT, "CODE_DRIVERS": drivers,
+                       "CODE_PORTS": ports, "CONTROL": control}.items():
         deck = deck.replace(f"@{key}@", str(value))
     used = [deck, cells, (ROOT / "spice" / "plumb_edge.spice").read_text()]
     used += [(ROOT / "spice" / "decap_mos.spice").read_text()] if extra else []
     extra.append(stdcells(used))
-    deck = deck.replace("@EXTRA_INCLUDES@", "\n".join(extra))
-    (work / "dco_tune.sp").write_text(deck)
+    return deck.replace("@EXTRA_INCLUDES@", "\n".join(extra)), groups
 
+
+def checked_words(coarse, fine_words):
+    if not 0 <= int(coarse) <= COARSE_MAX:
+        raise ValueError(f"coarse code {coarse} is outside 0 to {COARSE_MAX}")
+    words = [int(word) for word in fine_words]
+    if not words or any(not 0 <= word <= FINE_MAX for word in words):
+        raise ValueError(f"fine words must be given, each from 0 to {FINE_MAX}")
+    return words
+
+
+def spice_environment(work):
     environment = dict(os.environ)
     if "SPICE_USERINIT_DIR" not in environment:
         (work / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
-    done = subprocess.run(["ngspice", "-b", "dco_tune.sp"], cwd=work, env=environment, capture_output=True,
-                          text=True, timeout=timeout_s)
+    return environment
+
+
+def simulate(header, netlist, work, coarse, fine_words, timeout_s=1800):
+    """Frequencies in Hz of the dco at one coarse code and each fine word, from one ngspice run."""
+    words = checked_words(coarse, fine_words)
+    work = Path(work).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    for old in work.glob("wave_*"):
+        old.unlink()
+    deck, groups = tune_deck(header, netlist, words)
+    control = [".control", "set num_threads=1", "let vdd_level = @vsup_l[dc]"]
+    for index, word in enumerate(words):
+        control += run_commands(groups, int(coarse), word, work / f"wave_{index}")
+    deck = deck.replace("@CONTROL@", "\n".join(control + ["echo tune_points_written", ".endc"]))
+    (work / "dco_tune.sp").write_text(deck)
+
+    done = subprocess.run(["ngspice", "-b", "dco_tune.sp"], cwd=work, env=spice_environment(work),
+                          capture_output=True, text=True, timeout=timeout_s)
     (work / "dco_tune.log").write_text(done.stdout + done.stderr)
     errors = [line for line in (done.stdout + done.stderr).splitlines() if re.match(r"\s*(Error|Fatal)\b", line)]
     if done.returncode != 0 or errors or "tune_points_written" not in done.stdout:
         raise RuntimeError(f"ngspice failed in {work}: {errors[:2] or ['exit code %d' % done.returncode]}")
 
     return [measure_frequency(*read_waveform(work / f"wave_{index}")) for index in range(len(words))]
+
+
+class TuneSession:
+    """The tuning deck held open in one ngspice process in pipe mode, for a search over several codes.
+
+    Loading the kit's models costs about a second a process, and a reset about 0.4 s a run, so the code and
+    word are set by alter on the one circuit instead. Only words given at the start can be run.
+    """
+
+    def __init__(self, header, netlist, work, words=FIT_WORDS, timeout_s=1800):
+        self.words = checked_words(0, words)
+        self.work = Path(work).resolve()
+        self.work.mkdir(parents=True, exist_ok=True)
+        for old in self.work.glob("wave_*"):
+            old.unlink()
+        deck, self.groups = tune_deck(header, netlist, self.words)
+        (self.work / "dco_tune.sp").write_text(deck.replace("@CONTROL@", ""))
+        self.timeout_s, self.sent, self.log = timeout_s, 0, []
+        self.process = subprocess.Popen(["ngspice", "-p", "dco_tune.sp"], cwd=self.work,
+                                        env=spice_environment(self.work), stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.command(["set num_threads=1", "let vdd_level = @vsup_l[dc]"])
+
+    def command(self, commands):
+        """Send commands and wait for ngspice to echo a marker after them; fails on any error line."""
+        self.sent += 1
+        marker = f"tune_done_{self.sent}"
+        self.process.stdin.write(("\n".join(commands + [f"echo {marker}"]) + "\n").encode())
+        self.process.stdin.flush()
+        deadline, pending, lines = time.monotonic() + self.timeout_s, b"", []
+        while marker not in lines:
+            ready, _, _ = select.select([self.process.stdout], [], [], max(deadline - time.monotonic(), 0))
+            chunk = os.read(self.process.stdout.fileno(), 65536) if ready else b""
+            if not chunk:
+                self.close()
+                raise RuntimeError(f"ngspice stopped or timed out in {self.work}")
+            pending += chunk
+            *complete, pending = pending.split(b"\n")
+            lines += [line.decode(errors="replace").strip() for line in complete]
+        self.log += lines
+        errors = [line for line in lines if re.match(r"(ngspice \d+ -> )?(Error|Fatal)\b", line)]
+        if errors:
+            self.close()
+            raise RuntimeError(f"ngspice failed in {self.work}: {errors[:2]}")
+
+    def frequencies(self, corner, coarse, fine_words):
+        words = checked_words(int(coarse), [int(round(float(word))) for word in fine_words])
+        if not set(words) <= set(self.words):
+            raise ValueError(f"words {words} were not all given to the session ({self.words})")
+        waves = []
+        for word in words:
+            waves.append(self.work / f"wave_{int(coarse)}_{word}")
+            self.command(run_commands(self.groups, int(coarse), word, waves[-1]))
+        return [measure_frequency(*read_waveform(wave)) for wave in waves]
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.communicate(b"quit\n", timeout=60)
+            except subprocess.TimeoutExpired:
+                self.process.kill()
+                self.process.wait()
+        (self.work / "dco_tune.log").write_text("\n".join(self.log) + "\n")
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()
 
 
 def frequencies(corner, coarse, fine_words):

@@ -56,8 +56,9 @@ def fit_dco_curve(corner):
     # coarse step, so no probe run at a neighbouring code is needed.
     nominal = LoopParams.nominal()
     with child_cpu() as cpu:
-        fit = dco_tune.fit_dco_from_transistors(corner, dco_tune, start=nominal.coarse_for(ngspice.F_TARGET),
-                                                nominal_step=nominal.k_coarse)
+        with dco_tune.TuneSession(corner.header, corner.netlist, corner.folder / "dco_tune") as session:
+            fit = dco_tune.fit_dco_from_transistors(corner, session, start=nominal.coarse_for(ngspice.F_TARGET),
+                                                    nominal_step=nominal.k_coarse)
     return DcoCurve(coarse=int(fit.coarse), f_center=float(fit.f_center), fine_center=float(fit.fine_center),
                     k1=float(fit.k1), k2=float(fit.k2), k_coarse=float(fit.k_coarse), cpu_s=cpu.seconds)
 
