@@ -88,7 +88,8 @@ def identical_units(paths, cell, kind, count):
     """True where the lines kind0, kind1, ... of cell and everything on them alone are drawn alike.
 
     The first file that defines cell is read. Device names and nodes that carry the line's name (xdrv_t3,
-    t3_bank) count as alike, so a netlist from the schematic passes and an extracted one does not.
+    t3_bank) count as alike. A netlist from the schematic passes, and an extracted one, which names its
+    devices freely, will not.
     """
     body = next((body for body in (subckt_body(Path(path).read_text(errors="replace"), cell) for path in paths)
                  if body), None)
@@ -97,6 +98,9 @@ def identical_units(paths, cell, kind, count):
     unit_name = re.compile(rf"(?<![A-Za-z0-9]){kind}(\d+)(?![A-Za-z0-9])", re.I)
     shapes = {unit: [] for unit in range(count)}
     for line in body[1:-1]:
+        line = re.sub(r"\s[$;].*$", "", line).strip()
+        if line.startswith("*"):
+            continue
         units = {int(found) for found in unit_name.findall(line)}
         if len(units) == 1 and min(units) in shapes:
             shapes[min(units)].append(unit_name.sub("@", line))
@@ -197,8 +201,11 @@ def run_commands(groups, coarse, word, wave):
                        "destroy all"]
 
 
-def tune_deck(header, netlist, words, control=""):
-    """The tuning deck with drivers grouped for words, and the node groups it was built with."""
+def tune_deck(header, netlist, words):
+    """The tuning deck with drivers grouped for words, and the node groups it was built with.
+
+    The deck's @CONTROL@ line is left for the caller.
+    """
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
     for path in (header, netlist):
         if not path.is_file():
@@ -221,7 +228,7 @@ def tune_deck(header, netlist, words, control=""):
 
     deck = DECK.read_text()
     for key, value in {"HEADER": header, "NETLIST": netlist, "ROOT": ROOT, "CODE_DRIVERS": drivers,
-                       "CODE_PORTS": ports, "CONTROL": control}.items():
+                       "CODE_PORTS": ports}.items():
         deck = deck.replace(f"@{key}@", str(value))
     used = [deck, cells, (ROOT / "spice" / "plumb_edge.spice").read_text()]
     used += [(ROOT / "spice" / "decap_mos.spice").read_text()] if extra else []

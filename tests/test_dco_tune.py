@@ -102,3 +102,85 @@ def test_pick_code_refuses_unreached_target_and_wrong_sense():
         dco_tune.pick_code({30: band(2.950e9, 2.920e9)}, 3.1e9)
     with pytest.raises(ValueError):
         dco_tune.pick_code({30: band(2.920e9, 2.950e9)}, F0)
+
+
+# drivers and kit cells for the tuning deck
+
+from model import dco_tune as tune  # noqa: E402
+
+BANK = """.subckt bank tank_p tank_n t0 t1 t2 vdda
+xvar_p_t0 t0 tank_p t0 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=16
+xvar_p_t1 t1 tank_p t1 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=16 $ a note on one unit
+* and a comment naming t2
+xvar_p_t2 t2 tank_p t2 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=16
+xall tank_p tank_n t0 t1 t2 other
+.ends
+"""
+
+LIBRARY = """.subckt sky130_fd_sc_hd__inv_2 A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+.ends
+.subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X
+X0 X a VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+.ends
+"""
+
+
+@pytest.fixture
+def kit(tmp_path, monkeypatch):
+    library = tmp_path / "pdk" / tune.STDCELLS
+    library.parent.mkdir(parents=True)
+    library.write_text(LIBRARY)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    return library
+
+
+def test_groups_follow_the_levels_of_every_word():
+    groups = tune.code_groups([256])
+    assert groups["t_0_to_15"] == [f"t{unit}" for unit in range(16)]
+    assert groups["t_16_to_30"] == [f"t{unit}" for unit in range(16, 31)]
+    assert groups["d_0_to_2"] == ["d0", "d1", "d2"]
+    assert all([f"c{bit}"] == groups[f"c{bit}"] for bit in range(6))
+    assert all([f"b{bit}"] == groups[f"b{bit}"] for bit in range(4))
+    assert sorted(tune.code_groups([64, 448])) == sorted(
+        [f"c{bit}" for bit in range(6)] + ["t_0_to_3", "t_4_to_27", "t_28_to_30", "b0", "b1", "b2", "b3", "d_0_to_2"])
+    assert len(tune.code_groups([256], merge=())) == 44
+
+
+def test_run_puts_0_v_on_the_lines_that_are_on():
+    groups = tune.code_groups([64, 448])
+    commands = tune.run_commands(groups, 5, 448, "wave")
+    assert "alter vlevel_t_4_to_27 dc = 0" in commands
+    assert "alter vlevel_t_28_to_30 dc = $&vdd_level" in commands
+    assert "alter vlevel_c0 dc = 0" in commands and "alter vlevel_c1 dc = $&vdd_level" in commands
+    assert "alter vlevel_t_4_to_27 dc = $&vdd_level" in tune.run_commands(groups, 5, 64, "wave")
+    assert commands[-4:-2] == ["tran 6p 4.6n 0 6p", "let vdiff = v(tank_p) - v(tank_n)"]
+
+
+def test_identical_units_pass_and_a_changed_one_fails(tmp_path):
+    path = tmp_path / "bank.spice"
+    path.write_text(BANK)
+    assert tune.identical_units([path], "bank", "t", 3)
+    path.write_text(BANK.replace("xvar_p_t2 t2 tank_p t2 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=16",
+                                 "xvar_p_t2 t2 tank_p t2 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=8"))
+    assert not tune.identical_units([path], "bank", "t", 3)
+    assert not tune.identical_units([path], "missing", "t", 3)
+
+
+def test_parallel_cell_multiplies_every_transistor(kit):
+    cell = tune.parallel_cell("inv_2", 16).splitlines()
+    assert cell[0] == ".subckt sky130_fd_sc_hd__inv_2_x16 A VGND VNB VPB VPWR Y"
+    assert [line.endswith(" m=16") for line in cell[1:-1]] == [True, True]
+    assert cell[-1] == ".ends"
+    with pytest.raises(RuntimeError):
+        tune.parallel_cell("nand2_1", 2)
+
+
+def test_only_used_and_undefined_kit_cells_are_copied(kit):
+    deck = "x1 a 0 0 vdd vdd y sky130_fd_sc_hd__inv_2\nx2 a 0 0 vdd vdd y sky130_fd_sc_hd__inv_2_x4\n"
+    copied = tune.stdcells([deck, tune.parallel_cell("inv_2", 4)])
+    assert ".subckt sky130_fd_sc_hd__inv_2 " in copied
+    assert "buf_2" not in copied and "inv_2_x4" not in copied
+    with pytest.raises(RuntimeError):
+        tune.stdcells(["x1 a 0 0 vdd vdd y sky130_fd_sc_hd__nand2_1\n"])

@@ -3,6 +3,7 @@ import pytest
 
 from model.fits import dco
 from model.fits.common import RunError
+from model.ngspice import Corner
 
 
 def tank(frequency, amplitude, stop=8e-9, step=2e-12):
@@ -53,3 +54,36 @@ def test_tail_without_a_corner_fails(tmp_path):
     np.savetxt(tmp_path / "filter.data", table)
     with pytest.raises(RunError):
         dco.tail_corner(tmp_path / "filter.data")
+
+
+def oscillator_deck(tmp_path, monkeypatch, netlist):
+    library = tmp_path / "pdk" / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    library.parent.mkdir(parents=True)
+    library.write_text(".subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X\n"
+                       "X0 X A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n.ends\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    corner = Corner(name="tt_27C_1v80", header=tmp_path / "header.spice", netlist=netlist, folder=tmp_path, vdd=1.8)
+    return dco.oscillator(corner, 26, 256 + 3)
+
+
+def test_identical_fine_units_share_drivers(tmp_path, monkeypatch):
+    deck = oscillator_deck(tmp_path, monkeypatch, dco.ROOT / "spice" / "cap_bank_fine.spice")
+    fine = next(line for line in deck.splitlines() if line.startswith("xfine ")).split()
+    assert fine[3:3 + 31] == ["t_on"] * 16 + ["t_off"] * 15
+    assert fine[34:41] == ["b0", "b1", "b2", "b3", "d_off", "d_off", "d_off"]
+    assert "X0 X A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u m=16" in deck
+    assert "xt_on_drv t_on_src vss vss vddc vddc t_on sky130_fd_sc_hd__buf_2_x16" in deck
+    assert "xb0_drv b0_src vss vss vddc vddc b0 sky130_fd_sc_hd__buf_2\n" in deck
+
+
+def test_unlike_fine_units_keep_their_own_drivers(tmp_path, monkeypatch):
+    bank = (dco.ROOT / "spice" / "cap_bank_fine.spice").read_text()
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(bank.replace("xvar_p_t7 t7 tank_p t7 vdda sky130_fd_pr__pfet_01v8 w=0.42",
+                                    "xvar_p_t7 t7 tank_p t7 vdda sky130_fd_pr__pfet_01v8 w=0.84"))
+    assert netlist.read_text() != bank
+    deck = oscillator_deck(tmp_path, monkeypatch, netlist)
+    fine = next(line for line in deck.splitlines() if line.startswith("xfine ")).split()
+    assert fine[3:3 + 31] == [f"t{unit}" for unit in range(31)]
+    assert fine[38:41] == ["d_off"] * 3
+    assert "buf_2_x16" not in deck
