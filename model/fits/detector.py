@@ -11,6 +11,9 @@ PERIOD = ngspice.REF_PERIOD
 REF_START = 1.5e-9
 CODE = 517
 HIGH_TIME = 4.85e-9
+# The flip has sat between -13 and -29 ps at every corner, on the schematic and on the extracted DTC, so the
+# first sweep reaches from -30 to +10 ps and is only moved when it misses.
+COARSE_CENTRE = -10e-12
 COARSE_ERRORS = np.array([20, -20, 6, -6]) * 1e-12
 COARSE_TRIES = 3
 FINE_POINTS = 4
@@ -21,6 +24,7 @@ CHECK_REACH = 1.2e-12
 CHECK_PROBES = np.array([0.1, 0.3]) * 1e-12
 CHECK_PASSES = 3
 SAMPLE_AFTER = 0.45 * PERIOD       # the logic samples early and late on the falling reference edge
+RUN_TAIL = 0.2e-9
 WARM_UP = 1
 SPLIT = 0.3
 MAX_STEP = 10e-12
@@ -173,7 +177,9 @@ def run_errors(corner, name, targets, skew, max_step=None, precise=True, window=
     placed = np.concatenate(([targets[0]] * WARM_UP, targets))
     skew = cycle_skew(skew, count)
     fb_edges = ref_edges + placed - skew
-    stop = ref_edges[-1] + PERIOD * 0.6
+    # The run ends just after the last sample, ahead of the falling reference edge and the precharge that
+    # follows it, which nothing here reads.
+    stop = ref_edges[-1] + SAMPLE_AFTER + RUN_TAIL
     max_step = MAX_STEP if max_step is None else max_step
     _, cpu = ngspice.run_ngspice(corner, name, detector_deck(corner, fb_edges, stop, max_step, precise))
     errors, early, resolution, clock_edges = measure_cycles(corner.folder / "detector.data", corner.vdd, count,
@@ -216,7 +222,7 @@ def fit_detector(corner):
     total = cpu
 
     # coarse sweep, moved by its own span until the decision flips inside it
-    centre = 0.0
+    centre = COARSE_CENTRE
     for attempt in range(COARSE_TRIES):
         targets = centre + COARSE_ERRORS
         errors, early, resolution, measured_skew, cpu = run_errors(corner, f"detector_coarse{attempt}", targets,
