@@ -14,7 +14,7 @@ TANK_COMMON = 0.9
 RESET_RELEASE = 4e-9
 POINTER_HOLD = 3e-9           # after the expected feedback edge, well before the next window opens
 COUNTS = 3
-TAIL = 1e-9                   # after the last expected feedback edge, which comes early by up to a ns
+TAIL = 0.1e-9                 # after the last expected feedback edge, which came 0.30 to 0.49 ns early at every corner
 POINTS_PER_CYCLE = 40
 
 
