@@ -147,12 +147,16 @@ class FakeBench:
     def __init__(self, decide, resolve=lambda error: 30e-12):
         self.decide, self.resolve = decide, resolve
         self.fb_edges = None
+        self.names, self.late_margins = [], []
 
     def deck(self, corner, fb_edges, stop, max_step, precise):
         self.fb_edges = np.asarray(fb_edges)
+        last_edge = detector.REF_START + detector.PERIOD * (len(fb_edges) - 1)
+        self.late_margins.append(stop - last_edge - detector.SAMPLE_AFTER)
         return ""
 
     def run(self, corner, name, deck):
+        self.names.append(name)
         return "", 1.0
 
     def measure(self, path, vdd, count, window=1e-9):
@@ -204,3 +208,18 @@ def test_fit_keeps_unresolved_cycles(monkeypatch):
     fit = fit_with(monkeypatch, bench)
     assert fit.unresolved > 0
     assert fit.metastable_window_s >= 2e-12
+
+
+def test_one_coarse_sweep_finds_the_flips_seen_so_far(monkeypatch):
+    for flip in (-12.8e-12, -16.9e-12, -18.7e-12, -28.9e-12):
+        bench = FakeBench(lambda error, previous: error < flip)
+        fit = fit_with(monkeypatch, bench)
+        assert [name for name in bench.names if "coarse" in name] == ["detector_coarse0"]
+        assert fit.offset_s == pytest.approx(flip, abs=detector.RESOLUTION / 2)
+
+
+def test_every_run_reaches_its_last_sample(monkeypatch):
+    bench = FakeBench(lambda error, previous: error < -15.3e-12)
+    fit_with(monkeypatch, bench)
+    assert len(bench.late_margins) == len(bench.names) > 3
+    assert 0 < min(bench.late_margins) <= max(bench.late_margins) < 0.5e-9
