@@ -211,7 +211,7 @@ def test_fit_keeps_unresolved_cycles(monkeypatch):
 
 
 def test_one_coarse_sweep_finds_the_flips_seen_so_far(monkeypatch):
-    for flip in (-12.8e-12, -16.9e-12, -18.7e-12, -28.9e-12):
+    for flip in (-9.8e-12, -12.8e-12, -16.9e-12, -18.7e-12, -28.9e-12):
         bench = FakeBench(lambda error, previous: error < flip)
         fit = fit_with(monkeypatch, bench)
         assert [name for name in bench.names if "coarse" in name] == ["detector_coarse0"]

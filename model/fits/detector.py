@@ -11,7 +11,7 @@ PERIOD = ngspice.REF_PERIOD
 REF_START = 1.5e-9
 CODE = 517
 HIGH_TIME = 4.85e-9
-# The flip has sat between -13 and -29 ps at every corner, on the schematic and on the extracted DTC, so the
+# The flip has sat between -10 and -29 ps at every corner, on the schematic and on the extracted DTC, so the
 # first sweep reaches from -30 to +10 ps and is only moved when it misses.
 COARSE_CENTRE = -10e-12
 COARSE_ERRORS = np.array([20, -20, 6, -6]) * 1e-12
