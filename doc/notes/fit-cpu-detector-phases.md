@@ -97,7 +97,15 @@ That wide-window test depends on where the zoom's points happen to fall. With th
 
 ## The feedback load in the phase deck
 
-The phase deck loads fb with the DTC's input inverter (inv_4 on vddq), but it never supplies vddq, so that inverter sits unpowered at 1.5 mV. With vddq supplied through the package, seed 3 at tt_27C_1v80 gave pointer errors of -0.807, -2.418, -1.071 and 4.295 ps (against -0.839, -2.275, -1.030 and 4.144 ps) and a divider delay of 150.456 ps against 142.967 ps, and the run took 24.3 s against 26.9 s. The supply must be placed after every other instance. Placed at the top of the deck it changes the order of the mismatch draws, and the same seed then gave a different sample (pointer errors of -4.836, 1.714, 2.011 and 1.112 ps). That fix moves the divider delay by 7.5 ps, far beyond the tolerances above, so it is not part of this change.
+The phase deck loads fb with the DTC's input inverter (inv_4 on vddq), but it never supplies vddq, so that inverter sits unpowered at 1.5 mV. We ran the three samples at each corner with vddq supplied through the package, placed after every other instance of the deck.
+
+| Corner | Worst seed | Its pointer errors (ps) | Divider delay (ps) | As the deck stands |
+|---|---|---|---|---|
+| tt_27C_1v80 | 3 | -0.807, -2.418, -1.071, 4.295 | 150.456 | seed 3, 142.967 ps |
+| ss_125C_1v71 | 3 | 0.970, -6.199, -1.772, 7.001 | 198.379 | seed 3, 189.633 ps |
+| ff_n40C_1v89 | 2 | -3.157, 1.612, 0.556, 0.989 | 118.957 | seed 1, 111.420 ps |
+
+The divider delay grows by 7.5 to 8.7 ps, the pointer errors move by up to 0.23 ps, and at ff_n40C_1v89 the worst sample becomes seed 2 (3.157 ps against seed 1's 3.054 ps). Each run took 21 to 28 s, against 20 to 27 s unpowered on the same loaded machine. The supply must come after every other instance. Placed at the top of the deck it changes the order of the mismatch draws, and seed 3 at tt_27C_1v80 then gave another sample altogether (pointer errors of -4.836, 1.714, 2.011 and 1.112 ps). This fix moves the model's divider delay far beyond the tolerances above, so it is not part of this change.
 
 ## What is left
 
