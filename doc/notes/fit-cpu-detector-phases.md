@@ -105,7 +105,7 @@ The phase deck loads fb with the DTC's input inverter (inv_4 on vddq), but it ne
 | ss_125C_1v71 | 3 | 0.970, -6.199, -1.772, 7.001 | 198.379 | seed 3, 189.633 ps |
 | ff_n40C_1v89 | 2 | -3.157, 1.612, 0.556, 0.989 | 118.957 | seed 1, 111.420 ps |
 
-The divider delay grows by 7.5 to 8.7 ps, the pointer errors move by up to 0.23 ps, and at ff_n40C_1v89 the worst sample becomes seed 2 (3.157 ps against seed 1's 3.054 ps). Each run took 21 to 28 s, against 20 to 27 s unpowered on the same loaded machine. The supply must come after every other instance. Placed at the top of the deck it changes the order of the mismatch draws, and seed 3 at tt_27C_1v80 then gave another sample altogether (pointer errors of -4.836, 1.714, 2.011 and 1.112 ps). This fix moves the model's divider delay far beyond the tolerances above, so it is not part of this change.
+The divider delay grows by 7.5 to 8.7 ps, the pointer errors move by up to 0.23 ps, and at ff_n40C_1v89 the worst sample becomes seed 2 (3.157 ps against seed 1's 3.054 ps). The runs take the same number of time steps as before, and their CPU times (20.6 to 28.1 s) lie within the spread of the unpowered runs on the same loaded machine (20.8 to 27.2 s). The supply must come after every other instance. Placed at the top of the deck it changes the order of the mismatch draws, and seed 3 at tt_27C_1v80 then gave another sample altogether (pointer errors of -4.836, 1.714, 2.011 and 1.112 ps). This fix moves the model's divider delay far beyond the tolerances above, so it is not part of this change.
 
 ## What is left
 
