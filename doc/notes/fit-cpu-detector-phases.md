@@ -51,6 +51,14 @@ The phase figures came out the same before and after to the last bit, in every a
 
 The divider delay that the model takes is pointer 0's delay of the worst sample (142.967, 189.633 and 111.420 ps).
 
+The loop bench runs the phase fit on the nominal sample only, without mismatch (`fit_phases(corner)`). Its figures also came out the same before and after to the last bit.
+
+| Corner | Pointer errors (ps) | Spacings (ps) | Delays to fb (ps) |
+|---|---|---|---|
+| tt_27C_1v80 | -2.739, 1.515, 0.038, 1.186 | 174.612, 168.881, 171.506, 166.432 | 142.891, 144.403, 143.278, 144.297 |
+| ss_125C_1v71 | -3.199, 1.465, 0.710, 1.024 | 175.021, 169.603, 170.672, 166.135 | 188.706, 190.807, 189.152, 190.426 |
+| ff_n40C_1v89 | -2.606, 1.523, 0.042, 1.041 | 174.486, 168.876, 171.357, 166.711 | 111.310, 112.207, 111.677, 112.449 |
+
 ## How far each figure may move
 
 | Figure | Tolerance | Moved by | Reason |
