@@ -19,7 +19,7 @@ WARM_UP = 1
 BITS_SEED = 83                # puts code 0 once after 1023 and once after 512
 GRID_SEED = 2
 EDGE_WINDOW = 3e-9
-MAX_STEP = 20e-12
+MAX_STEP = 40e-12
 
 # codes in use
 LONGEST_HALF_PERIOD = ngspice.REF_PERIOD / 57.0     # the lowest channel of the model's spur sweep
@@ -174,7 +174,9 @@ def measure(corner, name, codes):
     deck.append(f"xdtc in {names} out_p out_n vddq vss dtc\n")
     deck.append("xbbpd clk out_p out_n early late vddq vss bbpd\nvclk clk_src 0 0\n")
     deck.append(ip_buffer("clk", "clk_src", "clk", "vddq"))
-    stop = FIRST_EDGE + len(codes) * PERIOD
+
+    # the last cycle ends once its output edge is in
+    stop = FIRST_EDGE + (len(codes) - 1) * PERIOD + EDGE_WINDOW + 0.5e-9
     deck.append("\n".join([".control", f"tran 1p {stop:.4e} 0 {MAX_STEP:.3e}", f"wrdata {name}.data v(in) v(out_p) v(out_n)",
                            ".endc", ".end", ""]))
     _, cpu = ngspice.run_ngspice(corner, name, "".join(deck))
