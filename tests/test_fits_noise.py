@@ -195,9 +195,34 @@ def test_noise_decks_keep_sparse_and_transients_take_klu(tmp_path):
                      ".ends ref_buffer\n")
     corner = ngspice.Corner("tt", header, cells, tmp_path, 1.8)
     held = noise.held_noise_deck(corner, 26, 256, [(0.0, 0.9, 0.9)], "diff")
-    timing = noise.timing_deck(corner)
-    for deck in (held, timing):
+    timing = noise.timing_decks(corner)
+    for deck in (held, timing["timing_dtc"], timing["timing_held"]):
         assert ".noise" in deck.lower() or "noise v(" in deck
         assert "klu" not in deck.lower()
     assert "method=trap klu" in ngspice.deck_head(corner, "transient")
-    assert "noise v(xdtcn.y) vdtcn" in timing and "onoise.m.xdtcr.xx.msky130_fd_pr__nfet_01v8^2" in timing
+    assert "noise v(xdtcn.y) vdtcn" in timing["timing_dtc"]
+    assert "onoise.m.xdtcr.xx.msky130_fd_pr__nfet_01v8^2" in timing["timing_held"]
+
+
+def test_timing_decks_split_edges_from_the_held_blocks(tmp_path):
+    from model import ngspice
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.temp 27\n.param vdd=1.8\n")
+    cells = tmp_path / "cells.spice"
+    stages = "".join(f"x{node} {node} in vss vss sky130_fd_pr__nfet_01v8 w=1\n"
+                     for node in noise.DTC_NODES + ("out_p",))
+    cells.write_text(f"* cells\n.subckt dtc in out_p vddq vss\n{stages}.ends dtc\n"
+                     ".subckt ref_buffer ref_in clk_ref vddq vss\nxs clk_ref ref_in vss vss sky130_fd_pr__nfet_01v8\n"
+                     ".ends ref_buffer\n")
+    decks = noise.timing_decks(ngspice.Corner("tt", header, cells, tmp_path, 1.8))
+    assert list(decks) == ["timing_edges", "timing_dtc", "timing_held"]
+    edges, held_dtc, held = decks.values()
+    assert "tran " in edges and "noise " not in edges
+    assert "tran " not in held_dtc + held
+    # the held DTC sits alone, and the edge blocks stay on vddq beside the other held blocks
+    assert "xdtcn " in held_dtc and "xdtc " not in held_dtc and "xrefn " not in held_dtc
+    assert "xdtc fb " in held and "xrefn " in held and "xdetn " in held and "xdtcn " not in held
+    assert held_dtc.count("noise v(") == len(noise.DTC_NODES)
+    assert held.count("noise v(") == 3
+    # code 517 as levels
+    assert "vk0 k0_src 0 {vdd}" in held_dtc and "vk1 k1_src 0 0\n" in held_dtc and "vk9 k9_src 0 {vdd}" in held_dtc

@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from .. import ngspice
-from .common import (BOLTZMANN, RunError, grounds, ip_buffer, level_source, logic_buffer, packaged_supply,
+from .common import (BOLTZMANN, RunError, grounds, ip_buffer, logic_buffer, packaged_supply,
                      read_noise_table)
 from .dco import FINE_WORD, deck_start, oscillator
 
@@ -298,50 +298,84 @@ def own_noise(fets, instance, node=None):
     return " + ".join(terms)
 
 
-def timing_deck(corner):
-    """Edges for the slopes, then each block held at its switching point by a slow servo for .noise.
+def code_levels():
+    """TIMING_CODE as static levels through 1 kohm, about a buf_2 output on a held line.
 
-    The servo (a behavioural source through a farad-sized capacitor) only sets the operating point. At the
-    frequencies of the noise run the capacitor shorts it, so the block sees just the input source.
+    Ten kit buffers here cost about a quarter of the timing decks' CPU and gave the same figures to 0.1 %.
+    """
+    return "".join(f"vk{bit} k{bit}_src 0 {'{vdd}' if TIMING_CODE >> bit & 1 else '0'}\nrk{bit} k{bit}_src k{bit} 1k\n"
+                   for bit in range(ngspice.CODE_BITS))
+
+
+def noise_run(output, source, own, name, extra=""):
+    """Control lines of one .noise run that writes the named expression and any extra spectra."""
+    return [f"noise {output} {source} dec 10 1k 50g 1", "setplot noise1", f"let own = sqrt({own})",
+            f"wrdata {name} own {extra}".rstrip(), "setplot const", "destroy all"]
+
+
+def timing_decks(corner):
+    """Three decks: the edges for the slopes, the DTC held at its switching point, and the other held blocks.
+
+    Each block is held at its switching point by a slow servo (a behavioural source through a farad-sized
+    capacitor), which only sets the operating point. At the frequencies of the noise run the capacitor shorts
+    it, so the block sees just the input source.
     """
     vdd = corner.vdd
     half = vdd / 2
     codes = " ".join(f"k{bit}" for bit in range(ngspice.CODE_BITS))
-    deck = [ngspice.deck_head(corner, "timing noise: reference buffer, DTC and detector at their switching points",
-                              klu=False),
-            grounds(), packaged_supply("vddq")]
-    for bit in range(ngspice.CODE_BITS):
-        deck.append(level_source(f"k{bit}", "{vdd}" if TIMING_CODE >> bit & 1 else "0"))
+    fets = subckt_fets(corner, "dtc")
+
+    def edge_blocks(wave):
+        return [f"vref ref_src 0 {wave}\nrref ref_src ref_in 50\nxref ref_in clk_ref vddq vss ref_buffer\n",
+                f"vfb fb_src 0 {wave}\n", logic_buffer("fb_a", "fb_src", "fb_mid"), logic_buffer("fb_b", "fb_mid", "fb"),
+                f"xdtc fb {codes} dly_p dly_n vddq vss dtc\nxbbpd clk_ref dly_p dly_n early late vddq vss bbpd\n"]
 
     # edges as in the loop, for the slopes
-    deck += [f"vref ref_src 0 pwl(0 0 {EDGE_AT:.3e} 0 {EDGE_AT + 150e-12:.4e} {vdd})\nrref ref_src ref_in 50\n",
-             "xref ref_in clk_ref vddq vss ref_buffer\n",
-             f"vfb fb_src 0 pwl(0 0 {EDGE_AT:.3e} 0 {EDGE_AT + 150e-12:.4e} {vdd})\n",
-             logic_buffer("fb_a", "fb_src", "fb_mid"), logic_buffer("fb_b", "fb_mid", "fb"),
-             f"xdtc fb {codes} dly_p dly_n vddq vss dtc\nxbbpd clk_ref dly_p dly_n early late vddq vss bbpd\n"]
-
-    # reference buffer, self-biased at its input; only its first stage sits at its switching point, and the
-    # later stages see far faster edges. Only its own transistors are counted, because the other held blocks
-    # reach its output through the shared supply and ground.
-    deck += [f"vrefn refn_src 0 dc {half:.4f} ac 1\nrrefn refn_src refn_in 50\n",
-             "xrefn refn_in clkn vddq vss ref_buffer\n", logic_buffer("clkn_load", "clkn", "clkn_out")]
+    inside = " ".join(f"v(xdtc.{node})" for node in DTC_NODES)
+    edges = [ngspice.deck_head(corner, "timing noise: edges of the reference buffer, DTC and detector", klu=False),
+             grounds(), packaged_supply("vddq"), code_levels(),
+             *edge_blocks(f"pwl(0 0 {EDGE_AT:.3e} 0 {EDGE_AT + 150e-12:.4e} {vdd})"),
+             "\n".join([".control", f"tran 0.5p {SLOPE_STOP:.3e} 0 2p", "let dly = v(dly_p) - v(dly_n)",
+                        "wrdata timing_edges.data v(xref.sq_out) v(fb) dly",
+                        f"wrdata timing_dtc_nodes.data {inside} v(dly_p)", ".endc", ".end", ""])]
 
     # DTC held where its output crosses mid-rail, so every stage sits at its switching point at once. Each
     # stage's own transistors are read at its own node. The noise that reaches a node from earlier stages is
     # amplified by the held chain far beyond anything a moving edge sees, so it is left out.
     # The held chain gets a supply and ground without the package. Its gain from input to output is near a
     # million, so a shared supply or ground impedance closes a loop that a moving edge never has and carries
-    # the chain's noise into the other held blocks.
-    deck += [f"bservo_dtc servo_dtc 0 v = {half:.4f} - (v(dtcn_p) - {half:.4f})\n",
-             "rservo_dtc servo_dtc hold_dtc 1\ncservo_dtc hold_dtc 0 1e6\n",
-             "vdtcn dtcn_in hold_dtc dc 0 ac 1\nvsup_vddn vddn 0 {vdd}\n",
-             f"xdtcn dtcn_in {codes} dtcn_p dtcn_n vddn 0 dtc\n",
-             "xbbpdn_load 0 dtcn_p dtcn_n early_n late_n vddn 0 bbpd\n"]
+    # the chain's noise into the other held blocks. Its operating point takes gmin stepping, so it gets a
+    # deck of its own, and the other held blocks' runs do not pay for it.
+    held_dtc = [ngspice.deck_head(corner, "timing noise: DTC held at its switching point", klu=False),
+                grounds(), code_levels(),
+                f"bservo_dtc servo_dtc 0 v = {half:.4f} - (v(dtcn_p) - {half:.4f})\n",
+                "rservo_dtc servo_dtc hold_dtc 1\ncservo_dtc hold_dtc 0 1e6\n",
+                "vdtcn dtcn_in hold_dtc dc 0 ac 1\nvsup_vddn vddn 0 {vdd}\n",
+                f"xdtcn dtcn_in {codes} dtcn_p dtcn_n vddn 0 dtc\n",
+                "xbbpdn_load 0 dtcn_p dtcn_n early_n late_n vddn 0 bbpd\n"]
+    control = [".control"]
+    for node in DTC_NODES + ("out_p",):
+        if node != RAMP_NODE:
+            probe = "v(dtcn_p)" if node == "out_p" else f"v(xdtcn.{node})"
+            control += noise_run(probe, "vdtcn", own_noise(fets, "xdtcn", node), f"timing_dtc_{node}.data",
+                                 extra="inoise_spectrum")
+    held_dtc.append("\n".join(control + [".endc", ".end", ""]))
+
+    # reference buffer, self-biased at its input; only its first stage sits at its switching point, and the
+    # later stages see far faster edges. Only its own transistors are counted, because the other held blocks
+    # reach its output through the shared supply and ground.
+    # The edge blocks stay here at rest. Their capacitance on vddq and vss sets where the package resonates,
+    # and without them the reference buffer's jitter at ff_n40C_1v89 fell by 17 %.
+    held = [ngspice.deck_head(corner, "timing noise: reference buffer, DTC ramp and detector at their switching "
+                                      "points", klu=False),
+            grounds(), packaged_supply("vddq"), code_levels(), *edge_blocks("0"),
+            f"vrefn refn_src 0 dc {half:.4f} ac 1\nrrefn refn_src refn_in 50\n",
+            "xrefn refn_in clkn vddq vss ref_buffer\n", logic_buffer("clkn_load", "clkn", "clkn_out")]
 
     # DTC ramp with its driver fully on, as during the timed edge, and the ramp node held where the
     # restoring stage switches (input equal to output). The driver's noise flows into the holding source.
     # Its steady 2 to 3 mA has a supply pin of its own, so it leaves the other held blocks where they were.
-    deck += [packaged_supply("vddr"), f"vdtcr dtcr_src 0 {{vdd}}\n", logic_buffer("dtcr_drv", "dtcr_src", "dtcr_in"),
+    held += [packaged_supply("vddr"), "vdtcr dtcr_src 0 {vdd}\n", logic_buffer("dtcr_drv", "dtcr_src", "dtcr_in"),
              f"xdtcr dtcr_in {codes} dtcr_p dtcr_n vddr vss dtc\n",
              "xbbpdr_load vss dtcr_p dtcr_n early_r late_r vddr vss bbpd\n",
              "bservo_ramp servo_ramp 0 v = v(xdtcr.y)\n",
@@ -349,39 +383,23 @@ def timing_deck(corner):
              f"vramp xdtcr.{RAMP_NODE} hold_ramp dc 0 ac 1\nhramp ramp_sense 0 vramp 1\nrramp ramp_sense 0 1meg\n"]
 
     # detector with its clock high, inputs held where the decision balances
-    deck += [f"vclk_high clk_high_src 0 {{vdd}}\n" + ip_buffer("clk_high_drv", "clk_high_src", "clk_high", "vddq"),
+    held += ["vclk_high clk_high_src 0 {vdd}\n" + ip_buffer("clk_high_drv", "clk_high_src", "clk_high", "vddq"),
              f"vcm det_n 0 dc {half:.4f}\n",
              f"bservo_det servo_det 0 v = {SERVO_GAIN} * (v(xdetn.set_b) - v(xdetn.rst_b))\n",
              "rservo_det servo_det hold_det 1\ncservo_det hold_det 0 1e6\n",
              "eservo det_mid det_n hold_det 0 1\nvdet det_p det_mid dc 0 ac 1\n",
              "xdetn clk_high det_p det_n early_d late_d vddq vss bbpd\n"]
-    fets = subckt_fets(corner, "dtc")
-    inside = " ".join(f"v(xdtc.{node})" for node in DTC_NODES)
-    control = [".control", f"tran 0.5p {SLOPE_STOP:.3e} 0 2p",
-               "let dly = v(dly_p) - v(dly_n)",
-               "wrdata timing_edges.data v(xref.sq_out) v(fb) dly",
-               f"wrdata timing_dtc_nodes.data {inside} v(dly_p)", "destroy all",
-               "noise v(xrefn.sq_out) vrefn dec 10 1k 50g 1", "setplot noise1",
-               f"let own = sqrt({own_noise(subckt_fets(corner, 'ref_buffer'), 'xrefn')})",
-               "wrdata timing_reference.data own", "setplot const", "destroy all"]
-    for node in DTC_NODES + ("out_p",):
-        if node == RAMP_NODE:
-            continue
-        probe = "v(dtcn_p)" if node == "out_p" else f"v(xdtcn.{node})"
-        control += [f"noise {probe} vdtcn dec 10 1k 50g 1", "setplot noise1",
-                    f"let own = sqrt({own_noise(fets, 'xdtcn', node)})",
-                    f"wrdata timing_dtc_{node}.data own inoise_spectrum", "setplot const", "destroy all"]
-    control += ["noise v(ramp_sense) vramp dec 10 1k 50g 1", "setplot noise1",
-                f"let own = sqrt({own_noise(fets, 'xdtcr', RAMP_NODE)})",
-                "wrdata timing_dtc_ramp.data own", "setplot const", "destroy all",
-                "noise v(xdetn.set_b, xdetn.rst_b) vdet dec 10 1k 50g", "setplot noise1",
+    control = [".control"]
+    control += noise_run("v(xrefn.sq_out)", "vrefn", own_noise(subckt_fets(corner, "ref_buffer"), "xrefn"),
+                         "timing_reference.data")
+    control += noise_run("v(ramp_sense)", "vramp", own_noise(fets, "xdtcr", RAMP_NODE), "timing_dtc_ramp.data")
+    control += ["noise v(xdetn.set_b, xdetn.rst_b) vdet dec 10 1k 50g", "setplot noise1",
                 "wrdata timing_detector.data inoise_spectrum", "setplot const", "destroy all",
-                "op", "print v(refn_in) v(xrefn.sq_out) v(dtcn_in) v(xdtcn.x) v(dtcn_p) v(xdetn.set_b) v(xdetn.rst_b) v(det_p)-v(det_n)",
+                "op", "print v(refn_in) v(xrefn.sq_out) v(xdetn.set_b) v(xdetn.rst_b) v(det_p)-v(det_n)",
                 "print v(xdtcr.x) v(xdtcr.y) i(vramp)", "let ramp_current = i(vramp)",
-                "wrdata timing_dtc_ramp_current.data ramp_current",
-                ".endc", ".end", ""]
-    deck.append("\n".join(control))
-    return "".join(deck)
+                "wrdata timing_dtc_ramp_current.data ramp_current", ".endc", ".end", ""]
+    held.append("\n".join(control))
+    return {"timing_edges": "".join(edges), "timing_dtc": "".join(held_dtc), "timing_held": "".join(held)}
 
 
 def edge_slope(time, value, level, rising=True):
@@ -493,7 +511,9 @@ def dtc_timing_noise(folder, vdd, input_slope):
 
 def fit_timing_noise(corner):
     vdd = corner.vdd
-    _, cpu = ngspice.run_ngspice(corner, "timing_noise", timing_deck(corner))
+    cpu = 0.0
+    for name, deck in timing_decks(corner).items():
+        cpu += ngspice.run_ngspice(corner, name, deck)[1]
     time, (first_stage, feedback, dly) = ngspice.read_waves(corner.folder / "timing_edges.data", 3)
     # The first stage idles at its own switching point, so its steepest slope stands for the slope there.
     slopes = {"reference": steepest(time, first_stage), "dtc": edge_slope(time, feedback, vdd / 2),
