@@ -19,7 +19,7 @@ WARM_UP = 1
 BITS_SEED = 83                # puts code 0 once after 1023 and once after 512
 GRID_SEED = 2
 EDGE_WINDOW = 3e-9
-MAX_STEP = 40e-12
+MAX_STEP = 20e-12
 
 # codes in use
 LONGEST_HALF_PERIOD = ngspice.REF_PERIOD / 57.0     # the lowest channel of the model's spur sweep
