@@ -174,7 +174,9 @@ def measure(corner, name, codes):
     deck.append(f"xdtc in {names} out_p out_n vddq vss dtc\n")
     deck.append("xbbpd clk out_p out_n early late vddq vss bbpd\nvclk clk_src 0 0\n")
     deck.append(ip_buffer("clk", "clk_src", "clk", "vddq"))
-    stop = FIRST_EDGE + len(codes) * PERIOD
+
+    # the last cycle ends once its output edge is in
+    stop = FIRST_EDGE + (len(codes) - 1) * PERIOD + EDGE_WINDOW + 0.5e-9
     deck.append("\n".join([".control", f"tran 1p {stop:.4e} 0 {MAX_STEP:.3e}", f"wrdata {name}.data v(in) v(out_p) v(out_n)",
                            ".endc", ".end", ""]))
     _, cpu = ngspice.run_ngspice(corner, name, "".join(deck))
