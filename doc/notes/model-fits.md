@@ -6,7 +6,7 @@ Every deck drives its block the way the loop does. Supplies and both grounds go 
 
 | Function | Returns | What runs |
 |---|---|---|
-| `fit_dco_curve` | `DcoCurve`: coarse code, f_center, k1, k2, k_coarse | `benchlib.fit_dco_from_transistors` from the nominal band, three fine words a code |
+| `fit_dco_curve` | `DcoCurve`: coarse code, f_center, k1, k2, k_coarse | `benchlib.fit_dco_from_transistors` from the nominal band, mid word at every code passed and words 64 and 448 at the last |
 | `fit_pushing` | `DcoPushing`: df/dI of the tail, df/dV of vdda and of the code drivers, tail corner | four 5 ns transients and one .ac |
 | `fit_dtc_curve` | `DtcCurve`: 1024 delays, bit weights, grid residuals, last code in use | two transients, one code a reference cycle: the bits, then a grid over the codes in use |
 | `fit_detector` | `DetectorFit`: offset, metastable window | seven or eight transients with the feedback edge placed, at most 16 |
@@ -14,11 +14,11 @@ Every deck drives its block the way the loop does. Supplies and both grounds go 
 | `fit_dco_isf` | `DcoIsf`: impulse sensitivity at 20 phases | one transient with 20 charge kicks |
 | `fit_dco_noise` | `DcoNoise`: white and flicker FM of the core | .noise at 8 points of the cycle |
 | `fit_tail_noise` | `TailNoise`: tail current and bias noise as FM | .noise of the tail current and of vbp |
-| `fit_timing_noise` | `TimingNoiseFit`: jitter of the reference buffer, DTC and detector | one short transient for slopes, three .noise runs |
+| `fit_timing_noise` | `TimingNoiseFit`: jitter of the reference buffer, DTC and detector | three decks: the edge transient for the slopes, the held DTC chain's .noise and the reference buffer, ramp DTC and detector's .noise |
 
 ## DCO
 
-The tuning curve comes from `benchlib.fit_dco_from_transistors`, which looks for the coarse code nearest 2.935 GHz at mid fine word and fits a quadratic through words 64, 256 and 448, all three words in one run a code. We start it on the band that `LoopParams.nominal()` gives the channel (code 27) and make the first jump with the nominal set's coarse step (-10.67 MHz), so the search needs no probe run at a neighbouring code. At typical it runs codes 27 and 26 and stops, and k_coarse is the step between those two. A search that is right on its first code still runs the next code at mid word, because the step must be measured.
+The tuning curve comes from `benchlib.fit_dco_from_transistors`, which looks for the coarse code nearest 2.935 GHz at mid fine word and fits a quadratic through words 64, 256 and 448 at the code it settles on, each code it passes on the way run at word 256 only, all in one ngspice session (Shorter block fits, The DCO). We start it on the band that `LoopParams.nominal()` gives the channel (code 27) and make the first jump with the nominal set's coarse step (-10.67 MHz), so the search needs no probe run at a neighbouring code. At typical it runs codes 27 and 26 and stops, and k_coarse is the step between those two. A search that is right on its first code still runs the next code at mid word, because the step must be measured.
 
 Pushing is measured on an oscillator built from its leaves (dco_core, both banks, coil_pi and div2_cml as the load), fed by the bias cell itself with the tail filter in place. The bank code drivers are the same kit buffers as in the `dco` subcircuit, but on a supply of their own (vddc), so the push of the drivers' supply (the fine units' capacitance follows their code lines) can be told apart from that of the core. In the chip both sit on vdda, so the total vdda push is the sum of the two figures. The tail step is a 4 uA pull on the bias output, and df/dI is the frequency change over the change of the core's supply current. An .ac run from the bias output to the tail gate gives the filter's corner, which stands in for the tail's start-up time constant (tau = 1 / (2 pi f)).
 
@@ -87,7 +87,7 @@ The first comparison missed by more, -0.20 ps at code 255 at ss_125C_1v71 and -0
 
 ## Detector
 
-The offset is the phase error (DTC output crossing minus the clk_ref crossing) at which the decision flips. The reference buffer, DTC (code 517) and detector are driven as in the loop, and the feedback edge is placed by a PWL source, one placement a reference cycle. A first cycle measures the skew from the source to the phase error. A coarse sweep (plus and minus 20 and 6 ps, moved by 40 ps if the decision does not flip inside it) finds the flip. Runs of four points then narrow the bracket until it is 0.2 ps or less, or until a run fails to halve it, at most six runs. The coarse and fine runs use `reltol=1e-4 trtol=3`, because the default tolerances with a 20 ps step moved a measured error by up to 2.5 ps. The tighter `trtol=1` that we used first costs about 30 % more and gives the same errors to 0.2 ps (see CPU time).
+The offset is the phase error (DTC output crossing minus the clk_ref crossing) at which the decision flips. The reference buffer, DTC (code 517) and detector are driven as in the loop, and the feedback edge is placed by a PWL source, one placement a reference cycle. A first cycle measures the skew from the source to the phase error. A coarse sweep (+10, -4, -16 and -30 ps, moved by 40 ps if the decision does not flip inside it) finds the flip, and every run ends 0.2 ns after its last sample (Shorter block fits, The detector and the phases). Runs of four points then narrow the bracket until it is 0.2 ps or less, or until a run fails to halve it, at most six runs. The coarse and fine runs use `reltol=1e-4 trtol=3`, because the default tolerances with a 20 ps step moved a measured error by up to 2.5 ps. The tighter `trtol=1` that we used first costs about 30 % more and gives the same errors to 0.2 ps (see CPU time).
 
 Every step works on the errors that were measured, not on the targets. Each cycle of a run is still placed against its own skew, because the reference buffer's bias tee has not settled in these short runs and its delay falls by about 0.8 ps a cycle (ff_n40C_1v89). That drift is the same in every run, so the next run takes it cycle by cycle from the clk_ref edges of the last one, together with the mean delay of the DTC path. Points then land within about 0.3 ps of their targets, and within 0.1 ps once the fine runs have started (see Model: the detector's window).
 
@@ -97,7 +97,7 @@ The metastable window is reported as an upper bound: the width of the last brack
 
 ## Phases
 
-The divider runs from a 2.935 GHz differential sine through 100 ohm a side (1.0 V differential peak, as the DCO gives it), with the bias cell, both CML buffers on their 200 fF lane loads, the four converters, mmd_tspc and phase_select. The modulus is held at 14 and the pointer steps 0, 1, 2, 3, one count at a time, with each change 3 ns after the expected feedback edge. The first feedback edge after the reset serves pointer 0, and the run stops 1 ns after the last expected edge. The fit gives the spacing of the four CMOS phases, the delay from each phase to fb, and from both the error of each pointer's feedback edge against an even grid of half periods (mean removed), which is what the model adds to an edge taken from that phase.
+The divider runs from a 2.935 GHz differential sine through 100 ohm a side (1.0 V differential peak, as the DCO gives it), with the bias cell, both CML buffers on their 200 fF lane loads, the four converters, mmd_tspc and phase_select. The modulus is held at 14 and the pointer steps 0, 1, 2, 3, one count at a time, with each change 3 ns after the expected feedback edge. The first feedback edge after the reset serves pointer 0, and the run stops 0.1 ns after the last expected edge. The fit gives the spacing of the four CMOS phases, the delay from each phase to fb, and from both the error of each pointer's feedback edge against an even grid of half periods (mean removed), which is what the model adds to an edge taken from that phase.
 
 To take the worst of the mismatch samples, the model bench runs `fit_phases` once per seed, each in a process of its own, on `mismatch_corner`, which copies the corner's header with `MC_MM_SWITCH=1` and the seed as `.option seed`, and `worst_phases` returns the sample whose feedback edge lies furthest from the grid (largest `worst_error_s`). A sample costs one phases run of 43 ns, and the model bench runs three (seeds 1, 2 and 3).
 
