@@ -13,11 +13,14 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 from benchlib import (CHANNEL_FRAC, CHANNEL_INT, CODE_BITS, DTC_GAIN_SCALE, F_TARGET, FINE_SCALE,  # noqa: E402
                       PEDESTAL_TIME, REF_PERIOD, SDM_OFFSET_UNITS, RunError, buffer, corner_from_environment,
-                      cpu_seconds, crossings, deck_head, driver, driver_bridge, driver_inputs, fit_dco, fit_dtc,
-                      logic_load, measured, read_waves, reference_wave, run_ngspice, supplies)
+                      cpu_seconds, crossings, deck_head, driver, driver_bridge, driver_inputs, fit_dco_from_transistors,
+                      fit_dtc, logic_load, measured, read_waves, reference_wave, run_ngspice, supplies)
+import dco_tune  # noqa: E402
 from lock_time import LockError, lock_time, read_eprint  # noqa: E402
 from loop_measure import detector_residual  # noqa: E402
 from waves import WaveError, read_wrdata  # noqa: E402
+
+from model.params import LoopParams  # noqa: E402
 
 START_ERROR = 30e-12                       # DTC edge after the reference edge
 START_FREQ_ERROR = -0.4e6                  # DCO slow, so the phase error first grows
@@ -35,11 +38,21 @@ DIVIDER_STEP_DIVISORS = (30, 36, 40)
 
 # fits at the corner
 
+def fit_dco(corner):
+    # The search starts on the nominal set's band for the channel and takes the nominal coarse step for its
+    # first jump, as the model bench's DCO fit does. It then ends on the same code after two or three tuning
+    # runs rather than four or five, and the fit at that code is the same run.
+    nominal = LoopParams.nominal()
+    return fit_dco_from_transistors(corner, dco_tune, start=nominal.coarse_for(F_TARGET),
+                                    nominal_step=nominal.k_coarse)
+
+
 def fit_divider_delay(corner):
     """Delay from a rising edge of ph0 to the fb edge it gives, pointer at 0, phases from kit buffers."""
     half = 0.5 / F_TARGET
     period = 4 * half
-    stop = 26e-9
+    # the second fb edge comes near 21.2 ns at the slow corner
+    stop = 22.5e-9
     deck = [deck_head(corner, "divider delay from ph0 to fb at the channel frequency", klu=False), supplies("vddd")]
     for phase in range(4):
         delay = 1e-9 + phase * half
