@@ -2,8 +2,6 @@
 """Ten-cycle run: every analog block on transistors, the logic in d_cosim, started in lock on 2N = 58.7."""
 
 import argparse
-import concurrent.futures
-import multiprocessing
 import subprocess
 import sys
 from pathlib import Path
@@ -315,12 +313,7 @@ def main():
     corner = corner_from_environment()
     corner.folder.mkdir(parents=True, exist_ok=True)
 
-    # The worker is joined before cpu_s is read, so its CPU and that of its ngspice runs are counted.
-    pool = concurrent.futures.ProcessPoolExecutor(1, mp_context=multiprocessing.get_context("fork"))
-    try:
-        bench(corner, arguments, pool)
-    finally:
-        pool.shutdown(wait=True, cancel_futures=True)
+    bench(corner, arguments)
     print(f"cpu_s = {cpu_seconds():.1f}")
     return 0
 
@@ -329,18 +322,20 @@ def fit_line(name, result):
     return f"note: fit {name}: " + ", ".join(f"{key} {value}" for key, value in fits.figures(result).items())
 
 
-def bench(corner, arguments, pool):
-    # The model's detector, phase and DTC fits run beside the deck, one after the other in the worker. The live
-    # run waits only for the detector, because the deck's errors and the model's are both taken from its zero.
-    side = {name: pool.submit(fit_in_folder, function, corner, FIT_FOLDER)
-            for name, function in (("detector", fits.fit_detector), ("phases", fits.fit_phases),
-                                   ("dtc", fits.fit_dtc_curve))}
+def model_fit(name, function, corner):
+    result, cpu = fit_in_folder(function, corner, FIT_FOLDER)
+    print(fit_line(name, result))
+    print(f"note: the model's {name} fit took {cpu:.1f} CPU s")
+    return result, cpu
 
+
+def bench(corner, arguments):
     # The DCO fit sets the deck's codes and is also the model's tuning curve.
+    before = cpu_seconds()
     curve = fits.fit_dco_curve(corner)
     dco = DcoFit(coarse=curve.coarse, f_center=curve.f_center, fine_center=curve.fine_center, k1=curve.k1,
                  k2=curve.k2, k_coarse=curve.k_coarse, source="transistors")
-    print(f"note: DCO tuning took {cpu_seconds():.1f} CPU s")
+    print(f"note: DCO tuning took {cpu_seconds() - before:.1f} CPU s")
     dtc_zero, dtc_lsb, _, dtc_cpu = fit_dtc(corner)
     print(f"note: DTC delay took {dtc_cpu:.1f} CPU s")
     kp = PROPORTIONAL_STEP / REF_PERIOD * F_TARGET / abs(dco.k1)
@@ -373,8 +368,8 @@ def bench(corner, arguments, pool):
     # At typical the buffer's second edge still comes 3 ps early, so only the third is timed.
     ref_delay = reference_delay(clock, PRERUN_REF + 2 * REF_PERIOD, REF_PERIOD, prerun_stop, least=1)
 
-    detector, detector_cpu = side["detector"].result()
-    print(fit_line("detector", detector))
+    # Both runs' errors are taken from the detector's zero, so its fit comes before the live run.
+    detector, detector_cpu = model_fit("detector", fits.fit_detector, corner)
     zero = detector.offset_s
     print(f"detector_zero_ps = {zero * 1e12:.3f}")
 
@@ -406,11 +401,8 @@ def bench(corner, arguments, pool):
     print(f"good_cycles = {good}")
     print(f"power_mw = {power * 1e3:.3f}")
 
-    (phases, phases_cpu), (dtc, dtc_curve_cpu) = side["phases"].result(), side["dtc"].result()
-    print(fit_line("phases", phases))
-    print(fit_line("dtc", dtc))
-    print(f"note: the model's fits beside the deck took {detector_cpu:.1f} CPU s for the detector, {phases_cpu:.1f} "
-          f"for the phases and {dtc_curve_cpu:.1f} for the DTC curve")
+    phases, phases_cpu = model_fit("phases", fits.fit_phases, corner)
+    dtc, dtc_curve_cpu = model_fit("dtc", fits.fit_dtc_curve, corner)
     print(f"fit_cpu_s = {detector_cpu + phases_cpu + dtc_curve_cpu:.1f}")
 
     try:
