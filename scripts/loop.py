@@ -62,7 +62,7 @@ def compile_logic(corner, parameters, image):
         raise RunError(f"iverilog failed: {(result.stdout + result.stderr).strip()[:2000]}")
 
 
-def loop_deck(corner, image, first_rise, stop, step):
+def loop_deck(corner, image, first_rise, stop, step, files):
     vdd = corner.vdd
     ref_wave = reference_wave(first_rise, REF_PERIOD, 1.8, 150e-12)
     deck = [deck_head(corner, "ten-cycle loop: every analog block on transistors, logic in d_cosim"),
@@ -109,17 +109,28 @@ def loop_deck(corner, image, first_rise, stop, step):
                                                  ("div", "i_p", "i_n", KICK_DIVIDER)):
         deck.append(f"ikick_{name} xip.{minus} xip.{plus} pulse(0 {current:g} {KICK_START:g} 10p 10p {width:g} 1)\n")
 
-    fine = " ".join(f"v({net})" for net in IP_INPUTS if net[0] in "tb")
-    control = [".control", f"tran {step / 10:.4e} {stop:.6e} 0 {step:.4e}",
-               "wrdata loop_edges.data v(clk_ref) v(xip.dly_p) v(xip.dly_n) v(fb) v(early) "
-               "v(xip.tank_p) v(xip.tank_n)",
-               f"wrdata loop_words.data v(modulus) v(ptr0) v(ptr1) {fine}",
-               "wrdata loop_codes.data " + " ".join(f"v(k{bit})" for bit in range(CODE_BITS)),
-               "wrdata loop_supply.data " + " ".join(f"v({node}_pin) i(vsup_{node})" for node in SUPPLIES + ("vddl",)),
-               "wrdata loop_phases.data v(xip.ph0) v(xip.ph1) v(xip.ph2) v(xip.ph3)",
-               "rusage", ".endc", ".end", ""]
+    # keep only what is written out
+    vectors = [vector for names in files.values() for vector in names]
+    control = [".control", "save " + " ".join(vectors), "esave none",
+               f"tran {step / 10:.4e} {stop:.6e} 0 {step:.4e}"]
+    control += [f"wrdata {name} " + " ".join(names) for name, names in files.items()]
+    control += ["rusage all", ".endc", ".end", ""]
     deck.append("\n".join(control))
     return "".join(deck)
+
+
+def wave_files(live=True):
+    """Vectors that each data file holds; the prerun needs the edges only."""
+    edges = ["v(clk_ref)", "v(xip.dly_p)", "v(xip.dly_n)", "v(fb)", "v(early)", "v(xip.tank_p)", "v(xip.tank_n)"]
+    if not live:
+        return {"loop_edges.data": edges}
+    fine = [f"v({net})" for net in IP_INPUTS if net[0] in "tb"]
+    return {"loop_edges.data": edges,
+            "loop_words.data": ["v(modulus)", "v(ptr0)", "v(ptr1)", *fine],
+            "loop_codes.data": [f"v(k{bit})" for bit in range(CODE_BITS)],
+            "loop_supply.data": [vector for node in SUPPLIES + ("vddl",)
+                                 for vector in (f"v({node}_pin)", f"i(vsup_{node})")],
+            "loop_phases.data": [f"v(xip.ph{phase})" for phase in range(4)]}
 
 
 def tank_frequency(waves, start, stop):
@@ -354,7 +365,8 @@ def bench(corner, arguments):
     prerun_stop = RESET_RELEASE + REF_PERIOD + 4e-9
     parameters["FINE_PRESET"] = int(round(word * FINE_SCALE))
     compile_logic(corner, parameters | {"FREEZE": 1}, image)
-    _, prerun_cpu = run_ngspice(corner, "prerun", loop_deck(corner, image, PRERUN_REF, prerun_stop, step))
+    _, prerun_cpu = run_ngspice(corner, "prerun", loop_deck(corner, image, PRERUN_REF, prerun_stop, step,
+                                                                wave_files(live=False)))
     print(f"note: prerun took {prerun_cpu:.1f} CPU s")
     waves = read_wrdata(corner.folder / "loop_edges.data", EDGE_NAMES)
     edges = dtc_edges(waves)
@@ -390,7 +402,7 @@ def bench(corner, arguments):
     parameters["FREEZE_CYCLES"] = int(np.sum((falls > RESET_RELEASE) & (falls < first_live_ref)))
     compile_logic(corner, parameters | ({"FREEZE": 1} if arguments.frozen else {}), image)
     stop = first_live_ref + LIVE * REF_PERIOD + 0.5e-9
-    _, cpu = run_ngspice(corner, "loop", loop_deck(corner, image, source_rise, stop, step))
+    _, cpu = run_ngspice(corner, "loop", loop_deck(corner, image, source_rise, stop, step, wave_files()))
     print(f"loop_cpu_s = {cpu:.1f}")
 
     try:
