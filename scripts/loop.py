@@ -111,6 +111,8 @@ def loop_deck(corner, image, first_rise, stop, step, files):
 
     # keep only what is written out
     vectors = [vector for names in files.values() for vector in names]
+    if not files or not all(files.values()):
+        raise ValueError("every data file of the deck needs at least one vector")
     control = [".control", "save " + " ".join(vectors), "esave none",
                f"tran {step / 10:.4e} {stop:.6e} 0 {step:.4e}"]
     control += [f"wrdata {name} " + " ".join(names) for name, names in files.items()]
