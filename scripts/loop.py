@@ -110,9 +110,9 @@ def loop_deck(corner, image, first_rise, stop, step, files):
         deck.append(f"ikick_{name} xip.{minus} xip.{plus} pulse(0 {current:g} {KICK_START:g} 10p 10p {width:g} 1)\n")
 
     # keep only what is written out
-    vectors = [vector for names in files.values() for vector in names]
     if not files or not all(files.values()):
         raise ValueError("every data file of the deck needs at least one vector")
+    vectors = [vector for names in files.values() for vector in names]
     control = [".control", "save " + " ".join(vectors), "esave none",
                f"tran {step / 10:.4e} {stop:.6e} 0 {step:.4e}"]
     control += [f"wrdata {name} " + " ".join(names) for name, names in files.items()]
@@ -367,8 +367,8 @@ def bench(corner, arguments):
     prerun_stop = RESET_RELEASE + REF_PERIOD + 4e-9
     parameters["FINE_PRESET"] = int(round(word * FINE_SCALE))
     compile_logic(corner, parameters | {"FREEZE": 1}, image)
-    _, prerun_cpu = run_ngspice(corner, "prerun", loop_deck(corner, image, PRERUN_REF, prerun_stop, step,
-                                                                wave_files(live=False)))
+    prerun_deck = loop_deck(corner, image, PRERUN_REF, prerun_stop, step, wave_files(live=False))
+    _, prerun_cpu = run_ngspice(corner, "prerun", prerun_deck)
     print(f"note: prerun took {prerun_cpu:.1f} CPU s")
     waves = read_wrdata(corner.folder / "loop_edges.data", EDGE_NAMES)
     edges = dtc_edges(waves)
