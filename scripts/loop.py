@@ -2,8 +2,6 @@
 """Ten-cycle run: every analog block on transistors, the logic in d_cosim, started in lock on 2N = 58.7."""
 
 import argparse
-import concurrent.futures
-import multiprocessing
 import subprocess
 import sys
 from pathlib import Path
@@ -64,7 +62,7 @@ def compile_logic(corner, parameters, image):
         raise RunError(f"iverilog failed: {(result.stdout + result.stderr).strip()[:2000]}")
 
 
-def loop_deck(corner, image, first_rise, stop, step):
+def loop_deck(corner, image, first_rise, stop, step, files):
     vdd = corner.vdd
     ref_wave = reference_wave(first_rise, REF_PERIOD, 1.8, 150e-12)
     deck = [deck_head(corner, "ten-cycle loop: every analog block on transistors, logic in d_cosim"),
@@ -111,17 +109,30 @@ def loop_deck(corner, image, first_rise, stop, step):
                                                  ("div", "i_p", "i_n", KICK_DIVIDER)):
         deck.append(f"ikick_{name} xip.{minus} xip.{plus} pulse(0 {current:g} {KICK_START:g} 10p 10p {width:g} 1)\n")
 
-    fine = " ".join(f"v({net})" for net in IP_INPUTS if net[0] in "tb")
-    control = [".control", f"tran {step / 10:.4e} {stop:.6e} 0 {step:.4e}",
-               "wrdata loop_edges.data v(clk_ref) v(xip.dly_p) v(xip.dly_n) v(fb) v(early) "
-               "v(xip.tank_p) v(xip.tank_n)",
-               f"wrdata loop_words.data v(modulus) v(ptr0) v(ptr1) {fine}",
-               "wrdata loop_codes.data " + " ".join(f"v(k{bit})" for bit in range(CODE_BITS)),
-               "wrdata loop_supply.data " + " ".join(f"v({node}_pin) i(vsup_{node})" for node in SUPPLIES + ("vddl",)),
-               "wrdata loop_phases.data v(xip.ph0) v(xip.ph1) v(xip.ph2) v(xip.ph3)",
-               "rusage", ".endc", ".end", ""]
+    # keep only what is written out
+    if not files or not all(files.values()):
+        raise ValueError("every data file of the deck needs at least one vector")
+    vectors = [vector for names in files.values() for vector in names]
+    control = [".control", "save " + " ".join(vectors), "esave none",
+               f"tran {step / 10:.4e} {stop:.6e} 0 {step:.4e}"]
+    control += [f"wrdata {name} " + " ".join(names) for name, names in files.items()]
+    control += ["rusage all", ".endc", ".end", ""]
     deck.append("\n".join(control))
     return "".join(deck)
+
+
+def wave_files(live=True):
+    """Vectors that each data file holds; the prerun needs the edges only."""
+    edges = ["v(clk_ref)", "v(xip.dly_p)", "v(xip.dly_n)", "v(fb)", "v(early)", "v(xip.tank_p)", "v(xip.tank_n)"]
+    if not live:
+        return {"loop_edges.data": edges}
+    fine = [f"v({net})" for net in IP_INPUTS if net[0] in "tb"]
+    return {"loop_edges.data": edges,
+            "loop_words.data": ["v(modulus)", "v(ptr0)", "v(ptr1)", *fine],
+            "loop_codes.data": [f"v(k{bit})" for bit in range(CODE_BITS)],
+            "loop_supply.data": [vector for node in SUPPLIES + ("vddl",)
+                                 for vector in (f"v({node}_pin)", f"i(vsup_{node})")],
+            "loop_phases.data": [f"v(xip.ph{phase})" for phase in range(4)]}
 
 
 def tank_frequency(waves, start, stop):
@@ -315,12 +326,7 @@ def main():
     corner = corner_from_environment()
     corner.folder.mkdir(parents=True, exist_ok=True)
 
-    # The worker is joined before cpu_s is read, so its CPU and that of its ngspice runs are counted.
-    pool = concurrent.futures.ProcessPoolExecutor(1, mp_context=multiprocessing.get_context("fork"))
-    try:
-        bench(corner, arguments, pool)
-    finally:
-        pool.shutdown(wait=True, cancel_futures=True)
+    bench(corner, arguments)
     print(f"cpu_s = {cpu_seconds():.1f}")
     return 0
 
@@ -329,18 +335,20 @@ def fit_line(name, result):
     return f"note: fit {name}: " + ", ".join(f"{key} {value}" for key, value in fits.figures(result).items())
 
 
-def bench(corner, arguments, pool):
-    # The model's detector, phase and DTC fits run beside the deck, one after the other in the worker. The live
-    # run waits only for the detector, because the deck's errors and the model's are both taken from its zero.
-    side = {name: pool.submit(fit_in_folder, function, corner, FIT_FOLDER)
-            for name, function in (("detector", fits.fit_detector), ("phases", fits.fit_phases),
-                                   ("dtc", fits.fit_dtc_curve))}
+def model_fit(name, function, corner):
+    result, cpu = fit_in_folder(function, corner, FIT_FOLDER)
+    print(fit_line(name, result))
+    print(f"note: the model's {name} fit took {cpu:.1f} CPU s")
+    return result, cpu
 
+
+def bench(corner, arguments):
     # The DCO fit sets the deck's codes and is also the model's tuning curve.
+    before = cpu_seconds()
     curve = fits.fit_dco_curve(corner)
     dco = DcoFit(coarse=curve.coarse, f_center=curve.f_center, fine_center=curve.fine_center, k1=curve.k1,
                  k2=curve.k2, k_coarse=curve.k_coarse, source="transistors")
-    print(f"note: DCO tuning took {cpu_seconds():.1f} CPU s")
+    print(f"note: DCO tuning took {cpu_seconds() - before:.1f} CPU s")
     dtc_zero, dtc_lsb, _, dtc_cpu = fit_dtc(corner)
     print(f"note: DTC delay took {dtc_cpu:.1f} CPU s")
     kp = PROPORTIONAL_STEP / REF_PERIOD * F_TARGET / abs(dco.k1)
@@ -359,7 +367,8 @@ def bench(corner, arguments, pool):
     prerun_stop = RESET_RELEASE + REF_PERIOD + 4e-9
     parameters["FINE_PRESET"] = int(round(word * FINE_SCALE))
     compile_logic(corner, parameters | {"FREEZE": 1}, image)
-    _, prerun_cpu = run_ngspice(corner, "prerun", loop_deck(corner, image, PRERUN_REF, prerun_stop, step))
+    prerun_deck = loop_deck(corner, image, PRERUN_REF, prerun_stop, step, wave_files(live=False))
+    _, prerun_cpu = run_ngspice(corner, "prerun", prerun_deck)
     print(f"note: prerun took {prerun_cpu:.1f} CPU s")
     waves = read_wrdata(corner.folder / "loop_edges.data", EDGE_NAMES)
     edges = dtc_edges(waves)
@@ -373,8 +382,8 @@ def bench(corner, arguments, pool):
     # At typical the buffer's second edge still comes 3 ps early, so only the third is timed.
     ref_delay = reference_delay(clock, PRERUN_REF + 2 * REF_PERIOD, REF_PERIOD, prerun_stop, least=1)
 
-    detector, detector_cpu = side["detector"].result()
-    print(fit_line("detector", detector))
+    # Both runs' errors are taken from the detector's zero, so its fit comes before the live run.
+    detector, detector_cpu = model_fit("detector", fits.fit_detector, corner)
     zero = detector.offset_s
     print(f"detector_zero_ps = {zero * 1e12:.3f}")
 
@@ -395,7 +404,7 @@ def bench(corner, arguments, pool):
     parameters["FREEZE_CYCLES"] = int(np.sum((falls > RESET_RELEASE) & (falls < first_live_ref)))
     compile_logic(corner, parameters | ({"FREEZE": 1} if arguments.frozen else {}), image)
     stop = first_live_ref + LIVE * REF_PERIOD + 0.5e-9
-    _, cpu = run_ngspice(corner, "loop", loop_deck(corner, image, source_rise, stop, step))
+    _, cpu = run_ngspice(corner, "loop", loop_deck(corner, image, source_rise, stop, step, wave_files()))
     print(f"loop_cpu_s = {cpu:.1f}")
 
     try:
@@ -406,11 +415,8 @@ def bench(corner, arguments, pool):
     print(f"good_cycles = {good}")
     print(f"power_mw = {power * 1e3:.3f}")
 
-    (phases, phases_cpu), (dtc, dtc_curve_cpu) = side["phases"].result(), side["dtc"].result()
-    print(fit_line("phases", phases))
-    print(fit_line("dtc", dtc))
-    print(f"note: the model's fits beside the deck took {detector_cpu:.1f} CPU s for the detector, {phases_cpu:.1f} "
-          f"for the phases and {dtc_curve_cpu:.1f} for the DTC curve")
+    phases, phases_cpu = model_fit("phases", fits.fit_phases, corner)
+    dtc, dtc_curve_cpu = model_fit("dtc", fits.fit_dtc_curve, corner)
     print(f"fit_cpu_s = {detector_cpu + phases_cpu + dtc_curve_cpu:.1f}")
 
     try:
