@@ -45,7 +45,7 @@ def cpu_seconds():
 def fit_in_folder(function, corner, name):
     """One of the model's block fits in a subfolder of the run, and the CPU that it took in this process.
 
-    A bench runs it in a worker beside its own deck, so its decks, logs and .spiceinit stay apart from the deck's.
+    Its decks, logs and .spiceinit stay apart from those of the bench's own decks.
     """
     corner = dataclasses.replace(corner, folder=corner.folder / name)
     corner.folder.mkdir(parents=True, exist_ok=True)

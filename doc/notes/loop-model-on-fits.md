@@ -10,9 +10,9 @@ The bench calls the model bench's fits the same way that bench does, with no noi
 |---|---|---|
 | DCO curve (`fit_dco_curve`) | in the script, before the prerun | the deck's coarse code and fine word, and the model's tuning curve |
 | DTC delay at codes 0 and 1023 (the bench's own) | in the script | the deck's preset DTC gain and pedestal only |
-| detector (`fit_detector`) | worker process, first | the zero that both runs' errors are taken from, and the model's metastable window |
-| phases (`fit_phases`, nominal sample, no mismatch) | worker process, second | the model's divider delay and pointer spacings |
-| DTC curve (`fit_dtc_curve`) | worker process, third | the model's DTC delay for every code |
+| detector (`fit_detector`) | after the prerun | the zero that both runs' errors are taken from, and the model's metastable window |
+| phases (`fit_phases`, nominal sample, no mismatch) | after the live run | the model's divider delay and pointer spacings |
+| DTC curve (`fit_dtc_curve`) | after the phases | the model's DTC delay for every code |
 
 From the deck the model takes the words compiled into its logic (coarse code, fine preset, DTC gain and pedestal, kp), the first live error and the DCO frequency over the last three warm-up cycles. The model's DTC codes and counts must equal the deck's in every cycle, or the comparison fails. They did in every run below, so both runs walk the same residue and pointer sequence.
 

@@ -23,8 +23,8 @@ The deck has no initial conditions. After its own operating point, a 20 mA pulse
 |---|---|---|
 | DCO tuning | the model bench's DCO fit, `scripts/dco_tune.py` at three fine words a coarse code from the nominal band | coarse code, fine word for 2.935 GHz, kHz per LSB, and the model's tuning curve |
 | DTC delay | `dtc` on vddq at code 0 and 1023, driven as in the loop and loaded by `bbpd` | DTC gain and pedestal for the logic |
-| detector | the model bench's detector fit, in a worker beside the three steps above | `detector_zero_ps`, from which the errors of both runs are measured, and the metastable window |
-| phases and DTC curve | the model bench's phase fit at the nominal sample and its DTC curve fit, in the same worker beside the live run | the model's divider timing and DTC curve |
+| detector | the model bench's detector fit, after the prerun | `detector_zero_ps`, from which the errors of both runs are measured, and the metastable window |
+| phases and DTC curve | the model bench's phase fit at the nominal sample and its DTC curve fit, after the live run | the model's divider timing and DTC curve |
 | prerun | the whole deck with the loop frozen, to 4 ns after its first feedback edge | the deck's own DCO frequency, the DTC edges and the reference buffer's delay |
 | live run | the whole deck at the corrected fine word, five frozen and ten live cycles | the cycles, `good_cycles`, `power_mw` |
 | model | `model/tencycle.py` under Verilator on the fits above, from the deck's logic words and start error, with the live run's DCO frequency in the warm-up | `step_error_pct` |
@@ -41,8 +41,8 @@ The prerun moves the fine word onto channel by the DCO frequency it measures fro
 | `start_error_ps` | error of the first live cycle |
 | `detector_zero_ps` | error at which the detector's decision flips |
 | `loop_cpu_s` | CPU of the live run's ngspice |
-| `fit_cpu_s` | CPU of the detector, phase and DTC curve fits in the worker |
-| `cpu_s` | CPU of the script and of every process it started, the worker, the tuning runs, iverilog and Verilator included |
+| `fit_cpu_s` | CPU of the detector, phase and DTC curve fits |
+| `cpu_s` | CPU of the script and of every process it started, the tuning runs, iverilog and Verilator included |
 
 The cycle table goes to `loop_cycles.csv`, with each cycle's DTC code, the pointer that launched its feedback edge and the deck's own delay from fb to the DTC output. The model's errors, codes and counts beside the transistors' go to `loop_model.csv` in the run folder, with the deck's DTC delay against the fitted curve at the same code, taken from the first cycle.
 
@@ -95,3 +95,5 @@ Every cycle counted the ratio asked for. At ss_125C_1v71 the tenth cycle's error
 | ss, model | 26.81 | 24.09 | 21.26 | 18.48 | 14.18 | 11.41 | 8.46 | 4.50 | 1.27 | -1.73 |
 | ff, transistors | 33.56 | 32.57 | 31.94 | 27.55 | 25.05 | 23.86 | 19.38 | 16.67 | 13.68 | 10.48 |
 | ff, model | 33.56 | 31.70 | 29.72 | 26.64 | 23.34 | 21.06 | 17.88 | 15.35 | 12.30 | 8.98 |
+
+The bench now runs the same fits one after another in its own process, because CI counts every process a bench starts against its cores, and saves only the vectors it writes out; the parts' CPU before and after are in the note on the ten-cycle bench's CPU.
