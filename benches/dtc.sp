@@ -153,27 +153,29 @@ xload_n d_n vss vss vddq vddq nc_n sky130_fd_sc_hd__inv_1
 cload_p d_p vss 3f
 cload_n d_n vss 3f
 
-.tran 2p 810n 0 200p
-* A mismatch sample stops after the supply step, so only the nominal sample pays for the second sweep.
+* only the nodes that the measures read
+.save v(fb) v(d_p) v(d_n) v(vddq_pin) i(vsup)
+.tran 2p 805n 0 200p
+* A mismatch sample needs only the INL, so it measures the ordered sweep up to code 576 and stops there.
+* Every code it measures sees the same history as in the nominal run.
 .csparam mismatch_on = {MC_MM_SWITCH}
 
 .control
 set num_threads=1
 if mismatch_on
-  tran 2p 430n 0 200p
+  tran 2p 275n 0 200p
+  let ordered = 26
 else
   run
+  let ordered = 38
 end
 
-* supply power over the sweep
-meas tran dtc_current avg i(vsup) from=21n to=401n
-let power_mw = -dtc_current*v(vddq_pin)[0]*1e3
-echo "power_mw = $&power_mw"
+* ordered sweep
 compose codes values 0 1 2 4 8 16 28 32 63 64 127 128 191 192 255 256 319 320 383 384 447 448 511 512 575 576 639 640 703 704 767 768 831 832 895 896 928 1023
 echo "code delay_ps skew_ps" > dtc_delays.txt
 let half = v(vddq_pin)[0]/2
 let i = 0
-while i < 38
+while i < ordered
   let edge = i + 3
   meas tran t_in when v(fb)=half rise=$&edge
   * t_in only opens the windows below. A long time keeps six digits in a meas result,
@@ -188,28 +190,34 @@ while i < 38
   let i = i + 1
 end
 
-* supply sensitivity: 1023 then 0 at vddq + 10 mV, then 0 back at vddq, against the last sweep edge
-echo "code vddq_mv delay_ps" > dtc_supply.txt
-compose supply_codes values 1023 1023 0 0
-compose supply_steps values 0 10 10 0
-let i = 0
-while i < 4
-  let edge = i + 40
-  meas tran t_in when v(fb)=half rise=$&edge
-  let start = t_in - 1n
-  let step = supply_steps[i]
-  let level = half + step/2000
-  meas tran delay trig v(fb) val=half rise=1 td=$&start targ v(d_p) val=$&level rise=1 td=$&t_in
-  let code = supply_codes[i]
-  let delay_ps = delay*1e12
-  echo "$&code $&step $&delay_ps" >> dtc_supply.txt
-  let i = i + 1
-end
-
-* random-order sweep
 if mismatch_on
+  echo "skipped on a mismatch sample" > dtc_supply.txt
   echo "skipped on a mismatch sample" > dtc_random.txt
 else
+  * supply power over the ordered sweep
+  meas tran dtc_current avg i(vsup) from=21n to=401n
+  let power_mw = -dtc_current*v(vddq_pin)[0]*1e3
+  echo "power_mw = $&power_mw"
+
+  * supply sensitivity: 1023 then 0 at vddq + 10 mV, then 0 back at vddq, against the last sweep edge
+  echo "code vddq_mv delay_ps" > dtc_supply.txt
+  compose supply_codes values 1023 1023 0 0
+  compose supply_steps values 0 10 10 0
+  let i = 0
+  while i < 4
+    let edge = i + 40
+    meas tran t_in when v(fb)=half rise=$&edge
+    let start = t_in - 1n
+    let step = supply_steps[i]
+    let level = half + step/2000
+    meas tran delay trig v(fb) val=half rise=1 td=$&start targ v(d_p) val=$&level rise=1 td=$&t_in
+    let code = supply_codes[i]
+    let delay_ps = delay*1e12
+    echo "$&code $&step $&delay_ps" >> dtc_supply.txt
+    let i = i + 1
+  end
+
+  * random-order sweep
   echo "code delay_ps skew_ps" > dtc_random.txt
   compose random_codes values 2 895 128 447 191 64 768 928 192 832 640 576 767 1023 255 703 8 831 63 1 256 0 319 639 4 704 320 28 511 32 384 896 16 575 512 127 383 448
   let i = 0

@@ -35,13 +35,14 @@ def load(path):
     return codes.astype(int), rows[:, 1]
 
 
-def analyse(codes, delays):
+def analyse(codes, delays, full_scale=True):
+    """The rows' figures of one sweep. A mismatch sample's sweep stops short of full scale, so it has no range_ps."""
     order = np.argsort(codes)
     codes, delays = codes[order], delays[order]
     if len(np.unique(codes)) != len(codes):
         raise TableError("a code appears twice")
     table = dict(zip(codes.tolist(), delays.tolist()))
-    needed = [0, 2 ** BITS - 1] + [2 ** bit for bit in range(BITS)]
+    needed = [0] + [2 ** bit for bit in range(BITS)] + ([2 ** BITS - 1] if full_scale else [])
     if missing := [code for code in needed if code not in table]:
         raise TableError(f"codes {missing} were not measured")
 
@@ -51,6 +52,8 @@ def analyse(codes, delays):
         raise TableError(f"the delay never rises {PEDESTAL_PS:g} ps above code 0")
     first = above[0]
     beyond = np.nonzero(delays - delays[first] >= SPAN_PS)[0]
+    if len(beyond) == 0 and not full_scale:
+        raise TableError(f"the sweep ends at code {codes[-1]} before the delay rises {SPAN_PS:g} ps above the pedestal")
     if len(beyond) == 0:
         raise TableError(f"the range above the pedestal is under {SPAN_PS:g} ps")
     last = beyond[0]
@@ -81,9 +84,9 @@ def analyse(codes, delays):
         if step > 0 and abs(step / nominal - 1) <= WEIGHT_TOLERANCE:
             good_bits += 1
 
-    return {
+    figures = {
         "inl_ps": inl,
-        "range_ps": table[2 ** BITS - 1] - delay0,
+        "range_ps": table[2 ** BITS - 1] - delay0 if full_scale else None,
         "bits": good_bits,
         "lsb_ps": lsb,
         "bow_ps": bow,
@@ -91,6 +94,7 @@ def analyse(codes, delays):
         "pedestal_code": int(codes[first]),
         "code_174": float(code_span),
     }
+    return {name: value for name, value in figures.items() if value is not None}
 
 
 SKIPPED = "skipped on a mismatch sample"
@@ -122,12 +126,15 @@ def order_gap(codes, delays, random_codes, random_delays):
 
 
 def load_supply(path):
-    """Delays at codes 0 and 1023 with vddq at its value and 10 mV up: {(code, mv): delay_ps}."""
+    """Delays at codes 0 and 1023 with vddq at its value and 10 mV up: {(code, mv): delay_ps}, or None on a mismatch sample."""
     try:
         with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
+            text = handle.read()
     except OSError as error:
         raise TableError(f"cannot read {path}: {error.strerror}") from None
+    if text.strip() == SKIPPED:
+        return None
+    lines = [line.split() for line in text.splitlines() if line.strip()]
     if not lines or lines[0] != ["code", "vddq_mv", "delay_ps"]:
         raise TableError(f"{path} has no 'code vddq_mv delay_ps' header")
     points = {}
@@ -165,11 +172,15 @@ def main(argv):
     random_path = argv[3] if len(argv) > 3 else os.path.join(beside, "dtc_random.txt")
     try:
         codes, delays = load(path)
-        figures = analyse(codes, delays)
-        top = float(np.interp(figures["code_174"], codes[np.argsort(codes)], delays[np.argsort(codes)]))
-        figures["supply_ps_per_mv"] = supply_sensitivity(load_supply(supply_path), top)
+        supply = load_supply(supply_path)
         shuffled = load_random(random_path)
-        if shuffled is not None:
+        if (supply is None) != (shuffled is None):
+            raise TableError("the supply-step and random-order tables must both be measured or both be skipped")
+        sample = supply is None
+        figures = analyse(codes, delays, full_scale=not sample)
+        if not sample:
+            top = float(np.interp(figures["code_174"], codes[np.argsort(codes)], delays[np.argsort(codes)]))
+            figures["supply_ps_per_mv"] = supply_sensitivity(supply, top)
             random_figures = analyse(*shuffled)
             figures["inl_random_ps"] = random_figures["inl_ps"]
             figures["bow_random_ps"] = random_figures["bow_ps"]
@@ -180,8 +191,8 @@ def main(argv):
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
-    if shuffled is None:
-        print(f"dtc_inl: random-order sweep {SKIPPED}", file=sys.stderr)
+    if sample:
+        print(f"dtc_inl: supply step and random-order sweep {SKIPPED}", file=sys.stderr)
     return 0
 
 

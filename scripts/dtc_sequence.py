@@ -18,6 +18,11 @@ CODES = ([0, 1, 2, 4, 8, 16, 28, 32] + [code for k in range(1, 15) for code in (
 # After the sweep: 1023 with vddq raised, then 0 raised, then 0 at vddq again.
 SUPPLY_CODES = [1023, 0, 0]
 RANDOM_SEED = 8
+# A mismatch sample stops at this code. The 174 ps window ends near code 425 at typical, the only corner
+# that samples run at, and scripts/dtc_inl.py fails a sample whose window is not closed by then.
+SAMPLE_LAST_CODE = 576
+# The run ends this long after the last timed edge, before fb falls again.
+TAIL_NS = 4
 
 
 def random_order(codes, seed=RANDOM_SEED):
@@ -75,27 +80,31 @@ def main():
     deck = deck[:begin] + "\n".join(sources(codes)) + "\n\n" + deck[end:]
 
     sweep = len(CODES)
+    sample_sweep = CODES.index(SAMPLE_LAST_CODE) + 1
     last = WARM_UP + sweep                       # edge of the last ordered code
     first_random = last + len(SUPPLY_CODES) + 1
     step_up = edge_time_ns(last) + 6
     step_down = edge_time_ns(last + 2) + 6
-    short_stop = edge_time_ns(last + len(SUPPLY_CODES)) + 9
-    stop = edge_time_ns(first_random + len(shuffled) - 1) + 9
+    sample_stop = edge_time_ns(WARM_UP + sample_sweep) + TAIL_NS
+    stop = edge_time_ns(first_random + len(shuffled) - 1) + TAIL_NS
 
     deck = substitute(r"pwl\(0 \{vdd\} [\d.]+n \{vdd\} [\d.]+n \{vdd \+ 0.01\} [\d.]+n \{vdd \+ 0.01\} [\d.]+n \{vdd\}\)",
                       f"pwl(0 {{vdd}} {step_up}n {{vdd}} {step_up + 0.2:.1f}n {{vdd + 0.01}} {step_down}n {{vdd + 0.01}} "
                       f"{step_down + 0.2:.1f}n {{vdd}})", deck)
     deck = substitute(r"\.tran 2p \d+n 0 200p", f".tran 2p {stop}n 0 200p", deck)
-    deck = substitute(r"\n  tran 2p \d+n 0 200p", f"\n  tran 2p {short_stop}n 0 200p", deck)
+    deck = substitute(r"\n  tran 2p \d+n 0 200p\n  let ordered = \d+",
+                      f"\n  tran 2p {sample_stop}n 0 200p\n  let ordered = {sample_sweep}", deck)
+    deck = substitute(r"\n  run\n  let ordered = \d+", f"\n  run\n  let ordered = {sweep}", deck)
+    deck = substitute(r"(mismatch sample needs only the INL, so it measures the ordered sweep up to code )\d+",
+                      rf"\g<1>{SAMPLE_LAST_CODE}", deck)
     deck = substitute(r"meas tran dtc_current avg i\(vsup\) from=\d+n to=\d+n",
                       f"meas tran dtc_current avg i(vsup) from={edge_time_ns(WARM_UP + 1)}n to={edge_time_ns(last + 1)}n",
                       deck)
     deck = substitute(r"compose codes values [\d ]+", "compose codes values " + " ".join(map(str, CODES)), deck)
-    deck = substitute(r"while i < \d+\n  let edge = i \+ \d+\n  meas tran t_in when v\(fb\)=half rise=\$&edge\n  \*",
-                      f"while i < {sweep}\n  let edge = i + {WARM_UP + 1}\n  meas tran t_in when v(fb)=half rise=$&edge\n  *",
-                      deck)
-    deck = substitute(r"let edge = i \+ \d+\n  meas tran t_in when v\(fb\)=half rise=\$&edge\n  let start = t_in - 1n\n  let step",
-                      f"let edge = i + {last}\n  meas tran t_in when v(fb)=half rise=$&edge\n  let start = t_in - 1n\n  let step",
+    deck = substitute(r"while i < ordered\n  let edge = i \+ \d+\n",
+                      f"while i < ordered\n  let edge = i + {WARM_UP + 1}\n", deck)
+    deck = substitute(r"let edge = i \+ \d+\n    meas tran t_in when v\(fb\)=half rise=\$&edge\n    let start = t_in - 1n\n    let step",
+                      f"let edge = i + {last}\n    meas tran t_in when v(fb)=half rise=$&edge\n    let start = t_in - 1n\n    let step",
                       deck)
     deck = substitute(r"compose random_codes values [\d ]+\n  let i = 0\n  while i < \d+\n    let edge = i \+ \d+",
                       "compose random_codes values " + " ".join(map(str, shuffled))

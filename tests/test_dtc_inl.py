@@ -222,11 +222,58 @@ def test_random_sweep_missing_a_code_fails(tmp_path):
     assert "511" in done.stderr
 
 
-def test_mismatch_sample_leaves_random_out(tmp_path):
-    write_both(tmp_path, 400.0 + 0.3 * CODES, 400.0 + 0.3 * CODES)
-    (tmp_path / "dtc_random.txt").write_text(dtc_inl.SKIPPED + "\n")
+# a mismatch sample's short ordered sweep
+
+SAMPLE_CODES = CODES[CODES <= 576]
+
+
+def write_sample(folder, codes, delays, supply=True, shuffled=True):
+    write(folder / "dtc_delays.txt", codes, delays)
+    for name, skipped in (("dtc_supply.txt", supply), ("dtc_random.txt", shuffled)):
+        if skipped:
+            (folder / name).write_text(dtc_inl.SKIPPED + "\n")
+    if not supply:
+        write_supply(folder / "dtc_supply.txt", SUPPLY_ROWS)
+    if not shuffled:
+        write(folder / "dtc_random.txt", SHUFFLED, 400.0 + 0.3 * SHUFFLED)
+
+
+def test_mismatch_sample_gives_the_full_sweeps_inl(tmp_path):
+    # 0.44 ps a code, as at typical: the window closes near code 420
+    straight = 400.0 + 0.44 * CODES
+    first, last = window(straight)
+    shape = np.clip(4.0 * (CODES - first) * (last - CODES) / (last - first) ** 2, 0.0, None)
+    delays = straight + 0.8 * shape
+    full = dtc_inl.analyse(CODES, delays)
+    keep = CODES <= 576
+    write_sample(tmp_path, CODES[keep], delays[keep])
     done = run_script(tmp_path)
-    assert done.returncode == 0
-    assert "inl_ps = " in done.stdout
+    assert done.returncode == 0, done.stderr
+    figures = figures_of(done.stdout)
+    assert figures["inl_ps"] == pytest.approx(full["inl_ps"], abs=1e-4)
+    assert figures["inl_ps"] == pytest.approx(0.8, rel=0.02)
+    assert figures["bits"] == full["bits"] == 10
+    assert "range_ps" not in figures and "supply_ps_per_mv" not in figures
     assert "random" not in done.stdout and "order_gap_ps" not in done.stdout
     assert "mismatch sample" in done.stderr
+
+
+def test_mismatch_sample_window_past_its_last_code_fails():
+    # 0.2 ps a code needs code 900 or so to close the 174 ps window, past the sample's code 576
+    with pytest.raises(dtc_inl.TableError, match="ends at code 576"):
+        dtc_inl.analyse(SAMPLE_CODES, 400.0 + 0.2 * SAMPLE_CODES, full_scale=False)
+
+
+def test_short_sweep_without_skipped_tables_fails(tmp_path):
+    write_sample(tmp_path, SAMPLE_CODES, 400.0 + 0.3 * SAMPLE_CODES, supply=False, shuffled=False)
+    done = run_script(tmp_path)
+    assert done.returncode != 0
+    assert "1023" in done.stderr
+
+
+@pytest.mark.parametrize("supply, shuffled", [(True, False), (False, True)])
+def test_one_table_skipped_alone_fails(tmp_path, supply, shuffled):
+    write_sample(tmp_path, CODES, 400.0 + 0.3 * CODES, supply=supply, shuffled=shuffled)
+    done = run_script(tmp_path)
+    assert done.returncode != 0
+    assert "inl_ps" not in done.stdout

@@ -33,5 +33,14 @@ def test_random_order_has_large_jumps():
 def test_deck_holds_what_the_script_writes():
     assert composed("codes") == dtc_sequence.CODES
     assert composed("random_codes") == dtc_sequence.random_order(dtc_sequence.CODES)
-    stop = dtc_sequence.edge_time_ns(dtc_sequence.WARM_UP + 2 * len(dtc_sequence.CODES) + 3) + 9
+    stop = dtc_sequence.edge_time_ns(dtc_sequence.WARM_UP + 2 * len(dtc_sequence.CODES) + 3) + 4
     assert f".tran 2p {stop}n 0 200p" in DECK.read_text()
+
+
+def test_sample_stops_after_its_last_code():
+    deck = DECK.read_text()
+    count = int(re.search(r"tran 2p \d+n 0 200p\n  let ordered = (\d+)", deck)[1])
+    assert dtc_sequence.CODES[count - 1] == dtc_sequence.SAMPLE_LAST_CODE == 576
+    stop = int(re.search(r"\n  tran 2p (\d+)n 0 200p\n  let ordered", deck)[1])
+    assert stop == dtc_sequence.edge_time_ns(dtc_sequence.WARM_UP + count) + 4 == 275
+    assert f"run\n  let ordered = {len(dtc_sequence.CODES)}" in deck
