@@ -5,12 +5,10 @@ The deck's ordered and random-order sweeps give the DTC rows as scripts/dtc_inl.
 curve (model/fits/dtc.py, the model bench's own fit) is then held against the random-order sweep at every code the
 sweep measures inside the codes the loop uses, and the bench fails where the two lie more than 0.2 ps apart once
 their constant offset is taken out. The two decks launch and load the DTC differently (kit inverters and 3 fF on
-each output against the detector), so only the curve's shape is compared. A mismatch sample runs the deck alone,
-since its random-order sweep is left out and the model's fit describes the nominal die.
+each output against the detector), so only the curve's shape is compared. A mismatch sample runs the deck's short
+ordered sweep alone, since it has no random-order sweep and the model's fit describes the nominal die.
 """
 
-import concurrent.futures
-import multiprocessing
 import os
 import re
 import sys
@@ -110,28 +108,22 @@ def main():
     sample = is_mismatch_sample(corner.header.read_text())
     deck = bench_deck(DECK.read_text(), corner.header, corner.netlist, ROOT, os.environ.get("PDK_ROOT", "/opt/pdk"))
 
-    # The fit runs beside the deck in a worker, which is joined before cpu_s is read.
-    pool = concurrent.futures.ProcessPoolExecutor(1, mp_context=multiprocessing.get_context("fork"))
-    try:
-        side = None if sample else pool.submit(fit_in_folder, fits.fit_dtc_curve, corner, FIT_FOLDER)
-        _, deck_cpu = run_ngspice(corner, "dtc", deck)
-        print(f"deck_cpu_s = {deck_cpu:.1f}")
-        status = dtc_inl.main(["dtc_inl", str(corner.folder / "dtc_delays.txt")])
-        if status:
-            return status
-        if sample:
-            print("note: the fit's check is not run on a mismatch sample, whose random-order sweep the deck leaves "
-                  "out and whose die the model's fit does not describe")
-        else:
-            curve, fit_cpu = side.result()
-            print(f"dtc_fit_cpu_s = {fit_cpu:.1f}")
-            gap, code = check(curve, corner.folder)
-            if abs(gap) > FIT_TOLERANCE_PS:
-                print(f"dtc bench: the model's DTC curve lies {gap:+.3f} ps off the random-order sweep at code {code}, "
-                      f"beyond {FIT_TOLERANCE_PS} ps", file=sys.stderr)
-                return 1
-    finally:
-        pool.shutdown(wait=True, cancel_futures=True)
+    _, deck_cpu = run_ngspice(corner, "dtc", deck)
+    print(f"deck_cpu_s = {deck_cpu:.1f}")
+    status = dtc_inl.main(["dtc_inl", str(corner.folder / "dtc_delays.txt")])
+    if status:
+        return status
+    if sample:
+        print("note: the fit's check is not run on a mismatch sample, whose random-order sweep the deck leaves "
+              "out and whose die the model's fit does not describe")
+    else:
+        curve, fit_cpu = fit_in_folder(fits.fit_dtc_curve, corner, FIT_FOLDER)
+        print(f"dtc_fit_cpu_s = {fit_cpu:.1f}")
+        gap, code = check(curve, corner.folder)
+        if abs(gap) > FIT_TOLERANCE_PS:
+            print(f"dtc bench: the model's DTC curve lies {gap:+.3f} ps off the random-order sweep at code {code}, "
+                  f"beyond {FIT_TOLERANCE_PS} ps", file=sys.stderr)
+            return 1
     print(f"cpu_s = {cpu_seconds():.1f}")
     return 0
 
