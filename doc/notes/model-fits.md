@@ -70,7 +70,7 @@ The bench's figures (INL, range, bits, bow, supply sensitivity and the order gap
 
 (`signoff sim signoff/plumb_edge.toml dtc --corner CORNER --samples 0`, and `--samples 2` at tt_27C_1v80, whose two mismatch samples ran the deck alone; extracted DTC.) At ff_n40C_1v89 the gap is 0.138 ps, so that corner keeps about 0.06 ps of the 0.2.
 
-What the check covers: at every corner each code that it compares is also one that the fit measures itself. The sweep's codes in use are 63, 64, 127, 128 and so on, both sides of the carries every 64, and the fit takes every 16th or 32nd code and the code below every 32nd or 64th. So the check holds the fit's deck against the bench's deck at shared codes, and catches a fit deck whose drive, load or tolerances bend the curve away from the bench's, as the first comparison below did. It does not check the straight lines that join the fit's codes. Those rest on the two dense runs above (0.08 ps at ss_125C_1v71 and 0.17 ps at ff_n40C_1v89), and codes between the fit's own in the bench's sweep, for example every code 8 past a multiple of 16, would check them at about 16 more edges a run. That is listed as dtc_fit_between. The fit adds 2.4 to 3.3 CPU minutes to each nominal run, beside the deck, so the run's wall time stays the deck's.
+What the check covers: at every corner each code that it compares is also one that the fit measures itself. The sweep's codes in use are 63, 64, 127, 128 and so on, both sides of the carries every 64, and the fit takes every 16th or 32nd code and the code below every 32nd or 64th. So the check holds the fit's deck against the bench's deck at shared codes, and catches a fit deck whose drive, load or tolerances bend the curve away from the bench's, as the first comparison below did. It does not check the straight lines that join the fit's codes. Those rest on the two dense runs above (0.08 ps at ss_125C_1v71 and 0.17 ps at ff_n40C_1v89), and codes between the fit's own in the bench's sweep, for example every code 8 past a multiple of 16, would check them at about 16 more edges a run. That is listed as dtc_fit_between. The fit adds 1.4 to 1.9 CPU minutes to each nominal run, after the deck in the bench's own process.
 
 ### Fit against the dtc bench
 
