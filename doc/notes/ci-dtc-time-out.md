@@ -13,4 +13,4 @@ The model bench's fits also run in seven processes instead of three (each phase 
 
 The clean-clone run of b5336f1, with both changes and the new flow and bring-up benches, ended signoff/dtc.toml at SIGNOFF PASS and the main configuration at SIGNOFF OPEN with every fault caught, in 61.6 minutes of wall time on 8 cores and 413.9 CPU minutes. The drawn DTC's three runs took 3.7 to 3.8 CPU minutes each there, and the settling run at ss_125C_1v71 27.2 CPU minutes against 19.7 alone, so sharing the cores this way costs up to about half as much CPU again.
 
-Both changes have since been undone. With every bench in one process and CI counting the flow's threads and the DTC's configuration against the cores, no run shares a core, so the time-outs are set from each run's CPU alone with patience 1 (the note on CI time against its budget).
+Both changes have since been undone. With every bench in one process and CI counting the flow's threads and the DTC's configuration against the cores, no run shares a core, so the time-outs are set from each run's CPU alone with patience 1 (CI time against its budget).

@@ -2,7 +2,7 @@
 
 In the loop the DTC code can jump by 900 from one edge to the next, while the dtc bench's own sweep steps up through its codes. So the bench now sweeps the same 38 codes a second time in a fixed shuffled order, after the supply-step edges. scripts/dtc_sequence.py draws the order with seed 8 and keeps a draw only if no code follows the code it follows in the ordered sweep, and it writes both sweeps into benches/dtc.sp. The largest jump is 893 codes (code 2 to 895).
 
-The second sweep costs as much as the first, so it runs on the nominal sample only. The deck reads the kit's mismatch switch through `.csparam`, a mismatch sample runs the ordered sweep only up to code 576, which holds the 174 ps window at typical, and its dtc_random.txt says the second sweep was skipped. scripts/dtc_inl.py then prints only the INL and the bits, and fails a sample whose window has not closed by code 576 (the note on the dtc bench's CPU). A random table that is missing, garbled or short of an ordered code fails the run.
+The second sweep costs as much as the first, so it runs on the nominal sample only. The deck reads the kit's mismatch switch through `.csparam`, a mismatch sample runs the ordered sweep only up to code 576, which holds the 174 ps window at typical, and its dtc_random.txt says the second sweep was skipped. scripts/dtc_inl.py then prints only the INL and the bits, and fails a sample whose window has not closed by code 576 (DTC bench: CPU). A random table that is missing, garbled or short of an ordered code fails the run.
 
 | Figure | Meaning |
 |---|---|

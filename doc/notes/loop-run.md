@@ -96,4 +96,4 @@ Every cycle counted the ratio asked for. At ss_125C_1v71 the tenth cycle's error
 | ff, transistors | 33.56 | 32.57 | 31.94 | 27.55 | 25.05 | 23.86 | 19.38 | 16.67 | 13.68 | 10.48 |
 | ff, model | 33.56 | 31.70 | 29.72 | 26.64 | 23.34 | 21.06 | 17.88 | 15.35 | 12.30 | 8.98 |
 
-The bench now runs the same fits one after another in its own process, because CI counts every process a bench starts against its cores, and saves only the vectors it writes out; the parts' CPU before and after are in the note on the ten-cycle bench's CPU.
+The bench now runs the same fits one after another in its own process, because CI counts every process a bench starts against its cores, and saves only the vectors it writes out; the parts' CPU before and after are in Ten-cycle run: CPU.

@@ -54,19 +54,21 @@ A reference cycle costs about 120 us of CPU (Python event loop plus Verilator), 
 
 ## Figures of the bench
 
+The model bench runs every case that a row or a check needs, then the C bring-up code's cases on the same fits (lock_time_us, lock_runs, bringup_error_paths; Bring-up code). The design review's cases that no row needs run only in the model_review bench (`python3 scripts/model_bench.py --review`, and `make model-review` at the three corners), which leaves out the bring-up cases. All of it runs in one process: the fits one after another, then one simulator process for every model case.
+
 | Figure | Run |
 |---|---|
 | lms_cycles | LMS from the register block's reset gain (40000 codes a period) on 2N = 58.7, 58 + 2^-7 and 58.5 + 2^-7, the most cycles any of them takes until its gain error stays within 3 % |
 | dtc_gain_error_pct | the worst of those three runs' mean gain over their last 4096 cycles and of every sweep window's mean gain, each against the ideal of its channel |
 | frac_spur_dbc | worst tone at the DCO over the sweep: 58.6667, a write to 58 + 2^-7, 57.6, and 2N within 2^-7 and 2^-12 of 57, 57.5, 58, 58.5, 59, 59.5 and 60 on each side that the register block accepts |
 | sweep_lock_min | the least share of a sweep window's cycles with the lock flag set (project row, at least 1) |
-| frac_spur_noisy_dbc | the sweep's 57.6 and 2^-7 channels again with every fitted noise sequence in, no row |
+| frac_spur_noisy_dbc | the sweep's 57.6 and 2^-7 channels again with every fitted noise sequence in, no row, model_review bench only |
 | dtc_clipped_codes | reference cycles whose DTC code sat at 1023 or at 0, where the logic saturates it, over the three LMS runs from the reset gain and the spur sweep, settling included |
 | jitter_ps, jitter_SOURCE_ps, jitter_parts_rss_ps, jitter_noiseless_ps | integrated 10 kHz to 50 MHz at the output over 2^17 cycles on 2N = 58.7, each source's part the total less the run without it, an estimate (see Jitter) |
-| jitter_worst_spur_channel_ps | the same with every source in, on the channel with the noiseless sweep's worst spur, no row |
+| jitter_worst_spur_channel_ps | the same with every source in, on the channel with the noiseless sweep's worst spur, no row, model_review bench only |
 | r3_* | converge on 57.6, write 59.99 with G held: gain error and spur at the lock flag and 10 us later |
-| r4_spur_gain_3pct_dbc, r4_spur_gain_1pct_dbc | near-integer sweep with G forced 3 % and 1 % high |
-| r5_spur_dbc, r5_residual_ps | 5 ps planted on phase 1, on 2N = 58 + 2^-7 and 60 - 2^-7: spur and what the offsets leave |
+| r4_spur_gain_3pct_dbc, r4_spur_gain_1pct_dbc | near-integer sweep with G forced 3 % and 1 % high, model_review bench only |
+| r5_spur_dbc, r5_residual_ps | 5 ps planted on phase 1, on 2N = 58 + 2^-7 and 60 - 2^-7: spur and what the offsets leave, model_review bench only |
 | u1_third_*, u1_triple_* | LMS from a third and from three times the ideal gain (clipped to the 18-bit word) |
 | u5_* | 2N = 60 then 58 with a drift of 15 MHz a millisecond, then a write to 57.6 |
 
