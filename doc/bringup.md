@@ -80,9 +80,9 @@ In simulation the callbacks are Python. `tb/cocotb/bringup_shim.py` loads the li
 
 `tests/test_bringup.py` builds the library and drives it with a fake register block: the writes for 58.7 in order, channels of 56.99 and 60.01 refused with no access at all, FAILED and cal_fail reported as a failed search, and a lock poll that ends after exactly its count.
 
-## Lock time bench
+## Lock time cases
 
-The `bringup` command bench (`scripts/bringup_bench.py`) fits the blocks at its own corner as the model bench does, less the noise, ISF and drift fits, which lock does not use. It then runs `tb/cocotb/test_bringup.py` under Icarus on the fitted parameters.
+The model bench runs the bring-up cases (`scripts/bringup_cases.py`) after its own model cases, on the parameters it has just fitted at its corner, so lock_time_us is a figure of the model bench. They run `tb/cocotb/test_bringup.py` under Icarus, in the run folder's `bringup` folder, which also holds `lock_trace.csv`.
 
 The LMS first converges G once on 2N = 58.7 from the reset GAIN_PRESET, through the C code with gain_hold clear. G is the mean of 16 reads of GAIN after lock. Every run after that starts from a power-on reset of `pll_digital`, and the C code brings the loop up with that G held. The lock time runs from the end of the C code's write to CHANNEL to the rise of the lock pin that then holds for 1024 reference cycles. It therefore includes the bias and DCO start (3 us) as well as the band search. The runs are:
 
@@ -90,9 +90,9 @@ The LMS first converges G once on 2N = 58.7 from the reset GAIN_PRESET, through 
 - six channels midway between the centres of adjacent bands on the fitted curve, spread over 2.88 to 3.00 GHz, where band rounding leaves the most to the fine word,
 - the start phase swept over the reference period on the highest midway channel and on 58.7. The divider's first count is made longer by k/8 of 10 ns (k = 1 to 7), in whole DCO half periods, so the first feedback edge lands across the whole period. The detector samples the delayed feedback as a level.
 
-Every run has its own fixed seed for the DCO's start phase and the detector's metastable draws. A run that does not lock within 1000 polls, or whose flag does not hold, makes the bench print the failure, leave out lock_time_us and exit non-zero.
+Every run has its own fixed seed for the DCO's start phase and the detector's metastable draws. A run that does not lock within 1000 polls, or whose flag does not hold, makes the model bench print the failure, leave out lock_time_us and exit non-zero.
 
-The bench then runs the C code's three error paths once each: 56.5 and 60.5 through `bringup_power_up` and `bringup_set_channel` (CHANNEL_RANGE with no register access), a DCO that never starts (SEARCH_FAILED once the sequencer gives up after four acquisitions), and a lock poll of 5 (LOCK_TIMEOUT after exactly 5 STATUS reads). A wrong error code on any of them also makes the bench exit non-zero.
+The cases then run the C code's three error paths once each: 56.5 and 60.5 through `bringup_power_up` and `bringup_set_channel` (CHANNEL_RANGE with no register access), a DCO that never starts (SEARCH_FAILED once the sequencer gives up after four acquisitions), and a lock poll of 5 (LOCK_TIMEOUT after exactly 5 STATUS reads). A wrong error code on any of them also makes the model bench exit non-zero.
 
 | Figure | Meaning |
 |---|---|
