@@ -260,7 +260,11 @@ def sources():
 
 def build(folder):
     """Compile pll_top with Verilator into folder/verilator, once per run folder."""
+    import cocotb_tools.runner
     from cocotb_tools.runner import get_runner
+
+    # cocotb compiles Verilator's C++ with up to four make jobs, and CI counts every process against its cores
+    cocotb_tools.runner.MAX_PARALLEL_BUILD_JOBS = 1
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     runner = get_runner("verilator")

@@ -16,7 +16,11 @@ SIMULATORS = ["icarus", "verilator"]
 
 def run_simulator(simulator, folder):
     """Build and run every case under one simulator and return its records by case name."""
+    import cocotb_tools.runner
     from cocotb_tools.runner import get_runner
+
+    # cocotb compiles Verilator's C++ with up to four make jobs, and CI counts every process against its cores
+    cocotb_tools.runner.MAX_PARALLEL_BUILD_JOBS = 1
 
     results = folder / f"cases_{simulator}.jsonl"
     results.unlink(missing_ok=True)
