@@ -135,47 +135,46 @@ Every row of the specification and every row that the project added is listed be
 
 | Run | What it is |
 |---|---|
-| first clean-clone run | the first clean-clone run on the present circuits, benches and model, stopped once its settling run at ss_125C_1v71 could no longer finish inside its 60 minutes |
-| second clean-clone run | the next clean-clone run, which gave the same figures wherever both had finished |
-| run of 543b4f8 | the clean-clone run at the commit that put the model's DTC fit into the dtc bench and read the DTC's timing noise stage by stage |
-| run of b5336f1 | the clean-clone run at the commit that brought the flow, the bring-up code and this datasheet, which gave every other row the same figure as the runs above |
+| clean-clone run of 3dc3bda | the clean-clone run of .ci/run at the commit that ran every bench in one process, with the bring-up cases in the model bench and the shorter block fits |
 
 | Row | Limit | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Run | Source |
 |---|---|---|---|---|---|---|
-| DCO lowest frequency over all bands (GHz) | at most 2.88 | 2.582 | 2.433 | 2.746 | dco bench, first clean-clone run | schematic |
-| DCO highest frequency over all bands (GHz) | at least 3.00 | 3.303 | 3.147 | 3.470 | dco bench, first clean-clone run | schematic |
-| Least overlap of adjacent coarse bands (%) | at least 30 | 72.9 | 66.3 | 75.9 | dco bench, first clean-clone run | schematic |
-| Divide-by-2 gives four phases from 2.5 GHz at -40 and 125 C and 1.71 and 1.89 V | 1 | 1 | 1 | 0, unmet | div2 bench, first clean-clone run | schematic |
-| The same from 2.94 GHz | 1 | 1 | 1 | no figure, unmet | div2 bench, first clean-clone run | schematic |
-| The same from 3.3 GHz | 1 | 1 | 1 | no figure, unmet | div2 bench, first clean-clone run | schematic |
-| Reference spur at the DCO (dBc) | at most -42 | -70.9 | -72.0 | -72.3 | refspur bench with the DCO running, first clean-clone run | schematic, DTC extracted |
-| DTC INL over 174 ps, endpoint fit, drawn DTC's own configuration (ps) | at most 1.5 | 0.62 | 0.62 | 1.29 | dtc bench (DRC clean, LVS matched), second clean-clone run | extracted |
-| DTC INL over 174 ps, endpoint fit (ps) | at most 1.5 | 0.61 | 0.60 | 1.30 | dtc bench, run of 543b4f8 | extracted |
-| DTC INL, 8 mismatch samples (ps) | at most 1.5 | 0.56 to 0.65 | | | dtc bench, run of 543b4f8 | extracted |
-| DTC full range (ps) | at least 180 | 442.2 | 791.7 | 243.7 | dtc bench, run of 543b4f8 | extracted |
-| DTC bits with the right sign and weight | at least 9 | 10 | 10 | 9 | dtc bench, run of 543b4f8 | extracted |
-| Worst fractional spur over the channel sweep, after LMS (dBc) | at most -35 | -48.2 | -47.9 | -44.1 | model bench, run of 543b4f8 | model on fits, DTC extracted |
-| The same, stretch | at most -45 | -48.2 | -47.9 | -44.1, unmet | model bench, run of 543b4f8 | model on fits, DTC extracted |
-| Least share of a sweep window with the lock flag set (project row) | 1 | 1 | 1 | 1 | model bench, run of 543b4f8 | model on fits, DTC extracted |
-| DTC gain error after LMS, worst over the LMS runs and the sweep (%) | at most 3 | 0.54 | 0.52 | 0.86 | model bench, run of 543b4f8 | model on fits, DTC extracted |
-| Reference cycles from the reset gain to within 3 %, worst of three channels | at most 40,000 | 20,269 | 21,628 | 798 | model bench, run of 543b4f8 | model on fits, DTC extracted |
-| Integrated jitter, 10 kHz to 50 MHz (ps rms) | at most 2.0 | 0.27 | 0.84 | 1.36 | model bench, run of 543b4f8 | estimate, DTC extracted |
-| The same, stretch | at most 1.7 | 0.27 | 0.84 | 1.36 | model bench, run of 543b4f8 | estimate, DTC extracted |
-| Lock held while the die drifts at a held coarse code (project row) | 1 | 0, unmet | 0, unmet | 0, unmet | model bench, run of 543b4f8 | model on fits, DTC extracted |
-| Lock time from the bring-up code's channel write, band search included, gain held (us) | at most 60 | 53.12 | 53.12 | 53.12 | bringup bench, run of b5336f1 | model on fits, DTC extracted |
-| Good cycles of ten, transistors started in lock, at typical | at least 10 | 10 | | | loop bench, run of 543b4f8 | schematic, DTC extracted |
-| Good cycles of ten, every corner | at least 10 | 10 | 10 | 10 | loop bench, run of 543b4f8 | schematic, DTC extracted |
-| Power of the whole loop on transistors (mW) | at most 50 at typical | 28.35 | 23.60 | 31.73 | loop bench, run of 543b4f8 | schematic, DTC extracted |
-| Model against transistors on the step response (%) | at most 20 | 15.06 | 61.27, unmet | 15.90 | loop bench, run of 543b4f8 | model and schematic, DTC extracted |
-| Settling time to a lock flag that holds, at typical (us) | at most 20 | 7.69 | | | settle bench, first clean-clone run | schematic and fitted model, DTC extracted |
-| Settling time, every corner (us) | at most 20 | 7.69 | 10.25 | 5.13 | settle bench, first clean-clone run (tt) and second clean-clone run (ss, ff) | schematic and fitted model, DTC extracted |
-| Failed checks of the logic bench | 0 | 0 | | | logic bench, first clean-clone run | RTL around the model |
-| Calibration that can't succeed is flagged | 1 | 1 | | | logic bench, first clean-clone run | RTL around the model |
-| Output bits unknown after reset | 0 | 0 | | | logic bench, first clean-clone run | RTL |
-| Violations after detailed routing | 0 | 0 | | | flow bench, run of b5336f1 | routed layout of the logic |
-| Worst setup slack, slow and fast corners, 5 % derate (ns) | at least 0 | -13.66, unmet | | | flow bench, run of b5336f1 | routed layout of the logic |
-| Worst hold slack, slow and fast corners, 5 % derate (ns) | at least 0 | 0.123 | | | flow bench, run of b5336f1 | routed layout of the logic |
-| Timing derate in the slack figures (%) | at least 5 | 5 | | | flow bench, run of b5336f1 | routed layout of the logic |
+| DCO lowest frequency over all bands (GHz) | at most 2.88 | 2.582 | 2.433 | 2.746 | dco bench, clean-clone run of 3dc3bda | schematic |
+| DCO highest frequency over all bands (GHz) | at least 3.00 | 3.303 | 3.147 | 3.470 | dco bench, clean-clone run of 3dc3bda | schematic |
+| Least overlap of adjacent coarse bands (%) | at least 30 | 72.9 | 66.3 | 75.9 | dco bench, clean-clone run of 3dc3bda | schematic |
+| Divide-by-2 gives four phases from 2.5 GHz at -40 and 125 C and 1.71 and 1.89 V | 1 | 1 | 1 | 0, unmet | div2 bench, clean-clone run of 3dc3bda | schematic |
+| The same from 2.94 GHz | 1 | 1 | 1 | no figure, unmet | div2 bench, clean-clone run of 3dc3bda | schematic |
+| The same from 3.3 GHz | 1 | 1 | 1 | no figure, unmet | div2 bench, clean-clone run of 3dc3bda | schematic |
+| Reference spur at the DCO (dBc) | at most -42 | -70.9 | -72.0 | -72.3 | refspur bench with the DCO running, clean-clone run of 3dc3bda | schematic, DTC extracted |
+| DTC INL over 174 ps, endpoint fit, drawn DTC's own configuration (ps) | at most 1.5 | 0.62 | 0.62 | 1.29 | dtc bench (DRC clean, LVS matched), clean-clone run of 3dc3bda | extracted |
+| DTC INL over 174 ps, endpoint fit (ps) | at most 1.5 | 0.61 | 0.60 | 1.30 | dtc bench, clean-clone run of 3dc3bda | extracted |
+| DTC INL, 8 mismatch samples (ps) | at most 1.5 | 0.56 to 0.65 |  |  | dtc bench, clean-clone run of 3dc3bda | extracted |
+| DTC full range (ps) | at least 180 | 442.2 | 791.7 | 243.7 | dtc bench, clean-clone run of 3dc3bda | extracted |
+| DTC bits with the right sign and weight | at least 9 | 10 | 10 | 9 | dtc bench, clean-clone run of 3dc3bda | extracted |
+| Worst fractional spur over the channel sweep, after LMS (dBc) | at most -35 | -47.9 | -43.8 | -44.1 | model bench, clean-clone run of 3dc3bda | model on fits, DTC extracted |
+| The same, stretch | at most -45 | -47.9 | -43.8, unmet | -44.1, unmet | model bench, clean-clone run of 3dc3bda | model on fits, DTC extracted |
+| Least share of a sweep window with the lock flag set (project row) | 1 | 1 | 1 | 1 | model bench, clean-clone run of 3dc3bda | model on fits, DTC extracted |
+| DTC gain error after LMS, worst over the LMS runs and the sweep (%) | at most 3 | 0.52 | 0.71 | 0.85 | model bench, clean-clone run of 3dc3bda | model on fits, DTC extracted |
+| Reference cycles from the reset gain to within 3 %, worst of three channels | at most 40,000 | 17,423 | 22,556 | 794 | model bench, clean-clone run of 3dc3bda | model on fits, DTC extracted |
+| Integrated jitter, 10 kHz to 50 MHz (ps rms) | at most 2.0 | 0.26 | 0.82 | 1.34 | model bench, clean-clone run of 3dc3bda | estimate, DTC extracted |
+| The same, stretch | at most 1.7 | 0.26 | 0.82 | 1.34 | model bench, clean-clone run of 3dc3bda | estimate, DTC extracted |
+| Lock held while the die drifts at a held coarse code (project row) | 1 | 0, unmet | 0, unmet | 0, unmet | model bench, clean-clone run of 3dc3bda | model on fits, DTC extracted |
+| Lock time from the bring-up code's channel write, band search included, gain held (us) | at most 60 | 53.12 | 53.12 | 53.12 | model bench, bring-up cases, clean-clone run of 3dc3bda | model on fits, DTC extracted |
+| Good cycles of ten, transistors started in lock, at typical | at least 10 | 10 |  |  | loop bench, clean-clone run of 3dc3bda | schematic, DTC extracted |
+| Good cycles of ten, every corner | at least 10 | 10 | 10 | 10 | loop bench, clean-clone run of 3dc3bda | schematic, DTC extracted |
+| Power of the whole loop on transistors (mW) | at most 50 at typical | 28.35 | 23.60 | 31.73 | loop bench, clean-clone run of 3dc3bda | schematic, DTC extracted |
+| Power of the analog blocks (mW), the IP's 50 less the logic's 12 | at most 38 at typical | 28.35 | | | loop bench, clean-clone run of 3dc3bda | schematic, DTC extracted |
+| Power of the logic (mW) | at most 12 at typical | 41.5, unmet (vectorless) | | | flow bench, clean-clone run of 3dc3bda | routed layout of the logic |
+| Model against transistors on the step response (%) | at most 20 | 14.95 | 61.28, unmet | 15.89 | loop bench, clean-clone run of 3dc3bda | model and schematic, DTC extracted |
+| Settling time to a lock flag that holds, at typical (us) | at most 20 | 5.13 |  |  | settle bench, clean-clone run of 3dc3bda | schematic and fitted model, DTC extracted |
+| Settling time, every corner (us) | at most 20 | 5.13 | 10.25 | 5.13 | settle bench, clean-clone run of 3dc3bda | schematic and fitted model, DTC extracted |
+| Failed checks of the logic bench | 0 | 0 |  |  | logic bench, clean-clone run of 3dc3bda | RTL around the model |
+| Calibration that can't succeed is flagged | 1 | 1 |  |  | logic bench, clean-clone run of 3dc3bda | RTL around the model |
+| Output bits unknown after reset | 0 | 0 |  |  | logic bench, clean-clone run of 3dc3bda | RTL |
+| Violations after detailed routing | 0 | 0 |  |  | flow bench, clean-clone run of 3dc3bda | routed layout of the logic |
+| Worst setup slack, slow and fast corners, 5 % derate (ns) | at least 0 | -13.66, unmet |  |  | flow bench, clean-clone run of 3dc3bda | routed layout of the logic |
+| Worst hold slack, slow and fast corners, 5 % derate (ns) | at least 0 | 0.123 |  |  | flow bench, clean-clone run of 3dc3bda | routed layout of the logic |
+| Timing derate in the slack figures (%) | at least 5 | 5 |  |  | flow bench, clean-clone run of 3dc3bda | routed layout of the logic |
 
 The logic bench and the flow have no process corners of their own, so their rows are given at typical only. The specification sets power at typical only, and the figures at ss and ff are given for reference. Power is that of the vdda, vddd, vddq and vddl pins over the ten live cycles, with the kit inverters that stand in for the logic's drivers and the 200 fF lane loads. It does not hold the logic itself. The flow reads 41.5 mW for the logic at typical on its routed layout, a vectorless upper estimate with OpenSTA's default activity, which would take the total to about 70 mW against the 50 mW limit. A figure from real activity and clock gating of idle domains are still to come.
 
@@ -185,24 +184,24 @@ Rows that are not met or not built yet are these.
 |---|---|---|---|
 | Setup slack of the logic | unmet | -13.66 ns at the slow corner, -1.72 ns at the fast | the reference-domain arithmetic, the DTC code in the fb domain and the words between fb and the reference take longer than their periods even before placement. The logic must be pipelined further (Logic through the OpenROAD flow). |
 | Power with the logic | unmet in total | 28.35 mW without the logic, 41.5 mW for the logic (vectorless upper estimate) | see above |
-| Model against transistors at ss_125C_1v71 | unmet | 61.27 % (42.51 % with the DTC as a line and the deck's divider timing) | the deck's DTC delay depends on the pointer that launched fb by up to 10.2 ps, and the phase fit's pointer spacings differ from the deck's by up to 5.6 ps. Neither is in a block fit yet. |
+| Model against transistors at ss_125C_1v71 | unmet | 61.28 % (42.51 % with the DTC as a line and the deck's divider timing) | the deck's DTC delay depends on the pointer that launched fb by up to 10.2 ps, and the phase fit's pointer spacings differ from the deck's by up to 5.6 ps. Neither is in a block fit yet. |
 | Divide-by-2 at ff_n40C_1v89 | unmet | 1 at -40 C, and at 125 C and 1.89 V from 2.94 and 3.3 GHz | at 125 C and 1.71 V the latches do not regenerate, so ph0 never toggles and the runs give no figure, and at 125 C and 1.89 V the 2.5 GHz check reads 0. The cause is not found, and more latch gain at fast and hot is the planned mend. |
 | Lock held under drift | unmet | 0 | the die's drift at a held coarse code (+22.2 and -15.4 MHz at typical) is larger than the fine range of 42.8 MHz. Band tracking in the logic is the planned fix. |
-| Fractional spur, stretch, at ff_n40C_1v89 | unmet, gates nothing | -44.1 dBc | |
+| Fractional spur, stretch, at ss_125C_1v71 and ff_n40C_1v89 | unmet, gates nothing | -43.8 and -44.1 dBc | |
 
 ## Jitter
 
-Jitter and phase noise are estimates from the devices' .noise and the oscillator's impulse sensitivity function, with noise sequences shaped to those spectra and run through the model. They are never taken from a noiseless run. The output's excess phase is read at the ideal reference instants, so reference noise passes in band and is rejected out of band, as at the output. Each source's part is the total less the run without that source, in power, with every run 2^17 cycles long and the same seeds for the sources left in. The figures below are in ps rms from 10 kHz to 50 MHz (model bench, run of 543b4f8, DTC extracted, estimate).
+Jitter and phase noise are estimates from the devices' .noise and the oscillator's impulse sensitivity function, with noise sequences shaped to those spectra and run through the model. They are never taken from a noiseless run. The output's excess phase is read at the ideal reference instants, so reference noise passes in band and is rejected out of band, as at the output. Each source's part is the total less the run without that source, in power, with every run 2^17 cycles long and the same seeds for the sources left in. The figures below are in ps rms from 10 kHz to 50 MHz (model bench, clean-clone run of 3dc3bda, DTC extracted, estimate).
 
 | Source | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| DCO core | 0.03 | 0.19 | 0.70 |
-| tail and bias | 0.13 | 0.21 | 1.33 |
-| reference source and buffer | 0.15 | 0.22 | 0.32 |
-| DTC and detector | 0.12 | 0.79 | 0.34 |
-| root-sum-square of the parts | 0.23 | 0.87 | 1.57 |
-| total | 0.27 | 0.84 | 1.36 |
-| noiseless run (limit cycle, DTC, modulator), not a part | 0.16 | 0.21 | 0.13 |
+| DCO core | 0.03 | 0.07 | 0.80 |
+| tail and bias | 0.12 | 0.12 | 1.32 |
+| reference source and buffer | 0.14 | 0.13 | 0.44 |
+| DTC and detector | 0.10 | 0.78 | 0.00 |
+| root-sum-square of the parts | 0.21 | 0.80 | 1.60 |
+| total | 0.26 | 0.82 | 1.34 |
+| noiseless run (limit cycle, DTC, modulator), not a part | 0.17 | 0.21 | 0.13 |
 | total on the sweep's worst-spur channel | 0.43 (57 + 2^-7) | 0.86 (60 - 2^-12) | 1.41 (58.5 + 2^-12) |
 
 The parts don't add up exactly, because the bang-bang detector's gain depends on the total noise. A part smaller than the scatter between two runs that differ only in a seed (0.06, 0.14 and 0.31 ps at tt, ss and ff) is not resolved. At ss_125C_1v71 the DTC and detector part is high because the detector's noise fit rests on a held point that gives 3.49 ps an edge, where seeded transients show about 0.4 ps. The estimate has no supply-noise part, because no supply noise spectrum is set for the pins.

@@ -4,21 +4,21 @@ The README gives each row's figure with its run. This page tells how those figur
 
 ## How the figures were made
 
-The figures below come from the first clean-clone run of .ci/run on the present circuits, benches and model, through the benches named, except where a row or sentence says otherwise. That run was stopped once its settling run at ss_125C_1v71 could no longer finish inside its 60 minutes (ci_cpu), so the settling figures at ss and ff and the INL of signoff/dtc.toml come from the next clean-clone run, which shares the cores out and gave the same figures wherever both had finished. The model bench's, the loop bench's and the main configuration's dtc bench's rows come from a clean-clone run of .ci/run at the commit that put the model's DTC fit into the dtc bench and read the DTC's timing noise stage by stage (543b4f8); the loop bench's figures are the same as in the run before it, which first ran the ten-cycle model on the loop bench's own fits. The lock time and the flow's rows come from the clean-clone run of .ci/run at the commit that brought the flow, the bring-up code and the datasheet (b5336f1), which gave every other row the same figure as the runs named above. The schematics carry estimated wire loads. The DTC is drawn, and every bench of both configurations that holds it simulates its extraction (Magic, capacitance only, its parallel units merged), so every figure of a bench that holds the DTC is marked as on the extracted DTC; every other block is a schematic. Model figures come from the edge-by-edge Python model around the RTL under Verilator, with every parameter fitted by short transistor runs that the model bench makes at its own corner. Jitter is an estimate from .noise of the devices and the oscillator's impulse sensitivity function, never a figure of a noiseless run. Power is set by the specification at typical only, and the figures at the other corners are given for reference. It is that of the vdda, vddd, vddq and vddl pins over the ten live cycles, with the kit inverters that stand in for the logic's drivers and the 200 fF lane loads, but not the logic itself. For the logic the OpenROAD flow reads 41.5 mW at typical on its routed layout, a vectorless upper estimate with OpenSTA's default activity, which would take the total to about 70 mW against the 50 mW row and the logic to twenty times the plan's 2 mW (logic_power, doc/notes/flow-logic-power.md).
+The README's figures come from the clean-clone run of .ci/run at 3dc3bda, the first with every bench in one process, the bring-up cases in the model bench and the shorter block fits. Against the runs before it, the DCO, DTC, divider, reference spur, power, good-cycle and flow figures came out the same to their printed digits, and model_agreement moved from 15.06, 61.27 and 15.90 % to 14.95, 61.28 and 15.89 % with the shorter detector fit. The model bench's rows moved, because its detector fit now lands its points elsewhere and reads another window bound within its 0.1 ps tolerance, which changes which decisions fall random and so the loop's path: the worst spur went from -48.2, -47.9 and -44.1 dBc to -47.9, -43.8 and -44.1 dBc at tt, ss and ff, the ss figure on 60 - 2^-7 at e f_ref / 8 (Shorter block fits, Rows of the model bench). The settling run at typical locked one window earlier than before (5.13 against 7.69 us), as the flag there is marginal (settle_flag_margin). The paragraphs below are from the runs they name.
 
 ## Jitter by source
 
-The jitter estimate breaks down by source as follows (model bench, clean-clone run, extracted DTC, estimate, in ps). The output's excess phase is read at the ideal reference instants, so reference noise passes in band and is rejected out of band, as at the output, and each source's part is the total less the run without that source, in power, every run 2^17 cycles with the same seeds for the sources left in (doc/notes/model.md, Jitter). The parts don't add up exactly, because the bang-bang detector's gain depends on the total noise, and a part under the two runs' own scatter (0.06, 0.14 and 0.31 ps at tt, ss and ff, from runs differing in a seed) reads as noise, or as 0 where the run without it read higher (jitter_parts). At ss_125C_1v71 the DTC's own figure now comes from a fit that reads each stage at its own node and matches seeded transients (0.44 against 0.41 ps an edge), but the detector's still rests on a held point that the transients do not bear out (3.49 against about 0.4 ps), so the DTC and detector part there stays high (jitter_detector_ss, doc/notes/dtc-detector-noise-slow-corner.md). The same change took the DTC's figure at typical from 1.20 to 0.24 ps an edge, and the estimate there from 0.50 to 0.27 ps. The model's detector fit resolves the detector's metastable window to 0.2 ps (doc/notes/model-detector-window.md).
+The jitter estimate breaks down by source as follows (model bench, clean-clone run of 3dc3bda, extracted DTC, estimate, in ps). The output's excess phase is read at the ideal reference instants, so reference noise passes in band and is rejected out of band, as at the output, and each source's part is the total less the run without that source, in power, every run 2^17 cycles with the same seeds for the sources left in (doc/notes/model.md, Jitter). The parts don't add up exactly, because the bang-bang detector's gain depends on the total noise, and a part under the two runs' own scatter (0.06, 0.14 and 0.31 ps at tt, ss and ff, from runs differing in a seed) reads as noise, or as 0 where the run without it read higher (jitter_parts). At ss_125C_1v71 the DTC's own figure now comes from a fit that reads each stage at its own node and matches seeded transients (0.44 against 0.41 ps an edge), but the detector's still rests on a held point that the transients do not bear out (3.49 against about 0.4 ps), so the DTC and detector part there stays high (jitter_detector_ss, doc/notes/dtc-detector-noise-slow-corner.md). The same change took the DTC's figure at typical from 1.20 to 0.24 ps an edge, and the estimate there from 0.50 to 0.27 ps. The model's detector fit resolves the detector's metastable window to 0.2 ps (doc/notes/model-detector-window.md).
 
 | Source | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| DCO core | 0.03 | 0.19 | 0.70 |
-| tail and bias | 0.13 | 0.21 | 1.33 |
-| reference source and buffer | 0.15 | 0.22 | 0.32 |
-| DTC and detector | 0.12 | 0.79 | 0.34 |
-| root-sum-square of the parts | 0.23 | 0.87 | 1.57 |
-| total | 0.27 | 0.84 | 1.36 |
-| noiseless run (limit cycle, DTC, modulator), not a part | 0.16 | 0.21 | 0.13 |
+| DCO core | 0.03 | 0.07 | 0.80 |
+| tail and bias | 0.12 | 0.12 | 1.32 |
+| reference source and buffer | 0.14 | 0.13 | 0.44 |
+| DTC and detector | 0.10 | 0.78 | 0.00 |
+| root-sum-square of the parts | 0.21 | 0.80 | 1.60 |
+| total | 0.26 | 0.82 | 1.34 |
+| noiseless run (limit cycle, DTC, modulator), not a part | 0.17 | 0.21 | 0.13 |
 | total on the sweep's worst-spur channel | 0.43 (57 + 2^-7) | 0.86 (60 - 2^-12) | 1.41 (58.5 + 2^-12) |
 
 ## Settling and the ten-cycle run
