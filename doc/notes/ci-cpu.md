@@ -30,3 +30,25 @@ Every time-out is set from the run's CPU alone with a margin of about two, and `
 | div2 deck | prints its CPU, so every run has a time | this note |
 
 The DTC curve, the detector and the phase samples, the settling run's transient and the ten-cycle deck could not be cut further without moving a figure beyond its tolerance, and each note says what was tried.
+
+## The clean-clone run
+
+The clean-clone run of .ci/run at 3dc3bda, with an empty HOME on 8 cores, ended signoff/dtc.toml at SIGNOFF PASS and the main configuration at SIGNOFF OPEN, with every failing row on the pending list and all four faults caught. It took 280.8 CPU minutes and 61.5 minutes of wall time, against 413.9 and 61.6 for the run of b5336f1, which started half as many jobs again as there are cores. CPU minutes by the plan's groups, each run's CPU as .ci/run printed it:
+
+| Group | Run | Budget |
+|---|---|---|
+| ten-cycle loop bench, its fits included | 46.3 | 36 |
+| settling runs | 50.4 | 30 |
+| model bench, its fits and the bring-up cases included | 28.9 | 24 |
+| the model row's circuit fault (the model bench again) | 24.1 | 24 |
+| flow | 68.9 | 25 |
+| DTC runs of both configurations and the layout fault | 39.6 | 30 |
+| refspur, dco and its fault, div2, logic and its fault | 18.9 | 25 |
+| builds, tests and signoff's own work | about 3.5 | 5 |
+| total | 280.8 | 199 |
+
+The main configuration's spec check ran from 0 to 43.5 minutes. The small runs (dco, div2, refspur, the dtc runs and samples) were done by 6 minutes, the model bench's three runs started then and took 9 to 10 minutes, the flow started at 5.7 minutes and took 37.8 minutes on 2 threads, and the settling runs started between 15 and 21 minutes and ended by 37.7 minutes, the one at ss_125C_1v71 after 22.1. The flow, repairing and routing the 3,710 buffers of a logic that misses setup by 13.66 ns, was the last run by 6 minutes. The faults then took 16.3 minutes, because signoff gives each of the three faults a third of the 6 jobs, so the model fault's three runs went in two rounds. signoff/dtc.toml, on its one job beside, ended at about 29 minutes.
+
+## What is over
+
+The run is 31 CPU minutes over the 250 cap and 1.5 minutes over the 60 on 8 cores. The flow is 44 CPU minutes over its budget, which the plan sets for the pipelined logic, and with that logic the run would take about 237 CPU minutes and its spec check about 38 minutes, the faults then ending it near 56. The settling runs, the ten-cycle runs, the model bench and the dtc runs are over too, each by what its transistor runs or its fits need to keep their figures within tolerance, and the pending list gives each with its CPU (ci_settle, ci_loop, ci_model, ci_dtc). A 2-core machine would need about 140 minutes for this run.
