@@ -351,3 +351,18 @@ The divider delay grows by 7.5 to 8.7 ps, the pointer errors move by up to 0.23 
 ### What is left
 
 The detector and the three samples still need about 140 to 150 CPU seconds a corner here. The three phase runs alone take 65 to 75 s, and their time steps cannot move without moving the pointer errors by more than 0.1 ps. The detector's search runs about 30 precise cycles of 10 ns, warm-up cycles included, to narrow a 13 ps bracket to 0.2 ps and check it, and each cycle costs 2 to 2.5 s. Reaching 80 s would need one of these: a looser tolerance on the pointer errors (30 points a cycle moves them by 0.21 ps and saves about 30 %), fewer mismatch samples, or a detector search that places each edge from the decision before it inside one run.
+
+## Rows of the model bench
+
+The shorter fits give the same DTC curve and phases, and DCO and noise figures within their tolerances, but the detector fit's points now land elsewhere, so its offset moved by up to 0.05 ps and its window bound, an upper bound from the last bracket, from 0.064, 0.128 and 0.071 ps to 0.135, 0.042 and 0.052 ps at tt, ss and ff. The model draws a random decision for every edge inside that window, so the loop takes another path from the first such edge on. The rows moved as below (model bench at each corner before the change, and the clean-clone run of 3dc3bda after it; model on fits, DTC extracted).
+
+| Row | tt before, after | ss before, after | ff before, after |
+|---|---|---|---|
+| frac_spur_dbc | -48.23, -47.92 | -47.93, -43.85 | -44.14, -44.09 |
+| dtc_gain_error_pct | 0.545, 0.516 | 0.521, 0.709 | 0.865, 0.851 |
+| lms_cycles | 20,269, 17,423 | 21,628, 22,556 | 798, 794 |
+| jitter_ps (estimate) | 0.266, 0.262 | 0.838, 0.820 | 1.355, 1.341 |
+| sweep_lock_min | 1, 1 | 1, 1 | 1, 1 |
+| lock_time_us | 53.12, 53.12 | 53.12, 53.12 | 53.12, 53.12 |
+
+Every row stays within its limit. The largest move is the worst spur at ss_125C_1v71, which went from 60 - 2^-12 at -47.93 dBc to 60 - 2^-7 at -43.85 dBc (-51.80 dBc there before), the tone at e f_ref / 8 that the phase offsets' LMS leaves near 60 (LMS: offsets overshooting the pointer's handover). A tone that moves by 8 dB when only the detector's random draws change is a sensitivity of the model's LMS on that channel, not of the fits, and it now misses the stretch row at ss as well as at ff; it is listed (frac_spur_path).
