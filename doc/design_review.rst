@@ -241,7 +241,7 @@ Review of the changed plan
      - serious
      - Under 200 CPU minutes in all, printed by .ci/run.
      - The totals .ci/run prints.
-     - open: the second release's sign-off run took 250 CPU minutes in all and 72 minutes on 8 cores. Since then the ten-cycle run starts at every corner (26 to 40 CPU minutes on a loaded machine), the model's fits are a sixth cheaper, and the settling run keeps only the vectors it reads, but XSPICE holds trtol at 1 and every cheaper tolerance moved the DTC edges by 0.8 ps or more, so the settling run stays near 2 CPU s a cycle; with the model fault the whole run stays over the 200 that a 2-core machine needs, listed (ci_cpu); the third release's run, with the drawn DTC's own configuration, its layout fault and the random-order DTC sweep, took 407.2 CPU minutes and 87 minutes on 8 cores; once the package's ground gained the die's path to the paddle, which damps the ring that held the step down, the run with the extracted DTC in every bench took 265.4 CPU minutes and 58 minutes on 8 cores (settling run 74 CPU minutes over three corners against 113, the DTC's runs 40 against 96), still over the 200; with the fourth release's flow (86.3 CPU minutes) and bring-up bench (24.6) the clean-clone run of b5336f1 took 413.9 CPU minutes and 61.6 minutes on 8 cores, with more runs than cores started at once so that the settling run at ss_125C_1v71 starts early, and doubled time-outs after a landing check on a busier machine timed out (CI: the drawn DTC's run at ss_125C_1v71 timed out); listed
+     - open: the second release's sign-off run took 250 CPU minutes in all and 72 minutes on 8 cores. Since then the ten-cycle run starts at every corner (26 to 40 CPU minutes on a loaded machine), the model's fits are a sixth cheaper, and the settling run keeps only the vectors it reads, but XSPICE holds trtol at 1 and every cheaper tolerance moved the DTC edges by 0.8 ps or more, so the settling run stays near 2 CPU s a cycle; with the model fault the whole run stays over the 200 that a 2-core machine needs, listed (ci_cpu); the third release's run, with the drawn DTC's own configuration, its layout fault and the random-order DTC sweep, took 407.2 CPU minutes and 87 minutes on 8 cores; once the package's ground gained the die's path to the paddle, which damps the ring that held the step down, the run with the extracted DTC in every bench took 265.4 CPU minutes and 58 minutes on 8 cores (settling run 74 CPU minutes over three corners against 113, the DTC's runs 40 against 96), still over the 200; with the fourth release's flow (86.3 CPU minutes) and bring-up bench (24.6) the clean-clone run of b5336f1 took 413.9 CPU minutes and 61.6 minutes on 8 cores, with more runs than cores started at once so that the settling run at ss_125C_1v71 starts early, and doubled time-outs after a landing check on a busier machine timed out (CI: the drawn DTC's run at ss_125C_1v71 timed out); the clean-clone run of 3dc3bda, with never more processes than cores, took 280.8 CPU minutes and 61.5 minutes on 8 cores (W11); listed
    * - U5
      - On integer channels sign-data LMS integrates the loop's drift.
      - serious
@@ -441,7 +441,7 @@ The landed flow, bring-up code and datasheet were read against the files and run
      - serious
      - No more processes than cores, counting each bench's own; short block fits; the bring-up cases in the model bench; the model's review cases that no row needs in a bench of their own.
      - The CPU and wall time that .ci/run prints, each group against the plan's budget, and the fits' figures before and after (the design note Shorter block fits).
-     - run: the clean-clone run's totals and groups are in the design note CI time against its budget
+     - open: the clean-clone run of 3dc3bda with every bench in one process and never more processes than cores took 280.8 CPU minutes and 61.5 minutes on 8 cores (413.9 and 61.6 before), with the flow 68.9 against 25, the settling runs 50.4 against 30, the ten-cycle runs 46.3 against 36, the model bench 28.9 and its fault 24.1 against 24 each, and the DTC runs 39.6 against 30 (CI time against its budget); the fits' figures before and after are in Shorter block fits; listed (ci_cpu and the groups over budget)
    * - X1
      - The DTC code and the modulus reach the analog side too late at the slow corner.
      - serious

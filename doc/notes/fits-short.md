@@ -365,4 +365,4 @@ The shorter fits give the same DTC curve and phases, and DCO and noise figures w
 | sweep_lock_min | 1, 1 | 1, 1 | 1, 1 |
 | lock_time_us | 53.12, 53.12 | 53.12, 53.12 | 53.12, 53.12 |
 
-Every row stays within its limit. The largest move is the worst spur at ss_125C_1v71, which went from 60 - 2^-12 at -47.93 dBc to 60 - 2^-7 at -43.85 dBc (-51.80 dBc there before), the tone at e f_ref / 8 that the phase offsets' LMS leaves near 60 (LMS: offsets overshooting the pointer's handover). A tone that moves by 8 dB when only the detector's random draws change is a sensitivity of the model's LMS on that channel, not of the fits, and it now misses the stretch row at ss as well as at ff; it is listed (frac_spur_path).
+Every row stays within its limit. The largest move is the worst spur at ss_125C_1v71, which went from 60 - 2^-12 at -47.93 dBc to 60 - 2^-7 at -43.85 dBc (-51.80 dBc there before), the tone at e f_ref / 8 that the phase offsets' LMS leaves near 60 (Phase offsets overshooting the handovers near 60). A tone that moves by 8 dB when only the detector's random draws change is a sensitivity of the model's LMS on that channel, not of the fits, and it now misses the stretch row at ss as well as at ff; it is listed (frac_spur_path).
