@@ -183,7 +183,8 @@ def test_noise_table_reader(tmp_path):
         read_noise_table(tmp_path / "missing.data")
 
 
-def test_noise_decks_keep_sparse_and_transients_take_klu(tmp_path):
+def timing_corner(tmp_path):
+    """A corner whose netlist holds a DTC of one device a stage and a one-device reference buffer."""
     from model import ngspice
     header = tmp_path / "header.spice"
     header.write_text("* tt\n.temp 27\n.param vdd=1.8\n")
@@ -193,7 +194,12 @@ def test_noise_decks_keep_sparse_and_transients_take_klu(tmp_path):
     cells.write_text(f"* cells\n.subckt dtc in out_p vddq vss\n{stages}.ends dtc\n"
                      ".subckt ref_buffer ref_in clk_ref vddq vss\nxs clk_ref ref_in vss vss sky130_fd_pr__nfet_01v8\n"
                      ".ends ref_buffer\n")
-    corner = ngspice.Corner("tt", header, cells, tmp_path, 1.8)
+    return ngspice.Corner("tt", header, cells, tmp_path, 1.8)
+
+
+def test_noise_decks_keep_sparse_and_transients_take_klu(tmp_path):
+    from model import ngspice
+    corner = timing_corner(tmp_path)
     held = noise.held_noise_deck(corner, 26, 256, [(0.0, 0.9, 0.9)], "diff")
     timing = noise.timing_decks(corner)
     for deck in (held, timing["timing_dtc"], timing["timing_held"]):
@@ -205,16 +211,7 @@ def test_noise_decks_keep_sparse_and_transients_take_klu(tmp_path):
 
 
 def test_timing_decks_split_edges_from_the_held_blocks(tmp_path):
-    from model import ngspice
-    header = tmp_path / "header.spice"
-    header.write_text("* tt\n.temp 27\n.param vdd=1.8\n")
-    cells = tmp_path / "cells.spice"
-    stages = "".join(f"x{node} {node} in vss vss sky130_fd_pr__nfet_01v8 w=1\n"
-                     for node in noise.DTC_NODES + ("out_p",))
-    cells.write_text(f"* cells\n.subckt dtc in out_p vddq vss\n{stages}.ends dtc\n"
-                     ".subckt ref_buffer ref_in clk_ref vddq vss\nxs clk_ref ref_in vss vss sky130_fd_pr__nfet_01v8\n"
-                     ".ends ref_buffer\n")
-    decks = noise.timing_decks(ngspice.Corner("tt", header, cells, tmp_path, 1.8))
+    decks = noise.timing_decks(timing_corner(tmp_path))
     assert list(decks) == ["timing_edges", "timing_dtc", "timing_held"]
     edges, held_dtc, held = decks.values()
     assert "tran " in edges and "noise " not in edges
