@@ -31,6 +31,8 @@ Every time-out is set from the run's CPU alone with a margin of about two, and `
 
 The DTC curve, the detector and the phase samples, the settling run's transient and the ten-cycle deck could not be cut further without moving a figure beyond its tolerance, and each note says what was tried.
 
+Two things on the way broke the count. cocotb builds Verilator's C++ with up to four make jobs, so the model and logic benches briefly ran four compilers each; both now set the runner's build jobs to one. And in the clean-clone run .ci/run printed 0.0 CPU minutes for the builds and the whole run, because it read bash's `times` inside a command substitution, whose subshell has waited for no process; it now writes `times` to a file from its own shell, and fails if nothing comes back. The run's own total below is from `time` around .ci/run.
+
 ## The clean-clone run
 
 The clean-clone run of .ci/run at 3dc3bda, with an empty HOME on 8 cores, ended signoff/dtc.toml at SIGNOFF PASS and the main configuration at SIGNOFF OPEN, with every failing row on the pending list and all four faults caught. It took 280.8 CPU minutes and 61.5 minutes of wall time, against 413.9 and 61.6 for the run of b5336f1, which started half as many jobs again as there are cores. CPU minutes by the plan's groups, each run's CPU as .ci/run printed it:
