@@ -41,13 +41,13 @@ First review
      - serious
      - Targets of 1 % gain error in the model and an INL bow under 0.7 ps.
      - Model channel sweep with the gain forced to 3 % and 1 %.
-     - run: -37.5 and -46.3 dBc at tt, -35.9 and -42.3 at ss, -36.3 and -43.1 at ff (model bench); after the LMS the gain error is 0.5 % or less at every corner
+     - run: -36.1 and -44.0 dBc at tt, -36.7 and -46.5 at ss, -36.4 and -43.7 at ff (model_review bench on 3dc3bda, make model-review); after the LMS the gain error is 0.85 % or less at every corner (model bench, clean-clone run of 3dc3bda)
    * - R5
      - Phase spacing neither equal nor trimmed: phase 0 alone carried the counter's load.
      - serious
      - Dummy loads on ph1 to ph3 equal within 1 fF, matched converters, three phase-offset terms in the LMS, DTC range of 200 ps.
      - phases bench spacings at every corner; model sweep with a planted 5 ps offset.
-     - run: phases bench with the window counter on ph0 and its copies on ph1 to ph3, spacings 164.8 to 167.5 ps and loads 29.81 to 30.26 fF at typical (schematic); planted 5 ps on one phase leaves 1.13, 3.82 and 1.38 ps after the LMS at tt, ss and ff (model bench); converter mismatch 1.64 ps sigma and the phases bench's mismatch samples are open
+     - run: phases bench with the window counter on ph0 and its copies on ph1 to ph3, spacings 164.8 to 167.5 ps and loads 29.81 to 30.26 fF at typical (schematic); planted 5 ps on one phase leaves 0.39, 0.49 and 0.34 ps after the LMS at tt, ss and ff (model_review bench on 3dc3bda, make model-review); converter mismatch 1.64 ps sigma and the phases bench's mismatch samples are open
    * - R6
      - DCO had about 1 % corner margin.
      - serious

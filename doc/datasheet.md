@@ -202,7 +202,7 @@ Jitter and phase noise are estimates from the devices' .noise and the oscillator
 | root-sum-square of the parts | 0.21 | 0.80 | 1.60 |
 | total | 0.26 | 0.82 | 1.34 |
 | noiseless run (limit cycle, DTC, modulator), not a part | 0.17 | 0.21 | 0.13 |
-| total on the sweep's worst-spur channel | 0.43 (57 + 2^-7) | 0.86 (60 - 2^-12) | 1.41 (58.5 + 2^-12) |
+| total on the sweep's worst-spur channel, model_review bench | 0.42 (57 + 2^-7) | 0.85 (60 - 2^-7) | 1.43 (58.5 + 2^-12) |
 
 The parts don't add up exactly, because the bang-bang detector's gain depends on the total noise. A part smaller than the scatter between two runs that differ only in a seed (0.06, 0.14 and 0.31 ps at tt, ss and ff) is not resolved. At ss_125C_1v71 the DTC and detector part is high because the detector's noise fit rests on a held point that gives 3.49 ps an edge, where seeded transients show about 0.4 ps. The estimate has no supply-noise part, because no supply noise spectrum is set for the pins.
 

@@ -19,7 +19,7 @@ The jitter estimate breaks down by source as follows (model bench, clean-clone r
 | root-sum-square of the parts | 0.21 | 0.80 | 1.60 |
 | total | 0.26 | 0.82 | 1.34 |
 | noiseless run (limit cycle, DTC, modulator), not a part | 0.17 | 0.21 | 0.13 |
-| total on the sweep's worst-spur channel | 0.43 (57 + 2^-7) | 0.86 (60 - 2^-12) | 1.41 (58.5 + 2^-12) |
+| total on the sweep's worst-spur channel, model_review bench | 0.42 (57 + 2^-7) | 0.85 (60 - 2^-7) | 1.43 (58.5 + 2^-12) |
 
 ## Settling and the ten-cycle run
 

@@ -162,6 +162,20 @@ At ss_125C_1v71 (after the detector fit's skew window was widened for the slow D
 
 With LoopParams.nominal() (`--nominal`, lms_mu = 3) the same run gave lms_cycles 7301, frac_spur_dbc -52.9 and r4 figures of -36.5 and -43.6 dBc. The fitted run is worse near integers because its worst phase sample is 5.4 ps off where the nominal set is 1.8 ps off.
 
+### The design review's cases
+
+The cases that no row needs run in the model_review bench, which makes the same fits and the same row cases first. `signoff sim signoff/plumb_edge.toml model_review --corner C` at each corner on 3dc3bda gave the figures below (model on fits, DTC extracted; jitter an estimate).
+
+| Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| r4_spur_gain_3pct_dbc, r4_spur_gain_1pct_dbc | -36.1, -44.0 | -36.7, -46.5 | -36.4, -43.7 |
+| r5_spur_dbc, r5_residual_ps | -48.8, 0.39 | -46.4, 0.49 | -46.1, 0.34 |
+| frac_spur_noisy_dbc (estimate) | -46.6 | -40.7 | -34.4 |
+| jitter_worst_spur_channel_ps (estimate) | 0.42 on 57 + 2^-7 | 0.85 on 60 - 2^-7 | 1.43 on 58.5 + 2^-12 |
+| frac_spur_dbc, the same sweep as the model bench's | -47.92 | -43.85 | -43.89 |
+
+At ff the noiseless sweep read -43.89 dBc here and -44.09 dBc in the model bench of the clean-clone run, with the same fits, because here the noisy sweep runs before it in the same simulator process. So a case's result depends on the cases before it, and some state of the logic outlives the reset between cases; tt and ss came out the same to the last digit (model_case_state).
+
 ## Known failures
 
 Near integer channels the phase offsets do not settle. On 2N = 58 + 2^-12 the pointer alternates between two phases for about 4096 cycles at a time, and the offsets wander with it, so the detector sees 3.9 ps rms against 0.4 ps on 58 - 2^-12, and the spur is -35.2 dBc. On 2N = 60 - 2^-7 the pointer rests on one phase for 128 cycles at a time. In the nominal model the offsets wandered there to (13, 58, 27) codes with nothing planted and to (-23, -70, -31) with 5 ps planted, giving 6 to 8 ps rms and spurs of -42 and -28 dBc. With the LMS off and the ideal gain, the same channel runs at 0.34 ps rms, so the divider and DCO model are not the cause. In the fitted run R5 left 6.2 ps on phase 3 at 60 - 2^-7.
