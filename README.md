@@ -14,7 +14,6 @@ plumb-edge is a fractional-N clock synthesizer IP on SKY130 at 1.8 V for the PHY
   └── bias (res_high_po) feeds the DCO tail (low-passed, with a bypass), CML tails and converters
 ```
 
-
 The supplies are vdda (bias, oscillator, divider, lane buffers, bank code drivers), vddd (converters and the divider's logic), vddq (reference buffer, DTC, detector) and vddl with vssl (logic). Every bench that holds the DTC, and every loop and spur bench, feeds each pin and both grounds through a package model.
 
 ## Results
