@@ -278,10 +278,9 @@ PHASE_SEEDS = (1, 2, 3)           # mismatch samples of the divider's phases; th
 TAIL_TAU_DEFAULT = 1.6e-6
 
 
-def fitted_params(corner, noise=True):
+def fitted_params(corner):
     """LoopParams and the drift's moves from the block fits at this corner, through $SIGNOFF_HEADER and
-    $SIGNOFF_NETLIST. With noise false only the fits that acquisition and lock need are made (no ISF, noise
-    spectra or drift), and the drift's moves are None.
+    $SIGNOFF_NETLIST.
 
     The fits fall in chains that share nothing but the corner: the DCO's curve and what needs its coarse code,
     the detector, each mismatch sample of the divider's phases, the DTC's curve and the timing noise. They run
@@ -289,8 +288,8 @@ def fitted_params(corner, noise=True):
     all have ended the worst phase sample is noted, then the other chains in this order.
     """
     from model import fits
-    chains = [(_dco_chain, noise), (_detector_chain,), *((_phase_sample_chain, seed) for seed in PHASE_SEEDS),
-              (_dtc_chain,)] + ([(_timing_noise_chain,)] if noise else [])
+    chains = [(_dco_chain,), (_detector_chain,), *((_phase_sample_chain, seed) for seed in PHASE_SEEDS),
+              (_dtc_chain,), (_timing_noise_chain,)]
     outcomes = [chain(corner, *arguments) for chain, *arguments in chains]
     found = {"phases": fits.worst_phases(results.pop("phase_sample") for results, _ in outcomes
                                          if "phase_sample" in results)}
@@ -305,9 +304,7 @@ def fitted_params(corner, noise=True):
     save_fits(corner.folder / "fits.json", found)
     curve, pushing, dtc, detector, phases = (found[name] for name in ("dco", "pushing", "dtc", "detector", "phases"))
     spectra = {name: found[name] for name in ("dco_noise", "tail_noise", "timing_noise") if name in found}
-    if not noise:
-        spectra = {}
-    elif len(spectra) == 3:
+    if len(spectra) == 3:
         spectra = {"dco": spectra["dco_noise"], "tail": spectra["tail_noise"], "timing": spectra["timing_noise"]}
     else:
         spectra = {"failure": "; ".join(found.get("noise_failures", [])) or "a noise fit gave no result"}
@@ -334,7 +331,7 @@ def _fit_line(name, result):
     return f"note: fit {name}: " + ", ".join(f"{key} {value}" for key, value in fits.figures(result).items())
 
 
-def _dco_chain(corner, noise=True):
+def _dco_chain(corner):
     """The DCO's curve and pushing, then its ISF, noise and drift at the coarse code the curve chose."""
     from benchlib import RunError
     from model import fits
@@ -344,8 +341,6 @@ def _dco_chain(corner, noise=True):
     coarse = found["dco"].coarse
     found["pushing"] = fits.fit_pushing(corner, coarse)
     lines.append(_fit_line("pushing", found["pushing"]))
-    if not noise:
-        return found, lines
     # The noise fits only serve the jitter estimate. A failure there is kept and raised once the rest has run.
     try:
         isf = fits.fit_dco_isf(corner, coarse)
