@@ -23,13 +23,13 @@ The jitter estimate breaks down by source as follows (model bench, clean-clone r
 
 ## Settling and the ten-cycle run
 
-The settling run reaches lock in 7.69 us at typical, with 1.28 ps rms at the detector over the last 256 cycles, in 10.25 us at ss_125C_1v71 with 1.09 ps and in 5.13 us at ff_n40C_1v89 with 1.00 ps, all on the extracted DTC. Before the DTC's driver pfet and gate stage grew, the same run on the extraction locked at typical one window earlier, at 5.13 us (doc/notes/package-substrate.md). The divider fit inside the run can try three largest steps in turn, because the old package's ground stopped the integration at some of them; with the paddle ground every run so far used the first (doc/notes/settle-divider-fit-step.md). The runs with the DTC gain forced to half and to zero at typical never set the flag (doc/notes/settle-forced-gain.md). The logic bench locks 42.4 to 47.5 us after a channel write with the gain held (model, typical parameters), which the bring-up row will take from the C code in the fourth release.
+The settling run reaches lock in 5.13 us at typical, with 0.74 ps rms at the detector over the last 256 cycles, in 10.25 us at ss_125C_1v71 with 0.81 ps and in 5.13 us at ff_n40C_1v89 with 1.06 ps, all on the extracted DTC (clean-clone run of 3dc3bda; the run of b5336f1 locked at typical one window later, at 7.69 us, settle_flag_margin). Before the DTC's driver pfet and gate stage grew, the same run on the extraction locked at typical one window earlier, at 5.13 us (doc/notes/package-substrate.md). The divider fit inside the run can try three largest steps in turn, because the old package's ground stopped the integration at some of them; with the paddle ground every run so far used the first (doc/notes/settle-divider-fit-step.md). The runs with the DTC gain forced to half and to zero at typical never set the flag (doc/notes/settle-forced-gain.md). The logic bench locks 42.4 to 47.5 us after a channel write with the gain held (model, typical parameters), which the bring-up row will take from the C code in the fourth release.
 
 The ten-cycle run starts on 2N = 58.7 with the codes preset, five warm-up cycles with the loop filter frozen and a 30 ps phase error at the detector, and then runs ten reference cycles in the high gear. Every block is transistors, and the logic runs in Icarus through d_cosim. The model is then started the same way, from the deck's codes, start error and DCO frequency, on the DCO, DTC, detector and phase fits that the bench makes as the model bench makes them, and step_error_pct is the largest gap between the two accumulated responses over the transistors' total change. The settling run keeps the DTC, the detector, the reference buffer and the logic (LMS on) as they are, and replaces the DCO and the dividers with an event-driven model fitted to transistor simulations that the run makes at its own corner. The logic bench runs the product's digital top, registers and sequencer included, around the model with typical parameters, under Icarus and Verilator.
 
 ## Fractional spurs and the lock flag
 
-The model's spur sweep holds 2N within 2^-7 and 2^-12 of every integer and half from 57 to 60, on each side that the register block accepts, with 57.6 and 58.6667 besides, as one chain from the converged gain, and its tone search starts six bins up (doc/notes/model.md). Once the search read the pointer's slow patterns, ss_125C_1v71 read -34.5 dBc on 60 - 2^-7 at e f_ref / 8, because the phase offsets overshot every handover of the pointer there and swung from one turn of it to the next. Their step is now a quarter of what it was, and the sweep reads -48.2, -47.9 and -44.1 dBc at tt, ss and ff (doc/notes/lms-offset-handover-overshoot.md). The same sweep showed the lock flag dropping near the halves while the gain was right, from the DTC's INL between the two residues that such a channel takes in turn, so the flag now needs the correlation to set but is cleared only by a lost balance or the fine word at an end, and corr_ok reports the correlation in STATUS (doc/notes/lock-detect-near-half.md). With the fitted noise sequences in, the sweep's short-window channels read -46.6, -39.1 and -30.0 dBc at tt, ss and ff (frac_spur_noisy_dbc, estimate, no row), where the largest bin is partly the noise's own peak (frac_spur_noisy).
+The model's spur sweep holds 2N within 2^-7 and 2^-12 of every integer and half from 57 to 60, on each side that the register block accepts, with 57.6 and 58.6667 besides, as one chain from the converged gain, and its tone search starts six bins up (doc/notes/model.md). Once the search read the pointer's slow patterns, ss_125C_1v71 read -34.5 dBc on 60 - 2^-7 at e f_ref / 8, because the phase offsets overshot every handover of the pointer there and swung from one turn of it to the next. Their step is now a quarter of what it was, and the sweep read -48.2, -47.9 and -44.1 dBc at tt, ss and ff in the clean-clone run of 543b4f8 and -47.9, -43.8 and -44.1 dBc in that of 3dc3bda, where the ss figure is 60 - 2^-7 at e f_ref / 8 again (doc/notes/lms-offset-handover-overshoot.md, frac_spur_path). The same sweep showed the lock flag dropping near the halves while the gain was right, from the DTC's INL between the two residues that such a channel takes in turn, so the flag now needs the correlation to set but is cleared only by a lost balance or the fine word at an end, and corr_ok reports the correlation in STATUS (doc/notes/lock-detect-near-half.md). With the fitted noise sequences in, the sweep's short-window channels read -46.6, -40.7 and -34.4 dBc at tt, ss and ff (frac_spur_noisy_dbc, model_review bench on 3dc3bda, estimate, no row), where the largest bin is partly the noise's own peak (frac_spur_noisy).
 
 ## Drift at a held band
 
@@ -37,7 +37,7 @@ The fine bank can't hold the die's drift at a held coarse code: the model bench 
 
 ## Ten-cycle run and the model's agreement
 
-The ten-cycle run has ten good cycles at every corner on the extracted DTC, and its model now runs on the block fits that the loop bench makes as the model bench makes them, with only the start state and the deck's DCO period from the deck. It agrees within 15.06 and 15.90 % at tt and ff but misses at ss_125C_1v71 with 61.27 % (42.51 % with the DTC as a line and the deck's divider timing), because there the deck's DTC delay depends on the pointer that launched the feedback edge, by up to 10.2 ps, and the phase fit's pointer spacings, from a divide-by-2 driven by two sines, differ from the deck's by up to 5.6 ps. With both taken from the deck the model follows the transistors within 3.55 % (model_agreement, doc/notes/loop-model-on-fits.md).
+The ten-cycle run has ten good cycles at every corner on the extracted DTC, and its model now runs on the block fits that the loop bench makes as the model bench makes them, with only the start state and the deck's DCO period from the deck. It agrees within 14.95 and 15.89 % at tt and ff but misses at ss_125C_1v71 with 61.28 % (clean-clone run of 3dc3bda) (42.51 % with the DTC as a line and the deck's divider timing), because there the deck's DTC delay depends on the pointer that launched the feedback edge, by up to 10.2 ps, and the phase fit's pointer spacings, from a divide-by-2 driven by two sines, differ from the deck's by up to 5.6 ps. With both taken from the deck the model follows the transistors within 3.55 % (model_agreement, doc/notes/loop-model-on-fits.md).
 
 ## The model's DTC curve
 
