@@ -111,8 +111,8 @@ def flow_threads(environment):
 def run_flow(work, log):
     threads = flow_threads(os.environ)
     print(f"note: the flow runs with {threads} threads")
-    # OpenMP's threads spin while they wait, so a step that runs on one thread would burn every thread's core;
-    # passive waiting leaves the results as they are and frees those cores for the other benches.
+    # OpenMP's threads spin for a while before they sleep, so idle threads wait passively, off the cores that
+    # the other benches use. It changes no result (the same slack and power on 2 and on 4 threads).
     environment = dict(os.environ, NUM_CORES=str(threads), OMP_WAIT_POLICY="PASSIVE")
     command = ["make", "-C", environment["FLOW_HOME"], f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
                f"NUM_CORES={threads}"]

@@ -26,7 +26,7 @@ Every time-out is set from the run's CPU alone with a margin of about two, and `
 | ten-cycle bench | fits in the bench's own process, only the vectors written out are saved | Ten-cycle run: CPU |
 | settling run | the DCO search from the nominal band, the divider fit stops after its second edge | Settling run: CPU time |
 | dtc bench | a mismatch sample runs the ordered sweep to code 576 only, the deck saves the nodes it reads | DTC bench: CPU |
-| flow | OpenMP threads wait passively, threads from FLOW_THREADS | this note |
+| flow | threads from FLOW_THREADS, OpenMP threads waiting passively (its saving was not measured apart; CTS and global routing still run at 2.5 to 2.7 threads' CPU on 4 threads) | this note |
 | div2 deck | prints its CPU, so every run has a time | this note |
 
 The DTC curve, the detector and the phase samples, the settling run's transient and the ten-cycle deck could not be cut further without moving a figure beyond its tolerance, and each note says what was tried.
