@@ -102,12 +102,6 @@ def measured(log, name, deck_name):
     return float(match.group(1))
 
 
-def fit_dco(corner):
-    """Tuning curve around the channel's coarse code, from the transistor DCO at this corner."""
-    import dco_tune
-    return fit_dco_from_transistors(corner, dco_tune)
-
-
 def fit_dtc(corner, klu=True):
     """DTC delay from its input to the crossing of out_p and out_n, at code 0 and full scale.
 
