@@ -54,3 +54,5 @@ The main configuration's spec check ran from 0 to 43.5 minutes. The small runs (
 ## What is over
 
 The run is 31 CPU minutes over the 250 cap and 1.5 minutes over the 60 on 8 cores. The flow is 44 CPU minutes over its budget, which the plan sets for the pipelined logic, and with that logic the run would take about 237 CPU minutes and its spec check about 38 minutes, the faults then ending it near 56. The settling runs, the ten-cycle runs, the model bench and the dtc runs are over too, each by what its transistor runs or its fits need to keep their figures within tolerance, and the pending list gives each with its CPU (ci_settle, ci_loop, ci_model, ci_dtc). A 2-core machine would need about 140 minutes for this run.
+
+A second clean-clone run, of 7de79fa (the same benches, with the CPU count mended and the review mends), exited 0 with the same verdicts and every fault caught, and printed 272.9 CPU minutes and 61 minutes of wall time on 8 cores: ten-cycle runs 42.7, settling runs 52.4, model bench 24.7, its fault 25.2, flow 69.3, DTC runs 37.0, refspur, dco, div2, logic and faults 18.3, builds and tests 1.8.
