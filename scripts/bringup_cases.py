@@ -43,6 +43,15 @@ REFUSED_CHANNELS = [56.5, 60.5]
 FORCED_BEYOND_HZ = 100e6             # DCO held this far above the highest band
 ERROR_PATHS = ("channel_range", "search_failed", "lock_timeout")
 TRACE_LIMIT_CYCLES = 40000         # the traced run's power-on, polls and hold, with room
+# Bring-up from the reset GAIN_PRESET on channels whose residue moves slowly, G read every cycle. A run goes on
+# to 40,000 cycles from the enable, the LMS's whole allowance, and its G is the mean of the last 4096. 1000
+# polls are about 1 ms, more than twice that allowance.
+RESET_CHANNELS = [58 + 2.0**-7, 60 - 2.0**-7, 59 - 2.0**-9]
+RESET_POLLS = 1000
+RESET_RUN_CYCLES = 40000
+RESET_HOLD_CYCLES = 1024
+RESET_MEAN_CYCLES = 4096
+RESET_TRACE_LIMIT_CYCLES = 120000
 
 
 class BenchError(RuntimeError):
@@ -128,7 +137,9 @@ def simulate(folder, params, library):
             "gain_reads": GAIN_READS, "gain_read_cycles": GAIN_READ_CYCLES, "runs": runs, "lock_polls": LOCK_POLLS,
             "hold_cycles": HOLD_CYCLES, "hold_limit_cycles": HOLD_LIMIT_CYCLES, "refused_channels": REFUSED_CHANNELS,
             "forced_beyond_hz": FORCED_BEYOND_HZ, "fail_polls": FAIL_POLLS, "short_polls": SHORT_POLLS,
-            "trace_limit_cycles": TRACE_LIMIT_CYCLES}
+            "trace_limit_cycles": TRACE_LIMIT_CYCLES, "reset_channels": RESET_CHANNELS, "reset_polls": RESET_POLLS,
+            "reset_run_cycles": RESET_RUN_CYCLES, "reset_hold_cycles": RESET_HOLD_CYCLES,
+            "reset_trace_limit_cycles": RESET_TRACE_LIMIT_CYCLES}
     plan_file = folder / "plan.pickle"
     plan_file.write_bytes(pickle.dumps(plan))
     results = folder / "results.jsonl"
@@ -217,8 +228,44 @@ def report(runs, records):
     return failures
 
 
+def held_from_first_rise(locks):
+    """True when the lock flag rose and never fell again."""
+    locks = np.asarray(locks)
+    risen = np.nonzero(locks)[0]
+    return len(risen) > 0 and bool(np.all(locks[risen[0]:]))
+
+
+def reset_gain_runs(params, records):
+    """The bring-up runs from the reset GAIN_PRESET, each as G against the right G from the C code's enable on.
+
+    Each comes back as the channel, the right G and G every reference cycle (both in quarter codes), the
+    settled G (the mean of the last RESET_MEAN_CYCLES of a run that locked, else the last G), and whether the
+    C code saw lock and the flag then held to the end.
+    """
+    runs = []
+    by_channel = {entry["channel"]: entry for entry in records if entry["kind"] == "reset_gain"}
+    for channel in RESET_CHANNELS:
+        entry = by_channel.get(channel)
+        if entry is None:
+            raise BenchError(f"no bring-up from the reset gain on 2N = {channel} came back")
+        if entry["enabled_fs"] is None or not entry["gains"]:
+            raise BenchError(f"2N = {channel}: the C code never set enable, or G was never read ({entry['error']})")
+        start = int(round((entry["enabled_fs"] - entry["trace_start_fs"]) / REFERENCE_PERIOD_FS))
+        gains = np.asarray(entry["gains"][start:], dtype=float)
+        if len(gains) == 0:
+            raise BenchError(f"2N = {channel}: the trace of G ends before the enable")
+        locked = entry["code"] == 0 and held_from_first_rise(entry["locks"][start:])
+        settled = float(np.mean(gains[-RESET_MEAN_CYCLES:])) if locked else float(gains[-1])
+        error = entry["error"] if entry["code"] != 0 else "the lock flag fell again" if not locked else ""
+        runs.append({"channel": channel, "ideal": params.ideal_gain(channel) * 4, "gains": gains,
+                     "settled": settled, "locked": locked, "error": error,
+                     "states": " ".join(f"{state}@{cycle - start}" for cycle, state in entry["states"])})
+    return runs
+
+
 def run(folder, params):
-    """Every bring-up case on these parameters, in one simulator process; returns the failures."""
+    """Every bring-up case on these parameters, in one simulator process; returns the failures and the runs
+    from the reset gain (reset_gain_runs)."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     print(f"note: bring-up on {params.source}: ideal G on 2N = {CONVERGE_CHANNEL} "
@@ -234,4 +281,4 @@ def run(folder, params):
         print(f"note: lock_trace.csv holds the run {traces[0]['name']}, {len(traces[0]['rows'])} cycles")
     for failure in failures:
         print(f"note: bring-up failure: {failure}")
-    return failures
+    return failures, reset_gain_runs(params, records)

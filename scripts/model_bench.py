@@ -240,6 +240,20 @@ def cycles_within(gain, ideal, limit=GAIN_LIMIT_PCT):
     return int(outside[-1] + 1)
 
 
+def reset_run_cycles(run):
+    """Cycles from the enable until G stays within GAIN_LIMIT_PCT, for a bring-up run from the reset gain; a run
+    that did not lock and hold counts as never settled, one cycle longer than its trace."""
+    cycles = cycles_within(run["gains"], run["ideal"]) if run["locked"] else None
+    value = len(run["gains"]) + 1 if cycles is None else cycles
+    within = (f"within {GAIN_LIMIT_PCT:g} % from cycle {cycles} after the enable" if cycles is not None else
+              f"not settled within {GAIN_LIMIT_PCT:g} % in its {len(run['gains'])} cycles after the enable")
+    print(f"note: bring-up from the reset gain on 2N = {run['channel']:.7f}: right G {run['ideal']:.0f} quarter codes, "
+          f"{'settled' if run['locked'] else 'last'} {run['settled']:.0f} "
+          f"({gain_error_pct(run['settled'], run['ideal']):+.3f} %), {within}, "
+          f"{'locked and held' if run['locked'] else 'no lock: ' + run['error']}; states {run['states']}")
+    return value
+
+
 def clipped_codes(codes):
     """Edges whose DTC code sits at 1023 and at 0, where the logic saturates it."""
     codes = np.asarray(codes)
@@ -480,7 +494,8 @@ def show(name, value):
     print(f"{name} = {text}")
 
 
-def run_bench(params, folder, drift_moves, review=False):
+def run_bench(params, folder, drift_moves, lms, review=False):
+    """Every model case; lms gets the LMS runs' gain errors and cycles, which the bring-up runs join."""
     runner = rtl.build(folder)
     status = 0
 
@@ -505,7 +520,6 @@ def run_bench(params, folder, drift_moves, review=False):
         print(f"note: LMS from {RESET_GAIN:.0f} codes a period on 2N = {channel:.6f}, ideal {run['ideal']:.1f}, "
               f"converged {settled:.1f} ({gain_error_pct(settled, run['ideal']):+.3f} %) after "
               f"{lms_cycles[-1]} cycles, offsets {run['offsets']} codes, rms error {run['error_rms'] * 1e12:.3f} ps")
-    show("lms_cycles", max(lms_cycles))
     for name in ("third", "triple"):
         run = converged[name]
         cycles = cycles_within(run["gain"], run["ideal"])
@@ -572,7 +586,6 @@ def run_bench(params, folder, drift_moves, review=False):
     worst_channel = sweep[int(np.argmax(levels))]["channel"]
     show("sweep_lock_min", min(run["lock"] for run in sweep))
     gain_errors += [abs(gain_error_pct(run["gain"], run["ideal"])) for run in sweep]
-    show("dtc_gain_error_pct", max(gain_errors))
 
     # codes at the DTC's ends over the LMS runs from the reset gain and the spur sweep
     counted = [converged[("reset", channel)] for channel in LMS_CHANNELS] + sweep
@@ -632,6 +645,8 @@ def run_bench(params, folder, drift_moves, review=False):
     if noise_failure is not None:
         raise noise_failure
     jitter_report(dict(zip(jitter_runs, outcome["jitter"])), list(noise), Path(folder) / "jitter_spectra.npz")
+    lms["errors"] += gain_errors
+    lms["cycles"] += lms_cycles
     if not review:
         return status
 
@@ -700,13 +715,22 @@ def main():
     show("fit_cpu_s", fitted - start)
 
     try:
-        status = run_bench(params, folder, moves, arguments.review)
+        lms = {"errors": [], "cycles": []}
+        status = run_bench(params, folder, moves, lms, arguments.review)
         if arguments.review:
-            return status
-        # the C bring-up code's cases on the same fits, G held from the LMS's convergence in its own run
-        import bringup_cases
-        if bringup_cases.run(folder / "bringup", params):
-            status = 1
+            print("note: lms_cycles and dtc_gain_error_pct below leave out the bring-up runs, which the model bench "
+                  "adds")
+        else:
+            # the C bring-up code's cases on the same fits: lock times with G held, and bring-up from the reset gain
+            import bringup_cases
+            failures, reset_runs = bringup_cases.run(folder / "bringup", params)
+            if failures:
+                status = 1
+            for run in reset_runs:
+                lms["errors"].append(abs(gain_error_pct(run["settled"], run["ideal"])))
+                lms["cycles"].append(reset_run_cycles(run))
+        show("lms_cycles", max(lms["cycles"]))
+        show("dtc_gain_error_pct", max(lms["errors"]))
         return status
     finally:
         show("cpu_s", time.process_time() + _children() - start)

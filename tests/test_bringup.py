@@ -312,3 +312,73 @@ def test_trace_without_a_write_fails(tmp_path):
     from bringup_cases import write_trace
     with pytest.raises(BenchError):
         write_trace(tmp_path / "lock_trace.csv", {"name": "ordinary", "written_fs": None, "rows": []}, 2.94e9)
+
+
+# bring-up from the reset gain
+
+def reset_record(channel, gains, locks, code=0, enable_cycle=3):
+    return {"kind": "reset_gain", "channel": channel, "seed": 1, "code": code,
+            "error": "no error" if code == 0 else "band search or acquisition failed", "status": {},
+            "enabled_fs": (10 + enable_cycle) * REFERENCE_PERIOD_FS, "trace_start_fs": 10 * REFERENCE_PERIOD_FS,
+            "gains": list(gains), "locks": list(locks), "states": [[0, "OFF"], [enable_cycle + 1, "BIAS"]]}
+
+
+def reset_records(gains, locks, **changes):
+    from bringup_cases import RESET_CHANNELS
+    return [reset_record(channel, gains, locks, **changes) for channel in RESET_CHANNELS]
+
+
+def test_held_from_first_rise():
+    from bringup_cases import held_from_first_rise
+    assert held_from_first_rise([0, 0, 1, 1, 1])
+    assert not held_from_first_rise([0, 1, 1, 0, 1])
+    assert not held_from_first_rise([0, 0, 0])
+    assert not held_from_first_rise([])
+
+
+def test_reset_runs_start_at_the_enable_and_settle_on_the_last_cycles():
+    from bringup_cases import RESET_MEAN_CYCLES, reset_gain_runs
+    from model.params import LoopParams
+    params = LoopParams.nominal()
+    # three cycles before the enable at 1000, then RESET_MEAN_CYCLES at 500 after a first stretch at 2000
+    gains = [1000] * 3 + [2000] * 100 + [500] * RESET_MEAN_CYCLES
+    locks = [0] * 50 + [1] * (len(gains) - 50)
+    runs = reset_gain_runs(params, reset_records(gains, locks))
+    assert len(runs) == 3
+    for run in runs:
+        assert len(run["gains"]) == len(gains) - 3
+        assert run["gains"][0] == 2000
+        assert run["settled"] == pytest.approx(500)
+        assert run["locked"]
+        assert run["ideal"] == pytest.approx(params.ideal_gain(run["channel"]) * 4)
+
+
+def test_reset_run_whose_flag_falls_is_not_locked():
+    from bringup_cases import reset_gain_runs
+    from model.params import LoopParams
+    gains = [1000] * 200
+    locks = [0] * 50 + [1] * 50 + [0] * 10 + [1] * 90
+    runs = reset_gain_runs(LoopParams.nominal(), reset_records(gains, locks))
+    assert not any(run["locked"] for run in runs)
+    assert all(run["error"] == "the lock flag fell again" for run in runs)
+
+
+def test_reset_run_without_lock_takes_the_last_gain():
+    from bringup_cases import reset_gain_runs
+    from model.params import LoopParams
+    gains = list(range(100, 300))
+    runs = reset_gain_runs(LoopParams.nominal(), reset_records(gains, [0] * 200, code=6))
+    assert all(not run["locked"] and run["settled"] == 299 for run in runs)
+
+
+def test_reset_runs_missing_or_garbled_fail():
+    from bringup_cases import RESET_CHANNELS, reset_gain_runs
+    from model.params import LoopParams
+    params = LoopParams.nominal()
+    records = reset_records([1000] * 10, [1] * 10)
+    with pytest.raises(BenchError, match="no bring-up"):
+        reset_gain_runs(params, records[:2])
+    with pytest.raises(BenchError, match="never set enable"):
+        reset_gain_runs(params, [dict(records[0], enabled_fs=None)] + records[1:])
+    with pytest.raises(BenchError, match="ends before the enable"):
+        reset_gain_runs(params, [reset_record(RESET_CHANNELS[0], [1000] * 2, [0] * 2)] + records[1:])

@@ -207,3 +207,15 @@ def test_jitter_report_refuses_a_garbled_run():
     phases["without_small"] = np.full(2**15, np.nan)
     with pytest.raises(ValueError):
         model_bench.jitter_report(phases, ["small", "large"])
+
+
+def test_reset_run_cycles_counts_a_locked_run_and_fails_one_without_lock(capsys):
+    gains = settling(1.6 * IDEAL)
+    run = {"channel": 58.0078125, "ideal": IDEAL, "gains": gains, "settled": float(gains[-1]), "locked": True,
+           "error": "", "states": "NORMAL@10"}
+    expected = int(np.ceil(np.log(0.6 / 0.03) / 0.02))
+    assert model_bench.reset_run_cycles(run) == expected
+    assert model_bench.reset_run_cycles(dict(run, locked=False, error="no lock")) == len(gains) + 1
+    out = capsys.readouterr().out
+    assert f"within 3 % from cycle {expected}" in out
+    assert "not settled within 3 %" in out

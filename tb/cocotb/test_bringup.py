@@ -57,6 +57,31 @@ class Trace:
             await Timer(REF_PERIOD_FS, unit="fs")
 
 
+class GainTrace:
+    """G and the lock pin once a reference cycle from the moment it is made, and the sequencer's states."""
+
+    def __init__(self, env, limit):
+        self.env = env
+        self.start_fs = env.now_fs()
+        self.gains = []
+        self.locks = []
+        self.states = []
+        self.running = True
+        cocotb.start_soon(self._sample(limit))
+
+    async def _sample(self, limit):
+        env = self.env
+        for cycle in range(limit):
+            if not self.running:
+                return
+            state = env.state()
+            if not self.states or self.states[-1][1] != STATE_NAMES[state]:
+                self.states.append((cycle, STATE_NAMES[state]))
+            self.gains.append(int(env.dut.dtc_gain.value))
+            self.locks.append(int(env.dut.lock.value))
+            await Timer(REF_PERIOD_FS, unit="fs")
+
+
 def plan():
     return pickle.loads(Path(os.environ["BRINGUP_PLAN"]).read_bytes())
 
@@ -167,6 +192,31 @@ async def held_gain_lock(dut):
                 "error": device.error_string(code), "status": status, "written_fs": written_fs,
                 "events": watch.since(called_fs), "end_fs": env.now_fs(), "held": bool(held_lock),
                 "gain": gain, "fine_word": int(dut.u_pll_top.fine_word.value) >> 16, "states": env.state_trace()})
+
+
+@cocotb.test()
+async def gain_from_reset(dut):
+    """Bring-up as the datasheet gives it, from the reset GAIN_PRESET with gain_hold clear, on channels whose
+    residue moves slowly, with G read every reference cycle."""
+    seed = plan()["seed"] + 2000
+    settings, env, watch, apb, device = await setup(dut, seed)
+    for index, channel in enumerate(settings["reset_channels"]):
+        await power_on(env, seed + index)
+        called_fs = env.now_fs()
+        trace = GainTrace(env, settings["reset_trace_limit_cycles"])
+        code, status = await in_thread(device.power_up, channel, lms_enable=True, lms_mu=settings["lms_mu"],
+                                       polls=settings["reset_polls"])
+        enables = [time_fs for time_fs, kind, address, data in apb.log
+                   if kind == "write" and address == ADDR_CONTROL and data & CONTROL_ENABLE and time_fs >= called_fs]
+        if code == OK and enables:
+            # on to the end of the run, counted from the enable, and a while after the lock at least
+            left = settings["reset_run_cycles"] - (env.now_fs() - enables[0]) // REF_PERIOD_FS
+            await env.run(max(int(left), settings["reset_hold_cycles"]))
+        trace.running = False
+        record({"kind": "reset_gain", "channel": channel, "seed": seed + index, "code": code,
+                "error": device.error_string(code), "status": status,
+                "enabled_fs": enables[0] if enables else None, "trace_start_fs": trace.start_fs,
+                "gains": trace.gains, "locks": trace.locks, "states": trace.states})
 
 
 @cocotb.test()
