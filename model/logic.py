@@ -199,6 +199,8 @@ class RtlLogic:
         self.drive("gear_mode", setup.gear_mode)
         self.drive("gain_preset", gain_word(setup.gain if gain is None else gain))
         self.drive("lms_mu", setup.lms_mu)
+        # no sequencer here, so G never adapts outside the balance
+        self.drive("lms_calibrating", 0)
 
     def force_gain(self, gain):
         """Hold G by loading it on every reference edge; the offsets keep adapting."""

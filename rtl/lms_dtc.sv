@@ -3,11 +3,13 @@
 // by the sign times (r - mean of r), so an early edge at a high residue raises G, and holds on an integer
 // channel. The offsets move with zero sum, each phase weighted by its share of the recent decisions, so they
 // learn at the pointer's handovers and hold while it rests on one phase. They hold altogether while G adapts on
-// a channel that pairs every phase with one residue.
+// a channel that pairs every phase with one residue. While the sequencer calibrates G from its preset, G adapts
+// with twice the step and without the balance, which its own residue error can break.
 module lms_dtc (
   input  logic        clk_ref,
   input  logic        rstn,
   input  logic        lms_enable,
+  input  logic        calibrating,
   input  logic        balance_ok,
   input  logic [3:0]  lms_mu,
   input  logic        gain_load,
@@ -48,9 +50,11 @@ module lms_dtc (
   logic        channel_change;
 
   logic        running;
+  logic        gain_running;
   logic        decided;
   logic        sign_early;
   logic signed [14:0] residue_data;
+  logic [3:0]  gain_shift;
   logic signed [25:0] gain_step;
   logic signed [35:0] gain_sum;
   logic signed [OFFSET_BITS-1:0] other_step [4];
@@ -60,6 +64,7 @@ module lms_dtc (
   logic signed [OFFSET_BITS-1:0] offset_relative [3];
 
   assign running        = lms_enable && balance_ok;
+  assign gain_running   = lms_enable && (balance_ok || calibrating);
   assign frac_zero      = (channel_frac == 20'd0);
   assign channel_change = (channel_frac != frac_last);
   assign decided        = early ^ late;
@@ -68,8 +73,10 @@ module lms_dtc (
   // zero-mean data, r less its running mean, in units of 2^-14
   assign residue_data = 15'({1'b0, edge_residue}) - 15'({1'b0, residue_mean[13+MEAN_SHIFT -: 14]});
 
-  // gain step, (r - mean) 2^(8 - mu) in units of G
-  assign gain_step = (26'(residue_data) <<< 10) >>> lms_mu;
+  // Gain step, (r - mean) 2^(8 - mu) in units of G. While G calibrates from its preset the step is doubled, so
+  // a preset three times off at the slow corner still settles well inside the 40,000 cycles allowed.
+  assign gain_shift = (calibrating && lms_mu != 4'd0) ? lms_mu - 4'd1 : lms_mu;
+  assign gain_step  = (26'(residue_data) <<< 10) >>> gain_shift;
   assign gain_sum  = sign_early ? 36'(gain_acc) + 36'(gain_step) : 36'(gain_acc) - 36'(gain_step);
 
   // Every other phase moves against the sign in proportion to its share of the recent decisions, and the phase
@@ -108,7 +115,7 @@ module lms_dtc (
     end else begin
       if (gain_load)
         gain_acc <= {gain_preset, GAIN_FRACTION'(0)};
-      else if (running && decided && !frac_zero)
+      else if (gain_running && decided && !frac_zero)
         gain_acc <= gain_sum[35] ? '0 : (gain_sum[34:18+GAIN_FRACTION] != '0) ? '1 : gain_sum[18+GAIN_FRACTION-1:0];
 
       if (running && decided && offset_in_range && offsets_free && !channel_change)

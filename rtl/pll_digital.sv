@@ -121,6 +121,7 @@ module pll_digital (
   logic        gain_load;
   logic [1:0]  gear_mode;
   logic        lms_enable;
+  logic        lms_calibrating;
 
   sequencer u_sequencer (
     .clk_ref       (clk_ref),
@@ -146,6 +147,7 @@ module pll_digital (
     .gain_load     (gain_load),
     .gear_mode     (gear_mode),
     .lms_enable    (lms_enable),
+    .lms_calibrating(lms_calibrating),
     .lock          (lock),
     .cal_fail      (cal_fail),
     .state         (state)
@@ -237,6 +239,7 @@ module pll_digital (
     .freeze        (freeze),
     .gear_mode     (gear_mode),
     .lms_enable    (lms_enable),
+    .lms_calibrating(lms_calibrating),
     .lms_mu        (lms_mu),
     .dco_en        (core_dco_en),
     .div_rstn      (core_div_rstn),

@@ -28,6 +28,7 @@ module pll_top (
   input  logic        freeze,
   input  logic [1:0]  gear_mode,
   input  logic        lms_enable,
+  input  logic        lms_calibrating,
   input  logic [3:0]  lms_mu,
 
   output logic        dco_en,
@@ -128,6 +129,7 @@ module pll_top (
     .clk_ref     (clk_ref),
     .rstn        (rstn),
     .lms_enable  (lms_enable),
+    .calibrating (lms_calibrating),
     .balance_ok  (balance_ok),
     .lms_mu      (lms_mu),
     .gain_load   (gain_load),

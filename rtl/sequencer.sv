@@ -11,6 +11,7 @@ module sequencer #(
   parameter int PHASE_MAX_CYCLES    = 6144,
   parameter int CAL_WINDOWS         = 160,
   parameter int RETRY_LIMIT         = 4,
+  parameter int CAL_LOCK_WINDOWS    = 16,
   parameter logic [17:0] GAIN_LOW   = 18'd0,
   parameter logic [17:0] GAIN_HIGH  = 18'h3FFFF
 ) (
@@ -41,6 +42,7 @@ module sequencer #(
   output logic        gain_load,
   output logic [1:0]  gear_mode,
   output logic        lms_enable,
+  output logic        lms_calibrating,
   output logic        lock,
   output logic        cal_fail,
   output logic [3:0]  state
@@ -73,11 +75,26 @@ module sequencer #(
   logic        gain_at_clamp;
   logic        window_end;
   logic        lost_balance;
+  logic        calibrating;
+  logic        gain_settling;
+  logic [4:0]  lock_windows;
+  logic        lock_confirmed;
 
   assign fine_at_end   = (fine_word == 25'd0) || (fine_word == '1);
   assign gain_at_clamp = (dtc_gain <= GAIN_LOW) || (dtc_gain >= GAIN_HIGH);
   assign window_end    = (window_cycle == 8'd255);
-  assign lost_balance  = window_end && (!balance_ok || fine_at_end);
+  assign lost_balance  = window_end && (fine_at_end || (!balance_ok && !gain_settling));
+
+  // G loaded from GAIN_PRESET can be far enough off that its residue sawtooth outruns the normal gear, and on a
+  // channel whose residue moves slowly a window then can't balance. Until the first lock after the load, a lost
+  // balance is put down to G, so NORMAL holds with the LMS running, and CAL_WINDOWS bounds the wait.
+  assign gain_settling = calibrating && lms_request && (current == NORMAL);
+
+  // On a channel whose residue repeats more slowly than a window, a few windows can pass the lock tests with G
+  // still far off, and the next wrap of the residue breaks the balance. While calibrating, the flag must
+  // therefore be seen at CAL_LOCK_WINDOWS window ends in a row, 4096 cycles, one residue period at 2^-12 from
+  // an integer.
+  assign lock_confirmed = !calibrating || (32'(lock_windows) >= CAL_LOCK_WINDOWS - 1);
 
   always_ff @(negedge clk_ref or negedge rstn) begin
     if (!rstn) begin
@@ -85,9 +102,11 @@ module sequencer #(
       timer           <= 16'd0;
       window_cycle    <= 8'd0;
       window_total    <= 8'd0;
+      lock_windows    <= 5'd0;
       retries         <= 3'd0;
       balanced_cycles <= 10'd0;
       load_gain       <= 1'b0;
+      calibrating     <= 1'b0;
       cal_fail        <= 1'b0;
       channel_apply   <= 1'b0;
       start_band      <= 1'b0;
@@ -109,8 +128,9 @@ module sequencer #(
         balanced_cycles <= balanced_cycles + 10'd1;
 
       if (!enable) begin
-        current  <= OFF;
-        cal_fail <= 1'b0;
+        current     <= OFF;
+        cal_fail    <= 1'b0;
+        calibrating <= 1'b0;
       end else if (channel_load && current >= BAND) begin
         // a new channel restarts the acquisition and clears a failure
         current   <= RESTART;
@@ -146,6 +166,7 @@ module sequencer #(
             if (timer == 16'd0) begin
               channel_apply <= 1'b1;
               gain_load     <= load_gain;
+              calibrating   <= calibrating || load_gain;
               load_gain     <= 1'b0;
               start_band    <= 1'b1;
               current       <= BAND;
@@ -171,6 +192,7 @@ module sequencer #(
               current      <= NORMAL;
               window_cycle <= 8'd0;
               window_total <= 8'd0;
+              lock_windows <= 5'd0;
             end else if (timer == 16'd0) begin
               if (retries == 3'(RETRY_LIMIT - 1)) begin
                 current  <= FAILED;
@@ -185,6 +207,8 @@ module sequencer #(
           NORMAL, LOCKED: begin
             if (window_end && window_total != 8'hFF)
               window_total <= window_total + 8'd1;
+            if (window_end)
+              lock_windows <= !loop_lock ? 5'd0 : (lock_windows == 5'h1F) ? lock_windows : lock_windows + 5'd1;
 
             if (lost_balance) begin
               if (retries == 3'(RETRY_LIMIT - 1)) begin
@@ -198,10 +222,12 @@ module sequencer #(
             end else if (window_end && lms_request && gain_at_clamp) begin
               current  <= FAILED;
               cal_fail <= 1'b1;
-            end else if (current == NORMAL && loop_lock && window_total >= 8'd2) begin
+            end else if (current == NORMAL && loop_lock && window_total >= 8'd2 && lock_confirmed &&
+                         (window_end || !calibrating)) begin
               // two windows, so the flag comes from a lock window spent wholly in the normal gear
-              current <= LOCKED;
-              retries <= 3'd0;
+              current     <= LOCKED;
+              retries     <= 3'd0;
+              calibrating <= 1'b0;
             end else if (current == NORMAL && window_end && 32'(window_total) + 1 >= CAL_WINDOWS) begin
               current  <= FAILED;
               cal_fail <= 1'b1;
@@ -217,6 +243,10 @@ module sequencer #(
 
           default: current <= OFF;
         endcase
+
+        // A held G is taken as right, so it leaves calibration.
+        if (gain_hold)
+          calibrating <= 1'b0;
       end
     end
   end
@@ -241,6 +271,7 @@ module sequencer #(
   assign preset_load    = (current < PHASE);
   assign gear_mode      = (current == PHASE) ? GEAR_HIGH : GEAR_NORMAL;
   assign lms_enable     = lms_request && (current == NORMAL || current == LOCKED);
+  assign lms_calibrating = gain_settling;
   assign lock           = (current == LOCKED) && loop_lock;
   assign state          = current;
 

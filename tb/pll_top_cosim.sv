@@ -127,6 +127,7 @@ module pll_top_cosim #(
     .freeze        (freeze),
     .gear_mode     (2'(GEAR_MODE)),
     .lms_enable    (LMS_ENABLE != 0),
+    .lms_calibrating(1'b0),
     .lms_mu        (4'(LMS_MU)),
     .dco_en        (dco_en),
     .div_rstn      (div_rstn),

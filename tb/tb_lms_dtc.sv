@@ -14,6 +14,7 @@ module tb_lms_dtc;
   logic        clk_ref = 1'b1;
   logic        rstn = 1'b1;
   logic        lms_enable = 1'b1;
+  logic        calibrating = 1'b0;
   logic        balance_ok = 1'b1;
   logic [3:0]  lms_mu = 4'd3;
   logic        gain_load = 1'b0;
@@ -240,6 +241,15 @@ module tb_lms_dtc;
     repeat (2000) cycle(58, 734003);
     check(dtc_gain == 18'(GAIN_RIGHT / 3) && dut.offset_acc[1] == 26'd0, "LMS ran while disabled");
     lms_enable = 1'b1;
+
+    // while G calibrates from its preset, G adapts without the balance and the offsets still hold
+    restart(GAIN_RIGHT / 3);
+    balance_ok = 1'b0;
+    calibrating = 1'b1;
+    repeat (2000) cycle(58, 734003);
+    check(dtc_gain > 18'(GAIN_RIGHT / 3) && dut.offset_acc[1] == 26'd0, "calibration without the balance");
+    calibrating = 1'b0;
+    balance_ok = 1'b1;
 
     $display("%0d passed, %0d failed", passed, failed);
     $finish;

@@ -28,6 +28,7 @@ module tb_pll_top;
   logic        freeze = 1'b0;
   logic [1:0]  gear_mode = 2'b00;
   logic        lms_enable = 1'b0;
+  logic        lms_calibrating = 1'b0;
   logic [3:0]  lms_mu = 4'd4;
   logic        dco_en;
   logic        div_rstn;

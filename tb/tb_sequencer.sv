@@ -26,6 +26,7 @@ module tb_sequencer;
   logic        gain_load;
   logic [1:0]  gear_mode;
   logic        lms_enable;
+  logic        lms_calibrating;
   logic        lock;
   logic        cal_fail;
   logic [3:0]  state;
@@ -125,13 +126,35 @@ module tb_sequencer;
     balance_ok = 1'b1;
     wait_state(4'd7, 1000, cycles);
     check(cycles >= 638 && cycles <= 642, $sformatf("phase acquisition left %0d cycles after the balance", cycles));
-    check(gear_mode == 2'b10 && lms_enable && !lock, "normal gear with the LMS");
+    check(gear_mode == 2'b10 && lms_enable && lms_calibrating && !lock, "normal gear with the LMS, G calibrating");
 
-    // lock is taken after two windows in the normal gear, then a failing correlation alone
+    // a lost balance before the first lock after a preset load keeps the normal gear and the LMS
+    bands = band_starts;
+    balance_ok = 1'b0;
+    repeat (600) @(posedge clk_ref);
+    check(state == 4'd7 && lms_enable && lms_calibrating && band_starts == bands,
+          "lost balance while G calibrates keeps NORMAL");
+    balance_ok = 1'b1;
+
+    // that first lock needs the flag at sixteen window ends in a row
+    loop_lock = 1'b1;
+    repeat (1000) @(posedge clk_ref);
+    loop_lock = 1'b0;
+    repeat (300) @(posedge clk_ref);
+    check(state == 4'd7 && lms_calibrating && band_starts == bands, "a flag that falls while G calibrates");
+    loop_lock = 1'b1;
+    wait_state(4'd8, 4500, cycles);
+    @(negedge clk_ref);
+    check(lock && state == 4'd8 && !lms_calibrating && cycles > 15 * 256 && cycles <= 16 * 256 + 2,
+          $sformatf("calibration's lock flag after %0d cycles", cycles));
+
+    // later locks come after two windows in the normal gear, then a failing correlation alone
+    loop_lock = 1'b0;
+    wait_state(4'd7, 10, cycles);
     loop_lock = 1'b1;
     wait_state(4'd8, 600, cycles);
     @(negedge clk_ref);
-    check(lock && state == 4'd8 && cycles >= 510 && cycles <= 514, $sformatf("lock flag after %0d cycles", cycles));
+    check(lock && state == 4'd8 && cycles > 256 && cycles <= 514, $sformatf("relock flag after %0d cycles", cycles));
     bands = band_starts;
     loop_lock = 1'b0;
     repeat (600) @(posedge clk_ref);
@@ -183,7 +206,7 @@ module tb_sequencer;
     @(negedge clk_ref) channel_load = 1'b0;
     @(negedge clk_ref);
     check(!cal_fail, "channel write clears cal_fail");
-    wait_state(4'd8, 2000, cycles);
+    wait_state(4'd8, 5000, cycles);
     dtc_gain = 18'h3FFFF;
     wait_state(4'd9, 300, cycles);
     check(state == 4'd9 && cal_fail && !lock, "G at its clamp ends in FAILED");
@@ -197,6 +220,22 @@ module tb_sequencer;
     wait_state(4'd9, 30000, cycles);
     check(state == 4'd9 && cal_fail && band_starts == bands + 4, $sformatf("%0d tries before FAILED",
                                                                           band_starts - bands));
+
+    // a held G leaves calibration, so a lost balance relocks again
+    balance_ok = 1'b1;
+    loop_lock = 1'b0;
+    @(negedge clk_ref) channel_load = 1'b1;
+    @(negedge clk_ref) channel_load = 1'b0;
+    wait_state(4'd7, 2000, cycles);
+    check(lms_calibrating, "a channel write with G loaded calibrates");
+    @(negedge clk_ref) gain_hold = 1'b1;
+    @(negedge clk_ref);
+    check(!lms_calibrating, "gain_hold ends calibration");
+    bands = band_starts;
+    balance_ok = 1'b0;
+    wait_state(4'd6, 600, cycles);
+    check(band_starts == bands + 1, "lost balance with G held relocks");
+    gain_hold = 1'b0;
 
     // disable turns everything off
     enable = 1'b0;

@@ -26,6 +26,7 @@ The logic that acts during a loop run is `pll_top` with five blocks under it. Th
 | freeze | in | 1 | holds the fine word and the modulator outputs |
 | gear_mode | in | 2 | 00 or 01 automatic, 10 normal, 11 high |
 | lms_enable | in | 1 | lets the LMS adapt while balance_ok is high |
+| lms_calibrating | in | 1 | lets G adapt without balance_ok and with twice its step; the sequencer sets it until the first lock after G is loaded from GAIN_PRESET, and the model ties it low |
 | lms_mu | in | 4 | LMS step as a shift |
 | dco_en, div_rstn | out | 1 each | follow rstn |
 | modulus | out | 1 | 1 asks for 15 divide-by-2 cycles in the running count |
