@@ -442,6 +442,12 @@ The landed flow, bring-up code and datasheet were read against the files and run
      - No more processes than cores, counting each bench's own; short block fits; the bring-up cases in the model bench; the model's review cases that no row needs in a bench of their own.
      - The CPU and wall time that .ci/run prints, each group against the plan's budget, and the fits' figures before and after (the design note Shorter block fits).
      - open: the clean-clone run of 3dc3bda with every bench in one process and never more processes than cores took 280.8 CPU minutes and 61.5 minutes on 8 cores (413.9 and 61.6 before), with the flow 68.9 against 25, the settling runs 50.4 against 30, the ten-cycle runs 46.3 against 36, the model bench 28.9 and its fault 24.1 against 24 each, and the DTC runs 39.6 against 30 (CI time against its budget); the fits' figures before and after are in Shorter block fits; listed (ci_cpu and the groups over budget)
+   * - W12
+     - From the reset gain, slow-residue channels relock until FAILED.
+     - serious
+     - No relock, G free of the balance at twice its step, until a 16-window lock.
+     - Model bench bring-up from reset on 58 + 2^-7, 60 - 2^-7, 59 - 2^-9.
+     - run: met at three corners
    * - X1
      - The DTC code and the modulus reach the analog side too late at the slow corner.
      - serious

@@ -18,7 +18,7 @@ The supplies are vdda (bias, oscillator, divider, lane buffers, bank code driver
 
 ## Results
 
-Every figure comes from the clean-clone run of 3dc3bda (.ci/run with an empty HOME on 8 cores), through the bench named in its row. Schematics carry estimated wire loads; the DTC is drawn, and every bench that holds it simulates its extraction. Model figures come from the edge-by-edge Python model around the RTL under Verilator, fitted at its corner by short transistor runs. Jitter is an estimate from .noise of the devices and the oscillator's impulse sensitivity function. Power is set at typical only; the other corners are given for reference. "Listed" marks a figure that misses its row and stands in signoff/pending.
+Every figure comes from the clean-clone run of 3dc3bda (.ci/run with an empty HOME on 8 cores), through the bench named in its row, except the two LMS rows, which come from single-corner runs of the model bench at 9cbddc8, where the calibration from the reset gain changed. Schematics carry estimated wire loads; the DTC is drawn, and every bench that holds it simulates its extraction. Model figures come from the edge-by-edge Python model around the RTL under Verilator, fitted at its corner by short transistor runs. Jitter is an estimate from .noise of the devices and the oscillator's impulse sensitivity function. Power is set at typical only; the other corners are given for reference. "Listed" marks a figure that misses its row and stands in signoff/pending.
 
 | Row | Limit | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Run | Source |
 |---|---|---|---|---|---|---|
@@ -34,8 +34,8 @@ Every figure comes from the clean-clone run of 3dc3bda (.ci/run with an empty HO
 | DTC bits with the right sign and weight | at least 9 | 10 | 10 | 9 | dtc bench | extracted |
 | Worst fractional spur over the channel sweep, after LMS | at most -35 dBc (stretch -45) | -47.9 | -43.8 | -44.1 | model bench | model on fits, DTC extracted |
 | Least share of a sweep window with the lock flag set (project row) | 1 | 1 | 1 | 1 | model bench | model on fits, DTC extracted |
-| DTC gain error after LMS, worst over the LMS runs and the sweep | at most 3 % | 0.52 | 0.71 | 0.85 | model bench | model on fits, DTC extracted |
-| Reference cycles from the reset gain to within 3 %, worst of three channels | at most 40,000 | 17,423 | 22,556 | 794 | model bench | model on fits, DTC extracted |
+| DTC gain error after LMS, worst over the LMS runs, the bring-up runs from the reset gain and the sweep (single-corner runs of 9cbddc8) | at most 3 % | 0.52 | 0.71 | 0.85 | model bench | model on fits, DTC extracted |
+| Reference cycles from the reset gain to within 3 %, worst of the three LMS runs and the three bring-up runs (single-corner runs of 9cbddc8) | at most 40,000 | 17,423 | 22,556 | 5,938 | model bench | model on fits, DTC extracted |
 | Integrated jitter, 10 kHz to 50 MHz | at most 2.0 ps (stretch 1.7) | 0.26 | 0.82 | 1.34 | model bench | estimate, DTC extracted |
 | Lock time from the bring-up code's channel write, band search included, DTC gain held | at most 60 us | 53.12 | 53.12 | 53.12 | model bench, bring-up cases | model on fits, DTC extracted |
 | Lock held while the die drifts at a held coarse code (project row) | 1 | 0 (listed) | 0 (listed) | 0 (listed) | model bench | model on fits, DTC extracted |

@@ -94,6 +94,20 @@ Every run has its own fixed seed for the DCO's start phase and the detector's me
 
 The cases then run the C code's three error paths once each: 56.5 and 60.5 through `bringup_power_up` and `bringup_set_channel` (CHANNEL_RANGE with no register access), a DCO that never starts (SEARCH_FAILED once the sequencer gives up after four acquisitions), and a lock poll of 5 (LOCK_TIMEOUT after exactly 5 STATUS reads). A wrong error code on any of them also makes the model bench exit non-zero.
 
+## Calibration from the reset gain
+
+The cases also bring the loop up through `bringup_power_up` from the reset GAIN_PRESET with gain_hold clear, as the datasheet's bring-up does, on 2N = 58 + 2^-7, 60 - 2^-7 and 59 - 2^-9, whose residues move slowly. Each run reads G every reference cycle from the C code's enable to 40,000 cycles after it. The model bench counts the cycles from the enable until G stays within 3 % of its right value, and takes the mean of the last 4096 cycles as the gain error, in lms_cycles and dtc_gain_error_pct beside its own LMS runs. A run that does not lock, or whose flag falls again, counts as never settled.
+
+In the single-corner runs of the model bench at 9cbddc8 (model on the block fits, DTC extracted), every run locked and held:
+
+| 2N | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| 58 + 2^-7 | 9,374 cycles, +0.43 %, lock at 13,738 | 14,276, -0.38 %, 18,858 | 4,649, +0.64 %, 8,618 |
+| 60 - 2^-7 | 9,593, -0.06 %, 14,249 | 15,023, -0.02 %, 18,089 | 4,652, -0.85 %, 8,617 |
+| 59 - 2^-9 | 11,057, +0.07 %, 13,481 | 20,794, +0.13 %, 24,233 | 5,938, -0.84 %, 8,617 |
+
+The lock comes after G is within 3 % except at ff_n40C_1v89, where the reset value is within 4 % of the right G. The sequence of states is the same in every run: NORMAL from about 4,300 to 4,500 cycles after the enable, then LOCKED, with no relock.
+
 | Figure | Meaning |
 |---|---|
 | lock_time_us | worst lock time over every run, from the write to CHANNEL |

@@ -70,7 +70,7 @@ Setting enable starts the sequence below. Every timer is a count of reference cy
 | BAND | 4 | band search, fine word at 256 | search done (8 windows) |
 | FREQ | 5 | fine search on the 9-bit fine word | search done (6 windows) |
 | PHASE | 6 | divider released, loop in the high gear | balance has held for 640 cycles |
-| NORMAL | 7 | normal gear, LMS on if enabled | lock flag, at least two windows after entry |
+| NORMAL | 7 | normal gear, LMS on if enabled | lock flag, at least two windows after entry (16 windows in a row while G calibrates) |
 | LOCKED | 8 | lock pin high | see below |
 | FAILED | 9 | cal_fail set, lock low, LMS off | new channel, or enable cleared |
 
@@ -86,14 +86,24 @@ The window counter must clear on the rising edge of `window_en`, count rising ed
 
 One whole search takes 15.2 us. Against the LC tuning curve of tb_band_search, over 63 channels from 57.0 to 60.0, the chosen band was at most 1.14 MHz worse than the nearest one, and the fine search left the DCO at most 1.56 MHz from its target (RTL in Icarus).
 
+## Calibrating G from GAIN_PRESET
+
+G is calibrating from the cycle it is loaded from GAIN_PRESET (at start-up, or at a channel write with gain_hold clear) until the first lock after that, and gain_hold set ends it at once. The reset value can be far off (75 % high at typical and three times the right value at ss_125C_1v71), and then the residue's sawtooth at the detector is tens of picoseconds. The normal gear can't follow it, so a window can fail its balance, and on a channel whose residue repeats more slowly than a window none can balance at all. While G calibrates, NORMAL therefore behaves differently:
+
+- A window that ends without balance does not relock. The fine word at an end of its range still does, and a calibration that never locks still ends in FAILED after 160 windows.
+- G adapts whatever the balance, with twice the step that lms_mu sets. The phase offsets still adapt only while the balance holds.
+- The lock flag must be seen at 16 window ends in a row (4096 cycles), because a few windows on a slow channel can pass the lock tests with G still far off, and the next wrap of the residue then breaks the balance.
+
+For example, on 2N = 58 + 2^-7 at typical, NORMAL starts about 4,500 cycles after the enable, G comes within 3 % of its right value about 9,600 cycles after it, and LOCKED follows at about 14,000 (model on the typical corner's block fits, runs in Bring-up from the reset DTC gain). Closer than about 2^-10 to an integer G is learnt slowly, so calibrate on a channel further out and carry G with gain_hold (Bring-up from the reset DTC gain).
+
 ## Relock and failure
 
-A new channel written while the loop runs goes back to RESTART. The bias and DCO stay on and the bypass stays low. In NORMAL and LOCKED, a window that ends without balance, or the fine word at either end of its range, starts a relock from RESTART. The lock flag needs the correlation to set, but once set it is cleared only by a lost balance or the fine word at an end, and corr_ok goes on reporting the correlation in STATUS. Near a half, r takes two values in turn and the DTC's INL between them can hold the correlation outside its band for many windows while the gain is right (Lock flag dropping near a half). A flag that drops before the sequencer's own window has seen the balance go sends it back to NORMAL, and the window's end relocks if the balance is still out.
+A new channel written while the loop runs goes back to RESTART. The bias and DCO stay on and the bypass stays low. In NORMAL and LOCKED, a window that ends without balance, or the fine word at either end of its range, starts a relock from RESTART, except for the lost balance while G calibrates (above). The lock flag needs the correlation to set, but once set it is cleared only by a lost balance or the fine word at an end, and corr_ok goes on reporting the correlation in STATUS. Near a half, r takes two values in turn and the DTC's INL between them can hold the correlation outside its band for many windows while the gain is right (Lock flag dropping near a half). A flag that drops before the sequencer's own window has seen the balance go sends it back to NORMAL, and the window's end relocks if the balance is still out.
 
 The sequencer ends in FAILED with cal_fail set in three cases:
 
 - G sits at a clamp (0 or 2^18 - 1) at the end of a window while the LMS is enabled.
-- No lock flag comes within 160 windows of 256 cycles (about 410 us) in NORMAL. That covers the LMS convergence from a reset gain, which the specification bounds at 40,000 cycles.
+- No lock flag comes within 160 windows of 256 cycles (about 410 us) in NORMAL. That covers the LMS convergence from the reset gain, which the specification bounds at 40,000 cycles.
 - Four acquisitions in a row end without a lock, each by a PHASE timeout of 6144 cycles or a loss of balance.
 
 A successful lock resets the count of tries.

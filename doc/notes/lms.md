@@ -1,6 +1,6 @@
 # LMS on the DTC gain and phase offsets
 
-The DTC code of a feedback edge is `p + G r / (I + F) + o_k`, where r is the edge's residue in half periods, k its phase, p the pedestal and o_k the offset of phase k (o_0 is 0). `lms_dtc` trims G and o1 to o3 from the detector's sign alone. It runs on the falling edge of clk_ref, the same edge that samples the decision, and it adapts only while `lms_enable` is high and the detector's balance holds (`balance_ok`). It does not wait for the lock flag, because lock needs a cancelled residue, and with G far off that never comes.
+The DTC code of a feedback edge is `p + G r / (I + F) + o_k`, where r is the edge's residue in half periods, k its phase, p the pedestal and o_k the offset of phase k (o_0 is 0). `lms_dtc` trims G and o1 to o3 from the detector's sign alone. It runs on the falling edge of clk_ref, the same edge that samples the decision, and it adapts only while `lms_enable` is high and the detector's balance holds (`balance_ok`), except while the sequencer calibrates G from its preset (below). It does not wait for the lock flag, because lock needs a cancelled residue, and with G far off that never comes.
 
 | Register | Bits | Unit | Reset |
 |---|---|---|---|
@@ -52,6 +52,10 @@ One field, `lms_mu`, sets both steps as a shift.
 With all four phases in turn each share is near 1/4, so the phase judged moves by about 3 x 2^-mu codes and each other phase by 2^-mu.
 
 Far from the right gain, G moves about 2^(6 - mu) units per decision, because the mean of |r - 1/2| is 1/4. At mu = 3 that is 8 units, so a start at three times the right value of 80000 (160000 units to go) takes about 20,000 decisions. Near the right value the steps shrink with the error. Note that three times the right gain does not fit in 18 bits at the fast corner, where G is near 194,000.
+
+## Calibration from the preset
+
+From the cycle G is loaded from GAIN_PRESET until the first lock after it (or until gain_hold is set), the sequencer drives `lms_calibrating`. G then adapts whatever the balance, with twice the step of the table above, and the offsets keep their balance gate. The reset preset can be three times the right G at the slow corner, and then the residue's error is too large for the normal gear to keep early and late in balance. On 59 - 2^-9 it repeats every two windows, so no window balances until G is close, and with the balance gate G would never start. The doubled step brought the slowest of the model bench's three bring-up channels at ss_125C_1v71 from 25,904 to 36,158 cycles over seven seeds down to 20,148 to 22,246 (Bring-up from the reset DTC gain).
 
 ## Results
 

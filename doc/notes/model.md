@@ -58,8 +58,8 @@ The model bench runs every case that a row or a check needs, then the C bring-up
 
 | Figure | Run |
 |---|---|
-| lms_cycles | LMS from the register block's reset gain (40000 codes a period) on 2N = 58.7, 58 + 2^-7 and 58.5 + 2^-7, the most cycles any of them takes until its gain error stays within 3 % |
-| dtc_gain_error_pct | the worst of those three runs' mean gain over their last 4096 cycles and of every sweep window's mean gain, each against the ideal of its channel |
+| lms_cycles | LMS from the register block's reset gain (40000 codes a period) on 2N = 58.7, 58 + 2^-7 and 58.5 + 2^-7, and the bring-up code from the same gain through the sequencer on 58 + 2^-7, 60 - 2^-7 and 59 - 2^-9 (counted from the enable, Bring-up code), the most cycles any of them takes until its gain error stays within 3 % |
+| dtc_gain_error_pct | the worst of those six runs' mean gain over their last 4096 cycles and of every sweep window's mean gain, each against the ideal of its channel |
 | frac_spur_dbc | worst tone at the DCO over the sweep: 58.6667, a write to 58 + 2^-7, 57.6, and 2N within 2^-7 and 2^-12 of 57, 57.5, 58, 58.5, 59, 59.5 and 60 on each side that the register block accepts |
 | sweep_lock_min | the least share of a sweep window's cycles with the lock flag set (project row, at least 1) |
 | frac_spur_noisy_dbc | the sweep's 57.6 and 2^-7 channels again with every fitted noise sequence in, no row, model_review bench only |
