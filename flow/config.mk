@@ -25,6 +25,9 @@ export PLACE_DENSITY    = 0.60
 # Timing repair after the tree is built, in flow/post_cts.tcl, which reads the SDC again under a name of our own
 # because SDC_FILE is unset by then
 export SKIP_CTS_REPAIR_TIMING = 1
+# The repair after global routing stopped with GRT-0232 in its incremental routes on a layout that the first
+# global route had left at 27 % usage with no overflow, so timing is repaired once, after the tree.
+export SKIP_INCREMENTAL_REPAIR = 1
 export POST_CTS_TCL   = $(PROJECT_ROOT)/flow/post_cts.tcl
 export LOGIC_SDC_FILE = $(SDC_FILE)
 

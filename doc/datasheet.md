@@ -167,7 +167,7 @@ Every row of the specification and every row that the project added is listed be
 | Good cycles of ten, every corner | at least 10 | 10 | 10 | 10 | loop bench, clean-clone run of 3dc3bda | schematic, DTC extracted |
 | Power of the whole loop on transistors (mW) | at most 50 at typical | 28.35 | 23.60 | 31.73 | loop bench, clean-clone run of 3dc3bda | schematic, DTC extracted |
 | Power of the analog blocks (mW), the IP's 50 less the logic's 12 | at most 38 at typical | 28.35 | | | loop bench, clean-clone run of 3dc3bda | schematic, DTC extracted |
-| Power of the logic (mW) | at most 12 at typical | 41.5, unmet (vectorless) | | | flow bench, clean-clone run of 3dc3bda | routed layout of the logic |
+| Power of the logic (mW) | at most 12 at typical | 41.1, unmet (vectorless) | | | flow bench, single run after the calibration change | routed layout of the logic |
 | Model against transistors on the step response (%) | at most 20 | 14.95 | 61.28, unmet | 15.89 | loop bench, clean-clone run of 3dc3bda | model and schematic, DTC extracted |
 | Settling time to a lock flag that holds, at typical (us) | at most 20 | 5.13 |  |  | settle bench, clean-clone run of 3dc3bda | schematic and fitted model, DTC extracted |
 | Settling time, every corner (us) | at most 20 | 5.13 | 10.25 | 5.13 | settle bench, clean-clone run of 3dc3bda | schematic and fitted model, DTC extracted |
@@ -175,8 +175,8 @@ Every row of the specification and every row that the project added is listed be
 | Calibration that can't succeed is flagged | 1 | 1 |  |  | logic bench, clean-clone run of 3dc3bda | RTL around the model |
 | Output bits unknown after reset | 0 | 0 |  |  | logic bench, clean-clone run of 3dc3bda | RTL |
 | Violations after detailed routing | 0 | 0 |  |  | flow bench, clean-clone run of 3dc3bda | routed layout of the logic |
-| Worst setup slack, slow and fast corners, 5 % derate (ns) | at least 0 | -13.66, unmet |  |  | flow bench, clean-clone run of 3dc3bda | routed layout of the logic |
-| Worst hold slack, slow and fast corners, 5 % derate (ns) | at least 0 | 0.123 |  |  | flow bench, clean-clone run of 3dc3bda | routed layout of the logic |
+| Worst setup slack, slow and fast corners, 5 % derate (ns) | at least 0 | -14.13, unmet |  |  | flow bench, single run after the calibration change | routed layout of the logic |
+| Worst hold slack, slow and fast corners, 5 % derate (ns) | at least 0 | 0.122 |  |  | flow bench, single run after the calibration change | routed layout of the logic |
 | Timing derate in the slack figures (%) | at least 5 | 5 |  |  | flow bench, clean-clone run of 3dc3bda | routed layout of the logic |
 
 The logic bench and the flow have no process corners of their own, so their rows are given at typical only. The specification sets power at typical only, and the figures at ss and ff are given for reference. Power is that of the vdda, vddd, vddq and vddl pins over the ten live cycles, with the kit inverters that stand in for the logic's drivers and the 200 fF lane loads. It does not hold the logic itself. The flow reads 41.5 mW for the logic at typical on its routed layout, a vectorless upper estimate with OpenSTA's default activity, which would take the total to about 70 mW against the 50 mW limit. A figure from real activity and clock gating of idle domains are still to come.
@@ -185,8 +185,8 @@ Rows that are not met or not built yet are these.
 
 | Row | Status | Best figure | Reason |
 |---|---|---|---|
-| Setup slack of the logic | unmet | -13.66 ns at the slow corner, -1.72 ns at the fast | the reference-domain arithmetic, the DTC code in the fb domain and the words between fb and the reference take longer than their periods even before placement. The logic must be pipelined further (Logic through the OpenROAD flow). |
-| Power with the logic | unmet in total | 28.35 mW without the logic, 41.5 mW for the logic (vectorless upper estimate) | see above |
+| Setup slack of the logic | unmet | -14.13 ns at the slow corner, -1.81 ns at the fast | the reference-domain arithmetic, the DTC code in the fb domain and the words between fb and the reference take longer than their periods even before placement. The logic must be pipelined further (Logic through the OpenROAD flow). |
+| Power with the logic | unmet in total | 28.35 mW without the logic, 41.1 mW for the logic (vectorless upper estimate) | see above |
 | Model against transistors at ss_125C_1v71 | unmet | 61.28 % (42.51 % with the DTC as a line and the deck's divider timing) | the deck's DTC delay depends on the pointer that launched fb by up to 10.2 ps, and the phase fit's pointer spacings differ from the deck's by up to 5.6 ps. Neither is in a block fit yet. |
 | Divide-by-2 at ff_n40C_1v89 | unmet | 1 at -40 C, and at 125 C and 1.89 V from 2.94 and 3.3 GHz | at 125 C and 1.71 V the latches do not regenerate, so ph0 never toggles and the runs give no figure, and at 125 C and 1.89 V the 2.5 GHz check reads 0. The cause is not found, and more latch gain at fast and hot is the planned mend. |
 | Lock held under drift | unmet | 0 | the die's drift at a held coarse code (+22.2 and -15.4 MHz at typical) is larger than the fine range of 42.8 MHz. Band tracking in the logic is the planned fix. |
@@ -215,6 +215,7 @@ The parts don't add up exactly, because the bang-bang detector's gain depends on
 - The window counter is not yet a port of the analog top, so band search has run only around the model.
 - The divide-by-2 stops at the fast process corner at 125 C and 1.71 V (the divide-by-2 rows above).
 - The lock flag does not check the DCO's frequency. A DCO held 100 MHz above its highest band still reaches LOCKED in the model with the flag set (bring-up bench), so a channel that the DCO can't reach is not reported as a failure yet.
+- From the reset gain, G is learnt slowly within about 2^-11 of an integer of 2N (11.6 % off after 40,000 cycles on 58 + 2^-12 at typical), so the calibration must run on a channel further out (Bring-up).
 - There is no reference monitor yet. The logic runs on the reference, so STATUS and the `lock` pin can hold their last values if the reference stops.
 
 ## Plots

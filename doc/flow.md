@@ -26,6 +26,7 @@ A failed flow step, a missing report or a line it can't parse ends the script wi
 | CORE_UTILIZATION, PLACE_DENSITY | 40 %, 0.60 | routes with no violation left |
 | SYNTH_ARGS | -noabc | the generic ABC pass is skipped, the flow's own mapping to the kit runs |
 | SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, flow/post_cts.tcl | timing is repaired after the tree, once the in-lock view of fb exists (below) |
+| SKIP_INCREMENTAL_REPAIR | 1 | the repair after global routing stopped with GRT-0232 in its incremental routes (Flow: repair after global routing), so timing is repaired once, after the tree |
 | NUM_CORES | 4 | detailed routing takes most of the run and scales with threads |
 
 ## Clocks
@@ -71,19 +72,19 @@ Every input is driven by a sky130_fd_sc_hd__buf_2 and every output carries 10 fF
 
 ## Results
 
-From single runs of the flow bench on the routed layout with OpenRCX parasitics. The hand run (`--out`) and a run through `signoff sim` went side by side with two threads a step, and a later run through `signoff sim signoff/plumb_edge.toml flow` with four threads routed the same layout (the same checksum of the routed database) and gave the same figures, as did the clean-clone run of .ci/run at b5336f1 (86.3 CPU minutes there, with the machine shared by every other bench).
+From a single run of the flow bench through `signoff sim signoff/plumb_edge.toml flow` with four threads, on the routed layout with OpenRCX parasitics, at the commit that calibrates G from GAIN_PRESET in the sequencer and skips the repair after global routing. It ran beside one other flow run.
 
 | Figure | Value | Limit |
 |---|---|---|
 | route_violations | 0 | 0 |
-| setup_slack_ns | -13.66 (slow), -1.72 (fast) | at least 0 |
-| hold_slack_ns | 0.454 (slow), 0.123 (fast) | at least 0 |
+| setup_slack_ns | -14.13 (slow), -1.81 (fast) | at least 0 |
+| hold_slack_ns | 0.338 (slow), 0.122 (fast) | at least 0 |
 | derate_pct | 5 | at least 5 |
-| logic_power_mw at typical, vectorless upper estimate | 41.5 | 2 in the plan's budget |
-| cpu_s | 3521 (hand run), 3518 (signoff sim), 3771 (four threads) | |
-| wall time | 30.7 minutes with two threads beside the other run, 27.6 minutes alone (an earlier run), 20.7 minutes with four threads alone | |
+| logic_power_mw at typical, vectorless upper estimate | 41.1 | 2 in the plan's budget |
+| cpu_s | 3397 (four threads) | |
+| wall time | 19.3 minutes with four threads | |
 
-The die is 536 x 536 um with 19,173 instances, 1,408 of them flops and 3,710 buffers from timing repair. With two threads detailed routing takes 17 minutes of the run and global routing 7, of which pin access is about 3 minutes in each, and with four threads 10 and 5 minutes.
+The die is 537 x 537 um with 18,977 instances before fill, 1,414 of them flops and 3,468 buffers from timing repair.
 
 ## What fails
 
