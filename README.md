@@ -18,7 +18,7 @@ The supplies are vdda (bias, oscillator, divider, lane buffers, bank code driver
 
 ## Results
 
-Every figure comes from the clean-clone run of 3dc3bda (.ci/run with an empty HOME on 8 cores), through the bench named in its row, except the two LMS rows and the flow's rows, which come from runs after the calibration from the reset gain changed: single-corner runs of the model bench at 9cbddc8, and one run of the flow bench that also skips the repair after global routing (Logic through the OpenROAD flow). Schematics carry estimated wire loads; the DTC is drawn, and every bench that holds it simulates its extraction. Model figures come from the edge-by-edge Python model around the RTL under Verilator, fitted at its corner by short transistor runs. Jitter is an estimate from .noise of the devices and the oscillator's impulse sensitivity function. Power is set at typical only; the other corners are given for reference. "Listed" marks a figure that misses its row and stands in signoff/pending.
+Every figure comes from the clean-clone run of 3dc3bda (.ci/run with an empty HOME on 8 cores), through the bench named in its row, except the two LMS rows and the flow's rows, which come from the clean-clone run of f8728f2, after the calibration from the reset gain changed and the flow stopped repairing after global routing (Logic through the OpenROAD flow). Every other row of that run read as in the run of 3dc3bda. Schematics carry estimated wire loads; the DTC is drawn, and every bench that holds it simulates its extraction. Model figures come from the edge-by-edge Python model around the RTL under Verilator, fitted at its corner by short transistor runs. Jitter is an estimate from .noise of the devices and the oscillator's impulse sensitivity function. Power is set at typical only; the other corners are given for reference. "Listed" marks a figure that misses its row and stands in signoff/pending.
 
 | Row | Limit | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Run | Source |
 |---|---|---|---|---|---|---|
@@ -34,22 +34,22 @@ Every figure comes from the clean-clone run of 3dc3bda (.ci/run with an empty HO
 | DTC bits with the right sign and weight | at least 9 | 10 | 10 | 9 | dtc bench | extracted |
 | Worst fractional spur over the channel sweep, after LMS | at most -35 dBc (stretch -45) | -47.9 | -43.8 | -44.1 | model bench | model on fits, DTC extracted |
 | Least share of a sweep window with the lock flag set (project row) | 1 | 1 | 1 | 1 | model bench | model on fits, DTC extracted |
-| DTC gain error after LMS, worst over the LMS runs, the bring-up runs from the reset gain and the sweep (single-corner runs of 9cbddc8) | at most 3 % | 0.52 | 0.71 | 0.85 | model bench | model on fits, DTC extracted |
-| Reference cycles from the reset gain to within 3 %, worst of the three LMS runs and the three bring-up runs (single-corner runs of 9cbddc8) | at most 40,000 | 17,423 | 22,556 | 5,938 | model bench | model on fits, DTC extracted |
+| DTC gain error after LMS, worst over the LMS runs, the bring-up runs from the reset gain and the sweep (clean-clone run of f8728f2) | at most 3 % | 0.52 | 0.71 | 0.85 | model bench | model on fits, DTC extracted |
+| Reference cycles from the reset gain to within 3 %, worst of the three LMS runs and the three bring-up runs (clean-clone run of f8728f2) | at most 40,000 | 17,423 | 22,556 | 5,938 | model bench | model on fits, DTC extracted |
 | Integrated jitter, 10 kHz to 50 MHz | at most 2.0 ps (stretch 1.7) | 0.26 | 0.82 | 1.34 | model bench | estimate, DTC extracted |
 | Lock time from the bring-up code's channel write, band search included, DTC gain held | at most 60 us | 53.12 | 53.12 | 53.12 | model bench, bring-up cases | model on fits, DTC extracted |
 | Lock held while the die drifts at a held coarse code (project row) | 1 | 0 (listed) | 0 (listed) | 0 (listed) | model bench | model on fits, DTC extracted |
 | Good cycles of ten, transistors started in lock | at least 10 | 10 | 10 | 10 | loop bench | schematic, DTC extracted |
 | Power of the analog blocks on transistors (the IP's 50 mW less the logic's 12) | at most 38 mW (50 for the whole loop) | 28.35 | 23.60 | 31.73 | loop bench | schematic, DTC extracted |
-| Power of the logic, routed layout (flow bench run after the calibration change) | at most 12 mW | 41.1 (listed, vectorless) |  |  | flow bench | routed layout of the logic |
+| Power of the logic, routed layout (clean-clone run of f8728f2) | at most 12 mW | 41.1 (listed, vectorless) |  |  | flow bench | routed layout of the logic |
 | Model against transistors on the step response, the model on the bench's block fits | at most 20 % | 14.95 | 61.28 (listed) | 15.89 | loop bench | model and schematic, DTC extracted |
 | Settling time to a lock flag that holds | at most 20 us | 5.13 | 10.25 | 5.13 | settle bench | schematic and fitted model, DTC extracted |
 | Failed checks of the logic bench | 0 | 0 |  |  | logic bench | RTL around the model |
 | Calibration that can't succeed is flagged | 1 | 1 |  |  | logic bench | RTL around the model |
 | Output bits unknown after reset | 0 | 0 |  |  | logic bench | RTL |
 | Violations after detailed routing of the logic | 0 | 0 |  |  | flow bench | routed layout of the logic |
-| Worst setup slack, slow and fast Liberty corners, 5 % derate (the same run) | at least 0 ns | -14.13 (listed) |  |  | flow bench | routed layout of the logic |
-| Worst hold slack, the same corners and derate (the same run) | at least 0 ns | 0.122 |  |  | flow bench | routed layout of the logic |
+| Worst setup slack, slow and fast Liberty corners, 5 % derate (clean-clone run of f8728f2) | at least 0 ns | -14.13 (listed) |  |  | flow bench | routed layout of the logic |
+| Worst hold slack, the same corners and derate (clean-clone run of f8728f2) | at least 0 ns | 0.122 |  |  | flow bench | routed layout of the logic |
 | Timing derate in the slack figures | at least 5 % | 5 |  |  | flow bench | routed layout of the logic |
 
 How these figures were made, the jitter by source, and what stands behind each row not met yet are on the page Results in detail (doc/results.md); the datasheet (doc/datasheet.md) gathers the pins, registers and operating conditions; `signoff/pending`, which CI prints, lists every row not met and every part not built.

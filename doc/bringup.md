@@ -98,7 +98,7 @@ The cases then run the C code's three error paths once each: 56.5 and 60.5 throu
 
 The cases also bring the loop up through `bringup_power_up` from the reset GAIN_PRESET with gain_hold clear, as the datasheet's bring-up does, on 2N = 58 + 2^-7, 60 - 2^-7 and 59 - 2^-9, whose residues move slowly. Each run reads G every reference cycle from the C code's enable to 40,000 cycles after it. The model bench counts the cycles from the enable until G stays within 3 % of its right value, and takes the mean of the last 4096 cycles as the gain error, in lms_cycles and dtc_gain_error_pct beside its own LMS runs. A run that does not lock, or whose flag falls again, counts as never settled.
 
-In the single-corner runs of the model bench at 9cbddc8 (model on the block fits, DTC extracted), every run locked and held:
+In the single-corner runs of the model bench at 9cbddc8 (model on the block fits, DTC extracted), every run locked and held, and the clean-clone run of f8728f2 gave the same figures:
 
 | 2N | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|

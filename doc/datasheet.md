@@ -106,7 +106,7 @@ The bring-up code in sw/ follows this sequence.
 1. Power the supplies, start the reference and release presetn and rstn. Leave the gains, GAIN_PRESET and PEDESTAL at their resets unless the application needs other values.
 2. Write CHANNEL and check that STATUS.channel_error is clear.
 3. Write CONTROL with enable and lms_enable set and lms_mu at 3 (0x1B). The sequencer runs the bias and DCO start-up, then band search and fine search, which together take 15.2 us, then phase acquisition in the high gear and the normal gear with the LMS.
-4. Poll STATUS until lock or cal_fail is set, or wait for the `lock` pin. From the reset gain the first lock comes 86 to 243 us after the enable at the three corners (model bench, single-corner runs of 9cbddc8). G is calibrating until then: a lost balance does not relock, G adapts with twice its step whatever the balance, and the lock flag must hold for 16 windows of 256 cycles (Registers and start-up, Calibrating G from GAIN_PRESET). In FAILED, write a new channel or clear enable to try again.
+4. Poll STATUS until lock or cal_fail is set, or wait for the `lock` pin. From the reset gain the first lock comes 86 to 243 us after the enable at the three corners (model bench, clean-clone run of f8728f2). G is calibrating until then: a lost balance does not relock, G adapts with twice its step whatever the balance, and the lock flag must hold for 16 windows of 256 cycles (Registers and start-up, Calibrating G from GAIN_PRESET). In FAILED, write a new channel or clear enable to try again.
 5. After the first lock, set gain_hold (CONTROL = 0x1F) so that a later channel write keeps G. Each accepted channel write restarts from RESTART with the bias and DCO left on.
 
 Calibrate from the reset gain on a channel at least 2^-10 from an integer or half of 2N, for example 58 + 2^-7, 60 - 2^-7, 59 - 2^-9 or 58.7. On the first three of those G comes within 3 % in 4,649 to 20,794 reference cycles from the enable at the three corners (the same runs). Closer to an integer the residue moves too slowly for G to be learnt within 40,000 cycles at typical and ss_125C_1v71 (11.6 % off after 40,000 on 58 + 2^-12, runs in Bring-up from the reset DTC gain), so reach such a channel by writing it with G held.
@@ -133,12 +133,12 @@ The sign-off corners are tt_27C_1v80, ss_125C_1v71 with the passives at their hi
 
 ## Performance
 
-Every row of the specification and every row that the project added is listed below with its limit and its figure at each corner. Source says whether a figure comes from a schematic, an extracted layout, the model or an estimate. Model figures come from the edge-by-edge Python model around the RTL under Verilator, with every parameter fitted by short transistor runs that the bench makes at its own corner. The figures come from the clean-clone run of the CI script and, for the two LMS rows, from single-corner runs of the model bench after the calibration from the reset gain was mended.
+Every row of the specification and every row that the project added is listed below with its limit and its figure at each corner. Source says whether a figure comes from a schematic, an extracted layout, the model or an estimate. Model figures come from the edge-by-edge Python model around the RTL under Verilator, with every parameter fitted by short transistor runs that the bench makes at its own corner. The figures come from the clean-clone run of 3dc3bda, and the two LMS rows and the flow's rows from the clean-clone run of f8728f2.
 
 | Run | What it is |
 |---|---|
 | clean-clone run of 3dc3bda | the clean-clone run of .ci/run at the commit that ran every bench in one process, with the bring-up cases in the model bench and the shorter block fits |
-| single-corner runs of 9cbddc8 | `signoff sim signoff/plumb_edge.toml model --corner C` at each corner, at the commit that calibrates G from GAIN_PRESET in the normal gear, with the bring-up runs from the reset gain in the LMS rows |
+| clean-clone run of f8728f2 | the clean-clone run of .ci/run at the commit that calibrates G from GAIN_PRESET in the normal gear, with the bring-up runs from the reset gain in the LMS rows, and skips the flow's repair after global routing |
 
 | Row | Limit | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Run | Source |
 |---|---|---|---|---|---|---|
@@ -157,8 +157,8 @@ Every row of the specification and every row that the project added is listed be
 | Worst fractional spur over the channel sweep, after LMS (dBc) | at most -35 | -47.9 | -43.8 | -44.1 | model bench, clean-clone run of 3dc3bda | model on fits, DTC extracted |
 | The same, stretch | at most -45 | -47.9 | -43.8, unmet | -44.1, unmet | model bench, clean-clone run of 3dc3bda | model on fits, DTC extracted |
 | Least share of a sweep window with the lock flag set (project row) | 1 | 1 | 1 | 1 | model bench, clean-clone run of 3dc3bda | model on fits, DTC extracted |
-| DTC gain error after LMS, worst over the LMS runs, the bring-up runs from the reset gain and the sweep (%) | at most 3 | 0.52 | 0.71 | 0.85 | model bench, single-corner runs of 9cbddc8 | model on fits, DTC extracted |
-| Reference cycles from the reset gain to within 3 %, worst of the three LMS runs and the three bring-up runs | at most 40,000 | 17,423 | 22,556 | 5,938 | model bench, single-corner runs of 9cbddc8 | model on fits, DTC extracted |
+| DTC gain error after LMS, worst over the LMS runs, the bring-up runs from the reset gain and the sweep (%) | at most 3 | 0.52 | 0.71 | 0.85 | model bench, clean-clone run of f8728f2 | model on fits, DTC extracted |
+| Reference cycles from the reset gain to within 3 %, worst of the three LMS runs and the three bring-up runs | at most 40,000 | 17,423 | 22,556 | 5,938 | model bench, clean-clone run of f8728f2 | model on fits, DTC extracted |
 | Integrated jitter, 10 kHz to 50 MHz (ps rms) | at most 2.0 | 0.26 | 0.82 | 1.34 | model bench, clean-clone run of 3dc3bda | estimate, DTC extracted |
 | The same, stretch | at most 1.7 | 0.26 | 0.82 | 1.34 | model bench, clean-clone run of 3dc3bda | estimate, DTC extracted |
 | Lock held while the die drifts at a held coarse code (project row) | 1 | 0, unmet | 0, unmet | 0, unmet | model bench, clean-clone run of 3dc3bda | model on fits, DTC extracted |
@@ -167,7 +167,7 @@ Every row of the specification and every row that the project added is listed be
 | Good cycles of ten, every corner | at least 10 | 10 | 10 | 10 | loop bench, clean-clone run of 3dc3bda | schematic, DTC extracted |
 | Power of the whole loop on transistors (mW) | at most 50 at typical | 28.35 | 23.60 | 31.73 | loop bench, clean-clone run of 3dc3bda | schematic, DTC extracted |
 | Power of the analog blocks (mW), the IP's 50 less the logic's 12 | at most 38 at typical | 28.35 | | | loop bench, clean-clone run of 3dc3bda | schematic, DTC extracted |
-| Power of the logic (mW) | at most 12 at typical | 41.1, unmet (vectorless) | | | flow bench, single run after the calibration change | routed layout of the logic |
+| Power of the logic (mW) | at most 12 at typical | 41.1, unmet (vectorless) | | | flow bench, clean-clone run of f8728f2 | routed layout of the logic |
 | Model against transistors on the step response (%) | at most 20 | 14.95 | 61.28, unmet | 15.89 | loop bench, clean-clone run of 3dc3bda | model and schematic, DTC extracted |
 | Settling time to a lock flag that holds, at typical (us) | at most 20 | 5.13 |  |  | settle bench, clean-clone run of 3dc3bda | schematic and fitted model, DTC extracted |
 | Settling time, every corner (us) | at most 20 | 5.13 | 10.25 | 5.13 | settle bench, clean-clone run of 3dc3bda | schematic and fitted model, DTC extracted |
@@ -175,8 +175,8 @@ Every row of the specification and every row that the project added is listed be
 | Calibration that can't succeed is flagged | 1 | 1 |  |  | logic bench, clean-clone run of 3dc3bda | RTL around the model |
 | Output bits unknown after reset | 0 | 0 |  |  | logic bench, clean-clone run of 3dc3bda | RTL |
 | Violations after detailed routing | 0 | 0 |  |  | flow bench, clean-clone run of 3dc3bda | routed layout of the logic |
-| Worst setup slack, slow and fast corners, 5 % derate (ns) | at least 0 | -14.13, unmet |  |  | flow bench, single run after the calibration change | routed layout of the logic |
-| Worst hold slack, slow and fast corners, 5 % derate (ns) | at least 0 | 0.122 |  |  | flow bench, single run after the calibration change | routed layout of the logic |
+| Worst setup slack, slow and fast corners, 5 % derate (ns) | at least 0 | -14.13, unmet |  |  | flow bench, clean-clone run of f8728f2 | routed layout of the logic |
+| Worst hold slack, slow and fast corners, 5 % derate (ns) | at least 0 | 0.122 |  |  | flow bench, clean-clone run of f8728f2 | routed layout of the logic |
 | Timing derate in the slack figures (%) | at least 5 | 5 |  |  | flow bench, clean-clone run of 3dc3bda | routed layout of the logic |
 
 The logic bench and the flow have no process corners of their own, so their rows are given at typical only. The specification sets power at typical only, and the figures at ss and ff are given for reference. Power is that of the vdda, vddd, vddq and vddl pins over the ten live cycles, with the kit inverters that stand in for the logic's drivers and the 200 fF lane loads. It does not hold the logic itself. The flow reads 41.5 mW for the logic at typical on its routed layout, a vectorless upper estimate with OpenSTA's default activity, which would take the total to about 70 mW against the 50 mW limit. A figure from real activity and clock gating of idle domains are still to come.

@@ -72,7 +72,7 @@ Every input is driven by a sky130_fd_sc_hd__buf_2 and every output carries 10 fF
 
 ## Results
 
-From a single run of the flow bench through `signoff sim signoff/plumb_edge.toml flow` with four threads, on the routed layout with OpenRCX parasitics, at the commit that calibrates G from GAIN_PRESET in the sequencer and skips the repair after global routing. It ran beside one other flow run.
+From a single run of the flow bench through `signoff sim signoff/plumb_edge.toml flow` with four threads, on the routed layout with OpenRCX parasitics, at the commit that calibrates G from GAIN_PRESET in the sequencer and skips the repair after global routing. It ran beside one other flow run, and the clean-clone run of f8728f2 gave the same figures with two threads (3442.5 CPU s).
 
 | Figure | Value | Limit |
 |---|---|---|
