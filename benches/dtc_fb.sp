@@ -1,7 +1,10 @@
-DTC driven by the phase selector's own fb, full code
+DTC driven by the phase selector's own fb, full code, the divider chain biased and loaded as plumb_edge wires it
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include spice/decap_mos.spice
+.include spice/bias.spice
+.include spice/cml_buffer.spice
+.include spice/window_counter.spice
 .include spice/div2_cml.spice
 .include spice/cml_to_cmos.spice
 .include spice/mmd_tspc.spice
@@ -25,9 +28,10 @@ xpkg_l vddl_pin vddl vss package_supply
 xpkg_q vddq_pin vddq vss package_supply
 xgnd vss 0 package_ground
 
-* bias stand-in, the unit device fed through res_high_po
-xrbias vdda vbn vss sky130_fd_pr__res_high_po w=0.35 l=18
-xmbias vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the bias cell itself, enabled from the logic's buffer, with the analog top's wire load on vbn
+xb_en vddl vss vss vddl vddl en sky130_fd_sc_hd__buf_2
+xbias en vbn vbp vdda vss bias
+cw_vbn vbn vss 50f
 
 * tank stand-in, 1.0 V differential peak-to-peak through 100 ohm a side
 vtank_p src_p 0 sin({vdd/2} 0.25 {fdco} 0 0 0)
@@ -37,6 +41,13 @@ rsrc_n src_n tank_n 100
 
 * divide-by-2 and the four phases
 xdiv tank_p tank_n i_p i_n q_p q_n vbn vdda vss div2_cml
+* lane buffers into 200 fF a pin, on the same bias line
+xbuf_i i_p i_n lane_i_p lane_i_n vbn vdda vss cml_buffer
+xbuf_q q_p q_n lane_q_p lane_q_n vbn vdda vss cml_buffer
+cl_i_p lane_i_p vss 200f
+cl_i_n lane_i_n vss 200f
+cl_q_p lane_q_p vss 200f
+cl_q_n lane_q_n vss 200f
 xconv0 i_p i_n ph0 vbn vddd vss cml_to_cmos
 xconv1 q_p q_n ph1 vbn vddd vss cml_to_cmos
 xconv2 i_n i_p ph2 vbn vddd vss cml_to_cmos
@@ -49,6 +60,9 @@ xb_mod vss vss vss vddl vddl modulus sky130_fd_sc_hd__buf_2
 xb_ptr0 vddl vss vss vddl vddl ptr0 sky130_fd_sc_hd__buf_2
 xb_ptr1 vddl vss vss vddl vddl ptr1 sky130_fd_sc_hd__buf_2
 xcount ph0 modulus rstn tc mid vddd vss mmd_tspc
+* band-search window counter on ph0, tied closed as in the analog top
+xwindow ph0 vss vddd count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 count10 vddd
++ vss window_counter
 xselect ph0 ph1 ph2 ph3 tc mid ptr0 ptr1 rstn fb vddd vss phase_select
 
 * DTC at full code, which leaves the shortest output pulse
@@ -88,6 +102,7 @@ let edges_passed = (fb_edges eq out_edges) and (fb_edges ge 5)
 echo "fb_edges = $&fb_edges"
 echo "out_edges = $&out_edges"
 echo "edges_passed = $&edges_passed"
+meas tran vbn_v avg v(vbn) from=20n to=40n
 
 * each rise before the last has its fall, so no measure below can fail
 let min_width_ps = 1e6
