@@ -2,6 +2,7 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include spice/decap_mos.spice
+.include spice/bias.spice
 .include spice/div2_cml.spice
 .include spice/cml_buffer.spice
 .include spice/cml_to_cmos.spice
@@ -21,9 +22,8 @@ vmon_div vdda vdda_div 0
 vmon_buf vdda vdda_buf 0
 vmon_conv vddd vddd_conv 0
 
-* bias stand-in: the unit device fed through res_high_po, 50 uA at typical
-xrbias vdda vbn vss sky130_fd_pr__res_high_po w=0.35 l=18
-xmbias vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the bias cell itself, enabled from the vddd rail
+xbias vddd vbn vbp vdda vss bias
 
 * tank stand-in: a differential sine at mid-supply, 1.0 V differential peak-to-peak,
 * through 100 ohm per side, near the tank's own impedance at resonance

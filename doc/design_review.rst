@@ -77,7 +77,7 @@ First review
      - minor
      - CML tails track their res_high_po loads, DCO tail sized for the spread.
      - bias bench at the 16 crossings; dco and div2 benches at the crossings.
-     - run: bias starts at all 16 crossings with 0.60 to 1.66 times nominal current (hand runs); DCO swing 1.51 V or more over 0.53 to 1.97 times bias (dco bench stand-in); divider at the crossings open
+     - run: bias starts at all 16 crossings with 0.60 to 1.66 times nominal current (hand runs); DCO swing 1.51 V or more over 0.53 to 1.97 times bias (dco bench stand-in); the divider chain counts at the crossings on the bias cell's own vbn leg, 0.8 to 1.28 times nominal (W13)
    * - m3
      - A direct phase-to-phase retiming hop has 167 ps.
      - minor
@@ -448,6 +448,12 @@ The landed flow, bring-up code and datasheet were read against the files and run
      - No relock, G free of the balance at twice its step, until a 16-window lock.
      - Model bench bring-up from reset on 58 + 2^-7, 60 - 2^-7, 59 - 2^-9.
      - run: met at three corners
+   * - W13
+     - On the bias cell the chain stops at ss, -40 C, 1.71 V; the latch at ff, 125 C.
+     - serious
+     - vbn from a resistor-fed diode; wider hold pairs.
+     - dtc_fb on the bias cell; div2 rows.
+     - run: met at twelve points
    * - X1
      - The DTC code and the modulus reach the analog side too late at the slow corner.
      - serious

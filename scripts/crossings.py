@@ -30,6 +30,18 @@ CROSSINGS = [
 BENCHES = ["dco", "dtc", "dco_start", "div2", "converter", "dtc_fb", "bbpd", "window_counter",
            "refbuf", "decap", "bias"]
 
+# each crossing's own temperature and supply
+POINTS = {
+    "ss_n40C_1v71": (-40, 1.71),
+    "ff_125C_1v71": (125, 1.71),
+    "tt_27C_1v80_rc_high": (27, 1.8),
+    "tt_27C_1v80_rc_low": (27, 1.8),
+}
+
+# benches whose rows carry an `at` grid of temperatures and supplies; signoff sim would run the
+# whole grid at the crossing's process and passives, so they run at the crossing's own point alone
+AT_BENCHES = {"div2"}
+
 
 # running
 
@@ -40,6 +52,9 @@ def run_one(corner, bench, top=None, config=CONFIG):
     log = folder / f"{bench}.log"
     command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0", "-j", "1",
                "--out", str(folder / bench)]
+    if bench in AT_BENCHES:
+        temp, vdd = POINTS[corner]
+        command += ["--at", f"temp={temp}", "--at", f"vdd={vdd}"]
     start = time.time()
     with open(log, "w") as handle:
         process = subprocess.Popen(command, stdout=handle, stderr=subprocess.STDOUT,
@@ -64,7 +79,7 @@ def run_all(corners, benches, jobs):
 
 # reading a run
 
-FIGURE_LINE = re.compile(r"^(?P<bench>\w+) (?P<corner>[\w.-]+): (?P<figures>.*)$")
+FIGURE_LINE = re.compile(r"^(?P<bench>\w+) (?P<corner>[\w.-]+)(?P<point>(?: \w+=[-+\w.]+)*): (?P<figures>.*)$")
 ROW_LINE = re.compile(r"^row (?P<row>[\w.-]+), (?P<status>[^:]+): (?P<text>.*)$")
 ROW_TEXT = re.compile(r"^(?P<value>\S+) ?(?P<unit>[^(]*?) ?\((?P<limit>[^)]*)\)")
 MORE = re.compile(r" and \d+ more$")
@@ -113,10 +128,11 @@ def parse_log(text, bench, corner):
     figures is None when no line for the bench came out, and fault holds that line's text when it
     carried a fault in place of figures.
     """
-    figures, fault, rows = None, "", []
+    figures, fault, rows, points = None, "", [], []
     for line in text.splitlines():
         match = FIGURE_LINE.match(line)
         if match and match["bench"] == bench and match["corner"] == corner:
+            points.append(match["point"].strip())
             try:
                 figures = parse_figures(match["figures"])
             except ValueError:
@@ -132,6 +148,9 @@ def parse_log(text, bench, corner):
             else:
                 row["value"] = match["text"].strip()
             rows.append(row)
+    if len(points) > 1:
+        # a grid of points at one crossing gives no single figure for it
+        return None, f"{len(points)} runs at this crossing ({', '.join(points)}), where one was asked", rows
     return figures, fault, rows
 
 
@@ -267,7 +286,7 @@ The three sign-off corners pair each process extreme with one end of the supply 
 |---|---|---|---|---|---|
 {corners}
 
-Every figure comes from the schematics with estimated wire loads (schematic), one run for each bench and crossing, on the nominal sample with seed 1. A row is one of the limits file that the bench feeds, judged by `signoff sim` itself. Most block benches feed no row, and for those we give the bench's own sign that the block works (for example start_ok of the bias bench, the division checks of div2, or a rail step that settles within one reference period of 10 ns in the decap bench), marked as a bench flag. The detector bench has no such flag, because its sign_errors counts the sweep's steps that fall between zero and the offset, so it is nonzero wherever the offset is. A run that failed still shows what its deck printed before it stopped, and a figure that rests on a failed measure is meaningless there (for example 1e+12). CPU time is that of `signoff sim` and its simulator together.
+Every figure comes from the schematics with estimated wire loads (schematic), with the DTC from its extraction (make extracted), one run for each bench and crossing, on the nominal sample with seed 1. The div2 bench, whose rows carry a grid of temperatures and supplies, runs at the crossing's own temperature and supply alone. A row is one of the limits file that the bench feeds, judged by `signoff sim` itself. Most block benches feed no row, and for those we give the bench's own sign that the block works (for example start_ok of the bias bench, the division checks of div2, or a rail step that settles within one reference period of 10 ns in the decap bench), marked as a bench flag. The detector bench has no such flag, because its sign_errors counts the sweep's steps that fall between zero and the offset, so it is nonzero wherever the offset is. A run that failed still shows what its deck printed before it stopped, and a figure that rests on a failed measure is meaningless there (for example 1e+12). CPU time is that of `signoff sim` and its simulator together.
 """
 
 

@@ -22,9 +22,10 @@ xclk_m_h hold_m clk_n tail_m vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=8 mult
 * input pair, fed back from the slave crossed
 xin_m_p i_n q_n track_m vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=3 mult=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xin_m_n i_p q_p track_m vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=3 mult=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* cross-coupled hold pair
-xhold_m_p i_n i_p hold_m vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xhold_m_n i_p i_n hold_m vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* cross-coupled hold pair, three fingers: with two, its gain times the load fell to about 1 at ff, 125 C,
+* 1.71 V (resistors low, gm per current low when hot), and the latch stopped regenerating
+xhold_m_p i_n i_p hold_m vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=3 mult=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xhold_m_n i_p i_n hold_m vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=3 mult=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * loads near 480 ohm for about 0.5 V single-ended swing
 xload_m_p vdda i_p vss sky130_fd_pr__res_high_po w=3 l=3.2
 xload_m_n vdda i_n vss sky130_fd_pr__res_high_po w=3 l=3.2
@@ -35,8 +36,8 @@ xclk_s_t track_s clk_n tail_s vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=8 mul
 xclk_s_h hold_s clk_p tail_s vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=8 mult=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xin_s_p q_n i_p track_s vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=3 mult=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xin_s_n q_p i_n track_s vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=3 mult=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xhold_s_p q_n q_p hold_s vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xhold_s_n q_p q_n hold_s vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xhold_s_p q_n q_p hold_s vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=3 mult=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xhold_s_n q_p q_n hold_s vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=3 mult=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xload_s_p vdda q_p vss sky130_fd_pr__res_high_po w=3 l=3.2
 xload_s_n vdda q_n vss sky130_fd_pr__res_high_po w=3 l=3.2
 

@@ -36,6 +36,41 @@ def test_deck_figures_collect_repeats_as_a_range():
     assert crossings.deck_figures(text) == {"i_unit_ua": "63.471..63.755", "start_ok": "1"}
 
 
+def test_figure_line_at_one_point_of_a_grid():
+    text = ("div2 ss_n40C_1v71 temp=-40.0 vdd=1.71: div_ok_2g94=1, phase_spacing_min_ps=169.99\n"
+            "row div2_divides_low, met on the schematic: 1 (at least 1) at ss_n40C_1v71 temp=-40.0 vdd=1.71\n")
+    figures, fault, rows = crossings.parse_log(text, "div2", "ss_n40C_1v71")
+    assert figures == {"div_ok_2g94": "1", "phase_spacing_min_ps": "169.99"}
+    assert fault == ""
+    assert [row["row"] for row in rows] == ["div2_divides_low"]
+
+
+def test_several_points_at_one_crossing_give_no_figure():
+    text = ("div2 ss_n40C_1v71 temp=-40 vdd=1.71: div_ok_2g5=1\n"
+            "div2 ss_n40C_1v71 temp=125 vdd=1.71: div_ok_2g5=0\n")
+    figures, fault, rows = crossings.parse_log(text, "div2", "ss_n40C_1v71")
+    assert figures is None
+    assert "2 runs at this crossing" in fault
+
+
+def test_a_grid_bench_runs_at_the_crossings_own_point(monkeypatch, tmp_path):
+    seen = []
+
+    class Done(Exception):
+        pass
+
+    def popen(command, **kwargs):
+        seen.append(command)
+        raise Done
+
+    monkeypatch.setattr(crossings.subprocess, "Popen", popen)
+    for bench, corner in [("div2", "ff_125C_1v71"), ("dco", "ff_125C_1v71")]:
+        with pytest.raises(Done):
+            crossings.run_one(corner, bench, top=tmp_path)
+    assert seen[0][seen[0].index("--at") + 1:seen[0].index("--at") + 4] == ["temp=125", "--at", "vdd=1.71"]
+    assert "--at" not in seen[1]
+
+
 # bench flags
 
 @pytest.mark.parametrize("value", ["0..1", "1..0"])

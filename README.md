@@ -25,7 +25,7 @@ Every figure comes from the clean-clone run of 3dc3bda (.ci/run with an empty HO
 | DCO lowest frequency over all bands | at most 2.88 GHz | 2.582 | 2.433 | 2.746 | dco bench | schematic |
 | DCO highest frequency over all bands | at least 3.00 GHz | 3.303 | 3.147 | 3.470 | dco bench | schematic |
 | Least overlap of adjacent coarse bands | at least 30 % | 72.9 | 66.3 | 75.9 | dco bench | schematic |
-| Divide-by-2 gives four phases from 2.5, 2.94 and 3.3 GHz at -40 and 125 C and 1.71 and 1.89 V | 1 | 1 | 1 | 0 (listed) | div2 bench | schematic |
+| Divide-by-2 gives four phases from 2.5, 2.94 and 3.3 GHz at -40 and 125 C and 1.71 and 1.89 V, on the bias cell | 1 | 1 | 1 | 1 | div2 bench, signoff sim at each corner's four points | schematic |
 | Reference spur at the DCO | at most -42 dBc | -70.9 | -72.0 | -72.3 | refspur bench | schematic, DTC extracted |
 | DTC INL over 174 ps, endpoint fit, in signoff/dtc.toml | at most 1.5 ps | 0.62 | 0.62 | 1.29 | dtc bench (DRC clean, LVS matched) | extracted |
 | DTC INL over 174 ps, endpoint fit | at most 1.5 ps | 0.61 | 0.60 | 1.30 | dtc bench | extracted |

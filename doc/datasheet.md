@@ -145,9 +145,9 @@ Every row of the specification and every row that the project added is listed be
 | DCO lowest frequency over all bands (GHz) | at most 2.88 | 2.582 | 2.433 | 2.746 | dco bench, clean-clone run of 3dc3bda | schematic |
 | DCO highest frequency over all bands (GHz) | at least 3.00 | 3.303 | 3.147 | 3.470 | dco bench, clean-clone run of 3dc3bda | schematic |
 | Least overlap of adjacent coarse bands (%) | at least 30 | 72.9 | 66.3 | 75.9 | dco bench, clean-clone run of 3dc3bda | schematic |
-| Divide-by-2 gives four phases from 2.5 GHz at -40 and 125 C and 1.71 and 1.89 V | 1 | 1 | 1 | 0, unmet | div2 bench, clean-clone run of 3dc3bda | schematic |
-| The same from 2.94 GHz | 1 | 1 | 1 | no figure, unmet | div2 bench, clean-clone run of 3dc3bda | schematic |
-| The same from 3.3 GHz | 1 | 1 | 1 | no figure, unmet | div2 bench, clean-clone run of 3dc3bda | schematic |
+| Divide-by-2 gives four phases from 2.5 GHz at -40 and 125 C and 1.71 and 1.89 V, on the bias cell | 1 | 1 | 1 | 1 | div2 bench, signoff sim at each corner's four points | schematic |
+| The same from 2.94 GHz | 1 | 1 | 1 | 1 | div2 bench, the same runs | schematic |
+| The same from 3.3 GHz | 1 | 1 | 1 | 1 | div2 bench, the same runs | schematic |
 | Reference spur at the DCO (dBc) | at most -42 | -70.9 | -72.0 | -72.3 | refspur bench with the DCO running, clean-clone run of 3dc3bda | schematic, DTC extracted |
 | DTC INL over 174 ps, endpoint fit, drawn DTC's own configuration (ps) | at most 1.5 | 0.62 | 0.62 | 1.29 | dtc bench (DRC clean, LVS matched), clean-clone run of 3dc3bda | extracted |
 | DTC INL over 174 ps, endpoint fit (ps) | at most 1.5 | 0.61 | 0.60 | 1.30 | dtc bench, clean-clone run of 3dc3bda | extracted |
@@ -188,7 +188,6 @@ Rows that are not met or not built yet are these.
 | Setup slack of the logic | unmet | -14.13 ns at the slow corner, -1.81 ns at the fast | the reference-domain arithmetic, the DTC code in the fb domain and the words between fb and the reference take longer than their periods even before placement. The logic must be pipelined further (Logic through the OpenROAD flow). |
 | Power with the logic | unmet in total | 28.35 mW without the logic, 41.1 mW for the logic (vectorless upper estimate) | see above |
 | Model against transistors at ss_125C_1v71 | unmet | 61.28 % (42.51 % with the DTC as a line and the deck's divider timing) | the deck's DTC delay depends on the pointer that launched fb by up to 10.2 ps, and the phase fit's pointer spacings differ from the deck's by up to 5.6 ps. Neither is in a block fit yet. |
-| Divide-by-2 at ff_n40C_1v89 | unmet | 1 at -40 C, and at 125 C and 1.89 V from 2.94 and 3.3 GHz | at 125 C and 1.71 V the latches do not regenerate, so ph0 never toggles and the runs give no figure, and at 125 C and 1.89 V the 2.5 GHz check reads 0. The cause is not found, and more latch gain at fast and hot is the planned mend. |
 | Lock held under drift | unmet | 0 | the die's drift at a held coarse code (+22.2 and -15.4 MHz at typical) is larger than the fine range of 42.8 MHz. Band tracking in the logic is the planned fix. |
 | Fractional spur, stretch, at ss_125C_1v71 and ff_n40C_1v89 | unmet, gates nothing | -43.8 and -44.1 dBc | |
 
@@ -213,7 +212,6 @@ The parts don't add up exactly, because the bang-bang detector's gain depends on
 
 - The logic has no band tracking yet, so the loop loses lock when the die's temperature moves far enough at a held coarse code (the drift row above).
 - The window counter is not yet a port of the analog top, so band search has run only around the model.
-- The divide-by-2 stops at the fast process corner at 125 C and 1.71 V (the divide-by-2 rows above).
 - The lock flag does not check the DCO's frequency. A DCO held 100 MHz above its highest band still reaches LOCKED in the model with the flag set (bring-up bench), so a channel that the DCO can't reach is not reported as a failure yet.
 - From the reset gain, G is learnt slowly within about 2^-11 of an integer of 2N (11.6 % off after 40,000 cycles on 58 + 2^-12 at typical), so the calibration must run on a channel further out (Bring-up).
 - There is no reference monitor yet. The logic runs on the reference, so STATUS and the `lock` pin can hold their last values if the reference stops.

@@ -23,7 +23,7 @@ Every pin, vss included, reaches the board through the package model in `benches
 
 Each `decap_mos` is about 20 pF of MOS gate behind about 10 ohm of poly, which is near the package impedance, so a current step on a rail settles within about a nanosecond instead of ringing for a reference period.
 
-The unit devices are an nfet_01v8 of W 4 um and L 1 um, and a pfet_01v8 of W 8 um and L 1 um with its source on vdda, each carrying 50 uA at typical. A consumer mirrors `vbn` or `vbp` with multiples of the unit device, and decouples the line with kit MOS capacitance at its own end. In a block bench without `bias`, the same unit device fed by a res_high_po from the supply stands in.
+The unit devices are an nfet_01v8 of W 4 um and L 1 um, and a pfet_01v8 of W 8 um and L 1 um with its source on vdda, each carrying 50 uA at typical. A consumer mirrors `vbn` or `vbp` with multiples of the unit device, and decouples the line with kit MOS capacitance at its own end. `vbp` comes from the bias cell's beta multiplier and `vbn` from its unit NMOS fed from vdda through a res_high_po, whose current holds within 40 to 64 uA over the supply, temperature and process ranges. The divider benches bias vbn from the bias cell itself.
 
 ## Leaves
 

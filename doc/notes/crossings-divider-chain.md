@@ -1,6 +1,6 @@
 # Divider chain at the crossings
 
-Every row of the limits file that a block bench feeds holds at the four crossings (DCO band edges and overlap, DTC INL, range and bits). Two leaves of the divider chain stop working there, though, and neither is covered by a row. Both were found by `make crossings` and are not mended yet. The figures below are schematic, from the crossings runs and from copies of the div2 and dtc_fb decks that only add measures, run through `signoff sim` at the crossing.
+Every row of the limits file that a block bench feeds holds at the four crossings (DCO band edges and overlap, DTC INL, range and bits). Two leaves of the divider chain stopped working there, though, and `make crossings` found both. Both are mended: the modulus counter in the note on the modulus counter at slow and cold, and the divide-by-2 in the note on the divider chain on the bias cell, which also mends the bias of the chain at slow and cold. The figures below are those of the faults, schematic, from the crossings runs before the mends and from copies of the div2 and dtc_fb decks that only add measures, run through `signoff sim` at the crossing, with vbn from the benches' stand-in of that time.
 
 ## div2_cml at ff, 125 C
 
@@ -24,7 +24,7 @@ The figures are peak-to-peak, at 2.94 GHz. Moving one condition at a time from f
 | 85 C | 597 mV |
 | 27 C | 733 mV |
 
-So the divider fails with fast transistors when hot, even at the nominal 1.8 V, and none of the sign-off corners reach that case because ff is paired with -40 C there. An ideal ground in place of the package model changes nothing. The converter bench passed at the same crossing only because it takes its edges from 5.7 to 13.8 ns, while the swing was still dying away. Downstream, the dtc_fb bench sees no fb edge at this crossing. The cause inside the latch has not been found.
+So the divider fails with fast transistors when hot, even at the nominal 1.8 V, and none of the sign-off corners reach that case because ff is paired with -40 C there. An ideal ground in place of the package model changes nothing. The converter bench passed at the same crossing only because it takes its edges from 5.7 to 13.8 ns, while the swing was still dying away. Downstream, the dtc_fb bench saw no fb edge at this crossing. The cause was the hold pair's gain, and its fix is a third finger (Divider chain on the bias cell at the crossings).
 
 ## mmd_tspc at ss, -40 C
 
@@ -38,4 +38,4 @@ Moving one condition at a time from ss_n40C_1v71 gives:
 | 1.89 V | 12 | 12 | 13 |
 | 27 C | 12 | 12 | 13 |
 
-So the counter fails only when slow, cold and at low supply together. The cause was its clock buffer, not the count or reload, and the fix is in the note on the modulus counter at slow and cold, which also corrects the interval above (the edges came 28 ns apart, 42 to 43 cycles of ph0). doc/crossings.md holds the runs made before the fix.
+So the counter fails only when slow, cold and at low supply together. The cause was its clock buffer, not the count or reload, and the fix is in the note on the modulus counter at slow and cold, which also corrects the interval above (the edges came 28 ns apart, 42 to 43 cycles of ph0). doc/crossings.md now holds the runs of the mended chain.

@@ -6,7 +6,7 @@ Over 30 mismatch samples at tt_27C_1v80 the converter bench put two phases 4.5 p
 
 ## Cause
 
-Every matched device of div2_cml and cml_buffer is drawn as unit fingers with m > 1 (the clock pairs m = 8, the input pairs m = 3, the hold pairs m = 2, the tails m = 24 and 40). The kit draws the threshold mismatch once for each instance and scales it by 1 / sqrt(w l mult), where mult is an instance parameter that defaults to 1. The instance's m multiplies the device's current and charge but draws no new samples. So an input pair of three 4 um fingers was simulated with the mismatch of a single 4 um finger, which is the square root of three too much. This is the opposite direction from what the pending list assumed for such blocks: the mismatch run reads pessimistic, not optimistic.
+Every matched device of div2_cml and cml_buffer is drawn as unit fingers with m > 1 (the clock pairs m = 8, the input pairs m = 3, the hold pairs m = 3, the tails m = 24 and 40). The kit draws the threshold mismatch once for each instance and scales it by 1 / sqrt(w l mult), where mult is an instance parameter that defaults to 1. The instance's m multiplies the device's current and charge but draws no new samples. So an input pair of three 4 um fingers was simulated with the mismatch of a single 4 um finger, which is the square root of three too much. This is the opposite direction from what the pending list assumed for such blocks: the mismatch run reads pessimistic, not optimistic.
 
 ## Fix
 
