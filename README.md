@@ -27,9 +27,9 @@ Every figure comes from the clean-clone run of 3dc3bda (.ci/run with an empty HO
 | Least overlap of adjacent coarse bands | at least 30 % | 72.9 | 66.3 | 75.9 | dco bench | schematic |
 | Divide-by-2 gives four phases from 2.5, 2.94 and 3.3 GHz at -40 and 125 C and 1.71 and 1.89 V, on the bias cell | 1 | 1 | 1 | 1 | div2 bench, signoff sim at each corner's four points | schematic |
 | Reference spur at the DCO | at most -42 dBc | -70.9 | -72.0 | -72.3 | refspur bench | schematic, DTC extracted |
-| DTC INL over 174 ps, endpoint fit, in signoff/dtc.toml | at most 1.5 ps | 0.62 | 0.62 | 1.29 | dtc bench (DRC clean, LVS matched) | extracted |
-| DTC INL over 174 ps, endpoint fit | at most 1.5 ps | 0.61 | 0.60 | 1.30 | dtc bench | extracted |
-| DTC INL, 8 mismatch samples at typical | at most 1.5 ps | 0.56 to 0.65 |  |  | dtc bench | extracted |
+| DTC INL over 174 ps, endpoint fit, on 38 codes, from 10 ps above code 0, in signoff/dtc.toml | at most 1.5 ps | 0.62 | 0.62 | 1.29 | dtc bench (DRC clean, LVS matched) | extracted |
+| DTC INL over 174 ps, endpoint fit, on 38 codes, from 10 ps above code 0 | at most 1.5 ps | 0.61 | 0.60 | 1.30 | dtc bench | extracted |
+| DTC INL, 8 mismatch samples at typical, on the same codes up to 576 | at most 1.5 ps | 0.56 to 0.65 |  |  | dtc bench | extracted |
 | DTC full range | at least 180 ps | 442.2 | 791.7 | 243.7 | dtc bench | extracted |
 | DTC bits with the right sign and weight | at least 9 | 10 | 10 | 9 | dtc bench | extracted |
 | Worst fractional spur over the channel sweep, after LMS | at most -35 dBc (stretch -45) | -47.9 | -43.8 | -44.1 | model bench | model on fits, DTC extracted |

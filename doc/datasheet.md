@@ -149,9 +149,9 @@ Every row of the specification and every row that the project added is listed be
 | The same from 2.94 GHz | 1 | 1 | 1 | 1 | div2 bench, the same runs | schematic |
 | The same from 3.3 GHz | 1 | 1 | 1 | 1 | div2 bench, the same runs | schematic |
 | Reference spur at the DCO (dBc) | at most -42 | -70.9 | -72.0 | -72.3 | refspur bench with the DCO running, clean-clone run of 3dc3bda | schematic, DTC extracted |
-| DTC INL over 174 ps, endpoint fit, drawn DTC's own configuration (ps) | at most 1.5 | 0.62 | 0.62 | 1.29 | dtc bench (DRC clean, LVS matched), clean-clone run of 3dc3bda | extracted |
-| DTC INL over 174 ps, endpoint fit (ps) | at most 1.5 | 0.61 | 0.60 | 1.30 | dtc bench, clean-clone run of 3dc3bda | extracted |
-| DTC INL, 8 mismatch samples (ps) | at most 1.5 | 0.56 to 0.65 |  |  | dtc bench, clean-clone run of 3dc3bda | extracted |
+| DTC INL over 174 ps, endpoint fit, on 38 codes, from 10 ps above code 0, drawn DTC's own configuration (ps) | at most 1.5 | 0.62 | 0.62 | 1.29 | dtc bench (DRC clean, LVS matched), clean-clone run of 3dc3bda | extracted |
+| DTC INL over 174 ps, endpoint fit, on 38 codes, from 10 ps above code 0 (ps) | at most 1.5 | 0.61 | 0.60 | 1.30 | dtc bench, clean-clone run of 3dc3bda | extracted |
+| DTC INL, 8 mismatch samples, on the same codes up to 576 (ps) | at most 1.5 | 0.56 to 0.65 |  |  | dtc bench, clean-clone run of 3dc3bda | extracted |
 | DTC full range (ps) | at least 180 | 442.2 | 791.7 | 243.7 | dtc bench, clean-clone run of 3dc3bda | extracted |
 | DTC bits with the right sign and weight | at least 9 | 10 | 10 | 9 | dtc bench, clean-clone run of 3dc3bda | extracted |
 | Worst fractional spur over the channel sweep, after LMS (dBc) | at most -35 | -47.9 | -43.8 | -44.1 | model bench, clean-clone run of 3dc3bda | model on fits, DTC extracted |

@@ -19,7 +19,7 @@ Every register is 32 bits wide, and unused bits read as 0. Every register resets
 | 0x20 | STATUS | ro | see below | 0 | loop status |
 | 0x24 | GAIN | ro | 17:0 | 0 | live DTC gain G from the LMS |
 
-PEDESTAL resets to 53 codes. Because a code's delay follows the corner, 53 codes are 18.9 ps at typical, 33.1 ps at ss_125C_1v71 and 10.9 ps at ff_n40C_1v89, which covers 3 sigma of the spacing error between two feedback edges at each of them (see cml_to_cmos: edge offset under mismatch, section What the DTC must cover). A smaller value leaves a late phase's offset at code 0, where the code saturates.
+PEDESTAL resets to 53 codes. Because a code's delay follows the corner, 53 codes are about 22.9 ps at typical, 41.0 ps at ss_125C_1v71 and 12.6 ps at ff_n40C_1v89, taken as 53/1023 of the drawn DTC's range over its 1023 codes (442.2, 791.7 and 243.7 ps, dtc bench, extracted), which covers 3 sigma of the spacing error between two feedback edges at each of them (see cml_to_cmos: edge offset under mismatch, section What the DTC must cover). A smaller value leaves a late phase's offset at code 0, where the code saturates.
 
 CONTROL fields:
 

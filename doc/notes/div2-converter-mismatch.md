@@ -65,6 +65,6 @@ The figures below are from the schematic with estimated wire loads, after div2_c
 | DTC delay per code near code 0, dtc bench (ps) | 0.357 | 0.625 | 0.206 |
 | Pedestal needed (codes) | 33 | 53 | 41 |
 
-A slow die needs the most, because the same threshold draws give 2.8 times the edge offset at ss_125C_1v71 that they give at typical (the twins of the two corners correlate at 0.95 seed by seed). Note that these benches feed the tails from the res_high_po stand-in, whose current falls at the slow corner, so the real bias block may give less. A pedestal held in codes grows in time with the DTC's delay per code, so one code serves every corner: 53 codes covers all three, which is 18.9 ps at typical, 33.1 ps at the slow corner and 10.9 ps at the fast corner. The PEDESTAL register now resets to 53 codes, and the model bench starts the logic with the same value at every corner. Before, the reset value of 40 codes covered typical only, and the model's 10 ps only the fast corner.
+A slow die needs the most, because the same threshold draws give 2.8 times the edge offset at ss_125C_1v71 that they give at typical (the twins of the two corners correlate at 0.95 seed by seed). These runs fed the tails from the res_high_po stand-in of that time (about 38 uA a unit at ss_125C_1v71); the bias cell's vbn leg, the same circuit with a shorter resistor and a switch, gives 40.0 uA there, and the runs have not been repeated on it. A pedestal held in codes grows in time with the DTC's delay per code, so one code serves every corner: 53 codes covers all three, which is 18.9 ps at typical, 33.1 ps at the slow corner and 10.9 ps at the fast corner at the delay per code near code 0 above (schematic), and about 22.9, 41.0 and 12.6 ps as 53/1023 of the drawn DTC's range (442.2, 791.7 and 243.7 ps, dtc bench, extracted). The PEDESTAL register now resets to 53 codes, and the model bench starts the logic with the same value at every corner. Before, the reset value of 40 codes covered typical only, and the model's 10 ps only the fast corner.
 
 At the top of the range, 53 codes plus 174 ps plus the earliest phase's 9.7 ps come to 195 ps at ff_n40C_1v89, inside the 212.4 ps that the dtc bench gives there (the margin asked in T3 is the DTC's own item). The offsets stay within about 56 codes at every corner, well inside their 8 bits.
