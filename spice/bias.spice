@@ -30,7 +30,7 @@ xs_kick vbp st vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1
 * The beta multiplier's current goes as 1 / (mu R^2) and falls to 31 uA at ss, -40 C, 1.71 V with the
 * resistors high, too little for the converters' low time. (vdda - vgs) / R stays within 40 to 64 uA over
 * 1.71 to 1.89 V, -40 to 125 C and the three process corners.
-* switch 4 um wide so that its drop stays near 1 % of the resistor's
+* switch 4 um wide: 43 mV at typical, 5 % of the resistor's drop
 xv_sw rtop en_b vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 16 um long for 50 uA at typical with the switch's drop
 xv_r rtop vbn vss sky130_fd_pr__res_high_po w=0.35 l=16
