@@ -13,6 +13,7 @@ import re
 import subprocess
 import sys
 import time
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -30,20 +31,21 @@ CROSSINGS = [
 BENCHES = ["dco", "dtc", "dco_start", "div2", "converter", "dtc_fb", "bbpd", "window_counter",
            "refbuf", "decap", "bias"]
 
-# each crossing's own temperature and supply
-POINTS = {
-    "ss_n40C_1v71": (-40, 1.71),
-    "ff_125C_1v71": (125, 1.71),
-    "tt_27C_1v80_rc_high": (27, 1.8),
-    "tt_27C_1v80_rc_low": (27, 1.8),
-}
-
 # benches whose rows carry an `at` grid of temperatures and supplies; signoff sim would run the
 # whole grid at the crossing's process and passives, so they run at the crossing's own point alone
 AT_BENCHES = {"div2"}
 
 
 # running
+
+def crossing_point(corner, config=CONFIG):
+    """(temperature, supply) of one crossing, as its configuration defines it."""
+    path = Path(config) if Path(config).is_absolute() else Path(__file__).resolve().parents[1] / config
+    for entry in tomllib.loads(path.read_text()).get("corner", []):
+        if entry["name"] == corner:
+            return entry["temp"], entry["vdd"]
+    raise KeyError(f"{config} defines no crossing {corner}")
+
 
 def run_one(corner, bench, top=None, config=CONFIG):
     """One bench at one crossing. Writes BENCH.log and BENCH.json beside the run folder."""
@@ -53,7 +55,7 @@ def run_one(corner, bench, top=None, config=CONFIG):
     command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0", "-j", "1",
                "--out", str(folder / bench)]
     if bench in AT_BENCHES:
-        temp, vdd = POINTS[corner]
+        temp, vdd = crossing_point(corner, config)
         command += ["--at", f"temp={temp}", "--at", f"vdd={vdd}"]
     start = time.time()
     with open(log, "w") as handle:

@@ -32,7 +32,8 @@ xs_kick vbp st vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1
 * 1.71 to 1.89 V, -40 to 125 C and the three process corners.
 * switch 4 um wide: 43 mV at typical, 5 % of the resistor's drop
 xv_sw rtop en_b vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 16 um long for 50 uA at typical with the switch's drop
+* 16 um long for 50 uA at typical with the switch's drop; 0.35 um wide, as the stand-in that every divider
+* bench ran on before, so its width error (in the kit's resistor corners) is the one those runs saw
 xv_r rtop vbn vss sky130_fd_pr__res_high_po w=0.35 l=16
 xv_dio vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

@@ -161,3 +161,10 @@ def test_report_fails_while_a_run_is_missing_or_broken(tmp_path, monkeypatch):
     assert crossings.main(["report", "--corner", "ss_n40C_1v71", "--bench", "dco", "--bench", "bias"]) == 0
     assert crossings.main(["report", "--corner", "ff_125C_1v71", "--bench", "div2"]) == 1
     assert crossings.main(["report", "--corner", "ss_n40C_1v71", "--bench", "window_counter"]) == 1
+
+
+def test_crossing_point_reads_the_configuration_and_refuses_an_unknown_one():
+    assert crossings.crossing_point("ss_n40C_1v71") == (-40, 1.71)
+    assert crossings.crossing_point("ff_125C_1v71") == (125, 1.71)
+    with pytest.raises(KeyError):
+        crossings.crossing_point("nokit_n40C_1v71")

@@ -49,7 +49,7 @@ The drawn DTC (doc/plots/dtc_layout.png, doc/notes/dtc-layout.md) is 131.8 by 31
 
 ## Crossings
 
-At the crossings (Blocks at the crossings of the specification's ranges) every block works on the bias cell, and the divider chain counts at all four crossings and at the twelve points of the three process corners at -40 and 125 C and 1.71 and 1.89 V (dtc_fb bench, signoff sim, DTC extracted). It stopped at ss, -40 C, 1.71 V while the beta multiplier set vbn, and the divide-by-2's latch stopped at ff, 125 C; vbn now has a resistor-fed leg of its own and the latch's hold pair a third finger (Divider chain on the bias cell at the crossings). The modulus counter's clock buffer was mended before (Modulus counter at ss, -40 C). The dtc bench's check of the model's DTC curve misses at ss, -40 C, 1.71 V, 0.449 ps against 0.2 (crossing_dtc_fit_cold).
+At the crossings (Blocks at the crossings of the specification's ranges) every block works on the bias cell, and the divider chain counts at all four crossings and at the twelve points of the three process corners at -40 and 125 C and 1.71 and 1.89 V (dtc_fb bench, signoff sim on the circuits of 0e1876c, DTC extracted). It stopped at ss, -40 C, 1.71 V while the beta multiplier set vbn, and the divide-by-2's latch stopped at ff, 125 C; vbn now has a resistor-fed leg of its own and the latch's hold pair a third finger (Divider chain on the bias cell at the crossings). The modulus counter's clock buffer was mended before (Modulus counter at ss, -40 C). The dtc bench's check of the model's DTC curve misses at ss, -40 C, 1.71 V, 0.449 ps against 0.2 (crossing_dtc_fit_cold).
 
 ## Logic timing
 

@@ -8,7 +8,7 @@ With en low, the inner node and vbn are clamped to vss, vbp to vdda, and the swi
 
 ## Results
 
-Schematic, measured by the bias bench with both supplies ramped over 1 us, en rising at 3 us, and 2 pF of MOS decoupling on each line (signoff sim at each corner). The current is that of a unit NMOS on vbn and a unit PMOS on vbp, each with its drain at mid-rail. start_ok is 1 when the NMOS current 2 us after en is within 5 % of its final value and above half the nominal current. The power excludes the unit PMOS.
+Schematic, measured by the bias bench with both supplies ramped over 1 us, en rising at 3 us, and 2 pF of MOS decoupling on each line (signoff sim at each corner, on the circuits of 0e1876c). The current is that of a unit NMOS on vbn and a unit PMOS on vbp, each with its drain at mid-rail. start_ok is 1 when the NMOS current 2 us after en is within 5 % of its final value and above half the nominal current. The power excludes the unit PMOS.
 
 | Corner | i_unit_ua (N on vbn, P on vbp) | start_ok | power_mw |
 |---|---|---|---|

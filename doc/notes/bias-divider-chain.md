@@ -36,7 +36,7 @@ More converter current alone was not enough, and it would have raised the conver
 
 ## Results
 
-The dtc_fb bench (signoff sim, schematic with the DTC extracted, 120 ns) now gives 12 fb edges and 12 DTC output edges at each of the twelve points of the three process corners at -40 and 125 C and 1.71 and 1.89 V, with the corner's resistors and capacitors. vbn lies between 0.879 and 0.927 V, and the narrowest DTC output pulse is 3811 to 4365 ps.
+The dtc_fb bench (signoff sim on the circuits of 0e1876c, schematic with the DTC extracted, 120 ns) now gives 12 fb edges and 12 DTC output edges at each of the twelve points of the three process corners at -40 and 125 C and 1.71 and 1.89 V, with the corner's resistors and capacitors. vbn lies between 0.879 and 0.927 V, and the narrowest DTC output pulse is 3811 to 4365 ps.
 
 | Corner | -40 C, 1.71 V | -40 C, 1.89 V | 125 C, 1.71 V | 125 C, 1.89 V |
 |---|---|---|---|---|
@@ -46,7 +46,7 @@ The dtc_fb bench (signoff sim, schematic with the DTC extracted, 120 ns) now giv
 
 In the 50 ns copy of the deck without the DTC and the detector, ph0 is now low for 26 % of its period at ss_n40C_1v71, 32 % at tt_27C_1v80 and 32 % at ff_125C_1v71, and tc comes every 14 cycles at each.
 
-The point ss at -40 C and 1.71 V is the crossing ss_n40C_1v71, and ff at 125 C and 1.71 V is ff_125C_1v71. The crossings page gives the four crossings of `make crossings` on the mended chain. The div2 bench, now on the bias cell, reads 1 at 2.5, 2.94 and 3.3 GHz at every one of the twelve points (signoff sim, schematic), so the three div2 rows hold at every corner.
+The point ss at -40 C and 1.71 V is the crossing ss_n40C_1v71, and ff at 125 C and 1.71 V is ff_125C_1v71. The crossings page gives the four crossings of `make crossings` on the mended chain. The div2 bench, now on the bias cell, reads 1 at 2.5, 2.94 and 3.3 GHz at every one of the twelve points (signoff sim on the same circuits, and the clean-clone run of 1a8344e, schematic), so the three div2 rows hold at every corner.
 
 ## What it costs
 

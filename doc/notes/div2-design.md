@@ -18,7 +18,7 @@ Then the first edge is ph0, followed by ph1, ph2 and ph3, one half DCO period ap
 
 ## Results
 
-Measured by the div2 bench (schematic, with estimated wire loads) with vbn from the bias cell and a 1.0 V differential peak-to-peak sine through 100 ohm per side, through `signoff sim` at each corner's own temperature and supply. Phase and swing figures are at 2.94 GHz. Power is per block (per buffer and per converter).
+Measured by the div2 bench (schematic, with estimated wire loads) with vbn from the bias cell and a 1.0 V differential peak-to-peak sine through 100 ohm per side, through `signoff sim` at each corner's own temperature and supply, on the circuits of 0e1876c. Phase and swing figures are at 2.94 GHz. Power is per block (per buffer and per converter).
 
 | Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|

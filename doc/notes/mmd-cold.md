@@ -40,7 +40,7 @@ The dtc_fb bench of that time, with vbn from a stand-in (the unit NMOS fed throu
 | ss_125C_1v71 | 12 | 12 | 1 | 4868.4 | 312 |
 | ff_n40C_1v89 | 12 | 12 | 1 | 4676.8 | 319 |
 
-On the chain as the analog top biases and loads it (the dtc_fb bench with the bias cell, the lane buffers into 200 fF a pin and the window counter on ph0, DTC extracted, signoff sim), the counter gives 12 fb edges and 12 DTC output edges in 120 ns at ss_n40C_1v71 (narrowest output pulse 4103 ps, `make crossings`), at the other three crossings, and at each of the twelve points of the three process corners at -40 and 125 C and 1.71 and 1.89 V (3811 to 4365 ps; Divider chain on the bias cell at the crossings). Before vbn had a leg of its own in the bias cell, the same bench gave no fb edge at ss_n40C_1v71.
+On the chain as the analog top biases and loads it (the dtc_fb bench with the bias cell, the lane buffers into 200 fF a pin and the window counter on ph0, DTC extracted, signoff sim on the circuits of 0e1876c), the counter gives 12 fb edges and 12 DTC output edges in 120 ns at ss_n40C_1v71 (narrowest output pulse 4103 ps, `make crossings`), at the other three crossings, and at each of the twelve points of the three process corners at -40 and 125 C and 1.71 and 1.89 V (3811 to 4365 ps; Divider chain on the bias cell at the crossings). Before vbn had a leg of its own in the bias cell, the same bench gave no fb edge at ss_n40C_1v71.
 
 The div2 bench gives div_ok 1 at 2.5, 2.94 and 3.3 GHz and phase spacings of 169.95 to 170.17 ps at the three sign-off corners. Neither it nor the window_counter bench holds mmd_tspc, so the change cannot move their figures.
 
