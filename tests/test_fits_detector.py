@@ -223,3 +223,29 @@ def test_every_run_reaches_its_last_sample(monkeypatch):
     fit_with(monkeypatch, bench)
     assert len(bench.late_margins) == len(bench.names) > 3
     assert 0 < min(bench.late_margins) <= max(bench.late_margins) < 0.5e-9
+
+
+def test_deck_loads_clk_ref_as_the_analog_top_does(tmp_path, monkeypatch):
+    from model.fits import common
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.8\n")
+    corner = detector.ngspice.Corner("tt_27C_1v80", header, tmp_path / "cells.spice", tmp_path, 1.8)
+    deck = detector.detector_deck(corner, [1e-9], 12e-9, 10e-12, True)
+    assert "\ncw_clk_ref clk_ref vss 10f\n" in deck
+    assert deck.index("cw_clk_ref") < deck.index(".control")
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / "plumb_edge.spice").write_text(".subckt plumb_edge clk_ref vss\ncw_clk_ref clk_ref vss 7f\n")
+    monkeypatch.setattr(common, "ROOT", tmp_path)
+    deck = detector.detector_deck(corner, [1e-9], 12e-9, 10e-12, True)
+    assert "\ncw_clk_ref clk_ref vss 7f\n" in deck and "10f" not in deck.split(".control")[0].split("ref_buffer")[1]
+
+
+def test_top_without_the_clk_ref_wire_load_fails(tmp_path, monkeypatch):
+    from model.fits import common
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / "plumb_edge.spice").write_text(".subckt plumb_edge clk_ref vss\ncw_fb fb vss 10f\n.ends\n")
+    monkeypatch.setattr(common, "ROOT", tmp_path)
+    with pytest.raises(RunError):
+        common.top_wire_load("clk_ref")
+    with pytest.raises(RunError):
+        common.top_wire_load("nonet")

@@ -54,6 +54,15 @@ def instance(name, cell, ports, connections, default=None):
     return f"x{name} {' '.join(nodes)} {cell}\n"
 
 
+def top_wire_load(net):
+    """The analog top's estimated wire load on one of its nets, as a capacitor line to vss."""
+    text = (ROOT / "spice" / "plumb_edge.spice").read_text(errors="replace")
+    match = re.search(rf"^\s*cw_{re.escape(net)}\s+{re.escape(net)}\s+vss\s+(\S+)\s*$", text, re.M | re.I)
+    if not match:
+        raise RunError(f"plumb_edge has no wire load cw_{net} on {net}")
+    return f"cw_{net} {net} vss {match.group(1)}\n"
+
+
 def packaged_supply(node, pin_value="{vdd}"):
     """An IP supply pin through the package, decoupled to the IP's ground vss."""
     return f"vsup_{node} {node}_pin 0 {pin_value}\nxpkg_{node} {node}_pin {node} vss package_supply\n"

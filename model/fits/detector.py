@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from .. import ngspice
-from .common import RunError, grounds, level_source, logic_buffer, packaged_supply
+from .common import RunError, grounds, level_source, logic_buffer, packaged_supply, top_wire_load
 
 PERIOD = ngspice.REF_PERIOD
 REF_START = 1.5e-9
@@ -73,6 +73,9 @@ def detector_deck(corner, fb_edges, stop, max_step, precise):
             ".options reltol=1e-4 trtol=3\n" if precise else "",
             f"vref ref_src 0 {reference_wave(stop)}\nrref ref_src ref_in 50\n",
             "xref ref_in clk_ref vddq vss ref_buffer\n",
+            # The analog top's wire to the logic slows clk_ref's edge, and the flip moves with it (+1.05 ps at
+            # ff_n40C_1v89 for its 10 fF).
+            top_wire_load("clk_ref"),
             f"vfb fb_src 0 {fb_wave(fb_edges, vdd)}\n",
             logic_buffer("fb_a", "fb_src", "fb_mid"), logic_buffer("fb_b", "fb_mid", "fb")]
     for bit in range(ngspice.CODE_BITS):

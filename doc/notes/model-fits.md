@@ -87,7 +87,7 @@ The first comparison missed by more, -0.20 ps at code 255 at ss_125C_1v71 and -0
 
 ## Detector
 
-The offset is the phase error (DTC output crossing minus the clk_ref crossing) at which the decision flips. The reference buffer, DTC (code 517) and detector are driven as in the loop, and the feedback edge is placed by a PWL source, one placement a reference cycle. A first cycle measures the skew from the source to the phase error. A coarse sweep (+10, -4, -16 and -30 ps, moved by 40 ps if the decision does not flip inside it) finds the flip, and every run ends 0.2 ns after its last sample (Shorter block fits, The detector and the phases). Runs of four points then narrow the bracket until it is 0.2 ps or less, or until a run fails to halve it, at most six runs. The coarse and fine runs use `reltol=1e-4 trtol=3`, because the default tolerances with a 20 ps step moved a measured error by up to 2.5 ps. The tighter `trtol=1` that we used first costs about 30 % more and gives the same errors to 0.2 ps (see CPU time).
+The offset is the phase error (DTC output crossing minus the clk_ref crossing) at which the decision flips. The reference buffer, DTC (code 517) and detector are driven as in the loop, and the feedback edge is placed by a PWL source, one placement a reference cycle. clk_ref carries the analog top's estimated wire load, read from its netlist (10 fF), because the flip moves with clk_ref's edge rate (Detector fit: clk_ref without the analog top's wire). A first cycle measures the skew from the source to the phase error. A coarse sweep (+10, -4, -16 and -30 ps, moved by 40 ps if the decision does not flip inside it) finds the flip, and every run ends 0.2 ns after its last sample (Shorter block fits, The detector and the phases). Runs of four points then narrow the bracket until it is 0.2 ps or less, or until a run fails to halve it, at most six runs. The coarse and fine runs use `reltol=1e-4 trtol=3`, because the default tolerances with a 20 ps step moved a measured error by up to 2.5 ps. The tighter `trtol=1` that we used first costs about 30 % more and gives the same errors to 0.2 ps (see CPU time).
 
 Every step works on the errors that were measured, not on the targets. Each cycle of a run is still placed against its own skew, because the reference buffer's bias tee has not settled in these short runs and its delay falls by about 0.8 ps a cycle (ff_n40C_1v89). That drift is the same in every run, so the next run takes it cycle by cycle from the clk_ref edges of the last one, together with the mean delay of the DTC path. Points then land within about 0.3 ps of their targets, and within 0.1 ps once the fine runs have started (see Model: the detector's window).
 

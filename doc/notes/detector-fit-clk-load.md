@@ -1,0 +1,39 @@
+# Detector fit: clk_ref without the analog top's wire
+
+## What was seen
+
+Once vbn had its own leg in the bias cell (Divider chain on the bias cell at the crossings), the ten-cycle run at ff_n40C_1v89 gave 9 good cycles of 10 (loop bench, clean-clone runs of 1894898 and 1a8344e, schematic with the DTC extracted). The error, measured from the detector's fitted zero of -16.960 ps, fell from +31.56 ps by about 3 ps a cycle and reached +0.96 ps on the tenth, where the detector decided early. tt_27C_1v80 and ss_125C_1v71 gave 10, and their tenth cycles ended 3.7 and 24.7 ps from the zero.
+
+## Cause
+
+The fit that gives the bench its zero (the model's detector fit) drives the reference buffer, the DTC and the detector as plumb_edge wires them, but its clk_ref carried only a kit buffer's input. In plumb_edge, clk_ref also carries the estimated 10 fF of its wire to the logic. The edge from 0.45 V to half supply took 7.5 ps in the fit's deck and 9.9 ps in the loop deck, and the detector's flip moves with that edge.
+
+Runs of the fit's deck at ff_n40C_1v89 (schematic with the DTC extracted, one fit each) showed where the 1 ps came from:
+
+| Fit's deck | Flip (ps) |
+|---|---|
+| code 517, as the bench runs it | -16.960 |
+| codes 114, 400 and 757 | -16.884, -16.863, -16.862 |
+| code 400 with the loop deck's tolerances and step limit (default reltol and trtol, 6.81 ps) | -16.943 |
+| code 400 with reltol 5e-4 and that step limit | -16.953 |
+| code 400 with reltol 1e-4, trtol 1 and that step limit | -16.860 |
+| code 400 with clk_ref's 10 fF wire load | -15.809 |
+| code 517 with clk_ref's 10 fF wire load | -15.832 |
+
+The DTC code (the tenth cycle's was 400) and the simulator's tolerances move the flip by 0.1 ps at most, and the wire load by 1.05 ps. The tenth cycle's raw error, DTC crossing less clk_ref crossing, was -16.002 ps, which lies 0.19 ps below the loaded flip. So the detector was right to call it early.
+
+## Fix
+
+The detector fit's deck now loads clk_ref with the analog top's wire load, read from plumb_edge's netlist, so a change of that estimate reaches the fit. No circuit changed.
+
+## Results
+
+The loop bench on the circuits of 0dd1c29 with the loaded fit (signoff sim, one corner a run, schematic with the DTC extracted):
+
+| Corner | Zero (ps), before and after | Good cycles | Tenth cycle |
+|---|---|---|---|
+| tt_27C_1v80 | -18.643, -16.947 | 10 | +3.69 ps, late |
+| ss_125C_1v71 | -28.794, -26.458 | 10 | +24.69 ps, late |
+| ff_n40C_1v89 | -16.960, -15.903 | 10 | +0.96 ps, late |
+
+The live reference is placed from the zero, so each run starts the same 30 ps late at the detector and the errors change by under 0.3 ps from the runs of 1a8344e. The zero also enters the model as its detector offset, which moves where the model's loop settles by the same amount but not its dynamics.
