@@ -18,7 +18,7 @@ The supplies are vdda (bias, oscillator, divider, lane buffers, bank code driver
 
 ## Results
 
-Every figure comes from the clean-clone run of 1a8344e (.ci/run with an empty HOME on 8 cores), through the bench named in its row. Schematics carry estimated wire loads; the DTC is drawn, and every bench that holds it simulates its extraction. Model figures come from the edge-by-edge Python model around the RTL under Verilator, fitted at its corner by short transistor runs. Jitter is an estimate from .noise of the devices and the oscillator's impulse sensitivity function. Power is set at typical only; the other corners are given for reference. "Listed" marks a figure that misses its row and stands in signoff/pending.
+Every figure comes from the clean-clone run of d004c47 (.ci/run with an empty HOME on 8 cores), through the bench named in its row. Schematics carry estimated wire loads; the DTC is drawn, and every bench that holds it simulates its extraction. Model figures come from the edge-by-edge Python model around the RTL under Verilator, fitted at its corner by short transistor runs. Jitter is an estimate from .noise of the devices and the oscillator's impulse sensitivity function. Power is set at typical only; the other corners are given for reference. "Listed" marks a figure that misses its row and stands in signoff/pending.
 
 | Row | Limit | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Run | Source |
 |---|---|---|---|---|---|---|
@@ -32,17 +32,17 @@ Every figure comes from the clean-clone run of 1a8344e (.ci/run with an empty HO
 | DTC INL, 8 mismatch samples at typical, on the same codes up to 576 | at most 1.5 ps | 0.56 to 0.65 |  |  | dtc bench | extracted |
 | DTC full range | at least 180 ps | 442.2 | 791.7 | 243.7 | dtc bench | extracted |
 | DTC bits with the right sign and weight | at least 9 | 10 | 10 | 9 | dtc bench | extracted |
-| Worst fractional spur over the channel sweep, after LMS | at most -35 dBc (stretch -45) | -47.2 | -48.7 | -44.4 | model bench | model on fits, DTC extracted |
+| Worst fractional spur over the channel sweep, after LMS | at most -35 dBc (stretch -45) | -48.4 | -48.9 | -44.4 | model bench | model on fits, DTC extracted |
 | Least share of a sweep window with the lock flag set (project row) | 1 | 1 | 1 | 1 | model bench | model on fits, DTC extracted |
-| DTC gain error after LMS, worst over the LMS runs, the bring-up runs from the reset gain and the sweep | at most 3 % | 0.50 | 0.63 | 0.90 | model bench | model on fits, DTC extracted |
-| Reference cycles from the reset gain to within 3 %, worst of the three LMS runs and the three bring-up runs | at most 40,000 | 19,466 | 21,920 | 5,947 | model bench | model on fits, DTC extracted |
-| Integrated jitter, 10 kHz to 50 MHz | at most 2.0 ps (stretch 1.7) | 0.26 | 0.81 | 1.26 | model bench | estimate, DTC extracted |
+| DTC gain error after LMS, worst over the LMS runs, the bring-up runs from the reset gain and the sweep | at most 3 % | 0.46 | 0.57 | 0.90 | model bench | model on fits, DTC extracted |
+| Reference cycles from the reset gain to within 3 %, worst of the three LMS runs and the three bring-up runs | at most 40,000 | 19,058 | 21,379 | 5,937 | model bench | model on fits, DTC extracted |
+| Integrated jitter, 10 kHz to 50 MHz | at most 2.0 ps (stretch 1.7) | 0.26 | 0.82 | 1.24 | model bench | estimate, DTC extracted |
 | Lock time from the bring-up code's channel write, band search included, DTC gain held | at most 60 us | 53.12 | 53.12 | 50.56 | model bench, bring-up cases | model on fits, DTC extracted |
 | Lock held while the die drifts at a held coarse code (project row) | 1 | 0 (listed) | 0 (listed) | 0 (listed) | model bench | model on fits, DTC extracted |
-| Good cycles of ten, transistors started in lock | at least 10 | 10 | 10 | 9 (listed) | loop bench | schematic, DTC extracted |
+| Good cycles of ten, transistors started in lock | at least 10 | 10 | 10 | 10 | loop bench | schematic, DTC extracted |
 | Power of the analog blocks on transistors (the IP's 50 mW less the logic's 12) | at most 38 mW (50 for the whole loop) | 28.32 | 21.73 | 35.09 | loop bench | schematic, DTC extracted |
 | Power of the logic, routed layout | at most 12 mW | 41.1 (listed, vectorless) |  |  | flow bench | routed layout of the logic |
-| Model against transistors on the step response, the model on the bench's block fits | at most 20 % | 15.06 | 66.06 (listed) | 18.06 | loop bench | model and schematic, DTC extracted |
+| Model against transistors on the step response, the model on the bench's block fits | at most 20 % | 14.94 | 66.32 (listed) | 17.25 | loop bench | model and schematic, DTC extracted |
 | Settling time to a lock flag that holds | at most 20 us | 5.13 | 10.25 | 5.13 | settle bench | schematic and fitted model, DTC extracted |
 | Failed checks of the logic bench | 0 | 0 |  |  | logic bench | RTL around the model |
 | Calibration that can't succeed is flagged | 1 | 1 |  |  | logic bench | RTL around the model |

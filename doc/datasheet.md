@@ -133,52 +133,52 @@ The sign-off corners are tt_27C_1v80, ss_125C_1v71 with the passives at their hi
 
 ## Performance
 
-Every row of the specification and every row that the project added is listed below with its limit and its figure at each corner. Source says whether a figure comes from a schematic, an extracted layout, the model or an estimate. Model figures come from the edge-by-edge Python model around the RTL under Verilator, with every parameter fitted by short transistor runs that the bench makes at its own corner. The figures come from the clean-clone run of 3dc3bda, and the two LMS rows and the flow's rows from the clean-clone run of f8728f2.
+Every row of the specification and every row that the project added is listed below with its limit and its figure at each corner. Source says whether a figure comes from a schematic, an extracted layout, the model or an estimate. Model figures come from the edge-by-edge Python model around the RTL under Verilator, with every parameter fitted by short transistor runs that the bench makes at its own corner. The table's figures come from the clean-clone run of d004c47; the runs of 3dc3bda and f8728f2 are those that other parts of this page quote.
 
 | Run | What it is |
 |---|---|
 | clean-clone run of 3dc3bda | the clean-clone run of .ci/run at the commit that ran every bench in one process, with the bring-up cases in the model bench and the shorter block fits |
 | clean-clone run of f8728f2 | the clean-clone run of .ci/run at the commit that calibrates G from GAIN_PRESET in the normal gear, with the bring-up runs from the reset gain in the LMS rows, and skips the flow's repair after global routing |
-| clean-clone run of 1a8344e | the clean-clone run of .ci/run at the commit whose bias cell feeds the divider chain from a resistor-fed leg of its own, with three-finger hold pairs in the divide-by-2 |
+| clean-clone run of d004c47 | the clean-clone run of .ci/run at the commit whose bias cell feeds the divider chain from a resistor-fed leg of its own, with three-finger hold pairs in the divide-by-2, and whose detector fit loads clk_ref with the analog top's wire load |
 
 | Row | Limit | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Run | Source |
 |---|---|---|---|---|---|---|
-| DCO lowest frequency over all bands (GHz) | at most 2.88 | 2.582 | 2.433 | 2.746 | dco bench, clean-clone run of 1a8344e | schematic |
-| DCO highest frequency over all bands (GHz) | at least 3.00 | 3.303 | 3.147 | 3.470 | dco bench, clean-clone run of 1a8344e | schematic |
-| Least overlap of adjacent coarse bands (%) | at least 30 | 72.9 | 66.3 | 75.9 | dco bench, clean-clone run of 1a8344e | schematic |
-| Divide-by-2 gives four phases from 2.5 GHz at -40 and 125 C and 1.71 and 1.89 V, on the bias cell | 1 | 1 | 1 | 1 | div2 bench at each corner's four points, clean-clone run of 1a8344e | schematic |
-| The same from 2.94 GHz | 1 | 1 | 1 | 1 | div2 bench, clean-clone run of 1a8344e | schematic |
-| The same from 3.3 GHz | 1 | 1 | 1 | 1 | div2 bench, clean-clone run of 1a8344e | schematic |
-| Reference spur at the DCO (dBc) | at most -42 | -70.9 | -71.9 | -72.2 | refspur bench with the DCO running, clean-clone run of 1a8344e | schematic, DTC extracted |
-| DTC INL over 174 ps, endpoint fit, on 38 codes, from 10 ps above code 0, drawn DTC's own configuration (ps) | at most 1.5 | 0.62 | 0.62 | 1.29 | dtc bench (DRC clean, LVS matched), clean-clone run of 1a8344e | extracted |
-| DTC INL over 174 ps, endpoint fit, on 38 codes, from 10 ps above code 0 (ps) | at most 1.5 | 0.61 | 0.60 | 1.30 | dtc bench, clean-clone run of 1a8344e | extracted |
-| DTC INL, 8 mismatch samples, on the same codes up to 576 (ps) | at most 1.5 | 0.56 to 0.65 |  |  | dtc bench, clean-clone run of 1a8344e | extracted |
-| DTC full range (ps) | at least 180 | 442.2 | 791.7 | 243.7 | dtc bench, clean-clone run of 1a8344e | extracted |
-| DTC bits with the right sign and weight | at least 9 | 10 | 10 | 9 | dtc bench, clean-clone run of 1a8344e | extracted |
-| Worst fractional spur over the channel sweep, after LMS (dBc) | at most -35 | -47.2 | -48.7 | -44.4 | model bench, clean-clone run of 1a8344e | model on fits, DTC extracted |
-| The same, stretch | at most -45 | -47.2 | -48.7 | -44.4, unmet | model bench, clean-clone run of 1a8344e | model on fits, DTC extracted |
-| Least share of a sweep window with the lock flag set (project row) | 1 | 1 | 1 | 1 | model bench, clean-clone run of 1a8344e | model on fits, DTC extracted |
-| DTC gain error after LMS, worst over the LMS runs, the bring-up runs from the reset gain and the sweep (%) | at most 3 | 0.50 | 0.63 | 0.90 | model bench, clean-clone run of 1a8344e | model on fits, DTC extracted |
-| Reference cycles from the reset gain to within 3 %, worst of the three LMS runs and the three bring-up runs | at most 40,000 | 19,466 | 21,920 | 5,947 | model bench, clean-clone run of 1a8344e | model on fits, DTC extracted |
-| Integrated jitter, 10 kHz to 50 MHz (ps rms) | at most 2.0 | 0.26 | 0.81 | 1.26 | model bench, clean-clone run of 1a8344e | estimate, DTC extracted |
-| The same, stretch | at most 1.7 | 0.26 | 0.81 | 1.26 | model bench, clean-clone run of 1a8344e | estimate, DTC extracted |
-| Lock held while the die drifts at a held coarse code (project row) | 1 | 0, unmet | 0, unmet | 0, unmet | model bench, clean-clone run of 1a8344e | model on fits, DTC extracted |
-| Lock time from the bring-up code's channel write, band search included, gain held (us) | at most 60 | 53.12 | 53.12 | 50.56 | model bench, bring-up cases, clean-clone run of 1a8344e | model on fits, DTC extracted |
-| Good cycles of ten, transistors started in lock, at typical | at least 10 | 10 |  |  | loop bench, clean-clone run of 1a8344e | schematic, DTC extracted |
-| Good cycles of ten, every corner | at least 10 | 10 | 10 | 9, unmet | loop bench, clean-clone run of 1a8344e | schematic, DTC extracted |
-| Power of the whole loop on transistors (mW) | at most 50 at typical | 28.32 | 21.73 | 35.09 | loop bench, clean-clone run of 1a8344e | schematic, DTC extracted |
-| Power of the analog blocks (mW), the IP's 50 less the logic's 12 | at most 38 at typical | 28.32 | | | loop bench, clean-clone run of 1a8344e | schematic, DTC extracted |
-| Power of the logic (mW) | at most 12 at typical | 41.1, unmet (vectorless) | | | flow bench, clean-clone run of 1a8344e | routed layout of the logic |
-| Model against transistors on the step response (%) | at most 20 | 15.06 | 66.06, unmet | 18.06 | loop bench, clean-clone run of 1a8344e | model and schematic, DTC extracted |
-| Settling time to a lock flag that holds, at typical (us) | at most 20 | 5.13 |  |  | settle bench, clean-clone run of 1a8344e | schematic and fitted model, DTC extracted |
-| Settling time, every corner (us) | at most 20 | 5.13 | 10.25 | 5.13 | settle bench, clean-clone run of 1a8344e | schematic and fitted model, DTC extracted |
-| Failed checks of the logic bench | 0 | 0 |  |  | logic bench, clean-clone run of 1a8344e | RTL around the model |
-| Calibration that can't succeed is flagged | 1 | 1 |  |  | logic bench, clean-clone run of 1a8344e | RTL around the model |
-| Output bits unknown after reset | 0 | 0 |  |  | logic bench, clean-clone run of 1a8344e | RTL |
-| Violations after detailed routing | 0 | 0 |  |  | flow bench, clean-clone run of 1a8344e | routed layout of the logic |
-| Worst setup slack, slow and fast corners, 5 % derate (ns) | at least 0 | -14.13, unmet |  |  | flow bench, clean-clone run of 1a8344e | routed layout of the logic |
-| Worst hold slack, slow and fast corners, 5 % derate (ns) | at least 0 | 0.122 |  |  | flow bench, clean-clone run of 1a8344e | routed layout of the logic |
-| Timing derate in the slack figures (%) | at least 5 | 5 |  |  | flow bench, clean-clone run of 1a8344e | routed layout of the logic |
+| DCO lowest frequency over all bands (GHz) | at most 2.88 | 2.582 | 2.433 | 2.746 | dco bench, clean-clone run of d004c47 | schematic |
+| DCO highest frequency over all bands (GHz) | at least 3.00 | 3.303 | 3.147 | 3.470 | dco bench, clean-clone run of d004c47 | schematic |
+| Least overlap of adjacent coarse bands (%) | at least 30 | 72.9 | 66.3 | 75.9 | dco bench, clean-clone run of d004c47 | schematic |
+| Divide-by-2 gives four phases from 2.5 GHz at -40 and 125 C and 1.71 and 1.89 V, on the bias cell | 1 | 1 | 1 | 1 | div2 bench at each corner's four points, clean-clone run of d004c47 | schematic |
+| The same from 2.94 GHz | 1 | 1 | 1 | 1 | div2 bench, clean-clone run of d004c47 | schematic |
+| The same from 3.3 GHz | 1 | 1 | 1 | 1 | div2 bench, clean-clone run of d004c47 | schematic |
+| Reference spur at the DCO (dBc) | at most -42 | -70.9 | -71.9 | -72.2 | refspur bench with the DCO running, clean-clone run of d004c47 | schematic, DTC extracted |
+| DTC INL over 174 ps, endpoint fit, on 38 codes, from 10 ps above code 0, drawn DTC's own configuration (ps) | at most 1.5 | 0.62 | 0.62 | 1.29 | dtc bench (DRC clean, LVS matched), clean-clone run of d004c47 | extracted |
+| DTC INL over 174 ps, endpoint fit, on 38 codes, from 10 ps above code 0 (ps) | at most 1.5 | 0.61 | 0.60 | 1.30 | dtc bench, clean-clone run of d004c47 | extracted |
+| DTC INL, 8 mismatch samples, on the same codes up to 576 (ps) | at most 1.5 | 0.56 to 0.65 |  |  | dtc bench, clean-clone run of d004c47 | extracted |
+| DTC full range (ps) | at least 180 | 442.2 | 791.7 | 243.7 | dtc bench, clean-clone run of d004c47 | extracted |
+| DTC bits with the right sign and weight | at least 9 | 10 | 10 | 9 | dtc bench, clean-clone run of d004c47 | extracted |
+| Worst fractional spur over the channel sweep, after LMS (dBc) | at most -35 | -48.4 | -48.9 | -44.4 | model bench, clean-clone run of d004c47 | model on fits, DTC extracted |
+| The same, stretch | at most -45 | -48.4 | -48.9 | -44.4, unmet | model bench, clean-clone run of d004c47 | model on fits, DTC extracted |
+| Least share of a sweep window with the lock flag set (project row) | 1 | 1 | 1 | 1 | model bench, clean-clone run of d004c47 | model on fits, DTC extracted |
+| DTC gain error after LMS, worst over the LMS runs, the bring-up runs from the reset gain and the sweep (%) | at most 3 | 0.46 | 0.57 | 0.90 | model bench, clean-clone run of d004c47 | model on fits, DTC extracted |
+| Reference cycles from the reset gain to within 3 %, worst of the three LMS runs and the three bring-up runs | at most 40,000 | 19,058 | 21,379 | 5,937 | model bench, clean-clone run of d004c47 | model on fits, DTC extracted |
+| Integrated jitter, 10 kHz to 50 MHz (ps rms) | at most 2.0 | 0.26 | 0.82 | 1.24 | model bench, clean-clone run of d004c47 | estimate, DTC extracted |
+| The same, stretch | at most 1.7 | 0.26 | 0.82 | 1.24 | model bench, clean-clone run of d004c47 | estimate, DTC extracted |
+| Lock held while the die drifts at a held coarse code (project row) | 1 | 0, unmet | 0, unmet | 0, unmet | model bench, clean-clone run of d004c47 | model on fits, DTC extracted |
+| Lock time from the bring-up code's channel write, band search included, gain held (us) | at most 60 | 53.12 | 53.12 | 50.56 | model bench, bring-up cases, clean-clone run of d004c47 | model on fits, DTC extracted |
+| Good cycles of ten, transistors started in lock, at typical | at least 10 | 10 |  |  | loop bench, clean-clone run of d004c47 | schematic, DTC extracted |
+| Good cycles of ten, every corner | at least 10 | 10 | 10 | 10 | loop bench, clean-clone run of d004c47 | schematic, DTC extracted |
+| Power of the whole loop on transistors (mW) | at most 50 at typical | 28.32 | 21.73 | 35.09 | loop bench, clean-clone run of d004c47 | schematic, DTC extracted |
+| Power of the analog blocks (mW), the IP's 50 less the logic's 12 | at most 38 at typical | 28.32 | | | loop bench, clean-clone run of d004c47 | schematic, DTC extracted |
+| Power of the logic (mW) | at most 12 at typical | 41.1, unmet (vectorless) | | | flow bench, clean-clone run of d004c47 | routed layout of the logic |
+| Model against transistors on the step response (%) | at most 20 | 14.94 | 66.32, unmet | 17.25 | loop bench, clean-clone run of d004c47 | model and schematic, DTC extracted |
+| Settling time to a lock flag that holds, at typical (us) | at most 20 | 5.13 |  |  | settle bench, clean-clone run of d004c47 | schematic and fitted model, DTC extracted |
+| Settling time, every corner (us) | at most 20 | 5.13 | 10.25 | 5.13 | settle bench, clean-clone run of d004c47 | schematic and fitted model, DTC extracted |
+| Failed checks of the logic bench | 0 | 0 |  |  | logic bench, clean-clone run of d004c47 | RTL around the model |
+| Calibration that can't succeed is flagged | 1 | 1 |  |  | logic bench, clean-clone run of d004c47 | RTL around the model |
+| Output bits unknown after reset | 0 | 0 |  |  | logic bench, clean-clone run of d004c47 | RTL |
+| Violations after detailed routing | 0 | 0 |  |  | flow bench, clean-clone run of d004c47 | routed layout of the logic |
+| Worst setup slack, slow and fast corners, 5 % derate (ns) | at least 0 | -14.13, unmet |  |  | flow bench, clean-clone run of d004c47 | routed layout of the logic |
+| Worst hold slack, slow and fast corners, 5 % derate (ns) | at least 0 | 0.122 |  |  | flow bench, clean-clone run of d004c47 | routed layout of the logic |
+| Timing derate in the slack figures (%) | at least 5 | 5 |  |  | flow bench, clean-clone run of d004c47 | routed layout of the logic |
 
 The logic bench and the flow have no process corners of their own, so their rows are given at typical only. The specification sets power at typical only, and the figures at ss and ff are given for reference. Power is that of the vdda, vddd, vddq and vddl pins over the ten live cycles, with the kit inverters that stand in for the logic's drivers and the 200 fF lane loads. It does not hold the logic itself. The flow reads 41.5 mW for the logic at typical on its routed layout, a vectorless upper estimate with OpenSTA's default activity, which would take the total to about 70 mW against the 50 mW limit. A figure from real activity and clock gating of idle domains are still to come.
 
@@ -188,10 +188,9 @@ Rows that are not met or not built yet are these.
 |---|---|---|---|
 | Setup slack of the logic | unmet | -14.13 ns at the slow corner, -1.81 ns at the fast | the reference-domain arithmetic, the DTC code in the fb domain and the words between fb and the reference take longer than their periods even before placement. The logic must be pipelined further (Logic through the OpenROAD flow). |
 | Power with the logic | unmet in total | 28.32 mW without the logic, 41.1 mW for the logic (vectorless upper estimate) | see above |
-| Model against transistors at ss_125C_1v71 | unmet | 66.06 % (42.51 % with the DTC as a line and the deck's divider timing, on an earlier cut) | the deck's DTC delay depends on the pointer that launched fb by up to 10.2 ps, and the phase fit's pointer spacings differ from the deck's by up to 5.6 ps. Neither is in a block fit yet. |
+| Model against transistors at ss_125C_1v71 | unmet | 66.32 % (42.51 % with the DTC as a line and the deck's divider timing, on an earlier cut) | the deck's DTC delay depends on the pointer that launched fb by up to 10.2 ps, and the phase fit's pointer spacings differ from the deck's by up to 5.6 ps. Neither is in a block fit yet. |
 | Lock held under drift | unmet | 0 | the die's drift at a held coarse code (+22.2 and -15.4 MHz at typical) is larger than the fine range of 42.8 MHz. Band tracking in the logic is the planned fix. |
 | Fractional spur, stretch, at ff_n40C_1v89 | unmet, gates nothing | -44.4 dBc | |
-| Good cycles of ten at ff_n40C_1v89 | unmet | 9 | the error reaches +0.96 ps on the tenth cycle and the detector decides early there, outside the bench's 0.2 ps dead zone. The chain's current at that corner rose from 51.7 to 63.8 uA a unit when vbn got its own leg (Divider chain on the bias cell at the crossings). |
 
 ## Jitter
 

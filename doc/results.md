@@ -37,7 +37,7 @@ The fine bank can't hold the die's drift at a held coarse code: the model bench 
 
 ## Ten-cycle run and the model's agreement
 
-The ten-cycle run has ten good cycles at every corner on the extracted DTC, and its model now runs on the block fits that the loop bench makes as the model bench makes them, with only the start state and the deck's DCO period from the deck. It agrees within 14.95 and 15.89 % at tt and ff but misses at ss_125C_1v71 with 61.28 % (clean-clone run of 3dc3bda) (42.51 % with the DTC as a line and the deck's divider timing), because there the deck's DTC delay depends on the pointer that launched the feedback edge, by up to 10.2 ps, and the phase fit's pointer spacings, from a divide-by-2 driven by two sines, differ from the deck's by up to 5.6 ps. With both taken from the deck the model follows the transistors within 3.55 % (model_agreement, doc/notes/loop-model-on-fits.md).
+The ten-cycle run has ten good cycles at every corner on the extracted DTC (clean-clone run of d004c47), with each cycle's error taken from the detector's flip in a fit that loads clk_ref as the analog top does (Detector fit: clk_ref without the analog top's wire), and its model now runs on the block fits that the loop bench makes as the model bench makes them, with only the start state and the deck's DCO period from the deck. It agrees within 14.94 and 17.25 % at tt and ff but misses at ss_125C_1v71 with 66.32 % (clean-clone run of d004c47) (42.51 % with the DTC as a line and the deck's divider timing), because there the deck's DTC delay depends on the pointer that launched the feedback edge, by up to 10.2 ps, and the phase fit's pointer spacings, from a divide-by-2 driven by two sines, differ from the deck's by up to 5.6 ps. With both taken from the deck the model follows the transistors within 3.55 % (model_agreement, doc/notes/loop-model-on-fits.md).
 
 ## The model's DTC curve
 

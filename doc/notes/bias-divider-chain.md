@@ -50,4 +50,4 @@ The point ss at -40 C and 1.71 V is the crossing ss_n40C_1v71, and ff at 125 C a
 
 ## What it costs
 
-The leg moves the chain's current at the sign-off corners, where the beta multiplier held about 50 uA at each: 50.5 uA at tt_27C_1v80, 40.0 uA at ss_125C_1v71 and 63.8 uA at ff_n40C_1v89. The loop bench's power (clean-clone run of 1a8344e, schematic with the DTC extracted) reads 28.32, 21.73 and 35.09 mW at tt, ss and ff, against 28.35, 23.60 and 31.73 mW in the run of 3dc3bda. At ff_n40C_1v89 the ten-cycle run of 1a8344e gave 9 good cycles of 10: the error reached +0.96 ps on the tenth, where the detector decided early. The bench's zero was fitted without the analog top's wire load on clk_ref, 1.05 ps off at that corner, and with the load in the fit the run gives 10 at every corner (Detector fit: clk_ref without the analog top's wire).
+The leg moves the chain's current at the sign-off corners, where the beta multiplier held about 50 uA at each: 50.5 uA at tt_27C_1v80, 40.0 uA at ss_125C_1v71 and 63.8 uA at ff_n40C_1v89. The loop bench's power (clean-clone run of 1a8344e, schematic with the DTC extracted) reads 28.32, 21.73 and 35.09 mW at tt, ss and ff, against 28.35, 23.60 and 31.73 mW in the run of 3dc3bda. At ff_n40C_1v89 the ten-cycle run of 1a8344e gave 9 good cycles of 10: the error reached +0.96 ps on the tenth, where the detector decided early. The bench's zero was fitted without the analog top's wire load on clk_ref, 1.05 ps off at that corner, and with the load in the fit the run gives 10 at every corner (clean-clone run of d004c47; Detector fit: clk_ref without the analog top's wire).

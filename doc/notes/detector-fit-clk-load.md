@@ -28,7 +28,7 @@ The detector fit's deck now loads clk_ref with the analog top's wire load, read 
 
 ## Results
 
-The loop bench on the circuits of 0dd1c29 with the loaded fit (signoff sim, one corner a run, schematic with the DTC extracted):
+The loop bench with the loaded fit (signoff sim on the tree of d004c47, one corner a run, and the clean-clone run of d004c47, which gave the same figures to the last digit; schematic with the DTC extracted):
 
 | Corner | Zero (ps), before and after | Good cycles | Tenth cycle |
 |---|---|---|---|
@@ -36,4 +36,4 @@ The loop bench on the circuits of 0dd1c29 with the loaded fit (signoff sim, one 
 | ss_125C_1v71 | -28.794, -26.458 | 10 | +24.69 ps, late |
 | ff_n40C_1v89 | -16.960, -15.903 | 10 | +0.96 ps, late |
 
-The live reference is placed from the zero, so each run starts the same 30 ps late at the detector and the errors change by under 0.3 ps from the runs of 1a8344e. The zero also enters the model as its detector offset, which moves where the model's loop settles by the same amount but not its dynamics.
+The live reference is placed from the zero, so each run starts the same 30 ps late at the detector and the errors change by under 0.3 ps from the runs of 1a8344e. The zero also enters the model as its detector offset, which moves where the model's loop settles by the same amount. The ten-cycle comparison then reads 14.94, 66.32 and 17.25 % at tt, ss and ff (15.06, 66.06 and 18.06 % before), and the model bench's rows moved a little: jitter 0.262, 0.816 and 1.242 ps (0.255, 0.813 and 1.259 in the clean-clone run of 1a8344e, estimate), worst fractional spur -48.38, -48.90 and -44.42 dBc (-47.22, -48.69 and -44.36).
