@@ -234,7 +234,9 @@ def test_deck_loads_clk_ref_as_the_analog_top_does(tmp_path, monkeypatch):
     assert "\ncw_clk_ref clk_ref vss 10f\n" in deck
     assert deck.index("cw_clk_ref") < deck.index(".control")
     (tmp_path / "spice").mkdir()
-    (tmp_path / "spice" / "plumb_edge.spice").write_text(".subckt plumb_edge clk_ref vss\ncw_clk_ref clk_ref vss 7f\n")
+    (tmp_path / "spice" / "plumb_edge.spice").write_text(
+        ".subckt other clk_ref vss\ncw_clk_ref clk_ref vss 3f\n.ends other\n"
+        ".subckt plumb_edge clk_ref\n+ vss\ncw_clk_ref clk_ref vss 7f\n.ends plumb_edge\n")
     monkeypatch.setattr(common, "ROOT", tmp_path)
     deck = detector.detector_deck(corner, [1e-9], 12e-9, 10e-12, True)
     assert "\ncw_clk_ref clk_ref vss 7f\n" in deck and "10f" not in deck.split(".control")[0].split("ref_buffer")[1]
@@ -243,7 +245,8 @@ def test_deck_loads_clk_ref_as_the_analog_top_does(tmp_path, monkeypatch):
 def test_top_without_the_clk_ref_wire_load_fails(tmp_path, monkeypatch):
     from model.fits import common
     (tmp_path / "spice").mkdir()
-    (tmp_path / "spice" / "plumb_edge.spice").write_text(".subckt plumb_edge clk_ref vss\ncw_fb fb vss 10f\n.ends\n")
+    (tmp_path / "spice" / "plumb_edge.spice").write_text(
+        ".subckt dco clk_ref vss\ncw_clk_ref clk_ref vss 3f\n.ends dco\n.subckt plumb_edge clk_ref vss\ncw_fb fb vss 10f\n.ends\n")
     monkeypatch.setattr(common, "ROOT", tmp_path)
     with pytest.raises(RunError):
         common.top_wire_load("clk_ref")

@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from ..dco_tune import subckt_body
 from ..ngspice import RunError
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -56,11 +57,12 @@ def instance(name, cell, ports, connections, default=None):
 
 def top_wire_load(net):
     """The analog top's estimated wire load on one of its nets, as a capacitor line to vss."""
-    text = (ROOT / "spice" / "plumb_edge.spice").read_text(errors="replace")
-    match = re.search(rf"^\s*cw_{re.escape(net)}\s+{re.escape(net)}\s+vss\s+(\S+)\s*$", text, re.M | re.I)
-    if not match:
-        raise RunError(f"plumb_edge has no wire load cw_{net} on {net}")
-    return f"cw_{net} {net} vss {match.group(1)}\n"
+    body = subckt_body((ROOT / "spice" / "plumb_edge.spice").read_text(errors="replace"), "plumb_edge") or []
+    for line in body:
+        tokens = line.split()
+        if tokens[:3] == [f"cw_{net}", net, "vss"] and len(tokens) == 4:
+            return " ".join(tokens) + "\n"
+    raise RunError(f"plumb_edge has no wire load cw_{net} on {net}")
 
 
 def packaged_supply(node, pin_value="{vdd}"):
