@@ -12,7 +12,7 @@ CORNERS := tt_27C_1v80 ss_125C_1v71 ff_n40C_1v89
 DTC_BENCHES := dtc dtc_fb settle loop model model_review refspur refspur_standin
 MERGED := $(BUILD)/extracted/dtc_merged.spice
 
-.PHONY: all rtl sw test pytest signoff pending requirements layout extracted layout-plot coil-tolerance crossings model-review settle-gain0 settle-gainhalf phases-mismatch $(BENCHES)
+.PHONY: all rtl sw test pytest signoff pending requirements layout extracted layout-check layout-plot coil-tolerance crossings model-review settle-gain0 settle-gainhalf phases-mismatch $(BENCHES)
 
 all: rtl sw test
 
@@ -73,6 +73,10 @@ phases-mismatch: requirements
 # drawn DTC, with the klayout module of PYTHON_EXE
 layout:
 	$(PYTHON_EXE) layout/dtc.py --out $(BUILD)/layout/dtc.gds
+
+# implant around every diff and tap of the drawn DTC (nsd.5a, psd.5a), which the sign-off's DRC decks don't check
+layout-check: layout
+	$(PYTHON_EXE) scripts/implant_enclosure.py $(BUILD)/layout/dtc.gds --top dtc
 
 # drawn DTC: Magic's flat extraction, then its parallel units merged into the netlist the benches simulate
 # An empty dtc_extracted makes signoff extract with Magic instead of reading the merged file it is about to remake.

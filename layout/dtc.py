@@ -44,6 +44,12 @@ ROW_SLOTS = {"pre": 9, "ks": 8, "bot": 1, "mid": 10}
 LSB_KS_SLOTS = {0: 3, 1: 4, 2: 11, 3: 12, 4: 8}
 SHIELD_SLOTS = [3, 4, 11, 12]
 
+# Implant past the ends of a row's taps and diffusions, which the strips of a row otherwise end flush
+# with: the kit asks 0.125 um of nsdm or psdm around diff and tap (nsd.5a, psd.5a).
+IMPLANT_END = 0.13
+# a unit's implant strips (layer, y1, y2), each across the unit's whole width
+UNIT_IMPLANTS = (("psdm", 0, 0.56), ("nsdm", 0.56, 1.80), ("psdm", 5.845, 6.52), ("nsdm", 6.52, 7.10))
+
 # driver nfet, changed with the schematic's xdrvn
 DRIVER_N_FINGERS = 4
 DRIVER_N_WIDTH = 1.75
@@ -84,16 +90,14 @@ class Drawing:
 def draw_wells_and_rails(d):
     """taps, implants, nwell and the supply pads that every unit position carries"""
     w = UNIT_W
+    for layer, y1, y2 in UNIT_IMPLANTS:
+        d.box(layer, 0, y1, w, y2)
     d.box("tap", 0, 0.13, w, 0.43)
-    d.box("psdm", 0, 0, w, 0.56)
     d.box("li", 0, 0.115, w, 0.445)
     for x in (0.35, 0.85, 1.65):
         d.square("licon", x, 0.28, 0.17)
-    d.box("nsdm", 0, 0.56, w, 1.80)
 
-    d.box("psdm", 0, 5.845, w, 6.52)
     d.box("tap", 0, 6.67, w, 6.97)
-    d.box("nsdm", 0, 6.52, w, 7.10)
     d.box("nwell", 0, 5.75, w, 7.15)
     d.box("li", 0, 6.655, w, 6.985)
     for x in (0.35, 0.85, 1.65):
@@ -205,6 +209,9 @@ def draw_array(layout, unit, dummy):
         y0 = row * UNIT_H
         bits = row_bits(row) if 0 < row < ROWS - 1 else None
         d.box("nwell", -0.2, y0 + 5.75, width + 0.2, y0 + 7.15)
+        # the units' implant strips run flush to the row's ends, so the row carries them on past
+        for layer, y1, y2 in UNIT_IMPLANTS:
+            d.box(layer, -IMPLANT_END, y0 + y1, width + IMPLANT_END, y0 + y2)
         for column in range(COLUMNS):
             x0 = column * UNIT_W
             bit = None
@@ -381,11 +388,13 @@ class GateRow:
         d, y0, height = self.d, self.y0, self.height
         x1, x2 = self.x0, x_end if x_end is not None else self.x - 0.5
         d.box("tap", x1, y0 + 0.13, x2, y0 + 0.43)
-        d.box("psdm", x1, y0, x2, y0 + 0.56)
         d.box("li", x1, y0 + 0.115, x2, y0 + 0.445)
-        d.box("nsdm", x1, y0 + 0.56, x2, y0 + self.nwell_bottom)
-        d.box("psdm", x1, y0 + self.nwell_bottom, x2, y0 + height - 0.78)
-        d.box("nsdm", x1, y0 + height - 0.78, x2, y0 + height - 0.20)
+        # the last diffusion can end at x2, as the taps do
+        i1, i2 = x1 - IMPLANT_END, x2 + IMPLANT_END
+        d.box("psdm", i1, y0, i2, y0 + 0.56)
+        d.box("nsdm", i1, y0 + 0.56, i2, y0 + self.nwell_bottom)
+        d.box("psdm", i1, y0 + self.nwell_bottom, i2, y0 + height - 0.78)
+        d.box("nsdm", i1, y0 + height - 0.78, i2, y0 + height - 0.20)
         d.box("tap", x1, y0 + height - 0.63, x2, y0 + height - 0.33)
         d.box("li", x1, y0 + height - 0.645, x2, y0 + height - 0.315)
         d.box("nwell", x1 - 0.2, y0 + self.nwell_bottom, x2 + 0.2, y0 + height - 0.15)

@@ -69,7 +69,7 @@ Every bench runs alone at one corner, for example `make dco CORNER=ss_125C_1v71`
 
 ## Sign-off
 
-The project needs the `signoff` command, with ngspice, Icarus Verilog, Verilator, Yosys, Magic, Netgen, OpenROAD and the OpenROAD flow scripts under `FLOW_HOME`, g++, KLayout's Python module and the sky130A PDK under `PDK_ROOT`. `signoff/plumb_edge.toml` holds every leaf and every row and includes the locked `signoff/plumb_edge.limits.toml`. `signoff/dtc.toml` signs off the drawn DTC alone (DRC, LVS and the INL row on its extraction, with the layout fault) and includes the locked `signoff/dtc.limits.toml`. CI (.ci/run) builds everything, runs the tests and then both configurations whole, and prints the pending list and the CPU of every run. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
+The project needs the `signoff` command, with ngspice, Icarus Verilog, Verilator, Yosys, Magic, Netgen, OpenROAD and the OpenROAD flow scripts under `FLOW_HOME`, g++, KLayout's Python module and the sky130A PDK under `PDK_ROOT`. `signoff/plumb_edge.toml` holds every leaf and every row and includes the locked `signoff/plumb_edge.limits.toml`. `signoff/dtc.toml` signs off the drawn DTC alone (DRC, LVS and the INL row on its extraction, with the layout fault) and includes the locked `signoff/dtc.limits.toml`. CI (.ci/run) builds everything, runs the tests, checks the drawn DTC's implant enclosure of diff and tap (`make layout-check`: nsd.5a and psd.5a, which the sign-off's DRC decks don't check), then runs both configurations whole, and prints the pending list and the CPU of every run. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
 
 ## Layout of the repository
 

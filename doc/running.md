@@ -1,6 +1,6 @@
 # Running the benches
 
-The DTC is the first block drawn. `make layout` runs layout/dtc.py, which draws it with the klayout module of `PYTHON_EXE` and writes build/layout/dtc.gds (top cell `dtc`), and `signoff run signoff/dtc.toml --only drc` (or `lvs`) checks it against spice/dtc.spice. The script draws the transistors, the MIM capacitors and both poly resistors itself, because the kit's KLayout PCells import gdsfactory, which that Python does not have. The layout and its notes are in doc/notes/dtc-layout.md.
+The DTC is the first block drawn. `make layout` runs layout/dtc.py, which draws it with the klayout module of `PYTHON_EXE` and writes build/layout/dtc.gds (top cell `dtc`), and `signoff run signoff/dtc.toml --only drc` (or `lvs`) checks it against spice/dtc.spice. The script draws the transistors, the MIM capacitors and both poly resistors itself, because the kit's KLayout PCells import gdsfactory, which that Python does not have. `make layout-check` measures the implant's reach past every diff and tap (the kit's nsd.5a and psd.5a, 0.125 um), which the sign-off's DRC decks don't check. The layout and its notes are in doc/notes/dtc-layout.md.
 
 `make extracted` extracts the drawn DTC with Magic through `signoff extract` (capacitance only) and merges its units back into one m-multiplied device for each bit and group of fingers (scripts/merge_extracted.py). Both configurations simulate that netlist, build/extracted/dtc_merged.spice, in every bench that holds the DTC: the dtc bench of signoff/dtc.toml, and the dtc, settle, loop, model and refspur benches of signoff/plumb_edge.toml. Magic's flat netlist holds the same circuit with about 4,600 devices and runs with `-D dtc_extracted=` on any `signoff sim` (see DTC: extracted netlist). `make layout-plot` redraws doc/plots/dtc_layout.png from the GDS.
 

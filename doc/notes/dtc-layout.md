@@ -16,7 +16,7 @@ The switched loads sit in an array of 34 x 34 positions on a 2.5 um x 7.3 um pit
 | row B | the precharge pulse generator and its 3 x 3 um MIM |
 | below row B | res_high_po w=0.35 l=40, then 115 nfets w=5 l=4 in six rows and res_generic_po w=5 l=6 |
 
-Every row, in the array and below it, has a met2 vss track along its p-tap at the bottom and a met2 vddq track along its n-tap at the top, and the supply trunks join them at both sides of the array.
+Every row, in the array and below it, has a met2 vss track along its p-tap at the bottom and a met2 vddq track along its n-tap at the top, and the supply trunks join them at both sides of the array. Each row carries its implant strips 0.13 um past both of its ends, so that nsdm and psdm reach past the ends of its taps and of its last diffusions by the 0.125 um that the kit asks (DTC layout: implants flush with the ends of the rows).
 
 ## Unit
 
@@ -53,6 +53,7 @@ The figures below come from `signoff run` with `--only drc`, `--only lvs` and `-
 |---|---|---|
 | KLayout deck (sky130A_mr.drc, feol, beol, offgrid) | 0 errors | 11.0 s |
 | Magic, drc(full) | 0 errors | 8.0 s |
+| Implant enclosure of diff and tap, nsd.5a and psd.5a (`make layout-check`, which the two decks above leave out) | 0 and 0 edges | under 1 s |
 | LVS, Magic extraction and netgen | match (ports, 1023 units merged by bit) | 6.7 s for the extraction |
 | Extraction with capacitance | 7028 fF of wiring in all | 7 to 12 s for the run |
 
