@@ -33,3 +33,5 @@ Before is the layout of 385d3f2 (the implant check on it, and the clean-clone ru
 | size | 131.8 by 318.8 um, 42,018 um2 | the same |
 
 Magic's flat extraction (`make extracted`) and the merged netlist that the benches simulate came out byte for byte the same as those of 385d3f2, because the implants add no device and no wire. The dtc bench and every bench that holds the extracted DTC therefore run on the same netlist as before.
+
+The clean-clone run of .ci/run on bc20fbb drew the layout, found 0 and 0 edges in `make layout-check`, and extracted the same merged netlist byte for byte. signoff/dtc.toml gave SIGNOFF PASS (DRC, LVS, the layout fault caught) with an INL of 0.62, 0.62 and 1.29 ps at tt, ss and ff on the extraction, and every figure of signoff/plumb_edge.toml came out as in the clean-clone run of d004c47.
