@@ -2,9 +2,9 @@
 """Implant enclosure of diffusion and tap in a drawn layout.
 
 SKY130 asks nsdm or psdm to reach at least 0.125 um past every diff and tap that it covers (nsd.5a and
-psd.5a). The kit's KLayout deck checks only the implants' width and spacing, and Magic turns implant and
-diffusion into one device layer when it reads a GDS, so neither sees an implant that ends short of its
-diffusion. This script measures it on the flattened top cell and exits 1 when any edge falls short.
+psd.5a). The kit's KLayout deck checks the implants' width, spacing and overlap over diff, not how far
+they reach past it, and Magic turns implant and diffusion into one device layer when it reads a GDS, so
+neither sees an implant that ends short of its diffusion. This script measures it on the flattened top cell and exits 1 when any edge falls short.
 The butted-junction exemption of the rules is not applied, so a butted tap counts as a miss here.
 """
 
@@ -13,6 +13,8 @@ import sys
 
 import klayout.db as db
 
+# the kit's layer numbers, typed here rather than taken from layout/dtc.py, so that the check reads the GDS
+# without sharing a slip of the script that drew it
 LAYERS = {"diff": (65, 20), "tap": (65, 44), "nsdm": (93, 44), "psdm": (94, 20)}
 RULES = (("nsd.5a", "nsdm"), ("psd.5a", "psdm"))
 MIN_ENCLOSURE_UM = 0.125

@@ -1,3 +1,4 @@
+import importlib.util
 import shutil
 import subprocess
 import sys
@@ -8,8 +9,6 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
-sys.path.insert(0, str(ROOT / "layout"))
-import dtc  # noqa: E402
 from implant_enclosure import LayoutError, enclosure_errors, main  # noqa: E402
 
 DIFF, TAP, NSDM, PSDM = (65, 20), (65, 44), (93, 44), (94, 20)
@@ -116,8 +115,11 @@ def test_dtc_layout_meets_both_rules_and_the_flush_patch_breaks_them(tmp_path):
     patch = ROOT / "tests" / "cases" / "dtc_implant_flush.patch"
     subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], check=True, cwd=copy)
     planted = enclosure_errors(draw(copy / "layout" / "dtc.py", tmp_path / "flush.gds"), "dtc")
-    # the ends of the array's rows, where the units' strips stop
-    width = round(dtc.COLUMNS * dtc.UNIT_W, 3)
+    # the ends of the array's rows, where the units' strips stop, from the script that was drawn
+    spec = importlib.util.spec_from_file_location("planted_dtc", copy / "layout" / "dtc.py")
+    drawn = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(drawn)
+    width = round(drawn.COLUMNS * drawn.UNIT_W, 3)
     for rule in ("nsd.5a", "psd.5a"):
         xs = {round(edge[0], 3) for edge in planted[rule] if edge[0] == edge[2]}
         assert 0.0 in xs and width in xs, rule

@@ -45,7 +45,7 @@ The model's DTC curve is measured over the codes the loop uses, and the main con
 
 ## The drawn DTC
 
-The drawn DTC (doc/plots/dtc_layout.png, doc/notes/dtc-layout.md) is 131.8 by 318.8 um, has no DRC errors in the kit's KLayout deck or Magic's rules, nor in the implant enclosure of diff and tap (nsd.5a and psd.5a) that those decks leave out, and matches its schematic, and on its extraction gives a range of 442.2, 791.7 and 243.6 ps and 10 bits at tt, ss and ff (dtc bench in signoff/dtc.toml). The main configuration's dtc bench counted 8 bits at ff until its charge tolerance was tightened, because its own integration error was a fifth of an LSB there. It now counts 9, with bit 0 25.6 % heavy against the 25 % allowed, a step that depends on the LSB row's ks tracks (dtc_lsb_ks_tracks, doc/notes/dtc-code-zero-step.md). Its wiring costs range: at ff_n40C_1v89 the extraction gives 243 ps where the bare schematic gives 315 ps, because each off unit's floating bottom plate carries about 2 fF to the quiet nets. In a fixed-seed random code order its INL is 0.62, 0.58 and 1.27 ps, and no code lands more than 0.18 ps from its place in the ordered sweep, since the DTC's decap damping and driver were changed (doc/notes/dtc-code-order.md). The layout fault (bit 8's rows joined by an extra trunk between the x straps) raises the INL past its row and is caught. The converters' mismatch (1.80 ps sigma at typical, 4.98 at ss) is covered by a pedestal of 53 DTC codes, which the logic now resets to, and the drawn DTC's range at ff_n40C_1v89 (243 ps on its extraction) holds the pedestal, the 174 ps window and the offsets' 3 sigma with 15 % to spare. Every bench that holds the DTC now simulates its extraction, after four mends that the first runs on it called for (doc/notes/dtc-extracted.md).
+The drawn DTC (doc/plots/dtc_layout.png, doc/notes/dtc-layout.md) is 131.8 by 318.8 um, has no DRC errors in the kit's KLayout deck or Magic's rules, nor in the implant enclosure of diff and tap (nsd.5a and psd.5a) that those decks leave out (`make layout-check`, clean-clone run of bc20fbb), and matches its schematic, and on its extraction gives a range of 442.2, 791.7 and 243.6 ps and 10 bits at tt, ss and ff (dtc bench in signoff/dtc.toml). The main configuration's dtc bench counted 8 bits at ff until its charge tolerance was tightened, because its own integration error was a fifth of an LSB there. It now counts 9, with bit 0 25.6 % heavy against the 25 % allowed, a step that depends on the LSB row's ks tracks (dtc_lsb_ks_tracks, doc/notes/dtc-code-zero-step.md). Its wiring costs range: at ff_n40C_1v89 the extraction gives 243 ps where the bare schematic gives 315 ps, because each off unit's floating bottom plate carries about 2 fF to the quiet nets. In a fixed-seed random code order its INL is 0.62, 0.58 and 1.27 ps, and no code lands more than 0.18 ps from its place in the ordered sweep, since the DTC's decap damping and driver were changed (doc/notes/dtc-code-order.md). The layout fault (bit 8's rows joined by an extra trunk between the x straps) raises the INL past its row and is caught. The converters' mismatch (1.80 ps sigma at typical, 4.98 at ss) is covered by a pedestal of 53 DTC codes, which the logic now resets to, and the drawn DTC's range at ff_n40C_1v89 (243 ps on its extraction) holds the pedestal, the 174 ps window and the offsets' 3 sigma with 15 % to spare. Every bench that holds the DTC now simulates its extraction, after four mends that the first runs on it called for (doc/notes/dtc-extracted.md).
 
 ## Crossings
 

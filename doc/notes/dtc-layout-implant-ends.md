@@ -13,7 +13,7 @@ The implant strips of a row stopped at the same x as the row's taps, and in the 
 | ends of the 34 rows of the array (x = 0 and 85 um), n-tap and p-tap | 68 | 68 |
 | ends of the six ks buffer rows and of rows A and B, taps and last diffusions | 23 | 23 |
 
-Neither of the sign-off's DRC decks looks at this. The kit's KLayout deck checks nsdm and psdm for width and spacing only, and Magic turns implant and diffusion into one device layer when it reads the GDS.
+Neither of the sign-off's DRC decks looks at this. The kit's KLayout deck checks nsdm and psdm for width, spacing and overlap over diff, not for how far they reach past diff and tap, and Magic turns implant and diffusion into one device layer when it reads the GDS.
 
 ## Fix
 

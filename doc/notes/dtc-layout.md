@@ -53,7 +53,7 @@ The figures below come from `signoff run` with `--only drc`, `--only lvs` and `-
 |---|---|---|
 | KLayout deck (sky130A_mr.drc, feol, beol, offgrid) | 0 errors | 11.0 s |
 | Magic, drc(full) | 0 errors | 8.0 s |
-| Implant enclosure of diff and tap, nsd.5a and psd.5a (`make layout-check`, which the two decks above leave out; clean-clone run of bc20fbb) | 0 and 0 edges | under 1 s |
+| Implant enclosure of diff and tap, nsd.5a and psd.5a (`make layout-check`, which the two decks above leave out; clean-clone run of bc20fbb) | 0 and 0 edges | 0.25 s on the layout of d996431 |
 | LVS, Magic extraction and netgen | match (ports, 1023 units merged by bit) | 6.7 s for the extraction |
 | Extraction with capacitance | 7028 fF of wiring in all | 7 to 12 s for the run |
 
